@@ -1,0 +1,83 @@
+#!/usr/bin/env bash
+# Build the Crevo d_cosim library
+set -euo pipefail
+
+if [ $# -ne 2 ]; then
+  echo "usage: $0 OUTPUT_DIR PARAMS_FILE" >&2
+  exit 2
+fi
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+out=$(realpath -m "$1")
+params=$(realpath -m "$2")
+rtl=$root/rtl
+
+# Refuse to build inside the sources
+case "$out/" in
+  "$root"/build/*) ;;
+  "$root"/*)
+    echo "build_cosim: $out is inside the source tree, use a run folder or build/" >&2
+    exit 2 ;;
+esac
+if [ ! -f "$params" ]; then
+  echo "build_cosim: no params file $params" >&2
+  exit 2
+fi
+mkdir -p "$out"
+
+# Find the shim sources that ngspice installs beside vlnggen
+ngspice_bin=$(command -v ngspice)
+shim_src=$(cd "$(dirname "$ngspice_bin")/.." && pwd)/share/ngspice/scripts/src
+if [ ! -f "$shim_src/verilator_shim.cpp" ]; then
+  echo "build_cosim: no verilator_shim.cpp under $shim_src" >&2
+  exit 1
+fi
+
+# Build in a subfolder to keep the run's own .spiceinit
+work=$out/crevo_cosim_build
+echo "build_cosim: building in $work"
+rm -rf "$work" "$out/crevo_cosim.so"
+mkdir -p "$work"
+cd "$work"
+
+# Patch a private copy of the shim. The stock one sets and tests port bits
+# with (1 << n) on an int, which is wrong above bit 30, and the input vector
+# has 47 bits. It also frees the Verilator context when Cosim_setup returns.
+mkdir shim
+ln -s "$shim_src/ngspice" shim/ngspice
+cp "$shim_src/verilator_main.cpp" shim/
+sed -e 's/(1 << /(1ULL << /g' \
+    -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
+    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' \
+    "$shim_src/verilator_shim.cpp" > shim/verilator_shim.cpp
+if grep -q '(1 << \|unique_ptr<VerilatedContext>\|contextp.get()' shim/verilator_shim.cpp; then
+  echo "build_cosim: the shim patch did not apply, check $shim_src/verilator_shim.cpp" >&2
+  exit 1
+fi
+
+# Point vlnggen at the patched shim
+echo "set sourcepath = ( $work/shim \$sourcepath )" > .spiceinit
+
+# Stage the params and name the top file .v, which vlnggen needs to name the
+# library (a .sv file gives a library called .so)
+cp "$params" crevo_cosim_params.svh
+ln -sfn "$rtl/crevo_cosim.sv" crevo_cosim.v
+
+ngspice vlnggen -- --top-module crevo_cosim "+incdir+$work" -j 2 \
+  crevo_cosim.v \
+  "$rtl/crevo_core.sv" \
+  "$rtl/phase_detector.sv" \
+  "$rtl/loop_filter.sv" \
+  "$rtl/gain_normaliser.sv" \
+  "$rtl/sigma_delta.sv" \
+  "$rtl/lock_detector.sv" > build_cosim.log 2>&1 || true
+
+# Check the result, because vlnggen exits 0 after a failed build
+if [ ! -f crevo_cosim.so ] || ! grep -q 'VL_DATA(64,din,46,0)' crevo_cosim_obj_dir/inputs.h \
+   || ! grep -q 'VL_DATA(,dout,27,0)' crevo_cosim_obj_dir/outputs.h; then
+  tail -30 build_cosim.log >&2
+  echo "build_cosim: build failed, see $work/build_cosim.log" >&2
+  exit 1
+fi
+cp crevo_cosim.so "$out/crevo_cosim.so"
+echo "build_cosim: $out/crevo_cosim.so"

@@ -1,0 +1,97 @@
+* Counter captures at 3.68 GHz
+
+.param period=271.74p fref_period=1.7013n fref_start=3n release=2.12n captures=14
+.csparam period={period} fref_period={fref_period} fref_start={fref_start} captures={captures}
+.options method=trap
+
+.subckt counter_bench_inv a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends counter_bench_inv
+
+.subckt counter_bench_predriver a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u
+.ends counter_bench_predriver
+
+* stands in for the ckv_buffer output stage, about 25 fF of CKV load with 40 ps edges at ss
+.subckt counter_bench_driver a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=8u l=0.13u
+xn y a vss vss sg13_lv_nmos w=4u l=0.13u
+.ends counter_bench_driver
+
+vdd vdd 0 {vdd}
+
+* sources with 25 ps edges, FREF walks over CKV by 0.26 of a period each cycle
+vckv ckv_src 0 pulse(0 {vdd} 0 25p 25p {period/2-25e-12} {period})
+vfref fref_src 0 pulse(0 {vdd} {fref_start} 25p 25p {fref_period/2-25e-12} {fref_period})
+vrstb rstb_src 0 pwl(0 0 {release} 0 {release+25e-12} {vdd})
+
+* drive every input through kit inverters
+xckv1 ckv_src ckv_b vdd 0 counter_bench_predriver
+xckv2 ckv_b ckv vdd 0 counter_bench_driver
+xfref1 fref_src fref_b vdd 0 counter_bench_inv
+xfref2 fref_b fref vdd 0 counter_bench_inv
+xrstb1 rstb_src rstb_b vdd 0 counter_bench_inv
+xrstb2 rstb_b rstb vdd 0 counter_bench_inv
+
+xretime vdd 0 fref ckv ckr ckr2 retime
+xcounter vdd 0 ckv ckr rstb j4 j3 j2 j1 j0 counter
+
+* TDC select inputs and logic register inputs
+xtdc_ckr ckr tdc_ckr vdd 0 counter_bench_inv
+xtdc_ckr2 ckr2 tdc_ckr2 vdd 0 counter_bench_inv
+xc4 j4 0 cparasitic c=3f
+xc3 j3 0 cparasitic c=3f
+xc2 j2 0 cparasitic c=3f
+xc1 j1 0 cparasitic c=3f
+xc0 j0 0 cparasitic c=3f
+
+.save v(vdd) v(ckv) v(fref) v(ckr) v(rstb) v(j4) v(j3) v(j2) v(j1) v(j0)
+.tran 1p 27n 0 5p
+
+.control
+run
+linearize
+let h = 0.5*v(vdd)[0]
+let dt = time[1] - time[0]
+let last = length(time) - 1
+
+* mark every CKV edge
+let above = v(ckv) gt h
+let falls = (above[0,last-1] - above[1,last]) gt 0.5
+let rises = (above[1,last] - above[0,last-1]) gt 0.5
+let position = vector(last)
+let released = floor(mean(v(rstb) lt h)*length(time) + 0.5)
+
+let count_errors = 0
+let n = 0
+while n < captures
+  * CKR is low at FREF and high 600 ps later, so its edge index is the count of low samples
+  let window0 = floor((fref_start + n*fref_period)/dt)
+  let window1 = window0 + floor(600e-12/dt)
+  let rise = window0 + floor(mean(v(ckr)[window0,window1] lt h)*(window1 - window0 + 1) + 0.5)
+
+  * The count refers to the rising CKV edge that launched CKR, the last one at least 40 ps earlier.
+  let late = rise - floor(40e-12/dt)
+  let early = late - floor(period/dt) + 1
+  let launch = floor(mean(rises[early,late]*position[early,late])*(late - early + 1) + 0.5)
+  let edges = floor(mean(falls[released,launch])*(launch - released + 1) + 0.5)
+  let expected = edges - 10*floor(edges/10 + 0.001)
+
+  * decode the capture a nanosecond later
+  let sample = rise + floor(1e-9/dt)
+  let ones = (v(j0)[sample] gt h) + (v(j1)[sample] gt h) + (v(j2)[sample] gt h) + (v(j3)[sample] gt h) + (v(j4)[sample] gt h)
+  let count = ones
+  if v(j4)[sample] gt h
+    let count = 10 - ones
+  end
+  if count ne expected
+    let count_errors = count_errors + 1
+  end
+  echo capture $&n count $&count expected $&expected
+  let n = n + 1
+end
+print count_errors
+.endc
+.end

@@ -1,0 +1,38 @@
+* Crevo DCO at one code, with the loads of the loop
+.include @HEADER@
+.include @NETLIST@
+.include @STDCELLS@
+.options method=trap
+
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+
+* bias and oscillator
+xbias vdd 0 en vbp vbn bias
+xdco vdd 0 vbp tp tn cb4 cb3 cb2 cb1 cb0 ab3 ab2 ab1 ab0 tb5 tb4 tb3 tb2 tb1 tb0 dco_core
+xcoil tp tn coil
+
+* tank loads as in the loop
+xckv vdd 0 tp tn ckv ckv_buffer
+xdiv vdd 0 vbn tp tn ip in qp qn divider
+xlo vdd 0 vbn ip in lop lon lo_buffer
+xcklo lop 0 cap_cmim w=11.5u l=11.5u
+xcklon lon 0 cap_cmim w=11.5u l=11.5u
+* retime and counter clock inputs, about 20 fF
+xl1 l1 ckv vdd 0 sg13g2_inv_4
+xl2 l2 ckv vdd 0 sg13g2_inv_4
+
+* bank codes through kit buffers
+@CODES@
+
+* start the tank near its common mode with a small kick
+.ic v(tp)=0.5 v(tn)=0.4
+
+.control
+tran @STEP@ @STOP@
+meas tran t_first when v(ckv)={vdd/2} rise=@FIRST@
+meas tran t_last when v(ckv)={vdd/2} rise=@LAST@
+let f_ghz = (@LAST@ - @FIRST@) / (t_last - t_first) / 1e9
+print f_ghz
+.endc
+.end

@@ -1,0 +1,335 @@
+"""Crevo loop bench"""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopwave as lw  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+F_REF = 120e6
+FCW = 30.0
+TRACK_MID = 32
+LOCK_COUNT = 8
+STEPS_PER_DCO_CYCLE = 40
+PHE_LSB = 1.0 / 1024
+CKV_SHARPNESS = 3.0
+
+# Settling run: behavioural DCO and counter, started near lock with a phase error
+SETTLE_RESET = 4
+SETTLE_CYCLES = 48
+SETTLE_OFFSET = 0.15
+
+# Check run: every block in transistors for ten reference cycles, started in lock with a smaller phase error
+CHECK_RESET = 3
+CHECK_CYCLES = 7
+CHECK_OFFSET = 0.1
+
+WAVES = ["fref", "ckv", "ckr", "j4", "j3", "j2", "j1", "j0", "locked", "idd",
+         *[f"pe{bit}" for bit in range(11, -1, -1)], *[f"tb{bit}" for bit in range(5, -1, -1)]]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"loop: {text}", flush=True)
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"missing environment {', '.join(missing)}; run this bench through signoff")
+    env = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(env[name]).is_file():
+            raise BenchError(f"{name} names no file: {env[name]}")
+    return env
+
+
+def stdcells():
+    path = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    if not path.is_file():
+        raise BenchError(f"no kit standard cells at {path}")
+    return path
+
+
+def fill(template, values):
+    text = template.read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    if left := re.findall(r"@[A-Z_0-9]+@", text):
+        raise BenchError(f"{template.name}: no value for {', '.join(sorted(set(left)))}")
+    return text
+
+
+class Run:
+    """One ngspice process on a deck in its own folder."""
+
+    def __init__(self, deck, folder, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        self.path = folder / f"{name}.sp"
+        self.path.write_text(deck)
+        self.log = folder / f"{name}.log"
+        self.started = time.time()
+        with open(self.log, "w") as out:
+            self.process = subprocess.Popen(["ngspice", "-b", self.path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+
+    def finish(self):
+        """Wait for the run and return its output and CPU seconds, failing on any ngspice error."""
+        _, status, usage = os.wait4(self.process.pid, 0)
+        code = os.waitstatus_to_exitcode(status)
+        text = self.log.read_text(errors="replace")
+        bad = [line for line in text.splitlines()
+               if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|no such vector", line)]
+        if code != 0 or bad:
+            raise BenchError(f"ngspice failed on {self.path}: {(bad or ['exit code %d' % code])[0].strip()}")
+        return text, usage.ru_utime
+
+
+def ngspice(deck, folder, name):
+    return Run(deck, folder, name).finish()
+
+
+def figure(text, name):
+    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
+    if not found:
+        raise BenchError(f"no figure {name} in the output")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise BenchError(f"figure {name} is not a number: {found[-1]}") from None
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def code_sources(coarse, acq, track):
+    """Bank code lines: a source a bit behind a kit buffer, as the logic drives them."""
+    lines = []
+    for prefix, value, width in (("cb", coarse, 5), ("ab", acq, 4), ("tb", track, 6)):
+        for index, level in zip(range(width - 1, -1, -1), bits(value, width)):
+            node = f"{prefix}{index}"
+            lines.append(f"v{node}s {node}s 0 {'{vdd}' if level else '0'}")
+            lines.append(f"xdrv{node} {node} {node}s vdd 0 sg13g2_buf_1")
+    return "\n".join(lines)
+
+
+class Presets:
+    """DCO codes and gains at this corner, from short decks of the DCO with its loop loads."""
+
+    def __init__(self, env, folder):
+        self.env, self.folder, self.cpu = env, folder, 0.0
+
+    def frequency(self, coarse, acq, track):
+        period = 1 / (FCW * F_REF)
+        deck = fill(HERE / "dco_point.sp", {
+            "HEADER": self.env["SIGNOFF_HEADER"], "NETLIST": self.env["SIGNOFF_NETLIST"], "STDCELLS": stdcells(),
+            "CODES": code_sources(coarse, acq, track),
+            "STEP": f"{period / STEPS_PER_DCO_CYCLE:.4g}", "STOP": f"{58 * period:.4g}", "FIRST": 36, "LAST": 56})
+        text, cpu = ngspice(deck, self.folder, f"dco_cb{coarse}_ab{acq}_tb{track}")
+        self.cpu += cpu
+        return figure(text, "f_ghz") * 1e9
+
+    def search(self):
+        target = FCW * F_REF
+        self.coarse = 0
+        for bit in range(4, -1, -1):
+            trial = self.coarse | (1 << bit)
+            found = self.frequency(trial, 8, TRACK_MID)
+            say(f"coarse {trial}: {found / 1e9:.4f} GHz")
+            if found <= target:
+                self.coarse = trial
+        below, self.acq = None, 0
+        for bit in range(3, -1, -1):
+            trial = self.acq | (1 << bit)
+            found = self.frequency(self.coarse, trial, TRACK_MID)
+            say(f"coarse {self.coarse} acquisition {trial}: {found / 1e9:.4f} GHz")
+            if found <= target:
+                self.acq, below = trial, found
+        if below is None:
+            below = self.frequency(self.coarse, self.acq, TRACK_MID)
+        above = self.frequency(self.coarse, min(self.acq + 1, 15), TRACK_MID)
+        self.acq_step = above - below if self.acq < 15 else float("nan")
+
+        # Take the nearer of the two acquisition codes around the target
+        if self.acq < 15 and abs(above - target) < abs(below - target):
+            self.acq, self.centre = self.acq + 1, above
+        else:
+            self.centre = below
+        low = self.frequency(self.coarse, self.acq, 16)
+        high = self.frequency(self.coarse, self.acq, 48)
+        self.track_step = (high - low) / 32
+        if self.track_step <= 0 or not self.acq_step > 0:
+            raise BenchError(f"a fine bank does not raise the frequency: tracking {self.track_step / 1e3:.1f} kHz, acquisition {self.acq_step / 1e6:.2f} MHz a code")
+        say(f"presets coarse {self.coarse} acquisition {self.acq}: {self.centre / 1e9:.4f} GHz at mid code, "
+            f"tracking {self.track_step / 1e3:.1f} kHz and acquisition {self.acq_step / 1e6:.2f} MHz a code")
+        return self
+
+
+def tdc_step(env, folder):
+    deck = (ROOT / "benches" / "tdc.sp").read_text().split("\n")
+    deck = [deck[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", f".include {stdcells()}"] + deck[1:]
+    text, cpu = ngspice("\n".join(deck), folder, "tdc")
+    step = figure(text, "step_ps") * 1e-12
+    say(f"TDC step {step * 1e12:.2f} ps")
+    return step, cpu
+
+
+def build_logic(folder, presets, inv_period, track_preset, offset):
+    folder.mkdir(parents=True, exist_ok=True)
+    params = folder / "crevo_cosim_params.svh"
+    params.write_text(
+        "// Loop configuration written by benches/loop/loop.py for this run\n\n"
+        f"localparam real FCW           = {FCW};\n"
+        f"localparam real INV_PERIOD    = {inv_period:.6f};\n"
+        f"localparam real DCO_GAIN      = {F_REF / presets.track_step:.3f};\n"
+        f"localparam real TRACK_PRESET  = {track_preset:.4f};\n"
+        f"localparam int  COARSE_PRESET = {presets.coarse};\n"
+        f"localparam int  ACQ_PRESET    = {presets.acq};\n"
+        f"localparam real PHASE_OFFSET  = {offset};\n"
+        f"localparam int  LOCK_COUNT    = {LOCK_COUNT};\n"
+        "localparam int  GEAR_CYCLES   = 0;\n")
+    build = subprocess.run(["bash", str(ROOT / "benches" / "build_cosim.sh"), str(folder), str(params)], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"the d_cosim build failed: {build.stderr.strip()[-400:]}")
+
+
+def deck_values(env, reset, cycles):
+    t_ref = 1 / F_REF
+    d_nodes = " ".join(f"d{index}" for index in range(39, -1, -1))
+    return {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "STDCELLS": stdcells(),
+            "D_NODES": d_nodes, "D_LOGIC": " ".join(f"{node}_l" for node in d_nodes.split()),
+            "RESET_RELEASE": f"{(reset - 0.25) * t_ref:.5g}",
+            "STEP": f"{1 / (FCW * F_REF) / STEPS_PER_DCO_CYCLE:.4g}", "STOP": f"{(reset + cycles + 1) * t_ref:.5g}"}
+
+
+def analyse(path, vdd, reset, offset, count=True):
+    """Figures of one loop run from its waveforms."""
+    t, w = lw.read_wrdata(path, WAVES)
+    half = vdd / 2
+    t_ref = 1 / F_REF
+    t_v = 1 / (FCW * F_REF)
+    fref_rise = lw.crossings(t, w["fref"], half, rising=True)
+    fref_fall = lw.crossings(t, w["fref"], half, rising=False)
+    ckv_rise = lw.crossings(t, w["ckv"], half, rising=True)
+    ckv_fall = lw.crossings(t, w["ckv"], half, rising=False)
+    ckr_rise = lw.crossings(t, w["ckr"], half, rising=True)
+    if len(fref_rise) < reset + 4:
+        raise BenchError(f"only {len(fref_rise)} FREF edges in {path.name}")
+    result = {}
+
+    # Compare each capture with the CKV falling edges since the one before
+    if count:
+        captures = ckr_rise[(ckr_rise > fref_rise[1]) & (ckr_rise < t[-1] - 2e-9)]
+        counts = [lw.johnson_count([lw.sample(t, w[f"j{bit}"], [edge + 1e-9])[0] > half for bit in range(4, -1, -1)])
+                  for edge in captures]
+        result["count_errors"] = lw.count_errors(ckv_fall, captures, counts)
+        result["captures"] = len(captures)
+
+    # Sample the logic outputs just before each falling FREF edge
+    samples = fref_fall[(fref_fall > fref_rise[0]) & (fref_fall < t[-1] - 0.1e-9)] - 0.2e-9
+    phe = np.array([lw.twos_complement([lw.sample(t, w[f"pe{bit}"], [moment])[0] > half for bit in range(11, -1, -1)])
+                    for moment in samples]) * PHE_LSB
+    track = np.array([sum(int(lw.sample(t, w[f"tb{bit}"], [moment])[0] > half) << bit for bit in range(6)) for moment in samples])
+    result["locked"] = int(lw.sample(t, w["locked"], [t[-1] - 0.1e-9])[0] > half)
+
+    # Judge the first correction from the DCO edges
+    usable = fref_rise[(fref_rise > ckv_rise[1]) & (fref_rise < ckv_rise[-2])]
+    wave_error = lw.phase_error(usable, ckv_rise, FCW)
+    aligned = int(np.argmin(np.abs(usable - (reset + 1) * t_ref)))
+    moved = aligned + 1
+    if moved + 3 >= len(usable):
+        raise BenchError(f"{path.name} ends before the first correction can be judged")
+    f_before = lw.mean_frequency(ckv_rise, usable[moved - 2], usable[moved])
+    f_after = lw.mean_frequency(ckv_rise, usable[moved + 1], usable[moved + 3])
+    result["correction_sign"] = lw.correction_sign(offset, f_before, f_after, wave_error[moved], wave_error[moved + 3])
+    result["f_before_ghz"], result["f_after_ghz"] = f_before / 1e9, f_after / 1e9
+
+    result["residual_ps"] = lw.rms(phe[-10:]) * t_v * 1e12
+    tail = wave_error[-10:]
+    result["wander_ps"] = lw.rms(tail - np.mean(tail)) * t_v * 1e12
+    window = (t >= usable[-10]) & (t <= usable[-1])
+    result["power_mw"] = -np.trapezoid(w["idd"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd * 1e3
+    result["phe"], result["track"] = phe, track
+    return result
+
+
+def main():
+    started = time.time()
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    say(f"corner {env['SIGNOFF_CORNER']}, vdd {vdd} V, run folder {folder}")
+
+    say("finding preset codes from the DCO with its loop loads")
+    presets = Presets(env, folder / "blocks").search()
+    say("measuring the TDC step")
+    step, cpu_tdc = tdc_step(env, folder / "blocks")
+    inv_period = step * FCW * F_REF
+
+    # Start both runs: the settling run from the presets, the check run in lock by the DCO fit
+    settle_dir, check_dir = folder / "settle", folder / "check"
+    locked_track = TRACK_MID + (FCW * F_REF - presets.centre) / presets.track_step
+    if not 0 <= locked_track <= 63:
+        raise BenchError(f"the tracking bank can't reach lock from the presets: code {locked_track:.1f}")
+    build_logic(settle_dir, presets, inv_period, TRACK_MID, SETTLE_OFFSET)
+    build_logic(check_dir, presets, inv_period, locked_track, CHECK_OFFSET)
+    say(f"settling run: behavioural DCO and counter, transistor phase detector, {SETTLE_CYCLES} reference cycles")
+    values = deck_values(env, SETTLE_RESET, SETTLE_CYCLES) | {
+        "F0": f"{presets.centre:.6g}", "KTRK": f"{presets.track_step:.6g}", "KACQ": f"{presets.acq_step:.6g}",
+        "TRACK0": TRACK_MID, "ACQ0": presets.acq, "SHARP": CKV_SHARPNESS}
+    settle_run = Run(fill(HERE / "settle.sp", values), settle_dir, "settle")
+    say(f"check run: every block in transistors, {CHECK_CYCLES} reference cycles from tracking code {locked_track:.2f}")
+    values = deck_values(env, CHECK_RESET, CHECK_CYCLES) | {"ANALOG": ROOT / "spice" / "crevo_analog.sp"}
+    check_run = Run(fill(HERE / "loop.sp", values), check_dir, "loop")
+
+    _, cpu_settle = settle_run.finish()
+    settle = analyse(settle_dir / "settle_waves.txt", vdd, SETTLE_RESET, SETTLE_OFFSET, count=False)
+    rows = np.column_stack([np.arange(len(settle["phe"])), settle["phe"], settle["track"]])
+    np.savetxt(folder / "loop_cycles.csv", rows, delimiter=",", header="cycle,phase_error_cycles,tracking_code", comments="", fmt=["%d", "%.6f", "%d"])
+    say(f"settling run: locked {settle['locked']}, residual {settle['residual_ps']:.2f} ps rms, "
+        f"tracking code {np.mean(settle['track'][-10:]):.2f} over the last 10 cycles against {locked_track:.2f} from the fit")
+    _, cpu_check = check_run.finish()
+    check = analyse(check_dir / "loop_waves.txt", vdd, CHECK_RESET, CHECK_OFFSET)
+
+    say("figures from the settling run (behavioural DCO, CML divider and counter fitted at this corner, transistor reference buffer, retime and TDC)")
+    print(f"locked = {settle['locked']}")
+    print(f"residual_ps = {settle['residual_ps']:.3f}")
+    print(f"settle_wander_ps = {settle['wander_ps']:.3f}")
+    print(f"settle_correction_sign = {settle['correction_sign']}")
+    say("figures from the check run (every analog block in transistors)")
+    print(f"count_errors = {check['count_errors']}")
+    print(f"count_captures = {check['captures']}")
+    print(f"correction_sign = {check['correction_sign']}")
+    print(f"power_mw = {check['power_mw']:.3f}")
+    print(f"check_locked = {check['locked']}")
+    say("block figures and CPU")
+    print(f"preset_coarse = {presets.coarse}")
+    print(f"preset_acq = {presets.acq}")
+    print(f"preset_offset_mhz = {(presets.centre - FCW * F_REF) / 1e6:.3f}")
+    print(f"track_step_khz = {presets.track_step / 1e3:.2f}")
+    print(f"tdc_step_ps = {step * 1e12:.3f}")
+    print(f"cpu_min_settle = {cpu_settle / 60:.2f}")
+    print(f"cpu_min_check = {cpu_check / 60:.2f}")
+    print(f"cpu_s_per_cycle = {cpu_check / (CHECK_RESET + CHECK_CYCLES + 1):.1f}")
+    print(f"cpu_min_blocks = {(presets.cpu + cpu_tdc) / 60:.2f}")
+    say(f"done in {(time.time() - started) / 60:.1f} min")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, lw.WaveError) as error:
+        print(f"loop: error: {error}", file=sys.stderr)
+        sys.exit(1)

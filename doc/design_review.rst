@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers had the
+specification and the plan only, worked concrete cases by hand and with a
+phase-domain model of the loop, and ran no circuit simulation. Each finding
+below is a case that failed on the plan as first written. The plan was changed
+for every one of them, and no limit was eased. The last column names the
+sign-off row or bench that now covers the case. A row still listed in
+``signoff/pending`` covers a part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the phase error written as R_R - R_V - eps, a DCO 0.15 cycle
+       behind at FCW 30.0 read as -0.15 cycle, so the loop slowed the DCO
+       further and never locked.
+     - blocker
+     - The detector computes R_R - R_V + eps, with eps the delay from FREF
+       to CKR in DCO cycles.
+     - ``loop.correction_sign`` (row lock_sign) from the waveform of the
+       transistor loop, and the behavioural loop test in ``tests/logic``.
+       The logic bench case of a 0.1-cycle FREF delay is pending with
+       row logic_bench.
+   * - R2
+     - Counter and retime flop on the same rising CKV edge, so the capture
+       sampled a Johnson bit while it changed and the count differed
+       between bits at ss and 3.68 GHz.
+     - major
+     - The counter is clocked on the falling CKV edge, so every captured bit
+       has been stable for about half a DCO period.
+     - ``loop.count_errors`` (row lock_count), and the counter bench at
+       3.68 GHz (row counter_count).
+   * - R3
+     - Normalising the TDC by the distance between edges needed FREF to walk
+       across CKV. With the DCO parked at 3.600 GHz and FCW 30.1 every sample
+       read a half period of 120 ps against 138.9 ps, a gain error of
+       -13.6 %.
+     - major
+     - The TDC is a start-stop vernier from FREF to CKR, and its CAL input
+       selects CKR to CKR2, exactly one DCO period.
+     - ``tdc.step_ps`` and ``tdc.range_ps`` at every corner. The TDC_CAL
+       state of the sequencer is pending with row logic_bench.
+   * - R4
+     - A divider DC-coupled to the tank sat at one NMOS V_GS of common mode
+       (about 0.54 V at ss), which left its tail no headroom.
+     - major
+     - The divider is AC-coupled through cap_cmim with an rppd bias near
+       0.8 V, and the coupling counts in the tank's fixed load.
+     - The divider bench at 3.68 GHz (row divider_toggle), and the dco
+       bench, which loads the tank with the divider input.
+   * - R5
+     - In the 750 kHz gear a 48-cycle transistor run covers only 0.75/wn.
+       At ss with a 20 ps TDC step the lock flag came late or never, and
+       never with a preset 50 kHz off.
+     - major
+     - The transistor run stays in the first tracking gear (alpha = 2^-2,
+       rho = 2^-6), which flags lock near cycle 30 with presets up to 1 MHz
+       off.
+     - ``loop.locked`` (rows lock_typical and lock) and
+       ``loop.residual_ps`` (row lock_residual).
+   * - R6
+     - Gain calibration from one open-loop step took K_DCO from one drift.
+       A +15 MHz band residual made K_DCO 3.3 times too large, and a -10 MHz
+       residual reversed the loop's sign.
+     - blocker
+     - The drift is measured at tracking codes 16 and 48, and K_DCO comes
+       from the difference, so the residual cancels.
+     - Pending: rows logic_bench and bandwidth (gain calibration is not
+       built yet).
+   * - R7
+     - The band search raised ERROR only above a 60 MHz residual. With the
+       top band at 3.64 GHz and FCW 30.67 a 40.4 MHz residual passed, the
+       acquisition bank could not reach it, and the sequencer hung.
+     - major
+     - ERROR when the search ends on code 0 or 31 still pointing outward,
+       or when the residual exceeds the acquisition headroom on its side.
+       ACQUIRE times out after 10 us.
+     - Pending: row logic_bench (band search and sequencer are not built
+       yet).
+   * - R8
+     - A FCW step above about 1.3 MHz at the DCO held the phase error above
+       1/4 cycle for more than 4 cycles and dropped the lock flag.
+     - major
+     - The FCW change is fed forward into the tuning word in the cycle in
+       which R_R takes the new FCW.
+     - Pending: row logic_bench (FCW steps while locked).
+   * - R9
+     - The CPU budget counted one run, while the loop bench repeats the
+       block decks, mismatch and faults add runs, and a free-running TDC
+       line held the time step near 1 to 3 ps.
+     - blocker
+     - One edge pair per reference cycle in the TDC, short block decks
+       inside the loop bench, long sweeps as make targets, and a CI budget
+       of 240 CPU-minutes.
+     - The loop bench prints its CPU time per reference cycle
+       (``loop.cpu_s_per_cycle``), and ``.ci/run`` prints its own duration.
+   * - R10
+     - A single-ended reference buffer on a 1 V pp sine moved its edge by
+       53 ps pp under the 10 MHz ripple, which alone took the supply jitter
+       to 6.8 ps pp against 3 ps.
+     - major
+     - The reference buffer slices the crystal sine against its own mean,
+       and the pushing deck measures ref_buffer, ckv_buffer and TDC against
+       VDD.
+     - The ref_buffer bench (row fref_push). Row supply_jitter is pending
+       until the model exists.
+   * - R11
+     - Thirty-two samples span 31 intervals, so the step rule allowed a range
+       of 282 ps at ff against 290 ps.
+     - major
+     - Forty stages (39 intervals) with a typical step near 12.5 ps.
+     - ``tdc.step_ps`` and ``tdc.range_ps`` at every corner, plain and with
+       8 mismatch samples.

@@ -1,0 +1,44 @@
+"""Lock transient plot"""
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+T_V_PS = 1e12 / 3.6e9
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: lock_transient.py SIGNOFF_OUT PNG")
+    source = Path(sys.argv[1]) / "spec" / "loop" / "tt" / "loop_cycles.csv"
+    if not source.is_file():
+        sys.exit(f"lock_transient: no {source}; run 'make loop' first")
+    with open(source) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        sys.exit(f"lock_transient: {source} has no cycles")
+    cycle = [int(row["cycle"]) for row in rows]
+    error = [float(row["phase_error_cycles"]) * T_V_PS for row in rows]
+    track = [int(row["tracking_code"]) for row in rows]
+
+    # Draw phase error over tracking code
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
+    top.step(cycle, error, where="post", color="tab:blue")
+    top.axhline(0, color="grey", linewidth=0.5)
+    top.set_ylabel("phase error (ps)")
+    bottom.step(cycle, track, where="post", color="tab:red")
+    bottom.set_ylabel("tracking code")
+    bottom.set_xlabel("reference cycle")
+    top.set_title("Crevo lock transient, transistor loop at tt (make loop)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(sys.argv[2])
+    print(f"lock_transient: wrote {sys.argv[2]} from {source}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,34 @@
+// DCO gain normaliser
+
+module gain_normaliser (
+  input  logic signed [21:0] tune,
+  input  logic [19:0]        dco_gain,
+  input  logic [13:0]        track_preset,
+  output logic [13:0]        track_word,
+  output logic               at_rail
+);
+
+  localparam logic signed [25:0] WORD_MAX = 26'sd16383;
+
+  logic signed [42:0] product;
+  logic signed [42:0] rounded;
+  logic signed [25:0] offset;
+  logic signed [25:0] sum;
+
+  // Scale to tracking codes and round to 8 fractional bits
+  assign product = tune * $signed({1'b0, dco_gain});
+  assign rounded = product + (43'sd1 <<< 17);
+  assign offset  = 26'(rounded >>> 18);
+
+  // Add the preset and clamp to the bank
+  assign sum = offset + $signed({12'd0, track_preset});
+
+  always_comb begin
+    if (sum < 0)             track_word = '0;
+    else if (sum > WORD_MAX) track_word = '1;
+    else                     track_word = sum[13:0];
+  end
+
+  assign at_rail = track_word == '0 || track_word == '1;
+
+endmodule

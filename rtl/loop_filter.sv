@@ -1,0 +1,83 @@
+// Loop filter
+
+module loop_filter #(
+  parameter int GEAR1_ALPHA_SHIFT = 2,
+  parameter int GEAR1_RHO_SHIFT   = 6,
+  parameter int GEAR2_ALPHA_SHIFT = 5,
+  parameter int GEAR2_RHO_SHIFT   = 12
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               sample_valid,
+  input  logic signed [19:0] phase_error,
+  input  logic [15:0]        gear_cycles,
+  output logic signed [21:0] tune
+);
+
+  // Work with 28 fractional bits to keep every shift exact
+  localparam int FRACTION_GAIN = 12;
+  localparam logic signed [35:0] INTEGRAL_MAX = 36'sh07fffffff;
+  localparam logic signed [35:0] INTEGRAL_MIN = -36'sh080000000;
+  localparam logic signed [35:0] TUNE_MAX     = 36'sh001fffff << 10;
+  localparam logic signed [35:0] TUNE_MIN     = -(36'sh00200000 << 10);
+
+  logic signed [31:0] integral;
+  logic [15:0]        sample_count;
+  logic               gear_two;
+
+  logic signed [35:0] error_wide;
+  logic signed [35:0] proportional_one;
+  logic signed [35:0] proportional_two;
+  logic signed [35:0] integral_one;
+  logic signed [35:0] integral_two;
+  logic               gear_change;
+  logic signed [35:0] integral_sum;
+  logic signed [31:0] integral_next;
+  logic signed [35:0] output_sum;
+
+  // Scale the error for both gears
+  assign error_wide       = 36'(phase_error);
+  assign proportional_one = error_wide <<< (FRACTION_GAIN - GEAR1_ALPHA_SHIFT);
+  assign proportional_two = error_wide <<< (FRACTION_GAIN - GEAR2_ALPHA_SHIFT);
+  assign integral_one     = error_wide <<< (FRACTION_GAIN - GEAR1_RHO_SHIFT);
+  assign integral_two     = error_wide <<< (FRACTION_GAIN - GEAR2_RHO_SHIFT);
+
+  // The gear change moves the difference of the proportional terms into the
+  // integral, so this sample's output equals what gear one would have given.
+  assign gear_change = sample_valid && !gear_two && gear_cycles != 16'd0 && sample_count == gear_cycles;
+
+  always_comb begin
+    if (gear_two)
+      integral_sum = 36'(integral) + integral_two;
+    else if (gear_change)
+      integral_sum = 36'(integral) + integral_one + proportional_one - proportional_two;
+    else
+      integral_sum = 36'(integral) + integral_one;
+
+    if (integral_sum > INTEGRAL_MAX)      integral_next = 32'(INTEGRAL_MAX);
+    else if (integral_sum < INTEGRAL_MIN) integral_next = 32'(INTEGRAL_MIN);
+    else                                  integral_next = 32'(integral_sum);
+  end
+
+  // Add the proportional path and drop to 18 fractional bits
+  always_comb begin
+    output_sum = (gear_two || gear_change ? proportional_two : proportional_one) + 36'(integral_next);
+    if (!sample_valid)              tune = '0;
+    else if (output_sum > TUNE_MAX) tune = 22'(TUNE_MAX >>> 10);
+    else if (output_sum < TUNE_MIN) tune = 22'(TUNE_MIN >>> 10);
+    else                            tune = 22'(output_sum >>> 10);
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      integral     <= '0;
+      sample_count <= '0;
+      gear_two     <= 1'b0;
+    end else if (sample_valid) begin
+      integral <= integral_next;
+      if (sample_count != 16'hffff) sample_count <= sample_count + 16'd1;
+      if (gear_change)              gear_two     <= 1'b1;
+    end
+  end
+
+endmodule

@@ -1,0 +1,40 @@
+* Crevo analog top
+.subckt crevo_analog VDD VSS EN XTAL RSTB CAL
++ CB4 CB3 CB2 CB1 CB0 AB3 AB2 AB1 AB0 TB5 TB4 TB3 TB2 TB1 TB0
++ FREF CKV CKR J4 J3 J2 J1 J0
++ D39 D38 D37 D36 D35 D34 D33 D32 D31 D30 D29 D28 D27 D26 D25 D24 D23 D22 D21 D20 D19 D18 D17 D16 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
++ LOP LON TP TN
+
+* bias and reference
+xbias VDD VSS EN VBP VBN bias
+xref VDD VSS XTAL FREF ref_buffer
+
+* oscillator and tank
+xdco VDD VSS VBP TP TN CB4 CB3 CB2 CB1 CB0 AB3 AB2 AB1 AB0 TB5 TB4 TB3 TB2 TB1 TB0 dco_core
+xcoil TP TN coil
+
+* tank taps
+xckv VDD VSS TP TN CKV ckv_buffer
+xdiv VDD VSS VBN TP TN IP IN QP QN divider
+xlo VDD VSS VBN IP IN LOP LON lo_buffer
+
+* phase detector
+xret VDD VSS FREF CKV CKR CKR2 retime
+xcnt VDD VSS CKV CKR RSTB J4 J3 J2 J1 J0 counter
+xtdc VDD VSS FREF CKR CKR2 CAL
++ D39 D38 D37 D36 D35 D34 D33 D32 D31 D30 D29 D28 D27 D26 D25 D24 D23 D22 D21 D20 D19 D18 D17 D16 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 tdc
+
+* wire loads between blocks
+* CKV runs about 150 um to the retime and counter
+xwckv CKV VSS cparasitic c=15f
+* FREF and CKR each run about 100 um to the TDC and counter
+xwfref FREF VSS cparasitic c=10f
+xwckr CKR VSS cparasitic c=10f
+xwckr2 CKR2 VSS cparasitic c=5f
+* tank to divider and ckv_buffer, about 40 um of wide metal a side
+xwtp TP VSS cparasitic c=4f
+xwtn TN VSS cparasitic c=4f
+* divider I output to lo_buffer
+xwip IP VSS cparasitic c=5f
+xwin IN VSS cparasitic c=5f
+.ends crevo_analog
