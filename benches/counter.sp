@@ -10,14 +10,15 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends counter_bench_inv
 
 .subckt counter_bench_predriver a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn y a vss vss sg13_lv_nmos w=1u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u
+xn y a vss vss sg13_lv_nmos w=2u l=0.13u
 .ends counter_bench_predriver
 
-* stands in for the ckv_buffer output stage, about 25 fF of CKV load with 40 ps edges at ss
+* Stands in for the ckv_buffer output stage. CKV carries about 30 fF of retime and counter
+* inputs, and at ss a weaker driver leaves too short a clock phase for either block.
 .subckt counter_bench_driver a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=8u l=0.13u
-xn y a vss vss sg13_lv_nmos w=4u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w=16u l=0.13u
+xn y a vss vss sg13_lv_nmos w=8u l=0.13u
 .ends counter_bench_driver
 
 vdd vdd 0 {vdd}

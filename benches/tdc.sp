@@ -12,54 +12,54 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 vdd vdd 0 {vdd}
 
-* FREF leads each pair by 220 ps, about the retime clock-to-output that the TDC delays it by, so
-* the interval below is CKR - FREF - 220 ps. It grows by 16.3 ps a pair from -110 ps. Each start
+* FREF leads each pair by 100 ps, about the retime clock-to-output that the TDC delays it by, so
+* the interval below is CKR - FREF - 100 ps. It grows by 16.3 ps a pair from -110 ps. Each start
 * pulse ends 150 ps after its stop edge, so that the next pair can follow 1.45 ns later without
 * overtaking it on the lines.
 vfref fref_src 0 pwl(
-+ 0 0 380.0p 0 405.0p {vdd} 750.0p {vdd} 775.0p 0 1830.0p 0
-+ 1855.0p {vdd} 2200.0p {vdd} 2225.0p 0 3280.0p 0 3305.0p {vdd} 3650.0p {vdd}
-+ 3675.0p 0 4730.0p 0 4755.0p {vdd} 5100.0p {vdd} 5125.0p 0 6180.0p 0
-+ 6205.0p {vdd} 6550.0p {vdd} 6575.0p 0 7630.0p 0 7655.0p {vdd} 8000.0p {vdd}
-+ 8025.0p 0 9080.0p 0 9105.0p {vdd} 9450.0p {vdd} 9475.0p 0 10530.0p 0
-+ 10555.0p {vdd} 10904.1p {vdd} 10929.1p 0 11980.0p 0 12005.0p {vdd} 12370.4p {vdd}
-+ 12395.4p 0 13430.0p 0 13455.0p {vdd} 13836.7p {vdd} 13861.7p 0 14880.0p 0
-+ 14905.0p {vdd} 15303.0p {vdd} 15328.0p 0 16330.0p 0 16355.0p {vdd} 16769.3p {vdd}
-+ 16794.3p 0 17780.0p 0 17805.0p {vdd} 18235.6p {vdd} 18260.6p 0 19230.0p 0
-+ 19255.0p {vdd} 19701.9p {vdd} 19726.9p 0 20680.0p 0 20705.0p {vdd} 21168.2p {vdd}
-+ 21193.2p 0 22130.0p 0 22155.0p {vdd} 22634.5p {vdd} 22659.5p 0 23580.0p 0
-+ 23605.0p {vdd} 24100.8p {vdd} 24125.8p 0 25030.0p 0 25055.0p {vdd} 25567.1p {vdd}
-+ 25592.1p 0 26480.0p 0 26505.0p {vdd} 27033.4p {vdd} 27058.4p 0 27930.0p 0
-+ 27955.0p {vdd} 28499.7p {vdd} 28524.7p 0 29380.0p 0 29405.0p {vdd} 29966.0p {vdd}
-+ 29991.0p 0 30830.0p 0 30855.0p {vdd} 31432.3p {vdd} 31457.3p 0 32280.0p 0
-+ 32305.0p {vdd} 32898.6p {vdd} 32923.6p 0 33730.0p 0 33755.0p {vdd} 34364.9p {vdd}
-+ 34389.9p 0 35180.0p 0 35205.0p {vdd} 35831.2p {vdd} 35856.2p 0 36630.0p 0
-+ 36655.0p {vdd} 37297.5p {vdd} 37322.5p 0 38080.0p 0 38105.0p {vdd} 38763.8p {vdd}
-+ 38788.8p 0 39530.0p 0 39555.0p {vdd} 40230.1p {vdd} 40255.1p 0 40980.0p 0
-+ 41005.0p {vdd} 41696.4p {vdd} 41721.4p 0 42430.0p 0 42455.0p {vdd} 43162.7p {vdd}
-+ 43187.7p 0 43880.0p 0 43905.0p {vdd} 44629.0p {vdd} 44654.0p 0 45330.0p 0
-+ 45355.0p {vdd} 46095.3p {vdd} 46120.3p 0 46780.0p 0 46805.0p {vdd} 47561.6p {vdd}
-+ 47586.6p 0 48230.0p 0 48255.0p {vdd} 49027.9p {vdd} 49052.9p 0 49680.0p 0
-+ 49705.0p {vdd} 50494.2p {vdd} 50519.2p 0 51130.0p 0 51155.0p {vdd} 51960.5p {vdd}
-+ 51985.5p 0 52580.0p 0 52605.0p {vdd} 53426.8p {vdd} 53451.8p 0 54030.0p 0
-+ 54055.0p {vdd} 54893.1p {vdd} 54918.1p 0 55480.0p 0 55505.0p {vdd} 56359.4p {vdd}
-+ 56384.4p 0 56930.0p 0 56955.0p {vdd} 57825.7p {vdd} 57850.7p 0 58380.0p 0
-+ 58405.0p {vdd} 59292.0p {vdd} 59317.0p 0 59830.0p 0 59855.0p {vdd} 60758.3p {vdd}
-+ 60783.3p 0 61280.0p 0 61305.0p {vdd} 62224.6p {vdd} 62249.6p 0 62730.0p 0
-+ 62755.0p {vdd} 63690.9p {vdd} 63715.9p 0 64180.0p 0 64205.0p {vdd} 65157.2p {vdd}
-+ 65182.2p 0 65630.0p 0 65655.0p {vdd} 66623.5p {vdd} 66648.5p 0 67080.0p 0
-+ 67105.0p {vdd} 68089.8p {vdd} 68114.8p 0 68530.0p 0 68555.0p {vdd} 69556.1p {vdd}
-+ 69581.1p 0 69980.0p 0 70005.0p {vdd} 71022.4p {vdd} 71047.4p 0 71430.0p 0
-+ 71455.0p {vdd} 72488.7p {vdd} 72513.7p 0 72880.0p 0 72905.0p {vdd} 73955.0p {vdd}
-+ 73980.0p 0 74330.0p 0 74355.0p {vdd} 75421.3p {vdd} 75446.3p 0 75780.0p 0
-+ 75805.0p {vdd} 76887.6p {vdd} 76912.6p 0 77230.0p 0 77255.0p {vdd} 78353.9p {vdd}
-+ 78378.9p 0 78680.0p 0 78705.0p {vdd} 79820.2p {vdd} 79845.2p 0 80130.0p 0
-+ 80155.0p {vdd} 81286.5p {vdd} 81311.5p 0 81580.0p 0 81605.0p {vdd} 82752.8p {vdd}
-+ 82777.8p 0 83030.0p 0 83055.0p {vdd} 84219.1p {vdd} 84244.1p 0 84480.0p 0
-+ 84505.0p {vdd} 85685.4p {vdd} 85710.4p 0 85930.0p 0 85955.0p {vdd} 87151.7p {vdd}
-+ 87176.7p 0 87380.0p 0 87405.0p {vdd} 88618.0p {vdd} 88643.0p 0 88830.0p 0
-+ 88855.0p {vdd} 90084.3p {vdd} 90109.3p 0 90280.0p 0 90305.0p {vdd} 91550.6p {vdd}
-+ 91575.6p 0 91730.0p 0 91755.0p {vdd} 93016.9p {vdd} 93041.9p 0)
++ 0 0 500.0p 0 525.0p {vdd} 750.0p {vdd} 775.0p 0 1950.0p 0
++ 1975.0p {vdd} 2200.0p {vdd} 2225.0p 0 3400.0p 0 3425.0p {vdd} 3650.0p {vdd}
++ 3675.0p 0 4850.0p 0 4875.0p {vdd} 5100.0p {vdd} 5125.0p 0 6300.0p 0
++ 6325.0p {vdd} 6550.0p {vdd} 6575.0p 0 7750.0p 0 7775.0p {vdd} 8000.0p {vdd}
++ 8025.0p 0 9200.0p 0 9225.0p {vdd} 9450.0p {vdd} 9475.0p 0 10650.0p 0
++ 10675.0p {vdd} 10904.1p {vdd} 10929.1p 0 12100.0p 0 12125.0p {vdd} 12370.4p {vdd}
++ 12395.4p 0 13550.0p 0 13575.0p {vdd} 13836.7p {vdd} 13861.7p 0 15000.0p 0
++ 15025.0p {vdd} 15303.0p {vdd} 15328.0p 0 16450.0p 0 16475.0p {vdd} 16769.3p {vdd}
++ 16794.3p 0 17900.0p 0 17925.0p {vdd} 18235.6p {vdd} 18260.6p 0 19350.0p 0
++ 19375.0p {vdd} 19701.9p {vdd} 19726.9p 0 20800.0p 0 20825.0p {vdd} 21168.2p {vdd}
++ 21193.2p 0 22250.0p 0 22275.0p {vdd} 22634.5p {vdd} 22659.5p 0 23700.0p 0
++ 23725.0p {vdd} 24100.8p {vdd} 24125.8p 0 25150.0p 0 25175.0p {vdd} 25567.1p {vdd}
++ 25592.1p 0 26600.0p 0 26625.0p {vdd} 27033.4p {vdd} 27058.4p 0 28050.0p 0
++ 28075.0p {vdd} 28499.7p {vdd} 28524.7p 0 29500.0p 0 29525.0p {vdd} 29966.0p {vdd}
++ 29991.0p 0 30950.0p 0 30975.0p {vdd} 31432.3p {vdd} 31457.3p 0 32400.0p 0
++ 32425.0p {vdd} 32898.6p {vdd} 32923.6p 0 33850.0p 0 33875.0p {vdd} 34364.9p {vdd}
++ 34389.9p 0 35300.0p 0 35325.0p {vdd} 35831.2p {vdd} 35856.2p 0 36750.0p 0
++ 36775.0p {vdd} 37297.5p {vdd} 37322.5p 0 38200.0p 0 38225.0p {vdd} 38763.8p {vdd}
++ 38788.8p 0 39650.0p 0 39675.0p {vdd} 40230.1p {vdd} 40255.1p 0 41100.0p 0
++ 41125.0p {vdd} 41696.4p {vdd} 41721.4p 0 42550.0p 0 42575.0p {vdd} 43162.7p {vdd}
++ 43187.7p 0 44000.0p 0 44025.0p {vdd} 44629.0p {vdd} 44654.0p 0 45450.0p 0
++ 45475.0p {vdd} 46095.3p {vdd} 46120.3p 0 46900.0p 0 46925.0p {vdd} 47561.6p {vdd}
++ 47586.6p 0 48350.0p 0 48375.0p {vdd} 49027.9p {vdd} 49052.9p 0 49800.0p 0
++ 49825.0p {vdd} 50494.2p {vdd} 50519.2p 0 51250.0p 0 51275.0p {vdd} 51960.5p {vdd}
++ 51985.5p 0 52700.0p 0 52725.0p {vdd} 53426.8p {vdd} 53451.8p 0 54150.0p 0
++ 54175.0p {vdd} 54893.1p {vdd} 54918.1p 0 55600.0p 0 55625.0p {vdd} 56359.4p {vdd}
++ 56384.4p 0 57050.0p 0 57075.0p {vdd} 57825.7p {vdd} 57850.7p 0 58500.0p 0
++ 58525.0p {vdd} 59292.0p {vdd} 59317.0p 0 59950.0p 0 59975.0p {vdd} 60758.3p {vdd}
++ 60783.3p 0 61400.0p 0 61425.0p {vdd} 62224.6p {vdd} 62249.6p 0 62850.0p 0
++ 62875.0p {vdd} 63690.9p {vdd} 63715.9p 0 64300.0p 0 64325.0p {vdd} 65157.2p {vdd}
++ 65182.2p 0 65750.0p 0 65775.0p {vdd} 66623.5p {vdd} 66648.5p 0 67200.0p 0
++ 67225.0p {vdd} 68089.8p {vdd} 68114.8p 0 68650.0p 0 68675.0p {vdd} 69556.1p {vdd}
++ 69581.1p 0 70100.0p 0 70125.0p {vdd} 71022.4p {vdd} 71047.4p 0 71550.0p 0
++ 71575.0p {vdd} 72488.7p {vdd} 72513.7p 0 73000.0p 0 73025.0p {vdd} 73955.0p {vdd}
++ 73980.0p 0 74450.0p 0 74475.0p {vdd} 75421.3p {vdd} 75446.3p 0 75900.0p 0
++ 75925.0p {vdd} 76887.6p {vdd} 76912.6p 0 77350.0p 0 77375.0p {vdd} 78353.9p {vdd}
++ 78378.9p 0 78800.0p 0 78825.0p {vdd} 79820.2p {vdd} 79845.2p 0 80250.0p 0
++ 80275.0p {vdd} 81286.5p {vdd} 81311.5p 0 81700.0p 0 81725.0p {vdd} 82752.8p {vdd}
++ 82777.8p 0 83150.0p 0 83175.0p {vdd} 84219.1p {vdd} 84244.1p 0 84600.0p 0
++ 84625.0p {vdd} 85685.4p {vdd} 85710.4p 0 86050.0p 0 86075.0p {vdd} 87151.7p {vdd}
++ 87176.7p 0 87500.0p 0 87525.0p {vdd} 88618.0p {vdd} 88643.0p 0 88950.0p 0
++ 88975.0p {vdd} 90084.3p {vdd} 90109.3p 0 90400.0p 0 90425.0p {vdd} 91550.6p {vdd}
++ 91575.6p 0 91850.0p 0 91875.0p {vdd} 93016.9p {vdd} 93041.9p 0)
 vckr ckr_src 0 pwl(
 + 0 0 490.0p 0 515.0p {vdd} 790.0p {vdd} 815.0p 0 1956.3p 0
 + 1981.3p {vdd} 2256.3p {vdd} 2281.3p 0 3422.6p 0 3447.6p {vdd} 3722.6p {vdd}

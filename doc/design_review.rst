@@ -119,3 +119,73 @@ sign-off row or bench that now covers the case. A row still listed in
      - Forty stages (39 intervals) with a typical step near 12.5 ps.
      - ``tdc.step_ps`` and ``tdc.range_ps`` at every corner, plain and with
        8 mismatch samples.
+
+Second review
+-------------
+
+A second reading of the plan against the specification gave the cases below.
+Nothing was simulated for them, and none could be yet, because each rests on a
+part that is not built (sequencer, band search, calibrations, C++ model or the
+drawn core). Each holds for the plan as written, so each stands as an item in
+``signoff/pending`` that carries the rule into the part when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Locked at FCW 29.5 and moved to 30.5, both legal. The 120 MHz change
+       exceeds the tracking bank, ACQUIRE moves only the acquisition bank
+       (about 30 MHz each way), it rests at a rail, and the plan raises ERROR
+       instead of relocking.
+     - major
+     - A change past the acquisition bank's headroom goes back to the band
+       search with that bank re-centred and the calibrations repeated.
+     - Pending item fcw_step_beyond_acquisition (logic bench, steps across
+       the whole FCW range both ways).
+   * - S2
+     - Locked at -40 °C, the die warms to 105 °C. A 1 % drift of the 0.8 pF
+       fixed load moves the DCO by about 7 MHz, past the tracking bank's
+       range, and nothing re-centres it.
+     - major
+     - Near a tracking rail the acquisition bank steps one code and the
+       tracking word is offset by its measured equivalent.
+     - Pending item thermal_drift_recentre (model case across the
+       temperature range).
+   * - S3
+     - At FCW exactly 30 the reference phase stays an integer, one TDC code
+       covers a whole step and the DCO runs free inside it, which would give
+       about 2.5 ps rms at the permitted phase noise.
+     - major
+     - Report rj_ps from time-domain model runs at the worst FCW, 30.0
+       included, and add a known start-delay dither if the run misses.
+     - Pending item integer_fcw_dead_zone.
+   * - S4
+     - At FCW 30.084 the TDC sawtooth beats with the 10 MHz supply ripple at
+       80 kHz, inside the loop bandwidth, and adds about 2.1 ps pp.
+     - major
+     - Report dj_pp_ps at the worst FCW, fractions within the bandwidth
+       of 10 MHz included.
+     - Pending item ripple_beat_fcw.
+   * - S5
+     - CKR to CKR2 is a constant interval, so 64 samples of TDC_CAL give one
+       code and the period can be wrong by a whole step (5 % at ss), which
+       puts a 120 kHz sawtooth of about 4 ps rms on the output.
+     - major
+     - Refine the period in TRACK or dither the calibration interval, and
+       check the normalisation at near-integer FCW in the model.
+     - Pending item tdc_cal_quantisation. The loop bench in this round
+       measures the step with a ramp, not with TDC_CAL.
+   * - S6
+     - No bench puts the extracted DCO core back in the loop, so a bank that
+       adds 0.2 pF in layout can drop the top band below 3.68 GHz while
+       every schematic row passes.
+     - major
+     - An analog configuration for dco_core, and every row rerun at ss with
+       the extracted core in the loop.
+     - Pending item dco_layout.

@@ -63,16 +63,11 @@ xn6 z n2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends counter_capture
 
 .subckt counter VDD VSS CKV CKR RSTB J4 J3 J2 J1 J0
-* Invert CKV through three stages. The delay moves each count change to about 100 ps after
-* a rising CKV edge, so the CKR capture, about 210 ps after that edge at tt, lands in the middle
-* of a stable count. A minimum first stage sets the delay, 1u/2u and 2u/4u drive five 2.8 um
-* clock inputs.
-xpk1 ck1 CKV VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xnk1 ck1 CKV VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xpk2 ck2 ck1 VDD VDD sg13_lv_pmos w=2u l=0.13u
-xnk2 ck2 ck1 VSS VSS sg13_lv_nmos w=1u l=0.13u
-xpk ckvb ck2 VDD VDD sg13_lv_pmos w=4u l=0.13u
-xnk ckvb ck2 VSS VSS sg13_lv_nmos w=2u l=0.13u
+* Invert CKV, 2u/4u for five clock inputs of about 2.8 um each. The count then changes about
+* 75 ps after a falling CKV edge at tt, and the CKR capture about 110 ps after the next rising
+* edge lands in the middle of a stable count.
+xpk ckvb CKV VDD VDD sg13_lv_pmos w=4u l=0.13u
+xnk ckvb CKV VSS VSS sg13_lv_nmos w=2u l=0.13u
 xck ckvb VSS cparasitic c=4f
 
 * invert RSTB, 0.3u/0.6u for three small reset gates

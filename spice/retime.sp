@@ -3,8 +3,9 @@
 * regenerate, so an input that lands on the CKV edge only delays CKR. A TSPC flop holds a
 * half-discharged node for a whole phase instead and sends runt pulses to the counter and the TDC.
 * Clocked inverters rather than pass gates take the inputs, so the flop does not depend on the
-* strength of the FREF driver.
-.subckt retime_flop d ckv ckvb q qi vdd vss
+* strength of the FREF driver, and the slave drives CKR through one inverter to keep the
+* clock-to-output well under half a DCO period.
+.subckt retime_flop d ckv ckvb q vdd vss
 * master input, clocked inverter open while CKV is low, 0.8u/1.6u stacks
 xpm1 m1 d vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 xpm2 m ckv m1 vdd sg13_lv_pmos w=1.6u l=0.13u
@@ -21,26 +22,22 @@ xpk2 m ckvb k1 vdd sg13_lv_pmos w=0.8u l=0.13u
 xnk2 m ckv k2 vss sg13_lv_nmos w=0.4u l=0.13u
 xnk1 k2 mb vss vss sg13_lv_nmos w=0.4u l=0.13u
 
-* slave input, clocked inverter open while CKV is high, 0.6u/1.2u stacks into a light node
+* Slave input, clocked inverter open while CKV is high. The 1.5u NMOS stack switches on with
+* CKV itself and sets the rising CKR edge, so it is made strong. The PMOS side waits for the
+* local inverted clock and only sets the falling edge, 1.2u.
 xps1 s1 mb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xps2 sl ckvb s1 vdd sg13_lv_pmos w=1.2u l=0.13u
-xns2 sl ckv s2 vss sg13_lv_nmos w=0.6u l=0.13u
-xns1 s2 mb vss vss sg13_lv_nmos w=0.6u l=0.13u
-* slave inverter 0.5u/1u feeds the keeper and the output buffer
-xpa2 qi sl vdd vdd sg13_lv_pmos w=1u l=0.13u
-xna2 qi sl vss vss sg13_lv_nmos w=0.5u l=0.13u
-* keeper closed while CKV is low, 0.3u/0.6u stacks for the same reason
-xpl1 l1 qi vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xns2 sl ckv s2 vss sg13_lv_nmos w=1.5u l=0.13u
+xns1 s2 mb vss vss sg13_lv_nmos w=1.5u l=0.13u
+* output inverter 2u/4u drives about 25 fF of capture clocks, TDC select and flop inputs
+xpo q sl vdd vdd sg13_lv_pmos w=4u l=0.13u
+xno q sl vss vss sg13_lv_nmos w=2u l=0.13u
+xcq q vss cparasitic c=3f
+* keeper closed while CKV is low, 0.3u/0.6u stacks
+xpl1 l1 q vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xpl2 sl ckv l1 vdd sg13_lv_pmos w=0.6u l=0.13u
 xnl2 sl ckvb l2 vss sg13_lv_nmos w=0.3u l=0.13u
-xnl1 l2 qi vss vss sg13_lv_nmos w=0.3u l=0.13u
-
-* buffer pair with a fanout of three per stage into about 25 fF of capture clocks, TDC select and flop inputs
-xpo1 qn qi vdd vdd sg13_lv_pmos w=3u l=0.13u
-xno1 qn qi vss vss sg13_lv_nmos w=1.5u l=0.13u
-xpo2 q qn vdd vdd sg13_lv_pmos w=8u l=0.13u
-xno2 q qn vss vss sg13_lv_nmos w=4u l=0.13u
-xcq q vss cparasitic c=3f
+xnl1 l2 q vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends retime_flop
 
 .subckt retime VDD VSS FREF CKV CKR CKR2
@@ -48,14 +45,11 @@ xcq q vss cparasitic c=3f
 xpc ckvb CKV VDD VDD sg13_lv_pmos w=4u l=0.13u
 xnc ckvb CKV VSS VSS sg13_lv_nmos w=2u l=0.13u
 
-* The second flop samples the first one ahead of its output buffer. CKR itself comes too late
-* for the second master to settle, which would make CKR2 - CKR longer than one DCO period.
-xckr FREF CKV ckvb CKR early VDD VSS retime_flop
-xckr2 early CKV ckvb CKR2 late VDD VSS retime_flop
+xckr FREF CKV ckvb CKR VDD VSS retime_flop
+xckr2 CKR CKV ckvb CKR2 VDD VSS retime_flop
 
-* Load the second flop like the first so that CKR2 - CKR is one DCO period. CKR carries the
-* counter capture clocks and CKR2 does not, which the second flop's later data already offsets.
-* dummy master input on the unused internal output
-xpd dummy late VDD VDD sg13_lv_pmos w=1.6u l=0.13u
-xnd dummy late VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+* Load CKR2 like CKR, which also drives the second flop and the five counter capture clocks,
+* so that CKR2 - CKR is one DCO period. Dummy gates of 8.4 um in all.
+xpl load CKR2 VDD VDD sg13_lv_pmos w=5.6u l=0.13u
+xnl load CKR2 VSS VSS sg13_lv_nmos w=2.8u l=0.13u
 .ends retime

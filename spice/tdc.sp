@@ -63,8 +63,8 @@ xcf po vss cparasitic c=0.25f
 xpc calb CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xnc calb CAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* Delay FREF by eight minimum inverters, about 215 ps at tt, to match the retime
-* clock-to-output (212 ps at tt), so that CAL = 0 reads FREF against the CKV edge itself.
+* Delay FREF by four minimum inverters, about 105 ps at tt, to match the retime
+* clock-to-output (91 ps at tt), so that CAL = 0 reads FREF against the CKV edge itself.
 xpd1 fd1 FREF VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xnd1 fd1 FREF VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xpd2 fd2 fd1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -73,19 +73,11 @@ xpd3 fd3 fd2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xnd3 fd3 fd2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xpd4 fd4 fd3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xnd4 fd4 fd3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xpd5 fd5 fd4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xnd5 fd5 fd4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xpd6 fd6 fd5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xnd6 fd6 fd5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xpd7 fd7 fd6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xnd7 fd7 fd6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xpd8 fd8 fd7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xnd8 fd8 fd7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * Select the edges with pass-gate muxes that are equal in both lines, 0.4u gates
 * (CAL = 0: FREF starts and CKR stops, CAL = 1: CKR starts and CKR2 stops).
-xnas ms calb fd8 VSS sg13_lv_nmos w=0.4u l=0.13u
-xpas ms CAL fd8 VDD sg13_lv_pmos w=0.4u l=0.13u
+xnas ms calb fd4 VSS sg13_lv_nmos w=0.4u l=0.13u
+xpas ms CAL fd4 VDD sg13_lv_pmos w=0.4u l=0.13u
 xnbs ms CAL CKR VSS sg13_lv_nmos w=0.4u l=0.13u
 xpbs ms calb CKR VDD sg13_lv_pmos w=0.4u l=0.13u
 xnap mp calb CKR VSS sg13_lv_nmos w=0.4u l=0.13u
