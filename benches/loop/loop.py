@@ -125,6 +125,14 @@ def code_sources(coarse, acq, track):
     return "\n".join(lines)
 
 
+def code_levels(vdd, coarse, acq, track):
+    """An .ic line that holds every bank input at its code's level."""
+    levels = []
+    for prefix, value, width in (("cb", coarse, 5), ("ab", acq, 4), ("tb", track, 6)):
+        levels += [f"v({prefix}{index})={vdd if level else 0}" for index, level in zip(range(width - 1, -1, -1), bits(value, width))]
+    return ".ic " + " ".join(levels)
+
+
 class Presets:
     """DCO codes and gains at this corner, from short decks of the DCO with its loop loads."""
 
@@ -291,7 +299,8 @@ def main():
         "TRACK0": TRACK_MID, "ACQ0": presets.acq, "SHARP": CKV_SHARPNESS}
     settle_run = Run(fill(HERE / "settle.sp", values), settle_dir, "settle")
     say(f"check run: every block in transistors, {CHECK_CYCLES} reference cycles from tracking code {locked_track:.2f}")
-    values = deck_values(env, CHECK_RESET, CHECK_CYCLES) | {"ANALOG": ROOT / "spice" / "crevo_analog.sp"}
+    values = deck_values(env, CHECK_RESET, CHECK_CYCLES) | {
+        "ANALOG": ROOT / "spice" / "crevo_analog.sp", "IC_CODES": code_levels(vdd, presets.coarse, presets.acq, round(locked_track))}
     check_run = Run(fill(HERE / "loop.sp", values), check_dir, "loop")
 
     _, cpu_settle = settle_run.finish()

@@ -114,6 +114,12 @@ xdrvtb0 tb0 tb0_a vdd 0 sg13g2_buf_1
 * start the tank near its common mode with a small kick
 .ic v(tp)=0.5 v(tn)=0.4
 
+* Hold the bank inputs at their preset levels through the operating point. The
+* logic's bridges give half a supply until their first event, and a coarse
+* switch left half on at time zero takes about 60 ns to settle through its
+* bias resistor, which would still be pulling the DCO during the run.
+@IC_CODES@
+
 .control
 save v(fref) v(ckv) v(ckr) v(j4) v(j3) v(j2) v(j1) v(j0) v(locked) i(vsupply) v(pe11) v(pe10) v(pe9) v(pe8) v(pe7) v(pe6) v(pe5) v(pe4) v(pe3) v(pe2) v(pe1) v(pe0) v(tb5) v(tb4) v(tb3) v(tb2) v(tb1) v(tb0)
 tran @STEP@ @STOP@

@@ -84,7 +84,7 @@ abridge_ck [ckv ckr rstb fref rst_n d39 d38 d37 d36 d35 d34 d33 d32 d31 d30 d29 
 .model flip d_inverter rise_delay=1p fall_delay=1p
 ackvb ckv_l ckvb_l flip
 arst rstb_l clear_l flip
-.model johnson d_dff clk_delay=30p set_delay=30p reset_delay=30p ic=0
+.model johnson d_dff clk_delay=30p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p ic=0
 ac0 c4n_l ckvb_l null clear_l c0_l c0n_l johnson
 ac1 c0_l ckvb_l null clear_l c1_l c1n_l johnson
 ac2 c1_l ckvb_l null clear_l c2_l c2n_l johnson

@@ -32,6 +32,26 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Control-language measures.** `meas` would not take `v(ip,in)` or vector names in `from=`. The differences are built with `let`, and times are passed as `$&name`.
 
+## TDC, retime and counter
+
+**Two-inverter vernier stages too slow.** Stages of two inverters (about 70 ps each) made the stop line too slow to finish before the falling FREF edge. Every stage is now one inverter, so the edges alternate, and even stages use rising-edge flops while odd stages use falling-edge flops.
+
+**Start pulses caught by the next stop.** In the bench's train of edge pairs the next stop edge caught the previous start pulse on the slow line, and the codes stuck near 30. Each start pulse now ends 150 ps after its stop edge, and pairs are 1.45 ns apart.
+
+**Zero interval read as four codes.** The TDC flops accept a start edge up to about 45 ps after the stop edge, so CAL = 1 read 4 codes off. Two inverters in the start line after the select mux move the zero back.
+
+**Step spread wider than the gate-delay spread.** The ss to ff step ratio is about 2.4, which leaves a narrow window for the typical step. The fast line was trimmed to 0.72 um by 1.44 um, which leaves 5.6 % of margin at ss and 6.9 % at ff.
+
+**Counter outputs late at ss.** The TSPC outputs did not settle within a CKV phase at ss. The output stacks were strengthened to 1 um with 1.2 um pull-ups.
+
+**Capture on the next count.** A buffer on CKR moved the capture onto the next count change. The capture flops are clocked from CKR directly.
+
+**TSPC retime flop.** When FREF landed on the CKV edge, a TSPC retime flop held a half-discharged node for a whole phase, sent runt pulses to the counter and TDC, and its clock-to-output ran from 67 to 211 ps. A sense-amplifier flop tried next was too slow to precharge at ss. The retime flop is a static master-slave flop of clocked inverters, with keepers as strong as the inputs.
+
+**Late CKR2.** The second retime flop first sampled CKR too late (283 ps after it). CKR now comes from the slave through a single inverter, and CKR2 carries a dummy load equal to CKR's.
+
+**Retime and counter at ss, still open.** At ss the local CKV inverter's skew and the slow CKV edges push the retime clock-to-output to 161 to 173 ps, the CKR2 flop misses its set-up and the counter bench counts 4 errors at 3.68 GHz. A CKVB output from the ckv_buffer or a faster flop is needed. This is listed in `signoff/pending`.
+
 ## Logic and co-simulation
 
 **Keyword names.** `small` and `large` are SystemVerilog strength keywords and broke the parse. They were renamed.
@@ -51,3 +71,9 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 **Preset frequency taken before the bias settled.** The first short DCO decks measured the frequency 2 to 5 ns after the kick, while the tail node was still moving, and read 6 MHz below the frequency at 40 ns. The DCO in the loop also starts 10 ns late, as the bias comes up. The preset decks now measure between DCO cycles 36 and 56, and the correction check takes its "before" frequency over the two reference cycles ahead of the first correction.
 
 **Kit flops as a counter at 3.6 GHz.** A first loop run used kit D flip-flops as a stand-in counter while the TSPC counter was being designed. They miscounted on every capture at 3.6 GHz, so the phase error jumped by whole cycles and saturated. The TSPC counter of the architecture replaced them.
+
+**XSPICE flip-flops late by 1 ns.** The behavioural counter of the settling run was built from XSPICE `d_dff` models with a 30 ps clock delay, but their output rise and fall delays default to 1 ns. At 3.6 GHz the Johnson counter then advanced once every four DCO cycles, so the captured count jumped by 6 to 8 each reference cycle and the phase error saturated. The model now sets every delay explicitly.
+
+**Bank inputs at half supply at time zero.** The logic's dac bridges give half a supply until their first event, so the operating point of the check run had every bank switch half on. The coarse switches' bias then settled for about 60 ns through their 20 kOhm resistors, the DCO crept up by several MHz during the run, and the tracking bank sat on its rail. The check deck now holds the bank inputs at their preset levels through the operating point.
+
+**Retime flop missed in one loop run.** One loop run took an intermediate retime flop with a two-inverter output buffer, and CKR came 400 to 550 ps after FREF. The run was repeated with the finished flop.
