@@ -21,6 +21,8 @@ LOCK_COUNT = 8
 STEPS_PER_DCO_CYCLE = 40
 PHE_LSB = 1.0 / 1024
 CKV_SHARPNESS = 3.0
+# shortest retime clock-to-output, so the CKV edge that launched a CKR edge is found
+RETIME_MIN_DELAY = 40e-12
 
 # Settling run: behavioural DCO and counter, started near lock with a phase error
 SETTLE_RESET = 4
@@ -144,7 +146,7 @@ class Presets:
         deck = fill(HERE / "dco_point.sp", {
             "HEADER": self.env["SIGNOFF_HEADER"], "NETLIST": self.env["SIGNOFF_NETLIST"], "STDCELLS": stdcells(),
             "CODES": code_sources(coarse, acq, track),
-            "STEP": f"{period / STEPS_PER_DCO_CYCLE:.4g}", "STOP": f"{58 * period:.4g}", "FIRST": 36, "LAST": 56})
+            "STEP": f"{period / STEPS_PER_DCO_CYCLE:.4g}", "STOP": f"{70 * period:.4g}", "FIRST": 30, "LAST": 50})
         text, cpu = ngspice(deck, self.folder, f"dco_cb{coarse}_ab{acq}_tb{track}")
         self.cpu += cpu
         return figure(text, "f_ghz") * 1e9
@@ -237,12 +239,13 @@ def analyse(path, vdd, reset, offset, count=True):
         raise BenchError(f"only {len(fref_rise)} FREF edges in {path.name}")
     result = {}
 
-    # Compare each capture with the CKV falling edges since the one before
+    # Compare each capture with the CKV falling edges before its launching edge
     if count:
         captures = ckr_rise[(ckr_rise > fref_rise[1]) & (ckr_rise < t[-1] - 2e-9)]
         counts = [lw.johnson_count([lw.sample(t, w[f"j{bit}"], [edge + 1e-9])[0] > half for bit in range(4, -1, -1)])
                   for edge in captures]
-        result["count_errors"] = lw.count_errors(ckv_fall, captures, counts)
+        launches = lw.launching_edges(ckv_rise, captures, RETIME_MIN_DELAY)
+        result["count_errors"] = lw.count_errors(ckv_fall, launches, counts)
         result["captures"] = len(captures)
 
     # Sample the logic outputs just before each falling FREF edge

@@ -63,18 +63,28 @@ def johnson_count(bits):
     return JOHNSON.get(word)
 
 
-def count_errors(ckv_fall, ckr_rise, counts):
-    """Captures whose count increment differs from the CKV falling edges between them.
+def launching_edges(ckv_rise, ckr_rise, min_delay):
+    """The rising CKV edge that launched each CKR edge: the last one at least min_delay before it."""
+    index = np.searchsorted(ckv_rise, np.asarray(ckr_rise) - min_delay, side="right") - 1
+    if np.any(index < 0):
+        raise WaveError("a CKR edge comes before any CKV edge that could launch it")
+    return ckv_rise[index]
 
-    counts[k] is the decoded capture at ckr_rise[k] (None for an illegal word,
-    which counts as an error). The first capture has no predecessor, so it is
-    only checked for legality.
+
+def count_errors(ckv_fall, launches, counts):
+    """Captures whose count increment differs from the CKV falling edges between their launching edges.
+
+    The counter moves on falling CKV edges, so the count captured at a CKR
+    edge is the number of falling edges before the rising edge that launched
+    it. counts[k] is the decoded capture (None for an illegal word, which
+    counts as an error). The first capture has no predecessor, so it is only
+    checked for legality.
     """
-    if len(counts) != len(ckr_rise) or len(ckr_rise) < 2:
+    if len(counts) != len(launches) or len(launches) < 2:
         raise WaveError("need at least two captures, each with its count")
     errors = int(counts[0] is None)
-    for k in range(1, len(ckr_rise)):
-        edges = np.count_nonzero((ckv_fall > ckr_rise[k - 1]) & (ckv_fall <= ckr_rise[k]))
+    for k in range(1, len(launches)):
+        edges = np.count_nonzero((ckv_fall > launches[k - 1]) & (ckv_fall < launches[k]))
         if counts[k] is None or counts[k - 1] is None:
             errors += counts[k] is None
             continue

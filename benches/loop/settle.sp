@@ -84,17 +84,20 @@ abridge_ck [ckv ckr rstb fref rst_n d39 d38 d37 d36 d35 d34 d33 d32 d31 d30 d29 
 .model flip d_inverter rise_delay=1p fall_delay=1p
 ackvb ckv_l ckvb_l flip
 arst rstb_l clear_l flip
-.model johnson d_dff clk_delay=30p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p ic=0
+* The count flops take the TSPC counter's clock-to-output at tt, about 120 ps from
+* the falling CKV edge, so that the capture race on CKR is the transistor one.
+.model johnson d_dff clk_delay=120p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p ic=0
+.model capture d_dff clk_delay=30p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p ic=0
 ac0 c4n_l ckvb_l null clear_l c0_l c0n_l johnson
 ac1 c0_l ckvb_l null clear_l c1_l c1n_l johnson
 ac2 c1_l ckvb_l null clear_l c2_l c2n_l johnson
 ac3 c2_l ckvb_l null clear_l c3_l c3n_l johnson
 ac4 c3_l ckvb_l null clear_l c4_l c4n_l johnson
-ak0 c0_l ckr_l null null j0_l j0n_l johnson
-ak1 c1_l ckr_l null null j1_l j1n_l johnson
-ak2 c2_l ckr_l null null j2_l j2n_l johnson
-ak3 c3_l ckr_l null null j3_l j3n_l johnson
-ak4 c4_l ckr_l null null j4_l j4n_l johnson
+ak0 c0_l ckr_l null null j0_l j0n_l capture
+ak1 c1_l ckr_l null null j1_l j1n_l capture
+ak2 c2_l ckr_l null null j2_l j2n_l capture
+ak3 c3_l ckr_l null null j3_l j3n_l capture
+ak4 c4_l ckr_l null null j4_l j4n_l capture
 
 * logic
 acore [fref_l rst_n_l j4_l j3_l j2_l j1_l j0_l d39_l d38_l d37_l d36_l d35_l d34_l d33_l d32_l d31_l d30_l d29_l d28_l d27_l d26_l d25_l d24_l d23_l d22_l d21_l d20_l d19_l d18_l d17_l d16_l d15_l d14_l d13_l d12_l d11_l d10_l d9_l d8_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l]

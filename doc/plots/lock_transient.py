@@ -34,7 +34,7 @@ def main():
     bottom.step(cycle, track, where="post", color="tab:red")
     bottom.set_ylabel("tracking code")
     bottom.set_xlabel("reference cycle")
-    top.set_title("Crevo lock transient, transistor loop at tt (make loop)", fontsize=10)
+    top.set_title("Crevo lock transient at tt, settling run of the loop bench", fontsize=10)
     figure.tight_layout()
     figure.savefig(sys.argv[2])
     print(f"lock_transient: wrote {sys.argv[2]} from {source}")

@@ -40,19 +40,38 @@ def test_johnson_count_decodes_every_state_and_refuses_others():
     assert lw.johnson_count([0, 1, 0, 1, 0]) is None
 
 
+def test_launching_edges_take_the_last_rising_edge_far_enough_before_ckr():
+    ckv_rise = np.arange(0, 20) * 1.0
+    assert np.allclose(lw.launching_edges(ckv_rise, [5.3, 7.05], 0.1), [5.0, 6.0])
+    with pytest.raises(lw.WaveError):
+        lw.launching_edges(ckv_rise, [0.05], 0.1)
+
+
 def test_count_errors_zero_for_a_right_count_and_one_per_wrong_capture():
-    ckv_fall = np.arange(1, 400) * 1.0
-    ckr = np.array([10.5, 40.5, 71.5, 101.5])
-    right = [(int(t) % 10) for t in ckr]
-    assert lw.count_errors(ckv_fall, ckr, right) == 0
+    ckv_fall = np.arange(0, 400) * 1.0 + 0.5
+    launches = np.array([10.0, 40.0, 71.0, 101.0])
+    right = [int(np.count_nonzero(ckv_fall < edge)) % 10 for edge in launches]
+    assert lw.count_errors(ckv_fall, launches, right) == 0
     wrong = list(right)
     wrong[2] = (wrong[2] + 1) % 10
     # one wrong capture spoils the increments on both of its sides
-    assert lw.count_errors(ckv_fall, ckr, wrong) == 2
-    assert lw.count_errors(ckv_fall, ckr, [right[0], None, right[2], right[3]]) == 1
+    assert lw.count_errors(ckv_fall, launches, wrong) == 2
+    assert lw.count_errors(ckv_fall, launches, [right[0], None, right[2], right[3]]) == 1
 
 
-def test_count_errors_refuses_a_short_or_unequal_record():
+def test_count_errors_catch_a_capture_after_the_next_falling_edge():
+    ckv_rise = np.arange(0, 100) * 1.0
+    ckv_fall = ckv_rise + 0.5
+    ckr = np.array([10.3, 40.3, 70.3])
+    launches = lw.launching_edges(ckv_rise, ckr, 0.1)
+    right = [int(np.count_nonzero(ckv_fall < edge)) % 10 for edge in launches]
+    assert lw.count_errors(ckv_fall, launches, right) == 0
+    # a count that already took the falling edge after its launching edge
+    late = [right[0], (right[1] + 1) % 10, right[2]]
+    assert lw.count_errors(ckv_fall, launches, late) == 2
+
+
+def test_count_errors_refuse_a_short_or_unequal_record():
     with pytest.raises(lw.WaveError):
         lw.count_errors(np.arange(10.0), np.array([1.5]), [1])
     with pytest.raises(lw.WaveError):

@@ -17,11 +17,28 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads) at the typical corner (tt, 1.2 V, 27 °C), from the run named beside it. Nothing here is from an extracted layout or from the C++ model, which is not built yet. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from the run of `make test` named beside it, over the corners named there (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners the worst one is given, as `signoff run` reports it. Nothing here is from an extracted layout or from the C++ model, which is not built yet. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-@RESULTS@
+| DCO lowest frequency, lowest band with all fine capacitance on | 3.327 GHz (worst, ff) | at most 3.52 GHz | `signoff run`, bench dco, tt ss ff |
+| DCO highest frequency, highest band with all fine capacitance off | 3.956 GHz (worst, ss) | at least 3.68 GHz | same |
+| Smallest overlap of adjacent coarse bands | 32.9 MHz (worst, ss) | at least 1 MHz | same |
+| Start-up margin, core Gm over tank loss | 1.81 (worst, ss) | at least 1.5 | same |
+| DCO core power at 3.6 GHz | 4.60 mW (tt) | at most 6 mW | same |
+| TDC step | 18.87 ps (worst, ss) | at most 20 ps | `signoff run`, bench tdc, tt ss ff |
+| TDC range | 310 ps (worst, ff) | at least 290 ps | same |
+| TDC step and range, 8 mismatch samples | 12.87 ps and 456.7 ps (worst, tt) | as above | same, 8 seeded samples at tt |
+| Counter errors at 3.68 GHz | 0 at tt and ff, 4 at ss (not met) | 0 | `signoff run`, bench counter |
+| Divider toggling at half of 3.68 GHz | at every corner | required | `signoff run`, bench divider |
+| Reference buffer delay against VDD | -7.8 to 53.6 ps/V | within 100 ps/V | `signoff run`, bench ref_buffer |
+| LO buffer delay against VDD | -12.3 to -2.2 ps/V | within 15 ps/V | `signoff run`, bench lo_buffer |
+| Lock flag at the end of the run | @LOCKED@ | 1 | `signoff run`, bench loop at tt, settling run |
+| RMS phase error over the last 10 reference cycles | @RESIDUAL@ | at most 20 ps | same, settling run |
+| Captures that differ from the CKV edges counted in the waveform | @COUNT@ | 0 | same, check run |
+| Sign of the first DCO correction | @SIGN@ | 1 | same, check run |
+| Supply power of every transistor block, loop running | @POWER@ | at most 90 mW | same, check run |
+| CPU time a reference cycle, every block in transistors | @CPU@ | no limit | same, check run |
 
 The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about @CPU_CYCLE@ s of CPU a reference cycle, so 48 cycles would take well over the 30 minutes allowed at a corner. The settling run keeps the reference buffer, retime flop and TDC in transistors, with the DCO, CML divider and counter behavioural and fitted at the corner from the short DCO decks. The check run puts every analog block in transistors for ten reference cycles, started at the tracking code that the fit gives for lock. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run.
 
@@ -37,7 +54,7 @@ Each of these two commands does its own set-up on a fresh machine (Debian and Py
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the loop bench at tt (`signoff sim signoff/crevo.toml loop --corner tt`) and prints its figures, in about 30 minutes |
+| `make loop` | Runs the loop bench at tt (`signoff sim signoff/crevo.toml loop --corner tt`) and prints its figures, in about 25 minutes on two cores |
 | `make test` | Builds the logic, runs the unit tests and the behavioural loop test, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
 Other targets are `make unit`, `make logic`, `make signoff` and `make plots`.

@@ -68,7 +68,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **The whole transistor loop is too slow for one run.** With every block in transistors the LC tank and the CKV edges hold ngspice near 150 time points a DCO cycle, and about 1000 PSP devices cost 108 s of CPU a reference cycle. Forty-eight cycles would take about 90 minutes at a corner. The loop bench therefore uses the two-run form of the specification: a settling run with a behavioural DCO, counter and divider fitted at the corner around the transistor reference buffer, retime and TDC, and a short check run with every block in transistors started at the settled codes.
 
-**Preset frequency taken before the bias settled.** The first short DCO decks measured the frequency 2 to 5 ns after the kick, while the tail node was still moving, and read 6 MHz below the frequency at 40 ns. The DCO in the loop also starts 10 ns late, as the bias comes up. The preset decks now measure between DCO cycles 36 and 56, and the correction check takes its "before" frequency over the two reference cycles ahead of the first correction.
+**Preset frequency taken before the bias settled.** The first short DCO decks measured the frequency 2 to 5 ns after the kick, while the tail node was still moving, and read 6 MHz below the frequency at 40 ns. The DCO in the loop also starts 10 ns late, as the bias comes up. The preset decks now measure between DCO cycles 30 and 50 of a 70-cycle run, which also leaves the lowest bands at ss enough edges, and the correction check takes its "before" frequency over the two reference cycles ahead of the first correction.
 
 **Kit flops as a counter at 3.6 GHz.** A first loop run used kit D flip-flops as a stand-in counter while the TSPC counter was being designed. They miscounted on every capture at 3.6 GHz, so the phase error jumped by whole cycles and saturated. The TSPC counter of the architecture replaced them.
 
@@ -77,3 +77,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 **Bank inputs at half supply at time zero.** The logic's dac bridges give half a supply until their first event, so the operating point of the check run had every bank switch half on. The coarse switches' bias then settled for about 60 ns through their 20 kOhm resistors, the DCO crept up by several MHz during the run, and the tracking bank sat on its rail. The check deck now holds the bank inputs at their preset levels through the operating point.
 
 **Retime flop missed in one loop run.** One loop run took an intermediate retime flop with a two-inverter output buffer, and CKR came 400 to 550 ps after FREF. The run was repeated with the finished flop.
+
+**Behavioural counter faster than the transistor one.** With a 30 ps clock-to-output the behavioural counter changed before a CKR that the retime flop had delayed near its aperture, and the settling run miscounted four captures. The count flops now take the TSPC counter's clock-to-output at tt, about 120 ps from the falling CKV edge (measured in a scratch deck of the counter alone), so the capture race is the transistor one.
+
+**Count reference taken at CKR.** The loop bench first counted the falling CKV edges up to each CKR edge. When FREF lands near the retime aperture, CKR comes after the falling edge that follows its launching edge, and the bench then counted one edge that the counter correctly leaves out, so a right count read as three errors in nine captures. The bench now counts the falling edges before the rising CKV edge that launched each CKR edge, taken as the last one at least 40 ps before it.
