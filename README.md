@@ -33,18 +33,18 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | Divider toggling at half of 3.68 GHz | at every corner | required | `signoff run`, bench divider |
 | Reference buffer delay against VDD | -7.8 to 53.6 ps/V | within 100 ps/V | `signoff run`, bench ref_buffer |
 | LO buffer delay against VDD | -12.3 to -2.2 ps/V | within 15 ps/V | `signoff run`, bench lo_buffer |
-| Lock flag at the end of the run | @LOCKED@ | 1 | `signoff run`, bench loop at tt, settling run |
-| RMS phase error over the last 10 reference cycles | @RESIDUAL@ | at most 20 ps | same, settling run |
-| Captures that differ from the CKV edges counted in the waveform | @COUNT@ | 0 | same, check run |
-| Sign of the first DCO correction | @SIGN@ | 1 | same, check run |
-| Supply power of every transistor block, loop running | @POWER@ | at most 90 mW | same, check run |
-| CPU time a reference cycle, every block in transistors | @CPU@ | no limit | same, check run |
+| Lock flag at the end of the run | 0 (not met) | 1 | `signoff run`, bench loop at tt, settling run |
+| RMS phase error over the last 10 reference cycles | 26.1 ps (not met) | at most 20 ps | same, settling run |
+| Captures that differ from the CKV edges counted in the waveform | 2 of 9 captures (not met) | 0 | same, check run |
+| Sign of the first DCO correction | 1 | 1 | same, check run |
+| Supply power of every transistor block, loop running | 13.5 mW | at most 90 mW | same, check run |
+| CPU time a reference cycle, every block in transistors | about 90 s | no limit | same, check run |
 
-The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about @CPU_CYCLE@ s of CPU a reference cycle, so 48 cycles would take well over the 30 minutes allowed at a corner. The settling run keeps the reference buffer, retime flop and TDC in transistors, with the DCO, CML divider and counter behavioural and fitted at the corner from the short DCO decks. The check run puts every analog block in transistors for ten reference cycles, started at the tracking code that the fit gives for lock. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run.
+The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 90 s of CPU a reference cycle, so 48 cycles would take well over the 30 minutes allowed at a corner. The settling run keeps the reference buffer, retime flop and TDC in transistors, with the DCO, CML divider and counter behavioural and fitted at the corner from the short DCO decks. The check run puts every analog block in transistors for ten reference cycles, started at the tracking code that the fit gives for lock. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The settling run does not yet bring the lock flag up within its 48 cycles: the first correction drives the tracking bank to its rail for about 28 cycles, and the phase error is still coming down at the end of the run, as the plot shows.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
-The plot is made by `make plots` from the settling run of `make loop`.
+The plot shows the phase error that the logic computes and the tracking code, by reference cycle, in the settling run at tt. `make plots` makes it from the output of `make loop`.
 
 ## Use
 
