@@ -81,3 +81,5 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 **Behavioural counter faster than the transistor one.** With a 30 ps clock-to-output the behavioural counter changed before a CKR that the retime flop had delayed near its aperture, and the settling run miscounted four captures. The count flops now take the TSPC counter's clock-to-output at tt, about 120 ps from the falling CKV edge (measured in a scratch deck of the counter alone), so the capture race is the transistor one.
 
 **Count reference taken at CKR.** The loop bench first counted the falling CKV edges up to each CKR edge. When FREF lands near the retime aperture, CKR comes after the falling edge that follows its launching edge, and the bench then counted one edge that the counter correctly leaves out, so a right count read as three errors in nine captures. The bench now counts the falling edges before the rising CKV edge that launched each CKR edge, taken as the last one at least 40 ps before it.
+
+**Operating point of the whole transistor deck.** The check deck's operating point fails at one extreme corner, with gmin and source stepping both failing: at ss with the first preset codes, and at ff once the preset decks ran longer and moved the codes. The loop bench stops with an error there, and the loop rows stay open at that corner.
