@@ -315,7 +315,7 @@ def main():
     _, cpu_check = check_run.finish()
     check = analyse(check_dir / "loop_waves.txt", vdd, CHECK_RESET, CHECK_OFFSET)
 
-    say("figures from the settling run (behavioural DCO fitted at this corner, behavioural counter with the clock-to-output of tt, no CML divider, transistor reference buffer, retime and TDC)")
+    say("figures from the settling run (behavioural DCO fitted at this corner, behavioural counter with a 120 ps clock-to-output, no CML divider, transistor reference buffer, retime and TDC)")
     print(f"locked = {settle['locked']}")
     print(f"residual_ps = {settle['residual_ps']:.3f}")
     print(f"settle_wander_ps = {settle['wander_ps']:.3f}")

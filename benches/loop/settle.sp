@@ -84,8 +84,9 @@ abridge_ck [ckv ckr rstb fref rst_n d39 d38 d37 d36 d35 d34 d33 d32 d31 d30 d29 
 .model flip d_inverter rise_delay=1p fall_delay=1p
 ackvb ckv_l ckvb_l flip
 arst rstb_l clear_l flip
-* The count flops take the TSPC counter's clock-to-output at tt, about 120 ps from
-* the falling CKV edge, so that the capture race on CKR is the transistor one.
+* The count flops change 120 ps after the falling CKV edge. This is longer than the
+* TSPC counter's own delay at tt (about 75 to 80 ps), so the capture race on CKR has
+* more margin here than in transistors.
 .model johnson d_dff clk_delay=120p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p ic=0
 .model capture d_dff clk_delay=30p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p ic=0
 ac0 c4n_l ckvb_l null clear_l c0_l c0n_l johnson

@@ -40,7 +40,7 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | Supply power of every transistor block, loop running | 13.5 mW | at most 90 mW | same, check run |
 | CPU time a reference cycle, every block in transistors | about 90 s | no limit | same, check run |
 
-The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 90 s of CPU a reference cycle, so 48 cycles would take well over the 30 minutes allowed at a corner. The settling run keeps the reference buffer, retime flop and TDC in transistors, with the DCO behavioural and fitted at the corner from the short DCO decks, the counter behavioural with the TSPC counter's clock-to-output at tt, and the CML divider left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles, started at the tracking code that the fit gives for lock. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The settling run does not yet bring the lock flag up within its 48 cycles: the first correction drives the tracking bank to its rail for about 28 cycles, and the phase error is still coming down at the end of the run, as the plot shows.
+The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 90 s of CPU a reference cycle, so 48 cycles would take well over the 30 minutes allowed at a corner. The settling run keeps the reference buffer, retime flop and TDC in transistors, with the DCO behavioural and fitted at the corner from the short DCO decks, the counter behavioural with a 120 ps clock-to-output (longer than the TSPC counter's 75 to 80 ps at tt, still to be refitted), and the CML divider left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles, started at the tracking code that the fit gives for lock. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The settling run does not yet bring the lock flag up within its 48 cycles: the first correction drives the tracking bank to its rail for about 28 cycles, and the phase error is still coming down at the end of the run, as the plot shows.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
@@ -65,7 +65,7 @@ Other targets are `make unit`, `make logic`, `make signoff` and `make plots`.
 |---|---|
 | `spice/` | One subcircuit a block, and `crevo_analog.sp`, which only wires them with the coil |
 | `rtl/` | The loop logic (`crevo_core` and its modules) and the d_cosim wrapper |
-| `benches/` | Block decks for signoff, the d_cosim build script, and the loop bench in `benches/loop/` |
+| `benches/` | Block decks for signoff, the d_cosim build script with a smoke deck that is run by hand (not in CI), and the loop bench in `benches/loop/` |
 | `signoff/` | `crevo.toml`, the exact copy of the specification's limits, and `pending` |
 | `tests/` | Unit tests of the loop bench's measurements and the behavioural loop test of the logic |
 | `doc/` | The design review table, the design failures, and plots with their generators |

@@ -78,7 +78,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Retime flop missed in one loop run.** One loop run took an intermediate retime flop with a two-inverter output buffer, and CKR came 400 to 550 ps after FREF. The run was repeated with the finished flop.
 
-**Behavioural counter faster than the transistor one.** With a 30 ps clock-to-output the behavioural counter changed before a CKR that the retime flop had delayed near its aperture, and the settling run miscounted four captures. The count flops now take the TSPC counter's clock-to-output at tt, about 120 ps from the falling CKV edge (measured in a scratch deck of the counter alone), so the capture race is the transistor one.
+**Behavioural counter faster than the transistor one.** With a 30 ps clock-to-output the behavioural counter changed before a CKR that the retime flop had delayed near its aperture, and the settling run miscounted four captures. The count flops now change 120 ps after the falling CKV edge. That value came from a scratch deck of the counter alone that timed the wrong bit, and the counter's own sizing note and its bit o1 give about 75 to 80 ps at tt, so the behavioural capture still has more margin than the transistor one. Refitting it is listed in `signoff/pending`.
 
 **Count reference taken at CKR.** The loop bench first counted the falling CKV edges up to each CKR edge. When FREF lands near the retime aperture, CKR comes after the falling edge that follows its launching edge, and the bench then counted one edge that the counter correctly leaves out, so a right count read as three errors in nine captures. The bench now counts the falling edges before the rising CKV edge that launched each CKR edge, taken as the last one at least 40 ps before it.
 
