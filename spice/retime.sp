@@ -5,7 +5,7 @@
 * Clocked inverters rather than pass gates take the inputs, so the flop does not depend on the
 * strength of the FREF driver, and the slave drives CKR through one inverter to keep the
 * clock-to-output well under half a DCO period.
-.subckt retime_flop d ckv ckvb q vdd vss
+.subckt retime_master d ckv ckvb mb vdd vss
 * master input, clocked inverter open while CKV is low, 0.8u/1.6u stacks
 xpm1 m1 d vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 xpm2 m ckv m1 vdd sg13_lv_pmos w=1.6u l=0.13u
@@ -21,7 +21,10 @@ xpk1 k1 mb vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xpk2 m ckvb k1 vdd sg13_lv_pmos w=0.8u l=0.13u
 xnk2 m ckv k2 vss sg13_lv_nmos w=0.4u l=0.13u
 xnk1 k2 mb vss vss sg13_lv_nmos w=0.4u l=0.13u
+.ends retime_master
 
+* The slave is its own cell so that the TDC can copy CKR's launch path for its start edge.
+.subckt retime_slave mb ckv ckvb q vdd vss
 * Slave input, clocked inverter open while CKV is high. The 1.5u NMOS stack switches on with
 * CKV itself and sets the rising CKR edge, so it is made strong. The PMOS side waits for the
 * local inverted clock and only sets the falling edge, 1.2u.
@@ -38,6 +41,11 @@ xpl1 l1 q vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xpl2 sl ckv l1 vdd sg13_lv_pmos w=0.6u l=0.13u
 xnl2 sl ckvb l2 vss sg13_lv_nmos w=0.3u l=0.13u
 xnl1 l2 q vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends retime_slave
+
+.subckt retime_flop d ckv ckvb q vdd vss
+xmaster d ckv ckvb mb vdd vss retime_master
+xslave mb ckv ckvb q vdd vss retime_slave
 .ends retime_flop
 
 .subckt retime VDD VSS FREF CKV CKR CKR2
