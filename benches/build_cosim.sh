@@ -42,15 +42,39 @@ cd "$work"
 
 # Patch a private copy of the shim. The stock one sets and tests port bits
 # with (1 << n) on an int, which is wrong above bit 30, and the input vector
-# has 47 bits. It also frees the Verilator context when Cosim_setup returns.
+# has 87 bits, which Verilator keeps as an array of 32-bit words and vlnggen
+# lists with a fifth macro argument. Every bit access goes through two small
+# helpers that handle both, and the macros take the extra argument. The stock shim also
+# frees the Verilator context when Cosim_setup returns.
 mkdir shim
 ln -s "$shim_src/ngspice" shim/ngspice
 cp "$shim_src/verilator_main.cpp" shim/
-sed -e 's/(1 << /(1ULL << /g' \
+cat > shim/port_bits.h <<'HELPERS'
+template <typename T> static inline void set_port_bit(T &port, int bit, bool on) {
+  if (on) port |= (T(1) << bit); else port &= ~(T(1) << bit);
+}
+template <std::size_t N> static inline void set_port_bit(VlWide<N> &port, int bit, bool on) {
+  if (on) port[bit >> 5] |= 1u << (bit & 31); else port[bit >> 5] &= ~(1u << (bit & 31));
+}
+template <typename T> static inline bool port_bit(const T &port, int bit) {
+  return (port >> bit) & 1;
+}
+template <std::size_t N> static inline bool port_bit(const VlWide<N> &port, int bit) {
+  return (port[bit >> 5] >> (bit & 31)) & 1u;
+}
+HELPERS
+sed -e 's/#include "Vlng.h"/#include "Vlng.h"\n#include "port_bits.h"/' \
+    -e 's/#define VL_DATA(size, name, msb, lsb)/#define VL_DATA(size, name, msb, lsb, ...)/' \
+    -e 's/topp->name = val ? 1 : 0;/set_port_bit(topp->name, 0, val);/' \
+    -e 's/topp->name |= (1 << (msb - index));/set_port_bit(topp->name, msb - index, true);/' \
+    -e 's/topp->name | (1 << (msb - index));/set_port_bit(topp->name, msb - index, true);/' \
+    -e 's/topp->name &= ~(1 << (msb - index));/set_port_bit(topp->name, msb - index, false);/' \
+    -e 's/if (topp->name & (1 << i))/if (port_bit(topp->name, i))/' \
     -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
     -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' \
     "$shim_src/verilator_shim.cpp" > shim/verilator_shim.cpp
-if grep -q '(1 << \|unique_ptr<VerilatedContext>\|contextp.get()' shim/verilator_shim.cpp; then
+if grep -q '(1 << \|unique_ptr<VerilatedContext>\|contextp.get()' shim/verilator_shim.cpp \
+   || ! grep -q 'port_bits.h' shim/verilator_shim.cpp; then
   echo "build_cosim: the shim patch did not apply, check $shim_src/verilator_shim.cpp" >&2
   exit 1
 fi
@@ -73,7 +97,7 @@ ngspice vlnggen -- --top-module crevo_cosim "+incdir+$work" -j 2 \
   "$rtl/lock_detector.sv" > build_cosim.log 2>&1 || true
 
 # Check the result, because vlnggen exits 0 after a failed build
-if [ ! -f crevo_cosim.so ] || ! grep -q 'VL_DATA(64,din,46,0)' crevo_cosim_obj_dir/inputs.h \
+if [ ! -f crevo_cosim.so ] || ! grep -q 'VL_DATA([A-Z0-9]*,din,86,0[,)]' crevo_cosim_obj_dir/inputs.h \
    || ! grep -q 'VL_DATA(,dout,27,0)' crevo_cosim_obj_dir/outputs.h; then
   tail -30 build_cosim.log >&2
   echo "build_cosim: build failed, see $work/build_cosim.log" >&2

@@ -29,9 +29,13 @@ xlow vdd level_low vdd 0 driver
 abridge_in [fref rst_n level_high level_low] [fref_d rst_n_d high_d low_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
-* Input vector [FREF RST_N J4..J0 D39..D0]
+* Input vector [FREF RST_N J4..J0 D79..D0]
 acore [fref_d rst_n_d
 + low_d low_d high_d high_d high_d
++ low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d
++ low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d
++ low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d
++ low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d
 + low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d
 + low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d
 + low_d low_d low_d low_d low_d low_d low_d low_d
@@ -73,9 +77,10 @@ meas tran phe_end find pe at=83n
 meas tran locked_end find lock at=83n
 
 * Check them against the expected codes. With a constant measurement and FCW
-* 30.0 the error stays at 0.15 cycle (153) and the tracking code climbs from
-* its preset of 32 to the rail.
-let cosim_ok = (tb_before eq 32) & (tb_first ge 55) & (tb_first le 56) & (tb_end eq 63)
+* 30.0 the error stays at 0.15 cycle (153). The tracking code steps from its
+* preset of 32 by 0.15 x 600 x (1/8 + 1/256), about 11.6 codes, at the first
+* sample, and the integrator adds about 0.35 code a sample after that.
+let cosim_ok = (tb_before eq 32) & (tb_first ge 43) & (tb_first le 44) & (tb_end ge 45) & (tb_end le 47)
 let cosim_ok = cosim_ok & (cb_end eq 16) & (ab_end eq 8) & (phe_end eq 153) & (locked_end eq 0)
 print cosim_ok
 .endc

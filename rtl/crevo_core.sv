@@ -1,9 +1,11 @@
 // Crevo loop logic
 
-module crevo_core (
+module crevo_core #(
+  parameter int TDC_STAGES = 80
+) (
   input  logic               fref,
   input  logic               rst_n,
-  input  logic [39:0]        tdc_code,
+  input  logic [TDC_STAGES-1:0] tdc_code,
   input  logic [4:0]         count_code,
   input  logic [29:0]        fcw,
   input  logic [15:0]        inv_period,
@@ -27,7 +29,7 @@ module crevo_core (
   logic clk;
   assign clk = ~fref;
 
-  logic [39:0]        tdc_sample;
+  logic [TDC_STAGES-1:0] tdc_sample;
   logic [4:0]         count_sample;
   logic [1:0]         warmup;
   logic               sample_valid;
@@ -36,6 +38,10 @@ module crevo_core (
   logic signed [21:0] tune;
   logic [13:0]        track_word;
   logic               at_rail;
+  logic               clamp_high;
+  logic               clamp_low;
+  logic               held_high;
+  logic               held_low;
 
   // Capture the measurement
   always_ff @(posedge clk or negedge rst_n) begin
@@ -58,7 +64,7 @@ module crevo_core (
   assign sample_valid = warmup[1];
   assign align        = warmup == 2'd2;
 
-  phase_detector detector (
+  phase_detector #(.TDC_STAGES(TDC_STAGES)) detector (
     .clk          (clk),
     .rst_n        (rst_n),
     .sample_valid (sample_valid),
@@ -77,6 +83,8 @@ module crevo_core (
     .sample_valid (sample_valid),
     .phase_error  (detector_error),
     .gear_cycles  (gear_cycles),
+    .hold_high    (held_high),
+    .hold_low     (held_low),
     .tune         (tune)
   );
 
@@ -85,8 +93,21 @@ module crevo_core (
     .dco_gain     (dco_gain),
     .track_preset (track_preset),
     .track_word   (track_word),
+    .clamp_high   (clamp_high),
+    .clamp_low    (clamp_low),
     .at_rail      (at_rail)
   );
+
+  // Remember a clamped word, so that the integrator does not wind up against the rail
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      held_high <= 1'b0;
+      held_low  <= 1'b0;
+    end else if (sample_valid) begin
+      held_high <= clamp_high;
+      held_low  <= clamp_low;
+    end
+  end
 
   sigma_delta dither (
     .clk          (clk),

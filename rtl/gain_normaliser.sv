@@ -5,6 +5,8 @@ module gain_normaliser (
   input  logic [19:0]        dco_gain,
   input  logic [13:0]        track_preset,
   output logic [13:0]        track_word,
+  output logic               clamp_high,
+  output logic               clamp_low,
   output logic               at_rail
 );
 
@@ -23,10 +25,13 @@ module gain_normaliser (
   // Add the preset and clamp to the bank
   assign sum = offset + $signed({12'd0, track_preset});
 
+  assign clamp_low  = sum < 0;
+  assign clamp_high = sum > WORD_MAX;
+
   always_comb begin
-    if (sum < 0)             track_word = '0;
-    else if (sum > WORD_MAX) track_word = '1;
-    else                     track_word = sum[13:0];
+    if (clamp_low)       track_word = '0;
+    else if (clamp_high) track_word = '1;
+    else                 track_word = sum[13:0];
   end
 
   assign at_rail = track_word == '0 || track_word == '1;

@@ -1,8 +1,8 @@
 // Loop filter
 
 module loop_filter #(
-  parameter int GEAR1_ALPHA_SHIFT = 2,
-  parameter int GEAR1_RHO_SHIFT   = 6,
+  parameter int GEAR1_ALPHA_SHIFT = 3,
+  parameter int GEAR1_RHO_SHIFT   = 8,
   parameter int GEAR2_ALPHA_SHIFT = 5,
   parameter int GEAR2_RHO_SHIFT   = 12
 ) (
@@ -11,6 +11,8 @@ module loop_filter #(
   input  logic               sample_valid,
   input  logic signed [19:0] phase_error,
   input  logic [15:0]        gear_cycles,
+  input  logic               hold_high,
+  input  logic               hold_low,
   output logic signed [21:0] tune
 );
 
@@ -31,6 +33,8 @@ module loop_filter #(
   logic signed [35:0] integral_one;
   logic signed [35:0] integral_two;
   logic               gear_change;
+  logic               wind_up;
+  logic signed [35:0] integral_step;
   logic signed [35:0] integral_sum;
   logic signed [31:0] integral_next;
   logic signed [35:0] output_sum;
@@ -46,13 +50,18 @@ module loop_filter #(
   // integral, so this sample's output equals what gear one would have given.
   assign gear_change = sample_valid && !gear_two && gear_cycles != 16'd0 && sample_count == gear_cycles;
 
+  // Hold the integrator while the word sits clamped at the rail that the error pushes towards
+  assign wind_up = (hold_high && phase_error > 0) || (hold_low && phase_error < 0);
+
   always_comb begin
-    if (gear_two)
-      integral_sum = 36'(integral) + integral_two;
-    else if (gear_change)
-      integral_sum = 36'(integral) + integral_one + proportional_one - proportional_two;
+    if (wind_up)       integral_step = '0;
+    else if (gear_two) integral_step = integral_two;
+    else               integral_step = integral_one;
+
+    if (gear_change)
+      integral_sum = 36'(integral) + integral_step + proportional_one - proportional_two;
     else
-      integral_sum = 36'(integral) + integral_one;
+      integral_sum = 36'(integral) + integral_step;
 
     if (integral_sum > INTEGRAL_MAX)      integral_next = 32'(INTEGRAL_MAX);
     else if (integral_sum < INTEGRAL_MIN) integral_next = 32'(INTEGRAL_MIN);

@@ -1,11 +1,13 @@
 // Phase detector
 
-module phase_detector (
+module phase_detector #(
+  parameter int TDC_STAGES = 80
+) (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               sample_valid,
   input  logic               align,
-  input  logic [39:0]        tdc_code,
+  input  logic [TDC_STAGES-1:0] tdc_code,
   input  logic [4:0]         count_code,
   input  logic [29:0]        fcw,
   input  logic [15:0]        inv_period,
@@ -22,10 +24,10 @@ module phase_detector (
 
   logic [27:0] reference_phase;
 
-  function automatic logic [5:0] count_ones(input logic [39:0] word);
-    logic [5:0] total;
+  function automatic logic [6:0] count_ones(input logic [TDC_STAGES-1:0] word);
+    logic [6:0] total;
     total = '0;
-    for (int i = 0; i < 40; i++) total = total + {5'd0, word[i]};
+    for (int i = 0; i < TDC_STAGES; i++) total = total + {6'd0, word[i]};
     return total;
   endfunction
 
@@ -37,7 +39,7 @@ module phase_detector (
     return code[4] ? 4'd10 - ones : ones;
   endfunction
 
-  logic [5:0]         tdc_ones;
+  logic [6:0]         tdc_ones;
   logic [21:0]        fraction_raw;
   logic [21:0]        fraction;
   logic signed [23:0] counted;

@@ -17,8 +17,9 @@ namespace {
 constexpr double kReferenceHz = 120e6;
 constexpr double kReferencePeriod = 1.0 / kReferenceHz;
 constexpr double kTdcStep = 12.5e-12;
-constexpr int kTdcStages = 40;
-constexpr double kTrackStepHz = 180e3;
+constexpr int kTdcStages = 80;
+constexpr double kTrackStepHz = 146e3;
+constexpr double kTrackHeadroom = 31.0;
 constexpr double kTrackPreset = 32.0;
 constexpr double kPhaseOffset = 0.15;
 constexpr int kLockCount = 8;
@@ -45,6 +46,9 @@ struct LoopResult {
   double residual_ps = 0.0;
   double true_residual_ps = 0.0;
   int first_word_step = 0;
+  double first_proportional_codes = 0.0;
+  int rail_samples = 0;
+  int windup_samples = 0;
   double start_error = 0.0;
   double error_after_correction = 0.0;
   std::vector<int> track_word;
@@ -72,7 +76,7 @@ LoopResult run_loop(const LoopCase &loop_case, uint32_t seed) {
   core->phase_offset = static_cast<uint32_t>(std::lround(kPhaseOffset * 65536.0)) & 0xfffffu;
   core->lock_count = kLockCount;
   core->gear_cycles = static_cast<uint32_t>(loop_case.gear_cycles);
-  core->tdc_code = 0;
+  for (int word = 0; word < (kTdcStages + 31) / 32; ++word) core->tdc_code[word] = 0;
   core->count_code = 0;
   core->rst_n = 0;
   core->fref = 0;
@@ -102,20 +106,28 @@ LoopResult run_loop(const LoopCase &loop_case, uint32_t seed) {
     core->fref = 1;
     core->eval();
 
+    // The synchronising flop takes FREF on the next DCO edge and CKR follows one
+    // period later, so the TDC reads one to two periods
     const double next_edge = std::floor(phase) + 1.0;
-    const double interval = (next_edge - phase) / frequency;
+    const double interval = (next_edge - phase) / frequency + 1.0 / frequency;
     const int ones = std::min(kTdcStages, static_cast<int>(std::floor(interval / kTdcStep)));
-    uint64_t thermometer = ones > 0 ? (~0ull >> (64 - ones)) : 0;
+    std::vector<bool> thermometer(kTdcStages, false);
+    for (int stage = 0; stage < ones; ++stage) thermometer[stage] = true;
     if (loop_case.bubbles && ones >= 2 && ones < kTdcStages) {
-      thermometer &= ~(1ull << (ones - 1));
-      thermometer |= 1ull << ones;
+      thermometer[ones - 1] = false;
+      thermometer[ones] = true;
     }
     int count = 0;
     if (cycle > 0) {
       const long falls = static_cast<long>(next_edge) - 1 - static_cast<long>(std::floor(release_phase - 0.5));
       count = static_cast<int>(((falls % 10) + 10) % 10);
     }
-    core->tdc_code = thermometer;
+    for (int word = 0; word < (kTdcStages + 31) / 32; ++word) {
+      uint32_t bits = 0;
+      for (int bit = 0; bit < 32 && 32 * word + bit < kTdcStages; ++bit)
+        if (thermometer[32 * word + bit]) bits |= 1u << bit;
+      core->tdc_code[word] = bits;
+    }
     core->count_code = johnson_code(count);
 
     // Record the DCO phase error against the aligned reference
@@ -136,8 +148,21 @@ LoopResult run_loop(const LoopCase &loop_case, uint32_t seed) {
     // Falling FREF edge, where the core updates the bank codes
     advance(rise + 0.5 * kReferencePeriod);
     const int word = core->rootp->crevo_core__DOT__track_word;
+    const int32_t error_now = static_cast<int32_t>(core->rootp->crevo_core__DOT__detector_error << 12) >> 12;
+    const bool pushed_high = core->rootp->crevo_core__DOT__held_high && error_now > 0;
+    const bool pushed_low = core->rootp->crevo_core__DOT__held_low && error_now < 0;
+    if (cycle == 2) {
+      const int64_t proportional = static_cast<int64_t>(core->rootp->crevo_core__DOT__filter__DOT__proportional_one << 28) >> 28;
+      result.first_proportional_codes = proportional / 268435456.0 * core->dco_gain / 256.0;
+    }
+    const int32_t integral_before = static_cast<int32_t>(core->rootp->crevo_core__DOT__filter__DOT__integral);
     core->fref = 0;
     core->eval();
+    if (cycle >= 2 && (pushed_high || pushed_low)) {
+      ++result.rail_samples;
+      if (static_cast<int32_t>(core->rootp->crevo_core__DOT__filter__DOT__integral) != integral_before)
+        ++result.windup_samples;
+    }
     frequency = nominal_hz + loop_case.preset_error_hz + (core->track_code - kTrackPreset) * kTrackStepHz;
 
     if (cycle >= 2) {
@@ -153,8 +178,14 @@ LoopResult run_loop(const LoopCase &loop_case, uint32_t seed) {
   core->final();
 
   result.residual_ps = std::sqrt(result.residual_ps / kResidualSamples);
+
+  // Take the DCO phase residual about its mean, because the lock point carries
+  // the fixed offset of the TDC's rounding
+  double mean_error = 0.0;
+  for (int sample = kLoopSamples - kResidualSamples; sample < kLoopSamples; ++sample)
+    mean_error += result.true_error[sample] / kResidualSamples;
   for (int sample = kLoopSamples - kResidualSamples; sample < kLoopSamples; ++sample) {
-    const double error_ps = result.true_error[sample] * dco_period * 1e12;
+    const double error_ps = (result.true_error[sample] - mean_error) * dco_period * 1e12;
     result.true_residual_ps += error_ps * error_ps;
   }
   result.true_residual_ps = std::sqrt(result.true_residual_ps / kResidualSamples);
@@ -189,21 +220,30 @@ int main(int argc, char **argv) {
       {"tdc_bubbles", 30.0, 0.0, true, 0},
   };
 
-  std::printf("%-14s %6s %12s %12s %10s %12s\n", "case", "lock", "phe_rms_ps", "true_rms_ps",
-              "first_step", "phase_3/0");
+  std::printf("%-14s %6s %12s %12s %10s %10s %12s\n", "case", "lock", "phe_rms_ps", "true_rms_ps",
+              "first_step", "kick", "phase_3/0");
   uint32_t seed = 1;
   for (const LoopCase &loop_case : cases) {
     const LoopResult result = run_loop(loop_case, seed++);
-    std::printf("%-14s %6d %12.2f %12.2f %10.3f %12.3f\n", loop_case.name, result.lock_sample,
+    std::printf("%-14s %6d %12.2f %12.2f %10.3f %10.3f %12.3f\n", loop_case.name, result.lock_sample,
                 result.residual_ps, result.true_residual_ps, result.first_word_step / 256.0,
-                result.error_after_correction / result.start_error);
+                result.first_proportional_codes, result.error_after_correction / result.start_error);
     std::fflush(stdout);
     check(result.lock_sample >= 0, loop_case.name, "no lock within 48 cycles");
     check(result.residual_ps < kResidualLimitPs, loop_case.name, "phase error residual above 20 ps rms");
     check(result.true_residual_ps < kResidualLimitPs, loop_case.name, "DCO phase residual above 20 ps rms");
+    check(result.first_proportional_codes <= kTrackHeadroom / 2, loop_case.name,
+          "first proportional step takes more than half of the tracking headroom");
     check(result.first_word_step > 0 && std::fabs(result.error_after_correction) < std::fabs(result.start_error),
           loop_case.name, "first correction has the wrong sign");
   }
+
+  // Drive the word into a rail with a DCO too slow for the tracking bank
+  std::printf("tracking bank driven into its upper rail\n");
+  const LoopResult rail = run_loop({"rail", 30.0, -6e6, false, 0}, 5);
+  std::printf("  %d samples pushed against the rail, integrator moved in %d\n", rail.rail_samples, rail.windup_samples);
+  check(rail.rail_samples > 10, "rail", "the word did not reach the rail");
+  check(rail.windup_samples == 0, "rail", "the integrator winds up against the rail");
 
   // Change gear mid-run and compare with a run that stays in gear one
   std::printf("gear change at sample 24\n");
