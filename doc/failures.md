@@ -50,7 +50,19 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Late CKR2.** The second retime flop first sampled CKR too late (283 ps after it). CKR now comes from the slave through a single inverter, and CKR2 carries a dummy load equal to CKR's.
 
-**Retime and counter at ss, still open.** At ss the local CKV inverter's skew and the slow CKV edges push the retime clock-to-output to 161 to 173 ps, the CKR2 flop misses its set-up and the counter bench counts 4 errors at 3.68 GHz. A CKVB output from the ckv_buffer or a faster flop is needed. This is listed in `signoff/pending`.
+**Retime and counter at ss, still open.** The retime flop and the counter bench at ss are unchanged, and the bench still counts 4 errors at 3.68 GHz. The FREF sweep at ss, with CKV from the ckv_buffer driven by a 0.4 V sine a side, gave CKV swinging 0.10 to 1.04 V and the local inverted clock 48 ps behind it. With FREF 70 to 160 ps ahead of a CKV edge, the master held about half supply for up to 100 ps and CKR came 121 to 217 ps after its launching edge, against 67 to 92 ps for other FREF positions. A CKVB output from the ckv_buffer, or flops whose every transition finishes within one 136 ps phase at ss, is needed. This is listed in `signoff/pending`.
+
+Note that the counter bench cannot judge a retime block with a synchronising flop yet. It takes CKR to be low when FREF rises and high within 600 ps of it, while a synchronising flop puts CKR one to two DCO periods plus its clock-to-output after FREF (up to 606 ps at tt in a trial netlist whose CKR came a clean 63 ps after its launching edge). The window must allow about 1 ns, and CKR must fall within the 850 ps that FREF is low in the bench.
+
+**Retime clocks through two local inverters.** A synchronising flop whose true clock came through two local inverters saw it about 100 ps after CKV at ss. Its master did not finish writing inside the CKV-low phase and sat near half supply for most of a cycle, so the attempt was dropped.
+
+**PMOS stacks in the retime latches at ss.** At ss a 1 um device carries 228 uA (NMOS) and 117 uA (PMOS) at half supply, and two PMOS in series carry 58 uA. Clocked inverters whose PMOS stack had to finish a transition within one phase did not, and in one attempt the synchronising slave never reached either rail.
+
+**Ratioed differential retime latches.** Latches written by a clocked NMOS pair against cross-coupled inverters stalled near 0.4 V while the cross-coupled devices were as wide as the write pair, because the latch trips low when its NMOS and PMOS are equal. With 0.6 um and 0.3 um cross-coupled devices under a 2 um tail they switch, and the FREF sweep at ss gave a clean CKR 107 ps after its edge. The latch behind the local inverted clock opened about 50 ps late, though, so the synchronising flop's clock-to-output grew from 100 to 183 ps over 50 ps of FREF positions, CKR fell a cycle late, and the counter bench counted 11, 6 and 4 errors at ss, tt and ff. These latches were not kept.
+
+**Master output lost at the CKV edge.** A master written through a PMOS stack on CKV and held by a keeper whose PMOS half closes on the local inverted clock was still rising at the CKV edge at ss. For the first 48 ps of the CKV-high phase nothing held it up, and it fell back, so CKR launched a cycle late or not at all. A weak unclocked NMOS half in the keeper did not cure it, so the output must settle well before the edge.
+
+**Retime slave clocked through its own inverters.** Launching CKR from two inverters inside the slave gave the masters about 50 ps more time, and the FREF sweep at ss gave CKR 226 to 234 ps after its launching CKV edge at all FREF positions but one. That is later than the count change after the next falling CKV edge, so the counter bench counted 13, 7 and 3 errors at ss, tt and ff, and the two inverters would also add supply pushing that the TDC's start replica does not see. The slave was not changed.
 
 ## Logic and co-simulation
 
