@@ -1,6 +1,6 @@
 * Counter captures at 3.68 GHz
 
-.param period=271.74p fref_period=1.7013n fref_start=3n release=2.12n captures=14
+.param period=271.74p fref_period=3.3316n fref_start=3n release=2.12n captures=14
 .csparam period={period} fref_period={fref_period} fref_start={fref_start} captures={captures}
 .options method=trap
 
@@ -49,7 +49,7 @@ xc1 j1 0 cparasitic c=3f
 xc0 j0 0 cparasitic c=3f
 
 .save v(vdd) v(ckv) v(fref) v(ckr) v(rstb) v(j4) v(j3) v(j2) v(j1) v(j0)
-.tran 1p 27n 0 5p
+.tran 1p 51n 0 5p
 
 .control
 run
@@ -63,34 +63,44 @@ let above = v(ckv) gt h
 let falls = (above[0,last-1] - above[1,last]) gt 0.5
 let rises = (above[1,last] - above[0,last-1]) gt 0.5
 let position = vector(last)
+let ckr_above = v(ckr) gt h
+let ckr_rises = (ckr_above[1,last] - ckr_above[0,last-1]) gt 0.5
 let released = floor(mean(v(rstb) lt h)*length(time) + 0.5)
 
 let count_errors = 0
 let n = 0
 while n < captures
-  * CKR is low at FREF and high 600 ps later, so its edge index is the count of low samples
+  * Find the one rising CKR edge within 1 ns of FREF. The synchronising flop puts it one to
+  * two DCO periods and a clock-to-output after FREF.
   let window0 = floor((fref_start + n*fref_period)/dt)
-  let window1 = window0 + floor(600e-12/dt)
-  let rise = window0 + floor(mean(v(ckr)[window0,window1] lt h)*(window1 - window0 + 1) + 0.5)
+  let window1 = window0 + floor(1e-9/dt)
+  let ckr_edges = floor(mean(ckr_rises[window0,window1])*(window1 - window0 + 1) + 0.5)
+  let rise = 1 + floor(mean(ckr_rises[window0,window1]*position[window0,window1])*(window1 - window0 + 1) + 0.5)
 
-  * The count refers to the rising CKV edge that launched CKR, the last one at least 40 ps earlier.
-  let late = rise - floor(40e-12/dt)
-  let early = late - floor(period/dt) + 1
-  let launch = floor(mean(rises[early,late]*position[early,late])*(late - early + 1) + 0.5)
-  let edges = floor(mean(falls[released,launch])*(launch - released + 1) + 0.5)
-  let expected = edges - 10*floor(edges/10 + 0.001)
-
-  * decode the capture a nanosecond later
-  let sample = rise + floor(1e-9/dt)
-  let ones = (v(j0)[sample] gt h) + (v(j1)[sample] gt h) + (v(j2)[sample] gt h) + (v(j3)[sample] gt h) + (v(j4)[sample] gt h)
-  let count = ones
-  if v(j4)[sample] gt h
-    let count = 10 - ones
-  end
-  if count ne expected
+  * Count a missing or doubled CKR edge as an error, since no launching edge can be found
+  if ckr_edges ne 1
     let count_errors = count_errors + 1
+    echo capture $&n has $&ckr_edges CKR edges
+  else
+    * The count refers to the rising CKV edge that launched CKR, the last one at least 40 ps earlier.
+    let late = rise - floor(40e-12/dt)
+    let early = late - floor(period/dt) + 1
+    let launch = floor(mean(rises[early,late]*position[early,late])*(late - early + 1) + 0.5)
+    let edges = floor(mean(falls[released,launch])*(launch - released + 1) + 0.5)
+    let expected = edges - 10*floor(edges/10 + 0.001)
+
+    * decode the capture a nanosecond later
+    let sample = rise + floor(1e-9/dt)
+    let ones = (v(j0)[sample] gt h) + (v(j1)[sample] gt h) + (v(j2)[sample] gt h) + (v(j3)[sample] gt h) + (v(j4)[sample] gt h)
+    let count = ones
+    if v(j4)[sample] gt h
+      let count = 10 - ones
+    end
+    if count ne expected
+      let count_errors = count_errors + 1
+    end
+    echo capture $&n count $&count expected $&expected
   end
-  echo capture $&n count $&count expected $&expected
   let n = n + 1
 end
 print count_errors

@@ -61,9 +61,10 @@ sign-off row or bench that now covers the case. A row still listed in
        At ss with a 20 ps TDC step the lock flag came late or never, and
        never with a preset 50 kHz off.
      - major
-     - The transistor run stays in the first tracking gear (alpha = 2^-2,
-       rho = 2^-6), which flags lock near cycle 30 with presets up to 1 MHz
-       off.
+     - The transistor run stays in the first tracking gear, which flags
+       lock near cycle 30 with presets up to 1 MHz off. The gear was first
+       alpha = 2^-2, rho = 2^-6, and is now alpha = 2^-3, rho = 2^-8
+       (finding L4).
      - ``loop.locked`` (rows lock_typical and lock) and
        ``loop.residual_ps`` (row lock_residual).
    * - R6
@@ -99,9 +100,10 @@ sign-off row or bench that now covers the case. A row still listed in
      - blocker
      - One edge pair per reference cycle in the TDC, short block decks
        inside the loop bench, long sweeps as make targets, and a CI budget
-       of 240 CPU-minutes.
+       of 240 CPU-minutes, since cut to 180 (finding L8).
      - The loop bench prints its CPU time per reference cycle
-       (``loop.cpu_s_per_cycle``), and ``.ci/run`` prints its own duration.
+       (``loop.cpu_s_per_cycle``), and ``.ci/run`` prints its own duration
+       and CPU time.
    * - R10
      - A single-ended reference buffer on a 1 V pp sine moved its edge by
        53 ps pp under the 10 MHz ripple, which alone took the supply jitter
@@ -189,3 +191,132 @@ drawn core). Each holds for the plan as written, so each stands as an item in
      - An analog configuration for dco_core, and every row rerun at ss with
        the extracted core in the loop.
      - Pending item dco_layout.
+
+Review of the first loop
+------------------------
+
+The first transistor cut of every block and the loop bench were read at their
+first landing, together with two measurements at tt: FREF swept against a
+3.6 GHz CKV through the retime flop, counter and TDC (90 points), and VDD moved
+by 20 mV around the DCO at mid band with each supply pin split out. The changed
+plan was then read once more and worked by arithmetic (Q1 to Q5). Each case
+below failed on the first cut or on the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With one retime flop, CKR followed FREF through the flop for about
+       38 ps before each CKV edge and 43 ps after it, so about 80 ps of each
+       278 ps period was flat in the phase detector. At FCW 30.0 the
+       settling run locked into the flat part and sat on the tracking rail.
+     - blocker
+     - A synchronising flop ahead of the CKR flop, so CKR is a clean CKV
+       edge one period after the edge that took FREF. The TDC covers the
+       longer FREF to CKR interval.
+     - ``loop.count_errors`` and ``loop.locked`` at FCW 30.1, where FREF
+       crosses a CKV edge every ten cycles. The phase_detector bench (rows
+       pd_inl and pd_count) is pending.
+   * - L2
+     - The TDC's codes moved in pairs at tt, so it resolved about 24.6 ps
+       while the bench's regression printed 12.3 ps.
+     - major
+     - Both edge polarities of the lines add the same vernier difference.
+       The bench takes the step as the mean width of the codes that occur
+       and counts missing codes.
+     - ``tdc.step_ps`` and ``tdc.missing_codes`` at every corner and in the
+       8 mismatch samples.
+   * - L3
+     - The DCO pushed by -173 MHz/V at tt against 7 MHz/V: a tail in triode
+       and varactor drivers whose high level is VDD.
+     - major
+     - Tail in saturation at ss, varactor drivers on a quiet rail filtered
+       inside dco_core, less amplitude-to-frequency conversion.
+     - Pending: row supply_jitter and the pushing deck.
+   * - L4
+     - The first gear's proportional step for the 0.15-cycle start error
+       asked for the whole tracking headroom, and the integrator kept
+       integrating while the word was clamped, so the code sat at its rail
+       for 28 cycles and then overshot.
+     - major
+     - The integrator holds while the word is clamped at the rail that the
+       error pushes towards, and the first gear is alpha = 2^-3,
+       rho = 2^-8, whose proportional step for 0.15 cycle is 15.4 of the
+       31 codes of headroom at the tt tracking step.
+     - The behavioural loop test in ``tests/logic`` (rail case and the
+       first-step check), and ``loop.locked`` and ``loop.residual_ps``.
+   * - L5
+     - The loop bench's residual was the logic's own phase error, which
+       reads small inside a flat part of the phase detector.
+     - major
+     - The residual is taken from the FREF and CKV edges of the waveform,
+       about its mean, with the logic's error printed beside it
+       (``loop.phe_residual_ps``).
+     - ``loop.residual_ps`` (row lock_residual).
+   * - L6
+     - The whole-transistor check deck's operating point failed at ff, and
+       at ss the CKR2 flop missed set-up at 3.68 GHz.
+     - major
+     - The check deck starts from node sets, and every retime flop keeps
+       set-up slack at 3.68 GHz at ss.
+     - ``loop.count_errors`` at every corner and the counter bench (row
+       counter_count).
+   * - L7
+     - The planted fault "tail decoupling returned to VSS" would not move
+       the supply jitter, because the tail node is far stiffer than the
+       capacitor at 10 MHz.
+     - minor
+     - The circuit fault that must move a model row is the bias block's
+       VBP decoupling returned to VSS.
+     - Pending: fault_vbp_decap on the pushing deck.
+   * - L8
+     - CI took 168 CPU-minutes, about 85 minutes on a 2-core machine before
+       the model, logic, flow and layout runs are added.
+     - major
+     - CI stays within 180 CPU-minutes and ``.ci/run`` prints its CPU time.
+     - The CPU line that ``.ci/run`` prints.
+   * - Q1
+     - The synchronising flop's clock-to-output near its aperture at ss
+       lands in the CKR flop's aperture at 3.68 GHz, so CKR follows FREF
+       again over part of the period.
+     - blocker
+     - A regenerative synchronising flop whose clock-to-output near the
+       aperture plus the CKR flop's set-up stays under 272 ps at ss outside
+       a window much narrower than a TDC step.
+     - The counter bench at ss (row counter_count) and ``loop.count_errors``
+       at ss.
+   * - Q2
+     - FREF to CKR now spans one to two DCO periods, which forty stages at
+       the ff step cannot cover.
+     - blocker
+     - Eighty stages, with FREF entering the start line through a replica of
+       CKR's launch path.
+     - ``tdc.range_ps`` and ``tdc.step_ps`` at every corner, and the loop
+       bench's TDC codes.
+   * - Q3
+     - A plain inverter chain in the start path pushes by about -1.6 ps/V for
+       each picosecond of delay, about 0.6 ps pp of supply jitter through
+       the loop.
+     - major
+     - The start path copies the CKR flop's slave and its load, so the
+       clock-to-output and its pushing cancel.
+     - Pending: row supply_jitter, fed by the TDC interval's pushing.
+   * - Q4
+     - A filtered rail and a decoupled gate pass DC, so a pushing deck that
+       steps VDD reports the wrong pushing.
+     - major
+     - Pushing is measured as frequency modulation under the 20 mV, 10 MHz
+       ripple, with the quiet rail's pole at 150 kHz or below.
+     - Pending: the pushing deck and row supply_jitter.
+   * - Q5
+     - A single 48-cycle transistor run takes 72 to 86 CPU-minutes a corner.
+     - major
+     - The loop bench keeps the two-run form only, and CI stays within
+       180 CPU-minutes.
+     - The CPU figures of the loop bench and ``.ci/run``.

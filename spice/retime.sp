@@ -49,11 +49,15 @@ xslave mb ckv ckvb q vdd vss retime_slave
 .ends retime_flop
 
 .subckt retime VDD VSS FREF CKV CKR CKR2
-* invert CKV once for both flops, 2u/4u for about 6 um of gate
+* invert CKV once for the three flops, 2u/4u for about 9 um of gate
 xpc ckvb CKV VDD VDD sg13_lv_pmos w=4u l=0.13u
 xnc ckvb CKV VSS VSS sg13_lv_nmos w=2u l=0.13u
 
-xckr FREF CKV ckvb CKR VDD VSS retime_flop
+* Take FREF in a synchronising flop first. An edge caught in its aperture then has a
+* whole DCO period to resolve before the CKR flop takes it, so CKR is always a clean
+* CKV edge, one period after the edge that took FREF.
+xsync FREF CKV ckvb sync VDD VSS retime_flop
+xckr sync CKV ckvb CKR VDD VSS retime_flop
 xckr2 CKR CKV ckvb CKR2 VDD VSS retime_flop
 
 * Load CKR2 like CKR, which also drives the second flop and the five counter capture clocks,

@@ -2,7 +2,8 @@
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
-.options method=trap
+* KLU solves these decks about a tenth faster than the default solver
+.options method=trap klu
 
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}

@@ -15,22 +15,25 @@ import loopwave as lw  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 F_REF = 120e6
-FCW = 30.0
+FCW = 30.1
 TRACK_MID = 32
 LOCK_COUNT = 8
 STEPS_PER_DCO_CYCLE = 40
+# The settling run's DCO is an integrated phase, so its time step sets no frequency error
+SETTLE_STEPS_PER_DCO_CYCLE = 20
 PHE_LSB = 1.0 / 1024
+TDC_STAGES = 80
 CKV_SHARPNESS = 3.0
 # shortest retime clock-to-output, so the CKV edge that launched a CKR edge is found
 RETIME_MIN_DELAY = 40e-12
 
 # Settling run: behavioural DCO and counter, started near lock with a phase error
-SETTLE_RESET = 4
-SETTLE_CYCLES = 48
+SETTLE_RESET = 2
+SETTLE_CYCLES = 40
 SETTLE_OFFSET = 0.15
 
 # Check run: every block in transistors for ten reference cycles, started in lock with a smaller phase error
-CHECK_RESET = 3
+CHECK_RESET = 2
 CHECK_CYCLES = 7
 CHECK_OFFSET = 0.1
 
@@ -215,13 +218,48 @@ def build_logic(folder, presets, inv_period, track_preset, offset):
         raise BenchError(f"the d_cosim build failed: {build.stderr.strip()[-400:]}")
 
 
-def deck_values(env, reset, cycles):
+def operating_point_deck(deck):
+    """The same deck, solved for its DC operating point and printed node by node."""
+    start, end = deck.index(".control"), deck.index(".endc")
+    return deck[:start] + ".control\nop\nprint all > operating_point.txt\n" + deck[end:]
+
+
+def nodesets(path):
+    """.nodeset lines for every node voltage of an ngspice 'print all' listing."""
+    lines = []
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"no operating point listing: {error}") from None
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*([^\s=]+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise BenchError(f"{Path(path).name}: unreadable line {line!r}")
+        name, value = match.groups()
+        if "#" in name or name.startswith("@"):
+            continue
+        try:
+            volts = float(value)
+        except ValueError:
+            raise BenchError(f"{Path(path).name}: {name} is not a number: {value}") from None
+        if not np.isfinite(volts):
+            raise BenchError(f"{Path(path).name}: {name} is {value}")
+        lines.append(f".nodeset v({name})={volts:.6g}")
+    if not lines:
+        raise BenchError(f"{Path(path).name}: no node voltages")
+    return "\n".join(lines)
+
+
+def deck_values(env, reset, cycles, steps_per_cycle=STEPS_PER_DCO_CYCLE):
     t_ref = 1 / F_REF
-    d_nodes = " ".join(f"d{index}" for index in range(39, -1, -1))
+    d_nodes = [f"d{index}" for index in range(TDC_STAGES - 1, -1, -1)]
     return {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "STDCELLS": stdcells(),
-            "D_NODES": d_nodes, "D_LOGIC": " ".join(f"{node}_l" for node in d_nodes.split()),
+            "D_NODES": " ".join(d_nodes), "D_LOGIC": " ".join(f"{node}_l" for node in d_nodes),
+            "D_LOADS": "\n".join(f"xw{node} {node} 0 cparasitic c=3f" for node in d_nodes),
             "RESET_RELEASE": f"{(reset - 0.25) * t_ref:.5g}",
-            "STEP": f"{1 / (FCW * F_REF) / STEPS_PER_DCO_CYCLE:.4g}", "STOP": f"{(reset + cycles + 1) * t_ref:.5g}"}
+            "STEP": f"{1 / (FCW * F_REF) / steps_per_cycle:.4g}", "STOP": f"{(reset + cycles + 1) * t_ref:.5g}"}
 
 
 def analyse(path, vdd, reset, offset, count=True):
@@ -267,9 +305,10 @@ def analyse(path, vdd, reset, offset, count=True):
     result["correction_sign"] = lw.correction_sign(offset, f_before, f_after, wave_error[moved], wave_error[moved + 3])
     result["f_before_ghz"], result["f_after_ghz"] = f_before / 1e9, f_after / 1e9
 
-    result["residual_ps"] = lw.rms(phe[-10:]) * t_v * 1e12
+    # Take the residual from the edges about its mean, since the flop and buffer delays shift the lock point
     tail = wave_error[-10:]
-    result["wander_ps"] = lw.rms(tail - np.mean(tail)) * t_v * 1e12
+    result["residual_ps"] = lw.rms(tail - np.mean(tail)) * t_v * 1e12
+    result["phe_residual_ps"] = lw.rms(phe[-10:]) * t_v * 1e12
     window = (t >= usable[-10]) & (t <= usable[-1])
     result["power_mw"] = -np.trapezoid(w["idd"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd * 1e3
     result["phe"], result["track"] = phe, track
@@ -294,16 +333,18 @@ def main():
     locked_track = TRACK_MID + (FCW * F_REF - presets.centre) / presets.track_step
     if not 0 <= locked_track <= 63:
         raise BenchError(f"the tracking bank can't reach lock from the presets: code {locked_track:.1f}")
-    build_logic(settle_dir, presets, inv_period, TRACK_MID, SETTLE_OFFSET)
+    build_logic(settle_dir, presets, inv_period, locked_track, SETTLE_OFFSET)
     build_logic(check_dir, presets, inv_period, locked_track, CHECK_OFFSET)
     say(f"settling run: behavioural DCO and counter, transistor phase detector, {SETTLE_CYCLES} reference cycles")
-    values = deck_values(env, SETTLE_RESET, SETTLE_CYCLES) | {
+    values = deck_values(env, SETTLE_RESET, SETTLE_CYCLES, SETTLE_STEPS_PER_DCO_CYCLE) | {
         "F0": f"{presets.centre:.6g}", "KTRK": f"{presets.track_step:.6g}", "KACQ": f"{presets.acq_step:.6g}",
-        "TRACK0": TRACK_MID, "ACQ0": presets.acq, "SHARP": CKV_SHARPNESS}
+        "TRACK_MID": TRACK_MID, "ACQ0": presets.acq, "SHARP": CKV_SHARPNESS}
     settle_run = Run(fill(HERE / "settle.sp", values), settle_dir, "settle")
     say(f"check run: every block in transistors, {CHECK_CYCLES} reference cycles from tracking code {locked_track:.2f}")
     values = deck_values(env, CHECK_RESET, CHECK_CYCLES) | {
         "ANALOG": ROOT / "spice" / "crevo_analog.sp", "IC_CODES": code_levels(vdd, presets.coarse, presets.acq, round(locked_track))}
+    _, cpu_op = ngspice(operating_point_deck(fill(HERE / "loop.sp", values | {"NODESETS": ""})), check_dir, "operating_point")
+    values["NODESETS"] = nodesets(check_dir / "operating_point.txt")
     check_run = Run(fill(HERE / "loop.sp", values), check_dir, "loop")
 
     _, cpu_settle = settle_run.finish()
@@ -318,7 +359,7 @@ def main():
     say("figures from the settling run (behavioural DCO fitted at this corner, behavioural counter with a 120 ps clock-to-output, no CML divider, transistor reference buffer, retime and TDC)")
     print(f"locked = {settle['locked']}")
     print(f"residual_ps = {settle['residual_ps']:.3f}")
-    print(f"settle_wander_ps = {settle['wander_ps']:.3f}")
+    print(f"phe_residual_ps = {settle['phe_residual_ps']:.3f}")
     print(f"settle_correction_sign = {settle['correction_sign']}")
     say("figures from the check run (every analog block in transistors)")
     print(f"count_errors = {check['count_errors']}")
@@ -333,7 +374,7 @@ def main():
     print(f"track_step_khz = {presets.track_step / 1e3:.2f}")
     print(f"tdc_step_ps = {step * 1e12:.3f}")
     print(f"cpu_min_settle = {cpu_settle / 60:.2f}")
-    print(f"cpu_min_check = {cpu_check / 60:.2f}")
+    print(f"cpu_min_check = {(cpu_check + cpu_op) / 60:.2f}")
     print(f"cpu_s_per_cycle = {cpu_check / (CHECK_RESET + CHECK_CYCLES + 1):.1f}")
     print(f"cpu_min_blocks = {(presets.cpu + cpu_tdc) / 60:.2f}")
     say(f"done in {(time.time() - started) / 60:.1f} min")

@@ -3,7 +3,8 @@
 .include @NETLIST@
 .include @STDCELLS@
 .include @ANALOG@
-.options method=trap
+* KLU solves these decks about a tenth faster than the default solver
+.options method=trap klu
 
 vsupply vdd 0 {vdd}
 
@@ -37,46 +38,7 @@ xclop lop 0 cap_cmim w=11.5u l=11.5u
 xclon lon 0 cap_cmim w=11.5u l=11.5u
 
 * logic inputs, each a flop's pin and its wire
-xwd39 d39 0 cparasitic c=3f
-xwd38 d38 0 cparasitic c=3f
-xwd37 d37 0 cparasitic c=3f
-xwd36 d36 0 cparasitic c=3f
-xwd35 d35 0 cparasitic c=3f
-xwd34 d34 0 cparasitic c=3f
-xwd33 d33 0 cparasitic c=3f
-xwd32 d32 0 cparasitic c=3f
-xwd31 d31 0 cparasitic c=3f
-xwd30 d30 0 cparasitic c=3f
-xwd29 d29 0 cparasitic c=3f
-xwd28 d28 0 cparasitic c=3f
-xwd27 d27 0 cparasitic c=3f
-xwd26 d26 0 cparasitic c=3f
-xwd25 d25 0 cparasitic c=3f
-xwd24 d24 0 cparasitic c=3f
-xwd23 d23 0 cparasitic c=3f
-xwd22 d22 0 cparasitic c=3f
-xwd21 d21 0 cparasitic c=3f
-xwd20 d20 0 cparasitic c=3f
-xwd19 d19 0 cparasitic c=3f
-xwd18 d18 0 cparasitic c=3f
-xwd17 d17 0 cparasitic c=3f
-xwd16 d16 0 cparasitic c=3f
-xwd15 d15 0 cparasitic c=3f
-xwd14 d14 0 cparasitic c=3f
-xwd13 d13 0 cparasitic c=3f
-xwd12 d12 0 cparasitic c=3f
-xwd11 d11 0 cparasitic c=3f
-xwd10 d10 0 cparasitic c=3f
-xwd9 d9 0 cparasitic c=3f
-xwd8 d8 0 cparasitic c=3f
-xwd7 d7 0 cparasitic c=3f
-xwd6 d6 0 cparasitic c=3f
-xwd5 d5 0 cparasitic c=3f
-xwd4 d4 0 cparasitic c=3f
-xwd3 d3 0 cparasitic c=3f
-xwd2 d2 0 cparasitic c=3f
-xwd1 d1 0 cparasitic c=3f
-xwd0 d0 0 cparasitic c=3f
+@D_LOADS@
 xwj4 j4 0 cparasitic c=3f
 xwj3 j3 0 cparasitic c=3f
 xwj2 j2 0 cparasitic c=3f
@@ -120,7 +82,14 @@ xdrvtb0 tb0 tb0_a vdd 0 sg13g2_buf_1
 * bias resistor, which would still be pulling the DCO during the run.
 @IC_CODES@
 
+* Start the operating point from the deck's own DC solution. At ff the
+* transient's operating point fails from scratch, while a plain op converges.
+@NODESETS@
+
 .control
+* XSPICE devices tighten trtol from 7 to 1 for the whole circuit. Keep 7, as in the
+* preset decks, which takes a quarter less CPU for about 0.04 % of tank frequency.
+set xtrtol=7
 save v(fref) v(ckv) v(ckr) v(j4) v(j3) v(j2) v(j1) v(j0) v(locked) i(vsupply) v(pe11) v(pe10) v(pe9) v(pe8) v(pe7) v(pe6) v(pe5) v(pe4) v(pe3) v(pe2) v(pe1) v(pe0) v(tb5) v(tb4) v(tb3) v(tb2) v(tb1) v(tb0)
 tran @STEP@ @STOP@
 wrdata loop_waves.txt v(fref) v(ckv) v(ckr) v(j4) v(j3) v(j2) v(j1) v(j0) v(locked) i(vsupply) v(pe11) v(pe10) v(pe9) v(pe8) v(pe7) v(pe6) v(pe5) v(pe4) v(pe3) v(pe2) v(pe1) v(pe0) v(tb5) v(tb4) v(tb3) v(tb2) v(tb1) v(tb0)

@@ -2,7 +2,8 @@
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
-.options method=trap
+* KLU solves these decks about a tenth faster than the default solver
+.options method=trap klu
 
 vsupply vdd 0 {vdd}
 
@@ -22,55 +23,16 @@ xlrst rst_n lrsts vdd 0 sg13g2_buf_1
 xref vdd 0 xtal fref ref_buffer
 xret vdd 0 fref ckv ckr ckr2 retime
 xtdc vdd 0 fref ckr ckr2 cal
-+ d39 d38 d37 d36 d35 d34 d33 d32 d31 d30 d29 d28 d27 d26 d25 d24 d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 tdc
++ @D_NODES@ tdc
 xwckv ckv 0 cparasitic c=15f
 xwfref fref 0 cparasitic c=10f
 xwckr ckr 0 cparasitic c=10f
 xwckr2 ckr2 0 cparasitic c=5f
-xwd39 d39 0 cparasitic c=3f
-xwd38 d38 0 cparasitic c=3f
-xwd37 d37 0 cparasitic c=3f
-xwd36 d36 0 cparasitic c=3f
-xwd35 d35 0 cparasitic c=3f
-xwd34 d34 0 cparasitic c=3f
-xwd33 d33 0 cparasitic c=3f
-xwd32 d32 0 cparasitic c=3f
-xwd31 d31 0 cparasitic c=3f
-xwd30 d30 0 cparasitic c=3f
-xwd29 d29 0 cparasitic c=3f
-xwd28 d28 0 cparasitic c=3f
-xwd27 d27 0 cparasitic c=3f
-xwd26 d26 0 cparasitic c=3f
-xwd25 d25 0 cparasitic c=3f
-xwd24 d24 0 cparasitic c=3f
-xwd23 d23 0 cparasitic c=3f
-xwd22 d22 0 cparasitic c=3f
-xwd21 d21 0 cparasitic c=3f
-xwd20 d20 0 cparasitic c=3f
-xwd19 d19 0 cparasitic c=3f
-xwd18 d18 0 cparasitic c=3f
-xwd17 d17 0 cparasitic c=3f
-xwd16 d16 0 cparasitic c=3f
-xwd15 d15 0 cparasitic c=3f
-xwd14 d14 0 cparasitic c=3f
-xwd13 d13 0 cparasitic c=3f
-xwd12 d12 0 cparasitic c=3f
-xwd11 d11 0 cparasitic c=3f
-xwd10 d10 0 cparasitic c=3f
-xwd9 d9 0 cparasitic c=3f
-xwd8 d8 0 cparasitic c=3f
-xwd7 d7 0 cparasitic c=3f
-xwd6 d6 0 cparasitic c=3f
-xwd5 d5 0 cparasitic c=3f
-xwd4 d4 0 cparasitic c=3f
-xwd3 d3 0 cparasitic c=3f
-xwd2 d2 0 cparasitic c=3f
-xwd1 d1 0 cparasitic c=3f
-xwd0 d0 0 cparasitic c=3f
+@D_LOADS@
 
 * behavioural DCO fitted at this corner: the tuning codes set the frequency
 * offset, its integral is the phase, and CKV leaves through a kit buffer
-btune dfreq 0 v='@KTRK@*(32*v(tb5)+16*v(tb4)+8*v(tb3)+4*v(tb2)+2*v(tb1)+v(tb0))/{vdd} - @KTRK@*@TRACK0@ + @KACQ@*(8*v(ab3)+4*v(ab2)+2*v(ab1)+v(ab0))/{vdd} - @KACQ@*@ACQ0@'
+btune dfreq 0 v='@KTRK@*(32*v(tb5)+16*v(tb4)+8*v(tb3)+4*v(tb2)+2*v(tb1)+v(tb0))/{vdd} - @KTRK@*@TRACK_MID@ + @KACQ@*(8*v(ab3)+4*v(ab2)+2*v(ab1)+v(ab0))/{vdd} - @KACQ@*@ACQ0@'
 aphase dfreq phase integrate
 .model integrate int(in_offset=0 gain=1 out_lower_limit=-1e9 out_upper_limit=1e9 limit_range=1e-9 out_ic=0)
 bckv ckvs 0 v='{vdd}/2*(1+tanh(@SHARP@*sin(2*pi*(@F0@*time+v(phase)))))'
@@ -80,7 +42,7 @@ xwcnt ckv 0 cparasitic c=10f
 
 * behavioural Johnson counter on falling CKV, captured by CKR
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-abridge_ck [ckv ckr rstb fref rst_n d39 d38 d37 d36 d35 d34 d33 d32 d31 d30 d29 d28 d27 d26 d25 d24 d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] [ckv_l ckr_l rstb_l fref_l rst_n_l d39_l d38_l d37_l d36_l d35_l d34_l d33_l d32_l d31_l d30_l d29_l d28_l d27_l d26_l d25_l d24_l d23_l d22_l d21_l d20_l d19_l d18_l d17_l d16_l d15_l d14_l d13_l d12_l d11_l d10_l d9_l d8_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l] to_logic
+abridge_ck [ckv ckr rstb fref rst_n @D_NODES@] [ckv_l ckr_l rstb_l fref_l rst_n_l @D_LOGIC@] to_logic
 .model flip d_inverter rise_delay=1p fall_delay=1p
 ackvb ckv_l ckvb_l flip
 arst rstb_l clear_l flip
@@ -101,7 +63,7 @@ ak3 c3_l ckr_l null null j3_l j3n_l capture
 ak4 c4_l ckr_l null null j4_l j4n_l capture
 
 * logic
-acore [fref_l rst_n_l j4_l j3_l j2_l j1_l j0_l d39_l d38_l d37_l d36_l d35_l d34_l d33_l d32_l d31_l d30_l d29_l d28_l d27_l d26_l d25_l d24_l d23_l d22_l d21_l d20_l d19_l d18_l d17_l d16_l d15_l d14_l d13_l d12_l d11_l d10_l d9_l d8_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l]
+acore [fref_l rst_n_l j4_l j3_l j2_l j1_l j0_l @D_LOGIC@]
 + [cb4_d cb3_d cb2_d cb1_d cb0_d ab3_d ab2_d ab1_d ab0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d locked_d pe11_d pe10_d pe9_d pe8_d pe7_d pe6_d pe5_d pe4_d pe3_d pe2_d pe1_d pe0_d] crevo
 .model crevo d_cosim simulation="./crevo_cosim.so" delay=10p
 
