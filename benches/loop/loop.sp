@@ -3,8 +3,8 @@
 .include @NETLIST@
 .include @STDCELLS@
 .include @ANALOG@
-* KLU solves these decks about a tenth faster than the default solver
-.options method=trap klu
+* KLU can't take the node sets below, so this deck keeps the default solver
+.options method=trap
 
 vsupply vdd 0 {vdd}
 

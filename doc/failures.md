@@ -50,9 +50,11 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Late CKR2.** The second retime flop first sampled CKR too late (283 ps after it). CKR now comes from the slave through a single inverter, and CKR2 carries a dummy load equal to CKR's.
 
-**Retime and counter at ss, still open.** The retime flop and the counter bench at ss are unchanged, and the bench still counts 4 errors at 3.68 GHz. The FREF sweep at ss, with CKV from the ckv_buffer driven by a 0.4 V sine a side, gave CKV swinging 0.10 to 1.04 V and the local inverted clock 48 ps behind it. With FREF 70 to 160 ps ahead of a CKV edge, the master held about half supply for up to 100 ps and CKR came 121 to 217 ps after its launching edge, against 67 to 92 ps for other FREF positions. A CKVB output from the ckv_buffer, or flops whose every transition finishes within one 136 ps phase at ss, is needed. This is listed in `signoff/pending`.
+**One retime flop left a flat part in the phase detector.** With FREF taken straight into the CKR flop, CKR followed FREF through the flop for about 80 ps of each DCO period, and the settling run at FCW 30.0 locked into that flat part with the tracking bank on its rail. A synchronising flop, a copy of the same static flop, now takes FREF first, and the CKR flop takes its output one CKV period later. At tt the counter bench finds CKR a clean 86 to 89 ps after its launching CKV edge at every FREF position of its sweep.
 
-Note that the counter bench cannot judge a retime block with a synchronising flop yet. It takes CKR to be low when FREF rises and high within 600 ps of it, while a synchronising flop puts CKR one to two DCO periods plus its clock-to-output after FREF (up to 606 ps at tt in a trial netlist whose CKR came a clean 63 ps after its launching edge). The window must allow about 1 ns, and CKR must fall within the 850 ps that FREF is low in the bench.
+**Falling retime edges a period late.** The flops' falling outputs come through the PMOS side, which waits for the local inverted clock, so at tt the synchronising flop's falling output misses the CKR flop's set-up and CKR falls about one period later than it rises after FREF. Only the rising CKR and CKR2 edges carry timing, so the loop is not affected, but the counter bench, which took CKR to be low again when the next FREF rose 1.7 ns later, read 13 wrong captures at tt. The bench now finds the one rising CKR edge within 1 ns of each FREF edge and runs FREF every 3.33 ns.
+
+**Retime and counter at ss, still open.** At ss the counter bench finds no rising CKR edge within 1 ns of FREF in any of its 14 captures, so it counts 14 errors. The FREF sweep at ss, with CKV from the ckv_buffer driven by a 0.4 V sine a side, gave CKV swinging only 0.10 to 1.04 V with edges of about 100 ps and the local inverted clock 48 ps behind it. With FREF 70 to 160 ps ahead of a CKV edge, the single flop's master held about half supply for up to 100 ps and CKR came 121 to 217 ps after its launching edge, against 67 to 92 ps for other FREF positions, so the synchronising flop's output misses the CKR flop's set-up there. A CKV buffer that is rail to rail at ss with a CKVB output, and flops whose every transition finishes within one 136 ps phase at ss, are needed. This is listed in `signoff/pending`.
 
 **Retime clocks through two local inverters.** A synchronising flop whose true clock came through two local inverters saw it about 100 ps after CKV at ss. Its master did not finish writing inside the CKV-low phase and sat near half supply for most of a cycle, so the attempt was dropped.
 
@@ -69,6 +71,8 @@ Note that the counter bench cannot judge a retime block with a synchronising flo
 **Keyword names.** `small` and `large` are SystemVerilog strength keywords and broke the parse. They were renamed.
 
 **Stock d_cosim shim and wide vectors.** ngspice's Verilator shim sets input bits with an `int` shift, which is wrong above bit 30. The 47-bit input lost FREF and RST_N and the logic never ran. The build script patches a private copy of the shim to 64-bit shifts and keeps the Verilator context alive after set-up.
+
+**Eighty TDC bits in the co-simulation.** With the TDC at 80 stages the logic's input vector has 87 bits, which Verilator keeps as an array of 32-bit words, and vlnggen then lists the port with a fifth macro argument. The patched shim failed to compile. Its bit accesses now go through two small helpers that handle both forms, and its macros take the extra argument. The smoke deck checks the decoded count and TDC word through the 87-bit vector.
 
 **vlnggen reports success after a failed build.** The build script checks for the library and its port lists itself.
 
@@ -94,4 +98,10 @@ Note that the counter bench cannot judge a retime block with a synchronising flo
 
 **Count reference taken at CKR.** The loop bench first counted the falling CKV edges up to each CKR edge. When FREF lands near the retime aperture, CKR comes after the falling edge that follows its launching edge, and the bench then counted one edge that the counter correctly leaves out, so a right count read as three errors in nine captures. The bench now counts the falling edges before the rising CKV edge that launched each CKR edge, taken as the last one at least 40 ps before it.
 
-**Operating point of the whole transistor deck.** The check deck's operating point fails at one extreme corner, with gmin and source stepping both failing: at ss with the first preset codes, and at ff once the preset decks ran longer and moved the codes. The loop bench stops with an error there, and the loop rows stay open at that corner.
+**Operating point of the whole transistor deck.** The check deck's operating point fails at one extreme corner, with gmin and source stepping both failing: at ss with the first preset codes, and at ff once the preset decks ran longer and moved the codes. At ff the transient's operating point fails even with no initial condition at all, and with the dac bridges starting low, while a plain `op` of the same deck converges by gmin stepping. The check run therefore solves `op` first and starts the transient from node sets of that solution, which converges at once.
+
+**First-gear kick filled the tracking bank.** With alpha = 2^-2 the proportional step for the 0.15-cycle start error asked for 31 tracking codes, the whole headroom above mid code, and the integrator went on integrating while the normaliser clamped the word. The settling run at tt sat on code 63 for 28 cycles and overshot by 55 ps. The integrator now holds while the word is clamped at the rail that the error pushes towards, and the first gear is alpha = 2^-3 with rho = 2^-8 (still critically damped), whose proportional step for 0.15 cycle is 15.4 codes at the tt tracking step. The behavioural loop test drives the word into its rail and checks that the integrator does not move.
+
+**Preset frequency error in the settling run.** Started at mid tracking code, the settling run inherits the band search's residual, up to half an acquisition step (about 2 MHz). In the behavioural loop test a 2 MHz preset error at FCW 30.1 left the lock flag low after 48 cycles with the new first gear. The settling run now starts at the tracking code that the preset decks fit for lock, like the check run, so both runs start near lock with the 0.15-cycle phase error. Presets 1 MHz off stay as cases of the behavioural loop test.
+
+**XSPICE devices tighten the time step.** Any XSPICE device drops trtol from 7 to 1 for the whole circuit, and the check deck then took about 165 time points a DCO cycle. `set xtrtol=7` keeps the analog default, as in the preset decks, and cut the CPU of a 30 ns window by 26 % while the tank frequency moved by 0.04 %. The settling run keeps trtol at 1, because its time step is bound by the 20-step limit on a DCO cycle and the larger tolerance cost more Newton iterations there.
