@@ -6,7 +6,7 @@ xp2 n1 clk x vdd sg13_lv_pmos w=0.3u l=0.13u
 xn1 n1 d vss vss sg13_lv_nmos w=0.2u l=0.13u
 * 0.2u precharge, it has the whole reference cycle
 xp3 n2 clk vdd vdd sg13_lv_pmos w=0.2u l=0.13u
-* 0.3u evaluation stack, sized like the 0.3u falling-edge flop so that both decide at the same offset
+* 0.3u evaluation stack, as fast as the 0.8u PMOS stack of the falling-edge flop
 xn3 n2 n1 y vss sg13_lv_nmos w=0.3u l=0.13u
 xn4 y clk vss vss sg13_lv_nmos w=0.3u l=0.13u
 * 0.3u output latch only drives the output inverter
@@ -25,19 +25,42 @@ xn2 n1 clk x vss sg13_lv_nmos w=0.2u l=0.13u
 xp1 n1 d vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 * minimum discharge, it has the whole reference cycle
 xn3 n2 clk vss vss sg13_lv_nmos w=0.15u l=0.13u
-* 0.5u evaluation stack, the PMOS counterpart of the 0.3u NMOS stack of the rising-edge flop
-xp3 n2 n1 y vdd sg13_lv_pmos w=0.5u l=0.13u
-xp4 y clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* The evaluation stack sets where the flop decides. At 0.5u it took start edges about 5 ps later
+* than the rising-edge flop and the codes came in pairs, so it is 0.8u.
+xp3 n2 n1 y vdd sg13_lv_pmos w=0.8u l=0.13u
+xp4 y clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 * output latch drives the logic register input directly, 0.2u/0.4u
 xn5 qb n2 vss vss sg13_lv_nmos w=0.2u l=0.13u
 xp5 qb clk z vdd sg13_lv_pmos w=0.4u l=0.13u
 xp6 z n2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 .ends tdc_fall_flop
 
+* Device-for-device copy of retime_slave from the retime block. The tdc netlist is built from the
+* tdc cell alone, so the replica can't instantiate the retime cell. Change both together.
+.subckt tdc_start_slave mb ckv ckvb q vdd vss
+* Slave input, clocked inverter open while CKV is high. The 1.5u NMOS stack switches on with
+* CKV itself and sets the rising CKR edge, so it is made strong. The PMOS side waits for the
+* local inverted clock and only sets the falling edge, 1.2u.
+xps1 s1 mb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xps2 sl ckvb s1 vdd sg13_lv_pmos w=1.2u l=0.13u
+xns2 sl ckv s2 vss sg13_lv_nmos w=1.5u l=0.13u
+xns1 s2 mb vss vss sg13_lv_nmos w=1.5u l=0.13u
+* output inverter 2u/4u drives about 25 fF of capture clocks, TDC select and flop inputs
+xpo q sl vdd vdd sg13_lv_pmos w=4u l=0.13u
+xno q sl vss vss sg13_lv_nmos w=2u l=0.13u
+xcq q vss cparasitic c=3f
+* keeper closed while CKV is low, 0.3u/0.6u stacks
+xpl1 l1 q vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xpl2 sl ckv l1 vdd sg13_lv_pmos w=0.6u l=0.13u
+xnl2 sl ckvb l2 vss sg13_lv_nmos w=0.3u l=0.13u
+xnl1 l2 q vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends tdc_start_slave
+
 .subckt tdc_rise_stage si so pi po q vdd vss
-* start (slow) line: 0.2u/0.4u at l=0.15u, about 46 ps a stage at tt with the flop input
-xps so si vdd vdd sg13_lv_pmos w=0.4u l=0.15u
-xns so si vss vss sg13_lv_nmos w=0.2u l=0.15u
+* Start (slow) line. The 0.155u length sets the step near 11 ps at tt, and the 0.46u PMOS brings
+* its rise-fall skew close to the stop line's.
+xps so si vdd vdd sg13_lv_pmos w=0.46u l=0.155u
+xns so si vss vss sg13_lv_nmos w=0.2u l=0.155u
 * stop (fast) line: 0.72u/1.44u, about 36 ps a stage at tt with the flop clock
 xpf po pi vdd vdd sg13_lv_pmos w=1.44u l=0.13u
 xnf po pi vss vss sg13_lv_nmos w=0.72u l=0.13u
@@ -47,9 +70,10 @@ xcf po vss cparasitic c=0.25f
 .ends tdc_rise_stage
 
 .subckt tdc_fall_stage si so pi po q vdd vss
-* start (slow) line: 0.2u/0.4u at l=0.15u, about 46 ps a stage at tt with the flop input
-xps so si vdd vdd sg13_lv_pmos w=0.4u l=0.15u
-xns so si vss vss sg13_lv_nmos w=0.2u l=0.15u
+* Start (slow) line. The 0.155u length sets the step near 11 ps at tt, and the 0.46u PMOS brings
+* its rise-fall skew close to the stop line's.
+xps so si vdd vdd sg13_lv_pmos w=0.46u l=0.155u
+xns so si vss vss sg13_lv_nmos w=0.2u l=0.155u
 * stop (fast) line: 0.72u/1.44u, about 36 ps a stage at tt with the flop clock
 xpf po pi vdd vdd sg13_lv_pmos w=1.44u l=0.13u
 xnf po pi vss vss sg13_lv_nmos w=0.72u l=0.13u
@@ -58,26 +82,38 @@ xcs so vss cparasitic c=0.25f
 xcf po vss cparasitic c=0.25f
 .ends tdc_fall_stage
 
-.subckt tdc VDD VSS FREF CKR CKR2 CAL D39 D38 D37 D36 D35 D34 D33 D32 D31 D30 D29 D28 D27 D26 D25 D24 D23 D22 D21 D20 D19 D18 D17 D16 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
+.subckt tdc VDD VSS FREF CKR CKR2 CAL D79 D78 D77 D76 D75 D74 D73 D72 D71 D70 D69 D68 D67 D66 D65 D64 D63 D62 D61 D60 D59 D58 D57 D56 D55 D54 D53 D52 D51 D50 D49 D48 D47 D46 D45 D44 D43 D42 D41 D40 D39 D38 D37 D36 D35 D34 D33 D32 D31 D30 D29 D28 D27 D26 D25 D24 D23 D22 D21 D20 D19 D18 D17 D16 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
 * select inverter, minimum
 xpc calb CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xnc calb CAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* Delay FREF by four minimum inverters, about 105 ps at tt, to match the retime
-* clock-to-output (91 ps at tt), so that CAL = 0 reads FREF against the CKV edge itself.
-xpd1 fd1 FREF VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xnd1 fd1 FREF VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xpd2 fd2 fd1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xnd2 fd2 fd1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xpd3 fd3 fd2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xnd3 fd3 fd2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xpd4 fd4 fd3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xnd4 fd4 fd3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* FREF inverse, sized like the CKV inverter of the retime block
+xpfb frefb FREF VDD VDD sg13_lv_pmos w=4u l=0.13u
+xnfb frefb FREF VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* Turn the start pulse off after CKR. The replica is transparent while FREF is high and takes
+* CKR inverted as its data, and CKR falls only after FREF has fallen, so the replica holds its
+* output low until the next FREF edge.
+xpo off CKR VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xno off CKR VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* Launch the start edge through a copy of the CKR slave, so that its clock-to-output and its
+* supply pushing cancel against CKR's.
+xrep off FREF frefb start VDD VSS tdc_start_slave
+
+* Load the start edge like CKR: the off pass gates of the other mux input, the CKR2 flop input
+* (1.6u/0.8u), five counter capture clocks (0.6u/0.6u each), the start-off inverter (0.3u/0.15u)
+* and 10 fF of wire.
+xnsd start VSS VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+xpsd start VDD VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+xpld loadd start VDD VDD sg13_lv_pmos w=4.9u l=0.13u
+xnld loadd start VSS VSS sg13_lv_nmos w=3.95u l=0.13u
+xcld start VSS cparasitic c=10f
 
 * Select the edges with pass-gate muxes that are equal in both lines, 0.4u gates
-* (CAL = 0: FREF starts and CKR stops, CAL = 1: CKR starts and CKR2 stops).
-xnas ms calb fd4 VSS sg13_lv_nmos w=0.4u l=0.13u
-xpas ms CAL fd4 VDD sg13_lv_pmos w=0.4u l=0.13u
+* (CAL = 0: the FREF replica starts and CKR stops, CAL = 1: CKR starts and CKR2 stops).
+xnas ms calb start VSS sg13_lv_nmos w=0.4u l=0.13u
+xpas ms CAL start VDD sg13_lv_pmos w=0.4u l=0.13u
 xnbs ms CAL CKR VSS sg13_lv_nmos w=0.4u l=0.13u
 xpbs ms calb CKR VDD sg13_lv_pmos w=0.4u l=0.13u
 xnap mp calb CKR VSS sg13_lv_nmos w=0.4u l=0.13u
@@ -90,24 +126,32 @@ xnms si ms VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 xpmp pi mp VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 xnmp pi mp VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
-* The flops accept a start edge that arrives up to about 45 ps after the stop edge, so two
-* minimum inverters delay the start line by that much and D0 switches near a zero interval.
+* Six minimum inverters delay the start line by about 140 ps at tt. The stop then reaches the
+* highest code at 3.52 GHz about 1.8 ns before the falling FREF edge at ss and ff, and one period
+* less two steps still reads several codes at ss. An RC of rppd and MIM tried here delayed the
+* start twice as much at ss as at tt.
 xpx1 sx1 si VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xnx1 sx1 si VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xpx2 sx2 sx1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xnx2 sx2 sx1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xpx3 sx3 sx2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xnx3 sx3 sx2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xpx4 sx4 sx3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xnx4 sx4 sx3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xpx5 sx5 sx4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xnx5 sx5 sx4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xpx6 sx6 sx5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xnx6 sx6 sx5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * line heads 0.3u/0.6u, equal in both lines
-xphs s0 sx2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xnhs s0 sx2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xphs s0 sx6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xnhs s0 sx6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xphp p0 pi VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xnhp p0 pi VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xcs0 s0 VSS cparasitic c=0.25f
 xcp0 p0 VSS cparasitic c=0.25f
 
-* Every line stage is one inverter, so the edges alternate. Even stages see rising edges and
-* use rising-edge flops with an output inverter, odd stages see falling edges and use
-* falling-edge flops whose inverting output already has the right polarity.
+* stage lines
 xf0 s0 p0 D0 VDD VSS tdc_rise_flop
 xst1 s0 s1 p0 p1 D1 VDD VSS tdc_fall_stage
 xst2 s1 s2 p1 p2 D2 VDD VSS tdc_rise_stage
@@ -148,10 +192,50 @@ xst36 s35 s36 p35 p36 D36 VDD VSS tdc_rise_stage
 xst37 s36 s37 p36 p37 D37 VDD VSS tdc_fall_stage
 xst38 s37 s38 p37 p38 D38 VDD VSS tdc_rise_stage
 xst39 s38 s39 p38 p39 D39 VDD VSS tdc_fall_stage
+xst40 s39 s40 p39 p40 D40 VDD VSS tdc_rise_stage
+xst41 s40 s41 p40 p41 D41 VDD VSS tdc_fall_stage
+xst42 s41 s42 p41 p42 D42 VDD VSS tdc_rise_stage
+xst43 s42 s43 p42 p43 D43 VDD VSS tdc_fall_stage
+xst44 s43 s44 p43 p44 D44 VDD VSS tdc_rise_stage
+xst45 s44 s45 p44 p45 D45 VDD VSS tdc_fall_stage
+xst46 s45 s46 p45 p46 D46 VDD VSS tdc_rise_stage
+xst47 s46 s47 p46 p47 D47 VDD VSS tdc_fall_stage
+xst48 s47 s48 p47 p48 D48 VDD VSS tdc_rise_stage
+xst49 s48 s49 p48 p49 D49 VDD VSS tdc_fall_stage
+xst50 s49 s50 p49 p50 D50 VDD VSS tdc_rise_stage
+xst51 s50 s51 p50 p51 D51 VDD VSS tdc_fall_stage
+xst52 s51 s52 p51 p52 D52 VDD VSS tdc_rise_stage
+xst53 s52 s53 p52 p53 D53 VDD VSS tdc_fall_stage
+xst54 s53 s54 p53 p54 D54 VDD VSS tdc_rise_stage
+xst55 s54 s55 p54 p55 D55 VDD VSS tdc_fall_stage
+xst56 s55 s56 p55 p56 D56 VDD VSS tdc_rise_stage
+xst57 s56 s57 p56 p57 D57 VDD VSS tdc_fall_stage
+xst58 s57 s58 p57 p58 D58 VDD VSS tdc_rise_stage
+xst59 s58 s59 p58 p59 D59 VDD VSS tdc_fall_stage
+xst60 s59 s60 p59 p60 D60 VDD VSS tdc_rise_stage
+xst61 s60 s61 p60 p61 D61 VDD VSS tdc_fall_stage
+xst62 s61 s62 p61 p62 D62 VDD VSS tdc_rise_stage
+xst63 s62 s63 p62 p63 D63 VDD VSS tdc_fall_stage
+xst64 s63 s64 p63 p64 D64 VDD VSS tdc_rise_stage
+xst65 s64 s65 p64 p65 D65 VDD VSS tdc_fall_stage
+xst66 s65 s66 p65 p66 D66 VDD VSS tdc_rise_stage
+xst67 s66 s67 p66 p67 D67 VDD VSS tdc_fall_stage
+xst68 s67 s68 p67 p68 D68 VDD VSS tdc_rise_stage
+xst69 s68 s69 p68 p69 D69 VDD VSS tdc_fall_stage
+xst70 s69 s70 p69 p70 D70 VDD VSS tdc_rise_stage
+xst71 s70 s71 p70 p71 D71 VDD VSS tdc_fall_stage
+xst72 s71 s72 p71 p72 D72 VDD VSS tdc_rise_stage
+xst73 s72 s73 p72 p73 D73 VDD VSS tdc_fall_stage
+xst74 s73 s74 p73 p74 D74 VDD VSS tdc_rise_stage
+xst75 s74 s75 p74 p75 D75 VDD VSS tdc_fall_stage
+xst76 s75 s76 p75 p76 D76 VDD VSS tdc_rise_stage
+xst77 s76 s77 p76 p77 D77 VDD VSS tdc_fall_stage
+xst78 s77 s78 p77 p78 D78 VDD VSS tdc_rise_stage
+xst79 s78 s79 p78 p79 D79 VDD VSS tdc_fall_stage
 
-* load the last stage like the others, the inverters of a stage that is not there
-xpse se s39 VDD VDD sg13_lv_pmos w=0.4u l=0.15u
-xnse se s39 VSS VSS sg13_lv_nmos w=0.2u l=0.15u
-xpfe pe p39 VDD VDD sg13_lv_pmos w=1.44u l=0.13u
-xnfe pe p39 VSS VSS sg13_lv_nmos w=0.72u l=0.13u
+* load the last stage like the others
+xpse se s79 VDD VDD sg13_lv_pmos w=0.4u l=0.15u
+xnse se s79 VSS VSS sg13_lv_nmos w=0.2u l=0.15u
+xpfe pe p79 VDD VDD sg13_lv_pmos w=1.44u l=0.13u
+xnfe pe p79 VSS VSS sg13_lv_nmos w=0.72u l=0.13u
 .ends tdc

@@ -50,6 +50,20 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Late CKR2.** The second retime flop first sampled CKR too late (283 ps after it). CKR now comes from the slave through a single inverter, and CKR2 carries a dummy load equal to CKR's.
 
+**Codes in pairs.** The 40-stage TDC read mostly even codes above code 20 at tt. Ramps of 1 ps over a 16-stage section of the lines showed odd codes about 2 ps wide and even codes about 21 ps wide at tt, with the same pattern at ss and ff. Two causes added up. The falling-edge flop, with a 0.5u PMOS evaluation stack, took a start edge about 5 ps later than the rising-edge flop, and the stages whose outputs fall added about 6 ps less vernier difference than the ones whose outputs rise. The evaluation stack is now 0.8u and the slow line's PMOS 0.46u, and the same section read odd and even codes within about 1.5 ps of each other at all three corners. Widening the input devices of either flop had hardly moved the decision point.
+
+**Replica of the CKR slave not in the tdc netlist.** The tdc netlist is built from the tdc cell's own file alone, so an instance of retime_slave stopped the bench with "the schematic of tdc has no .subckt retime_slave". The replica is a device-for-device copy named tdc_start_slave, which must follow retime_slave.
+
+**Start pulse that outlives FREF.** The replica's data input must turn the start pulse off while FREF is still high. If it changes after FREF has fallen, the slave keeps the start line high and the next FREF edge launches nothing. The data input is CKR inverted, which falls inside the FREF-high half at every interval and rises again only after FREF has fallen. The bench holds FREF high for the interval plus 520 ps for the same reason.
+
+**RC start offset spread more than the step.** An RC of rppd and MIM (8 kOhm, 25 fF) was put in the start line to move code zero up with less spread over the corners than inverters. Its slow edge made the receiving inverter take 110 ps at tt, and the ramp put code zero at 336 ps at tt and near 475 ps at ss, so every interval below 470 ps read 0 at ss. Plain inverters replaced it.
+
+**Stop late for the logic register at ff.** With only two inverters ahead of the start line, code zero sat near -30 ps at tt, so 3.52 GHz read up to code 73 at ff and the stop reached that stage 2.65 ns after the rising FREF edge, 1.52 ns before the falling one. Four more minimum inverters move code zero up by about 100 ps at tt.
+
+**Next stop catching the previous start pulse in the bench.** The stop line is faster, so the stop of one pair catches the start pulse of the pair ahead after (pair spacing less the time the start pulse outlasts the stop) divided by the step stages. With 1 ns between pairs at ss this happened near stage 72, and the codes read 9 to 1 for intervals whose true code was 0. The bench now spaces the pairs by about 84 steps plus that overlap at each corner. In the loop, pairs are 8.33 ns apart and this can't happen.
+
+**Cost of the ramp bench.** The 80-stage TDC costs about 3.3 CPU-seconds per nanosecond of transient. A 30 ps maximum time step halved the cost of a short-line ramp but moved code widths by up to 15 ps, so the bench keeps 10 ps. With quarter-step increments over 225 to 615 ps and the pair spacing above, a run takes about 16 CPU-minutes at tt, 11 at ss and 21 at ff, well over the 2.5 CPU-minutes wanted for CI.
+
 **Retime and counter at ss, still open.** At ss the local CKV inverter's skew and the slow CKV edges push the retime clock-to-output to 161 to 173 ps, the CKR2 flop misses its set-up and the counter bench counts 4 errors at 3.68 GHz. A CKVB output from the ckv_buffer or a faster flop is needed. This is listed in `signoff/pending`.
 
 ## Logic and co-simulation
