@@ -87,7 +87,7 @@ TEMPLATE = r"""* TDC step, range and missing codes from one input ramp
 * near the end of the line, so the gap between pairs grows with the step, about 80 steps plus
 * the time the start pulse outlasts the stop.
 .param inc={vdd < 1.17 ? 4p : (vdd > 1.23 ? 1.7p : 2.7p)}
-.param gap={vdd < 1.17 ? 1700p : (vdd > 1.23 ? 720p : 1150p)}
+.param gap={vdd < 1.17 ? 2100p : (vdd > 1.23 ? 720p : 1150p)}
 .param xlo=225p xhi=615p
 .param npairs={floor((xhi - xlo)/inc + 0.5) + 1}
 .param launch=%(launch)dp tramp=%(tramp)dp

@@ -60,9 +60,9 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Stop late for the logic register at ff.** With only two inverters ahead of the start line, code zero sat near -30 ps at tt, so 3.52 GHz read up to code 73 at ff and the stop reached that stage 2.65 ns after the rising FREF edge, 1.52 ns before the falling one. Four more minimum inverters move code zero up by about 100 ps at tt.
 
-**Next stop catching the previous start pulse in the bench.** The stop line is faster, so the stop of one pair catches the start pulse of the pair ahead after (pair spacing less the time the start pulse outlasts the stop) divided by the step stages. With 1 ns between pairs at ss this happened near stage 72, and the codes read 9 to 1 for intervals whose true code was 0. The bench now spaces the pairs by about 84 steps plus that overlap at each corner. In the loop, pairs are 8.33 ns apart and this can't happen.
+**Next stop catching the previous start pulse in the bench.** The stop line is faster, so the stop of one pair catches the start pulse of the pair ahead after (pair spacing less the time the start pulse outlasts the stop) divided by the step stages. With 1 ns between pairs at ss this happened near stage 72, and the codes read 9 to 1 for intervals whose true code was 0. After the start chain grew, a 1.7 ns gap at ss still left codes stuck at 14 to 15 from 244 to 412 ps. The bench now spaces the pairs by about 84 steps plus that overlap at each corner (1.15, 2.1 and 0.72 ns after the interval at tt, ss and ff). In the loop, pairs are 8.33 ns apart and this can't happen.
 
-**Cost of the ramp bench.** The 80-stage TDC costs about 3.3 CPU-seconds per nanosecond of transient. A 30 ps maximum time step halved the cost of a short-line ramp but moved code widths by up to 15 ps, so the bench keeps 10 ps. With quarter-step increments over 225 to 615 ps and the pair spacing above, a run takes about 16 CPU-minutes at tt, 11 at ss and 21 at ff, well over the 2.5 CPU-minutes wanted for CI.
+**Cost of the ramp bench.** The 80-stage TDC costs about 3.3 CPU-seconds per nanosecond of transient. A 30 ps maximum time step halved the cost of a short-line ramp but moved code widths by up to 15 ps, so the bench keeps 10 ps. With quarter-step increments over 225 to 615 ps and the pair spacing above, a run takes about 17 CPU-minutes at tt, 16 at ss and 19 at ff, well over the 2.5 CPU-minutes wanted for CI.
 
 **Retime and counter at ss, still open.** At ss the local CKV inverter's skew and the slow CKV edges push the retime clock-to-output to 161 to 173 ps, the CKR2 flop misses its set-up and the counter bench counts 4 errors at 3.68 GHz. A CKVB output from the ckv_buffer or a faster flop is needed. This is listed in `signoff/pending`.
 
