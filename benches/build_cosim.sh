@@ -42,7 +42,7 @@ cd "$work"
 
 # Patch a private copy of the shim. The stock one sets and tests port bits
 # with (1 << n) on an int, which is wrong above bit 30, and the input vector
-# has 87 bits, which Verilator keeps as an array of 32-bit words and vlnggen
+# has 73 bits, which Verilator keeps as an array of 32-bit words and vlnggen
 # lists with a fifth macro argument. Every bit access goes through two small
 # helpers that handle both, and the macros take the extra argument. The stock shim also
 # frees the Verilator context when Cosim_setup returns.
@@ -97,7 +97,7 @@ ngspice vlnggen -- --top-module crevo_cosim "+incdir+$work" -j 2 \
   "$rtl/lock_detector.sv" > build_cosim.log 2>&1 || true
 
 # Check the result, because vlnggen exits 0 after a failed build
-if [ ! -f crevo_cosim.so ] || ! grep -q 'VL_DATA([A-Z0-9]*,din,86,0[,)]' crevo_cosim_obj_dir/inputs.h \
+if [ ! -f crevo_cosim.so ] || ! grep -q 'VL_DATA([A-Z0-9]*,din,72,0[,)]' crevo_cosim_obj_dir/inputs.h \
    || ! grep -q 'VL_DATA(,dout,27,0)' crevo_cosim_obj_dir/outputs.h; then
   tail -30 build_cosim.log >&2
   echo "build_cosim: build failed, see $work/build_cosim.log" >&2

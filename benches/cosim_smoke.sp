@@ -29,7 +29,7 @@ xlow vdd level_low vdd 0 driver
 abridge_in [fref rst_n level_high level_low] [fref_d rst_n_d high_d low_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
-* Input vector [FREF RST_N J4..J0 D79..D0]
+* Input vector [FREF RST_N J4..J0 D65..D0]
 acore [fref_d rst_n_d
 + low_d low_d high_d high_d high_d
 + low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d
@@ -37,8 +37,7 @@ acore [fref_d rst_n_d
 + low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d
 + low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d
 + low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d
-+ low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d
-+ low_d low_d low_d low_d low_d low_d low_d low_d
++ low_d low_d low_d low_d
 + high_d high_d high_d high_d high_d high_d high_d high_d high_d high_d high_d high_d]
 + [cb4_d cb3_d cb2_d cb1_d cb0_d ab3_d ab2_d ab1_d ab0_d
 + tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d locked_d

@@ -1,7 +1,7 @@
 // Crevo loop logic
 
 module crevo_core #(
-  parameter int TDC_STAGES = 80
+  parameter int TDC_STAGES = 66
 ) (
   input  logic               fref,
   input  logic               rst_n,

@@ -3,7 +3,7 @@
 // The ports are one vector each way, because vlnggen lists separate ports in
 // its own order. Bit 0 of a d_cosim port list is the top bit of the vector.
 module crevo_cosim (
-  input  logic [86:0] din,
+  input  logic [72:0] din,
   output logic [27:0] dout
 );
 
@@ -28,10 +28,10 @@ module crevo_cosim (
   logic [11:0]        error_out;
 
   crevo_core core (
-    .fref          (din[86]),
-    .rst_n         (din[85]),
-    .count_code    (din[84:80]),
-    .tdc_code      (din[79:0]),
+    .fref          (din[72]),
+    .rst_n         (din[71]),
+    .count_code    (din[70:66]),
+    .tdc_code      (din[65:0]),
     .fcw           (FCW_CODE),
     .inv_period    (INV_CODE),
     .dco_gain      (GAIN_CODE),

@@ -1,7 +1,7 @@
 // Phase detector
 
 module phase_detector #(
-  parameter int TDC_STAGES = 80
+  parameter int TDC_STAGES = 66
 ) (
   input  logic               clk,
   input  logic               rst_n,

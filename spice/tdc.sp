@@ -82,7 +82,7 @@ xcs so vss cparasitic c=0.25f
 xcf po vss cparasitic c=0.25f
 .ends tdc_fall_stage
 
-.subckt tdc VDD VSS FREF CKR CKR2 CAL D79 D78 D77 D76 D75 D74 D73 D72 D71 D70 D69 D68 D67 D66 D65 D64 D63 D62 D61 D60 D59 D58 D57 D56 D55 D54 D53 D52 D51 D50 D49 D48 D47 D46 D45 D44 D43 D42 D41 D40 D39 D38 D37 D36 D35 D34 D33 D32 D31 D30 D29 D28 D27 D26 D25 D24 D23 D22 D21 D20 D19 D18 D17 D16 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
+.subckt tdc VDD VSS FREF CKR CKR2 CAL D65 D64 D63 D62 D61 D60 D59 D58 D57 D56 D55 D54 D53 D52 D51 D50 D49 D48 D47 D46 D45 D44 D43 D42 D41 D40 D39 D38 D37 D36 D35 D34 D33 D32 D31 D30 D29 D28 D27 D26 D25 D24 D23 D22 D21 D20 D19 D18 D17 D16 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
 * select inverter, minimum
 xpc calb CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xnc calb CAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -101,19 +101,33 @@ xno off CKR VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * supply pushing cancel against CKR's.
 xrep off FREF frefb start VDD VSS tdc_start_slave
 
-* Load the start edge like CKR: the off pass gates of the other mux input, the CKR2 flop input
+* Load the start edge like CKR: the off pass gates of a second mux input, the CKR2 flop input
 * (1.6u/0.8u), five counter capture clocks (0.6u/0.6u each), the start-off inverter (0.3u/0.15u)
-* and 10 fF of wire.
+* and 10 fF of wire. The delay chain's first inverter stands in for CKR's first mux input.
 xnsd start VSS VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 xpsd start VDD VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 xpld loadd start VDD VDD sg13_lv_pmos w=4.9u l=0.13u
 xnld loadd start VSS VSS sg13_lv_nmos w=3.95u l=0.13u
 xcld start VSS cparasitic c=10f
 
+* Four minimum inverters delay the FREF start by about 95 ps at tt, ahead of the select, so
+* that CAL = 1 still reads one whole period. The stop then reaches the highest code at 3.52 GHz
+* about 1.8 ns before the falling FREF edge at ss and ff, and one period less two steps still
+* reads several codes at ss. An RC of rppd and MIM tried here delayed the start twice as much
+* at ss as at tt.
+xpd1 fd1 start VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xnd1 fd1 start VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xpd2 fd2 fd1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xnd2 fd2 fd1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xpd3 fd3 fd2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xnd3 fd3 fd2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xpd4 fd4 fd3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xnd4 fd4 fd3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
 * Select the edges with pass-gate muxes that are equal in both lines, 0.4u gates
 * (CAL = 0: the FREF replica starts and CKR stops, CAL = 1: CKR starts and CKR2 stops).
-xnas ms calb start VSS sg13_lv_nmos w=0.4u l=0.13u
-xpas ms CAL start VDD sg13_lv_pmos w=0.4u l=0.13u
+xnas ms calb fd4 VSS sg13_lv_nmos w=0.4u l=0.13u
+xpas ms CAL fd4 VDD sg13_lv_pmos w=0.4u l=0.13u
 xnbs ms CAL CKR VSS sg13_lv_nmos w=0.4u l=0.13u
 xpbs ms calb CKR VDD sg13_lv_pmos w=0.4u l=0.13u
 xnap mp calb CKR VSS sg13_lv_nmos w=0.4u l=0.13u
@@ -126,26 +140,16 @@ xnms si ms VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 xpmp pi mp VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 xnmp pi mp VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
-* Six minimum inverters delay the start line by about 140 ps at tt. The stop then reaches the
-* highest code at 3.52 GHz about 1.8 ns before the falling FREF edge at ss and ff, and one period
-* less two steps still reads several codes at ss. An RC of rppd and MIM tried here delayed the
-* start twice as much at ss as at tt.
+* The flops accept a start edge that arrives up to about 45 ps after the stop edge, so two
+* minimum inverters delay the start line by that much and D0 switches near a zero interval.
 xpx1 sx1 si VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xnx1 sx1 si VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xpx2 sx2 sx1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xnx2 sx2 sx1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xpx3 sx3 sx2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xnx3 sx3 sx2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xpx4 sx4 sx3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xnx4 sx4 sx3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xpx5 sx5 sx4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xnx5 sx5 sx4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xpx6 sx6 sx5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xnx6 sx6 sx5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * line heads 0.3u/0.6u, equal in both lines
-xphs s0 sx6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xnhs s0 sx6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xphs s0 sx2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xnhs s0 sx2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xphp p0 pi VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xnhp p0 pi VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xcs0 s0 VSS cparasitic c=0.25f
@@ -218,24 +222,10 @@ xst62 s61 s62 p61 p62 D62 VDD VSS tdc_rise_stage
 xst63 s62 s63 p62 p63 D63 VDD VSS tdc_fall_stage
 xst64 s63 s64 p63 p64 D64 VDD VSS tdc_rise_stage
 xst65 s64 s65 p64 p65 D65 VDD VSS tdc_fall_stage
-xst66 s65 s66 p65 p66 D66 VDD VSS tdc_rise_stage
-xst67 s66 s67 p66 p67 D67 VDD VSS tdc_fall_stage
-xst68 s67 s68 p67 p68 D68 VDD VSS tdc_rise_stage
-xst69 s68 s69 p68 p69 D69 VDD VSS tdc_fall_stage
-xst70 s69 s70 p69 p70 D70 VDD VSS tdc_rise_stage
-xst71 s70 s71 p70 p71 D71 VDD VSS tdc_fall_stage
-xst72 s71 s72 p71 p72 D72 VDD VSS tdc_rise_stage
-xst73 s72 s73 p72 p73 D73 VDD VSS tdc_fall_stage
-xst74 s73 s74 p73 p74 D74 VDD VSS tdc_rise_stage
-xst75 s74 s75 p74 p75 D75 VDD VSS tdc_fall_stage
-xst76 s75 s76 p75 p76 D76 VDD VSS tdc_rise_stage
-xst77 s76 s77 p76 p77 D77 VDD VSS tdc_fall_stage
-xst78 s77 s78 p77 p78 D78 VDD VSS tdc_rise_stage
-xst79 s78 s79 p78 p79 D79 VDD VSS tdc_fall_stage
 
 * load the last stage like the others
-xpse se s79 VDD VDD sg13_lv_pmos w=0.4u l=0.15u
-xnse se s79 VSS VSS sg13_lv_nmos w=0.2u l=0.15u
-xpfe pe p79 VDD VDD sg13_lv_pmos w=1.44u l=0.13u
-xnfe pe p79 VSS VSS sg13_lv_nmos w=0.72u l=0.13u
+xpse se s65 VDD VDD sg13_lv_pmos w=0.4u l=0.15u
+xnse se s65 VSS VSS sg13_lv_nmos w=0.2u l=0.15u
+xpfe pe p65 VDD VDD sg13_lv_pmos w=1.44u l=0.13u
+xnfe pe p65 VSS VSS sg13_lv_nmos w=0.72u l=0.13u
 .ends tdc

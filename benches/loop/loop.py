@@ -10,7 +10,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import loopwave as lw  # noqa: E402
+import tdc_pairs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
@@ -22,7 +24,8 @@ STEPS_PER_DCO_CYCLE = 40
 # The settling run's DCO is an integrated phase, so its time step sets no frequency error
 SETTLE_STEPS_PER_DCO_CYCLE = 20
 PHE_LSB = 1.0 / 1024
-TDC_STAGES = 80
+TDC_STAGES = tdc_pairs.STAGES
+
 CKV_SHARPNESS = 3.0
 # shortest retime clock-to-output, so the CKV edge that launched a CKR edge is found
 RETIME_MIN_DELAY = 40e-12
@@ -143,8 +146,12 @@ class Presets:
 
     def __init__(self, env, folder):
         self.env, self.folder, self.cpu = env, folder, 0.0
+        self.found = {}
 
     def frequency(self, coarse, acq, track):
+        # Reuse a code that the search has already run
+        if (coarse, acq, track) in self.found:
+            return self.found[coarse, acq, track]
         period = 1 / (FCW * F_REF)
         deck = fill(HERE / "dco_point.sp", {
             "HEADER": self.env["SIGNOFF_HEADER"], "NETLIST": self.env["SIGNOFF_NETLIST"], "STDCELLS": stdcells(),
@@ -152,7 +159,8 @@ class Presets:
             "STEP": f"{period / STEPS_PER_DCO_CYCLE:.4g}", "STOP": f"{70 * period:.4g}", "FIRST": 30, "LAST": 50})
         text, cpu = ngspice(deck, self.folder, f"dco_cb{coarse}_ab{acq}_tb{track}")
         self.cpu += cpu
-        return figure(text, "f_ghz") * 1e9
+        self.found[coarse, acq, track] = figure(text, "f_ghz") * 1e9
+        return self.found[coarse, acq, track]
 
     def search(self):
         target = FCW * F_REF
@@ -190,13 +198,14 @@ class Presets:
         return self
 
 
-def tdc_step(env, folder):
-    deck = (ROOT / "benches" / "tdc.sp").read_text().split("\n")
+def tdc_step(env, vdd, folder):
+    """Mean TDC step over one to two DCO periods, from the tdc bench's deck and reading."""
+    deck = tdc_pairs.DECK.read_text().split("\n")
     deck = [deck[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", f".include {stdcells()}"] + deck[1:]
-    text, cpu = ngspice("\n".join(deck), folder, "tdc")
-    step = figure(text, "step_ps") * 1e-12
-    say(f"TDC step {step * 1e12:.2f} ps")
-    return step, cpu
+    _, cpu = ngspice("\n".join(deck), folder, "tdc")
+    figures = tdc_pairs.analyse(folder, vdd)
+    say(f"TDC step {figures['step_ps']:.2f} ps from codes {figures['code_low']} to {figures['code_high']}")
+    return figures["step_ps"] * 1e-12, cpu
 
 
 def build_logic(folder, presets, inv_period, track_preset, offset):
@@ -311,7 +320,7 @@ def analyse(path, vdd, reset, offset, count=True):
     result["phe_residual_ps"] = lw.rms(phe[-10:]) * t_v * 1e12
     window = (t >= usable[-10]) & (t <= usable[-1])
     result["power_mw"] = -np.trapezoid(w["idd"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd * 1e3
-    result["phe"], result["track"] = phe, track
+    result["phe"], result["track"], result["wave_error"] = phe, track, wave_error
     return result
 
 
@@ -325,7 +334,7 @@ def main():
     say("finding preset codes from the DCO with its loop loads")
     presets = Presets(env, folder / "blocks").search()
     say("measuring the TDC step")
-    step, cpu_tdc = tdc_step(env, folder / "blocks")
+    step, cpu_tdc = tdc_step(env, vdd, folder / "blocks")
     inv_period = step * FCW * F_REF
 
     # Start both runs: the settling run from the presets, the check run in lock by the DCO fit
@@ -351,6 +360,9 @@ def main():
     settle = analyse(settle_dir / "settle_waves.txt", vdd, SETTLE_RESET, SETTLE_OFFSET, count=False)
     rows = np.column_stack([np.arange(len(settle["phe"])), settle["phe"], settle["track"]])
     np.savetxt(folder / "loop_cycles.csv", rows, delimiter=",", header="cycle,phase_error_cycles,tracking_code", comments="", fmt=["%d", "%.6f", "%d"])
+    edges = settle["wave_error"] - np.mean(settle["wave_error"][-10:])
+    np.savetxt(folder / "loop_edges.csv", np.column_stack([np.arange(len(edges)), edges]), delimiter=",",
+               header="cycle,edge_phase_error_cycles", comments="", fmt=["%d", "%.6f"])
     say(f"settling run: locked {settle['locked']}, residual {settle['residual_ps']:.2f} ps rms, "
         f"tracking code {np.mean(settle['track'][-10:]):.2f} over the last 10 cycles against {locked_track:.2f} from the fit")
     _, cpu_check = check_run.finish()
@@ -383,6 +395,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, lw.WaveError) as error:
+    except (BenchError, lw.WaveError, tdc_pairs.TdcError) as error:
         print(f"loop: error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -17,7 +17,7 @@ namespace {
 constexpr double kReferenceHz = 120e6;
 constexpr double kReferencePeriod = 1.0 / kReferenceHz;
 constexpr double kTdcStep = 12.5e-12;
-constexpr int kTdcStages = 80;
+constexpr int kTdcStages = 66;
 constexpr double kTrackStepHz = 146e3;
 constexpr double kTrackHeadroom = 31.0;
 constexpr double kTrackPreset = 32.0;

@@ -35,3 +35,4 @@ def test_operating_point_deck_swaps_only_the_control_block():
     deck = "* title\nr1 a 0 1k\n.control\ntran 1p 1n\nwrdata w.txt v(a)\n.endc\n.end\n"
     solved = loop.operating_point_deck(deck)
     assert solved == "* title\nr1 a 0 1k\n.control\nop\nprint all > operating_point.txt\n.endc\n.end\n"
+

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Write benches/tdc.sp, the TDC ramp bench."""
+"""Write benches/tdc_sweep.sp, the TDC's quarter-step ramp."""
 import pathlib
 
-STAGES = 80
+STAGES = 66
 # Ramp pairs are written for the smallest increment (ff), and each corner runs its own count.
 MAX_PAIRS = 240
 # FREF stays high for the interval plus FREF_HIGH, so that the replica has turned the start
@@ -36,7 +36,7 @@ def source(name, node, pulses):
 
 
 def main():
-    print('tdc_ramp: writing the sources')
+    print('tdc_sweep: writing the sources')
     fixed = [(FIRST, WARM_X, 'warm')]
     t = FIRST + WARM_X + FIXED_GAP
     for _ in range(2):
@@ -74,13 +74,13 @@ def main():
              f'{cal_off}p 0 {cal_off + EDGE}p {{vdd}})'),
         dports=dports, dloads=dloads, dsave=dsave, psave=psave, stages=stages,
         fixed_stops=fixed_stops, max_pairs=MAX_PAIRS, stage_count=STAGES)
-    path = pathlib.Path(__file__).with_name('tdc.sp')
+    path = pathlib.Path(__file__).with_name('tdc_sweep.sp')
     path.write_text(text)
-    print(f'tdc_ramp: wrote {path}, {len(fixed)} fixed pairs and up to {MAX_PAIRS} ramp pairs')
+    print(f'tdc_sweep: wrote {path}, {len(fixed)} fixed pairs and up to {MAX_PAIRS} ramp pairs')
 
 
 TEMPLATE = r"""* TDC step, range and missing codes from one input ramp
-* Written by benches/tdc_ramp.py; edit the script and run it again.
+* Written by benches/tdc_sweep.py; edit the script and run it again.
 
 * Keep the increment under a quarter of the corner's step (about 17, 11 and 7 ps at ss, tt, ff).
 * The stop of each pair runs faster than the start pulse of the pair ahead and would catch it

@@ -1,0 +1,171 @@
+"""TDC pairs bench"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "loop"))
+import loopwave as lw  # noqa: E402
+
+STAGES = 66
+DECK = Path(__file__).with_name("tdc.sp")
+WAVES = "tdc_codes.txt"
+
+# One warm-up pair, a ramp of FREF to CKR intervals at the sources over one to two DCO
+# periods and the replica's clock-to-output at every corner, then one pair with CAL = 1.
+# Pairs are 3 ns apart and read 2.9 ns after FREF, when the stop has passed the highest
+# code at ss and before the next pair starts.
+RAMP = 12
+FIRST = 2e-9
+SPACING = 3e-9
+READ = 2.9e-9
+WIDTH = 1.5e-9
+EDGE = 25e-12
+LOW = 250e-12
+HIGH = 800e-12
+CAL_INTERVAL = 278e-12
+CAL_LAUNCH = 400e-12
+
+
+class TdcError(RuntimeError):
+    pass
+
+
+def intervals():
+    return LOW + (HIGH - LOW) * np.arange(RAMP) / (RAMP - 1)
+
+
+def starts():
+    return FIRST + SPACING * np.arange(RAMP + 2)
+
+
+def pulses(rises):
+    points = ["0 0"]
+    for rise in rises:
+        points.append(f"{rise * 1e12:.1f}p 0 {(rise + EDGE) * 1e12:.1f}p {{vdd}} "
+                      f"{(rise + WIDTH) * 1e12:.1f}p {{vdd}} {(rise + WIDTH + EDGE) * 1e12:.1f}p 0")
+    return "\n+ ".join(points)
+
+
+def write_deck(path=DECK):
+    """Write the bench deck for the sources above."""
+    fref = starts()
+    ckr = fref + np.concatenate([[LOW], intervals(), [CAL_LAUNCH]])
+    ckr2 = ckr + CAL_INTERVAL
+    cal_on = fref[-1] - 0.5e-9
+    nodes = [f"d{index}" for index in range(STAGES - 1, -1, -1)]
+    text = f"""* TDC step and range over one to two DCO periods
+* Written by benches/tdc_pairs.py; edit the script and run it with --write.
+* KLU solves this deck about a tenth faster than the default solver
+.options method=trap klu
+
+vdd vdd 0 {{vdd}}
+
+* FREF, CKR and CKR2 pairs through kit inverters
+vfref fref_src 0 pwl(
++ {pulses(fref)})
+vckr ckr_src 0 pwl(
++ {pulses(ckr)})
+vckr2 ckr2_src 0 pwl(
++ {pulses(ckr2)})
+xfrefa fref_b fref_src vdd 0 sg13g2_inv_1
+xfrefb fref fref_b vdd 0 sg13g2_inv_2
+xckra ckr_b ckr_src vdd 0 sg13g2_inv_1
+xckrb ckr ckr_b vdd 0 sg13g2_inv_2
+xckr2a ckr2_b ckr2_src vdd 0 sg13g2_inv_1
+xckr2b ckr2 ckr2_b vdd 0 sg13g2_inv_2
+
+* CAL = 1 for the last pair only
+vcal cal_src 0 pwl(0 0 {cal_on * 1e12:.1f}p 0 {(cal_on + EDGE) * 1e12:.1f}p {{vdd}})
+xcal cal cal_src vdd 0 sg13g2_buf_1
+
+xtdc vdd 0 fref ckr ckr2 cal
++ {" ".join(nodes)} tdc
+
+* logic register inputs and their wires
+{chr(10).join(f"xw{node} {node} 0 cparasitic c=3f" for node in nodes)}
+
+.control
+tran 100p {(fref[-1] + SPACING) * 1e9:.1f}n 0 13.8p
+linearize
+wrdata {WAVES} {" ".join(f"v({node})" for node in nodes)}
+.endc
+.end
+"""
+    path.write_text(text)
+    print(f"tdc_pairs: wrote {path}")
+
+
+def fitted_step(interval, codes, stages=STAGES, least=6):
+    """TDC step from a straight-line fit of code against interval, leaving out codes at either end."""
+    interval, codes = np.asarray(interval, dtype=float), np.asarray(codes, dtype=float)
+    inside = (codes > 0) & (codes < stages)
+    if interval.shape != codes.shape or np.count_nonzero(inside) < least:
+        raise TdcError(f"only {np.count_nonzero(inside)} of {codes.size} TDC codes lie inside the line, {least} are needed")
+    slope = np.polyfit(interval[inside], codes[inside], 1)[0]
+    if not slope > 0:
+        raise TdcError("the TDC code does not grow with the interval")
+    return 1 / slope
+
+
+def monotonic_run(interval, codes, stages=STAGES):
+    """First and last index of the longest span of the ramp over which the code stays inside
+    the line and never falls."""
+    best, first = None, None
+    for index, code in enumerate(codes):
+        if not 0 < code < stages:
+            first = None
+            continue
+        if first is None or code < codes[index - 1]:
+            first = index
+        if best is None or interval[index] - interval[first] > interval[best[1]] - interval[best[0]]:
+            best = (first, index)
+    if best is None:
+        raise TdcError("no TDC code lies inside the line")
+    return best
+
+
+def monotonic_range(interval, codes, stages=STAGES):
+    first, last = monotonic_run(interval, codes, stages)
+    return interval[last] - interval[first]
+
+
+def read_codes(folder, vdd):
+    """Codes of the ramp pairs and of the CAL = 1 pair, counted as the logic counts them."""
+    nodes = [f"d{index}" for index in range(STAGES - 1, -1, -1)]
+    time, waves = lw.read_wrdata(Path(folder) / WAVES, nodes)
+    codes = [sum(int(lw.sample(time, waves[node], [moment])[0] > vdd / 2) for node in nodes)
+             for moment in starts() + READ]
+    return codes[1:-1], codes[-1]
+
+
+def analyse(folder, vdd):
+    """Step fitted over the longest monotonic span of the ramp, and that span as the range."""
+    codes, cal_code = read_codes(folder, vdd)
+    first, last = monotonic_run(intervals(), codes)
+    span = slice(first, last + 1)
+    step = fitted_step(intervals()[span], codes[span])
+    return {"step_ps": step * 1e12, "range_ps": (intervals()[last] - intervals()[first]) * 1e12,
+            "cal_code": cal_code, "code_low": codes[first], "code_high": codes[last]}
+
+
+def main():
+    if sys.argv[1:] == ["--write"]:
+        write_deck()
+        return
+    try:
+        folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        sys.exit("tdc_pairs: run as the tdc bench's post script, with SIGNOFF_DIR and SIGNOFF_VDD set")
+    try:
+        figures = analyse(folder, vdd)
+    except (TdcError, lw.WaveError) as error:
+        sys.exit(f"tdc_pairs: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()
