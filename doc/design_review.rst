@@ -219,7 +219,8 @@ below failed on the first cut or on the changed plan.
      - blocker
      - A synchronising flop ahead of the CKR flop, so CKR is a clean CKV
        edge one period after the edge that took FREF. The TDC covers the
-       longer FREF to CKR interval.
+       longer FREF to CKR interval. At ss the synchronising flop is still
+       too slow (finding Q1).
      - ``loop.count_errors`` and ``loop.locked`` at FCW 30.1, where FREF
        crosses a CKV edge every ten cycles. The phase_detector bench (rows
        pd_inl and pd_count) is pending.
@@ -230,8 +231,9 @@ below failed on the first cut or on the changed plan.
      - Both edge polarities of the lines add the same vernier difference.
        The bench takes the step as the mean width of the codes that occur
        and counts missing codes.
-     - ``tdc.step_ps`` and ``tdc.missing_codes`` at every corner and in the
-       8 mismatch samples.
+     - The quarter-step sweep (``make tdc-sweep``), which counts missing
+       codes at tt, ss and ff outside CI because it costs 15 to 19
+       CPU-minutes a corner. Row tdc_missing is pending.
    * - L3
      - The DCO pushed by -173 MHz/V at tt against 7 MHz/V: a tail in triode
        and varactor drivers whose high level is VDD.
@@ -248,7 +250,10 @@ below failed on the first cut or on the changed plan.
      - The integrator holds while the word is clamped at the rail that the
        error pushes towards, and the first gear is alpha = 2^-3,
        rho = 2^-8, whose proportional step for 0.15 cycle is 15.4 of the
-       31 codes of headroom at the tt tracking step.
+       31 codes of headroom at tt (147 kHz a code) and 12.8 at ff. At ss
+       (127 kHz a code) it is 17.8, just over half. Alpha = 2^-4 would keep
+       it under half at ss, but the behavioural loop test then misses lock
+       with presets 1 MHz off, so alpha = 2^-3 was kept.
      - The behavioural loop test in ``tests/logic`` (rail case and the
        first-step check), and ``loop.locked`` and ``loop.residual_ps``.
    * - L5
@@ -290,15 +295,18 @@ below failed on the first cut or on the changed plan.
        aperture plus the CKR flop's set-up stays under 272 ps at ss outside
        a window much narrower than a TDC step.
      - The counter bench at ss (row counter_count) and ``loop.count_errors``
-       at ss.
+       at ss, both still open: the flops of the first cut are not fast
+       enough at ss, where CKV from the ckv_buffer swings only 0.10 to
+       1.04 V.
    * - Q2
      - FREF to CKR now spans one to two DCO periods, which forty stages at
        the ff step cannot cover.
      - blocker
-     - Eighty stages, with FREF entering the start line through a replica of
-       CKR's launch path.
-     - ``tdc.range_ps`` and ``tdc.step_ps`` at every corner, and the loop
-       bench's TDC codes.
+     - Sixty-six stages, with FREF entering the start line through a copy
+       of CKR's launch path and four inverters ahead of the select, so that
+       the highest code at 3.52 GHz at ff (63) keeps two steps to spare.
+     - ``tdc.range_ps`` and ``tdc.step_ps`` at every corner, fitted over one
+       to two DCO periods, and the loop bench's TDC codes.
    * - Q3
      - A plain inverter chain in the start path pushes by about -1.6 ps/V for
        each picosecond of delay, about 0.6 ps pp of supply jitter through

@@ -69,3 +69,8 @@ def test_read_codes_counts_ones_and_refuses_a_garbled_file(tmp_path):
     (tmp_path / tdc_pairs.WAVES).write_text("0 1.2 0\n")
     with pytest.raises(tdc_pairs.lw.WaveError):
         tdc_pairs.read_codes(tmp_path, 1.2)
+
+
+def test_committed_deck_is_the_generators_output(tmp_path):
+    tdc_pairs.write_deck(tmp_path / "tdc.sp")
+    assert (tmp_path / "tdc.sp").read_text() == tdc_pairs.DECK.read_text()

@@ -3,7 +3,7 @@
 Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator of a cellular transceiver. It is hard IP on IHP SG13G2 at 1.2 V ± 5 %, from −40 to 105 °C. A 120 MHz crystal reference and a frequency command word (FCW) of 29.33 to 30.67 set an LC DCO at FCW × 120 MHz, 3.52 to 3.68 GHz, and a CML divide-by-2 gives the 1.76 to 1.84 GHz LO. The phase detector is a two-line vernier TDC for the fraction of a DCO cycle and a TSPC Johnson counter for whole cycles. Every analog block is a hand-written ngspice subcircuit on the kit's devices, and the loop logic is synthesisable SystemVerilog that runs in the transistor loop through ngspice's d_cosim.
 
 ```
- XTAL ─► ref_buffer ── FREF ──┬──────────────────► tdc (start) ── D[39:0] ──┐
+ XTAL ─► ref_buffer ── FREF ──┬──────────────────► tdc (start) ── D[65:0] ──┐
                               ├──► retime ◄── CKV          ▲                │
                               │      ├── CKR, CKR2 ────────┘                │
                               │      └── CKR ──► counter ◄── CKV ── J[4:0] ─┤
@@ -17,34 +17,39 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from the run of `make test` named beside it, over the corners named there (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners the worst one is given, as `signoff run` reports it. Nothing here is from an extracted layout or from the C++ model, which is not built yet. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads) over the corners named beside it (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners the worst one is given, as `signoff` reports it. The DCO, divider and buffer rows come from `signoff run` in the clean-clone CI run of the previous landing, since those blocks have not changed. The counter, TDC and loop rows come from `signoff sim signoff/crevo.toml BENCH --corner tt,ss,ff` on this landing's netlists (22 December 2026), with the loop's figures read by the loop bench's own analysis from those runs' waveforms. Nothing here is from an extracted layout or from the C++ model, which is not built yet. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| DCO lowest frequency, lowest band with all fine capacitance on | 3.327 GHz (worst, ff) | at most 3.52 GHz | `signoff run`, bench dco, tt ss ff |
+| DCO lowest frequency, lowest band with all fine capacitance on | 3.327 GHz (worst, ff) | at most 3.52 GHz | bench dco, tt ss ff, previous landing |
 | DCO highest frequency, highest band with all fine capacitance off | 3.956 GHz (worst, ss) | at least 3.68 GHz | same |
 | Smallest overlap of adjacent coarse bands | 32.9 MHz (worst, ss) | at least 1 MHz | same |
 | Start-up margin, core Gm over tank loss | 1.81 (worst, ss) | at least 1.5 | same |
 | DCO core power at 3.6 GHz | 4.60 mW (tt) | at most 6 mW | same |
-| TDC step | 18.87 ps (worst, ss) | at most 20 ps | `signoff run`, bench tdc, tt ss ff |
-| TDC range | 310 ps (worst, ff) | at least 290 ps | same |
-| TDC step and range, 8 mismatch samples | 12.87 ps and 456.7 ps (worst, tt) | as above | same, 8 seeded samples at tt |
-| Counter errors at 3.68 GHz | 0 at tt and ff, 4 at ss (not met) | 0 | `signoff run`, bench counter |
-| Divider toggling at half of 3.68 GHz | at every corner | required | `signoff run`, bench divider |
-| Reference buffer delay against VDD | -7.8 to 53.6 ps/V | within 100 ps/V | `signoff run`, bench ref_buffer |
-| LO buffer delay against VDD | -12.3 to -2.2 ps/V | within 15 ps/V | `signoff run`, bench lo_buffer |
-| Lock flag at the end of the run | 0 (not met) | 1 | `signoff run`, bench loop at tt, settling run |
-| RMS phase error over the last 10 reference cycles | 26.1 ps (not met) | at most 20 ps | same, settling run |
-| Captures that differ from the CKV edges counted in the waveform | 2 of 9 captures (not met) | 0 | same, check run |
-| Sign of the first DCO correction | 1 | 1 | same, check run |
-| Supply power of every transistor block, loop running | 13.5 mW | at most 90 mW | same, check run |
-| CPU time a reference cycle, every block in transistors | about 90 s | no limit | same, check run |
+| TDC step, fitted over one to two DCO periods | 12.23 ps (tt), 18.07 ps (ss), 8.04 ps (ff) | at most 20 ps | bench tdc, tt ss ff |
+| TDC monotonic range | at least 400 ps (ss and ff, the ramp's span inside the line) | at least 290 ps | same |
+| TDC step and range, 8 mismatch samples | 12.08 to 12.91 ps, 550 ps | as above | bench tdc, 8 seeded samples at tt |
+| TDC missing codes, quarter-step ramp | 0 at tt, ss and ff | 0 | `make tdc-sweep` (outside CI) |
+| Counter errors at 3.68 GHz | 0 at tt and ff, 14 of 14 at ss (not met) | 0 | bench counter, tt ss ff |
+| Divider toggling at half of 3.68 GHz | at every corner | required | bench divider, previous landing |
+| Reference buffer delay against VDD | -7.8 to 53.6 ps/V | within 100 ps/V | bench ref_buffer, previous landing |
+| LO buffer delay against VDD | -12.3 to -2.2 ps/V | within 15 ps/V | bench lo_buffer, previous landing |
+| Lock flag at the end of the run | 1 at tt and ff, 0 at ss (not met) | 1 | bench loop, settling run |
+| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 0.44 ps (tt), 0.86 ps (ff), 17.9 ps (ss, unlocked) | at most 20 ps | same, settling run |
+| Captures that differ from the CKV edges counted in the waveform | 0 of 8 at tt, ss and ff | 0 | bench loop, check run |
+| Sign of the first DCO correction | 1 at tt, ss and ff | 1 | same, check run |
+| Supply power of every transistor block, loop running | 13.6 mW (tt) | at most 90 mW | same, check run |
+| CPU of the loop bench a corner | 35 to 44 minutes | no limit | bench loop, tt ss ff |
 
-The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 90 s of CPU a reference cycle, so 48 cycles would take well over the 30 minutes allowed at a corner. The settling run keeps the reference buffer, retime flop and TDC in transistors, with the DCO behavioural and fitted at the corner from the short DCO decks, the counter behavioural with a 120 ps clock-to-output (longer than the TSPC counter's 75 to 80 ps at tt, still to be refitted), and the CML divider left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles, started at the tracking code that the fit gives for lock. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The settling run does not yet bring the lock flag up within its 48 cycles: the first correction drives the tracking bank to its rail for about 28 cycles, and the phase error is still coming down at the end of the run, as the plot shows.
+The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 2 minutes of CPU a reference cycle. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, retime block and TDC in transistors for 40 reference cycles, with the DCO behavioural and fitted at the corner from the short DCO decks, the counter behavioural with a 120 ps clock-to-output (still to be refitted at each corner), and the CML divider left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
+
+At ss the loop does not lock. CKR stays high through the whole settling run, with its sharp behavioural CKV, so the captured count and the TDC word stand still, the logic's phase error grows by 0.1 cycle every reference cycle and the tracking bank goes to its rail. The edge residual of 17.9 ps there is the slow drift of a DCO held at its rail, not a lock. The counter bench at ss shows the same missing CKR edges, while the check run at ss, with the ckv_buffer's slower CKV, captured all 8 counts right. The retime flops are the first cut's static flops, and they do not finish a transition within one 136 ps phase at ss.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
-The plot shows the phase error that the logic computes and the tracking code, by reference cycle, in the settling run at tt. `make plots` makes it from the output of `make loop`.
+The plot shows, by reference cycle of the settling run at tt, the phase error that the logic computes, the phase error taken from the FREF and CKV edges, and the tracking code. `make plots` makes it from the output of `make loop` (it was made from the tt run named above).
+
+The quarter-step ramp of `make tdc-sweep` reads every code of the TDC at tt, ss and ff. On this netlist it gave a mean code width of 12.33 ps (tt), 18.40 ps (ss) and 8.13 ps (ff), no missing code, and one DCO period read with CAL = 1 as 24, 16 and 37 codes. It costs 15 to 19 CPU-minutes a corner, so CI runs the short ramp of the tdc bench instead, which fits the step over one to two DCO periods and cannot see a missing code.
 
 ## Use
 
@@ -54,10 +59,10 @@ Each of these two commands does its own set-up on a fresh machine (Debian and Py
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the loop bench at tt (`signoff sim signoff/crevo.toml loop --corner tt`) and prints its figures, in about 25 minutes on two cores |
+| `make loop` | Runs the loop bench at tt (`signoff sim signoff/crevo.toml loop --corner tt`) and prints its figures, in about 30 minutes on two cores |
 | `make test` | Builds the logic, runs the unit tests and the behavioural loop test, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
-Other targets are `make unit`, `make logic`, `make signoff` and `make plots`.
+Other targets are `make unit`, `make logic`, `make signoff`, `make plots` and `make tdc-sweep`, which runs the TDC's quarter-step ramp at tt, ss and ff through `benches/sweeps.toml` and takes about 20 minutes on three cores. `.ci/run` prints its own wall and CPU time, which must stay within 180 CPU-minutes.
 
 ## Layout of the project
 
@@ -65,7 +70,7 @@ Other targets are `make unit`, `make logic`, `make signoff` and `make plots`.
 |---|---|
 | `spice/` | One subcircuit a block, and `crevo_analog.sp`, which only wires them with the coil |
 | `rtl/` | The loop logic (`crevo_core` and its modules) and the d_cosim wrapper |
-| `benches/` | Block decks for signoff, the d_cosim build script with a smoke deck that is run by hand (not in CI), and the loop bench in `benches/loop/` |
+| `benches/` | Block decks for signoff, the generators of the two TDC decks, the sweep configuration, the d_cosim build script with a smoke deck that is run by hand (not in CI), and the loop bench in `benches/loop/` |
 | `signoff/` | `crevo.toml`, the exact copy of the specification's limits, and `pending` |
-| `tests/` | Unit tests of the loop bench's measurements and the behavioural loop test of the logic |
+| `tests/` | Unit tests of the loop and TDC benches' measurements, and the behavioural loop test of the logic |
 | `doc/` | The design review table, the design failures, and plots with their generators |

@@ -54,7 +54,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Falling retime edges a period late.** The flops' falling outputs come through the PMOS side, which waits for the local inverted clock, so at tt the synchronising flop's falling output misses the CKR flop's set-up and CKR falls about one period later than it rises after FREF. Only the rising CKR and CKR2 edges carry timing, so the loop is not affected, but the counter bench, which took CKR to be low again when the next FREF rose 1.7 ns later, read 13 wrong captures at tt. The bench now finds the one rising CKR edge within 1 ns of each FREF edge and runs FREF every 3.33 ns.
 
-**Retime and counter at ss, still open.** At ss the counter bench finds no rising CKR edge within 1 ns of FREF in any of its 14 captures, so it counts 14 errors. The FREF sweep at ss, with CKV from the ckv_buffer driven by a 0.4 V sine a side, gave CKV swinging only 0.10 to 1.04 V with edges of about 100 ps and the local inverted clock 48 ps behind it. With FREF 70 to 160 ps ahead of a CKV edge, the single flop's master held about half supply for up to 100 ps and CKR came 121 to 217 ps after its launching edge, against 67 to 92 ps for other FREF positions, so the synchronising flop's output misses the CKR flop's set-up there. A CKV buffer that is rail to rail at ss with a CKVB output, and flops whose every transition finishes within one 136 ps phase at ss, are needed. This is listed in `signoff/pending`.
+**Retime and counter at ss, still open.** At ss the counter bench finds no rising CKR edge within 1 ns of FREF in any of its 14 captures, so it counts 14 errors, and in the loop bench's settling run at ss, with a sharp behavioural CKV, CKR stays high for all 40 cycles. The check run at ss, with the ckv_buffer's CKV, captured all 8 counts right. The FREF sweep at ss, with CKV from the ckv_buffer driven by a 0.4 V sine a side, gave CKV swinging only 0.10 to 1.04 V with edges of about 100 ps and the local inverted clock 48 ps behind it. With FREF 70 to 160 ps ahead of a CKV edge, the single flop's master held about half supply for up to 100 ps and CKR came 121 to 217 ps after its launching edge, against 67 to 92 ps for other FREF positions, so the synchronising flop's output misses the CKR flop's set-up there. A CKV buffer that is rail to rail at ss with a CKVB output, and flops whose every transition finishes within one 136 ps phase at ss, are needed. This is listed in `signoff/pending`.
 
 **Retime clocks through two local inverters.** A synchronising flop whose true clock came through two local inverters saw it about 100 ps after CKV at ss. Its master did not finish writing inside the CKV-low phase and sat near half supply for most of a cycle, so the attempt was dropped.
 
@@ -80,6 +80,10 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Cost of the ramp bench.** The 80-stage TDC costs about 3.3 CPU-seconds per nanosecond of transient. A 30 ps maximum time step halved the cost of a short-line ramp but moved code widths by up to 15 ps, so the bench keeps 10 ps. With quarter-step increments over 225 to 615 ps and the pair spacing above, a run takes about 17 CPU-minutes at tt, 16 at ss and 19 at ff, well over the 2.5 CPU-minutes wanted for CI.
 
+
+**Eighty TDC stages cost too much CPU.** At 80 stages the TDC was about three quarters of the transistors in both loop runs, the loop bench at ff took about 60 CPU-minutes, and CI would have passed 180 CPU-minutes. With the start delay the highest code at 3.52 GHz at ff is 63, so the line was cut to 66 stages, which keeps two steps to spare at the top.
+
+**Start delay after the select.** The six inverters that move code zero up sat after the CAL select, so CAL = 1 read one period less the delay (16 codes at tt for 278 ps) and TDC_CAL would have normalised by the wrong period. Four of them now sit ahead of the select, on the FREF path only, and the quarter-step sweep reads one period as 24 codes at tt.
 
 ## Logic and co-simulation
 
@@ -118,5 +122,9 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 **First-gear kick filled the tracking bank.** With alpha = 2^-2 the proportional step for the 0.15-cycle start error asked for 31 tracking codes, the whole headroom above mid code, and the integrator went on integrating while the normaliser clamped the word. The settling run at tt sat on code 63 for 28 cycles and overshot by 55 ps. The integrator now holds while the word is clamped at the rail that the error pushes towards, and the first gear is alpha = 2^-3 with rho = 2^-8 (still critically damped), whose proportional step for 0.15 cycle is 15.4 codes at the tt tracking step. The behavioural loop test drives the word into its rail and checks that the integrator does not move.
 
 **Preset frequency error in the settling run.** Started at mid tracking code, the settling run inherits the band search's residual, up to half an acquisition step (about 2 MHz). In the behavioural loop test a 2 MHz preset error at FCW 30.1 left the lock flag low after 48 cycles with the new first gear. The settling run now starts at the tracking code that the preset decks fit for lock, like the check run, so both runs start near lock with the 0.15-cycle phase error. Presets 1 MHz off stay as cases of the behavioural loop test.
+
+**Power window longer than the check run.** The loop bench averaged the power over the last ten FREF edges, and the check run, cut to ten reference cycles, has only nine usable edges, so the analysis failed with an index error after all three corners had run. The power is now averaged over the last ten edges or all but the first of a shorter run.
+
+**KLU and node sets.** KLU cannot add the diagonal element that a node set needs on some nodes, and the check deck then stopped with "out of memory". The check deck keeps the default solver, and KLU is used in the decks without node sets.
 
 **XSPICE devices tighten the time step.** Any XSPICE device drops trtol from 7 to 1 for the whole circuit, and the check deck then took about 165 time points a DCO cycle. `set xtrtol=7` keeps the analog default, as in the preset decks, and cut the CPU of a 30 ns window by 26 % while the tank frequency moved by 0.04 %. The settling run keeps trtol at 1, because its time step is bound by the 20-step limit on a DCO cycle and the larger tolerance cost more Newton iterations there.
