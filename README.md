@@ -17,11 +17,11 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads) over the corners named beside it (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners the worst one is given, as `signoff` reports it. The DCO, divider and buffer rows come from `signoff run` in the clean-clone CI run of the previous landing, since those blocks have not changed. The counter, TDC and loop rows come from `signoff sim signoff/crevo.toml BENCH --corner tt,ss,ff` on this landing's netlists (22 December 2026), with the loop's figures read by the loop bench's own analysis from those runs' waveforms. Nothing here is from an extracted layout or from the C++ model, which is not built yet. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` on 22 December 2026 (1649 s and 135 CPU-minutes on 8 cores), over the corners named beside it (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). The one exception is the row of missing TDC codes, which comes from `make tdc-sweep` on the same netlist. Where a row covers several corners the worst one is given, as `signoff run` reports it. Nothing here is from an extracted layout or from the C++ model, which is not built yet. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| DCO lowest frequency, lowest band with all fine capacitance on | 3.327 GHz (worst, ff) | at most 3.52 GHz | bench dco, tt ss ff, previous landing |
+| DCO lowest frequency, lowest band with all fine capacitance on | 3.327 GHz (worst, ff) | at most 3.52 GHz | bench dco, tt ss ff |
 | DCO highest frequency, highest band with all fine capacitance off | 3.956 GHz (worst, ss) | at least 3.68 GHz | same |
 | Smallest overlap of adjacent coarse bands | 32.9 MHz (worst, ss) | at least 1 MHz | same |
 | Start-up margin, core Gm over tank loss | 1.81 (worst, ss) | at least 1.5 | same |
@@ -31,23 +31,24 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | TDC step and range, 8 mismatch samples | 12.08 to 12.91 ps, 550 ps | as above | bench tdc, 8 seeded samples at tt |
 | TDC missing codes, quarter-step ramp | 0 at tt, ss and ff | 0 | `make tdc-sweep` (outside CI) |
 | Counter errors at 3.68 GHz | 0 at tt and ff, 14 of 14 at ss (not met) | 0 | bench counter, tt ss ff |
-| Divider toggling at half of 3.68 GHz | at every corner | required | bench divider, previous landing |
-| Reference buffer delay against VDD | -7.8 to 53.6 ps/V | within 100 ps/V | bench ref_buffer, previous landing |
-| LO buffer delay against VDD | -12.3 to -2.2 ps/V | within 15 ps/V | bench lo_buffer, previous landing |
+| Divider toggling at half of 3.68 GHz | at every corner | required | bench divider, tt ss ff |
+| Reference buffer delay against VDD | -7.8 to 53.6 ps/V | within 100 ps/V | bench ref_buffer, tt ss ff |
+| LO buffer delay against VDD | -12.3 to -2.2 ps/V | within 15 ps/V | bench lo_buffer, tt ss ff |
 | Lock flag at the end of the run | 1 at tt and ff, 0 at ss (not met) | 1 | bench loop, settling run |
 | RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 0.44 ps (tt), 0.86 ps (ff), 17.9 ps (ss, unlocked) | at most 20 ps | same, settling run |
 | Captures that differ from the CKV edges counted in the waveform | 0 of 8 at tt, ss and ff | 0 | bench loop, check run |
 | Sign of the first DCO correction | 1 at tt, ss and ff | 1 | same, check run |
 | Supply power of every transistor block, loop running | 13.6 mW (tt) | at most 90 mW | same, check run |
-| CPU of the loop bench a corner | 35 to 44 minutes | no limit | bench loop, tt ss ff |
+| CPU time a reference cycle, every block in transistors | 91 to 97 s | no limit | bench loop, check run, tt ss ff |
+| CPU of the loop bench a corner | 30 to 39 minutes | no limit | bench loop, tt ss ff |
 
-The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 2 minutes of CPU a reference cycle. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, retime block and TDC in transistors for 40 reference cycles, with the DCO behavioural and fitted at the corner from the short DCO decks, the counter behavioural with a 120 ps clock-to-output (still to be refitted at each corner), and the CML divider left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
+The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, retime block and TDC in transistors for 40 reference cycles, with the DCO behavioural and fitted at the corner from the short DCO decks, the counter behavioural with a 120 ps clock-to-output (still to be refitted at each corner), and the CML divider left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
 At ss the loop does not lock. CKR stays high through the whole settling run, with its sharp behavioural CKV, so the captured count and the TDC word stand still, the logic's phase error grows by 0.1 cycle every reference cycle and the tracking bank goes to its rail. The edge residual of 17.9 ps there is the slow drift of a DCO held at its rail, not a lock. The counter bench at ss shows the same missing CKR edges, while the check run at ss, with the ckv_buffer's slower CKV, captured all 8 counts right. The retime flops are the first cut's static flops, and they do not finish a transition within one 136 ps phase at ss.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
-The plot shows, by reference cycle of the settling run at tt, the phase error that the logic computes, the phase error taken from the FREF and CKV edges, and the tracking code. `make plots` makes it from the output of `make loop` (it was made from the tt run named above).
+The plot shows, by reference cycle of the settling run at tt, the phase error that the logic computes, the phase error taken from the FREF and CKV edges, and the tracking code. `make plots` makes it from the output of `make loop` (it was made from the tt settling run of the CI run named above).
 
 The quarter-step ramp of `make tdc-sweep` reads every code of the TDC at tt, ss and ff. On this netlist it gave a mean code width of 12.33 ps (tt), 18.40 ps (ss) and 8.13 ps (ff), no missing code, and one DCO period read with CAL = 1 as 24, 16 and 37 codes. It costs 15 to 19 CPU-minutes a corner, so CI runs the short ramp of the tdc bench instead, which fits the step over one to two DCO periods and cannot see a missing code.
 

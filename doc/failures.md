@@ -91,7 +91,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Stock d_cosim shim and wide vectors.** ngspice's Verilator shim sets input bits with an `int` shift, which is wrong above bit 30. The 47-bit input lost FREF and RST_N and the logic never ran. The build script patches a private copy of the shim to 64-bit shifts and keeps the Verilator context alive after set-up.
 
-**Eighty TDC bits in the co-simulation.** With the TDC at 80 stages the logic's input vector has 87 bits, which Verilator keeps as an array of 32-bit words, and vlnggen then lists the port with a fifth macro argument. The patched shim failed to compile. Its bit accesses now go through two small helpers that handle both forms, and its macros take the extra argument. The smoke deck checks the decoded count and TDC word through the 87-bit vector.
+**Wide TDC word in the co-simulation.** With the TDC at 80 stages, and still at 66, the logic's input vector has more than 64 bits (87, now 73), which Verilator keeps as an array of 32-bit words, and vlnggen then lists the port with a fifth macro argument. The patched shim failed to compile. Its bit accesses now go through two small helpers that handle both forms, and its macros take the extra argument. The smoke deck checks the decoded count and TDC word through the wide vector.
 
 **vlnggen reports success after a failed build.** The build script checks for the library and its port lists itself.
 
