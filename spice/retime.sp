@@ -60,7 +60,7 @@ xsync FREF CKV ckvb sync VDD VSS retime_flop
 xckr sync CKV ckvb CKR VDD VSS retime_flop
 xckr2 CKR CKV ckvb CKR2 VDD VSS retime_flop
 
-* Load CKR2 like CKR, which also drives the second flop and the five counter capture clocks,
+* Load CKR2 like CKR, which also drives the CKR2 flop and the five counter capture clocks,
 * so that CKR2 - CKR is one DCO period. Dummy gates of 8.4 um in all.
 xpl load CKR2 VDD VDD sg13_lv_pmos w=5.6u l=0.13u
 xnl load CKR2 VSS VSS sg13_lv_nmos w=2.8u l=0.13u
