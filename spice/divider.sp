@@ -2,8 +2,8 @@
 .subckt divider VDD VSS VBN INP INN IP IN QP QN
 
 * clock bias
-* 31 uA divider to about 0.95 V, high enough to keep the tails near saturation at ss
-xrtop VDD cb VSS rppd w=0.5u l=15u
+* 27 uA divider to 0.71 of VDD, low enough that the clock pair stays in saturation at ff, 105 C and 1.14 V
+xrtop VDD cb VSS rppd w=0.5u l=25u
 xrbot1 cb cbm VSS rppd w=0.5u l=30u
 xrbot2 cbm VSS VSS rppd w=0.5u l=30u
 * 150 fF holds the bias against the clock's common mode

@@ -26,6 +26,8 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Divider tails in triode.** With the clock gates biased at 0.8 V, the tails had 0.12 V across them and the latch gain was below one. The clock bias was raised to about 0.95 V, the pairs were widened and the loads set to 400 Ohm for a 0.45 V swing.
 
+**Divider stalled at ff, 105 C and 1.14 V.** The crossings run of the divider bench found it balanced there, with 4 mV between I and IN. The clock bias at 0.8 of VDD put the clock gates at 0.91 V, so the clock pair had 0.22 V across it and stayed in triode and never steered the tail. The top resistor of the bias divider went from 15 to 25 um, which sets the clock gates at 0.71 of VDD, and the divider now toggles at tt, ss, ff and the four crossings. The swing with slow transistors and fast passives is the lowest, 259 mV differential.
+
 **Reference buffer starved.** A self-biased rail-to-rail amplifier sat at the crystal's 0.6 V common mode with a 0.5 V threshold, drew 26 uW and pushed by -1.5 ns/V. It was replaced by resistor-loaded NMOS stages whose tails follow the crystal's mean, not VDD.
 
 **Inverter pushing in the reference buffer.** In this kit an inverter pushes by about -1.6 ps/V for every picosecond of its delay, so three output inverters alone gave -200 ps/V. A weak cross-coupled PMOS stage with positive pushing now drives them and cancels most of it. Its sizes and the inverters' are tied together, because a larger last inverter moved ss back to -100 ps/V.
