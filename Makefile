@@ -3,7 +3,7 @@
 PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build unit logic signoff test loop tdc-sweep plots clean
+.PHONY: all setup build unit logic signoff test loop tdc-sweep crossings plots clean
 
 all: build
 
@@ -32,6 +32,18 @@ loop: build
 tdc-sweep: setup
 	python3 benches/tdc_sweep.py
 	signoff sim benches/sweeps.toml tdc_sweep --corner tt,ss,ff --out build/sweeps/tdc_sweep -j 3
+
+# Each block's shortest bench at the crossings of benches/crossings.toml, recorded in doc/crossings.md
+CROSSING_BENCHES := divider lo_buffer ref_buffer counter tdc dco
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_fast_passives,ff_slow_passives
+
+crossings: build
+	@missed=""; for bench in $(CROSSING_BENCHES); do \
+		echo "crossings: $$bench at $(CROSSING_CORNERS)"; \
+		signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --out build/crossings/$$bench -j 2 || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "crossings: missed a row or failed:$$missed"; exit 1; fi; \
+	echo "crossings: every row met"
 
 plots: setup
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/crevo doc/plots/lock_transient.png
