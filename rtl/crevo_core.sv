@@ -80,7 +80,12 @@ module crevo_core #(
   loop_filter filter (
     .clk          (clk),
     .rst_n        (rst_n),
+    .clear        (1'b0),
     .sample_valid (sample_valid),
+    .gear1_alpha  (4'd3),
+    .gear1_rho    (4'd8),
+    .gear2_alpha  (4'd5),
+    .gear2_rho    (4'd12),
     .phase_error  (detector_error),
     .gear_cycles  (gear_cycles),
     .hold_high    (held_high),
@@ -92,6 +97,7 @@ module crevo_core #(
     .tune         (tune),
     .dco_gain     (dco_gain),
     .track_preset (track_preset),
+    .word_offset  (18'sd0),
     .track_word   (track_word),
     .clamp_high   (clamp_high),
     .clamp_low    (clamp_low),
@@ -112,6 +118,7 @@ module crevo_core #(
   sigma_delta dither (
     .clk          (clk),
     .rst_n        (rst_n),
+    .hold         (1'b0),
     .track_word   (track_word),
     .track_code   (track_code)
   );
@@ -119,6 +126,7 @@ module crevo_core #(
   lock_detector lock (
     .clk          (clk),
     .rst_n        (rst_n),
+    .clear        (1'b0),
     .sample_valid (sample_valid),
     .phase_error  (detector_error),
     .lock_count   (lock_count),

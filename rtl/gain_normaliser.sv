@@ -4,6 +4,7 @@ module gain_normaliser (
   input  logic signed [21:0] tune,
   input  logic [19:0]        dco_gain,
   input  logic [13:0]        track_preset,
+  input  logic signed [17:0] word_offset,
   output logic [13:0]        track_word,
   output logic               clamp_high,
   output logic               clamp_low,
@@ -22,8 +23,8 @@ module gain_normaliser (
   assign rounded = product + (43'sd1 <<< 17);
   assign offset  = 26'(rounded >>> 18);
 
-  // Add the preset and clamp to the bank
-  assign sum = offset + $signed({12'd0, track_preset});
+  // Add the preset and the feed-forward, and clamp to the bank
+  assign sum = offset + $signed({12'd0, track_preset}) + 26'(word_offset);
 
   assign clamp_low  = sum < 0;
   assign clamp_high = sum > WORD_MAX;

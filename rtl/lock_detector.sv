@@ -3,6 +3,7 @@
 module lock_detector (
   input  logic               clk,
   input  logic               rst_n,
+  input  logic               clear,
   input  logic               sample_valid,
   input  logic signed [19:0] phase_error,
   input  logic [7:0]         lock_count,
@@ -27,6 +28,10 @@ module lock_detector (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      good_run <= '0;
+      bad_run  <= '0;
+      locked   <= 1'b0;
+    end else if (clear) begin
       good_run <= '0;
       bad_run  <= '0;
       locked   <= 1'b0;

@@ -1,14 +1,14 @@
 // Loop filter
 
-module loop_filter #(
-  parameter int GEAR1_ALPHA_SHIFT = 3,
-  parameter int GEAR1_RHO_SHIFT   = 8,
-  parameter int GEAR2_ALPHA_SHIFT = 5,
-  parameter int GEAR2_RHO_SHIFT   = 12
-) (
+module loop_filter (
   input  logic               clk,
   input  logic               rst_n,
+  input  logic               clear,
   input  logic               sample_valid,
+  input  logic [3:0]         gear1_alpha,
+  input  logic [3:0]         gear1_rho,
+  input  logic [3:0]         gear2_alpha,
+  input  logic [3:0]         gear2_rho,
   input  logic signed [19:0] phase_error,
   input  logic [15:0]        gear_cycles,
   input  logic               hold_high,
@@ -39,12 +39,18 @@ module loop_filter #(
   logic signed [31:0] integral_next;
   logic signed [35:0] output_sum;
 
+  // Scale by 2^-shift, where shifts past 12 drop bits
+  function automatic logic signed [35:0] scale(input logic signed [35:0] value, input logic [3:0] shift);
+    if (shift <= 4'(FRACTION_GAIN)) return value <<< (4'(FRACTION_GAIN) - shift);
+    else                            return value >>> (shift - 4'(FRACTION_GAIN));
+  endfunction
+
   // Scale the error for both gears
   assign error_wide       = 36'(phase_error);
-  assign proportional_one = error_wide <<< (FRACTION_GAIN - GEAR1_ALPHA_SHIFT);
-  assign proportional_two = error_wide <<< (FRACTION_GAIN - GEAR2_ALPHA_SHIFT);
-  assign integral_one     = error_wide <<< (FRACTION_GAIN - GEAR1_RHO_SHIFT);
-  assign integral_two     = error_wide <<< (FRACTION_GAIN - GEAR2_RHO_SHIFT);
+  assign proportional_one = scale(error_wide, gear1_alpha);
+  assign proportional_two = scale(error_wide, gear2_alpha);
+  assign integral_one     = scale(error_wide, gear1_rho);
+  assign integral_two     = scale(error_wide, gear2_rho);
 
   // The gear change moves the difference of the proportional terms into the
   // integral, so this sample's output equals what gear one would have given.
@@ -79,6 +85,10 @@ module loop_filter #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      integral     <= '0;
+      sample_count <= '0;
+      gear_two     <= 1'b0;
+    end else if (clear) begin
       integral     <= '0;
       sample_count <= '0;
       gear_two     <= 1'b0;

@@ -1,0 +1,606 @@
+// Crevo sequencer
+
+module crevo_sequencer (
+  input  logic               clk,
+  input  logic               rst_n,
+
+  input  logic               enable,
+  input  logic [1:0]         mode,
+  input  logic               stored,
+  input  logic               recentre,
+  input  logic               refine,
+  input  logic [29:0]        fcw,
+  input  logic [15:0]        bias_wait,
+  input  logic [19:0]        dco_gain,
+  input  logic [4:0]         coarse_stored,
+  input  logic [3:0]         acq_stored,
+  input  logic [13:0]        track_stored,
+  input  logic [15:0]        acq_equivalent,
+  input  logic [15:0]        acq_step,
+  input  logic               lock_lost_clear,
+
+  input  logic signed [19:0] phase_error,
+  input  logic [6:0]         tdc_ones,
+  input  logic [13:0]        track_word,
+  input  logic               lock_raw,
+
+  output logic [2:0]         state,
+  output logic               bias_en,
+  output logic               counter_rst_n,
+  output logic               tdc_cal,
+  output logic [4:0]         coarse_code,
+  output logic [3:0]         acq_code,
+  output logic [13:0]        preset_word,
+  output logic               loop_closed,
+  output logic               hold_codes,
+  output logic               detector_run,
+  output logic               align,
+  output logic               filter_clear,
+  output logic               filter_run,
+  output logic               lock_clear,
+  output logic               lock_run,
+  output logic [29:0]        fcw_active,
+  output logic signed [17:0] word_offset,
+  output logic               locked,
+  output logic               lock_lost,
+  output logic               error,
+  output logic [2:0]         error_cause,
+
+  output logic               inv_period_load,
+  output logic [15:0]        inv_period_value,
+  output logic               gain_load,
+  output logic [19:0]        dco_gain_value,
+  output logic [15:0]        acq_equivalent_value,
+  output logic [15:0]        acq_step_value,
+  output logic               coarse_load,
+  output logic               acq_load
+);
+
+  // States as read in STATUS
+  localparam logic [2:0] IDLE     = 3'd0;
+  localparam logic [2:0] BIAS     = 3'd1;
+  localparam logic [2:0] BAND     = 3'd2;
+  localparam logic [2:0] TDC_CAL  = 3'd3;
+  localparam logic [2:0] GAIN_CAL = 3'd4;
+  localparam logic [2:0] ACQUIRE  = 3'd5;
+  localparam logic [2:0] TRACK    = 3'd6;
+  localparam logic [2:0] ERROR    = 3'd7;
+
+  // Error causes
+  localparam logic [2:0] CAUSE_FCW       = 3'd1;
+  localparam logic [2:0] CAUSE_BAND_LOW  = 3'd2;
+  localparam logic [2:0] CAUSE_BAND_HIGH = 3'd3;
+  localparam logic [2:0] CAUSE_HEADROOM  = 3'd4;
+  localparam logic [2:0] CAUSE_GAIN      = 3'd5;
+  localparam logic [2:0] CAUSE_ACQ_RAIL  = 3'd6;
+  localparam logic [2:0] CAUSE_TIMEOUT   = 3'd7;
+
+  // Modes
+  localparam logic [1:0] MODE_FREE = 2'd1;
+  localparam logic [1:0] MODE_HOLD = 2'd2;
+
+  // FCW range 88/3 to 92/3 in Q6.24, and 10 us of reference cycles for lock
+  localparam logic [29:0] FCW_MIN       = 30'h1d555556;
+  localparam logic [29:0] FCW_MAX       = 30'h1eaaaaaa;
+  localparam logic [10:0] LOCK_TIMEOUT  = 11'd1200;
+  localparam logic [5:0]  RECENTRE_HIGH = 6'd56;
+  localparam logic [5:0]  RECENTRE_LOW  = 6'd7;
+  localparam logic [6:0]  COOLDOWN      = 7'd64;
+  localparam logic [13:0] MID_WORD      = 14'h2000;
+
+  logic [2:0]         current;
+  logic [2:0]         step;
+  logic               launched;
+  logic [15:0]        timer;
+  logic [10:0]        lock_timer;
+  logic               lock_seen;
+  logic               locked_before;
+  logic               holding_before;
+  logic [6:0]         cooldown;
+  logic [1:0]         acq_pending;
+  logic [12:0]        period_sum;
+  logic signed [27:0] drift_low;
+  logic signed [27:0] drift_high;
+  logic signed [27:0] drift_acq;
+
+  logic               holding;
+  logic               running;
+  logic               fcw_illegal;
+  logic               meter_start;
+  logic               sequencer_meter_start;
+  logic               meter_done;
+  logic signed [27:0] drift;
+  logic [3:0]         meter_settle;
+  logic [6:0]         meter_length;
+  logic               band_start;
+  logic               band_measure_start;
+  logic [4:0]         band_coarse;
+  logic [3:0]         band_acq;
+  logic               band_done;
+  logic               band_error_low;
+  logic               band_error_high;
+  logic               band_error_headroom;
+  logic               divider_start;
+  logic [39:0]        dividend;
+  logic [27:0]        divisor;
+  logic               divider_done;
+  logic [39:0]        quotient;
+  logic               refine_run;
+  logic               refine_done;
+  logic [12:0]        estimate_sum;
+  logic               refine_divider_done;
+  logic [21:0]        refine_quotient;
+
+  logic signed [27:0] gain_span;
+  logic signed [27:0] acq_span;
+  logic signed [27:0] acq_threshold;
+  logic signed [30:0] fcw_delta;
+  logic signed [51:0] delta_product;
+  logic signed [27:0] delta_word;
+  logic signed [27:0] word_after;
+  logic               beyond;
+  logic signed [27:0] offset_after;
+  logic signed [17:0] offset_step;
+
+  assign state       = current;
+  assign holding     = mode == MODE_HOLD;
+  assign running     = current == TRACK && step == 3'd1;
+  assign fcw_illegal = fcw < FCW_MIN || fcw > FCW_MAX;
+
+  // Outputs of the loop
+  assign loop_closed  = current == TRACK;
+  assign hold_codes   = current == ERROR || (running && holding);
+  assign filter_run   = running && !holding;
+  assign lock_run     = running && !holding;
+  assign detector_run = current == BAND || current == TDC_CAL || current == GAIN_CAL ||
+                        current == ACQUIRE || current == TRACK;
+  assign locked       = lock_raw && current == TRACK;
+  assign error        = current == ERROR;
+
+  // Share one drift meter between the band search and the calibrations
+  assign meter_start = band_measure_start || sequencer_meter_start;
+
+  always_comb begin
+    meter_settle = 4'd8;
+    meter_length = 7'd64;
+    if (current == BAND)    meter_length = 7'd32;
+    if (current == ACQUIRE) begin
+      meter_settle = 4'd4;
+      meter_length = 7'd16;
+    end
+  end
+
+  drift_meter meter (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .start       (meter_start),
+    .settle      (meter_settle),
+    .length      (meter_length),
+    .phase_error (phase_error),
+    .done        (meter_done),
+    .drift       (drift)
+  );
+
+  band_search search (
+    .clk            (clk),
+    .rst_n          (rst_n),
+    .start          (band_start),
+    .measure_done   (meter_done && current == BAND),
+    .drift          (drift),
+    .measure_start  (band_measure_start),
+    .coarse_code    (band_coarse),
+    .acq_code       (band_acq),
+    .done           (band_done),
+    .error_low      (band_error_low),
+    .error_high     (band_error_high),
+    .error_headroom (band_error_headroom)
+  );
+
+  divider #(.WIDTH(40), .DIVISOR_WIDTH(28)) calibration_divider (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .start    (divider_start),
+    .dividend (dividend),
+    .divisor  (divisor),
+    .done     (divider_done),
+    .quotient (quotient)
+  );
+
+  // Refine the TDC period from the reference crossing DCO edges while locked
+  assign refine_run = running && !holding && lock_raw && refine && period_sum != '0;
+
+  period_refine refiner (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .run          (refine_run),
+    .tdc_ones     (tdc_ones),
+    .half_period  (period_sum[12:7]),
+    .done         (refine_done),
+    .estimate_sum (estimate_sum)
+  );
+
+  divider #(.WIDTH(22), .DIVISOR_WIDTH(13)) refine_divider (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .start    (refine_done),
+    .dividend (22'h200000),
+    .divisor  (estimate_sum),
+    .done     (refine_divider_done),
+    .quotient (refine_quotient)
+  );
+
+  // Gain calibration spans, where a higher code must give a smaller drift
+  assign gain_span     = drift_low - drift_high;
+  assign acq_span      = drift_high - drift_acq;
+  assign acq_threshold = 28'(acq_step) <<< 3;
+
+  // Feed a FCW change forward in tracking codes with 8 fractional bits
+  assign fcw_delta     = $signed({1'b0, fcw}) - $signed({1'b0, fcw_active});
+  assign delta_product = 52'(fcw_delta) * 52'($signed({1'b0, dco_gain}));
+  assign delta_word    = 28'(delta_product >>> 24);
+  assign word_after    = $signed({14'd0, track_word}) + delta_word;
+  assign beyond        = word_after < 0 || word_after > 28'sd16383;
+  assign offset_after  = 28'(word_offset) + delta_word;
+  assign offset_step   = $signed({2'b0, acq_equivalent});
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      current               <= IDLE;
+      step                  <= '0;
+      launched              <= 1'b0;
+      timer                 <= '0;
+      lock_timer            <= '0;
+      lock_seen             <= 1'b0;
+      locked_before         <= 1'b0;
+      holding_before        <= 1'b0;
+      cooldown              <= '0;
+      acq_pending           <= '0;
+      period_sum            <= '0;
+      drift_low             <= '0;
+      drift_high            <= '0;
+      drift_acq             <= '0;
+      bias_en               <= 1'b0;
+      counter_rst_n         <= 1'b0;
+      tdc_cal               <= 1'b0;
+      coarse_code           <= 5'd16;
+      acq_code              <= 4'd8;
+      preset_word           <= MID_WORD;
+      align                 <= 1'b0;
+      filter_clear          <= 1'b0;
+      lock_clear            <= 1'b0;
+      fcw_active            <= 30'h1e000000;
+      word_offset           <= '0;
+      lock_lost             <= 1'b0;
+      error_cause           <= '0;
+      sequencer_meter_start <= 1'b0;
+      band_start            <= 1'b0;
+      divider_start         <= 1'b0;
+      dividend              <= '0;
+      divisor               <= '0;
+      inv_period_load       <= 1'b0;
+      inv_period_value      <= '0;
+      gain_load             <= 1'b0;
+      dco_gain_value        <= '0;
+      acq_equivalent_value  <= '0;
+      acq_step_value        <= '0;
+      coarse_load           <= 1'b0;
+      acq_load              <= 1'b0;
+    end else begin
+      sequencer_meter_start <= 1'b0;
+      band_start            <= 1'b0;
+      divider_start         <= 1'b0;
+      align                 <= 1'b0;
+      filter_clear          <= 1'b0;
+      lock_clear            <= 1'b0;
+      inv_period_load       <= 1'b0;
+      gain_load             <= 1'b0;
+      coarse_load           <= 1'b0;
+      acq_load              <= 1'b0;
+
+      if (lock_lost_clear) lock_lost <= 1'b0;
+
+      // Time the lock from the start of acquisition
+      if (current == ACQUIRE || current == TRACK) begin
+        if (lock_timer != LOCK_TIMEOUT) lock_timer <= lock_timer + 11'd1;
+      end else begin
+        lock_timer <= '0;
+        lock_seen  <= 1'b0;
+      end
+
+      // Take a refined period while locked
+      if (refine_divider_done && running)
+        begin
+          inv_period_load  <= 1'b1;
+          inv_period_value <= refine_quotient[21:16] != '0 ? 16'hffff : refine_quotient[15:0];
+        end
+
+      if (!enable) begin
+        current       <= IDLE;
+        step          <= '0;
+        launched      <= 1'b0;
+        bias_en       <= 1'b0;
+        counter_rst_n <= 1'b0;
+        tdc_cal       <= 1'b0;
+        coarse_code   <= coarse_stored;
+        acq_code      <= acq_stored;
+        preset_word   <= track_stored;
+        fcw_active    <= fcw;
+        word_offset   <= '0;
+        lock_lost     <= 1'b0;
+        error_cause   <= '0;
+        period_sum    <= '0;
+
+      // Flag a FCW out of range without a search
+      end else if (fcw_illegal && mode != MODE_FREE && current != ERROR) begin
+        current     <= ERROR;
+        error_cause <= CAUSE_FCW;
+        tdc_cal     <= 1'b0;
+
+      // Set the codes from the registers in free run
+      end else if (mode == MODE_FREE && current != ERROR) begin
+        current       <= IDLE;
+        bias_en       <= 1'b1;
+        counter_rst_n <= 1'b1;
+        tdc_cal       <= 1'b0;
+        coarse_code   <= coarse_stored;
+        acq_code      <= acq_stored;
+        preset_word   <= track_stored;
+        fcw_active    <= fcw;
+
+      end else begin
+        case (current)
+          IDLE: begin
+            current       <= BIAS;
+            timer         <= bias_wait;
+            bias_en       <= 1'b1;
+            counter_rst_n <= 1'b0;
+            coarse_code   <= coarse_stored;
+            acq_code      <= acq_stored;
+            preset_word   <= track_stored;
+            fcw_active    <= fcw;
+            period_sum    <= '0;
+          end
+
+          // Wait for the bias and the DCO, then release the counter
+          BIAS: begin
+            coarse_code <= coarse_stored;
+            acq_code    <= acq_stored;
+            preset_word <= track_stored;
+            fcw_active  <= fcw;
+            if (timer == '0) begin
+              counter_rst_n <= 1'b1;
+              step          <= '0;
+              if (stored) begin
+                current <= TRACK;
+                timer   <= 16'd4;
+              end else begin
+                current    <= BAND;
+                band_start <= 1'b1;
+              end
+            end else begin
+              timer <= timer - 16'd1;
+            end
+          end
+
+          BAND: begin
+            coarse_code <= band_coarse;
+            acq_code    <= band_acq;
+            preset_word <= MID_WORD;
+            if (fcw != fcw_active) begin
+              fcw_active <= fcw;
+              band_start <= 1'b1;
+            end else if (band_done) begin
+              if (band_error_low) begin
+                current     <= ERROR;
+                error_cause <= CAUSE_BAND_LOW;
+              end else if (band_error_high) begin
+                current     <= ERROR;
+                error_cause <= CAUSE_BAND_HIGH;
+              end else if (band_error_headroom) begin
+                current     <= ERROR;
+                error_cause <= CAUSE_HEADROOM;
+              end else begin
+                coarse_load <= 1'b1;
+                current     <= TDC_CAL;
+                step        <= '0;
+                timer       <= 16'd8;
+                tdc_cal     <= 1'b1;
+                period_sum  <= '0;
+              end
+            end
+          end
+
+          // Average one DCO period in TDC steps over 64 cycles
+          TDC_CAL: begin
+            acq_code    <= 4'd8;
+            preset_word <= MID_WORD;
+            case (step)
+              3'd0: begin
+                if (timer == '0) begin
+                  step  <= 3'd1;
+                  timer <= 16'd64;
+                end else begin
+                  timer <= timer - 16'd1;
+                end
+              end
+              3'd1: begin
+                period_sum <= period_sum + 13'(tdc_ones);
+                timer      <= timer - 16'd1;
+                if (timer == 16'd1) begin
+                  step    <= 3'd2;
+                  tdc_cal <= 1'b0;
+                end
+              end
+              3'd2: begin
+                divider_start <= 1'b1;
+                dividend      <= 40'h400000;
+                divisor       <= 28'(period_sum);
+                step          <= 3'd3;
+              end
+              default: begin
+                if (divider_done) begin
+                  inv_period_load  <= 1'b1;
+                  inv_period_value <= quotient[39:16] != '0 ? 16'hffff : quotient[15:0];
+                  current          <= GAIN_CAL;
+                  step             <= '0;
+                  launched         <= 1'b0;
+                end
+              end
+            endcase
+          end
+
+          // Measure the drift at tracking codes 16 and 48, and one acquisition code up
+          GAIN_CAL: begin
+            case (step)
+              3'd0, 3'd1, 3'd2: begin
+                acq_code    <= step == 3'd2 ? 4'd9 : 4'd8;
+                preset_word <= step == 3'd0 ? 14'h1000 : 14'h3000;
+                if (!launched) begin
+                  sequencer_meter_start <= 1'b1;
+                  launched              <= 1'b1;
+                end else if (meter_done) begin
+                  if (step == 3'd0)      drift_low  <= drift;
+                  else if (step == 3'd1) drift_high <= drift;
+                  else                   drift_acq  <= drift;
+                  step     <= step + 3'd1;
+                  launched <= 1'b0;
+                end
+              end
+              3'd3: begin
+                if (gain_span <= 0 || acq_span <= 0) begin
+                  current     <= ERROR;
+                  error_cause <= CAUSE_GAIN;
+                end else begin
+                  divider_start <= 1'b1;
+                  dividend      <= 40'h800000000;
+                  divisor       <= gain_span;
+                  step          <= 3'd4;
+                end
+              end
+              3'd4: begin
+                if (divider_done) begin
+                  dco_gain_value <= quotient[39:20] != '0 ? 20'hfffff : quotient[19:0];
+                  divider_start  <= 1'b1;
+                  dividend       <= {acq_span[26:0], 13'd0};
+                  divisor        <= gain_span;
+                  step           <= 3'd5;
+                end
+              end
+              default: begin
+                if (divider_done) begin
+                  acq_equivalent_value <= quotient[39:16] != '0 ? 16'hffff : quotient[15:0];
+                  acq_step_value       <= acq_span[27:22] != '0 ? 16'hffff : acq_span[21:6];
+                  gain_load            <= 1'b1;
+                  current              <= ACQUIRE;
+                  step                 <= '0;
+                  launched             <= 1'b0;
+                  acq_code             <= 4'd8;
+                  preset_word          <= MID_WORD;
+                end
+              end
+            endcase
+          end
+
+          // Step the acquisition bank until the drift is within half a step
+          ACQUIRE: begin
+            if (lock_timer == LOCK_TIMEOUT) begin
+              current     <= ERROR;
+              error_cause <= CAUSE_TIMEOUT;
+            end else if (!launched) begin
+              sequencer_meter_start <= 1'b1;
+              launched              <= 1'b1;
+            end else if (meter_done) begin
+              launched <= 1'b0;
+              if (drift > acq_threshold) begin
+                if (acq_code == 4'd15) begin
+                  current     <= ERROR;
+                  error_cause <= CAUSE_ACQ_RAIL;
+                end else begin
+                  acq_code <= acq_code + 4'd1;
+                end
+              end else if (drift < -acq_threshold) begin
+                if (acq_code == 4'd0) begin
+                  current     <= ERROR;
+                  error_cause <= CAUSE_ACQ_RAIL;
+                end else begin
+                  acq_code <= acq_code - 4'd1;
+                end
+              end else begin
+                acq_load <= 1'b1;
+                current  <= TRACK;
+                step     <= '0;
+                timer    <= 16'd4;
+              end
+            end
+          end
+
+          TRACK: begin
+            if (step == 3'd0) begin
+              filter_clear   <= 1'b1;
+              lock_clear     <= 1'b1;
+              word_offset    <= '0;
+              preset_word    <= track_stored;
+              locked_before  <= 1'b0;
+              holding_before <= 1'b0;
+              cooldown       <= COOLDOWN;
+              acq_pending    <= '0;
+              if (timer == '0) begin
+                align <= 1'b1;
+                step  <= 3'd1;
+              end else begin
+                timer <= timer - 16'd1;
+              end
+            end else begin
+              holding_before <= holding;
+              if (holding_before && !holding) align <= 1'b1;
+
+              locked_before <= lock_raw;
+              if (lock_raw) lock_seen <= 1'b1;
+              if (locked_before && !lock_raw && !holding) lock_lost <= 1'b1;
+
+              if (cooldown != '0) cooldown <= cooldown - 7'd1;
+
+              // Apply the acquisition step with its tracking offset
+              if (acq_pending == 2'd1) acq_code <= acq_code + 4'd1;
+              if (acq_pending == 2'd2) acq_code <= acq_code - 4'd1;
+              acq_pending <= '0;
+
+              if (!lock_seen && lock_timer == LOCK_TIMEOUT) begin
+                current     <= ERROR;
+                error_cause <= CAUSE_TIMEOUT;
+              end else if (!holding) begin
+                if (fcw != fcw_active) begin
+                  fcw_active <= fcw;
+                  if (beyond) begin
+                    current    <= BAND;
+                    band_start <= 1'b1;
+                    period_sum <= '0;
+                  end else if (offset_after > 28'sd131071 || offset_after < -28'sd131072) begin
+                    current    <= BAND;
+                    band_start <= 1'b1;
+                    period_sum <= '0;
+                  end else begin
+                    word_offset <= 18'(offset_after);
+                  end
+                end else if (recentre && cooldown == '0 && acq_pending == '0) begin
+                  if (track_word[13:8] >= RECENTRE_HIGH && acq_code != 4'd15) begin
+                    acq_pending <= 2'd1;
+                    word_offset <= word_offset - offset_step;
+                    cooldown    <= COOLDOWN;
+                  end else if (track_word[13:8] <= RECENTRE_LOW && acq_code != 4'd0) begin
+                    acq_pending <= 2'd2;
+                    word_offset <= word_offset + offset_step;
+                    cooldown    <= COOLDOWN;
+                  end
+                end
+              end
+            end
+          end
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+endmodule

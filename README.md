@@ -65,12 +65,64 @@ Each of these two commands does its own set-up on a fresh machine (Debian and Py
 
 Other targets are `make unit`, `make logic`, `make signoff`, `make plots` and `make tdc-sweep`, which runs the TDC's quarter-step ramp at tt, ss and ff through `benches/sweeps.toml` and takes about 20 minutes on three cores. `.ci/run` prints its own wall and CPU time, which must stay within 180 CPU-minutes.
 
+## Loop logic
+
+`crevo_top` is the top of the logic. It runs on the falling FREF edge, takes the TDC word and the Johnson capture, and drives the bank codes, the TDC's CAL pin, the bias enable and the counter reset. Its settings and results sit in an APB-style register block in the FREF domain. `crevo_core` is the loop alone, with its settings as module inputs, and is what the transistor loop bench co-simulates.
+
+After `enable` is set in closed-loop mode, the sequencer steps through these states, whose numbers are read in STATUS:
+
+| State | Number | What happens |
+|---|---|---|
+| IDLE | 0 | Disabled, or free run |
+| BIAS | 1 | `bias_en` is asserted and the counter held in reset for BIAS_WAIT cycles |
+| BAND | 2 | Successive approximation on the coarse bank with the acquisition bank at code 8 and the tracking bank at 32. Each step settles 8 cycles and counts the phase drift over 32. The result is then measured at acquisition code 8 and at the acquisition rail on the side of the residual |
+| TDC_CAL | 3 | `tdc_cal` is asserted and the CKR to CKR2 reading is averaged over 64 cycles, which gives INV_PERIOD |
+| GAIN_CAL | 4 | With the loop open, the drift over 64 cycles is measured at tracking codes 16 and 48 and at acquisition code 9. The differences give DCO_GAIN and ACQ_STEP, so the band residual cancels |
+| ACQUIRE | 5 | The acquisition bank steps one code at a time until the drift over 16 cycles is within half an acquisition step |
+| TRACK | 6 | The reference accumulator is aligned, and the PI filter drives the tracking bank, first with gear one for the LOCK gear cycles and then with gear two |
+| ERROR | 7 | The codes are frozen and STATUS gives the cause. Clear `enable` to leave it |
+
+Lock is flagged after the LOCK count of consecutive cycles with the phase error within 1/16 cycle and the tracking word off its rails. It is lost after 4 cycles beyond 1/4 cycle, or at a tracking rail, which also sets the sticky `lock_lost` bit. A FCW write in TRACK is fed forward into the tracking word as ΔFCW times DCO_GAIN in the same cycle in which the reference accumulator takes it. If the tracking word would then leave the bank, the sequencer goes back to BAND and repeats both calibrations. When the tracking code reaches 56 or falls to 7, the acquisition bank steps one code towards it and the tracking word is offset by the measured ACQ_STEP equivalent, which follows slow drift of the DCO with temperature. The TDC period is refined in TRACK while locked, from the jump of the TDC word each time the reference crosses a DCO edge, because a constant CKR to CKR2 code can leave the period up to one step wrong. The refinement needs the reference edge to sweep across the TDC steps, so it does not help at an integer FCW or at a fraction with a short repeat, such as 30.1 without noise.
+
+Hold mode freezes the codes and the filter in TRACK. On leaving hold the reference accumulator is aligned to the measured phase, so the loop resumes with the phase error near zero. Free run sets the codes from BANDS with the bias on and no loop. With `stored` set, the sequencer goes from BIAS straight to TRACK with the codes in BANDS and the period and gain in their registers, as a fast relock.
+
+ERROR is entered with these causes:
+
+| Cause | Meaning |
+|---|---|
+| 1 | FCW outside 88/3 to 92/3 (29.33 to 30.67), flagged at once without a search |
+| 2 | Band search ended on code 0 with the DCO still too fast |
+| 3 | Band search ended on code 31 with the DCO still too slow |
+| 4 | The band's residual is beyond the acquisition bank's reach on its side of code 8 |
+| 5 | Gain calibration found no positive drift difference |
+| 6 | Acquisition needed a code beyond 0 or 15 |
+| 7 | No lock within 1200 cycles (10 µs) of the start of ACQUIRE |
+
+### Register map
+
+Addresses are byte addresses of 32-bit registers. A transfer takes a setup cycle and an access cycle, `pready` is always high, and `pslverr` is asserted for an unmapped address or a write to a read-only register. Every register and state flop is reset by `rst_n`.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x00 | CONTROL | RW | [0] enable, [2:1] mode (0 closed loop, 1 free run, 2 hold, 3 acts as closed loop), [3] stored, start from the calibration registers, [4] recentre, thermal re-centring on, [5] refine, period refinement on | 0x30 |
+| 0x04 | FCW | RW | [29:0] frequency command word, Q6.24 | 0x1E000000 (30.0) |
+| 0x08 | GAINS | RW | Shifts of the loop gains as 2^-n: [3:0] gear one α, [7:4] gear one ρ, [11:8] gear two α, [15:12] gear two ρ | 0xC583 |
+| 0x0C | LOCK | RW | [7:0] lock count in cycles, [31:16] gear cycles (0 stays in gear one) | 0x00400040 |
+| 0x10 | BIAS_WAIT | RW | [15:0] cycles of BIAS | 240 (2 µs) |
+| 0x14 | STATUS | RO, bit 4 W1C | [2:0] state, [3] locked, [4] lock lost, [5] error, [10:8] error cause | 0 |
+| 0x18 | INV_PERIOD | RW | [15:0] TDC step over the DCO period, Q0.16, written by TDC_CAL and the refinement | 2949 (0.045) |
+| 0x1C | DCO_GAIN | RW | [19:0] f_R over the tracking bank's gain, in tracking codes per DCO cycle a reference cycle, Q12.8, written by GAIN_CAL | 0x33400 (820) |
+| 0x20 | BANDS | RW | [4:0] coarse code, written by BAND, [11:8] acquisition code, written by ACQUIRE, [29:16] tracking word at TRACK entry and in free run, Q6.8 | 0x20000810 |
+| 0x24 | ACQ_STEP | RW | [15:0] one acquisition code in tracking codes, Q8.8, [31:16] one acquisition code in DCO cycles a reference cycle, Q0.16, both written by GAIN_CAL | 0x08F61D00 |
+| 0x28 | CODES | RO | [4:0] coarse, [11:8] acquisition and [21:16] tracking code now driven | 0x00200810 |
+| 0x2C | PHASE_ERROR | RO | Last phase error in DCO cycles, Q4.16, sign-extended | 0 |
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, and `crevo_analog.sp`, which only wires them with the coil |
-| `rtl/` | The loop logic (`crevo_core` and its modules) and the d_cosim wrapper |
+| `rtl/` | The loop logic (`crevo_top`, `crevo_core` and their modules) and the d_cosim wrapper |
 | `benches/` | Block decks for signoff, the generators of the two TDC decks, the sweep configuration, the d_cosim build script with a smoke deck that is run by hand (not in CI), and the loop bench in `benches/loop/` |
 | `signoff/` | `crevo.toml`, the exact copy of the specification's limits, and `pending` |
 | `tests/` | Unit tests of the loop and TDC benches' measurements, and the behavioural loop test of the logic |
