@@ -1,0 +1,320 @@
+// Crevo analog plant
+
+#include "crevo/plant.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <regex>
+
+namespace crevo {
+
+namespace {
+
+constexpr double kPi = 3.14159265358979323846;
+
+double inverse_square_ghz(double hz) { return 1.0 / (hz * 1e-9 * hz * 1e-9); }
+
+}  // namespace
+
+PlantConfig PlantConfig::typical() {
+  PlantConfig config;
+
+  // Band points of the DCO point decks at tt with the loop's loads
+  config.dco_points = {
+      {{0, 0, 0}, 3.2507e9},      {{16, 8, 32}, 3.57736e9},  {{17, 8, 32}, 3.5978e9},
+      {{17, 12, 32}, 3.6148e9},   {{17, 11, 16}, 3.60824e9}, {{17, 11, 48}, 3.61296e9},
+      {{18, 8, 32}, 3.6194e9},    {{20, 8, 32}, 3.6635e9},   {{24, 8, 32}, 3.7568e9},
+      {{31, 15, 63}, 3.97677e9},
+  };
+
+  // Pushing of the first cut at tt (DCO from the review's ripple measurement)
+  config.dco_push_hz_per_v = -173e6;
+  config.ref_delay_push_s_per_v = 26.5e-12;
+  config.output_delay_push_s_per_v = -8.2e-12;
+  return config;
+}
+
+PlantConfig PlantConfig::from(const Parameters &parameters) {
+  PlantConfig config = typical();
+  config.reference_hz = parameters.get("reference_mhz", config.reference_hz * 1e-6) * 1e6;
+
+  // Ripple
+  config.ripple_v = parameters.get("supply_ripple_mv", config.ripple_v * 1e3) * 1e-3;
+  config.ripple_hz = parameters.get("supply_ripple_mhz", config.ripple_hz * 1e-6) * 1e6;
+  config.ripple_phase_rad = parameters.get("supply_ripple_phase_deg", 0.0) * kPi / 180.0;
+
+  // Replace the typical band points when any are given
+  static const std::regex point_name("dco_point_(\\d+)_(\\d+)_(\\d+)_ghz");
+  const auto point_names = parameters.names_with("dco_point_");
+  if (!point_names.empty()) config.dco_points.clear();
+  for (const auto &name : point_names) {
+    std::smatch match;
+    if (!std::regex_match(name, match, point_name))
+      throw ParameterError("band point name " + name + " is not dco_point_<coarse>_<acquisition>_<tracking>_ghz");
+    const std::array<int, 3> codes = {std::stoi(match[1]), std::stoi(match[2]), std::stoi(match[3])};
+    config.dco_points[codes] = parameters.get(name) * 1e9;
+  }
+
+  // DCO
+  config.dco_push_hz_per_v = parameters.get("dco_push_mhz_per_v", config.dco_push_hz_per_v * 1e-6) * 1e6;
+  config.dco_noise_dbc_hz = parameters.get("dco_noise_dbc_hz", config.dco_noise_dbc_hz);
+  config.dco_noise_offset_hz = parameters.get("dco_noise_offset_mhz", config.dco_noise_offset_hz * 1e-6) * 1e6;
+  config.bias_start_s = parameters.get("bias_start_us", config.bias_start_s * 1e6) * 1e-6;
+
+  // Reference, retime and CKV buffer
+  config.ref_delay_push_s_per_v = parameters.get("ref_delay_push_ps_per_v", config.ref_delay_push_s_per_v * 1e12) * 1e-12;
+  config.ref_noise_s = parameters.get("ref_noise_ps", config.ref_noise_s * 1e12) * 1e-12;
+  config.retime_delay_s = parameters.get("retime_delay_ps", config.retime_delay_s * 1e12) * 1e-12;
+  config.retime_setup_s = parameters.get("retime_setup_ps", config.retime_setup_s * 1e12) * 1e-12;
+  config.ckv_delay_push_s_per_v = parameters.get("ckv_delay_push_ps_per_v", config.ckv_delay_push_s_per_v * 1e12) * 1e-12;
+
+  // TDC
+  config.tdc_step_s = parameters.get("tdc_step_ps", config.tdc_step_s * 1e12) * 1e-12;
+  config.tdc_zero_s = parameters.get("tdc_zero_ps", config.tdc_zero_s * 1e12) * 1e-12;
+  config.tdc_cal_zero_s = parameters.get("tdc_cal_zero_ps", config.tdc_cal_zero_s * 1e12) * 1e-12;
+  config.tdc_noise_s = parameters.get("tdc_noise_ps", config.tdc_noise_s * 1e12) * 1e-12;
+  config.tdc_step_push_per_v = parameters.get("tdc_step_push_pct_per_v", config.tdc_step_push_per_v * 100.0) / 100.0;
+  config.tdc_interval_push_s_per_v = parameters.get("tdc_interval_push_ps_per_v", config.tdc_interval_push_s_per_v * 1e12) * 1e-12;
+  static const std::regex width_name("tdc_code_(\\d+)_width_ps");
+  for (const auto &name : parameters.names_with("tdc_code_")) {
+    std::smatch match;
+    if (!std::regex_match(name, match, width_name) || std::stoi(match[1]) >= kTdcStages)
+      throw ParameterError("code width name " + name + " is not tdc_code_<0..65>_width_ps");
+    config.tdc_code_widths_s[std::stoi(match[1])] = parameters.get(name) * 1e-12;
+  }
+
+  // Output path
+  config.output_delay_push_s_per_v = parameters.get("output_delay_push_ps_per_v", config.output_delay_push_s_per_v * 1e12) * 1e-12;
+
+  // Check the values that would break the model
+  if (config.tdc_step_s <= 0.0) throw ParameterError("tdc_step_ps must be positive");
+  if (config.reference_hz <= 0.0) throw ParameterError("reference_mhz must be positive");
+  for (const auto &point : config.dco_points)
+    if (point.second <= 0.0) throw ParameterError("a DCO band point is not positive");
+  return config;
+}
+
+Supply::Supply(const PlantConfig &config)
+    : amplitude_(config.ripple_v), omega_(2.0 * kPi * config.ripple_hz), phase_(config.ripple_phase_rad) {}
+
+double Supply::ripple(double time) const { return amplitude_ * std::sin(omega_ * time + phase_); }
+
+double Supply::ripple_integral(double start, double stop) const {
+  if (amplitude_ == 0.0) return 0.0;
+  return amplitude_ / omega_ * (std::cos(omega_ * start + phase_) - std::cos(omega_ * stop + phase_));
+}
+
+BandTable::BandTable(const std::map<std::array<int, 3>, double> &points) {
+  // Fit the fine banks from points that differ in one bank alone
+  auto fit = [&](int bank) {
+    double total = 0.0;
+    int pairs = 0;
+    for (auto first = points.begin(); first != points.end(); ++first)
+      for (auto second = std::next(first); second != points.end(); ++second) {
+        const auto &a = first->first;
+        const auto &b = second->first;
+        bool same_elsewhere = true;
+        for (int other = 0; other < 3; ++other)
+          if (other != bank && a[other] != b[other]) same_elsewhere = false;
+        if (!same_elsewhere || a[bank] == b[bank]) continue;
+        total += (inverse_square_ghz(first->second) - inverse_square_ghz(second->second)) / (b[bank] - a[bank]);
+        ++pairs;
+      }
+    if (pairs == 0)
+      throw ParameterError(std::string("no two DCO band points differ in the ") + (bank == 1 ? "acquisition" : "tracking") +
+                           " code alone");
+    return total / pairs;
+  };
+  acquisition_term_ = fit(1);
+  tracking_term_ = fit(2);
+  if (acquisition_term_ <= 0.0 || tracking_term_ <= 0.0)
+    throw ParameterError("a fine bank does not raise the DCO frequency in the band points");
+
+  // Average the coarse term of each measured band
+  std::map<int, std::pair<double, int>> coarse;
+  for (const auto &point : points) {
+    const auto &codes = point.first;
+    auto &entry = coarse[codes[0]];
+    entry.first += inverse_square_ghz(point.second) + acquisition_term_ * codes[1] + tracking_term_ * codes[2];
+    entry.second += 1;
+  }
+  if (coarse.size() < 2) throw ParameterError("the DCO band points cover fewer than two coarse codes");
+  std::vector<std::pair<int, double>> known;
+  for (const auto &entry : coarse) known.push_back({entry.first, entry.second.first / entry.second.second});
+
+  // Interpolate the other bands, and extend the end segments outward
+  for (int band = 0; band < 32; ++band) {
+    std::size_t upper = 1;
+    while (upper + 1 < known.size() && known[upper].first < band) ++upper;
+    const auto &low = known[upper - 1];
+    const auto &high = known[upper];
+    coarse_term_[band] = low.second + (high.second - low.second) * (band - low.first) / (high.first - low.first);
+  }
+}
+
+double BandTable::frequency(int coarse, int acquisition, int tracking) const {
+  coarse = std::clamp(coarse, 0, 31);
+  const double inverse_square = coarse_term_[coarse] - acquisition_term_ * acquisition - tracking_term_ * tracking;
+  return 1e9 / std::sqrt(inverse_square);
+}
+
+double BandTable::tracking_step(int coarse, int acquisition, int tracking) const {
+  return frequency(coarse, acquisition, tracking + 1) - frequency(coarse, acquisition, tracking);
+}
+
+Dco::Dco(const PlantConfig &config, const Supply &supply)
+    : bands_(config.dco_points),
+      supply_(supply),
+      push_hz_per_v_(config.dco_push_hz_per_v),
+      diffusion_(config.dco_noise_offset_hz * config.dco_noise_offset_hz * std::pow(10.0, config.dco_noise_dbc_hz / 10.0)) {
+  set_codes(16, 8, 32);
+}
+
+void Dco::set_codes(int coarse, int acquisition, int tracking) { frequency_ = bands_.frequency(coarse, acquisition, tracking); }
+
+void Dco::start(double time, double phase) {
+  running_ = true;
+  time_ = time;
+  phase_ = phase;
+}
+
+void Dco::stop() { running_ = false; }
+
+double Dco::phase_at(double time) const {
+  if (!running_) return phase_;
+  return phase_ + frequency_ * (time - time_) + push_hz_per_v_ * supply_.ripple_integral(time_, time);
+}
+
+double Dco::time_of(double phase) const {
+  // Newton steps from the unpushed estimate; the ripple moves the frequency by well under 1 %
+  double time = time_ + (phase - phase_) / frequency_;
+  for (int iteration = 0; iteration < 3; ++iteration) {
+    const double slope = frequency_ + push_hz_per_v_ * supply_.ripple(time);
+    time -= (phase_at(time) - phase) / slope;
+  }
+  return time;
+}
+
+void Dco::advance(double time, std::mt19937_64 &random, bool noisy) {
+  if (running_) {
+    double next = phase_at(time);
+    if (noisy && time > time_) next += std::sqrt(diffusion_ * (time - time_)) * std::normal_distribution<double>(0.0, 1.0)(random);
+    phase_ = next;
+  }
+  time_ = time;
+}
+
+Tdc::Tdc(const PlantConfig &config)
+    : step_(config.tdc_step_s), push_(config.tdc_step_push_per_v), widths_(kTdcStages, 1.0) {
+  for (const auto &entry : config.tdc_code_widths_s) widths_[entry.first] = entry.second / config.tdc_step_s;
+}
+
+int Tdc::ones(double interval, double zero, double ripple, double noise) const {
+  const double position = (interval + noise - zero) / (step_ * (1.0 + push_ * ripple));
+  int code = 0;
+  double edge = 0.0;
+  while (code < kTdcStages && edge + widths_[code] <= position) edge += widths_[code++];
+  return code;
+}
+
+void Counter::release(double phase) {
+  released_ = true;
+  release_phase_ = phase;
+}
+
+int Counter::count(long launching_edge) const {
+  if (!released_) return 0;
+  const long falls = launching_edge - 1 - static_cast<long>(std::floor(release_phase_ - 0.5));
+  return static_cast<int>(((falls % 10) + 10) % 10);
+}
+
+std::uint32_t Counter::code(int count) {
+  if (count <= 5) return (1u << count) - 1u;
+  return (0x1fu << (count - 5)) & 0x1fu;
+}
+
+Plant::Plant(const PlantConfig &config, std::uint64_t seed)
+    : config_(config), supply_(config_), dco_(config_, supply_), tdc_(config_), random_(seed) {}
+
+double Plant::fref_edge(long cycle, double half) {
+  const double crystal = (cycle + half) / config_.reference_hz;
+  double edge = crystal + reference_delay_ + config_.ref_delay_push_s_per_v * supply_.ripple(crystal);
+  if (noisy_ && config_.ref_noise_s > 0.0) edge += config_.ref_noise_s * normal_(random_);
+  return edge;
+}
+
+void Plant::move_to(double time) {
+  // Start the DCO once the bias has come up
+  const double start = bias_time_ + config_.bias_start_s;
+  if (bias_on_ && !dco_.running() && time >= start) {
+    dco_.advance(start, random_, false);
+    dco_.start(start, std::uniform_real_distribution<double>(0.0, 1.0)(random_));
+    if (controls_.counter_rst_n && !counter_.released()) counter_.release(dco_.phase());
+  }
+  dco_.advance(time, random_, noisy_);
+}
+
+const Measurement &Plant::rising_edge() {
+  ++cycle_;
+  Measurement &result = last_;
+  result.cycle = cycle_;
+  result.crystal_time = cycle_ / config_.reference_hz;
+  result.fref_time = fref_edge(cycle_, 0.0);
+  move_to(result.fref_time);
+  result.oscillating = dco_.running();
+  result.dco_phase = dco_.phase_at(result.crystal_time);
+  result.dco_frequency = dco_.running() ? dco_.frequency() : 0.0;
+  result.output_delay = config_.output_delay_push_s_per_v * supply_.ripple(result.crystal_time);
+
+  // With no CKV the stop never comes, and the stage flops and the capture register hold
+  if (!dco_.running()) return result;
+
+  // The synchronising flop takes FREF at the next CKV edge, and CKR follows one period later
+  const double ripple = supply_.ripple(result.fref_time);
+  const long sync_edge = static_cast<long>(std::floor(dco_.phase_at(result.fref_time + config_.retime_setup_s))) + 1;
+  const long launching_edge = sync_edge + 1;
+  const double launch_time = dco_.time_of(static_cast<double>(launching_edge));
+
+  // The start replica cancels the CKR flop's own delay, not the CKV buffer's
+  double interval, zero;
+  if (controls_.tdc_cal) {
+    interval = dco_.time_of(static_cast<double>(launching_edge + 1)) - launch_time;
+    zero = config_.tdc_cal_zero_s;
+  } else {
+    interval = launch_time - result.fref_time + (config_.ckv_delay_push_s_per_v + config_.tdc_interval_push_s_per_v) * ripple;
+    zero = config_.tdc_zero_s;
+  }
+  const double noise = noisy_ ? config_.tdc_noise_s * normal_(random_) : 0.0;
+  result.tdc_ones = tdc_.ones(interval, zero, ripple, noise);
+  result.tdc_words.fill(0);
+  for (int stage = 0; stage < result.tdc_ones; ++stage) result.tdc_words[stage / 32] |= 1u << (stage % 32);
+
+  result.count_code = Counter::code(counter_.count(launching_edge));
+  return result;
+}
+
+void Plant::falling_edge() { move_to(fref_edge(cycle_, 0.5)); }
+
+void Plant::apply(const Controls &controls) {
+  const double now = dco_.time();
+
+  // Bias and oscillator
+  if (controls.bias_en && !bias_on_) {
+    bias_on_ = true;
+    bias_time_ = now;
+  } else if (!controls.bias_en && bias_on_) {
+    bias_on_ = false;
+    dco_.stop();
+  }
+
+  // Counter reset, released at the DCO phase of this moment
+  controls_ = controls;
+  if (!controls.counter_rst_n)
+    counter_.reset();
+  else if (!counter_.released() && dco_.running())
+    counter_.release(dco_.phase());
+
+  dco_.set_codes(controls.coarse, controls.acquisition, controls.tracking);
+}
+
+}  // namespace crevo
