@@ -3,16 +3,22 @@
 PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build unit logic signoff test loop tdc-sweep plots clean
+.PHONY: all setup build model model-test unit logic signoff test loop tdc-sweep plots clean
 
 all: build
 
 setup:
 	bash scripts/setup.sh
 
-build: setup
+build: setup model
 	$(MAKE) -C tests/logic build
 	bash benches/build_cosim.sh build/cosim rtl/crevo_cosim_params.svh
+
+model:
+	$(MAKE) -C model all
+
+model-test:
+	$(MAKE) -C model test
 
 unit: setup
 	$(PYTHON) -m pytest -q tests/unit

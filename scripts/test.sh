@@ -19,6 +19,7 @@ run() {
 }
 
 run build make -s build
+run model make -s model-test
 run unit make -s unit
 run logic make -s logic
 run signoff make -s signoff
