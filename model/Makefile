@@ -13,9 +13,15 @@ LIBRARY_SOURCES := $(addprefix $(ROOT)/model/src/,parameters.cpp plant.cpp noise
 LIBRARY_OBJECTS := $(patsubst $(ROOT)/model/src/%.cpp,$(BUILD)/obj/%.o,$(LIBRARY_SOURCES))
 LIBRARY := $(BUILD)/libcrevo_model.a
 
-.PHONY: all library test clean
+RTL := $(ROOT)/rtl
+CORE_RTL := $(addprefix $(RTL)/,crevo_core.sv phase_detector.sv loop_filter.sv gain_normaliser.sv sigma_delta.sv lock_detector.sv)
+VERILATOR_FLAGS := --cc --exe --build -j $(JOBS) -Wall -Wno-fatal --public-flat-rw -CFLAGS "-std=c++17 -I$(ROOT)/model/include"
 
-all: library
+.PHONY: all library tools test clean
+
+all: library tools
+
+tools: $(BUILD)/crevo_loop
 
 library: $(LIBRARY)
 
@@ -34,6 +40,15 @@ $(LIBRARY): $(LIBRARY_OBJECTS)
 	@echo "model: archiving $@"
 	@rm -f $@
 	ar rcs $@ $^
+
+# crevo_core in TRACK around the plant, for the loop comparison and the loop figures
+$(BUILD)/crevo_loop: $(CORE_RTL) $(LIBRARY_SOURCES) $(ROOT)/model/src/core_loop.cpp $(ROOT)/model/src/loop_figures.cpp \
+		$(ROOT)/model/tools/crevo_loop.cpp $(wildcard $(ROOT)/model/include/crevo/*.hpp)
+	@echo "model: building $@"
+	@mkdir -p $(BUILD)/crevo_loop_obj
+	$(VERILATOR) $(VERILATOR_FLAGS) --top-module crevo_core --Mdir $(BUILD)/crevo_loop_obj -o $@ \
+		$(CORE_RTL) $(LIBRARY_SOURCES) $(ROOT)/model/src/core_loop.cpp $(ROOT)/model/src/loop_figures.cpp \
+		$(ROOT)/model/tools/crevo_loop.cpp > $(BUILD)/crevo_loop.log 2>&1 || (tail -30 $(BUILD)/crevo_loop.log; exit 1)
 
 clean:
 	rm -rf $(BUILD)

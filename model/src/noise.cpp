@@ -129,7 +129,7 @@ double integrated_jitter_s(const std::vector<double> &time_error_s, double sampl
   return integrated_rms(welch(time_error_s, sample_rate_hz, segment_length), low_hz, high_hz);
 }
 
-double tone_amplitude(const std::vector<double> &samples, double sample_rate_hz, double frequency_hz) {
+std::complex<double> tone_phasor(const std::vector<double> &samples, double sample_rate_hz, double frequency_hz) {
   check_rate(sample_rate_hz);
   check_finite(samples);
   if (samples.size() < 16) throw NoiseError("too few samples for a tone");
@@ -147,7 +147,11 @@ double tone_amplitude(const std::vector<double> &samples, double sample_rate_hz,
     sum += (samples[n] - mean) * window[n] * std::polar(1.0, -2.0 * kPi * frequency_hz * n / sample_rate_hz);
     window_sum += window[n];
   }
-  return 2.0 * std::abs(sum) / window_sum;
+  return 2.0 * sum / window_sum;
+}
+
+double tone_amplitude(const std::vector<double> &samples, double sample_rate_hz, double frequency_hz) {
+  return std::abs(tone_phasor(samples, sample_rate_hz, frequency_hz));
 }
 
 double spur_dbc(const std::vector<double> &phase_rad, double sample_rate_hz, double offset_hz) {

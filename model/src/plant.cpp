@@ -251,7 +251,30 @@ void Plant::move_to(double time) {
     dco_.start(start, std::uniform_real_distribution<double>(0.0, 1.0)(random_));
     if (controls_.counter_rst_n && !counter_.released()) counter_.release(dco_.phase());
   }
+  // Take the samples that fall before this time, at the codes that held then
+  if (samples_per_cycle_ > 0) {
+    while (true) {
+      const double sample_time = next_sample_ / (samples_per_cycle_ * config_.reference_hz);
+      if (sample_time > time) break;
+      if (sample_time >= dco_.time() && dco_.running()) samples_.push_back({sample_time, dco_.phase_at(sample_time)});
+      ++next_sample_;
+    }
+  }
   dco_.advance(time, random_, noisy_);
+}
+
+void Plant::sample_every_cycle(int samples_per_cycle) {
+  samples_per_cycle_ = samples_per_cycle;
+  samples_.clear();
+  next_sample_ = samples_per_cycle > 0
+                     ? static_cast<long>(std::ceil(dco_.time() * samples_per_cycle * config_.reference_hz))
+                     : 0;
+}
+
+std::vector<Plant::Sample> Plant::take_samples() {
+  std::vector<Plant::Sample> taken;
+  taken.swap(samples_);
+  return taken;
 }
 
 const Measurement &Plant::rising_edge() {
@@ -263,6 +286,7 @@ const Measurement &Plant::rising_edge() {
   move_to(result.fref_time);
   result.oscillating = dco_.running();
   result.dco_phase = dco_.phase_at(result.crystal_time);
+  result.fref_phase = dco_.phase();
   result.dco_frequency = dco_.running() ? dco_.frequency() : 0.0;
   result.output_delay = config_.output_delay_push_s_per_v * supply_.ripple(result.crystal_time);
 

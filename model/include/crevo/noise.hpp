@@ -40,6 +40,9 @@ double integrated_rms(const Spectrum &spectrum, double low_hz, double high_hz);
 double integrated_jitter_s(const std::vector<double> &time_error_s, double sample_rate_hz, double low_hz,
                            double high_hz, std::size_t segment_length);
 
+// Complex peak amplitude of a sine at one frequency (Hann window, transform at exactly that frequency)
+std::complex<double> tone_phasor(const std::vector<double> &samples, double sample_rate_hz, double frequency_hz);
+
 // Peak amplitude of a sine at one frequency, from a Hann-windowed transform at exactly that frequency
 double tone_amplitude(const std::vector<double> &samples, double sample_rate_hz, double frequency_hz);
 

@@ -36,6 +36,7 @@ struct Measurement {
   double fref_time = 0.0;                             // s, after the buffer's delay
   double crystal_time = 0.0;                          // s, the ideal reference edge
   double dco_phase = 0.0;                             // DCO cycles at the crystal edge
+  double fref_phase = 0.0;                            // DCO cycles at the FREF edge
   double dco_frequency = 0.0;                         // Hz, from the codes, without ripple
   double output_delay = 0.0;                          // s, divider and lo_buffer delay change
 };
@@ -163,6 +164,9 @@ class Counter {
 class Plant {
  public:
   explicit Plant(const PlantConfig &config, std::uint64_t seed = 1);
+  // The DCO holds a reference to the plant's own supply
+  Plant(const Plant &) = delete;
+  Plant &operator=(const Plant &) = delete;
 
   // Go to the next rising FREF edge and return what the logic will register
   const Measurement &rising_edge();
@@ -175,6 +179,14 @@ class Plant {
   void set_reference_delay(double seconds) { reference_delay_ = seconds; }
   void set_noise(bool on) { noisy_ = on; }
 
+  // Record the DCO phase at evenly spaced times in every reference cycle from now on
+  void sample_every_cycle(int samples_per_cycle);
+  struct Sample {
+    double time;
+    double phase;
+  };
+  std::vector<Sample> take_samples();
+
   const PlantConfig &config() const { return config_; }
   const Dco &dco() const { return dco_; }
   const Controls &controls() const { return controls_; }
@@ -182,7 +194,7 @@ class Plant {
   long cycle() const { return cycle_; }
 
  private:
-  double fref_edge(long cycle, double half) ;
+  double fref_edge(long cycle, double half);
   void move_to(double time);
 
   PlantConfig config_;
@@ -199,6 +211,9 @@ class Plant {
   double bias_time_ = 0.0;
   double reference_delay_ = 0.0;
   long cycle_ = -1;
+  int samples_per_cycle_ = 0;
+  long next_sample_ = 0;
+  std::vector<Sample> samples_;
 };
 
 }  // namespace crevo
