@@ -11,6 +11,7 @@ module crevo_sequencer (
   input  logic               refine,
   input  logic [29:0]        fcw,
   input  logic [15:0]        bias_wait,
+  input  logic [15:0]        inv_period,
   input  logic [19:0]        dco_gain,
   input  logic [4:0]         coarse_stored,
   input  logic [3:0]         acq_stored,
@@ -97,13 +98,15 @@ module crevo_sequencer (
   logic               locked_before;
   logic               holding_before;
   logic [6:0]         cooldown;
-  logic [1:0]         acq_pending;
+  logic signed [2:0]  acq_pending;
   logic [12:0]        period_sum;
   logic signed [27:0] drift_low;
   logic signed [27:0] drift_high;
   logic signed [27:0] drift_acq;
 
   logic               holding;
+  logic               align_pulse;
+  logic               leaving_hold;
   logic               running;
   logic               fcw_illegal;
   logic               meter_start;
@@ -127,9 +130,15 @@ module crevo_sequencer (
   logic [39:0]        quotient;
   logic               refine_run;
   logic               refine_done;
-  logic [12:0]        estimate_sum;
+  logic [15:0]        travel;
+  logic [10:0]        travel_cycles;
+  logic [23:0]        fraction;
+  logic [23:0]        distance;
   logic               refine_divider_done;
-  logic [21:0]        refine_quotient;
+  logic [39:0]        refine_quotient;
+  logic [16:0]        inv_low;
+  logic [16:0]        inv_high;
+  logic               refined_sane;
 
   logic signed [27:0] gain_span;
   logic signed [27:0] acq_span;
@@ -138,11 +147,20 @@ module crevo_sequencer (
   logic signed [51:0] delta_product;
   logic signed [27:0] delta_word;
   logic signed [27:0] word_after;
+  logic signed [27:0] one_code;
+  logic signed [27:0] shifted [1:3];
+  logic signed [2:0]  acq_shift;
+  logic               above;
   logic               beyond;
   logic signed [27:0] offset_after;
   logic signed [17:0] offset_step;
+  logic signed [4:0]  acq_after;
 
   assign state       = current;
+
+  // Align on the sample that leaves hold, so that the filter does not see the drift of the hold
+  assign leaving_hold = running && holding_before && !holding;
+  assign align        = align_pulse || leaving_hold;
   assign holding     = mode == MODE_HOLD;
   assign running     = current == TRACK && step == 3'd1;
   assign fcw_illegal = fcw < FCW_MIN || fcw > FCW_MAX;
@@ -206,28 +224,40 @@ module crevo_sequencer (
     .quotient (quotient)
   );
 
-  // Refine the TDC period from the reference crossing DCO edges while locked
-  assign refine_run = running && !holding && lock_raw && refine && period_sum != '0;
+  // Refine the TDC period while locked, from the distance of FCW to the nearest
+  // integer, which is the word's travel a cycle in DCO periods. Fractions near an
+  // integer or near one half give too little travel or no clear crossing.
+  assign fraction   = fcw_active[23:0];
+  assign distance   = fraction[23] ? 24'(25'h1000000 - 25'(fraction)) : fraction;
+  assign refine_run = running && !holding && lock_raw && refine && period_sum != '0 && cooldown == '0 &&
+                      distance >= 24'h010000 && distance <= 24'h600000;
 
   period_refine refiner (
-    .clk          (clk),
-    .rst_n        (rst_n),
-    .run          (refine_run),
-    .tdc_ones     (tdc_ones),
-    .half_period  (period_sum[12:7]),
-    .done         (refine_done),
-    .estimate_sum (estimate_sum)
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .run         (refine_run),
+    .tdc_ones    (tdc_ones),
+    .half_period (period_sum[12:7]),
+    .done        (refine_done),
+    .travel      (travel),
+    .cycles      (travel_cycles)
   );
 
-  divider #(.WIDTH(22), .DIVISOR_WIDTH(13)) refine_divider (
+  divider #(.WIDTH(40), .DIVISOR_WIDTH(28)) refine_divider (
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (refine_done),
-    .dividend (22'h200000),
-    .divisor  (estimate_sum),
+    .dividend ({5'd0, 35'(travel_cycles) * 35'(distance)}),
+    .divisor  ({4'd0, travel, 8'd0}),
     .done     (refine_divider_done),
     .quotient (refine_quotient)
   );
+
+  // Take a refined period only within 1/8 of the present one
+  assign inv_low      = 17'(inv_period) - 17'(inv_period[15:3]);
+  assign inv_high     = 17'(inv_period) + 17'(inv_period[15:3]);
+  assign refined_sane = refine_quotient[39:16] == '0 && 17'(refine_quotient[15:0]) >= inv_low &&
+                        17'(refine_quotient[15:0]) <= inv_high;
 
   // Gain calibration spans, where a higher code must give a smaller drift
   assign gain_span     = drift_low - drift_high;
@@ -239,9 +269,36 @@ module crevo_sequencer (
   assign delta_product = 52'(fcw_delta) * 52'($signed({1'b0, dco_gain}));
   assign delta_word    = 28'(delta_product >>> 24);
   assign word_after    = $signed({14'd0, track_word}) + delta_word;
-  assign beyond        = word_after < 0 || word_after > 28'sd16383;
-  assign offset_after  = 28'(word_offset) + delta_word;
-  assign offset_step   = $signed({2'b0, acq_equivalent});
+
+  // Move up to three acquisition codes when the word would leave the window
+  // between the re-centring thresholds, and go back to BAND beyond that
+  assign one_code   = 28'($signed({1'b0, acq_equivalent}));
+  assign shifted[1] = word_after - one_code;
+  assign shifted[2] = word_after - (one_code <<< 1);
+  assign shifted[3] = word_after - (one_code <<< 1) - one_code;
+
+  function automatic logic in_window(input logic signed [27:0] word);
+    return word >= $signed({14'd0, RECENTRE_LOW + 6'd1, 8'd0}) && word < $signed({14'd0, RECENTRE_HIGH, 8'd0});
+  endfunction
+
+  assign above = word_after >= $signed({14'd0, RECENTRE_HIGH, 8'd0});
+
+  always_comb begin
+    beyond    = 1'b0;
+    acq_shift = '0;
+    if (in_window(word_after))                                   acq_shift = 3'sd0;
+    else if (above && in_window(shifted[1]))                     acq_shift = 3'sd1;
+    else if (above && in_window(shifted[2]))                     acq_shift = 3'sd2;
+    else if (above && in_window(shifted[3]))                     acq_shift = 3'sd3;
+    else if (!above && in_window(word_after + one_code))         acq_shift = -3'sd1;
+    else if (!above && in_window(word_after + (one_code <<< 1))) acq_shift = -3'sd2;
+    else if (!above && in_window(word_after + (one_code <<< 1) + one_code)) acq_shift = -3'sd3;
+    else                                                         beyond = 1'b1;
+  end
+
+  assign acq_after    = $signed({1'b0, acq_code}) + 5'(acq_shift);
+  assign offset_after = 28'(word_offset) + delta_word - 28'(acq_shift) * one_code;
+  assign offset_step  = $signed({2'b0, acq_equivalent});
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -265,7 +322,7 @@ module crevo_sequencer (
       coarse_code           <= 5'd16;
       acq_code              <= 4'd8;
       preset_word           <= MID_WORD;
-      align                 <= 1'b0;
+      align_pulse           <= 1'b0;
       filter_clear          <= 1'b0;
       lock_clear            <= 1'b0;
       fcw_active            <= 30'h1e000000;
@@ -289,7 +346,7 @@ module crevo_sequencer (
       sequencer_meter_start <= 1'b0;
       band_start            <= 1'b0;
       divider_start         <= 1'b0;
-      align                 <= 1'b0;
+      align_pulse           <= 1'b0;
       filter_clear          <= 1'b0;
       lock_clear            <= 1'b0;
       inv_period_load       <= 1'b0;
@@ -308,11 +365,10 @@ module crevo_sequencer (
       end
 
       // Take a refined period while locked
-      if (refine_divider_done && running)
-        begin
-          inv_period_load  <= 1'b1;
-          inv_period_value <= refine_quotient[21:16] != '0 ? 16'hffff : refine_quotient[15:0];
-        end
+      if (refine_divider_done && running && refined_sane) begin
+        inv_period_load  <= 1'b1;
+        inv_period_value <= refine_quotient[15:0];
+      end
 
       if (!enable) begin
         current       <= IDLE;
@@ -545,14 +601,13 @@ module crevo_sequencer (
               cooldown       <= COOLDOWN;
               acq_pending    <= '0;
               if (timer == '0) begin
-                align <= 1'b1;
-                step  <= 3'd1;
+                align_pulse <= 1'b1;
+                step        <= 3'd1;
               end else begin
                 timer <= timer - 16'd1;
               end
             end else begin
               holding_before <= holding;
-              if (holding_before && !holding) align <= 1'b1;
 
               locked_before <= lock_raw;
               if (lock_raw) lock_seen <= 1'b1;
@@ -561,8 +616,7 @@ module crevo_sequencer (
               if (cooldown != '0) cooldown <= cooldown - 7'd1;
 
               // Apply the acquisition step with its tracking offset
-              if (acq_pending == 2'd1) acq_code <= acq_code + 4'd1;
-              if (acq_pending == 2'd2) acq_code <= acq_code - 4'd1;
+              acq_code    <= 4'($signed({1'b0, acq_code}) + 5'(acq_pending));
               acq_pending <= '0;
 
               if (!lock_seen && lock_timer == LOCK_TIMEOUT) begin
@@ -571,24 +625,23 @@ module crevo_sequencer (
               end else if (!holding) begin
                 if (fcw != fcw_active) begin
                   fcw_active <= fcw;
-                  if (beyond) begin
-                    current    <= BAND;
-                    band_start <= 1'b1;
-                    period_sum <= '0;
-                  end else if (offset_after > 28'sd131071 || offset_after < -28'sd131072) begin
+                  cooldown   <= COOLDOWN;
+                  if (beyond || acq_after < 0 || acq_after > 5'sd15 ||
+                      offset_after > 28'sd131071 || offset_after < -28'sd131072) begin
                     current    <= BAND;
                     band_start <= 1'b1;
                     period_sum <= '0;
                   end else begin
                     word_offset <= 18'(offset_after);
+                    acq_pending <= acq_shift;
                   end
                 end else if (recentre && cooldown == '0 && acq_pending == '0) begin
                   if (track_word[13:8] >= RECENTRE_HIGH && acq_code != 4'd15) begin
-                    acq_pending <= 2'd1;
+                    acq_pending <= 3'sd1;
                     word_offset <= word_offset - offset_step;
                     cooldown    <= COOLDOWN;
                   end else if (track_word[13:8] <= RECENTRE_LOW && acq_code != 4'd0) begin
-                    acq_pending <= 2'd2;
+                    acq_pending <= -3'sd1;
                     word_offset <= word_offset + offset_step;
                     cooldown    <= COOLDOWN;
                   end

@@ -173,6 +173,7 @@ module crevo_top #(
     .refine               (refine),
     .fcw                  (fcw),
     .bias_wait            (bias_wait),
+    .inv_period           (inv_period),
     .dco_gain             (dco_gain),
     .coarse_stored        (coarse_stored),
     .acq_stored           (acq_stored),

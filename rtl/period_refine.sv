@@ -7,67 +7,78 @@ module period_refine (
   input  logic [6:0]  tdc_ones,
   input  logic [5:0]  half_period,
   output logic        done,
-  output logic [12:0] estimate_sum
+  output logic [15:0] travel,
+  output logic [10:0] cycles
 );
 
-  // Estimates summed before each update
-  localparam logic [4:0] LAST = 5'd31;
+  // Cycles summed before each update
+  localparam logic [9:0] WINDOW = 10'd512;
 
-  logic [6:0]        ones_one;
-  logic [6:0]        ones_two;
-  logic [1:0]        history;
-  logic [4:0]        taken;
-  logic [12:0]       sum;
-  logic signed [8:0] step_now;
-  logic signed [8:0] step_before;
-  logic signed [9:0] jump;
-  logic [7:0]        estimate;
-  logic [7:0]        half;
-  logic              wrap_now;
-  logic              wrap_before;
+  logic [6:0]         ones_before;
+  logic               primed;
+  logic               fresh;
+  logic [9:0]         waiting;
+  logic signed [16:0] sum;
+  logic [9:0]         taken;
+  logic signed [7:0]  step;
+  logic [7:0]         step_size;
+  logic               wrap;
+  logic signed [16:0] sum_next;
+  logic [10:0]        taken_next;
 
-  function automatic logic [8:0] magnitude(input logic signed [8:0] value);
-    return value < 0 ? 9'(-value) : 9'(value);
-  endfunction
+  // Steps larger than half a period are the reference crossing a DCO edge
+  assign step      = 8'(tdc_ones) - 8'(ones_before);
+  assign step_size = step < 0 ? 8'(-step) : 8'(step);
+  assign wrap      = step_size > {2'd0, half_period};
 
-  // Find the reference edge crossing a DCO edge, where the word jumps by one period
-  assign half        = {2'd0, half_period};
-  assign step_now    = 9'(tdc_ones) - 9'(ones_one);
-  assign step_before = 9'(ones_one) - 9'(ones_two);
-  assign wrap_now    = magnitude(step_now) > {1'b0, half};
-  assign wrap_before = magnitude(step_before) > {1'b0, half};
+  assign sum_next   = sum + 17'(step);
+  assign taken_next = 11'(taken) + 11'(waiting) + 11'd1;
 
-  // The jump less the ordinary step is one period in TDC steps
-  assign jump     = 10'(step_before) - 10'(step_now);
-  assign estimate = jump < 0 ? 8'(-jump) : 8'(jump);
-
+  // Sum the word's travel from one code change to another between crossings, so
+  // that the ends of each stretch sit on code boundaries and add no rounding
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      ones_one     <= '0;
-      ones_two     <= '0;
-      history      <= '0;
-      taken        <= '0;
-      sum          <= '0;
-      done         <= 1'b0;
-      estimate_sum <= '0;
+      ones_before <= '0;
+      primed      <= 1'b0;
+      fresh       <= 1'b1;
+      waiting     <= '0;
+      sum         <= '0;
+      taken       <= '0;
+      done        <= 1'b0;
+      travel      <= '0;
+      cycles      <= '0;
     end else begin
       done <= 1'b0;
       if (!run) begin
-        history <= '0;
+        primed  <= 1'b0;
+        fresh   <= 1'b1;
+        waiting <= '0;
+        sum     <= '0;
+        taken   <= '0;
       end else begin
-        ones_one <= tdc_ones;
-        ones_two <= ones_one;
-        if (history != 2'd2) history <= history + 2'd1;
-
-        if (history == 2'd2 && wrap_now && !wrap_before) begin
-          if (taken == LAST) begin
-            taken        <= '0;
-            sum          <= '0;
-            done         <= 1'b1;
-            estimate_sum <= sum + 13'(estimate);
+        ones_before <= tdc_ones;
+        primed      <= 1'b1;
+        if (primed) begin
+          if (wrap || waiting == '1) begin
+            fresh   <= 1'b1;
+            waiting <= '0;
+          end else if (step == 0) begin
+            waiting <= waiting + 10'd1;
           end else begin
-            taken <= taken + 5'd1;
-            sum   <= sum + 13'(estimate);
+            fresh   <= 1'b0;
+            waiting <= '0;
+            if (!fresh) begin
+              if (taken_next >= 11'(WINDOW)) begin
+                done   <= 1'b1;
+                travel <= sum_next < 0 ? 16'(-sum_next) : 16'(sum_next);
+                cycles <= taken_next;
+                sum    <= '0;
+                taken  <= '0;
+              end else begin
+                sum   <= sum_next;
+                taken <= 10'(taken_next);
+              end
+            end
           end
         end
       end

@@ -1,0 +1,523 @@
+// Crevo logic bench
+
+#include "crevo/model.hpp"
+
+#include "Vcrevo_top.h"
+#include "Vcrevo_top___024root.h"
+#include "verilated.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <exception>
+#include <set>
+#include <string>
+#include <vector>
+
+namespace {
+
+// Register addresses
+constexpr std::uint8_t kControl = 0x00;
+constexpr std::uint8_t kFcw = 0x04;
+constexpr std::uint8_t kLock = 0x0c;
+constexpr std::uint8_t kStatus = 0x14;
+constexpr std::uint8_t kInvPeriod = 0x18;
+constexpr std::uint8_t kDcoGain = 0x1c;
+constexpr std::uint8_t kBands = 0x20;
+
+// CONTROL values
+constexpr std::uint32_t kEnable = 0x01;
+constexpr std::uint32_t kFreeRun = 0x02;
+constexpr std::uint32_t kHold = 0x04;
+constexpr std::uint32_t kStored = 0x08;
+constexpr std::uint32_t kRecentre = 0x10;
+constexpr std::uint32_t kRefine = 0x20;
+constexpr std::uint32_t kClosedLoop = kEnable | kRecentre | kRefine;
+
+// States and error causes as STATUS gives them
+constexpr int kIdle = 0;
+constexpr int kBias = 1;
+constexpr int kBand = 2;
+constexpr int kTdcCal = 3;
+constexpr int kGainCal = 4;
+constexpr int kTrack = 6;
+constexpr int kError = 7;
+constexpr int kCauseFcw = 1;
+constexpr int kCauseBandLow = 2;
+constexpr int kCauseBandHigh = 3;
+
+constexpr double kReferenceHz = 120e6;
+constexpr double kLockLimitUs = 20.0;
+constexpr long kLockLimitCycles = 4800;
+
+int failures = 0;
+int case_failures = 0;
+
+void check(bool condition, const std::string &what) {
+  if (condition) return;
+  ++failures;
+  ++case_failures;
+  std::printf("  FAIL: %s\n", what.c_str());
+}
+
+void begin_case(const char *name) {
+  case_failures = 0;
+  std::printf("case %s\n", name);
+  std::fflush(stdout);
+}
+
+void end_case(const char *name) {
+  std::printf("case %s: %s\n", name, case_failures == 0 ? "pass" : "fail");
+  std::fflush(stdout);
+}
+
+std::uint32_t fcw_code(double fcw) { return static_cast<std::uint32_t>(std::lround(fcw * 16777216.0)); }
+
+double phase_error(const crevo::Model &model) {
+  const std::int32_t raw = static_cast<std::int32_t>(model.top().rootp->crevo_top__DOT__detector_error << 12) >> 12;
+  return raw / 65536.0;
+}
+
+int error_cause(crevo::Model &model) { return static_cast<int>((model.read(kStatus) >> 8) & 7u); }
+
+// Scale every band point, as a DCO whose range misses the target
+crevo::PlantConfig scaled_bands(double factor) {
+  crevo::PlantConfig config = crevo::PlantConfig::typical();
+  for (auto &point : config.dco_points) point.second *= factor;
+  return config;
+}
+
+struct Start {
+  long lock_cycles = -1;
+  std::set<int> states;
+};
+
+// Enable closed loop from reset and wait for the lock flag
+Start cold_start(crevo::Model &model, double fcw, std::uint32_t control = kClosedLoop) {
+  Start start;
+  model.reset();
+  model.write(kFcw, fcw_code(fcw));
+  model.write(kControl, control);
+  start.lock_cycles = model.run_until(
+      [&](const crevo::Model &m) {
+        start.states.insert(m.state());
+        return m.locked() || m.error();
+      },
+      kLockLimitCycles);
+  if (start.lock_cycles >= 0 && !model.locked()) start.lock_cycles = -1;
+  return start;
+}
+
+// Compare the calibration registers with the plant at the codes in use
+void check_calibration(crevo::Model &model, double gain_tolerance, double period_tolerance) {
+  const auto &controls = model.plant().controls();
+  const auto &bands = model.plant().dco().bands();
+  const double track_step = bands.tracking_step(controls.coarse, controls.acquisition, controls.tracking);
+  const double true_gain = kReferenceHz / track_step;
+  const double gain = model.read(kDcoGain) / 256.0;
+  const double period_steps = 1.0 / (model.plant().dco().frequency() * model.plant().config().tdc_step_s);
+  const double inv_period = model.read(kInvPeriod) / 65536.0;
+  const double gain_error = gain / true_gain - 1.0;
+  const double period_error = inv_period * period_steps - 1.0;
+  std::printf("  DCO gain %.1f codes against %.1f (%+.1f %%), TDC period %.2f steps against %.2f (%+.1f %%)\n", gain,
+              true_gain, 100.0 * gain_error, 1.0 / inv_period, period_steps, 100.0 * period_error);
+  check(std::fabs(gain_error) < gain_tolerance, "DCO gain off by more than the tolerance");
+  check(std::fabs(period_error) < period_tolerance, "TDC period off by more than the tolerance");
+}
+
+void report_start(const Start &start, const crevo::Model &model) {
+  const auto &controls = model.plant().controls();
+  std::printf("  lock after %.2f us at coarse %d, acquisition %d, tracking %d\n", start.lock_cycles / kReferenceHz * 1e6,
+              controls.coarse, controls.acquisition, controls.tracking);
+}
+
+// Watch the lock flag over some cycles and return the largest phase error
+double watch_lock(crevo::Model &model, long cycles, long &unlocked) {
+  double largest = 0.0;
+  for (long cycle = 0; cycle < cycles; ++cycle) {
+    model.step();
+    if (!model.locked()) ++unlocked;
+    largest = std::max(largest, std::fabs(phase_error(model)));
+  }
+  return largest;
+}
+
+void case_cold_start() {
+  begin_case("cold_start");
+  crevo::Model model(crevo::PlantConfig::typical(), 11);
+  const Start start = cold_start(model, 30.1);
+  check(start.lock_cycles >= 0, "no lock within 40 us");
+  if (start.lock_cycles >= 0) {
+    report_start(start, model);
+    const double lock_us = start.lock_cycles / kReferenceHz * 1e6;
+    std::printf("  lock_time_us: %.2f\n", lock_us);
+    check(lock_us <= kLockLimitUs, "lock time above 20 us");
+    const double residual = 30.1 * kReferenceHz - model.plant().dco().bands().frequency(model.plant().controls().coarse, 8, 32);
+    std::printf("  band residual at acquisition 8 and tracking 32: %+.1f MHz\n", residual * 1e-6);
+    check_calibration(model, 0.10, 0.08);
+    long unlocked = 0;
+    const double largest = watch_lock(model, 2400, unlocked);
+    std::printf("  largest phase error over 20 us after lock %.3f cycle, %ld cycles unlocked\n", largest, unlocked);
+    check(unlocked == 0, "lock flag dropped after lock");
+  }
+  for (int state : {kBias, kBand, kTdcCal, kGainCal, kTrack})
+    check(start.states.count(state) == 1, "state " + std::to_string(state) + " not visited");
+  check(!model.error(), "error flag raised");
+  end_case("cold_start");
+}
+
+void case_calibration_fails(const char *name, double factor, int cause, int code) {
+  begin_case(name);
+  crevo::Model model(scaled_bands(factor), 12);
+  const Start start = cold_start(model, 30.1);
+  const auto &controls = model.plant().controls();
+  std::printf("  band curve scaled by %.2f, state %d, coarse %d, error %d\n", factor, model.state(), controls.coarse,
+              model.error());
+  check(start.lock_cycles < 0, "lock flag with a band range that misses the target");
+  check(model.error() && model.state() == kError, "no ERROR");
+  const int found = error_cause(model);
+  std::printf("  error cause %d\n", found);
+  check(found == cause, "wrong error cause");
+  check(controls.coarse == code, "band search did not end on the rail");
+  end_case(name);
+}
+
+void case_fcw_out_of_range() {
+  begin_case("fcw_out_of_range");
+  for (double fcw : {30.8, 29.2, 30.68, 29.32, 30.66, 29.34}) {
+    crevo::Model model(crevo::PlantConfig::typical(), 13);
+    std::set<int> states;
+    bool bias = false;
+    model.reset();
+    model.write(kFcw, fcw_code(fcw));
+    model.write(kControl, kClosedLoop);
+    model.run_until(
+        [&](const crevo::Model &m) {
+          states.insert(m.state());
+          bias = bias || m.plant().controls().bias_en;
+          return false;
+        },
+        400);
+    const int cause = error_cause(model);
+    const bool legal = fcw > 29.3334 && fcw < 30.6666;
+    std::printf("  FCW %.2f: state %d, error cause %d, band search %s, bias %s\n", fcw, model.state(), cause,
+                states.count(kBand) ? "run" : "not run", bias ? "on" : "off");
+    if (legal) {
+      check(!model.error(), "error on a legal FCW");
+    } else {
+      check(model.error() && cause == kCauseFcw, "FCW out of range not flagged");
+      check(states.count(kBand) == 0 && !bias, "band search or bias started on an illegal FCW");
+    }
+  }
+  end_case("fcw_out_of_range");
+}
+
+void case_fcw_steps() {
+  begin_case("fcw_steps");
+  crevo::Model model(crevo::PlantConfig::typical(), 14);
+  const Start start = cold_start(model, 30.1);
+  check(start.lock_cycles >= 0, "no lock before the steps");
+  if (start.lock_cycles >= 0) {
+    model.run(600);
+    const double step = 4e6 / kReferenceHz;
+    double fcw = 30.1;
+    for (double change : {step, -step, -step, step}) {
+      fcw += change;
+      model.write(kFcw, fcw_code(fcw));
+      long unlocked = 0;
+      const double largest = watch_lock(model, 1200, unlocked);
+      std::printf("  FCW step %+.1f MHz to %.4f: largest phase error %.3f cycle, %ld cycles unlocked, state %d\n",
+                  change * kReferenceHz * 1e-6, fcw, largest, unlocked, model.state());
+      check(unlocked == 0, "lock flag dropped by a 4 MHz FCW step");
+    }
+    check(!model.lock_lost(), "lock_lost set");
+  }
+  end_case("fcw_steps");
+}
+
+void case_fcw_beyond_tracking() {
+  begin_case("fcw_beyond_tracking");
+  crevo::Model model(crevo::PlantConfig::typical(), 15);
+  const Start start = cold_start(model, 29.5);
+  check(start.lock_cycles >= 0, "no lock at 29.5");
+  if (start.lock_cycles >= 0) {
+    model.run(300);
+    for (double fcw : {30.5, 29.5}) {
+      std::set<int> states;
+      model.write(kFcw, fcw_code(fcw));
+      bool left_track = false;
+      const long cycles = model.run_until(
+          [&](const crevo::Model &m) {
+            states.insert(m.state());
+            left_track = left_track || m.state() != kTrack;
+            return left_track && (m.locked() || m.error());
+          },
+          kLockLimitCycles);
+      const bool relocked = cycles >= 0 && model.locked();
+      const double target = fcw * kReferenceHz;
+
+      // Average the DCO over the dither and the loop's kicks
+      double mean = 0.0;
+      for (int cycle = 0; cycle < 240; ++cycle) {
+        model.step();
+        mean += model.plant().dco().frequency() / 240;
+      }
+      const double offset = mean - target;
+      std::printf("  FCW to %.1f: band search %s, TDC_CAL %s, GAIN_CAL %s, relock after %.2f us, DCO %+.2f MHz off over the next 2 us\n",
+                  fcw, states.count(kBand) ? "run" : "not run", states.count(kTdcCal) ? "run" : "not run",
+                  states.count(kGainCal) ? "run" : "not run", relocked ? cycles / kReferenceHz * 1e6 : -1.0,
+                  offset * 1e-6);
+      check(states.count(kBand) && states.count(kTdcCal) && states.count(kGainCal),
+            "FCW change past the tracking bank did not repeat the search and calibrations");
+      check(relocked && cycles <= kLockLimitCycles / 2, "no relock within 20 us");
+      check(std::fabs(offset) < 1e6, "DCO more than 1 MHz off the new FCW");
+      model.run(300);
+    }
+  }
+  end_case("fcw_beyond_tracking");
+}
+
+void case_hold() {
+  begin_case("hold");
+  crevo::Model model(crevo::PlantConfig::typical(), 16);
+  const Start start = cold_start(model, 30.1);
+  check(start.lock_cycles >= 0, "no lock before hold");
+  if (start.lock_cycles >= 0) {
+    model.run(1000);
+    model.write(kControl, kClosedLoop | kHold);
+    const int held_code = model.plant().controls().tracking;
+    bool frozen = true;
+    for (int cycle = 0; cycle < 400; ++cycle) {
+      model.step();
+      frozen = frozen && model.plant().controls().tracking == held_code;
+    }
+    const double drifted = phase_error(model);
+    model.write(kControl, kClosedLoop);
+    std::vector<double> after;
+    for (int cycle = 0; cycle < 8; ++cycle) {
+      model.step();
+      after.push_back(phase_error(model));
+    }
+    double largest = 0.0;
+    for (double value : after) largest = std::max(largest, std::fabs(value));
+    std::printf("  tracking code %s in hold, phase error %.3f cycle before leaving, largest %.3f over 8 cycles after\n",
+                frozen ? "frozen" : "moving", drifted, largest);
+    check(frozen, "tracking code moved in hold");
+    check(largest < 1.0 / 16.0, "phase error after hold above 1/16 cycle");
+    long unlocked = 0;
+    watch_lock(model, 200, unlocked);
+    check(unlocked == 0 && model.locked(), "lock flag dropped after hold");
+  }
+  end_case("hold");
+}
+
+void case_fref_delay() {
+  begin_case("fref_delay");
+  crevo::Model model(crevo::PlantConfig::typical(), 17);
+  const Start start = cold_start(model, 30.1);
+  check(start.lock_cycles >= 0, "no lock before the delay");
+  if (start.lock_cycles >= 0) {
+    model.run(1500);
+    const double period = 1.0 / (30.1 * kReferenceHz);
+    double delay = 0.0;
+    double total = 0.0;
+    const int trials = 4;
+    for (int trial = 0; trial < trials; ++trial) {
+      // Compare with the sample one FCW pattern (ten cycles) earlier
+      std::vector<double> history;
+      for (int cycle = 0; cycle < 10; ++cycle) {
+        model.step();
+        history.push_back(phase_error(model));
+      }
+      delay += 0.1 * period;
+      model.plant().set_reference_delay(delay);
+      model.step();
+      const double change = phase_error(model) - history.front();
+      std::printf("  trial %d: phase error moved by %+.3f cycle\n", trial, change);
+      check(change > -0.16 && change < -0.04, "0.1-cycle FREF delay did not lower the phase error by 0.1 cycle");
+      total += change;
+      model.run(600);
+    }
+    std::printf("  mean change %+.3f cycle\n", total / trials);
+    check(total / trials > -0.13 && total / trials < -0.07, "mean change not within 0.03 of -0.1 cycle");
+  }
+  end_case("fref_delay");
+}
+
+void case_integrator_hold() {
+  begin_case("integrator_hold");
+  crevo::Model model(crevo::PlantConfig::typical(), 18);
+  const Start start = cold_start(model, 30.1, kEnable | kRefine);
+  check(start.lock_cycles >= 0, "no lock before the drift");
+  if (start.lock_cycles >= 0) {
+    model.run(500);
+
+    // Slow the DCO against the reference by 8 MHz, as a falling reference delay
+    const double period = 1.0 / kReferenceHz;
+    const double rate = 8e6 / (30.1 * kReferenceHz);
+    double delay = 0.0;
+    int pushed = 0;
+    int wound = 0;
+    auto &root = *model.top().rootp;
+    bool pushing = false;
+    std::int32_t integral = static_cast<std::int32_t>(root.crevo_top__DOT__filter__DOT__integral);
+    for (int cycle = 0; cycle < 400; ++cycle) {
+      delay -= rate * period;
+      model.plant().set_reference_delay(delay);
+      model.step();
+      const std::int32_t now = static_cast<std::int32_t>(root.crevo_top__DOT__filter__DOT__integral);
+      if (pushing) {
+        ++pushed;
+        if (now != integral) ++wound;
+      }
+      integral = now;
+      pushing = (root.crevo_top__DOT__held_high && phase_error(model) > 0) ||
+                (root.crevo_top__DOT__held_low && phase_error(model) < 0);
+    }
+    std::printf("  %d samples pushed against the rail, integrator moved in %d, tracking code %d, lock %d, lock_lost %d\n",
+                pushed, wound, model.plant().controls().tracking, model.locked(), model.lock_lost());
+    check(pushed > 10, "the tracking word did not reach the rail");
+    check(wound == 0, "the integrator winds up against the rail");
+    check(!model.locked() && model.lock_lost(), "lock flag kept at the rail");
+  }
+  end_case("integrator_hold");
+}
+
+void case_tdc_cal_period() {
+  begin_case("tdc_cal_period");
+  const double fcw = 30.1037;
+  const double period = 1.0 / (fcw * kReferenceHz);
+  crevo::PlantConfig config = crevo::PlantConfig::typical();
+  config.tdc_step_s = period / 22.97;
+  crevo::Model model(config, 19);
+  std::uint32_t raw = 0;
+  model.on_cycle = [&](const crevo::Model &m) {
+    if (m.state() == kGainCal && raw == 0) raw = m.top().rootp->crevo_top__DOT__inv_period;
+  };
+  const Start start = cold_start(model, fcw);
+  model.on_cycle = nullptr;
+  check(start.lock_cycles >= 0, "no lock");
+  if (start.lock_cycles >= 0) {
+    const double period_steps = 1.0 / (model.plant().dco().frequency() * config.tdc_step_s);
+    std::printf("  true period %.3f steps, TDC_CAL gave %.3f steps (%+.2f %%)\n", period_steps, 65536.0 / raw,
+                100.0 * (raw / 65536.0 * period_steps - 1.0));
+    long unlocked = 0;
+    watch_lock(model, 4000, unlocked);
+    const double refined = model.read(kInvPeriod) / 65536.0;
+    const double error = refined * period_steps - 1.0;
+    std::printf("  refined in TRACK to %.3f steps (%+.2f %%), %ld cycles unlocked\n", 1.0 / refined, 100.0 * error,
+                unlocked);
+    check(std::fabs(error) < 0.01, "refined period more than 1 % off");
+    check(unlocked == 0, "lock flag dropped during refinement");
+  }
+  end_case("tdc_cal_period");
+}
+
+void case_thermal_drift() {
+  begin_case("thermal_drift");
+  crevo::Model model(crevo::PlantConfig::typical(), 20);
+  const Start start = cold_start(model, 30.1);
+  check(start.lock_cycles >= 0, "no lock before the drift");
+  if (start.lock_cycles >= 0) {
+    model.run(500);
+    const int acq_before = model.plant().controls().acquisition;
+
+    // Ramp the DCO 10 MHz down against the reference over 50 us, as a reference delay
+    const double period = 1.0 / kReferenceHz;
+    const long ramp = 6000;
+    double delay = 0.0;
+    long unlocked = 0;
+    int lowest = 63;
+    int highest = 0;
+    for (long cycle = 0; cycle < ramp + 1200; ++cycle) {
+      const double offset = -10e6 * std::min(1.0, static_cast<double>(cycle) / ramp);
+      delay += offset / (30.1 * kReferenceHz) * period;
+      model.plant().set_reference_delay(delay);
+      model.step();
+      if (!model.locked()) ++unlocked;
+      lowest = std::min(lowest, model.plant().controls().tracking);
+      highest = std::max(highest, model.plant().controls().tracking);
+    }
+    const int acq_after = model.plant().controls().acquisition;
+    std::printf("  acquisition code %d to %d, tracking code within %d to %d, %ld cycles unlocked\n", acq_before, acq_after,
+                lowest, highest, unlocked);
+    check(acq_after >= acq_before + 2, "acquisition bank did not step up with the drift");
+    check(lowest > 0 && highest < 63, "tracking code reached a rail");
+    check(unlocked == 0 && !model.lock_lost(), "lock flag dropped during the drift");
+  }
+  end_case("thermal_drift");
+}
+
+void case_free_run() {
+  begin_case("free_run");
+  crevo::Model model(crevo::PlantConfig::typical(), 21);
+  model.reset();
+  model.write(kBands, (static_cast<std::uint32_t>(40.5 * 256) << 16) | (3u << 8) | 5u);
+  model.write(kControl, kEnable | kFreeRun);
+  model.run(4);
+  double sum = 0.0;
+  bool steady = true;
+  for (int cycle = 0; cycle < 64; ++cycle) {
+    model.step();
+    const auto &controls = model.plant().controls();
+    sum += controls.tracking;
+    steady = steady && controls.coarse == 5 && controls.acquisition == 3 && controls.bias_en && model.state() == kIdle;
+  }
+  std::printf("  coarse 5, acquisition 3 %s, mean tracking code %.2f\n", steady ? "held" : "not held", sum / 64);
+  check(steady, "free run codes or bias not taken from the registers");
+  check(std::fabs(sum / 64 - 40.5) < 0.05, "dithered tracking code does not average 40.5");
+  check(!model.error(), "error in free run");
+  end_case("free_run");
+}
+
+void case_stored_relock() {
+  begin_case("stored_relock");
+  crevo::Model model(crevo::PlantConfig::typical(), 22);
+  const Start start = cold_start(model, 30.1);
+  check(start.lock_cycles >= 0, "no lock on the cold start");
+  if (start.lock_cycles >= 0) {
+    model.run(200);
+    model.write(kControl, 0);
+    model.run(20);
+    std::set<int> states;
+    model.write(kControl, kClosedLoop | kStored);
+    const long cycles = model.run_until(
+        [&](const crevo::Model &m) {
+          states.insert(m.state());
+          return m.locked() || m.error();
+        },
+        kLockLimitCycles);
+    std::printf("  relock from the stored calibration after %.2f us, band search %s\n",
+                cycles >= 0 ? cycles / kReferenceHz * 1e6 : -1.0, states.count(kBand) ? "run" : "not run");
+    check(cycles >= 0 && model.locked(), "no relock from the stored calibration");
+    check(states.count(kBand) == 0 && states.count(kTdcCal) == 0, "stored start ran a calibration");
+  }
+  end_case("stored_relock");
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+  Verilated::commandArgs(argc, argv);
+  try {
+    case_cold_start();
+    case_calibration_fails("calibration_fails_low", 1.15, kCauseBandLow, 0);
+    case_calibration_fails("calibration_fails_high", 0.88, kCauseBandHigh, 31);
+    case_fcw_out_of_range();
+    case_fcw_steps();
+    case_fcw_beyond_tracking();
+    case_hold();
+    case_fref_delay();
+    case_integrator_hold();
+    case_tdc_cal_period();
+    case_thermal_drift();
+    case_free_run();
+    case_stored_relock();
+  } catch (const std::exception &caught) {
+    std::printf("logic bench stopped: %s\n", caught.what());
+    return 2;
+  }
+  std::printf("failures = %d\n", failures);
+  return failures == 0 ? 0 : 1;
+}
