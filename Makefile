@@ -3,7 +3,7 @@
 PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build model model-test unit logic signoff test loop tdc-sweep plots clean
+.PHONY: all setup build model model-test unit logic logic-bench signoff test loop tdc-sweep plots clean
 
 all: build
 
@@ -25,6 +25,10 @@ unit: setup
 
 logic: build
 	$(MAKE) -C tests/logic run
+
+logic-bench: setup
+	bash benches/logic/logic.sh > build/logic_bench.log; status=$$?; cat build/logic_bench.log; [ $$status -eq 0 ] \
+		&& grep -q "^failures = 0$$" build/logic_bench.log && grep -q "^reset_unknowns = 0$$" build/logic_bench.log
 
 signoff: build
 	bash scripts/signoff.sh $(CONFIGS)

@@ -27,8 +27,8 @@ sign-off row or bench that now covers the case. A row still listed in
        to CKR in DCO cycles.
      - ``loop.correction_sign`` (row lock_sign) from the waveform of the
        transistor loop, and the behavioural loop test in ``tests/logic``.
-       The logic bench case of a 0.1-cycle FREF delay is pending with
-       row logic_bench.
+       The logic bench case fref_delay (row logic_bench), where a 0.1-cycle
+       FREF delay must lower the phase error by 0.1 cycle.
    * - R2
      - Counter and retime flop on the same rising CKV edge, so the capture
        sampled a Johnson bit while it changed and the count differed
@@ -47,7 +47,8 @@ sign-off row or bench that now covers the case. A row still listed in
      - The TDC is a start-stop vernier from FREF to CKR, and its CAL input
        selects CKR to CKR2, exactly one DCO period.
      - ``tdc.step_ps`` and ``tdc.range_ps`` at every corner. The TDC_CAL
-       state of the sequencer is pending with row logic_bench.
+       state of the sequencer, with logic bench cases cold_start and
+       tdc_cal_period (row logic_bench).
    * - R4
      - A divider DC-coupled to the tank sat at one NMOS V_GS of common mode
        (about 0.54 V at ss), which left its tail no headroom.
@@ -74,8 +75,9 @@ sign-off row or bench that now covers the case. A row still listed in
      - blocker
      - The drift is measured at tracking codes 16 and 48, and K_DCO comes
        from the difference, so the residual cancels.
-     - Pending: rows logic_bench and bandwidth (gain calibration is not
-       built yet).
+     - Logic bench case cold_start (row logic_bench), with a band residual
+       of +14.2 MHz and the DCO gain checked against the plant. Row
+       bandwidth is pending on the model bench.
    * - R7
      - The band search raised ERROR only above a 60 MHz residual. With the
        top band at 3.64 GHz and FCW 30.67 a 40.4 MHz residual passed, the
@@ -84,15 +86,15 @@ sign-off row or bench that now covers the case. A row still listed in
      - ERROR when the search ends on code 0 or 31 still pointing outward,
        or when the residual exceeds the acquisition headroom on its side.
        ACQUIRE times out after 10 us.
-     - Pending: row logic_bench (band search and sequencer are not built
-       yet).
+     - Logic bench cases calibration_fails_low and calibration_fails_high
+       (row logic_bench).
    * - R8
      - A FCW step above about 1.3 MHz at the DCO held the phase error above
        1/4 cycle for more than 4 cycles and dropped the lock flag.
      - major
      - The FCW change is fed forward into the tuning word in the cycle in
        which R_R takes the new FCW.
-     - Pending: row logic_bench (FCW steps while locked).
+     - Logic bench case fcw_steps (row logic_bench).
    * - R9
      - The CPU budget counted one run, while the loop bench repeats the
        block decks, mismatch and faults add runs, and a free-running TDC
@@ -148,8 +150,8 @@ drawn core). Each holds for the plan as written, so each stands as an item in
      - major
      - A change past the acquisition bank's headroom goes back to the band
        search with that bank re-centred and the calibrations repeated.
-     - Pending item fcw_step_beyond_acquisition (logic bench, steps across
-       the whole FCW range both ways).
+     - Logic bench case fcw_beyond_tracking, 29.5 to 30.5 and back (row
+       logic_bench).
    * - S2
      - Locked at -40 °C, the die warms to 105 °C. A 1 % drift of the 0.8 pF
        fixed load moves the DCO by about 7 MHz, past the tracking bank's
@@ -157,8 +159,8 @@ drawn core). Each holds for the plan as written, so each stands as an item in
      - major
      - Near a tracking rail the acquisition bank steps one code and the
        tracking word is offset by its measured equivalent.
-     - Pending item thermal_drift_recentre (model case across the
-       temperature range).
+     - Logic bench case thermal_drift, a 10 MHz drift against the reference
+       (row logic_bench).
    * - S3
      - At FCW exactly 30 the reference phase stays an integer, one TDC code
        covers a whole step and the DCO runs free inside it, which would give
@@ -181,8 +183,9 @@ drawn core). Each holds for the plan as written, so each stands as an item in
      - major
      - Refine the period in TRACK or dither the calibration interval, and
        check the normalisation at near-integer FCW in the model.
-     - Pending item tdc_cal_quantisation. The loop bench in this round
-       measures the step with a ramp, not with TDC_CAL.
+     - Logic bench case tdc_cal_period at FCW 30.1037 and 30.0137 (row
+       logic_bench). Fractions that repeat within a few cycles stay in
+       pending item tdc_cal_quantisation.
    * - S6
      - No bench puts the extracted DCO core back in the loop, so a bank that
        adds 0.2 pF in layout can drop the top band below 3.68 GHz while
@@ -255,7 +258,8 @@ below failed on the first cut or on the changed plan.
        it under half at ss, but the behavioural loop test then misses lock
        with presets 1 MHz off, so alpha = 2^-3 was kept.
      - The behavioural loop test in ``tests/logic`` (rail case and the
-       first-step check), and ``loop.locked`` and ``loop.residual_ps``.
+       first-step check), logic bench case integrator_hold (row
+       logic_bench), and ``loop.locked`` and ``loop.residual_ps``.
    * - L5
      - The loop bench's residual was the logic's own phase error, which
        reads small inside a flat part of the phase detector.

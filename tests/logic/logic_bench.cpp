@@ -386,28 +386,30 @@ void case_integrator_hold() {
 
 void case_tdc_cal_period() {
   begin_case("tdc_cal_period");
-  const double fcw = 30.1037;
-  const double period = 1.0 / (fcw * kReferenceHz);
-  crevo::PlantConfig config = crevo::PlantConfig::typical();
-  config.tdc_step_s = period / 22.97;
-  crevo::Model model(config, 19);
-  std::uint32_t raw = 0;
-  model.on_cycle = [&](const crevo::Model &m) {
-    if (m.state() == kGainCal && raw == 0) raw = m.top().rootp->crevo_top__DOT__inv_period;
-  };
-  const Start start = cold_start(model, fcw);
-  model.on_cycle = nullptr;
-  check(start.lock_cycles >= 0, "no lock");
-  if (start.lock_cycles >= 0) {
+
+  // Put the true period just under 23 steps, at a general and a near-integer FCW
+  for (double fcw : {30.1037, 30.0137}) {
+    const double period = 1.0 / (fcw * kReferenceHz);
+    crevo::PlantConfig config = crevo::PlantConfig::typical();
+    config.tdc_step_s = period / 22.97;
+    crevo::Model model(config, 19);
+    std::uint32_t raw = 0;
+    model.on_cycle = [&](const crevo::Model &m) {
+      if (m.state() == kGainCal && raw == 0) raw = m.top().rootp->crevo_top__DOT__inv_period;
+    };
+    const Start start = cold_start(model, fcw);
+    model.on_cycle = nullptr;
+    check(start.lock_cycles >= 0, "no lock");
+    if (start.lock_cycles < 0) continue;
     const double period_steps = 1.0 / (model.plant().dco().frequency() * config.tdc_step_s);
-    std::printf("  true period %.3f steps, TDC_CAL gave %.3f steps (%+.2f %%)\n", period_steps, 65536.0 / raw,
-                100.0 * (raw / 65536.0 * period_steps - 1.0));
+    std::printf("  FCW %.4f: true period %.3f steps, TDC_CAL gave %.3f steps (%+.2f %%)\n", fcw, period_steps,
+                65536.0 / raw, 100.0 * (raw / 65536.0 * period_steps - 1.0));
     long unlocked = 0;
     watch_lock(model, 4000, unlocked);
     const double refined = model.read(kInvPeriod) / 65536.0;
     const double error = refined * period_steps - 1.0;
-    std::printf("  refined in TRACK to %.3f steps (%+.2f %%), %ld cycles unlocked\n", 1.0 / refined, 100.0 * error,
-                unlocked);
+    std::printf("  FCW %.4f: refined in TRACK to %.3f steps (%+.2f %%), %ld cycles unlocked\n", fcw, 1.0 / refined,
+                100.0 * error, unlocked);
     check(std::fabs(error) < 0.01, "refined period more than 1 % off");
     check(unlocked == 0, "lock flag dropped during refinement");
   }

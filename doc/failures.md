@@ -99,6 +99,12 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Test read the next sample.** The behavioural loop test read the combinational tracking word after the clock edge, which already belonged to the next sample, and the gear check failed until the word was read before the edge.
 
+**FCW steps sent back to the band search.** In the first run of the logic bench a +4 MHz FCW step while locked at 30.1 went back to BAND and dropped the lock flag for 950 cycles, and so did the two steps after it. The feed-forward went into the tracking word alone, and acquisition leaves that word up to half an acquisition step (about 14 codes) off mid code, so the word at code 42 had only 21 codes (3.1 MHz) above it. The feed-forward now also moves up to three acquisition codes, with the tracking word offset by their measured equivalent, whenever the word would leave codes 8 to 55, and it goes back to BAND only beyond that. The four 4 MHz steps of the case now keep the lock flag, with a largest phase error of 0.09 cycle.
+
+**Frequency after a relock read in one cycle.** The case that moves FCW from 29.5 to 30.5 first compared the DCO frequency in the cycle of the lock flag with the target and read 1.12 MHz off, which was the first gear's kick and the dither of that cycle. The check now averages the DCO over the 240 cycles after the lock flag, which gives 0.05 MHz.
+
+**Period refinement from the jump at each crossing.** The first refinement took one period from every cycle in which the reference crossed a DCO edge, as the jump of the TDC word less the ordinary step. At a crossing the reference edge can only sit within one cycle's travel of the word, so the rounding did not average out. The bench case at FCW 30.1037 with a 22.97-step period ended 1.23 % off, and a numerical check of the same estimator on an ideal quantiser gave -0.7 % at FCW 30.1037, +2.4 % at 30.25 and -3.7 % at 30.0137. The refinement now sums the word's travel from one code change to another between crossings over 512 cycles and divides it by those cycles and by the distance of FCW from the nearest integer, so that each stretch starts and ends on a code boundary. The case ends 0.04 % off at 30.1037. At a fraction that repeats within a few cycles and without noise the reference visits only that many positions, and the same numerical check still gives -2.0 % at 30.1 and -4.2 % at 30.25.
+
 ## Loop
 
 **The whole transistor loop is too slow for one run.** With every block in transistors the LC tank and the CKV edges hold ngspice near 150 time points a DCO cycle, and about 1000 PSP devices cost 108 s of CPU a reference cycle. Forty-eight cycles would take about 90 minutes at a corner. The loop bench therefore uses the two-run form of the specification: a settling run with a behavioural DCO, counter and divider fitted at the corner around the transistor reference buffer, retime and TDC, and a short check run with every block in transistors started at the settled codes.
