@@ -41,6 +41,7 @@ constexpr int kBias = 1;
 constexpr int kBand = 2;
 constexpr int kTdcCal = 3;
 constexpr int kGainCal = 4;
+constexpr int kAcquire = 5;
 constexpr int kTrack = 6;
 constexpr int kError = 7;
 constexpr int kCauseFcw = 1;
@@ -393,9 +394,10 @@ void case_tdc_cal_period() {
     crevo::PlantConfig config = crevo::PlantConfig::typical();
     config.tdc_step_s = period / 22.97;
     crevo::Model model(config, 19);
+    // Read TDC_CAL's result once GAIN_CAL is over, well after it was written
     std::uint32_t raw = 0;
     model.on_cycle = [&](const crevo::Model &m) {
-      if (m.state() == kGainCal && raw == 0) raw = m.top().rootp->crevo_top__DOT__inv_period;
+      if (m.state() == kAcquire && raw == 0) raw = m.top().rootp->crevo_top__DOT__inv_period;
     };
     const Start start = cold_start(model, fcw);
     model.on_cycle = nullptr;

@@ -63,7 +63,7 @@ Each of these two commands does its own set-up on a fresh machine (Debian and Py
 | `make loop` | Runs the loop bench at tt (`signoff sim signoff/crevo.toml loop --corner tt`) and prints its figures, in about 30 minutes on two cores |
 | `make test` | Builds the logic, runs the unit tests and the behavioural loop test, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
-Other targets are `make unit`, `make logic`, `make signoff`, `make plots` and `make tdc-sweep`, which runs the TDC's quarter-step ramp at tt, ss and ff through `benches/sweeps.toml` and takes about 20 minutes on three cores. `.ci/run` prints its own wall and CPU time, which must stay within 180 CPU-minutes.
+Other targets are `make unit`, `make logic`, `make logic-bench`, `make signoff`, `make plots` and `make tdc-sweep`, which runs the TDC's quarter-step ramp at tt, ss and ff through `benches/sweeps.toml` and takes about 20 minutes on three cores. `.ci/run` prints its own wall and CPU time, which must stay within 180 CPU-minutes.
 
 ## Loop logic
 
@@ -82,7 +82,7 @@ After `enable` is set in closed-loop mode, the sequencer steps through these sta
 | TRACK | 6 | The reference accumulator is aligned, and the PI filter drives the tracking bank, first with gear one for the LOCK gear cycles and then with gear two |
 | ERROR | 7 | The codes are frozen and STATUS gives the cause. Clear `enable` to leave it |
 
-Lock is flagged after the LOCK count of consecutive cycles with the phase error within 1/16 cycle and the tracking word off its rails. It is lost after 4 cycles beyond 1/4 cycle, or at a tracking rail, which also sets the sticky `lock_lost` bit. A FCW write in TRACK is fed forward into the tracking word as ΔFCW times DCO_GAIN in the same cycle in which the reference accumulator takes it. If the tracking word would then leave the bank, the sequencer goes back to BAND and repeats both calibrations. When the tracking code reaches 56 or falls to 7, the acquisition bank steps one code towards it and the tracking word is offset by the measured ACQ_STEP equivalent, which follows slow drift of the DCO with temperature. The TDC period is refined in TRACK while locked, from the jump of the TDC word each time the reference crosses a DCO edge, because a constant CKR to CKR2 code can leave the period up to one step wrong. The refinement needs the reference edge to sweep across the TDC steps, so it does not help at an integer FCW or at a fraction with a short repeat, such as 30.1 without noise.
+Lock is flagged after the LOCK count of consecutive cycles with the phase error within 1/16 cycle and the tracking word off its rails. It is lost after 4 cycles beyond 1/4 cycle, or at a tracking rail, which also sets the sticky `lock_lost` bit. A FCW write in TRACK is fed forward into the tracking word as ΔFCW times DCO_GAIN in the same cycle in which the reference accumulator takes it. If the tracking word would then leave the bank, the sequencer goes back to BAND and repeats both calibrations. When the tracking code reaches 56 or falls to 7, the acquisition bank steps one code towards it and the tracking word is offset by the measured ACQ_STEP equivalent, which follows slow drift of the DCO with temperature. The TDC period is refined in TRACK while locked, because a constant CKR to CKR2 code can leave it a step or more wrong. Over 512 cycles the TDC word's travel is summed from one code change to another between the cycles in which the reference crosses a DCO edge, and divided by those cycles and by the distance of FCW from the nearest integer. The refinement runs only while that distance lies between 1/256 and 3/8, and a result more than 1/8 away from INV_PERIOD is dropped. At a fraction that repeats within a few cycles (30.1, 30.25) the reference edge visits only that many positions, and on a noiseless ideal quantiser the refined period is still 2 to 4 % off.
 
 Hold mode freezes the codes and the filter in TRACK. On leaving hold the reference accumulator is aligned to the measured phase, so the loop resumes with the phase error near zero. Free run sets the codes from BANDS with the bias on and no loop. With `stored` set, the sequencer goes from BIAS straight to TRACK with the codes in BANDS and the period and gain in their registers, as a fast relock.
 
@@ -116,6 +116,27 @@ Addresses are byte addresses of 32-bit registers. A transfer takes a setup cycle
 | 0x24 | ACQ_STEP | RW | [15:0] one acquisition code in tracking codes, Q8.8, [31:16] one acquisition code in DCO cycles a reference cycle, Q0.16, both written by GAIN_CAL | 0x08F61D00 |
 | 0x28 | CODES | RO | [4:0] coarse, [11:8] acquisition and [21:16] tracking code now driven | 0x00200810 |
 | 0x2C | PHASE_ERROR | RO | Last phase error in DCO cycles, Q4.16, sign-extended | 0 |
+
+### Logic bench
+
+The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Verilator around `crevo::Model` on the model's typical plant and runs the cases below, each printed with pass or fail as it runs. It then builds the reset test with Icarus, which holds `rst_n` low for four FREF cycles, releases it and reads every register over the bus. The bench prints `failures = N`, the failed checks, and the reset test prints `reset_unknowns = N`, the unknown bits on the outputs and in the read data. Both must be 0, and a build or run that ends without its count exits non-zero. The figures below come from `signoff sim signoff/crevo.toml logic` on this tree.
+
+| Case | What must hold | Result |
+|---|---|---|
+| cold_start | Enable at FCW 30.1 and lock within 20 µs through every state, DCO gain within 10 % of the plant's, lock kept for 20 µs | Lock after 9.87 µs, DCO gain 0.8 % off with a band residual of +14.2 MHz |
+| calibration_fails_low, calibration_fails_high | With the band curve scaled by 1.15 or 0.88, ERROR with cause 2 or 3 and the search on code 0 or 31 | Both flagged |
+| fcw_out_of_range | FCW 30.8, 29.2, 30.68 and 29.32 flagged with cause 1 before the bias or the search starts, 30.66 and 29.34 not | As required |
+| fcw_steps | FCW steps of +4, -4, -4 and +4 MHz while locked keep the lock flag | Largest phase error 0.09 cycle |
+| fcw_beyond_tracking | FCW 29.5 to 30.5 and back runs BAND, TDC_CAL and GAIN_CAL again and relocks within 20 µs | Relock after 7.11 and 6.51 µs |
+| hold | Tracking code frozen in hold, phase error within 1/16 cycle after it | 0.026 cycle, after 0.34 cycle of drift in hold |
+| fref_delay | A 0.1-cycle FREF delay lowers the phase error by 0.04 to 0.16 cycle, and by 0.07 to 0.13 on average of four | -0.111 cycle on average |
+| integrator_hold | With re-centring off and the DCO 8 MHz slow, the integrator does not move while the word is clamped and pushed, and the lock flag drops | 317 samples at the rail, integrator unmoved |
+| tdc_cal_period | A 22.97-step period refined in TRACK to within 1 % at FCW 30.1037 and 30.0137 | 0.04 % and 0.06 % off, from -4.3 % after TDC_CAL |
+| thermal_drift | A 10 MHz fall of the DCO over 50 µs steps the acquisition bank up at least twice with the lock kept and the tracking code off its rails | Acquisition 11 to 13, tracking 25 to 56 |
+| free_run | Codes and bias from the registers, dithered tracking code averaging 40.5 | As required |
+| stored_relock | Relock from the stored calibration with no search or calibration | Lock after 2.02 µs |
+
+The plant has no input for a temperature drift, so the thermal_drift and integrator_hold cases move the DCO against the reference by ramping the reference delay at the same relative rate, which the logic cannot tell apart from a moving DCO. The planted fault `tests/faults/band_search_inverted.patch` inverts the band search comparison, and with it the bench gave 17 failures.
 
 ## Layout of the project
 

@@ -103,6 +103,8 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Frequency after a relock read in one cycle.** The case that moves FCW from 29.5 to 30.5 first compared the DCO frequency in the cycle of the lock flag with the target and read 1.12 MHz off, which was the first gear's kick and the dither of that cycle. The check now averages the DCO over the 240 cycles after the lock flag, which gives 0.05 MHz.
 
+**TDC_CAL's result read before it was written.** The period case first read INV_PERIOD in the first cycle of GAIN_CAL, one cycle before the register takes TDC_CAL's result, and printed the reset value as the calibrated period. It now reads the register in ACQUIRE.
+
 **Period refinement from the jump at each crossing.** The first refinement took one period from every cycle in which the reference crossed a DCO edge, as the jump of the TDC word less the ordinary step. At a crossing the reference edge can only sit within one cycle's travel of the word, so the rounding did not average out. The bench case at FCW 30.1037 with a 22.97-step period ended 1.23 % off, and a numerical check of the same estimator on an ideal quantiser gave -0.7 % at FCW 30.1037, +2.4 % at 30.25 and -3.7 % at 30.0137. The refinement now sums the word's travel from one code change to another between crossings over 512 cycles and divides it by those cycles and by the distance of FCW from the nearest integer, so that each stretch starts and ends on a code boundary. The case ends 0.04 % off at 30.1037. At a fraction that repeats within a few cycles and without noise the reference visits only that many positions, and the same numerical check still gives -2.0 % at 30.1 and -4.2 % at 30.25.
 
 ## Loop
