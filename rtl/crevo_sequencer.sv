@@ -157,13 +157,13 @@ module crevo_sequencer (
   logic signed [4:0]  acq_after;
 
   assign state       = current;
+  assign holding     = mode == MODE_HOLD;
+  assign running     = current == TRACK && step == 3'd1;
+  assign fcw_illegal = fcw < FCW_MIN || fcw > FCW_MAX;
 
   // Align on the sample that leaves hold, so that the filter does not see the drift of the hold
   assign leaving_hold = running && holding_before && !holding;
   assign align        = align_pulse || leaving_hold;
-  assign holding     = mode == MODE_HOLD;
-  assign running     = current == TRACK && step == 3'd1;
-  assign fcw_illegal = fcw < FCW_MIN || fcw > FCW_MAX;
 
   // Outputs of the loop
   assign loop_closed  = current == TRACK;

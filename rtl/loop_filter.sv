@@ -39,7 +39,7 @@ module loop_filter (
   logic signed [31:0] integral_next;
   logic signed [35:0] output_sum;
 
-  // Scale by 2^-shift, where shifts past 12 drop bits
+  // Scale by 2^-shift against the 28 fractional bits, where shifts past 12 drop bits
   function automatic logic signed [35:0] scale(input logic signed [35:0] value, input logic [3:0] shift);
     if (shift <= 4'(FRACTION_GAIN)) return value <<< (4'(FRACTION_GAIN) - shift);
     else                            return value >>> (shift - 4'(FRACTION_GAIN));
