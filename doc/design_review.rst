@@ -86,8 +86,8 @@ sign-off row or bench that now covers the case. A row still listed in
      - ERROR when the search ends on code 0 or 31 still pointing outward,
        or when the residual exceeds the acquisition headroom on its side.
        ACQUIRE times out after 10 us.
-     - Logic bench cases calibration_fails_low and calibration_fails_high
-       (row logic_bench).
+     - Logic bench cases calibration_fails_low, calibration_fails_high,
+       acquisition_headroom and lock_timeout (row logic_bench).
    * - R8
      - A FCW step above about 1.3 MHz at the DCO held the phase error above
        1/4 cycle for more than 4 cycles and dropped the lock flag.

@@ -47,6 +47,8 @@ constexpr int kError = 7;
 constexpr int kCauseFcw = 1;
 constexpr int kCauseBandLow = 2;
 constexpr int kCauseBandHigh = 3;
+constexpr int kCauseHeadroom = 4;
+constexpr int kCauseTimeout = 7;
 
 constexpr double kReferenceHz = 120e6;
 constexpr double kLockLimitUs = 20.0;
@@ -182,6 +184,46 @@ void case_calibration_fails(const char *name, double factor, int cause, int code
   check(found == cause, "wrong error cause");
   check(controls.coarse == code, "band search did not end on the rail");
   end_case(name);
+}
+
+void case_acquisition_headroom() {
+  begin_case("acquisition_headroom");
+
+  // Shrink the acquisition step to 1 MHz, so that it can't reach the band residual of about 14 MHz
+  crevo::PlantConfig config = crevo::PlantConfig::typical();
+  config.dco_points[{17, 12, 32}] = config.dco_points[{17, 8, 32}] + 4e6;
+  crevo::Model model(config, 23);
+  const Start start = cold_start(model, 30.1);
+  const int cause = error_cause(model);
+  std::printf("  state %d, coarse %d, error cause %d\n", model.state(), model.plant().controls().coarse, cause);
+  check(start.lock_cycles < 0, "lock flag with a residual beyond the acquisition bank");
+  check(model.error() && cause == kCauseHeadroom, "residual beyond the acquisition headroom not flagged");
+  end_case("acquisition_headroom");
+}
+
+void case_lock_timeout() {
+  begin_case("lock_timeout");
+
+  // Add 14 ps of TDC noise, about 0.05 cycle, so that 64 quiet cycles in a row never come
+  crevo::PlantConfig config = crevo::PlantConfig::typical();
+  config.tdc_noise_s = 14e-12;
+  crevo::Model model(config, 24);
+  model.reset();
+  model.write(kFcw, fcw_code(30.1));
+  model.write(kControl, kClosedLoop);
+  long acquire = -1;
+  long flagged = -1;
+  for (long cycle = 0; cycle < kLockLimitCycles && flagged < 0; ++cycle) {
+    model.step();
+    if (acquire < 0 && model.state() == kAcquire) acquire = cycle;
+    if (model.error()) flagged = cycle;
+  }
+  const int cause = error_cause(model);
+  const double after_us = acquire >= 0 && flagged >= 0 ? (flagged - acquire) / kReferenceHz * 1e6 : -1.0;
+  std::printf("  error cause %d, %.2f us after ACQUIRE began\n", cause, after_us);
+  check(cause == kCauseTimeout, "no lock timeout");
+  check(after_us > 9.9 && after_us < 10.2, "timeout not 10 us after ACQUIRE began");
+  end_case("lock_timeout");
 }
 
 void case_fcw_out_of_range() {
@@ -508,6 +550,8 @@ int main(int argc, char **argv) {
     case_cold_start();
     case_calibration_fails("calibration_fails_low", 1.15, kCauseBandLow, 0);
     case_calibration_fails("calibration_fails_high", 0.88, kCauseBandHigh, 31);
+    case_acquisition_headroom();
+    case_lock_timeout();
     case_fcw_out_of_range();
     case_fcw_steps();
     case_fcw_beyond_tracking();
