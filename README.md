@@ -138,7 +138,7 @@ The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Veri
 | free_run | Codes and bias from the registers, dithered tracking code averaging 40.5 | As required |
 | stored_relock | Relock from the stored calibration with no search or calibration | Lock after 2.02 µs |
 
-The plant has no input for a temperature drift, so the thermal_drift and integrator_hold cases move the DCO against the reference by ramping the reference delay at the same relative rate, which the logic cannot tell apart from a moving DCO. The planted fault `tests/faults/band_search_inverted.patch` inverts the band search comparison, and with it the bench gave 18 failures.
+The plant has no input for a temperature drift, so the thermal_drift and integrator_hold cases move the DCO against the reference by ramping the reference delay at the same relative rate, which the logic cannot tell apart from a moving DCO. The planted fault `tests/faults/band_search_inverted.patch` inverts the band search comparison, and with it the bench gave 21 failed checks in 13 of its 15 cases.
 
 ## Layout of the project
 
