@@ -99,7 +99,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Test read the next sample.** The behavioural loop test read the combinational tracking word after the clock edge, which already belonged to the next sample, and the gear check failed until the word was read before the edge.
 
-**FCW steps sent back to the band search.** In the first run of the logic bench a +4 MHz FCW step while locked at 30.1 went back to BAND and dropped the lock flag for 950 cycles, and so did the two steps after it. The feed-forward went into the tracking word alone, and acquisition leaves that word up to half an acquisition step (about 14 codes) off mid code, so the word at code 42 had only 21 codes (3.1 MHz) above it. The feed-forward now also moves up to three acquisition codes, with the tracking word offset by their measured equivalent, whenever the word would leave codes 8 to 55, and it goes back to BAND only beyond that. The four 4 MHz steps of the case now keep the lock flag, with a largest phase error of 0.09 cycle.
+**FCW steps sent back to the band search.** In the first run of the logic bench a +4 MHz FCW step while locked at 30.1 went back to BAND and dropped the lock flag for 950 cycles, and so did two of the three steps after it. The feed-forward went into the tracking word alone, and acquisition leaves that word up to half an acquisition step (about 14 codes) off mid code, so the word at code 42 had only 21 codes (3.1 MHz) above it. The feed-forward now also moves up to three acquisition codes, with the tracking word offset by their measured equivalent, whenever the word would leave codes 8 to 55, and it goes back to BAND only beyond that. The four 4 MHz steps of the case now keep the lock flag, with a largest phase error of 0.09 cycle.
 
 **Frequency after a relock read in one cycle.** The case that moves FCW from 29.5 to 30.5 first compared the DCO frequency in the cycle of the lock flag with the target and read 1.12 MHz off, which was the first gear's kick and the dither of that cycle. The check now averages the DCO over the 240 cycles after the lock flag, which gives 0.05 MHz.
 
