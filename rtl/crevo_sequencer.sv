@@ -40,7 +40,7 @@ module crevo_sequencer (
   output logic               filter_run,
   output logic               lock_clear,
   output logic               lock_run,
-  output logic [29:0]        fcw_active,
+  output logic [29:0]        fcw_detector,
   output logic signed [17:0] word_offset,
   output logic               locked,
   output logic               lock_lost,
@@ -89,6 +89,7 @@ module crevo_sequencer (
   localparam logic [6:0]  COOLDOWN      = 7'd64;
   localparam logic [13:0] MID_WORD      = 14'h2000;
 
+  logic [29:0]        fcw_active;
   logic [2:0]         current;
   logic [2:0]         step;
   logic               launched;
@@ -130,8 +131,10 @@ module crevo_sequencer (
   logic [39:0]        quotient;
   logic               refine_run;
   logic               refine_done;
-  logic [15:0]        travel;
-  logic [10:0]        travel_cycles;
+  logic               refine_usable;
+  logic [39:0]        refine_spread;
+  logic [27:0]        refine_slope;
+  logic signed [13:0] fcw_dither;
   logic [23:0]        fraction;
   logic [23:0]        distance;
   logic               refine_divider_done;
@@ -224,31 +227,36 @@ module crevo_sequencer (
     .quotient (quotient)
   );
 
-  // Refine the TDC period while locked, from the distance of FCW to the nearest
-  // integer, which is the word's travel a cycle in DCO periods. Fractions near an
-  // integer or near one half give too little travel or no clear crossing.
+  // Refine the TDC period while locked, from the slope of the TDC word against
+  // R_R - R_V. Keep the TDC_CAL figure within 1/256 of an integer FCW, where the
+  // reference edge hardly moves across the DCO period within a window.
   assign fraction   = fcw_active[23:0];
   assign distance   = fraction[23] ? 24'(25'h1000000 - 25'(fraction)) : fraction;
   assign refine_run = running && !holding && lock_raw && refine && period_sum != '0 && cooldown == '0 &&
-                      distance >= 24'h010000 && distance <= 24'h600000;
+                      distance >= 24'h010000;
 
   period_refine refiner (
     .clk         (clk),
     .rst_n       (rst_n),
     .run         (refine_run),
     .tdc_ones    (tdc_ones),
-    .half_period (period_sum[12:7]),
+    .phase_error (phase_error),
+    .inv_period  (inv_period),
+    .fcw_dither  (fcw_dither),
     .done        (refine_done),
-    .travel      (travel),
-    .cycles      (travel_cycles)
+    .usable      (refine_usable),
+    .spread      (refine_spread),
+    .slope       (refine_slope)
   );
+
+  assign fcw_detector = fcw_active + 30'(fcw_dither);
 
   divider #(.WIDTH(40), .DIVISOR_WIDTH(28)) refine_divider (
     .clk      (clk),
     .rst_n    (rst_n),
-    .start    (refine_done),
-    .dividend ({5'd0, 35'(travel_cycles) * 35'(distance)}),
-    .divisor  ({4'd0, travel, 8'd0}),
+    .start    (refine_done && refine_usable),
+    .dividend (refine_spread),
+    .divisor  (refine_slope),
     .done     (refine_divider_done),
     .quotient (refine_quotient)
   );

@@ -67,7 +67,7 @@ module crevo_top #(
   logic               filter_run;
   logic               lock_clear;
   logic               lock_run;
-  logic [29:0]        fcw_active;
+  logic [29:0]        fcw_detector;
   logic signed [17:0] word_offset;
   logic               inv_period_load;
   logic [15:0]        inv_period_value;
@@ -200,7 +200,7 @@ module crevo_top #(
     .filter_run           (filter_run),
     .lock_clear           (lock_clear),
     .lock_run             (lock_run),
-    .fcw_active           (fcw_active),
+    .fcw_detector         (fcw_detector),
     .word_offset          (word_offset),
     .locked               (locked),
     .lock_lost            (lock_lost),
@@ -223,7 +223,7 @@ module crevo_top #(
     .align        (align),
     .tdc_code     (tdc_sample),
     .count_code   (count_sample),
-    .fcw          (fcw_active),
+    .fcw          (fcw_detector),
     .inv_period   (inv_period),
     .phase_offset (20'sd0),
     .phase_error  (detector_error)

@@ -11,6 +11,7 @@
 #include <cstdint>
 #include <cstdio>
 #include <exception>
+#include <functional>
 #include <set>
 #include <string>
 #include <vector>
@@ -427,37 +428,52 @@ void case_integrator_hold() {
   end_case("integrator_hold");
 }
 
-void case_tdc_cal_period() {
-  begin_case("tdc_cal_period");
+// Refine a period just under 23 steps, where TDC_CAL is nearly a step off, with
+// or without the plant's noise. The TDC noise (0.5 ps, 0.04 step) and the DCO's
+// white FM noise are far too small to dither the quantiser, so at fractions
+// that repeat within a few cycles the refiner's own FCW dither does that.
+std::string period_case(double fcw, bool noisy) {
+  char name[64];
+  std::snprintf(name, sizeof name, "tdc_period_%.4f_%s", fcw, noisy ? "noise" : "quiet");
+  return name;
+}
 
-  // Put the true period just under 23 steps, at a general and a near-integer FCW
-  for (double fcw : {30.1037, 30.0137}) {
-    const double period = 1.0 / (fcw * kReferenceHz);
-    crevo::PlantConfig config = crevo::PlantConfig::typical();
-    config.tdc_step_s = period / 22.97;
-    crevo::Model model(config, 19);
-    // Read TDC_CAL's result once GAIN_CAL is over, well after it was written
-    std::uint32_t raw = 0;
-    model.on_cycle = [&](const crevo::Model &m) {
-      if (m.state() == kAcquire && raw == 0) raw = m.top().rootp->crevo_top__DOT__inv_period;
-    };
-    const Start start = cold_start(model, fcw);
-    model.on_cycle = nullptr;
-    check(start.lock_cycles >= 0, "no lock");
-    if (start.lock_cycles < 0) continue;
+void case_tdc_period(double fcw, bool noisy) {
+  const std::string name = period_case(fcw, noisy);
+  begin_case(name.c_str());
+  const double period = 1.0 / (fcw * kReferenceHz);
+  crevo::PlantConfig config = crevo::PlantConfig::typical();
+  config.tdc_step_s = period / 22.97;
+  crevo::Model model(config, 19);
+  model.plant().set_noise(noisy);
+
+  // Read TDC_CAL's result once GAIN_CAL is over, well after it was written
+  std::uint32_t raw = 0;
+  model.on_cycle = [&](const crevo::Model &m) {
+    if (m.state() == kAcquire && raw == 0) raw = m.top().rootp->crevo_top__DOT__inv_period;
+  };
+  const Start start = cold_start(model, fcw);
+  check(start.lock_cycles >= 0, "no lock");
+  if (start.lock_cycles >= 0) {
     const double period_steps = 1.0 / (model.plant().dco().frequency() * config.tdc_step_s);
-    std::printf("  FCW %.4f: true period %.3f steps, TDC_CAL gave %.3f steps (%+.2f %%)\n", fcw, period_steps,
-                65536.0 / raw, 100.0 * (raw / 65536.0 * period_steps - 1.0));
+    const double calibrated = raw / 65536.0 * period_steps - 1.0;
+    std::printf("  true period %.3f steps, TDC_CAL gave %.3f steps (%+.2f %%)\n", period_steps, 65536.0 / raw,
+                100.0 * calibrated);
+
+    // Run three dithered windows and one plain one, counting the updates
+    int updates = 0;
+    model.on_cycle = [&](const crevo::Model &m) { updates += m.top().rootp->crevo_top__DOT__inv_period_load; };
     long unlocked = 0;
-    watch_lock(model, 4000, unlocked);
+    const double largest = watch_lock(model, 17000, unlocked);
+    model.on_cycle = nullptr;
     const double refined = model.read(kInvPeriod) / 65536.0;
     const double error = refined * period_steps - 1.0;
-    std::printf("  FCW %.4f: refined in TRACK to %.3f steps (%+.2f %%), %ld cycles unlocked\n", fcw, 1.0 / refined,
-                100.0 * error, unlocked);
+    std::printf("  refined to %.3f steps (%+.2f %%) in %d updates, largest error %.3f cycle, %ld cycles unlocked\n",
+                1.0 / refined, 100.0 * error, updates, largest, unlocked);
     check(std::fabs(error) < 0.01, "refined period more than 1 % off");
     check(unlocked == 0, "lock flag dropped during refinement");
   }
-  end_case("tdc_cal_period");
+  end_case(name.c_str());
 }
 
 void case_thermal_drift() {
@@ -546,22 +562,35 @@ void case_stored_relock() {
 
 int main(int argc, char **argv) {
   Verilated::commandArgs(argc, argv);
+
+  // Run every case, or those whose names start with an argument
+  std::vector<std::string> wanted;
+  for (int index = 1; index < argc; ++index)
+    if (argv[index][0] != '+') wanted.emplace_back(argv[index]);
+  const auto run = [&](const std::string &name, const std::function<void()> &body) {
+    const bool chosen = wanted.empty() || std::any_of(wanted.begin(), wanted.end(), [&](const std::string &prefix) {
+                          return name.compare(0, prefix.size(), prefix) == 0;
+                        });
+    if (chosen) body();
+  };
+
   try {
-    case_cold_start();
-    case_calibration_fails("calibration_fails_low", 1.15, kCauseBandLow, 0);
-    case_calibration_fails("calibration_fails_high", 0.88, kCauseBandHigh, 31);
-    case_acquisition_headroom();
-    case_lock_timeout();
-    case_fcw_out_of_range();
-    case_fcw_steps();
-    case_fcw_beyond_tracking();
-    case_hold();
-    case_fref_delay();
-    case_integrator_hold();
-    case_tdc_cal_period();
-    case_thermal_drift();
-    case_free_run();
-    case_stored_relock();
+    run("cold_start", case_cold_start);
+    run("calibration_fails_low", [] { case_calibration_fails("calibration_fails_low", 1.15, kCauseBandLow, 0); });
+    run("calibration_fails_high", [] { case_calibration_fails("calibration_fails_high", 0.88, kCauseBandHigh, 31); });
+    run("acquisition_headroom", case_acquisition_headroom);
+    run("lock_timeout", case_lock_timeout);
+    run("fcw_out_of_range", case_fcw_out_of_range);
+    run("fcw_steps", case_fcw_steps);
+    run("fcw_beyond_tracking", case_fcw_beyond_tracking);
+    run("hold", case_hold);
+    run("fref_delay", case_fref_delay);
+    run("integrator_hold", case_integrator_hold);
+    for (double fcw : {30.1, 30.25, 30.5, 30.0137, 30.1037, 29.4, 30.6})
+      for (bool noisy : {true, false}) run(period_case(fcw, noisy), [=] { case_tdc_period(fcw, noisy); });
+    run("thermal_drift", case_thermal_drift);
+    run("free_run", case_free_run);
+    run("stored_relock", case_stored_relock);
   } catch (const std::exception &caught) {
     std::printf("logic bench stopped: %s\n", caught.what());
     return 2;
