@@ -233,7 +233,7 @@ module crevo_sequencer (
   assign fraction   = fcw_active[23:0];
   assign distance   = fraction[23] ? 24'(25'h1000000 - 25'(fraction)) : fraction;
   assign refine_run = running && !holding && lock_raw && refine && period_sum != '0 && cooldown == '0 &&
-                      distance >= 24'h010000;
+                      distance >= 24'h004000;
 
   period_refine refiner (
     .clk         (clk),
