@@ -48,7 +48,7 @@ sign-off row or bench that now covers the case. A row still listed in
        selects CKR to CKR2, exactly one DCO period.
      - ``tdc.step_ps`` and ``tdc.range_ps`` at every corner. The TDC_CAL
        state of the sequencer, with logic bench cases cold_start and
-       tdc_cal_period (row logic_bench).
+       tdc_period_* (row logic_bench).
    * - R4
      - A divider DC-coupled to the tank sat at one NMOS V_GS of common mode
        (about 0.54 V at ss), which left its tail no headroom.
@@ -183,9 +183,9 @@ drawn core). Each holds for the plan as written, so each stands as an item in
      - major
      - Refine the period in TRACK or dither the calibration interval, and
        check the normalisation at near-integer FCW in the model.
-     - Logic bench case tdc_cal_period at FCW 30.1037 and 30.0137 (row
-       logic_bench). Fractions that repeat within a few cycles stay in
-       pending item tdc_cal_quantisation.
+     - Logic bench cases tdc_period_* at twelve FCWs with the plant's
+       noise on and off (row logic_bench). FCW within 1/1024 of an integer,
+       and 29.999, stay in pending item tdc_cal_quantisation.
    * - S6
      - No bench puts the extracted DCO core back in the loop, so a bank that
        adds 0.2 pF in layout can drop the top band below 3.68 GHz while

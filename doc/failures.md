@@ -107,6 +107,10 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Period refinement from the jump at each crossing.** The first refinement took one period from every cycle in which the reference crossed a DCO edge, as the jump of the TDC word less the ordinary step. At a crossing the reference edge can only sit within one cycle's travel of the word, so the rounding did not average out. The bench case at FCW 30.1037 with a 22.97-step period ended 1.23 % off, and a numerical check of the same estimator on an ideal quantiser gave -0.7 % at FCW 30.1037, +2.4 % at 30.25 and -3.7 % at 30.0137. The refinement now sums the word's travel from one code change to another between crossings over 512 cycles and divides it by those cycles and by the distance of FCW from the nearest integer, so that each stretch starts and ends on a code boundary. The case ends 0.04 % off at 30.1037. At a fraction that repeats within a few cycles and without noise the reference visits only that many positions, and the same numerical check still gives -2.0 % at 30.1 and -4.2 % at 30.25.
 
+**Period refinement by word travel at short-repeat fractions.** The travel estimator left a noiseless ideal quantiser -2.0 % off at FCW 30.1 and -4.2 % at 30.25, because the reference edge visits only as many places as the fraction's repeat length. A least-squares slope of the TDC word against R_R - R_V replaced it. A numerical check of that fit on the same quantiser still gave up to 2.3 % at 30.1, 4.9 % at 30.25, 6.6 % at 30.5 and 3.3 % at 30.04 (25 values), and the plant's TDC noise of 0.5 ps is far too small to dither it. The first three windows after each start therefore add a one-step triangle to the reference accumulator, which the loop follows, and later windows are taken only when R_R - R_V has visited all 64 bins of a cycle. The bench then gave 0.08 to 0.32 % at the seven FCWs of the review with the plant's noise on and off.
+
+**Slow refinement near an integer FCW.** Within 1/256 of an integer the error pattern of a wrong period repeats below about 470 kHz, and the loop follows most of it, so the TDC word takes the shape that the present estimate predicts and each window takes only part of the error off. At FCW 30.002 the error fell from -4.3 % to -2.1 % after 17000 cycles and to -0.6 % after 240000. At 29.999 it fell from -3.7 % after 17000 cycles to -1.48 % after 58 windows, equal with the plant's noise on and off, so the two cases at 29.999 fail. Whether it settles there or keeps falling in a longer run was not measured. Within 1/1024 of an integer the refinement does not run and the TDC_CAL figure stays.
+
 ## Loop
 
 **The whole transistor loop is too slow for one run.** With every block in transistors the LC tank and the CKV edges hold ngspice near 150 time points a DCO cycle, and about 1000 PSP devices cost 108 s of CPU a reference cycle. Forty-eight cycles would take about 90 minutes at a corner. The loop bench therefore uses the two-run form of the specification: a settling run with a behavioural DCO, counter and divider fitted at the corner around the transistor reference buffer, retime and TDC, and a short check run with every block in transistors started at the settled codes.
