@@ -228,12 +228,12 @@ module crevo_sequencer (
   );
 
   // Refine the TDC period while locked, from the slope of the TDC word against
-  // R_R - R_V. Keep the TDC_CAL figure within 1/256 of an integer FCW, where the
-  // reference edge hardly moves across the DCO period within a window.
+  // R_R - R_V. Keep the TDC_CAL figure within 1/2048 of an integer FCW, where the
+  // reference edge crosses the DCO period fewer than twice a window.
   assign fraction   = fcw_active[23:0];
   assign distance   = fraction[23] ? 24'(25'h1000000 - 25'(fraction)) : fraction;
   assign refine_run = running && !holding && lock_raw && refine && period_sum != '0 && cooldown == '0 &&
-                      distance >= 24'h004000;
+                      distance >= 24'h002000;
 
   period_refine refiner (
     .clk         (clk),
@@ -242,6 +242,8 @@ module crevo_sequencer (
     .tdc_ones    (tdc_ones),
     .phase_error (phase_error),
     .inv_period  (inv_period),
+    .track_word  (track_word),
+    .dco_gain    (dco_gain),
     .fcw_dither  (fcw_dither),
     .done        (refine_done),
     .usable      (refine_usable),

@@ -7,6 +7,8 @@ module period_refine (
   input  logic [6:0]         tdc_ones,
   input  logic signed [19:0] phase_error,
   input  logic [15:0]        inv_period,
+  input  logic [13:0]        track_word,
+  input  logic [19:0]        dco_gain,
   output logic signed [13:0] fcw_dither,
   output logic               done,
   output logic               usable,
@@ -15,127 +17,273 @@ module period_refine (
 );
 
   // Windows of 4096 cycles, the first three after each start with the dither
-  localparam int          WINDOW_BITS = 12;
-  localparam logic [1:0]  DITHERED    = 2'd3;
-  localparam logic [39:0] SPREAD_MIN  = 40'h0080000000;
+  localparam int                 WINDOW_BITS = 12;
+  localparam logic [1:0]         DITHERED    = 2'd3;
+  localparam logic [39:0]        SPREAD_MIN  = 40'h0080000000;
+  localparam logic signed [51:0] K_SUM       = 52'sd8386560;
+  localparam int                 WIDTH       = 52;
 
+  // Window state
+  logic                   launched;
+  logic                   primed;
+  logic [17:0]            reciprocal;
+  logic                   reciprocal_valid;
   logic [WINDOW_BITS-1:0] taken;
   logic [1:0]             windows;
-  logic                   primed;
-  logic signed [23:0]     sum_x;
+  logic [13:0]            word_base;
+  logic signed [25:0]     dither_sum;
+  logic signed [44:0]     word_sum;
+  logic                   out_of_range;
+  logic signed [26:0]     sum_u;
   logic [18:0]            sum_y;
-  logic [32:0]            sum_xx;
-  logic signed [30:0]     sum_xy;
+  logic [38:0]            sum_uu;
+  logic signed [33:0]     sum_uy;
+  logic signed [38:0]     sum_uk;
+  logic [31:0]            sum_ky;
   logic [63:0]            occupied;
 
-  logic                   closing;
-  logic                   closing_dithered;
-  logic                   closing_dense;
-  logic signed [23:0]     final_x;
+  // Snapshot and solver state
+  logic                   solving;
+  logic [2:0]             solve_step;
+  logic [5:0]             bits_left;
+  logic                   product_negative;
+  logic [WIDTH-1:0]       magnitude_a;
+  logic [2*WIDTH-1:0]     product;
+  logic                   final_usable;
+  logic signed [26:0]     final_u;
   logic [18:0]            final_y;
-  logic [32:0]            final_xx;
-  logic signed [30:0]     final_xy;
+  logic [38:0]            final_uu;
+  logic signed [33:0]     final_uy;
+  logic signed [38:0]     final_uk;
+  logic [31:0]            final_ky;
+  logic signed [51:0]     c_uu;
+  logic signed [51:0]     c_uy;
+  logic signed [51:0]     c_uk;
+  logic signed [51:0]     c_ky;
+  logic signed [51:0]     correction_y;
 
+  logic                   reciprocal_start;
+  logic                   reciprocal_done;
+  logic [32:0]            reciprocal_quotient;
   logic                   dithering;
+  logic                   closing;
   logic signed [23:0]     reference_minus_count;
-  logic signed [10:0]     x;
-  logic [20:0]            xx;
-  logic signed [17:0]     xy;
+  logic signed [25:0]     corrected;
+  logic signed [13:0]     u;
+  logic [26:0]            uu;
+  logic signed [20:0]     uy;
+  logic signed [25:0]     uk;
+  logic [18:0]            ky;
+  logic signed [14:0]     word_step;
+  logic signed [32:0]     word_term;
   logic [63:0]            occupied_next;
-  logic signed [45:0]     x_squared;
-  logic signed [44:0]     x_times_y;
-  logic signed [45:0]     denominator;
-  logic signed [45:0]     numerator;
+  logic signed [51:0]     operand_a;
+  logic signed [51:0]     operand_b;
+  logic [WIDTH:0]         partial;
+  logic signed [2*WIDTH:0] signed_product;
+  logic signed [2*WIDTH+3:0] scaled_product;
+  logic signed [51:0]     shifted_product;
+  logic                   shifted_fits;
+  logic signed [51:0]     denominator;
+  logic signed [51:0]     numerator;
 
-  // Recover R_R - R_V from the error, in DCO cycles with 8 fractional bits
+  // Take 1/DCO_GAIN once a run, as 2^32 / DCO_GAIN
+  assign reciprocal_start = run && !launched;
+
+  divider #(.WIDTH(33), .DIVISOR_WIDTH(20)) reciprocal_divider (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .start    (reciprocal_start),
+    .dividend (33'h100000000),
+    .divisor  (dco_gain),
+    .done     (reciprocal_done),
+    .quotient (reciprocal_quotient)
+  );
+
+  // Recover R_R - R_V from the error, in DCO cycles with 16 fractional bits
   assign reference_minus_count = 24'(phase_error) - $signed({1'b0, 23'(tdc_ones) * 23'(inv_period)});
-  assign x  = 11'(reference_minus_count >>> 8);
-  assign xx = 21'(22'(x) * 22'(x));
-  assign xy = 18'(x) * $signed({11'd0, tdc_ones});
 
-  assign occupied_next = occupied | (64'd1 << x[7:2]);
+  // Add the DCO's own phase from the word, and take out the dither, so that the
+  // fit sees where the DCO edge really sits while the loop follows the error
+  // pattern of a wrong period, as it does within 1/256 of an integer FCW
+  assign corrected = 26'(reference_minus_count) - 26'(dither_sum >>> 8) + 26'(word_sum >>> 16);
+  assign u         = 14'(corrected >>> 8);
+  assign uu        = 27'(28'(u) * 28'(u));
+  assign uy        = 21'(u) * $signed({14'd0, tdc_ones});
+  assign uk        = 26'(u) * $signed({14'd0, taken});
+  assign ky        = 19'(taken) * 19'(tdc_ones);
+
+  assign word_step = $signed({1'b0, track_word}) - $signed({1'b0, word_base});
+  assign word_term = 33'(word_step) * $signed({15'd0, reciprocal});
+
+  assign occupied_next = occupied | (64'd1 << reference_minus_count[15:10]);
 
   // Ramp the reference phase up by one TDC step over half a window and back
   // down, so that the DCO edge sweeps the quantiser at fractions that repeat
-  // within a few cycles. The loop follows the ramp, and the fit sees it in x.
+  // within a few cycles
   assign dithering  = run && primed && windows != DITHERED;
   assign fcw_dither = !dithering ? '0 :
                       !taken[WINDOW_BITS-1] ? $signed({1'b0, inv_period[15:3]}) : -$signed({1'b0, inv_period[15:3]});
 
-  // Form N Sxx - Sx^2 and Sx Sy - N Sxy
-  assign x_squared   = 46'(final_x) * 46'(final_x);
-  assign x_times_y   = 45'(final_x) * $signed({26'd0, final_y});
-  assign denominator = $signed({1'b0, final_xx, 12'd0}) - x_squared;
-  assign numerator   = 46'(x_times_y) - 46'($signed({final_xy, 12'd0}));
+  assign closing = run && primed && taken == '1;
+
+  // Pick the operands of each product
+  always_comb begin
+    case (solve_step)
+      3'd0:    begin operand_a = 52'(final_u); operand_b = 52'(final_u); end
+      3'd1:    begin operand_a = 52'(final_u); operand_b = $signed({33'd0, final_y}); end
+      3'd2:    begin operand_a = 52'(final_u); operand_b = K_SUM; end
+      3'd3:    begin operand_a = K_SUM;        operand_b = $signed({33'd0, final_y}); end
+      3'd4:    begin operand_a = c_uk;         operand_b = c_ky; end
+      default: begin operand_a = c_uk;         operand_b = c_uk; end
+    endcase
+  end
+
+  // Multiply magnitudes by shift and add, one bit a cycle
+  assign partial = product[0] ? {1'b0, product[2*WIDTH-1:WIDTH]} + {1'b0, magnitude_a}
+                              : {1'b0, product[2*WIDTH-1:WIDTH]};
+
+  assign signed_product  = product_negative ? -$signed({1'b0, product}) : $signed({1'b0, product});
+  assign scaled_product  = (2*WIDTH+4)'(signed_product) * (2*WIDTH+4)'(12);
+  assign shifted_product = 52'(scaled_product >>> 48);
+  assign shifted_fits    = (scaled_product >>> 99) == 0 || (scaled_product >>> 99) == -1;
+
+  // Remove the trend in k from u, with 1/C_kk taken as 12 / 2^48
+  assign denominator = c_uu - shifted_product;
+  assign numerator   = correction_y - c_uy;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      launched         <= 1'b0;
+      primed           <= 1'b0;
+      reciprocal       <= '0;
+      reciprocal_valid <= 1'b0;
       taken            <= '0;
       windows          <= '0;
-      primed           <= 1'b0;
-      sum_x            <= '0;
+      word_base        <= '0;
+      dither_sum       <= '0;
+      word_sum         <= '0;
+      out_of_range     <= 1'b0;
+      sum_u            <= '0;
       sum_y            <= '0;
-      sum_xx           <= '0;
-      sum_xy           <= '0;
+      sum_uu           <= '0;
+      sum_uy           <= '0;
+      sum_uk           <= '0;
+      sum_ky           <= '0;
       occupied         <= '0;
-      closing          <= 1'b0;
-      closing_dithered <= 1'b0;
-      closing_dense    <= 1'b0;
-      final_x          <= '0;
+      solving          <= 1'b0;
+      solve_step       <= '0;
+      bits_left        <= '0;
+      product_negative <= 1'b0;
+      magnitude_a      <= '0;
+      product          <= '0;
+      final_usable     <= 1'b0;
+      final_u          <= '0;
       final_y          <= '0;
-      final_xx         <= '0;
-      final_xy         <= '0;
+      final_uu         <= '0;
+      final_uy         <= '0;
+      final_uk         <= '0;
+      final_ky         <= '0;
+      c_uu             <= '0;
+      c_uy             <= '0;
+      c_uk             <= '0;
+      c_ky             <= '0;
+      correction_y     <= '0;
       done             <= 1'b0;
       usable           <= 1'b0;
       spread           <= '0;
       slope            <= '0;
     end else begin
-      done    <= 1'b0;
-      closing <= 1'b0;
+      done <= 1'b0;
 
-      // Scale the sums for the divider and decide whether the fit is usable
-      if (closing) begin
-        done   <= 1'b1;
-        spread <= 40'(denominator >>> 4);
-        slope  <= 28'(numerator >>> 12);
-        usable <= (closing_dithered || closing_dense) && (denominator >>> 44) == 0 &&
-                  40'(denominator >>> 4) >= SPREAD_MIN && numerator > 0 && (numerator >>> 40) == 0;
+      // Start each run with the reciprocal, then sum the windows
+      if (!run) begin
+        launched <= 1'b0;
+        primed   <= 1'b0;
+      end else if (!launched) begin
+        launched <= 1'b1;
+      end else if (!primed && reciprocal_done) begin
+        primed           <= 1'b1;
+        reciprocal       <= reciprocal_quotient[17:0];
+        reciprocal_valid <= reciprocal_quotient[32:18] == '0 && dco_gain != '0;
+        word_base        <= track_word;
       end
 
-      // Skip the first cycle of each run, whose error predates the run
-      if (!run) begin
-        primed   <= 1'b0;
-        taken    <= '0;
-        windows  <= '0;
-        sum_x    <= '0;
-        sum_y    <= '0;
-        sum_xx   <= '0;
-        sum_xy   <= '0;
-        occupied <= '0;
-      end else if (!primed) begin
-        primed <= 1'b1;
-      end else if (taken == '1) begin
-        closing          <= 1'b1;
-        closing_dithered <= dithering;
-        closing_dense    <= &occupied_next;
-        final_x          <= sum_x + 24'(x);
-        final_y          <= sum_y + 19'(tdc_ones);
-        final_xx         <= sum_xx + 33'(xx);
-        final_xy         <= sum_xy + 31'(xy);
-        taken            <= '0;
-        sum_x            <= '0;
-        sum_y            <= '0;
-        sum_xx           <= '0;
-        sum_xy           <= '0;
-        occupied         <= '0;
-        if (windows != DITHERED) windows <= windows + 2'd1;
+      if (!run || !primed || closing) begin
+        taken        <= '0;
+        dither_sum   <= '0;
+        word_sum     <= '0;
+        out_of_range <= 1'b0;
+        sum_u        <= '0;
+        sum_y        <= '0;
+        sum_uu       <= '0;
+        sum_uy       <= '0;
+        sum_uk       <= '0;
+        sum_ky       <= '0;
+        occupied     <= '0;
+        if (!run) windows <= '0;
       end else begin
-        taken    <= taken + 1'b1;
-        sum_x    <= sum_x + 24'(x);
-        sum_y    <= sum_y + 19'(tdc_ones);
-        sum_xx   <= sum_xx + 33'(xx);
-        sum_xy   <= sum_xy + 31'(xy);
-        occupied <= occupied_next;
+        taken        <= taken + 1'b1;
+        dither_sum   <= dither_sum + 26'(fcw_dither);
+        word_sum     <= word_sum + 45'(word_term);
+        out_of_range <= out_of_range || ((corrected >>> 21) != 0 && (corrected >>> 21) != -1) ||
+                        ((word_sum >>> 40) != 0 && (word_sum >>> 40) != -1);
+        sum_u        <= sum_u + 27'(u);
+        sum_y        <= sum_y + 19'(tdc_ones);
+        sum_uu       <= sum_uu + 39'(uu);
+        sum_uy       <= sum_uy + 34'(uy);
+        sum_uk       <= sum_uk + 39'(uk);
+        sum_ky       <= sum_ky + 32'(ky);
+        occupied     <= occupied_next;
+      end
+
+      // Close a window into the snapshot and start the solver
+      if (closing) begin
+        word_base    <= track_word;
+        final_usable <= (dithering || &occupied_next) && reciprocal_valid && !out_of_range;
+        final_u      <= sum_u + 27'(u);
+        final_y      <= sum_y + 19'(tdc_ones);
+        final_uu     <= sum_uu + 39'(uu);
+        final_uy     <= sum_uy + 34'(uy);
+        final_uk     <= sum_uk + 39'(uk);
+        final_ky     <= sum_ky + 32'(ky);
+        solving      <= 1'b1;
+        solve_step   <= '0;
+        bits_left    <= '0;
+        if (windows != DITHERED) windows <= windows + 2'd1;
+      end else if (solving) begin
+        if (bits_left == 6'd63) begin
+          // Take the finished product
+          bits_left  <= '0;
+          solve_step <= solve_step + 3'd1;
+          case (solve_step)
+            3'd0: c_uu <= $signed({1'b0, final_uu, 12'd0}) - 52'(signed_product);
+            3'd1: c_uy <= 52'($signed({final_uy, 12'd0})) - 52'(signed_product);
+            3'd2: c_uk <= 52'($signed({final_uk, 12'd0})) - 52'(signed_product);
+            3'd3: c_ky <= $signed({8'd0, final_ky, 12'd0}) - 52'(signed_product);
+            3'd4: begin
+              correction_y <= shifted_product;
+              if (!shifted_fits) final_usable <= 1'b0;
+            end
+            default: begin
+              solving <= 1'b0;
+              done    <= 1'b1;
+              spread  <= 40'(denominator >>> 4);
+              slope   <= 28'(numerator >>> 12);
+              usable  <= final_usable && shifted_fits && denominator >= 0 && (denominator >>> 44) == 0 &&
+                         40'(denominator >>> 4) >= SPREAD_MIN && numerator > 0 && (numerator >>> 40) == 0;
+            end
+          endcase
+        end else if (bits_left == '0) begin
+          // Load the next product's magnitudes
+          magnitude_a      <= operand_a[51] ? 52'(-operand_a) : 52'(operand_a);
+          product          <= {52'd0, operand_b[51] ? 52'(-operand_b) : 52'(operand_b)};
+          product_negative <= operand_a[51] ^ operand_b[51];
+          bits_left        <= 6'(WIDTH);
+        end else begin
+          product   <= {partial, product[WIDTH-1:1]};
+          bits_left <= bits_left == 6'd1 ? 6'd63 : bits_left - 6'd1;
+        end
       end
     end
   end

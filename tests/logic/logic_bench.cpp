@@ -441,7 +441,7 @@ std::string period_case(double fcw, bool noisy) {
 void case_tdc_period(double fcw, bool noisy) {
   const std::string name = period_case(fcw, noisy);
   const double distance = std::fabs(fcw - std::round(fcw));
-  const bool refinable = distance >= 1.0 / 1024.0;
+  const bool refinable = distance >= 1.0 / 2048.0;
   begin_case(name.c_str());
   const double period = 1.0 / (fcw * kReferenceHz);
   crevo::PlantConfig config = crevo::PlantConfig::typical();
@@ -465,8 +465,8 @@ void case_tdc_period(double fcw, bool noisy) {
     // Run three dithered windows and one plain one, counting the updates
     int updates = 0;
     model.on_cycle = [&](const crevo::Model &m) { updates += m.top().rootp->crevo_top__DOT__inv_period_load; };
-    // Give fractions within 1/256 of an integer longer, because there the loop follows
-    // most of the error pattern and each window takes only part of the step off
+    // Watch fractions within 1/256 of an integer for longer, because there every
+    // window after the dithered ones is taken as well
     long unlocked = 0;
     double largest = watch_lock(model, 17000, unlocked);
     if (distance < 1.0 / 256.0) {
@@ -481,7 +481,7 @@ void case_tdc_period(double fcw, bool noisy) {
     if (refinable) {
       check(std::fabs(error) < 0.01, "refined period more than 1 % off");
     } else {
-      check(updates == 0 && model.read(kInvPeriod) == raw, "TDC_CAL figure replaced within 1/1024 of an integer FCW");
+      check(updates == 0 && model.read(kInvPeriod) == raw, "TDC_CAL figure replaced within 1/2048 of an integer FCW");
     }
     check(unlocked == 0, "lock flag dropped during refinement");
   }
@@ -598,7 +598,7 @@ int main(int argc, char **argv) {
     run("hold", case_hold);
     run("fref_delay", case_fref_delay);
     run("integrator_hold", case_integrator_hold);
-    for (double fcw : {30.1, 30.25, 30.5, 30.0137, 30.1037, 29.4, 30.6, 29.6667, 30.004, 30.002, 29.999, 29.9995})
+    for (double fcw : {30.1, 30.25, 30.5, 30.0137, 30.1037, 29.4, 30.6, 29.6667, 30.004, 30.002, 29.999, 29.9995, 30.0002})
       for (bool noisy : {true, false}) run(period_case(fcw, noisy), [=] { case_tdc_period(fcw, noisy); });
     run("thermal_drift", case_thermal_drift);
     run("free_run", case_free_run);
