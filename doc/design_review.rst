@@ -183,9 +183,9 @@ drawn core). Each holds for the plan as written, so each stands as an item in
      - major
      - Refine the period in TRACK or dither the calibration interval, and
        check the normalisation at near-integer FCW in the model.
-     - Logic bench cases tdc_period_* at twelve FCWs with the plant's
-       noise on and off (row logic_bench). FCW within 1/1024 of an integer,
-       and 29.999, stay in pending item tdc_cal_quantisation.
+     - Logic bench cases tdc_period_* at thirteen FCWs with the plant's
+       noise on and off (row logic_bench). FCW within 1/2048 of an integer
+       stays in pending item tdc_cal_quantisation.
    * - S6
      - No bench puts the extracted DCO core back in the loop, so a bank that
        adds 0.2 pF in layout can drop the top band below 3.68 GHz while

@@ -109,7 +109,9 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Period refinement by word travel at short-repeat fractions.** The travel estimator left a noiseless ideal quantiser -2.0 % off at FCW 30.1 and -4.2 % at 30.25, because the reference edge visits only as many places as the fraction's repeat length. A least-squares slope of the TDC word against R_R - R_V replaced it. A numerical check of that fit on the same quantiser still gave up to 2.3 % at 30.1, 4.9 % at 30.25, 6.6 % at 30.5 and 3.3 % at 30.04 (25 values), and the plant's TDC noise of 0.5 ps is far too small to dither it. The first three windows after each start therefore add a one-step triangle to the reference accumulator, which the loop follows, and later windows are taken only when R_R - R_V has visited all 64 bins of a cycle. The bench then gave 0.08 to 0.32 % at the seven FCWs of the review with the plant's noise on and off.
 
-**Slow refinement near an integer FCW.** Within 1/256 of an integer the error pattern of a wrong period repeats below about 470 kHz, and the loop follows most of it, so the TDC word takes the shape that the present estimate predicts and each window takes only part of the error off. At FCW 30.002 the error fell from -4.3 % to -2.1 % after 17000 cycles and to -0.6 % after 240000. At 29.999 it fell from -3.7 % after 17000 cycles to -1.48 % after 58 windows, equal with the plant's noise on and off, so the two cases at 29.999 fail. Whether it settles there or keeps falling in a longer run was not measured. Within 1/1024 of an integer the refinement does not run and the TDC_CAL figure stays.
+**Slow refinement near an integer FCW.** Within 1/256 of an integer the error pattern of a wrong period repeats below about 470 kHz, and the loop follows most of it, so the TDC word takes the shape that the present estimate predicts and each window takes only part of the error off. With the plain fit, FCW 30.002 went from -4.3 % to -2.1 % after 17000 cycles and to -0.6 % after 240000, and 29.999 went to -3.7 % and -1.48 %, which failed its 1 % limit. A least-squares fit outside the logic, on the samples of a noiseless bench run at 29.999, against R_R - R_V plus the DCO's own phase summed from the tracking word over DCO_GAIN, gave 22.98 steps for a 22.97-step period in the first window, where the plain fit gave 23.97. The refiner now adds that phase, taken against the word at the window start, and removes a linear trend in time, which takes out the error of that starting word. Both cases at 29.999 then ended within 0.3 %, and the refinement runs down to 1/2048 of an integer.
+
+**Signed range checks read as unsigned.** The first build of the corrected fit flagged every window out of range. Its range checks compared an arithmetic shift of a signed sum with `'0` and `'1`, which are unsigned, so the shift was evaluated as a logical one and every negative sum failed. The checks now compare with the integers 0 and -1.
 
 ## Loop
 
