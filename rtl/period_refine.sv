@@ -20,7 +20,7 @@ module period_refine (
   localparam int                 WINDOW_BITS = 12;
   localparam logic [1:0]         DITHERED    = 2'd3;
   localparam logic [39:0]        SPREAD_MIN  = 40'h0080000000;
-  localparam logic signed [51:0] K_SUM       = 52'sd8386560;
+  localparam logic signed [51:0] K_SUM       = 52'sd8386560;  // sum of k, 4096 x 4095 / 2
   localparam int                 WIDTH       = 52;
 
   // Window state
@@ -103,9 +103,11 @@ module period_refine (
   // Recover R_R - R_V from the error, in DCO cycles with 16 fractional bits
   assign reference_minus_count = 24'(phase_error) - $signed({1'b0, 23'(tdc_ones) * 23'(inv_period)});
 
-  // Add the DCO's own phase from the word, and take out the dither, so that the
-  // fit sees where the DCO edge really sits while the loop follows the error
-  // pattern of a wrong period, as it does within 1/256 of an integer FCW
+  // Add the DCO's own phase, summed from the word against its value at the window
+  // start, and take out the dither. The fit then sees where the DCO edge really
+  // sits while the loop follows the error pattern of a wrong period, as it does
+  // within 1/256 of an integer FCW. The starting word's error only adds a trend
+  // in k, which the solver removes.
   assign corrected = 26'(reference_minus_count) - 26'(dither_sum >>> 8) + 26'(word_sum >>> 16);
   assign u         = 14'(corrected >>> 8);
   assign uu        = 27'(28'(u) * 28'(u));
@@ -209,6 +211,7 @@ module period_refine (
         word_base        <= track_word;
       end
 
+      // Sum u, y, uu, uy, uk and ky over the window
       if (!run || !primed || closing) begin
         taken        <= '0;
         dither_sum   <= '0;
@@ -237,7 +240,8 @@ module period_refine (
         occupied     <= occupied_next;
       end
 
-      // Close a window into the snapshot and start the solver
+      // Close a window into the snapshot, then form C_uu, C_uy, C_uk and C_ky as
+      // N S_ab - S_a S_b, and the spread and slope with the trend in k removed
       if (closing) begin
         word_base    <= track_word;
         final_usable <= (dithering || &occupied_next) && reciprocal_valid && !out_of_range;

@@ -428,16 +428,17 @@ void case_integrator_hold() {
   end_case("integrator_hold");
 }
 
-// Refine a period just under 23 steps, where TDC_CAL is nearly a step off, with
-// or without the plant's noise. The TDC noise (0.5 ps, 0.04 step) and the DCO's
-// white FM noise are far too small to dither the quantiser, so at fractions
-// that repeat within a few cycles the refiner's own FCW dither does that.
+// Name a period case by its FCW and noise
 std::string period_case(double fcw, bool noisy) {
   char name[64];
   std::snprintf(name, sizeof name, "tdc_period_%.4f_%s", fcw, noisy ? "noise" : "quiet");
   return name;
 }
 
+// Refine a period just under 23 steps, where TDC_CAL is nearly a step off, with
+// or without the plant's noise. The TDC noise (0.5 ps, 0.04 step) and the DCO's
+// white FM noise are far too small to dither the quantiser, so at fractions
+// that repeat within a few cycles the refiner's own FCW dither does that.
 void case_tdc_period(double fcw, bool noisy) {
   const std::string name = period_case(fcw, noisy);
   const double distance = std::fabs(fcw - std::round(fcw));
@@ -465,6 +466,7 @@ void case_tdc_period(double fcw, bool noisy) {
     // Run three dithered windows and one plain one, counting the updates
     int updates = 0;
     model.on_cycle = [&](const crevo::Model &m) { updates += m.top().rootp->crevo_top__DOT__inv_period_load; };
+
     // Watch fractions within 1/256 of an integer for longer, because there every
     // window after the dithered ones is taken as well
     long unlocked = 0;
@@ -598,6 +600,7 @@ int main(int argc, char **argv) {
     run("hold", case_hold);
     run("fref_delay", case_fref_delay);
     run("integrator_hold", case_integrator_hold);
+    // Refine the period at short-repeat, slow and near-integer fractions, the last one unrefined
     for (double fcw : {30.1, 30.25, 30.5, 30.0137, 30.1037, 29.4, 30.6, 29.6667, 30.004, 30.002, 29.999, 29.9995, 30.0002})
       for (bool noisy : {true, false}) run(period_case(fcw, noisy), [=] { case_tdc_period(fcw, noisy); });
     run("thermal_drift", case_thermal_drift);
