@@ -131,14 +131,14 @@ The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Veri
 | fcw_steps | FCW steps of +4, -4, -4 and +4 MHz while locked keep the lock flag | Largest phase error 0.09 cycle |
 | fcw_beyond_tracking | FCW 29.5 to 30.5 and back runs BAND, TDC_CAL and GAIN_CAL again and relocks within 20 µs | Relock after 7.11 and 6.51 µs |
 | hold | Tracking code frozen in hold, phase error within 1/16 cycle after it | 0.033 cycle, after 0.13 cycle of drift in hold |
-| fref_delay | A 0.1-cycle FREF delay lowers the phase error by 0.04 to 0.16 cycle, and by 0.07 to 0.13 on average of four | -0.083 cycle on average, two TDC steps each time with TDC_CAL's period, which is 5.7 % long |
+| fref_delay | A 0.1-cycle FREF delay lowers the phase error by 0.04 to 0.16 cycle, and by 0.07 to 0.13 on average of four | -0.083 cycle on average, two TDC steps each time with INV_PERIOD still at TDC_CAL's figure, 5.7 % low |
 | integrator_hold | With re-centring off and the DCO 8 MHz slow, the integrator does not move while the word is clamped and pushed, and the lock flag drops | 317 samples at the rail, integrator unmoved |
-| tdc_period_FCW_noise, tdc_period_FCW_quiet | A 22.97-step period, 4.3 % short after TDC_CAL, refined in TRACK to within 1 % with the plant's noise on and off, or kept at TDC_CAL's figure within 1/2048 of an integer FCW, with the lock flag kept throughout | See the table below |
+| tdc_period_FCW_noise, tdc_period_FCW_quiet | A 22.97-step period, which TDC_CAL reads as 24.0 steps, refined in TRACK to within 1 % with the plant's noise on and off, or kept at TDC_CAL's figure within 1/2048 of an integer FCW, with the lock flag kept throughout | See the table below |
 | thermal_drift | A 10 MHz fall of the DCO over 50 µs steps the acquisition bank up at least twice with the lock kept and the tracking code off its rails | Acquisition 11 to 13, tracking 24 to 56 |
 | free_run | Codes and bias from the registers, dithered tracking code averaging 40.5 | As required |
 | stored_relock | Relock from the stored calibration with no search or calibration | Lock after 2.02 µs |
 
-The period cases run 17000 cycles after lock, and 240000 cycles within 1/256 of an integer FCW, where every window after the dithered ones is taken. The errors are those of the refined period against the plant's, and the largest phase error over the case stayed below 0.083 cycle.
+The period cases run 17000 cycles after lock, and 240000 cycles within 1/256 of an integer FCW, where every window after the dithered ones is taken. The errors are those of INV_PERIOD against the plant's step over its period, and the largest phase error over the case stayed below 0.083 cycle.
 
 | FCW | Noise on | Noise off | Updates | Limit |
 |---|---|---|---|---|
