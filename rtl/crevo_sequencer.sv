@@ -134,7 +134,7 @@ module crevo_sequencer (
   logic               refine_usable;
   logic [39:0]        refine_spread;
   logic [27:0]        refine_slope;
-  logic signed [13:0] fcw_dither;
+  logic signed [16:0] fcw_dither;
   logic [23:0]        fraction;
   logic [23:0]        distance;
   logic               refine_divider_done;
@@ -232,13 +232,16 @@ module crevo_sequencer (
   // reference edge crosses the DCO period fewer than twice a window.
   assign fraction   = fcw_active[23:0];
   assign distance   = fraction[23] ? 24'(25'h1000000 - 25'(fraction)) : fraction;
-  assign refine_run = running && !holding && lock_raw && refine && period_sum != '0 && cooldown == '0 &&
-                      distance >= 24'h002000;
+  // Run before the first lock of a TRACK stay as well, because a TDC_CAL figure far
+  // enough off keeps the fractional error above the lock window.
+  assign refine_run = running && !holding && refine && period_sum != '0 && distance >= 24'h002000 &&
+                      (!lock_seen || (lock_raw && cooldown == '0));
 
   period_refine refiner (
     .clk         (clk),
     .rst_n       (rst_n),
     .run         (refine_run),
+    .early       (!lock_seen),
     .tdc_ones    (tdc_ones),
     .phase_error (phase_error),
     .inv_period  (inv_period),
@@ -263,9 +266,10 @@ module crevo_sequencer (
     .quotient (refine_quotient)
   );
 
-  // Take a refined period only within 1/8 of the present one
-  assign inv_low      = 17'(inv_period) - 17'(inv_period[15:3]);
-  assign inv_high     = 17'(inv_period) + 17'(inv_period[15:3]);
+  // Take a refined period only within 1/4 of the present one, which leaves room
+  // for the 11 % error of TDC_CAL on the plant fitted at tt
+  assign inv_low      = 17'(inv_period) - 17'(inv_period[15:2]);
+  assign inv_high     = 17'(inv_period) + 17'(inv_period[15:2]);
   assign refined_sane = refine_quotient[39:16] == '0 && 17'(refine_quotient[15:0]) >= inv_low &&
                         17'(refine_quotient[15:0]) <= inv_high;
 

@@ -4,31 +4,38 @@ module period_refine (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               run,
+  input  logic               early,
   input  logic [6:0]         tdc_ones,
   input  logic signed [19:0] phase_error,
   input  logic [15:0]        inv_period,
   input  logic [13:0]        track_word,
   input  logic [19:0]        dco_gain,
-  output logic signed [13:0] fcw_dither,
+  output logic signed [16:0] fcw_dither,
   output logic               done,
   output logic               usable,
   output logic [39:0]        spread,
   output logic [27:0]        slope
 );
 
-  // Windows of 4096 cycles, the first three after each start with the dither
-  localparam int                 WINDOW_BITS = 12;
+  // Windows of 4096 cycles, the first three after each start with the dither. A
+  // run that starts before lock opens with one dithered window of 512 cycles, so
+  // that a TDC_CAL figure too far off to let the lock detector count can be
+  // refined within the lock timeout.
   localparam logic [1:0]         DITHERED    = 2'd3;
   localparam logic [39:0]        SPREAD_MIN  = 40'h0080000000;
+  localparam logic [39:0]        SHORT_MIN   = 40'h0002000000;
   localparam logic signed [51:0] K_SUM       = 52'sd8386560;  // sum of k, 4096 x 4095 / 2
+  localparam logic signed [51:0] SHORT_K_SUM = 52'sd130816;   // 512 x 511 / 2
   localparam int                 WIDTH       = 52;
 
   // Window state
-  logic                   launched;
+  logic                   reciprocal_busy;
+  logic [19:0]            gain_held;
   logic                   primed;
+  logic                   short_window;
   logic [17:0]            reciprocal;
   logic                   reciprocal_valid;
-  logic [WINDOW_BITS-1:0] taken;
+  logic [11:0]            taken;
   logic [1:0]             windows;
   logic [13:0]            word_base;
   logic signed [25:0]     dither_sum;
@@ -50,6 +57,7 @@ module period_refine (
   logic [WIDTH-1:0]       magnitude_a;
   logic [2*WIDTH-1:0]     product;
   logic                   final_usable;
+  logic                   final_short;
   logic signed [26:0]     final_u;
   logic [18:0]            final_y;
   logic [38:0]            final_uu;
@@ -66,7 +74,11 @@ module period_refine (
   logic                   reciprocal_done;
   logic [32:0]            reciprocal_quotient;
   logic                   dithering;
+  logic                   rising;
   logic                   closing;
+  logic [3:0]             window_bits;
+  logic signed [51:0]     k_sum;
+  logic [5:0]             inverse_shift;
   logic signed [23:0]     reference_minus_count;
   logic signed [25:0]     corrected;
   logic signed [13:0]     u;
@@ -82,13 +94,14 @@ module period_refine (
   logic [WIDTH:0]         partial;
   logic signed [2*WIDTH:0] signed_product;
   logic signed [2*WIDTH+3:0] scaled_product;
+  logic signed [2*WIDTH+3:0] product_over_kk;
   logic signed [51:0]     shifted_product;
   logic                   shifted_fits;
   logic signed [51:0]     denominator;
   logic signed [51:0]     numerator;
 
-  // Take 1/DCO_GAIN once a run, as 2^32 / DCO_GAIN
-  assign reciprocal_start = run && !launched;
+  // Take 1/DCO_GAIN as 2^32 / DCO_GAIN whenever the gain changes
+  assign reciprocal_start = !reciprocal_busy && dco_gain != gain_held;
 
   divider #(.WIDTH(33), .DIVISOR_WIDTH(20)) reciprocal_divider (
     .clk      (clk),
@@ -123,19 +136,29 @@ module period_refine (
   // Ramp the reference phase up by one TDC step over half a window and back
   // down, so that the DCO edge sweeps the quantiser at fractions that repeat
   // within a few cycles
-  assign dithering  = run && primed && windows != DITHERED;
-  assign fcw_dither = !dithering ? '0 :
-                      !taken[WINDOW_BITS-1] ? $signed({1'b0, inv_period[15:3]}) : -$signed({1'b0, inv_period[15:3]});
+  assign dithering = run && primed && (windows != DITHERED || short_window);
+  assign rising    = short_window ? !taken[8] : !taken[11];
 
-  assign closing = run && primed && taken == '1;
+  always_comb begin
+    fcw_dither = '0;
+    if (dithering && short_window) fcw_dither = rising ? $signed({1'b0, inv_period}) : -$signed({1'b0, inv_period});
+    else if (dithering)            fcw_dither = rising ? 17'($signed({1'b0, inv_period[15:3]})) : -17'($signed({1'b0, inv_period[15:3]}));
+  end
+
+  assign closing = run && primed && (short_window ? taken == 12'd511 : taken == '1);
+
+  // Scale by the window length
+  assign window_bits   = final_short ? 4'd9 : 4'd12;
+  assign k_sum         = final_short ? SHORT_K_SUM : K_SUM;
+  assign inverse_shift = final_short ? 6'd36 : 6'd48;
 
   // Pick the operands of each product
   always_comb begin
     case (solve_step)
       3'd0:    begin operand_a = 52'(final_u); operand_b = 52'(final_u); end
       3'd1:    begin operand_a = 52'(final_u); operand_b = $signed({33'd0, final_y}); end
-      3'd2:    begin operand_a = 52'(final_u); operand_b = K_SUM; end
-      3'd3:    begin operand_a = K_SUM;        operand_b = $signed({33'd0, final_y}); end
+      3'd2:    begin operand_a = 52'(final_u); operand_b = k_sum; end
+      3'd3:    begin operand_a = k_sum;        operand_b = $signed({33'd0, final_y}); end
       3'd4:    begin operand_a = c_uk;         operand_b = c_ky; end
       default: begin operand_a = c_uk;         operand_b = c_uk; end
     endcase
@@ -147,17 +170,20 @@ module period_refine (
 
   assign signed_product  = product_negative ? -$signed({1'b0, product}) : $signed({1'b0, product});
   assign scaled_product  = (2*WIDTH+4)'(signed_product) * (2*WIDTH+4)'(12);
-  assign shifted_product = 52'(scaled_product >>> 48);
-  assign shifted_fits    = (scaled_product >>> 99) == 0 || (scaled_product >>> 99) == -1;
+  assign product_over_kk = scaled_product >>> inverse_shift;
+  assign shifted_product = 52'(product_over_kk);
+  assign shifted_fits    = (product_over_kk >>> 51) == 0 || (product_over_kk >>> 51) == -1;
 
-  // Remove the trend in k from u, with 1/C_kk taken as 12 / 2^48
+  // Remove the trend in k from u, with 1/C_kk taken as 12 / N^4
   assign denominator = c_uu - shifted_product;
   assign numerator   = correction_y - c_uy;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      launched         <= 1'b0;
+      reciprocal_busy  <= 1'b0;
+      gain_held        <= '0;
       primed           <= 1'b0;
+      short_window     <= 1'b0;
       reciprocal       <= '0;
       reciprocal_valid <= 1'b0;
       taken            <= '0;
@@ -180,6 +206,7 @@ module period_refine (
       magnitude_a      <= '0;
       product          <= '0;
       final_usable     <= 1'b0;
+      final_short      <= 1'b0;
       final_u          <= '0;
       final_y          <= '0;
       final_uu         <= '0;
@@ -198,17 +225,24 @@ module period_refine (
     end else begin
       done <= 1'b0;
 
-      // Start each run with the reciprocal, then sum the windows
-      if (!run) begin
-        launched <= 1'b0;
-        primed   <= 1'b0;
-      end else if (!launched) begin
-        launched <= 1'b1;
-      end else if (!primed && reciprocal_done) begin
-        primed           <= 1'b1;
+      // Keep the reciprocal of the present gain
+      if (reciprocal_start) begin
+        reciprocal_busy <= 1'b1;
+        gain_held       <= dco_gain;
+      end else if (reciprocal_done) begin
+        reciprocal_busy  <= 1'b0;
         reciprocal       <= reciprocal_quotient[17:0];
-        reciprocal_valid <= reciprocal_quotient[32:18] == '0 && dco_gain != '0;
-        word_base        <= track_word;
+        reciprocal_valid <= reciprocal_quotient[32:18] == '0 && gain_held != '0;
+      end
+
+      // Start each run once the reciprocal is up to date
+      if (!run) begin
+        primed       <= 1'b0;
+        short_window <= 1'b0;
+      end else if (!primed && !reciprocal_busy && !reciprocal_start) begin
+        primed       <= 1'b1;
+        short_window <= early;
+        word_base    <= track_word;
       end
 
       // Sum u, y, uu, uy, uk and ky over the window
@@ -244,6 +278,8 @@ module period_refine (
       // N S_ab - S_a S_b, and the spread and slope with the trend in k removed
       if (closing) begin
         word_base    <= track_word;
+        short_window <= 1'b0;
+        final_short  <= short_window;
         final_usable <= (dithering || &occupied_next) && reciprocal_valid && !out_of_range;
         final_u      <= sum_u + 27'(u);
         final_y      <= sum_y + 19'(tdc_ones);
@@ -254,17 +290,17 @@ module period_refine (
         solving      <= 1'b1;
         solve_step   <= '0;
         bits_left    <= '0;
-        if (windows != DITHERED) windows <= windows + 2'd1;
+        if (windows != DITHERED && !short_window) windows <= windows + 2'd1;
       end else if (solving) begin
         if (bits_left == 6'd63) begin
           // Take the finished product
           bits_left  <= '0;
           solve_step <= solve_step + 3'd1;
           case (solve_step)
-            3'd0: c_uu <= $signed({1'b0, final_uu, 12'd0}) - 52'(signed_product);
-            3'd1: c_uy <= 52'($signed({final_uy, 12'd0})) - 52'(signed_product);
-            3'd2: c_uk <= 52'($signed({final_uk, 12'd0})) - 52'(signed_product);
-            3'd3: c_ky <= $signed({8'd0, final_ky, 12'd0}) - 52'(signed_product);
+            3'd0: c_uu <= ($signed({13'd0, final_uu}) <<< window_bits) - 52'(signed_product);
+            3'd1: c_uy <= (52'(final_uy) <<< window_bits) - 52'(signed_product);
+            3'd2: c_uk <= (52'(final_uk) <<< window_bits) - 52'(signed_product);
+            3'd3: c_ky <= ($signed({20'd0, final_ky}) <<< window_bits) - 52'(signed_product);
             3'd4: begin
               correction_y <= shifted_product;
               if (!shifted_fits) final_usable <= 1'b0;
@@ -275,7 +311,8 @@ module period_refine (
               spread  <= 40'(denominator >>> 4);
               slope   <= 28'(numerator >>> 12);
               usable  <= final_usable && shifted_fits && denominator >= 0 && (denominator >>> 44) == 0 &&
-                         40'(denominator >>> 4) >= SPREAD_MIN && numerator > 0 && (numerator >>> 40) == 0;
+                         40'(denominator >>> 4) >= (final_short ? SHORT_MIN : SPREAD_MIN) && numerator > 0 &&
+                         (numerator >>> 40) == 0;
             end
           endcase
         end else if (bits_left == '0) begin

@@ -1,6 +1,7 @@
 // Crevo logic bench
 
 #include "crevo/model.hpp"
+#include "crevo/parameters.hpp"
 
 #include "Vcrevo_top.h"
 #include "Vcrevo_top___024root.h"
@@ -490,6 +491,74 @@ void case_tdc_period(double fcw, bool noisy) {
   end_case(name.c_str());
 }
 
+// Start with a CAL path 34 ps longer than the FREF path, as in the plant fitted
+// at tt, where TDC_CAL reads about 12 % long and the fractional error at FCW 30.65
+// stays above the lock window until the refinement has run
+void case_tdc_cal_offset() {
+  begin_case("tdc_cal_offset");
+  crevo::PlantConfig config = crevo::PlantConfig::typical();
+  config.tdc_cal_zero_s = -34e-12;
+  crevo::Model model(config, 23);
+  std::uint32_t raw = 0;
+  model.on_cycle = [&](const crevo::Model &m) {
+    if (m.state() == kAcquire && raw == 0) raw = m.top().rootp->crevo_top__DOT__inv_period;
+  };
+  const Start start = cold_start(model, 30.65);
+  model.on_cycle = nullptr;
+  check(start.lock_cycles >= 0, "no lock");
+  if (start.lock_cycles >= 0) {
+    report_start(start, model);
+    const double period_steps = 1.0 / (model.plant().dco().frequency() * config.tdc_step_s);
+    std::printf("  true period %.3f steps, TDC_CAL gave %.3f steps (%+.2f %%)\n", period_steps, 65536.0 / raw,
+                100.0 * (raw / 65536.0 * period_steps - 1.0));
+    check(start.lock_cycles / kReferenceHz * 1e6 < kLockLimitUs, "lock later than 20 us");
+    long unlocked = 0;
+    watch_lock(model, 17000, unlocked);
+    const double error = model.read(kInvPeriod) / 65536.0 * period_steps - 1.0;
+    std::printf("  refined to %.3f steps (%+.2f %%), %ld cycles unlocked\n", 65536.0 / model.read(kInvPeriod),
+                100.0 * error, unlocked);
+    check(std::fabs(error) < 0.01, "refined period more than 1 % off");
+    check(unlocked == 0, "lock flag dropped during refinement");
+  }
+  end_case("tdc_cal_offset");
+}
+
+// Cold start at FCW 30.65 on the plant that the model bench fitted at tt, where
+// TDC_CAL is 11 % off and the lock comes only after the refinement's first window
+void case_tt_plant() {
+  begin_case("tt_plant_30.65");
+  crevo::PlantConfig config;
+  try {
+    config = crevo::PlantConfig::from(crevo::Parameters::load("tests/cases/logic/plant_tt.params"));
+  } catch (const std::exception &caught) {
+    check(false, std::string("plant file not read: ") + caught.what());
+    end_case("tt_plant_30.65");
+    return;
+  }
+  crevo::Model model(config, 24);
+  std::uint32_t raw = 0;
+  model.on_cycle = [&](const crevo::Model &m) {
+    if (m.state() == kAcquire && raw == 0) raw = m.top().rootp->crevo_top__DOT__inv_period;
+  };
+  const Start start = cold_start(model, 30.65);
+  model.on_cycle = nullptr;
+  check(start.lock_cycles >= 0, "no lock");
+  if (start.lock_cycles >= 0) {
+    report_start(start, model);
+    const double period_steps = 1.0 / (model.plant().dco().frequency() * config.tdc_step_s);
+    std::printf("  true period %.3f steps, TDC_CAL gave %.3f steps (%+.2f %%)\n", period_steps, 65536.0 / raw,
+                100.0 * (raw / 65536.0 * period_steps - 1.0));
+    long unlocked = 0;
+    watch_lock(model, 17000, unlocked);
+    const double error = model.read(kInvPeriod) / 65536.0 * period_steps - 1.0;
+    std::printf("  refined to %.3f steps (%+.2f %%), %ld cycles unlocked\n", 65536.0 / model.read(kInvPeriod),
+                100.0 * error, unlocked);
+    check(std::fabs(error) < 0.01, "refined period more than 1 % off");
+    check(unlocked == 0, "lock flag dropped after lock");
+  }
+  end_case("tt_plant_30.65");
+}
+
 void case_thermal_drift() {
   begin_case("thermal_drift");
   crevo::Model model(crevo::PlantConfig::typical(), 20);
@@ -603,6 +672,8 @@ int main(int argc, char **argv) {
     // Refine the period at short-repeat, slow and near-integer fractions, the last one unrefined
     for (double fcw : {30.1, 30.25, 30.5, 30.0137, 30.1037, 29.4, 30.6, 29.6667, 30.004, 30.002, 29.999, 29.9995, 30.0002})
       for (bool noisy : {true, false}) run(period_case(fcw, noisy), [=] { case_tdc_period(fcw, noisy); });
+    run("tdc_cal_offset", case_tdc_cal_offset);
+    run("tt_plant", case_tt_plant);
     run("thermal_drift", case_thermal_drift);
     run("free_run", case_free_run);
     run("stored_relock", case_stored_relock);
