@@ -82,7 +82,7 @@ After `enable` is set in closed-loop mode, the sequencer steps through these sta
 | TRACK | 6 | The reference accumulator is aligned, and the PI filter drives the tracking bank, first with gear one for the LOCK gear cycles and then with gear two |
 | ERROR | 7 | The codes are frozen and STATUS gives the cause. Clear `enable` to leave it |
 
-Lock is flagged after the LOCK count of consecutive cycles with the phase error within 1/16 cycle and the tracking word off its rails. It is lost after 4 cycles beyond 1/4 cycle, or at a tracking rail, which also sets the sticky `lock_lost` bit. A FCW write in TRACK is fed forward into the tracking word as ΔFCW times DCO_GAIN in the same cycle in which the reference accumulator takes it. If the tracking word would then leave the bank, the sequencer goes back to BAND and repeats both calibrations. When the tracking code reaches 56 or falls to 7, the acquisition bank steps one code towards it and the tracking word is offset by the measured ACQ_STEP equivalent, which follows slow drift of the DCO with temperature. The TDC period is refined in TRACK while locked, because a constant CKR to CKR2 code can leave it a step or more wrong. With the loop locked the TDC word follows R_R - R_V, which the refiner recovers each cycle as the phase error less the word times INV_PERIOD. The count unwraps the word at each CKV crossing, so the fit needs no wrap handling of its own. Over windows of 4096 cycles the refiner fits the TDC word against that difference by least squares, and the slope is the period in TDC steps. The loop follows a wrong period's error pattern wherever that pattern is slow, which it is within about 1/256 of an integer FCW, and the word then takes the shape that the present estimate predicts. The fit therefore adds the DCO's own phase, summed from the tracking word over DCO_GAIN against the word at the window start, and it removes a linear trend in time, which takes out the error of that starting word. At a fraction that repeats within a few cycles (30.1, 30.25, 30.5) the reference edge visits only that many places, and a fit on a noiseless quantiser can be 2 to 7 % off. The first three windows after each start therefore add a triangle of one TDC step to the reference accumulator, up over half a window and down over the other half. The refinement starts again after every lock, FCW write, re-centring step and hold, and the dither runs again each time. The loop follows it, so the LO phase moves by up to one step (about 12 ps at the DCO) during those 100 µs, and the DCO edge sweeps the quantiser. Later windows run without the dither and are taken only when R_R - R_V has visited all 64 bins of a cycle, which a short-repeat fraction never does. A window is dropped when its detrended spread is below 1/32 cycle², when a sum leaves its range, or when the result lies more than 1/8 away from INV_PERIOD. The refinement runs only while FCW lies at least 1/2048 from an integer, so that the reference edge crosses the DCO period at least twice a window. Closer than that the TDC_CAL figure stays.
+Lock is flagged after the LOCK count of consecutive cycles with the phase error within 1/16 cycle and the tracking word off its rails. It is lost after 4 cycles beyond 1/4 cycle, or at a tracking rail, which also sets the sticky `lock_lost` bit. A FCW write in TRACK is fed forward into the tracking word as ΔFCW times DCO_GAIN in the same cycle in which the reference accumulator takes it. If the tracking word would then leave the bank, the sequencer goes back to BAND and repeats both calibrations. When the tracking code reaches 56 or falls to 7, the acquisition bank steps one code towards it and the tracking word is offset by the measured ACQ_STEP equivalent, which follows slow drift of the DCO with temperature. The TDC period is refined in TRACK, because a constant CKR to CKR2 code can leave it a step or more wrong. With the loop closed the TDC word follows R_R - R_V, which the refiner recovers each cycle as the phase error less the word times INV_PERIOD. The count unwraps the word at each CKV crossing, so the fit needs no wrap handling of its own. Over windows of 4096 cycles the refiner fits the TDC word against that difference by least squares, and the slope is the period in TDC steps. The loop follows a wrong period's error pattern wherever that pattern is slow, which it is within about 1/256 of an integer FCW, and the word then takes the shape that the present estimate predicts. The fit therefore adds the DCO's own phase, summed from the tracking word over DCO_GAIN against the word at the window start, and it removes a linear trend in time, which takes out the error of that starting word. At a fraction that repeats within a few cycles (30.1, 30.25, 30.5) the reference edge visits only that many places, and a fit on a noiseless quantiser can be 2 to 7 % off. The first three windows after each start therefore add a triangle of one TDC step to the reference accumulator, up over half a window and down over the other half. The loop follows it, so the LO phase moves by up to one step (about 12 ps at the DCO) during those 100 µs, and the DCO edge sweeps the quantiser. The refinement starts again after every lock, FCW write, re-centring step and hold, and the dither runs again each time. Later windows run without the dither and are taken only when R_R - R_V has visited all 64 bins of a cycle, which a short-repeat fraction never does. A window is dropped when its detrended spread is below 1/32 cycle², when a sum leaves its range, or when the result lies more than 1/4 away from INV_PERIOD. The refinement also runs before the first lock of each stay in TRACK, because a TDC_CAL figure 11 % off (as on the plant fitted at tt, whose CAL path is 34 ps longer than its FREF path) keeps the fractional error above the lock window at some FCWs. That run opens with one dithered window of 512 cycles, whose result is loaded about 8 µs after TRACK begins, within the 10 µs lock timeout. Its dither delayed the cold start's lock on the typical plant from 9.87 to 11.78 µs. The refinement runs only while FCW lies at least 1/2048 from an integer, so that the reference edge crosses the DCO period at least twice a window. Closer than that the TDC_CAL figure stays.
 
 Hold mode freezes the codes and the filter in TRACK. On leaving hold the reference accumulator is aligned to the measured phase, so the loop resumes with the phase error near zero. Free run sets the codes from BANDS with the bias on and no loop. With `stored` set, the sequencer goes from BIAS straight to TRACK with the codes in BANDS and the period and gain in their registers, as a fast relock.
 
@@ -119,46 +119,48 @@ Addresses are byte addresses of 32-bit registers. A transfer takes a setup cycle
 
 ### Logic bench
 
-The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Verilator around `crevo::Model` on the model's typical plant and runs the cases below, each printed with pass or fail as it runs. It then builds the reset test with Icarus, which holds `rst_n` low for four FREF cycles, releases it and reads every register over the bus. The bench prints `failures = N`, the failed checks, and the reset test prints `reset_unknowns = N`, the unknown bits on the outputs and in the read data. Both must be 0, and a build or run that ends without its count exits non-zero. The figures below come from `signoff sim signoff/crevo.toml logic` on this tree.
+The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Verilator around `crevo::Model` on the model's typical plant and runs the cases below, each printed with pass or fail as it runs. It then builds the reset test with Icarus, which holds `rst_n` low for four FREF cycles, releases it and reads every register over the bus. The bench prints `failures = N`, the failed checks, and the reset test prints `reset_unknowns = N`, the unknown bits on the outputs and in the read data. Both must be 0, and a build or run that ends without its count exits non-zero. The figures below come from a run of the bench on this tree's RTL, before the cases tdc_cal_offset and tt_plant_30.65 were added, and from a run of those two cases alone.
 
 | Case | What must hold | Result |
 |---|---|---|
-| cold_start | Enable at FCW 30.1 and lock within 20 µs through every state, DCO gain within 10 % of the plant's, lock kept for 20 µs | Lock after 9.87 µs, DCO gain 0.8 % off with a band residual of +14.2 MHz |
+| cold_start | Enable at FCW 30.1 and lock within 20 µs through every state, DCO gain within 10 % of the plant's, lock kept for 20 µs | Lock after 11.78 µs, DCO gain 0.8 % off with a band residual of +14.2 MHz |
 | calibration_fails_low, calibration_fails_high | With the band curve scaled by 1.15 or 0.88, ERROR with cause 2 or 3 and the search on code 0 or 31 | Both flagged |
 | acquisition_headroom | With the acquisition step cut to 1 MHz, ERROR with cause 4 for the band residual of about 14 MHz | Flagged on coarse 17 |
 | lock_timeout | With 14 ps of TDC noise, ERROR with cause 7 10 µs after ACQUIRE begins | Flagged after 10.01 µs |
 | fcw_out_of_range | FCW 30.8, 29.2, 30.68 and 29.32 flagged with cause 1 before the bias or the search starts, 30.66 and 29.34 not | As required |
 | fcw_steps | FCW steps of +4, -4, -4 and +4 MHz while locked keep the lock flag | Largest phase error 0.09 cycle |
 | fcw_beyond_tracking | FCW 29.5 to 30.5 and back runs BAND, TDC_CAL and GAIN_CAL again and relocks within 20 µs | Relock after 7.11 and 6.51 µs |
-| hold | Tracking code frozen in hold, phase error within 1/16 cycle after it | 0.033 cycle, after 0.13 cycle of drift in hold |
-| fref_delay | A 0.1-cycle FREF delay lowers the phase error by 0.04 to 0.16 cycle, and by 0.07 to 0.13 on average of four | -0.083 cycle on average, two TDC steps each time with INV_PERIOD still at TDC_CAL's figure, 5.7 % low |
-| integrator_hold | With re-centring off and the DCO 8 MHz slow, the integrator does not move while the word is clamped and pushed, and the lock flag drops | 317 samples at the rail, integrator unmoved |
+| hold | Tracking code frozen in hold, phase error within 1/16 cycle after it | 0.022 cycle, after 0.11 cycle of drift in hold |
+| fref_delay | A 0.1-cycle FREF delay lowers the phase error by 0.04 to 0.16 cycle, and by 0.07 to 0.13 on average of four | -0.117 cycle on average |
+| integrator_hold | With re-centring off and the DCO 8 MHz slow, the integrator does not move while the word is clamped and pushed, and the lock flag drops | 319 samples at the rail, integrator unmoved |
+| tdc_cal_offset | With a CAL path 34 ps longer than the FREF path, lock at FCW 30.65 within 20 µs and the period refined to within 1 % | Lock after 13.58 µs, -11.1 % after TDC_CAL, +0.04 % after 17000 cycles |
+| tt_plant_30.65 | The same on the plant that the model bench fitted at tt (`tests/cases/logic/plant_tt.params`), which never locked without the refinement before lock | Lock after 15.94 µs, -10.7 % after TDC_CAL, +0.18 % after 17000 cycles |
 | tdc_period_FCW_noise, tdc_period_FCW_quiet | A 22.97-step period, which TDC_CAL reads as 24.0 steps, refined in TRACK to within 1 % with the plant's noise on and off, or kept at TDC_CAL's figure within 1/2048 of an integer FCW, with the lock flag kept throughout | See the table below |
-| thermal_drift | A 10 MHz fall of the DCO over 50 µs steps the acquisition bank up at least twice with the lock kept and the tracking code off its rails | Acquisition 11 to 13, tracking 24 to 56 |
+| thermal_drift | A 10 MHz fall of the DCO over 50 µs steps the acquisition bank up at least twice with the lock kept and the tracking code off its rails | Acquisition 11 to 13, tracking 25 to 56 |
 | free_run | Codes and bias from the registers, dithered tracking code averaging 40.5 | As required |
 | stored_relock | Relock from the stored calibration with no search or calibration | Lock after 2.02 µs |
 
-The period cases run 17000 cycles after lock, and 240000 cycles within 1/256 of an integer FCW, where every window after the dithered ones is taken. The errors are those of INV_PERIOD against the plant's step over its period, and the largest phase error over the case stayed below 0.083 cycle.
+The period cases run 17000 cycles after lock, and 240000 cycles within 1/256 of an integer FCW, where every window after the dithered ones is taken. The errors are those of INV_PERIOD against the plant's step over its period, and the largest phase error over a case was 0.116 cycle.
 
 | FCW | Noise on | Noise off | Updates | Limit |
 |---|---|---|---|---|
-| 30.1 | -0.11 % | -0.21 % | 3 | 1 % |
-| 30.25 | -0.21 % | -0.18 % | 3 | 1 % |
-| 30.5 | -0.18 % | -0.19 % | 3 | 1 % |
-| 30.0137 | -0.18 % | -0.32 % | 4 | 1 % |
-| 30.1037 | -0.11 % | -0.11 % | 4 | 1 % |
-| 29.4 | -0.15 % | -0.12 % | 3 | 1 % |
-| 30.6 | -0.23 % | -0.19 % | 3 | 1 % |
-| 29.6667 | +0.27 % | +0.24 % | 3 | 1 % |
-| 30.004 | -0.07 % | -0.18 % | 4 | 1 % |
-| 30.002 | -0.15 % (+0.17 % after 17000 cycles) | -0.08 % (-0.11 %) | 58 | 1 % |
-| 29.999 | +0.27 % (-0.36 %) | -0.08 % (-0.04 %) | 58 | 1 % |
-| 29.9995 | +0.31 % (-0.46 %) | -0.01 % (-0.04 %) | 58 | 1 % |
+| 30.1 | -0.11 % | -0.25 % | 4 | 1 % |
+| 30.25 | -0.11 % | -0.04 % | 4 | 1 % |
+| 30.5 | -0.01 % | +0.03 % | 4 | 1 % |
+| 30.0137 | -0.01 % | -0.11 % | 4 | 1 % |
+| 30.1037 | -0.04 % | -0.08 % | 4 and 5 | 1 % |
+| 29.4 | -0.23 % | -0.15 % | 4 | 1 % |
+| 30.6 | -0.21 % | -0.18 % | 4 | 1 % |
+| 29.6667 | -0.08 % | -0.64 % | 4 | 1 % |
+| 30.004 | -0.17 % | -0.11 % | 4 | 1 % |
+| 30.002 | -0.11 % (+0.28 % after 17000 cycles) | -0.15 % (-0.11 %) | 59 | 1 % |
+| 29.999 | +0.20 % (+0.27 %) | -0.08 % (-0.08 %) | 58 | 1 % |
+| 29.9995 | +0.62 % (-0.08 %) | -0.04 % (-0.01 %) | 58 | 1 % |
 | 30.0002 | -4.32 % | -4.32 % | 0 | TDC_CAL figure kept |
 
 Apart from the refiner's own dither, the plant's TDC noise (0.5 ps, 0.04 step) is the only dither in the noise-on runs, and it is far too small to matter. The TDC_CAL figure stays within 1/2048 of an integer FCW. On the typical plant, where TDC_CAL is 5.4 % off, a run of crevo_core at FCW 30.0002 gave 4.67 ps rms of jitter (10 kHz to 40 MHz) and a spur of -31.0 dBc at 24 kHz with the TDC_CAL figure, against 1.93 ps and -71.5 dBc with the plant's true period.
 
-The plant has no input for a temperature drift, so the thermal_drift and integrator_hold cases move the DCO against the reference by ramping the reference delay at the same relative rate, which the logic cannot tell apart from a moving DCO. The planted fault `tests/faults/band_search_inverted.patch` inverts the band search comparison, and with it the bench gave 45 failed checks in 38 of its 40 cases.
+The plant has no input for a temperature drift, so the thermal_drift and integrator_hold cases move the DCO against the reference by ramping the reference delay at the same relative rate, which the logic cannot tell apart from a moving DCO. The planted fault `tests/faults/band_search_inverted.patch` inverts the band search comparison, and with it the bench gave 45 failed checks in 38 of its 40 cases, on this tree before the refinement before lock and the last two cases were added.
 
 ## Layout of the project
 

@@ -113,6 +113,10 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Signed range checks read as unsigned.** The first build of the corrected fit flagged every window out of range. Its range checks compared an arithmetic shift of a signed sum with `'0` and `'1`, which are unsigned, so the shift was evaluated as a logical one and every negative sum failed. The checks now compare with the integers 0 and -1.
 
+**Slow wander from the travel refinement.** A model run of crevo_top at FCW 30.1 (typical plant, noise off) with the travel refinement showed the output time error wandering as a square wave of about 8 ps with a period of about 1800 cycles, 6.8 ps rms against 0.26 ps with the refinement off. With the least-squares refinement, in scratch runs on the typical plant with a 22.97-step period and noise off, the time error was 3.3 to 5.2 ps rms during the three dithered windows (the triangle is 12 ps peak to peak) and 0.15 ps rms in each window after them at 30.1, 0.19 ps at 30.1037 and 0.65 ps at 29.999, where every window is taken.
+
+**No lock at FCW 30.65 on the plant fitted at tt.** On that plant the CAL path is 34 ps longer than the FREF path, TDC_CAL read a 22.2-step period as 25.0 steps, and the fractional error at FCW 30.65 (about 0.07 cycle) kept the lock detector from counting, so the sequencer raised ERROR with cause 7 at 18.2 µs. The refinement ran only while locked, and its result would also have been dropped, because it lay 12.5 % from INV_PERIOD against a sanity window of 1/8. The refinement now also runs before the first lock of each stay in TRACK, opening with one dithered window of 512 cycles, and a result is taken within 1/4 of INV_PERIOD. The case tt_plant_30.65 locks after 15.94 µs and ends 0.18 % off. The dither of that first window delayed the cold start's lock on the typical plant at FCW 30.1 from 9.87 to 11.78 µs.
+
 ## Loop
 
 **The whole transistor loop is too slow for one run.** With every block in transistors the LC tank and the CKV edges hold ngspice near 150 time points a DCO cycle, and about 1000 PSP devices cost 108 s of CPU a reference cycle. Forty-eight cycles would take about 90 minutes at a corner. The loop bench therefore uses the two-run form of the specification: a settling run with a behavioural DCO, counter and divider fitted at the corner around the transistor reference buffer, retime and TDC, and a short check run with every block in transistors started at the settled codes.
