@@ -3,22 +3,32 @@
 PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build unit logic signoff test loop tdc-sweep crossings plots clean
+.PHONY: all setup build model model-test unit logic logic-bench signoff test loop tdc-sweep crossings plots clean
 
 all: build
 
 setup:
 	bash scripts/setup.sh
 
-build: setup
+build: setup model
 	$(MAKE) -C tests/logic build
 	bash benches/build_cosim.sh build/cosim rtl/crevo_cosim_params.svh
+
+model:
+	$(MAKE) -C model all
+
+model-test:
+	$(MAKE) -C model test
 
 unit: setup
 	$(PYTHON) -m pytest -q tests/unit
 
 logic: build
 	$(MAKE) -C tests/logic run
+
+logic-bench: setup
+	bash benches/logic/logic.sh > build/logic_bench.log; status=$$?; cat build/logic_bench.log; [ $$status -eq 0 ] \
+		&& grep -q "^failures = 0$$" build/logic_bench.log && grep -q "^reset_unknowns = 0$$" build/logic_bench.log
 
 signoff: build
 	bash scripts/signoff.sh $(CONFIGS)

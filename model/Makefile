@@ -1,0 +1,54 @@
+# Crevo C++ model
+
+CXX ?= g++
+VERILATOR ?= verilator
+ROOT := $(abspath ..)
+BUILD ?= $(ROOT)/build/model
+JOBS ?= 2
+
+# Plain optimisation only, never -march=native
+CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Wpedantic -I$(ROOT)/model/include
+
+LIBRARY_SOURCES := $(addprefix $(ROOT)/model/src/,parameters.cpp plant.cpp noise.cpp)
+LIBRARY_OBJECTS := $(patsubst $(ROOT)/model/src/%.cpp,$(BUILD)/obj/%.o,$(LIBRARY_SOURCES))
+LIBRARY := $(BUILD)/libcrevo_model.a
+
+RTL := $(ROOT)/rtl
+CORE_RTL := $(addprefix $(RTL)/,crevo_core.sv phase_detector.sv loop_filter.sv gain_normaliser.sv sigma_delta.sv lock_detector.sv)
+VERILATOR_FLAGS := --cc --exe --build -j $(JOBS) -Wall -Wno-fatal --public-flat-rw -CFLAGS "-std=c++17 -I$(ROOT)/model/include"
+
+.PHONY: all library tools test clean
+
+all: library tools
+
+tools: $(BUILD)/crevo_loop
+
+library: $(LIBRARY)
+
+test: $(BUILD)/noise_test
+	@echo "model: running the noise library's tests"
+	$(BUILD)/noise_test $(ROOT)/tests/cases/noise
+
+$(BUILD)/noise_test: $(ROOT)/model/tests/noise_test.cpp $(LIBRARY)
+	$(CXX) $(CXXFLAGS) $< $(LIBRARY) -o $@
+
+$(BUILD)/obj/%.o: $(ROOT)/model/src/%.cpp $(wildcard $(ROOT)/model/include/crevo/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
+$(LIBRARY): $(LIBRARY_OBJECTS)
+	@echo "model: archiving $@"
+	@rm -f $@
+	ar rcs $@ $^
+
+# crevo_core in TRACK around the plant, for the loop comparison and the loop figures
+$(BUILD)/crevo_loop: $(CORE_RTL) $(LIBRARY_SOURCES) $(ROOT)/model/src/core_loop.cpp $(ROOT)/model/src/loop_figures.cpp \
+		$(ROOT)/model/tools/crevo_loop.cpp $(wildcard $(ROOT)/model/include/crevo/*.hpp)
+	@echo "model: building $@"
+	@mkdir -p $(BUILD)/crevo_loop_obj
+	$(VERILATOR) $(VERILATOR_FLAGS) --top-module crevo_core --Mdir $(BUILD)/crevo_loop_obj -o $@ \
+		$(CORE_RTL) $(LIBRARY_SOURCES) $(ROOT)/model/src/core_loop.cpp $(ROOT)/model/src/loop_figures.cpp \
+		$(ROOT)/model/tools/crevo_loop.cpp > $(BUILD)/crevo_loop.log 2>&1 || (tail -30 $(BUILD)/crevo_loop.log; exit 1)
+
+clean:
+	rm -rf $(BUILD)

@@ -101,6 +101,24 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Test read the next sample.** The behavioural loop test read the combinational tracking word after the clock edge, which already belonged to the next sample, and the gear check failed until the word was read before the edge.
 
+**FCW steps sent back to the band search.** In the first run of the logic bench a +4 MHz FCW step while locked at 30.1 went back to BAND and dropped the lock flag for 950 cycles, and so did two of the three steps after it. The feed-forward went into the tracking word alone, and acquisition leaves that word up to half an acquisition step (about 14 codes) off mid code, so the word at code 42 had only 21 codes (3.1 MHz) above it. The feed-forward now also moves up to three acquisition codes, with the tracking word offset by their measured equivalent, whenever the word would leave codes 8 to 55, and it goes back to BAND only beyond that. The four 4 MHz steps of the case now keep the lock flag, with a largest phase error of 0.09 cycle.
+
+**Frequency after a relock read in one cycle.** The case that moves FCW from 29.5 to 30.5 first compared the DCO frequency in the cycle of the lock flag with the target and read 1.12 MHz off, which was the first gear's kick and the dither of that cycle. The check now averages the DCO over the 240 cycles after the lock flag, which gives 0.05 MHz.
+
+**TDC_CAL's result read before it was written.** The period case first read INV_PERIOD in the first cycle of GAIN_CAL, one cycle before the register takes TDC_CAL's result, and printed the reset value as the calibrated period. It now reads the register in ACQUIRE.
+
+**Period refinement from the jump at each crossing.** The first refinement took one period from every cycle in which the reference crossed a DCO edge, as the jump of the TDC word less the ordinary step. At a crossing the reference edge can only sit within one cycle's travel of the word, so the rounding did not average out. The bench case at FCW 30.1037 with a 22.97-step period ended 1.23 % off, and a numerical check of the same estimator on an ideal quantiser gave -0.7 % at FCW 30.1037, +2.4 % at 30.25 and -3.7 % at 30.0137. The refinement now sums the word's travel from one code change to another between crossings over 512 cycles and divides it by those cycles and by the distance of FCW from the nearest integer, so that each stretch starts and ends on a code boundary. The case ends 0.04 % off at 30.1037. At a fraction that repeats within a few cycles and without noise the reference visits only that many positions, and the same numerical check still gives -2.0 % at 30.1 and -4.2 % at 30.25.
+
+**Period refinement by word travel at short-repeat fractions.** The travel estimator left a noiseless ideal quantiser -2.0 % off at FCW 30.1 and -4.2 % at 30.25, because the reference edge visits only as many places as the fraction's repeat length. A least-squares slope of the TDC word against R_R - R_V replaced it. A numerical check of that fit on the same quantiser still gave up to 2.3 % at 30.1, 4.9 % at 30.25, 6.6 % at 30.5 and 3.3 % at 30.04 (25 values), and the plant's TDC noise of 0.5 ps is far too small to dither it. The first three windows after each start therefore add a one-step triangle to the reference accumulator, which the loop follows, and later windows are taken only when R_R - R_V has visited all 64 bins of a cycle. The bench then gave 0.08 to 0.32 % at the seven FCWs of the review with the plant's noise on and off.
+
+**Slow refinement near an integer FCW.** Within 1/256 of an integer the error pattern of a wrong period repeats below about 470 kHz, and the loop follows most of it, so the TDC word takes the shape that the present estimate predicts and each window takes only part of the error off. With the plain fit, FCW 30.002 went from -4.3 % to -2.1 % after 17000 cycles and to -0.6 % after 240000, and 29.999 went to -3.7 % and -1.48 %, which failed its 1 % limit. A least-squares fit outside the logic, on the samples of a noiseless bench run at 29.999, against R_R - R_V plus the DCO's own phase summed from the tracking word over DCO_GAIN, gave 22.98 steps for a 22.97-step period in the first window, where the plain fit gave 23.97. The refiner now adds that phase, taken against the word at the window start, and removes a linear trend in time, which takes out the error of that starting word. Both cases at 29.999 then ended within 0.3 %, and the refinement runs down to 1/2048 of an integer.
+
+**Signed range checks read as unsigned.** The first build of the corrected fit flagged every window out of range. Its range checks compared an arithmetic shift of a signed sum with `'0` and `'1`, which are unsigned, so the shift was evaluated as a logical one and every negative sum failed. The checks now compare with the integers 0 and -1.
+
+**Slow wander from the travel refinement.** A model run of crevo_top at FCW 30.1 (typical plant, noise off) with the travel refinement showed the output time error wandering as a square wave of about 8 ps with a period of about 1800 cycles, 6.8 ps rms against 0.26 ps with the refinement off. With the least-squares refinement, in scratch runs on the typical plant with a 22.97-step period and noise off, the time error was 3.3 to 5.2 ps rms during the three dithered windows (the triangle is 12 ps peak to peak) and 0.15 ps rms in each window after them at 30.1, 0.19 ps at 30.1037 and 0.65 ps at 29.999, where every window is taken.
+
+**No lock at FCW 30.65 on the plant fitted at tt.** On that plant the CAL path is 34 ps longer than the FREF path, TDC_CAL read a 22.2-step period as 25.0 steps, and the fractional error at FCW 30.65 (about 0.07 cycle) kept the lock detector from counting, so the sequencer raised ERROR with cause 7 at 18.2 µs. The refinement ran only while locked, and its result would also have been dropped, because it lay 12.5 % from INV_PERIOD against a sanity window of 1/8. The refinement now also runs before the first lock of each stay in TRACK, opening with one dithered window of 512 cycles, and a result is taken within 1/4 of INV_PERIOD. The case tt_plant_30.65 locks after 15.94 µs and ends 0.18 % off. The dither of that first window delayed the cold start's lock on the typical plant at FCW 30.1 from 9.87 to 11.78 µs.
+
 ## Loop
 
 **The whole transistor loop is too slow for one run.** With every block in transistors the LC tank and the CKV edges hold ngspice near 150 time points a DCO cycle, and about 1000 PSP devices cost 108 s of CPU a reference cycle. Forty-eight cycles would take about 90 minutes at a corner. The loop bench therefore uses the two-run form of the specification: a settling run with a behavioural DCO, counter and divider fitted at the corner around the transistor reference buffer, retime and TDC, and a short check run with every block in transistors started at the settled codes.
