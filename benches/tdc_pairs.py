@@ -1,6 +1,5 @@
-"""TDC pairs bench"""
+"""TDC step for the loop bench"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "loop"))
 import loopwave as lw  # noqa: E402
 
 STAGES = 66
-DECK = Path(__file__).with_name("tdc.sp")
+DECK = Path(__file__).with_name("tdc_pairs.sp")
 WAVES = "tdc_codes.txt"
 
 # One warm-up pair, a ramp of FREF to CKR intervals at the sources over one to two DCO
@@ -152,19 +151,9 @@ def analyse(folder, vdd):
 
 
 def main():
-    if sys.argv[1:] == ["--write"]:
-        write_deck()
-        return
-    try:
-        folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        sys.exit("tdc_pairs: run as the tdc bench's post script, with SIGNOFF_DIR and SIGNOFF_VDD set")
-    try:
-        figures = analyse(folder, vdd)
-    except (TdcError, lw.WaveError) as error:
-        sys.exit(f"tdc_pairs: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    if sys.argv[1:] != ["--write"]:
+        sys.exit("tdc_pairs: run with --write to write the deck that the loop bench runs")
+    write_deck()
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Unit tests of the TDC pairs bench's reading"""
+"""Unit tests of the loop bench's TDC step"""
 
 import sys
 from pathlib import Path
@@ -72,5 +72,5 @@ def test_read_codes_counts_ones_and_refuses_a_garbled_file(tmp_path):
 
 
 def test_committed_deck_is_the_generators_output(tmp_path):
-    tdc_pairs.write_deck(tmp_path / "tdc.sp")
-    assert (tmp_path / "tdc.sp").read_text() == tdc_pairs.DECK.read_text()
+    tdc_pairs.write_deck(tmp_path / "tdc_pairs.sp")
+    assert (tmp_path / "tdc_pairs.sp").read_text() == tdc_pairs.DECK.read_text()
