@@ -85,14 +85,16 @@ def corner_of(vdd):
 
 
 def schedule(corner):
-    """Source times of the CAL = 1 pair and the ramp pairs."""
+    """Source times of the CAL = 1 pair and of the ramp pairs, which a lead pair at the first
+    interval precedes. The lead pair follows the CAL = 1 pair, not a ramp pair, so it is not read."""
     count = int(np.floor((corner.high() - corner.low()) / corner.increment + 1e-6)) + 1
     intervals = corner.low() + corner.increment * np.arange(count)
     cal_stop = CAL_FREF + CAL_LAUNCH + CAL_INTERVAL
     cal_end = cal_stop + corner.hold + CKR_LAG
-    fref = cal_end + corner.gap + np.concatenate([[0], np.cumsum(intervals[:-1] + corner.gap)])
+    paired = np.concatenate([intervals[:1], intervals])
+    fref = cal_end + corner.gap + np.concatenate([[0], np.cumsum(paired[:-1] + corner.gap)])
     fref = np.round(fref * 1e13) / 1e13
-    ckr = fref + intervals
+    ckr = fref + paired
     end = ckr[-1] + corner.line + READ_DELAY + 0.2e-9
     return {"intervals": intervals, "fref": fref, "ckr": ckr, "cal_stop": cal_stop, "cal_end": cal_end, "end": end}
 
@@ -126,7 +128,9 @@ def deck_text(corners=CORNERS):
     loads = "\n".join(f"xw{node} {node} 0 cparasitic c=3f" for node in NODES)
     return f"""* TDC quarter-step ramp
 * Written by benches/tdc_ramp.py; edit the script and run it with --write.
-.options method=trap klu
+* The looser vntol and abstol cut the Newton iterations by a tenth and left every code of a 40-pair
+* ramp at tt unchanged. A 20 ps maximum time step moved 7 of those 40 codes, so it stays at 10 ps.
+.options method=trap klu vntol=1e-3 abstol=1e-9
 
 vdd vdd 0 {{vdd}}
 
@@ -224,8 +228,8 @@ def pin_delays(time, waves, vdd, times):
     fref, ckr, start = (found[found > times["cal_end"]] for found in edges)
     if not len(fref) == len(ckr) == len(start) == len(times["fref"]):
         raise TdcError(f"{len(fref)} FREF, {len(ckr)} CKR and {len(start)} start edges for "
-                       f"{len(times['fref'])} ramp pairs; the replica must launch one start edge a pair")
-    return np.median(ckr - fref - times["intervals"]), np.median(start - fref)
+                       f"{len(times['fref'])} pairs after CAL = 1; the replica must launch one start edge a pair")
+    return np.median(ckr[1:] - fref[1:] - times["intervals"]), np.median(start[1:] - fref[1:])
 
 
 def widths(intervals, codes, stages=STAGES):
@@ -273,7 +277,7 @@ def read_codes(folder, vdd):
     windows = np.diff(np.concatenate([stops, [stops[-1] + 2 * READ_DELAY]]))
     codes = codes_at(time, waves, vdd, stops, windows, head, stage_delay)
     skew, replica = pin_delays(time, waves, vdd, times)
-    return codes[1:], codes[0], skew, replica
+    return codes[2:], codes[0], skew, replica
 
 
 def measure(folder, vdd):

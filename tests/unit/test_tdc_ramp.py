@@ -42,7 +42,8 @@ def write_ramp(folder, codes_of, corner="tt", late=0.0, start_edges=None, cut=No
     end = times["end"] if cut is None else cut
     time = np.arange(0, end + 20e-12, 20e-12)
     stops = np.concatenate([[times["cal_stop"]], times["ckr"]])
-    codes = [codes_of(tdc_ramp.CAL_INTERVAL)] + [codes_of(interval) for interval in times["intervals"]]
+    intervals = np.concatenate([[tdc_ramp.CAL_INTERVAL], times["intervals"][:1], times["intervals"]])
+    codes = [codes_of(interval) for interval in intervals]
     frefs = np.concatenate([[tdc_ramp.CAL_FREF], times["fref"]])
     ckrs = np.concatenate([[tdc_ramp.CAL_FREF + tdc_ramp.CAL_LAUNCH], times["ckr"]]) + corner.skew
     starts = frefs + corner.replica + late
@@ -135,7 +136,7 @@ def test_schedule_keeps_quarter_steps_and_covers_the_interval():
 def test_reading_a_known_ramp(tmp_path):
     codes = write_ramp(tmp_path, uniform(12.5e-12))
     ramp, cal_code, skew, replica = tdc_ramp.read_codes(tmp_path, VDD)
-    assert ramp == codes[1:]
+    assert ramp == codes[2:]
     assert cal_code == codes[0] == 6
     assert skew == pytest.approx(tdc_ramp.CORNERS["tt"].skew, abs=3e-12)
     assert replica == pytest.approx(tdc_ramp.CORNERS["tt"].replica, abs=3e-12)
