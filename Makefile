@@ -3,7 +3,7 @@
 PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build unit logic signoff test loop tdc-sweep plots clean
+.PHONY: all setup build unit logic signoff test loop plots clean
 
 all: build
 
@@ -28,10 +28,6 @@ test: setup
 
 loop: build
 	signoff sim signoff/crevo.toml loop --corner tt
-
-tdc-sweep: setup
-	python3 benches/tdc_sweep.py
-	signoff sim benches/sweeps.toml tdc_sweep --corner tt,ss,ff --out build/sweeps/tdc_sweep -j 3
 
 plots: setup
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/crevo doc/plots/lock_transient.png

@@ -11,185 +11,193 @@ vdd vdd 0 {vdd}
 vfref fref_src 0 pwl(
 + 0 0
 + 400.0p 0 425.0p {vdd} 1538.0p {vdd} 1563.0p 0
-+ 2228.0p 0 2253.0p {vdd} 3077.1p {vdd} 3102.1p 0
-+ 3267.1p 0 3292.1p {vdd} 4116.2p {vdd} 4141.2p 0
-+ 4306.3p 0 4331.3p {vdd} 5159.9p {vdd} 5184.9p 0
-+ 5349.9p 0 5374.9p {vdd} 6208.0p {vdd} 6233.0p 0
-+ 6398.1p 0 6423.1p {vdd} 7260.7p {vdd} 7285.7p 0
-+ 7450.7p 0 7475.7p {vdd} 8317.8p {vdd} 8342.8p 0
-+ 8507.8p 0 8532.8p {vdd} 9379.4p {vdd} 9404.4p 0
-+ 9569.5p 0 9594.5p {vdd} 10445.6p {vdd} 10470.6p 0
-+ 10635.6p 0 10660.6p {vdd} 11516.2p {vdd} 11541.2p 0
-+ 11706.3p 0 11731.3p {vdd} 12591.4p {vdd} 12616.4p 0
-+ 12781.4p 0 12806.4p {vdd} 13671.0p {vdd} 13696.0p 0
-+ 13861.0p 0 13886.0p {vdd} 14755.1p {vdd} 14780.1p 0
-+ 14945.2p 0 14970.2p {vdd} 15843.8p {vdd} 15868.8p 0
-+ 16033.8p 0 16058.8p {vdd} 16936.9p {vdd} 16961.9p 0
-+ 17126.9p 0 17151.9p {vdd} 18034.5p {vdd} 18059.5p 0
-+ 18224.6p 0 18249.6p {vdd} 19136.7p {vdd} 19161.7p 0
-+ 19326.7p 0 19351.7p {vdd} 20243.3p {vdd} 20268.3p 0
-+ 20433.4p 0 20458.4p {vdd} 21354.5p {vdd} 21379.5p 0
-+ 21544.5p 0 21569.5p {vdd} 22470.1p {vdd} 22495.1p 0
-+ 22660.1p 0 22685.1p {vdd} 23590.2p {vdd} 23615.2p 0
-+ 23780.3p 0 23805.3p {vdd} 24714.9p {vdd} 24739.9p 0
-+ 24904.9p 0 24929.9p {vdd} 25844.0p {vdd} 25869.0p 0
-+ 26034.1p 0 26059.1p {vdd} 26977.7p {vdd} 27002.7p 0
-+ 27167.7p 0 27192.7p {vdd} 28115.8p {vdd} 28140.8p 0
-+ 28305.8p 0 28330.8p {vdd} 29258.4p {vdd} 29283.4p 0
-+ 29448.5p 0 29473.5p {vdd} 30405.6p {vdd} 30430.6p 0
-+ 30595.6p 0 30620.6p {vdd} 31557.2p {vdd} 31582.2p 0
-+ 31747.3p 0 31772.3p {vdd} 32713.4p {vdd} 32738.4p 0
-+ 32903.4p 0 32928.4p {vdd} 33874.0p {vdd} 33899.0p 0
-+ 34064.0p 0 34089.0p {vdd} 35039.1p {vdd} 35064.1p 0
-+ 35229.2p 0 35254.2p {vdd} 36208.8p {vdd} 36233.8p 0
-+ 36398.8p 0 36423.8p {vdd} 37382.9p {vdd} 37407.9p 0
-+ 37573.0p 0 37598.0p {vdd} 38561.6p {vdd} 38586.6p 0
-+ 38751.6p 0 38776.6p {vdd} 39744.7p {vdd} 39769.7p 0
-+ 39934.7p 0 39959.7p {vdd} 40932.3p {vdd} 40957.3p 0
-+ 41122.4p 0 41147.4p {vdd} 42124.5p {vdd} 42149.5p 0
-+ 42314.5p 0 42339.5p {vdd} 43321.1p {vdd} 43346.1p 0
-+ 43511.1p 0 43536.1p {vdd} 44522.2p {vdd} 44547.2p 0
-+ 44712.3p 0 44737.3p {vdd} 45727.9p {vdd} 45752.9p 0
-+ 45917.9p 0 45942.9p {vdd} 46938.0p {vdd} 46963.0p 0
-+ 47128.1p 0 47153.1p {vdd} 48152.7p {vdd} 48177.7p 0
-+ 48342.7p 0 48367.7p {vdd} 49371.8p {vdd} 49396.8p 0
-+ 49561.8p 0 49586.8p {vdd} 50595.4p {vdd} 50620.4p 0
-+ 50785.5p 0 50810.5p {vdd} 51823.6p {vdd} 51848.6p 0
-+ 52013.6p 0 52038.6p {vdd} 53056.2p {vdd} 53081.2p 0
-+ 53246.3p 0 53271.3p {vdd} 54293.4p {vdd} 54318.4p 0
-+ 54483.4p 0 54508.4p {vdd} 55535.0p {vdd} 55560.0p 0
-+ 55725.0p 0 55750.0p {vdd} 56781.1p {vdd} 56806.1p 0
-+ 56971.2p 0 56996.2p {vdd} 58031.8p {vdd} 58056.8p 0
-+ 58221.8p 0 58246.8p {vdd} 59286.9p {vdd} 59311.9p 0
-+ 59477.0p 0 59502.0p {vdd} 60546.6p {vdd} 60571.6p 0
-+ 60736.6p 0 60761.6p {vdd} 61810.7p {vdd} 61835.7p 0
-+ 62000.7p 0 62025.7p {vdd} 63079.3p {vdd} 63104.3p 0
-+ 63269.4p 0 63294.4p {vdd} 64352.5p {vdd} 64377.5p 0
-+ 64542.5p 0 64567.5p {vdd} 65630.1p {vdd} 65655.1p 0
-+ 65820.2p 0 65845.2p {vdd} 66912.3p {vdd} 66937.3p 0
-+ 67102.3p 0 67127.3p {vdd} 68198.9p {vdd} 68223.9p 0
-+ 68388.9p 0 68413.9p {vdd} 69490.0p {vdd} 69515.0p 0
-+ 69680.1p 0 69705.1p {vdd} 70785.7p {vdd} 70810.7p 0
-+ 70975.7p 0 71000.7p {vdd} 72085.8p {vdd} 72110.8p 0
-+ 72275.8p 0 72300.8p {vdd} 73390.4p {vdd} 73415.4p 0
-+ 73580.5p 0 73605.5p {vdd} 74699.6p {vdd} 74724.6p 0
-+ 74889.6p 0 74914.6p {vdd} 76013.2p {vdd} 76038.2p 0
-+ 76203.3p 0 76228.3p {vdd} 77331.4p {vdd} 77356.4p 0
-+ 77521.4p 0 77546.4p {vdd} 78654.0p {vdd} 78679.0p 0
-+ 78844.0p 0 78869.0p {vdd} 79981.1p {vdd} 80006.1p 0
-+ 80171.2p 0 80196.2p {vdd} 81312.8p {vdd} 81337.8p 0
-+ 81502.8p 0 81527.8p {vdd} 82648.9p {vdd} 82673.9p 0
-+ 82839.0p 0 82864.0p {vdd} 83989.6p {vdd} 84014.6p 0
-+ 84179.6p 0 84204.6p {vdd} 85334.7p {vdd} 85359.7p 0
-+ 85524.7p 0 85549.7p {vdd} 86684.3p {vdd} 86709.3p 0
-+ 86874.4p 0 86899.4p {vdd} 88038.5p {vdd} 88063.5p 0
-+ 88228.5p 0 88253.5p {vdd} 89397.1p {vdd} 89422.1p 0
-+ 89587.2p 0 89612.2p {vdd} 90760.3p {vdd} 90785.3p 0
-+ 90950.3p 0 90975.3p {vdd} 92127.9p {vdd} 92152.9p 0
-+ 92317.9p 0 92342.9p {vdd} 93500.0p {vdd} 93525.0p 0
-+ 93690.1p 0 93715.1p {vdd} 94876.7p {vdd} 94901.7p 0
-+ 95066.7p 0 95091.7p {vdd} 96257.8p {vdd} 96282.8p 0
-+ 96447.9p 0 96472.9p {vdd} 97643.5p {vdd} 97668.5p 0
-+ 97833.5p 0 97858.5p {vdd} 99033.6p {vdd} 99058.6p 0
-+ 99223.6p 0 99248.6p {vdd} 100428.2p {vdd} 100453.2p 0
-+ 100618.3p 0 100643.3p {vdd} 101827.4p {vdd} 101852.4p 0
-+ 102017.4p 0 102042.4p {vdd} 103231.0p {vdd} 103256.0p 0
-+ 103421.0p 0 103446.0p {vdd} 104639.1p {vdd} 104664.1p 0
-+ 104829.2p 0 104854.2p {vdd} 106051.8p {vdd} 106076.8p 0
-+ 106241.8p 0 106266.8p {vdd} 107468.9p {vdd} 107493.9p 0
-+ 107659.0p 0 107684.0p {vdd} 108890.6p {vdd} 108915.6p 0
-+ 109080.6p 0 109105.6p {vdd} 110316.7p {vdd} 110341.7p 0)
++ 2228.0p 0 2253.0p {vdd} 3078.1p {vdd} 3103.1p 0
++ 3268.1p 0 3293.1p {vdd} 4118.2p {vdd} 4143.2p 0
++ 4308.3p 0 4333.3p {vdd} 5162.7p {vdd} 5187.7p 0
++ 5352.7p 0 5377.7p {vdd} 6211.4p {vdd} 6236.4p 0
++ 6401.5p 0 6426.5p {vdd} 7264.5p {vdd} 7289.5p 0
++ 7454.5p 0 7479.5p {vdd} 8321.8p {vdd} 8346.8p 0
++ 8511.8p 0 8536.8p {vdd} 9383.4p {vdd} 9408.4p 0
++ 9573.5p 0 9598.5p {vdd} 10449.4p {vdd} 10474.4p 0
++ 10639.4p 0 10664.4p {vdd} 11519.6p {vdd} 11544.6p 0
++ 11709.7p 0 11734.7p {vdd} 12594.2p {vdd} 12619.2p 0
++ 12784.2p 0 12809.2p {vdd} 13673.0p {vdd} 13698.0p 0
++ 13863.0p 0 13888.0p {vdd} 14756.1p {vdd} 14781.1p 0
++ 14946.2p 0 14971.2p {vdd} 15843.6p {vdd} 15868.6p 0
++ 16033.6p 0 16058.6p {vdd} 16935.3p {vdd} 16960.3p 0
++ 17125.3p 0 17150.3p {vdd} 18031.3p {vdd} 18056.3p 0
++ 18221.4p 0 18246.4p {vdd} 19131.7p {vdd} 19156.7p 0
++ 19321.7p 0 19346.7p {vdd} 20236.3p {vdd} 20261.3p 0
++ 20426.4p 0 20451.4p {vdd} 21345.3p {vdd} 21370.3p 0
++ 21535.3p 0 21560.3p {vdd} 22458.5p {vdd} 22483.5p 0
++ 22648.5p 0 22673.5p {vdd} 23576.0p {vdd} 23601.0p 0
++ 23766.1p 0 23791.1p {vdd} 24697.9p {vdd} 24722.9p 0
++ 24887.9p 0 24912.9p {vdd} 25824.0p {vdd} 25849.0p 0
++ 26014.1p 0 26039.1p {vdd} 26954.5p {vdd} 26979.5p 0
++ 27144.5p 0 27169.5p {vdd} 28089.2p {vdd} 28114.2p 0
++ 28279.2p 0 28304.2p {vdd} 29228.2p {vdd} 29253.2p 0
++ 29418.3p 0 29443.3p {vdd} 30371.6p {vdd} 30396.6p 0
++ 30561.6p 0 30586.6p {vdd} 31519.2p {vdd} 31544.2p 0
++ 31709.3p 0 31734.3p {vdd} 32671.2p {vdd} 32696.2p 0
++ 32861.2p 0 32886.2p {vdd} 33827.4p {vdd} 33852.4p 0
++ 34017.4p 0 34042.4p {vdd} 34987.9p {vdd} 35012.9p 0
++ 35178.0p 0 35203.0p {vdd} 36152.8p {vdd} 36177.8p 0
++ 36342.8p 0 36367.8p {vdd} 37321.9p {vdd} 37346.9p 0
++ 37512.0p 0 37537.0p {vdd} 38495.4p {vdd} 38520.4p 0
++ 38685.4p 0 38710.4p {vdd} 39673.1p {vdd} 39698.1p 0
++ 39863.1p 0 39888.1p {vdd} 40855.1p {vdd} 40880.1p 0
++ 41045.2p 0 41070.2p {vdd} 42041.5p {vdd} 42066.5p 0
++ 42231.5p 0 42256.5p {vdd} 43232.1p {vdd} 43257.1p 0
++ 43422.1p 0 43447.1p {vdd} 44427.0p {vdd} 44452.0p 0
++ 44617.1p 0 44642.1p {vdd} 45626.3p {vdd} 45651.3p 0
++ 45816.3p 0 45841.3p {vdd} 46829.8p {vdd} 46854.8p 0
++ 47019.9p 0 47044.9p {vdd} 48037.7p {vdd} 48062.7p 0
++ 48227.7p 0 48252.7p {vdd} 49249.8p {vdd} 49274.8p 0
++ 49439.8p 0 49464.8p {vdd} 50466.2p {vdd} 50491.2p 0
++ 50656.3p 0 50681.3p {vdd} 51687.0p {vdd} 51712.0p 0
++ 51877.0p 0 51902.0p {vdd} 52912.0p {vdd} 52937.0p 0
++ 53102.1p 0 53127.1p {vdd} 54141.4p {vdd} 54166.4p 0
++ 54331.4p 0 54356.4p {vdd} 55375.0p {vdd} 55400.0p 0
++ 55565.0p 0 55590.0p {vdd} 56612.9p {vdd} 56637.9p 0
++ 56803.0p 0 56828.0p {vdd} 57855.2p {vdd} 57880.2p 0
++ 58045.2p 0 58070.2p {vdd} 59101.7p {vdd} 59126.7p 0
++ 59291.8p 0 59316.8p {vdd} 60352.6p {vdd} 60377.6p 0
++ 60542.6p 0 60567.6p {vdd} 61607.7p {vdd} 61632.7p 0
++ 61797.7p 0 61822.7p {vdd} 62867.1p {vdd} 62892.1p 0
++ 63057.2p 0 63082.2p {vdd} 64130.9p {vdd} 64155.9p 0
++ 64320.9p 0 64345.9p {vdd} 65398.9p {vdd} 65423.9p 0
++ 65589.0p 0 65614.0p {vdd} 66671.3p {vdd} 66696.3p 0
++ 66861.3p 0 66886.3p {vdd} 67947.9p {vdd} 67972.9p 0
++ 68137.9p 0 68162.9p {vdd} 69228.8p {vdd} 69253.8p 0
++ 69418.9p 0 69443.9p {vdd} 70514.1p {vdd} 70539.1p 0
++ 70704.1p 0 70729.1p {vdd} 71803.6p {vdd} 71828.6p 0
++ 71993.6p 0 72018.6p {vdd} 73097.4p {vdd} 73122.4p 0
++ 73287.5p 0 73312.5p {vdd} 74395.6p {vdd} 74420.6p 0
++ 74585.6p 0 74610.6p {vdd} 75698.0p {vdd} 75723.0p 0
++ 75888.1p 0 75913.1p {vdd} 77004.8p {vdd} 77029.8p 0
++ 77194.8p 0 77219.8p {vdd} 78315.8p {vdd} 78340.8p 0
++ 78505.8p 0 78530.8p {vdd} 79631.1p {vdd} 79656.1p 0
++ 79821.2p 0 79846.2p {vdd} 80950.8p {vdd} 80975.8p 0
++ 81140.8p 0 81165.8p {vdd} 82274.7p {vdd} 82299.7p 0
++ 82464.8p 0 82489.8p {vdd} 83603.0p {vdd} 83628.0p 0
++ 83793.0p 0 83818.0p {vdd} 84935.5p {vdd} 84960.5p 0
++ 85125.5p 0 85150.5p {vdd} 86272.3p {vdd} 86297.3p 0
++ 86462.4p 0 86487.4p {vdd} 87613.5p {vdd} 87638.5p 0
++ 87803.5p 0 87828.5p {vdd} 88958.9p {vdd} 88983.9p 0
++ 89149.0p 0 89174.0p {vdd} 90308.7p {vdd} 90333.7p 0
++ 90498.7p 0 90523.7p {vdd} 91662.7p {vdd} 91687.7p 0
++ 91852.7p 0 91877.7p {vdd} 93021.0p {vdd} 93046.0p 0
++ 93211.1p 0 93236.1p {vdd} 94383.7p {vdd} 94408.7p 0
++ 94573.7p 0 94598.7p {vdd} 95750.6p {vdd} 95775.6p 0
++ 95940.7p 0 95965.7p {vdd} 97121.9p {vdd} 97146.9p 0
++ 97311.9p 0 97336.9p {vdd} 98497.4p {vdd} 98522.4p 0
++ 98687.4p 0 98712.4p {vdd} 99877.2p {vdd} 99902.2p 0
++ 100067.3p 0 100092.3p {vdd} 101261.4p {vdd} 101286.4p 0
++ 101451.4p 0 101476.4p {vdd} 102649.8p {vdd} 102674.8p 0
++ 102839.8p 0 102864.8p {vdd} 104042.5p {vdd} 104067.5p 0
++ 104232.6p 0 104257.6p {vdd} 105439.6p {vdd} 105464.6p 0
++ 105629.6p 0 105654.6p {vdd} 106840.9p {vdd} 106865.9p 0
++ 107031.0p 0 107056.0p {vdd} 108246.6p {vdd} 108271.6p 0
++ 108436.6p 0 108461.6p {vdd} 109656.5p {vdd} 109681.5p 0
++ 109846.5p 0 109871.5p {vdd} 111070.7p {vdd} 111095.7p 0
++ 111260.8p 0 111285.8p {vdd} 112489.3p {vdd} 112514.3p 0
++ 112679.3p 0 112704.3p {vdd} 113912.1p {vdd} 113937.1p 0
++ 114102.2p 0 114127.2p {vdd} 115339.3p {vdd} 115364.3p 0)
 vckr ckr_src 0 pwl(
 + 0 0
 + 800.0p 0 825.0p {vdd} 1578.0p {vdd} 1603.0p 0
-+ 2617.1p 0 2642.1p {vdd} 3117.1p {vdd} 3142.1p 0
-+ 3656.2p 0 3681.2p {vdd} 4156.2p {vdd} 4181.2p 0
-+ 4699.9p 0 4724.9p {vdd} 5199.9p {vdd} 5224.9p 0
-+ 5748.0p 0 5773.0p {vdd} 6248.0p {vdd} 6273.0p 0
-+ 6800.7p 0 6825.7p {vdd} 7300.7p {vdd} 7325.7p 0
-+ 7857.8p 0 7882.8p {vdd} 8357.8p {vdd} 8382.8p 0
-+ 8919.4p 0 8944.4p {vdd} 9419.4p {vdd} 9444.4p 0
-+ 9985.6p 0 10010.6p {vdd} 10485.6p {vdd} 10510.6p 0
-+ 11056.2p 0 11081.2p {vdd} 11556.2p {vdd} 11581.2p 0
-+ 12131.4p 0 12156.4p {vdd} 12631.4p {vdd} 12656.4p 0
-+ 13211.0p 0 13236.0p {vdd} 13711.0p {vdd} 13736.0p 0
-+ 14295.1p 0 14320.1p {vdd} 14795.1p {vdd} 14820.1p 0
-+ 15383.8p 0 15408.8p {vdd} 15883.8p {vdd} 15908.8p 0
-+ 16476.9p 0 16501.9p {vdd} 16976.9p {vdd} 17001.9p 0
-+ 17574.5p 0 17599.5p {vdd} 18074.5p {vdd} 18099.5p 0
-+ 18676.7p 0 18701.7p {vdd} 19176.7p {vdd} 19201.7p 0
-+ 19783.3p 0 19808.3p {vdd} 20283.3p {vdd} 20308.3p 0
-+ 20894.5p 0 20919.5p {vdd} 21394.5p {vdd} 21419.5p 0
-+ 22010.1p 0 22035.1p {vdd} 22510.1p {vdd} 22535.1p 0
-+ 23130.2p 0 23155.2p {vdd} 23630.2p {vdd} 23655.2p 0
-+ 24254.9p 0 24279.9p {vdd} 24754.9p {vdd} 24779.9p 0
-+ 25384.0p 0 25409.0p {vdd} 25884.0p {vdd} 25909.0p 0
-+ 26517.7p 0 26542.7p {vdd} 27017.7p {vdd} 27042.7p 0
-+ 27655.8p 0 27680.8p {vdd} 28155.8p {vdd} 28180.8p 0
-+ 28798.4p 0 28823.4p {vdd} 29298.4p {vdd} 29323.4p 0
-+ 29945.6p 0 29970.6p {vdd} 30445.6p {vdd} 30470.6p 0
-+ 31097.2p 0 31122.2p {vdd} 31597.2p {vdd} 31622.2p 0
-+ 32253.4p 0 32278.4p {vdd} 32753.4p {vdd} 32778.4p 0
-+ 33414.0p 0 33439.0p {vdd} 33914.0p {vdd} 33939.0p 0
-+ 34579.1p 0 34604.1p {vdd} 35079.1p {vdd} 35104.1p 0
-+ 35748.8p 0 35773.8p {vdd} 36248.8p {vdd} 36273.8p 0
-+ 36922.9p 0 36947.9p {vdd} 37422.9p {vdd} 37447.9p 0
-+ 38101.6p 0 38126.6p {vdd} 38601.6p {vdd} 38626.6p 0
-+ 39284.7p 0 39309.7p {vdd} 39784.7p {vdd} 39809.7p 0
-+ 40472.3p 0 40497.3p {vdd} 40972.3p {vdd} 40997.3p 0
-+ 41664.5p 0 41689.5p {vdd} 42164.5p {vdd} 42189.5p 0
-+ 42861.1p 0 42886.1p {vdd} 43361.1p {vdd} 43386.1p 0
-+ 44062.2p 0 44087.2p {vdd} 44562.2p {vdd} 44587.2p 0
-+ 45267.9p 0 45292.9p {vdd} 45767.9p {vdd} 45792.9p 0
-+ 46478.0p 0 46503.0p {vdd} 46978.0p {vdd} 47003.0p 0
-+ 47692.7p 0 47717.7p {vdd} 48192.7p {vdd} 48217.7p 0
-+ 48911.8p 0 48936.8p {vdd} 49411.8p {vdd} 49436.8p 0
-+ 50135.4p 0 50160.4p {vdd} 50635.4p {vdd} 50660.4p 0
-+ 51363.6p 0 51388.6p {vdd} 51863.6p {vdd} 51888.6p 0
-+ 52596.2p 0 52621.2p {vdd} 53096.2p {vdd} 53121.2p 0
-+ 53833.4p 0 53858.4p {vdd} 54333.4p {vdd} 54358.4p 0
-+ 55075.0p 0 55100.0p {vdd} 55575.0p {vdd} 55600.0p 0
-+ 56321.1p 0 56346.1p {vdd} 56821.1p {vdd} 56846.1p 0
-+ 57571.8p 0 57596.8p {vdd} 58071.8p {vdd} 58096.8p 0
-+ 58826.9p 0 58851.9p {vdd} 59326.9p {vdd} 59351.9p 0
-+ 60086.6p 0 60111.6p {vdd} 60586.6p {vdd} 60611.6p 0
-+ 61350.7p 0 61375.7p {vdd} 61850.7p {vdd} 61875.7p 0
-+ 62619.3p 0 62644.3p {vdd} 63119.3p {vdd} 63144.3p 0
-+ 63892.5p 0 63917.5p {vdd} 64392.5p {vdd} 64417.5p 0
-+ 65170.1p 0 65195.1p {vdd} 65670.1p {vdd} 65695.1p 0
-+ 66452.3p 0 66477.3p {vdd} 66952.3p {vdd} 66977.3p 0
-+ 67738.9p 0 67763.9p {vdd} 68238.9p {vdd} 68263.9p 0
-+ 69030.0p 0 69055.0p {vdd} 69530.0p {vdd} 69555.0p 0
-+ 70325.7p 0 70350.7p {vdd} 70825.7p {vdd} 70850.7p 0
-+ 71625.8p 0 71650.8p {vdd} 72125.8p {vdd} 72150.8p 0
-+ 72930.4p 0 72955.4p {vdd} 73430.4p {vdd} 73455.4p 0
-+ 74239.6p 0 74264.6p {vdd} 74739.6p {vdd} 74764.6p 0
-+ 75553.2p 0 75578.2p {vdd} 76053.2p {vdd} 76078.2p 0
-+ 76871.4p 0 76896.4p {vdd} 77371.4p {vdd} 77396.4p 0
-+ 78194.0p 0 78219.0p {vdd} 78694.0p {vdd} 78719.0p 0
-+ 79521.1p 0 79546.1p {vdd} 80021.1p {vdd} 80046.1p 0
-+ 80852.8p 0 80877.8p {vdd} 81352.8p {vdd} 81377.8p 0
-+ 82188.9p 0 82213.9p {vdd} 82688.9p {vdd} 82713.9p 0
-+ 83529.6p 0 83554.6p {vdd} 84029.6p {vdd} 84054.6p 0
-+ 84874.7p 0 84899.7p {vdd} 85374.7p {vdd} 85399.7p 0
-+ 86224.3p 0 86249.3p {vdd} 86724.3p {vdd} 86749.3p 0
-+ 87578.5p 0 87603.5p {vdd} 88078.5p {vdd} 88103.5p 0
-+ 88937.1p 0 88962.1p {vdd} 89437.1p {vdd} 89462.1p 0
-+ 90300.3p 0 90325.3p {vdd} 90800.3p {vdd} 90825.3p 0
-+ 91667.9p 0 91692.9p {vdd} 92167.9p {vdd} 92192.9p 0
-+ 93040.0p 0 93065.0p {vdd} 93540.0p {vdd} 93565.0p 0
-+ 94416.7p 0 94441.7p {vdd} 94916.7p {vdd} 94941.7p 0
-+ 95797.8p 0 95822.8p {vdd} 96297.8p {vdd} 96322.8p 0
-+ 97183.5p 0 97208.5p {vdd} 97683.5p {vdd} 97708.5p 0
-+ 98573.6p 0 98598.6p {vdd} 99073.6p {vdd} 99098.6p 0
-+ 99968.2p 0 99993.2p {vdd} 100468.2p {vdd} 100493.2p 0
-+ 101367.4p 0 101392.4p {vdd} 101867.4p {vdd} 101892.4p 0
-+ 102771.0p 0 102796.0p {vdd} 103271.0p {vdd} 103296.0p 0
-+ 104179.1p 0 104204.1p {vdd} 104679.1p {vdd} 104704.1p 0
-+ 105591.8p 0 105616.8p {vdd} 106091.8p {vdd} 106116.8p 0
-+ 107008.9p 0 107033.9p {vdd} 107508.9p {vdd} 107533.9p 0
-+ 108430.6p 0 108455.6p {vdd} 108930.6p {vdd} 108955.6p 0
-+ 109856.7p 0 109881.7p {vdd} 110356.7p {vdd} 110381.7p 0)
++ 2618.1p 0 2643.1p {vdd} 3118.1p {vdd} 3143.1p 0
++ 3658.2p 0 3683.2p {vdd} 4158.2p {vdd} 4183.2p 0
++ 4702.7p 0 4727.7p {vdd} 5202.7p {vdd} 5227.7p 0
++ 5751.4p 0 5776.4p {vdd} 6251.4p {vdd} 6276.4p 0
++ 6804.5p 0 6829.5p {vdd} 7304.5p {vdd} 7329.5p 0
++ 7861.8p 0 7886.8p {vdd} 8361.8p {vdd} 8386.8p 0
++ 8923.4p 0 8948.4p {vdd} 9423.4p {vdd} 9448.4p 0
++ 9989.4p 0 10014.4p {vdd} 10489.4p {vdd} 10514.4p 0
++ 11059.6p 0 11084.6p {vdd} 11559.6p {vdd} 11584.6p 0
++ 12134.2p 0 12159.2p {vdd} 12634.2p {vdd} 12659.2p 0
++ 13213.0p 0 13238.0p {vdd} 13713.0p {vdd} 13738.0p 0
++ 14296.1p 0 14321.1p {vdd} 14796.1p {vdd} 14821.1p 0
++ 15383.6p 0 15408.6p {vdd} 15883.6p {vdd} 15908.6p 0
++ 16475.3p 0 16500.3p {vdd} 16975.3p {vdd} 17000.3p 0
++ 17571.3p 0 17596.3p {vdd} 18071.3p {vdd} 18096.3p 0
++ 18671.7p 0 18696.7p {vdd} 19171.7p {vdd} 19196.7p 0
++ 19776.3p 0 19801.3p {vdd} 20276.3p {vdd} 20301.3p 0
++ 20885.3p 0 20910.3p {vdd} 21385.3p {vdd} 21410.3p 0
++ 21998.5p 0 22023.5p {vdd} 22498.5p {vdd} 22523.5p 0
++ 23116.0p 0 23141.0p {vdd} 23616.0p {vdd} 23641.0p 0
++ 24237.9p 0 24262.9p {vdd} 24737.9p {vdd} 24762.9p 0
++ 25364.0p 0 25389.0p {vdd} 25864.0p {vdd} 25889.0p 0
++ 26494.5p 0 26519.5p {vdd} 26994.5p {vdd} 27019.5p 0
++ 27629.2p 0 27654.2p {vdd} 28129.2p {vdd} 28154.2p 0
++ 28768.2p 0 28793.2p {vdd} 29268.2p {vdd} 29293.2p 0
++ 29911.6p 0 29936.6p {vdd} 30411.6p {vdd} 30436.6p 0
++ 31059.2p 0 31084.2p {vdd} 31559.2p {vdd} 31584.2p 0
++ 32211.2p 0 32236.2p {vdd} 32711.2p {vdd} 32736.2p 0
++ 33367.4p 0 33392.4p {vdd} 33867.4p {vdd} 33892.4p 0
++ 34527.9p 0 34552.9p {vdd} 35027.9p {vdd} 35052.9p 0
++ 35692.8p 0 35717.8p {vdd} 36192.8p {vdd} 36217.8p 0
++ 36861.9p 0 36886.9p {vdd} 37361.9p {vdd} 37386.9p 0
++ 38035.4p 0 38060.4p {vdd} 38535.4p {vdd} 38560.4p 0
++ 39213.1p 0 39238.1p {vdd} 39713.1p {vdd} 39738.1p 0
++ 40395.1p 0 40420.1p {vdd} 40895.1p {vdd} 40920.1p 0
++ 41581.5p 0 41606.5p {vdd} 42081.5p {vdd} 42106.5p 0
++ 42772.1p 0 42797.1p {vdd} 43272.1p {vdd} 43297.1p 0
++ 43967.0p 0 43992.0p {vdd} 44467.0p {vdd} 44492.0p 0
++ 45166.3p 0 45191.3p {vdd} 45666.3p {vdd} 45691.3p 0
++ 46369.8p 0 46394.8p {vdd} 46869.8p {vdd} 46894.8p 0
++ 47577.7p 0 47602.7p {vdd} 48077.7p {vdd} 48102.7p 0
++ 48789.8p 0 48814.8p {vdd} 49289.8p {vdd} 49314.8p 0
++ 50006.2p 0 50031.2p {vdd} 50506.2p {vdd} 50531.2p 0
++ 51227.0p 0 51252.0p {vdd} 51727.0p {vdd} 51752.0p 0
++ 52452.0p 0 52477.0p {vdd} 52952.0p {vdd} 52977.0p 0
++ 53681.4p 0 53706.4p {vdd} 54181.4p {vdd} 54206.4p 0
++ 54915.0p 0 54940.0p {vdd} 55415.0p {vdd} 55440.0p 0
++ 56152.9p 0 56177.9p {vdd} 56652.9p {vdd} 56677.9p 0
++ 57395.2p 0 57420.2p {vdd} 57895.2p {vdd} 57920.2p 0
++ 58641.7p 0 58666.7p {vdd} 59141.7p {vdd} 59166.7p 0
++ 59892.6p 0 59917.6p {vdd} 60392.6p {vdd} 60417.6p 0
++ 61147.7p 0 61172.7p {vdd} 61647.7p {vdd} 61672.7p 0
++ 62407.1p 0 62432.1p {vdd} 62907.1p {vdd} 62932.1p 0
++ 63670.9p 0 63695.9p {vdd} 64170.9p {vdd} 64195.9p 0
++ 64938.9p 0 64963.9p {vdd} 65438.9p {vdd} 65463.9p 0
++ 66211.3p 0 66236.3p {vdd} 66711.3p {vdd} 66736.3p 0
++ 67487.9p 0 67512.9p {vdd} 67987.9p {vdd} 68012.9p 0
++ 68768.8p 0 68793.8p {vdd} 69268.8p {vdd} 69293.8p 0
++ 70054.1p 0 70079.1p {vdd} 70554.1p {vdd} 70579.1p 0
++ 71343.6p 0 71368.6p {vdd} 71843.6p {vdd} 71868.6p 0
++ 72637.4p 0 72662.4p {vdd} 73137.4p {vdd} 73162.4p 0
++ 73935.6p 0 73960.6p {vdd} 74435.6p {vdd} 74460.6p 0
++ 75238.0p 0 75263.0p {vdd} 75738.0p {vdd} 75763.0p 0
++ 76544.8p 0 76569.8p {vdd} 77044.8p {vdd} 77069.8p 0
++ 77855.8p 0 77880.8p {vdd} 78355.8p {vdd} 78380.8p 0
++ 79171.1p 0 79196.1p {vdd} 79671.1p {vdd} 79696.1p 0
++ 80490.8p 0 80515.8p {vdd} 80990.8p {vdd} 81015.8p 0
++ 81814.7p 0 81839.7p {vdd} 82314.7p {vdd} 82339.7p 0
++ 83143.0p 0 83168.0p {vdd} 83643.0p {vdd} 83668.0p 0
++ 84475.5p 0 84500.5p {vdd} 84975.5p {vdd} 85000.5p 0
++ 85812.3p 0 85837.3p {vdd} 86312.3p {vdd} 86337.3p 0
++ 87153.5p 0 87178.5p {vdd} 87653.5p {vdd} 87678.5p 0
++ 88498.9p 0 88523.9p {vdd} 88998.9p {vdd} 89023.9p 0
++ 89848.7p 0 89873.7p {vdd} 90348.7p {vdd} 90373.7p 0
++ 91202.7p 0 91227.7p {vdd} 91702.7p {vdd} 91727.7p 0
++ 92561.0p 0 92586.0p {vdd} 93061.0p {vdd} 93086.0p 0
++ 93923.7p 0 93948.7p {vdd} 94423.7p {vdd} 94448.7p 0
++ 95290.6p 0 95315.6p {vdd} 95790.6p {vdd} 95815.6p 0
++ 96661.9p 0 96686.9p {vdd} 97161.9p {vdd} 97186.9p 0
++ 98037.4p 0 98062.4p {vdd} 98537.4p {vdd} 98562.4p 0
++ 99417.2p 0 99442.2p {vdd} 99917.2p {vdd} 99942.2p 0
++ 100801.4p 0 100826.4p {vdd} 101301.4p {vdd} 101326.4p 0
++ 102189.8p 0 102214.8p {vdd} 102689.8p {vdd} 102714.8p 0
++ 103582.5p 0 103607.5p {vdd} 104082.5p {vdd} 104107.5p 0
++ 104979.6p 0 105004.6p {vdd} 105479.6p {vdd} 105504.6p 0
++ 106380.9p 0 106405.9p {vdd} 106880.9p {vdd} 106905.9p 0
++ 107786.6p 0 107811.6p {vdd} 108286.6p {vdd} 108311.6p 0
++ 109196.5p 0 109221.5p {vdd} 109696.5p {vdd} 109721.5p 0
++ 110610.7p 0 110635.7p {vdd} 111110.7p {vdd} 111135.7p 0
++ 112029.3p 0 112054.3p {vdd} 112529.3p {vdd} 112554.3p 0
++ 113452.1p 0 113477.1p {vdd} 113952.1p {vdd} 113977.1p 0
++ 114879.3p 0 114904.3p {vdd} 115379.3p {vdd} 115404.3p 0)
 vckr2 ckr2_src 0 pwl(
 + 0 0
 + 1078.0p 0 1103.0p {vdd} 1578.0p {vdd} 1603.0p 0)
@@ -571,262 +579,272 @@ vcal cal_src 0 pwl(0 {vdd} 1468.0p {vdd} 1493.0p 0)
 vfref fref_src 0 pwl(
 + 0 0
 + 400.0p 0 425.0p {vdd} 1418.0p {vdd} 1443.0p 0
-+ 1948.0p 0 1973.0p {vdd} 2642.1p {vdd} 2667.1p 0
-+ 2792.1p 0 2817.1p {vdd} 3486.2p {vdd} 3511.2p 0
-+ 3636.3p 0 3661.3p {vdd} 4333.4p {vdd} 4358.4p 0
-+ 4483.4p 0 4508.4p {vdd} 5183.5p {vdd} 5208.5p 0
-+ 5333.6p 0 5358.6p {vdd} 6036.7p {vdd} 6061.7p 0
-+ 6186.7p 0 6211.7p {vdd} 6892.8p {vdd} 6917.8p 0
-+ 7042.8p 0 7067.8p {vdd} 7751.9p {vdd} 7776.9p 0
-+ 7902.0p 0 7927.0p {vdd} 8614.1p {vdd} 8639.1p 0
-+ 8764.1p 0 8789.1p {vdd} 9479.2p {vdd} 9504.2p 0
-+ 9629.3p 0 9654.3p {vdd} 10347.4p {vdd} 10372.4p 0
-+ 10497.4p 0 10522.4p {vdd} 11218.5p {vdd} 11243.5p 0
-+ 11368.5p 0 11393.5p {vdd} 12092.6p {vdd} 12117.6p 0
-+ 12242.7p 0 12267.7p {vdd} 12969.8p {vdd} 12994.8p 0
-+ 13119.8p 0 13144.8p {vdd} 13849.9p {vdd} 13874.9p 0
-+ 13999.9p 0 14024.9p {vdd} 14733.0p {vdd} 14758.0p 0
-+ 14883.1p 0 14908.1p {vdd} 15619.2p {vdd} 15644.2p 0
-+ 15769.2p 0 15794.2p {vdd} 16508.3p {vdd} 16533.3p 0
-+ 16658.4p 0 16683.4p {vdd} 17400.5p {vdd} 17425.5p 0
-+ 17550.5p 0 17575.5p {vdd} 18295.6p {vdd} 18320.6p 0
-+ 18445.6p 0 18470.6p {vdd} 19193.7p {vdd} 19218.7p 0
-+ 19343.8p 0 19368.8p {vdd} 20094.9p {vdd} 20119.9p 0
-+ 20244.9p 0 20269.9p {vdd} 20999.0p {vdd} 21024.0p 0
-+ 21149.1p 0 21174.1p {vdd} 21906.2p {vdd} 21931.2p 0
-+ 22056.2p 0 22081.2p {vdd} 22816.3p {vdd} 22841.3p 0
-+ 22966.3p 0 22991.3p {vdd} 23729.4p {vdd} 23754.4p 0
-+ 23879.5p 0 23904.5p {vdd} 24645.6p {vdd} 24670.6p 0
-+ 24795.6p 0 24820.6p {vdd} 25564.7p {vdd} 25589.7p 0
-+ 25714.8p 0 25739.8p {vdd} 26486.9p {vdd} 26511.9p 0
-+ 26636.9p 0 26661.9p {vdd} 27412.0p {vdd} 27437.0p 0
-+ 27562.0p 0 27587.0p {vdd} 28340.1p {vdd} 28365.1p 0
-+ 28490.2p 0 28515.2p {vdd} 29271.3p {vdd} 29296.3p 0
-+ 29421.3p 0 29446.3p {vdd} 30205.4p {vdd} 30230.4p 0
-+ 30355.5p 0 30380.5p {vdd} 31142.6p {vdd} 31167.6p 0
-+ 31292.6p 0 31317.6p {vdd} 32082.7p {vdd} 32107.7p 0
-+ 32232.7p 0 32257.7p {vdd} 33025.8p {vdd} 33050.8p 0
-+ 33175.9p 0 33200.9p {vdd} 33972.0p {vdd} 33997.0p 0
-+ 34122.0p 0 34147.0p {vdd} 34921.1p {vdd} 34946.1p 0
-+ 35071.1p 0 35096.1p {vdd} 35873.2p {vdd} 35898.2p 0
-+ 36023.3p 0 36048.3p {vdd} 36828.4p {vdd} 36853.4p 0
-+ 36978.4p 0 37003.4p {vdd} 37786.5p {vdd} 37811.5p 0
-+ 37936.6p 0 37961.6p {vdd} 38747.7p {vdd} 38772.7p 0
-+ 38897.7p 0 38922.7p {vdd} 39711.8p {vdd} 39736.8p 0
-+ 39861.8p 0 39886.8p {vdd} 40678.9p {vdd} 40703.9p 0
-+ 40829.0p 0 40854.0p {vdd} 41649.1p {vdd} 41674.1p 0
-+ 41799.1p 0 41824.1p {vdd} 42622.2p {vdd} 42647.2p 0
-+ 42772.3p 0 42797.3p {vdd} 43598.4p {vdd} 43623.4p 0
-+ 43748.4p 0 43773.4p {vdd} 44577.5p {vdd} 44602.5p 0
-+ 44727.5p 0 44752.5p {vdd} 45559.6p {vdd} 45584.6p 0
-+ 45709.7p 0 45734.7p {vdd} 46544.8p {vdd} 46569.8p 0
-+ 46694.8p 0 46719.8p {vdd} 47532.9p {vdd} 47557.9p 0
-+ 47683.0p 0 47708.0p {vdd} 48524.1p {vdd} 48549.1p 0
-+ 48674.1p 0 48699.1p {vdd} 49518.2p {vdd} 49543.2p 0
-+ 49668.2p 0 49693.2p {vdd} 50515.3p {vdd} 50540.3p 0
-+ 50665.4p 0 50690.4p {vdd} 51515.5p {vdd} 51540.5p 0
-+ 51665.5p 0 51690.5p {vdd} 52518.6p {vdd} 52543.6p 0
-+ 52668.7p 0 52693.7p {vdd} 53524.8p {vdd} 53549.8p 0
-+ 53674.8p 0 53699.8p {vdd} 54533.9p {vdd} 54558.9p 0
-+ 54683.9p 0 54708.9p {vdd} 55546.0p {vdd} 55571.0p 0
-+ 55696.1p 0 55721.1p {vdd} 56561.2p {vdd} 56586.2p 0
-+ 56711.2p 0 56736.2p {vdd} 57579.3p {vdd} 57604.3p 0
-+ 57729.3p 0 57754.3p {vdd} 58600.4p {vdd} 58625.4p 0
-+ 58750.5p 0 58775.5p {vdd} 59624.6p {vdd} 59649.6p 0
-+ 59774.6p 0 59799.6p {vdd} 60651.7p {vdd} 60676.7p 0
-+ 60801.8p 0 60826.8p {vdd} 61681.9p {vdd} 61706.9p 0
-+ 61831.9p 0 61856.9p {vdd} 62715.0p {vdd} 62740.0p 0
-+ 62865.0p 0 62890.0p {vdd} 63751.1p {vdd} 63776.1p 0
-+ 63901.2p 0 63926.2p {vdd} 64790.3p {vdd} 64815.3p 0
-+ 64940.3p 0 64965.3p {vdd} 65832.4p {vdd} 65857.4p 0
-+ 65982.5p 0 66007.5p {vdd} 66877.6p {vdd} 66902.6p 0
-+ 67027.6p 0 67052.6p {vdd} 67925.7p {vdd} 67950.7p 0
-+ 68075.7p 0 68100.7p {vdd} 68976.8p {vdd} 69001.8p 0
-+ 69126.9p 0 69151.9p {vdd} 70031.0p {vdd} 70056.0p 0
-+ 70181.0p 0 70206.0p {vdd} 71088.1p {vdd} 71113.1p 0
-+ 71238.2p 0 71263.2p {vdd} 72148.3p {vdd} 72173.3p 0
-+ 72298.3p 0 72323.3p {vdd} 73211.4p {vdd} 73236.4p 0
-+ 73361.4p 0 73386.4p {vdd} 74277.5p {vdd} 74302.5p 0
-+ 74427.6p 0 74452.6p {vdd} 75346.7p {vdd} 75371.7p 0
-+ 75496.7p 0 75521.7p {vdd} 76418.8p {vdd} 76443.8p 0
-+ 76568.9p 0 76593.9p {vdd} 77494.0p {vdd} 77519.0p 0
-+ 77644.0p 0 77669.0p {vdd} 78572.1p {vdd} 78597.1p 0
-+ 78722.1p 0 78747.1p {vdd} 79653.2p {vdd} 79678.2p 0
-+ 79803.3p 0 79828.3p {vdd} 80737.4p {vdd} 80762.4p 0
-+ 80887.4p 0 80912.4p {vdd} 81824.5p {vdd} 81849.5p 0
-+ 81974.5p 0 81999.5p {vdd} 82914.6p {vdd} 82939.6p 0
-+ 83064.7p 0 83089.7p {vdd} 84007.8p {vdd} 84032.8p 0
-+ 84157.8p 0 84182.8p {vdd} 85103.9p {vdd} 85128.9p 0
-+ 85254.0p 0 85279.0p {vdd} 86203.1p {vdd} 86228.1p 0
-+ 86353.1p 0 86378.1p {vdd} 87305.2p {vdd} 87330.2p 0
-+ 87455.2p 0 87480.2p {vdd} 88410.3p {vdd} 88435.3p 0
-+ 88560.4p 0 88585.4p {vdd} 89518.5p {vdd} 89543.5p 0
-+ 89668.5p 0 89693.5p {vdd} 90629.6p {vdd} 90654.6p 0
-+ 90779.7p 0 90804.7p {vdd} 91743.8p {vdd} 91768.8p 0
-+ 91893.8p 0 91918.8p {vdd} 92860.9p {vdd} 92885.9p 0
-+ 93010.9p 0 93035.9p {vdd} 93981.0p {vdd} 94006.0p 0
-+ 94131.1p 0 94156.1p {vdd} 95104.2p {vdd} 95129.2p 0
-+ 95254.2p 0 95279.2p {vdd} 96230.3p {vdd} 96255.3p 0
-+ 96380.4p 0 96405.4p {vdd} 97359.5p {vdd} 97384.5p 0
-+ 97509.5p 0 97534.5p {vdd} 98491.6p {vdd} 98516.6p 0
-+ 98641.6p 0 98666.6p {vdd} 99626.7p {vdd} 99651.7p 0
-+ 99776.8p 0 99801.8p {vdd} 100764.9p {vdd} 100789.9p 0
-+ 100914.9p 0 100939.9p {vdd} 101906.0p {vdd} 101931.0p 0
-+ 102056.1p 0 102081.1p {vdd} 103050.2p {vdd} 103075.2p 0
-+ 103200.2p 0 103225.2p {vdd} 104197.3p {vdd} 104222.3p 0
-+ 104347.3p 0 104372.3p {vdd} 105347.4p {vdd} 105372.4p 0
-+ 105497.5p 0 105522.5p {vdd} 106500.6p {vdd} 106525.6p 0
-+ 106650.6p 0 106675.6p {vdd} 107656.7p {vdd} 107681.7p 0
-+ 107806.7p 0 107831.7p {vdd} 108815.8p {vdd} 108840.8p 0
-+ 108965.9p 0 108990.9p {vdd} 109978.0p {vdd} 110003.0p 0
-+ 110128.0p 0 110153.0p {vdd} 111143.1p {vdd} 111168.1p 0
-+ 111293.2p 0 111318.2p {vdd} 112311.3p {vdd} 112336.3p 0
-+ 112461.3p 0 112486.3p {vdd} 113482.4p {vdd} 113507.4p 0
-+ 113632.4p 0 113657.4p {vdd} 114656.5p {vdd} 114681.5p 0
-+ 114806.6p 0 114831.6p {vdd} 115833.7p {vdd} 115858.7p 0
-+ 115983.7p 0 116008.7p {vdd} 117013.8p {vdd} 117038.8p 0
-+ 117163.9p 0 117188.9p {vdd} 118197.0p {vdd} 118222.0p 0
-+ 118347.0p 0 118372.0p {vdd} 119383.1p {vdd} 119408.1p 0
-+ 119533.1p 0 119558.1p {vdd} 120572.2p {vdd} 120597.2p 0
-+ 120722.3p 0 120747.3p {vdd} 121764.4p {vdd} 121789.4p 0
-+ 121914.4p 0 121939.4p {vdd} 122959.5p {vdd} 122984.5p 0
-+ 123109.6p 0 123134.6p {vdd} 124157.7p {vdd} 124182.7p 0
-+ 124307.7p 0 124332.7p {vdd} 125358.8p {vdd} 125383.8p 0
-+ 125508.8p 0 125533.8p {vdd} 126562.9p {vdd} 126587.9p 0
-+ 126713.0p 0 126738.0p {vdd} 127770.1p {vdd} 127795.1p 0)
++ 1948.0p 0 1973.0p {vdd} 2642.9p {vdd} 2667.9p 0
++ 2792.9p 0 2817.9p {vdd} 3487.8p {vdd} 3512.8p 0
++ 3637.9p 0 3662.9p {vdd} 4335.7p {vdd} 4360.7p 0
++ 4485.7p 0 4510.7p {vdd} 5186.4p {vdd} 5211.4p 0
++ 5336.5p 0 5361.5p {vdd} 6040.1p {vdd} 6065.1p 0
++ 6190.1p 0 6215.1p {vdd} 6896.6p {vdd} 6921.6p 0
++ 7046.6p 0 7071.6p {vdd} 7756.0p {vdd} 7781.0p 0
++ 7906.1p 0 7931.1p {vdd} 8618.4p {vdd} 8643.4p 0
++ 8768.4p 0 8793.4p {vdd} 9483.6p {vdd} 9508.6p 0
++ 9633.7p 0 9658.7p {vdd} 10351.8p {vdd} 10376.8p 0
++ 10501.8p 0 10526.8p {vdd} 11222.8p {vdd} 11247.8p 0
++ 11372.8p 0 11397.8p {vdd} 12096.7p {vdd} 12121.7p 0
++ 12246.8p 0 12271.8p {vdd} 12973.6p {vdd} 12998.6p 0
++ 13123.6p 0 13148.6p {vdd} 13853.3p {vdd} 13878.3p 0
++ 14003.3p 0 14028.3p {vdd} 14735.9p {vdd} 14760.9p 0
++ 14886.0p 0 14911.0p {vdd} 15621.5p {vdd} 15646.5p 0
++ 15771.5p 0 15796.5p {vdd} 16509.9p {vdd} 16534.9p 0
++ 16660.0p 0 16685.0p {vdd} 17401.3p {vdd} 17426.3p 0
++ 17551.3p 0 17576.3p {vdd} 18295.5p {vdd} 18320.5p 0
++ 18445.5p 0 18470.5p {vdd} 19192.6p {vdd} 19217.6p 0
++ 19342.7p 0 19367.7p {vdd} 20092.7p {vdd} 20117.7p 0
++ 20242.7p 0 20267.7p {vdd} 20995.6p {vdd} 21020.6p 0
++ 21145.7p 0 21170.7p {vdd} 21901.5p {vdd} 21926.5p 0
++ 22051.5p 0 22076.5p {vdd} 22810.2p {vdd} 22835.2p 0
++ 22960.2p 0 22985.2p {vdd} 23721.8p {vdd} 23746.8p 0
++ 23871.9p 0 23896.9p {vdd} 24636.4p {vdd} 24661.4p 0
++ 24786.4p 0 24811.4p {vdd} 25553.8p {vdd} 25578.8p 0
++ 25703.9p 0 25728.9p {vdd} 26474.2p {vdd} 26499.2p 0
++ 26624.2p 0 26649.2p {vdd} 27397.4p {vdd} 27422.4p 0
++ 27547.4p 0 27572.4p {vdd} 28323.5p {vdd} 28348.5p 0
++ 28473.6p 0 28498.6p {vdd} 29252.6p {vdd} 29277.6p 0
++ 29402.6p 0 29427.6p {vdd} 30184.5p {vdd} 30209.5p 0
++ 30334.6p 0 30359.6p {vdd} 31119.4p {vdd} 31144.4p 0
++ 31269.4p 0 31294.4p {vdd} 32057.1p {vdd} 32082.1p 0
++ 32207.1p 0 32232.1p {vdd} 32997.7p {vdd} 33022.7p 0
++ 33147.8p 0 33172.8p {vdd} 33941.3p {vdd} 33966.3p 0
++ 34091.3p 0 34116.3p {vdd} 34887.7p {vdd} 34912.7p 0
++ 35037.7p 0 35062.7p {vdd} 35837.0p {vdd} 35862.0p 0
++ 35987.1p 0 36012.1p {vdd} 36789.3p {vdd} 36814.3p 0
++ 36939.3p 0 36964.3p {vdd} 37744.4p {vdd} 37769.4p 0
++ 37894.5p 0 37919.5p {vdd} 38702.5p {vdd} 38727.5p 0
++ 38852.5p 0 38877.5p {vdd} 39663.4p {vdd} 39688.4p 0
++ 39813.4p 0 39838.4p {vdd} 40627.2p {vdd} 40652.2p 0
++ 40777.3p 0 40802.3p {vdd} 41594.0p {vdd} 41619.0p 0
++ 41744.0p 0 41769.0p {vdd} 42563.6p {vdd} 42588.6p 0
++ 42713.7p 0 42738.7p {vdd} 43536.2p {vdd} 43561.2p 0
++ 43686.2p 0 43711.2p {vdd} 44511.6p {vdd} 44536.6p 0
++ 44661.6p 0 44686.6p {vdd} 45489.9p {vdd} 45514.9p 0
++ 45640.0p 0 45665.0p {vdd} 46471.2p {vdd} 46496.2p 0
++ 46621.2p 0 46646.2p {vdd} 47455.3p {vdd} 47480.3p 0
++ 47605.4p 0 47630.4p {vdd} 48442.4p {vdd} 48467.4p 0
++ 48592.4p 0 48617.4p {vdd} 49432.3p {vdd} 49457.3p 0
++ 49582.3p 0 49607.3p {vdd} 50425.1p {vdd} 50450.1p 0
++ 50575.2p 0 50600.2p {vdd} 51420.9p {vdd} 51445.9p 0
++ 51570.9p 0 51595.9p {vdd} 52419.5p {vdd} 52444.5p 0
++ 52569.6p 0 52594.6p {vdd} 53421.1p {vdd} 53446.1p 0
++ 53571.1p 0 53596.1p {vdd} 54425.5p {vdd} 54450.5p 0
++ 54575.5p 0 54600.5p {vdd} 55432.8p {vdd} 55457.8p 0
++ 55582.9p 0 55607.9p {vdd} 56443.1p {vdd} 56468.1p 0
++ 56593.1p 0 56618.1p {vdd} 57456.2p {vdd} 57481.2p 0
++ 57606.2p 0 57631.2p {vdd} 58472.2p {vdd} 58497.2p 0
++ 58622.3p 0 58647.3p {vdd} 59491.2p {vdd} 59516.2p 0
++ 59641.2p 0 59666.2p {vdd} 60513.0p {vdd} 60538.0p 0
++ 60663.1p 0 60688.1p {vdd} 61537.8p {vdd} 61562.8p 0
++ 61687.8p 0 61712.8p {vdd} 62565.4p {vdd} 62590.4p 0
++ 62715.4p 0 62740.4p {vdd} 63595.9p {vdd} 63620.9p 0
++ 63746.0p 0 63771.0p {vdd} 64629.4p {vdd} 64654.4p 0
++ 64779.4p 0 64804.4p {vdd} 65665.7p {vdd} 65690.7p 0
++ 65815.8p 0 65840.8p {vdd} 66705.0p {vdd} 66730.0p 0
++ 66855.0p 0 66880.0p {vdd} 67747.1p {vdd} 67772.1p 0
++ 67897.1p 0 67922.1p {vdd} 68792.1p {vdd} 68817.1p 0
++ 68942.2p 0 68967.2p {vdd} 69840.1p {vdd} 69865.1p 0
++ 69990.1p 0 70015.1p {vdd} 70890.9p {vdd} 70915.9p 0
++ 71041.0p 0 71066.0p {vdd} 71944.7p {vdd} 71969.7p 0
++ 72094.7p 0 72119.7p {vdd} 73001.3p {vdd} 73026.3p 0
++ 73151.3p 0 73176.3p {vdd} 74060.8p {vdd} 74085.8p 0
++ 74210.9p 0 74235.9p {vdd} 75123.3p {vdd} 75148.3p 0
++ 75273.3p 0 75298.3p {vdd} 76188.6p {vdd} 76213.6p 0
++ 76338.7p 0 76363.7p {vdd} 77256.9p {vdd} 77281.9p 0
++ 77406.9p 0 77431.9p {vdd} 78328.0p {vdd} 78353.0p 0
++ 78478.0p 0 78503.0p {vdd} 79402.0p {vdd} 79427.0p 0
++ 79552.1p 0 79577.1p {vdd} 80479.0p {vdd} 80504.0p 0
++ 80629.0p 0 80654.0p {vdd} 81558.8p {vdd} 81583.8p 0
++ 81708.8p 0 81733.8p {vdd} 82641.5p {vdd} 82666.5p 0
++ 82791.6p 0 82816.6p {vdd} 83727.2p {vdd} 83752.2p 0
++ 83877.2p 0 83902.2p {vdd} 84815.7p {vdd} 84840.7p 0
++ 84965.8p 0 84990.8p {vdd} 85907.2p {vdd} 85932.2p 0
++ 86057.2p 0 86082.2p {vdd} 87001.5p {vdd} 87026.5p 0
++ 87151.5p 0 87176.5p {vdd} 88098.7p {vdd} 88123.7p 0
++ 88248.8p 0 88273.8p {vdd} 89198.9p {vdd} 89223.9p 0
++ 89348.9p 0 89373.9p {vdd} 90301.9p {vdd} 90326.9p 0
++ 90452.0p 0 90477.0p {vdd} 91407.9p {vdd} 91432.9p 0
++ 91557.9p 0 91582.9p {vdd} 92516.7p {vdd} 92541.7p 0
++ 92666.7p 0 92691.7p {vdd} 93628.4p {vdd} 93653.4p 0
++ 93778.5p 0 93803.5p {vdd} 94743.1p {vdd} 94768.1p 0
++ 94893.1p 0 94918.1p {vdd} 95860.6p {vdd} 95885.6p 0
++ 96010.7p 0 96035.7p {vdd} 96981.1p {vdd} 97006.1p 0
++ 97131.1p 0 97156.1p {vdd} 98104.4p {vdd} 98129.4p 0
++ 98254.4p 0 98279.4p {vdd} 99230.6p {vdd} 99255.6p 0
++ 99380.7p 0 99405.7p {vdd} 100359.8p {vdd} 100384.8p 0
++ 100509.8p 0 100534.8p {vdd} 101491.8p {vdd} 101516.8p 0
++ 101641.9p 0 101666.9p {vdd} 102626.8p {vdd} 102651.8p 0
++ 102776.8p 0 102801.8p {vdd} 103764.6p {vdd} 103789.6p 0
++ 103914.6p 0 103939.6p {vdd} 104905.3p {vdd} 104930.3p 0
++ 105055.4p 0 105080.4p {vdd} 106049.0p {vdd} 106074.0p 0
++ 106199.0p 0 106224.0p {vdd} 107195.5p {vdd} 107220.5p 0
++ 107345.5p 0 107370.5p {vdd} 108344.9p {vdd} 108369.9p 0
++ 108495.0p 0 108520.0p {vdd} 109497.3p {vdd} 109522.3p 0
++ 109647.3p 0 109672.3p {vdd} 110652.5p {vdd} 110677.5p 0
++ 110802.6p 0 110827.6p {vdd} 111810.7p {vdd} 111835.7p 0
++ 111960.7p 0 111985.7p {vdd} 112971.7p {vdd} 112996.7p 0
++ 113121.7p 0 113146.7p {vdd} 114135.6p {vdd} 114160.6p 0
++ 114285.7p 0 114310.7p {vdd} 115302.5p {vdd} 115327.5p 0
++ 115452.5p 0 115477.5p {vdd} 116472.2p {vdd} 116497.2p 0
++ 116622.3p 0 116647.3p {vdd} 117644.9p {vdd} 117669.9p 0
++ 117794.9p 0 117819.9p {vdd} 118820.4p {vdd} 118845.4p 0
++ 118970.4p 0 118995.4p {vdd} 119998.8p {vdd} 120023.8p 0
++ 120148.9p 0 120173.9p {vdd} 121180.2p {vdd} 121205.2p 0
++ 121330.2p 0 121355.2p {vdd} 122364.4p {vdd} 122389.4p 0
++ 122514.5p 0 122539.5p {vdd} 123551.6p {vdd} 123576.6p 0
++ 123701.6p 0 123726.6p {vdd} 124741.6p {vdd} 124766.6p 0
++ 124891.6p 0 124916.6p {vdd} 125934.5p {vdd} 125959.5p 0
++ 126084.6p 0 126109.6p {vdd} 127130.4p {vdd} 127155.4p 0
++ 127280.4p 0 127305.4p {vdd} 128329.1p {vdd} 128354.1p 0
++ 128479.2p 0 128504.2p {vdd} 129530.8p {vdd} 129555.8p 0
++ 129680.8p 0 129705.8p {vdd} 130735.3p {vdd} 130760.3p 0
++ 130885.3p 0 130910.3p {vdd} 131942.7p {vdd} 131967.7p 0
++ 132092.8p 0 132117.8p {vdd} 133153.1p {vdd} 133178.1p 0)
 vckr ckr_src 0 pwl(
 + 0 0
 + 800.0p 0 825.0p {vdd} 1458.0p {vdd} 1483.0p 0
-+ 2302.1p 0 2327.1p {vdd} 2682.1p {vdd} 2707.1p 0
-+ 3146.2p 0 3171.2p {vdd} 3526.2p {vdd} 3551.2p 0
-+ 3993.4p 0 4018.4p {vdd} 4373.4p {vdd} 4398.4p 0
-+ 4843.5p 0 4868.5p {vdd} 5223.5p {vdd} 5248.5p 0
-+ 5696.7p 0 5721.7p {vdd} 6076.7p {vdd} 6101.7p 0
-+ 6552.8p 0 6577.8p {vdd} 6932.8p {vdd} 6957.8p 0
-+ 7411.9p 0 7436.9p {vdd} 7791.9p {vdd} 7816.9p 0
-+ 8274.1p 0 8299.1p {vdd} 8654.1p {vdd} 8679.1p 0
-+ 9139.2p 0 9164.2p {vdd} 9519.2p {vdd} 9544.2p 0
-+ 10007.4p 0 10032.4p {vdd} 10387.4p {vdd} 10412.4p 0
-+ 10878.5p 0 10903.5p {vdd} 11258.5p {vdd} 11283.5p 0
-+ 11752.6p 0 11777.6p {vdd} 12132.6p {vdd} 12157.6p 0
-+ 12629.8p 0 12654.8p {vdd} 13009.8p {vdd} 13034.8p 0
-+ 13509.9p 0 13534.9p {vdd} 13889.9p {vdd} 13914.9p 0
-+ 14393.0p 0 14418.0p {vdd} 14773.0p {vdd} 14798.0p 0
-+ 15279.2p 0 15304.2p {vdd} 15659.2p {vdd} 15684.2p 0
-+ 16168.3p 0 16193.3p {vdd} 16548.3p {vdd} 16573.3p 0
-+ 17060.5p 0 17085.5p {vdd} 17440.5p {vdd} 17465.5p 0
-+ 17955.6p 0 17980.6p {vdd} 18335.6p {vdd} 18360.6p 0
-+ 18853.7p 0 18878.7p {vdd} 19233.7p {vdd} 19258.7p 0
-+ 19754.9p 0 19779.9p {vdd} 20134.9p {vdd} 20159.9p 0
-+ 20659.0p 0 20684.0p {vdd} 21039.0p {vdd} 21064.0p 0
-+ 21566.2p 0 21591.2p {vdd} 21946.2p {vdd} 21971.2p 0
-+ 22476.3p 0 22501.3p {vdd} 22856.3p {vdd} 22881.3p 0
-+ 23389.4p 0 23414.4p {vdd} 23769.4p {vdd} 23794.4p 0
-+ 24305.6p 0 24330.6p {vdd} 24685.6p {vdd} 24710.6p 0
-+ 25224.7p 0 25249.7p {vdd} 25604.7p {vdd} 25629.7p 0
-+ 26146.9p 0 26171.9p {vdd} 26526.9p {vdd} 26551.9p 0
-+ 27072.0p 0 27097.0p {vdd} 27452.0p {vdd} 27477.0p 0
-+ 28000.1p 0 28025.1p {vdd} 28380.1p {vdd} 28405.1p 0
-+ 28931.3p 0 28956.3p {vdd} 29311.3p {vdd} 29336.3p 0
-+ 29865.4p 0 29890.4p {vdd} 30245.4p {vdd} 30270.4p 0
-+ 30802.6p 0 30827.6p {vdd} 31182.6p {vdd} 31207.6p 0
-+ 31742.7p 0 31767.7p {vdd} 32122.7p {vdd} 32147.7p 0
-+ 32685.8p 0 32710.8p {vdd} 33065.8p {vdd} 33090.8p 0
-+ 33632.0p 0 33657.0p {vdd} 34012.0p {vdd} 34037.0p 0
-+ 34581.1p 0 34606.1p {vdd} 34961.1p {vdd} 34986.1p 0
-+ 35533.2p 0 35558.2p {vdd} 35913.2p {vdd} 35938.2p 0
-+ 36488.4p 0 36513.4p {vdd} 36868.4p {vdd} 36893.4p 0
-+ 37446.5p 0 37471.5p {vdd} 37826.5p {vdd} 37851.5p 0
-+ 38407.7p 0 38432.7p {vdd} 38787.7p {vdd} 38812.7p 0
-+ 39371.8p 0 39396.8p {vdd} 39751.8p {vdd} 39776.8p 0
-+ 40338.9p 0 40363.9p {vdd} 40718.9p {vdd} 40743.9p 0
-+ 41309.1p 0 41334.1p {vdd} 41689.1p {vdd} 41714.1p 0
-+ 42282.2p 0 42307.2p {vdd} 42662.2p {vdd} 42687.2p 0
-+ 43258.4p 0 43283.4p {vdd} 43638.4p {vdd} 43663.4p 0
-+ 44237.5p 0 44262.5p {vdd} 44617.5p {vdd} 44642.5p 0
-+ 45219.6p 0 45244.6p {vdd} 45599.6p {vdd} 45624.6p 0
-+ 46204.8p 0 46229.8p {vdd} 46584.8p {vdd} 46609.8p 0
-+ 47192.9p 0 47217.9p {vdd} 47572.9p {vdd} 47597.9p 0
-+ 48184.1p 0 48209.1p {vdd} 48564.1p {vdd} 48589.1p 0
-+ 49178.2p 0 49203.2p {vdd} 49558.2p {vdd} 49583.2p 0
-+ 50175.3p 0 50200.3p {vdd} 50555.3p {vdd} 50580.3p 0
-+ 51175.5p 0 51200.5p {vdd} 51555.5p {vdd} 51580.5p 0
-+ 52178.6p 0 52203.6p {vdd} 52558.6p {vdd} 52583.6p 0
-+ 53184.8p 0 53209.8p {vdd} 53564.8p {vdd} 53589.8p 0
-+ 54193.9p 0 54218.9p {vdd} 54573.9p {vdd} 54598.9p 0
-+ 55206.0p 0 55231.0p {vdd} 55586.0p {vdd} 55611.0p 0
-+ 56221.2p 0 56246.2p {vdd} 56601.2p {vdd} 56626.2p 0
-+ 57239.3p 0 57264.3p {vdd} 57619.3p {vdd} 57644.3p 0
-+ 58260.4p 0 58285.4p {vdd} 58640.4p {vdd} 58665.4p 0
-+ 59284.6p 0 59309.6p {vdd} 59664.6p {vdd} 59689.6p 0
-+ 60311.7p 0 60336.7p {vdd} 60691.7p {vdd} 60716.7p 0
-+ 61341.9p 0 61366.9p {vdd} 61721.9p {vdd} 61746.9p 0
-+ 62375.0p 0 62400.0p {vdd} 62755.0p {vdd} 62780.0p 0
-+ 63411.1p 0 63436.1p {vdd} 63791.1p {vdd} 63816.1p 0
-+ 64450.3p 0 64475.3p {vdd} 64830.3p {vdd} 64855.3p 0
-+ 65492.4p 0 65517.4p {vdd} 65872.4p {vdd} 65897.4p 0
-+ 66537.6p 0 66562.6p {vdd} 66917.6p {vdd} 66942.6p 0
-+ 67585.7p 0 67610.7p {vdd} 67965.7p {vdd} 67990.7p 0
-+ 68636.8p 0 68661.8p {vdd} 69016.8p {vdd} 69041.8p 0
-+ 69691.0p 0 69716.0p {vdd} 70071.0p {vdd} 70096.0p 0
-+ 70748.1p 0 70773.1p {vdd} 71128.1p {vdd} 71153.1p 0
-+ 71808.3p 0 71833.3p {vdd} 72188.3p {vdd} 72213.3p 0
-+ 72871.4p 0 72896.4p {vdd} 73251.4p {vdd} 73276.4p 0
-+ 73937.5p 0 73962.5p {vdd} 74317.5p {vdd} 74342.5p 0
-+ 75006.7p 0 75031.7p {vdd} 75386.7p {vdd} 75411.7p 0
-+ 76078.8p 0 76103.8p {vdd} 76458.8p {vdd} 76483.8p 0
-+ 77154.0p 0 77179.0p {vdd} 77534.0p {vdd} 77559.0p 0
-+ 78232.1p 0 78257.1p {vdd} 78612.1p {vdd} 78637.1p 0
-+ 79313.2p 0 79338.2p {vdd} 79693.2p {vdd} 79718.2p 0
-+ 80397.4p 0 80422.4p {vdd} 80777.4p {vdd} 80802.4p 0
-+ 81484.5p 0 81509.5p {vdd} 81864.5p {vdd} 81889.5p 0
-+ 82574.6p 0 82599.6p {vdd} 82954.6p {vdd} 82979.6p 0
-+ 83667.8p 0 83692.8p {vdd} 84047.8p {vdd} 84072.8p 0
-+ 84763.9p 0 84788.9p {vdd} 85143.9p {vdd} 85168.9p 0
-+ 85863.1p 0 85888.1p {vdd} 86243.1p {vdd} 86268.1p 0
-+ 86965.2p 0 86990.2p {vdd} 87345.2p {vdd} 87370.2p 0
-+ 88070.3p 0 88095.3p {vdd} 88450.3p {vdd} 88475.3p 0
-+ 89178.5p 0 89203.5p {vdd} 89558.5p {vdd} 89583.5p 0
-+ 90289.6p 0 90314.6p {vdd} 90669.6p {vdd} 90694.6p 0
-+ 91403.8p 0 91428.8p {vdd} 91783.8p {vdd} 91808.8p 0
-+ 92520.9p 0 92545.9p {vdd} 92900.9p {vdd} 92925.9p 0
-+ 93641.0p 0 93666.0p {vdd} 94021.0p {vdd} 94046.0p 0
-+ 94764.2p 0 94789.2p {vdd} 95144.2p {vdd} 95169.2p 0
-+ 95890.3p 0 95915.3p {vdd} 96270.3p {vdd} 96295.3p 0
-+ 97019.5p 0 97044.5p {vdd} 97399.5p {vdd} 97424.5p 0
-+ 98151.6p 0 98176.6p {vdd} 98531.6p {vdd} 98556.6p 0
-+ 99286.7p 0 99311.7p {vdd} 99666.7p {vdd} 99691.7p 0
-+ 100424.9p 0 100449.9p {vdd} 100804.9p {vdd} 100829.9p 0
-+ 101566.0p 0 101591.0p {vdd} 101946.0p {vdd} 101971.0p 0
-+ 102710.2p 0 102735.2p {vdd} 103090.2p {vdd} 103115.2p 0
-+ 103857.3p 0 103882.3p {vdd} 104237.3p {vdd} 104262.3p 0
-+ 105007.4p 0 105032.4p {vdd} 105387.4p {vdd} 105412.4p 0
-+ 106160.6p 0 106185.6p {vdd} 106540.6p {vdd} 106565.6p 0
-+ 107316.7p 0 107341.7p {vdd} 107696.7p {vdd} 107721.7p 0
-+ 108475.8p 0 108500.8p {vdd} 108855.8p {vdd} 108880.8p 0
-+ 109638.0p 0 109663.0p {vdd} 110018.0p {vdd} 110043.0p 0
-+ 110803.1p 0 110828.1p {vdd} 111183.1p {vdd} 111208.1p 0
-+ 111971.3p 0 111996.3p {vdd} 112351.3p {vdd} 112376.3p 0
-+ 113142.4p 0 113167.4p {vdd} 113522.4p {vdd} 113547.4p 0
-+ 114316.5p 0 114341.5p {vdd} 114696.5p {vdd} 114721.5p 0
-+ 115493.7p 0 115518.7p {vdd} 115873.7p {vdd} 115898.7p 0
-+ 116673.8p 0 116698.8p {vdd} 117053.8p {vdd} 117078.8p 0
-+ 117857.0p 0 117882.0p {vdd} 118237.0p {vdd} 118262.0p 0
-+ 119043.1p 0 119068.1p {vdd} 119423.1p {vdd} 119448.1p 0
-+ 120232.2p 0 120257.2p {vdd} 120612.2p {vdd} 120637.2p 0
-+ 121424.4p 0 121449.4p {vdd} 121804.4p {vdd} 121829.4p 0
-+ 122619.5p 0 122644.5p {vdd} 122999.5p {vdd} 123024.5p 0
-+ 123817.7p 0 123842.7p {vdd} 124197.7p {vdd} 124222.7p 0
-+ 125018.8p 0 125043.8p {vdd} 125398.8p {vdd} 125423.8p 0
-+ 126222.9p 0 126247.9p {vdd} 126602.9p {vdd} 126627.9p 0
-+ 127430.1p 0 127455.1p {vdd} 127810.1p {vdd} 127835.1p 0)
++ 2302.9p 0 2327.9p {vdd} 2682.9p {vdd} 2707.9p 0
++ 3147.8p 0 3172.8p {vdd} 3527.8p {vdd} 3552.8p 0
++ 3995.7p 0 4020.7p {vdd} 4375.7p {vdd} 4400.7p 0
++ 4846.4p 0 4871.4p {vdd} 5226.4p {vdd} 5251.4p 0
++ 5700.1p 0 5725.1p {vdd} 6080.1p {vdd} 6105.1p 0
++ 6556.6p 0 6581.6p {vdd} 6936.6p {vdd} 6961.6p 0
++ 7416.0p 0 7441.0p {vdd} 7796.0p {vdd} 7821.0p 0
++ 8278.4p 0 8303.4p {vdd} 8658.4p {vdd} 8683.4p 0
++ 9143.6p 0 9168.6p {vdd} 9523.6p {vdd} 9548.6p 0
++ 10011.8p 0 10036.8p {vdd} 10391.8p {vdd} 10416.8p 0
++ 10882.8p 0 10907.8p {vdd} 11262.8p {vdd} 11287.8p 0
++ 11756.7p 0 11781.7p {vdd} 12136.7p {vdd} 12161.7p 0
++ 12633.6p 0 12658.6p {vdd} 13013.6p {vdd} 13038.6p 0
++ 13513.3p 0 13538.3p {vdd} 13893.3p {vdd} 13918.3p 0
++ 14395.9p 0 14420.9p {vdd} 14775.9p {vdd} 14800.9p 0
++ 15281.5p 0 15306.5p {vdd} 15661.5p {vdd} 15686.5p 0
++ 16169.9p 0 16194.9p {vdd} 16549.9p {vdd} 16574.9p 0
++ 17061.3p 0 17086.3p {vdd} 17441.3p {vdd} 17466.3p 0
++ 17955.5p 0 17980.5p {vdd} 18335.5p {vdd} 18360.5p 0
++ 18852.6p 0 18877.6p {vdd} 19232.6p {vdd} 19257.6p 0
++ 19752.7p 0 19777.7p {vdd} 20132.7p {vdd} 20157.7p 0
++ 20655.6p 0 20680.6p {vdd} 21035.6p {vdd} 21060.6p 0
++ 21561.5p 0 21586.5p {vdd} 21941.5p {vdd} 21966.5p 0
++ 22470.2p 0 22495.2p {vdd} 22850.2p {vdd} 22875.2p 0
++ 23381.8p 0 23406.8p {vdd} 23761.8p {vdd} 23786.8p 0
++ 24296.4p 0 24321.4p {vdd} 24676.4p {vdd} 24701.4p 0
++ 25213.8p 0 25238.8p {vdd} 25593.8p {vdd} 25618.8p 0
++ 26134.2p 0 26159.2p {vdd} 26514.2p {vdd} 26539.2p 0
++ 27057.4p 0 27082.4p {vdd} 27437.4p {vdd} 27462.4p 0
++ 27983.5p 0 28008.5p {vdd} 28363.5p {vdd} 28388.5p 0
++ 28912.6p 0 28937.6p {vdd} 29292.6p {vdd} 29317.6p 0
++ 29844.5p 0 29869.5p {vdd} 30224.5p {vdd} 30249.5p 0
++ 30779.4p 0 30804.4p {vdd} 31159.4p {vdd} 31184.4p 0
++ 31717.1p 0 31742.1p {vdd} 32097.1p {vdd} 32122.1p 0
++ 32657.7p 0 32682.7p {vdd} 33037.7p {vdd} 33062.7p 0
++ 33601.3p 0 33626.3p {vdd} 33981.3p {vdd} 34006.3p 0
++ 34547.7p 0 34572.7p {vdd} 34927.7p {vdd} 34952.7p 0
++ 35497.0p 0 35522.0p {vdd} 35877.0p {vdd} 35902.0p 0
++ 36449.3p 0 36474.3p {vdd} 36829.3p {vdd} 36854.3p 0
++ 37404.4p 0 37429.4p {vdd} 37784.4p {vdd} 37809.4p 0
++ 38362.5p 0 38387.5p {vdd} 38742.5p {vdd} 38767.5p 0
++ 39323.4p 0 39348.4p {vdd} 39703.4p {vdd} 39728.4p 0
++ 40287.2p 0 40312.2p {vdd} 40667.2p {vdd} 40692.2p 0
++ 41254.0p 0 41279.0p {vdd} 41634.0p {vdd} 41659.0p 0
++ 42223.6p 0 42248.6p {vdd} 42603.6p {vdd} 42628.6p 0
++ 43196.2p 0 43221.2p {vdd} 43576.2p {vdd} 43601.2p 0
++ 44171.6p 0 44196.6p {vdd} 44551.6p {vdd} 44576.6p 0
++ 45149.9p 0 45174.9p {vdd} 45529.9p {vdd} 45554.9p 0
++ 46131.2p 0 46156.2p {vdd} 46511.2p {vdd} 46536.2p 0
++ 47115.3p 0 47140.3p {vdd} 47495.3p {vdd} 47520.3p 0
++ 48102.4p 0 48127.4p {vdd} 48482.4p {vdd} 48507.4p 0
++ 49092.3p 0 49117.3p {vdd} 49472.3p {vdd} 49497.3p 0
++ 50085.1p 0 50110.1p {vdd} 50465.1p {vdd} 50490.1p 0
++ 51080.9p 0 51105.9p {vdd} 51460.9p {vdd} 51485.9p 0
++ 52079.5p 0 52104.5p {vdd} 52459.5p {vdd} 52484.5p 0
++ 53081.1p 0 53106.1p {vdd} 53461.1p {vdd} 53486.1p 0
++ 54085.5p 0 54110.5p {vdd} 54465.5p {vdd} 54490.5p 0
++ 55092.8p 0 55117.8p {vdd} 55472.8p {vdd} 55497.8p 0
++ 56103.1p 0 56128.1p {vdd} 56483.1p {vdd} 56508.1p 0
++ 57116.2p 0 57141.2p {vdd} 57496.2p {vdd} 57521.2p 0
++ 58132.2p 0 58157.2p {vdd} 58512.2p {vdd} 58537.2p 0
++ 59151.2p 0 59176.2p {vdd} 59531.2p {vdd} 59556.2p 0
++ 60173.0p 0 60198.0p {vdd} 60553.0p {vdd} 60578.0p 0
++ 61197.8p 0 61222.8p {vdd} 61577.8p {vdd} 61602.8p 0
++ 62225.4p 0 62250.4p {vdd} 62605.4p {vdd} 62630.4p 0
++ 63255.9p 0 63280.9p {vdd} 63635.9p {vdd} 63660.9p 0
++ 64289.4p 0 64314.4p {vdd} 64669.4p {vdd} 64694.4p 0
++ 65325.7p 0 65350.7p {vdd} 65705.7p {vdd} 65730.7p 0
++ 66365.0p 0 66390.0p {vdd} 66745.0p {vdd} 66770.0p 0
++ 67407.1p 0 67432.1p {vdd} 67787.1p {vdd} 67812.1p 0
++ 68452.1p 0 68477.1p {vdd} 68832.1p {vdd} 68857.1p 0
++ 69500.1p 0 69525.1p {vdd} 69880.1p {vdd} 69905.1p 0
++ 70550.9p 0 70575.9p {vdd} 70930.9p {vdd} 70955.9p 0
++ 71604.7p 0 71629.7p {vdd} 71984.7p {vdd} 72009.7p 0
++ 72661.3p 0 72686.3p {vdd} 73041.3p {vdd} 73066.3p 0
++ 73720.8p 0 73745.8p {vdd} 74100.8p {vdd} 74125.8p 0
++ 74783.3p 0 74808.3p {vdd} 75163.3p {vdd} 75188.3p 0
++ 75848.6p 0 75873.6p {vdd} 76228.6p {vdd} 76253.6p 0
++ 76916.9p 0 76941.9p {vdd} 77296.9p {vdd} 77321.9p 0
++ 77988.0p 0 78013.0p {vdd} 78368.0p {vdd} 78393.0p 0
++ 79062.0p 0 79087.0p {vdd} 79442.0p {vdd} 79467.0p 0
++ 80139.0p 0 80164.0p {vdd} 80519.0p {vdd} 80544.0p 0
++ 81218.8p 0 81243.8p {vdd} 81598.8p {vdd} 81623.8p 0
++ 82301.5p 0 82326.5p {vdd} 82681.5p {vdd} 82706.5p 0
++ 83387.2p 0 83412.2p {vdd} 83767.2p {vdd} 83792.2p 0
++ 84475.7p 0 84500.7p {vdd} 84855.7p {vdd} 84880.7p 0
++ 85567.2p 0 85592.2p {vdd} 85947.2p {vdd} 85972.2p 0
++ 86661.5p 0 86686.5p {vdd} 87041.5p {vdd} 87066.5p 0
++ 87758.7p 0 87783.7p {vdd} 88138.7p {vdd} 88163.7p 0
++ 88858.9p 0 88883.9p {vdd} 89238.9p {vdd} 89263.9p 0
++ 89961.9p 0 89986.9p {vdd} 90341.9p {vdd} 90366.9p 0
++ 91067.9p 0 91092.9p {vdd} 91447.9p {vdd} 91472.9p 0
++ 92176.7p 0 92201.7p {vdd} 92556.7p {vdd} 92581.7p 0
++ 93288.4p 0 93313.4p {vdd} 93668.4p {vdd} 93693.4p 0
++ 94403.1p 0 94428.1p {vdd} 94783.1p {vdd} 94808.1p 0
++ 95520.6p 0 95545.6p {vdd} 95900.6p {vdd} 95925.6p 0
++ 96641.1p 0 96666.1p {vdd} 97021.1p {vdd} 97046.1p 0
++ 97764.4p 0 97789.4p {vdd} 98144.4p {vdd} 98169.4p 0
++ 98890.6p 0 98915.6p {vdd} 99270.6p {vdd} 99295.6p 0
++ 100019.8p 0 100044.8p {vdd} 100399.8p {vdd} 100424.8p 0
++ 101151.8p 0 101176.8p {vdd} 101531.8p {vdd} 101556.8p 0
++ 102286.8p 0 102311.8p {vdd} 102666.8p {vdd} 102691.8p 0
++ 103424.6p 0 103449.6p {vdd} 103804.6p {vdd} 103829.6p 0
++ 104565.3p 0 104590.3p {vdd} 104945.3p {vdd} 104970.3p 0
++ 105709.0p 0 105734.0p {vdd} 106089.0p {vdd} 106114.0p 0
++ 106855.5p 0 106880.5p {vdd} 107235.5p {vdd} 107260.5p 0
++ 108004.9p 0 108029.9p {vdd} 108384.9p {vdd} 108409.9p 0
++ 109157.3p 0 109182.3p {vdd} 109537.3p {vdd} 109562.3p 0
++ 110312.5p 0 110337.5p {vdd} 110692.5p {vdd} 110717.5p 0
++ 111470.7p 0 111495.7p {vdd} 111850.7p {vdd} 111875.7p 0
++ 112631.7p 0 112656.7p {vdd} 113011.7p {vdd} 113036.7p 0
++ 113795.6p 0 113820.6p {vdd} 114175.6p {vdd} 114200.6p 0
++ 114962.5p 0 114987.5p {vdd} 115342.5p {vdd} 115367.5p 0
++ 116132.2p 0 116157.2p {vdd} 116512.2p {vdd} 116537.2p 0
++ 117304.9p 0 117329.9p {vdd} 117684.9p {vdd} 117709.9p 0
++ 118480.4p 0 118505.4p {vdd} 118860.4p {vdd} 118885.4p 0
++ 119658.8p 0 119683.8p {vdd} 120038.8p {vdd} 120063.8p 0
++ 120840.2p 0 120865.2p {vdd} 121220.2p {vdd} 121245.2p 0
++ 122024.4p 0 122049.4p {vdd} 122404.4p {vdd} 122429.4p 0
++ 123211.6p 0 123236.6p {vdd} 123591.6p {vdd} 123616.6p 0
++ 124401.6p 0 124426.6p {vdd} 124781.6p {vdd} 124806.6p 0
++ 125594.5p 0 125619.5p {vdd} 125974.5p {vdd} 125999.5p 0
++ 126790.4p 0 126815.4p {vdd} 127170.4p {vdd} 127195.4p 0
++ 127989.1p 0 128014.1p {vdd} 128369.1p {vdd} 128394.1p 0
++ 129190.8p 0 129215.8p {vdd} 129570.8p {vdd} 129595.8p 0
++ 130395.3p 0 130420.3p {vdd} 130775.3p {vdd} 130800.3p 0
++ 131602.7p 0 131627.7p {vdd} 131982.7p {vdd} 132007.7p 0
++ 132813.1p 0 132838.1p {vdd} 133193.1p {vdd} 133218.1p 0)
 vckr2 ckr2_src 0 pwl(
 + 0 0
 + 1078.0p 0 1103.0p {vdd} 1458.0p {vdd} 1483.0p 0)
 vcal cal_src 0 pwl(0 {vdd} 1558.0p {vdd} 1583.0p 0)
 
 .endif
-.tran 20p {vdd < 1.17 ? 114.257e-9 : (vdd > 1.23 ? 163.327e-9 : 130.830e-9)} 0 10p
+.tran 20p {vdd < 1.17 ? 119.279e-9 : (vdd > 1.23 ? 163.327e-9 : 136.213e-9)} 0 10p
 
 * sources through kit inverters
 xfrefa fref_b fref_src vdd 0 sg13g2_inv_1

@@ -199,7 +199,7 @@ class Presets:
 
 
 def tdc_step(env, vdd, folder):
-    """Mean TDC step over one to two DCO periods, from the tdc bench's deck and reading."""
+    """TDC step fitted over one to two DCO periods on the short deck of tdc_pairs."""
     deck = tdc_pairs.DECK.read_text().split("\n")
     deck = [deck[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", f".include {stdcells()}"] + deck[1:]
     _, cpu = ngspice("\n".join(deck), folder, "tdc")
