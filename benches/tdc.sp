@@ -207,369 +207,369 @@ vcal cal_src 0 pwl(0 {vdd} 1678.0p {vdd} 1703.0p 0)
 vfref fref_src 0 pwl(
 + 0 0
 + 400.0p 0 425.0p {vdd} 1328.0p {vdd} 1353.0p 0
-+ 1758.0p 0 1783.0p {vdd} 2330.7p {vdd} 2355.7p 0
-+ 2470.7p 0 2495.7p {vdd} 3043.4p {vdd} 3068.4p 0
-+ 3183.5p 0 3208.5p {vdd} 3758.2p {vdd} 3783.2p 0
-+ 3898.2p 0 3923.2p {vdd} 4474.8p {vdd} 4499.8p 0
-+ 4614.8p 0 4639.8p {vdd} 5193.4p {vdd} 5218.4p 0
-+ 5333.4p 0 5358.4p {vdd} 5913.9p {vdd} 5938.9p 0
-+ 6053.9p 0 6078.9p {vdd} 6636.4p {vdd} 6661.4p 0
-+ 6776.4p 0 6801.4p {vdd} 7360.8p {vdd} 7385.8p 0
-+ 7500.9p 0 7525.9p {vdd} 8087.3p {vdd} 8112.3p 0
-+ 8227.3p 0 8252.3p {vdd} 8815.6p {vdd} 8840.6p 0
-+ 8955.6p 0 8980.6p {vdd} 9545.9p {vdd} 9570.9p 0
-+ 9685.9p 0 9710.9p {vdd} 10278.1p {vdd} 10303.1p 0
-+ 10418.1p 0 10443.1p {vdd} 11012.3p {vdd} 11037.3p 0
-+ 11152.3p 0 11177.3p {vdd} 11748.4p {vdd} 11773.4p 0
-+ 11888.4p 0 11913.4p {vdd} 12486.5p {vdd} 12511.5p 0
-+ 12626.5p 0 12651.5p {vdd} 13226.5p {vdd} 13251.5p 0
-+ 13366.6p 0 13391.6p {vdd} 13968.6p {vdd} 13993.6p 0
-+ 14108.6p 0 14133.6p {vdd} 14712.5p {vdd} 14737.5p 0
-+ 14852.5p 0 14877.5p {vdd} 15458.4p {vdd} 15483.4p 0
-+ 15598.4p 0 15623.4p {vdd} 16206.2p {vdd} 16231.2p 0
-+ 16346.2p 0 16371.2p {vdd} 16956.0p {vdd} 16981.0p 0
-+ 17096.0p 0 17121.0p {vdd} 17707.7p {vdd} 17732.7p 0
-+ 17847.8p 0 17872.8p {vdd} 18461.5p {vdd} 18486.5p 0
-+ 18601.4p 0 18626.4p {vdd} 19217.0p {vdd} 19242.0p 0
-+ 19357.1p 0 19382.1p {vdd} 19974.7p {vdd} 19999.7p 0
-+ 20114.7p 0 20139.7p {vdd} 20734.2p {vdd} 20759.2p 0
-+ 20874.2p 0 20899.2p {vdd} 21495.7p {vdd} 21520.7p 0
-+ 21635.7p 0 21660.7p {vdd} 22259.1p {vdd} 22284.1p 0
-+ 22399.1p 0 22424.1p {vdd} 23024.5p {vdd} 23049.5p 0
-+ 23164.5p 0 23189.5p {vdd} 23791.8p {vdd} 23816.8p 0
-+ 23931.9p 0 23956.9p {vdd} 24561.2p {vdd} 24586.2p 0
-+ 24701.2p 0 24726.2p {vdd} 25332.4p {vdd} 25357.4p 0
-+ 25472.4p 0 25497.4p {vdd} 26105.6p {vdd} 26130.6p 0
-+ 26245.6p 0 26270.6p {vdd} 26880.7p {vdd} 26905.7p 0
-+ 27020.7p 0 27045.7p {vdd} 27657.8p {vdd} 27682.8p 0
-+ 27797.8p 0 27822.8p {vdd} 28436.8p {vdd} 28461.8p 0
-+ 28576.9p 0 28601.9p {vdd} 29217.9p {vdd} 29242.9p 0
-+ 29357.8p 0 29382.8p {vdd} 30000.7p {vdd} 30025.7p 0
-+ 30140.8p 0 30165.8p {vdd} 30785.7p {vdd} 30810.7p 0
-+ 30925.7p 0 30950.7p {vdd} 31572.5p {vdd} 31597.5p 0
-+ 31712.5p 0 31737.5p {vdd} 32361.3p {vdd} 32386.3p 0
-+ 32501.3p 0 32526.3p {vdd} 33152.0p {vdd} 33177.0p 0
-+ 33292.0p 0 33317.0p {vdd} 33944.7p {vdd} 33969.7p 0
-+ 34084.7p 0 34109.7p {vdd} 34739.3p {vdd} 34764.3p 0
-+ 34879.4p 0 34904.4p {vdd} 35536.0p {vdd} 35561.0p 0
-+ 35676.0p 0 35701.0p {vdd} 36334.5p {vdd} 36359.5p 0
-+ 36474.5p 0 36499.5p {vdd} 37135.0p {vdd} 37160.0p 0
-+ 37275.0p 0 37300.0p {vdd} 37937.4p {vdd} 37962.4p 0
-+ 38077.4p 0 38102.4p {vdd} 38741.8p {vdd} 38766.8p 0
-+ 38881.8p 0 38906.8p {vdd} 39548.1p {vdd} 39573.1p 0
-+ 39688.2p 0 39713.2p {vdd} 40356.5p {vdd} 40381.5p 0
-+ 40496.4p 0 40521.4p {vdd} 41166.6p {vdd} 41191.6p 0
-+ 41306.7p 0 41331.7p {vdd} 41978.9p {vdd} 42003.9p 0
-+ 42118.9p 0 42143.9p {vdd} 42793.0p {vdd} 42818.0p 0
-+ 42933.0p 0 42958.0p {vdd} 43609.1p {vdd} 43634.1p 0
-+ 43749.1p 0 43774.1p {vdd} 44427.1p {vdd} 44452.1p 0
-+ 44567.1p 0 44592.1p {vdd} 45247.1p {vdd} 45272.1p 0
-+ 45387.1p 0 45412.1p {vdd} 46069.0p {vdd} 46094.0p 0
-+ 46209.1p 0 46234.1p {vdd} 46893.0p {vdd} 46918.0p 0
-+ 47033.0p 0 47058.0p {vdd} 47718.8p {vdd} 47743.8p 0
-+ 47858.8p 0 47883.8p {vdd} 48546.6p {vdd} 48571.6p 0
-+ 48686.6p 0 48711.6p {vdd} 49376.3p {vdd} 49401.3p 0
-+ 49516.3p 0 49541.3p {vdd} 50208.0p {vdd} 50233.0p 0
-+ 50348.0p 0 50373.0p {vdd} 51041.6p {vdd} 51066.6p 0
-+ 51181.7p 0 51206.7p {vdd} 51877.3p {vdd} 51902.3p 0
-+ 52017.2p 0 52042.2p {vdd} 52714.7p {vdd} 52739.7p 0
-+ 52854.8p 0 52879.8p {vdd} 53554.3p {vdd} 53579.3p 0
-+ 53694.3p 0 53719.3p {vdd} 54395.7p {vdd} 54420.7p 0
-+ 54535.7p 0 54560.7p {vdd} 55239.1p {vdd} 55264.1p 0
-+ 55379.1p 0 55404.1p {vdd} 56084.4p {vdd} 56109.4p 0
-+ 56224.4p 0 56249.4p {vdd} 56931.7p {vdd} 56956.7p 0
-+ 57071.7p 0 57096.7p {vdd} 57780.9p {vdd} 57805.9p 0
-+ 57921.0p 0 57946.0p {vdd} 58632.2p {vdd} 58657.2p 0
-+ 58772.2p 0 58797.2p {vdd} 59485.3p {vdd} 59510.3p 0
-+ 59625.3p 0 59650.3p {vdd} 60340.4p {vdd} 60365.4p 0
-+ 60480.4p 0 60505.4p {vdd} 61197.4p {vdd} 61222.4p 0
-+ 61337.4p 0 61362.4p {vdd} 62056.4p {vdd} 62081.4p 0
-+ 62196.4p 0 62221.4p {vdd} 62917.3p {vdd} 62942.3p 0
-+ 63057.4p 0 63082.4p {vdd} 63780.3p {vdd} 63805.3p 0
-+ 63920.2p 0 63945.2p {vdd} 64645.0p {vdd} 64670.0p 0
-+ 64785.1p 0 64810.1p {vdd} 65511.9p {vdd} 65536.9p 0
-+ 65651.9p 0 65676.9p {vdd} 66380.6p {vdd} 66405.6p 0
-+ 66520.6p 0 66545.6p {vdd} 67251.3p {vdd} 67276.3p 0
-+ 67391.3p 0 67416.3p {vdd} 68123.9p {vdd} 68148.9p 0
-+ 68263.9p 0 68288.9p {vdd} 68998.5p {vdd} 69023.5p 0
-+ 69138.5p 0 69163.5p {vdd} 69875.0p {vdd} 69900.0p 0
-+ 70015.1p 0 70040.1p {vdd} 70753.6p {vdd} 70778.6p 0
-+ 70893.6p 0 70918.6p {vdd} 71634.0p {vdd} 71659.0p 0
-+ 71774.0p 0 71799.0p {vdd} 72516.4p {vdd} 72541.4p 0
-+ 72656.4p 0 72681.4p {vdd} 73400.7p {vdd} 73425.7p 0
-+ 73540.7p 0 73565.7p {vdd} 74287.0p {vdd} 74312.0p 0
-+ 74427.0p 0 74452.0p {vdd} 75175.2p {vdd} 75200.2p 0
-+ 75315.2p 0 75340.2p {vdd} 76065.4p {vdd} 76090.4p 0
-+ 76205.4p 0 76230.4p {vdd} 76957.5p {vdd} 76982.5p 0
-+ 77097.6p 0 77122.6p {vdd} 77851.7p {vdd} 77876.7p 0
-+ 77991.7p 0 78016.7p {vdd} 78747.7p {vdd} 78772.7p 0
-+ 78887.7p 0 78912.7p {vdd} 79645.7p {vdd} 79670.7p 0
-+ 79785.7p 0 79810.7p {vdd} 80545.6p {vdd} 80570.6p 0
-+ 80685.6p 0 80710.6p {vdd} 81447.5p {vdd} 81472.5p 0
-+ 81587.5p 0 81612.5p {vdd} 82351.3p {vdd} 82376.3p 0
-+ 82491.4p 0 82516.4p {vdd} 83257.2p {vdd} 83282.2p 0
-+ 83397.2p 0 83422.2p {vdd} 84164.9p {vdd} 84189.9p 0
-+ 84304.9p 0 84329.9p {vdd} 85074.6p {vdd} 85099.6p 0
-+ 85214.6p 0 85239.6p {vdd} 85986.2p {vdd} 86011.2p 0
-+ 86126.2p 0 86151.2p {vdd} 86899.8p {vdd} 86924.8p 0
-+ 87039.8p 0 87064.8p {vdd} 87815.3p {vdd} 87840.3p 0
-+ 87955.3p 0 87980.3p {vdd} 88732.8p {vdd} 88757.8p 0
-+ 88872.8p 0 88897.8p {vdd} 89652.2p {vdd} 89677.2p 0
-+ 89792.3p 0 89817.3p {vdd} 90573.7p {vdd} 90598.7p 0
-+ 90713.7p 0 90738.7p {vdd} 91497.0p {vdd} 91522.0p 0
-+ 91637.0p 0 91662.0p {vdd} 92422.3p {vdd} 92447.3p 0
-+ 92562.3p 0 92587.3p {vdd} 93349.5p {vdd} 93374.5p 0
-+ 93489.5p 0 93514.5p {vdd} 94278.7p {vdd} 94303.7p 0
-+ 94418.7p 0 94443.7p {vdd} 95209.8p {vdd} 95234.8p 0
-+ 95349.9p 0 95374.9p {vdd} 96143.0p {vdd} 96168.0p 0
-+ 96283.0p 0 96308.0p {vdd} 97078.0p {vdd} 97103.0p 0
-+ 97218.0p 0 97243.0p {vdd} 98015.0p {vdd} 98040.0p 0
-+ 98155.0p 0 98180.0p {vdd} 98953.9p {vdd} 98978.9p 0
-+ 99093.9p 0 99118.9p {vdd} 99894.8p {vdd} 99919.8p 0
-+ 100034.8p 0 100059.8p {vdd} 100837.6p {vdd} 100862.6p 0
-+ 100977.6p 0 101002.6p {vdd} 101782.4p {vdd} 101807.4p 0
-+ 101922.4p 0 101947.4p {vdd} 102729.1p {vdd} 102754.1p 0
-+ 102869.2p 0 102894.2p {vdd} 103677.9p {vdd} 103702.9p 0
-+ 103817.9p 0 103842.9p {vdd} 104628.5p {vdd} 104653.5p 0
-+ 104768.5p 0 104793.5p {vdd} 105581.1p {vdd} 105606.1p 0
-+ 105721.1p 0 105746.1p {vdd} 106535.6p {vdd} 106560.6p 0
-+ 106675.6p 0 106700.6p {vdd} 107492.1p {vdd} 107517.1p 0
-+ 107632.1p 0 107657.1p {vdd} 108450.5p {vdd} 108475.5p 0
-+ 108590.6p 0 108615.6p {vdd} 109411.0p {vdd} 109436.0p 0
-+ 109550.9p 0 109575.9p {vdd} 110373.2p {vdd} 110398.2p 0
-+ 110513.3p 0 110538.3p {vdd} 111337.6p {vdd} 111362.6p 0
-+ 111477.6p 0 111502.6p {vdd} 112303.8p {vdd} 112328.8p 0
-+ 112443.8p 0 112468.8p {vdd} 113272.0p {vdd} 113297.0p 0
-+ 113412.0p 0 113437.0p {vdd} 114242.1p {vdd} 114267.1p 0
-+ 114382.1p 0 114407.1p {vdd} 115214.2p {vdd} 115239.2p 0
-+ 115354.2p 0 115379.2p {vdd} 116188.2p {vdd} 116213.2p 0
-+ 116328.3p 0 116353.3p {vdd} 117164.3p {vdd} 117189.3p 0
-+ 117304.3p 0 117329.3p {vdd} 118142.2p {vdd} 118167.2p 0
-+ 118282.2p 0 118307.2p {vdd} 119122.1p {vdd} 119147.1p 0
-+ 119262.1p 0 119287.1p {vdd} 120103.9p {vdd} 120128.9p 0
-+ 120243.9p 0 120268.9p {vdd} 121087.7p {vdd} 121112.7p 0
-+ 121227.7p 0 121252.7p {vdd} 122073.4p {vdd} 122098.4p 0
-+ 122213.5p 0 122238.5p {vdd} 123061.2p {vdd} 123086.2p 0
-+ 123201.1p 0 123226.1p {vdd} 124050.7p {vdd} 124075.7p 0
-+ 124190.8p 0 124215.8p {vdd} 125042.4p {vdd} 125067.4p 0
-+ 125182.4p 0 125207.4p {vdd} 126035.9p {vdd} 126060.9p 0
-+ 126175.9p 0 126200.9p {vdd} 127031.4p {vdd} 127056.4p 0
-+ 127171.4p 0 127196.4p {vdd} 128028.8p {vdd} 128053.8p 0
-+ 128168.8p 0 128193.8p {vdd} 129028.2p {vdd} 129053.2p 0
-+ 129168.2p 0 129193.2p {vdd} 130029.5p {vdd} 130054.5p 0
-+ 130169.6p 0 130194.6p {vdd} 131032.9p {vdd} 131057.9p 0
-+ 131172.9p 0 131197.9p {vdd} 132038.1p {vdd} 132063.1p 0
-+ 132178.1p 0 132203.1p {vdd} 133045.3p {vdd} 133070.3p 0
-+ 133185.3p 0 133210.3p {vdd} 134054.4p {vdd} 134079.4p 0
-+ 134194.4p 0 134219.4p {vdd} 135065.5p {vdd} 135090.5p 0
-+ 135205.5p 0 135230.5p {vdd} 136078.5p {vdd} 136103.5p 0
-+ 136218.6p 0 136243.6p {vdd} 137093.6p {vdd} 137118.6p 0
-+ 137233.5p 0 137258.5p {vdd} 138110.4p {vdd} 138135.4p 0
-+ 138250.5p 0 138275.5p {vdd} 139129.4p {vdd} 139154.4p 0
-+ 139269.4p 0 139294.4p {vdd} 140150.2p {vdd} 140175.2p 0
-+ 140290.2p 0 140315.2p {vdd} 141173.0p {vdd} 141198.0p 0
-+ 141313.0p 0 141338.0p {vdd} 142197.7p {vdd} 142222.7p 0
-+ 142337.7p 0 142362.7p {vdd} 143224.4p {vdd} 143249.4p 0
-+ 143364.4p 0 143389.4p {vdd} 144253.0p {vdd} 144278.0p 0
-+ 144393.1p 0 144418.1p {vdd} 145283.7p {vdd} 145308.7p 0
-+ 145423.7p 0 145448.7p {vdd} 146316.2p {vdd} 146341.2p 0
-+ 146456.2p 0 146481.2p {vdd} 147350.7p {vdd} 147375.7p 0
-+ 147490.7p 0 147515.7p {vdd} 148387.1p {vdd} 148412.1p 0
-+ 148527.1p 0 148552.1p {vdd} 149425.5p {vdd} 149450.5p 0
-+ 149565.5p 0 149590.5p {vdd} 150465.8p {vdd} 150490.8p 0
-+ 150605.9p 0 150630.9p {vdd} 151508.2p {vdd} 151533.2p 0
-+ 151648.1p 0 151673.1p {vdd} 152552.3p {vdd} 152577.3p 0
-+ 152692.4p 0 152717.4p {vdd} 153598.6p {vdd} 153623.6p 0
-+ 153738.6p 0 153763.6p {vdd} 154646.7p {vdd} 154671.7p 0
-+ 154786.7p 0 154811.7p {vdd} 155696.8p {vdd} 155721.8p 0
-+ 155836.8p 0 155861.8p {vdd} 156748.8p {vdd} 156773.8p 0
-+ 156888.8p 0 156913.8p {vdd} 157802.8p {vdd} 157827.8p 0
-+ 157942.8p 0 157967.8p {vdd} 158858.7p {vdd} 158883.7p 0
-+ 158998.8p 0 159023.8p {vdd} 159916.7p {vdd} 159941.7p 0
-+ 160056.7p 0 160081.7p {vdd} 160976.5p {vdd} 161001.5p 0)
++ 1758.0p 0 1783.0p {vdd} 2339.5p {vdd} 2364.5p 0
++ 2479.5p 0 2504.5p {vdd} 3061.0p {vdd} 3086.0p 0
++ 3201.1p 0 3226.1p {vdd} 3784.6p {vdd} 3809.6p 0
++ 3924.6p 0 3949.6p {vdd} 4510.0p {vdd} 4535.0p 0
++ 4650.0p 0 4675.0p {vdd} 5237.4p {vdd} 5262.4p 0
++ 5377.4p 0 5402.4p {vdd} 5966.7p {vdd} 5991.7p 0
++ 6106.7p 0 6131.7p {vdd} 6698.0p {vdd} 6723.0p 0
++ 6838.0p 0 6863.0p {vdd} 7431.2p {vdd} 7456.2p 0
++ 7571.3p 0 7596.3p {vdd} 8166.5p {vdd} 8191.5p 0
++ 8306.5p 0 8331.5p {vdd} 8903.6p {vdd} 8928.6p 0
++ 9043.6p 0 9068.6p {vdd} 9642.7p {vdd} 9667.7p 0
++ 9782.7p 0 9807.7p {vdd} 10383.7p {vdd} 10408.7p 0
++ 10523.7p 0 10548.7p {vdd} 11126.7p {vdd} 11151.7p 0
++ 11266.7p 0 11291.7p {vdd} 11871.6p {vdd} 11896.6p 0
++ 12011.6p 0 12036.6p {vdd} 12618.5p {vdd} 12643.5p 0
++ 12758.5p 0 12783.5p {vdd} 13367.3p {vdd} 13392.3p 0
++ 13507.4p 0 13532.4p {vdd} 14118.2p {vdd} 14143.2p 0
++ 14258.2p 0 14283.2p {vdd} 14870.9p {vdd} 14895.9p 0
++ 15010.9p 0 15035.9p {vdd} 15625.6p {vdd} 15650.6p 0
++ 15765.6p 0 15790.6p {vdd} 16382.2p {vdd} 16407.2p 0
++ 16522.2p 0 16547.2p {vdd} 17140.8p {vdd} 17165.8p 0
++ 17280.8p 0 17305.8p {vdd} 17901.3p {vdd} 17926.3p 0
++ 18041.4p 0 18066.4p {vdd} 18663.9p {vdd} 18688.9p 0
++ 18803.8p 0 18828.8p {vdd} 19428.2p {vdd} 19453.2p 0
++ 19568.3p 0 19593.3p {vdd} 20194.7p {vdd} 20219.7p 0
++ 20334.7p 0 20359.7p {vdd} 20963.0p {vdd} 20988.0p 0
++ 21103.0p 0 21128.0p {vdd} 21733.3p {vdd} 21758.3p 0
++ 21873.3p 0 21898.3p {vdd} 22505.5p {vdd} 22530.5p 0
++ 22645.5p 0 22670.5p {vdd} 23279.7p {vdd} 23304.7p 0
++ 23419.7p 0 23444.7p {vdd} 24055.8p {vdd} 24080.8p 0
++ 24195.9p 0 24220.9p {vdd} 24834.0p {vdd} 24859.0p 0
++ 24974.0p 0 24999.0p {vdd} 25614.0p {vdd} 25639.0p 0
++ 25754.0p 0 25779.0p {vdd} 26396.0p {vdd} 26421.0p 0
++ 26536.0p 0 26561.0p {vdd} 27179.9p {vdd} 27204.9p 0
++ 27319.9p 0 27344.9p {vdd} 27965.8p {vdd} 27990.8p 0
++ 28105.8p 0 28130.8p {vdd} 28753.6p {vdd} 28778.6p 0
++ 28893.7p 0 28918.7p {vdd} 29543.5p {vdd} 29568.5p 0
++ 29683.4p 0 29708.4p {vdd} 30335.1p {vdd} 30360.1p 0
++ 30475.2p 0 30500.2p {vdd} 31128.9p {vdd} 31153.9p 0
++ 31268.9p 0 31293.9p {vdd} 31924.5p {vdd} 31949.5p 0
++ 32064.5p 0 32089.5p {vdd} 32722.1p {vdd} 32747.1p 0
++ 32862.1p 0 32887.1p {vdd} 33521.6p {vdd} 33546.6p 0
++ 33661.6p 0 33686.6p {vdd} 34323.1p {vdd} 34348.1p 0
++ 34463.1p 0 34488.1p {vdd} 35126.5p {vdd} 35151.5p 0
++ 35266.6p 0 35291.6p {vdd} 35932.0p {vdd} 35957.0p 0
++ 36072.0p 0 36097.0p {vdd} 36739.3p {vdd} 36764.3p 0
++ 36879.3p 0 36904.3p {vdd} 37548.6p {vdd} 37573.6p 0
++ 37688.6p 0 37713.6p {vdd} 38359.8p {vdd} 38384.8p 0
++ 38499.8p 0 38524.8p {vdd} 39173.0p {vdd} 39198.0p 0
++ 39313.0p 0 39338.0p {vdd} 39988.1p {vdd} 40013.1p 0
++ 40128.2p 0 40153.2p {vdd} 40805.3p {vdd} 40830.3p 0
++ 40945.2p 0 40970.2p {vdd} 41624.2p {vdd} 41649.2p 0
++ 41764.3p 0 41789.3p {vdd} 42445.3p {vdd} 42470.3p 0
++ 42585.3p 0 42610.3p {vdd} 43268.2p {vdd} 43293.2p 0
++ 43408.2p 0 43433.2p {vdd} 44093.1p {vdd} 44118.1p 0
++ 44233.1p 0 44258.1p {vdd} 44919.9p {vdd} 44944.9p 0
++ 45059.9p 0 45084.9p {vdd} 45748.7p {vdd} 45773.7p 0
++ 45888.7p 0 45913.7p {vdd} 46579.4p {vdd} 46604.4p 0
++ 46719.5p 0 46744.5p {vdd} 47412.2p {vdd} 47437.2p 0
++ 47552.2p 0 47577.2p {vdd} 48246.8p {vdd} 48271.8p 0
++ 48386.8p 0 48411.8p {vdd} 49083.4p {vdd} 49108.4p 0
++ 49223.4p 0 49248.4p {vdd} 49921.9p {vdd} 49946.9p 0
++ 50061.9p 0 50086.9p {vdd} 50762.4p {vdd} 50787.4p 0
++ 50902.4p 0 50927.4p {vdd} 51604.8p {vdd} 51629.8p 0
++ 51744.9p 0 51769.9p {vdd} 52449.3p {vdd} 52474.3p 0
++ 52589.2p 0 52614.2p {vdd} 53295.5p {vdd} 53320.5p 0
++ 53435.6p 0 53460.6p {vdd} 54143.9p {vdd} 54168.9p 0
++ 54283.9p 0 54308.9p {vdd} 54994.1p {vdd} 55019.1p 0
++ 55134.1p 0 55159.1p {vdd} 55846.3p {vdd} 55871.3p 0
++ 55986.3p 0 56011.3p {vdd} 56700.4p {vdd} 56725.4p 0
++ 56840.4p 0 56865.4p {vdd} 57556.5p {vdd} 57581.5p 0
++ 57696.5p 0 57721.5p {vdd} 58414.5p {vdd} 58439.5p 0
++ 58554.6p 0 58579.6p {vdd} 59274.6p {vdd} 59299.6p 0
++ 59414.6p 0 59439.6p {vdd} 60136.5p {vdd} 60161.5p 0
++ 60276.5p 0 60301.5p {vdd} 61000.4p {vdd} 61025.4p 0
++ 61140.4p 0 61165.4p {vdd} 61866.2p {vdd} 61891.2p 0
++ 62006.2p 0 62031.2p {vdd} 62734.0p {vdd} 62759.0p 0
++ 62874.0p 0 62899.0p {vdd} 63603.7p {vdd} 63628.7p 0
++ 63743.8p 0 63768.8p {vdd} 64475.5p {vdd} 64500.5p 0
++ 64615.4p 0 64640.4p {vdd} 65349.0p {vdd} 65374.0p 0
++ 65489.1p 0 65514.1p {vdd} 66224.7p {vdd} 66249.7p 0
++ 66364.7p 0 66389.7p {vdd} 67102.2p {vdd} 67127.2p 0
++ 67242.2p 0 67267.2p {vdd} 67981.7p {vdd} 68006.7p 0
++ 68121.7p 0 68146.7p {vdd} 68863.1p {vdd} 68888.1p 0
++ 69003.1p 0 69028.1p {vdd} 69746.5p {vdd} 69771.5p 0
++ 69886.5p 0 69911.5p {vdd} 70631.8p {vdd} 70656.8p 0
++ 70771.9p 0 70796.9p {vdd} 71519.2p {vdd} 71544.2p 0
++ 71659.2p 0 71684.2p {vdd} 72408.4p {vdd} 72433.4p 0
++ 72548.4p 0 72573.4p {vdd} 73299.6p {vdd} 73324.6p 0
++ 73439.6p 0 73464.6p {vdd} 74192.7p {vdd} 74217.7p 0
++ 74332.7p 0 74357.7p {vdd} 75087.8p {vdd} 75112.8p 0
++ 75227.8p 0 75252.8p {vdd} 75984.8p {vdd} 76009.8p 0
++ 76124.8p 0 76149.8p {vdd} 76883.8p {vdd} 76908.8p 0
++ 77023.8p 0 77048.8p {vdd} 77784.7p {vdd} 77809.7p 0
++ 77924.8p 0 77949.8p {vdd} 78687.7p {vdd} 78712.7p 0
++ 78827.7p 0 78852.7p {vdd} 79592.5p {vdd} 79617.5p 0
++ 79732.5p 0 79757.5p {vdd} 80499.3p {vdd} 80524.3p 0
++ 80639.3p 0 80664.3p {vdd} 81408.0p {vdd} 81433.0p 0
++ 81548.0p 0 81573.0p {vdd} 82318.7p {vdd} 82343.7p 0
++ 82458.7p 0 82483.7p {vdd} 83231.3p {vdd} 83256.3p 0
++ 83371.4p 0 83396.4p {vdd} 84146.0p {vdd} 84171.0p 0
++ 84286.0p 0 84311.0p {vdd} 85062.5p {vdd} 85087.5p 0
++ 85202.5p 0 85227.5p {vdd} 85981.0p {vdd} 86006.0p 0
++ 86121.0p 0 86146.0p {vdd} 86901.4p {vdd} 86926.4p 0
++ 87041.4p 0 87066.4p {vdd} 87823.8p {vdd} 87848.8p 0
++ 87963.8p 0 87988.8p {vdd} 88748.1p {vdd} 88773.1p 0
++ 88888.1p 0 88913.1p {vdd} 89674.4p {vdd} 89699.4p 0
++ 89814.4p 0 89839.4p {vdd} 90602.6p {vdd} 90627.6p 0
++ 90742.7p 0 90767.7p {vdd} 91532.9p {vdd} 91557.9p 0
++ 91672.9p 0 91697.9p {vdd} 92465.0p {vdd} 92490.0p 0
++ 92605.0p 0 92630.0p {vdd} 93399.1p {vdd} 93424.1p 0
++ 93539.1p 0 93564.1p {vdd} 94335.1p {vdd} 94360.1p 0
++ 94475.1p 0 94500.1p {vdd} 95273.1p {vdd} 95298.1p 0
++ 95413.1p 0 95438.1p {vdd} 96213.0p {vdd} 96238.0p 0
++ 96353.1p 0 96378.1p {vdd} 97155.0p {vdd} 97180.0p 0
++ 97295.0p 0 97320.0p {vdd} 98098.8p {vdd} 98123.8p 0
++ 98238.8p 0 98263.8p {vdd} 99044.6p {vdd} 99069.6p 0
++ 99184.6p 0 99209.6p {vdd} 99992.3p {vdd} 100017.3p 0
++ 100132.3p 0 100157.3p {vdd} 100942.0p {vdd} 100967.0p 0
++ 101082.0p 0 101107.0p {vdd} 101893.6p {vdd} 101918.6p 0
++ 102033.6p 0 102058.6p {vdd} 102847.2p {vdd} 102872.2p 0
++ 102987.2p 0 103012.2p {vdd} 103802.7p {vdd} 103827.7p 0
++ 103942.8p 0 103967.8p {vdd} 104760.3p {vdd} 104785.3p 0
++ 104900.3p 0 104925.3p {vdd} 105719.7p {vdd} 105744.7p 0
++ 105859.7p 0 105884.7p {vdd} 106681.1p {vdd} 106706.1p 0
++ 106821.1p 0 106846.1p {vdd} 107644.4p {vdd} 107669.4p 0
++ 107784.4p 0 107809.4p {vdd} 108609.7p {vdd} 108634.7p 0
++ 108749.7p 0 108774.7p {vdd} 109576.9p {vdd} 109601.9p 0
++ 109717.0p 0 109742.0p {vdd} 110546.2p {vdd} 110571.2p 0
++ 110686.1p 0 110711.1p {vdd} 111517.2p {vdd} 111542.2p 0
++ 111657.3p 0 111682.3p {vdd} 112490.4p {vdd} 112515.4p 0
++ 112630.4p 0 112655.4p {vdd} 113465.4p {vdd} 113490.4p 0
++ 113605.4p 0 113630.4p {vdd} 114442.4p {vdd} 114467.4p 0
++ 114582.4p 0 114607.4p {vdd} 115421.3p {vdd} 115446.3p 0
++ 115561.3p 0 115586.3p {vdd} 116402.2p {vdd} 116427.2p 0
++ 116542.2p 0 116567.2p {vdd} 117385.0p {vdd} 117410.0p 0
++ 117525.1p 0 117550.1p {vdd} 118369.9p {vdd} 118394.9p 0
++ 118509.9p 0 118534.9p {vdd} 119356.6p {vdd} 119381.6p 0
++ 119496.6p 0 119521.6p {vdd} 120345.3p {vdd} 120370.3p 0
++ 120485.3p 0 120510.3p {vdd} 121335.9p {vdd} 121360.9p 0
++ 121475.9p 0 121500.9p {vdd} 122328.5p {vdd} 122353.5p 0
++ 122468.5p 0 122493.5p {vdd} 123323.0p {vdd} 123348.0p 0
++ 123463.1p 0 123488.1p {vdd} 124319.6p {vdd} 124344.6p 0
++ 124459.5p 0 124484.5p {vdd} 125317.9p {vdd} 125342.9p 0
++ 125458.0p 0 125483.0p {vdd} 126318.4p {vdd} 126343.4p 0
++ 126458.4p 0 126483.4p {vdd} 127320.7p {vdd} 127345.7p 0
++ 127460.7p 0 127485.7p {vdd} 128325.0p {vdd} 128350.0p 0
++ 128465.0p 0 128490.0p {vdd} 129331.2p {vdd} 129356.2p 0
++ 129471.2p 0 129496.2p {vdd} 130339.4p {vdd} 130364.4p 0
++ 130479.4p 0 130504.4p {vdd} 131349.5p {vdd} 131374.5p 0
++ 131489.6p 0 131514.6p {vdd} 132361.7p {vdd} 132386.7p 0
++ 132501.7p 0 132526.7p {vdd} 133375.7p {vdd} 133400.7p 0
++ 133515.7p 0 133540.7p {vdd} 134391.7p {vdd} 134416.7p 0
++ 134531.7p 0 134556.7p {vdd} 135409.6p {vdd} 135434.6p 0
++ 135549.6p 0 135574.6p {vdd} 136429.5p {vdd} 136454.5p 0
++ 136569.5p 0 136594.5p {vdd} 137451.3p {vdd} 137476.3p 0
++ 137591.4p 0 137616.4p {vdd} 138475.2p {vdd} 138500.2p 0
++ 138615.1p 0 138640.1p {vdd} 139500.8p {vdd} 139525.8p 0
++ 139640.9p 0 139665.9p {vdd} 140528.6p {vdd} 140553.6p 0
++ 140668.6p 0 140693.6p {vdd} 141558.2p {vdd} 141583.2p 0
++ 141698.2p 0 141723.2p {vdd} 142589.8p {vdd} 142614.8p 0
++ 142729.8p 0 142754.8p {vdd} 143623.3p {vdd} 143648.3p 0
++ 143763.3p 0 143788.3p {vdd} 144658.8p {vdd} 144683.8p 0
++ 144798.8p 0 144823.8p {vdd} 145696.2p {vdd} 145721.2p 0
++ 145836.3p 0 145861.3p {vdd} 146735.7p {vdd} 146760.7p 0
++ 146875.7p 0 146900.7p {vdd} 147777.0p {vdd} 147802.0p 0
++ 147917.0p 0 147942.0p {vdd} 148820.3p {vdd} 148845.3p 0
++ 148960.3p 0 148985.3p {vdd} 149865.5p {vdd} 149890.5p 0
++ 150005.5p 0 150030.5p {vdd} 150912.7p {vdd} 150937.7p 0
++ 151052.7p 0 151077.7p {vdd} 151961.8p {vdd} 151986.8p 0
++ 152101.9p 0 152126.9p {vdd} 153013.0p {vdd} 153038.0p 0
++ 153152.9p 0 153177.9p {vdd} 154065.9p {vdd} 154090.9p 0
++ 154206.0p 0 154231.0p {vdd} 155121.0p {vdd} 155146.0p 0
++ 155261.0p 0 155286.0p {vdd} 156177.9p {vdd} 156202.9p 0
++ 156317.9p 0 156342.9p {vdd} 157236.8p {vdd} 157261.8p 0
++ 157376.8p 0 157401.8p {vdd} 158297.6p {vdd} 158322.6p 0
++ 158437.6p 0 158462.6p {vdd} 159360.4p {vdd} 159385.4p 0
++ 159500.4p 0 159525.4p {vdd} 160425.1p {vdd} 160450.1p 0
++ 160565.2p 0 160590.2p {vdd} 161491.9p {vdd} 161516.9p 0
++ 161631.9p 0 161656.9p {vdd} 162560.5p {vdd} 162585.5p 0)
 vckr ckr_src 0 pwl(
 + 0 0
 + 800.0p 0 825.0p {vdd} 1368.0p {vdd} 1393.0p 0
-+ 2080.7p 0 2105.7p {vdd} 2370.7p {vdd} 2395.7p 0
-+ 2793.4p 0 2818.4p {vdd} 3083.4p {vdd} 3108.4p 0
-+ 3508.2p 0 3533.2p {vdd} 3798.2p {vdd} 3823.2p 0
-+ 4224.8p 0 4249.8p {vdd} 4514.8p {vdd} 4539.8p 0
-+ 4943.4p 0 4968.4p {vdd} 5233.4p {vdd} 5258.4p 0
-+ 5663.9p 0 5688.9p {vdd} 5953.9p {vdd} 5978.9p 0
-+ 6386.4p 0 6411.4p {vdd} 6676.4p {vdd} 6701.4p 0
-+ 7110.8p 0 7135.8p {vdd} 7400.8p {vdd} 7425.8p 0
-+ 7837.3p 0 7862.3p {vdd} 8127.3p {vdd} 8152.3p 0
-+ 8565.6p 0 8590.6p {vdd} 8855.6p {vdd} 8880.6p 0
-+ 9295.9p 0 9320.9p {vdd} 9585.9p {vdd} 9610.9p 0
-+ 10028.1p 0 10053.1p {vdd} 10318.1p {vdd} 10343.1p 0
-+ 10762.3p 0 10787.3p {vdd} 11052.3p {vdd} 11077.3p 0
-+ 11498.4p 0 11523.4p {vdd} 11788.4p {vdd} 11813.4p 0
-+ 12236.5p 0 12261.5p {vdd} 12526.5p {vdd} 12551.5p 0
-+ 12976.5p 0 13001.5p {vdd} 13266.5p {vdd} 13291.5p 0
-+ 13718.6p 0 13743.6p {vdd} 14008.6p {vdd} 14033.6p 0
-+ 14462.5p 0 14487.5p {vdd} 14752.5p {vdd} 14777.5p 0
-+ 15208.4p 0 15233.4p {vdd} 15498.4p {vdd} 15523.4p 0
-+ 15956.2p 0 15981.2p {vdd} 16246.2p {vdd} 16271.2p 0
-+ 16706.0p 0 16731.0p {vdd} 16996.0p {vdd} 17021.0p 0
-+ 17457.7p 0 17482.7p {vdd} 17747.7p {vdd} 17772.7p 0
-+ 18211.5p 0 18236.5p {vdd} 18501.5p {vdd} 18526.5p 0
-+ 18967.0p 0 18992.0p {vdd} 19257.0p {vdd} 19282.0p 0
-+ 19724.7p 0 19749.7p {vdd} 20014.7p {vdd} 20039.7p 0
-+ 20484.2p 0 20509.2p {vdd} 20774.2p {vdd} 20799.2p 0
-+ 21245.7p 0 21270.7p {vdd} 21535.7p {vdd} 21560.7p 0
-+ 22009.1p 0 22034.1p {vdd} 22299.1p {vdd} 22324.1p 0
-+ 22774.5p 0 22799.5p {vdd} 23064.5p {vdd} 23089.5p 0
-+ 23541.8p 0 23566.8p {vdd} 23831.8p {vdd} 23856.8p 0
-+ 24311.2p 0 24336.2p {vdd} 24601.2p {vdd} 24626.2p 0
-+ 25082.4p 0 25107.4p {vdd} 25372.4p {vdd} 25397.4p 0
-+ 25855.6p 0 25880.6p {vdd} 26145.6p {vdd} 26170.6p 0
-+ 26630.7p 0 26655.7p {vdd} 26920.7p {vdd} 26945.7p 0
-+ 27407.8p 0 27432.8p {vdd} 27697.8p {vdd} 27722.8p 0
-+ 28186.8p 0 28211.8p {vdd} 28476.8p {vdd} 28501.8p 0
-+ 28967.9p 0 28992.9p {vdd} 29257.9p {vdd} 29282.9p 0
-+ 29750.7p 0 29775.7p {vdd} 30040.7p {vdd} 30065.7p 0
-+ 30535.7p 0 30560.7p {vdd} 30825.7p {vdd} 30850.7p 0
-+ 31322.5p 0 31347.5p {vdd} 31612.5p {vdd} 31637.5p 0
-+ 32111.3p 0 32136.3p {vdd} 32401.3p {vdd} 32426.3p 0
-+ 32902.0p 0 32927.0p {vdd} 33192.0p {vdd} 33217.0p 0
-+ 33694.7p 0 33719.7p {vdd} 33984.7p {vdd} 34009.7p 0
-+ 34489.3p 0 34514.3p {vdd} 34779.3p {vdd} 34804.3p 0
-+ 35286.0p 0 35311.0p {vdd} 35576.0p {vdd} 35601.0p 0
-+ 36084.5p 0 36109.5p {vdd} 36374.5p {vdd} 36399.5p 0
-+ 36885.0p 0 36910.0p {vdd} 37175.0p {vdd} 37200.0p 0
-+ 37687.4p 0 37712.4p {vdd} 37977.4p {vdd} 38002.4p 0
-+ 38491.8p 0 38516.8p {vdd} 38781.8p {vdd} 38806.8p 0
-+ 39298.1p 0 39323.1p {vdd} 39588.1p {vdd} 39613.1p 0
-+ 40106.5p 0 40131.5p {vdd} 40396.5p {vdd} 40421.5p 0
-+ 40916.6p 0 40941.6p {vdd} 41206.6p {vdd} 41231.6p 0
-+ 41728.9p 0 41753.9p {vdd} 42018.9p {vdd} 42043.9p 0
-+ 42543.0p 0 42568.0p {vdd} 42833.0p {vdd} 42858.0p 0
-+ 43359.1p 0 43384.1p {vdd} 43649.1p {vdd} 43674.1p 0
-+ 44177.1p 0 44202.1p {vdd} 44467.1p {vdd} 44492.1p 0
-+ 44997.1p 0 45022.1p {vdd} 45287.1p {vdd} 45312.1p 0
-+ 45819.0p 0 45844.0p {vdd} 46109.0p {vdd} 46134.0p 0
-+ 46643.0p 0 46668.0p {vdd} 46933.0p {vdd} 46958.0p 0
-+ 47468.8p 0 47493.8p {vdd} 47758.8p {vdd} 47783.8p 0
-+ 48296.6p 0 48321.6p {vdd} 48586.6p {vdd} 48611.6p 0
-+ 49126.3p 0 49151.3p {vdd} 49416.3p {vdd} 49441.3p 0
-+ 49958.0p 0 49983.0p {vdd} 50248.0p {vdd} 50273.0p 0
-+ 50791.6p 0 50816.6p {vdd} 51081.6p {vdd} 51106.6p 0
-+ 51627.3p 0 51652.3p {vdd} 51917.3p {vdd} 51942.3p 0
-+ 52464.7p 0 52489.7p {vdd} 52754.7p {vdd} 52779.7p 0
-+ 53304.3p 0 53329.3p {vdd} 53594.3p {vdd} 53619.3p 0
-+ 54145.7p 0 54170.7p {vdd} 54435.7p {vdd} 54460.7p 0
-+ 54989.1p 0 55014.1p {vdd} 55279.1p {vdd} 55304.1p 0
-+ 55834.4p 0 55859.4p {vdd} 56124.4p {vdd} 56149.4p 0
-+ 56681.7p 0 56706.7p {vdd} 56971.7p {vdd} 56996.7p 0
-+ 57530.9p 0 57555.9p {vdd} 57820.9p {vdd} 57845.9p 0
-+ 58382.2p 0 58407.2p {vdd} 58672.2p {vdd} 58697.2p 0
-+ 59235.3p 0 59260.3p {vdd} 59525.3p {vdd} 59550.3p 0
-+ 60090.4p 0 60115.4p {vdd} 60380.4p {vdd} 60405.4p 0
-+ 60947.4p 0 60972.4p {vdd} 61237.4p {vdd} 61262.4p 0
-+ 61806.4p 0 61831.4p {vdd} 62096.4p {vdd} 62121.4p 0
-+ 62667.3p 0 62692.3p {vdd} 62957.3p {vdd} 62982.3p 0
-+ 63530.3p 0 63555.3p {vdd} 63820.3p {vdd} 63845.3p 0
-+ 64395.0p 0 64420.0p {vdd} 64685.0p {vdd} 64710.0p 0
-+ 65261.9p 0 65286.9p {vdd} 65551.9p {vdd} 65576.9p 0
-+ 66130.6p 0 66155.6p {vdd} 66420.6p {vdd} 66445.6p 0
-+ 67001.3p 0 67026.3p {vdd} 67291.3p {vdd} 67316.3p 0
-+ 67873.9p 0 67898.9p {vdd} 68163.9p {vdd} 68188.9p 0
-+ 68748.5p 0 68773.5p {vdd} 69038.5p {vdd} 69063.5p 0
-+ 69625.0p 0 69650.0p {vdd} 69915.0p {vdd} 69940.0p 0
-+ 70503.6p 0 70528.6p {vdd} 70793.6p {vdd} 70818.6p 0
-+ 71384.0p 0 71409.0p {vdd} 71674.0p {vdd} 71699.0p 0
-+ 72266.4p 0 72291.4p {vdd} 72556.4p {vdd} 72581.4p 0
-+ 73150.7p 0 73175.7p {vdd} 73440.7p {vdd} 73465.7p 0
-+ 74037.0p 0 74062.0p {vdd} 74327.0p {vdd} 74352.0p 0
-+ 74925.2p 0 74950.2p {vdd} 75215.2p {vdd} 75240.2p 0
-+ 75815.4p 0 75840.4p {vdd} 76105.4p {vdd} 76130.4p 0
-+ 76707.5p 0 76732.5p {vdd} 76997.5p {vdd} 77022.5p 0
-+ 77601.7p 0 77626.7p {vdd} 77891.7p {vdd} 77916.7p 0
-+ 78497.7p 0 78522.7p {vdd} 78787.7p {vdd} 78812.7p 0
-+ 79395.7p 0 79420.7p {vdd} 79685.7p {vdd} 79710.7p 0
-+ 80295.6p 0 80320.6p {vdd} 80585.6p {vdd} 80610.6p 0
-+ 81197.5p 0 81222.5p {vdd} 81487.5p {vdd} 81512.5p 0
-+ 82101.3p 0 82126.3p {vdd} 82391.3p {vdd} 82416.3p 0
-+ 83007.2p 0 83032.2p {vdd} 83297.2p {vdd} 83322.2p 0
-+ 83914.9p 0 83939.9p {vdd} 84204.9p {vdd} 84229.9p 0
-+ 84824.6p 0 84849.6p {vdd} 85114.6p {vdd} 85139.6p 0
-+ 85736.2p 0 85761.2p {vdd} 86026.2p {vdd} 86051.2p 0
-+ 86649.8p 0 86674.8p {vdd} 86939.8p {vdd} 86964.8p 0
-+ 87565.3p 0 87590.3p {vdd} 87855.3p {vdd} 87880.3p 0
-+ 88482.8p 0 88507.8p {vdd} 88772.8p {vdd} 88797.8p 0
-+ 89402.2p 0 89427.2p {vdd} 89692.2p {vdd} 89717.2p 0
-+ 90323.7p 0 90348.7p {vdd} 90613.7p {vdd} 90638.7p 0
-+ 91247.0p 0 91272.0p {vdd} 91537.0p {vdd} 91562.0p 0
-+ 92172.3p 0 92197.3p {vdd} 92462.3p {vdd} 92487.3p 0
-+ 93099.5p 0 93124.5p {vdd} 93389.5p {vdd} 93414.5p 0
-+ 94028.7p 0 94053.7p {vdd} 94318.7p {vdd} 94343.7p 0
-+ 94959.8p 0 94984.8p {vdd} 95249.8p {vdd} 95274.8p 0
-+ 95893.0p 0 95918.0p {vdd} 96183.0p {vdd} 96208.0p 0
-+ 96828.0p 0 96853.0p {vdd} 97118.0p {vdd} 97143.0p 0
-+ 97765.0p 0 97790.0p {vdd} 98055.0p {vdd} 98080.0p 0
-+ 98703.9p 0 98728.9p {vdd} 98993.9p {vdd} 99018.9p 0
-+ 99644.8p 0 99669.8p {vdd} 99934.8p {vdd} 99959.8p 0
-+ 100587.6p 0 100612.6p {vdd} 100877.6p {vdd} 100902.6p 0
-+ 101532.4p 0 101557.4p {vdd} 101822.4p {vdd} 101847.4p 0
-+ 102479.1p 0 102504.1p {vdd} 102769.1p {vdd} 102794.1p 0
-+ 103427.9p 0 103452.9p {vdd} 103717.9p {vdd} 103742.9p 0
-+ 104378.5p 0 104403.5p {vdd} 104668.5p {vdd} 104693.5p 0
-+ 105331.1p 0 105356.1p {vdd} 105621.1p {vdd} 105646.1p 0
-+ 106285.6p 0 106310.6p {vdd} 106575.6p {vdd} 106600.6p 0
-+ 107242.1p 0 107267.1p {vdd} 107532.1p {vdd} 107557.1p 0
-+ 108200.5p 0 108225.5p {vdd} 108490.5p {vdd} 108515.5p 0
-+ 109161.0p 0 109186.0p {vdd} 109451.0p {vdd} 109476.0p 0
-+ 110123.2p 0 110148.2p {vdd} 110413.2p {vdd} 110438.2p 0
-+ 111087.6p 0 111112.6p {vdd} 111377.6p {vdd} 111402.6p 0
-+ 112053.8p 0 112078.8p {vdd} 112343.8p {vdd} 112368.8p 0
-+ 113022.0p 0 113047.0p {vdd} 113312.0p {vdd} 113337.0p 0
-+ 113992.1p 0 114017.1p {vdd} 114282.1p {vdd} 114307.1p 0
-+ 114964.2p 0 114989.2p {vdd} 115254.2p {vdd} 115279.2p 0
-+ 115938.2p 0 115963.2p {vdd} 116228.2p {vdd} 116253.2p 0
-+ 116914.3p 0 116939.3p {vdd} 117204.3p {vdd} 117229.3p 0
-+ 117892.2p 0 117917.2p {vdd} 118182.2p {vdd} 118207.2p 0
-+ 118872.1p 0 118897.1p {vdd} 119162.1p {vdd} 119187.1p 0
-+ 119853.9p 0 119878.9p {vdd} 120143.9p {vdd} 120168.9p 0
-+ 120837.7p 0 120862.7p {vdd} 121127.7p {vdd} 121152.7p 0
-+ 121823.4p 0 121848.4p {vdd} 122113.4p {vdd} 122138.4p 0
-+ 122811.2p 0 122836.2p {vdd} 123101.2p {vdd} 123126.2p 0
-+ 123800.7p 0 123825.7p {vdd} 124090.7p {vdd} 124115.7p 0
-+ 124792.4p 0 124817.4p {vdd} 125082.4p {vdd} 125107.4p 0
-+ 125785.9p 0 125810.9p {vdd} 126075.9p {vdd} 126100.9p 0
-+ 126781.4p 0 126806.4p {vdd} 127071.4p {vdd} 127096.4p 0
-+ 127778.8p 0 127803.8p {vdd} 128068.8p {vdd} 128093.8p 0
-+ 128778.2p 0 128803.2p {vdd} 129068.2p {vdd} 129093.2p 0
-+ 129779.5p 0 129804.5p {vdd} 130069.5p {vdd} 130094.5p 0
-+ 130782.9p 0 130807.9p {vdd} 131072.9p {vdd} 131097.9p 0
-+ 131788.1p 0 131813.1p {vdd} 132078.1p {vdd} 132103.1p 0
-+ 132795.3p 0 132820.3p {vdd} 133085.3p {vdd} 133110.3p 0
-+ 133804.4p 0 133829.4p {vdd} 134094.4p {vdd} 134119.4p 0
-+ 134815.5p 0 134840.5p {vdd} 135105.5p {vdd} 135130.5p 0
-+ 135828.5p 0 135853.5p {vdd} 136118.5p {vdd} 136143.5p 0
-+ 136843.6p 0 136868.6p {vdd} 137133.6p {vdd} 137158.6p 0
-+ 137860.4p 0 137885.4p {vdd} 138150.4p {vdd} 138175.4p 0
-+ 138879.4p 0 138904.4p {vdd} 139169.4p {vdd} 139194.4p 0
-+ 139900.2p 0 139925.2p {vdd} 140190.2p {vdd} 140215.2p 0
-+ 140923.0p 0 140948.0p {vdd} 141213.0p {vdd} 141238.0p 0
-+ 141947.7p 0 141972.7p {vdd} 142237.7p {vdd} 142262.7p 0
-+ 142974.4p 0 142999.4p {vdd} 143264.4p {vdd} 143289.4p 0
-+ 144003.0p 0 144028.0p {vdd} 144293.0p {vdd} 144318.0p 0
-+ 145033.7p 0 145058.7p {vdd} 145323.7p {vdd} 145348.7p 0
-+ 146066.2p 0 146091.2p {vdd} 146356.2p {vdd} 146381.2p 0
-+ 147100.7p 0 147125.7p {vdd} 147390.7p {vdd} 147415.7p 0
-+ 148137.1p 0 148162.1p {vdd} 148427.1p {vdd} 148452.1p 0
-+ 149175.5p 0 149200.5p {vdd} 149465.5p {vdd} 149490.5p 0
-+ 150215.8p 0 150240.8p {vdd} 150505.8p {vdd} 150530.8p 0
-+ 151258.2p 0 151283.2p {vdd} 151548.2p {vdd} 151573.2p 0
-+ 152302.3p 0 152327.3p {vdd} 152592.3p {vdd} 152617.3p 0
-+ 153348.6p 0 153373.6p {vdd} 153638.6p {vdd} 153663.6p 0
-+ 154396.7p 0 154421.7p {vdd} 154686.7p {vdd} 154711.7p 0
-+ 155446.8p 0 155471.8p {vdd} 155736.8p {vdd} 155761.8p 0
-+ 156498.8p 0 156523.8p {vdd} 156788.8p {vdd} 156813.8p 0
-+ 157552.8p 0 157577.8p {vdd} 157842.8p {vdd} 157867.8p 0
-+ 158608.7p 0 158633.7p {vdd} 158898.7p {vdd} 158923.7p 0
-+ 159666.7p 0 159691.7p {vdd} 159956.7p {vdd} 159981.7p 0
-+ 160726.5p 0 160751.5p {vdd} 161016.5p {vdd} 161041.5p 0)
++ 2089.5p 0 2114.5p {vdd} 2379.5p {vdd} 2404.5p 0
++ 2811.0p 0 2836.0p {vdd} 3101.0p {vdd} 3126.0p 0
++ 3534.6p 0 3559.6p {vdd} 3824.6p {vdd} 3849.6p 0
++ 4260.0p 0 4285.0p {vdd} 4550.0p {vdd} 4575.0p 0
++ 4987.4p 0 5012.4p {vdd} 5277.4p {vdd} 5302.4p 0
++ 5716.7p 0 5741.7p {vdd} 6006.7p {vdd} 6031.7p 0
++ 6448.0p 0 6473.0p {vdd} 6738.0p {vdd} 6763.0p 0
++ 7181.2p 0 7206.2p {vdd} 7471.2p {vdd} 7496.2p 0
++ 7916.5p 0 7941.5p {vdd} 8206.5p {vdd} 8231.5p 0
++ 8653.6p 0 8678.6p {vdd} 8943.6p {vdd} 8968.6p 0
++ 9392.7p 0 9417.7p {vdd} 9682.7p {vdd} 9707.7p 0
++ 10133.7p 0 10158.7p {vdd} 10423.7p {vdd} 10448.7p 0
++ 10876.7p 0 10901.7p {vdd} 11166.7p {vdd} 11191.7p 0
++ 11621.6p 0 11646.6p {vdd} 11911.6p {vdd} 11936.6p 0
++ 12368.5p 0 12393.5p {vdd} 12658.5p {vdd} 12683.5p 0
++ 13117.3p 0 13142.3p {vdd} 13407.3p {vdd} 13432.3p 0
++ 13868.2p 0 13893.2p {vdd} 14158.2p {vdd} 14183.2p 0
++ 14620.9p 0 14645.9p {vdd} 14910.9p {vdd} 14935.9p 0
++ 15375.6p 0 15400.6p {vdd} 15665.6p {vdd} 15690.6p 0
++ 16132.2p 0 16157.2p {vdd} 16422.2p {vdd} 16447.2p 0
++ 16890.8p 0 16915.8p {vdd} 17180.8p {vdd} 17205.8p 0
++ 17651.3p 0 17676.3p {vdd} 17941.3p {vdd} 17966.3p 0
++ 18413.9p 0 18438.9p {vdd} 18703.9p {vdd} 18728.9p 0
++ 19178.2p 0 19203.2p {vdd} 19468.2p {vdd} 19493.2p 0
++ 19944.7p 0 19969.7p {vdd} 20234.7p {vdd} 20259.7p 0
++ 20713.0p 0 20738.0p {vdd} 21003.0p {vdd} 21028.0p 0
++ 21483.3p 0 21508.3p {vdd} 21773.3p {vdd} 21798.3p 0
++ 22255.5p 0 22280.5p {vdd} 22545.5p {vdd} 22570.5p 0
++ 23029.7p 0 23054.7p {vdd} 23319.7p {vdd} 23344.7p 0
++ 23805.8p 0 23830.8p {vdd} 24095.8p {vdd} 24120.8p 0
++ 24584.0p 0 24609.0p {vdd} 24874.0p {vdd} 24899.0p 0
++ 25364.0p 0 25389.0p {vdd} 25654.0p {vdd} 25679.0p 0
++ 26146.0p 0 26171.0p {vdd} 26436.0p {vdd} 26461.0p 0
++ 26929.9p 0 26954.9p {vdd} 27219.9p {vdd} 27244.9p 0
++ 27715.8p 0 27740.8p {vdd} 28005.8p {vdd} 28030.8p 0
++ 28503.6p 0 28528.6p {vdd} 28793.6p {vdd} 28818.6p 0
++ 29293.5p 0 29318.5p {vdd} 29583.5p {vdd} 29608.5p 0
++ 30085.1p 0 30110.1p {vdd} 30375.1p {vdd} 30400.1p 0
++ 30878.9p 0 30903.9p {vdd} 31168.9p {vdd} 31193.9p 0
++ 31674.5p 0 31699.5p {vdd} 31964.5p {vdd} 31989.5p 0
++ 32472.1p 0 32497.1p {vdd} 32762.1p {vdd} 32787.1p 0
++ 33271.6p 0 33296.6p {vdd} 33561.6p {vdd} 33586.6p 0
++ 34073.1p 0 34098.1p {vdd} 34363.1p {vdd} 34388.1p 0
++ 34876.5p 0 34901.5p {vdd} 35166.5p {vdd} 35191.5p 0
++ 35682.0p 0 35707.0p {vdd} 35972.0p {vdd} 35997.0p 0
++ 36489.3p 0 36514.3p {vdd} 36779.3p {vdd} 36804.3p 0
++ 37298.6p 0 37323.6p {vdd} 37588.6p {vdd} 37613.6p 0
++ 38109.8p 0 38134.8p {vdd} 38399.8p {vdd} 38424.8p 0
++ 38923.0p 0 38948.0p {vdd} 39213.0p {vdd} 39238.0p 0
++ 39738.1p 0 39763.1p {vdd} 40028.1p {vdd} 40053.1p 0
++ 40555.3p 0 40580.3p {vdd} 40845.3p {vdd} 40870.3p 0
++ 41374.2p 0 41399.2p {vdd} 41664.2p {vdd} 41689.2p 0
++ 42195.3p 0 42220.3p {vdd} 42485.3p {vdd} 42510.3p 0
++ 43018.2p 0 43043.2p {vdd} 43308.2p {vdd} 43333.2p 0
++ 43843.1p 0 43868.1p {vdd} 44133.1p {vdd} 44158.1p 0
++ 44669.9p 0 44694.9p {vdd} 44959.9p {vdd} 44984.9p 0
++ 45498.7p 0 45523.7p {vdd} 45788.7p {vdd} 45813.7p 0
++ 46329.4p 0 46354.4p {vdd} 46619.4p {vdd} 46644.4p 0
++ 47162.2p 0 47187.2p {vdd} 47452.2p {vdd} 47477.2p 0
++ 47996.8p 0 48021.8p {vdd} 48286.8p {vdd} 48311.8p 0
++ 48833.4p 0 48858.4p {vdd} 49123.4p {vdd} 49148.4p 0
++ 49671.9p 0 49696.9p {vdd} 49961.9p {vdd} 49986.9p 0
++ 50512.4p 0 50537.4p {vdd} 50802.4p {vdd} 50827.4p 0
++ 51354.8p 0 51379.8p {vdd} 51644.8p {vdd} 51669.8p 0
++ 52199.3p 0 52224.3p {vdd} 52489.3p {vdd} 52514.3p 0
++ 53045.5p 0 53070.5p {vdd} 53335.5p {vdd} 53360.5p 0
++ 53893.9p 0 53918.9p {vdd} 54183.9p {vdd} 54208.9p 0
++ 54744.1p 0 54769.1p {vdd} 55034.1p {vdd} 55059.1p 0
++ 55596.3p 0 55621.3p {vdd} 55886.3p {vdd} 55911.3p 0
++ 56450.4p 0 56475.4p {vdd} 56740.4p {vdd} 56765.4p 0
++ 57306.5p 0 57331.5p {vdd} 57596.5p {vdd} 57621.5p 0
++ 58164.5p 0 58189.5p {vdd} 58454.5p {vdd} 58479.5p 0
++ 59024.6p 0 59049.6p {vdd} 59314.6p {vdd} 59339.6p 0
++ 59886.5p 0 59911.5p {vdd} 60176.5p {vdd} 60201.5p 0
++ 60750.4p 0 60775.4p {vdd} 61040.4p {vdd} 61065.4p 0
++ 61616.2p 0 61641.2p {vdd} 61906.2p {vdd} 61931.2p 0
++ 62484.0p 0 62509.0p {vdd} 62774.0p {vdd} 62799.0p 0
++ 63353.7p 0 63378.7p {vdd} 63643.7p {vdd} 63668.7p 0
++ 64225.5p 0 64250.5p {vdd} 64515.5p {vdd} 64540.5p 0
++ 65099.0p 0 65124.0p {vdd} 65389.0p {vdd} 65414.0p 0
++ 65974.7p 0 65999.7p {vdd} 66264.7p {vdd} 66289.7p 0
++ 66852.2p 0 66877.2p {vdd} 67142.2p {vdd} 67167.2p 0
++ 67731.7p 0 67756.7p {vdd} 68021.7p {vdd} 68046.7p 0
++ 68613.1p 0 68638.1p {vdd} 68903.1p {vdd} 68928.1p 0
++ 69496.5p 0 69521.5p {vdd} 69786.5p {vdd} 69811.5p 0
++ 70381.8p 0 70406.8p {vdd} 70671.8p {vdd} 70696.8p 0
++ 71269.2p 0 71294.2p {vdd} 71559.2p {vdd} 71584.2p 0
++ 72158.4p 0 72183.4p {vdd} 72448.4p {vdd} 72473.4p 0
++ 73049.6p 0 73074.6p {vdd} 73339.6p {vdd} 73364.6p 0
++ 73942.7p 0 73967.7p {vdd} 74232.7p {vdd} 74257.7p 0
++ 74837.8p 0 74862.8p {vdd} 75127.8p {vdd} 75152.8p 0
++ 75734.8p 0 75759.8p {vdd} 76024.8p {vdd} 76049.8p 0
++ 76633.8p 0 76658.8p {vdd} 76923.8p {vdd} 76948.8p 0
++ 77534.7p 0 77559.7p {vdd} 77824.7p {vdd} 77849.7p 0
++ 78437.7p 0 78462.7p {vdd} 78727.7p {vdd} 78752.7p 0
++ 79342.5p 0 79367.5p {vdd} 79632.5p {vdd} 79657.5p 0
++ 80249.3p 0 80274.3p {vdd} 80539.3p {vdd} 80564.3p 0
++ 81158.0p 0 81183.0p {vdd} 81448.0p {vdd} 81473.0p 0
++ 82068.7p 0 82093.7p {vdd} 82358.7p {vdd} 82383.7p 0
++ 82981.3p 0 83006.3p {vdd} 83271.3p {vdd} 83296.3p 0
++ 83896.0p 0 83921.0p {vdd} 84186.0p {vdd} 84211.0p 0
++ 84812.5p 0 84837.5p {vdd} 85102.5p {vdd} 85127.5p 0
++ 85731.0p 0 85756.0p {vdd} 86021.0p {vdd} 86046.0p 0
++ 86651.4p 0 86676.4p {vdd} 86941.4p {vdd} 86966.4p 0
++ 87573.8p 0 87598.8p {vdd} 87863.8p {vdd} 87888.8p 0
++ 88498.1p 0 88523.1p {vdd} 88788.1p {vdd} 88813.1p 0
++ 89424.4p 0 89449.4p {vdd} 89714.4p {vdd} 89739.4p 0
++ 90352.6p 0 90377.6p {vdd} 90642.6p {vdd} 90667.6p 0
++ 91282.9p 0 91307.9p {vdd} 91572.9p {vdd} 91597.9p 0
++ 92215.0p 0 92240.0p {vdd} 92505.0p {vdd} 92530.0p 0
++ 93149.1p 0 93174.1p {vdd} 93439.1p {vdd} 93464.1p 0
++ 94085.1p 0 94110.1p {vdd} 94375.1p {vdd} 94400.1p 0
++ 95023.1p 0 95048.1p {vdd} 95313.1p {vdd} 95338.1p 0
++ 95963.0p 0 95988.0p {vdd} 96253.0p {vdd} 96278.0p 0
++ 96905.0p 0 96930.0p {vdd} 97195.0p {vdd} 97220.0p 0
++ 97848.8p 0 97873.8p {vdd} 98138.8p {vdd} 98163.8p 0
++ 98794.6p 0 98819.6p {vdd} 99084.6p {vdd} 99109.6p 0
++ 99742.3p 0 99767.3p {vdd} 100032.3p {vdd} 100057.3p 0
++ 100692.0p 0 100717.0p {vdd} 100982.0p {vdd} 101007.0p 0
++ 101643.6p 0 101668.6p {vdd} 101933.6p {vdd} 101958.6p 0
++ 102597.2p 0 102622.2p {vdd} 102887.2p {vdd} 102912.2p 0
++ 103552.7p 0 103577.7p {vdd} 103842.7p {vdd} 103867.7p 0
++ 104510.3p 0 104535.3p {vdd} 104800.3p {vdd} 104825.3p 0
++ 105469.7p 0 105494.7p {vdd} 105759.7p {vdd} 105784.7p 0
++ 106431.1p 0 106456.1p {vdd} 106721.1p {vdd} 106746.1p 0
++ 107394.4p 0 107419.4p {vdd} 107684.4p {vdd} 107709.4p 0
++ 108359.7p 0 108384.7p {vdd} 108649.7p {vdd} 108674.7p 0
++ 109326.9p 0 109351.9p {vdd} 109616.9p {vdd} 109641.9p 0
++ 110296.2p 0 110321.2p {vdd} 110586.2p {vdd} 110611.2p 0
++ 111267.2p 0 111292.2p {vdd} 111557.2p {vdd} 111582.2p 0
++ 112240.4p 0 112265.4p {vdd} 112530.4p {vdd} 112555.4p 0
++ 113215.4p 0 113240.4p {vdd} 113505.4p {vdd} 113530.4p 0
++ 114192.4p 0 114217.4p {vdd} 114482.4p {vdd} 114507.4p 0
++ 115171.3p 0 115196.3p {vdd} 115461.3p {vdd} 115486.3p 0
++ 116152.2p 0 116177.2p {vdd} 116442.2p {vdd} 116467.2p 0
++ 117135.0p 0 117160.0p {vdd} 117425.0p {vdd} 117450.0p 0
++ 118119.9p 0 118144.9p {vdd} 118409.9p {vdd} 118434.9p 0
++ 119106.6p 0 119131.6p {vdd} 119396.6p {vdd} 119421.6p 0
++ 120095.3p 0 120120.3p {vdd} 120385.3p {vdd} 120410.3p 0
++ 121085.9p 0 121110.9p {vdd} 121375.9p {vdd} 121400.9p 0
++ 122078.5p 0 122103.5p {vdd} 122368.5p {vdd} 122393.5p 0
++ 123073.0p 0 123098.0p {vdd} 123363.0p {vdd} 123388.0p 0
++ 124069.6p 0 124094.6p {vdd} 124359.6p {vdd} 124384.6p 0
++ 125067.9p 0 125092.9p {vdd} 125357.9p {vdd} 125382.9p 0
++ 126068.4p 0 126093.4p {vdd} 126358.4p {vdd} 126383.4p 0
++ 127070.7p 0 127095.7p {vdd} 127360.7p {vdd} 127385.7p 0
++ 128075.0p 0 128100.0p {vdd} 128365.0p {vdd} 128390.0p 0
++ 129081.2p 0 129106.2p {vdd} 129371.2p {vdd} 129396.2p 0
++ 130089.4p 0 130114.4p {vdd} 130379.4p {vdd} 130404.4p 0
++ 131099.5p 0 131124.5p {vdd} 131389.5p {vdd} 131414.5p 0
++ 132111.7p 0 132136.7p {vdd} 132401.7p {vdd} 132426.7p 0
++ 133125.7p 0 133150.7p {vdd} 133415.7p {vdd} 133440.7p 0
++ 134141.7p 0 134166.7p {vdd} 134431.7p {vdd} 134456.7p 0
++ 135159.6p 0 135184.6p {vdd} 135449.6p {vdd} 135474.6p 0
++ 136179.5p 0 136204.5p {vdd} 136469.5p {vdd} 136494.5p 0
++ 137201.3p 0 137226.3p {vdd} 137491.3p {vdd} 137516.3p 0
++ 138225.2p 0 138250.2p {vdd} 138515.2p {vdd} 138540.2p 0
++ 139250.8p 0 139275.8p {vdd} 139540.8p {vdd} 139565.8p 0
++ 140278.6p 0 140303.6p {vdd} 140568.6p {vdd} 140593.6p 0
++ 141308.2p 0 141333.2p {vdd} 141598.2p {vdd} 141623.2p 0
++ 142339.8p 0 142364.8p {vdd} 142629.8p {vdd} 142654.8p 0
++ 143373.3p 0 143398.3p {vdd} 143663.3p {vdd} 143688.3p 0
++ 144408.8p 0 144433.8p {vdd} 144698.8p {vdd} 144723.8p 0
++ 145446.2p 0 145471.2p {vdd} 145736.2p {vdd} 145761.2p 0
++ 146485.7p 0 146510.7p {vdd} 146775.7p {vdd} 146800.7p 0
++ 147527.0p 0 147552.0p {vdd} 147817.0p {vdd} 147842.0p 0
++ 148570.3p 0 148595.3p {vdd} 148860.3p {vdd} 148885.3p 0
++ 149615.5p 0 149640.5p {vdd} 149905.5p {vdd} 149930.5p 0
++ 150662.7p 0 150687.7p {vdd} 150952.7p {vdd} 150977.7p 0
++ 151711.8p 0 151736.8p {vdd} 152001.8p {vdd} 152026.8p 0
++ 152763.0p 0 152788.0p {vdd} 153053.0p {vdd} 153078.0p 0
++ 153815.9p 0 153840.9p {vdd} 154105.9p {vdd} 154130.9p 0
++ 154871.0p 0 154896.0p {vdd} 155161.0p {vdd} 155186.0p 0
++ 155927.9p 0 155952.9p {vdd} 156217.9p {vdd} 156242.9p 0
++ 156986.8p 0 157011.8p {vdd} 157276.8p {vdd} 157301.8p 0
++ 158047.6p 0 158072.6p {vdd} 158337.6p {vdd} 158362.6p 0
++ 159110.4p 0 159135.4p {vdd} 159400.4p {vdd} 159425.4p 0
++ 160175.1p 0 160200.1p {vdd} 160465.1p {vdd} 160490.1p 0
++ 161241.9p 0 161266.9p {vdd} 161531.9p {vdd} 161556.9p 0
++ 162310.5p 0 162335.5p {vdd} 162600.5p {vdd} 162625.5p 0)
 vckr2 ckr2_src 0 pwl(
 + 0 0
 + 1078.0p 0 1103.0p {vdd} 1368.0p {vdd} 1393.0p 0)
@@ -844,7 +844,7 @@ vckr2 ckr2_src 0 pwl(
 vcal cal_src 0 pwl(0 {vdd} 1558.0p {vdd} 1583.0p 0)
 
 .endif
-.tran 20p {vdd < 1.17 ? 119.279e-9 : (vdd > 1.23 ? 163.327e-9 : 136.213e-9)} 0 10p
+.tran 20p {vdd < 1.17 ? 119.280e-9 : (vdd > 1.23 ? 164.911e-9 : 136.214e-9)} 0 10p
 
 * sources through kit inverters
 xfrefa fref_b fref_src vdd 0 sg13g2_inv_1

@@ -66,7 +66,7 @@ CORNERS = {
                  line=3.8e-9),
     "tt": Corner("tt", step=12.4e-12, replica=105e-12, skew=-13e-12, increment=2.9e-12, hold=340e-12, gap=490e-12,
                  line=2.8e-9),
-    "ff": Corner("ff", step=8.0e-12, replica=67e-12, skew=-10e-12, increment=1.95e-12, hold=250e-12, gap=390e-12,
+    "ff": Corner("ff", step=8.1e-12, replica=76e-12, skew=-10e-12, increment=1.95e-12, hold=250e-12, gap=390e-12,
                  line=2.0e-9),
 }
 
@@ -95,7 +95,7 @@ def schedule(corner):
     fref = cal_end + corner.gap + np.concatenate([[0], np.cumsum(paired[:-1] + corner.gap)])
     fref = np.round(fref * 1e13) / 1e13
     ckr = fref + paired
-    end = ckr[-1] + corner.line + READ_DELAY + 0.2e-9
+    end = np.ceil((ckr[-1] + corner.line + READ_DELAY + 0.2e-9) * 1e12) / 1e12
     return {"intervals": intervals, "fref": fref, "ckr": ckr, "cal_stop": cal_stop, "cal_end": cal_end, "end": end}
 
 
@@ -270,7 +270,7 @@ def read_codes(folder, vdd):
     """Codes of the ramp pairs and of the CAL = 1 pair, counted as the logic counts them."""
     times = schedule(corner_of(vdd))
     time, waves = lw.read_wrdata(Path(folder) / WAVES, PROBES + NODES)
-    if time[-1] < times["end"] - 1e-12:
+    if time[-1] < times["end"] - 0.1e-9:
         raise TdcError(f"the run ends at {time[-1] * 1e9:.2f} ns, before the ramp's {times['end'] * 1e9:.2f} ns")
     head, stage_delay = stop_timing(time, waves, vdd, times)
     stops = np.concatenate([[times["cal_stop"]], times["ckr"]])

@@ -231,9 +231,9 @@ below failed on the first cut or on the changed plan.
      - Both edge polarities of the lines add the same vernier difference.
        The bench takes the step as the mean width of the codes that occur
        and counts missing codes.
-     - The quarter-step sweep (``make tdc-sweep``), which counts missing
-       codes at tt, ss and ff outside CI because it costs 15 to 19
-       CPU-minutes a corner. Row tdc_missing is pending.
+     - ``tdc.step_ps`` and ``tdc.missing_codes`` from the tdc bench's
+       quarter-step ramp at every corner and in 8 mismatch samples (rows
+       tdc_step, tdc_missing and their mismatch rows).
    * - L3
      - The DCO pushed by -173 MHz/V at tt against 7 MHz/V: a tail in triode
        and varactor drivers whose high level is VDD.
@@ -305,8 +305,9 @@ below failed on the first cut or on the changed plan.
      - Sixty-six stages, with FREF entering the start line through a copy
        of CKR's launch path and four inverters ahead of the select, so that
        the highest code at 3.52 GHz at ff (63) keeps two steps to spare.
-     - ``tdc.range_ps`` and ``tdc.step_ps`` at every corner, fitted over one
-       to two DCO periods, and the loop bench's TDC codes.
+     - ``tdc.range_ps`` and ``tdc.step_ps`` at every corner, from a ramp
+       that covers one to two DCO periods plus the replica's delay with two
+       steps to spare, and the loop bench's TDC codes.
    * - Q3
      - A plain inverter chain in the start path pushes by about -1.6 ps/V for
        each picosecond of delay, about 0.6 ps pp of supply jitter through

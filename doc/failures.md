@@ -85,6 +85,14 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Start delay after the select.** The six inverters that move code zero up sat after the CAL select, so CAL = 1 read one period less the delay (16 codes at tt for 278 ps) and TDC_CAL would have normalised by the wrong period. Four of them now sit ahead of the select, on the FREF path only, and the quarter-step sweep reads one period as 24 codes at tt.
 
+**Pairs crowded in the CI ramp.** The first quarter-step ramp for CI spaced the pairs evenly, 1.15 ns apart at tt, and held FREF high for 200 ps after CKR. The replica ends the start pulse only 270 to 310 ps after CKR at tt (380 ps at ss, 200 ps at ff), through the start-off inverter and the slave's data path, so FREF fell first, the replica's delay drifted from 75 to 103 ps along the ramp and one pair lost its start edge. The start pulse also stays in the slow line long after its pair, so the next stop overtook it from stage 49, and the stages below read a mean code width of 10.6 ps against 12.2 ps. FREF now stays high for 340, 460 and 250 ps after CKR at tt, ss and ff, each FREF edge comes a fixed gap after the previous CKR edge, so that every pair finds the replica and the lines exactly as long after the previous pair, and a code is read only up to the first run of three zeros, below the stages where the stop meets the previous start pulse. A lead pair after the CAL = 1 pair is not read, because it read one code high there.
+
+**Coarser time step for the ramp.** On 40 pairs at tt, a 20 ps maximum time step moved 7 codes by one against 10 ps, and a relative tolerance of 1e-2 changed nothing further and did not lower the 4.2 Newton iterations a time point. Raising vntol to 1 mV and abstol to 1 nA cut the iterations by 12 % and left every code as it was, so the ramp keeps 10 ps and takes those two tolerances.
+
+**Parameters inside .if.** A `.param` inside an `.if` branch is not conditional in ngspice, and the last branch's value holds, so the first ramp at ff stopped at the end time of tt. The ramp's end time is one conditional expression on the `.tran` line.
+
+**Increment against the step at ss.** The ramp at ss first used 4.5 ps increments, and the step read 17.79 ps, so the increment was more than a quarter step and the bench gave no missing-code count. The increments are now 4.3 ps at ss and 2.9 ps at tt, which leaves a few percent for the mismatch samples.
+
 ## Logic and co-simulation
 
 **Keyword names.** `small` and `large` are SystemVerilog strength keywords and broke the parse. They were renamed.
