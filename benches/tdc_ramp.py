@@ -37,12 +37,11 @@ ZEROS = 3
 class Corner:
     """Ramp of one corner. Intervals are CKR less FREF at the sources, and times are in seconds.
 
-    step, replica and skew (CKR less FREF at the pins beyond the sources) are expected values,
-    which place the ramp.
-    FREF stays high for hold after CKR, until the replica has ended the start pulse, and CKR falls
-    CKR_LAG after FREF. Each FREF edge comes gap after the previous CKR edge, so that every pair
-    finds the lines and flops exactly as long after the previous pair. line is the time that a
-    stop edge takes to pass the last stage.
+    The expected step, replica delay and skew (CKR less FREF at the pins beyond the sources) place
+    the ramp. FREF stays high for hold after CKR, until the replica has ended the start pulse, and
+    CKR falls CKR_LAG after FREF. Each FREF edge comes gap after the previous CKR edge, so that
+    every pair finds the lines and flops exactly as long after the previous pair. line is the time
+    that a stop edge takes to pass the last stage.
     """
 
     name: str
@@ -232,7 +231,7 @@ def pin_delays(time, waves, vdd, times):
     return np.median(ckr[1:] - fref[1:] - times["intervals"]), np.median(start[1:] - fref[1:])
 
 
-def widths(intervals, codes, stages=STAGES):
+def widths(intervals, codes):
     """Mean width of the codes that occur between the ramp's end codes, and the codes missing there."""
     codes = np.asarray(codes)
     low, high = codes.min(), codes.max()
@@ -318,14 +317,6 @@ def measure(folder, vdd):
                 "increment_ps": corner.increment * 1e12, "replica_ps": replica * 1e12,
                 "span_low_ps": pins[0] * 1e12, "span_high_ps": pins[1] * 1e12}
     return figures, notes
-
-
-def analyse(folder, vdd):
-    """Every figure of the ramp, or a TdcError that says which can't be given."""
-    figures, notes = measure(folder, vdd)
-    if notes:
-        raise TdcError("; ".join(notes))
-    return figures
 
 
 def main():

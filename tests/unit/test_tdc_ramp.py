@@ -140,7 +140,8 @@ def test_reading_a_known_ramp(tmp_path):
     assert cal_code == codes[0] == 6
     assert skew == pytest.approx(tdc_ramp.CORNERS["tt"].skew, abs=3e-12)
     assert replica == pytest.approx(tdc_ramp.CORNERS["tt"].replica, abs=3e-12)
-    figures = tdc_ramp.analyse(tmp_path, VDD)
+    figures, notes = tdc_ramp.measure(tmp_path, VDD)
+    assert not notes
     assert figures["step_ps"] == pytest.approx(12.5, rel=0.02)
     assert figures["missing_codes"] == 0
     span = tdc_ramp.schedule(tdc_ramp.CORNERS["tt"])["intervals"]
@@ -149,15 +150,9 @@ def test_reading_a_known_ramp(tmp_path):
 
 def test_reading_finds_a_missing_code(tmp_path):
     write_ramp(tmp_path, lambda interval: 21 if uniform(12.5e-12)(interval) == 20 else uniform(12.5e-12)(interval))
-    figures = tdc_ramp.analyse(tmp_path, VDD)
+    figures, notes = tdc_ramp.measure(tmp_path, VDD)
     assert figures["missing_codes"] == 1
     assert figures["step_ps"] > 12.7
-
-
-def test_reading_refuses_a_step_under_four_increments(tmp_path):
-    write_ramp(tmp_path, uniform(10e-12, zero=300e-12))
-    with pytest.raises(tdc_ramp.TdcError, match="quarter"):
-        tdc_ramp.analyse(tmp_path, VDD)
 
 
 def test_measure_leaves_out_what_a_coarse_or_saturated_ramp_cannot_give(tmp_path):
@@ -175,7 +170,7 @@ def test_measure_leaves_out_what_a_coarse_or_saturated_ramp_cannot_give(tmp_path
 def test_reading_refuses_a_ramp_that_misses_the_loop_interval(tmp_path):
     write_ramp(tmp_path, uniform(12e-12), late=25e-12)
     with pytest.raises(tdc_ramp.TdcError, match="short of"):
-        tdc_ramp.analyse(tmp_path, VDD)
+        tdc_ramp.measure(tmp_path, VDD)
 
 
 def test_reading_refuses_a_missing_start_edge(tmp_path):

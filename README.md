@@ -17,7 +17,7 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` on 22 December 2026 (1649 s and 135 CPU-minutes on 8 cores), over the corners named beside it (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). The one exception is the row of missing TDC codes, which comes from `make tdc-sweep` on the same netlist. Where a row covers several corners the worst one is given, as `signoff run` reports it. Nothing here is from an extracted layout or from the C++ model, which is not built yet. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` on 22 December 2026 (1649 s and 135 CPU-minutes on 8 cores), over the corners named beside it (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). The TDC rows are the exception: they come from `signoff sim` runs of the tdc bench's quarter-step ramp on the same netlist, after that CI run. Where a row covers several corners the worst one is given, as `signoff run` reports it. Nothing here is from an extracted layout or from the C++ model, which is not built yet. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -26,10 +26,10 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | Smallest overlap of adjacent coarse bands | 32.9 MHz (worst, ss) | at least 1 MHz | same |
 | Start-up margin, core Gm over tank loss | 1.81 (worst, ss) | at least 1.5 | same |
 | DCO core power at 3.6 GHz | 4.60 mW (tt) | at most 6 mW | same |
-| TDC step, fitted over one to two DCO periods | 12.23 ps (tt), 18.07 ps (ss), 8.04 ps (ff) | at most 20 ps | bench tdc, tt ss ff |
-| TDC monotonic range | at least 400 ps (ss and ff, the ramp's span inside the line) | at least 290 ps | same |
-| TDC step and range, 8 mismatch samples | 12.08 to 12.91 ps, 550 ps | as above | bench tdc, 8 seeded samples at tt |
-| TDC missing codes, quarter-step ramp | 0 at tt, ss and ff | 0 | `make tdc-sweep` (outside CI) |
+| TDC step, mean width of the codes over the loop's interval | TT_STEP ps (tt), 18.02 ps (ss), 8.085 ps (ff) | at most 20 ps | bench tdc, tt ss ff |
+| TDC monotonic range, the ramp's whole span | TT_RANGE ps (tt), 382.7 ps (ss), 347.1 ps (ff) | at least 290 ps | same |
+| TDC missing codes over the loop's interval | 0 at tt, ss and ff | 0 | same |
+| TDC step, range and missing codes, 8 mismatch samples | SAMPLES | as above | bench tdc, 8 seeded samples at tt |
 | Counter errors at 3.68 GHz | 0 at tt and ff, 14 of 14 at ss (not met) | 0 | bench counter, tt ss ff |
 | Divider toggling at half of 3.68 GHz | at every corner | required | bench divider, tt ss ff |
 | Reference buffer delay against VDD | -7.8 to 53.6 ps/V | within 100 ps/V | bench ref_buffer, tt ss ff |
@@ -50,7 +50,7 @@ At ss the loop does not lock. CKR stays high through the whole settling run, wit
 
 The plot shows, by reference cycle of the settling run at tt, the phase error that the logic computes, the phase error taken from the FREF and CKV edges, and the tracking code. `make plots` makes it from the output of `make loop` (it was made from the tt settling run of the CI run named above).
 
-The quarter-step ramp of `make tdc-sweep` reads every code of the TDC at tt, ss and ff. On this netlist it gave a mean code width of 12.33 ps (tt), 18.40 ps (ss) and 8.13 ps (ff), no missing code, and one DCO period read with CAL = 1 as 24, 16 and 37 codes. It costs 15 to 19 CPU-minutes a corner, so CI runs the short ramp of the tdc bench instead, which fits the step over one to two DCO periods and cannot see a missing code.
+The tdc bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps to spare at each end. It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (TT_CAL, 18 and 38 codes at tt, ss and ff). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured. Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A run costs about TT_CPU, 5.8 and 8.8 CPU-minutes at tt, ss and ff, half of what the quarter-step sweep of `make tdc-sweep` cost, which is retired, but several times the 1.5 CPU-minutes planned for it (`doc/failures.md` gives the reasons). The loop bench takes its TDC step from a shorter deck, `benches/tdc_pairs.sp`, which fits the step over twelve pairs.
 
 ## Use
 
@@ -63,7 +63,7 @@ Each of these two commands does its own set-up on a fresh machine (Debian and Py
 | `make loop` | Runs the loop bench at tt (`signoff sim signoff/crevo.toml loop --corner tt`) and prints its figures, in about 30 minutes on two cores |
 | `make test` | Builds the logic, runs the unit tests and the behavioural loop test, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
-Other targets are `make unit`, `make logic`, `make signoff`, `make plots` and `make tdc-sweep`, which runs the TDC's quarter-step ramp at tt, ss and ff through `benches/sweeps.toml` and takes about 20 minutes on three cores. `.ci/run` prints its own wall and CPU time, which must stay within 180 CPU-minutes.
+Other targets are `make unit`, `make logic`, `make signoff` and `make plots`. `.ci/run` prints its own wall and CPU time, which must stay within 180 CPU-minutes.
 
 ## Layout of the project
 
@@ -71,7 +71,7 @@ Other targets are `make unit`, `make logic`, `make signoff`, `make plots` and `m
 |---|---|
 | `spice/` | One subcircuit a block, and `crevo_analog.sp`, which only wires them with the coil |
 | `rtl/` | The loop logic (`crevo_core` and its modules) and the d_cosim wrapper |
-| `benches/` | Block decks for signoff, the generators of the two TDC decks, the sweep configuration, the d_cosim build script with a smoke deck that is run by hand (not in CI), and the loop bench in `benches/loop/` |
+| `benches/` | Block decks for signoff, the generators of the TDC ramp and of the loop's short TDC deck, the d_cosim build script with a smoke deck that is run by hand (not in CI), and the loop bench in `benches/loop/` |
 | `signoff/` | `crevo.toml`, the exact copy of the specification's limits, and `pending` |
 | `tests/` | Unit tests of the loop and TDC benches' measurements, and the behavioural loop test of the logic |
 | `doc/` | The design review table, the design failures, and plots with their generators |

@@ -93,6 +93,8 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Increment against the step at ss.** The ramp at ss first used 4.5 ps increments, and the step read 17.79 ps, so the increment was more than a quarter step and the bench gave no missing-code count. The increments are now 4.3 ps at ss and 2.9 ps at tt, which leaves a few percent for the mismatch samples.
 
+**Cost of the CI ramp.** The ramp was meant to cost at most 1.5 CPU-minutes a run. Each pair must keep FREF high through its interval and until the replica has ended the start pulse, and every pair must find the lines as long after the previous one, so a pair takes its interval plus 490 ps at tt (650 ps at ss, 390 ps at ff). Quarter-step increments over the loop's interval then give 127, 91 and 179 pairs and 136, 119 and 165 ns of transient at tt, ss and ff. ngspice takes a time point about every 8 ps, held there by the 10 ps maximum step that the codes need, with about four Newton iterations a point, and the load of the TDC's devices takes about 6 ms an iteration. A run therefore costs TT_CPU, 5.8 and 8.8 CPU-minutes at tt, ss and ff, against 15 to 19 for the retired sweep. Closer pairs shift the codes (see the crowded pairs above) and a coarser time step moves them, so no cheaper ramp was found. With its mismatch samples and the equal-lines fault at three corners, the tdc bench takes about 90 CPU-minutes of CI against about 16 for the short deck, which would take CI past 180 CPU-minutes. This is listed in `signoff/pending`.
+
 ## Logic and co-simulation
 
 **Keyword names.** `small` and `large` are SystemVerilog strength keywords and broke the parse. They were renamed.
