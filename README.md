@@ -26,10 +26,10 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | Smallest overlap of adjacent coarse bands | 32.9 MHz (worst, ss) | at least 1 MHz | same |
 | Start-up margin, core Gm over tank loss | 1.81 (worst, ss) | at least 1.5 | same |
 | DCO core power at 3.6 GHz | 4.60 mW (tt) | at most 6 mW | same |
-| TDC step, mean width of the codes over the loop's interval | TT_STEP ps (tt), 18.02 ps (ss), 8.085 ps (ff) | at most 20 ps | bench tdc, tt ss ff |
-| TDC monotonic range, the ramp's whole span | TT_RANGE ps (tt), 382.7 ps (ss), 347.1 ps (ff) | at least 290 ps | same |
+| TDC step, mean width of the codes over the loop's interval | 12.43 ps (tt), 18.02 ps (ss), 8.085 ps (ff) | at most 20 ps | bench tdc, tt ss ff |
+| TDC monotonic range, the ramp's whole span | 365.4 ps (tt), 382.7 ps (ss), 347.1 ps (ff) | at least 290 ps | same |
 | TDC missing codes over the loop's interval | 0 at tt, ss and ff | 0 | same |
-| TDC step, range and missing codes, 8 mismatch samples | SAMPLES | as above | bench tdc, 8 seeded samples at tt |
+| TDC step, range and missing codes, 8 mismatch samples | 12.30 to 13.27 ps, 365.4 ps, 0 missing in 7 samples and 1 in sample 7 (not met) | as above | bench tdc, 8 seeded samples at tt |
 | Counter errors at 3.68 GHz | 0 at tt and ff, 14 of 14 at ss (not met) | 0 | bench counter, tt ss ff |
 | Divider toggling at half of 3.68 GHz | at every corner | required | bench divider, tt ss ff |
 | Reference buffer delay against VDD | -7.8 to 53.6 ps/V | within 100 ps/V | bench ref_buffer, tt ss ff |
@@ -50,7 +50,7 @@ At ss the loop does not lock. CKR stays high through the whole settling run, wit
 
 The plot shows, by reference cycle of the settling run at tt, the phase error that the logic computes, the phase error taken from the FREF and CKV edges, and the tracking code. `make plots` makes it from the output of `make loop` (it was made from the tt settling run of the CI run named above).
 
-The tdc bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps to spare at each end. It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (TT_CAL, 18 and 38 codes at tt, ss and ff). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured. Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A run costs about TT_CPU, 5.8 and 8.8 CPU-minutes at tt, ss and ff, half of what the quarter-step sweep of `make tdc-sweep` cost, which is retired, but several times the 1.5 CPU-minutes planned for it (`doc/failures.md` gives the reasons). The loop bench takes its TDC step from a shorter deck, `benches/tdc_pairs.sp`, which fits the step over twelve pairs.
+The tdc bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps to spare at each end. It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (26, 18 and 38 codes at tt, ss and ff). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured. Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A run costs about 6.9, 5.8 and 8.8 CPU-minutes at tt, ss and ff. That is about half of what the former quarter-step sweep (`make tdc-sweep`) cost, so the sweep is retired, but it is several times the 1.5 CPU-minutes planned for the bench, and `doc/failures.md` gives the reasons. The loop bench takes its TDC step from a shorter deck, `benches/tdc_pairs.sp`, which fits the step over twelve pairs.
 
 ## Use
 
