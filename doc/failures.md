@@ -93,7 +93,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Increment against the step at ss.** The ramp at ss first used 4.5 ps increments, and the step read 17.79 ps, so the increment was more than a quarter step and the bench gave no missing-code count. The increments are now 4.3 ps at ss and 2.9 ps at tt, which leaves a few percent for the mismatch samples.
 
-**Missing code in a mismatch sample.** The quarter-step ramp read no missing code at tt, ss and ff, but mismatch sample 7 never read code 20: stages 19 and 20 switched between the same two ramp pairs, 2.9 ps apart, so code 20 is narrower than one increment or missing. In that sample the odd codes 11, 13 and 15 were 23 to 26 ps wide and the even codes 12 and 14 about 6 ps, which looks like the pairing of codes that the 40-stage line showed, brought back by mismatch. No fix was tried yet, and row tdc_missing_mismatch stays in `signoff/pending`.
+**Missing code in a mismatch sample.** The quarter-step ramp read no missing code at tt, ss and ff, but mismatch sample 7 never read code 20: stages 19 and 20 switched between the same two ramp pairs, 2.9 ps apart. A scratch ramp of 0.5 ps increments over 514 to 532 ps on the same sample (same CAL code and replica delay) read 19 up to 520.4 ps and 21 from 520.9 ps, so code 20 is missing or narrower than 0.5 ps. In that sample the odd codes 11, 13 and 15 were 23 to 26 ps wide and the even codes 12 and 14 about 6 ps, which looks like the pairing of codes that the 40-stage line showed, brought back by mismatch. No fix was tried yet, and row tdc_missing_mismatch stays in `signoff/pending`.
 
 **Cost of the CI ramp.** The ramp was meant to cost at most 1.5 CPU-minutes a run. Each pair must keep FREF high through its interval and until the replica has ended the start pulse, and every pair must find the lines as long after the previous one, so a pair takes its interval plus 490 ps at tt (650 ps at ss, 390 ps at ff). Quarter-step increments over the loop's interval then give 127, 91 and 179 pairs and 136, 119 and 165 ns of transient at tt, ss and ff. ngspice takes a time point about every 8 ps, held there by the 10 ps maximum step that the codes need, with about four Newton iterations a point, and the load of the TDC's devices takes about 6 ms an iteration. A run therefore costs 6.9, 5.8 and 8.8 CPU-minutes at tt, ss and ff, against 15 to 19 for the retired sweep. Closer pairs shift the codes (see the crowded pairs above) and a coarser time step moves them, so no cheaper ramp was found. With its 8 mismatch samples and the equal-lines fault at three corners, the tdc bench takes about 98 CPU-minutes of CI against about 18 for the short deck, which takes CI past 180 CPU-minutes. This is listed in `signoff/pending`.
 
