@@ -155,6 +155,12 @@ def test_reading_finds_a_missing_code(tmp_path):
     assert figures["step_ps"] > 12.7
 
 
+def test_reading_a_falling_code_gives_no_range(tmp_path):
+    write_ramp(tmp_path, lambda interval: 50 - uniform(12.5e-12)(interval))
+    figures, notes = tdc_ramp.measure(tmp_path, VDD)
+    assert figures["range_ps"] < 15
+
+
 def test_measure_leaves_out_what_a_coarse_or_saturated_ramp_cannot_give(tmp_path):
     write_ramp(tmp_path, uniform(10e-12, zero=300e-12))
     figures, notes = tdc_ramp.measure(tmp_path, VDD)
