@@ -3,7 +3,7 @@
 PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build model model-test unit logic logic-bench signoff test loop tdc-sweep crossings plots clean
+.PHONY: all setup build model model-test unit logic logic-bench signoff test loop crossings plots clean
 
 all: build
 
@@ -38,10 +38,6 @@ test: setup
 
 loop: build
 	signoff sim signoff/crevo.toml loop --corner tt
-
-tdc-sweep: setup
-	python3 benches/tdc_sweep.py
-	signoff sim benches/sweeps.toml tdc_sweep --corner tt,ss,ff --out build/sweeps/tdc_sweep -j 3
 
 # Each block's shortest bench at the crossings of benches/crossings.toml, recorded in doc/crossings.md
 CROSSING_BENCHES := divider lo_buffer ref_buffer counter tdc dco
