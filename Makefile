@@ -3,7 +3,7 @@
 PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build model model-test unit logic logic-bench signoff test loop crossings plots clean
+.PHONY: all setup build model model-test unit logic logic-bench signoff test loop tdc-samples crossings plots clean
 
 all: build
 
@@ -38,6 +38,10 @@ test: setup
 
 loop: build
 	signoff sim signoff/crevo.toml loop --corner tt
+
+# The TDC's quarter-step ramp in the eight mismatch samples of the typical corner
+tdc-samples: setup
+	signoff sim signoff/crevo.toml tdc_ramp --corner tt --samples 8 --out build/tdc_samples -j 2
 
 # Each block's shortest bench at the crossings of benches/crossings.toml, recorded in doc/crossings.md
 CROSSING_BENCHES := divider lo_buffer ref_buffer counter tdc dco

@@ -1,5 +1,6 @@
-"""TDC step for the loop bench"""
+"""TDC step over one to two DCO periods"""
 
+import os
 import sys
 from pathlib import Path
 
@@ -151,9 +152,19 @@ def analyse(folder, vdd):
 
 
 def main():
-    if sys.argv[1:] != ["--write"]:
-        sys.exit("tdc_pairs: run with --write to write the deck that the loop bench runs")
-    write_deck()
+    if sys.argv[1:] == ["--write"]:
+        write_deck()
+        return
+    try:
+        folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        sys.exit("tdc_pairs: run as the tdc bench's post script, with SIGNOFF_DIR and SIGNOFF_VDD set")
+    try:
+        figures = analyse(folder, vdd)
+    except (TdcError, lw.WaveError) as error:
+        sys.exit(f"tdc_pairs: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "loop"))
 import loopwave as lw  # noqa: E402
 
 STAGES = 66
-DECK = Path(__file__).with_name("tdc.sp")
+DECK = Path(__file__).with_name("tdc_ramp.sp")
 WAVES = "tdc_ramp.txt"
 PROBES = ["fref", "ckr", "ckr2", "start", "p0", f"p{STAGES - 1}"]
 NODES = [f"d{index}" for index in range(STAGES - 1, -1, -1)]

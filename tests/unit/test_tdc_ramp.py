@@ -198,5 +198,5 @@ def test_reading_refuses_a_short_garbled_or_missing_file(tmp_path):
 
 
 def test_committed_deck_is_the_generators_output(tmp_path):
-    tdc_ramp.write_deck(tmp_path / "tdc.sp")
-    assert (tmp_path / "tdc.sp").read_text() == tdc_ramp.DECK.read_text()
+    tdc_ramp.write_deck(tmp_path / "tdc_ramp.sp")
+    assert (tmp_path / "tdc_ramp.sp").read_text() == tdc_ramp.DECK.read_text()

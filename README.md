@@ -50,7 +50,7 @@ At ss the loop does not lock. CKR stays high through the whole settling run, wit
 
 The plot shows, by reference cycle of the settling run at tt, the phase error that the logic computes, the phase error taken from the FREF and CKV edges, and the tracking code. `make plots` makes it from the output of `make loop` (it was made from the tt settling run of the CI run named above).
 
-The tdc bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps to spare at each end. It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (26, 18 and 38 codes at tt, ss and ff). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured. Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A run costs about 6.9, 5.8 and 8.8 CPU-minutes at tt, ss and ff. That is about half of what the former quarter-step sweep (`make tdc-sweep`) cost, so the sweep is retired, but it is several times the 1.5 CPU-minutes planned for the bench, and `doc/failures.md` gives the reasons. The loop bench takes its TDC step from a shorter deck, `benches/tdc_pairs.sp`, which fits the step over twelve pairs.
+Two benches measure the TDC. The tdc bench (`benches/tdc_pairs.sp`) fits the step over twelve pairs across one to two DCO periods and takes the monotonic range, at the corners and in the 8 mismatch samples. It is the same deck from which the loop bench takes its TDC step. The tdc_ramp bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps to spare at each end. It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (26, 18 and 38 codes at tt, ss and ff). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured. Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A ramp costs about 6.9, 5.8 and 8.8 CPU-minutes at tt, ss and ff, so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples outside CI.
 
 ## Use
 
