@@ -32,6 +32,8 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Inverter pushing in the reference buffer.** In this kit an inverter pushes by about -1.6 ps/V for every picosecond of its delay, so three output inverters alone gave -200 ps/V. A weak cross-coupled PMOS stage with positive pushing now drives them and cancels most of it. Its sizes and the inverters' are tied together, because a larger last inverter moved ss back to -100 ps/V.
 
+**Reference buffer pushing with slow transistors and fast passives.** The crossings run of the ref_buffer bench gave 297.75 ps/V at ss_fast_passives, against -100 to 100 ps/V, while the other three crossings gave -7.4 to 41.5 ps/V. The fast rppd tail resistors raise the latch stage's tail current, and the 1 um cross-coupled PMOS loads then lift x only to 0.70 V, so the inverters below switch late and steeply with VDD. Three changes were each run at the four crossings and none held the pushing within 100 ps/V at all of them: cross-coupled PMOS loads of 1.5 um, the latch tail resistor lengthened from 2.9 to 4.4 um, and the second stage's load resistors lengthened from 11 to 14 and to 16 um. The buffer stays as it is, and the miss is listed in the crossings record.
+
 **Control-language measures.** `meas` would not take `v(ip,in)` or vector names in `from=`. The differences are built with `let`, and times are passed as `$&name`.
 
 ## TDC, retime and counter
