@@ -36,6 +36,7 @@ GRID_BEFORE_CYCLES = 0.25
 GRID_AFTER_CYCLES = 1.0
 FINE_STEPS = 200
 MEASURE_CYCLES = 2
+SETTLING_SHARE = 0.25
 
 # Bias points and their noise
 BIAS_POINTS = 16
@@ -75,7 +76,7 @@ def header_temperature(path):
 
 def si_value(text):
     """A SPICE number with an optional scale suffix."""
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", text.strip().lower())
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
     if not match:
         raise NoiseError(f"unreadable value {text!r}")
     scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -111,13 +112,30 @@ def read_waves(path, count):
 
 
 def crossings(t, x, rising=True):
-    """Times at which x crosses zero in one direction, interpolated linearly."""
+    """Times at which x crosses zero in one direction, from a cubic through the four nearest points.
+
+    A straight line between two points of a sine at 50 points a cycle moves the crossing by
+    about 0.3 % of a small phase shift, so the cubic is used wherever there are points around.
+    """
     sign = np.sign(x)
     if rising:
         index = np.where((sign[:-1] < 0) & (sign[1:] >= 0))[0]
     else:
         index = np.where((sign[:-1] > 0) & (sign[1:] <= 0))[0]
-    return t[index] - x[index] * (t[index + 1] - t[index]) / (x[index + 1] - x[index])
+    linear = t[index] - x[index] * (t[index + 1] - t[index]) / (x[index + 1] - x[index])
+    found = linear.copy()
+    for place, (start, guess) in enumerate(zip(index, linear)):
+        if start < 1 or start + 2 >= len(t):
+            continue
+        span = slice(start - 1, start + 3)
+        scale = t[start + 1] - t[start]
+        coefficients = np.polyfit((t[span] - t[start]) / scale, x[span], 3)
+        roots = np.roots(coefficients)
+        roots = roots[np.isreal(roots)].real
+        roots = roots[(roots >= 0) & (roots <= 1)]
+        if len(roots):
+            found[place] = t[start] + scale * roots[np.argmin(np.abs(t[start] + scale * roots - guess))]
+    return found
 
 
 def cycle_amplitudes(t, x, rises):
@@ -316,6 +334,9 @@ def estimate(env, folder, startup_ns=STARTUP_NS):
     angles = phase_of(times, rises, period)
     shifts, movement = phase_steps(t, reference, kicked, times, period)
     sensitivity = shifts / KICK_CHARGE
+    if movement > SETTLING_SHARE * np.sqrt(np.mean(shifts ** 2)):
+        raise NoiseError(f"the phase still moves by {movement * 1e3:.4f} mrad in a measuring window, over "
+                         f"{SETTLING_SHARE * 100:.0f} % of the rms step; raise KICK_SPACING_CYCLES")
     say(f"phase steps {shifts.min() * 1e3:.3f} to {shifts.max() * 1e3:.3f} mrad, settling within {movement * 1e3:.4f} mrad")
     write_table(folder / "isf.csv", "phase_rad,phase_step_rad,sensitivity_rad_per_c", angles, shifts, sensitivity)
 
