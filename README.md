@@ -52,6 +52,32 @@ The plot shows, by reference cycle of the settling run at tt, the phase error th
 
 Two benches measure the TDC. The tdc bench (`benches/tdc_pairs.sp`) fits the step over twelve pairs across one to two DCO periods and takes the monotonic range, at the corners and in the 8 mismatch samples. It is the same deck from which the loop bench takes its TDC step. The tdc_ramp bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps to spare at each end. It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (26, 18 and 38 codes at tt, ss and ff). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured. Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A ramp costs about 6.9, 5.8 and 8.8 CPU-minutes at tt, ss and ff, so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples outside CI.
 
+### DCO phase noise estimate
+
+ngspice has no periodic noise analysis, so the dco_noise bench (`benches/dco_noise/dco_noise.py`) estimates the DCO's phase noise from the impulse sensitivity function (ISF) of the tank nodes and the device noise at bias points of the cycle, after the linear time-variant model of Hajimiri and Lee ("A general theory of phase noise in electrical oscillators", IEEE Journal of Solid-State Circuits, 1998). Every figure it prints is an estimate, and it says so. It simulates the core, the coil and the bias block at band code 16, 8, 32 (coarse, acquisition, tracking), which runs near 3.6 GHz at tt, without the ckv_buffer and divider on the tank. The result is scaled to 3.6 GHz by 20 log(3.6 GHz / f).
+
+The bench makes three ngspice runs a corner:
+
+1. A start-up run of one DCO from the usual small preset, 12 ns at 50 steps a cycle. It gives the period, and it fails when the differential amplitude still moves by more than 0.5 % over the last 10 cycles (raise `STARTUP_NS` then).
+2. A kick run of two copies of the DCO in one transient. The second copy gets 24 triangular charge kicks of 4 fC into TP, each 2 % of a cycle wide, 5 cycles and 1/24 of a cycle apart, so the kicks step through the cycle. Both copies share one time grid, so the integration error of the grid cancels in their phase difference. Breakpoints every 1/50 cycle, from a quarter cycle before each kick to a cycle after it, make ngspice take at least 200 steps a cycle there (the bench checks this and prints `steps_per_cycle`). The phase that each kick leaves is read from the zero crossings of TP - TN of both copies over the two cycles before the next kick, and the run fails when the phase still moves there by more than a quarter of the rms step.
+3. A .noise run at 16 bias points over one cycle of the unkicked copy. TP and TN are held at that phase's voltages through noiseless 0.1 Ω sense resistors, and the noise across them gives the short-circuit noise current of TP, of TN and of their difference, at 1 MHz and at the oscillation frequency. Every other node finds its own operating point.
+
+The phase sensitivity h (radians per coulomb, the ISF over q_max) of TN is that of TP half a cycle later. With one-sided densities S at the oscillation frequency, the white part is
+
+    L_white(Δf) = mean over the cycle of [h_P² S_P + h_N² S_N + 2 h_P h_N Re S_PN] / (2 (2π Δf)²)
+
+which is Γ_rms² (i_n²/Δf) / (2 q_max² Δω²) for a single source. The common-mode noise at 1 MHz above its white level is added through the mean of (h_P + h_N)/2, taken as one source that is coherent over the cycle, as the tail current's own noise is. Leeson's expression is printed beside it with the coil's own Q (ωL/R of the coil model), the signal power A²/(2R_p) of the differential amplitude A over the coil's parallel resistance R_p = QωL, and a noise factor equal to the cycle's mean differential noise density over 4kT/R_p. Leeson's figure leaves out flicker and the common-mode path, so it should sit near the white part.
+
+| Corner | Frequency | pn_1m_dbc | White part | Low-frequency part | Leeson | Q, power, noise factor | ISF rms | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.597 GHz | -105.7 dBc/Hz (not met) | -118.6 | -106.0 | -119.4 | 9.99, 1.94 mW, 8.3 | 0.81 | 1.65 min |
+| ss | 3.546 GHz | -116.5 dBc/Hz | -119.1 | -119.9 | -118.9 | 9.85, 1.69 mW, 6.3 | 0.74 | 1.57 min |
+| ff | 3.659 GHz | -98.3 dBc/Hz (not met) | -116.9 | -98.4 | -119.7 | 10.16, 1.73 mW, 9.3 | 0.91 | 1.45 min |
+
+These come from `signoff sim signoff/crevo.toml dco_noise --corner tt --samples 0 -j 1` (and ss and ff) on the schematic of this branch. The limit is -108 dBc/Hz. The white part meets it with 9 to 11 dB to spare and agrees with Leeson's expression within 0.2 dB at ss, 0.8 dB at tt and 2.7 dB at ff. The low-frequency part misses it at tt and ff. It is noise of the bias block near 1 MHz, mirrored 80 to 1 into the tail, which moves the frequency through the tank's amplitude-to-frequency conversion. A .noise run at one bias point at tt put nearly all of the 1 MHz current into the tank in the bias block's devices (XM3 the largest, the tail device under 1 %). The mean of the common-mode sensitivity is about 0.19 of the differential rms at tt, 0.11 at ss and 0.34 at ff, which is why ff is the worst corner.
+
+Two checks were run at tt outside the bench. Doubling the kick to 8 fC changed the ISF's rms by 0.15 %, its mean by 0.8 % and the estimate by 0.06 dB, so the kicks are in the linear range. A DC current of 50 µA into each tank node moved the frequency by -1.26 MHz in a transient, where the mean of the common-mode sensitivity predicts -1.31 MHz.
+
 ## Use
 
 You need the chip machine's tools on PATH: ngspice 45 with d_cosim and vlnggen, Verilator 5, Icarus Verilog, Yosys, OpenROAD, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is a tool that the project needs and does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item is on the pending list.

@@ -20,6 +20,14 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Parameter named ln.** A subcircuit parameter called `ln` collides with ngspice's logarithm function and was renamed.
 
+**Phase noise missed through the tail's low-frequency noise.** The dco_noise estimate gave -105.7 dBc/Hz at tt and -98.3 dBc/Hz at ff against the -108 dBc/Hz limit, while its white part alone is -118.6 and -116.9 dBc/Hz. Noise of the bias block near 1 MHz reaches VBP with only the 1 pF decoupling capacitor and the mirror's 1/gm to filter it, and the 80 to 1 tail mirror puts it into the tank, where the amplitude-to-frequency conversion (about -13 MHz/mA of common-mode current at tt, twice that at ff) turns it into phase noise. The fix belongs in the core or the bias block, a low-pass filter on the tail's gate with its corner well below 1 MHz, and it is not made yet.
+
+**Noise analysis aborted without an AC source.** `.noise` stops with "ac input not found" when its input source has no AC value, although the input-referred figure is not used. The hold source of TP carries `ac 1`.
+
+**Phase steps read 2 % off from straight-line crossings.** The two copies drift apart by up to 8 mrad over the kick run, and a straight line between two points at 50 points a cycle moves a crossing by about h²/6 of that offset (h the step in radians), which came to 2 % of the rms phase step. The crossings now come from a cubic through the four nearest points, which a synthetic sine in the unit tests recovers within 0.2 %.
+
+**Kick run too long for the CPU budget.** Thirty-two kicks six cycles apart took 1.9 CPU-minutes for the kick run alone at tt. The phase settles within about two cycles of a kick, so 24 kicks five cycles apart serve, and the bench takes 1.5 to 1.7 CPU-minutes a corner.
+
 ## CML divider, LO buffer and reference buffer
 
 **Divider held in balance.** A divider driven symmetrically from a symmetric start never toggles, because the balanced state is an exact solution. Every deck with a divider now sets a small initial difference on its I outputs.
