@@ -15,18 +15,19 @@ import loop  # noqa: E402
 HERE = Path(__file__).resolve().parent
 BOLTZMANN = 1.380649e-23
 
-# Operating point: the band code nearest 3.6 GHz at tt, and the offset of the row
+# Set the band code nearest 3.6 GHz at tt and the row's offset
 CODES = (16, 8, 32)
 F_CARRIER = 3.6e9
 OFFSET = 1e6
 
-# Start-up. A tail with a large decoupling capacitor settles slowly, so raise STARTUP_NS if the
-# amplitude check fails.
+# Settle the start-up
+# A tail with a large decoupling capacitor settles slowly, so raise STARTUP_NS if the amplitude
+# check fails.
 STARTUP_NS = 12.0
 SETTLE_CYCLES = 10
 SETTLE_TOLERANCE = 0.005
 
-# Kicks
+# Size and place the kicks
 KICKS = 24
 KICK_SPACING_CYCLES = 5
 KICK_CHARGE = 4e-15
@@ -38,7 +39,7 @@ FINE_STEPS = 200
 MEASURE_CYCLES = 2
 SETTLING_SHARE = 0.25
 
-# Bias points and their noise
+# Hold the tank at bias points
 BIAS_POINTS = 16
 SENSE_OHMS = 0.1
 
@@ -364,6 +365,8 @@ def estimate(env, folder, startup_ns=STARTUP_NS):
                 density["d"][1], density["p"][0], density["n"][0], density["d"][0])
 
     # Add the low-frequency common-mode excess through the ISF's mean
+    # The excess is taken as one source that is coherent over the cycle, as the tail current's noise
+    # is, so its amplitudes add over the bias points.
     common_sensitivity = (sensitivity_p + sensitivity_n) / 2
     total_low = 2 * density["p"][0] + 2 * density["n"][0] - density["d"][0]
     total_high = 2 * density["p"][1] + 2 * density["n"][1] - density["d"][1]

@@ -20,7 +20,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Parameter named ln.** A subcircuit parameter called `ln` collides with ngspice's logarithm function and was renamed.
 
-**Phase noise missed through the tail's low-frequency noise.** The dco_noise estimate gave -105.7 dBc/Hz at tt and -98.3 dBc/Hz at ff against the -108 dBc/Hz limit, while its white part alone is -118.6 and -116.9 dBc/Hz. Noise of the bias block near 1 MHz reaches VBP with only the 1 pF decoupling capacitor and the mirror's 1/gm to filter it, and the 80 to 1 tail mirror puts it into the tank, where the amplitude-to-frequency conversion (about -13 MHz/mA of common-mode current at tt, twice that at ff) turns it into phase noise. The fix belongs in the core or the bias block, a low-pass filter on the tail's gate with its corner well below 1 MHz, and it is not made yet.
+**Phase noise missed through the tail's low-frequency noise.** The dco_noise estimate gave -105.7 dBc/Hz at tt and -98.3 dBc/Hz at ff against the -108 dBc/Hz limit, while its white part alone is -118.6 and -116.9 dBc/Hz. Noise of the bias block near 1 MHz reaches VBP with only the 1 pF decoupling capacitor and the mirror's 1/gm to filter it, and the 80 to 1 tail mirror puts it into the tank, where the amplitude-to-frequency conversion (about -13 MHz/mA of common-mode current at tt, twice that at ff) turns it into phase noise. The fix belongs in the core or the bias block, a low-pass filter on the tail's gate with its corner well below 1 MHz, and it is not made yet. The same bench on a copy of the schematic netlist with the tail's gate fed through an rhigh resistor (0.5 um by 340 um, about 1 MOhm) and decoupled to VDD by a 60 um by 60 um cap_cmim gave -117.5 dBc/Hz at tt and -114.3 dBc/Hz at ff, with the low-frequency part at -125.0 and -118.2 dBc/Hz.
 
 **Noise analysis aborted without an AC source.** `.noise` stops with "ac input not found" when its input source has no AC value, although the input-referred figure is not used. The hold source of TP carries `ac 1`.
 
