@@ -178,3 +178,14 @@ def test_waveform_files_with_the_wrong_shape_fail(tmp_path):
         dco_noise.read_waves(path, 4)
     with pytest.raises(dco_noise.NoiseError, match="unreadable"):
         dco_noise.read_waves(tmp_path / "absent.txt", 2)
+
+
+def test_grid_density_takes_the_sparser_kick_in_either_order():
+    period = PERIOD
+    times = np.array([2 * period, 6 * period])
+    dense = np.arange(0, 4 * period, period / 300)
+    sparse = np.arange(4 * period, 9 * period, period / 100)
+    t = np.concatenate([dense, sparse])
+    assert dco_noise.grid_density(t, times, period) == pytest.approx(100, rel=0.02)
+    swapped = np.concatenate([np.arange(0, 4 * period, period / 100), np.arange(4 * period, 9 * period, period / 300)])
+    assert dco_noise.grid_density(swapped, times, period) == pytest.approx(100, rel=0.02)
