@@ -76,7 +76,7 @@ which is Γ_rms² (i_n²/Δf) / (2 q_max² Δω²) for a single source. The comm
 
 These come from `signoff sim signoff/crevo.toml dco_noise --corner tt --samples 0 -j 1` (and ss and ff) on the schematic of this branch. The limit is -108 dBc/Hz. The white part meets it with 9 to 11 dB to spare and agrees with Leeson's expression within 0.2 dB at ss, 0.8 dB at tt and 2.7 dB at ff. The low-frequency part misses it at tt and ff. It is noise of the bias block near 1 MHz, mirrored 80 to 1 into the tail, which moves the frequency through the tank's amplitude-to-frequency conversion. A .noise run at one bias point at tt put nearly all of the 1 MHz current into the tank in the bias block's devices (XM3 the largest, the tail device under 1 %). The mean of the common-mode sensitivity is about 0.19 of the differential rms at tt, 0.11 at ss and 0.34 at ff, which is why ff is the worst corner.
 
-Two checks were run at tt outside the bench. Doubling the kick to 8 fC changed the ISF's rms by 0.15 %, its mean by 0.8 % and the estimate by 0.06 dB, so the kicks are in the linear range. A DC current of 50 µA into each tank node moved the frequency by -1.26 MHz in a transient, where the mean of the common-mode sensitivity predicts -1.31 MHz.
+Three checks were run at tt outside the bench. Doubling the kick to 8 fC changed the ISF's rms by 0.15 %, its mean by 0.8 % and the estimate by 0.06 dB, so the kicks are in the linear range. Kicks into TN gave an ISF within 4.5 % rms of TP's half a cycle later, with a mean 10 % larger, and with both ISFs measured the estimate is -105.4 dBc/Hz against -105.7 dBc/Hz from TP's alone. A DC current of 50 µA into each tank node moved the frequency by -1.26 MHz in a transient, where the mean of the common-mode sensitivity predicts -1.31 MHz.
 
 ## Use
 
