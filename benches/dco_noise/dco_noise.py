@@ -1,7 +1,6 @@
 """DCO phase noise estimate"""
 
 import math
-import os
 import re
 import sys
 import time
@@ -30,6 +29,7 @@ SETTLE_TOLERANCE = 0.005
 # Size and place the kicks
 KICKS = 24
 KICK_SPACING_CYCLES = 5
+# 4 fC is about 0.2 % of a tank node's charge swing, and 8 fC gave the same ISF within 1 %
 KICK_CHARGE = 4e-15
 KICK_WIDTH_CYCLES = 0.02
 COARSE_STEPS = 50
