@@ -21,7 +21,7 @@ XON VBN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u $ holds the NMOS mirrors off while
 XOS START ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ keeps the start-up quiet while disabled
 
 * Decouple the outputs
-XCP VBP VDD cap_cmim w=25u l=25u $ about 1 pF, so VBP follows VDD
+XCP VBP VDD cap_cmim w=230u l=230u $ 80 pF, so VBP follows VDD within 1 % at 10 MHz and the DCO tail holds its gate-source voltage
 XCN VBN VSS cap_cmim w=25u l=25u $ about 1 pF
 
 .ends bias

@@ -2,17 +2,17 @@
 .subckt dco_core VDD VSS VBP TP TN CB4 CB3 CB2 CB1 CB0 AB3 AB2 AB1 AB0 TB5 TB4 TB3 TB2 TB1 TB0
 
 * Cross-couple the NMOS and PMOS pairs
-XMN1 TP TN VSS VSS sg13_lv_nmos w=140u l=0.2u ng=28 $ Gm of 13 mS at ss with XMP1, and L of 0.2 um for a lower threshold
-XMN2 TN TP VSS VSS sg13_lv_nmos w=140u l=0.2u ng=28 $ same as XMN1
-XMP1 TP TN TAIL TAIL sg13_lv_pmos w=240u l=0.13u ng=48 $ wide, for a low gate-source drop under the 1.14 V supply
-XMP2 TN TP TAIL TAIL sg13_lv_pmos w=240u l=0.13u ng=48 $ same as XMP1
+XMN1 TP TN VSS VSS sg13_lv_nmos w=350u l=0.2u ng=70 $ wide, so the core needs little voltage and leaves the tail saturated at ss, and L of 0.2 um for a lower threshold
+XMN2 TN TP VSS VSS sg13_lv_nmos w=350u l=0.2u ng=70 $ same as XMN1
+XMP1 TP TN TAIL TAIL sg13_lv_pmos w=600u l=0.13u ng=120 $ wide, for a low gate-source drop, for the same reason as XMN1
+XMP2 TN TP TAIL TAIL sg13_lv_pmos w=600u l=0.13u ng=120 $ same as XMP1
 
 * Bias the tail from VBP
-XMT TAIL VBP VDD VDD sg13_lv_pmos w=640u l=1u ng=80 $ 80 fingers of the 8 um reference, 4 mA when saturated
-XCT TAIL VDD cap_cmim w=36u l=36u $ 1.9 pF, returned to VDD like the mirror gate
+XMT TAIL VBP VDD VDD sg13_lv_pmos w=1240u l=4u ng=155 $ 2 mA, and 4 um long for a high output resistance, since the supply moves its drain
+XCT TAIL VSS cap_cmim w=115u l=115u $ 20 pF, returned to VSS so that it takes no current from the supply ripple
 
 * Fix the tank capacitance
-XCF TP TN cap_cmim w=22.35u l=22.35u $ 753 fF, sets the top band at 3.98 GHz
+XCF TP TN cap_cmim w=6.8u l=6.8u $ 70 fF, sets mid band near 3.58 GHz beside the wide pairs
 
 * Estimate the wire loads
 XWP TP VSS cparasitic c=15f $ about 100 um of wide tank strap a side
@@ -74,6 +74,21 @@ XVTN0 TN TCTL0 TN VSS sg13_lv_nmos w=0.88u l=0.13u ng=4 rfmode=1 $ same as XVTP0
 XVTQ0 TP TBAR0 TP VSS sg13_lv_nmos w=0.66u l=0.13u ng=3 rfmode=1 $ switches the other way, since no device under three fingers is small enough
 XVTR0 TN TBAR0 TN VSS sg13_lv_nmos w=0.66u l=0.13u ng=3 rfmode=1 $ same as XVTQ0
 
+* Drive the banks from the quiet rail
+XRAIL VDD VSS QUIET dco_rail
+XDRIVE QUIET VSS CB4 CB3 CB2 CB1 CB0 AB3 AB2 AB1 AB0 TB5 TB4 TB3 TB2 TB1 TB0 GATE4 GATE3 GATE2 GATE1 GATE0 LEVEL4 LEVEL3 LEVEL2 LEVEL1 LEVEL0 ACTL3 ACTL2 ACTL1 ACTL0 TCTL5 TCTL4 TCTL3 TCTL2 TCTL1 TCTL0 TBAR1 TBAR0 dco_drivers
+
+.ends dco_core
+
+* Quiet rail
+.subckt dco_rail VDD VSS QUIET
+XR VDD QUIET VSS rppd w=0.5u l=77u $ 40 kOhm
+XC QUIET VSS cap_cmim w=163u l=163u $ 40 pF, a pole near 100 kHz and 125 kHz with low passives, so a 10 MHz ripple reaches the banks 100 times smaller
+.ends dco_rail
+
+* Bank drivers
+.subckt dco_drivers VDD VSS CB4 CB3 CB2 CB1 CB0 AB3 AB2 AB1 AB0 TB5 TB4 TB3 TB2 TB1 TB0 GATE4 GATE3 GATE2 GATE1 GATE0 LEVEL4 LEVEL3 LEVEL2 LEVEL1 LEVEL0 ACTL3 ACTL2 ACTL1 ACTL0 TCTL5 TCTL4 TCTL3 TCTL2 TCTL1 TCTL0 TBAR1 TBAR0
+
 * Drive the coarse switches, gate then bias level
 XDN4 GATE4 CB4 VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ 0.5 um long, so the largest switch gate takes 5 ns
 XDP4 GATE4 CB4 VDD VDD sg13_lv_pmos w=0.6u l=0.5u $ twice XDN4, for equal edges
@@ -122,4 +137,4 @@ XBP1 TBAR1 TCTL1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u $ twice XBN1
 XBN0 TBAR0 TCTL0 VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ inverts TCTL0 for XVTQ0 and XVTR0
 XBP0 TBAR0 TCTL0 VDD VDD sg13_lv_pmos w=0.6u l=0.5u $ twice XBN0
 
-.ends dco_core
+.ends dco_drivers

@@ -6,8 +6,9 @@
 xrtop VDD cb VSS rppd w=0.5u l=25u
 xrbot1 cb cbm VSS rppd w=0.5u l=30u
 xrbot2 cbm VSS VSS rppd w=0.5u l=30u
-* 150 fF holds the bias against the clock's common mode
-xccb cb VSS cap_cmim w=10u l=10u
+* 10 pF puts a pole near 1.8 MHz on the bias, which follows VDD, so a 10 MHz ripple does not move the clock
+* gates' capacitance on the tank. At 150 fF the divider pushed the DCO by about -3 MHz/V.
+xccb cb VSS cap_cmim w=81.5u l=81.5u
 * 21 kOhm puts the high-pass corner near 50 MHz
 xrbp cb ckp VSS rppd w=0.5u l=40u
 xrbn cb ckn VSS rppd w=0.5u l=40u
