@@ -2,17 +2,17 @@
 .subckt dco_core VDD VSS VBP TP TN CB4 CB3 CB2 CB1 CB0 AB3 AB2 AB1 AB0 TB5 TB4 TB3 TB2 TB1 TB0
 
 * Cross-couple the NMOS and PMOS pairs
-XMN1 TP TN VSS VSS sg13_lv_nmos w=350u l=0.2u ng=70 $ wide, so the core needs little voltage and leaves the tail saturated at ss, and L of 0.2 um for a lower threshold
-XMN2 TN TP VSS VSS sg13_lv_nmos w=350u l=0.2u ng=70 $ same as XMN1
-XMP1 TP TN TAIL TAIL sg13_lv_pmos w=600u l=0.13u ng=120 $ wide, for a low gate-source drop, for the same reason as XMN1
-XMP2 TN TP TAIL TAIL sg13_lv_pmos w=600u l=0.13u ng=120 $ same as XMP1
+XMN1 TP TN VSS VSS sg13_lv_nmos w=245u l=0.2u ng=49 $ 1.75 times the first cut, so the core needs less voltage and leaves more to the tail at ss, and L of 0.2 um for a lower threshold. Wider pairs pushed more at tt, through their capacitance changing with the swing
+XMN2 TN TP VSS VSS sg13_lv_nmos w=245u l=0.2u ng=49 $ same as XMN1
+XMP1 TP TN TAIL TAIL sg13_lv_pmos w=420u l=0.13u ng=84 $ wide, for a low gate-source drop, for the same reason as XMN1
+XMP2 TN TP TAIL TAIL sg13_lv_pmos w=420u l=0.13u ng=84 $ same as XMP1
 
 * Bias the tail from VBP
-XMT TAIL VBP VDD VDD sg13_lv_pmos w=1240u l=4u ng=155 $ 2 mA, and 4 um long for a high output resistance, since the supply moves its drain
-XCT TAIL VSS cap_cmim w=115u l=115u $ 20 pF, returned to VSS so that it takes no current from the supply ripple
+XMT TAIL VBP VDD VDD sg13_lv_pmos w=1040u l=4u ng=130 $ 1.7 mA, and 4 um long for a high output resistance, since the supply moves its drain
+XCT TAIL VSS cap_cmim w=36u l=36u $ 1.9 pF for the second harmonic, returned to VSS so that it takes no current from the supply ripple. More settles too slowly for the short decks
 
 * Fix the tank capacitance
-XCF TP TN cap_cmim w=6.8u l=6.8u $ 70 fF, sets mid band near 3.58 GHz beside the wide pairs
+XCF TP TN cap_cmim w=16.5u l=16.5u $ 410 fF, sets mid band near 3.6 GHz beside the wider pairs
 
 * Estimate the wire loads
 XWP TP VSS cparasitic c=15f $ about 100 um of wide tank strap a side
