@@ -8,7 +8,7 @@ XMP1 TP TN TAIL TAIL sg13_lv_pmos w=420u l=0.13u ng=84 $ wide, for a low gate-so
 XMP2 TN TP TAIL TAIL sg13_lv_pmos w=420u l=0.13u ng=84 $ same as XMP1
 
 * Bias the tail from VBP
-XMT TAIL VBP VDD VDD sg13_lv_pmos w=1360u l=4u ng=170 $ 2.2 mA for the CKV buffer's swing at ss, and 4 um long for a high output resistance, since the supply moves its drain
+XMT TAIL VBP VDD VDD sg13_lv_pmos w=1040u l=4u ng=130 $ 1.7 mA, where the tail keeps its headroom at ss, and 4 um long for a high output resistance, since the supply moves its drain
 XCT TAIL VSS cap_cmim w=36u l=36u $ 1.9 pF for the second harmonic, returned to VSS so that it takes no current from the supply ripple. More settles too slowly for the short decks
 
 * Fix the tank capacitance
