@@ -138,7 +138,7 @@ def deck(env, split, supplies, name):
     codes = "\n".join(f"v{node} {node} 0 {{vdd}}" if level else f"v{node} {node} 0 0" for node, level in code_levels())
     return loop.fill(DECK, {
         "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "STDCELLS": loop.stdcells(), "SPLIT": split,
-        "AMPLITUDE": RIPPLE_VOLTS, "FREQUENCY": f"{RIPPLE_HZ:.6g}", "CODES": codes, "IC": "",
+        "AMPLITUDE": RIPPLE_VOLTS, "FREQUENCY": f"{RIPPLE_HZ:.6g}", "CODES": codes,
         "STEP": f"{period / STEPS_PER_CYCLE:.4g}", "STOP": f"{stop:.4g}", "WAVES": f"{name}_swing.txt"} | supplies)
 
 

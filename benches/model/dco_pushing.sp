@@ -27,9 +27,8 @@ xl2 l2 ckv @LOADS@ 0 sg13g2_inv_4
 * bank codes, held steady so that only the core pushes through its drivers
 @CODES@
 
-* start the tank near its common mode, and the slow core nodes at their running values
+* start the tank near its common mode with a small kick
 .ic v(tp)=0.5 v(tn)=0.4
-@IC@
 
 .control
 save v(tp) v(tn)

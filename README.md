@@ -52,6 +52,23 @@ The plot shows, by reference cycle of the settling run at tt, the phase error th
 
 Two benches measure the TDC. The tdc bench (`benches/tdc_pairs.sp`) fits the step over twelve pairs across one to two DCO periods and takes the monotonic range, at the corners and in the 8 mismatch samples. It is the same deck from which the loop bench takes its TDC step. The tdc_ramp bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps to spare at each end. It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (26, 18 and 38 codes at tt, ss and ff). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured. Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A ramp costs about 6.9, 5.8 and 8.8 CPU-minutes at tt, ss and ff, so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples outside CI.
 
+The DCO's supply pushing is measured as frequency modulation under a 20 mV, 10 MHz sine on VDD (`benches/model/dco_pushing.py`, deck `benches/model/dco_pushing.sp`). The deck holds the bias, the DCO at mid band (coarse 16, acquisition 8, tracking 32), the coil and the loop's tank loads, and runs a reference without ripple and three rippled cases for one ripple period each: everything rippled, the core and bias alone, and the quiet rail of the bank drivers alone. Each rippled run is fitted against the reference edge by edge, so the slow settling of VBP and the quiet rail after the start drops out. `dco_pushing.measure` returns `dco_push_mhz_per_v`, `dco_core_push_mhz_per_v` and `dco_drivers_push_mhz_per_v` and prints its CPU time. The figures below come from that function at each corner on this branch's netlists, with the corner headers that signoff writes, and the dco rows from `signoff sim signoff/crevo.toml dco --corner tt` (ss and ff likewise).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| DCO pushing, all together | −5.1 MHz/V | −1.2 MHz/V | −5.8 MHz/V | within 7 MHz/V |
+| Core and bias | −5.0 MHz/V | −0.9 MHz/V | −5.9 MHz/V | |
+| Bank drivers and quiet rail | −1.1 MHz/V | 0.9 MHz/V | 0.9 MHz/V | |
+| CPU of the pushing measurement | 4.8 min | 4.2 min | 4.8 min | 2.5 min (not met) |
+| Same with the VBP decoupling fault | −366 MHz/V | −229 MHz/V | not run | |
+| DCO lowest frequency | 3.280 GHz | 3.219 GHz | 3.339 GHz | at most 3.52 GHz |
+| DCO highest frequency | 4.026 GHz | 4.003 GHz | 4.042 GHz | at least 3.68 GHz |
+| Smallest band overlap | 50.7 MHz | 40.2 MHz | 60.5 MHz | at least 1 MHz |
+| Start-up margin | 2.06 | 1.59 | 2.31 | at least 1.5 |
+| DCO core power | 2.06 mW | 1.89 mW | 1.98 mW | at most 6 mW at tt |
+
+The core draws 1.7 mA from a 4 um PMOS tail whose gate is VBP, and VBP is decoupled to VDD by 80 pF, so the tail's gate follows the ripple within 1 %. The varactor and coarse-switch drivers run from a quiet rail inside dco_core (40 kOhm and 40 pF, a pole near 100 kHz), and the divider's clock bias carries 10 pF. Note that at ss the smaller tank swing leaves CKV between 0.39 and 1.15 V with 68 % duty, which the CKV buffer must still be made to take (see the design failures). The fault row comes from the same function on a copy of the tree with `tests/faults/vbp_decap_to_vss.patch` applied, which returns the VBP decoupling to VSS. It leaves the DCO's frequency without ripple where it was (3.641 GHz at tt) and moves the pushing by a factor of about 70 at tt. The measurement needs four runs of about 1.2 CPU-minutes a corner, which is above its 2.5-minute share.
+
 ## Use
 
 You need the chip machine's tools on PATH: ngspice 45 with d_cosim and vlnggen, Verilator 5, Icarus Verilog, Yosys, OpenROAD, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is a tool that the project needs and does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item is on the pending list.

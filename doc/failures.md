@@ -20,7 +20,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Parameter named ln.** A subcircuit parameter called `ln` collides with ngspice's logarithm function and was renamed.
 
-**Supply pushing through a tail in triode.** The first cut pushed by −173 MHz/V at tt. Its 4 mA tail had 0.28 V across it, so its current followed VDD, and the varactor and switch drivers ran from VDD. The drivers now run from a quiet rail inside dco_core (40 kOhm and 40 pF), and the tail is a 4 um PMOS at 2.2 mA with its gate on VBP.
+**Supply pushing through a tail in triode.** The first cut pushed by −173 MHz/V at tt. Its 4 mA tail had 0.28 V across it, so its current followed VDD, and the varactor and switch drivers ran from VDD. The drivers now run from a quiet rail inside dco_core (40 kOhm and 40 pF), and the tail is a 4 um PMOS at 1.7 mA with its gate on VBP.
 
 **VBP short of VDD at 10 MHz.** With 10 pF from VBP to VDD, VBP followed only 96 % of the ripple at tt and 98 % with 40 pF at ss, and the missing part set the tail current moving. The tail's gate-drain overlap to a tail node that holds still, and the beta multiplier, pull VBP towards VSS. The decoupling is now 80 pF, and VBP follows within 1 %. A larger capacitor gave no more.
 
@@ -32,7 +32,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Quiet rail droops.** The banks draw about 2 uA from the quiet rail while the tank swings, so the rail falls about 6 mV in the first 100 ns from its operating point and would settle near 90 mV below VDD through the 1.6 us pole. Every deck starts from the operating point and runs under 110 ns, so each sees the rail within 10 mV of VDD.
 
-**CKV buffer starved by a small swing.** With the tail at 1.7 mA the DCO met the pushing limit at every corner, but at ss the tank swing left CKV between 0.39 and 1.15 V with 68 % duty in the steady state, where the first cut reached both rails with 51 %. At 2.2 mA CKV swings from 0.06 to 1.16 V with 55 % duty, and at about 2.7 mA from rail to rail with 52 %. The tail runs at 2.2 mA, which costs pushing at ff.
+**CKV buffer starved by a small swing (open).** With the tail at 1.7 mA the DCO meets the pushing limit at every corner, but at ss the smaller tank swing leaves CKV between 0.39 and 1.15 V with 68 % duty in the steady state, where the first cut reached both rails with 51 %. At 2.2 mA CKV swings from 0.06 to 1.16 V with 55 % duty, but the tail loses its headroom and the DCO pushes by −8.9, −13.0 and −10.0 MHz/V at tt, ss and ff. The tail stays at 1.7 mA, and the CKV buffer needs more gain for the smaller swing.
 
 **Pushing fit biased by the start.** Fitted alone, the frequency of a run without ripple showed 5 to 13 MHz/V of apparent pushing, because VBP, the tail and the quiet rail are still settling. The pushing deck now fits each rippled run against a run without ripple from the same start, in which that settling is the same. Half a ripple period was not enough (up to 3 MHz/V apart between halves), and a looser time-step tolerance (trtol of 20 to 100) stopped the start with "timestep too small", so every run covers one ripple period with the default tolerances.
 
