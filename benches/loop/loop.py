@@ -88,16 +88,20 @@ class Run:
         self.path = folder / f"{name}.sp"
         self.path.write_text(deck)
         self.log = folder / f"{name}.log"
+        self.errors = folder / f"{name}.err"
         self.started = time.time()
-        with open(self.log, "w") as out:
-            self.process = subprocess.Popen(["ngspice", "-b", self.path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+
+        # Keep ngspice's notes out of the printed figures, since a note can land in the middle of a line
+        with open(self.log, "w") as out, open(self.errors, "w") as err:
+            self.process = subprocess.Popen(["ngspice", "-b", self.path.name], cwd=folder, stdout=out, stderr=err)
 
     def finish(self):
         """Wait for the run and return its output and CPU seconds, failing on any ngspice error."""
         _, status, usage = os.wait4(self.process.pid, 0)
         code = os.waitstatus_to_exitcode(status)
         text = self.log.read_text(errors="replace")
-        bad = [line for line in text.splitlines()
+        notes = self.errors.read_text(errors="replace")
+        bad = [line for line in (text + "\n" + notes).splitlines()
                if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|no such vector", line)]
         if code != 0 or bad:
             raise BenchError(f"ngspice failed on {self.path}: {(bad or ['exit code %d' % code])[0].strip()}")

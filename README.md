@@ -70,13 +70,13 @@ which is Γ_rms² (i_n²/Δf) / (2 q_max² Δω²) for a single source. The comm
 
 | Corner | Frequency | pn_1m_dbc | White part | Low-frequency part | Leeson | Q, power, noise factor | ISF rms | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.597 GHz | -105.7 dBc/Hz (not met) | -118.6 | -106.0 | -119.4 | 9.99, 1.94 mW, 8.3 | 0.81 | 1.65 min |
-| ss | 3.546 GHz | -116.5 dBc/Hz | -119.1 | -119.9 | -118.9 | 9.85, 1.69 mW, 6.3 | 0.74 | 1.57 min |
-| ff | 3.659 GHz | -98.3 dBc/Hz (not met) | -116.9 | -98.4 | -119.7 | 10.16, 1.73 mW, 9.3 | 0.91 | 1.45 min |
+| tt | 3.660 GHz | -113.1 dBc/Hz | -115.6 | -116.8 | -117.0 | 10.17, 0.70 mW, 5.3 | 0.80 | 1.97 min |
+| ss | 3.617 GHz | -114.7 dBc/Hz | -115.8 | -121.2 | -116.4 | 10.05, 0.62 mW, 4.2 | 0.75 | 1.33 min |
+| ff | 3.708 GHz | -112.1 dBc/Hz | -115.3 | -114.9 | -117.4 | 10.30, 0.62 mW, 5.8 | 0.83 | 1.48 min |
 
-These come from `signoff sim signoff/crevo.toml dco_noise --corner tt --samples 0 -j 1` (and ss and ff) on the schematic of this branch. The limit is -108 dBc/Hz. The white part meets it with 9 to 11 dB to spare and agrees with Leeson's expression within 0.2 dB at ss, 0.8 dB at tt and 2.7 dB at ff. The low-frequency part misses it at tt and ff. It is noise of the bias block near 1 MHz, mirrored 80 to 1 into the tail, which moves the frequency through the tank's amplitude-to-frequency conversion. A .noise run at one bias point at tt put nearly all of the 1 MHz current into the tank in the bias block's devices (XM3 the largest, the tail device under 1 %). The mean of the common-mode sensitivity is about 0.19 of the differential rms at tt, 0.11 at ss and 0.34 at ff, which is why ff is the worst corner.
+These come from `signoff sim signoff/crevo.toml dco_noise --corner tt --samples 0 -j 1` (and ss and ff) on the schematic with the 1.7 mA tail and the 80 pF VBP decoupling. The limit is -108 dBc/Hz, met at every corner. The white part agrees with Leeson's expression within 0.6 to 2.1 dB. The low-frequency part is noise of the bias block near 1 MHz, mirrored 34 to 1 into the tail, which moves the frequency through the tank's amplitude-to-frequency conversion. With the first cut's 1 pF VBP decoupling it was -106.0 dBc/Hz at tt and -98.4 dBc/Hz at ff, which missed the limit, and the 80 pF that the pushing needs now filters it with the mirror's own resistance. A 10 kOhm resistor ahead of the 80 pF, tried at ff, moved the estimate only from -112.1 to -113.9 dBc/Hz, because the white part then dominates, and it would have added about 3 µs of bias settling to the start-up, so it was left out.
 
-Three checks were run at tt outside the bench. Doubling the kick to 8 fC changed the ISF's rms by 0.15 %, its mean by 0.8 % and the estimate by 0.06 dB, so the kicks are in the linear range. Kicks into TN gave an ISF within 4.5 % rms of TP's half a cycle later, with a mean 10 % larger, and with both ISFs measured the estimate is -105.4 dBc/Hz against -105.7 dBc/Hz from TP's alone. A DC current of 50 µA into each tank node moved the frequency by -1.26 MHz in a transient, where the mean of the common-mode sensitivity predicts -1.31 MHz.
+Three checks were run at tt outside the bench, on the first cut's core with its 4 mA tail. Doubling the kick to 8 fC changed the ISF's rms by 0.15 %, its mean by 0.8 % and the estimate by 0.06 dB, so the kicks are in the linear range. Kicks into TN gave an ISF within 4.5 % rms of TP's half a cycle later, with a mean 10 % larger, and with both ISFs measured the estimate is -105.4 dBc/Hz against -105.7 dBc/Hz from TP's alone. A DC current of 50 µA into each tank node moved the frequency by -1.26 MHz in a transient, where the mean of the common-mode sensitivity predicts -1.31 MHz.
 
 The DCO's supply pushing is measured as frequency modulation under a 20 mV, 10 MHz sine on VDD (`benches/model/dco_pushing.py`, deck `benches/model/dco_pushing.sp`). The deck holds the bias, the DCO at mid band (coarse 16, acquisition 8, tracking 32), the coil and the loop's tank loads, and runs a reference without ripple and three rippled cases for one ripple period each: everything rippled, the core and bias alone, and the quiet rail of the bank drivers alone. Each rippled run is fitted against the reference edge by edge, so the slow settling of VBP and the quiet rail after the start drops out. `dco_pushing.measure` returns `dco_push_mhz_per_v`, `dco_core_push_mhz_per_v` and `dco_drivers_push_mhz_per_v` and prints its CPU time. The figures below come from that function at each corner on this branch's netlists, with the corner headers that signoff writes, and the dco rows from `signoff sim signoff/crevo.toml dco --corner tt` (ss and ff likewise).
 

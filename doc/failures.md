@@ -125,6 +125,8 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Cost of the CI ramp.** The ramp was meant to cost at most 1.5 CPU-minutes a run. Each pair must keep FREF high through its interval and until the replica has ended the start pulse, and every pair must find the lines as long after the previous one, so a pair takes its interval plus 490 ps at tt (650 ps at ss, 390 ps at ff). Quarter-step increments over the loop's interval then give 127, 91 and 179 pairs and 136, 119 and 165 ns of transient at tt, ss and ff. ngspice takes a time point about every 8 ps, held there by the 10 ps maximum step that the codes need, with about four Newton iterations a point, and the load of the TDC's devices takes about 6 ms an iteration. A run therefore costs 6.9, 5.8 and 8.8 CPU-minutes at tt, ss and ff, against 15 to 19 for the retired sweep. Closer pairs shift the codes (see the crowded pairs above) and a coarser time step moves them, so no cheaper ramp was found. With its 8 mismatch samples and the equal-lines fault at three corners, the tdc bench takes about 98 CPU-minutes of CI against about 18 for the short deck, which takes CI past 180 CPU-minutes. This is listed in `signoff/pending`.
 
+**ngspice note inside a printed figure.** The dco_noise bench at tt failed with no noise density for bias point 5, because ngspice's note on dynamic gmin stepping, written to its error stream, landed in the middle of an echoed density line in the shared log. Every bench script that runs ngspice through the loop bench's runner now keeps the error stream in its own file, which is still searched for errors.
+
 ## Logic and co-simulation
 
 **Keyword names.** `small` and `large` are SystemVerilog strength keywords and broke the parse. They were renamed.
