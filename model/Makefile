@@ -15,7 +15,7 @@ LIBRARY := $(BUILD)/libcrevo_model.a
 
 RTL := $(ROOT)/rtl
 CORE_RTL := $(addprefix $(RTL)/,crevo_core.sv phase_detector.sv loop_filter.sv gain_normaliser.sv sigma_delta.sv lock_detector.sv)
-VERILATOR_FLAGS := --cc --exe --build -j $(JOBS) -Wall -Wno-fatal --public-flat-rw -CFLAGS "-std=c++17 -I$(ROOT)/model/include"
+VERILATOR_FLAGS := --cc --exe --build -j $(JOBS) -Wall -Wno-fatal --public-flat-rw -CFLAGS "-std=c++17 -O2 -I$(ROOT)/model/include" -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2"
 
 .PHONY: all library tools test clean
 

@@ -54,7 +54,11 @@ CoreLoop::CoreLoop(const PlantConfig &config, const CoreSettings &settings, std:
 }
 
 CoreLoop::~CoreLoop() {
-  if (core_) core_->final();
+  // Make this loop's context current first. Verilator erases a model's scopes from the
+  // thread's current context, which is the last one built and may be gone already.
+  Verilated::threadContextp(context_.get());
+  core_->final();
+  core_.reset();
 }
 
 void CoreLoop::step() {

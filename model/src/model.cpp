@@ -29,7 +29,10 @@ Model::Model(const PlantConfig &config, std::uint64_t seed)
 }
 
 Model::~Model() {
-  if (top_) top_->final();
+  // Make this model's context current first, as in CoreLoop
+  Verilated::threadContextp(context_.get());
+  top_->final();
+  top_.reset();
 }
 
 Controls Model::controls() const {
