@@ -15,13 +15,15 @@ LIBRARY := $(BUILD)/libcrevo_model.a
 
 RTL := $(ROOT)/rtl
 CORE_RTL := $(addprefix $(RTL)/,crevo_core.sv phase_detector.sv loop_filter.sv gain_normaliser.sv sigma_delta.sv lock_detector.sv)
+TOP_RTL := $(filter-out $(RTL)/crevo_core.sv,$(CORE_RTL)) $(addprefix $(RTL)/,crevo_top.sv crevo_registers.sv \
+	crevo_sequencer.sv band_search.sv drift_meter.sv divider.sv period_refine.sv)
 VERILATOR_FLAGS := --cc --exe --build -j $(JOBS) -Wall -Wno-fatal --public-flat-rw -CFLAGS "-std=c++17 -O2 -I$(ROOT)/model/include" -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2"
 
 .PHONY: all library tools test clean
 
 all: library tools
 
-tools: $(BUILD)/crevo_loop
+tools: $(BUILD)/crevo_loop $(BUILD)/crevo_chip
 
 library: $(LIBRARY)
 
@@ -41,14 +43,23 @@ $(LIBRARY): $(LIBRARY_OBJECTS)
 	@rm -f $@
 	ar rcs $@ $^
 
-# crevo_core in TRACK around the plant, for the loop comparison and the loop figures
-$(BUILD)/crevo_loop: $(CORE_RTL) $(LIBRARY_SOURCES) $(ROOT)/model/src/core_loop.cpp $(ROOT)/model/src/loop_figures.cpp \
+# crevo_core in TRACK around the plant, for the settling run beside the transistor loop
+$(BUILD)/crevo_loop: $(CORE_RTL) $(LIBRARY_SOURCES) $(ROOT)/model/src/core_loop.cpp \
 		$(ROOT)/model/tools/crevo_loop.cpp $(wildcard $(ROOT)/model/include/crevo/*.hpp)
 	@echo "model: building $@"
 	@mkdir -p $(BUILD)/crevo_loop_obj
 	$(VERILATOR) $(VERILATOR_FLAGS) --top-module crevo_core --Mdir $(BUILD)/crevo_loop_obj -o $@ \
-		$(CORE_RTL) $(LIBRARY_SOURCES) $(ROOT)/model/src/core_loop.cpp $(ROOT)/model/src/loop_figures.cpp \
+		$(CORE_RTL) $(LIBRARY_SOURCES) $(ROOT)/model/src/core_loop.cpp \
 		$(ROOT)/model/tools/crevo_loop.cpp > $(BUILD)/crevo_loop.log 2>&1 || (tail -30 $(BUILD)/crevo_loop.log; exit 1)
+
+# crevo_top around the plant, for the model bench's figures
+$(BUILD)/crevo_chip: $(TOP_RTL) $(LIBRARY_SOURCES) $(ROOT)/model/src/model.cpp $(ROOT)/model/src/loop_figures.cpp \
+		$(ROOT)/model/tools/crevo_chip.cpp $(wildcard $(ROOT)/model/include/crevo/*.hpp)
+	@echo "model: building $@"
+	@mkdir -p $(BUILD)/crevo_chip_obj
+	$(VERILATOR) $(VERILATOR_FLAGS) --top-module crevo_top --Mdir $(BUILD)/crevo_chip_obj -o $@ \
+		$(TOP_RTL) $(LIBRARY_SOURCES) $(ROOT)/model/src/model.cpp $(ROOT)/model/src/loop_figures.cpp \
+		$(ROOT)/model/tools/crevo_chip.cpp > $(BUILD)/crevo_chip.log 2>&1 || (tail -30 $(BUILD)/crevo_chip.log; exit 1)
 
 clean:
 	rm -rf $(BUILD)

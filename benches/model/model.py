@@ -185,8 +185,8 @@ def main():
     write_parameters(parameters, points, tdc, pushing, noise)
     say(f"parameters in {parameters}")
 
-    say("model runs of crevo_core in TRACK: jitter, transfer and supply ripple")
-    figures, cpu_loop = run_model([str(MODEL_BUILD / "crevo_loop"), "figures", str(parameters)], folder / "crevo_loop.log")
+    say("model runs of crevo_top from cold start: lock time, jitter, transfer and supply ripple")
+    figures, cpu_loop = run_model([str(MODEL_BUILD / "crevo_chip"), "figures", str(parameters)], folder / "crevo_chip.log")
 
     say("every figure below is from the C++ model, fed by this corner's block decks")
     for name in FIGURES:

@@ -88,6 +88,7 @@ class Supply {
   double ripple(double time) const;
   // Integral of the ripple from start to stop, in V s
   double ripple_integral(double start, double stop) const;
+  void set_amplitude(double volts) { amplitude_ = volts; }
 
  private:
   double amplitude_, omega_, phase_;
@@ -178,6 +179,8 @@ class Plant {
   // Extra delay of the reference edges, for phase steps and modulation
   void set_reference_delay(double seconds) { reference_delay_ = seconds; }
   void set_noise(bool on) { noisy_ = on; }
+  // Switch the supply ripple on or off from now on, at the configured frequency and phase
+  void set_ripple(double volts) { supply_.set_amplitude(volts); }
 
   // Record the DCO phase at evenly spaced times in every reference cycle from now on
   void sample_every_cycle(int samples_per_cycle);
