@@ -11,6 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import agreement  # noqa: E402
 import loopwave as lw  # noqa: E402
 import tdc_pairs  # noqa: E402
 
@@ -366,6 +368,11 @@ def main():
                header="cycle,edge_phase_error_cycles", comments="", fmt=["%d", "%.6f"])
     say(f"settling run: locked {settle['locked']}, residual {settle['residual_ps']:.2f} ps rms, "
         f"tracking code {np.mean(settle['track'][-10:]):.2f} over the last 10 cycles against {locked_track:.2f} from the fit")
+    model_settings = {"fcw": FCW, "inverse_period": inv_period, "dco_gain": F_REF / presets.track_step, "track_preset": locked_track,
+                      "coarse": presets.coarse, "acq": presets.acq, "offset": SETTLE_OFFSET, "lock_count": LOCK_COUNT,
+                      "gear_cycles": 0, "release_cycles": SETTLE_RESET - 0.25}
+    model_error = agreement.model_error(settle_dir / "settle_waves.txt", WAVES, vdd, folder / "blocks", presets.found,
+                                        model_settings, folder / "model")
     _, cpu_check = check_run.finish()
     check = analyse(check_dir / "loop_waves.txt", vdd, CHECK_RESET, CHECK_OFFSET)
 
@@ -374,6 +381,8 @@ def main():
     print(f"residual_ps = {settle['residual_ps']:.3f}")
     print(f"phe_residual_ps = {settle['phe_residual_ps']:.3f}")
     print(f"settle_correction_sign = {settle['correction_sign']}")
+    if model_error is not None:
+        print(f"model_error_pct = {model_error:.2f}")
     say("figures from the check run (every analog block in transistors)")
     print(f"count_errors = {check['count_errors']}")
     print(f"count_captures = {check['captures']}")

@@ -181,6 +181,16 @@ def main():
                           STANDIN_DCO_NOISE)
     cpu_blocks = os.times().children_user - cpu_before
 
+    # Print every pushing figure, and hold back the ripple figure when a path gave none
+    withheld = set()
+    for name in STANDIN_PUSHING:
+        if name not in pushing:
+            say(f"FAILED: no {name} from the pushing deck, so dj_pp_ps is not given")
+            pushing[name] = 0.0
+            withheld.add("dj_pp_ps")
+    for name, value in pushing.items():
+        print(f"{name} = {value:.4f}")
+
     parameters = folder / "model.params"
     write_parameters(parameters, points, tdc, pushing, noise)
     say(f"parameters in {parameters}")
@@ -190,10 +200,13 @@ def main():
 
     say("every figure below is from the C++ model, fed by this corner's block decks")
     for name in FIGURES:
-        if name in figures:
+        if name in figures and name not in withheld:
             print(f"{name} = {figures[name]:.4f}")
         else:
             say(f"{name} is not measured")
+    for name in ("lock_fcw", "lock_time_30_1_us", "rj_fcw", "dj_fcw", "ref_spur_fcw"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.4f}")
     print(f"cpu_min_decks = {(cpu_dco + cpu_tdc + cpu_blocks) / 60:.2f}")
     print(f"cpu_min_model = {cpu_loop / 60:.2f}")
     say(f"done in {(time.time() - started) / 60:.1f} min")

@@ -1,0 +1,107 @@
+"""Model against the transistor settling run"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import loopwave as lw  # noqa: E402
+import tdc_pairs  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+CREVO_LOOP = ROOT / "build" / "model" / "crevo_loop"
+F_REF = 120e6
+TAIL = 10
+
+
+class AgreementError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"agreement: {text}", flush=True)
+
+
+def transistor_errors(waves, names, vdd, fcw):
+    """Reference phase less DCO phase at each FREF edge of the settling run, by reference cycle."""
+    time, wave = lw.read_wrdata(waves, names)
+    fref = lw.crossings(time, wave["fref"], vdd / 2, rising=True)
+    ckv = lw.crossings(time, wave["ckv"], vdd / 2, rising=True)
+    fref = fref[(fref > ckv[1]) & (fref < ckv[-2])]
+    cycles = np.floor(fref * F_REF).astype(int)
+    return cycles, fcw * cycles - lw.dco_phase(ckv, fref)
+
+
+def tdc_parameters(blocks, vdd):
+    """TDC step and the intervals that read code zero, from the loop bench's short TDC deck."""
+    codes, cal_code = tdc_pairs.read_codes(blocks, vdd)
+    first, last = tdc_pairs.monotonic_run(tdc_pairs.intervals(), codes)
+    intervals = tdc_pairs.intervals()[first:last + 1]
+    step = tdc_pairs.fitted_step(intervals, codes[first:last + 1])
+    zero = float(np.mean(intervals - (np.asarray(codes[first:last + 1]) + 0.5) * step))
+    return {"tdc_step_ps": step * 1e12, "tdc_zero_ps": zero * 1e12,
+            "tdc_cal_zero_ps": (tdc_pairs.CAL_INTERVAL - (cal_code + 0.5) * step) * 1e12}
+
+
+def write_plant(path, points, tdc):
+    lines = ["# Plant of the settling run, written by benches/model/agreement.py from the loop bench's decks"]
+    lines += [f"dco_point_{cb}_{ab}_{tb}_ghz = {hz / 1e9:.7f}" for (cb, ab, tb), hz in sorted(points.items())]
+    lines += [f"{name} = {value:.4f}" for name, value in tdc.items()]
+    lines += ["tdc_noise_ps = 0"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def model_errors(plant, settings, cycles, log):
+    """The same run in crevo_core around the plant, noiseless like the transistors."""
+    arguments = [str(CREVO_LOOP), "settle", str(plant), f"cycles={cycles}"]
+    arguments += [f"{name}={value}" for name, value in settings.items()]
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    log.write_text(" ".join(arguments) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise AgreementError(f"crevo_loop settle failed: {result.stderr.strip()[-400:]}")
+    rows = np.genfromtxt(result.stdout.splitlines(), delimiter=",", names=True)
+    if rows.size < cycles:
+        raise AgreementError(f"crevo_loop settle gave {rows.size} of {cycles} cycles")
+    return rows
+
+
+def model_error(waves, names, vdd, blocks, points, settings, folder):
+    """RMS of the model's phase step response less the transistors', over the RMS of the
+    transistors', in percent. Each response is the edge phase error from the alignment sample
+    to the end of the run, taken about its own mean over the last ten cycles. None when the
+    comparison can't be made, so that the row fails."""
+    try:
+        return compare(waves, names, vdd, blocks, points, settings, Path(folder))
+    except (AgreementError, lw.WaveError, tdc_pairs.TdcError, OSError) as error:
+        say(f"FAILED: no model_error_pct: {error}")
+        return None
+
+
+def compare(waves, names, vdd, blocks, points, settings, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    cycles, measured = transistor_errors(waves, names, vdd, settings["fcw"])
+    plant = folder / "settle_plant.params"
+    write_plant(plant, points, tdc_parameters(blocks, vdd))
+    rows = model_errors(plant, settings, int(cycles[-1]) + 1, folder / "crevo_loop_settle.log")
+
+    # Compare from the sample that aligns the reference phase
+    aligned = np.flatnonzero(np.abs(rows["logic_error_cycles"] - settings["offset"]) < 1e-4)
+    if aligned.size == 0:
+        raise AgreementError("the model's logic never aligned its reference phase")
+    start = int(rows["cycle"][aligned[0]])
+    keep = cycles >= start
+    if np.count_nonzero(keep) < 2 * TAIL:
+        raise AgreementError(f"only {np.count_nonzero(keep)} transistor cycles after the alignment at cycle {start}")
+    transistors = measured[keep]
+    model = rows["edge_error_cycles"][cycles[keep]]
+    transistors = transistors - transistors[-TAIL:].mean()
+    model = model - model[-TAIL:].mean()
+    error = 100 * lw.rms(model - transistors) / lw.rms(transistors)
+    np.savetxt(folder / "agreement.csv", np.column_stack([cycles[keep], transistors, model]), delimiter=",",
+               header="cycle,transistor_error_cycles,model_error_cycles", comments="", fmt=["%d", "%.6f", "%.6f"])
+    say(f"cycles {start} to {cycles[-1]}: transistors {lw.rms(transistors):.4f} cycle rms about the end, "
+        f"model less transistors {lw.rms(model - transistors):.4f} cycle rms, {error:.1f} %")
+    return error

@@ -1,0 +1,228 @@
+"""Supply pushing under a 20 mV, 10 MHz ripple"""
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
+import loop  # noqa: E402
+import loopwave as lw  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+DCO_PUSHING = HERE / "dco_pushing.py"
+OUTPUT_WAVES = ["vdd", "fref", "ckv", "ip", "in", "lop", "lon"]
+TDC_WAVES = ["vdd", "fref", "ckv", "ckr", "s0", "p0", "s20", "p20"]
+
+RIPPLE_V = 0.02
+RIPPLE_HZ = 10e6
+F_REF = 120e6
+FCW = 30
+T_DCO = 1 / (FCW * F_REF)
+
+# The output deck lets the bias, divider and couplings settle for 30 ns, then takes two ripple
+# periods, and its fits take out a linear drift of what is still settling. The TDC deck runs one warm-up pair and twelve more, 3 ns apart, from the ripple's
+# trough to 40 degrees past its crest; the TDC paths hold no state from one pair to the next.
+OUTPUT_SETTLE = 30e-9
+OUTPUT_STOP = OUTPUT_SETTLE + 2 / RIPPLE_HZ
+OUTPUT_STEPS_PER_DCO_CYCLE = 25
+TDC_PAIRS = 12
+PAIR_SPACING = 3e-9
+FIRST_PAIR = 2e-9
+FREF_WIDTH = 1.5e-9
+TDC_MAX_STEP = 40e-12
+# CKV bursts: five rising edges after each rising FREF edge and four after each falling one, so
+# that the retime flops see FREF low between pairs
+BURST_RISE, BURST_FALL = 5, 4
+EDGE = 25e-12
+STAGES_FOR_STEP = 20
+
+# Assumed while benches/model/dco_pushing.py is not on this branch: the first cut's DCO at tt,
+# from the review's ripple measurement
+STANDIN_DCO = {"dco_push_mhz_per_v": -173.0}
+
+
+class PushingError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"pushing: {text}", flush=True)
+
+
+def common_values(env):
+    return {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "STDCELLS": loop.stdcells(),
+            "RIPPLE_V": RIPPLE_V, "RIPPLE_HZ": f"{RIPPLE_HZ:g}", "F_REF": f"{F_REF:g}"}
+
+
+def output_deck(env):
+    return loop.fill(HERE / "pushing_output.sp", common_values(env) | {
+        "F_DCO": f"{FCW * F_REF:g}", "STEP": f"{T_DCO / OUTPUT_STEPS_PER_DCO_CYCLE:.4g}", "STOP": f"{OUTPUT_STOP:.4g}"})
+
+
+def pair_starts():
+    return FIRST_PAIR + PAIR_SPACING * np.arange(TDC_PAIRS + 1)
+
+
+def pulse(rise, width):
+    return (f"{rise * 1e12:.2f}p 0 {(rise + EDGE) * 1e12:.2f}p {{vdd}} "
+            f"{(rise + width) * 1e12:.2f}p {{vdd}} {(rise + width + EDGE) * 1e12:.2f}p 0")
+
+
+def ckv_bursts():
+    """PWL points of CKV bursts whose rising edges fall half a DCO period after each FREF edge."""
+    points = ["0 0"]
+    for start in pair_starts():
+        for edge, count in ((start, BURST_RISE), (start + FREF_WIDTH, BURST_FALL)):
+            points += [pulse(edge + (0.5 + index) * T_DCO, T_DCO / 2) for index in range(count)]
+    return "\n+ ".join(points)
+
+
+def tdc_deck(env):
+    d_nodes = [f"d{index}" for index in range(loop.TDC_STAGES - 1, -1, -1)]
+    # Put the ripple's trough at the first measured pair
+    phase = -90 - 360 * RIPPLE_HZ * pair_starts()[1]
+    return loop.fill(HERE / "pushing_tdc.sp", common_values(env) | {
+        "RIPPLE_PHASE": f"{phase:.2f}", "FREF_PWL": "\n+ ".join(["0 0"] + [pulse(start, FREF_WIDTH) for start in pair_starts()]),
+        "CKV_PWL": ckv_bursts(), "D_NODES": " ".join(d_nodes),
+        "D_LOADS": "\n".join(f"xw{node} {node} 0 cparasitic c=3f" for node in d_nodes),
+        "STEP": f"{TDC_MAX_STEP / 10:.4g}", "STOP": f"{pair_starts()[-1] + PAIR_SPACING:.4g}",
+        "MAX_STEP": f"{TDC_MAX_STEP:.4g}"})
+
+
+def periodic_delays(times, period):
+    """Delay of each edge of a train against an ideal clock of the given period that starts at
+    time zero, unwrapped about the median so that a delay near a whole period does not jump."""
+    times = np.asarray(times, dtype=float)
+    if times.size < 8:
+        raise PushingError(f"only {times.size} edges")
+    gaps = np.diff(times) / period
+    if np.any(np.abs(gaps - np.round(gaps)) > 0.2) or np.any(np.round(gaps) < 1):
+        raise PushingError("an edge train skips or doubles an edge")
+    delays = np.mod(times, period)
+    middle = np.median(delays)
+    return np.mod(delays - middle + period / 2, period) - period / 2 + middle
+
+
+def slope(values, supply, times=None):
+    """Least-squares slope of values against the supply at the same edges, with a linear drift
+    in time fitted beside it when the edge times are given."""
+    values, supply = np.asarray(values, dtype=float), np.asarray(supply, dtype=float)
+    if values.size < 8 or np.ptp(supply) < RIPPLE_V:
+        raise PushingError("too few edges, or the supply does not span the ripple")
+    columns = [supply - supply.mean(), np.ones_like(supply)]
+    if times is not None:
+        columns.append(np.asarray(times, dtype=float) - np.mean(times))
+    return np.linalg.lstsq(np.column_stack(columns), values, rcond=None)[0][0]
+
+
+def both_ways(time, value, level):
+    return np.sort(np.concatenate([lw.crossings(time, value, level, rising=True),
+                                   lw.crossings(time, value, level, rising=False)]))
+
+
+def first_after(edges, moments):
+    index = np.searchsorted(edges, moments, side="right")
+    if np.any(index >= len(edges)):
+        raise PushingError("a path has no edge after its input")
+    return edges[index]
+
+
+def last_before(edges, moments):
+    index = np.searchsorted(edges, moments, side="left") - 1
+    if np.any(index < 0):
+        raise PushingError("no CKV edge before a CKR edge")
+    return edges[index]
+
+
+def analyse_output(time, waves, vdd):
+    """Reference buffer, CKV buffer, divider and LO buffer delay change per volt."""
+    half = vdd / 2
+    keep = lambda edges: edges[(edges > OUTPUT_SETTLE) & (edges < OUTPUT_STOP - 1e-9)]  # noqa: E731
+    at = lambda moments: lw.sample(time, waves["vdd"], moments)  # noqa: E731
+    fref = keep(lw.crossings(time, waves["fref"], half, rising=True))
+    ckv = keep(lw.crossings(time, waves["ckv"], half, rising=True))
+    divided = keep(both_ways(time, waves["ip"] - waves["in"], 0))
+    lo = keep(both_ways(time, waves["lop"] - waves["lon"], 0))
+    fref_delays = periodic_delays(fref, 1 / F_REF)
+    divider = slope(periodic_delays(divided, T_DCO), at(divided), divided)
+    output = slope(periodic_delays(lo, T_DCO), at(lo), lo)
+    say(f"{len(fref)} FREF edges {np.mean(fref_delays) * 1e12:.1f} ps after the crystal, {len(ckv)} CKV edges, "
+        f"{len(divided)} divider and {len(lo)} LO crossings")
+    return {"ref_buffer_push_ps_per_v": slope(fref_delays, at(fref), fref) * 1e12,
+            "ckv_buffer_push_ps_per_v": slope(periodic_delays(ckv, T_DCO), at(ckv), ckv) * 1e12,
+            "divider_push_ps_per_v": divider * 1e12,
+            "lo_buffer_push_ps_per_v": (output - divider) * 1e12}
+
+
+def analyse_tdc(time, waves, vdd):
+    """Change per volt of the TDC's stop path less its start path, and of its step."""
+    half = vdd / 2
+    fref = lw.crossings(time, waves["fref"], half, rising=True)
+    fref = fref[fref > pair_starts()[1] - PAIR_SPACING / 2]
+    if len(fref) != TDC_PAIRS:
+        raise PushingError(f"{len(fref)} FREF edges where {TDC_PAIRS} pairs were sent")
+    ckv = lw.crossings(time, waves["ckv"], half, rising=True)
+    ckr = first_after(lw.crossings(time, waves["ckr"], half, rising=True), fref)
+    sampling = first_after(ckv, fref)
+    margin = (sampling - fref) / T_DCO
+    if np.any(margin < 0.2) or np.any(margin > 0.8):
+        raise PushingError(f"FREF lands {margin.min():.2f} to {margin.max():.2f} of a DCO period before the "
+                           "synchronising CKV edge, too near an edge")
+    interval = (ckr - fref) / T_DCO
+    if np.any(np.abs(interval - np.median(interval)) > 0.5) or np.any(interval < 1) or np.any(interval > 3):
+        raise PushingError(f"FREF to CKR spans {interval.min():.2f} to {interval.max():.2f} DCO periods")
+
+    # Start path from FREF, stop path from the CKV edge that launches CKR
+    s0 = first_after(both_ways(time, waves["s0"], half), fref)
+    p0 = first_after(both_ways(time, waves["p0"], half), ckr)
+    start_path = s0 - fref
+    stop_path = p0 - last_before(ckv, ckr)
+    supply = lw.sample(time, waves["vdd"], fref)
+    step = ((first_after(both_ways(time, waves["s20"], half), s0) - s0)
+            - (first_after(both_ways(time, waves["p20"], half), p0) - p0)) / STAGES_FOR_STEP
+    say(f"{len(fref)} TDC pairs, FREF to CKR {np.mean(ckr - fref) * 1e12:.1f} ps, start path {np.mean(start_path) * 1e12:.1f} ps, "
+        f"stop path from the launching CKV edge {np.mean(stop_path) * 1e12:.1f} ps, step {np.mean(step) * 1e12:.2f} ps "
+        f"over stages 0 to {STAGES_FOR_STEP}")
+    return {"tdc_interval_push_ps_per_v": slope(stop_path - start_path, supply) * 1e12,
+            "tdc_step_push_pct_per_v": slope(step, supply) / np.mean(step) * 100}
+
+
+def dco_figures(env, folder):
+    """The DCO's own pushing from its bench, or the first cut's figure as a stand-in."""
+    if not DCO_PUSHING.is_file():
+        say("STAND-IN: benches/model/dco_pushing.py is not on this branch, so the DCO's pushing is assumed to be "
+            f"{STANDIN_DCO['dco_push_mhz_per_v']} MHz/V, the first cut's at tt")
+        return dict(STANDIN_DCO), True
+    spec = importlib.util.spec_from_file_location("dco_pushing", DCO_PUSHING)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.measure(env, folder / "dco"), False
+
+
+def measure(env, folder):
+    """Pushing of every path that the model carries, the DCO's from its own bench."""
+    folder = Path(folder)
+    vdd = float(env["SIGNOFF_VDD"])
+    say(f"{RIPPLE_V * 1e3:.0f} mV peak, {RIPPLE_HZ / 1e6:.0f} MHz on VDD, FREF at {F_REF / 1e6:.0f} MHz, "
+        f"tank drive and CKV at FCW {FCW}")
+    try:
+        output_run = loop.Run(output_deck(env), folder, "output")
+        tdc_run = loop.Run(tdc_deck(env), folder, "tdc")
+        _, cpu_output = output_run.finish()
+        figures = analyse_output(*lw.read_wrdata(folder / "output_waves.txt", OUTPUT_WAVES), vdd)
+    except lw.WaveError as error:
+        raise PushingError(str(error)) from None
+
+    # A TDC path that does not work leaves its figures out, so that the rows fed by them fail
+    _, cpu_tdc = tdc_run.finish()
+    try:
+        figures |= analyse_tdc(*lw.read_wrdata(folder / "tdc_waves.txt", TDC_WAVES), vdd)
+    except (PushingError, lw.WaveError) as error:
+        say(f"FAILED: the TDC paths give no pushing figure: {error}")
+    say(f"deck CPU {cpu_output / 60:.2f} min for the output paths, {cpu_tdc / 60:.2f} min for the TDC")
+    dco, standin = dco_figures(env, folder)
+    figures["pushing_cpu_min"] = (cpu_output + cpu_tdc) / 60
+    figures["dco_push_standin"] = 1.0 if standin else 0.0
+    return figures | dco
