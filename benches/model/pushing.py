@@ -27,11 +27,11 @@ T_DCO = 1 / (FCW * F_REF)
 OUTPUT_SETTLE = 30e-9
 OUTPUT_STOP = OUTPUT_SETTLE + 2 / RIPPLE_HZ
 OUTPUT_STEPS_PER_DCO_CYCLE = 25
-TDC_PAIRS = 12
+TDC_PAIRS = 10
 PAIR_SPACING = 3e-9
 FIRST_PAIR = 2e-9
 FREF_WIDTH = 1.5e-9
-TDC_MAX_STEP = 40e-12
+TDC_MAX_STEP = 20e-12
 # CKV bursts: five rising edges after each rising FREF edge and four after each falling one, so
 # that the retime flops see FREF low between pairs
 BURST_RISE, BURST_FALL = 5, 4
@@ -81,8 +81,8 @@ def ckv_bursts():
 
 def tdc_deck(env):
     d_nodes = [f"d{index}" for index in range(loop.TDC_STAGES - 1, -1, -1)]
-    # Put the ripple's trough at the first measured pair
-    phase = -90 - 360 * RIPPLE_HZ * pair_starts()[1]
+    # Centre the measured pairs on the ripple's rising zero crossing
+    phase = -360 * RIPPLE_HZ * (pair_starts()[1] + pair_starts()[-1]) / 2
     return loop.fill(HERE / "pushing_tdc.sp", common_values(env) | {
         "RIPPLE_PHASE": f"{phase:.2f}", "FREF_PWL": "\n+ ".join(["0 0"] + [pulse(start, FREF_WIDTH) for start in pair_starts()]),
         "CKV_PWL": ckv_bursts(), "D_NODES": " ".join(d_nodes),
@@ -93,7 +93,7 @@ def tdc_deck(env):
 
 def periodic_delays(times, period):
     """Delay of each edge of a train against an ideal clock of the given period that starts at
-    time zero, unwrapped about the median so that a delay near a whole period does not jump."""
+    time zero, unwrapped about the circular mean so that a delay near a whole period does not jump."""
     times = np.asarray(times, dtype=float)
     if times.size < 8:
         raise PushingError(f"only {times.size} edges")
@@ -101,8 +101,8 @@ def periodic_delays(times, period):
     if np.any(np.abs(gaps - np.round(gaps)) > 0.2) or np.any(np.round(gaps) < 1):
         raise PushingError("an edge train skips or doubles an edge")
     delays = np.mod(times, period)
-    middle = np.median(delays)
-    return np.mod(delays - middle + period / 2, period) - period / 2 + middle
+    centre = np.mod(np.angle(np.mean(np.exp(2j * np.pi * delays / period))) / (2 * np.pi), 1) * period
+    return np.mod(delays - centre + period / 2, period) - period / 2 + centre
 
 
 def slope(values, supply, times=None):

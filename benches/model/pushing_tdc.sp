@@ -5,7 +5,7 @@
 * KLU solves these decks about a tenth faster than the default solver
 .options method=trap klu
 
-* supply with the ripple on every block, from its trough at the first pair
+* supply with the ripple on every block
 vsupply vdd 0 sin({vdd} @RIPPLE_V@ @RIPPLE_HZ@ 0 0 @RIPPLE_PHASE@)
 
 * FREF pulses through kit inverters, closer together than at 120 MHz, so that the pairs

@@ -1,0 +1,45 @@
+"""Unit tests of the pushing deck's fits"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches" / "model"))
+import pushing  # noqa: E402
+
+PERIOD = 1 / 3.6e9
+
+
+def test_periodic_delays_unwrap_a_delay_near_a_whole_period():
+    times = np.arange(20) * PERIOD + 0.98 * PERIOD + np.where(np.arange(20) % 2, 0.04, -0.04) * PERIOD
+    delays = pushing.periodic_delays(times, PERIOD)
+    assert np.allclose(delays / PERIOD, np.where(np.arange(20) % 2, 1.02, 0.94))
+
+
+def test_periodic_delays_refuse_a_skipped_edge():
+    times = np.delete(np.arange(20) * PERIOD + 10e-12, 7)
+    times[12] += 0.4 * PERIOD
+    with pytest.raises(pushing.PushingError, match="skips or doubles"):
+        pushing.periodic_delays(times, PERIOD)
+
+
+def test_slope_recovers_pushing_beside_a_drift():
+    times = np.linspace(30e-9, 230e-9, 700)
+    supply = 1.2 + 0.02 * np.sin(2 * np.pi * 10e6 * times)
+    delays = 50e-12 + 40e-12 * (supply - 1.2) + 2e-3 * (times - times[0])
+    assert pushing.slope(delays, supply, times) * 1e12 == pytest.approx(40.0, rel=1e-6)
+    assert abs(pushing.slope(delays, supply) * 1e12 - 40.0) > 1.0
+
+
+def test_slope_refuses_a_supply_that_does_not_span_the_ripple():
+    supply = np.full(12, 1.2)
+    with pytest.raises(pushing.PushingError, match="does not span"):
+        pushing.slope(np.zeros(12), supply)
+
+
+def test_ckv_bursts_keep_their_edges_in_order():
+    points = pushing.ckv_bursts().replace("\n+ ", " ").split()
+    times = [float(value[:-1]) for value in points[2::2]]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))

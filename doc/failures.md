@@ -160,3 +160,17 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 **KLU and node sets.** KLU cannot add the diagonal element that a node set needs on some nodes, and the check deck then stopped with "out of memory". The check deck keeps the default solver, and KLU is used in the decks without node sets.
 
 **XSPICE devices tighten the time step.** Any XSPICE device drops trtol from 7 to 1 for the whole circuit, and the check deck then took about 165 time points a DCO cycle. `set xtrtol=7` keeps the analog default, as in the preset decks, and cut the CPU of a 30 ns window by 26 % while the tank frequency moved by 0.04 %. The settling run keeps trtol at 1, because its time step is bound by the 20-step limit on a DCO cycle and the larger tolerance cost more Newton iterations there.
+
+## C++ model and pushing deck
+
+**crevo_loop hung after its first FCW.** The model bench timed out in `crevo_loop figures` after its 4 minutes, which looked like 30 s or more a FCW. The tool had in fact stopped on a mutex after the first FCW. Verilator erases a model's scopes from the thread's current context, which is the context built last, and the two loops of one FCW were destroyed in the reverse order of their construction, so the first one locked the freed context of the second. Each `CoreLoop` and `Model` now makes its own context current before it destroys its model. The figures at seven FCWs then took 3 s of CPU.
+
+**Jitter at an integer FCW.** At FCW 30.0 the reference edge sits at the same place in the DCO period every cycle, so the TDC word stands still while the DCO phase wanders within one TDC step, and the loop corrects it only once it crosses a code. The model gives 2.43 ps rms at 30.0 on the tt plant against 0.46 to 0.65 ps at eight other FCWs. A known dither of the start delay, removed again in the phase detector, is needed in the logic and is listed in `signoff/pending`.
+
+**Pushing deck with every block running.** The first pushing deck ran the tank drive, CKV buffer, divider, LO buffer, retime, counter and TDC together for 220 ns and saved every node. It used 12 CPU-minutes and 1.3 GB before it was stopped. The deck was split in two. The output deck keeps the continuous tank drive for the CKV buffer, divider and LO buffer, and the TDC deck sends CKV in short bursts after each FREF edge, so the TDC idles between pairs, and both decks save only the vectors that are measured.
+
+**Retime flops ignored CKV bursts from a kit buffer.** A `sg13g2_buf_4` driving the retime and counter clocks gave CKV edges of about 60 ps that peaked at 1.08 V, and CKR stayed high through the whole run. A second try with pulses 25 ps short of half a period left CKR stuck as well, because the static flops' falling transitions need the whole phase. The deck now drives CKV with the counter bench's 4 um and 16 um inverters at 50 % duty.
+
+**TDC figures depend on the time step.** With a 40 ps time step the TDC deck gave 92.6 ps/V for the interval and -150 %/V for the step, against 144.5 ps/V and -76.9 %/V with 10 ps and 145.7 ps/V and -79.6 %/V with 20 ps. The deck runs at 20 ps.
+
+**Reference buffer read 274 ps/V.** The first output deck took one ripple period after 10 ns, while the reference buffer's self-bias was still settling, and the drift in FREF's delay leaked into the fit. The deck now waits 30 ns, takes two ripple periods and fits a linear drift beside the supply, which gave 72 ps/V at tt.
