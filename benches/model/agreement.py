@@ -26,13 +26,16 @@ def say(text):
 
 
 def transistor_errors(waves, names, vdd, fcw):
-    """Reference phase less DCO phase at each FREF edge of the settling run, by reference cycle."""
+    """Reference phase less DCO phase at each FREF edge of the settling run, by reference cycle,
+    the FREF to CKR interval of each cycle in DCO periods, and each FREF edge's delay."""
     time, wave = lw.read_wrdata(waves, names)
     fref = lw.crossings(time, wave["fref"], vdd / 2, rising=True)
     ckv = lw.crossings(time, wave["ckv"], vdd / 2, rising=True)
-    fref = fref[(fref > ckv[1]) & (fref < ckv[-2])]
+    ckr = lw.crossings(time, wave["ckr"], vdd / 2, rising=True)
+    fref = fref[(fref > ckv[1]) & (fref < ckv[-2]) & (fref < ckr[-1])]
     cycles = np.floor(fref * F_REF).astype(int)
-    return cycles, fcw * cycles - lw.dco_phase(ckv, fref)
+    intervals = (ckr[np.searchsorted(ckr, fref)] - fref) * fcw * F_REF
+    return cycles, fcw * cycles - lw.dco_phase(ckv, fref), intervals, fref - cycles / F_REF
 
 
 def tdc_parameters(blocks, vdd):
@@ -82,10 +85,21 @@ def model_error(waves, names, vdd, blocks, points, settings, folder):
 
 def compare(waves, names, vdd, blocks, points, settings, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    cycles, measured = transistor_errors(waves, names, vdd, settings["fcw"])
+    cycles, measured, intervals, delays = transistor_errors(waves, names, vdd, settings["fcw"])
     plant = folder / "settle_plant.params"
     write_plant(plant, points, tdc_parameters(blocks, vdd))
-    rows = model_errors(plant, settings, int(cycles[-1]) + 1, folder / "crevo_loop_settle.log")
+
+    # Move the model's FREF edges as the reference buffer's output settles in the transistor run
+    moved = np.interp(np.arange(cycles[-1] + 1), cycles, delays - delays[0])
+    settings = settings | {"reference_delay_ps": ",".join(f"{value * 1e12:.3f}" for value in moved)}
+
+    # Start the model's DCO where FREF meets it in the transistor run, so that the TDC reads the
+    # same interval in the first cycle that both runs have
+    trial = model_errors(plant, settings | {"start_phase": 0}, int(cycles[-1]) + 1, folder / "crevo_loop_trial.log")
+    first = int(cycles[0])
+    phase = settings["fcw"] * first - trial["edge_error_cycles"][first]
+    start = float(np.mod(-intervals[0] - phase, 1.0))
+    rows = model_errors(plant, settings | {"start_phase": start}, int(cycles[-1]) + 1, folder / "crevo_loop_settle.log")
 
     # Compare from the sample that aligns the reference phase
     aligned = np.flatnonzero(np.abs(rows["logic_error_cycles"] - settings["offset"]) < 1e-4)

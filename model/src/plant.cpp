@@ -248,7 +248,9 @@ void Plant::move_to(double time) {
   const double start = bias_time_ + config_.bias_start_s;
   if (bias_on_ && !dco_.running() && time >= start) {
     dco_.advance(start, random_, false);
-    dco_.start(start, std::uniform_real_distribution<double>(0.0, 1.0)(random_));
+    const double phase = config_.dco_start_phase >= 0.0 ? config_.dco_start_phase
+                                                        : std::uniform_real_distribution<double>(0.0, 1.0)(random_);
+    dco_.start(start, phase);
     if (controls_.counter_rst_n && !counter_.released()) counter_.release(dco_.phase());
   }
   // Take the samples that fall before this time, at the codes that held then

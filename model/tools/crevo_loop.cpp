@@ -7,6 +7,7 @@
 
 #include "verilated.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <exception>
@@ -19,7 +20,7 @@ using namespace crevo;
 // The transistor settling run's start, cycle by cycle
 int settle(const PlantConfig &config, Options &options) {
   options.check_all_used({"fcw", "inverse_period", "dco_gain", "track_preset", "coarse", "acq", "offset", "lock_count",
-                          "gear_cycles", "cycles", "release_cycles"});
+                          "gear_cycles", "cycles", "release_cycles", "start_phase", "reference_delay_ps"});
   CoreSettings settings;
   settings.fcw = options.number("fcw", 30.1);
   settings.inverse_period = options.number("inverse_period", settings.inverse_period);
@@ -33,11 +34,17 @@ int settle(const PlantConfig &config, Options &options) {
   const long cycles = static_cast<long>(options.number("cycles", 43));
 
   // The transistor run is noiseless, so this one is too
-  CoreLoop loop(config, settings, 1, options.number("release_cycles", 1.75));
+  PlantConfig started = config;
+  started.dco_start_phase = options.number("start_phase", -1.0);
+  CoreLoop loop(started, settings, 1, options.number("release_cycles", 1.75));
   loop.plant().set_noise(false);
+
+  // Move each FREF edge as the transistor run's own edges moved, the last value holding
+  const auto delays = options.list("reference_delay_ps", {0.0});
   std::printf("cycle,edge_error_cycles,logic_error_cycles,track_word,locked\n");
   const double fcw = std::round(settings.fcw * 16777216.0) / 16777216.0;
   for (long cycle = 0; cycle < cycles; ++cycle) {
+    loop.plant().set_reference_delay(delays[std::min<std::size_t>(cycle, delays.size() - 1)] * 1e-12);
     loop.step();
     const auto &measurement = loop.plant().last();
     std::printf("%ld,%.6f,%.6f,%.4f,%d\n", measurement.cycle, fcw * measurement.cycle - measurement.fref_phase,

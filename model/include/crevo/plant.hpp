@@ -55,6 +55,7 @@ struct PlantConfig {
   double dco_noise_dbc_hz = -110.0;   // at dco_noise_offset_hz from the carrier
   double dco_noise_offset_hz = 1e6;
   double bias_start_s = 1e-6;
+  double dco_start_phase = -1.0;     // cycles when the DCO starts, or random when negative
 
   // Reference side
   double ref_delay_push_s_per_v = 0.0;
