@@ -29,13 +29,13 @@ DCO_FIRST, DCO_LAST = 30, 50
 # 1 ps rms is assumed and printed as a stand-in.
 TDC_NOISE_STANDIN_PS = 1.0
 
-# Stand-ins while the pushing and DCO noise benches are not on this branch. The pushing is
-# the first cut's at tt (the review's ripple measurement of the DCO, and the ref_buffer and
-# lo_buffer benches), with zero for what no deck measured. The DCO noise is the
-# specification's limit.
+# Stand-ins for a bench that is not on this branch. The pushing is the first cut's at tt (the
+# review's ripple measurement of the DCO, and the ref_buffer and lo_buffer benches), with zero
+# for what no deck measured and the retime flop's delay from the counter bench at tt. The DCO
+# noise is the specification's limit.
 STANDIN_PUSHING = {"dco_push_mhz_per_v": -173.0, "ref_buffer_push_ps_per_v": 26.5, "ckv_buffer_push_ps_per_v": 0.0,
                    "divider_push_ps_per_v": 0.0, "lo_buffer_push_ps_per_v": -8.2, "tdc_interval_push_ps_per_v": 0.0,
-                   "tdc_step_push_pct_per_v": 0.0}
+                   "tdc_step_push_pct_per_v": 0.0, "retime_delay_ps": 90.0}
 STANDIN_DCO_NOISE = {"pn_1m_dbc": -108.0}
 
 
@@ -117,7 +117,9 @@ def block_figures(path, function, env, folder, standin):
 def write_parameters(path, points, tdc, pushing, noise):
     lines = ["# Model parameters written by benches/model/model.py from this corner's block decks"]
     lines += [f"dco_point_{cb}_{ab}_{tb}_ghz = {value:.6f}" for (cb, ab, tb), value in sorted(points.items())]
-    lines += [f"{name} = {value:.4f}" for name, value in tdc.items()]
+    # The TDC deck's zero is an interval from FREF to CKR, the model's from FREF to the CKV edge that launches CKR
+    lines += [f"tdc_step_ps = {tdc['tdc_step_ps']:.4f}", f"tdc_zero_ps = {tdc['tdc_zero_ps'] - pushing['retime_delay_ps']:.4f}",
+              f"tdc_cal_zero_ps = {tdc['tdc_cal_zero_ps']:.4f}"]
     lines += [f"tdc_noise_ps = {TDC_NOISE_STANDIN_PS}",
               f"dco_push_mhz_per_v = {pushing['dco_push_mhz_per_v']:.4f}",
               f"ref_delay_push_ps_per_v = {pushing['ref_buffer_push_ps_per_v']:.4f}",
@@ -185,7 +187,9 @@ def main():
     withheld = set()
     for name in STANDIN_PUSHING:
         if name not in pushing:
-            say(f"FAILED: no {name} from the pushing deck, so dj_pp_ps is not given")
+            if name == "retime_delay_ps":
+                raise ModelError("the pushing deck gives no retime delay, so the model's TDC offset is not known")
+            say(f"FAILED: no {name} from the pushing decks, so dj_pp_ps is not given")
             pushing[name] = 0.0
             withheld.add("dj_pp_ps")
     for name, value in pushing.items():

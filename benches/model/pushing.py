@@ -177,15 +177,17 @@ def analyse_tdc(time, waves, vdd):
     # Start path from FREF, stop path from the CKV edge that launches CKR
     s0 = first_after(both_ways(time, waves["s0"], half), fref)
     p0 = first_after(both_ways(time, waves["p0"], half), ckr)
+    launch = last_before(ckv, ckr)
     start_path = s0 - fref
-    stop_path = p0 - last_before(ckv, ckr)
+    stop_path = p0 - launch
     supply = lw.sample(time, waves["vdd"], fref)
     step = ((first_after(both_ways(time, waves["s20"], half), s0) - s0)
             - (first_after(both_ways(time, waves["p20"], half), p0) - p0)) / STAGES_FOR_STEP
     say(f"{len(fref)} TDC pairs, FREF to CKR {np.mean(ckr - fref) * 1e12:.1f} ps, start path {np.mean(start_path) * 1e12:.1f} ps, "
-        f"stop path from the launching CKV edge {np.mean(stop_path) * 1e12:.1f} ps, step {np.mean(step) * 1e12:.2f} ps "
+        f"CKR {np.mean(ckr - launch) * 1e12:.1f} ps and the stop path {np.mean(stop_path) * 1e12:.1f} ps after the launching CKV edge, step {np.mean(step) * 1e12:.2f} ps "
         f"over stages 0 to {STAGES_FOR_STEP}")
-    return {"tdc_interval_push_ps_per_v": slope(stop_path - start_path, supply) * 1e12,
+    return {"retime_delay_ps": float(np.mean(ckr - launch)) * 1e12,
+            "tdc_interval_push_ps_per_v": slope(stop_path - start_path, supply) * 1e12,
             "tdc_step_push_pct_per_v": slope(step, supply) / np.mean(step) * 100}
 
 
@@ -207,22 +209,19 @@ def measure(env, folder):
     vdd = float(env["SIGNOFF_VDD"])
     say(f"{RIPPLE_V * 1e3:.0f} mV peak, {RIPPLE_HZ / 1e6:.0f} MHz on VDD, FREF at {F_REF / 1e6:.0f} MHz, "
         f"tank drive and CKV at FCW {FCW}")
-    try:
-        output_run = loop.Run(output_deck(env), folder, "output")
-        tdc_run = loop.Run(tdc_deck(env), folder, "tdc")
-        _, cpu_output = output_run.finish()
-        figures = analyse_output(*lw.read_wrdata(folder / "output_waves.txt", OUTPUT_WAVES), vdd)
-    except lw.WaveError as error:
-        raise PushingError(str(error)) from None
-
-    # A TDC path that does not work leaves its figures out, so that the rows fed by them fail
-    _, cpu_tdc = tdc_run.finish()
-    try:
-        figures |= analyse_tdc(*lw.read_wrdata(folder / "tdc_waves.txt", TDC_WAVES), vdd)
-    except (PushingError, lw.WaveError) as error:
-        say(f"FAILED: the TDC paths give no pushing figure: {error}")
-    say(f"deck CPU {cpu_output / 60:.2f} min for the output paths, {cpu_tdc / 60:.2f} min for the TDC")
+    # A path that does not work leaves its figures out, so that the rows fed by them fail
+    output_run = loop.Run(output_deck(env), folder, "output")
+    tdc_run = loop.Run(tdc_deck(env), folder, "tdc")
+    figures, cpu = {}, {}
+    for run, waves, names, analyse in ((output_run, "output_waves.txt", OUTPUT_WAVES, analyse_output),
+                                       (tdc_run, "tdc_waves.txt", TDC_WAVES, analyse_tdc)):
+        _, cpu[run.path.stem] = run.finish()
+        try:
+            figures |= analyse(*lw.read_wrdata(folder / waves, names), vdd)
+        except (PushingError, lw.WaveError) as error:
+            say(f"FAILED: the {run.path.stem} deck gives no pushing figure: {error}")
+    say(f"deck CPU {cpu['output'] / 60:.2f} min for the output paths, {cpu['tdc'] / 60:.2f} min for the TDC")
     dco, standin = dco_figures(env, folder)
-    figures["pushing_cpu_min"] = (cpu_output + cpu_tdc) / 60
+    figures["pushing_cpu_min"] = sum(cpu.values()) / 60
     figures["dco_push_standin"] = 1.0 if standin else 0.0
     return figures | dco

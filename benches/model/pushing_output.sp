@@ -17,9 +17,10 @@ xwfref fref 0 cparasitic c=10f
 xlf1 lf1 fref vdd 0 sg13g2_inv_4
 xlf2 lf2 fref vdd 0 sg13g2_inv_2
 
-* tank-like drive at FCW 30
-vtankp tp 0 sin(0.55 0.2 @F_DCO@)
-vtankn tn 0 sin(0.55 -0.2 @F_DCO@)
+* tank-like drive at FCW 30, 0.4 V a side about the tank's common mode as in the phase
+* detector sweep; the CKV buffer does not toggle at ss on the 0.2 V of the LO buffer bench
+vtankp tp 0 sin(0.55 0.4 @F_DCO@)
+vtankn tn 0 sin(0.55 -0.4 @F_DCO@)
 xrsp tp inp 0 rppd w=10u l=0.7u
 xrsn tn inn 0 rppd w=10u l=0.7u
 
