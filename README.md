@@ -17,7 +17,7 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` on 22 December 2026 (1649 s and 135 CPU-minutes on 8 cores), over the corners named beside it (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). The TDC rows are the exception: they come from `signoff sim` runs of the tdc bench's quarter-step ramp on the same netlist, after that CI run. Where a row covers several corners the worst one is given, as `signoff run` reports it. Nothing here is from an extracted layout or from the C++ model, which is not built yet. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` on 22 December 2026 (1649 s and 135 CPU-minutes on 8 cores), over the corners named beside it (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). The TDC rows are the exception: they come from `signoff sim` runs of the tdc bench's quarter-step ramp on the same netlist, after that CI run. Where a row covers several corners the worst one is given, as `signoff run` reports it. Nothing here is from an extracted layout, and the C++ model's figures are in their own section below. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -162,13 +162,90 @@ Apart from the refiner's own dither, the plant's TDC noise (0.5 ps, 0.04 step) i
 
 The plant has no input for a temperature drift, so the thermal_drift and integrator_hold cases move the DCO against the reference by ramping the reference delay at the same relative rate, which the logic cannot tell apart from a moving DCO. The planted fault `tests/faults/band_search_inverted.patch` inverts the band search comparison, and with it the bench gave 45 failed checks in 38 of its 40 cases, on this tree before the refinement before lock and the last two cases were added.
 
+## Model
+
+The C++ model in `model/` runs the Verilated logic around an event-driven plant, one reference cycle a step. The plant holds the DCO as band curves (1/f² linear in each bank code) with FM pushing and white FM noise, the TDC as a step, a zero offset and noise, the Johnson counter and the retime flops, and the supply sensitivities of the reference, CKV and output paths. Its parameters come from the block decks that the model bench runs at the same corner, and are written to `model.params` in the run folder. Two tools are built by `make model`:
+
+| Tool | Logic | Use |
+|---|---|---|
+| `crevo_chip figures PARAMS` | `crevo_top` | The model bench's figures, from a cold start through every calibration |
+| `crevo_loop settle PARAMS` | `crevo_core` | The transistor settling run's start, cycle by cycle, for the comparison in the loop bench |
+
+`make model-test` runs the noise library's known-answer tests (Welch spectrum, integrated jitter, tone phasor, spur level and the impulse-sensitivity expression).
+
+### Figures
+
+These come from `signoff sim signoff/crevo.toml model --corner CORNER --samples 0 -j 1` on this branch. The DCO's pushing and phase noise are stand-ins (-173 MHz/V, the first cut's at tt, and -108 dBc/Hz at 1 MHz, the specification's limit), because the DCO pushing and DCO noise benches are not on this branch yet, and the bench says so in its output. The TDC noise is a stand-in of 1 ps rms.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 2.39 ps at 30.0 (not met) | not measured | 1.36 ps at 30.0 | at most 1.5 ps |
+| Random jitter at the other eight FCWs | 0.46 to 0.65 ps | not measured | 0.42 to 0.55 ps | |
+| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 802.9 kHz | not measured | 794.6 kHz | 560 to 1040 kHz |
+| Phase margin of G = H/(1-H) | 72.7° | not measured | 72.8° | at least 45° |
+| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 44.6 ps pp at 30.084 (not met) | not measured | 45.1 ps pp at 30.084 (not met) | at most 3 ps pp |
+| Lock time from enable, worst FCW | 13.60 µs at 30.65 | not measured | 11.10 µs at 29.35 | at most 20 µs |
+| Lock time from enable at FCW 30.1 | 12.45 µs | not measured | 9.45 µs | |
+| Reference spur | -238.6 dBc | not measured | -237.2 dBc | at most -45 dBc (stretch) |
+| CPU of the decks and of the model | 5.67 and 0.15 min | | 5.96 and 0.16 min | |
+
+At ss the bench stops before the model runs. CKR never rises in the pushing bench's TDC deck at ss, which is the retime failure at ss listed in `signoff/pending`, so the retime flop's delay, and with it the model's TDC offset, is not known there.
+
+The deterministic jitter is set by the DCO's stand-in pushing. At -173 MHz/V the 20 mV ripple moves the DCO by 3.5 MHz peak, which alone gives about 31 ps pp at 10 MHz, where the loop no longer corrects it. The jitter at FCW 30.0 comes from the TDC's dead zone at an integer FCW: the reference edge sits at the same place in the DCO period every cycle, so the TDC word stands still while the DCO wanders within a step. A known dither of the TDC start, taken out again in the phase detector, would break it up. That needs a change in the logic.
+
+The reference spur is numerically nil, because the model holds no coupling of FREF or of the logic's switching into the DCO. It shows only that the code updates add no tone at the reference frequency.
+
+### How the figures are made
+
+Every run starts from reset with a fixed seed, writes FCW and sets `enable` in closed loop, so the sequencer goes through BIAS, BAND, TDC_CAL, GAIN_CAL, ACQUIRE and TRACK as on the chip. The FCWs are 29.35, 29.5, 29.75, 30.0, 30.084, 30.1, 30.25, 30.5 and 30.65, and each figure is the worst of them. A run that does not lock within 40 µs of enable, or drops the lock flag during a record, withholds the lock time, jitter and ripple figures, so that their rows fail.
+
+| Figure | Run |
+|---|---|
+| lock_time_us | Cycles from the `enable` write to the lock flag, with DCO, TDC and reference noise on |
+| rj_ps | The same run, 20480 cycles after lock, once the period refinement's three dithered windows have passed. The DCO phase is sampled four times a reference cycle for 2^18 cycles (2.18 ms, 21.8 periods of 10 kHz), and the time error against an ideal FCW × 120 MHz clock goes through a Welch spectrum with 2^18-sample Hann segments (546 µs, 5.5 periods of 10 kHz, 1.8 kHz bins), integrated from 10 kHz to 40 MHz |
+| bw_khz, pm_deg | At FCW 30.1 with noise off, the reference edges are delayed by a 0.1-cycle sine at 25 frequencies from 50 kHz to 5 MHz. H is the DCO's delay over the reference's at each frequency, bw_khz is where H falls through -3 dB, and pm_deg is the margin of G = H/(1-H) where its gain crosses 1 |
+| dj_pp_ps | Two identical noiseless runs, locked and past the dither. The ripple is switched on in one of them, and after 2000 cycles the difference of their output time errors over 2^15 cycles (273 µs, 20 beats of the 30.084 fraction against the ripple), plus the divider and LO buffer delay change, gives the peak-to-peak |
+| ref_spur_dbc | The sideband at 120 MHz in the output phase of the run without ripple |
+
+A jitter record four times longer (2^20 cycles, 8.7 ms) gave 2.408 ps at FCW 30.0 and 0.573 ps at 30.1 on the tt plant, against 2.430 and 0.616 ps for the bench's record.
+
+### Pushing decks
+
+`benches/model/pushing.py` runs two short decks with 20 mV peak at 10 MHz on VDD, two at a time, and fits each edge delay against the supply at that edge. The output deck drives a tank-like sine of 0.4 V a side at 3.6 GHz, through the coil's series resistance, into the CKV buffer and into the divider with the LO buffer and its 200 fF, with the reference buffer on a 120 MHz crystal sine through 1 kOhm. It waits 30 ns and fits over two ripple periods, with a linear drift beside the supply. The TDC deck runs retime, counter and TDC on FREF pulses 3 ns apart and CKV bursts after each FREF edge, so that the TDC idles between pairs, over ten pairs across 108° of the ripple. It gives the start path (FREF to the start line's head), the stop path (the CKV edge that launches CKR, to the stop line's head), the retime flop's delay and the step from stages 0 to 20. The DCO's own pushing comes from `benches/model/dco_pushing.py` when that file is present.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Reference buffer, ps/V | 72.3 | 38.7 | 110.2 |
+| CKV buffer, ps/V | -182.1 | -160.3 | -148.0 |
+| Divider, ps/V | -16.9 | -14.7 | -7.0 |
+| LO buffer, ps/V | -6.4 | -13.2 | -8.2 |
+| TDC stop path less start path, ps/V | 168.7 | no CKR | 324.0 |
+| TDC step, %/V | -66.7 | no CKR | -74.8 |
+| Retime flop, CKV to CKR, ps | 99.8 | no CKR | 70.5 |
+| CPU of both decks, min | 2.18 | 2.12 | 2.37 |
+
+The TDC figures rest on ten pairs and moved by about 15 % between runs with ten and with twelve pairs. With a 20 ps time step they agree within 4 % with a 10 ps step. The TDC's stop path pushes more than its start path, because the four inverters that delay the start add negative pushing there.
+
+### Agreement with the transistors
+
+The loop bench runs `crevo_loop settle` on the settling run's own start (FCW 30.1, preset codes, tracking preset, INV_PERIOD, DCO gain, 0.15-cycle phase offset, lock count 8 and the reset release at 1.75 cycles), on a plant made from its preset decks and its TDC deck. The model takes the transistor run's FREF edges, which come up to 22 ps earlier over the run while the reference buffer settles, and starts its DCO where the transistor run's FREF meets CKV, so that the TDC reads the same interval in the first cycle. Each run's response is its phase error from the FREF and CKV edges, from the sample that aligns the reference phase to the end, taken about its own mean over the last ten cycles. `model_error_pct` is the RMS of the model's response less the transistors', over the RMS of the transistors' response, in percent.
+
+| Comparison on the settling run at tt | model_error_pct |
+|---|---|
+| Model DCO started at a random phase, FREF edges ideal | 37.4 (bench loop, tt, this branch) |
+| DCO started where the transistor run's FREF meets CKV | 23.3 (same waveform, comparison rerun) |
+| And the transistor run's FREF edges | 15.4 (same waveform, comparison rerun) |
+
+The first figure is from `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1`, and the other two from the comparison of `benches/model/agreement.py` rerun on that run's saved settling waveform, as the bench now runs it. The loop bench was not run again at ss or ff.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, and `crevo_analog.sp`, which only wires them with the coil |
 | `rtl/` | The loop logic (`crevo_core` and its modules) and the d_cosim wrapper |
-| `benches/` | Block decks for signoff, the generators of the TDC ramp and of the loop's short TDC deck, the d_cosim build script with a smoke deck that is run by hand (not in CI), and the loop bench in `benches/loop/` |
+| `model/` | The C++ model: plant, noise library and its tests, and the `crevo_chip` and `crevo_loop` tools |
+| `benches/` | Block decks for signoff, the generators of the TDC ramp and of the loop's short TDC deck, the d_cosim build script with a smoke deck that is run by hand (not in CI), the loop bench in `benches/loop/`, and the model bench with its pushing decks and the model comparison in `benches/model/` |
 | `signoff/` | `crevo.toml`, the exact copy of the specification's limits, and `pending` |
-| `tests/` | Unit tests of the loop and TDC benches' measurements, and the behavioural loop test of the logic |
+| `tests/` | Unit tests of the loop, TDC and pushing benches' measurements, and the behavioural loop test of the logic |
 | `doc/` | The design review table, the design failures, and plots with their generators |
