@@ -184,6 +184,8 @@ def main():
     cpu_blocks = os.times().children_user - cpu_before
 
     # Print every pushing figure, and hold back the ripple figure when a path gave none
+    for name, value in pushing.items():
+        print(f"{name} = {value:.4f}")
     withheld = set()
     for name in STANDIN_PUSHING:
         if name not in pushing:
@@ -192,8 +194,6 @@ def main():
             say(f"FAILED: no {name} from the pushing decks, so dj_pp_ps is not given")
             pushing[name] = 0.0
             withheld.add("dj_pp_ps")
-    for name, value in pushing.items():
-        print(f"{name} = {value:.4f}")
 
     parameters = folder / "model.params"
     write_parameters(parameters, points, tdc, pushing, noise)
