@@ -174,3 +174,11 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 **TDC figures depend on the time step.** With a 40 ps time step the TDC deck gave 92.6 ps/V for the interval and -150 %/V for the step, against 144.5 ps/V and -76.9 %/V with 10 ps and 145.7 ps/V and -79.6 %/V with 20 ps. The deck runs at 20 ps.
 
 **Reference buffer read 274 ps/V.** The first output deck took one ripple period after 10 ns, while the reference buffer's self-bias was still settling, and the drift in FREF's delay leaked into the fit. The deck now waits 30 ns, takes two ripple periods and fits a linear drift beside the supply, which gave 72 ps/V at tt.
+
+**CKV buffer idle at ss on a 0.2 V drive.** The output deck first drove the tank nodes with 0.2 V a side, as the LO buffer bench does, and at ss the CKV buffer gave two edges in 230 ns. The deck now drives 0.4 V a side, as the phase detector sweep does, which is closer to the tank's own swing.
+
+**TDC zero taken from CKR instead of its launching CKV edge.** The plant reads the TDC from FREF to the CKV edge that launches CKR, and the model bench gave it the TDC deck's zero, which is an interval from FREF to CKR. At ss, where the retime flop takes about twice as long, the model's TDC then read below code zero for part of each period, and the cold start failed at six of nine FCWs. The bench now takes the retime flop's delay from the pushing bench's TDC deck (99.8 ps at tt, 70.5 ps at ff) out of the zero. At ss CKR never rises in that deck, so the bench stops there with that reason.
+
+**Model against the settling run.** The first comparison started the model's DCO at a random phase and ran its FREF edges on the ideal clock, and gave 37.4 % at tt. The transistor run's response was 0.2045 cycle at alignment against 0.162 in the model, one TDC step apart, and it moved a cycle later. Starting the model's DCO where the transistor run's FREF meets CKV gave 23.3 %. The reference buffer in the settling run is still settling and its FREF edges come 4, 3 and 2.7 ps early in the first cycles and 21.8 ps early by the end, which the loop follows. With those edges fed to the model as reference delays the comparison gives 15.4 %.
+
+**Model bench over its time.** With the pushing decks in, the model bench took 4.3 to 4.9 minutes of wall time at tt and ff on two cores, over its 4-minute time-out, and a first tt run was cut off. Its time is now 7 minutes.
