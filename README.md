@@ -224,7 +224,7 @@ A jitter record four times longer (2^20 cycles, 8.7 ms) gave 2.408 ps at FCW 30.
 | Retime flop, CKV to CKR, ps | 99.8 | no CKR | 70.5 |
 | CPU of both decks, min | 2.18 | 2.12 | 2.37 |
 
-The ss column comes from the bench's run at ss one commit before the retime delay was added, with the same decks, because the bench now stops at ss before printing. The TDC figures rest on ten pairs and moved by about 15 % between runs with ten and with twelve pairs. With a 20 ps time step they agree within 4 % with a 10 ps step. The TDC's stop path pushes more than its start path, because the four inverters that delay the start add negative pushing there.
+The ss column comes from an earlier run of the bench at ss with the same decks, because the last one stopped, on the missing retime delay, before it printed them. The TDC figures rest on ten pairs and moved by about 15 % between runs with ten and with twelve pairs. With a 20 ps time step they agree within 4 % with a 10 ps step. The TDC's stop path pushes more than its start path, because the four inverters that delay the start add negative pushing there.
 
 ### Agreement with the transistors
 
