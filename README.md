@@ -232,11 +232,11 @@ The loop bench runs `crevo_loop settle` on the settling run's own start (FCW 30.
 
 | Comparison on the settling run at tt | model_error_pct |
 |---|---|
-| Model DCO started at a random phase, FREF edges ideal | 37.4 (bench loop, tt, this branch) |
-| DCO started where the transistor run's FREF meets CKV | 23.3 (same waveform, comparison rerun) |
-| And the transistor run's FREF edges | 15.4 (same waveform, comparison rerun) |
+| Model DCO started at a random phase, FREF edges ideal | 37.4 |
+| DCO started where the transistor run's FREF meets CKV | 23.3 |
+| And the transistor run's FREF edges, as the bench runs it | 15.4 |
 
-The first figure is from `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1`, and the other two from the comparison of `benches/model/agreement.py` rerun on that run's saved settling waveform, as the bench now runs it. The loop bench was not run again at ss or ff.
+The first and last figures are from `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` before and after the change (the last is 15.38 %, within the specification's 20 %), and the middle one from the comparison rerun on the first run's saved settling waveform. The loop bench was not run at ss or ff on this branch.
 
 ## Layout of the project
 
