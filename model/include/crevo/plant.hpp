@@ -55,6 +55,7 @@ struct PlantConfig {
   double dco_noise_dbc_hz = -110.0;   // at dco_noise_offset_hz from the carrier
   double dco_noise_offset_hz = 1e6;
   double bias_start_s = 1e-6;
+  double dco_start_phase = -1.0;     // cycles when the DCO starts, or random when negative
 
   // Reference side
   double ref_delay_push_s_per_v = 0.0;
@@ -88,6 +89,7 @@ class Supply {
   double ripple(double time) const;
   // Integral of the ripple from start to stop, in V s
   double ripple_integral(double start, double stop) const;
+  void set_amplitude(double volts) { amplitude_ = volts; }
 
  private:
   double amplitude_, omega_, phase_;
@@ -178,6 +180,8 @@ class Plant {
   // Extra delay of the reference edges, for phase steps and modulation
   void set_reference_delay(double seconds) { reference_delay_ = seconds; }
   void set_noise(bool on) { noisy_ = on; }
+  // Switch the supply ripple on or off from now on, at the configured frequency and phase
+  void set_ripple(double volts) { supply_.set_amplitude(volts); }
 
   // Record the DCO phase at evenly spaced times in every reference cycle from now on
   void sample_every_cycle(int samples_per_cycle);
