@@ -62,13 +62,10 @@ xn5 qb clk z vss sg13_lv_nmos w=0.3u l=0.13u
 xn6 z n2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends counter_capture
 
-.subckt counter VDD VSS CKV CKR RSTB J4 J3 J2 J1 J0
-* Invert CKV, 2u/4u for five clock inputs of about 2.8 um each. The count then changes about
-* 75 ps after a falling CKV edge at tt, and the CKR capture about 110 ps after the next rising
-* edge lands in the middle of a stable count.
-xpk ckvb CKV VDD VDD sg13_lv_pmos w=4u l=0.13u
-xnk ckvb CKV VSS VSS sg13_lv_nmos w=2u l=0.13u
-xck ckvb VSS cparasitic c=4f
+.subckt counter VDD VSS CKVB CKR RSTB J4 J3 J2 J1 J0
+* Clock the flops from the buffer's CKVB, so that the count changes without a local inverter's
+* delay after the falling CKV edge.
+xck CKVB VSS cparasitic c=4f
 
 * invert RSTB, 0.3u/0.6u for three small reset gates
 xpr rst RSTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -76,11 +73,11 @@ xnr rst RSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * Every flop inverts, so the stored bits alternate in polarity (o0 = J0, o1 = !J1, and so on)
 * and the ring of five inversions gives J0 = !J4 without an extra inverter.
-xb0 o4 ckvb o0 rst RSTB VDD VSS counter_zero
-xb1 o0 ckvb o1 RSTB VDD VSS counter_one
-xb2 o1 ckvb o2 rst RSTB VDD VSS counter_zero
-xb3 o2 ckvb o3 RSTB VDD VSS counter_one
-xb4 o3 ckvb o4 rst RSTB VDD VSS counter_zero
+xb0 o4 CKVB o0 rst RSTB VDD VSS counter_zero
+xb1 o0 CKVB o1 RSTB VDD VSS counter_one
+xb2 o1 CKVB o2 rst RSTB VDD VSS counter_zero
+xb3 o2 CKVB o3 RSTB VDD VSS counter_one
+xb4 o3 CKVB o4 rst RSTB VDD VSS counter_zero
 
 * restore the polarity of the even bits, minimum inverters
 xpi0 i0 o0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
