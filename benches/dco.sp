@@ -12,11 +12,12 @@ XBIAS vdd 0 en vbp vbn bias
 XCORE vcore 0 vbp tp tn cb4 cb3 cb2 cb1 cb0 ab3 ab2 ab1 ab0 tb5 tb4 tb3 tb2 tb1 tb0 dco_core
 XCOIL tp tn coil
 
-* Load CKV like the retime and counter flops
-XCKV vdd 0 tp tn ckv ckv_buffer
+* Load CKV and CKVB like the retime and counter flops
+XCKV vdd 0 tp tn ckv ckvb ckv_buffer
 XLOAD1 load1 ckv vdd 0 sg13g2_inv_4
-XLOAD2 load2 ckv vdd 0 sg13g2_inv_4
+XLOAD2 load2 ckvb vdd 0 sg13g2_inv_4
 XWIRE ckv 0 cparasitic c=5f
+XWIREB ckvb 0 cparasitic c=5f
 
 * Load the tank with the divider
 XDIV vdd 0 vbn tp tn divip divin divqp divqn divider

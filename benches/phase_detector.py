@@ -25,6 +25,8 @@ REF_CYCLES = 9
 REFERENCE = REF_CYCLES * PERIOD
 LEAD = 3
 FIRST_EDGE = REFERENCE
+# The reference buffer stretches the high phase by about 0.27 ns at ss
+XTAL_HIGH = 1.0e-9
 RESET_RELEASE = 1e-9
 SPAN = 1.3 * PERIOD
 COARSE = 5e-12
@@ -93,10 +95,12 @@ def schedule(corner):
 
 
 def crystal_phase(corner):
-    """PWL of the crystal phase in cycles, one cycle between rising crossings."""
+    """PWL of the crystal phase in cycles: each rising crossing at a whole cycle, each falling one
+    XTAL_HIGH later, so that FREF stays high until the start pulse has ended and low until CKR has fallen."""
     times = schedule(corner)
-    points = [(0.0, -FIRST_EDGE / REFERENCE)]
-    points += [(time, index) for index, time in enumerate(times["crossings"])]
+    points = [(0.0, -1.0), (FIRST_EDGE - REFERENCE + XTAL_HIGH, -0.5)]
+    for index, time in enumerate(times["crossings"]):
+        points += [(time, index), (time + XTAL_HIGH, index + 0.5)]
     points.append((times["end"], len(times["crossings"])))
     text = " ".join(f"{time * 1e12:.3f}p {value:.6g}" for time, value in points)
     lines, line = [], []
@@ -197,6 +201,21 @@ def after(edges, moments, window):
     return [edges[(edges > moment) & (edges < moment + window)] for moment in moments]
 
 
+def stop_timing(head, tail, ckr, stop):
+    """Stop line head time and delay a stage for one CKR edge. The line holds two stop edges at once
+    at ss, so each CKR edge is matched with its own edge at the last stage by their order."""
+    first = ckr[0]
+    offset = np.searchsorted(tail, head[head > first][0])
+    index = int(np.searchsorted(ckr, stop))
+    start = head[head > stop][0]
+    if offset + index >= len(tail):
+        raise DetectorError(f"the stop edge of CKR at {stop * 1e9:.3f} ns does not reach the last stage")
+    delay = (tail[offset + index] - start) / (STAGES - 1)
+    if not 10e-12 < delay < 100e-12:
+        raise DetectorError(f"the stop line takes {delay * 1e12:.1f} ps a stage after CKR at {stop * 1e9:.3f} ns")
+    return start, delay
+
+
 def read_captures(folder, vdd):
     """One row a swept reference edge: FREF and CKR times, launching edge, count and TDC ones."""
     corner = corner_of(vdd)
@@ -225,8 +244,7 @@ def read_captures(folder, vdd):
             continue
         stop = found[0]
         launch = lw.launching_edges(ckv_rise, [stop], RETIME_MIN_DELAY)[0]
-        start = head[head > stop][0]
-        stage_delay = (tail[tail > start][0] - start) / (STAGES - 1)
+        start, stage_delay = stop_timing(head, tail, ckr, stop)
         moments = start + stage_delay * np.arange(STAGES) + READ_DELAY
         ones = sum(int(lw.sample(time, waves[f"d{stage}"], [moment])[0] > half) for stage, moment in enumerate(moments))
         count = lw.johnson_count([lw.sample(time, waves[bit], [stop + 1e-9])[0] > half for bit in COUNT_BITS])

@@ -38,22 +38,22 @@ xp6 z n2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 * Device-for-device copy of retime_slave from the retime block. The tdc netlist is built from the
 * tdc cell alone, so the replica can't instantiate the retime cell. Change both together.
 .subckt tdc_start_slave mb ckv ckvb q vdd vss
-* Slave input, clocked inverter open while CKV is high. The 1.5u NMOS stack switches on with
-* CKV itself and sets the rising CKR edge, so it is made strong. The PMOS side waits for the
-* local inverted clock and only sets the falling edge, 1.2u.
-xps1 s1 mb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xps2 sl ckvb s1 vdd sg13_lv_pmos w=1.2u l=0.13u
-xns2 sl ckv s2 vss sg13_lv_nmos w=1.5u l=0.13u
-xns1 s2 mb vss vss sg13_lv_nmos w=1.5u l=0.13u
-* output inverter 2u/4u drives about 25 fF of capture clocks, TDC select and flop inputs
-xpo q sl vdd vdd sg13_lv_pmos w=4u l=0.13u
-xno q sl vss vss sg13_lv_nmos w=2u l=0.13u
+* Slave input, clocked inverter open while CKV is high. The 3u NMOS stack switches on with
+* CKV itself and sets the rising CKR edge. The 3.6u PMOS stack sets the falling edge, which
+* stalled near half supply at ss with 1.2u.
+xps1 s1 mb vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+xps2 sl ckvb s1 vdd sg13_lv_pmos w=3.6u l=0.13u
+xns2 sl ckv s2 vss sg13_lv_nmos w=3u l=0.13u
+xns1 s2 mb vss vss sg13_lv_nmos w=3u l=0.13u
+* output inverter 3u/6u drives about 35 fF of capture clocks, TDC select and flop inputs
+xpo q sl vdd vdd sg13_lv_pmos w=6u l=0.13u
+xno q sl vss vss sg13_lv_nmos w=3u l=0.13u
 xcq q vss cparasitic c=3f
-* keeper closed while CKV is low, 0.3u/0.6u stacks
-xpl1 l1 q vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xpl2 sl ckv l1 vdd sg13_lv_pmos w=0.6u l=0.13u
-xnl2 sl ckvb l2 vss sg13_lv_nmos w=0.3u l=0.13u
-xnl1 l2 q vss vss sg13_lv_nmos w=0.3u l=0.13u
+* keeper closed while CKV is low, 0.6u/1.2u stacks
+xpl1 l1 q vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xpl2 sl ckv l1 vdd sg13_lv_pmos w=1.2u l=0.13u
+xnl2 sl ckvb l2 vss sg13_lv_nmos w=0.6u l=0.13u
+xnl1 l2 q vss vss sg13_lv_nmos w=0.6u l=0.13u
 .ends tdc_start_slave
 
 .subckt tdc_rise_stage si so pi po q vdd vss
@@ -101,13 +101,13 @@ xno off CKR VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * supply pushing cancel against CKR's.
 xrep off FREF frefb start VDD VSS tdc_start_slave
 
-* Load the start edge like CKR: the off pass gates of a second mux input, the CKR2 flop input
-* (1.6u/0.8u), five counter capture clocks (0.6u/0.6u each), the start-off inverter (0.3u/0.15u)
+* Load the start edge like CKR: the off pass gates of a second mux input, the CKR2 inverter
+* (3u/1.5u), five counter capture clocks (0.6u/0.6u each), the start-off inverter (0.3u/0.15u)
 * and 10 fF of wire. The delay chain's first inverter stands in for CKR's first mux input.
 xnsd start VSS VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 xpsd start VDD VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-xpld loadd start VDD VDD sg13_lv_pmos w=4.9u l=0.13u
-xnld loadd start VSS VSS sg13_lv_nmos w=3.95u l=0.13u
+xpld loadd start VDD VDD sg13_lv_pmos w=6.3u l=0.13u
+xnld loadd start VSS VSS sg13_lv_nmos w=4.65u l=0.13u
 xcld start VSS cparasitic c=10f
 
 * Four minimum inverters delay the FREF start by about 95 ps at tt, ahead of the select, so

@@ -14,14 +14,14 @@ xdco vdd 0 vbp tp tn cb4 cb3 cb2 cb1 cb0 ab3 ab2 ab1 ab0 tb5 tb4 tb3 tb2 tb1 tb0
 xcoil tp tn coil
 
 * tank loads as in the loop
-xckv vdd 0 tp tn ckv ckv_buffer
+xckv vdd 0 tp tn ckv ckvb ckv_buffer
 xdiv vdd 0 vbn tp tn ip in qp qn divider
 xlo vdd 0 vbn ip in lop lon lo_buffer
 xcklo lop 0 cap_cmim w=11.5u l=11.5u
 xcklon lon 0 cap_cmim w=11.5u l=11.5u
-* retime and counter clock inputs, about 20 fF
+* retime and counter clock inputs, about 20 fF on each clock
 xl1 l1 ckv vdd 0 sg13g2_inv_4
-xl2 l2 ckv vdd 0 sg13g2_inv_4
+xl2 l2 ckvb vdd 0 sg13g2_inv_4
 
 * bank codes through kit buffers
 @CODES@

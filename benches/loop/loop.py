@@ -25,6 +25,8 @@ STEPS_PER_DCO_CYCLE = 40
 SETTLE_STEPS_PER_DCO_CYCLE = 20
 PHE_LSB = 1.0 / 1024
 TDC_STAGES = tdc_pairs.STAGES
+# count nodes at the capture flops' inputs
+COUNT_NODES = ["xcnt.i0", "xcnt.o1", "xcnt.i2", "xcnt.o3", "xcnt.i4"]
 
 CKV_SHARPNESS = 3.0
 # shortest retime clock-to-output, so the CKV edge that launched a CKR edge is found
@@ -208,6 +210,25 @@ def tdc_step(env, vdd, folder):
     return figures["step_ps"] * 1e-12, cpu
 
 
+def counter_delay(env, vdd, folder):
+    """Latest delay from a falling CKV edge to the count bit that it changes, on a short counter deck
+    at the loop's frequency, for the settling run's behavioural counter."""
+    deck = fill(HERE / "counter_delay.sp", {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
+                                            "FREQ": f"{FCW * F_REF:.6g}", "STOP": "4n"})
+    _, cpu = ngspice(deck, folder, "counter_delay")
+    t, w = lw.read_wrdata(folder / "counter_delay_waves.txt", ["ckv", *COUNT_NODES])
+    falls = lw.crossings(t, w["ckv"], vdd / 2, rising=False)
+    changes = np.sort(np.concatenate([lw.crossings(t, w[node], vdd / 2, rising=rising)
+                                      for node in COUNT_NODES for rising in (True, False)]))
+    changes = changes[changes > 1.2e-9]
+    if len(changes) < 5:
+        raise BenchError(f"the counter changed only {len(changes)} times in its deck")
+    delays = [change - falls[falls < change][-1] for change in changes]
+    if max(delays) > 0.5 / (FCW * F_REF):
+        raise BenchError(f"the counter changes {max(delays) * 1e12:.1f} ps after a falling CKV edge, more than half a period")
+    return max(delays), cpu
+
+
 def build_logic(folder, presets, inv_period, track_preset, offset):
     folder.mkdir(parents=True, exist_ok=True)
     params = folder / "crevo_cosim_params.svh"
@@ -337,6 +358,9 @@ def main():
     say("measuring the TDC step")
     step, cpu_tdc = tdc_step(env, vdd, folder / "blocks")
     inv_period = step * FCW * F_REF
+    say("timing the counter")
+    count_delay, cpu_count = counter_delay(env, vdd, folder / "blocks")
+    say(f"counter changes {count_delay * 1e12:.1f} ps after the falling CKV edge")
 
     # Start both runs: the settling run from the presets, the check run in lock by the DCO fit
     settle_dir, check_dir = folder / "settle", folder / "check"
@@ -348,7 +372,8 @@ def main():
     say(f"settling run: behavioural DCO and counter, transistor phase detector, {SETTLE_CYCLES} reference cycles")
     values = deck_values(env, SETTLE_RESET, SETTLE_CYCLES, SETTLE_STEPS_PER_DCO_CYCLE) | {
         "F0": f"{presets.centre:.6g}", "KTRK": f"{presets.track_step:.6g}", "KACQ": f"{presets.acq_step:.6g}",
-        "TRACK_MID": TRACK_MID, "ACQ0": presets.acq, "SHARP": CKV_SHARPNESS}
+        "TRACK_MID": TRACK_MID, "ACQ0": presets.acq, "SHARP": CKV_SHARPNESS,
+        "COUNT_DELAY": f"{count_delay * 1e12:.1f}p"}
     settle_run = Run(fill(HERE / "settle.sp", values), settle_dir, "settle")
     say(f"check run: every block in transistors, {CHECK_CYCLES} reference cycles from tracking code {locked_track:.2f}")
     values = deck_values(env, CHECK_RESET, CHECK_CYCLES) | {
@@ -369,7 +394,8 @@ def main():
     _, cpu_check = check_run.finish()
     check = analyse(check_dir / "loop_waves.txt", vdd, CHECK_RESET, CHECK_OFFSET)
 
-    say("figures from the settling run (behavioural DCO fitted at this corner, behavioural counter with a 120 ps clock-to-output, no CML divider, transistor reference buffer, retime and TDC)")
+    say(f"figures from the settling run (behavioural DCO fitted at this corner, behavioural counter with the transistor counter's "
+        f"{count_delay * 1e12:.1f} ps clock-to-output, no CML divider, transistor reference buffer, retime and TDC)")
     print(f"locked = {settle['locked']}")
     print(f"residual_ps = {settle['residual_ps']:.3f}")
     print(f"phe_residual_ps = {settle['phe_residual_ps']:.3f}")
@@ -386,10 +412,11 @@ def main():
     print(f"preset_offset_mhz = {(presets.centre - FCW * F_REF) / 1e6:.3f}")
     print(f"track_step_khz = {presets.track_step / 1e3:.2f}")
     print(f"tdc_step_ps = {step * 1e12:.3f}")
+    print(f"counter_delay_ps = {count_delay * 1e12:.2f}")
     print(f"cpu_min_settle = {cpu_settle / 60:.2f}")
     print(f"cpu_min_check = {(cpu_check + cpu_op) / 60:.2f}")
     print(f"cpu_s_per_cycle = {cpu_check / (CHECK_RESET + CHECK_CYCLES + 1):.1f}")
-    print(f"cpu_min_blocks = {(presets.cpu + cpu_tdc) / 60:.2f}")
+    print(f"cpu_min_blocks = {(presets.cpu + cpu_tdc + cpu_count) / 60:.2f}")
     say(f"done in {(time.time() - started) / 60:.1f} min")
 
 

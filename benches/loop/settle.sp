@@ -21,24 +21,27 @@ xlrst rst_n lrsts vdd 0 sg13g2_buf_1
 
 * transistor phase detector, wired as in crevo_analog
 xref vdd 0 xtal fref ref_buffer
-xret vdd 0 fref ckv ckr ckr2 retime
+xret vdd 0 fref ckv ckvb ckr ckr2 retime
 xtdc vdd 0 fref ckr ckr2 cal
 + @D_NODES@ tdc
 xwckv ckv 0 cparasitic c=15f
+xwckvb ckvb 0 cparasitic c=15f
 xwfref fref 0 cparasitic c=10f
 xwckr ckr 0 cparasitic c=10f
 xwckr2 ckr2 0 cparasitic c=5f
 @D_LOADS@
 
 * behavioural DCO fitted at this corner: the tuning codes set the frequency
-* offset, its integral is the phase, and CKV leaves through a kit buffer
+* offset, its integral is the phase, and CKV and CKVB leave through kit buffers
 btune dfreq 0 v='@KTRK@*(32*v(tb5)+16*v(tb4)+8*v(tb3)+4*v(tb2)+2*v(tb1)+v(tb0))/{vdd} - @KTRK@*@TRACK_MID@ + @KACQ@*(8*v(ab3)+4*v(ab2)+2*v(ab1)+v(ab0))/{vdd} - @KACQ@*@ACQ0@'
 aphase dfreq phase integrate
 .model integrate int(in_offset=0 gain=1 out_lower_limit=-1e9 out_upper_limit=1e9 limit_range=1e-9 out_ic=0)
 bckv ckvs 0 v='{vdd}/2*(1+tanh(@SHARP@*sin(2*pi*(@F0@*time+v(phase)))))'
 xckv ckv ckvs vdd 0 sg13g2_buf_4
-* counter and retime clock pins
-xwcnt ckv 0 cparasitic c=10f
+bckvb ckvbs 0 v='{vdd}/2*(1-tanh(@SHARP@*sin(2*pi*(@F0@*time+v(phase)))))'
+xckvb ckvb ckvbs vdd 0 sg13g2_buf_4
+* counter clock pins
+xwcnt ckvb 0 cparasitic c=10f
 
 * behavioural Johnson counter on falling CKV, captured by CKR
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
@@ -46,10 +49,9 @@ abridge_ck [ckv ckr rstb fref rst_n @D_NODES@] [ckv_l ckr_l rstb_l fref_l rst_n_
 .model flip d_inverter rise_delay=1p fall_delay=1p
 ackvb ckv_l ckvb_l flip
 arst rstb_l clear_l flip
-* The count flops change 120 ps after the falling CKV edge. This is longer than the
-* TSPC counter's own delay at tt (about 75 to 80 ps), so the capture race on CKR has
-* more margin here than in transistors.
-.model johnson d_dff clk_delay=120p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p ic=0
+* The count flops change as long after the falling CKV edge as the TSPC counter's
+* latest bit, timed at this corner by the counter deck.
+.model johnson d_dff clk_delay=@COUNT_DELAY@ set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p ic=0
 .model capture d_dff clk_delay=30p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p ic=0
 ac0 c4n_l ckvb_l null clear_l c0_l c0n_l johnson
 ac1 c0_l ckvb_l null clear_l c1_l c1n_l johnson
