@@ -20,13 +20,7 @@ PROBES = ["xtal", "fref", "ckv", "ckvb", "ckr", "p0", f"p{STAGES - 1}", *COUNT_B
 
 F_DCO = 3.6e9
 PERIOD = 1 / F_DCO
-# Nine DCO periods a reference cycle leave time for CKR, the start pulse's end and the stop line
-REF_CYCLES = 9
-REFERENCE = REF_CYCLES * PERIOD
 LEAD = 3
-FIRST_EDGE = REFERENCE
-# The reference buffer stretches the high phase by about 0.27 ns at ss
-XTAL_HIGH = 1.0e-9
 RESET_RELEASE = 1e-9
 SPAN = 1.3 * PERIOD
 COARSE = 5e-12
@@ -45,17 +39,26 @@ READ_DELAY = 0.4e-9
 
 @dataclass(frozen=True)
 class Corner:
-    """Sweep of one corner, centred on where the crystal crossing switches CKR to the next CKV edge,
-    given as the crossing's position in the tank's period."""
+    """Sweep of one corner, centred on switch, the crystal crossing's position in the tank's period at
+    which CKR moves to the next CKV edge. A reference cycle lasts cycles DCO periods. FREF must stay
+    high until the replica has ended the start pulse and low until CKR has fallen, and the crystal is
+    high for high of each cycle. tail is the stop line's delay and the read after the last edge."""
 
     name: str
     switch: float
+    cycles: int
+    high: float
+    tail: float
+
+    @property
+    def reference(self):
+        return self.cycles * PERIOD
 
 
 CORNERS = {
-    "ss": Corner("ss", switch=140e-12),
-    "tt": Corner("tt", switch=140e-12),
-    "ff": Corner("ff", switch=140e-12),
+    "ss": Corner("ss", switch=140e-12, cycles=10, high=1.1e-9, tail=5.2e-9),
+    "tt": Corner("tt", switch=140e-12, cycles=8, high=1.0e-9, tail=3.8e-9),
+    "ff": Corner("ff", switch=140e-12, cycles=7, high=0.9e-9, tail=3.0e-9),
 }
 
 
@@ -90,18 +93,19 @@ def schedule(corner):
     """Crystal rising crossings: lead cycles at the first position, then one cycle a position."""
     where = positions(corner)
     where = np.concatenate([np.full(LEAD, where[0]), where])
-    crossings = FIRST_EDGE + REFERENCE * np.arange(len(where)) + (where - where[0])
-    return {"positions": where[LEAD:], "crossings": crossings, "end": crossings[-1] + REFERENCE}
+    crossings = corner.reference * (1 + np.arange(len(where))) + (where - where[0])
+    return {"positions": where[LEAD:], "crossings": crossings, "end": crossings[-1] + corner.tail}
 
 
 def crystal_phase(corner):
     """PWL of the crystal phase in cycles: each rising crossing at a whole cycle, each falling one
-    XTAL_HIGH later, so that FREF stays high until the start pulse has ended and low until CKR has fallen."""
+    the corner's high time later."""
     times = schedule(corner)
-    points = [(0.0, -1.0), (FIRST_EDGE - REFERENCE + XTAL_HIGH, -0.5)]
+    points = [(0.0, -1.0), (corner.high, -0.5)]
     for index, time in enumerate(times["crossings"]):
-        points += [(time, index), (time + XTAL_HIGH, index + 0.5)]
-    points.append((times["end"], len(times["crossings"])))
+        points += [(time, index), (time + corner.high, index + 0.5)]
+    # hold the crystal low after the last falling crossing
+    points.append((times["end"], len(times["crossings"]) - 0.1))
     text = " ".join(f"{time * 1e12:.3f}p {value:.6g}" for time, value in points)
     lines, line = [], []
     for item in text.split(" "):
@@ -135,8 +139,8 @@ vdd vdd 0 {{vdd}}
 vtp tp 0 sin({TANK_MEAN:g} {TANK_AMPLITUDE:g} {F_DCO:g} 0 0 0)
 vtn tn 0 sin({TANK_MEAN:g} {TANK_AMPLITUDE:g} {F_DCO:g} 0 0 180)
 
-* Crystal every {REF_CYCLES} DCO periods, each crossing moved against the tank by the sweep.
-* The sweep is centred on each supply corner's switch.
+* Crystal every {ss.cycles}, {tt.cycles} and {ff.cycles} DCO periods at ss, tt and ff, each crossing moved
+* against the tank by the sweep, which is centred on the corner's switch.
 .if (vdd < 1.17)
 {crystal_phase(ss)}
 .elseif (vdd > 1.23)
@@ -175,7 +179,7 @@ xwj2 j2 0 cparasitic c=3f
 xwj1 j1 0 cparasitic c=3f
 xwj0 j0 0 cparasitic c=3f
 
-.tran 20p {end} 0 10p
+.tran 20p {end} 0 20p
 .save {saves}
 
 .control

@@ -1,50 +1,50 @@
 * Johnson counter with capture register
 .subckt counter_zero d clk qb rst rstb vdd vss
-* input latch: three 0.8u series pull-ups, the first one opened by reset, raise n1 within a CKV high phase at ss
-xpr x0 rst vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xp1 x d x0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xp2 n1 clk x vdd sg13_lv_pmos w=0.8u l=0.13u
+* input latch: three 1.6u series pull-ups, the first one opened by reset, raise n1 within a CKV high phase at ss
+xpr x0 rst vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xp1 x d x0 vdd sg13_lv_pmos w=1.6u l=0.13u
+xp2 n1 clk x vdd sg13_lv_pmos w=1.6u l=0.13u
 * 0.3u pull-down only has to beat the clocked stack
 xn1 n1 d vss vss sg13_lv_nmos w=0.3u l=0.13u
 * reset holds n1 low, minimum size against an open latch
 xnr n1 rst vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* precharge 0.4u within one CKV high phase
-xp3 n2 clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-* 0.6u stack discharges n2 before the previous flop output can move
-xn3 n2 n1 y vss sg13_lv_nmos w=0.6u l=0.13u
-xn4 y clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+* Precharge n2 with 1u. At 0.4u it reached only 0.75 V within one CKV high phase at ss.
+xp3 n2 clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+* 1.2u stack discharges n2 before the previous flop output can move, 100 ps at ss with 0.6u
+xn3 n2 n1 y vss sg13_lv_nmos w=2u l=0.13u
+xn4 y clk vss vss sg13_lv_nmos w=2u l=0.13u
 * reset holds n2 high while n1 is low, so nothing fights it
 xpr2 n2 rstb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * output latch: 1.2u pull-up and 1u stack settle the next flop input within a CKV phase at ss
-xp5 qb n2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xn5 qb clk z vss sg13_lv_nmos w=1u l=0.13u
-xn6 z n2 vss vss sg13_lv_nmos w=1u l=0.13u
+xp5 qb n2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xn5 qb clk z vss sg13_lv_nmos w=0.6u l=0.13u
+xn6 z n2 vss vss sg13_lv_nmos w=0.6u l=0.13u
 * reset pulls qb low against nothing, minimum size
 xnr3 qb rst vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends counter_zero
 
 .subckt counter_one d clk qb rstb vdd vss
-* input latch: 0.6u series pull-ups raise n1 within a CKV high phase at ss
-xp1 x d vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xp2 n1 clk x vdd sg13_lv_pmos w=0.6u l=0.13u
+* input latch: 1.2u series pull-ups raise n1 within a CKV high phase at ss
+xp1 x d vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xp2 n1 clk x vdd sg13_lv_pmos w=1.2u l=0.13u
 * 0.5u pull-down in series with the reset switch acts like the 0.3u of the other flops
 xn1 n1 d xr vss sg13_lv_nmos w=0.5u l=0.13u
 xnr xr rstb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * reset holds n1 high, minimum size against a cut pull-down
 xpr n1 rstb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* precharge 0.4u within one CKV high phase
-xp3 n2 clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-* 0.6u stack discharges n2 before the previous flop output can move
-xn3 n2 n1 y vss sg13_lv_nmos w=0.6u l=0.13u
-xn4 y clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+* Precharge n2 with 1u. At 0.4u it reached only 0.75 V within one CKV high phase at ss.
+xp3 n2 clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+* 1.2u stack discharges n2 before the previous flop output can move, 100 ps at ss with 0.6u
+xn3 n2 n1 y vss sg13_lv_nmos w=2u l=0.13u
+xn4 y clk vss vss sg13_lv_nmos w=2u l=0.13u
 
 * output latch: 1.2u pull-up and 1u stack settle the next flop input within a CKV phase at ss
-xp5 qb n2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xn5 qb clk z vss sg13_lv_nmos w=1u l=0.13u
-xn6 z n2 vss vss sg13_lv_nmos w=1u l=0.13u
+xp5 qb n2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xn5 qb clk z vss sg13_lv_nmos w=0.6u l=0.13u
+xn6 z n2 vss vss sg13_lv_nmos w=0.6u l=0.13u
 * reset pulls qb high, which n2 low leaves unopposed
 xpr3 qb rstb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 .ends counter_one

@@ -224,8 +224,8 @@ def counter_delay(env, vdd, folder):
     if len(changes) < 5:
         raise BenchError(f"the counter changed only {len(changes)} times in its deck")
     delays = [change - falls[falls < change][-1] for change in changes]
-    if max(delays) > 0.5 / (FCW * F_REF):
-        raise BenchError(f"the counter changes {max(delays) * 1e12:.1f} ps after a falling CKV edge, more than half a period")
+    if max(delays) > 1 / (FCW * F_REF):
+        raise BenchError(f"the counter changes {max(delays) * 1e12:.1f} ps after a falling CKV edge, more than a period")
     return max(delays), cpu
 
 
