@@ -57,6 +57,7 @@ crossings: build
 
 plots: setup
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/crevo doc/plots/lock_transient.png
+	$(PYTHON) doc/plots/phase_detector.py build/signoff/crevo doc/plots/phase_detector.png
 
 clean:
 	rm -rf build

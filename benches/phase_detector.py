@@ -55,10 +55,12 @@ class Corner:
         return self.cycles * PERIOD
 
 
+# Switch positions from 25 ps sweeps at each corner. The reference buffer stretches FREF's high
+# phase by about 0.3 ns at ss and 0.1 ns at tt and ff.
 CORNERS = {
-    "ss": Corner("ss", switch=140e-12, cycles=10, high=1.1e-9, tail=5.2e-9),
-    "tt": Corner("tt", switch=140e-12, cycles=8, high=1.0e-9, tail=3.8e-9),
-    "ff": Corner("ff", switch=140e-12, cycles=7, high=0.9e-9, tail=3.0e-9),
+    "ss": Corner("ss", switch=267e-12, cycles=10, high=1.04e-9, tail=5.2e-9),
+    "tt": Corner("tt", switch=14e-12, cycles=8, high=1.0e-9, tail=3.8e-9),
+    "ff": Corner("ff", switch=39e-12, cycles=7, high=0.95e-9, tail=3.0e-9),
 }
 
 
@@ -311,6 +313,7 @@ def measure(folder, vdd):
     if not found:
         raise DetectorError("the sweep crosses no CKV edge")
     check_steps(rows, found)
+    print(f"phase_detector: CKR moves to the next CKV edge at {', '.join(f'{value * 1e12:.1f}' for value in found)} ps")
     table = np.column_stack([[row["position"] * 1e12 for row in rows], [row["count"] if row["count"] is not None else -1 for row in rows],
                              [row["ones"] for row in rows], [(row["ckr"] - row["fref"]) * 1e12 for row in rows],
                              residual * 1e12])
@@ -318,7 +321,7 @@ def measure(folder, vdd):
                header="position_ps,count,tdc_ones,fref_to_ckr_ps,residual_ps")
     return {"inl_ps": float(np.max(np.abs(residual[valid]))) * 1e12, "count_errors": errors + missing,
             "step_ps": step * 1e12, "points": len(rows) + missing,
-            "switch_ps": ", ".join(f"{value * 1e12:.1f}" for value in found),
+            "switch_ps": found[0] * 1e12,
             "interval_low_ps": min(row["ckr"] - row["fref"] for row in rows) * 1e12,
             "interval_high_ps": max(row["ckr"] - row["fref"] for row in rows) * 1e12}
 
