@@ -87,7 +87,7 @@ xcf po vss cparasitic c=0.25f
 xpc calb CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xnc calb CAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* FREF inverse, sized like the CKV inverter of the retime block
+* FREF inverse for the replica's CKVB pin, 2u/4u
 xpfb frefb FREF VDD VDD sg13_lv_pmos w=4u l=0.13u
 xnfb frefb FREF VSS VSS sg13_lv_nmos w=2u l=0.13u
 

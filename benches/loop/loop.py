@@ -28,7 +28,6 @@ TDC_STAGES = tdc_pairs.STAGES
 # count nodes at the capture flops' inputs
 COUNT_NODES = ["xcnt.i0", "xcnt.o1", "xcnt.i2", "xcnt.o3", "xcnt.i4"]
 
-CKV_SHARPNESS = 3.0
 # shortest retime clock-to-output, so the CKV edge that launched a CKR edge is found
 RETIME_MIN_DELAY = 40e-12
 
@@ -372,7 +371,7 @@ def main():
     say(f"settling run: behavioural DCO and counter, transistor phase detector, {SETTLE_CYCLES} reference cycles")
     values = deck_values(env, SETTLE_RESET, SETTLE_CYCLES, SETTLE_STEPS_PER_DCO_CYCLE) | {
         "F0": f"{presets.centre:.6g}", "KTRK": f"{presets.track_step:.6g}", "KACQ": f"{presets.acq_step:.6g}",
-        "TRACK_MID": TRACK_MID, "ACQ0": presets.acq, "SHARP": CKV_SHARPNESS,
+        "TRACK_MID": TRACK_MID, "ACQ0": presets.acq,
         "COUNT_DELAY": f"{count_delay * 1e12:.1f}p"}
     settle_run = Run(fill(HERE / "settle.sp", values), settle_dir, "settle")
     say(f"check run: every block in transistors, {CHECK_CYCLES} reference cycles from tracking code {locked_track:.2f}")

@@ -32,14 +32,14 @@ xwckr2 ckr2 0 cparasitic c=5f
 @D_LOADS@
 
 * behavioural DCO fitted at this corner: the tuning codes set the frequency
-* offset, its integral is the phase, and CKV and CKVB leave through kit buffers
+* offset, its integral is the phase, and the tank voltages drive the transistor
+* ckv_buffer, whose CKV and CKVB the retime flops need rail to rail and aligned
 btune dfreq 0 v='@KTRK@*(32*v(tb5)+16*v(tb4)+8*v(tb3)+4*v(tb2)+2*v(tb1)+v(tb0))/{vdd} - @KTRK@*@TRACK_MID@ + @KACQ@*(8*v(ab3)+4*v(ab2)+2*v(ab1)+v(ab0))/{vdd} - @KACQ@*@ACQ0@'
 aphase dfreq phase integrate
 .model integrate int(in_offset=0 gain=1 out_lower_limit=-1e9 out_upper_limit=1e9 limit_range=1e-9 out_ic=0)
-bckv ckvs 0 v='{vdd}/2*(1+tanh(@SHARP@*sin(2*pi*(@F0@*time+v(phase)))))'
-xckv ckv ckvs vdd 0 sg13g2_buf_4
-bckvb ckvbs 0 v='{vdd}/2*(1-tanh(@SHARP@*sin(2*pi*(@F0@*time+v(phase)))))'
-xckvb ckvb ckvbs vdd 0 sg13g2_buf_4
+btp tp 0 v='0.55+0.4*sin(2*pi*(@F0@*time+v(phase)))'
+btn tn 0 v='0.55-0.4*sin(2*pi*(@F0@*time+v(phase)))'
+xckv vdd 0 tp tn ckv ckvb ckv_buffer
 * counter clock pins
 xwcnt ckvb 0 cparasitic c=10f
 

@@ -56,7 +56,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Falling retime edges a period late.** The flops' falling outputs come through the PMOS side, which waits for the local inverted clock, so at tt the synchronising flop's falling output misses the CKR flop's set-up and CKR falls about one period later than it rises after FREF. Only the rising CKR and CKR2 edges carry timing, so the loop is not affected, but the counter bench, which took CKR to be low again when the next FREF rose 1.7 ns later, read 13 wrong captures at tt. The bench now finds the one rising CKR edge within 1 ns of each FREF edge and runs FREF every 3.33 ns.
 
-**Retime and counter at ss, still open.** At ss the counter bench finds no rising CKR edge within 1 ns of FREF in any of its 14 captures, so it counts 14 errors, and in the loop bench's settling run at ss, with a sharp behavioural CKV, CKR stays high for all 40 cycles. The check run at ss, with the ckv_buffer's CKV, captured all 8 counts right. The FREF sweep at ss, with CKV from the ckv_buffer driven by a 0.4 V sine a side, gave CKV swinging only 0.10 to 1.04 V with edges of about 100 ps and the local inverted clock 48 ps behind it. With FREF 70 to 160 ps ahead of a CKV edge, the single flop's master held about half supply for up to 100 ps and CKR came 121 to 217 ps after its launching edge, against 67 to 92 ps for other FREF positions, so the synchronising flop's output misses the CKR flop's set-up there. A CKV buffer that is rail to rail at ss with a CKVB output, and flops whose every transition finishes within one 136 ps phase at ss, are needed. This is listed in `signoff/pending`.
+**Retime and counter at ss.** At ss the counter bench found no rising CKR edge within 1 ns of FREF in any of its 14 captures, and in the loop bench's settling run at ss, with a sharp behavioural CKV, CKR stayed high for all 40 cycles. The FREF sweep at ss, with CKV from the ckv_buffer driven by a 0.4 V sine a side, gave CKV swinging only 0.10 to 1.04 V with edges of about 100 ps and the local inverted clock 48 ps behind it. The fix was a rail-to-rail ckv_buffer with a CKVB output, pass-gate masters in the retime flops and stronger counter flops, each described below.
 
 **Retime clocks through two local inverters.** A synchronising flop whose true clock came through two local inverters saw it about 100 ps after CKV at ss. Its master did not finish writing inside the CKV-low phase and sat near half supply for most of a cycle, so the attempt was dropped.
 
@@ -67,6 +67,20 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 **Master output lost at the CKV edge.** A master written through a PMOS stack on CKV and held by a keeper whose PMOS half closes on the local inverted clock was still rising at the CKV edge at ss. For the first 48 ps of the CKV-high phase nothing held it up, and it fell back, so CKR launched a cycle late or not at all. A weak unclocked NMOS half in the keeper did not cure it, so the output must settle well before the edge.
 
 **Retime slave clocked through its own inverters.** Launching CKR from two inverters inside the slave gave the masters about 50 ps more time, and the FREF sweep at ss gave CKR 226 to 234 ps after its launching CKV edge at all FREF positions but one. That is later than the count change after the next falling CKV edge, so the counter bench counted 13, 7 and 3 errors at ss, tt and ff, and the two inverters would also add supply pushing that the TDC's start replica does not see. The slave was not changed.
+
+**CKV buffer sinusoidal at ss.** Squaring stages at a fan-out of three (3u/6u, then 8u/16u into the clock load) never reached the rails at ss and 3.68 GHz. Every node of the chain moved as a sine with transitions of about 100 ps, and CKV swung 0.35 to 1.16 V. Each side now has three stages at a fan-out of about two (1.5u/3u, 3.5u/7u, 8u/16u), and CKV and CKVB come from opposite tank sides instead of CKVB from a local inverter. At ss CKV swings rail to rail with a 43 ps 20 to 80 % rise, a 50 % duty and CKVB within 5 ps of it, for 1.4 mW.
+
+**Clocked-inverter masters too slow at ss.** With the new clocks the static flops of clocked inverters toggled at ss, but a master written through 4u PMOS and 1.6u NMOS stacks still took about 160 ps from the falling CKV edge to its output, so the CKR flop took the synchronising flop's output one period late, and the falling synchronising output stalled near half supply for a whole phase. The masters now take their input through a 1u/2u pass gate, with a feedback a third of the forward path.
+
+**Pass-gate master and a weak driver.** The counter bench drove FREF through a 1u/0.5u inverter, which could not write the synchronising master through its pass gate within a phase at ss, so FREF to CKR reached 960 ps and some captures had no CKR edge within 1 ns. The bench now drives FREF with an 8u/4u inverter, close to the reference buffer's output stage.
+
+**Late CKR2.** The flops invert, so the CKR2 flop takes CKR through an inverter. A 0.5u/1u inverter left the CKR2 master half written at the CKV edge at ss, and CKR2 came two periods after CKR. Taking the CKR2 slave from the pass-gate node instead loaded that node with the slave's 5.6 um of gates and was no better. A 1.5u/3u inverter and a CKR slave with a 3u NMOS stack and a 3u/6u output stage give CKR2 one period after CKR at ss.
+
+**Slow synchronising output.** With the CKR slave's heavier output stage in the synchronising flop too, its falling output came 224 ps after the capturing edge at ss and missed the CKR flop's set-up. The synchronising flop has its own slave with a 1u/2u output stage, since it drives only the CKR flop's pass gate, and its clock-to-output is 114 ps at ss.
+
+**TSPC counter slow and glitching at ss.** Clocked from the buffer's CKVB, the 0.4u precharge reached only 0.75 V within one CKV-high phase at ss, the 0.6u evaluation stack took 100 ps, and the 1u output stack pulled each output down by up to 0.6 V at every evaluation before n2 had fallen. The precharge is now 0.8u, the evaluation stack 2u, the output pull-up 1.6u and the output stack 0.6u. The latest count bit then changes 178 ps after the falling CKV edge at ss and the outputs no longer glitch at tt.
+
+**First count after reset lost at ss.** The counter needs more than one DCO period to recover from its asynchronous reset at ss, so the first falling CKV edge after the release was not counted and every capture read one less than the edges counted from the release. The loop aligns its reference accumulator to the measured phase, so a constant offset has no effect there. The counter bench now judges each capture against the first one, as the loop bench does.
 
 **Codes in pairs.** The 40-stage TDC read mostly even codes above code 20 at tt. Ramps of 1 ps over a 16-stage section of the lines showed odd codes about 2 ps wide and even codes about 21 ps wide at tt, with the same pattern at ss and ff. Two causes added up. The falling-edge flop, with a 0.5u PMOS evaluation stack, took a start edge about 5 ps later than the rising-edge flop, and the stages whose outputs fall added about 6 ps less vernier difference than the ones whose outputs rise. The evaluation stack is now 0.8u and the slow line's PMOS 0.46u, and the same section read odd and even codes within about 1.5 ps of each other at all three corners. Widening the input devices of either flop had hardly moved the decision point.
 
