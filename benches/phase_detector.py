@@ -20,13 +20,13 @@ PROBES = ["xtal", "fref", "ckv", "ckvb", "ckr", "p0", f"p{STAGES - 1}", *COUNT_B
 
 F_DCO = 3.6e9
 PERIOD = 1 / F_DCO
-LEAD = 3
+LEAD = 2
 RESET_RELEASE = 1e-9
 SPAN = 1.3 * PERIOD
 COARSE = 5e-12
 FINE = 2e-12
 # Fine steps cover this far each side of the expected switch, which must lie within FINE_WINDOW - NEAR of it
-FINE_WINDOW = 60e-12
+FINE_WINDOW = 55e-12
 NEAR = 40e-12
 TANK_MEAN = 0.55
 TANK_AMPLITUDE = 0.4
@@ -58,9 +58,9 @@ class Corner:
 # Switch positions from 25 ps sweeps at each corner. The reference buffer stretches FREF's high
 # phase by about 0.3 ns at ss and 0.1 ns at tt and ff.
 CORNERS = {
-    "ss": Corner("ss", switch=267e-12, cycles=10, high=1.04e-9, tail=5.2e-9),
-    "tt": Corner("tt", switch=14e-12, cycles=8, high=1.0e-9, tail=3.8e-9),
-    "ff": Corner("ff", switch=39e-12, cycles=7, high=0.95e-9, tail=3.0e-9),
+    "ss": Corner("ss", switch=270e-12, cycles=10, high=1.04e-9, tail=5.2e-9),
+    "tt": Corner("tt", switch=12e-12, cycles=8, high=1.0e-9, tail=3.8e-9),
+    "ff": Corner("ff", switch=38e-12, cycles=7, high=0.95e-9, tail=3.0e-9),
 }
 
 
@@ -95,7 +95,7 @@ def schedule(corner):
     """Crystal rising crossings: lead cycles at the first position, then one cycle a position."""
     where = positions(corner)
     where = np.concatenate([np.full(LEAD, where[0]), where])
-    crossings = corner.reference * (1 + np.arange(len(where))) + (where - where[0])
+    crossings = corner.reference * (1 + np.arange(len(where))) + where
     return {"positions": where[LEAD:], "crossings": crossings, "end": crossings[-1] + corner.tail}
 
 

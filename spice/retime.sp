@@ -37,6 +37,20 @@ xnl2 sl ckvb l2 vss sg13_lv_nmos w=0.6u l=0.13u
 xnl1 l2 q vss vss sg13_lv_nmos w=0.6u l=0.13u
 .ends retime_slave
 
+.subckt retime_sync_master d ckv ckvb mb vdd vss
+* Master of the synchronising flop: as retime_master, with the feedback as strong as the forward
+* path. FREF landing in the aperture leaves this latch near its trip point, and a weak feedback
+* let the synchronising output come late enough at ss to move the CKR flop into its own aperture.
+xnt m ckvb d vss sg13_lv_nmos w=1u l=0.13u
+xpt m ckv d vdd sg13_lv_pmos w=2u l=0.13u
+xpa mb m vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xna mb m vss vss sg13_lv_nmos w=1.2u l=0.13u
+xpf f mb vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xnf f mb vss vss sg13_lv_nmos w=1.2u l=0.13u
+xnk m ckv f vss sg13_lv_nmos w=1u l=0.13u
+xpk m ckvb f vdd sg13_lv_pmos w=2u l=0.13u
+.ends retime_sync_master
+
 .subckt retime_sync_slave mb ckv ckvb q vdd vss
 * Slave of the synchronising flop, which drives only the CKR flop's pass gate. Its output
 * inverter is a third of retime_slave's so that sl moves fast both ways, because the falling
@@ -54,7 +68,7 @@ xnl1 l2 q vss vss sg13_lv_nmos w=0.6u l=0.13u
 .ends retime_sync_slave
 
 .subckt retime_sync_flop d ckv ckvb q vdd vss
-xmaster d ckv ckvb mb vdd vss retime_master
+xmaster d ckv ckvb mb vdd vss retime_sync_master
 xslave mb ckv ckvb q vdd vss retime_sync_slave
 .ends retime_sync_flop
 

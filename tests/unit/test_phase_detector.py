@@ -24,8 +24,9 @@ def test_sweep_spans_the_period_with_fine_steps_near_the_switch(name):
 def test_crystal_crossings_follow_the_positions():
     corner = pd.CORNERS["tt"]
     times = pd.schedule(corner)
-    steps = np.diff(times["crossings"][pd.LEAD:]) - corner.reference
-    assert np.allclose(steps, np.diff(times["positions"]))
+    phase = (times["crossings"][pd.LEAD:] + pd.PERIOD / 2) % pd.PERIOD - pd.PERIOD / 2
+    expected = (times["positions"] + pd.PERIOD / 2) % pd.PERIOD - pd.PERIOD / 2
+    assert np.allclose(phase, expected, atol=1e-15)
 
 
 def rows_for(positions, switch, period=pd.PERIOD):

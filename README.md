@@ -4,13 +4,13 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ```
  XTAL ─► ref_buffer ── FREF ──┬──────────────────► tdc (start) ── D[65:0] ──┐
-                              ├──► retime ◄── CKV          ▲                │
+                              ├──► retime ◄── CKV, CKVB    ▲                │
                               │      ├── CKR, CKR2 ────────┘                │
-                              │      └── CKR ──► counter ◄── CKV ── J[4:0] ─┤
+                              │      └── CKR ──► counter ◄── CKVB ─ J[4:0] ─┤
                               └────────────────────────────────────────────► crevo_core
                                                                              (logic, FREF clock)
  bias ── VBP, VBN ─► dco_core ══ TP, TN ══ coil                              │
-                       │  ╚══► ckv_buffer ── CKV to retime and counter       │
+                       │  ╚══► ckv_buffer ── CKV, CKVB to retime, counter    │
                        │  ╚══► divider ── I ──► lo_buffer ──► LO             │
                        └────────── CB[4:0] AB[3:0] TB[5:0] ◄─────────────────┘
 ```

@@ -82,6 +82,12 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **First count after reset lost at ss.** The counter needs more than one DCO period to recover from its asynchronous reset at ss, so the first falling CKV edge after the release was not counted and every capture read one less than the edges counted from the release. The loop aligns its reference accumulator to the measured phase, so a constant offset has no effect there. The counter bench now judges each capture against the first one, as the loop bench does.
 
+**Crystal started off its mean.** The phase detector bench drives the reference buffer with a sine whose phase follows a PWL, and the first deck started it 0.2 cycle into its period. The buffer's 40 ns mean filter then started at 0.22 V instead of 0.6 V and FREF stayed low for the first 40 ns. The crystal phase now starts at a whole cycle, where the sine sits at its mean.
+
+**Two stop edges in the line at ss.** The stop line takes about 3.4 ns to reach its last stage at ss, longer than the bench's reference cycle, so the first edge at the last stage after a CKR edge belonged to the previous one and the bench read each flop at a quarter of its true stage delay. Each CKR edge is now matched with its own edge at the last stage by their order.
+
+**FREF too short for the start replica.** With a crystal of equal halves and nine DCO periods a cycle at ss, CKR fell up to 1.0 ns after FREF fell, so the start-off inverter was still low when FREF rose and the replica launched the start edge from CKR's fall instead. The code stood at 17 over 130 ps of the sweep. Each corner now has its own cycle (10, 8 and 7 DCO periods at ss, tt and ff) and crystal high time, so FREF stays high until the start pulse has ended and low until CKR has fallen, with 100 ps to spare.
+
 **Codes in pairs.** The 40-stage TDC read mostly even codes above code 20 at tt. Ramps of 1 ps over a 16-stage section of the lines showed odd codes about 2 ps wide and even codes about 21 ps wide at tt, with the same pattern at ss and ff. Two causes added up. The falling-edge flop, with a 0.5u PMOS evaluation stack, took a start edge about 5 ps later than the rising-edge flop, and the stages whose outputs fall added about 6 ps less vernier difference than the ones whose outputs rise. The evaluation stack is now 0.8u and the slow line's PMOS 0.46u, and the same section read odd and even codes within about 1.5 ps of each other at all three corners. Widening the input devices of either flop had hardly moved the decision point.
 
 **Replica of the CKR slave not in the tdc netlist.** The tdc netlist is built from the tdc cell's own file alone, so an instance of retime_slave stopped the bench with "the schematic of tdc has no .subckt retime_slave". The replica is a device-for-device copy named tdc_start_slave, which must follow retime_slave.
