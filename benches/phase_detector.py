@@ -22,6 +22,8 @@ F_DCO = 3.6e9
 PERIOD = 1 / F_DCO
 LEAD = 2
 RESET_RELEASE = 1e-9
+# The crystal's first rising crossing, which the bench does not read
+LEAD_IN = 0.1e-9
 SPAN = 1.3 * PERIOD
 COARSE = 5e-12
 FINE = 2e-12
@@ -55,11 +57,11 @@ class Corner:
         return self.cycles * PERIOD
 
 
-# Switch positions from 25 ps sweeps at each corner. The reference buffer stretches FREF's high
-# phase by about 0.3 ns at ss and 0.1 ns at tt and ff.
+# Switch positions from 25 ps sweeps at each corner. The reference buffer holds FREF high for
+# about 1.7 ns at ss whatever the crystal's high time, so ss takes 11 DCO periods a cycle.
 CORNERS = {
-    "ss": Corner("ss", switch=270e-12, cycles=10, high=1.04e-9, tail=5.2e-9),
-    "tt": Corner("tt", switch=12e-12, cycles=8, high=1.0e-9, tail=3.8e-9),
+    "ss": Corner("ss", switch=222e-12, cycles=11, high=1.53e-9, tail=5.2e-9),
+    "tt": Corner("tt", switch=14e-12, cycles=8, high=1.0e-9, tail=3.8e-9),
     "ff": Corner("ff", switch=38e-12, cycles=7, high=0.95e-9, tail=3.0e-9),
 }
 
@@ -101,9 +103,16 @@ def schedule(corner):
 
 def crystal_phase(corner):
     """PWL of the crystal phase in cycles: each rising crossing at a whole cycle, each falling one
-    the corner's high time later."""
+    the corner's high time later.
+
+    Halves of unequal length move the crystal's mean away from 0.6 V, and the reference buffer's
+    40 ns mean filter would drift towards it through the sweep and move every FREF edge. The run
+    therefore starts just before a rising crossing, where the sine equals that mean, so the
+    operating point puts the filter there."""
     times = schedule(corner)
-    points = [(0.0, -1.0), (corner.high, -0.5)]
+    mean = 0.4 * (2 / np.pi) * (2 * corner.high - corner.reference) / corner.reference
+    start = -1 + np.arcsin(mean / 0.4) / (2 * np.pi)
+    points = [(0.0, start), (LEAD_IN, -1.0), (LEAD_IN + corner.high, -0.5)]
     for index, time in enumerate(times["crossings"]):
         points += [(time, index), (time + corner.high, index + 0.5)]
     # hold the crystal low after the last falling crossing
@@ -231,6 +240,7 @@ def read_captures(folder, vdd):
         raise DetectorError(f"the run ends at {time[-1] * 1e9:.2f} ns, before the sweep's {times['end'] * 1e9:.2f} ns")
     half = vdd / 2
     fref = lw.crossings(time, waves["fref"], half)
+    fref = fref[fref > times["crossings"][0]]
     ckv_rise = lw.crossings(time, waves["ckv"], half)
     ckv_fall = lw.crossings(time, waves["ckv"], half, rising=False)
     ckr = lw.crossings(time, waves["ckr"], half)
