@@ -89,7 +89,7 @@ vphase phase 0 pwl(
 + 197516.889p 100.5 198516.333p 101 199466.333p 101.5 200465.778p 102 201415.778p 102.5 202415.222p 103
 + 203365.222p 103.5 204364.667p 104 205314.667p 104.5 206314.111p 105 207264.111p 105.5 208263.556p 106
 + 209213.556p 106.5 210213.000p 107 211163.000p 107.5 212162.444p 108 213112.444p 108.5 214107.445p 109
-+ 215057.445p 109.5 217107.445p 109.9)
++ 215057.445p 109.5 217907.445p 109.9)
 .else
 vphase phase 0 pwl(
 + 0.000p -1.01014 100.000p -1 1100.000p -0.5 2055.666p 0 3055.666p 0.5 4277.888p 1
@@ -129,7 +129,7 @@ vphase phase 0 pwl(
 + 225598.444p 100.5 226825.667p 101 227825.667p 101.5 229052.889p 102 230052.889p 102.5 231280.111p 103
 + 232280.111p 103.5 233507.333p 104 234507.333p 104.5 235734.556p 105 236734.556p 105.5 237961.778p 106
 + 238961.778p 106.5 240189.000p 107 241189.000p 107.5 242416.222p 108 243416.222p 108.5 244639.000p 109
-+ 245639.000p 109.5 248439.000p 109.9)
++ 245639.000p 109.5 249239.000p 109.9)
 .endif
 bxtal xs 0 v=0.6+0.4*sin(2*pi*v(phase))
 xrx xs xtal 0 rppd w=1u l=3.7u
@@ -227,7 +227,7 @@ xwj2 j2 0 cparasitic c=3f
 xwj1 j1 0 cparasitic c=3f
 xwj0 j0 0 cparasitic c=3f
 
-.tran 20p {vdd < 1.17 ? 341.7137e-9 : (vdd > 1.23 ? 217.1074e-9 : 248.4390e-9)} 0 20p
+.tran 20p {vdd < 1.17 ? 341.7137e-9 : (vdd > 1.23 ? 217.9074e-9 : 249.2390e-9)} 0 20p
 .save v(xtal) v(fref) v(ckv) v(ckvb) v(ckr) v(xtdc.p0) v(xtdc.p65) v(j4) v(j3) v(j2) v(j1) v(j0) v(d65) v(d64) v(d63) v(d62) v(d61) v(d60) v(d59) v(d58) v(d57) v(d56) v(d55) v(d54) v(d53) v(d52) v(d51) v(d50) v(d49) v(d48) v(d47) v(d46) v(d45) v(d44) v(d43) v(d42) v(d41) v(d40) v(d39) v(d38) v(d37) v(d36) v(d35) v(d34) v(d33) v(d32) v(d31) v(d30) v(d29) v(d28) v(d27) v(d26) v(d25) v(d24) v(d23) v(d22) v(d21) v(d20) v(d19) v(d18) v(d17) v(d16) v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 
 .control

@@ -30,21 +30,23 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | TDC monotonic range, the ramp's whole span | 365.4 ps (tt), 382.7 ps (ss), 347.1 ps (ff) | at least 290 ps | same |
 | TDC missing codes over the loop's interval | 0 at tt, ss and ff | 0 | same |
 | TDC step, range and missing codes, 8 mismatch samples | 12.30 to 13.27 ps, 365.4 ps, 0 missing in 7 samples and 1 in sample 7 (not met) | as above | bench tdc, 8 seeded samples at tt |
-| Counter errors at 3.68 GHz | 0 at tt and ff, 14 of 14 at ss (not met) | 0 | bench counter, tt ss ff |
+| Counter errors at 3.68 GHz, each capture against the first | 0 of 14 at tt, ss and ff | 0 | `signoff sim signoff/crevo.toml counter --corner tt` (and ss, ff), branch h7-pd |
+| Phase detector, largest distance of the decoded phase from a unit-slope line | @PD_INL@ | at most 20 ps | `signoff sim signoff/crevo.toml phase_detector --corner tt` (and ss, ff), branch h7-pd |
+| Phase detector captures that differ from the CKV edges counted in the waveform | @PD_COUNT@ | 0 | same |
 | Divider toggling at half of 3.68 GHz | at every corner | required | bench divider, tt ss ff |
 | Reference buffer delay against VDD | -7.8 to 53.6 ps/V | within 100 ps/V | bench ref_buffer, tt ss ff |
 | LO buffer delay against VDD | -12.3 to -2.2 ps/V | within 15 ps/V | bench lo_buffer, tt ss ff |
-| Lock flag at the end of the run | 1 at tt and ff, 0 at ss (not met) | 1 | bench loop, settling run |
-| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 0.44 ps (tt), 0.86 ps (ff), 17.9 ps (ss, unlocked) | at most 20 ps | same, settling run |
+| Lock flag at the end of the run | 1 at ss (branch h7-pd); 1 at tt and ff in the CI run, before the retime, counter and ckv_buffer changes | 1 | bench loop, settling run |
+| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 1.00 ps (ss, branch h7-pd); 0.44 ps (tt) and 0.86 ps (ff) in the CI run | at most 20 ps | same, settling run |
 | Captures that differ from the CKV edges counted in the waveform | 0 of 8 at tt, ss and ff | 0 | bench loop, check run |
 | Sign of the first DCO correction | 1 at tt, ss and ff | 1 | same, check run |
 | Supply power of every transistor block, loop running | 13.6 mW (tt) | at most 90 mW | same, check run |
 | CPU time a reference cycle, every block in transistors | 91 to 97 s | no limit | bench loop, check run, tt ss ff |
 | CPU of the loop bench a corner | 30 to 39 minutes | no limit | bench loop, tt ss ff |
 
-The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, retime block and TDC in transistors for 40 reference cycles, with the DCO behavioural and fitted at the corner from the short DCO decks, the counter behavioural with a 120 ps clock-to-output (still to be refitted at each corner), and the CML divider left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
+The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (177.9 ps at ss). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
-At ss the loop does not lock. CKR stays high through the whole settling run, with its sharp behavioural CKV, so the captured count and the TDC word stand still, the logic's phase error grows by 0.1 cycle every reference cycle and the tracking bank goes to its rail. The edge residual of 17.9 ps there is the slow drift of a DCO held at its rail, not a lock. The counter bench at ss shows the same missing CKR edges, while the check run at ss, with the ckv_buffer's slower CKV, captured all 8 counts right. The retime flops are the first cut's static flops, and they do not finish a transition within one 136 ps phase at ss.
+At ss (`signoff sim signoff/crevo.toml loop --corner ss`, branch h7-pd) the loop locks with a 1.00 ps edge residual, the tracking code settles at 35 against 35.82 from the fit, and the check run counts all 8 captures right. The run cost 34.2 CPU-minutes (14.6 settling, 13.8 check, 5.8 for the short decks). That run had the synchronising master's first feedback (0.4u/0.8u), and the loop has not been run at tt and ff since the retime, counter and ckv_buffer changes.
 
 ![Lock transient](doc/plots/lock_transient.png)
 

@@ -165,7 +165,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Retime flop missed in one loop run.** One loop run took an intermediate retime flop with a two-inverter output buffer, and CKR came 400 to 550 ps after FREF. The run was repeated with the finished flop.
 
-**Behavioural counter faster than the transistor one.** With a 30 ps clock-to-output the behavioural counter changed before a CKR that the retime flop had delayed near its aperture, and the settling run miscounted four captures. The count flops now change 120 ps after the falling CKV edge. That value came from a scratch deck of the counter alone that timed the wrong bit, and the counter's own sizing note and its bit o1 give about 75 to 80 ps at tt, so the behavioural capture still has more margin than the transistor one. Refitting it is listed in `signoff/pending`.
+**Behavioural counter faster than the transistor one.** With a 30 ps clock-to-output the behavioural counter changed before a CKR that the retime flop had delayed near its aperture, and the settling run miscounted four captures. The count flops now change 120 ps after the falling CKV edge. That value came from a scratch deck of the counter alone that timed the wrong bit. The loop bench now times the transistor counter's latest bit on a short deck at each corner (177.9 ps at ss) and gives that delay to the behavioural flops.
 
 **Count reference taken at CKR.** The loop bench first counted the falling CKV edges up to each CKR edge. When FREF lands near the retime aperture, CKR comes after the falling edge that follows its launching edge, and the bench then counted one edge that the counter correctly leaves out, so a right count read as three errors in nine captures. The bench now counts the falling edges before the rising CKV edge that launched each CKR edge, taken as the last one at least 40 ps before it.
 
@@ -180,3 +180,5 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 **KLU and node sets.** KLU cannot add the diagonal element that a node set needs on some nodes, and the check deck then stopped with "out of memory". The check deck keeps the default solver, and KLU is used in the decks without node sets.
 
 **XSPICE devices tighten the time step.** Any XSPICE device drops trtol from 7 to 1 for the whole circuit, and the check deck then took about 165 time points a DCO cycle. `set xtrtol=7` keeps the analog default, as in the preset decks, and cut the CPU of a 30 ns window by 26 % while the tank frequency moved by 0.04 %. The settling run keeps trtol at 1, because its time step is bound by the 20-step limit on a DCO cycle and the larger tolerance cost more Newton iterations there.
+
+**Kit-buffer CKV in the settling run at ss.** With pass-gate retime masters, the settling run at ss still ended unlocked with the tracking code on its rail (edge residual 23.1 ps), and CKR rose once in 40 cycles. Its behavioural CKV and CKVB came through two kit buf_4 cells, which reached only 1.04 V at ss into the retime clock load, and the pass gates need both clocks rail to rail and aligned. The behavioural DCO now drives the transistor ckv_buffer with tank voltages, and the run locks at ss with a 1.00 ps residual. The ckv_buffer added 4.7 CPU-minutes to the settling run at ss.
