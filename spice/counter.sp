@@ -9,15 +9,16 @@ xn1 n1 d vss vss sg13_lv_nmos w=0.3u l=0.13u
 * reset holds n1 low, minimum size against an open latch
 xnr n1 rst vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* Precharge n2 with 1u. At 0.4u it reached only 0.75 V within one CKV high phase at ss.
+* Precharge n2 with 0.8u. At 0.4u it reached only 0.75 V within one CKV high phase at ss.
 xp3 n2 clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-* 1.2u stack discharges n2 before the previous flop output can move, 100 ps at ss with 0.6u
+* 2u stack discharges n2 before the previous flop output can move, 100 ps at ss with 0.6u
 xn3 n2 n1 y vss sg13_lv_nmos w=2u l=0.13u
 xn4 y clk vss vss sg13_lv_nmos w=2u l=0.13u
 * reset holds n2 high while n1 is low, so nothing fights it
 xpr2 n2 rstb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* output latch: 1.2u pull-up and 1u stack settle the next flop input within a CKV phase at ss
+* Output latch: 1.6u pull-up settles the next flop input within a CKV phase at ss. The 0.6u
+* stack keeps the dip while n2 falls at each evaluation small, which reached 0.6 V with 1u.
 xp5 qb n2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 xn5 qb clk z vss sg13_lv_nmos w=0.6u l=0.13u
 xn6 z n2 vss vss sg13_lv_nmos w=0.6u l=0.13u
@@ -35,13 +36,14 @@ xnr xr rstb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * reset holds n1 high, minimum size against a cut pull-down
 xpr n1 rstb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* Precharge n2 with 1u. At 0.4u it reached only 0.75 V within one CKV high phase at ss.
+* Precharge n2 with 0.8u. At 0.4u it reached only 0.75 V within one CKV high phase at ss.
 xp3 n2 clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-* 1.2u stack discharges n2 before the previous flop output can move, 100 ps at ss with 0.6u
+* 2u stack discharges n2 before the previous flop output can move, 100 ps at ss with 0.6u
 xn3 n2 n1 y vss sg13_lv_nmos w=2u l=0.13u
 xn4 y clk vss vss sg13_lv_nmos w=2u l=0.13u
 
-* output latch: 1.2u pull-up and 1u stack settle the next flop input within a CKV phase at ss
+* Output latch: 1.6u pull-up settles the next flop input within a CKV phase at ss. The 0.6u
+* stack keeps the dip while n2 falls at each evaluation small, which reached 0.6 V with 1u.
 xp5 qb n2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 xn5 qb clk z vss sg13_lv_nmos w=0.6u l=0.13u
 xn6 z n2 vss vss sg13_lv_nmos w=0.6u l=0.13u
