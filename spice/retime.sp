@@ -4,7 +4,8 @@
 * half-discharged node for a whole phase instead and sends runt pulses to the counter and the TDC.
 .subckt retime_master d ckv ckvb mb vdd vss
 * Pass gate open while CKV is low, 1u/2u. Clocked inverter stacks here took most of a
-* CKV-low phase to write at ss, so the CKR flop missed its set-up.
+* CKV-low phase to write at ss, so the CKR flop missed its set-up. The pass gate needs a
+* strong driver, which the reference buffer's output stage and the slaves' inverters are.
 xnt m ckvb d vss sg13_lv_nmos w=1u l=0.13u
 xpt m ckv d vdd sg13_lv_pmos w=2u l=0.13u
 * master inverter 1.2u/2.4u drives the slave input and the feedback

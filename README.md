@@ -176,7 +176,7 @@ The plant has no input for a temperature drift, so the thermal_drift and integra
 |---|---|
 | `spice/` | One subcircuit a block, and `crevo_analog.sp`, which only wires them with the coil |
 | `rtl/` | The loop logic (`crevo_core` and its modules) and the d_cosim wrapper |
-| `benches/` | Block decks for signoff, the generators of the TDC ramp and of the loop's short TDC deck, the d_cosim build script with a smoke deck that is run by hand (not in CI), and the loop bench in `benches/loop/` |
+| `benches/` | Block decks for signoff, the generators of the TDC ramp, of the phase detector sweep and of the loop's short TDC deck, the d_cosim build script with a smoke deck that is run by hand (not in CI), and the loop bench in `benches/loop/` |
 | `signoff/` | `crevo.toml`, the exact copy of the specification's limits, and `pending` |
 | `tests/` | Unit tests of the loop and TDC benches' measurements, and the behavioural loop test of the logic |
 | `doc/` | The design review table, the design failures, and plots with their generators |
