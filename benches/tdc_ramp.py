@@ -26,7 +26,9 @@ CAL_FREF = 0.4e-9
 CAL_LAUNCH = 400e-12
 CAL_INTERVAL = 278e-12
 CKR_LAG = 40e-12
-MARGIN = 10e-12
+# The replica's delay moves with the time since its data input last changed, so the ramp
+# spares 40 ps at each end beyond the interval that the loop presents
+MARGIN = 40e-12
 # A flop output is read this long after its stop edge, or midway to the next stop if that comes sooner
 READ_DELAY = 0.4e-9
 # A code ends where this many zeros follow its ones
@@ -61,11 +63,11 @@ class Corner:
 
 
 CORNERS = {
-    "ss": Corner("ss", step=17.8e-12, replica=203e-12, skew=-17e-12, increment=4.3e-12, hold=520e-12, gap=650e-12,
+    "ss": Corner("ss", step=17.8e-12, replica=205e-12, skew=-17e-12, increment=4.3e-12, hold=460e-12, gap=650e-12,
                  line=3.8e-9),
-    "tt": Corner("tt", step=12.4e-12, replica=145e-12, skew=-13e-12, increment=2.9e-12, hold=380e-12, gap=490e-12,
+    "tt": Corner("tt", step=12.4e-12, replica=165e-12, skew=-13e-12, increment=2.9e-12, hold=340e-12, gap=490e-12,
                  line=2.8e-9),
-    "ff": Corner("ff", step=8.1e-12, replica=105e-12, skew=-10e-12, increment=1.95e-12, hold=290e-12, gap=390e-12,
+    "ff": Corner("ff", step=8.1e-12, replica=110e-12, skew=-10e-12, increment=1.95e-12, hold=250e-12, gap=390e-12,
                  line=2.0e-9),
 }
 
