@@ -174,7 +174,7 @@ def test_measure_leaves_out_what_a_coarse_or_saturated_ramp_cannot_give(tmp_path
 
 
 def test_reading_refuses_a_ramp_that_misses_the_loop_interval(tmp_path):
-    write_ramp(tmp_path, uniform(12e-12), late=25e-12)
+    write_ramp(tmp_path, uniform(12e-12), late=tdc_ramp.MARGIN + 15e-12)
     with pytest.raises(tdc_ramp.TdcError, match="short of"):
         tdc_ramp.measure(tmp_path, VDD)
 
