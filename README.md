@@ -58,7 +58,7 @@ The phase_detector bench (`benches/phase_detector.sp`, written by `benches/phase
 
 ![Phase detector transfer at tt](doc/plots/phase_detector.png)
 
-At ss the sweep counts every capture right but decodes up to 145 ps off. Over about 6 ps of FREF positions at the switch the synchronising flop resolves late, CKR comes up to 53 ps late and the TDC reads a longer interval than the count expects. Away from the switch the TDC's codes 15 to 17 are 25 to 35 ps wide against a 17.4 ps mean step, which alone puts the decoded phase up to 39 ps off. Both are listed in `signoff/pending`.
+At ss the sweep counts every capture right but decodes up to 145 ps off. Over about 6 ps of FREF positions at the switch the synchronising flop resolves late, CKR comes up to 53 ps late and the TDC reads a longer interval than the count expects. Away from the switch the TDC's codes 15 and 16 are about 29 and 33 ps wide against a 17.4 ps mean step and code 19 never occurs, which alone puts the decoded phase up to 39 ps off. Both are listed in `signoff/pending`.
 
 ## Use
 
