@@ -90,6 +90,8 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Phase detector at ss, still open.** Three attempts at pd_inl at ss, each a sweep of the phase_detector deck at ss on this branch. With the first synchronising master (feedback 0.4u/0.8u), a 3 ps sweep across the switch gave CKR 172 ps after its launching edge 1 ps before the switch, against 127 ps elsewhere, and a decoded phase 191 ps off with 2 wrong counts. With the feedback as strong as the forward path, a 6 ps sweep still gave CKR 228 ps after its edge 3 ps before the switch. The full sweep (108 positions) then counted every capture right but gave 145.1 ps, from two FREF positions within 4 ps of the switch where CKR came 17 and 53 ps late, and from the TDC itself, whose codes 15 and 16 were about 29 and 33 ps wide and whose code 19 never occurred over the interval that the sweep presents (codes 14 to 27), which alone leaves the decoded phase up to 39 ps off. tt and ff meet the row (19.55 and 12.1 ps).
 
+**Ramp short of the loop's interval after the replica change.** The start replica copies the CKR slave, whose stacks were widened for ss, and the quarter-step ramp at ss then spanned 369.5 to 756.5 ps at the pins against the 440.5 to 805.8 ps that the loop presents. With its delay raised to the measured 205 ps and 60 ps more FREF high time, the replica took 277 ps, because FREF then fell closer to the next pair and the replica's data input had less time to settle. The ramp keeps its FREF timing and spares 40 ps at each end, and reads 0 missing codes at tt and ss.
+
 **Codes in pairs.** The 40-stage TDC read mostly even codes above code 20 at tt. Ramps of 1 ps over a 16-stage section of the lines showed odd codes about 2 ps wide and even codes about 21 ps wide at tt, with the same pattern at ss and ff. Two causes added up. The falling-edge flop, with a 0.5u PMOS evaluation stack, took a start edge about 5 ps later than the rising-edge flop, and the stages whose outputs fall added about 6 ps less vernier difference than the ones whose outputs rise. The evaluation stack is now 0.8u and the slow line's PMOS 0.46u, and the same section read odd and even codes within about 1.5 ps of each other at all three corners. Widening the input devices of either flop had hardly moved the decision point.
 
 **Replica of the CKR slave not in the tdc netlist.** The tdc netlist is built from the tdc cell's own file alone, so an instance of retime_slave stopped the bench with "the schematic of tdc has no .subckt retime_slave". The replica is a device-for-device copy named tdc_start_slave, which must follow retime_slave.
