@@ -4,13 +4,13 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ```
  XTAL ─► ref_buffer ── FREF ──┬──────────────────► tdc (start) ── D[65:0] ──┐
-                              ├──► retime ◄── CKV          ▲                │
+                              ├──► retime ◄── CKV, CKVB    ▲                │
                               │      ├── CKR, CKR2 ────────┘                │
-                              │      └── CKR ──► counter ◄── CKV ── J[4:0] ─┤
+                              │      └── CKR ──► counter ◄── CKVB ─ J[4:0] ─┤
                               └────────────────────────────────────────────► crevo_core
                                                                              (logic, FREF clock)
  bias ── VBP, VBN ─► dco_core ══ TP, TN ══ coil                              │
-                       │  ╚══► ckv_buffer ── CKV to retime and counter       │
+                       │  ╚══► ckv_buffer ── CKV, CKVB to retime, counter    │
                        │  ╚══► divider ── I ──► lo_buffer ──► LO             │
                        └────────── CB[4:0] AB[3:0] TB[5:0] ◄─────────────────┘
 ```
@@ -26,31 +26,39 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | Smallest overlap of adjacent coarse bands | 32.9 MHz (worst, ss) | at least 1 MHz | same |
 | Start-up margin, core Gm over tank loss | 1.81 (worst, ss) | at least 1.5 | same |
 | DCO core power at 3.6 GHz | 4.60 mW (tt) | at most 6 mW | same |
-| TDC step, mean width of the codes over the loop's interval | 12.43 ps (tt), 18.02 ps (ss), 8.085 ps (ff) | at most 20 ps | bench tdc, tt ss ff |
-| TDC monotonic range, the ramp's whole span | 365.4 ps (tt), 382.7 ps (ss), 347.1 ps (ff) | at least 290 ps | same |
+| TDC step, mean width of the codes over the loop's interval | 12.3 ps (tt), 17.2 ps (ss), 8.147 ps (ff) | at most 20 ps | `signoff sim signoff/crevo.toml tdc_ramp --corner tt` (and ss, ff), branch h7-pd, with the retime changes' start replica |
+| TDC monotonic range, the ramp's whole span | 423.4 ps (tt), 417.1 ps (ss), 368.5 ps (ff) | at least 290 ps | same |
 | TDC missing codes over the loop's interval | 0 at tt, ss and ff | 0 | same |
 | TDC step, range and missing codes, 8 mismatch samples | 12.30 to 13.27 ps, 365.4 ps, 0 missing in 7 samples and 1 in sample 7 (not met) | as above | bench tdc, 8 seeded samples at tt |
-| Counter errors at 3.68 GHz | 0 at tt and ff, 14 of 14 at ss (not met) | 0 | bench counter, tt ss ff |
+| Counter errors at 3.68 GHz, each capture against the first | 0 of 14 at tt, ss and ff | 0 | `signoff sim signoff/crevo.toml counter --corner tt` (and ss, ff), branch h7-pd |
+| Phase detector, largest distance of the decoded phase from a unit-slope line | 12.1 ps (ff), 19.55 ps (tt), 145.1 ps at ss (not met) | at most 20 ps | `signoff sim signoff/crevo.toml phase_detector --corner tt` (and ss, ff), branch h7-pd |
+| Phase detector captures that differ from the CKV edges counted in the waveform | 0 of 108 at tt, ss and ff | 0 | same |
 | Divider toggling at half of 3.68 GHz | at every corner | required | bench divider, tt ss ff |
 | Reference buffer delay against VDD | -7.8 to 53.6 ps/V | within 100 ps/V | bench ref_buffer, tt ss ff |
 | LO buffer delay against VDD | -12.3 to -2.2 ps/V | within 15 ps/V | bench lo_buffer, tt ss ff |
-| Lock flag at the end of the run | 1 at tt and ff, 0 at ss (not met) | 1 | bench loop, settling run |
-| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 0.44 ps (tt), 0.86 ps (ff), 17.9 ps (ss, unlocked) | at most 20 ps | same, settling run |
+| Lock flag at the end of the run | 1 at ss (branch h7-pd); 1 at tt and ff in the CI run, before the retime, counter and ckv_buffer changes | 1 | bench loop, settling run |
+| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 1.00 ps (ss, branch h7-pd); 0.44 ps (tt) and 0.86 ps (ff) in the CI run | at most 20 ps | same, settling run |
 | Captures that differ from the CKV edges counted in the waveform | 0 of 8 at tt, ss and ff | 0 | bench loop, check run |
 | Sign of the first DCO correction | 1 at tt, ss and ff | 1 | same, check run |
 | Supply power of every transistor block, loop running | 13.6 mW (tt) | at most 90 mW | same, check run |
 | CPU time a reference cycle, every block in transistors | 91 to 97 s | no limit | bench loop, check run, tt ss ff |
 | CPU of the loop bench a corner | 30 to 39 minutes | no limit | bench loop, tt ss ff |
 
-The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, retime block and TDC in transistors for 40 reference cycles, with the DCO behavioural and fitted at the corner from the short DCO decks, the counter behavioural with a 120 ps clock-to-output (still to be refitted at each corner), and the CML divider left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
+The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (177.9 ps at ss). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
-At ss the loop does not lock. CKR stays high through the whole settling run, with its sharp behavioural CKV, so the captured count and the TDC word stand still, the logic's phase error grows by 0.1 cycle every reference cycle and the tracking bank goes to its rail. The edge residual of 17.9 ps there is the slow drift of a DCO held at its rail, not a lock. The counter bench at ss shows the same missing CKR edges, while the check run at ss, with the ckv_buffer's slower CKV, captured all 8 counts right. The retime flops are the first cut's static flops, and they do not finish a transition within one 136 ps phase at ss.
+At ss (`signoff sim signoff/crevo.toml loop --corner ss`, branch h7-pd) the loop locks with a 1.00 ps edge residual, the tracking code settles at 35 against 35.82 from the fit, and the check run counts all 8 captures right. The run cost 34.2 CPU-minutes (14.6 settling, 13.8 check, 5.8 for the short decks). That run had the synchronising master's first feedback (0.4u/0.8u), and the loop has not been run at tt and ff since the retime, counter and ckv_buffer changes.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
 The plot shows, by reference cycle of the settling run at tt, the phase error that the logic computes, the phase error taken from the FREF and CKV edges, and the tracking code. `make plots` makes it from the output of `make loop` (it was made from the tt settling run of the CI run named above).
 
-Two benches measure the TDC. The tdc bench (`benches/tdc_pairs.sp`) fits the step over twelve pairs across one to two DCO periods and takes the monotonic range, at the corners and in the 8 mismatch samples. It is the same deck from which the loop bench takes its TDC step. The tdc_ramp bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps to spare at each end. It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (26, 18 and 38 codes at tt, ss and ff). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured. Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A ramp costs about 6.9, 5.8 and 8.8 CPU-minutes at tt, ss and ff, so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples outside CI.
+Two benches measure the TDC. The tdc bench (`benches/tdc_pairs.sp`) fits the step over twelve pairs across one to two DCO periods and takes the monotonic range, at the corners and in the 8 mismatch samples. It is the same deck from which the loop bench takes its TDC step. The tdc_ramp bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps and 40 ps to spare at each end, because the replica's delay moves with the time since its data input last changed (203 ps at ss and 142 ps at tt in the ramp). It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (26, 18 and 38 codes at tt, ss and ff). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured. Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A ramp costs about 6.7, 5.3 and 8.4 CPU-minutes at tt, ss and ff, so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples outside CI.
+
+The phase_detector bench (`benches/phase_detector.sp`, written by `benches/phase_detector.py --write`) sweeps FREF against CKV through the whole phase detector: the reference buffer, the ckv_buffer driven by a 3.6 GHz sine of 0.4 V a side, the retime block, the counter and the TDC, wired and loaded as in `crevo_analog`. One transient holds the whole sweep, one reference cycle a position, with 11, 8 and 7 DCO periods a cycle at ss, tt and ff so that FREF stays high until the start pulse has ended and low until CKR has fallen. The crystal crossing moves over 1.3 DCO periods centred on the corner's switch, the position at which CKR moves to the next CKV edge, in steps of 5 ps and of 2 ps within 55 ps of it. The post script decodes each capture as the logic does: the Johnson count less the TDC's ones times the step, with the step fitted over the sweep as the period refinement would fit it. It prints `inl_ps`, the largest distance of the decoded phase from the measured FREF edge after removing the mean, and `count_errors`, the captures that differ from the CKV edges counted between launching edges, including FREF edges without one CKR edge. It fails the run when a switch lies closer than 40 ps to a coarse step. A run costs 7.3, 8.5 and 9.6 CPU-minutes at tt, ss and ff, over the 4 CPU-minutes that the bench was meant to cost. The plot shows the run at tt: the TDC code and the FREF to CKR interval against the crystal crossing, and the decoded phase less FREF below. The single point at -19.5 ps lies 1 ps before the switch, where the synchronising flop resolves late and CKR comes 27 ps late. `make plots` makes it from a `signoff run` output, and `build/venv/bin/python doc/plots/phase_detector.py OUT doc/plots/phase_detector.png` from the `--out` folder OUT of a `signoff sim` run.
+
+![Phase detector transfer at tt](doc/plots/phase_detector.png)
+
+At ss the sweep counts every capture right but decodes up to 145 ps off. Over about 6 ps of FREF positions at the switch the synchronising flop resolves late, CKR comes up to 53 ps late and the TDC reads a longer interval than the count expects. Away from the switch the TDC's codes 15 and 16 are about 29 and 33 ps wide against a 17.4 ps mean step and code 19 never occurs, which alone puts the decoded phase up to 39 ps off. Both are listed in `signoff/pending`.
 
 ### DCO phase noise estimate
 
@@ -289,6 +297,8 @@ The first and last figures are from `signoff sim signoff/crevo.toml loop --corne
 | `rtl/` | The loop logic (`crevo_core` and its modules) and the d_cosim wrapper |
 | `model/` | The C++ model: plant, noise library and its tests, and the `crevo_chip` and `crevo_loop` tools |
 | `benches/` | Block decks for signoff, the generators of the TDC ramp and of the loop's short TDC deck, the d_cosim build script with a smoke deck that is run by hand (not in CI), the loop bench in `benches/loop/`, the model bench with its pushing decks and the model comparison in `benches/model/`, and the DCO phase noise estimate with its three decks in `benches/dco_noise/` |
+
+| `benches/` | Block decks for signoff, the generators of the TDC ramp, of the phase detector sweep and of the loop's short TDC deck, the d_cosim build script with a smoke deck that is run by hand (not in CI), and the loop bench in `benches/loop/` |
 | `signoff/` | `crevo.toml`, the exact copy of the specification's limits, and `pending` |
 | `tests/` | Unit tests of the loop, TDC, pushing and DCO noise benches' measurements, and the behavioural loop test of the logic |
 | `doc/` | The design review table, the design failures, and plots with their generators |

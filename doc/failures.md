@@ -82,7 +82,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Falling retime edges a period late.** The flops' falling outputs come through the PMOS side, which waits for the local inverted clock, so at tt the synchronising flop's falling output misses the CKR flop's set-up and CKR falls about one period later than it rises after FREF. Only the rising CKR and CKR2 edges carry timing, so the loop is not affected, but the counter bench, which took CKR to be low again when the next FREF rose 1.7 ns later, read 13 wrong captures at tt. The bench now finds the one rising CKR edge within 1 ns of each FREF edge and runs FREF every 3.33 ns.
 
-**Retime and counter at ss, still open.** At ss the counter bench finds no rising CKR edge within 1 ns of FREF in any of its 14 captures, so it counts 14 errors, and in the loop bench's settling run at ss, with a sharp behavioural CKV, CKR stays high for all 40 cycles. The check run at ss, with the ckv_buffer's CKV, captured all 8 counts right. The FREF sweep at ss, with CKV from the ckv_buffer driven by a 0.4 V sine a side, gave CKV swinging only 0.10 to 1.04 V with edges of about 100 ps and the local inverted clock 48 ps behind it. With FREF 70 to 160 ps ahead of a CKV edge, the single flop's master held about half supply for up to 100 ps and CKR came 121 to 217 ps after its launching edge, against 67 to 92 ps for other FREF positions, so the synchronising flop's output misses the CKR flop's set-up there. A CKV buffer that is rail to rail at ss with a CKVB output, and flops whose every transition finishes within one 136 ps phase at ss, are needed. This is listed in `signoff/pending`.
+**Retime and counter at ss.** At ss the counter bench found no rising CKR edge within 1 ns of FREF in any of its 14 captures, and in the loop bench's settling run at ss, with a sharp behavioural CKV, CKR stayed high for all 40 cycles. The FREF sweep at ss, with CKV from the ckv_buffer driven by a 0.4 V sine a side, gave CKV swinging only 0.10 to 1.04 V with edges of about 100 ps and the local inverted clock 48 ps behind it. The fix was a rail-to-rail ckv_buffer with a CKVB output, pass-gate masters in the retime flops and stronger counter flops, each described below.
 
 **Retime clocks through two local inverters.** A synchronising flop whose true clock came through two local inverters saw it about 100 ps after CKV at ss. Its master did not finish writing inside the CKV-low phase and sat near half supply for most of a cycle, so the attempt was dropped.
 
@@ -93,6 +93,30 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 **Master output lost at the CKV edge.** A master written through a PMOS stack on CKV and held by a keeper whose PMOS half closes on the local inverted clock was still rising at the CKV edge at ss. For the first 48 ps of the CKV-high phase nothing held it up, and it fell back, so CKR launched a cycle late or not at all. A weak unclocked NMOS half in the keeper did not cure it, so the output must settle well before the edge.
 
 **Retime slave clocked through its own inverters.** Launching CKR from two inverters inside the slave gave the masters about 50 ps more time, and the FREF sweep at ss gave CKR 226 to 234 ps after its launching CKV edge at all FREF positions but one. That is later than the count change after the next falling CKV edge, so the counter bench counted 13, 7 and 3 errors at ss, tt and ff, and the two inverters would also add supply pushing that the TDC's start replica does not see. The slave was not changed.
+
+**CKV buffer sinusoidal at ss.** Squaring stages at a fan-out of three (3u/6u, then 8u/16u into the clock load) never reached the rails at ss and 3.68 GHz. Every node of the chain moved as a sine with transitions of about 100 ps, and CKV swung 0.35 to 1.16 V. Each side now has three stages at a fan-out of about two (1.5u/3u, 3.5u/7u, 8u/16u), and CKV and CKVB come from opposite tank sides instead of CKVB from a local inverter. At ss CKV swings rail to rail with a 43 ps 20 to 80 % rise, a 50 % duty and CKVB within 5 ps of it, for 1.4 mW.
+
+**Clocked-inverter masters too slow at ss.** With the new clocks the static flops of clocked inverters toggled at ss, but a master written through 4u PMOS and 1.6u NMOS stacks still took about 160 ps from the falling CKV edge to its output, so the CKR flop took the synchronising flop's output one period late, and the falling synchronising output stalled near half supply for a whole phase. The masters now take their input through a 1u/2u pass gate, with a feedback a third of the forward path.
+
+**Pass-gate master and a weak driver.** The counter bench drove FREF through a 1u/0.5u inverter, which could not write the synchronising master through its pass gate within a phase at ss, so FREF to CKR reached 960 ps and some captures had no CKR edge within 1 ns. The bench now drives FREF with an 8u/4u inverter, close to the reference buffer's output stage.
+
+**Late CKR2.** The flops invert, so the CKR2 flop takes CKR through an inverter. A 0.5u/1u inverter left the CKR2 master half written at the CKV edge at ss, and CKR2 came two periods after CKR. Taking the CKR2 slave from the pass-gate node instead loaded that node with the slave's 5.6 um of gates and was no better. A 1.5u/3u inverter and a CKR slave with a 3u NMOS stack and a 3u/6u output stage give CKR2 one period after CKR at ss.
+
+**Slow synchronising output.** With the CKR slave's heavier output stage in the synchronising flop too, its falling output came 224 ps after the capturing edge at ss and missed the CKR flop's set-up. The synchronising flop has its own slave with a 1u/2u output stage, since it drives only the CKR flop's pass gate, and its clock-to-output is 114 ps at ss.
+
+**TSPC counter slow and glitching at ss.** Clocked from the buffer's CKVB, the 0.4u precharge reached only 0.75 V within one CKV-high phase at ss, the 0.6u evaluation stack took 100 ps, and the 1u output stack pulled each output down by up to 0.6 V at every evaluation before n2 had fallen. The precharge is now 0.8u, the evaluation stack 2u, the output pull-up 1.6u and the output stack 0.6u. The latest count bit then changes 178 ps after the falling CKV edge at ss and the outputs no longer glitch at tt.
+
+**First count after reset lost at ss.** The counter needs more than one DCO period to recover from its asynchronous reset at ss, so the first falling CKV edge after the release was not counted and every capture read one less than the edges counted from the release. The loop aligns its reference accumulator to the measured phase, so a constant offset has no effect there. The counter bench now judges each capture against the first one, as the loop bench does.
+
+**Crystal started off its mean.** The phase detector bench drives the reference buffer with a sine whose phase follows a PWL, and the first deck started it 0.2 cycle into its period. The buffer's 40 ns mean filter then started at 0.22 V instead of 0.6 V and FREF stayed low for the first 40 ns. The crystal phase now starts at a whole cycle, where the sine sits at its mean.
+
+**Two stop edges in the line at ss.** The stop line takes about 3.4 ns to reach its last stage at ss, longer than the bench's reference cycle, so the first edge at the last stage after a CKR edge belonged to the previous one and the bench read each flop at a quarter of its true stage delay. Each CKR edge is now matched with its own edge at the last stage by their order.
+
+**FREF too short for the start replica.** With a crystal of equal halves and nine DCO periods a cycle at ss, CKR fell up to 1.0 ns after FREF fell, so the start-off inverter was still low when FREF rose and the replica launched the start edge from CKR's fall instead. The code stood at 17 over 130 ps of the sweep. Each corner now has its own cycle (10, 8 and 7 DCO periods at ss, tt and ff) and crystal high time, so FREF stays high until the start pulse has ended and low until CKR has fallen, with 100 ps to spare.
+
+**Phase detector at ss, still open.** Three attempts at pd_inl at ss, each a sweep of the phase_detector deck at ss on this branch. With the first synchronising master (feedback 0.4u/0.8u), a 3 ps sweep across the switch gave CKR 172 ps after its launching edge 1 ps before the switch, against 127 ps elsewhere, and a decoded phase 191 ps off with 2 wrong counts. With the feedback as strong as the forward path, a 6 ps sweep still gave CKR 228 ps after its edge 3 ps before the switch. The full sweep (108 positions) then counted every capture right but gave 145.1 ps, from two FREF positions within 4 ps of the switch where CKR came 17 and 53 ps late, and from the TDC itself, whose codes 15 and 16 were about 29 and 33 ps wide and whose code 19 never occurred over the interval that the sweep presents (codes 14 to 27), which alone leaves the decoded phase up to 39 ps off. tt and ff meet the row (19.55 and 12.1 ps).
+
+**Ramp short of the loop's interval after the replica change.** The start replica copies the CKR slave, whose stacks were widened for ss, and the quarter-step ramp at ss then spanned 369.5 to 756.5 ps at the pins against the 440.5 to 805.8 ps that the loop presents. With its delay raised to the measured 205 ps and 60 ps more FREF high time, the replica took 277 ps, because FREF then fell closer to the next pair and the replica's data input had less time to settle. The ramp keeps its FREF timing and spares 40 ps at each end, and reads 0 missing codes at tt and ss.
 
 **Codes in pairs.** The 40-stage TDC read mostly even codes above code 20 at tt. Ramps of 1 ps over a 16-stage section of the lines showed odd codes about 2 ps wide and even codes about 21 ps wide at tt, with the same pattern at ss and ff. Two causes added up. The falling-edge flop, with a 0.5u PMOS evaluation stack, took a start edge about 5 ps later than the rising-edge flop, and the stages whose outputs fall added about 6 ps less vernier difference than the ones whose outputs rise. The evaluation stack is now 0.8u and the slow line's PMOS 0.46u, and the same section read odd and even codes within about 1.5 ps of each other at all three corners. Widening the input devices of either flop had hardly moved the decision point.
 
@@ -173,7 +197,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Retime flop missed in one loop run.** One loop run took an intermediate retime flop with a two-inverter output buffer, and CKR came 400 to 550 ps after FREF. The run was repeated with the finished flop.
 
-**Behavioural counter faster than the transistor one.** With a 30 ps clock-to-output the behavioural counter changed before a CKR that the retime flop had delayed near its aperture, and the settling run miscounted four captures. The count flops now change 120 ps after the falling CKV edge. That value came from a scratch deck of the counter alone that timed the wrong bit, and the counter's own sizing note and its bit o1 give about 75 to 80 ps at tt, so the behavioural capture still has more margin than the transistor one. Refitting it is listed in `signoff/pending`.
+**Behavioural counter faster than the transistor one.** With a 30 ps clock-to-output the behavioural counter changed before a CKR that the retime flop had delayed near its aperture, and the settling run miscounted four captures. The count flops now change 120 ps after the falling CKV edge. That value came from a scratch deck of the counter alone that timed the wrong bit. The loop bench now times the transistor counter's latest bit on a short deck at each corner (177.9 ps at ss) and gives that delay to the behavioural flops.
 
 **Count reference taken at CKR.** The loop bench first counted the falling CKV edges up to each CKR edge. When FREF lands near the retime aperture, CKR comes after the falling edge that follows its launching edge, and the bench then counted one edge that the counter correctly leaves out, so a right count read as three errors in nine captures. The bench now counts the falling edges before the rising CKV edge that launched each CKR edge, taken as the last one at least 40 ps before it.
 
@@ -210,3 +234,5 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 **Model against the settling run.** The first comparison started the model's DCO at a random phase and ran its FREF edges on the ideal clock, and gave 37.4 % at tt. The transistor run's response was 0.2045 cycle at alignment against 0.162 in the model, one TDC step apart, and it moved a cycle later. Starting the model's DCO where the transistor run's FREF meets CKV gave 23.3 %. The reference buffer in the settling run is still settling and its FREF edges come 4, 3 and 2.7 ps early in the first cycles and 21.8 ps early by the end, which the loop follows. With those edges fed to the model as reference delays the comparison gives 15.4 %.
 
 **Model bench over its time.** With the pushing decks in, the model bench took 4.3 to 4.9 minutes of wall time at tt and ff on two cores, over its 4-minute time-out, and a first tt run was cut off. Its time is now 7 minutes.
+
+**Kit-buffer CKV in the settling run at ss.** With pass-gate retime masters, the settling run at ss still ended unlocked with the tracking code on its rail (edge residual 23.1 ps), and CKR rose once in 40 cycles. Its behavioural CKV and CKVB came through two kit buf_4 cells, which reached only 1.04 V at ss into the retime clock load, and the pass gates need both clocks rail to rail and aligned. The behavioural DCO now drives the transistor ckv_buffer with tank voltages, and the run locks at ss with a 1.00 ps residual. The ckv_buffer added 4.7 CPU-minutes to the settling run at ss.
