@@ -225,8 +225,9 @@ below failed on the first cut or on the changed plan.
        longer FREF to CKR interval. At ss the synchronising flop is still
        too slow (finding Q1).
      - ``loop.count_errors`` and ``loop.locked`` at FCW 30.1, where FREF
-       crosses a CKV edge every ten cycles. The phase_detector bench (rows
-       pd_inl and pd_count) is pending.
+       crosses a CKV edge every ten cycles, and the phase_detector bench
+       (rows pd_inl and pd_count) at every corner. pd_inl is met at tt and
+       ff and missed at ss, where it stays pending.
    * - L2
      - The TDC's codes moved in pairs at tt, so it resolved about 24.6 ps
        while the bench's regression printed 12.3 ps.
@@ -234,16 +235,21 @@ below failed on the first cut or on the changed plan.
      - Both edge polarities of the lines add the same vernier difference.
        The bench takes the step as the mean width of the codes that occur
        and counts missing codes.
-     - ``tdc.step_ps`` and ``tdc.missing_codes`` from the tdc bench's
-       quarter-step ramp at every corner and in 8 mismatch samples (rows
-       tdc_step, tdc_missing and their mismatch rows).
+     - ``tdc_ramp.step_ps`` and ``tdc_ramp.missing_codes`` from the
+       quarter-step ramp at every corner (rows tdc_code_width and
+       tdc_missing). The ramp in the 8 mismatch samples runs outside CI
+       (``make tdc-samples``), where sample 7 misses one code, and is
+       listed in ``signoff/pending``.
    * - L3
      - The DCO pushed by -173 MHz/V at tt against 7 MHz/V: a tail in triode
        and varactor drivers whose high level is VDD.
      - major
      - Tail in saturation at ss, varactor drivers on a quiet rail filtered
        inside dco_core, less amplitude-to-frequency conversion.
-     - Pending: row supply_jitter and the pushing deck.
+     - ``dco_pushing.measure`` in the model bench at every corner (total,
+       core and drivers), which feeds ``model.dj_pp_ps`` (row
+       supply_jitter, still pending on the delay pushing of the TDC and
+       the ckv_buffer).
    * - L4
      - The first gear's proportional step for the 0.15-cycle start error
        asked for the whole tracking headroom, and the integrator kept
@@ -283,7 +289,9 @@ below failed on the first cut or on the changed plan.
      - minor
      - The circuit fault that must move a model row is the bias block's
        VBP decoupling returned to VSS.
-     - Pending: fault_vbp_decap on the pushing deck.
+     - The patch ``tests/faults/vbp_decap_to_vss.patch`` moves the DCO's
+       pushing from -5.1 to -366 MHz/V at tt. Its fault entry waits in
+       ``signoff/pending`` until row supply_jitter is met without it.
    * - L8
      - CI took 168 CPU-minutes, about 85 minutes on a 2-core machine before
        the model, logic, flow and layout runs are added.
@@ -298,10 +306,11 @@ below failed on the first cut or on the changed plan.
      - A regenerative synchronising flop whose clock-to-output near the
        aperture plus the CKR flop's set-up stays under 272 ps at ss outside
        a window much narrower than a TDC step.
-     - The counter bench at ss (row counter_count) and ``loop.count_errors``
-       at ss, both still open: the flops of the first cut are not fast
-       enough at ss, where CKV from the ckv_buffer swings only 0.10 to
-       1.04 V.
+     - The counter bench (row counter_count) and ``loop.count_errors`` at
+       every corner, with CKV and CKVB rail to rail from the ckv_buffer and
+       pass-gate masters in the retime flops. The phase_detector bench at ss
+       still finds CKR up to 53 ps late over about 6 ps of FREF positions
+       at the switch (row pd_inl, pending).
    * - Q2
      - FREF to CKR now spans one to two DCO periods, which forty stages at
        the ff step cannot cover.
@@ -319,14 +328,17 @@ below failed on the first cut or on the changed plan.
      - major
      - The start path copies the CKR flop's slave and its load, so the
        clock-to-output and its pushing cancel.
-     - Pending: row supply_jitter, fed by the TDC interval's pushing.
+     - The TDC interval's pushing from the model bench's pushing deck,
+       which feeds row supply_jitter. It reads 169 ps/V at tt and 324 ps/V
+       at ff, so the start path does not cancel yet and the row is pending.
    * - Q4
      - A filtered rail and a decoupled gate pass DC, so a pushing deck that
        steps VDD reports the wrong pushing.
      - major
      - Pushing is measured as frequency modulation under the 20 mV, 10 MHz
        ripple, with the quiet rail's pole at 150 kHz or below.
-     - Pending: the pushing deck and row supply_jitter.
+     - ``dco_pushing.measure`` in the model bench, which compares each
+       rippled run with a steady one edge by edge.
    * - Q5
      - A single 48-cycle transistor run takes 72 to 86 CPU-minutes a corner.
      - major

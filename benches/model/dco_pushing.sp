@@ -16,13 +16,13 @@ xdco @CORE@ @RAIL@ 0 vbp tp tn cb4 cb3 cb2 cb1 cb0 ab3 ab2 ab1 ab0 tb5 tb4 tb3 t
 xcoil tp tn coil
 
 * tank loads as in the loop
-xckv @LOADS@ 0 tp tn ckv ckv_buffer
+xckv @LOADS@ 0 tp tn ckv ckvb ckv_buffer
 xdiv @LOADS@ 0 vbn tp tn ip in qp qn divider
 xlo @LOADS@ 0 vbn ip in lop lon lo_buffer
 xcklo lop 0 cap_cmim w=11.5u l=11.5u
 xcklon lon 0 cap_cmim w=11.5u l=11.5u
 xl1 l1 ckv @LOADS@ 0 sg13g2_inv_4
-xl2 l2 ckv @LOADS@ 0 sg13g2_inv_4
+xl2 l2 ckvb @LOADS@ 0 sg13g2_inv_4
 
 * bank codes, held steady so that only the core pushes through its drivers
 @CODES@

@@ -25,10 +25,11 @@ xrsp tp inp 0 rppd w=10u l=0.7u
 xrsn tn inn 0 rppd w=10u l=0.7u
 
 * CKV buffer into the retime and counter clock pins
-xckv vdd 0 inp inn ckv ckv_buffer
+xckv vdd 0 inp inn ckv ckvb ckv_buffer
 xwckv ckv 0 cparasitic c=15f
+xwckvb ckvb 0 cparasitic c=15f
 xl1 l1 ckv vdd 0 sg13g2_inv_4
-xl2 l2 ckv vdd 0 sg13g2_inv_4
+xl2 l2 ckvb vdd 0 sg13g2_inv_4
 
 * divider into the LO buffer and its 200 fF a side
 xdiv vdd 0 vbn inp inn ip in qp qn divider

@@ -34,15 +34,21 @@ xckv1 ckv_src ckv_b vdd 0 pushing_predriver
 xckv2 ckv_b ckv vdd 0 pushing_driver
 xwckv ckv 0 cparasitic c=15f
 
+* CKVB from the inverted source through the same drivers, as the ckv_buffer gives the pair
+bckvb ckvb_src 0 v={vdd} - v(ckv_src)
+xckvb1 ckvb_src ckvb_b vdd 0 pushing_predriver
+xckvb2 ckvb_b ckvb vdd 0 pushing_driver
+xwckvb ckvb 0 cparasitic c=15f
+
 * retime, counter and TDC as in the loop, CAL low
 vrstb rstb_src 0 {vdd}
 xrstb rstb rstb_src vdd 0 sg13g2_buf_1
 vcal cal_src 0 0
 xcal cal cal_src vdd 0 sg13g2_buf_1
-xretime vdd 0 fref ckv ckr ckr2 retime
+xretime vdd 0 fref ckv ckvb ckr ckr2 retime
 xwckr ckr 0 cparasitic c=10f
 xwckr2 ckr2 0 cparasitic c=5f
-xcounter vdd 0 ckv ckr rstb j4 j3 j2 j1 j0 counter
+xcounter vdd 0 ckvb ckr rstb j4 j3 j2 j1 j0 counter
 xwj4 j4 0 cparasitic c=3f
 xwj3 j3 0 cparasitic c=3f
 xwj2 j2 0 cparasitic c=3f
