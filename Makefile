@@ -50,7 +50,7 @@ CROSSING_CORNERS := ss_cold,ff_hot_low,ss_fast_passives,ff_slow_passives
 crossings: build
 	@missed=""; for bench in $(CROSSING_BENCHES); do \
 		echo "crossings: $$bench at $(CROSSING_CORNERS)"; \
-		signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --out build/crossings/$$bench -j 2 || missed="$$missed $$bench"; \
+		signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/$$bench -j 2 || missed="$$missed $$bench"; \
 	done; \
 	if [ -n "$$missed" ]; then echo "crossings: missed a row or failed:$$missed"; exit 1; fi; \
 	echo "crossings: every row met"

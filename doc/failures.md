@@ -236,3 +236,9 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 **Model bench over its time.** With the pushing decks in, the model bench took 4.3 to 4.9 minutes of wall time at tt and ff on two cores, over its 4-minute time-out, and a first tt run was cut off. Its time is now 7 minutes.
 
 **Kit-buffer CKV in the settling run at ss.** With pass-gate retime masters, the settling run at ss still ended unlocked with the tracking code on its rail (edge residual 23.1 ps), and CKR rose once in 40 cycles. Its behavioural CKV and CKVB came through two kit buf_4 cells, which reached only 1.04 V at ss into the retime clock load, and the pass gates need both clocks rail to rail and aligned. The behavioural DCO now drives the transistor ckv_buffer with tank voltages, and the run locks at ss with a 1.00 ps residual. The ckv_buffer added 4.7 CPU-minutes to the settling run at ss.
+
+**Check run at ss with the smaller DCO tail.** After the DCO's tail went from 4 to 1.7 mA for the supply pushing, the loop bench at ss (`signoff sim signoff/crevo.toml loop --corner ss`) settled and locked in its settling run (1.36 ps edge residual), but in the check run, with the transistor DCO driving the ckv_buffer, CKR rose once, 3.4 DCO periods after the first FREF edge, and never fell again, so the bench stopped with no captures to count. CKV itself swung from 0 to 1.12 V. The same check run with the 4 mA tail had counted 8 of 8 captures right. The tank swing at ss is now smaller than the 0.4 V a side on which the ckv_buffer and the retime flops were sized, and CKVB or the synchronising flop is the likely cause, though neither was probed (the check run saves CKV and CKR only). It is not fixed yet: either the ckv_buffer needs more gain, or the core must keep its swing at ss by another route than tail current, since 2.2 mA already takes the pushing over 7 MHz/V.
+
+**Model bench at ss.** The pushing bench's TDC deck at ss read FREF to CKR over 2.83 to 3.80 DCO periods for FREF edges 0.37 to 0.39 of a period ahead of the same CKV edge, so the synchronising flop resolved on different edges, as in the phase_detector bench at ss. The deck then gives no retime delay, and the model bench stops at ss before the model runs, with every model row at ss left without a figure.
+
+**Crossings run of the TDC in its samples.** The first crossings target ran the tdc bench with its 8 mismatch samples at each crossing, 36 runs where four were meant. It now passes `--samples 0`.
