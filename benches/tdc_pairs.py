@@ -145,10 +145,16 @@ def analyse(folder, vdd):
     """Step fitted over the longest monotonic span of the ramp, and that span as the range."""
     codes, cal_code = read_codes(folder, vdd)
     first, last = monotonic_run(intervals(), codes)
+    figures = {"range_ps": (intervals()[last] - intervals()[first]) * 1e12,
+               "cal_code": cal_code, "code_low": codes[first], "code_high": codes[last]}
+
+    # Give the range even where too few codes leave no step to fit, since a broken line reads a short range
     span = slice(first, last + 1)
-    step = fitted_step(intervals()[span], codes[span])
-    return {"step_ps": step * 1e12, "range_ps": (intervals()[last] - intervals()[first]) * 1e12,
-            "cal_code": cal_code, "code_low": codes[first], "code_high": codes[last]}
+    try:
+        figures["step_ps"] = fitted_step(intervals()[span], codes[span]) * 1e12
+    except TdcError as error:
+        print(f"tdc_pairs: no step_ps: {error}", file=sys.stderr)
+    return figures
 
 
 def main():

@@ -290,7 +290,8 @@ below failed on the first cut or on the changed plan.
      - The circuit fault that must move a model row is the bias block's
        VBP decoupling returned to VSS.
      - The patch ``tests/faults/vbp_decap_to_vss.patch`` moves the DCO's
-       pushing from -5.1 to -366 MHz/V at tt. Its fault entry waits in
+       pushing from -5.1 to -366 MHz/V at tt, measured before the
+       ckv_buffer gained its CKVB output. Its fault entry waits in
        ``signoff/pending`` until row supply_jitter is met without it.
    * - L8
      - CI took 168 CPU-minutes, about 85 minutes on a 2-core machine before
@@ -329,7 +330,7 @@ below failed on the first cut or on the changed plan.
      - The start path copies the CKR flop's slave and its load, so the
        clock-to-output and its pushing cancel.
      - The TDC interval's pushing from the model bench's pushing deck,
-       which feeds row supply_jitter. It reads 169 ps/V at tt and 324 ps/V
+       which feeds row supply_jitter. It reads 364 ps/V at tt and 276 ps/V
        at ff, so the start path does not cancel yet and the row is pending.
    * - Q4
      - A filtered rail and a decoupled gate pass DC, so a pushing deck that

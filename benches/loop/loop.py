@@ -211,6 +211,8 @@ def tdc_step(env, vdd, folder):
     deck = [deck[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", f".include {stdcells()}"] + deck[1:]
     _, cpu = ngspice("\n".join(deck), folder, "tdc")
     figures = tdc_pairs.analyse(folder, vdd)
+    if "step_ps" not in figures:
+        raise BenchError("the short TDC deck gives no step")
     say(f"TDC step {figures['step_ps']:.2f} ps from codes {figures['code_low']} to {figures['code_high']}")
     return figures["step_ps"] * 1e-12, cpu
 

@@ -46,11 +46,11 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 
 The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (177.9 ps at ss). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
-At ss (`signoff sim signoff/crevo.toml loop --corner ss`, branch h7-pd) the loop locks with a 1.00 ps edge residual, the tracking code settles at 35 against 35.82 from the fit, and the check run counts all 8 captures right. The run cost 34.2 CPU-minutes (14.6 settling, 13.8 check, 5.8 for the short decks). That run had the synchronising master's first feedback (0.4u/0.8u), and the loop has not been run at tt and ff since the retime, counter and ckv_buffer changes.
+The loop bench was run on this tree with `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` (and ss and ff). At tt and ff it locks with 0.79 and 0.83 ps of edge residual, counts 8 of 8 captures right and corrects the right way, and the model agrees with the settling run within 18.73 % and 7.24 %. At ss the settling run locks with a 1.36 ps edge residual, but in the check run, with the transistor DCO and its 1.7 mA tail driving the ckv_buffer, CKR rises once and never falls, so the bench stops without a count and gives no figure at ss (see `doc/failures.md` and `signoff/pending`). A corner costs about 47 CPU-minutes (at tt 27.4 in the settling run, which now carries the transistor ckv_buffer, 13.7 in the check run and 5.8 in the short decks).
 
 ![Lock transient](doc/plots/lock_transient.png)
 
-The plot shows, by reference cycle of the settling run at tt, the phase error that the logic computes, the phase error taken from the FREF and CKV edges, and the tracking code. `make plots` makes it from the output of `make loop` (it was made from the tt settling run of the CI run named above).
+The plot shows, by reference cycle of the settling run at tt, the phase error that the logic computes, the phase error taken from the FREF and CKV edges, and the tracking code. `make plots` makes it from the output of `make loop` (it was made from the tt settling run of the loop bench run named below).
 
 Two benches measure the TDC. The tdc bench (`benches/tdc_pairs.sp`) fits the step over twelve pairs across one to two DCO periods and takes the monotonic range, at the corners and in the 8 mismatch samples. It is the same deck from which the loop bench takes its TDC step. The tdc_ramp bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps and 40 ps to spare at each end, because the replica's delay moves with the time since its data input last changed (203 ps at ss and 142 ps at tt in the ramp). It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (26, 18 and 38 codes at tt, ss and ff). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured. Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A ramp costs about 6.7, 5.3 and 8.4 CPU-minutes at tt, ss and ff, so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples outside CI.
 
@@ -100,6 +100,8 @@ The DCO's supply pushing is measured as frequency modulation under a 20 mV, 10 M
 | Smallest band overlap | 50.7 MHz | 40.2 MHz | 60.5 MHz | at least 1 MHz |
 | Start-up margin | 2.06 | 1.59 | 2.31 | at least 1.5 |
 | DCO core power | 2.06 mW | 1.89 mW | 1.98 mW | at most 6 mW at tt |
+
+The pushing figures in this table were measured before the ckv_buffer gained its CKVB output. The model bench's runs on this tree, with the new ckv_buffer on the tank, give -3.0 MHz/V at tt and -5.2 MHz/V at ff (see the Model section).
 
 The core draws 1.7 mA from a 4 um PMOS tail whose gate is VBP, and VBP is decoupled to VDD by 80 pF, so the tail's gate follows the ripple within 1 %. The varactor and coarse-switch drivers run from a quiet rail inside dco_core (40 kOhm and 40 pF, a pole near 100 kHz), and the divider's clock bias carries 10 pF. Note that at ss the smaller tank swing leaves CKV between 0.39 and 1.15 V with 68 % duty, which the CKV buffer must still be made to take (see the design failures). The fault row comes from the same function on a copy of the tree with `tests/faults/vbp_decap_to_vss.patch` applied, which returns the VBP decoupling to VSS. It leaves the DCO's frequency without ripple where it was (3.641 GHz at tt) and moves the pushing by a factor of about 70 at tt. The measurement needs four runs of about 1.2 CPU-minutes a corner, which is above its 2.5-minute share.
 
@@ -226,23 +228,24 @@ The C++ model in `model/` runs the Verilated logic around an event-driven plant,
 
 ### Figures
 
-These come from `signoff sim signoff/crevo.toml model --corner CORNER --samples 0 -j 1` on this branch. The DCO's pushing and phase noise are stand-ins (-173 MHz/V, the first cut's at tt, and -108 dBc/Hz at 1 MHz, the specification's limit), because the DCO pushing and DCO noise benches are not on this branch yet, and the bench says so in its output. The TDC noise is a stand-in of 1 ps rms.
+These come from `signoff sim signoff/crevo.toml model --corner CORNER --samples 0 -j 1` on the schematic of this tree, with the DCO's pushing from `benches/model/dco_pushing.py` and its phase noise from the dco_noise estimate, both run by the bench at the same corner.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 2.39 ps at 30.0 (not met) | not measured | 1.36 ps at 30.0 | at most 1.5 ps |
-| Random jitter at the other eight FCWs | 0.46 to 0.65 ps | not measured | 0.42 to 0.55 ps | |
-| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 802.9 kHz | not measured | 794.6 kHz | 560 to 1040 kHz |
-| Phase margin of G = H/(1-H) | 72.7° | not measured | 72.8° | at least 45° |
-| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 44.6 ps pp at 30.084 (not met) | not measured | 45.1 ps pp at 30.084 (not met) | at most 3 ps pp |
-| Lock time from enable, worst FCW | 13.60 µs at 30.65 | not measured | 11.10 µs at 29.35 | at most 20 µs |
-| Lock time from enable at FCW 30.1 | 12.45 µs | not measured | 9.45 µs | |
-| Reference spur | -238.6 dBc | not measured | -237.2 dBc | at most -45 dBc (stretch) |
-| CPU of the decks and of the model | 5.67 and 0.15 min | | 5.96 and 0.16 min | |
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 2.07 ps at 30.0 (not met) | no figure | 1.15 ps at 30.0 | at most 1.5 ps |
+| Random jitter at the other eight FCWs | 0.42 to 0.56 ps | no figure | 0.37 to 0.45 ps | |
+| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 794.8 kHz | no figure | 794.0 kHz | 560 to 1040 kHz |
+| Phase margin of G = H/(1-H) | 72.9° | no figure | 72.9° | at least 45° |
+| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 14.6 ps pp at 30.0 (not met) | no figure | 10.1 ps pp at 30.0 (not met) | at most 3 ps pp |
+| Deterministic jitter at FCW 30.084 | 5.0 ps pp | no figure | 6.6 ps pp | |
+| Lock time from enable, worst FCW | 12.88 µs | no figure | 11.42 µs | at most 20 µs |
+| Lock time from enable at FCW 30.1 | 12.24 µs | no figure | 9.21 µs | |
+| Reference spur | -220.5 dBc | no figure | -233.0 dBc | at most -45 dBc (stretch) |
+| CPU of the decks and of the model | 13.0 and 0.17 min | | 14.6 and 0.16 min | |
 
-At ss the bench stops before the model runs. CKR never rises in the pushing bench's TDC deck at ss, which is the retime failure at ss listed in `signoff/pending`, so the retime flop's delay, and with it the model's TDC offset, is not known there.
+At ss the bench stops before the model runs. The pushing bench's TDC deck reads FREF to CKR over 2.83 to 3.80 DCO periods there, because the synchronising flop resolves on different CKV edges for nearly the same FREF position, so the retime flop's delay, and with it the model's TDC offset, is not known (see `doc/failures.md`).
 
-The deterministic jitter is set by the DCO's stand-in pushing. At -173 MHz/V the 20 mV ripple moves the DCO by 3.5 MHz peak, which alone gives about 31 ps pp at 10 MHz, where the loop no longer corrects it. The jitter at FCW 30.0 comes from the TDC's dead zone at an integer FCW: the reference edge sits at the same place in the DCO period every cycle, so the TDC word stands still while the DCO wanders within a step. A known dither of the TDC start, taken out again in the phase detector, would break it up. That needs a change in the logic.
+At an integer FCW the TDC word stands still and the DCO wanders within one TDC step, so FCW 30.0 sets both the random jitter at tt and the deterministic jitter at tt and ff, where the ripple moves the DCO inside that dead zone. A known dither of the TDC start, taken out again in the phase detector, would remove it, and is not built. At FCW 30.084 the TDC sawtooth beats with the ripple inside the loop bandwidth, and the TDC interval's pushing (below) then passes into the output.
 
 The reference spur is numerically nil, because the model holds no coupling of FREF or of the logic's switching into the DCO. It shows only that the code updates add no tone at the reference frequency.
 
@@ -264,18 +267,21 @@ A jitter record four times longer (2^20 cycles, 8.7 ms) gave 2.408 ps at FCW 30.
 
 `benches/model/pushing.py` runs two short decks with 20 mV peak at 10 MHz on VDD, two at a time, and fits each edge delay against the supply at that edge. The output deck drives a tank-like sine of 0.4 V a side at 3.6 GHz, through the coil's series resistance, into the CKV buffer and into the divider with the LO buffer and its 200 fF, with the reference buffer on a 120 MHz crystal sine through 1 kOhm. It waits 30 ns and fits over two ripple periods, with a linear drift beside the supply. The TDC deck runs retime, counter and TDC on FREF pulses 3 ns apart and CKV bursts after each FREF edge, so that the TDC idles between pairs, over ten pairs across 108° of the ripple. It gives the start path (FREF to the start line's head), the stop path (the CKV edge that launches CKR, to the stop line's head), the retime flop's delay and the step from stages 0 to 20. The DCO's own pushing comes from `benches/model/dco_pushing.py` when that file is present.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Reference buffer, ps/V | 72.3 | 38.7 | 110.2 |
-| CKV buffer, ps/V | -182.1 | -160.3 | -148.0 |
-| Divider, ps/V | -16.9 | -14.7 | -7.0 |
-| LO buffer, ps/V | -6.4 | -13.2 | -8.2 |
-| TDC stop path less start path, ps/V | 168.7 | no CKR | 324.0 |
-| TDC step, %/V | -66.7 | no CKR | -74.8 |
-| Retime flop, CKV to CKR, ps | 99.8 | no CKR | 70.5 |
-| CPU of both decks, min | 2.18 | 2.12 | 2.37 |
+| Figure | tt | ff |
+|---|---|---|
+| DCO, all together, MHz/V | -3.0 | -5.2 |
+| DCO core and bias, MHz/V | -5.2 | -5.1 |
+| DCO bank drivers and quiet rail, MHz/V | 0.4 | 2.0 |
+| Reference buffer, ps/V | 72.3 | 110.0 |
+| CKV buffer, ps/V | -231.7 | -175.8 |
+| Divider, ps/V | -8.4 | -5.8 |
+| LO buffer, ps/V | -3.5 | -2.8 |
+| TDC stop path less start path, ps/V | 364.3 | 276.4 |
+| TDC step, %/V | -35.0 | 64.4 |
+| Retime flop, CKV to CKR, ps | 79.5 | 59.4 |
+| CPU of the delay decks, min | 2.21 | 3.09 |
 
-The ss column comes from an earlier run of the bench at ss with the same decks, because the last one stopped, on the missing retime delay, before it printed them. The TDC figures rest on ten pairs and moved by about 15 % between runs with ten and with twelve pairs. With a 20 ps time step they agree within 4 % with a 10 ps step. The TDC's stop path pushes more than its start path, because the four inverters that delay the start add negative pushing there.
+These come from the same model bench runs. At ss the TDC deck gives no retime delay, so no ss column is given. The TDC figures rest on ten pairs and moved by about 15 % between runs with ten and with twelve pairs.
 
 ### Agreement with the transistors
 
@@ -287,7 +293,7 @@ The loop bench runs `crevo_loop settle` on the settling run's own start (FCW 30.
 | DCO started where the transistor run's FREF meets CKV | 23.3 |
 | And the transistor run's FREF edges, as the bench runs it | 15.4 |
 
-The first and last figures are from `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` before and after the change (the last is 15.38 %, within the specification's 20 %), and the middle one from the comparison rerun on the first run's saved settling waveform. The loop bench was not run at ss or ff on this branch.
+The first and last figures are from `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` before and after the change (the last is 15.38 %, within the specification's 20 %, and the same bench on this tree, after the retime and DCO changes, gives 18.73 % at tt and 7.24 % at ff), and the middle one from the comparison rerun on the first run's saved settling waveform. The loop bench was not run at ss or ff on this branch.
 
 ## Layout of the project
 
