@@ -17,32 +17,38 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` on 22 December 2026 (1649 s and 135 CPU-minutes on 8 cores), over the corners named beside it (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). The TDC rows are the exception: they come from `signoff sim` runs of the tdc bench's quarter-step ramp on the same netlist, after that CI run. Where a row covers several corners the worst one is given, as `signoff run` reports it. Nothing here is from an extracted layout, and the C++ model's figures are in their own section below. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` on 22 December 2026 at the commit that added the crossings record (2979 s and 240.7 CPU-minutes on 8 cores), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. The loop rows at tt and ff come from `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` (and ff) on the same netlists, because the CI run's report gives one figure a row and the loop bench gave none at ss. Nothing here is from an extracted layout, and the C++ model's figures are in their own section below. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| DCO lowest frequency, lowest band with all fine capacitance on | 3.327 GHz (worst, ff) | at most 3.52 GHz | bench dco, tt ss ff |
-| DCO highest frequency, highest band with all fine capacitance off | 3.956 GHz (worst, ss) | at least 3.68 GHz | same |
-| Smallest overlap of adjacent coarse bands | 32.9 MHz (worst, ss) | at least 1 MHz | same |
-| Start-up margin, core Gm over tank loss | 1.81 (worst, ss) | at least 1.5 | same |
-| DCO core power at 3.6 GHz | 4.60 mW (tt) | at most 6 mW | same |
-| TDC step, mean width of the codes over the loop's interval | 12.3 ps (tt), 17.2 ps (ss), 8.147 ps (ff) | at most 20 ps | `signoff sim signoff/crevo.toml tdc_ramp --corner tt` (and ss, ff), branch h7-pd, with the retime changes' start replica |
-| TDC monotonic range, the ramp's whole span | 423.4 ps (tt), 417.1 ps (ss), 368.5 ps (ff) | at least 290 ps | same |
-| TDC missing codes over the loop's interval | 0 at tt, ss and ff | 0 | same |
-| TDC step, range and missing codes, 8 mismatch samples | 12.30 to 13.27 ps, 365.4 ps, 0 missing in 7 samples and 1 in sample 7 (not met) | as above | bench tdc, 8 seeded samples at tt |
-| Counter errors at 3.68 GHz, each capture against the first | 0 of 14 at tt, ss and ff | 0 | `signoff sim signoff/crevo.toml counter --corner tt` (and ss, ff), branch h7-pd |
-| Phase detector, largest distance of the decoded phase from a unit-slope line | 12.1 ps (ff), 19.55 ps (tt), 145.1 ps at ss (not met) | at most 20 ps | `signoff sim signoff/crevo.toml phase_detector --corner tt` (and ss, ff), branch h7-pd |
-| Phase detector captures that differ from the CKV edges counted in the waveform | 0 of 108 at tt, ss and ff | 0 | same |
-| Divider toggling at half of 3.68 GHz | at every corner | required | bench divider, tt ss ff |
-| Reference buffer delay against VDD | -7.8 to 53.6 ps/V | within 100 ps/V | bench ref_buffer, tt ss ff |
-| LO buffer delay against VDD | -12.3 to -2.2 ps/V | within 15 ps/V | bench lo_buffer, tt ss ff |
-| Lock flag at the end of the run | 1 at ss (branch h7-pd); 1 at tt and ff in the CI run, before the retime, counter and ckv_buffer changes | 1 | bench loop, settling run |
-| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 1.00 ps (ss, branch h7-pd); 0.44 ps (tt) and 0.86 ps (ff) in the CI run | at most 20 ps | same, settling run |
-| Captures that differ from the CKV edges counted in the waveform | 0 of 8 at tt, ss and ff | 0 | bench loop, check run |
-| Sign of the first DCO correction | 1 at tt, ss and ff | 1 | same, check run |
-| Supply power of every transistor block, loop running | 13.6 mW (tt) | at most 90 mW | same, check run |
-| CPU time a reference cycle, every block in transistors | 91 to 97 s | no limit | bench loop, check run, tt ss ff |
-| CPU of the loop bench a corner | 30 to 39 minutes | no limit | bench loop, tt ss ff |
+| DCO lowest frequency, lowest band with all fine capacitance on | 3.340 GHz (worst) | at most 3.52 GHz | CI, bench dco |
+| DCO highest frequency, highest band with all fine capacitance off | 4.003 GHz (worst) | at least 3.68 GHz | same |
+| Smallest overlap of adjacent coarse bands | 40.1 MHz (worst) | at least 1 MHz | same |
+| Start-up margin, core Gm over tank loss | 1.59 (worst) | at least 1.5 | same |
+| DCO core power at 3.6 GHz | 2.06 mW (tt) | at most 6 mW | same |
+| DCO phase noise at 1 MHz from 3.6 GHz, ISF and .noise estimate | -112.1 dBc/Hz (worst) | at most -108 dBc/Hz | CI, bench dco_noise |
+| TDC step, fitted over twelve pairs | 18.07 ps (worst) | at most 20 ps | CI, bench tdc |
+| TDC monotonic range | 400 ps (worst) | at least 290 ps | same |
+| TDC step and range, 8 mismatch samples at tt | 12.89 ps, 550 ps (worst) | as above | same, samples |
+| TDC step, mean width of the codes over the loop's interval | 17.2 ps (worst) | at most 20 ps | CI, bench tdc_ramp |
+| TDC missing codes over the loop's interval | 0 | 0 | same |
+| Counter errors at 3.68 GHz, each capture against the first | 0 | 0 | CI, bench counter |
+| Phase detector, largest distance of the decoded phase from a unit-slope line | 145.1 ps at ss (not met), 19.55 ps at tt, 12.1 ps at ff | at most 20 ps | CI, bench phase_detector (tt and ff from `signoff sim` of the same bench) |
+| Phase detector count errors | 0 | 0 | same |
+| Divider toggling at half of 3.68 GHz | at every corner | required | CI, bench divider |
+| Reference buffer delay against VDD | 53.6 ps/V (worst) | within 100 ps/V | CI, bench ref_buffer |
+| LO buffer delay against VDD | -12.2 ps/V (worst) | within 15 ps/V | CI, bench lo_buffer |
+| Lock flag at the end of the run | 1 at tt and ff, no figure at ss (not met) | 1 | bench loop, settling run |
+| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 0.79 ps (tt), 0.83 ps (ff) | at most 20 ps | same |
+| Captures that differ from the CKV edges counted in the waveform | 0 of 8 at tt and ff | 0 | bench loop, check run |
+| Sign of the first DCO correction | 1 at tt and ff | 1 | same |
+| Model against transistors on the phase step | 18.73 % (tt), 7.24 % (ff) | at most 20 % | bench loop |
+| Supply power of every transistor block, loop running | 11.56 mW (tt) | at most 90 mW | CI, bench loop, check run |
+| Logic bench failures and reset unknowns | 0 and 0 | 0 | CI, bench logic |
+
+![DCO bands at tt, ss and ff](doc/plots/tuning_curves.png)
+
+The tuning curves come from `signoff sim signoff/crevo.toml dco --corner tt --samples 0 -j 1` (and ss and ff) on the same netlists, drawn by `doc/plots/tuning_curves.py`.
 
 The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (177.9 ps at ss). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
