@@ -144,7 +144,13 @@ def read_codes(folder, vdd):
 def analyse(folder, vdd):
     """Step fitted over the longest monotonic span of the ramp, and that span as the range."""
     codes, cal_code = read_codes(folder, vdd)
-    first, last = monotonic_run(intervals(), codes)
+
+    # Read a line whose every code sits at an end as a range of zero, since it resolves no interval
+    try:
+        first, last = monotonic_run(intervals(), codes)
+    except TdcError as error:
+        print(f"tdc_pairs: {error}, codes {sorted(set(codes))}", file=sys.stderr)
+        return {"range_ps": 0.0, "cal_code": cal_code}
     figures = {"range_ps": (intervals()[last] - intervals()[first]) * 1e12,
                "cal_code": cal_code, "code_low": codes[first], "code_high": codes[last]}
 
