@@ -12,84 +12,84 @@ vtn tn 0 sin(0.55 0.4 3.6e+09 0 0 180)
 * against the tank by the sweep, which is centred on the corner's switch.
 .if (vdd < 1.17)
 vphase phase 0 pwl(
-+ 0.000p -0.999853 100.000p -1 1630.000p -0.5 3097.000p 0 4627.000p 0.5 6152.555p 1
-+ 7682.555p 1.5 9208.111p 2 10738.111p 2.5 12268.666p 3 13798.666p 3.5 15329.222p 4
-+ 16859.222p 4.5 18389.777p 5 19919.777p 5.5 21450.333p 6 22980.333p 6.5 24510.888p 7
-+ 26040.888p 7.5 27571.444p 8 29101.444p 8.5 30632.000p 9 32162.000p 9.5 33692.555p 10
-+ 35222.555p 10.5 36753.111p 11 38283.111p 11.5 39813.666p 12 41343.666p 12.5 42874.222p 13
-+ 44404.222p 13.5 45934.777p 14 47464.777p 14.5 48995.333p 15 50525.333p 15.5 52055.888p 16
-+ 53585.888p 16.5 55116.444p 17 56646.444p 17.5 58177.000p 18 59707.000p 18.5 61237.555p 19
-+ 62767.555p 19.5 64298.111p 20 65828.111p 20.5 67358.666p 21 68888.666p 21.5 70419.222p 22
-+ 71949.222p 22.5 73479.777p 23 75009.777p 23.5 76540.333p 24 78070.333p 24.5 79600.888p 25
-+ 81130.888p 25.5 82661.444p 26 84191.444p 26.5 85722.000p 27 87252.000p 27.5 88778.111p 28
-+ 90308.111p 28.5 91835.667p 29 93365.667p 29.5 94893.222p 30 96423.222p 30.5 97950.778p 31
-+ 99480.778p 31.5 101008.333p 32 102538.333p 32.5 104065.889p 33 105595.889p 33.5 107123.444p 34
-+ 108653.444p 34.5 110181.000p 35 111711.000p 35.5 113238.556p 36 114768.556p 36.5 116296.111p 37
-+ 117826.111p 37.5 119353.667p 38 120883.667p 38.5 122411.222p 39 123941.222p 39.5 125468.778p 40
-+ 126998.778p 40.5 128526.333p 41 130056.333p 41.5 131583.889p 42 133113.889p 42.5 134641.444p 43
-+ 136171.444p 43.5 137699.000p 44 139229.000p 44.5 140756.556p 45 142286.556p 45.5 143814.111p 46
-+ 145344.111p 46.5 146871.667p 47 148401.667p 47.5 149929.222p 48 151459.222p 48.5 152986.778p 49
-+ 154516.778p 49.5 156044.333p 50 157574.333p 50.5 159101.889p 51 160631.889p 51.5 162159.444p 52
-+ 163689.444p 52.5 165217.000p 53 166747.000p 53.5 168274.556p 54 169804.556p 54.5 171332.111p 55
-+ 172862.111p 55.5 174389.667p 56 175919.667p 56.5 177447.222p 57 178977.222p 57.5 180504.778p 58
-+ 182034.778p 58.5 183562.333p 59 185092.333p 59.5 186619.889p 60 188149.889p 60.5 189677.444p 61
-+ 191207.444p 61.5 192735.000p 62 194265.000p 62.5 195792.556p 63 197322.556p 63.5 198850.111p 64
-+ 200380.111p 64.5 201907.667p 65 203437.667p 65.5 204965.222p 66 206495.222p 66.5 208022.778p 67
-+ 209552.778p 67.5 211080.333p 68 212610.333p 68.5 214137.889p 69 215667.889p 69.5 217195.444p 70
-+ 218725.444p 70.5 220253.000p 71 221783.000p 71.5 223310.556p 72 224840.556p 72.5 226368.111p 73
-+ 227898.111p 73.5 229425.667p 74 230955.667p 74.5 232483.222p 75 234013.222p 75.5 235540.778p 76
-+ 237070.778p 76.5 238598.333p 77 240128.333p 77.5 241655.889p 78 243185.889p 78.5 244713.444p 79
-+ 246243.444p 79.5 247771.000p 80 249301.000p 80.5 250828.556p 81 252358.556p 81.5 253886.111p 82
-+ 255416.111p 82.5 256943.667p 83 258473.667p 83.5 260004.222p 84 261534.222p 84.5 263064.778p 85
-+ 264594.778p 85.5 266125.333p 86 267655.333p 86.5 269185.889p 87 270715.889p 87.5 272246.444p 88
-+ 273776.444p 88.5 275307.000p 89 276837.000p 89.5 278367.556p 90 279897.556p 90.5 281428.111p 91
-+ 282958.111p 91.5 284488.667p 92 286018.667p 92.5 287549.222p 93 289079.222p 93.5 290609.778p 94
-+ 292139.778p 94.5 293670.333p 95 295200.333p 95.5 296730.889p 96 298260.889p 96.5 299791.444p 97
-+ 301321.444p 97.5 302852.000p 98 304382.000p 98.5 305912.556p 99 307442.556p 99.5 308973.111p 100
-+ 310503.111p 100.5 312033.667p 101 313563.667p 101.5 315094.222p 102 316624.222p 102.5 318154.778p 103
-+ 319684.778p 103.5 321215.333p 104 322745.333p 104.5 324275.889p 105 325805.889p 105.5 327336.444p 106
-+ 328866.444p 106.5 330397.000p 107 331927.000p 107.5 333457.556p 108 334987.556p 108.5 336513.667p 109
-+ 338043.667p 109.5 341713.667p 109.9)
++ 0.000p -0.999853 100.000p -1 1630.000p -0.5 3143.000p 0 4673.000p 0.5 6198.555p 1
++ 7728.555p 1.5 9254.111p 2 10784.111p 2.5 12314.666p 3 13844.666p 3.5 15375.222p 4
++ 16905.222p 4.5 18435.777p 5 19965.777p 5.5 21496.333p 6 23026.333p 6.5 24556.888p 7
++ 26086.888p 7.5 27617.444p 8 29147.444p 8.5 30678.000p 9 32208.000p 9.5 33738.555p 10
++ 35268.555p 10.5 36799.111p 11 38329.111p 11.5 39859.666p 12 41389.666p 12.5 42920.222p 13
++ 44450.222p 13.5 45980.777p 14 47510.777p 14.5 49041.333p 15 50571.333p 15.5 52101.888p 16
++ 53631.888p 16.5 55162.444p 17 56692.444p 17.5 58223.000p 18 59753.000p 18.5 61283.555p 19
++ 62813.555p 19.5 64344.111p 20 65874.111p 20.5 67404.666p 21 68934.666p 21.5 70465.222p 22
++ 71995.222p 22.5 73525.777p 23 75055.777p 23.5 76586.333p 24 78116.333p 24.5 79646.888p 25
++ 81176.888p 25.5 82707.444p 26 84237.444p 26.5 85768.000p 27 87298.000p 27.5 88824.111p 28
++ 90354.111p 28.5 91881.667p 29 93411.667p 29.5 94939.222p 30 96469.222p 30.5 97996.778p 31
++ 99526.778p 31.5 101054.333p 32 102584.333p 32.5 104111.889p 33 105641.889p 33.5 107169.444p 34
++ 108699.444p 34.5 110227.000p 35 111757.000p 35.5 113284.556p 36 114814.556p 36.5 116342.111p 37
++ 117872.111p 37.5 119399.667p 38 120929.667p 38.5 122457.222p 39 123987.222p 39.5 125514.778p 40
++ 127044.778p 40.5 128572.333p 41 130102.333p 41.5 131629.889p 42 133159.889p 42.5 134687.444p 43
++ 136217.444p 43.5 137745.000p 44 139275.000p 44.5 140802.556p 45 142332.556p 45.5 143860.111p 46
++ 145390.111p 46.5 146917.667p 47 148447.667p 47.5 149975.222p 48 151505.222p 48.5 153032.778p 49
++ 154562.778p 49.5 156090.333p 50 157620.333p 50.5 159147.889p 51 160677.889p 51.5 162205.444p 52
++ 163735.444p 52.5 165263.000p 53 166793.000p 53.5 168320.556p 54 169850.556p 54.5 171378.111p 55
++ 172908.111p 55.5 174435.667p 56 175965.667p 56.5 177493.222p 57 179023.222p 57.5 180550.778p 58
++ 182080.778p 58.5 183608.333p 59 185138.333p 59.5 186665.889p 60 188195.889p 60.5 189723.444p 61
++ 191253.444p 61.5 192781.000p 62 194311.000p 62.5 195838.556p 63 197368.556p 63.5 198896.111p 64
++ 200426.111p 64.5 201953.667p 65 203483.667p 65.5 205011.222p 66 206541.222p 66.5 208068.778p 67
++ 209598.778p 67.5 211126.333p 68 212656.333p 68.5 214183.889p 69 215713.889p 69.5 217241.444p 70
++ 218771.444p 70.5 220299.000p 71 221829.000p 71.5 223356.556p 72 224886.556p 72.5 226414.111p 73
++ 227944.111p 73.5 229471.667p 74 231001.667p 74.5 232529.222p 75 234059.222p 75.5 235586.778p 76
++ 237116.778p 76.5 238644.333p 77 240174.333p 77.5 241701.889p 78 243231.889p 78.5 244759.444p 79
++ 246289.444p 79.5 247817.000p 80 249347.000p 80.5 250874.556p 81 252404.556p 81.5 253932.111p 82
++ 255462.111p 82.5 256989.667p 83 258519.667p 83.5 260050.222p 84 261580.222p 84.5 263110.778p 85
++ 264640.778p 85.5 266171.333p 86 267701.333p 86.5 269231.889p 87 270761.889p 87.5 272292.444p 88
++ 273822.444p 88.5 275353.000p 89 276883.000p 89.5 278413.556p 90 279943.556p 90.5 281474.111p 91
++ 283004.111p 91.5 284534.667p 92 286064.667p 92.5 287595.222p 93 289125.222p 93.5 290655.778p 94
++ 292185.778p 94.5 293716.333p 95 295246.333p 95.5 296776.889p 96 298306.889p 96.5 299837.444p 97
++ 301367.444p 97.5 302898.000p 98 304428.000p 98.5 305958.556p 99 307488.556p 99.5 309019.111p 100
++ 310549.111p 100.5 312079.667p 101 313609.667p 101.5 315140.222p 102 316670.222p 102.5 318200.778p 103
++ 319730.778p 103.5 321261.333p 104 322791.333p 104.5 324321.889p 105 325851.889p 105.5 327382.444p 106
++ 328912.444p 106.5 330443.000p 107 331973.000p 107.5 333503.556p 108 335033.556p 108.5 336559.667p 109
++ 338089.667p 109.5 341759.667p 109.9)
 .elseif (vdd > 1.23)
 vphase phase 0 pwl(
-+ 0.000p -1.00232 100.000p -1 1050.000p -0.5 1801.888p 0 2751.888p 0.5 3746.333p 1
-+ 4696.333p 1.5 5690.777p 2 6640.777p 2.5 7640.222p 3 8590.222p 3.5 9589.666p 4
-+ 10539.666p 4.5 11539.111p 5 12489.111p 5.5 13488.555p 6 14438.555p 6.5 15438.000p 7
-+ 16388.000p 7.5 17387.444p 8 18337.444p 8.5 19336.888p 9 20286.888p 9.5 21286.333p 10
-+ 22236.333p 10.5 23235.777p 11 24185.777p 11.5 25185.222p 12 26135.222p 12.5 27134.666p 13
-+ 28084.666p 13.5 29084.111p 14 30034.111p 14.5 31033.555p 15 31983.555p 15.5 32983.000p 16
-+ 33933.000p 16.5 34932.444p 17 35882.444p 17.5 36881.888p 18 37831.888p 18.5 38831.333p 19
-+ 39781.333p 19.5 40780.777p 20 41730.777p 20.5 42730.222p 21 43680.222p 21.5 44679.666p 22
-+ 45629.666p 22.5 46629.111p 23 47579.111p 23.5 48578.555p 24 49528.555p 24.5 50528.000p 25
-+ 51478.000p 25.5 52477.444p 26 53427.444p 26.5 54426.888p 27 55376.888p 27.5 56371.889p 28
-+ 57321.889p 28.5 58318.333p 29 59268.333p 29.5 60264.778p 30 61214.778p 30.5 62211.222p 31
-+ 63161.222p 31.5 64157.667p 32 65107.667p 32.5 66104.111p 33 67054.111p 33.5 68050.556p 34
-+ 69000.556p 34.5 69997.000p 35 70947.000p 35.5 71943.444p 36 72893.444p 36.5 73889.889p 37
-+ 74839.889p 37.5 75836.333p 38 76786.333p 38.5 77782.778p 39 78732.778p 39.5 79729.222p 40
-+ 80679.222p 40.5 81675.667p 41 82625.667p 41.5 83622.111p 42 84572.111p 42.5 85568.556p 43
-+ 86518.556p 43.5 87515.000p 44 88465.000p 44.5 89461.444p 45 90411.444p 45.5 91407.889p 46
-+ 92357.889p 46.5 93354.333p 47 94304.333p 47.5 95300.778p 48 96250.778p 48.5 97247.222p 49
-+ 98197.222p 49.5 99193.667p 50 100143.667p 50.5 101140.111p 51 102090.111p 51.5 103086.556p 52
-+ 104036.556p 52.5 105033.000p 53 105983.000p 53.5 106979.444p 54 107929.444p 54.5 108925.889p 55
-+ 109875.889p 55.5 110872.333p 56 111822.333p 56.5 112818.778p 57 113768.778p 57.5 114765.222p 58
-+ 115715.222p 58.5 116711.667p 59 117661.667p 59.5 118658.111p 60 119608.111p 60.5 120604.556p 61
-+ 121554.556p 61.5 122551.000p 62 123501.000p 62.5 124497.444p 63 125447.444p 63.5 126443.889p 64
-+ 127393.889p 64.5 128390.333p 65 129340.333p 65.5 130336.778p 66 131286.778p 66.5 132283.222p 67
-+ 133233.222p 67.5 134229.667p 68 135179.667p 68.5 136176.111p 69 137126.111p 69.5 138122.556p 70
-+ 139072.556p 70.5 140069.000p 71 141019.000p 71.5 142015.444p 72 142965.444p 72.5 143961.889p 73
-+ 144911.889p 73.5 145908.333p 74 146858.333p 74.5 147854.778p 75 148804.778p 75.5 149801.222p 76
-+ 150751.222p 76.5 151747.667p 77 152697.667p 77.5 153694.111p 78 154644.111p 78.5 155640.556p 79
-+ 156590.556p 79.5 157587.000p 80 158537.000p 80.5 159533.444p 81 160483.444p 81.5 161479.889p 82
-+ 162429.889p 82.5 163426.333p 83 164376.333p 83.5 165375.778p 84 166325.778p 84.5 167325.222p 85
-+ 168275.222p 85.5 169274.667p 86 170224.667p 86.5 171224.111p 87 172174.111p 87.5 173173.556p 88
-+ 174123.556p 88.5 175123.000p 89 176073.000p 89.5 177072.444p 90 178022.444p 90.5 179021.889p 91
-+ 179971.889p 91.5 180971.333p 92 181921.333p 92.5 182920.778p 93 183870.778p 93.5 184870.222p 94
-+ 185820.222p 94.5 186819.667p 95 187769.667p 95.5 188769.111p 96 189719.111p 96.5 190718.556p 97
-+ 191668.556p 97.5 192668.000p 98 193618.000p 98.5 194617.444p 99 195567.444p 99.5 196566.889p 100
-+ 197516.889p 100.5 198516.333p 101 199466.333p 101.5 200465.778p 102 201415.778p 102.5 202415.222p 103
-+ 203365.222p 103.5 204364.667p 104 205314.667p 104.5 206314.111p 105 207264.111p 105.5 208263.556p 106
-+ 209213.556p 106.5 210213.000p 107 211163.000p 107.5 212162.444p 108 213112.444p 108.5 214107.445p 109
-+ 215057.445p 109.5 217907.445p 109.9)
++ 0.000p -1.00232 100.000p -1 1050.000p -0.5 1789.888p 0 2739.888p 0.5 3734.333p 1
++ 4684.333p 1.5 5678.777p 2 6628.777p 2.5 7628.222p 3 8578.222p 3.5 9577.666p 4
++ 10527.666p 4.5 11527.111p 5 12477.111p 5.5 13476.555p 6 14426.555p 6.5 15426.000p 7
++ 16376.000p 7.5 17375.444p 8 18325.444p 8.5 19324.888p 9 20274.888p 9.5 21274.333p 10
++ 22224.333p 10.5 23223.777p 11 24173.777p 11.5 25173.222p 12 26123.222p 12.5 27122.666p 13
++ 28072.666p 13.5 29072.111p 14 30022.111p 14.5 31021.555p 15 31971.555p 15.5 32971.000p 16
++ 33921.000p 16.5 34920.444p 17 35870.444p 17.5 36869.888p 18 37819.888p 18.5 38819.333p 19
++ 39769.333p 19.5 40768.777p 20 41718.777p 20.5 42718.222p 21 43668.222p 21.5 44667.666p 22
++ 45617.666p 22.5 46617.111p 23 47567.111p 23.5 48566.555p 24 49516.555p 24.5 50516.000p 25
++ 51466.000p 25.5 52465.444p 26 53415.444p 26.5 54414.888p 27 55364.888p 27.5 56359.889p 28
++ 57309.889p 28.5 58306.333p 29 59256.333p 29.5 60252.778p 30 61202.778p 30.5 62199.222p 31
++ 63149.222p 31.5 64145.667p 32 65095.667p 32.5 66092.111p 33 67042.111p 33.5 68038.556p 34
++ 68988.556p 34.5 69985.000p 35 70935.000p 35.5 71931.444p 36 72881.444p 36.5 73877.889p 37
++ 74827.889p 37.5 75824.333p 38 76774.333p 38.5 77770.778p 39 78720.778p 39.5 79717.222p 40
++ 80667.222p 40.5 81663.667p 41 82613.667p 41.5 83610.111p 42 84560.111p 42.5 85556.556p 43
++ 86506.556p 43.5 87503.000p 44 88453.000p 44.5 89449.444p 45 90399.444p 45.5 91395.889p 46
++ 92345.889p 46.5 93342.333p 47 94292.333p 47.5 95288.778p 48 96238.778p 48.5 97235.222p 49
++ 98185.222p 49.5 99181.667p 50 100131.667p 50.5 101128.111p 51 102078.111p 51.5 103074.556p 52
++ 104024.556p 52.5 105021.000p 53 105971.000p 53.5 106967.444p 54 107917.444p 54.5 108913.889p 55
++ 109863.889p 55.5 110860.333p 56 111810.333p 56.5 112806.778p 57 113756.778p 57.5 114753.222p 58
++ 115703.222p 58.5 116699.667p 59 117649.667p 59.5 118646.111p 60 119596.111p 60.5 120592.556p 61
++ 121542.556p 61.5 122539.000p 62 123489.000p 62.5 124485.444p 63 125435.444p 63.5 126431.889p 64
++ 127381.889p 64.5 128378.333p 65 129328.333p 65.5 130324.778p 66 131274.778p 66.5 132271.222p 67
++ 133221.222p 67.5 134217.667p 68 135167.667p 68.5 136164.111p 69 137114.111p 69.5 138110.556p 70
++ 139060.556p 70.5 140057.000p 71 141007.000p 71.5 142003.444p 72 142953.444p 72.5 143949.889p 73
++ 144899.889p 73.5 145896.333p 74 146846.333p 74.5 147842.778p 75 148792.778p 75.5 149789.222p 76
++ 150739.222p 76.5 151735.667p 77 152685.667p 77.5 153682.111p 78 154632.111p 78.5 155628.556p 79
++ 156578.556p 79.5 157575.000p 80 158525.000p 80.5 159521.444p 81 160471.444p 81.5 161467.889p 82
++ 162417.889p 82.5 163414.333p 83 164364.333p 83.5 165363.778p 84 166313.778p 84.5 167313.222p 85
++ 168263.222p 85.5 169262.667p 86 170212.667p 86.5 171212.111p 87 172162.111p 87.5 173161.556p 88
++ 174111.556p 88.5 175111.000p 89 176061.000p 89.5 177060.444p 90 178010.444p 90.5 179009.889p 91
++ 179959.889p 91.5 180959.333p 92 181909.333p 92.5 182908.778p 93 183858.778p 93.5 184858.222p 94
++ 185808.222p 94.5 186807.667p 95 187757.667p 95.5 188757.111p 96 189707.111p 96.5 190706.556p 97
++ 191656.556p 97.5 192656.000p 98 193606.000p 98.5 194605.444p 99 195555.444p 99.5 196554.889p 100
++ 197504.889p 100.5 198504.333p 101 199454.333p 101.5 200453.778p 102 201403.778p 102.5 202403.222p 103
++ 203353.222p 103.5 204352.667p 104 205302.667p 104.5 206302.111p 105 207252.111p 105.5 208251.556p 106
++ 209201.556p 106.5 210201.000p 107 211151.000p 107.5 212150.444p 108 213100.444p 108.5 214095.445p 109
++ 215045.445p 109.5 217895.445p 109.9)
 .else
 vphase phase 0 pwl(
 + 0.000p -1.01014 100.000p -1 1100.000p -0.5 2055.666p 0 3055.666p 0.5 4277.888p 1
@@ -227,7 +227,7 @@ xwj2 j2 0 cparasitic c=3f
 xwj1 j1 0 cparasitic c=3f
 xwj0 j0 0 cparasitic c=3f
 
-.tran 20p {vdd < 1.17 ? 341.7137e-9 : (vdd > 1.23 ? 217.9074e-9 : 249.2390e-9)} 0 20p
+.tran 20p {vdd < 1.17 ? 341.7597e-9 : (vdd > 1.23 ? 217.8954e-9 : 249.2390e-9)} 0 20p
 .save v(xtal) v(fref) v(ckv) v(ckvb) v(ckr) v(xtdc.p0) v(xtdc.p65) v(j4) v(j3) v(j2) v(j1) v(j0) v(d65) v(d64) v(d63) v(d62) v(d61) v(d60) v(d59) v(d58) v(d57) v(d56) v(d55) v(d54) v(d53) v(d52) v(d51) v(d50) v(d49) v(d48) v(d47) v(d46) v(d45) v(d44) v(d43) v(d42) v(d41) v(d40) v(d39) v(d38) v(d37) v(d36) v(d35) v(d34) v(d33) v(d32) v(d31) v(d30) v(d29) v(d28) v(d27) v(d26) v(d25) v(d24) v(d23) v(d22) v(d21) v(d20) v(d19) v(d18) v(d17) v(d16) v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 
 .control

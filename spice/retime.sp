@@ -38,40 +38,52 @@ xnl2 sl ckvb l2 vss sg13_lv_nmos w=0.6u l=0.13u
 xnl1 l2 q vss vss sg13_lv_nmos w=0.6u l=0.13u
 .ends retime_slave
 
-.subckt retime_sync_master d ckv ckvb mb vdd vss
-* Master of the synchronising flop: as retime_master, with the feedback as strong as the forward
-* path. FREF landing in the aperture leaves this latch near its trip point, and a weak feedback
-* let the synchronising output come late enough at ss to move the CKR flop into its own aperture.
-xnt m ckvb d vss sg13_lv_nmos w=1u l=0.13u
-xpt m ckv d vdd sg13_lv_pmos w=2u l=0.13u
-xpa mb m vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-xna mb m vss vss sg13_lv_nmos w=1.2u l=0.13u
-xpf f mb vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-xnf f mb vss vss sg13_lv_nmos w=1.2u l=0.13u
-xnk m ckv f vss sg13_lv_nmos w=1u l=0.13u
-xpk m ckvb f vdd sg13_lv_pmos w=2u l=0.13u
-.ends retime_sync_master
-
-.subckt retime_sync_slave mb ckv ckvb q vdd vss
-* Slave of the synchronising flop, which drives only the CKR flop's pass gate. Its output
-* inverter is a third of retime_slave's so that sl moves fast both ways, because the falling
-* sync edge must meet the CKR flop's set-up one period after it was launched.
-xps1 s1 mb vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-xps2 sl ckvb s1 vdd sg13_lv_pmos w=3.6u l=0.13u
-xns2 sl ckv s2 vss sg13_lv_nmos w=2u l=0.13u
-xns1 s2 mb vss vss sg13_lv_nmos w=2u l=0.13u
-xpo q sl vdd vdd sg13_lv_pmos w=2u l=0.13u
-xno q sl vss vss sg13_lv_nmos w=1u l=0.13u
-xpl1 l1 q vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xpl2 sl ckv l1 vdd sg13_lv_pmos w=1.2u l=0.13u
-xnl2 sl ckvb l2 vss sg13_lv_nmos w=0.6u l=0.13u
-xnl1 l2 q vss vss sg13_lv_nmos w=0.6u l=0.13u
-.ends retime_sync_slave
-
 .subckt retime_sync_flop d ckv ckvb q vdd vss
-xmaster d ckv ckvb mb vdd vss retime_sync_master
-xslave mb ckv ckvb q vdd vss retime_sync_slave
+* Pass gate open while CKV is low, 1.5u/3u so that FREF writes m early in the phase
+xnt m ckvb d vss sg13_lv_nmos w=1.5u l=0.13u
+xpt m ckv d vdd sg13_lv_pmos w=3u l=0.13u
+
+* Latch loop, closed while CKV is high. Both inverters are as strong as the pass gate so that a
+* FREF edge in the aperture resolves in tens of picoseconds. Each is skewed towards the edge that
+* follows a rising FREF (mb falling, f rising), which is the one that launches CKR.
+xpa mb m vdd vdd sg13_lv_pmos w=1.8u l=0.13u
+xna mb m vss vss sg13_lv_nmos w=1.5u l=0.13u
+xpf f mb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xnf f mb vss vss sg13_lv_nmos w=1.5u l=0.13u
+xnk m ckv f vss sg13_lv_nmos w=1.2u l=0.13u
+xpk m ckvb f vdd sg13_lv_pmos w=2.4u l=0.13u
+
+* Slave pass gate from f, open while CKV is high. A clocked inverter here rose through a PMOS
+* stack and took the whole CKV-high phase at ss, so the CKR flop's master got sync too late.
+xns s ckv f vss sg13_lv_nmos w=2u l=0.13u
+xps s ckvb f vdd sg13_lv_pmos w=4u l=0.13u
+
+* Output 2.5u/3u, strong NMOS for the falling sync edge into the CKR flop's 2u/4u pass gate
+xpq q s vdd vdd sg13_lv_pmos w=3u l=0.13u
+xnq q s vss vss sg13_lv_nmos w=2.5u l=0.13u
+
+* keeper closed while CKV is low
+xpl1 l1 q vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xpl2 s ckv l1 vdd sg13_lv_pmos w=0.6u l=0.13u
+xnl2 s ckvb l2 vss sg13_lv_nmos w=0.3u l=0.13u
+xnl1 l2 q vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends retime_sync_flop
+
+.subckt retime_ckr_master d ckv ckvb mb vdd vss
+* Master of the CKR flop. The whole write must fit the CKV-low phase at ss, so the pass gate
+* is 2u/4u and the inverter is skewed to 0.8u/3.2u, which lets mb rise as soon as m has fallen
+* a third of the way. A falling sync edge up to about 125 ps after its CKV edge at ss and
+* 3.68 GHz still launches CKR on time.
+xnt m ckvb d vss sg13_lv_nmos w=2u l=0.13u
+xpt m ckv d vdd sg13_lv_pmos w=4u l=0.13u
+xpa mb m vdd vdd sg13_lv_pmos w=3.2u l=0.13u
+xna mb m vss vss sg13_lv_nmos w=0.8u l=0.13u
+* weak feedback, 0.3u/0.6u. At 0.6u/1.2u a marginal write resolved later, not sooner.
+xpf f mb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xnf f mb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnk m ckv f vss sg13_lv_nmos w=0.3u l=0.13u
+xpk m ckvb f vdd sg13_lv_pmos w=0.6u l=0.13u
+.ends retime_ckr_master
 
 .subckt retime_flop d ckv ckvb q vdd vss
 xmaster d ckv ckvb mb vdd vss retime_master
@@ -85,7 +97,8 @@ xslave mb ckv ckvb q vdd vss retime_slave
 * CKV edge, one period after the edge that took FREF. Each of these flops inverts, so sync
 * is FREF inverted and CKR follows FREF.
 xsync FREF CKV CKVB sync VDD VSS retime_sync_flop
-xckr sync CKV CKVB CKR VDD VSS retime_flop
+xckrm sync CKV CKVB ckrmb VDD VSS retime_ckr_master
+xckrs ckrmb CKV CKVB CKR VDD VSS retime_slave
 
 * Invert CKR for the CKR2 flop, 1.5u/3u so that the CKR2 master is written within one CKV-low
 * phase at ss
