@@ -93,21 +93,23 @@ xnfb frefb FREF VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * Turn the start pulse off after CKR. The replica is transparent while FREF is high and takes
 * CKR inverted as its data, and CKR falls only after FREF has fallen, so the replica holds its
-* output low until the next FREF edge.
-xpo off CKR VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xno off CKR VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* output low until the next FREF edge. The inverter is 1.2u/0.6u because it drives the replica's
+* 6.6 um input stack. At 0.3u/0.15u it took about 0.5 ns to rise at ss, and where CKR fell less
+* than that before the next FREF edge the start edge came late by up to 40 ps.
+xpo off CKR VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xno off CKR VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * Launch the start edge through a copy of the CKR slave, so that its clock-to-output and its
 * supply pushing cancel against CKR's.
 xrep off FREF frefb start VDD VSS tdc_start_slave
 
 * Load the start edge like CKR: the off pass gates of a second mux input, the CKR2 inverter
-* (3u/1.5u), five counter capture clocks (0.6u/0.6u each), the start-off inverter (0.3u/0.15u)
+* (3u/1.5u), five counter capture clocks (0.6u/0.6u each), the start-off inverter (1.2u/0.6u)
 * and 10 fF of wire. The delay chain's first inverter stands in for CKR's first mux input.
 xnsd start VSS VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 xpsd start VDD VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-xpld loadd start VDD VDD sg13_lv_pmos w=6.3u l=0.13u
-xnld loadd start VSS VSS sg13_lv_nmos w=4.65u l=0.13u
+xpld loadd start VDD VDD sg13_lv_pmos w=7.2u l=0.13u
+xnld loadd start VSS VSS sg13_lv_nmos w=5.1u l=0.13u
 xcld start VSS cparasitic c=10f
 
 * Four minimum inverters delay the FREF start by about 95 ps at tt, ahead of the select, so

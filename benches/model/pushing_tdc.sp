@@ -9,11 +9,13 @@
 vsupply vdd 0 sin({vdd} @RIPPLE_V@ @RIPPLE_HZ@ 0 0 @RIPPLE_PHASE@)
 
 * FREF pulses through kit inverters, closer together than at 120 MHz, so that the pairs
-* sweep the ripple within a short run
+* sweep the ripple within a short run. The inv_8 stands in for the reference buffer's 12u/18u
+* output stage. Behind an inv_2, FREF rose in about 150 ps at ss into the retime and TDC inputs
+* and reached the synchronising flop too late for the CKV edge that the deck aims it at.
 vfref fref_src 0 pwl(
 + @FREF_PWL@)
-xfrefa fref_b fref_src vdd 0 sg13g2_inv_1
-xfrefb fref fref_b vdd 0 sg13g2_inv_2
+xfrefa fref_b fref_src vdd 0 sg13g2_inv_2
+xfrefb fref fref_b vdd 0 sg13g2_inv_8
 xwfref fref 0 cparasitic c=10f
 
 * Stands in for the ckv_buffer's output stage. CKV carries about 30 fF of retime and counter
