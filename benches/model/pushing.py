@@ -122,6 +122,14 @@ def both_ways(time, value, level):
                                    lw.crossings(time, value, level, rising=False)]))
 
 
+def same_way_after(time, value, level, moments, rising):
+    """First crossing after each moment in the direction given for it. An even number of
+    stages passes an edge in its own direction, while the previous pair's other edge, still in
+    the line at ss, comes the other way."""
+    edges = {True: lw.crossings(time, value, level, rising=True), False: lw.crossings(time, value, level, rising=False)}
+    return np.array([first_after(edges[bool(up)], np.array([moment]))[0] for moment, up in zip(moments, rising)])
+
+
 def first_after(edges, moments):
     index = np.searchsorted(edges, moments, side="right")
     if np.any(index >= len(edges)):
@@ -177,12 +185,14 @@ def analyse_tdc(time, waves, vdd):
     # Start path from FREF, stop path from the CKV edge that launches CKR
     s0 = first_after(both_ways(time, waves["s0"], half), fref)
     p0 = first_after(both_ways(time, waves["p0"], half), ckr)
+    s0_rising = np.isin(s0, lw.crossings(time, waves["s0"], half, rising=True))
+    p0_rising = np.isin(p0, lw.crossings(time, waves["p0"], half, rising=True))
     launch = last_before(ckv, ckr)
     start_path = s0 - fref
     stop_path = p0 - launch
     supply = lw.sample(time, waves["vdd"], fref)
-    step = ((first_after(both_ways(time, waves["s20"], half), s0) - s0)
-            - (first_after(both_ways(time, waves["p20"], half), p0) - p0)) / STAGES_FOR_STEP
+    step = ((same_way_after(time, waves["s20"], half, s0, s0_rising) - s0)
+            - (same_way_after(time, waves["p20"], half, p0, p0_rising) - p0)) / STAGES_FOR_STEP
     say(f"{len(fref)} TDC pairs, FREF to CKR {np.mean(ckr - fref) * 1e12:.1f} ps, start path {np.mean(start_path) * 1e12:.1f} ps, "
         f"CKR {np.mean(ckr - launch) * 1e12:.1f} ps and the stop path {np.mean(stop_path) * 1e12:.1f} ps after the launching CKV edge, step {np.mean(step) * 1e12:.2f} ps "
         f"over stages 0 to {STAGES_FOR_STEP}")

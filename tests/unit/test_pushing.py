@@ -43,3 +43,11 @@ def test_ckv_bursts_keep_their_edges_in_order():
     points = pushing.ckv_bursts().replace("\n+ ", " ").split()
     times = [float(value[:-1]) for value in points[2::2]]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_same_way_after_skips_an_edge_of_the_other_direction():
+    time = np.linspace(0, 4e-9, 4001)
+    # a falling edge left from an earlier pair at 1.2 ns, then the measured rising edge at 2 ns
+    value = np.where(time < 1.2e-9, 1.0, 0.0) + np.where(time > 2e-9, 1.0, 0.0)
+    found = pushing.same_way_after(time, value, 0.5, np.array([1e-9]), np.array([True]))
+    assert found[0] == pytest.approx(2e-9, abs=2e-12)
