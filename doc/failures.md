@@ -233,7 +233,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **CKV buffer idle at ss on a 0.2 V drive.** The output deck first drove the tank nodes with 0.2 V a side, as the LO buffer bench does, and at ss the CKV buffer gave two edges in 230 ns. The deck now drives 0.4 V a side, as the phase detector sweep does, which is closer to the tank's own swing.
 
-**TDC zero taken from CKR instead of its launching CKV edge.** The plant reads the TDC from FREF to the CKV edge that launches CKR, and the model bench gave it the TDC deck's zero, which is an interval from FREF to CKR. At ss, where the retime flop takes about twice as long, the model's TDC then read below code zero for part of each period, and the cold start failed at six of nine FCWs. The bench now takes the retime flop's delay from the pushing bench's TDC deck (99.8 ps at tt, 70.5 ps at ff) out of the zero. At ss CKR never rises in that deck, so the bench stops there with that reason.
+**TDC zero taken from CKR instead of its launching CKV edge.** The plant reads the TDC from FREF to the CKV edge that launches CKR, and the model bench gave it the TDC deck's zero, which is an interval from FREF to CKR. At ss, where the retime flop takes about twice as long, the model's TDC then read below code zero for part of each period, and the cold start failed at six of nine FCWs. The bench now takes the retime flop's delay from the pushing bench's TDC deck (99.8 ps at tt, 70.5 ps at ff) out of the zero. At ss the same deck now gives 114.5 ps (see the model bench at ss below).
 
 **Model against the settling run.** The first comparison started the model's DCO at a random phase and ran its FREF edges on the ideal clock, and gave 37.4 % at tt. The transistor run's response was 0.2045 cycle at alignment against 0.162 in the model, one TDC step apart, and it moved a cycle later. Starting the model's DCO where the transistor run's FREF meets CKV gave 23.3 %. The reference buffer in the settling run is still settling and its FREF edges come 4, 3 and 2.7 ps early in the first cycles and 21.8 ps early by the end, which the loop follows. With those edges fed to the model as reference delays the comparison gives 15.4 %.
 
@@ -243,6 +243,6 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Check run at ss with the smaller DCO tail.** After the DCO's tail went from 4 to 1.7 mA for the supply pushing, the loop bench at ss (`signoff sim signoff/crevo.toml loop --corner ss`) settled and locked in its settling run (1.36 ps edge residual), but in the check run, with the transistor DCO driving the ckv_buffer, CKR rose once, 3.4 DCO periods after the first FREF edge, and never fell again, so the bench stopped with no captures to count. CKV itself swung from 0 to 1.12 V. The same check run with the 4 mA tail had counted 8 of 8 captures right. The tank swing at ss is now smaller than the 0.4 V a side on which the ckv_buffer and the retime flops were sized, and CKVB or the synchronising flop is the likely cause, though neither was probed (the check run saves CKV and CKR only). It is not fixed yet: either the ckv_buffer needs more gain, or the core must keep its swing at ss by another route than tail current, since 2.2 mA already takes the pushing over 7 MHz/V.
 
-**Model bench at ss.** The pushing bench's TDC deck at ss read FREF to CKR over 2.83 to 3.80 DCO periods for FREF edges 0.37 to 0.39 of a period ahead of the same CKV edge, so the synchronising flop resolved on different edges, as in the phase_detector bench at ss. The deck then gives no retime delay, and the model bench stops at ss before the model runs, with every model row at ss left without a figure.
+**Model bench at ss.** The pushing bench's TDC deck at ss read FREF to CKR over 2.83 to 3.80 DCO periods. The synchronising master was still being written at the CKV edge, and its slave left sync near half supply into the CKV-low phase, so CKR launched one or two edges late depending on the ripple. With the faster retime flops a scratch run of the same deck gave a steady 2.76 periods, one edge later than the deck aims for, because FREF behind the deck's kit inv_2 rose in about 150 ps into the retime and TDC inputs and came only 110 ps ahead of the first CKV edge. With an inv_8 standing in for the reference buffer's 12u/18u output stage, FREF lands 154 ps ahead, and the deck reads FREF to CKR as 535.9 ps at ss (1.93 periods), with CKR 114.5 ps after its launching edge (`signoff sim signoff/crevo.toml model --corner ss`, this branch). That run still gave no jitter or lock figures, because the deck's step read 30.73 ps and -6208 %/V and every ripple run of the model lost lock. At ss the previous pair's falling stop edge passes stage 20 just after the next stop edge leaves stage 0, and the deck took it for the stop. Each edge at stage 20 is now matched in direction to its own edge at stage 0. On the same waves this gives 15.40 ps and -170.7 %/V at ss, and it leaves the tt and ff figures of the earlier runs as they were.
 
 **Crossings run of the TDC in its samples.** The first crossings target ran the tdc bench with its 8 mismatch samples at each crossing, 36 runs where four were meant. It now passes `--samples 0`.
