@@ -238,18 +238,18 @@ These come from `signoff sim signoff/crevo.toml model --corner CORNER --samples 
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 2.07 ps at 30.0 (not met) | no figure | 1.15 ps at 30.0 | at most 1.5 ps |
-| Random jitter at the other eight FCWs | 0.42 to 0.56 ps | no figure | 0.37 to 0.45 ps | |
-| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 794.8 kHz | no figure | 794.0 kHz | 560 to 1040 kHz |
-| Phase margin of G = H/(1-H) | 72.9° | no figure | 72.9° | at least 45° |
-| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 14.6 ps pp at 30.0 (not met) | no figure | 10.1 ps pp at 30.0 (not met) | at most 3 ps pp |
-| Deterministic jitter at FCW 30.084 | 5.0 ps pp | no figure | 6.6 ps pp | |
-| Lock time from enable, worst FCW | 12.88 µs | no figure | 11.42 µs | at most 20 µs |
-| Lock time from enable at FCW 30.1 | 12.24 µs | no figure | 9.21 µs | |
-| Reference spur | -220.5 dBc | no figure | -233.0 dBc | at most -45 dBc (stretch) |
-| CPU of the decks and of the model | 13.0 and 0.17 min | | 14.6 and 0.16 min | |
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 2.07 ps at 30.0 (not met) | 3.42 ps at 30.0 (not met) | 1.15 ps at 30.0 | at most 1.5 ps |
+| Random jitter at the other eight FCWs | 0.42 to 0.56 ps | 0.48 to 0.63 ps | 0.37 to 0.45 ps | |
+| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 794.8 kHz | 820.7 kHz | 794.0 kHz | 560 to 1040 kHz |
+| Phase margin of G = H/(1-H) | 72.9° | 73.5° | 72.9° | at least 45° |
+| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 14.6 ps pp at 30.0 (not met) | 20.5 ps pp at 30.0 (not met) | 10.1 ps pp at 30.0 (not met) | at most 3 ps pp |
+| Deterministic jitter at FCW 30.084 | 5.0 ps pp | 11.5 ps pp | 6.6 ps pp | |
+| Lock time from enable, worst FCW | 12.88 µs | 16.78 µs | 11.42 µs | at most 20 µs |
+| Lock time from enable at FCW 30.1 | 12.24 µs | 11.14 µs | 9.21 µs | |
+| Reference spur | -220.5 dBc | -229.7 dBc | -233.0 dBc | at most -45 dBc (stretch) |
+| CPU of the decks and of the model | 13.0 and 0.17 min | 10.4 and 0.14 min | 14.6 and 0.16 min | |
 
-At ss the bench stops before the model runs. The pushing bench's TDC deck reads FREF to CKR over 2.83 to 3.80 DCO periods there, because the synchronising flop resolves on different CKV edges for nearly the same FREF position, so the retime flop's delay, and with it the model's TDC offset, is not known (see `doc/failures.md`).
+The ss column comes from a run after the synchronising flop, the CKR master and the start replica's data input were made faster for ss. The tt and ff columns are from runs before that change and were not repeated.
 
 At an integer FCW the TDC word stands still and the DCO wanders within one TDC step, so FCW 30.0 sets both the random jitter at tt and the deterministic jitter at tt and ff, where the ripple moves the DCO inside that dead zone. A known dither of the TDC start, taken out again in the phase detector, would remove it, and is not built. At FCW 30.084 the TDC sawtooth beats with the ripple inside the loop bandwidth, and the TDC interval's pushing (below) then passes into the output.
 
@@ -273,21 +273,21 @@ A jitter record four times longer (2^20 cycles, 8.7 ms) gave 2.408 ps at FCW 30.
 
 `benches/model/pushing.py` runs two short decks with 20 mV peak at 10 MHz on VDD, two at a time, and fits each edge delay against the supply at that edge. The output deck drives a tank-like sine of 0.4 V a side at 3.6 GHz, through the coil's series resistance, into the CKV buffer and into the divider with the LO buffer and its 200 fF, with the reference buffer on a 120 MHz crystal sine through 1 kOhm. It waits 30 ns and fits over two ripple periods, with a linear drift beside the supply. The TDC deck runs retime, counter and TDC on FREF pulses 3 ns apart and CKV bursts after each FREF edge, so that the TDC idles between pairs, over ten pairs across 108° of the ripple. It gives the start path (FREF to the start line's head), the stop path (the CKV edge that launches CKR, to the stop line's head), the retime flop's delay and the step from stages 0 to 20. The DCO's own pushing comes from `benches/model/dco_pushing.py` when that file is present.
 
-| Figure | tt | ff |
-|---|---|---|
-| DCO, all together, MHz/V | -3.0 | -5.2 |
-| DCO core and bias, MHz/V | -5.2 | -5.1 |
-| DCO bank drivers and quiet rail, MHz/V | 0.4 | 2.0 |
-| Reference buffer, ps/V | 72.3 | 110.0 |
-| CKV buffer, ps/V | -231.7 | -175.8 |
-| Divider, ps/V | -8.4 | -5.8 |
-| LO buffer, ps/V | -3.5 | -2.8 |
-| TDC stop path less start path, ps/V | 364.3 | 276.4 |
-| TDC step, %/V | -35.0 | 64.4 |
-| Retime flop, CKV to CKR, ps | 79.5 | 59.4 |
-| CPU of the delay decks, min | 2.21 | 3.09 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| DCO, all together, MHz/V | -3.0 | 2.2 | -5.2 |
+| DCO core and bias, MHz/V | -5.2 | -1.1 | -5.1 |
+| DCO bank drivers and quiet rail, MHz/V | 0.4 | -0.6 | 2.0 |
+| Reference buffer, ps/V | 72.3 | 38.7 | 110.0 |
+| CKV buffer, ps/V | -231.7 | -238.6 | -175.8 |
+| Divider, ps/V | -8.4 | -2.2 | -5.8 |
+| LO buffer, ps/V | -3.5 | -10.1 | -2.8 |
+| TDC stop path less start path, ps/V | 364.3 | 328.4 | 276.4 |
+| TDC step, %/V | -35.0 | -170.7 | 64.4 |
+| Retime flop, CKV to CKR, ps | 79.5 | 114.5 | 59.4 |
+| CPU of the delay decks, min | 2.21 | 1.86 | 3.09 |
 
-These come from the same model bench runs. At ss the TDC deck gives no retime delay, so no ss column is given. The TDC figures rest on ten pairs and moved by about 15 % between runs with ten and with twelve pairs.
+These come from the same model bench runs, the tt and ff columns from before the retime change. The TDC deck now drives FREF with an inv_8 in place of an inv_2 (the ss column), so that FREF reaches the retime as the reference buffer's edge does. The TDC figures rest on ten pairs and moved by about 15 % between runs with ten and with twelve pairs.
 
 ### Agreement with the transistors
 
