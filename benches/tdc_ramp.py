@@ -63,11 +63,11 @@ class Corner:
 
 
 CORNERS = {
-    "ss": Corner("ss", step=17.8e-12, replica=205e-12, skew=-17e-12, increment=4.3e-12, hold=460e-12, gap=650e-12,
+    "ss": Corner("ss", step=17.8e-12, replica=131e-12, skew=-17e-12, increment=4.3e-12, hold=460e-12, gap=650e-12,
                  line=3.8e-9),
-    "tt": Corner("tt", step=12.4e-12, replica=165e-12, skew=-13e-12, increment=2.9e-12, hold=340e-12, gap=490e-12,
+    "tt": Corner("tt", step=12.4e-12, replica=94e-12, skew=-13e-12, increment=2.9e-12, hold=340e-12, gap=490e-12,
                  line=2.8e-9),
-    "ff": Corner("ff", step=8.1e-12, replica=110e-12, skew=-10e-12, increment=1.95e-12, hold=250e-12, gap=390e-12,
+    "ff": Corner("ff", step=8.1e-12, replica=68e-12, skew=-10e-12, increment=1.95e-12, hold=250e-12, gap=390e-12,
                  line=2.0e-9),
 }
 
