@@ -122,6 +122,8 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Ramp short of the loop's interval after the replica change.** The start replica copies the CKR slave, whose stacks were widened for ss, and the quarter-step ramp at ss then spanned 369.5 to 756.5 ps at the pins against the 440.5 to 805.8 ps that the loop presents. With its delay raised to the measured 205 ps and 60 ps more FREF high time, the replica took 277 ps, because FREF then fell closer to the next pair and the replica's data input had less time to settle. The ramp keeps its FREF timing and spares 40 ps at each end, and reads 0 missing codes at tt and ss.
 
+**Ramp placed for the old replica delay.** With the 1.2u/0.6u start-off inverter the replica's data input settles before each pair, and its delay in the ramp fell from 203 to 131 ps at ss and from 142 to 94 ps at tt, and is 68 ps at ff. The loop's interval moved down with it, so the ramp at ss (400.1 to 847.3 ps at the pins against 366.3 to 736.0 ps needed) and at ff (325.0 against 323.1 ps at the low end) no longer covered it and the bench gave no figures. The ramp is placed with the new delays.
+
 **Codes in pairs.** The 40-stage TDC read mostly even codes above code 20 at tt. Ramps of 1 ps over a 16-stage section of the lines showed odd codes about 2 ps wide and even codes about 21 ps wide at tt, with the same pattern at ss and ff. Two causes added up. The falling-edge flop, with a 0.5u PMOS evaluation stack, took a start edge about 5 ps later than the rising-edge flop, and the stages whose outputs fall added about 6 ps less vernier difference than the ones whose outputs rise. The evaluation stack is now 0.8u and the slow line's PMOS 0.46u, and the same section read odd and even codes within about 1.5 ps of each other at all three corners. Widening the input devices of either flop had hardly moved the decision point.
 
 **Replica of the CKR slave not in the tdc netlist.** The tdc netlist is built from the tdc cell's own file alone, so an instance of retime_slave stopped the bench with "the schematic of tdc has no .subckt retime_slave". The replica is a device-for-device copy named tdc_start_slave, which must follow retime_slave.
