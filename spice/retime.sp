@@ -71,8 +71,8 @@ xnl1 l2 q vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 .subckt retime_ckr_master d ckv ckvb mb vdd vss
 * Master of the CKR flop. The whole write must fit the CKV-low phase at ss, so the pass gate
-* is 2u/4u and the inverter is skewed to 0.8u/3.2u, which lets mb rise as soon as m has fallen
-* a third of the way. A falling sync edge up to about 125 ps after its CKV edge at ss and
+* is 2u/4u and the inverter is skewed to 0.8u/3.2u, which lets mb rise before m has fallen
+* to half supply. A falling sync edge up to about 125 ps after its CKV edge at ss and
 * 3.68 GHz still launches CKR on time.
 xnt m ckvb d vss sg13_lv_nmos w=2u l=0.13u
 xpt m ckv d vdd sg13_lv_pmos w=4u l=0.13u
