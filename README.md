@@ -238,18 +238,18 @@ These come from `signoff sim signoff/crevo.toml model --corner CORNER --samples 
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 2.07 ps at 30.0 (not met) | 3.42 ps at 30.0 (not met) | 1.15 ps at 30.0 | at most 1.5 ps |
-| Random jitter at the other eight FCWs | 0.42 to 0.56 ps | 0.48 to 0.63 ps | 0.37 to 0.45 ps | |
-| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 794.8 kHz | 820.7 kHz | 794.0 kHz | 560 to 1040 kHz |
-| Phase margin of G = H/(1-H) | 72.9° | 73.5° | 72.9° | at least 45° |
-| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 14.6 ps pp at 30.0 (not met) | 20.5 ps pp at 30.0 (not met) | 10.1 ps pp at 30.0 (not met) | at most 3 ps pp |
-| Deterministic jitter at FCW 30.084 | 5.0 ps pp | 11.5 ps pp | 6.6 ps pp | |
-| Lock time from enable, worst FCW | 12.88 µs | 16.78 µs | 11.42 µs | at most 20 µs |
-| Lock time from enable at FCW 30.1 | 12.24 µs | 11.14 µs | 9.21 µs | |
-| Reference spur | -220.5 dBc | -229.7 dBc | -233.0 dBc | at most -45 dBc (stretch) |
-| CPU of the decks and of the model | 13.0 and 0.17 min | 10.4 and 0.14 min | 14.6 and 0.16 min | |
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 2.11 ps at 30.0 (not met) | 3.42 ps at 30.0 (not met) | 1.15 ps at 30.0 | at most 1.5 ps |
+| Random jitter at the other eight FCWs | 0.37 to 0.56 ps | 0.48 to 0.63 ps | 0.37 to 0.45 ps | |
+| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 808.4 kHz | 820.7 kHz | 794.0 kHz | 560 to 1040 kHz |
+| Phase margin of G = H/(1-H) | 72.7° | 73.5° | 72.9° | at least 45° |
+| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 17.5 ps pp at 30.0 (not met) | 20.5 ps pp at 30.0 (not met) | 10.1 ps pp at 30.0 (not met) | at most 3 ps pp |
+| Deterministic jitter at FCW 30.084 | 5.5 ps pp | 11.5 ps pp | 6.6 ps pp | |
+| Lock time from enable, worst FCW | 12.92 µs | 16.78 µs | 11.42 µs | at most 20 µs |
+| Lock time from enable at FCW 30.1 | 12.92 µs | 11.14 µs | 9.21 µs | |
+| Reference spur | -228.3 dBc | -229.7 dBc | -233.0 dBc | at most -45 dBc (stretch) |
+| CPU of the decks and of the model | 10.6 and 0.16 min | 10.4 and 0.14 min | 14.6 and 0.16 min | |
 
-The ss column comes from a run after the synchronising flop, the CKR master and the start replica's data input were made faster for ss. The tt and ff columns are from runs before that change and were not repeated.
+The tt and ss columns come from runs after the synchronising flop, the CKR master and the start replica's data input were made faster for ss. The ff column is from a run before that change and was not repeated.
 
 At an integer FCW the TDC word stands still and the DCO wanders within one TDC step, so FCW 30.0 sets both the random jitter at tt and the deterministic jitter at tt and ff, where the ripple moves the DCO inside that dead zone. A known dither of the TDC start, taken out again in the phase detector, would remove it, and is not built. At FCW 30.084 the TDC sawtooth beats with the ripple inside the loop bandwidth, and the TDC interval's pushing (below) then passes into the output.
 
@@ -282,12 +282,12 @@ A jitter record four times longer (2^20 cycles, 8.7 ms) gave 2.408 ps at FCW 30.
 | CKV buffer, ps/V | -231.7 | -238.6 | -175.8 |
 | Divider, ps/V | -8.4 | -2.2 | -5.8 |
 | LO buffer, ps/V | -3.5 | -10.1 | -2.8 |
-| TDC stop path less start path, ps/V | 364.3 | 328.4 | 276.4 |
-| TDC step, %/V | -35.0 | -170.7 | 64.4 |
-| Retime flop, CKV to CKR, ps | 79.5 | 114.5 | 59.4 |
-| CPU of the delay decks, min | 2.21 | 1.86 | 3.09 |
+| TDC stop path less start path, ps/V | 265.7 | 328.4 | 276.4 |
+| TDC step, %/V | -49.7 | -170.7 | 64.4 |
+| Retime flop, CKV to CKR, ps | 81.1 | 114.5 | 59.4 |
+| CPU of the delay decks, min | 1.77 | 1.86 | 3.09 |
 
-These come from the same model bench runs, the tt and ff columns from before the retime change. The TDC deck now drives FREF with an inv_8 in place of an inv_2 (the ss column), so that FREF reaches the retime as the reference buffer's edge does. The TDC figures rest on ten pairs and moved by about 15 % between runs with ten and with twelve pairs.
+These come from the same model bench runs, the ff column from before the retime change. The TDC deck now drives FREF with an inv_8 in place of an inv_2 (the tt and ss columns), so that FREF reaches the retime as the reference buffer's edge does. The TDC figures rest on ten pairs and moved by about 15 % between runs with ten and with twelve pairs.
 
 ### Agreement with the transistors
 
