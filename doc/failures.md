@@ -118,7 +118,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Synchronising and CKR masters too slow at ss.** In a scratch sweep of the retime cell alone at ss and 3.68 GHz (ckv_buffer driven by 0.4 V tank sines, FREF from an 8u/4u driver, 7 ps steps), every pass-gate write took most of a CKV phase. The synchronising master's m rose in about 70 ps once the pass gate opened, its slave's PMOS stack took another 80 ps, and its output fell about 123 ps after the capturing edge. The CKR master then took about 137 ps to write, more than the CKV-low phase, so a sync edge later than about 125 ps after its edge missed the CKR flop or left it half written. That left only about 10 ps for the synchronising latch to resolve. The slave of the synchronising flop is now a 2u/4u pass gate from the latch loop's f node into a 2.5u/3u output inverter, the loop inverters are skewed towards the edges that follow a rising FREF, and the CKR flop has its own master with a 2u/4u pass gate and a 0.8u/3.2u inverter. The same sweep gives a 95 ps clock-to-output and a CKR flop that tolerates sync up to about 128 ps after its edge, and the set-up of the synchronising flop fell from about 105 to about 67 ps at ss with the reference buffer's FREF. A 0.5 ps sweep at 3.68 GHz found CKR late by more than 5 ps over about 1.5 ps of FREF positions. A stronger CKR feedback (0.6u/1.2u) widened that window. A sense-amplifier synchronising flop with a NAND latch never resolved within a CKV-high phase at ss, a synchronising flop with an input inverter had a longer set-up (132 ps), and a clocked-inverter slave with a strong keeper gave a 63 ps clock-to-output but added about 9 um of clock gates, after which CKR came 130 ps after its edge and the CKR2 flop stopped toggling. None of these was kept.
 
-**Start replica's data input slow at ss.** The replica takes CKR inverted as its data, through an inverter that drives the replica's 6.6 um input stack. At 0.3u/0.15u that inverter took about 0.5 ns to rise at ss. In the phase detector sweep at ss, CKR falls only 0.25 to 0.45 ns before the next FREF edge, and by an amount that follows the FREF position, so the start edge came late by up to about 40 ps over part of the period and one TDC code spanned 58 ps. A 100 ns scratch of the same deck with a 10 ps time step gave the same codes, so the time step was not the cause. The inverter is now 1.2u/0.6u and the start load carries the same extra gate width. In the loop, FREF stays low for about 4 ns, so this margin only shows in the sweep's short reference cycles.
+**Start replica's data input slow at ss.** The replica takes CKR inverted as its data, through an inverter that drives the replica's 6.6 um input stack. At 0.3u/0.15u that inverter needs about 0.5 ns to charge the stack at ss, by its current. In the phase detector sweep at ss, CKR falls only 0.25 to 0.45 ns before the next FREF edge, and by an amount that follows the FREF position, so the start edge moved by up to about 40 ps over part of the period and one TDC code spanned 58 ps. A 100 ns cut of the same deck with a 10 ps time step gave the same codes, so the time step was not the cause, and the same cut with a 1.2u/0.6u inverter read codes 14 to 20 in steps of 5 to 25 ps of interval. The inverter is now 1.2u/0.6u and the start load carries the same extra gate width. In the loop, FREF stays low for about 4 ns, so this margin only shows in the sweep's short reference cycles.
 
 **Ramp short of the loop's interval after the replica change.** The start replica copies the CKR slave, whose stacks were widened for ss, and the quarter-step ramp at ss then spanned 369.5 to 756.5 ps at the pins against the 440.5 to 805.8 ps that the loop presents. With its delay raised to the measured 205 ps and 60 ps more FREF high time, the replica took 277 ps, because FREF then fell closer to the next pair and the replica's data input had less time to settle. The ramp keeps its FREF timing and spares 40 ps at each end, and reads 0 missing codes at tt and ss.
 
