@@ -82,7 +82,7 @@ xcs so vss cparasitic c=0.25f
 xcf po vss cparasitic c=0.25f
 .ends tdc_fall_stage
 
-.subckt tdc VDD VSS FREF CKR CKR2 CAL D65 D64 D63 D62 D61 D60 D59 D58 D57 D56 D55 D54 D53 D52 D51 D50 D49 D48 D47 D46 D45 D44 D43 D42 D41 D40 D39 D38 D37 D36 D35 D34 D33 D32 D31 D30 D29 D28 D27 D26 D25 D24 D23 D22 D21 D20 D19 D18 D17 D16 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
+.subckt tdc VDD VSS FREF CKR CKR2 CAL D65 D64 D63 D62 D61 D60 D59 D58 D57 D56 D55 D54 D53 D52 D51 D50 D49 D48 D47 D46 D45 D44 D43 D42 D41 D40 D39 D38 D37 D36 D35 D34 D33 D32 D31 D30 D29 D28 D27 D26 D25 D24 D23 D22 D21 D20 D19 D18 D17 D16 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DITHER1 DITHER0
 * select inverter, minimum
 xpc calb CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xnc calb CAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -123,6 +123,16 @@ xpd3 fd3 fd2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xnd3 fd3 fd2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xpd4 fd4 fd3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xnd4 fd4 fd3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* Start dither. Each bit switches a gate load onto a falling node of the delay chain, DITHER0
+* about a quarter and DITHER1 about half a TDC step. Gate loads on minimum inverters scale with
+* the step over the corners, and an NMOS switch passes the falling edge whole.
+* 0.15u switch and 0.15u gate: 3.0, 4.0 and 2.3 ps at tt, ss and ff (steps about 12, 18 and 8 ps)
+xnw0 dl0 DITHER0 fd1 VSS sg13_lv_nmos w=0.15u l=0.13u
+xcw0 VSS dl0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* 0.3u switch and 0.4u gate: 6.0, 8.3 and 4.6 ps at tt, ss and ff
+xnw1 dl1 DITHER1 fd3 VSS sg13_lv_nmos w=0.3u l=0.13u
+xcw1 VSS dl1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * Select the edges with pass-gate muxes that are equal in both lines, 0.4u gates
 * (CAL = 0: the FREF replica starts and CKR stops, CAL = 1: CKR starts and CKR2 stops).
