@@ -94,11 +94,12 @@ ngspice vlnggen -- --top-module crevo_cosim "+incdir+$work" -j 2 \
   "$rtl/loop_filter.sv" \
   "$rtl/gain_normaliser.sv" \
   "$rtl/sigma_delta.sv" \
-  "$rtl/lock_detector.sv" > build_cosim.log 2>&1 || true
+  "$rtl/lock_detector.sv" \
+  "$rtl/tdc_dither.sv" > build_cosim.log 2>&1 || true
 
 # Check the result, because vlnggen exits 0 after a failed build
 if [ ! -f crevo_cosim.so ] || ! grep -q 'VL_DATA([A-Z0-9]*,din,72,0[,)]' crevo_cosim_obj_dir/inputs.h \
-   || ! grep -q 'VL_DATA(,dout,27,0)' crevo_cosim_obj_dir/outputs.h; then
+   || ! grep -q 'VL_DATA(,dout,29,0)' crevo_cosim_obj_dir/outputs.h; then
   tail -30 build_cosim.log >&2
   echo "build_cosim: build failed, see $work/build_cosim.log" >&2
   exit 1

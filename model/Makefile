@@ -14,7 +14,8 @@ LIBRARY_OBJECTS := $(patsubst $(ROOT)/model/src/%.cpp,$(BUILD)/obj/%.o,$(LIBRARY
 LIBRARY := $(BUILD)/libcrevo_model.a
 
 RTL := $(ROOT)/rtl
-CORE_RTL := $(addprefix $(RTL)/,crevo_core.sv phase_detector.sv loop_filter.sv gain_normaliser.sv sigma_delta.sv lock_detector.sv)
+CORE_RTL := $(addprefix $(RTL)/,crevo_core.sv phase_detector.sv loop_filter.sv gain_normaliser.sv sigma_delta.sv lock_detector.sv \
+	tdc_dither.sv)
 TOP_RTL := $(filter-out $(RTL)/crevo_core.sv,$(CORE_RTL)) $(addprefix $(RTL)/,crevo_top.sv crevo_registers.sv \
 	crevo_sequencer.sv band_search.sv drift_meter.sv divider.sv period_refine.sv)
 VERILATOR_FLAGS := --cc --exe --build -j $(JOBS) -Wall -Wno-fatal --public-flat-rw -CFLAGS "-std=c++17 -O2 -I$(ROOT)/model/include" -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2"

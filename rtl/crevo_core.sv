@@ -16,11 +16,13 @@ module crevo_core #(
   input  logic signed [19:0] phase_offset,
   input  logic [7:0]         lock_count,
   input  logic [15:0]        gear_cycles,
+  input  logic               tdc_dither_enable,
   output logic [4:0]         coarse_code,
   output logic [3:0]         acq_code,
   output logic [5:0]         track_code,
   output logic               locked,
-  output logic signed [19:0] phase_error
+  output logic signed [19:0] phase_error,
+  output logic [1:0]         tdc_dither
 );
 
   // Every flop runs on the falling FREF edge. The TDC word and the counter
@@ -139,6 +141,15 @@ module crevo_core #(
     coarse_code <= coarse_preset;
     acq_code    <= acq_preset;
   end
+
+  // Step the TDC start delay every reference cycle. The pattern sits at a quarter of the
+  // reference rate, far above the loop bandwidth, so the loop filter averages it out.
+  tdc_dither start_dither (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .enable (tdc_dither_enable),
+    .dither (tdc_dither)
+  );
 
   // Report the error of the sample just used
   always_ff @(posedge clk or negedge rst_n) begin

@@ -4,7 +4,7 @@
 // its own order. Bit 0 of a d_cosim port list is the top bit of the vector.
 module crevo_cosim (
   input  logic [72:0] din,
-  output logic [27:0] dout
+  output logic [29:0] dout
 );
 
   `include "crevo_cosim_params.svh"
@@ -26,6 +26,7 @@ module crevo_cosim (
   logic signed [19:0] phase_error;
   logic signed [13:0] error_coarse;
   logic [11:0]        error_out;
+  logic [1:0]         tdc_dither;
 
   crevo_core core (
     .fref          (din[72]),
@@ -41,11 +42,13 @@ module crevo_cosim (
     .phase_offset  (OFFSET_CODE),
     .lock_count    (8'(LOCK_COUNT)),
     .gear_cycles   (16'(GEAR_CYCLES)),
+    .tdc_dither_enable (1'(TDC_DITHER)),
     .coarse_code   (coarse_code),
     .acq_code      (acq_code),
     .track_code    (track_code),
     .locked        (locked),
-    .phase_error   (phase_error)
+    .phase_error   (phase_error),
+    .tdc_dither    (tdc_dither)
   );
 
   // Saturate the error to 12 bits of 1/1024 cycle
@@ -57,6 +60,6 @@ module crevo_cosim (
     else                                error_out = error_coarse[11:0];
   end
 
-  assign dout = {coarse_code, acq_code, track_code, locked, error_out};
+  assign dout = {coarse_code, acq_code, track_code, locked, error_out, tdc_dither};
 
 endmodule

@@ -9,3 +9,4 @@ localparam int  ACQ_PRESET    = 8;
 localparam real PHASE_OFFSET  = 0.15;   // DCO cycles at the first sample
 localparam int  LOCK_COUNT    = 64;
 localparam int  GEAR_CYCLES   = 0;      // 0 stays in gear one
+localparam int  TDC_DITHER    = 1;      // start dither on

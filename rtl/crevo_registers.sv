@@ -18,6 +18,7 @@ module crevo_registers (
   output logic               stored,
   output logic               recentre,
   output logic               refine,
+  output logic               tdc_dither_enable,
   output logic [29:0]        fcw,
   output logic [3:0]         gear1_alpha,
   output logic [3:0]         gear1_rho,
@@ -107,6 +108,7 @@ module crevo_registers (
       stored      <= 1'b0;
       recentre    <= 1'b1;
       refine      <= 1'b1;
+      tdc_dither_enable <= 1'b1;
       fcw         <= 30'h1e000000;
       gear1_alpha <= 4'd3;
       gear1_rho   <= 4'd8;
@@ -123,6 +125,7 @@ module crevo_registers (
           stored   <= pwdata[3];
           recentre <= pwdata[4];
           refine   <= pwdata[5];
+          tdc_dither_enable <= pwdata[6];
         end
         FCW: fcw <= pwdata[29:0];
         GAINS: begin
@@ -179,7 +182,7 @@ module crevo_registers (
   // Read back
   always_comb begin
     case (paddr)
-      CONTROL:     read_value = {26'd0, refine, recentre, stored, mode, enable};
+      CONTROL:     read_value = {25'd0, tdc_dither_enable, refine, recentre, stored, mode, enable};
       FCW:         read_value = {2'd0, fcw};
       GAINS:       read_value = {16'd0, gear2_rho, gear2_alpha, gear1_rho, gear1_alpha};
       LOCK:        read_value = {gear_cycles, 8'd0, lock_count};

@@ -21,6 +21,7 @@ module crevo_top #(
   output logic [4:0]            coarse_code,
   output logic [3:0]            acq_code,
   output logic [5:0]            track_code,
+  output logic [1:0]            tdc_dither,
   output logic                  locked,
   output logic                  lock_lost,
   output logic                  error,
@@ -34,12 +35,15 @@ module crevo_top #(
   logic [TDC_STAGES-1:0] tdc_sample;
   logic [4:0]            count_sample;
   logic [6:0]            tdc_ones;
+  logic [1:0]            dither_sample;
 
   logic               enable;
   logic [1:0]         mode;
   logic               stored;
   logic               recentre;
   logic               refine;
+  logic               tdc_dither_enable;
+  logic               refine_dithering;
   logic [29:0]        fcw;
   logic [3:0]         gear1_alpha;
   logic [3:0]         gear1_rho;
@@ -101,9 +105,11 @@ module crevo_top #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       tdc_sample   <= '0;
+      dither_sample <= '0;
       count_sample <= '0;
     end else begin
       tdc_sample   <= tdc_code;
+      dither_sample <= tdc_dither;
       count_sample <= count_code;
     end
   end
@@ -126,6 +132,7 @@ module crevo_top #(
     .stored               (stored),
     .recentre             (recentre),
     .refine               (refine),
+    .tdc_dither_enable    (tdc_dither_enable),
     .fcw                  (fcw),
     .gear1_alpha          (gear1_alpha),
     .gear1_rho            (gear1_rho),
@@ -183,12 +190,14 @@ module crevo_top #(
     .lock_lost_clear      (lock_lost_clear),
     .phase_error          (detector_error),
     .tdc_ones             (tdc_ones),
+    .tdc_dither           (dither_sample),
     .track_word           (loop_word),
     .lock_raw             (lock_raw),
     .state                (state),
     .bias_en              (bias_en),
     .counter_rst_n        (counter_rst_n),
     .tdc_cal              (tdc_cal),
+    .refine_dithering     (refine_dithering),
     .coarse_code          (coarse_code),
     .acq_code             (acq_code),
     .preset_word          (preset_word),
@@ -289,6 +298,16 @@ module crevo_top #(
     .lock_count   (lock_count),
     .at_rail      (at_rail),
     .locked       (lock_raw)
+  );
+
+  // Hold the start dither off while the refinement dithers the reference phase. At a
+  // fraction of 1/4 or 1/2 both patterns repeat together, and the quantisation of the
+  // TDC word then no longer averages out of the fit.
+  tdc_dither start_dither (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .enable (tdc_dither_enable && !refine_dithering),
+    .dither (tdc_dither)
   );
 
   // Report the error of the sample just used

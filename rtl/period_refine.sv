@@ -6,11 +6,13 @@ module period_refine (
   input  logic               run,
   input  logic               early,
   input  logic [6:0]         tdc_ones,
+  input  logic [1:0]         tdc_dither,
   input  logic signed [19:0] phase_error,
   input  logic [15:0]        inv_period,
   input  logic [13:0]        track_word,
   input  logic [19:0]        dco_gain,
   output logic signed [16:0] fcw_dither,
+  output logic               dithering,
   output logic               done,
   output logic               usable,
   output logic [39:0]        spread,
@@ -42,11 +44,11 @@ module period_refine (
   logic signed [44:0]     word_sum;
   logic                   out_of_range;
   logic signed [26:0]     sum_u;
-  logic [18:0]            sum_y;
+  logic [20:0]            sum_y;
   logic [38:0]            sum_uu;
-  logic signed [33:0]     sum_uy;
+  logic signed [35:0]     sum_uy;
   logic signed [38:0]     sum_uk;
-  logic [31:0]            sum_ky;
+  logic [33:0]            sum_ky;
   logic [63:0]            occupied;
 
   // Snapshot and solver state
@@ -73,7 +75,6 @@ module period_refine (
   logic                   reciprocal_start;
   logic                   reciprocal_done;
   logic [32:0]            reciprocal_quotient;
-  logic                   dithering;
   logic                   rising;
   logic                   closing;
   logic [3:0]             window_bits;
@@ -83,9 +84,10 @@ module period_refine (
   logic signed [25:0]     corrected;
   logic signed [13:0]     u;
   logic [26:0]            uu;
-  logic signed [20:0]     uy;
+  logic [8:0]             ones_quarters;
+  logic signed [22:0]     uy;
   logic signed [25:0]     uk;
-  logic [18:0]            ky;
+  logic [20:0]            ky;
   logic signed [14:0]     word_step;
   logic signed [32:0]     word_term;
   logic [63:0]            occupied_next;
@@ -124,9 +126,14 @@ module period_refine (
   assign corrected = 26'(reference_minus_count) - 26'(dither_sum >>> 8) + 26'(word_sum >>> 16);
   assign u         = 14'(corrected >>> 8);
   assign uu        = 27'(28'(u) * 28'(u));
-  assign uy        = 21'(u) * $signed({14'd0, tdc_ones});
+
+  // Count the TDC word in quarter steps with the start dither added back. The dither
+  // repeats every four cycles, as R_R - R_V does at a fraction of 1/4 or 1/2, and the
+  // fit would take it for slope. The sums are scaled back when a window closes.
+  assign ones_quarters = {tdc_ones, 2'b00} + 9'(tdc_dither);
+  assign uy        = 23'(u) * $signed({14'd0, ones_quarters});
   assign uk        = 26'(u) * $signed({14'd0, taken});
-  assign ky        = 19'(taken) * 19'(tdc_ones);
+  assign ky        = 21'(taken) * 21'(ones_quarters);
 
   assign word_step = $signed({1'b0, track_word}) - $signed({1'b0, word_base});
   assign word_term = 33'(word_step) * $signed({15'd0, reciprocal});
@@ -266,11 +273,11 @@ module period_refine (
         out_of_range <= out_of_range || ((corrected >>> 21) != 0 && (corrected >>> 21) != -1) ||
                         ((word_sum >>> 40) != 0 && (word_sum >>> 40) != -1);
         sum_u        <= sum_u + 27'(u);
-        sum_y        <= sum_y + 19'(tdc_ones);
+        sum_y        <= sum_y + 21'(ones_quarters);
         sum_uu       <= sum_uu + 39'(uu);
-        sum_uy       <= sum_uy + 34'(uy);
+        sum_uy       <= sum_uy + 36'(uy);
         sum_uk       <= sum_uk + 39'(uk);
-        sum_ky       <= sum_ky + 32'(ky);
+        sum_ky       <= sum_ky + 34'(ky);
         occupied     <= occupied_next;
       end
 
@@ -282,11 +289,11 @@ module period_refine (
         final_short  <= short_window;
         final_usable <= (dithering || &occupied_next) && reciprocal_valid && !out_of_range;
         final_u      <= sum_u + 27'(u);
-        final_y      <= sum_y + 19'(tdc_ones);
+        final_y      <= 19'((sum_y + 21'(ones_quarters)) >> 2);
         final_uu     <= sum_uu + 39'(uu);
-        final_uy     <= sum_uy + 34'(uy);
+        final_uy     <= 34'((sum_uy + 36'(uy)) >>> 2);
         final_uk     <= sum_uk + 39'(uk);
-        final_ky     <= sum_ky + 32'(ky);
+        final_ky     <= 32'((sum_ky + 34'(ky)) >> 2);
         solving      <= 1'b1;
         solve_step   <= '0;
         bits_left    <= '0;

@@ -249,7 +249,8 @@ def build_logic(folder, presets, inv_period, track_preset, offset):
         f"localparam int  ACQ_PRESET    = {presets.acq};\n"
         f"localparam real PHASE_OFFSET  = {offset};\n"
         f"localparam int  LOCK_COUNT    = {LOCK_COUNT};\n"
-        "localparam int  GEAR_CYCLES   = 0;\n")
+        "localparam int  GEAR_CYCLES   = 0;\n"
+        "localparam int  TDC_DITHER    = 1;\n")
     build = subprocess.run(["bash", str(ROOT / "benches" / "build_cosim.sh"), str(folder), str(params)], capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"the d_cosim build failed: {build.stderr.strip()[-400:]}")

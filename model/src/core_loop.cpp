@@ -37,6 +37,7 @@ CoreLoop::CoreLoop(const PlantConfig &config, const CoreSettings &settings, std:
   core_->phase_offset = fixed(settings.phase_offset, 65536.0) & 0xfffffu;
   core_->lock_count = settings.lock_count;
   core_->gear_cycles = settings.gear_cycles;
+  core_->tdc_dither_enable = settings.tdc_dither;
   for (int word = 0; word < kTdcWords; ++word) core_->tdc_code[word] = 0;
   core_->count_code = 0;
   core_->rst_n = 0;
@@ -83,6 +84,7 @@ void CoreLoop::step() {
   controls.coarse = core_->coarse_code;
   controls.acquisition = core_->acq_code;
   controls.tracking = core_->track_code;
+  controls.tdc_dither = core_->tdc_dither;
   plant_.apply(controls);
   if (on_cycle) on_cycle(*this);
 }

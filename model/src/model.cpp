@@ -41,6 +41,7 @@ Controls Model::controls() const {
   controls.acquisition = top_->acq_code;
   controls.tracking = top_->track_code;
   controls.tdc_cal = top_->tdc_cal;
+  controls.tdc_dither = top_->tdc_dither;
   controls.bias_en = top_->bias_en;
   controls.counter_rst_n = top_->counter_rst_n;
   return controls;

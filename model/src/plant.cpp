@@ -83,11 +83,17 @@ PlantConfig PlantConfig::from(const Parameters &parameters) {
     config.tdc_code_widths_s[std::stoi(match[1])] = parameters.get(name) * 1e-12;
   }
 
+  // Take the dither delays without a fallback, because a TDC without them reads a dead zone
+  for (int bit = 0; bit < 2; ++bit)
+    config.tdc_dither_s[bit] = parameters.get("tdc_dither_" + std::to_string(bit) + "_ps") * 1e-12;
+
   // Output path
   config.output_delay_push_s_per_v = parameters.get("output_delay_push_ps_per_v", config.output_delay_push_s_per_v * 1e12) * 1e-12;
 
   // Check the values that would break the model
   if (config.tdc_step_s <= 0.0) throw ParameterError("tdc_step_ps must be positive");
+  for (const double delay : config.tdc_dither_s)
+    if (delay < 0.0 || delay >= config.tdc_step_s) throw ParameterError("a TDC dither delay is outside 0 to one step");
   if (config.reference_hz <= 0.0) throw ParameterError("reference_mhz must be positive");
   for (const auto &point : config.dco_points)
     if (point.second <= 0.0) throw ParameterError("a DCO band point is not positive");
@@ -309,6 +315,10 @@ const Measurement &Plant::rising_edge() {
   } else {
     interval = launch_time - result.fref_time + (config_.ckv_delay_push_s_per_v + config_.tdc_interval_push_s_per_v) * ripple;
     zero = config_.tdc_zero_s;
+
+    // Delay the start by the dither loads that the logic switched on
+    for (int bit = 0; bit < 2; ++bit)
+      if (controls_.tdc_dither >> bit & 1) interval -= config_.tdc_dither_s[bit];
   }
   const double noise = noisy_ ? config_.tdc_noise_s * normal_(random_) : 0.0;
   result.tdc_ones = tdc_.ones(interval, zero, ripple, noise);

@@ -26,7 +26,7 @@ constexpr double kPi = 3.14159265358979323846;
 constexpr double kOutputHz = 1.8e9;
 constexpr std::uint8_t kControl = 0x00;
 constexpr std::uint8_t kFcw = 0x04;
-constexpr std::uint32_t kClosedLoop = 0x31;
+constexpr std::uint32_t kClosedLoop = 0x71;
 constexpr long kLockLimitCycles = 4800;
 constexpr int kSamplesPerCycle = 4;
 

@@ -9,7 +9,7 @@ JOBS ?= 2
 RTL := $(ROOT)/rtl
 MODEL := $(ROOT)/model
 SOURCES := $(addprefix $(RTL)/,crevo_core.sv phase_detector.sv loop_filter.sv \
-	gain_normaliser.sv sigma_delta.sv lock_detector.sv)
+	gain_normaliser.sv sigma_delta.sv lock_detector.sv tdc_dither.sv)
 TOP_SOURCES := $(SOURCES) $(addprefix $(RTL)/,crevo_top.sv crevo_registers.sv crevo_sequencer.sv \
 	band_search.sv drift_meter.sv divider.sv period_refine.sv)
 MODEL_SOURCES := $(addprefix $(MODEL)/src/,model.cpp plant.cpp parameters.cpp)

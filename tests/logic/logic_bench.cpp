@@ -35,7 +35,8 @@ constexpr std::uint32_t kHold = 0x04;
 constexpr std::uint32_t kStored = 0x08;
 constexpr std::uint32_t kRecentre = 0x10;
 constexpr std::uint32_t kRefine = 0x20;
-constexpr std::uint32_t kClosedLoop = kEnable | kRecentre | kRefine;
+constexpr std::uint32_t kTdcDither = 0x40;
+constexpr std::uint32_t kClosedLoop = kEnable | kRecentre | kRefine | kTdcDither;
 
 // States and error causes as STATUS gives them
 constexpr int kIdle = 0;
@@ -616,6 +617,34 @@ void case_free_run() {
   end_case("free_run");
 }
 
+void case_tdc_dither() {
+  begin_case("tdc_dither");
+  crevo::Model model(crevo::PlantConfig::typical(), 23);
+  model.reset();
+  const bool enabled = model.read(kControl) & kTdcDither;
+  int previous = model.plant().controls().tdc_dither;
+  bool counting = true;
+  for (int cycle = 0; cycle < 8; ++cycle) {
+    model.step();
+    const int word = model.plant().controls().tdc_dither;
+    counting = counting && word == ((previous + 1) & 3);
+    previous = word;
+  }
+  model.write(kControl, kClosedLoop & ~kTdcDither);
+  model.run(2);
+  bool held = true;
+  for (int cycle = 0; cycle < 8; ++cycle) {
+    model.step();
+    held = held && model.plant().controls().tdc_dither == 0;
+  }
+  std::printf("  enable after reset %d, word counts every cycle %s, held at 0 when disabled %s\n", enabled,
+              counting ? "yes" : "no", held ? "yes" : "no");
+  check(enabled, "start dither is off after reset");
+  check(counting, "start dither word does not count FREF cycles");
+  check(held, "start dither word is not held at 0 when disabled");
+  end_case("tdc_dither");
+}
+
 void case_stored_relock() {
   begin_case("stored_relock");
   crevo::Model model(crevo::PlantConfig::typical(), 22);
@@ -677,6 +706,7 @@ int main(int argc, char **argv) {
     run("thermal_drift", case_thermal_drift);
     run("free_run", case_free_run);
     run("stored_relock", case_stored_relock);
+    run("tdc_dither", case_tdc_dither);
   } catch (const std::exception &caught) {
     std::printf("logic bench stopped: %s\n", caught.what());
     return 2;

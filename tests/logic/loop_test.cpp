@@ -76,6 +76,8 @@ LoopResult run_loop(const LoopCase &loop_case, uint32_t seed) {
   core->phase_offset = static_cast<uint32_t>(std::lround(kPhaseOffset * 65536.0)) & 0xfffffu;
   core->lock_count = kLockCount;
   core->gear_cycles = static_cast<uint32_t>(loop_case.gear_cycles);
+  // Leave the start dither off, because this test's TDC has no start delay to switch
+  core->tdc_dither_enable = 0;
   for (int word = 0; word < (kTdcStages + 31) / 32; ++word) core->tdc_code[word] = 0;
   core->count_code = 0;
   core->rst_n = 0;

@@ -24,6 +24,7 @@ module reset_test;
   logic [4:0]            coarse_code;
   logic [3:0]            acq_code;
   logic [5:0]            track_code;
+  logic [1:0]            tdc_dither;
   logic                  locked;
   logic                  lock_lost;
   logic                  error;
@@ -48,7 +49,7 @@ module reset_test;
   task automatic check_outputs(input string when);
     integer found;
     found = count_unknown({pready, pslverr, tdc_cal, bias_en, counter_rst_n, coarse_code, acq_code, track_code,
-                           locked, lock_lost, error, state}, 26) + count_unknown({32'd0, prdata}, 32);
+                           tdc_dither, locked, lock_lost, error, state}, 28) + count_unknown({32'd0, prdata}, 32);
     $display("reset: %0d unknown output bits %s", found, when);
     unknowns = unknowns + found;
   endtask

@@ -23,6 +23,7 @@ struct CoreSettings {
   double phase_offset = 0.0;       // DCO cycles at the aligning sample
   int lock_count = 64;
   int gear_cycles = 64;            // 0 stays in the first gear
+  bool tdc_dither = true;
 };
 
 // TRACK from presets, as the transistor settling run starts: the bias is on, the DCO

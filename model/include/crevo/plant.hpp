@@ -22,6 +22,7 @@ struct Controls {
   int acquisition = 8;
   int tracking = 32;
   bool tdc_cal = false;
+  int tdc_dither = 0;   // start dither word, bit 0 first
   bool bias_en = false;
   bool counter_rst_n = false;
 };
@@ -74,6 +75,7 @@ struct PlantConfig {
   double tdc_step_push_per_v = 0.0;  // relative change of the step per volt
   double tdc_interval_push_s_per_v = 0.0;
   std::map<int, double> tdc_code_widths_s;  // codes whose width is not the step, 0 for a missing code
+  std::array<double, 2> tdc_dither_s = {3.0e-12, 6.0e-12};  // start delay of each dither bit
 
   // Output path
   double output_delay_push_s_per_v = 0.0;
