@@ -41,7 +41,7 @@ acore [fref_d rst_n_d
 + high_d high_d high_d high_d high_d high_d high_d high_d high_d high_d high_d high_d]
 + [cb4_d cb3_d cb2_d cb1_d cb0_d ab3_d ab2_d ab1_d ab0_d
 + tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d locked_d
-+ pe11_d pe10_d pe9_d pe8_d pe7_d pe6_d pe5_d pe4_d pe3_d pe2_d pe1_d pe0_d] crevo
++ pe11_d pe10_d pe9_d pe8_d pe7_d pe6_d pe5_d pe4_d pe3_d pe2_d pe1_d pe0_d td1_d td0_d] crevo
 
 * Give the logic a 10 ps output delay instead of the 1 ns default
 .model crevo d_cosim simulation="./crevo_cosim.so" delay=10p

@@ -173,7 +173,7 @@ xckv vdd 0 tp tn ckv ckvb ckv_buffer
 xret vdd 0 fref ckv ckvb ckr ckr2 retime
 xcnt vdd 0 ckvb ckr rstb j4 j3 j2 j1 j0 counter
 xtdc vdd 0 fref ckr ckr2 cal
-+ {" ".join(NODES)} tdc
++ {" ".join(NODES)} 0 0 tdc
 xwckv ckv 0 cparasitic c=15f
 xwckvb ckvb 0 cparasitic c=15f
 xwfref fref 0 cparasitic c=10f

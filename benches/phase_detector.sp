@@ -145,7 +145,7 @@ xckv vdd 0 tp tn ckv ckvb ckv_buffer
 xret vdd 0 fref ckv ckvb ckr ckr2 retime
 xcnt vdd 0 ckvb ckr rstb j4 j3 j2 j1 j0 counter
 xtdc vdd 0 fref ckr ckr2 cal
-+ d65 d64 d63 d62 d61 d60 d59 d58 d57 d56 d55 d54 d53 d52 d51 d50 d49 d48 d47 d46 d45 d44 d43 d42 d41 d40 d39 d38 d37 d36 d35 d34 d33 d32 d31 d30 d29 d28 d27 d26 d25 d24 d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 tdc
++ d65 d64 d63 d62 d61 d60 d59 d58 d57 d56 d55 d54 d53 d52 d51 d50 d49 d48 d47 d46 d45 d44 d43 d42 d41 d40 d39 d38 d37 d36 d35 d34 d33 d32 d31 d30 d29 d28 d27 d26 d25 d24 d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 0 0 tdc
 xwckv ckv 0 cparasitic c=15f
 xwckvb ckvb 0 cparasitic c=15f
 xwfref fref 0 cparasitic c=10f

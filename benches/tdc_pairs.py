@@ -1,6 +1,7 @@
 """TDC step over one to two DCO periods"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -28,6 +29,11 @@ HIGH = 800e-12
 CAL_INTERVAL = 278e-12
 CAL_LAUNCH = 400e-12
 
+# The model bench's copy of the deck adds three pairs with CAL = 0 after the CAL pair, at the
+# CAL pair's launch so that the replica sees the same history: the start dither at 0, DITHER0
+# alone and DITHER1 alone. Each bit's start delay is the change of the FREF to fd4 delay.
+DITHER_WORDS = (0, 1, 2)
+
 
 class TdcError(RuntimeError):
     pass
@@ -37,8 +43,8 @@ def intervals():
     return LOW + (HIGH - LOW) * np.arange(RAMP) / (RAMP - 1)
 
 
-def starts():
-    return FIRST + SPACING * np.arange(RAMP + 2)
+def starts(dither=False):
+    return FIRST + SPACING * np.arange(RAMP + 2 + (len(DITHER_WORDS) if dither else 0))
 
 
 def pulses(rises):
@@ -49,14 +55,47 @@ def pulses(rises):
     return "\n+ ".join(points)
 
 
-def write_deck(path=DECK):
-    """Write the bench deck for the sources above."""
-    fref = starts()
-    ckr = fref + np.concatenate([[LOW], intervals(), [CAL_LAUNCH]])
+def level(times, rising=True):
+    """A pwl source that steps at each of the given times, alternately up and down."""
+    points = ["0 0"] if rising else ["0 {vdd}"]
+    for index, moment in enumerate(times):
+        low, high = ("0", "{vdd}") if (index % 2 == 0) == rising else ("{vdd}", "0")
+        points.append(f"{moment * 1e12:.1f}p {low} {(moment + EDGE) * 1e12:.1f}p {high}")
+    return " ".join(points)
+
+
+def deck_text(dither=False):
+    """The bench deck, or with dither the model bench's copy that also measures the start dither."""
+    fref = starts(dither)
+    launches = [[LOW], intervals(), [CAL_LAUNCH]] + ([[CAL_LAUNCH] * len(DITHER_WORDS)] if dither else [])
+    ckr = fref + np.concatenate(launches)
     ckr2 = ckr + CAL_INTERVAL
-    cal_on = fref[-1] - 0.5e-9
+    cal = fref[RAMP + 1] - 0.5e-9
     nodes = [f"d{index}" for index in range(STAGES - 1, -1, -1)]
-    text = f"""* TDC step and range over one to two DCO periods
+    if dither:
+        extra = fref[RAMP + 2:]
+        title = "* TDC step and range over one to two DCO periods, and the start delay of each dither bit"
+        cal_source = level([cal, extra[0] - 0.5e-9])
+        bit_sources = "\n".join(
+            f"vdither{bit} dither{bit} 0 pwl({level([moment - 0.5e-9, moment + 1.5e-9])})"
+            for bit in (1, 0) for word, moment in zip(DITHER_WORDS, extra) if word >> bit & 1)
+        pins = "dither1 dither0"
+        measures = ["let half = v(vdd)[0] / 2"]
+        for word, moment in zip(DITHER_WORDS, extra):
+            at = (moment - 0.2e-9) * 1e12
+            measures.append(f"meas tran start_{word} trig v(fref) val=$&half rise=1 td={at:.1f}p "
+                            f"targ v(xtdc.fd4) val=$&half rise=1 td={at:.1f}p")
+        for bit in (0, 1):
+            measures.append(f"let dither_{bit}_ps = (start_{1 << bit} - start_0) * 1e12")
+        measures.append("print dither_0_ps dither_1_ps")
+        measures = "\n".join(measures) + "\n"
+    else:
+        title = "* TDC step and range over one to two DCO periods"
+        cal_source = level([cal])
+        bit_sources = "* start dither off, so that the bench measures the undithered TDC"
+        pins = "0 0"
+        measures = ""
+    text = f"""{title}
 * Written by benches/tdc_pairs.py; edit the script and run it with --write.
 * KLU solves this deck about a tenth faster than the default solver
 .options method=trap klu
@@ -77,25 +116,43 @@ xckrb ckr ckr_b vdd 0 sg13g2_inv_2
 xckr2a ckr2_b ckr2_src vdd 0 sg13g2_inv_1
 xckr2b ckr2 ckr2_b vdd 0 sg13g2_inv_2
 
-* CAL = 1 for the last pair only
-vcal cal_src 0 pwl(0 0 {cal_on * 1e12:.1f}p 0 {(cal_on + EDGE) * 1e12:.1f}p {{vdd}})
+* CAL = 1 for the last pair of the ramp only
+vcal cal_src 0 pwl({cal_source})
 xcal cal cal_src vdd 0 sg13g2_buf_1
 
+{bit_sources}
 xtdc vdd 0 fref ckr ckr2 cal
-+ {" ".join(nodes)} tdc
++ {" ".join(nodes)} {pins} tdc
 
 * logic register inputs and their wires
 {chr(10).join(f"xw{node} {node} 0 cparasitic c=3f" for node in nodes)}
 
 .control
 tran 100p {(fref[-1] + SPACING) * 1e9:.1f}n 0 13.8p
-linearize
+{measures}linearize
 wrdata {WAVES} {" ".join(f"v({node})" for node in nodes)}
 .endc
 .end
 """
-    path.write_text(text)
+    return text
+
+
+def write_deck(path=DECK):
+    """Write the bench deck for the sources above."""
+    path.write_text(deck_text())
     print(f"tdc_pairs: wrote {path}")
+
+
+def dither_delays(text):
+    """Start delay of each dither bit in ps, from the output of the deck with dither."""
+    delays = {}
+    for bit in (0, 1):
+        found = re.findall(rf"(?m)^\s*dither_{bit}_ps\s*=\s*(\S+)", text)
+        try:
+            delays[bit] = float(found[-1])
+        except (IndexError, ValueError):
+            raise TdcError(f"the TDC deck gives no start delay for dither bit {bit}") from None
+    return delays
 
 
 def fitted_step(interval, codes, stages=STAGES, least=6):

@@ -61,12 +61,13 @@ xckrb ckr ckr_b vdd 0 sg13g2_inv_2
 xckr2a ckr2_b ckr2_src vdd 0 sg13g2_inv_1
 xckr2b ckr2 ckr2_b vdd 0 sg13g2_inv_2
 
-* CAL = 1 for the last pair only
+* CAL = 1 for the last pair of the ramp only
 vcal cal_src 0 pwl(0 0 40500.0p 0 40525.0p {vdd})
 xcal cal cal_src vdd 0 sg13g2_buf_1
 
+* start dither off, so that the bench measures the undithered TDC
 xtdc vdd 0 fref ckr ckr2 cal
-+ d65 d64 d63 d62 d61 d60 d59 d58 d57 d56 d55 d54 d53 d52 d51 d50 d49 d48 d47 d46 d45 d44 d43 d42 d41 d40 d39 d38 d37 d36 d35 d34 d33 d32 d31 d30 d29 d28 d27 d26 d25 d24 d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 tdc
++ d65 d64 d63 d62 d61 d60 d59 d58 d57 d56 d55 d54 d53 d52 d51 d50 d49 d48 d47 d46 d45 d44 d43 d42 d41 d40 d39 d38 d37 d36 d35 d34 d33 d32 d31 d30 d29 d28 d27 d26 d25 d24 d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 0 0 tdc
 
 * logic register inputs and their wires
 xwd65 d65 0 cparasitic c=3f

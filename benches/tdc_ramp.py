@@ -154,8 +154,9 @@ xckr2a ckr2_b ckr2_src vdd 0 sg13g2_inv_1
 xckr2b ckr2 ckr2_b vdd 0 sg13g2_inv_2
 xcal cal cal_src vdd 0 sg13g2_buf_1
 
+* start dither off, so that the ramp measures the undithered TDC
 xtdc vdd 0 fref ckr ckr2 cal
-+ {" ".join(NODES)} tdc
++ {" ".join(NODES)} 0 0 tdc
 
 * logic register inputs and their wires
 {loads}

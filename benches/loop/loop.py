@@ -141,10 +141,11 @@ def code_sources(coarse, acq, track):
 
 
 def code_levels(vdd, coarse, acq, track):
-    """An .ic line that holds every bank input at its code's level."""
+    """An .ic line that holds every bank input at its code's level and the start dither at 0."""
     levels = []
     for prefix, value, width in (("cb", coarse, 5), ("ab", acq, 4), ("tb", track, 6)):
         levels += [f"v({prefix}{index})={vdd if level else 0}" for index, level in zip(range(width - 1, -1, -1), bits(value, width))]
+    levels += ["v(dither1)=0", "v(dither0)=0"]
     return ".ic " + " ".join(levels)
 
 
@@ -206,8 +207,9 @@ class Presets:
 
 
 def tdc_step(env, vdd, folder):
-    """TDC step fitted over one to two DCO periods on the short deck of tdc_pairs."""
-    deck = tdc_pairs.DECK.read_text().split("\n")
+    """TDC step fitted over one to two DCO periods on the short deck of tdc_pairs, in the model
+    bench's copy, whose start dither delays the model's plant takes."""
+    deck = tdc_pairs.deck_text(dither=True).split("\n")
     deck = [deck[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", f".include {stdcells()}"] + deck[1:]
     _, cpu = ngspice("\n".join(deck), folder, "tdc")
     figures = tdc_pairs.analyse(folder, vdd)

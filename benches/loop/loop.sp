@@ -31,7 +31,7 @@ xana vdd 0 en xtal rstb cal
 + cb4 cb3 cb2 cb1 cb0 ab3 ab2 ab1 ab0 tb5 tb4 tb3 tb2 tb1 tb0
 + fref ckv ckr j4 j3 j2 j1 j0
 + @D_NODES@
-+ lop lon tp tn crevo_analog
++ lop lon tp tn dither1 dither0 crevo_analog
 
 * LO load, 200 fF a side
 xclop lop 0 cap_cmim w=11.5u l=11.5u
@@ -50,13 +50,13 @@ abridge_in [fref rst_n j4 j3 j2 j1 j0 @D_NODES@]
 
 * logic
 acore [fref_l rst_n_l j4_l j3_l j2_l j1_l j0_l @D_LOGIC@]
-+ [cb4_d cb3_d cb2_d cb1_d cb0_d ab3_d ab2_d ab1_d ab0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d locked_d pe11_d pe10_d pe9_d pe8_d pe7_d pe6_d pe5_d pe4_d pe3_d pe2_d pe1_d pe0_d] crevo
++ [cb4_d cb3_d cb2_d cb1_d cb0_d ab3_d ab2_d ab1_d ab0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d locked_d pe11_d pe10_d pe9_d pe8_d pe7_d pe6_d pe5_d pe4_d pe3_d pe2_d pe1_d pe0_d td1_d td0_d] crevo
 .model crevo d_cosim simulation="./crevo_cosim.so" delay=10p
 
 * logic outputs back to levels, then through kit buffers into the bank drivers
 .model to_level dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
-abridge_out [cb4_d cb3_d cb2_d cb1_d cb0_d ab3_d ab2_d ab1_d ab0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d locked_d pe11_d pe10_d pe9_d pe8_d pe7_d pe6_d pe5_d pe4_d pe3_d pe2_d pe1_d pe0_d]
-+ [cb4_a cb3_a cb2_a cb1_a cb0_a ab3_a ab2_a ab1_a ab0_a tb5_a tb4_a tb3_a tb2_a tb1_a tb0_a locked pe11 pe10 pe9 pe8 pe7 pe6 pe5 pe4 pe3 pe2 pe1 pe0] to_level
+abridge_out [cb4_d cb3_d cb2_d cb1_d cb0_d ab3_d ab2_d ab1_d ab0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d locked_d pe11_d pe10_d pe9_d pe8_d pe7_d pe6_d pe5_d pe4_d pe3_d pe2_d pe1_d pe0_d td1_d td0_d]
++ [cb4_a cb3_a cb2_a cb1_a cb0_a ab3_a ab2_a ab1_a ab0_a tb5_a tb4_a tb3_a tb2_a tb1_a tb0_a locked pe11 pe10 pe9 pe8 pe7 pe6 pe5 pe4 pe3 pe2 pe1 pe0 td1_a td0_a] to_level
 xdrvcb4 cb4 cb4_a vdd 0 sg13g2_buf_1
 xdrvcb3 cb3 cb3_a vdd 0 sg13g2_buf_1
 xdrvcb2 cb2 cb2_a vdd 0 sg13g2_buf_1
@@ -72,6 +72,8 @@ xdrvtb3 tb3 tb3_a vdd 0 sg13g2_buf_1
 xdrvtb2 tb2 tb2_a vdd 0 sg13g2_buf_1
 xdrvtb1 tb1 tb1_a vdd 0 sg13g2_buf_1
 xdrvtb0 tb0 tb0_a vdd 0 sg13g2_buf_1
+xdrvtd1 dither1 td1_a vdd 0 sg13g2_buf_1
+xdrvtd0 dither0 td0_a vdd 0 sg13g2_buf_1
 
 * start the tank near its common mode with a small kick
 .ic v(tp)=0.5 v(tn)=0.4

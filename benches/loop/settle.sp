@@ -23,7 +23,7 @@ xlrst rst_n lrsts vdd 0 sg13g2_buf_1
 xref vdd 0 xtal fref ref_buffer
 xret vdd 0 fref ckv ckvb ckr ckr2 retime
 xtdc vdd 0 fref ckr ckr2 cal
-+ @D_NODES@ tdc
++ @D_NODES@ dither1 dither0 tdc
 xwckv ckv 0 cparasitic c=15f
 xwckvb ckvb 0 cparasitic c=15f
 xwfref fref 0 cparasitic c=10f
@@ -66,13 +66,13 @@ ak4 c4_l ckr_l null null j4_l j4n_l capture
 
 * logic
 acore [fref_l rst_n_l j4_l j3_l j2_l j1_l j0_l @D_LOGIC@]
-+ [cb4_d cb3_d cb2_d cb1_d cb0_d ab3_d ab2_d ab1_d ab0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d locked_d pe11_d pe10_d pe9_d pe8_d pe7_d pe6_d pe5_d pe4_d pe3_d pe2_d pe1_d pe0_d] crevo
++ [cb4_d cb3_d cb2_d cb1_d cb0_d ab3_d ab2_d ab1_d ab0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d locked_d pe11_d pe10_d pe9_d pe8_d pe7_d pe6_d pe5_d pe4_d pe3_d pe2_d pe1_d pe0_d td1_d td0_d] crevo
 .model crevo d_cosim simulation="./crevo_cosim.so" delay=10p
 
 * logic outputs back to levels through the bank drivers' kit buffers
 .model to_level dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
-abridge_out [cb4_d cb3_d cb2_d cb1_d cb0_d ab3_d ab2_d ab1_d ab0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d locked_d pe11_d pe10_d pe9_d pe8_d pe7_d pe6_d pe5_d pe4_d pe3_d pe2_d pe1_d pe0_d j4_l j3_l j2_l j1_l j0_l]
-+ [cb4_a cb3_a cb2_a cb1_a cb0_a ab3_a ab2_a ab1_a ab0_a tb5_a tb4_a tb3_a tb2_a tb1_a tb0_a locked pe11 pe10 pe9 pe8 pe7 pe6 pe5 pe4 pe3 pe2 pe1 pe0 j4 j3 j2 j1 j0] to_level
+abridge_out [cb4_d cb3_d cb2_d cb1_d cb0_d ab3_d ab2_d ab1_d ab0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d locked_d pe11_d pe10_d pe9_d pe8_d pe7_d pe6_d pe5_d pe4_d pe3_d pe2_d pe1_d pe0_d td1_d td0_d j4_l j3_l j2_l j1_l j0_l]
++ [cb4_a cb3_a cb2_a cb1_a cb0_a ab3_a ab2_a ab1_a ab0_a tb5_a tb4_a tb3_a tb2_a tb1_a tb0_a locked pe11 pe10 pe9 pe8 pe7 pe6 pe5 pe4 pe3 pe2 pe1 pe0 td1_a td0_a j4 j3 j2 j1 j0] to_level
 xdrvcb4 cb4 cb4_a vdd 0 sg13g2_buf_1
 xdrvcb3 cb3 cb3_a vdd 0 sg13g2_buf_1
 xdrvcb2 cb2 cb2_a vdd 0 sg13g2_buf_1
@@ -88,6 +88,8 @@ xdrvtb3 tb3 tb3_a vdd 0 sg13g2_buf_1
 xdrvtb2 tb2 tb2_a vdd 0 sg13g2_buf_1
 xdrvtb1 tb1 tb1_a vdd 0 sg13g2_buf_1
 xdrvtb0 tb0 tb0_a vdd 0 sg13g2_buf_1
+xdrvtd1 dither1 td1_a vdd 0 sg13g2_buf_1
+xdrvtd0 dither0 td0_a vdd 0 sg13g2_buf_1
 
 .control
 save v(fref) v(ckv) v(ckr) v(j4) v(j3) v(j2) v(j1) v(j0) v(locked) i(vsupply) v(pe11) v(pe10) v(pe9) v(pe8) v(pe7) v(pe6) v(pe5) v(pe4) v(pe3) v(pe2) v(pe1) v(pe0) v(tb5) v(tb4) v(tb3) v(tb2) v(tb1) v(tb0)

@@ -39,14 +39,17 @@ def transistor_errors(waves, names, vdd, fcw):
 
 
 def tdc_parameters(blocks, vdd):
-    """TDC step and the intervals that read code zero, from the loop bench's short TDC deck."""
+    """TDC step, the intervals that read code zero and the start dither delays, from the loop
+    bench's short TDC deck."""
     codes, cal_code = tdc_pairs.read_codes(blocks, vdd)
     first, last = tdc_pairs.monotonic_run(tdc_pairs.intervals(), codes)
     intervals = tdc_pairs.intervals()[first:last + 1]
     step = tdc_pairs.fitted_step(intervals, codes[first:last + 1])
     zero = float(np.mean(intervals - (np.asarray(codes[first:last + 1]) + 0.5) * step))
+    dither = tdc_pairs.dither_delays((Path(blocks) / "tdc.log").read_text(errors="replace"))
     return {"tdc_step_ps": step * 1e12, "tdc_zero_ps": zero * 1e12,
-            "tdc_cal_zero_ps": (tdc_pairs.CAL_INTERVAL - (cal_code + 0.5) * step) * 1e12}
+            "tdc_cal_zero_ps": (tdc_pairs.CAL_INTERVAL - (cal_code + 0.5) * step) * 1e12,
+            "tdc_dither_0_ps": dither[0], "tdc_dither_1_ps": dither[1]}
 
 
 def write_plant(path, points, tdc):

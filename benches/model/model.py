@@ -80,11 +80,13 @@ def dco_points(env, folder):
 
 
 def tdc_figures(env, vdd, folder):
-    """TDC step, the interval that reads code zero, and the same for one period with CAL = 1."""
-    deck = tdc_pairs.DECK.read_text().split("\n")
+    """TDC step, the interval that reads code zero, the same for one period with CAL = 1, and the
+    start delay of each dither bit."""
+    deck = tdc_pairs.deck_text(dither=True).split("\n")
     deck = [deck[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
             f".include {loop.stdcells()}"] + deck[1:]
-    _, cpu = loop.ngspice("\n".join(deck), folder, "tdc")
+    text, cpu = loop.ngspice("\n".join(deck), folder, "tdc")
+    dither = tdc_pairs.dither_delays(text)
     codes, cal_code = tdc_pairs.read_codes(folder, vdd)
     first, last = tdc_pairs.monotonic_run(tdc_pairs.intervals(), codes)
     span = slice(first, last + 1)
@@ -98,7 +100,10 @@ def tdc_figures(env, vdd, folder):
         raise ModelError(f"the CAL = 1 pair read code {cal_code}, outside the line")
     say(f"TDC step {step * 1e12:.2f} ps, code zero at {zero * 1e12:.1f} ps, one period of "
         f"{tdc_pairs.CAL_INTERVAL * 1e12:.0f} ps read as {cal_code} codes")
-    return {"tdc_step_ps": step * 1e12, "tdc_zero_ps": zero * 1e12, "tdc_cal_zero_ps": cal_zero * 1e12}, cpu
+    say(f"start dither {dither[0]:.2f} and {dither[1]:.2f} ps, {dither[0] / (step * 1e12):.3f} and "
+        f"{dither[1] / (step * 1e12):.3f} of a step")
+    return {"tdc_step_ps": step * 1e12, "tdc_zero_ps": zero * 1e12, "tdc_cal_zero_ps": cal_zero * 1e12,
+            "tdc_dither_0_ps": dither[0], "tdc_dither_1_ps": dither[1]}, cpu
 
 
 def block_figures(path, function, env, folder, standin):
@@ -119,7 +124,8 @@ def write_parameters(path, points, tdc, pushing, noise):
     lines += [f"dco_point_{cb}_{ab}_{tb}_ghz = {value:.6f}" for (cb, ab, tb), value in sorted(points.items())]
     # The TDC deck's zero is an interval from FREF to CKR, the model's from FREF to the CKV edge that launches CKR
     lines += [f"tdc_step_ps = {tdc['tdc_step_ps']:.4f}", f"tdc_zero_ps = {tdc['tdc_zero_ps'] - pushing['retime_delay_ps']:.4f}",
-              f"tdc_cal_zero_ps = {tdc['tdc_cal_zero_ps']:.4f}"]
+              f"tdc_cal_zero_ps = {tdc['tdc_cal_zero_ps']:.4f}",
+              f"tdc_dither_0_ps = {tdc['tdc_dither_0_ps']:.4f}", f"tdc_dither_1_ps = {tdc['tdc_dither_1_ps']:.4f}"]
     lines += [f"tdc_noise_ps = {TDC_NOISE_STANDIN_PS}",
               f"dco_push_mhz_per_v = {pushing['dco_push_mhz_per_v']:.4f}",
               f"ref_delay_push_ps_per_v = {pushing['ref_buffer_push_ps_per_v']:.4f}",

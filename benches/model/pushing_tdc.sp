@@ -54,8 +54,9 @@ xwj3 j3 0 cparasitic c=3f
 xwj2 j2 0 cparasitic c=3f
 xwj1 j1 0 cparasitic c=3f
 xwj0 j0 0 cparasitic c=3f
+* start dither off, as in the tdc bench
 xtdc vdd 0 fref ckr ckr2 cal
-+ @D_NODES@ tdc
++ @D_NODES@ 0 0 tdc
 @D_LOADS@
 
 .control

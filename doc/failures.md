@@ -183,6 +183,8 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **No lock at FCW 30.65 on the plant fitted at tt.** On that plant the CAL path is 34 ps longer than the FREF path, TDC_CAL read a 22.2-step period as 25.0 steps, and the fractional error at FCW 30.65 (about 0.07 cycle) kept the lock detector from counting, so the sequencer raised ERROR with cause 7 at 18.2 µs. The refinement ran only while locked, and its result would also have been dropped, because it lay 12.5 % from INV_PERIOD against a sanity window of 1/8. The refinement now also runs before the first lock of each stay in TRACK, opening with one dithered window of 512 cycles, and a result is taken within 1/4 of INV_PERIOD. The case tt_plant_30.65 locks after 15.94 µs and ends 0.18 % off. The dither of that first window delayed the cold start's lock on the typical plant at FCW 30.1 from 9.87 to 11.78 µs.
 
+**Start dither taken for slope by the period refinement.** With the TDC start dither counting FREF cycles, the logic bench's period cases at FCW 30.25 and 30.5 ended 3.5 to 4.5 % and 2.3 % off, against 0.04 % and 0.03 % without it. The dither repeats every four cycles, as R_R - R_V does at those fractions, so the least-squares fit read the dither's quarter steps as a change of slope. The refiner now sums the TDC word in quarter steps with the dither word added back, which left 30.25 at +1.53 % without noise, because the dither and the reference phase still move together and the quantiser's error at each of the four places no longer averages. The dither is now also held at 0 while the refinement dithers the reference phase, and every period case lands between -0.21 % and +0.34 %.
+
 ## Loop
 
 **The whole transistor loop is too slow for one run.** With every block in transistors the LC tank and the CKV edges hold ngspice near 150 time points a DCO cycle, and about 1000 PSP devices cost 108 s of CPU a reference cycle. Forty-eight cycles would take about 90 minutes at a corner. The loop bench therefore uses the two-run form of the specification: a settling run with a behavioural DCO, counter and divider fitted at the corner around the transistor reference buffer, retime and TDC, and a short check run with every block in transistors started at the settled codes.
