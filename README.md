@@ -226,7 +226,7 @@ The plant has no input for a temperature drift, so the thermal_drift and integra
 
 ## Model
 
-The C++ model in `model/` runs the Verilated logic around an event-driven plant, one reference cycle a step. The plant holds the DCO as band curves (1/f² linear in each bank code) with FM pushing and white FM noise, the TDC as a step, a zero offset and noise, the Johnson counter and the retime flops, and the supply sensitivities of the reference, CKV and output paths. Its parameters come from the block decks that the model bench runs at the same corner, and are written to `model.params` in the run folder. Two tools are built by `make model`:
+The C++ model in `model/` runs the Verilated logic around an event-driven plant, one reference cycle a step. The plant holds the DCO as band curves (1/f² linear in each bank code) with FM pushing and white FM noise, the TDC as a step, a zero offset, noise and the start delay of each dither bit, the Johnson counter and the retime flops, and the supply sensitivities of the reference, CKV and output paths. Its parameters come from the block decks that the model bench runs at the same corner, and are written to `model.params` in the run folder. Two tools are built by `make model`:
 
 | Tool | Logic | Use |
 |---|---|---|
@@ -241,26 +241,26 @@ These come from `signoff sim signoff/crevo.toml model --corner CORNER --samples 
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 2.07 ps at 30.0 (not met) | no figure | 1.15 ps at 30.0 | at most 1.5 ps |
-| Random jitter at the other eight FCWs | 0.42 to 0.56 ps | no figure | 0.37 to 0.45 ps | |
-| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 794.8 kHz | no figure | 794.0 kHz | 560 to 1040 kHz |
-| Phase margin of G = H/(1-H) | 72.9° | no figure | 72.9° | at least 45° |
-| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 14.6 ps pp at 30.0 (not met) | no figure | 10.1 ps pp at 30.0 (not met) | at most 3 ps pp |
-| Deterministic jitter at FCW 30.084 | 5.0 ps pp | no figure | 6.6 ps pp | |
-| Lock time from enable, worst FCW | 12.88 µs | no figure | 11.42 µs | at most 20 µs |
-| Lock time from enable at FCW 30.1 | 12.24 µs | no figure | 9.21 µs | |
-| Reference spur | -220.5 dBc | no figure | -233.0 dBc | at most -45 dBc (stretch) |
-| CPU of the decks and of the model | 13.0 and 0.17 min | | 14.6 and 0.16 min | |
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 0.527 ps at 30.084 | no figure | 1.15 ps at 30.0 | at most 1.5 ps |
+| Random jitter at the other eight FCWs | 0.434 to 0.499 ps (0.499 ps at 30.0) | no figure | 0.37 to 0.45 ps | |
+| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 803.1 kHz | no figure | 794.0 kHz | 560 to 1040 kHz |
+| Phase margin of G = H/(1-H) | 73.1° | no figure | 72.9° | at least 45° |
+| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 5.60 ps pp at 30.084 (not met) | no figure | 10.1 ps pp at 30.0 (not met) | at most 3 ps pp |
+| Deterministic jitter at FCW 30.0 | 5.05 ps pp | no figure | 6.6 ps pp | |
+| Lock time from enable, worst FCW | 14.64 µs | no figure | 11.42 µs | at most 20 µs |
+| Lock time from enable at FCW 30.1 | 12.92 µs | no figure | 9.21 µs | |
+| Reference spur | -245.8 dBc | no figure | -233.0 dBc | at most -45 dBc (stretch) |
+| CPU of the decks and of the model | 12.1 and 0.17 min | | 14.6 and 0.16 min | |
 
 At ss the bench stops before the model runs. The pushing bench's TDC deck reads FREF to CKR over 2.83 to 3.80 DCO periods there, because the synchronising flop resolves on different CKV edges for nearly the same FREF position, so the retime flop's delay, and with it the model's TDC offset, is not known (see `doc/failures.md`).
 
-At an integer FCW the TDC word stands still and the DCO wanders within one TDC step, so FCW 30.0 sets both the random jitter at tt and the deterministic jitter at tt and ff, where the ripple moves the DCO inside that dead zone. A known dither of the TDC start, taken out again in the phase detector, would remove it, and is not built. At FCW 30.084 the TDC sawtooth beats with the ripple inside the loop bandwidth, and the TDC interval's pushing (below) then passes into the output.
+Without the TDC's start dither (see Loop logic) the TDC word stands still at an integer FCW while the DCO wanders within one step, and FCW 30.0 gave 2.07 ps rms and 14.6 ps pp at tt. With it the bench measures each bit's start delay in its TDC deck (2.65 and 5.91 ps at tt, 0.214 and 0.477 of the 12.40 ps step), and FCW 30.0 gives 0.499 ps rms and 5.05 ps pp. The deterministic jitter is then worst at FCW 30.084, where the TDC sawtooth beats with the ripple inside the loop bandwidth and the TDC interval's pushing (below) passes into the output.
 
 The reference spur is numerically nil, because the model holds no coupling of FREF or of the logic's switching into the DCO. It shows only that the code updates add no tone at the reference frequency.
 
 ### How the figures are made
 
-Every run starts from reset with a fixed seed, writes FCW and sets `enable` in closed loop, so the sequencer goes through BIAS, BAND, TDC_CAL, GAIN_CAL, ACQUIRE and TRACK as on the chip. The FCWs are 29.35, 29.5, 29.75, 30.0, 30.084, 30.1, 30.25, 30.5 and 30.65, and each figure is the worst of them. A run that does not lock within 40 µs of enable, or drops the lock flag during a record, withholds the lock time, jitter and ripple figures, so that their rows fail.
+Every run starts from reset with a fixed seed, writes FCW and sets `enable` in closed loop with `tdc_dither` on, so the sequencer goes through BIAS, BAND, TDC_CAL, GAIN_CAL, ACQUIRE and TRACK as on the chip. The FCWs are 29.35, 29.5, 29.75, 30.0, 30.084, 30.1, 30.25, 30.5 and 30.65, and each figure is the worst of them. A run that does not lock within 40 µs of enable, or drops the lock flag during a record, withholds the lock time, jitter and ripple figures, so that their rows fail.
 
 | Figure | Run |
 |---|---|
@@ -285,10 +285,10 @@ A jitter record four times longer (2^20 cycles, 8.7 ms) gave 2.408 ps at FCW 30.
 | CKV buffer, ps/V | -231.7 | -175.8 |
 | Divider, ps/V | -8.4 | -5.8 |
 | LO buffer, ps/V | -3.5 | -2.8 |
-| TDC stop path less start path, ps/V | 364.3 | 276.4 |
-| TDC step, %/V | -35.0 | 64.4 |
+| TDC stop path less start path, ps/V | 374.8 | 276.4 |
+| TDC step, %/V | -25.7 | 64.4 |
 | Retime flop, CKV to CKR, ps | 79.5 | 59.4 |
-| CPU of the delay decks, min | 2.21 | 3.09 |
+| CPU of the delay decks, min | 2.06 | 3.09 |
 
 These come from the same model bench runs. At ss the TDC deck gives no retime delay, so no ss column is given. The TDC figures rest on ten pairs and moved by about 15 % between runs with ten and with twelve pairs.
 
