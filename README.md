@@ -39,10 +39,10 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | Reference buffer delay against VDD | 53.6 ps/V (worst) | within 100 ps/V | CI, bench ref_buffer |
 | LO buffer delay against VDD | -12.2 ps/V (worst) | within 15 ps/V | CI, bench lo_buffer |
 | Lock flag at the end of the run | 1 at tt and ff, no figure at ss (not met) | 1 | bench loop, settling run |
-| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 0.79 ps (tt), 0.83 ps (ff) | at most 20 ps | same |
+| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 0.68 ps (tt), 0.83 ps (ff, before the start dither) | at most 20 ps | same |
 | Captures that differ from the CKV edges counted in the waveform | 0 of 8 at tt and ff | 0 | bench loop, check run |
 | Sign of the first DCO correction | 1 at tt and ff | 1 | same |
-| Model against transistors on the phase step | 18.73 % (tt), 7.24 % (ff) | at most 20 % | bench loop |
+| Model against transistors on the phase step | 8.74 % (tt), 7.24 % (ff, before the start dither) | at most 20 % | bench loop |
 | Supply power of every transistor block, loop running | 11.56 mW (tt) | at most 90 mW | CI, bench loop, check run |
 | Logic bench failures and reset unknowns | 0 and 0 | 0 | CI, bench logic |
 
@@ -52,7 +52,7 @@ The tuning curves come from `signoff sim signoff/crevo.toml dco --corner tt --sa
 
 The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (177.9 ps at ss). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
-The loop bench was run on this tree with `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` (and ss and ff). At tt and ff it locks with 0.79 and 0.83 ps of edge residual, counts 8 of 8 captures right and corrects the right way, and the model agrees with the settling run within 18.73 % and 7.24 %. At ss the settling run locks with a 1.36 ps edge residual, but in the check run, with the transistor DCO and its 1.7 mA tail driving the ckv_buffer, CKR rises once and never falls, so the bench stops without a count and gives no figure at ss (see `doc/failures.md` and `signoff/pending`). A corner costs about 47 CPU-minutes (at tt 27.4 in the settling run, which now carries the transistor ckv_buffer, 13.7 in the check run and 5.8 in the short decks).
+The loop bench was run on this tree with `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` (and ss and ff). At tt and ff it locks with 0.79 and 0.83 ps of edge residual, counts 8 of 8 captures right and corrects the right way, and the model agrees with the settling run within 18.73 % and 7.24 %. At ss the settling run locks with a 1.36 ps edge residual, but in the check run, with the transistor DCO and its 1.7 mA tail driving the ckv_buffer, CKR rises once and never falls, so the bench stops without a count and gives no figure at ss (see `doc/failures.md` and `signoff/pending`). A corner costs about 47 CPU-minutes (at tt 27.4 in the settling run, which now carries the transistor ckv_buffer, 13.7 in the check run and 5.8 in the short decks). With the TDC's start dither driven by the co-simulated logic, the same bench at tt (this branch) locks with 0.68 ps of edge residual, counts 8 of 8 captures right, corrects the right way, agrees with the model within 8.74 % and costs 40.6 CPU-minutes (23.8 settling, 11.8 check, 5.1 short decks). The logic's own phase error then carries the dither's quarter steps, so `phe_residual_ps` reads 9.30 ps there. The tt rows of the table give that run.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
