@@ -52,7 +52,7 @@ The tuning curves come from `signoff sim signoff/crevo.toml dco --corner tt --sa
 
 The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (177.9 ps at ss). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
-The loop bench was run on this tree with `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` (and ss and ff). At tt and ff it locks with 0.79 and 0.83 ps of edge residual, counts 8 of 8 captures right and corrects the right way, and the model agrees with the settling run within 18.73 % and 7.24 %. At ss the settling run locks with a 1.36 ps edge residual, but in the check run, with the transistor DCO and its 1.7 mA tail driving the ckv_buffer, CKR rises once and never falls, so the bench stops without a count and gives no figure at ss (see `doc/failures.md` and `signoff/pending`). A corner costs about 47 CPU-minutes (at tt 27.4 in the settling run, which now carries the transistor ckv_buffer, 13.7 in the check run and 5.8 in the short decks). With the TDC's start dither driven by the co-simulated logic, the same bench at tt (this branch) locks with 0.68 ps of edge residual, counts 8 of 8 captures right, corrects the right way, agrees with the model within 8.74 % and costs 40.6 CPU-minutes (23.8 settling, 11.8 check, 5.1 short decks). The logic's own phase error then carries the dither's quarter steps, so `phe_residual_ps` reads 9.30 ps there. The tt rows of the table give that run.
+The loop bench was run on this tree with `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` (and ss and ff). At tt and ff it locks with 0.79 and 0.83 ps of edge residual, counts 8 of 8 captures right and corrects the right way, and the model agrees with the settling run within 18.73 % and 7.24 %. At ss the settling run locks with a 1.36 ps edge residual, but in the check run, with the transistor DCO and its 1.7 mA tail driving the ckv_buffer, CKR rises once and never falls, so the bench stops without a count and gives no figure at ss (see `doc/failures.md` and `signoff/pending`). A corner costs about 47 CPU-minutes (at tt 27.4 in the settling run, which now carries the transistor ckv_buffer, 13.7 in the check run and 5.8 in the short decks). With the TDC's start dither driven by the co-simulated logic, the same bench at tt (this branch) locks with 0.68 ps of edge residual, counts 8 of 8 captures right, corrects the right way, agrees with the model within 8.74 % and costs 40.6 CPU-minutes (23.8 settling, 11.8 check, 5.1 short decks). The logic's own phase error then carries the dither's quarter steps, so `phe_residual_ps` reads 9.30 ps there. The loop rows of the table at tt give that run.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
@@ -241,20 +241,20 @@ These come from `signoff sim signoff/crevo.toml model --corner CORNER --samples 
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 0.527 ps at 30.084 | no figure | 1.15 ps at 30.0 | at most 1.5 ps |
-| Random jitter at the other eight FCWs | 0.434 to 0.499 ps (0.499 ps at 30.0) | no figure | 0.37 to 0.45 ps | |
-| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 803.1 kHz | no figure | 794.0 kHz | 560 to 1040 kHz |
-| Phase margin of G = H/(1-H) | 73.1° | no figure | 72.9° | at least 45° |
-| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 5.60 ps pp at 30.084 (not met) | no figure | 10.1 ps pp at 30.0 (not met) | at most 3 ps pp |
-| Deterministic jitter at FCW 30.0 | 5.05 ps pp | no figure | 6.6 ps pp | |
-| Lock time from enable, worst FCW | 14.64 µs | no figure | 11.42 µs | at most 20 µs |
-| Lock time from enable at FCW 30.1 | 12.92 µs | no figure | 9.21 µs | |
-| Reference spur | -245.8 dBc | no figure | -233.0 dBc | at most -45 dBc (stretch) |
-| CPU of the decks and of the model | 12.1 and 0.17 min | | 14.6 and 0.16 min | |
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 0.527 ps at 30.084 | no figure | 0.441 ps at 29.35 | at most 1.5 ps |
+| Random jitter at the other eight FCWs | 0.434 to 0.499 ps (0.499 ps at 30.0) | no figure | 0.384 to 0.431 ps (0.384 ps at 30.0) | |
+| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 803.1 kHz | no figure | 802.5 kHz | 560 to 1040 kHz |
+| Phase margin of G = H/(1-H) | 73.1° | no figure | 73.0° | at least 45° |
+| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 5.60 ps pp at 30.084 (not met) | no figure | 5.94 ps pp at 30.084 (not met) | at most 3 ps pp |
+| Deterministic jitter at FCW 30.0 | 5.05 ps pp | no figure | 2.89 ps pp | |
+| Lock time from enable, worst FCW | 14.64 µs | no figure | 11.28 µs | at most 20 µs |
+| Lock time from enable at FCW 30.1 | 12.92 µs | no figure | 11.28 µs | |
+| Reference spur | -245.8 dBc | no figure | -236.4 dBc | at most -45 dBc (stretch) |
+| CPU of the decks and of the model | 12.1 and 0.17 min | | 11.8 and 0.16 min | |
 
 At ss the bench stops before the model runs. The pushing bench's TDC deck reads FREF to CKR over 2.83 to 3.80 DCO periods there, because the synchronising flop resolves on different CKV edges for nearly the same FREF position, so the retime flop's delay, and with it the model's TDC offset, is not known (see `doc/failures.md`).
 
-Without the TDC's start dither (see Loop logic) the TDC word stands still at an integer FCW while the DCO wanders within one step, and FCW 30.0 gave 2.07 ps rms and 14.6 ps pp at tt. With it the bench measures each bit's start delay in its TDC deck (2.65 and 5.91 ps at tt, 0.214 and 0.477 of the 12.40 ps step), and FCW 30.0 gives 0.499 ps rms and 5.05 ps pp. The deterministic jitter is then worst at FCW 30.084, where the TDC sawtooth beats with the ripple inside the loop bandwidth and the TDC interval's pushing (below) passes into the output.
+Without the TDC's start dither (see Loop logic) the TDC word stands still at an integer FCW while the DCO wanders within one step, and FCW 30.0 gave 2.07 ps rms and 14.6 ps pp at tt. With it the bench measures each bit's start delay in its TDC deck (2.65 and 5.91 ps at tt, 0.214 and 0.477 of the 12.40 ps step), and FCW 30.0 gives 0.499 ps rms and 5.05 ps pp (at ff 2.97 and 4.78 ps, 0.371 and 0.596 of the 8.02 ps step, and 0.384 ps rms and 2.89 ps pp). The deterministic jitter is then worst at FCW 30.084, where the TDC sawtooth beats with the ripple inside the loop bandwidth and the TDC interval's pushing (below) passes into the output.
 
 The reference spur is numerically nil, because the model holds no coupling of FREF or of the logic's switching into the DCO. It shows only that the code updates add no tone at the reference frequency.
 
@@ -285,10 +285,10 @@ A jitter record four times longer (2^20 cycles, 8.7 ms) gave 2.408 ps at FCW 30.
 | CKV buffer, ps/V | -231.7 | -175.8 |
 | Divider, ps/V | -8.4 | -5.8 |
 | LO buffer, ps/V | -3.5 | -2.8 |
-| TDC stop path less start path, ps/V | 374.8 | 276.4 |
-| TDC step, %/V | -25.7 | 64.4 |
+| TDC stop path less start path, ps/V | 374.8 | 227.2 |
+| TDC step, %/V | -25.7 | 53.6 |
 | Retime flop, CKV to CKR, ps | 79.5 | 59.4 |
-| CPU of the delay decks, min | 2.06 | 3.09 |
+| CPU of the delay decks, min | 2.06 | 2.27 |
 
 These come from the same model bench runs. At ss the TDC deck gives no retime delay, so no ss column is given. The TDC figures rest on ten pairs and moved by about 15 % between runs with ten and with twelve pairs.
 
