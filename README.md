@@ -58,7 +58,7 @@ The loop bench was run on this tree with `signoff sim signoff/crevo.toml loop --
 
 The plot shows, by reference cycle of the settling run at tt, the phase error that the logic computes, the phase error taken from the FREF and CKV edges, and the tracking code. `make plots` makes it from the output of `make loop` (it was made from the tt settling run of the loop bench run named below).
 
-Two benches measure the TDC. The tdc bench (`benches/tdc_pairs.sp`) fits the step over twelve pairs across one to two DCO periods and takes the monotonic range, at the corners and in the 8 mismatch samples. It is the same deck from which the loop bench takes its TDC step. The tdc_ramp bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps and 40 ps to spare at each end, because the replica's delay moves with the time since its data input last changed (203 ps at ss and 142 ps at tt in the ramp). It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (26, 18 and 38 codes at tt, ss and ff). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured. Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A ramp costs about 6.7, 5.3 and 8.4 CPU-minutes at tt, ss and ff, so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples outside CI.
+Two benches measure the TDC. The tdc bench (`benches/tdc_pairs.sp`) fits the step over twelve pairs across one to two DCO periods and takes the monotonic range, at the corners and in the 8 mismatch samples. Its start dither pins are tied low. The loop and model benches take their TDC step from a copy of the deck (`tdc_pairs.deck_text(dither=True)`) with three more pairs at CAL = 0 after the CAL pair, with the dither word at 0, DITHER0 alone and DITHER1 alone, whose FREF to start-chain delays give each bit's start delay. The tdc_ramp bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps and 40 ps to spare at each end, because the replica's delay moves with the time since its data input last changed (203 ps at ss and 142 ps at tt in the ramp). It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (26, 18 and 38 codes at tt, ss and ff). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured. Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A ramp costs about 6.7, 5.3 and 8.4 CPU-minutes at tt, ss and ff, so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples outside CI.
 
 The phase_detector bench (`benches/phase_detector.sp`, written by `benches/phase_detector.py --write`) sweeps FREF against CKV through the whole phase detector: the reference buffer, the ckv_buffer driven by a 3.6 GHz sine of 0.4 V a side, the retime block, the counter and the TDC, wired and loaded as in `crevo_analog`. One transient holds the whole sweep, one reference cycle a position, with 11, 8 and 7 DCO periods a cycle at ss, tt and ff so that FREF stays high until the start pulse has ended and low until CKR has fallen. The crystal crossing moves over 1.3 DCO periods centred on the corner's switch, the position at which CKR moves to the next CKV edge, in steps of 5 ps and of 2 ps within 55 ps of it. The post script decodes each capture as the logic does: the Johnson count less the TDC's ones times the step, with the step fitted over the sweep as the period refinement would fit it. It prints `inl_ps`, the largest distance of the decoded phase from the measured FREF edge after removing the mean, and `count_errors`, the captures that differ from the CKV edges counted between launching edges, including FREF edges without one CKR edge. It fails the run when a switch lies closer than 40 ps to a coarse step. A run costs 7.3, 8.5 and 9.6 CPU-minutes at tt, ss and ff, over the 4 CPU-minutes that the bench was meant to cost. The plot shows the run at tt: the TDC code and the FREF to CKR interval against the crystal crossing, and the decoded phase less FREF below. The single point at -19.5 ps lies 1 ps before the switch, where the synchronising flop resolves late and CKR comes 27 ps late. `make plots` makes it from a `signoff run` output, and `build/venv/bin/python doc/plots/phase_detector.py OUT doc/plots/phase_detector.png` from the `--out` folder OUT of a `signoff sim` run.
 
