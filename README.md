@@ -202,7 +202,7 @@ The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Veri
 | stored_relock | Relock from the stored calibration with no search or calibration | Lock after 2.02 µs |
 | tdc_dither | The start dither is on after reset, its word counts FREF cycles, and it is held at 0 when `tdc_dither` is cleared | As required |
 
-The table below predates the start dither. With it (`make logic-bench` on this branch, the typical plant's dither delays of 3.0 and 6.0 ps) every period case that refines lands between -0.21 % and +0.34 %, and the largest phase error over a case was 0.116 cycle. The period cases run 17000 cycles after lock, and 240000 cycles within 1/256 of an integer FCW, where every window after the dithered ones is taken. The errors are those of INV_PERIOD against the plant's step over its period, and the largest phase error over a case was 0.116 cycle.
+The table below predates the start dither. With it (`make logic-bench` on this branch, the typical plant's dither delays of 3.0 and 6.0 ps) every period case that refines lands between -0.21 % and +0.34 %, tt_plant_30.65 (with the dither delays that the model bench measured at tt) locks after 16.95 µs and ends +0.05 % off, and the largest phase error over a case was 0.116 cycle. The period cases run 17000 cycles after lock, and 240000 cycles within 1/256 of an integer FCW, where every window after the dithered ones is taken. The errors are those of INV_PERIOD against the plant's step over its period, and the largest phase error over a case was 0.116 cycle.
 
 | FCW | Noise on | Noise off | Updates | Limit |
 |---|---|---|---|---|
