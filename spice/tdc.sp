@@ -127,7 +127,8 @@ xnd4 fd4 fd3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * Start dither. Each bit switches a gate load onto a falling node of the delay chain, DITHER0
 * about a quarter and DITHER1 about half a TDC step. Gate loads on minimum inverters scale with
 * the step over the corners, and an NMOS switch passes the falling edge whole.
-* 0.15u switch and 0.15u gate: 3.0, 4.0 and 2.3 ps at tt, ss and ff (steps about 12, 18 and 8 ps)
+* 0.15u switch and 0.15u gate: 3.0, 4.0 and 2.3 ps at tt, ss and ff in a deck of the start chain alone
+* (steps about 12, 18 and 8 ps)
 xnw0 dl0 DITHER0 fd1 VSS sg13_lv_nmos w=0.15u l=0.13u
 xcw0 VSS dl0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * 0.3u switch and 0.4u gate: 6.0, 8.3 and 4.6 ps at tt, ss and ff
