@@ -141,10 +141,11 @@ def code_sources(coarse, acq, track):
 
 
 def code_levels(vdd, coarse, acq, track):
-    """An .ic line that holds every bank input at its code's level."""
+    """An .ic line that holds every bank input at its code's level and the start dither at 0."""
     levels = []
     for prefix, value, width in (("cb", coarse, 5), ("ab", acq, 4), ("tb", track, 6)):
         levels += [f"v({prefix}{index})={vdd if level else 0}" for index, level in zip(range(width - 1, -1, -1), bits(value, width))]
+    levels += ["v(dither1)=0", "v(dither0)=0"]
     return ".ic " + " ".join(levels)
 
 
@@ -206,8 +207,9 @@ class Presets:
 
 
 def tdc_step(env, vdd, folder):
-    """TDC step fitted over one to two DCO periods on the short deck of tdc_pairs."""
-    deck = tdc_pairs.DECK.read_text().split("\n")
+    """TDC step fitted over one to two DCO periods on the short deck of tdc_pairs, in the model
+    bench's copy, whose start dither delays the model's plant takes."""
+    deck = tdc_pairs.deck_text(dither=True).split("\n")
     deck = [deck[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", f".include {stdcells()}"] + deck[1:]
     _, cpu = ngspice("\n".join(deck), folder, "tdc")
     figures = tdc_pairs.analyse(folder, vdd)
@@ -249,7 +251,8 @@ def build_logic(folder, presets, inv_period, track_preset, offset):
         f"localparam int  ACQ_PRESET    = {presets.acq};\n"
         f"localparam real PHASE_OFFSET  = {offset};\n"
         f"localparam int  LOCK_COUNT    = {LOCK_COUNT};\n"
-        "localparam int  GEAR_CYCLES   = 0;\n")
+        "localparam int  GEAR_CYCLES   = 0;\n"
+        "localparam int  TDC_DITHER    = 1;\n")
     build = subprocess.run(["bash", str(ROOT / "benches" / "build_cosim.sh"), str(folder), str(params)], capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"the d_cosim build failed: {build.stderr.strip()[-400:]}")

@@ -39,10 +39,10 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | Reference buffer delay against VDD | 53.6 ps/V (worst) | within 100 ps/V | CI, bench ref_buffer |
 | LO buffer delay against VDD | -12.2 ps/V (worst) | within 15 ps/V | CI, bench lo_buffer |
 | Lock flag at the end of the run | 1 at tt and ff, no figure at ss (not met) | 1 | bench loop, settling run |
-| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 0.79 ps (tt), 0.83 ps (ff) | at most 20 ps | same |
+| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 0.68 ps (tt), 0.83 ps (ff, before the start dither) | at most 20 ps | same |
 | Captures that differ from the CKV edges counted in the waveform | 0 of 8 at tt and ff | 0 | bench loop, check run |
 | Sign of the first DCO correction | 1 at tt and ff | 1 | same |
-| Model against transistors on the phase step | 18.73 % (tt), 7.24 % (ff) | at most 20 % | bench loop |
+| Model against transistors on the phase step | 8.74 % (tt), 7.24 % (ff, before the start dither) | at most 20 % | bench loop |
 | Supply power of every transistor block, loop running | 11.56 mW (tt) | at most 90 mW | CI, bench loop, check run |
 | Logic bench failures and reset unknowns | 0 and 0 | 0 | CI, bench logic |
 
@@ -52,13 +52,13 @@ The tuning curves come from `signoff sim signoff/crevo.toml dco --corner tt --sa
 
 The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (177.9 ps at ss). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
-The loop bench was run on this tree with `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` (and ss and ff). At tt and ff it locks with 0.79 and 0.83 ps of edge residual, counts 8 of 8 captures right and corrects the right way, and the model agrees with the settling run within 18.73 % and 7.24 %. At ss the settling run locks with a 1.36 ps edge residual, but in the check run, with the transistor DCO and its 1.7 mA tail driving the ckv_buffer, CKR rises once and never falls, so the bench stops without a count and gives no figure at ss (see `doc/failures.md` and `signoff/pending`). A corner costs about 47 CPU-minutes (at tt 27.4 in the settling run, which now carries the transistor ckv_buffer, 13.7 in the check run and 5.8 in the short decks).
+The loop bench was run on this tree with `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` (and ss and ff). At tt and ff it locks with 0.79 and 0.83 ps of edge residual, counts 8 of 8 captures right and corrects the right way, and the model agrees with the settling run within 18.73 % and 7.24 %. At ss the settling run locks with a 1.36 ps edge residual, but in the check run, with the transistor DCO and its 1.7 mA tail driving the ckv_buffer, CKR rises once and never falls, so the bench stops without a count and gives no figure at ss (see `doc/failures.md` and `signoff/pending`). A corner costs about 47 CPU-minutes (at tt 27.4 in the settling run, which now carries the transistor ckv_buffer, 13.7 in the check run and 5.8 in the short decks). With the TDC's start dither driven by the co-simulated logic, the same bench at tt (this branch) locks with 0.68 ps of edge residual, counts 8 of 8 captures right, corrects the right way, agrees with the model within 8.74 % and costs 40.6 CPU-minutes (23.8 settling, 11.8 check, 5.1 short decks). The logic's own phase error then carries the dither's quarter steps, so `phe_residual_ps` reads 9.30 ps there. The loop rows of the table at tt give that run.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
 The plot shows, by reference cycle of the settling run at tt, the phase error that the logic computes, the phase error taken from the FREF and CKV edges, and the tracking code. `make plots` makes it from the output of `make loop` (it was made from the tt settling run of the loop bench run named below).
 
-Two benches measure the TDC. The tdc bench (`benches/tdc_pairs.sp`) fits the step over twelve pairs across one to two DCO periods and takes the monotonic range, at the corners and in the 8 mismatch samples. It is the same deck from which the loop bench takes its TDC step. The tdc_ramp bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps and 40 ps to spare at each end, because the replica's delay moves with the time since its data input last changed. The replica takes 131, 94 and 68 ps at ss, tt and ff in the ramp. It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (26, 18 and 38 codes at tt, ss and ff). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured. Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A ramp costs about 5.9, 4.7 and 7.6 CPU-minutes at tt, ss and ff, so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples outside CI.
+Two benches measure the TDC. The tdc bench (`benches/tdc_pairs.sp`) fits the step over twelve pairs across one to two DCO periods and takes the monotonic range, at the corners and in the 8 mismatch samples. Its start dither pins are tied low. The loop and model benches take their TDC step from a copy of the deck (`tdc_pairs.deck_text(dither=True)`) with three more pairs at CAL = 0 after the CAL pair, with the dither word at 0, DITHER0 alone and DITHER1 alone, whose FREF to start-chain delays give each bit's start delay. The tdc_ramp bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps and 40 ps to spare at each end, because the replica's delay moves with the time since its data input last changed. The replica takes 131, 94 and 68 ps at ss, tt and ff in the ramp. It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (26, 18 and 38 codes at tt, ss and ff). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured. Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A ramp costs about 5.9, 4.7 and 7.6 CPU-minutes at tt, ss and ff, so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples outside CI.
 
 The phase_detector bench (`benches/phase_detector.sp`, written by `benches/phase_detector.py --write`) sweeps FREF against CKV through the whole phase detector: the reference buffer, the ckv_buffer driven by a 3.6 GHz sine of 0.4 V a side, the retime block, the counter and the TDC, wired and loaded as in `crevo_analog`. One transient holds the whole sweep, one reference cycle a position, with 11, 8 and 7 DCO periods a cycle at ss, tt and ff so that FREF stays high until the start pulse has ended and low until CKR has fallen. The crystal crossing moves over 1.3 DCO periods centred on the corner's switch, the position at which CKR moves to the next CKV edge, in steps of 5 ps and of 2 ps within 55 ps of it. The post script decodes each capture as the logic does: the Johnson count less the TDC's ones times the step, with the step fitted over the sweep as the period refinement would fit it. It prints `inl_ps`, the largest distance of the decoded phase from the measured FREF edge after removing the mean, and `count_errors`, the captures that differ from the CKV edges counted between launching edges, including FREF edges without one CKR edge. It fails the run when a switch lies closer than 40 ps to a coarse step. A run costs 6.3, 7.2 and 9.3 CPU-minutes at tt, ss and ff, over the 4 CPU-minutes that the bench was meant to cost. The plot shows the run at tt: the TDC code and the FREF to CKR interval against the crystal crossing, and the decoded phase less FREF below. The decoded phase keeps within the TDC's own sawtooth on both sides of the switch, because CKR comes the same time after its launching CKV edge at every position. `make plots` makes it from a `signoff run` output, and `build/venv/bin/python doc/plots/phase_detector.py OUT doc/plots/phase_detector.png` from the `--out` folder OUT of a `signoff sim` run.
 
@@ -143,6 +143,8 @@ After `enable` is set in closed-loop mode, the sequencer steps through these sta
 
 Lock is flagged after the LOCK count of consecutive cycles with the phase error within 1/16 cycle and the tracking word off its rails. It is lost after 4 cycles beyond 1/4 cycle, or at a tracking rail, which also sets the sticky `lock_lost` bit. A FCW write in TRACK is fed forward into the tracking word as ΔFCW times DCO_GAIN in the same cycle in which the reference accumulator takes it. If the tracking word would then leave the bank, the sequencer goes back to BAND and repeats both calibrations. When the tracking code reaches 56 or falls to 7, the acquisition bank steps one code towards it and the tracking word is offset by the measured ACQ_STEP equivalent, which follows slow drift of the DCO with temperature. The TDC period is refined in TRACK, because a constant CKR to CKR2 code can leave it a step or more wrong. With the loop closed the TDC word follows R_R - R_V, which the refiner recovers each cycle as the phase error less the word times INV_PERIOD. The count unwraps the word at each CKV crossing, so the fit needs no wrap handling of its own. Over windows of 4096 cycles the refiner fits the TDC word against that difference by least squares, and the slope is the period in TDC steps. The loop follows a wrong period's error pattern wherever that pattern is slow, which it is within about 1/256 of an integer FCW, and the word then takes the shape that the present estimate predicts. The fit therefore adds the DCO's own phase, summed from the tracking word over DCO_GAIN against the word at the window start, and it removes a linear trend in time, which takes out the error of that starting word. At a fraction that repeats within a few cycles (30.1, 30.25, 30.5) the reference edge visits only that many places, and a fit on a noiseless quantiser can be 2 to 7 % off. The first three windows after each start therefore add a triangle of one TDC step to the reference accumulator, up over half a window and down over the other half. The loop follows it, so the LO phase moves by up to one step (about 12 ps at the DCO) during those 100 µs, and the DCO edge sweeps the quantiser. The refinement starts again after every lock, FCW write, re-centring step and hold, and the dither runs again each time. Later windows run without the dither and are taken only when R_R - R_V has visited all 64 bins of a cycle, which a short-repeat fraction never does. A window is dropped when its detrended spread is below 1/32 cycle², when a sum leaves its range, or when the result lies more than 1/4 away from INV_PERIOD. The refinement also runs before the first lock of each stay in TRACK, because a TDC_CAL figure 11 % off (as on the plant fitted at tt, whose CAL path is 34 ps longer than its FREF path) keeps the fractional error above the lock window at some FCWs. That run opens with one dithered window of 512 cycles, whose result is loaded about 8 µs after TRACK begins, within the 10 µs lock timeout. Its dither delayed the cold start's lock on the typical plant from 9.87 to 11.78 µs. The refinement runs only while FCW lies at least 1/2048 from an integer, so that the reference edge crosses the DCO period at least twice a window. Closer than that the TDC_CAL figure stays.
 
+At an integer FCW the reference edge sits at the same place in the DCO period every cycle, so the TDC word stands still while the DCO phase wanders within one step, and the loop cannot see that wander. The start dither breaks this dead zone. A two-bit word counts FREF cycles and drives the TDC's DITHER1 and DITHER0 pins, which switch loads onto the FREF start chain and delay the start by about 0, 1/4, 2/4 and 3/4 of a step. The pattern repeats at FREF/4 (30 MHz), far above the loop bandwidth, so the loop filter averages it and nothing is subtracted from the phase error. Its mean only moves the lock point. The refinement adds the word back to the TDC word in quarter steps before its fit, and the dither is held at 0 while the refinement dithers the reference phase, because at a fraction of 1/4 or 1/2 the two patterns repeat together and the quantiser no longer averages out of the fit. The word runs in every mode while `tdc_dither` is set, and is held at 0 when it is cleared. CAL = 1 readings do not see it, since the loads sit ahead of the CAL select.
+
 Hold mode freezes the codes and the filter in TRACK. On leaving hold the reference accumulator is aligned to the measured phase, so the loop resumes with the phase error near zero. Free run sets the codes from BANDS with the bias on and no loop. With `stored` set, the sequencer goes from BIAS straight to TRACK with the codes in BANDS and the period and gain in their registers, as a fast relock.
 
 ERROR is entered with these causes:
@@ -163,7 +165,7 @@ Addresses are byte addresses of 32-bit registers. A transfer takes a setup cycle
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0x00 | CONTROL | RW | [0] enable, [2:1] mode (0 closed loop, 1 free run, 2 hold, 3 acts as closed loop), [3] stored, start from the calibration registers, [4] recentre, thermal re-centring on, [5] refine, period refinement on | 0x30 |
+| 0x00 | CONTROL | RW | [0] enable, [2:1] mode (0 closed loop, 1 free run, 2 hold, 3 acts as closed loop), [3] stored, start from the calibration registers, [4] recentre, thermal re-centring on, [5] refine, period refinement on, [6] tdc_dither, start dither of the TDC on | 0x70 |
 | 0x04 | FCW | RW | [29:0] frequency command word, Q6.24 | 0x1E000000 (30.0) |
 | 0x08 | GAINS | RW | Shifts of the loop gains as 2^-n: [3:0] gear one α, [7:4] gear one ρ, [11:8] gear two α, [15:12] gear two ρ | 0xC583 |
 | 0x0C | LOCK | RW | [7:0] lock count in cycles, [31:16] gear cycles (0 stays in gear one) | 0x00400040 |
@@ -198,8 +200,9 @@ The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Veri
 | thermal_drift | A 10 MHz fall of the DCO over 50 µs steps the acquisition bank up at least twice with the lock kept and the tracking code off its rails | Acquisition 11 to 13, tracking 25 to 56 |
 | free_run | Codes and bias from the registers, dithered tracking code averaging 40.5 | As required |
 | stored_relock | Relock from the stored calibration with no search or calibration | Lock after 2.02 µs |
+| tdc_dither | The start dither is on after reset, its word counts FREF cycles, and it is held at 0 when `tdc_dither` is cleared | As required |
 
-The period cases run 17000 cycles after lock, and 240000 cycles within 1/256 of an integer FCW, where every window after the dithered ones is taken. The errors are those of INV_PERIOD against the plant's step over its period, and the largest phase error over a case was 0.116 cycle.
+The table below predates the start dither. With it (`make logic-bench` on this branch, the typical plant's dither delays of 3.0 and 6.0 ps) every period case that refines lands between -0.21 % and +0.34 %, tt_plant_30.65 (with the dither delays that the model bench measured at tt) locks after 16.95 µs and ends +0.05 % off, and the largest phase error over a case was 0.116 cycle. The period cases run 17000 cycles after lock, and 240000 cycles within 1/256 of an integer FCW, where every window after the dithered ones is taken. The errors are those of INV_PERIOD against the plant's step over its period, and the largest phase error over a case was 0.116 cycle.
 
 | FCW | Noise on | Noise off | Updates | Limit |
 |---|---|---|---|---|
@@ -223,7 +226,7 @@ The plant has no input for a temperature drift, so the thermal_drift and integra
 
 ## Model
 
-The C++ model in `model/` runs the Verilated logic around an event-driven plant, one reference cycle a step. The plant holds the DCO as band curves (1/f² linear in each bank code) with FM pushing and white FM noise, the TDC as a step, a zero offset and noise, the Johnson counter and the retime flops, and the supply sensitivities of the reference, CKV and output paths. Its parameters come from the block decks that the model bench runs at the same corner, and are written to `model.params` in the run folder. Two tools are built by `make model`:
+The C++ model in `model/` runs the Verilated logic around an event-driven plant, one reference cycle a step. The plant holds the DCO as band curves (1/f² linear in each bank code) with FM pushing and white FM noise, the TDC as a step, a zero offset, noise and the start delay of each dither bit, the Johnson counter and the retime flops, and the supply sensitivities of the reference, CKV and output paths. Its parameters come from the block decks that the model bench runs at the same corner, and are written to `model.params` in the run folder. Two tools are built by `make model`:
 
 | Tool | Logic | Use |
 |---|---|---|
@@ -238,26 +241,26 @@ These come from `signoff sim signoff/crevo.toml model --corner CORNER --samples 
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 2.11 ps at 30.0 (not met) | 3.42 ps at 30.0 (not met) | 1.15 ps at 30.0 | at most 1.5 ps |
-| Random jitter at the other eight FCWs | 0.37 to 0.56 ps | 0.48 to 0.63 ps | 0.37 to 0.45 ps | |
-| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 808.4 kHz | 820.7 kHz | 794.0 kHz | 560 to 1040 kHz |
-| Phase margin of G = H/(1-H) | 72.7° | 73.5° | 72.9° | at least 45° |
-| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 17.5 ps pp at 30.0 (not met) | 20.5 ps pp at 30.0 (not met) | 10.1 ps pp at 30.0 (not met) | at most 3 ps pp |
-| Deterministic jitter at FCW 30.084 | 5.5 ps pp | 11.5 ps pp | 6.6 ps pp | |
-| Lock time from enable, worst FCW | 12.92 µs | 16.78 µs | 11.42 µs | at most 20 µs |
-| Lock time from enable at FCW 30.1 | 12.92 µs | 11.14 µs | 9.21 µs | |
-| Reference spur | -228.3 dBc | -229.7 dBc | -233.0 dBc | at most -45 dBc (stretch) |
-| CPU of the decks and of the model | 10.6 and 0.16 min | 10.4 and 0.14 min | 14.6 and 0.16 min | |
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 0.527 ps at 30.084 | no figure | 0.441 ps at 29.35 | at most 1.5 ps |
+| Random jitter at the other eight FCWs | 0.434 to 0.499 ps (0.499 ps at 30.0) | no figure | 0.384 to 0.431 ps (0.384 ps at 30.0) | |
+| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 803.1 kHz | no figure | 802.5 kHz | 560 to 1040 kHz |
+| Phase margin of G = H/(1-H) | 73.1° | no figure | 73.0° | at least 45° |
+| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 5.60 ps pp at 30.084 (not met) | no figure | 5.94 ps pp at 30.084 (not met) | at most 3 ps pp |
+| Deterministic jitter at FCW 30.0 | 5.05 ps pp | no figure | 2.89 ps pp | |
+| Lock time from enable, worst FCW | 14.64 µs | no figure | 11.28 µs | at most 20 µs |
+| Lock time from enable at FCW 30.1 | 12.92 µs | no figure | 11.28 µs | |
+| Reference spur | -245.8 dBc | no figure | -236.4 dBc | at most -45 dBc (stretch) |
+| CPU of the decks and of the model | 12.1 and 0.17 min | | 11.8 and 0.16 min | |
 
 The tt and ss columns come from runs after the synchronising flop, the CKR master and the start replica's data input were made faster for ss. The ff column is from a run before that change and was not repeated.
 
-At an integer FCW the TDC word stands still and the DCO wanders within one TDC step, so FCW 30.0 sets both the random jitter at tt and the deterministic jitter at tt and ff, where the ripple moves the DCO inside that dead zone. A known dither of the TDC start, taken out again in the phase detector, would remove it, and is not built. At FCW 30.084 the TDC sawtooth beats with the ripple inside the loop bandwidth, and the TDC interval's pushing (below) then passes into the output.
+Without the TDC's start dither (see Loop logic) the TDC word stands still at an integer FCW while the DCO wanders within one step, and FCW 30.0 gave 2.07 ps rms and 14.6 ps pp at tt. With it the bench measures each bit's start delay in its TDC deck (2.65 and 5.91 ps at tt, 0.214 and 0.477 of the 12.40 ps step), and FCW 30.0 gives 0.499 ps rms and 5.05 ps pp (at ff 2.97 and 4.78 ps, 0.371 and 0.596 of the 8.02 ps step, and 0.384 ps rms and 2.89 ps pp). The deterministic jitter is then worst at FCW 30.084, where the TDC sawtooth beats with the ripple inside the loop bandwidth and the TDC interval's pushing (below) passes into the output.
 
 The reference spur is numerically nil, because the model holds no coupling of FREF or of the logic's switching into the DCO. It shows only that the code updates add no tone at the reference frequency.
 
 ### How the figures are made
 
-Every run starts from reset with a fixed seed, writes FCW and sets `enable` in closed loop, so the sequencer goes through BIAS, BAND, TDC_CAL, GAIN_CAL, ACQUIRE and TRACK as on the chip. The FCWs are 29.35, 29.5, 29.75, 30.0, 30.084, 30.1, 30.25, 30.5 and 30.65, and each figure is the worst of them. A run that does not lock within 40 µs of enable, or drops the lock flag during a record, withholds the lock time, jitter and ripple figures, so that their rows fail.
+Every run starts from reset with a fixed seed, writes FCW and sets `enable` in closed loop with `tdc_dither` on, so the sequencer goes through BIAS, BAND, TDC_CAL, GAIN_CAL, ACQUIRE and TRACK as on the chip. The FCWs are 29.35, 29.5, 29.75, 30.0, 30.084, 30.1, 30.25, 30.5 and 30.65, and each figure is the worst of them. A run that does not lock within 40 µs of enable, or drops the lock flag during a record, withholds the lock time, jitter and ripple figures, so that their rows fail.
 
 | Figure | Run |
 |---|---|
