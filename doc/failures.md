@@ -157,6 +157,8 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **ngspice note inside a printed figure.** The dco_noise bench at tt failed with no noise density for bias point 5, because ngspice's note on dynamic gmin stepping, written to its error stream, landed in the middle of an echoed density line in the shared log. Every bench script that runs ngspice through the loop bench's runner now keeps the error stream in its own file, which is still searched for errors.
 
+**No range under the equal-lines fault at ff.** With both lines equal, every pair at ff read all 66 codes, and the tdc bench's post script stopped on "no TDC code lies inside the line" instead of giving a figure, so the planted fault left tdc_range without a value rather than failing it. A line whose every code sits at an end now reads as a range of zero. In a faults run on a patched copy (`signoff run --only faults`, stopped once the patched copy's benches had finished) the patched tdc bench printed range_ps = 0, 100 and 0 at tt, ss and ff.
+
 ## Logic and co-simulation
 
 **Keyword names.** `small` and `large` are SystemVerilog strength keywords and broke the parse. They were renamed.
@@ -221,11 +223,13 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **XSPICE devices tighten the time step.** Any XSPICE device drops trtol from 7 to 1 for the whole circuit, and the check deck then took about 165 time points a DCO cycle. `set xtrtol=7` keeps the analog default, as in the preset decks, and cut the CPU of a 30 ns window by 26 % while the tank frequency moved by 0.04 %. The settling run keeps trtol at 1, because its time step is bound by the 20-step limit on a DCO cycle and the larger tolerance cost more Newton iterations there.
 
+**Shorter settling run.** To cut CPU, the settling run was tried with 30 reference cycles instead of 40 and a limit of 12 time steps a DCO cycle instead of 20 (loop bench at tt). Its CPU fell only by the share of the cycles (23.4 CPU-minutes on a loaded machine against 24.2), because the transistor edges and not the step limit set the time step. The residual rose from 0.79 to 2.44 ps and model_error_pct from 18.73 to 19.85 %, since the last ten cycles then include the end of the settling, so both were put back.
+
 ## C++ model and pushing deck
 
 **crevo_loop hung after its first FCW.** The model bench timed out in `crevo_loop figures` after its 4 minutes, which looked like 30 s or more a FCW. The tool had in fact stopped on a mutex after the first FCW. Verilator erases a model's scopes from the thread's current context, which is the context built last, and the two loops of one FCW were destroyed in the reverse order of their construction, so the first one locked the freed context of the second. Each `CoreLoop` and `Model` now makes its own context current before it destroys its model. The figures at seven FCWs then took 3 s of CPU.
 
-**Jitter at an integer FCW.** At FCW 30.0 the reference edge sits at the same place in the DCO period every cycle, so the TDC word stands still while the DCO phase wanders within one TDC step, and the loop corrects it only once it crosses a code. The model gives 2.43 ps rms at 30.0 on the tt plant against 0.46 to 0.65 ps at eight other FCWs. A known dither of the start delay, removed again in the phase detector, is needed in the logic and is listed in `signoff/pending`.
+**Jitter at an integer FCW.** At FCW 30.0 the reference edge sits at the same place in the DCO period every cycle, so the TDC word stands still while the DCO phase wanders within one TDC step, and the loop corrects it only once it crosses a code. The model gives 2.43 ps rms at 30.0 on the tt plant against 0.46 to 0.65 ps at eight other FCWs. A plant run with the TDC interval offset each reference cycle by ((cycle mod 4) - 1.5)/4 of a step, with nothing subtracted in the logic, gave 0.445 ps at 30.0 and 0.46 to 0.48 ps at the other FCWs (a two-level dither of a quarter step each way gave 0.708 ps), because the pattern sits at 30 MHz, far above the loop bandwidth. The TDC's start dither is built that way.
 
 **Pushing deck with every block running.** The first pushing deck ran the tank drive, CKV buffer, divider, LO buffer, retime, counter and TDC together for 220 ns and saved every node. It used 12 CPU-minutes and 1.3 GB before it was stopped. The deck was split in two. The output deck keeps the continuous tank drive for the CKV buffer, divider and LO buffer, and the TDC deck sends CKV in short bursts after each FREF edge, so the TDC idles between pairs, and both decks save only the vectors that are measured.
 
@@ -250,3 +254,5 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 **Model bench at ss.** The pushing bench's TDC deck at ss read FREF to CKR over 2.83 to 3.80 DCO periods. The synchronising master was still being written at the CKV edge, and its slave left sync near half supply into the CKV-low phase, so CKR launched one or two edges late depending on the ripple. With the faster retime flops a scratch run of the same deck gave a steady 2.76 periods, one edge later than the deck aims for, because FREF behind the deck's kit inv_2 rose in about 150 ps into the retime and TDC inputs and came only 110 ps ahead of the first CKV edge. With an inv_8 standing in for the reference buffer's 12u/18u output stage, FREF lands 154 ps ahead, and the deck reads FREF to CKR as 535.9 ps at ss (1.93 periods), with CKR 114.5 ps after its launching edge (`signoff sim signoff/crevo.toml model --corner ss`, this branch). That run still gave no jitter or lock figures, because the deck's step read 30.73 ps and -6208 %/V and every ripple run of the model lost lock. At ss the previous pair's falling stop edge passes stage 20 just after the next stop edge leaves stage 0, and the deck took it for the stop. Each edge at stage 20 is now matched in direction to its own edge at stage 0. On the same waves this gives 15.40 ps and -170.7 %/V at ss, and it leaves the tt and ff figures of the earlier runs as they were.
 
 **Crossings run of the TDC in its samples.** The first crossings target ran the tdc bench with its 8 mismatch samples at each crossing, 36 runs where four were meant. It now passes `--samples 0`.
+
+**Coarser time step in the DCO pushing deck.** To cut CPU, the pushing deck was run with 30 time steps a DCO cycle instead of 40, and with KLU (model bench at tt). Its four runs took 4.91 CPU-minutes against 5.53, but the phase residual of the fit rose from 0.079 to 0.145 mcycle rms and the figures moved by up to 0.8 MHz/V (total -2.82 against -2.98, core -4.52 against -5.17, drivers -0.41 against +0.36), so the deck keeps 40 steps.
