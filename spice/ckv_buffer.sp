@@ -1,33 +1,55 @@
 * CKV buffer
 .subckt ckv_buffer VDD VSS INP INN CKV CKVB
 
-* Couple and self-bias the positive side
-XCP INP BIASP cap_cmim w=6u l=6u $ 55 fF, about eight times the slicer input
-XRP BIASP SLICEP VSS rppd w=0.5u l=38u $ 20 kOhm, high-pass corner near 130 MHz
-XN1 SLICEP BIASP VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ enough gain at 3.7 GHz at ss, light tank load
-XP1 SLICEP BIASP VDD VDD sg13_lv_pmos w=3u l=0.13u $ twice the NMOS in every stage, so the trip points match at ss
+* Bias the preamplifier gates
+XRREF VDD VB VSS rppd w=0.5u l=25u $ 13 kOhm, about 45 uA into XNREF
+XNREF VB VB VSS VSS sg13_lv_nmos w=2u l=0.13u $ a quarter of XNAP, so each preamplifier side draws about 0.2 mA
 
-* Mirror it on the negative side
-XCN INN BIASN cap_cmim w=6u l=6u $ same as XCP
+* Amplify the tank swing on the CKV side. Five inversions from here to CKV, so the
+* CKV side takes INN and CKV stays in phase with INP.
+XCGP INN GATEP cap_cmim w=8.5u l=8.5u $ 110 fF, about eight times the preamplifier gate
+XRGP GATEP VB VSS rppd w=0.5u l=38u $ 20 kOhm, high-pass corner near 70 MHz
+XNAP AMPP GATEP VSS VSS sg13_lv_nmos w=8u l=0.13u $ current-biased, so it keeps its gain at ss cold, where a self-biased inverter sits near threshold and the first slicer never toggled
+XRLP VDD AMPP VSS rppd w=0.5u l=4.5u $ 2.4 kOhm, doubles the 0.26 V a side of the tank at ss to about 0.8 V peak to peak
+
+* Couple and self-bias the slicer
+XCP AMPP BIASP cap_cmim w=7u l=7u $ 75 fF, about eight times the slicer input
+XRP BIASP SLICEP VSS rppd w=0.5u l=38u $ 20 kOhm
+XN0P SLICEP BIASP VSS VSS sg13_lv_nmos w=2u l=0.13u
+XP0P SLICEP BIASP VDD VDD sg13_lv_pmos w=4u l=0.13u $ twice the NMOS in every stage, so the trip points match at ss
+
+* Square up at a fan-out under two
+XN1P S2P SLICEP VSS VSS sg13_lv_nmos w=3u l=0.13u
+XP1P S2P SLICEP VDD VDD sg13_lv_pmos w=6u l=0.13u
+XN2P S3P S2P VSS VSS sg13_lv_nmos w=5u l=0.13u
+XP2P S3P S2P VDD VDD sg13_lv_pmos w=10u l=0.13u
+XN3P CKV S3P VSS VSS sg13_lv_nmos w=8u l=0.13u $ CKV carries about 40 fF of retime gates and wire at ss
+XP3P CKV S3P VDD VDD sg13_lv_pmos w=16u l=0.13u
+
+* Mirror it on the CKVB side
+XCGN INP GATEN cap_cmim w=8.5u l=8.5u $ same as XCGP
+XRGN GATEN VB VSS rppd w=0.5u l=38u $ same as XRGP
+XNAN AMPN GATEN VSS VSS sg13_lv_nmos w=8u l=0.13u $ same as XNAP
+XRLN VDD AMPN VSS rppd w=0.5u l=4.5u $ same as XRLP
+XCN AMPN BIASN cap_cmim w=7u l=7u $ same as XCP
 XRN BIASN SLICEN VSS rppd w=0.5u l=38u $ same as XRP
-XN1N SLICEN BIASN VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ same as XN1
-XP1N SLICEN BIASN VDD VDD sg13_lv_pmos w=3u l=0.13u $ same as XP1
+XN0N SLICEN BIASN VSS VSS sg13_lv_nmos w=2u l=0.13u
+XP0N SLICEN BIASN VDD VDD sg13_lv_pmos w=4u l=0.13u
+XN1N S2N SLICEN VSS VSS sg13_lv_nmos w=3u l=0.13u
+XP1N S2N SLICEN VDD VDD sg13_lv_pmos w=6u l=0.13u
+XN2N S3N S2N VSS VSS sg13_lv_nmos w=5u l=0.13u
+XP2N S3N S2N VDD VDD sg13_lv_pmos w=10u l=0.13u
+XN3N CKVB S3N VSS VSS sg13_lv_nmos w=8u l=0.13u $ CKVB carries about 75 fF with the counter, but a larger driver loaded S3N and cut CKVB to 0.4 to 0.9 V at ss
+XP3N CKVB S3N VDD VDD sg13_lv_pmos w=16u l=0.13u
 
-* Square up each side at a fan-out of two, the most that still swings rail to rail at ss
-XN2 SQ1 SLICEP VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ as light as the slicer's own load
-XP2 SQ1 SLICEP VDD VDD sg13_lv_pmos w=3u l=0.13u
-XN3 SQ2 SQ1 VSS VSS sg13_lv_nmos w=3.5u l=0.13u
-XP3 SQ2 SQ1 VDD VDD sg13_lv_pmos w=7u l=0.13u
-XN2N SQ1N SLICEN VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ same as XN2
-XP2N SQ1N SLICEN VDD VDD sg13_lv_pmos w=3u l=0.13u
-XN3N SQ2N SQ1N VSS VSS sg13_lv_nmos w=3.5u l=0.13u $ same as XN3
-XP3N SQ2N SQ1N VDD VDD sg13_lv_pmos w=7u l=0.13u
-
-* Drive the true and complement clocks from opposite tank sides, so that CKVB does not lag
-* CKV by an inverter. Each carries about 25 um of flop gates and 15 fF of wire.
-XN4 CKV SQ2 VSS VSS sg13_lv_nmos w=8u l=0.13u
-XP4 CKV SQ2 VDD VDD sg13_lv_pmos w=16u l=0.13u
-XN4N CKVB SQ2N VSS VSS sg13_lv_nmos w=8u l=0.13u $ same as XN4
-XP4N CKVB SQ2N VDD VDD sg13_lv_pmos w=16u l=0.13u
+* Cross-couple the third stages
+* The two sides drift apart in duty at ss, since every stage is DC-coupled to the slicer.
+* These weak inverters hold S3P and S3N complementary, so both reach about 50 % duty and
+* CKVB falls within 10 ps of the CKV rise. At 1.5u/3u, under a third of the 5u/10u stage,
+* they never latched at any corner; 1.5u against a 4u/8u stage held its state at ss cold.
+XXNA S3N S3P VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XXPA S3N S3P VDD VDD sg13_lv_pmos w=3u l=0.13u
+XXNB S3P S3N VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XXPB S3P S3N VDD VDD sg13_lv_pmos w=3u l=0.13u
 
 .ends ckv_buffer
