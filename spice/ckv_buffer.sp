@@ -21,8 +21,10 @@ XP0P SLICEP BIASP VDD VDD sg13_lv_pmos w=4u l=0.13u $ twice the NMOS in every st
 * Square up at a fan-out under two
 XN1P S2P SLICEP VSS VSS sg13_lv_nmos w=3u l=0.13u
 XP1P S2P SLICEP VDD VDD sg13_lv_pmos w=6u l=0.13u
+XRFP SLICEP S2P VSS rppd w=0.5u l=38u $ 20 kOhm across the stage, so its DC gain is a few and the loop deck's operating point converges
 XN2P S3P S2P VSS VSS sg13_lv_nmos w=5u l=0.13u
 XP2P S3P S2P VDD VDD sg13_lv_pmos w=10u l=0.13u
+XRF2P S2P S3P VSS rppd w=0.5u l=38u $ same as XRFP
 XN3P CKV S3P VSS VSS sg13_lv_nmos w=8u l=0.13u $ CKV carries about 40 fF of retime gates and wire at ss
 XP3P CKV S3P VDD VDD sg13_lv_pmos w=16u l=0.13u
 
@@ -37,8 +39,10 @@ XN0N SLICEN BIASN VSS VSS sg13_lv_nmos w=2u l=0.13u
 XP0N SLICEN BIASN VDD VDD sg13_lv_pmos w=4u l=0.13u
 XN1N S2N SLICEN VSS VSS sg13_lv_nmos w=3u l=0.13u
 XP1N S2N SLICEN VDD VDD sg13_lv_pmos w=6u l=0.13u
+XRFN SLICEN S2N VSS rppd w=0.5u l=38u $ same as XRFP
 XN2N S3N S2N VSS VSS sg13_lv_nmos w=5u l=0.13u
 XP2N S3N S2N VDD VDD sg13_lv_pmos w=10u l=0.13u
+XRF2N S2N S3N VSS rppd w=0.5u l=38u $ same as XRFP
 XN3N CKVB S3N VSS VSS sg13_lv_nmos w=8u l=0.13u $ CKVB carries about 75 fF with the counter, but a larger driver loaded S3N and cut CKVB to 0.4 to 0.9 V at ss
 XP3N CKVB S3N VDD VDD sg13_lv_pmos w=16u l=0.13u
 

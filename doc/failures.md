@@ -40,7 +40,13 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Quiet rail droops.** The banks draw about 2 uA from the quiet rail while the tank swings, so the rail falls about 6 mV in the first 100 ns from its operating point and would settle near 90 mV below VDD through the 1.6 us pole. Every deck starts from the operating point and runs under 110 ns, so each sees the rail within 10 mV of VDD.
 
-**CKV buffer starved by a small swing (open).** With the tail at 1.7 mA the DCO meets the pushing limit at every corner, but at ss the smaller tank swing leaves CKV between 0.39 and 1.15 V with 68 % duty in the steady state, where the first cut reached both rails with 51 %. At 2.2 mA CKV swings from 0.06 to 1.16 V with 55 % duty, but the tail loses its headroom and the DCO pushes by −8.9, −13.0 and −10.0 MHz/V at tt, ss and ff. The tail stays at 1.7 mA, and the CKV buffer needs more gain for the smaller swing.
+**CKV buffer starved by a small swing.** With the tail at 1.7 mA the DCO meets the pushing limit at every corner, but at ss the smaller tank swing leaves CKV between 0.39 and 1.15 V with 68 % duty in the steady state, where the first cut reached both rails with 51 %. At 2.2 mA CKV swings from 0.06 to 1.16 V with 55 % duty, but the tail loses its headroom and the DCO pushes by −8.9, −13.0 and −10.0 MHz/V at tt, ss and ff. The tail stays at 1.7 mA, and the CKV buffer was given more gain instead, as the next entries describe.
+
+**Inverter chain out of gain at ss.** A scratch deck of the DCO at the check run's codes with the real retime and counter on CKV and CKVB showed the cause at ss. The tank swings 0.26 V a side, the 1.5u slicer gives 0.63 V peak to peak, and each following stage passes it on at a gain near one, so CKV peaks at 0.91 V and CKVB at 0.68 V with CKVB 52 ps early. At ss cold the tank swings 0.20 V a side and CKV stays high. A self-biased inverter sits near the threshold of both devices at 1.14 V there, so the fix is a current-biased stage ahead of the slicer.
+
+**Longer inverter chains drifted.** A fourth squaring stage (3u slicer, then 3u, 5u, 9u and 16u) reached both rails with 50 % duty at ss, but stayed stuck at ss cold, and other tapers of the same length gave 26 to 80 % duty at ss. Every stage is DC-coupled to the slicer and its gain at 3.6 GHz is near one while its DC gain is about ten, so a small shift of each stage's mean saturates a later one. A second self-biased slicer mid-chain gave 77 % duty at ss cold. The buffer now has an NMOS preamplifier, current-biased from a local reference and loaded by 2.4 kOhm, ahead of the slicer, and weak cross-coupled inverters on the third stages, which hold the two sides complementary and so near 50 % duty.
+
+**Cross-coupled pair latched and larger CKVB driver.** The 1.5u/3u cross-coupled pair on 4u/8u stages held its state at ss cold, so the pair now sits on the 5u/10u stages, under a third of their width. CKVB carries about 75 fF against 40 fF on CKV, but a 12u or 13u CKVB driver loaded S3N and cut CKVB to 0.4 to 0.9 V at ss, so both drivers stay 8u/16u.
 
 **Pushing fit biased by the start.** Fitted alone, the frequency of a run without ripple showed 5 to 13 MHz/V of apparent pushing, because VBP, the tail and the quiet rail are still settling. The pushing deck now fits each rippled run against a run without ripple from the same start, in which that settling is the same. Half a ripple period was not enough (up to 3 MHz/V apart between halves), and a looser time-step tolerance (trtol of 20 to 100) stopped the start with "timestep too small", so every run covers one ripple period with the default tolerances.
 
