@@ -109,7 +109,7 @@ The DCO's supply pushing is measured as frequency modulation under a 20 mV, 10 M
 
 The pushing figures in this table were measured before the ckv_buffer gained its CKVB output. The model bench's runs on this tree, with the new ckv_buffer on the tank, give -3.0 MHz/V at tt and -5.2 MHz/V at ff (see the Model section).
 
-The core draws 1.7 mA from a 4 um PMOS tail whose gate is VBP, and VBP is decoupled to VDD by 80 pF, so the tail's gate follows the ripple within 1 %. The varactor and coarse-switch drivers run from a quiet rail inside dco_core (40 kOhm and 40 pF, a pole near 100 kHz), and the divider's clock bias carries 10 pF. Note that at ss the smaller tank swing leaves CKV between 0.39 and 1.15 V with 68 % duty, which the CKV buffer must still be made to take (see the design failures). The fault row comes from the same function on a copy of the tree with `tests/faults/vbp_decap_to_vss.patch` applied, which returns the VBP decoupling to VSS. It leaves the DCO's frequency without ripple where it was (3.641 GHz at tt) and moves the pushing by a factor of about 70 at tt. The measurement needs four runs of about 1.2 CPU-minutes a corner, which is above its 2.5-minute share.
+The core draws 1.7 mA from a 4 um PMOS tail whose gate is VBP, and VBP is decoupled to VDD by 80 pF, so the tail's gate follows the ripple within 1 %. The varactor and coarse-switch drivers run from a quiet rail inside dco_core (40 kOhm and 40 pF, a pole near 100 kHz), and the divider's clock bias carries 10 pF. The tank swings about 0.26 V a side at ss, so the CKV buffer amplifies it in a current-biased NMOS stage before its self-biased slicer, and weak cross-coupled inverters on its third stages hold CKV and CKVB complementary. The dco bench gives a CKV duty of 49.5 % at tt and 53.2 % at ss with it (`signoff sim signoff/crevo.toml dco --corner tt`, ss likewise, this branch). The fault row comes from the same function on a copy of the tree with `tests/faults/vbp_decap_to_vss.patch` applied, which returns the VBP decoupling to VSS. It leaves the DCO's frequency without ripple where it was (3.641 GHz at tt) and moves the pushing by a factor of about 70 at tt. The measurement needs four runs of about 1.2 CPU-minutes a corner, which is above its 2.5-minute share.
 
 ## Use
 
@@ -287,7 +287,7 @@ A jitter record four times longer (2^20 cycles, 8.7 ms) gave 2.408 ps at FCW 30.
 | Retime flop, CKV to CKR, ps | 79.5 | 59.4 |
 | CPU of the delay decks, min | 2.21 | 3.09 |
 
-These come from the same model bench runs. At ss the TDC deck gives no retime delay, so no ss column is given. The TDC figures rest on ten pairs and moved by about 15 % between runs with ten and with twelve pairs.
+These come from the same model bench runs, made before the CKV buffer gained its preamplifier, and the model bench was not rerun since. A scratch deck of the DCO with the new buffer, which steps the buffer's own supply by 50 mV at tt, gives -217 ps/V against -242 ps/V for the old buffer in the same deck. At ss the TDC deck gives no retime delay, so no ss column is given. The TDC figures rest on ten pairs and moved by about 15 % between runs with ten and with twelve pairs.
 
 ### Agreement with the transistors
 
