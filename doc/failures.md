@@ -243,7 +243,9 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Kit-buffer CKV in the settling run at ss.** With pass-gate retime masters, the settling run at ss still ended unlocked with the tracking code on its rail (edge residual 23.1 ps), and CKR rose once in 40 cycles. Its behavioural CKV and CKVB came through two kit buf_4 cells, which reached only 1.04 V at ss into the retime clock load, and the pass gates need both clocks rail to rail and aligned. The behavioural DCO now drives the transistor ckv_buffer with tank voltages, and the run locks at ss with a 1.00 ps residual. The ckv_buffer added 4.7 CPU-minutes to the settling run at ss.
 
-**Check run at ss with the smaller DCO tail.** After the DCO's tail went from 4 to 1.7 mA for the supply pushing, the loop bench at ss (`signoff sim signoff/crevo.toml loop --corner ss`) settled and locked in its settling run (1.36 ps edge residual), but in the check run, with the transistor DCO driving the ckv_buffer, CKR rose once, 3.4 DCO periods after the first FREF edge, and never fell again, so the bench stopped with no captures to count. CKV itself swung from 0 to 1.12 V. The same check run with the 4 mA tail had counted 8 of 8 captures right. The tank swing at ss is now smaller than the 0.4 V a side on which the ckv_buffer and the retime flops were sized, and CKVB or the synchronising flop is the likely cause, though neither was probed (the check run saves CKV and CKR only). It is not fixed yet: either the ckv_buffer needs more gain, or the core must keep its swing at ss by another route than tail current, since 2.2 mA already takes the pushing over 7 MHz/V.
+**Check run at ss with the smaller DCO tail.** After the DCO's tail went from 4 to 1.7 mA for the supply pushing, the loop bench at ss (`signoff sim signoff/crevo.toml loop --corner ss`) settled and locked in its settling run (1.36 ps edge residual), but in the check run, with the transistor DCO driving the ckv_buffer, CKR rose once, 3.4 DCO periods after the first FREF edge, and never fell again, so the bench stopped with no captures to count. CKV itself swung from 0 to 1.12 V. The same check run with the 4 mA tail had counted 8 of 8 captures right. The tank swing at ss is now smaller than the 0.4 V a side on which the ckv_buffer and the retime flops were sized, and CKVB or the synchronising flop is the likely cause, though neither was probed (the check run saves CKV and CKR only). A scratch deck of the same DCO and loads showed CKV peaking at 0.91 V and CKVB at 0.68 V at ss, so the ckv_buffer was given a preamplifier (see the CKV buffer entries under the DCO core). With it the check run at ss counted 8 of 8 captures right, with CKV from −0.05 to 1.20 V at 48 % duty (`signoff sim signoff/crevo.toml loop --corner ss`, this branch).
+
+**Loop deck's operating point with the new CKV buffer.** The first loop run at ss with the preamplified buffer stopped at the check run's operating point ("Transient op failed, timestep too small"), after gmin and source stepping failed. Every buffer tried whose stage widths differed from the first cut failed there, even a plain inverter chain, while the first cut converged in 10 CPU-seconds. Each DC-coupled inverter sits at its trip point with a DC gain of about ten, and small differences of threshold with width make the chain's DC solution very steep. A 20 kOhm resistor across each of the second and third stages limits their DC gain, and the operating point now converges in 10 CPU-seconds.
 
 **Model bench at ss.** The pushing bench's TDC deck at ss read FREF to CKR over 2.83 to 3.80 DCO periods for FREF edges 0.37 to 0.39 of a period ahead of the same CKV edge, so the synchronising flop resolved on different edges, as in the phase_detector bench at ss. The deck then gives no retime delay, and the model bench stops at ss before the model runs, with every model row at ss left without a figure.
 
