@@ -10,7 +10,7 @@ XNREF VB VB VSS VSS sg13_lv_nmos w=2u l=0.13u $ a quarter of XNAP, so each pream
 XCGP INN GATEP cap_cmim w=8.5u l=8.5u $ 110 fF, about eight times the preamplifier gate
 XRGP GATEP VB VSS rppd w=0.5u l=38u $ 20 kOhm, high-pass corner near 70 MHz
 XNAP AMPP GATEP VSS VSS sg13_lv_nmos w=8u l=0.13u $ current-biased, so it keeps its gain at ss cold, where a self-biased inverter sits near threshold and the first slicer never toggled
-XRLP VDD AMPP VSS rppd w=0.5u l=4.5u $ 2.4 kOhm, doubles the 0.26 V a side of the tank at ss to about 0.8 V peak to peak
+XRLP VDD AMPP VSS rppd w=0.5u l=4.5u $ 2.4 kOhm, lifts 0.45 V peak to peak at the gate to 0.8 V at ss
 
 * Couple and self-bias the slicer
 XCP AMPP BIASP cap_cmim w=7u l=7u $ 75 fF, about eight times the slicer input
@@ -21,7 +21,7 @@ XP0P SLICEP BIASP VDD VDD sg13_lv_pmos w=4u l=0.13u $ twice the NMOS in every st
 * Square up at a fan-out under two
 XN1P S2P SLICEP VSS VSS sg13_lv_nmos w=3u l=0.13u
 XP1P S2P SLICEP VDD VDD sg13_lv_pmos w=6u l=0.13u
-XRFP SLICEP S2P VSS rppd w=0.5u l=38u $ 20 kOhm across the stage, so its DC gain is a few and the loop deck's operating point converges
+XRFP SLICEP S2P VSS rppd w=0.5u l=38u $ 20 kOhm across the stage limits its DC gain, without which the loop deck's operating point did not converge
 XN2P S3P S2P VSS VSS sg13_lv_nmos w=5u l=0.13u
 XP2P S3P S2P VDD VDD sg13_lv_pmos w=10u l=0.13u
 XRF2P S2P S3P VSS rppd w=0.5u l=38u $ same as XRFP
@@ -47,10 +47,11 @@ XN3N CKVB S3N VSS VSS sg13_lv_nmos w=8u l=0.13u $ CKVB carries about 75 fF with 
 XP3N CKVB S3N VDD VDD sg13_lv_pmos w=16u l=0.13u
 
 * Cross-couple the third stages
-* The two sides drift apart in duty at ss, since every stage is DC-coupled to the slicer.
-* These weak inverters hold S3P and S3N complementary, so both reach about 50 % duty and
-* CKVB falls within 10 ps of the CKV rise. At 1.5u/3u, under a third of the 5u/10u stage,
-* they never latched at any corner; 1.5u against a 4u/8u stage held its state at ss cold.
+* Each side drifts in duty at ss, since its stages are DC-coupled to the slicer. These weak
+* inverters hold S3P and S3N complementary, which keeps CKV within 4 % of 50 % duty at tt,
+* ss and ff, with CKVB falling within 6 ps of the CKV rise at ss. At 1.5u/3u, under a third of the
+* 5u/10u stage, they did not latch at any corner tried, but on a 4u/8u stage they held their
+* state at ss cold.
 XXNA S3N S3P VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XXPA S3N S3P VDD VDD sg13_lv_pmos w=3u l=0.13u
 XXNB S3P S3N VSS VSS sg13_lv_nmos w=1.5u l=0.13u
