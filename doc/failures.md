@@ -247,6 +247,8 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Loop deck's operating point with the new CKV buffer.** The first loop run at ss with the preamplified buffer stopped at the check run's operating point ("Transient op failed, timestep too small"), after gmin and source stepping failed. Every buffer tried whose stage widths differed from the first cut failed there, even a plain inverter chain, while the first cut converged in 10 CPU-seconds. Each DC-coupled inverter sits at its trip point with a DC gain of about ten, and small differences of threshold with width make the chain's DC solution very steep. A 20 kOhm resistor across each of the second and third stages limits their DC gain, and the operating point now converges in 10 CPU-seconds.
 
+**First correction judged while the DCO still settles (open).** With the preamplified CKV buffer the check run gives correction_sign 0 at tt and ss (`signoff sim signoff/crevo.toml loop --corner tt`, ss likewise, this branch), where the first buffer gave 1 at tt. At both corners the transistor DCO starts about 3.5 MHz below FCW times 120 MHz and rises by about 2 MHz over the first three reference cycles at a fixed tracking code, as it did with the first buffer. The loop raises the tracking code by 9 to 10 codes at the first correction and the phase error turns, but one cycle later than before (cycle 5 against cycle 4 at tt), so it is still growing three cycles after the correction, where the bench judges the sign. The settling run's comparison also moved from 18.73 to 20.12 % at tt. Neither was analysed further.
+
 **Model bench at ss.** The pushing bench's TDC deck at ss read FREF to CKR over 2.83 to 3.80 DCO periods for FREF edges 0.37 to 0.39 of a period ahead of the same CKV edge, so the synchronising flop resolved on different edges, as in the phase_detector bench at ss. The deck then gives no retime delay, and the model bench stops at ss before the model runs, with every model row at ss left without a figure.
 
 **Crossings run of the TDC in its samples.** The first crossings target ran the tdc bench with its 8 mismatch samples at each crossing, 36 runs where four were meant. It now passes `--samples 0`.
