@@ -50,7 +50,7 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 
 The tuning curves come from `signoff sim signoff/crevo.toml dco --corner tt --samples 0 -j 1` (and ss and ff) on the same netlists, drawn by `doc/plots/tuning_curves.py`.
 
-The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (177.9 ps at ss). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
+The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (143.7 ps at ss with the preamplified CKV buffer). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
 The loop bench was run on this tree with `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` (and ss and ff). At tt and ff it locks with 0.79 and 0.83 ps of edge residual, counts 8 of 8 captures right and corrects the right way, and the model agrees with the settling run within 18.73 % and 7.24 %. At ss the settling run locks with a 1.36 ps edge residual, but in the check run, with the transistor DCO and its 1.7 mA tail driving the ckv_buffer, CKR rises once and never falls, so the bench stops without a count and gives no figure at ss (see `doc/failures.md` and `signoff/pending`). A corner costs about 47 CPU-minutes (at tt 27.4 in the settling run, which now carries the transistor ckv_buffer, 13.7 in the check run and 5.8 in the short decks). With the TDC's start dither driven by the co-simulated logic, the same bench at tt (this branch) locks with 0.68 ps of edge residual, counts 8 of 8 captures right, corrects the right way, agrees with the model within 8.74 % and costs 40.6 CPU-minutes (23.8 settling, 11.8 check, 5.1 short decks). The logic's own phase error then carries the dither's quarter steps, so `phe_residual_ps` reads 9.30 ps there. The loop rows of the table at tt give that run.
 
@@ -109,7 +109,7 @@ The DCO's supply pushing is measured as frequency modulation under a 20 mV, 10 M
 
 The pushing figures in this table were measured before the ckv_buffer gained its CKVB output. The model bench's runs on this tree, with the new ckv_buffer on the tank, give -3.0 MHz/V at tt and -5.2 MHz/V at ff (see the Model section).
 
-The core draws 1.7 mA from a 4 um PMOS tail whose gate is VBP, and VBP is decoupled to VDD by 80 pF, so the tail's gate follows the ripple within 1 %. The varactor and coarse-switch drivers run from a quiet rail inside dco_core (40 kOhm and 40 pF, a pole near 100 kHz), and the divider's clock bias carries 10 pF. Note that at ss the smaller tank swing leaves CKV between 0.39 and 1.15 V with 68 % duty, which the CKV buffer must still be made to take (see the design failures). The fault row comes from the same function on a copy of the tree with `tests/faults/vbp_decap_to_vss.patch` applied, which returns the VBP decoupling to VSS. It leaves the DCO's frequency without ripple where it was (3.641 GHz at tt) and moves the pushing by a factor of about 70 at tt. The measurement needs four runs of about 1.2 CPU-minutes a corner, which is above its 2.5-minute share.
+The core draws 1.7 mA from a 4 um PMOS tail whose gate is VBP, and VBP is decoupled to VDD by 80 pF, so the tail's gate follows the ripple within 1 %. The varactor and coarse-switch drivers run from a quiet rail inside dco_core (40 kOhm and 40 pF, a pole near 100 kHz), and the divider's clock bias carries 10 pF. The tank swings about 0.26 V a side at ss, so the CKV buffer amplifies it in a current-biased NMOS stage before its self-biased slicer, and weak cross-coupled inverters on its third stages hold CKV and CKVB complementary. The dco bench gives a CKV duty of 49.5 % at tt and 53.2 % at ss with it (`signoff sim signoff/crevo.toml dco --corner tt`, ss likewise, this branch). The fault row comes from the same function on a copy of the tree with `tests/faults/vbp_decap_to_vss.patch` applied, which returns the VBP decoupling to VSS. It leaves the DCO's frequency without ripple where it was (3.641 GHz at tt) and moves the pushing by a factor of about 70 at tt. The measurement needs four runs of about 1.2 CPU-minutes a corner, which is above its 2.5-minute share.
 
 ## Use
 

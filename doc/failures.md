@@ -40,7 +40,13 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Quiet rail droops.** The banks draw about 2 uA from the quiet rail while the tank swings, so the rail falls about 6 mV in the first 100 ns from its operating point and would settle near 90 mV below VDD through the 1.6 us pole. Every deck starts from the operating point and runs under 110 ns, so each sees the rail within 10 mV of VDD.
 
-**CKV buffer starved by a small swing (open).** With the tail at 1.7 mA the DCO meets the pushing limit at every corner, but at ss the smaller tank swing leaves CKV between 0.39 and 1.15 V with 68 % duty in the steady state, where the first cut reached both rails with 51 %. At 2.2 mA CKV swings from 0.06 to 1.16 V with 55 % duty, but the tail loses its headroom and the DCO pushes by −8.9, −13.0 and −10.0 MHz/V at tt, ss and ff. The tail stays at 1.7 mA, and the CKV buffer needs more gain for the smaller swing.
+**CKV buffer starved by a small swing.** With the tail at 1.7 mA the DCO meets the pushing limit at every corner, but at ss the smaller tank swing leaves CKV between 0.39 and 1.15 V with 68 % duty in the steady state, where the first cut reached both rails with 51 %. At 2.2 mA CKV swings from 0.06 to 1.16 V with 55 % duty, but the tail loses its headroom and the DCO pushes by −8.9, −13.0 and −10.0 MHz/V at tt, ss and ff. The tail stays at 1.7 mA, and the CKV buffer was given more gain instead, as the next entries describe.
+
+**Inverter chain out of gain at ss.** A scratch deck of the DCO at the check run's codes with the real retime and counter on CKV and CKVB showed the cause at ss. The tank swings 0.26 V a side, the 1.5u slicer gives 0.63 V peak to peak, and each following stage passes it on at a gain near one, so CKV peaks at 0.91 V and CKVB at 0.68 V with CKVB 52 ps early. At ss cold the tank swings 0.20 V a side and CKV stays high. A self-biased inverter sits near the threshold of both devices at 1.14 V there, so the fix is a current-biased stage ahead of the slicer.
+
+**Longer inverter chains drifted.** A fourth squaring stage (3u slicer, then 3u, 5u, 9u and 16u) reached both rails with 50 % duty at ss, but stayed stuck at ss cold, and other tapers of the same length gave 26 to 80 % duty at ss. Every stage is DC-coupled to the slicer and its gain at 3.6 GHz is near one while its DC gain is about ten, so a small shift of each stage's mean saturates a later one. A second self-biased slicer mid-chain gave 77 % duty at ss cold. The buffer now has an NMOS preamplifier, current-biased from a local reference and loaded by 2.4 kOhm, ahead of the slicer, and weak cross-coupled inverters on the third stages, which hold the two sides complementary and so near 50 % duty.
+
+**Cross-coupled pair latched and larger CKVB driver.** The 1.5u/3u cross-coupled pair on 4u/8u stages held its state at ss cold, so the pair now sits on the 5u/10u stages, under a third of their width. CKVB carries about 75 fF against 40 fF on CKV, but a 12u or 13u CKVB driver loaded S3N and cut CKVB to 0.4 to 0.9 V at ss, so both drivers stay 8u/16u.
 
 **Pushing fit biased by the start.** Fitted alone, the frequency of a run without ripple showed 5 to 13 MHz/V of apparent pushing, because VBP, the tail and the quiet rail are still settling. The pushing deck now fits each rippled run against a run without ripple from the same start, in which that settling is the same. Half a ripple period was not enough (up to 3 MHz/V apart between halves), and a looser time-step tolerance (trtol of 20 to 100) stopped the start with "timestep too small", so every run covers one ripple period with the default tolerances.
 
@@ -249,7 +255,11 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Kit-buffer CKV in the settling run at ss.** With pass-gate retime masters, the settling run at ss still ended unlocked with the tracking code on its rail (edge residual 23.1 ps), and CKR rose once in 40 cycles. Its behavioural CKV and CKVB came through two kit buf_4 cells, which reached only 1.04 V at ss into the retime clock load, and the pass gates need both clocks rail to rail and aligned. The behavioural DCO now drives the transistor ckv_buffer with tank voltages, and the run locks at ss with a 1.00 ps residual. The ckv_buffer added 4.7 CPU-minutes to the settling run at ss.
 
-**Check run at ss with the smaller DCO tail.** After the DCO's tail went from 4 to 1.7 mA for the supply pushing, the loop bench at ss (`signoff sim signoff/crevo.toml loop --corner ss`) settled and locked in its settling run (1.36 ps edge residual), but in the check run, with the transistor DCO driving the ckv_buffer, CKR rose once, 3.4 DCO periods after the first FREF edge, and never fell again, so the bench stopped with no captures to count. CKV itself swung from 0 to 1.12 V. The same check run with the 4 mA tail had counted 8 of 8 captures right. The tank swing at ss is now smaller than the 0.4 V a side on which the ckv_buffer and the retime flops were sized, and CKVB or the synchronising flop is the likely cause, though neither was probed (the check run saves CKV and CKR only). It is not fixed yet: either the ckv_buffer needs more gain, or the core must keep its swing at ss by another route than tail current, since 2.2 mA already takes the pushing over 7 MHz/V.
+**Check run at ss with the smaller DCO tail.** After the DCO's tail went from 4 to 1.7 mA for the supply pushing, the loop bench at ss (`signoff sim signoff/crevo.toml loop --corner ss`) settled and locked in its settling run (1.36 ps edge residual), but in the check run, with the transistor DCO driving the ckv_buffer, CKR rose once, 3.4 DCO periods after the first FREF edge, and never fell again, so the bench stopped with no captures to count. CKV itself swung from 0 to 1.12 V. The same check run with the 4 mA tail had counted 8 of 8 captures right. The tank swing at ss is now smaller than the 0.4 V a side on which the ckv_buffer and the retime flops were sized, and CKVB or the synchronising flop is the likely cause, though neither was probed (the check run saves CKV and CKR only). A scratch deck of the same DCO and loads showed CKV peaking at 0.91 V and CKVB at 0.68 V at ss, so the ckv_buffer was given a preamplifier (see the CKV buffer entries under the DCO core). With it the check run at ss counted 8 of 8 captures right, with CKV from −0.05 to 1.20 V at 48 % duty (`signoff sim signoff/crevo.toml loop --corner ss`, this branch).
+
+**Loop deck's operating point with the new CKV buffer.** The first loop run at ss with the preamplified buffer stopped at the check run's operating point ("Transient op failed, timestep too small"), after gmin and source stepping failed. Every buffer tried whose stage widths differed from the first cut failed there, even a plain inverter chain, while the first cut converged in 10 CPU-seconds. Each DC-coupled inverter sits at its trip point with a DC gain of about ten, and small differences of threshold with width make the chain's DC solution very steep. A 20 kOhm resistor across each of the second and third stages limits their DC gain, and the operating point now converges in 10 CPU-seconds.
+
+**First correction judged while the DCO still settles (open).** With the preamplified CKV buffer the check run gives correction_sign 0 at tt and ss (`signoff sim signoff/crevo.toml loop --corner tt`, ss likewise, this branch), where the first buffer gave 1 at tt. At both corners the transistor DCO starts about 3.5 MHz below FCW times 120 MHz and rises by about 2 MHz over the first three reference cycles at a fixed tracking code, as it did with the first buffer. The loop raises the tracking code by 9 to 10 codes at the first correction and the phase error turns, but one cycle later than before (cycle 5 against cycle 4 at tt), so it is still growing three cycles after the correction, where the bench judges the sign. The settling run's comparison also moved from 18.73 to 20.12 % at tt. Neither was analysed further.
 
 **Model bench at ss.** The pushing bench's TDC deck at ss read FREF to CKR over 2.83 to 3.80 DCO periods. The synchronising master was still being written at the CKV edge, and its slave left sync near half supply into the CKV-low phase, so CKR launched one or two edges late depending on the ripple. With the faster retime flops a scratch run of the same deck gave a steady 2.76 periods, one edge later than the deck aims for, because FREF behind the deck's kit inv_2 rose in about 150 ps into the retime and TDC inputs and came only 110 ps ahead of the first CKV edge. With an inv_8 standing in for the reference buffer's 12u/18u output stage, FREF lands 154 ps ahead, and the deck reads FREF to CKR as 535.9 ps at ss (1.93 periods), with CKR 114.5 ps after its launching edge (`signoff sim signoff/crevo.toml model --corner ss`, this branch). That run still gave no jitter or lock figures, because the deck's step read 30.73 ps and -6208 %/V and every ripple run of the model lost lock. At ss the previous pair's falling stop edge passes stage 20 just after the next stop edge leaves stage 0, and the deck took it for the stop. Each edge at stage 20 is now matched in direction to its own edge at stage 0. On the same waves this gives 15.40 ps and -170.7 %/V at ss, and it leaves the tt and ff figures of the earlier runs as they were.
 
