@@ -17,7 +17,7 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` on 22 December 2026 at the commit that added the crossings record (2979 s and 240.7 CPU-minutes on 8 cores), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. The loop rows at tt and ff come from `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` (and ff) on the same netlists, because the CI run's report gives one figure a row and the loop bench gave none at ss. Nothing here is from an extracted layout, and the C++ model's figures are in their own section below. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` on 22 December 2026 at the commit that added the crossings record (2979 s and 240.7 CPU-minutes on 8 cores), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. The loop rows come from `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` (and ss and ff) on this branch, after the CKV buffer gained its preamplifier, because the CI run's report gives one figure a row and the loop bench gave none at ss there. Nothing here is from an extracted layout, and the C++ model's figures are in their own section below. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -38,12 +38,12 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | Divider toggling at half of 3.68 GHz | at every corner | required | CI, bench divider |
 | Reference buffer delay against VDD | 53.6 ps/V (worst) | within 100 ps/V | CI, bench ref_buffer |
 | LO buffer delay against VDD | -12.2 ps/V (worst) | within 15 ps/V | CI, bench lo_buffer |
-| Lock flag at the end of the run | 1 at tt and ff, no figure at ss (not met) | 1 | bench loop, settling run |
-| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 0.79 ps (tt), 0.83 ps (ff) | at most 20 ps | same |
-| Captures that differ from the CKV edges counted in the waveform | 0 of 8 at tt and ff | 0 | bench loop, check run |
-| Sign of the first DCO correction | 1 at tt and ff | 1 | same |
-| Model against transistors on the phase step | 18.73 % (tt), 7.24 % (ff) | at most 20 % | bench loop |
-| Supply power of every transistor block, loop running | 11.56 mW (tt) | at most 90 mW | CI, bench loop, check run |
+| Lock flag at the end of the run | 1 at tt and ss, ff not finished on this branch | 1 | bench loop, settling run |
+| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 0.69 ps (tt), 1.55 ps (ss) | at most 20 ps | same |
+| Captures that differ from the CKV edges counted in the waveform | 0 of 8 at tt and ss, ff not finished | 0 | bench loop, check run |
+| Sign of the first DCO correction | 0 at tt and ss (not met), ff not finished on this branch | 1 | same |
+| Model against transistors on the phase step | 20.12 % (tt, not met), 15.34 % (ss) | at most 20 % | bench loop |
+| Supply power of every transistor block, loop running | 13.02 mW (tt) | at most 90 mW | bench loop, check run |
 | Logic bench failures and reset unknowns | 0 and 0 | 0 | CI, bench logic |
 
 ![DCO bands at tt, ss and ff](doc/plots/tuning_curves.png)
@@ -52,7 +52,7 @@ The tuning curves come from `signoff sim signoff/crevo.toml dco --corner tt --sa
 
 The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (143.7 ps at ss with the preamplified CKV buffer). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
-The loop bench was run on this tree with `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` (and ss and ff). At tt and ff it locks with 0.79 and 0.83 ps of edge residual, counts 8 of 8 captures right and corrects the right way, and the model agrees with the settling run within 18.73 % and 7.24 %. At ss the settling run locks with a 1.36 ps edge residual, but in the check run, with the transistor DCO and its 1.7 mA tail driving the ckv_buffer, CKR rises once and never falls, so the bench stops without a count and gives no figure at ss (see `doc/failures.md` and `signoff/pending`). A corner costs about 47 CPU-minutes (at tt 27.4 in the settling run, which now carries the transistor ckv_buffer, 13.7 in the check run and 5.8 in the short decks).
+The loop bench was run on this branch with `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` (and ss and ff), with the preamplified CKV buffer. It locks at tt and ss with 0.69 and 1.55 ps of edge residual at tt and ss and counts 0 of 8 captures wrong at both (the ff run had not finished when this was written). The model agrees with the settling run within 20.12 and 15.34 %, so tt misses the 20 % limit. The sign of the first correction is 0 at tt and ss, because the transistor DCO starts about 3.5 MHz slow and is still settling when the bench judges the correction (see `doc/failures.md`). With the first buffer the bench gave 1 at tt and no figure at ss, where CKR rose once and never fell. A corner costs about 35 to 39 CPU-minutes (at tt 22.7 in the settling run, 11.0 in the check run and 4.6 in the short decks).
 
 ![Lock transient](doc/plots/lock_transient.png)
 
