@@ -17,7 +17,7 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` on 22 December 2026 at the commit that added the crossings record (2979 s and 240.7 CPU-minutes on 8 cores), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. The loop rows at tt and ff come from `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` (and ff) on the same netlists, because the CI run's report gives one figure a row and the loop bench gave none at ss. Nothing here is from an extracted layout, and the C++ model's figures are in their own section below. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` on 22 December 2026 at the commit that added the crossings record (2979 s and 240.7 CPU-minutes on 8 cores), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. The loop rows come from `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` (and ss and ff) on this branch, after the CKV buffer gained its preamplifier, because the CI run's report gives one figure a row and the loop bench gave none at ss there. Nothing here is from an extracted layout, and the C++ model's figures are in their own section below. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
