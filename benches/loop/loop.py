@@ -38,8 +38,10 @@ SETTLE_RESET = 2
 SETTLE_CYCLES = 40
 SETTLE_OFFSET = 0.15
 
-# Check run: every block in transistors for ten reference cycles, started in lock with a smaller phase error
-CHECK_RESET = 2
+# Check run: every block in transistors, started in lock with a smaller phase error. The logic is
+# released after four reference cycles, because the tank's frequency still rises by about 2 MHz over
+# the third and fourth after the operating point, and the first correction is judged on the phase error.
+CHECK_RESET = 4
 CHECK_CYCLES = 7
 CHECK_OFFSET = 0.1
 

@@ -231,6 +231,8 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Shorter settling run.** To cut CPU, the settling run was tried with 30 reference cycles instead of 40 and a limit of 12 time steps a DCO cycle instead of 20 (loop bench at tt). Its CPU fell only by the share of the cycles (23.4 CPU-minutes on a loaded machine against 24.2), because the transistor edges and not the step limit set the time step. The residual rose from 0.79 to 2.44 ps and model_error_pct from 18.73 to 19.85 %, since the last ten cycles then include the end of the settling, so both were put back.
 
+**First correction judged on the tank's start.** With the preamplified CKV buffer the check run's correction_sign read 0 at tt, ss and ff, against 1 at tt and ff before. The transistor DCO starts about 3.5 MHz below FCW times 120 MHz after the operating point and its frequency still rose by about 2 MHz over the first three reference cycles at a fixed code, so the phase error was still growing three cycles after the first correction and turned at cycle 5 instead of 4. The check run now releases the logic after four reference cycles instead of two. At tt (loop bench, this tree) it then read correction_sign 1, 0 of 10 captures wrong and model_error_pct 14.54 %, for about 2.4 CPU-minutes more a corner.
+
 ## C++ model and pushing deck
 
 **crevo_loop hung after its first FCW.** The model bench timed out in `crevo_loop figures` after its 4 minutes, which looked like 30 s or more a FCW. The tool had in fact stopped on a mutex after the first FCW. Verilator erases a model's scopes from the thread's current context, which is the context built last, and the two loops of one FCW were destroyed in the reverse order of their construction, so the first one locked the freed context of the second. Each `CoreLoop` and `Model` now makes its own context current before it destroys its model. The figures at seven FCWs then took 3 s of CPU.
