@@ -60,9 +60,9 @@ class Corner:
 # Switch positions from sweeps of the retime flops alone at each corner. The reference buffer holds FREF high for
 # about 1.7 ns at ss whatever the crystal's high time, so ss takes 11 DCO periods a cycle.
 CORNERS = {
-    "ss": Corner("ss", switch=268e-12, cycles=11, high=1.53e-9, tail=5.2e-9),
+    "ss": Corner("ss", switch=290e-12, cycles=11, high=1.53e-9, tail=5.2e-9),
     "tt": Corner("tt", switch=14e-12, cycles=8, high=1.0e-9, tail=4.6e-9),
-    "ff": Corner("ff", switch=26e-12, cycles=7, high=0.95e-9, tail=3.8e-9),
+    "ff": Corner("ff", switch=42e-12, cycles=7, high=0.95e-9, tail=3.8e-9),
 }
 
 

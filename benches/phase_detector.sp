@@ -12,84 +12,84 @@ vtn tn 0 sin(0.55 0.4 3.6e+09 0 0 180)
 * against the tank by the sweep, which is centred on the corner's switch.
 .if (vdd < 1.17)
 vphase phase 0 pwl(
-+ 0.000p -0.999853 100.000p -1 1630.000p -0.5 3143.000p 0 4673.000p 0.5 6198.555p 1
-+ 7728.555p 1.5 9254.111p 2 10784.111p 2.5 12314.666p 3 13844.666p 3.5 15375.222p 4
-+ 16905.222p 4.5 18435.777p 5 19965.777p 5.5 21496.333p 6 23026.333p 6.5 24556.888p 7
-+ 26086.888p 7.5 27617.444p 8 29147.444p 8.5 30678.000p 9 32208.000p 9.5 33738.555p 10
-+ 35268.555p 10.5 36799.111p 11 38329.111p 11.5 39859.666p 12 41389.666p 12.5 42920.222p 13
-+ 44450.222p 13.5 45980.777p 14 47510.777p 14.5 49041.333p 15 50571.333p 15.5 52101.888p 16
-+ 53631.888p 16.5 55162.444p 17 56692.444p 17.5 58223.000p 18 59753.000p 18.5 61283.555p 19
-+ 62813.555p 19.5 64344.111p 20 65874.111p 20.5 67404.666p 21 68934.666p 21.5 70465.222p 22
-+ 71995.222p 22.5 73525.777p 23 75055.777p 23.5 76586.333p 24 78116.333p 24.5 79646.888p 25
-+ 81176.888p 25.5 82707.444p 26 84237.444p 26.5 85768.000p 27 87298.000p 27.5 88824.111p 28
-+ 90354.111p 28.5 91881.667p 29 93411.667p 29.5 94939.222p 30 96469.222p 30.5 97996.778p 31
-+ 99526.778p 31.5 101054.333p 32 102584.333p 32.5 104111.889p 33 105641.889p 33.5 107169.444p 34
-+ 108699.444p 34.5 110227.000p 35 111757.000p 35.5 113284.556p 36 114814.556p 36.5 116342.111p 37
-+ 117872.111p 37.5 119399.667p 38 120929.667p 38.5 122457.222p 39 123987.222p 39.5 125514.778p 40
-+ 127044.778p 40.5 128572.333p 41 130102.333p 41.5 131629.889p 42 133159.889p 42.5 134687.444p 43
-+ 136217.444p 43.5 137745.000p 44 139275.000p 44.5 140802.556p 45 142332.556p 45.5 143860.111p 46
-+ 145390.111p 46.5 146917.667p 47 148447.667p 47.5 149975.222p 48 151505.222p 48.5 153032.778p 49
-+ 154562.778p 49.5 156090.333p 50 157620.333p 50.5 159147.889p 51 160677.889p 51.5 162205.444p 52
-+ 163735.444p 52.5 165263.000p 53 166793.000p 53.5 168320.556p 54 169850.556p 54.5 171378.111p 55
-+ 172908.111p 55.5 174435.667p 56 175965.667p 56.5 177493.222p 57 179023.222p 57.5 180550.778p 58
-+ 182080.778p 58.5 183608.333p 59 185138.333p 59.5 186665.889p 60 188195.889p 60.5 189723.444p 61
-+ 191253.444p 61.5 192781.000p 62 194311.000p 62.5 195838.556p 63 197368.556p 63.5 198896.111p 64
-+ 200426.111p 64.5 201953.667p 65 203483.667p 65.5 205011.222p 66 206541.222p 66.5 208068.778p 67
-+ 209598.778p 67.5 211126.333p 68 212656.333p 68.5 214183.889p 69 215713.889p 69.5 217241.444p 70
-+ 218771.444p 70.5 220299.000p 71 221829.000p 71.5 223356.556p 72 224886.556p 72.5 226414.111p 73
-+ 227944.111p 73.5 229471.667p 74 231001.667p 74.5 232529.222p 75 234059.222p 75.5 235586.778p 76
-+ 237116.778p 76.5 238644.333p 77 240174.333p 77.5 241701.889p 78 243231.889p 78.5 244759.444p 79
-+ 246289.444p 79.5 247817.000p 80 249347.000p 80.5 250874.556p 81 252404.556p 81.5 253932.111p 82
-+ 255462.111p 82.5 256989.667p 83 258519.667p 83.5 260050.222p 84 261580.222p 84.5 263110.778p 85
-+ 264640.778p 85.5 266171.333p 86 267701.333p 86.5 269231.889p 87 270761.889p 87.5 272292.444p 88
-+ 273822.444p 88.5 275353.000p 89 276883.000p 89.5 278413.556p 90 279943.556p 90.5 281474.111p 91
-+ 283004.111p 91.5 284534.667p 92 286064.667p 92.5 287595.222p 93 289125.222p 93.5 290655.778p 94
-+ 292185.778p 94.5 293716.333p 95 295246.333p 95.5 296776.889p 96 298306.889p 96.5 299837.444p 97
-+ 301367.444p 97.5 302898.000p 98 304428.000p 98.5 305958.556p 99 307488.556p 99.5 309019.111p 100
-+ 310549.111p 100.5 312079.667p 101 313609.667p 101.5 315140.222p 102 316670.222p 102.5 318200.778p 103
-+ 319730.778p 103.5 321261.333p 104 322791.333p 104.5 324321.889p 105 325851.889p 105.5 327382.444p 106
-+ 328912.444p 106.5 330443.000p 107 331973.000p 107.5 333503.556p 108 335033.556p 108.5 336559.667p 109
-+ 338089.667p 109.5 341759.667p 109.9)
++ 0.000p -0.999853 100.000p -1 1630.000p -0.5 3165.000p 0 4695.000p 0.5 6220.555p 1
++ 7750.555p 1.5 9276.111p 2 10806.111p 2.5 12336.666p 3 13866.666p 3.5 15397.222p 4
++ 16927.222p 4.5 18457.777p 5 19987.777p 5.5 21518.333p 6 23048.333p 6.5 24578.888p 7
++ 26108.888p 7.5 27639.444p 8 29169.444p 8.5 30700.000p 9 32230.000p 9.5 33760.555p 10
++ 35290.555p 10.5 36821.111p 11 38351.111p 11.5 39881.666p 12 41411.666p 12.5 42942.222p 13
++ 44472.222p 13.5 46002.777p 14 47532.777p 14.5 49063.333p 15 50593.333p 15.5 52123.888p 16
++ 53653.888p 16.5 55184.444p 17 56714.444p 17.5 58245.000p 18 59775.000p 18.5 61305.555p 19
++ 62835.555p 19.5 64366.111p 20 65896.111p 20.5 67426.666p 21 68956.666p 21.5 70487.222p 22
++ 72017.222p 22.5 73547.777p 23 75077.777p 23.5 76608.333p 24 78138.333p 24.5 79668.888p 25
++ 81198.888p 25.5 82729.444p 26 84259.444p 26.5 85790.000p 27 87320.000p 27.5 88846.111p 28
++ 90376.111p 28.5 91903.667p 29 93433.667p 29.5 94961.222p 30 96491.222p 30.5 98018.778p 31
++ 99548.778p 31.5 101076.333p 32 102606.333p 32.5 104133.889p 33 105663.889p 33.5 107191.444p 34
++ 108721.444p 34.5 110249.000p 35 111779.000p 35.5 113306.556p 36 114836.556p 36.5 116364.111p 37
++ 117894.111p 37.5 119421.667p 38 120951.667p 38.5 122479.222p 39 124009.222p 39.5 125536.778p 40
++ 127066.778p 40.5 128594.333p 41 130124.333p 41.5 131651.889p 42 133181.889p 42.5 134709.444p 43
++ 136239.444p 43.5 137767.000p 44 139297.000p 44.5 140824.556p 45 142354.556p 45.5 143882.111p 46
++ 145412.111p 46.5 146939.667p 47 148469.667p 47.5 149997.222p 48 151527.222p 48.5 153054.778p 49
++ 154584.778p 49.5 156112.333p 50 157642.333p 50.5 159169.889p 51 160699.889p 51.5 162227.444p 52
++ 163757.444p 52.5 165285.000p 53 166815.000p 53.5 168342.556p 54 169872.556p 54.5 171400.111p 55
++ 172930.111p 55.5 174457.667p 56 175987.667p 56.5 177515.222p 57 179045.222p 57.5 180572.778p 58
++ 182102.778p 58.5 183630.333p 59 185160.333p 59.5 186687.889p 60 188217.889p 60.5 189745.444p 61
++ 191275.444p 61.5 192803.000p 62 194333.000p 62.5 195860.556p 63 197390.556p 63.5 198918.111p 64
++ 200448.111p 64.5 201975.667p 65 203505.667p 65.5 205033.222p 66 206563.222p 66.5 208090.778p 67
++ 209620.778p 67.5 211148.333p 68 212678.333p 68.5 214205.889p 69 215735.889p 69.5 217263.444p 70
++ 218793.444p 70.5 220321.000p 71 221851.000p 71.5 223378.556p 72 224908.556p 72.5 226436.111p 73
++ 227966.111p 73.5 229493.667p 74 231023.667p 74.5 232551.222p 75 234081.222p 75.5 235608.778p 76
++ 237138.778p 76.5 238666.333p 77 240196.333p 77.5 241723.889p 78 243253.889p 78.5 244781.444p 79
++ 246311.444p 79.5 247839.000p 80 249369.000p 80.5 250896.556p 81 252426.556p 81.5 253954.111p 82
++ 255484.111p 82.5 257011.667p 83 258541.667p 83.5 260072.222p 84 261602.222p 84.5 263132.778p 85
++ 264662.778p 85.5 266193.333p 86 267723.333p 86.5 269253.889p 87 270783.889p 87.5 272314.444p 88
++ 273844.444p 88.5 275375.000p 89 276905.000p 89.5 278435.556p 90 279965.556p 90.5 281496.111p 91
++ 283026.111p 91.5 284556.667p 92 286086.667p 92.5 287617.222p 93 289147.222p 93.5 290677.778p 94
++ 292207.778p 94.5 293738.333p 95 295268.333p 95.5 296798.889p 96 298328.889p 96.5 299859.444p 97
++ 301389.444p 97.5 302920.000p 98 304450.000p 98.5 305980.556p 99 307510.556p 99.5 309041.111p 100
++ 310571.111p 100.5 312101.667p 101 313631.667p 101.5 315162.222p 102 316692.222p 102.5 318222.778p 103
++ 319752.778p 103.5 321283.333p 104 322813.333p 104.5 324343.889p 105 325873.889p 105.5 327404.444p 106
++ 328934.444p 106.5 330465.000p 107 331995.000p 107.5 333525.556p 108 335055.556p 108.5 336581.667p 109
++ 338111.667p 109.5 341781.667p 109.9)
 .elseif (vdd > 1.23)
 vphase phase 0 pwl(
-+ 0.000p -1.00232 100.000p -1 1050.000p -0.5 1789.888p 0 2739.888p 0.5 3734.333p 1
-+ 4684.333p 1.5 5678.777p 2 6628.777p 2.5 7628.222p 3 8578.222p 3.5 9577.666p 4
-+ 10527.666p 4.5 11527.111p 5 12477.111p 5.5 13476.555p 6 14426.555p 6.5 15426.000p 7
-+ 16376.000p 7.5 17375.444p 8 18325.444p 8.5 19324.888p 9 20274.888p 9.5 21274.333p 10
-+ 22224.333p 10.5 23223.777p 11 24173.777p 11.5 25173.222p 12 26123.222p 12.5 27122.666p 13
-+ 28072.666p 13.5 29072.111p 14 30022.111p 14.5 31021.555p 15 31971.555p 15.5 32971.000p 16
-+ 33921.000p 16.5 34920.444p 17 35870.444p 17.5 36869.888p 18 37819.888p 18.5 38819.333p 19
-+ 39769.333p 19.5 40768.777p 20 41718.777p 20.5 42718.222p 21 43668.222p 21.5 44667.666p 22
-+ 45617.666p 22.5 46617.111p 23 47567.111p 23.5 48566.555p 24 49516.555p 24.5 50516.000p 25
-+ 51466.000p 25.5 52465.444p 26 53415.444p 26.5 54414.888p 27 55364.888p 27.5 56359.889p 28
-+ 57309.889p 28.5 58306.333p 29 59256.333p 29.5 60252.778p 30 61202.778p 30.5 62199.222p 31
-+ 63149.222p 31.5 64145.667p 32 65095.667p 32.5 66092.111p 33 67042.111p 33.5 68038.556p 34
-+ 68988.556p 34.5 69985.000p 35 70935.000p 35.5 71931.444p 36 72881.444p 36.5 73877.889p 37
-+ 74827.889p 37.5 75824.333p 38 76774.333p 38.5 77770.778p 39 78720.778p 39.5 79717.222p 40
-+ 80667.222p 40.5 81663.667p 41 82613.667p 41.5 83610.111p 42 84560.111p 42.5 85556.556p 43
-+ 86506.556p 43.5 87503.000p 44 88453.000p 44.5 89449.444p 45 90399.444p 45.5 91395.889p 46
-+ 92345.889p 46.5 93342.333p 47 94292.333p 47.5 95288.778p 48 96238.778p 48.5 97235.222p 49
-+ 98185.222p 49.5 99181.667p 50 100131.667p 50.5 101128.111p 51 102078.111p 51.5 103074.556p 52
-+ 104024.556p 52.5 105021.000p 53 105971.000p 53.5 106967.444p 54 107917.444p 54.5 108913.889p 55
-+ 109863.889p 55.5 110860.333p 56 111810.333p 56.5 112806.778p 57 113756.778p 57.5 114753.222p 58
-+ 115703.222p 58.5 116699.667p 59 117649.667p 59.5 118646.111p 60 119596.111p 60.5 120592.556p 61
-+ 121542.556p 61.5 122539.000p 62 123489.000p 62.5 124485.444p 63 125435.444p 63.5 126431.889p 64
-+ 127381.889p 64.5 128378.333p 65 129328.333p 65.5 130324.778p 66 131274.778p 66.5 132271.222p 67
-+ 133221.222p 67.5 134217.667p 68 135167.667p 68.5 136164.111p 69 137114.111p 69.5 138110.556p 70
-+ 139060.556p 70.5 140057.000p 71 141007.000p 71.5 142003.444p 72 142953.444p 72.5 143949.889p 73
-+ 144899.889p 73.5 145896.333p 74 146846.333p 74.5 147842.778p 75 148792.778p 75.5 149789.222p 76
-+ 150739.222p 76.5 151735.667p 77 152685.667p 77.5 153682.111p 78 154632.111p 78.5 155628.556p 79
-+ 156578.556p 79.5 157575.000p 80 158525.000p 80.5 159521.444p 81 160471.444p 81.5 161467.889p 82
-+ 162417.889p 82.5 163414.333p 83 164364.333p 83.5 165363.778p 84 166313.778p 84.5 167313.222p 85
-+ 168263.222p 85.5 169262.667p 86 170212.667p 86.5 171212.111p 87 172162.111p 87.5 173161.556p 88
-+ 174111.556p 88.5 175111.000p 89 176061.000p 89.5 177060.444p 90 178010.444p 90.5 179009.889p 91
-+ 179959.889p 91.5 180959.333p 92 181909.333p 92.5 182908.778p 93 183858.778p 93.5 184858.222p 94
-+ 185808.222p 94.5 186807.667p 95 187757.667p 95.5 188757.111p 96 189707.111p 96.5 190706.556p 97
-+ 191656.556p 97.5 192656.000p 98 193606.000p 98.5 194605.444p 99 195555.444p 99.5 196554.889p 100
-+ 197504.889p 100.5 198504.333p 101 199454.333p 101.5 200453.778p 102 201403.778p 102.5 202403.222p 103
-+ 203353.222p 103.5 204352.667p 104 205302.667p 104.5 206302.111p 105 207252.111p 105.5 208251.556p 106
-+ 209201.556p 106.5 210201.000p 107 211151.000p 107.5 212150.444p 108 213100.444p 108.5 214095.445p 109
-+ 215045.445p 109.5 217895.445p 109.9)
++ 0.000p -1.00232 100.000p -1 1050.000p -0.5 1805.888p 0 2755.888p 0.5 3750.333p 1
++ 4700.333p 1.5 5694.777p 2 6644.777p 2.5 7644.222p 3 8594.222p 3.5 9593.666p 4
++ 10543.666p 4.5 11543.111p 5 12493.111p 5.5 13492.555p 6 14442.555p 6.5 15442.000p 7
++ 16392.000p 7.5 17391.444p 8 18341.444p 8.5 19340.888p 9 20290.888p 9.5 21290.333p 10
++ 22240.333p 10.5 23239.777p 11 24189.777p 11.5 25189.222p 12 26139.222p 12.5 27138.666p 13
++ 28088.666p 13.5 29088.111p 14 30038.111p 14.5 31037.555p 15 31987.555p 15.5 32987.000p 16
++ 33937.000p 16.5 34936.444p 17 35886.444p 17.5 36885.888p 18 37835.888p 18.5 38835.333p 19
++ 39785.333p 19.5 40784.777p 20 41734.777p 20.5 42734.222p 21 43684.222p 21.5 44683.666p 22
++ 45633.666p 22.5 46633.111p 23 47583.111p 23.5 48582.555p 24 49532.555p 24.5 50532.000p 25
++ 51482.000p 25.5 52481.444p 26 53431.444p 26.5 54430.888p 27 55380.888p 27.5 56375.889p 28
++ 57325.889p 28.5 58322.333p 29 59272.333p 29.5 60268.778p 30 61218.778p 30.5 62215.222p 31
++ 63165.222p 31.5 64161.667p 32 65111.667p 32.5 66108.111p 33 67058.111p 33.5 68054.556p 34
++ 69004.556p 34.5 70001.000p 35 70951.000p 35.5 71947.444p 36 72897.444p 36.5 73893.889p 37
++ 74843.889p 37.5 75840.333p 38 76790.333p 38.5 77786.778p 39 78736.778p 39.5 79733.222p 40
++ 80683.222p 40.5 81679.667p 41 82629.667p 41.5 83626.111p 42 84576.111p 42.5 85572.556p 43
++ 86522.556p 43.5 87519.000p 44 88469.000p 44.5 89465.444p 45 90415.444p 45.5 91411.889p 46
++ 92361.889p 46.5 93358.333p 47 94308.333p 47.5 95304.778p 48 96254.778p 48.5 97251.222p 49
++ 98201.222p 49.5 99197.667p 50 100147.667p 50.5 101144.111p 51 102094.111p 51.5 103090.556p 52
++ 104040.556p 52.5 105037.000p 53 105987.000p 53.5 106983.444p 54 107933.444p 54.5 108929.889p 55
++ 109879.889p 55.5 110876.333p 56 111826.333p 56.5 112822.778p 57 113772.778p 57.5 114769.222p 58
++ 115719.222p 58.5 116715.667p 59 117665.667p 59.5 118662.111p 60 119612.111p 60.5 120608.556p 61
++ 121558.556p 61.5 122555.000p 62 123505.000p 62.5 124501.444p 63 125451.444p 63.5 126447.889p 64
++ 127397.889p 64.5 128394.333p 65 129344.333p 65.5 130340.778p 66 131290.778p 66.5 132287.222p 67
++ 133237.222p 67.5 134233.667p 68 135183.667p 68.5 136180.111p 69 137130.111p 69.5 138126.556p 70
++ 139076.556p 70.5 140073.000p 71 141023.000p 71.5 142019.444p 72 142969.444p 72.5 143965.889p 73
++ 144915.889p 73.5 145912.333p 74 146862.333p 74.5 147858.778p 75 148808.778p 75.5 149805.222p 76
++ 150755.222p 76.5 151751.667p 77 152701.667p 77.5 153698.111p 78 154648.111p 78.5 155644.556p 79
++ 156594.556p 79.5 157591.000p 80 158541.000p 80.5 159537.444p 81 160487.444p 81.5 161483.889p 82
++ 162433.889p 82.5 163430.333p 83 164380.333p 83.5 165379.778p 84 166329.778p 84.5 167329.222p 85
++ 168279.222p 85.5 169278.667p 86 170228.667p 86.5 171228.111p 87 172178.111p 87.5 173177.556p 88
++ 174127.556p 88.5 175127.000p 89 176077.000p 89.5 177076.444p 90 178026.444p 90.5 179025.889p 91
++ 179975.889p 91.5 180975.333p 92 181925.333p 92.5 182924.778p 93 183874.778p 93.5 184874.222p 94
++ 185824.222p 94.5 186823.667p 95 187773.667p 95.5 188773.111p 96 189723.111p 96.5 190722.556p 97
++ 191672.556p 97.5 192672.000p 98 193622.000p 98.5 194621.444p 99 195571.444p 99.5 196570.889p 100
++ 197520.889p 100.5 198520.333p 101 199470.333p 101.5 200469.778p 102 201419.778p 102.5 202419.222p 103
++ 203369.222p 103.5 204368.667p 104 205318.667p 104.5 206318.111p 105 207268.111p 105.5 208267.556p 106
++ 209217.556p 106.5 210217.000p 107 211167.000p 107.5 212166.444p 108 213116.444p 108.5 214111.445p 109
++ 215061.445p 109.5 217911.445p 109.9)
 .else
 vphase phase 0 pwl(
 + 0.000p -1.01014 100.000p -1 1100.000p -0.5 2055.666p 0 3055.666p 0.5 4277.888p 1
@@ -227,7 +227,7 @@ xwj2 j2 0 cparasitic c=3f
 xwj1 j1 0 cparasitic c=3f
 xwj0 j0 0 cparasitic c=3f
 
-.tran 20p {vdd < 1.17 ? 341.7597e-9 : (vdd > 1.23 ? 217.8954e-9 : 249.2390e-9)} 0 20p
+.tran 20p {vdd < 1.17 ? 341.7817e-9 : (vdd > 1.23 ? 217.9114e-9 : 249.2390e-9)} 0 20p
 .save v(xtal) v(fref) v(ckv) v(ckvb) v(ckr) v(xtdc.p0) v(xtdc.p65) v(j4) v(j3) v(j2) v(j1) v(j0) v(d65) v(d64) v(d63) v(d62) v(d61) v(d60) v(d59) v(d58) v(d57) v(d56) v(d55) v(d54) v(d53) v(d52) v(d51) v(d50) v(d49) v(d48) v(d47) v(d46) v(d45) v(d44) v(d43) v(d42) v(d41) v(d40) v(d39) v(d38) v(d37) v(d36) v(d35) v(d34) v(d33) v(d32) v(d31) v(d30) v(d29) v(d28) v(d27) v(d26) v(d25) v(d24) v(d23) v(d22) v(d21) v(d20) v(d19) v(d18) v(d17) v(d16) v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 
 .control

@@ -17,33 +17,32 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` on 22 December 2026 at the commit that added the crossings record (2979 s and 240.7 CPU-minutes on 8 cores), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. The loop rows come from `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` (and ss and ff) on this branch, after the CKV buffer gained its preamplifier, because the CI run's report gives one figure a row and the loop bench gave none at ss there. Nothing here is from an extracted layout, and the C++ model's figures are in their own section below. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` on 23 December 2026 at the commit that releases the check run's logic after four reference cycles (2961 s and 254.6 CPU-minutes on 8 cores), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Nothing here is from an extracted layout, and the C++ model's figures are in their own section below. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| DCO lowest frequency, lowest band with all fine capacitance on | 3.340 GHz (worst) | at most 3.52 GHz | CI, bench dco |
-| DCO highest frequency, highest band with all fine capacitance off | 4.003 GHz (worst) | at least 3.68 GHz | same |
+| DCO lowest frequency, lowest band with all fine capacitance on | 3.335 GHz (worst) | at most 3.52 GHz | CI, bench dco |
+| DCO highest frequency, highest band with all fine capacitance off | 3.997 GHz (worst) | at least 3.68 GHz | same |
 | Smallest overlap of adjacent coarse bands | 40.1 MHz (worst) | at least 1 MHz | same |
 | Start-up margin, core Gm over tank loss | 1.59 (worst) | at least 1.5 | same |
 | DCO core power at 3.6 GHz | 2.06 mW (tt) | at most 6 mW | same |
 | DCO phase noise at 1 MHz from 3.6 GHz, ISF and .noise estimate | -112.1 dBc/Hz (worst) | at most -108 dBc/Hz | CI, bench dco_noise |
-| TDC step, fitted over twelve pairs | 18.63 ps (worst) | at most 20 ps | `signoff sim` of bench tdc at each corner |
+| TDC step, fitted over twelve pairs | 18.07 ps (worst) | at most 20 ps | CI, bench tdc |
 | TDC monotonic range | 400 ps (worst) | at least 290 ps | same |
-| TDC step and range, 8 mismatch samples at tt | 12.89 ps, 550 ps (worst) | as above | same, samples |
-| TDC step, mean width of the codes over the loop's interval | 17.2 ps (worst) | at most 20 ps | CI, bench tdc_ramp |
+| TDC step and range, 8 mismatch samples at tt | 13.7 ps, 550 ps (worst) | as above | same, samples |
+| TDC step, mean width of the codes over the loop's interval | 17.38 ps (worst) | at most 20 ps | CI, bench tdc_ramp |
 | TDC missing codes over the loop's interval | 0 | 0 | same |
-| Counter errors at 3.68 GHz, each capture against the first | 0 | 0 | CI, bench counter |
-| Phase detector, largest distance of the decoded phase from a unit-slope line | 14.39 ps at ss, 8.59 ps at tt, 8.452 ps at ff | at most 20 ps | `signoff sim` of bench phase_detector at each corner |
-| Phase detector count errors | 0 | 0 | same |
+| Counter errors at 3.68 GHz, each capture against the first | 13 at ss (not met), 0 at tt and ff | 0 | CI, bench counter |
+| Phase detector, largest distance of the decoded phase from a unit-slope line | 10.7 ps at tt (CI), 12.42 ps at ss and 9.48 ps at ff | at most 20 ps | CI at tt; at ss and ff the switch had moved out of the sweep's fine part with the preamplified CKV buffer, and after the switch positions were moved `signoff sim signoff/crevo.toml phase_detector --corner ss --samples 0 -j 1` (and ff) gave these |
 | Divider toggling at half of 3.68 GHz | at every corner | required | CI, bench divider |
 | Reference buffer delay against VDD | 53.6 ps/V (worst) | within 100 ps/V | CI, bench ref_buffer |
 | LO buffer delay against VDD | -12.2 ps/V (worst) | within 15 ps/V | CI, bench lo_buffer |
-| Lock flag at the end of the run | 1 at tt and ff, no figure at ss (not met) | 1 | bench loop, settling run |
-| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 0.68 ps (tt), 0.83 ps (ff, before the start dither) | at most 20 ps | same |
-| Captures that differ from the CKV edges counted in the waveform | 0 of 8 at tt and ff | 0 | bench loop, check run |
-| Sign of the first DCO correction | 1 at tt and ff | 1 | same |
-| Model against transistors on the phase step | 8.74 % (tt), 7.24 % (ff, before the start dither) | at most 20 % | bench loop |
-| Supply power of every transistor block, loop running | 11.56 mW (tt) | at most 90 mW | CI, bench loop, check run |
+| Lock flag at the end of the run | 1 at tt, ss and ff | 1 | CI, bench loop, settling run |
+| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 2.22 ps (worst, ss) | at most 20 ps | same |
+| Captures that differ from the CKV edges counted in the waveform | 0 at tt, ss and ff | 0 | CI, bench loop, check run |
+| Sign of the first DCO correction | 0 at ss (not met), 1 at tt and ff | 1 | same |
+| Model against transistors on the phase step | 21.32 % at ss (not met), 14.54 % at tt, 5.79 % at ff | at most 20 % | CI, bench loop |
+| Supply power of every transistor block, loop running | 13.05 mW (tt) | at most 90 mW | CI, bench loop, check run |
 | Logic bench failures and reset unknowns | 0 and 0 | 0 | CI, bench logic |
 
 ![DCO bands at tt, ss and ff](doc/plots/tuning_curves.png)
@@ -52,7 +51,7 @@ The tuning curves come from `signoff sim signoff/crevo.toml dco --corner tt --sa
 
 The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (143.7 ps at ss with the preamplified CKV buffer). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
-The loop bench was run on this tree with `signoff sim signoff/crevo.toml loop --corner tt --samples 0 -j 1` (and ss and ff). At tt and ff it locks with 0.79 and 0.83 ps of edge residual, counts 8 of 8 captures right and corrects the right way, and the model agrees with the settling run within 18.73 % and 7.24 %. At ss the settling run locks with a 1.36 ps edge residual, but in the check run, with the transistor DCO and its 1.7 mA tail driving the ckv_buffer, CKR rises once and never falls, so the bench stops without a count and gives no figure at ss (see `doc/failures.md` and `signoff/pending`). A corner costs about 47 CPU-minutes (at tt 27.4 in the settling run, which now carries the transistor ckv_buffer, 13.7 in the check run and 5.8 in the short decks). With the TDC's start dither driven by the co-simulated logic, the same bench at tt (this branch) locks with 0.68 ps of edge residual, counts 8 of 8 captures right, corrects the right way, agrees with the model within 8.74 % and costs 40.6 CPU-minutes (23.8 settling, 11.8 check, 5.1 short decks). The logic's own phase error then carries the dither's quarter steps, so `phe_residual_ps` reads 9.30 ps there. The loop rows of the table at tt give that run.
+In the CI run the loop locks at tt, ss and ff with 0.68, 2.22 and 1.05 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. At ss its DCO still runs 2.4 MHz below FCW × 120 MHz at the fitted code, the phase error turns only five cycles after the first correction, and the bench reads the correction's sign as 0 there. The model agrees with the settling run within 14.54, 21.32 and 5.79 % at tt, ss and ff. A corner costs 38 to 52 CPU-minutes (settling run 20 to 32, check run 12 to 15, short decks 5). The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
@@ -237,24 +236,22 @@ The C++ model in `model/` runs the Verilated logic around an event-driven plant,
 
 ### Figures
 
-These come from `signoff sim signoff/crevo.toml model --corner CORNER --samples 0 -j 1` on the schematic of this tree, with the DCO's pushing from `benches/model/dco_pushing.py` and its phase noise from the dco_noise estimate, both run by the bench at the same corner.
+These come from the model bench in the clean-clone CI run of the commit that releases the check run's logic after four reference cycles (`signoff run`, 23 December 2026), on the schematic, with the DCO's pushing from `benches/model/dco_pushing.py` and its phase noise from the dco_noise estimate, both run by the bench at the same corner.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 0.527 ps at 30.084 | no figure | 0.441 ps at 29.35 | at most 1.5 ps |
-| Random jitter at the other eight FCWs | 0.434 to 0.499 ps (0.499 ps at 30.0) | no figure | 0.384 to 0.431 ps (0.384 ps at 30.0) | |
-| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 803.1 kHz | no figure | 802.5 kHz | 560 to 1040 kHz |
-| Phase margin of G = H/(1-H) | 73.1° | no figure | 73.0° | at least 45° |
-| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 5.60 ps pp at 30.084 (not met) | no figure | 5.94 ps pp at 30.084 (not met) | at most 3 ps pp |
-| Deterministic jitter at FCW 30.0 | 5.05 ps pp | no figure | 2.89 ps pp | |
-| Lock time from enable, worst FCW | 14.64 µs | no figure | 11.28 µs | at most 20 µs |
-| Lock time from enable at FCW 30.1 | 12.92 µs | no figure | 11.28 µs | |
-| Reference spur | -245.8 dBc | no figure | -236.4 dBc | at most -45 dBc (stretch) |
-| CPU of the decks and of the model | 12.1 and 0.17 min | | 11.8 and 0.16 min | |
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 0.672 ps at 29.5 | 0.843 ps at 30.0 | 0.433 ps at 30.25 | at most 1.5 ps |
+| Random jitter at FCW 30.0 | 0.426 ps | 0.843 ps | 0.398 ps | |
+| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 787.5 kHz | 800.9 kHz | 785.0 kHz | 560 to 1040 kHz |
+| Phase margin of G = H/(1-H) | 73.2° | 73.0° | 72.6° | at least 45° |
+| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 4.61 ps pp at 30.0 (not met) | 7.59 ps pp at 30.0 (not met) | 6.51 ps pp at 30.084 (not met) | at most 3 ps pp |
+| Deterministic jitter at FCW 30.084 | 4.42 ps pp | 7.52 ps pp | 6.51 ps pp | |
+| Lock time from enable, worst FCW | 13.26 µs | 13.72 µs | 11.59 µs | at most 20 µs |
+| Lock time from enable at FCW 30.1 | 11.63 µs | 9.93 µs | 11.23 µs | |
+| Reference spur | -244.2 dBc | -233.7 dBc | -242.5 dBc | at most -45 dBc (stretch) |
+| CPU of the decks and of the model | 12.7 and 0.14 min | 11.1 and 0.15 min | 13.3 and 0.16 min | |
 
-The tt and ss columns come from runs after the synchronising flop, the CKR master and the start replica's data input were made faster for ss. The ff column is from a run before that change and was not repeated.
-
-Without the TDC's start dither (see Loop logic) the TDC word stands still at an integer FCW while the DCO wanders within one step, and FCW 30.0 gave 2.07 ps rms and 14.6 ps pp at tt. With it the bench measures each bit's start delay in its TDC deck (2.65 and 5.91 ps at tt, 0.214 and 0.477 of the 12.40 ps step), and FCW 30.0 gives 0.499 ps rms and 5.05 ps pp (at ff 2.97 and 4.78 ps, 0.371 and 0.596 of the 8.02 ps step, and 0.384 ps rms and 2.89 ps pp). The deterministic jitter is then worst at FCW 30.084, where the TDC sawtooth beats with the ripple inside the loop bandwidth and the TDC interval's pushing (below) passes into the output.
+Without the TDC's start dither (see Loop logic) the TDC word stands still at an integer FCW while the DCO wanders within one step, and FCW 30.0 gave 2.07 ps rms and 14.6 ps pp at tt. With it the bench measures each bit's start delay in its TDC deck and FCW 30.0 gives 0.426 ps rms at tt. The deterministic jitter stays over its limit at every corner, at FCW 30.0 and 30.084, because the TDC interval's supply pushing (below) passes into the output.
 
 The reference spur is numerically nil, because the model holds no coupling of FREF or of the logic's switching into the DCO. It shows only that the code updates add no tone at the reference frequency.
 
@@ -270,7 +267,7 @@ Every run starts from reset with a fixed seed, writes FCW and sets `enable` in c
 | dj_pp_ps | Two identical noiseless runs, locked and past the dither. The ripple is switched on in one of them, and after 2000 cycles the difference of their output time errors over 2^15 cycles (273 µs, 20 beats of the 30.084 fraction against the ripple), plus the divider and LO buffer delay change, gives the peak-to-peak |
 | ref_spur_dbc | The sideband at 120 MHz in the output phase of the run without ripple |
 
-A jitter record four times longer (2^20 cycles, 8.7 ms) gave 2.408 ps at FCW 30.0 and 0.573 ps at 30.1 on the tt plant, against 2.430 and 0.616 ps for the bench's record.
+A jitter record four times longer (2^20 cycles, 8.7 ms) gave 2.408 ps at FCW 30.0 and 0.573 ps at 30.1 on the tt plant, against 2.430 and 0.616 ps for the bench's record, both before the TDC's start dither.
 
 ### Pushing decks
 
@@ -278,19 +275,19 @@ A jitter record four times longer (2^20 cycles, 8.7 ms) gave 2.408 ps at FCW 30.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| DCO, all together, MHz/V | -3.0 | 2.2 | -5.2 |
-| DCO core and bias, MHz/V | -5.2 | -1.1 | -5.1 |
-| DCO bank drivers and quiet rail, MHz/V | 0.4 | -0.6 | 2.0 |
-| Reference buffer, ps/V | 72.3 | 38.7 | 110.0 |
-| CKV buffer, ps/V | -231.7 | -238.6 | -175.8 |
-| Divider, ps/V | -8.4 | -2.2 | -5.8 |
-| LO buffer, ps/V | -3.5 | -10.1 | -2.8 |
-| TDC stop path less start path, ps/V | 265.7 | 328.4 | 276.4 |
-| TDC step, %/V | -49.7 | -170.7 | 64.4 |
-| Retime flop, CKV to CKR, ps | 81.1 | 114.5 | 59.4 |
-| CPU of the delay decks, min | 1.77 | 1.86 | 3.09 |
+| DCO, all together, MHz/V | -5.0 | -2.2 | -6.7 |
+| DCO core and bias, MHz/V | -4.6 | -1.3 | -6.7 |
+| DCO bank drivers and quiet rail, MHz/V | 0.7 | -1.2 | -0.2 |
+| Reference buffer, ps/V | 72.3 | 38.7 | 109.5 |
+| CKV buffer, ps/V | -233.9 | -314.0 | -172.2 |
+| Divider, ps/V | -8.3 | -2.1 | -4.7 |
+| LO buffer, ps/V | -3.9 | -10.6 | -3.9 |
+| TDC stop path less start path, ps/V | 326.9 | 408.5 | 225.4 |
+| TDC step, %/V | -28.1 | -139.1 | -92.3 |
+| Retime flop, CKV to CKR, ps | 81.1 | 114.5 | 60.2 |
+| CPU of the delay decks, min | 2.07 | 1.86 | 2.49 |
 
-These come from the same model bench runs, the ff column from before the retime change. The TDC deck now drives FREF with an inv_8 in place of an inv_2 (the tt and ss columns), so that FREF reaches the retime as the reference buffer's edge does. The TDC figures rest on ten pairs and moved by about 15 % between runs with ten and with twelve pairs.
+These come from the same CI run. The TDC deck drives FREF with an inv_8, so that FREF reaches the retime as the reference buffer's edge does. The TDC figures rest on ten pairs and moved by about 15 % between runs with ten and with twelve pairs. The start replica does not cancel the stop path's pushing yet, because the start path carries six inverters that the stop path does not.
 
 ### Agreement with the transistors
 

@@ -165,6 +165,10 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **No range under the equal-lines fault at ff.** With both lines equal, every pair at ff read all 66 codes, and the tdc bench's post script stopped on "no TDC code lies inside the line" instead of giving a figure, so the planted fault left tdc_range without a value rather than failing it. A line whose every code sits at an end now reads as a range of zero. In a faults run on a patched copy (`signoff run --only faults`, stopped once the patched copy's benches had finished) the patched tdc bench printed range_ps = 0, 100 and 0 at tt, ss and ff.
 
+**Phase detector switch moved by the CKV buffer.** The phase_detector bench places its fine steps around each corner's switch, which the retime change had set with the first CKV buffer. With the preamplified buffer the CI run found the switch at 290 ps at ss and 42 ps at ff, against 268 and 26 ps in the bench, outside the fine part of the sweep, and the post script stopped without a figure at both. The two switch positions were moved to the measured ones, and the bench then gave pd_inl 12.42 ps at ss and 9.48 ps at ff with no count error (`signoff sim signoff/crevo.toml phase_detector --corner ss --samples 0 -j 1`, and ff).
+
+**Counter at ss with the preamplified CKV buffer.** In the CI run after the CKV buffer gained its preamplifier, the counter bench read 13 count errors at ss (0 at tt and ff), with its tank-like drive of 0.4 V a side. The loop's check run at ss, with the transistor tank at about 0.26 V a side, counted every capture right. The cause is not analysed yet and the row is listed in `signoff/pending`.
+
 ## Logic and co-simulation
 
 **Keyword names.** `small` and `large` are SystemVerilog strength keywords and broke the parse. They were renamed.
@@ -231,7 +235,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Shorter settling run.** To cut CPU, the settling run was tried with 30 reference cycles instead of 40 and a limit of 12 time steps a DCO cycle instead of 20 (loop bench at tt). Its CPU fell only by the share of the cycles (23.4 CPU-minutes on a loaded machine against 24.2), because the transistor edges and not the step limit set the time step. The residual rose from 0.79 to 2.44 ps and model_error_pct from 18.73 to 19.85 %, since the last ten cycles then include the end of the settling, so both were put back.
 
-**First correction judged on the tank's start.** With the preamplified CKV buffer the check run's correction_sign read 0 at tt, ss and ff, against 1 at tt and ff before. The transistor DCO starts about 3.5 MHz below FCW times 120 MHz after the operating point and its frequency still rose by about 2 MHz over the first three reference cycles at a fixed code, so the phase error was still growing three cycles after the first correction and turned at cycle 5 instead of 4. The check run now releases the logic after four reference cycles instead of two. At tt (loop bench, this tree) it then read correction_sign 1, 0 of 10 captures wrong and model_error_pct 14.54 %, for about 2.4 CPU-minutes more a corner.
+**First correction judged on the tank's start.** With the preamplified CKV buffer the check run's correction_sign read 0 at tt, ss and ff, against 1 at tt and ff before. The transistor DCO starts about 3.5 MHz below FCW times 120 MHz after the operating point and its frequency still rose by about 2 MHz over the first three reference cycles at a fixed code, so the phase error was still growing three cycles after the first correction and turned at cycle 5 instead of 4. The check run now releases the logic after four reference cycles instead of two. At tt (loop bench, this tree) it then read correction_sign 1, 0 of 10 captures wrong and model_error_pct 14.54 %, for about 2.4 CPU-minutes more a corner. In the CI run it read 1 at tt and ff but still 0 at ss, where the DCO runs 2.4 MHz below FCW times 120 MHz at the fitted code and the phase error turns only at cycle 8 (open).
 
 ## C++ model and pushing deck
 
