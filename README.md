@@ -34,6 +34,7 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | TDC missing codes over the loop's interval | 0 | 0 | same |
 | Counter errors at 3.68 GHz, each capture against the first | 13 at ss (not met), 0 at tt and ff | 0 | CI, bench counter |
 | Phase detector, largest distance of the decoded phase from a unit-slope line | 10.7 ps at tt (CI), 12.42 ps at ss and 9.48 ps at ff | at most 20 ps | CI at tt; at ss and ff the switch had moved out of the sweep's fine part with the preamplified CKV buffer, and after the switch positions were moved `signoff sim signoff/crevo.toml phase_detector --corner ss --samples 0 -j 1` (and ff) gave these |
+| Phase detector count errors | 0 at tt, ss and ff | 0 | same |
 | Divider toggling at half of 3.68 GHz | at every corner | required | CI, bench divider |
 | Reference buffer delay against VDD | 53.6 ps/V (worst) | within 100 ps/V | CI, bench ref_buffer |
 | LO buffer delay against VDD | -12.2 ps/V (worst) | within 15 ps/V | CI, bench lo_buffer |
