@@ -208,12 +208,17 @@ class Presets:
         return self
 
 
+def tdc_deck(env):
+    """The short deck of tdc_pairs with the start dither pairs, on the corner's header and netlist."""
+    deck = tdc_pairs.deck_text(dither=True).split("\n")
+    deck = [deck[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", f".include {stdcells()}"] + deck[1:]
+    return "\n".join(deck)
+
+
 def tdc_step(env, vdd, folder):
     """TDC step fitted over one to two DCO periods on the short deck of tdc_pairs, in the model
     bench's copy, whose start dither delays the model's plant takes."""
-    deck = tdc_pairs.deck_text(dither=True).split("\n")
-    deck = [deck[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", f".include {stdcells()}"] + deck[1:]
-    _, cpu = ngspice("\n".join(deck), folder, "tdc")
+    _, cpu = ngspice(tdc_deck(env), folder, "tdc")
     figures = tdc_pairs.analyse(folder, vdd)
     if "step_ps" not in figures:
         raise BenchError("the short TDC deck gives no step")

@@ -82,10 +82,7 @@ def dco_points(env, folder):
 def tdc_figures(env, vdd, folder):
     """TDC step, the interval that reads code zero, the same for one period with CAL = 1, and the
     start delay of each dither bit."""
-    deck = tdc_pairs.deck_text(dither=True).split("\n")
-    deck = [deck[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-            f".include {loop.stdcells()}"] + deck[1:]
-    text, cpu = loop.ngspice("\n".join(deck), folder, "tdc")
+    text, cpu = loop.ngspice(loop.tdc_deck(env), folder, "tdc")
     dither = tdc_pairs.dither_delays(text)
     codes, cal_code = tdc_pairs.read_codes(folder, vdd)
     first, last = tdc_pairs.monotonic_run(tdc_pairs.intervals(), codes)
