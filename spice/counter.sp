@@ -17,11 +17,13 @@ xn4 y clk vss vss sg13_lv_nmos w=2u l=0.13u
 * reset holds n2 high while n1 is low, so nothing fights it
 xpr2 n2 rstb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* Output latch: 1.6u pull-up settles the next flop input within a CKV phase at ss. The 0.6u
-* stack keeps the dip while n2 falls at each evaluation small, which reached 0.6 V with 1u.
+* Output latch: 1.6u pull-up settles the next flop input within a CKV phase at ss. The output
+* floats once CKVB falls, so the 1u stack must pull it near VSS within the CKVB-high phase. At
+* 0.6u it stalled near 0.45 V at ss and the next flop missed the count. A held-high output now
+* dips to about 0.75 V while n2 falls at each evaluation.
 xp5 qb n2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xn5 qb clk z vss sg13_lv_nmos w=0.6u l=0.13u
-xn6 z n2 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xn5 qb clk z vss sg13_lv_nmos w=1u l=0.13u
+xn6 z n2 vss vss sg13_lv_nmos w=1u l=0.13u
 * reset pulls qb low against nothing, minimum size
 xnr3 qb rst vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends counter_zero
@@ -42,11 +44,13 @@ xp3 n2 clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xn3 n2 n1 y vss sg13_lv_nmos w=2u l=0.13u
 xn4 y clk vss vss sg13_lv_nmos w=2u l=0.13u
 
-* Output latch: 1.6u pull-up settles the next flop input within a CKV phase at ss. The 0.6u
-* stack keeps the dip while n2 falls at each evaluation small, which reached 0.6 V with 1u.
+* Output latch: 1.6u pull-up settles the next flop input within a CKV phase at ss. The output
+* floats once CKVB falls, so the 1u stack must pull it near VSS within the CKVB-high phase. At
+* 0.6u it stalled near 0.45 V at ss and the next flop missed the count. A held-high output now
+* dips to about 0.75 V while n2 falls at each evaluation.
 xp5 qb n2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xn5 qb clk z vss sg13_lv_nmos w=0.6u l=0.13u
-xn6 z n2 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xn5 qb clk z vss sg13_lv_nmos w=1u l=0.13u
+xn6 z n2 vss vss sg13_lv_nmos w=1u l=0.13u
 * reset pulls qb high, which n2 low leaves unopposed
 xpr3 qb rstb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 .ends counter_one
