@@ -67,8 +67,9 @@ let ckr_above = v(ckr) gt h
 let ckr_rises = (ckr_above[1,last] - ckr_above[0,last-1]) gt 0.5
 let released = floor(mean(v(rstb) lt h)*length(time) + 0.5)
 
-* The counter may miss the first falling CKV edge after the asynchronous reset release (at ss it
-* needs more than one period to recover), so every capture is judged against the first one.
+* The counter misses the first falling CKV edge after the asynchronous reset release when the
+* release comes less than about 250 ps ahead of it (ss), so every capture is judged against the
+* first one.
 let count_errors = 0
 let anchored = 0
 let offset = 0
