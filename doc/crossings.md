@@ -11,14 +11,14 @@ The three sign-off corners move process, supply, temperature and passives togeth
 
 ## Results
 
-Each figure comes from `signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_fast_passives,ff_slow_passives --samples 0 -j 2` on the schematic of this tree, which is what `make crossings` runs. The divider, lo_buffer and ref_buffer runs were made after the DCO's pushing changes, the counter and tdc runs after the retime, counter and ckv_buffer changes, and the dco runs after the ckv_buffer gained its preamplifier. The counter run at ss_cold was not repeated with that buffer.
+Each figure comes from `signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_fast_passives,ff_slow_passives --samples 0 -j 2` on the schematic of this tree, which is what `make crossings` runs. The divider, lo_buffer and ref_buffer runs were made after the DCO's pushing changes, the tdc runs after the retime, counter and ckv_buffer changes, the dco runs after the ckv_buffer gained its preamplifier, and the counter runs after the counter's output stacks were widened to 1u with the preamplified buffer.
 
 | Bench | Row | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives | Limit |
 |---|---|---|---|---|---|---|
 | divider | divider_toggle | toggles, 620 mV | toggles, 651 mV | toggles, 261 mV | toggles, 904 mV | toggles |
 | lo_buffer | lo_push | -13.9 ps/V | -7.7 ps/V | -10.0 ps/V | -3.5 ps/V | within 15 ps/V |
 | ref_buffer | fref_push | -7.4 ps/V | 1.8 ps/V | **297.8 ps/V** | 41.5 ps/V | within 100 ps/V |
-| counter | counter_count | **13 errors** | 0 | 0 | 0 | 0 |
+| counter | counter_count | 0 | 0 | 0 | 0 | 0 |
 | tdc | tdc_step | 15.46 ps | 11.57 ps | 17.24 ps | 8.47 ps | at most 20 ps |
 | tdc | tdc_range | 400 ps | 550 ps | 400 ps | 450 ps | at least 290 ps |
 | dco | dco_fmin | 3.241 GHz | 3.298 GHz | 3.379 GHz | 3.184 GHz | at most 3.52 GHz |
@@ -30,7 +30,6 @@ The divider's swing is its differential output in mV. The dco bench also prints 
 
 ## Misses
 
-Two benches miss at a crossing, so `make crossings` exits non-zero. None of these corners is a sign-off corner, and the three sign-off corners meet the same rows.
+One bench misses at a crossing, so `make crossings` exits non-zero. None of these corners is a sign-off corner, and the three sign-off corners meet the same row.
 
 - **ref_buffer at ss_fast_passives.** The fast rppd tail resistors raise the latch stage's current, and its 1 um cross-coupled PMOS loads then lift x only to 0.70 V, so the output inverters switch late and steeply with VDD. Three changes were tried and none held the pushing within 100 ps/V at all four crossings (the design failures list them).
-- **counter at ss_cold.** The counter bench counts 13 errors in its captures at ss and -40 °C, where it counts none at ss and 105 °C. It drives the ckv_buffer from its own tank-like source, so the DCO's swing plays no part. The cause was not analysed yet.

@@ -112,7 +112,15 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **TSPC counter slow and glitching at ss.** Clocked from the buffer's CKVB, the 0.4u precharge reached only 0.75 V within one CKV-high phase at ss, the 0.6u evaluation stack took 100 ps, and the 1u output stack pulled each output down by up to 0.6 V at every evaluation before n2 had fallen. The precharge is now 0.8u, the evaluation stack 2u, the output pull-up 1.6u and the output stack 0.6u. The latest count bit then changes 178 ps after the falling CKV edge at ss and the outputs no longer glitch at tt.
 
-**First count after reset lost at ss.** The counter needs more than one DCO period to recover from its asynchronous reset at ss, so the first falling CKV edge after the release was not counted and every capture read one less than the edges counted from the release. The loop aligns its reference accumulator to the measured phase, so a constant offset has no effect there. The counter bench now judges each capture against the first one, as the loop bench does.
+**First count after reset lost at ss.** The counter needs more than one DCO period to recover from its asynchronous reset at ss, so the first falling CKV edge after the release was not counted and every capture read one less than the edges counted from the release. The loop aligns its reference accumulator to the measured phase, so a constant offset has no effect there. The counter bench now judges each capture against the first one, as the loop bench does. The waveforms later showed that the third and sixth falling edges after the release were lost, by the stalled falling outputs of the next entry.
+
+**Falling count bits stalled at ss.** The counter bench counted 13 errors at ss (`signoff sim signoff/crevo.toml counter --corner ss`, run folder /work/runs9/counter/run1), and the same deck with the flops' inner nodes saved showed why. A TSPC output falls through its output stack only while CKVB is high, and it floats once CKVB falls. With the 0.6u stack a falling output reached only 0.35 to 0.47 V within the 125 ps CKVB-high phase at ss and stayed there, so the next flop's input stack, gated by that level, charged n1 to only about 0.7 V by the next edge. The two counter_zero flops fed by counter_one outputs (bits 2 and 4) then each missed their first toggle after the release, because the reset had left their inner stack node near 0.24 V instead of the 0.5 V it keeps while counting. Capture 0 came between the two lost edges, so every later capture read one count less than it. With the tank source at 0.26 V a side, the check run's swing, the same deck lost 6 edges in 30 at ss while counting. Both flop types now have 1u output stacks. A falling output then holds 0.13 to 0.18 V at ss (0.16 to 0.21 V at 0.26 V a side), n1 reaches at least 1.23 V while counting, and no edge after the first is lost at 0.4 or 0.26 V a side at ss and ss_cold. The cost is a dip of a held-high output to 0.80 V at ss, 0.77 V at tt and 0.72 V at ff_hot_low at each evaluation, against 0.85 to 1.00 V before, and 174 uA in the counter at tt against 150 uA (scratch decks in /work/runs9/counter/sw and /work/runs9/counter/pw). The counter bench counts 0 errors at tt, ss and ff and at the four crossings, the phase_detector bench gives 12.54 ps and 0 count errors at ss and 9.02 ps and 0 at ff, and the loop's short counter deck times the latest bit at 149.3 ps at ss (143.7 ps before), 100.3 ps at tt and 74.1 ps at ff (run folders /work/runs9/counter/final_tt, final_ss, final_ff, cross, pd_ss, pd_ff and delay).
+
+**Output stacks of 0.8u and 1.2u.** A 0.8u stack met the counter bench at ss, but a falling output still held up to 0.34 V with the tank at 0.26 V a side, and at 0.2 V a side the deck lost 2 edges at ss where the 1u stack lost none. A 1.2u stack let held-high outputs dip to 0.73 V at ss. Neither was kept (/work/runs9/counter/sw, amp26 and amp20 folders).
+
+**CKVB short of the rail at 0.2 V a side.** At ss_cold with the tank source at 0.2 V a side, CKVB peaks at 0.95 V with a CKVB-high phase of 105 to 113 ps, and the counter loses edges with every output stack tried (0.8u, 1u and 1.2u). CKV still swings rail to rail there, so the CKVB side of the ckv_buffer is the limit. The counter bench and the crossings drive 0.4 V a side and are not affected.
+
+**Release close to a CKV edge.** Over 12 release times across one period at ss, the first falling CKV edge is counted when the reset release comes at least 251 ps ahead of it and missed from 243 ps. Near that boundary the first toggle came up to 245 ps late, and the next flop took it one edge later, so the count ends one edge behind, as if the first edge had been missed, and no illegal word was read.
 
 **Crystal started off its mean.** The phase detector bench drives the reference buffer with a sine whose phase follows a PWL, and the first deck started it 0.2 cycle into its period. The buffer's 40 ns mean filter then started at 0.22 V instead of 0.6 V and FREF stayed low for the first 40 ns. The crystal phase now starts at a whole cycle, where the sine sits at its mean.
 
