@@ -145,10 +145,11 @@ module crevo_core #(
   // Step the TDC start delay every reference cycle. The pattern sits at a quarter of the
   // reference rate, far above the loop bandwidth, so the loop filter averages it out.
   tdc_dither start_dither (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .enable (tdc_dither_enable),
-    .dither (tdc_dither)
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .enable   (tdc_dither_enable),
+    .scramble (1'b0),
+    .dither   (tdc_dither)
   );
 
   // Report the error of the sample just used

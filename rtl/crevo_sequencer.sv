@@ -31,6 +31,7 @@ module crevo_sequencer (
   output logic               counter_rst_n,
   output logic               tdc_cal,
   output logic               refine_dithering,
+  output logic               sweeping,
   output logic [4:0]         coarse_code,
   output logic [3:0]         acq_code,
   output logic [13:0]        preset_word,
@@ -91,6 +92,20 @@ module crevo_sequencer (
   localparam logic [6:0]  COOLDOWN      = 7'd64;
   localparam logic [13:0] MID_WORD      = 14'h2000;
 
+  // Sweep in TDC_CAL: the DCO at least 1/32 cycle a reference cycle off an integer,
+  // fractions with denominators up to 23 checked, two acquisition codes a move, and
+  // three tries in all
+  localparam logic [23:0] SWEEP_DISTANCE = 24'h080000;
+  localparam logic [4:0]  SWEEP_PLACES   = 5'd24;
+  localparam logic [3:0]  SWEEP_MOVE     = 4'd2;
+  localparam logic [1:0]  SWEEP_TRIES    = 2'd2;
+
+  // Phases of the sweep
+  localparam logic [2:0] SWEEP_METER  = 3'd0;
+  localparam logic [2:0] SWEEP_CHECK  = 3'd1;
+  localparam logic [2:0] SWEEP_WINDOW = 3'd2;
+  localparam logic [2:0] SWEEP_SOLVE  = 3'd3;
+
   logic [29:0]        fcw_active;
   logic [2:0]         current;
   logic [2:0]         step;
@@ -106,6 +121,14 @@ module crevo_sequencer (
   logic signed [27:0] drift_low;
   logic signed [27:0] drift_high;
   logic signed [27:0] drift_acq;
+  logic               sweep_run;
+  logic signed [29:0] sweep_offset;
+  logic [1:0]         sweep_tries;
+  logic [2:0]         sweep_phase;
+  logic [4:0]         check_denominator;
+  logic [23:0]        check_sum;
+  logic               sweep_long;
+  logic               swept;
 
   logic               holding;
   logic               align_pulse;
@@ -144,6 +167,16 @@ module crevo_sequencer (
   logic [16:0]        inv_low;
   logic [16:0]        inv_high;
   logic               refined_sane;
+  logic               sweep_open;
+  logic signed [29:0] sweep_estimate;
+  logic [29:0]        sweep_frequency;
+  logic [23:0]        sweep_fraction;
+  logic [23:0]        check_distance;
+  logic [23:0]        check_limit;
+  logic               check_failed;
+  logic signed [40:0] offset_product;
+  logic signed [40:0] offset_share;
+  logic signed [17:0] scaled_period;
 
   logic signed [27:0] gain_span;
   logic signed [27:0] acq_span;
@@ -191,6 +224,10 @@ module crevo_sequencer (
       meter_settle = 4'd4;
       meter_length = 7'd16;
     end
+    if (current == TDC_CAL) begin
+      meter_settle = 4'd4;
+      meter_length = 7'd32;
+    end
   end
 
   drift_meter meter (
@@ -235,15 +272,22 @@ module crevo_sequencer (
   assign fraction   = fcw_active[23:0];
   assign distance   = fraction[23] ? 24'(25'h1000000 - 25'(fraction)) : fraction;
   // Run before the first lock of a TRACK stay as well, because a TDC_CAL figure far
-  // enough off keeps the fractional error above the lock window.
-  assign refine_run = running && !holding && refine && period_sum != '0 && distance >= 24'h002000 &&
-                      (!lock_seen || (lock_raw && cooldown == '0));
+  // enough off keeps the fractional error above the lock window. A swept figure
+  // needs no such run.
+  assign sweep_open = current == TDC_CAL && step == 3'd4 && sweep_phase == SWEEP_WINDOW;
+  assign sweeping   = sweep_run && sweep_open;
+  assign refine_run = sweeping ||
+                      (running && !holding && refine && period_sum != '0 && distance >= 24'h002000 &&
+                       ((!lock_seen && !swept) || (lock_raw && cooldown == '0)));
 
   period_refine refiner (
     .clk         (clk),
     .rst_n       (rst_n),
     .run         (refine_run),
     .early       (!lock_seen),
+    .sweep       (sweeping),
+    .sweep_long  (sweep_long),
+    .swept       (swept),
     .tdc_ones    (tdc_ones),
     .tdc_dither  (tdc_dither),
     .phase_error (phase_error),
@@ -258,7 +302,35 @@ module crevo_sequencer (
     .slope       (refine_slope)
   );
 
-  assign fcw_detector = fcw_active + 30'(fcw_dither);
+  // Let the reference accumulator follow the open-loop DCO during the sweep, so
+  // that the phase error stays within its modulo over the window
+  assign fcw_detector = fcw_active + 30'(fcw_dither) + (sweep_open ? 30'(sweep_offset) : 30'd0);
+
+  // Take the DCO frequency of the sweep from the drift over 32 cycles, in Q6.24
+  assign sweep_estimate  = -(30'(drift) <<< 3);
+  assign sweep_frequency = fcw_active + 30'(sweep_offset);
+  assign sweep_fraction  = sweep_frequency[23:0];
+
+  // Check that the window's places are not too few. Near a fraction p/q the DCO
+  // visits q places, each drifting by N |q f - p| / q cycles over a window of N
+  // cycles, which must make up the 24 of 64 bins that the refiner asks for. An
+  // integer needs a wider distance, so that the sweep crosses the period often.
+  assign check_distance = check_sum[23] ? 24'(25'h1000000 - 25'(check_sum)) : check_sum;
+
+  always_comb begin
+    check_limit = 24'(SWEEP_PLACES - check_denominator) << (sweep_long ? 9 : 10);
+    if (check_denominator == 5'd1) check_limit = SWEEP_DISTANCE;
+  end
+
+  assign check_failed = check_distance < check_limit;
+
+  // Scale the swept period from the sweep's frequency to FCW times FREF. The
+  // factor FCW / (FCW + offset) is taken as 1 - offset / 30, which is within 0.02 %
+  // for offsets up to 1/4 cycle a reference cycle over the FCW range.
+  assign offset_product = 41'($signed({1'b0, refine_quotient[15:0]})) * 41'($signed(sweep_offset[24:0]));
+  assign offset_share   = (offset_product >>> 5) + (offset_product >>> 9) + (offset_product >>> 13) +
+                          (offset_product >>> 17);
+  assign scaled_period  = 18'(refine_quotient[15:0]) - 18'(offset_share >>> 24);
 
   divider #(.WIDTH(40), .DIVISOR_WIDTH(28)) refine_divider (
     .clk      (clk),
@@ -334,6 +406,14 @@ module crevo_sequencer (
       drift_low             <= '0;
       drift_high            <= '0;
       drift_acq             <= '0;
+      sweep_run             <= 1'b0;
+      sweep_offset          <= '0;
+      sweep_tries           <= '0;
+      sweep_phase           <= SWEEP_METER;
+      check_denominator     <= '0;
+      check_sum             <= '0;
+      sweep_long            <= 1'b0;
+      swept                 <= 1'b0;
       bias_en               <= 1'b0;
       counter_rst_n         <= 1'b0;
       tdc_cal               <= 1'b0;
@@ -403,12 +483,15 @@ module crevo_sequencer (
         lock_lost     <= 1'b0;
         error_cause   <= '0;
         period_sum    <= '0;
+        sweep_run     <= 1'b0;
+        swept         <= 1'b0;
 
       // Flag a FCW out of range without a search
       end else if (fcw_illegal && mode != MODE_FREE && current != ERROR) begin
         current     <= ERROR;
         error_cause <= CAUSE_FCW;
         tdc_cal     <= 1'b0;
+        sweep_run   <= 1'b0;
 
       // Set the codes from the registers in free run
       end else if (mode == MODE_FREE && current != ERROR) begin
@@ -433,6 +516,7 @@ module crevo_sequencer (
             preset_word   <= track_stored;
             fcw_active    <= fcw;
             period_sum    <= '0;
+            swept         <= 1'b0;
           end
 
           // Wait for the bias and the DCO, then release the counter
@@ -480,19 +564,20 @@ module crevo_sequencer (
                 timer       <= 16'd8;
                 tdc_cal     <= 1'b1;
                 period_sum  <= '0;
+                acq_code    <= 4'd8;
+                swept       <= 1'b0;
               end
             end
           end
 
-          // Average one DCO period in TDC steps over 64 cycles
+          // Average one DCO period in TDC steps over 16 cycles, then sweep
           TDC_CAL: begin
-            acq_code    <= 4'd8;
             preset_word <= MID_WORD;
             case (step)
               3'd0: begin
                 if (timer == '0) begin
                   step  <= 3'd1;
-                  timer <= 16'd64;
+                  timer <= 16'd16;
                 end else begin
                   timer <= timer - 16'd1;
                 end
@@ -507,19 +592,92 @@ module crevo_sequencer (
               end
               3'd2: begin
                 divider_start <= 1'b1;
-                dividend      <= 40'h400000;
+                dividend      <= 40'h100000;
                 divisor       <= 28'(period_sum);
                 step          <= 3'd3;
               end
-              default: begin
+              3'd3: begin
                 if (divider_done) begin
                   inv_period_load  <= 1'b1;
                   inv_period_value <= quotient[39:16] != '0 ? 16'hffff : quotient[15:0];
-                  current          <= GAIN_CAL;
-                  step             <= '0;
                   launched         <= 1'b0;
+                  sweep_tries      <= '0;
+                  sweep_phase      <= SWEEP_METER;
+                  sweep_long       <= 1'b1;
+                  if (refine) begin
+                    step <= 3'd4;
+                  end else begin
+                    current <= GAIN_CAL;
+                    step    <= '0;
+                  end
                 end
               end
+
+              // Sweep the DCO edge across the quantiser in open loop, with CAL low
+              3'd4: begin
+                case (sweep_phase)
+                  // Measure the drift, which gives the DCO frequency
+                  SWEEP_METER: begin
+                    if (!launched) begin
+                      sequencer_meter_start <= 1'b1;
+                      launched              <= 1'b1;
+                    end else if (meter_done) begin
+                      launched          <= 1'b0;
+                      sweep_offset      <= sweep_estimate;
+                      check_sum         <= 24'(fcw_active + 30'(sweep_estimate));
+                      check_denominator <= 5'd1;
+                      sweep_phase       <= SWEEP_CHECK;
+                    end
+                  end
+
+                  // Step through the denominators, and move the DCO two
+                  // acquisition codes away from the nearest integer on a failure.
+                  // Run the window anyway once the tries are used up, where the
+                  // refiner's own bin count decides.
+                  SWEEP_CHECK: begin
+                    if (check_failed && sweep_tries != SWEEP_TRIES) begin
+                      sweep_tries <= sweep_tries + 2'd1;
+                      acq_code    <= sweep_fraction[23] ? acq_code - SWEEP_MOVE : acq_code + SWEEP_MOVE;
+                      sweep_phase <= SWEEP_METER;
+                    end else if (check_failed || check_denominator == SWEEP_PLACES - 5'd1) begin
+                      sweep_run   <= 1'b1;
+                      align_pulse <= 1'b1;
+                      sweep_phase <= SWEEP_WINDOW;
+                    end else begin
+                      check_denominator <= check_denominator + 5'd1;
+                      check_sum         <= check_sum + sweep_fraction;
+                    end
+                  end
+
+                  // Fit one window, with the reference accumulator following the DCO
+                  SWEEP_WINDOW: begin
+                    if (refine_done) begin
+                      sweep_run <= 1'b0;
+                      if (refine_usable) begin
+                        sweep_phase <= SWEEP_SOLVE;
+                      end else begin
+                        current <= GAIN_CAL;
+                        step    <= '0;
+                      end
+                    end
+                  end
+
+                  // Take the period scaled from the sweep's frequency to FCW
+                  default: begin
+                    if (refine_divider_done) begin
+                      if (refined_sane) begin
+                        inv_period_load  <= 1'b1;
+                        inv_period_value <= scaled_period[17:16] != '0 ? 16'hffff : scaled_period[15:0];
+                        swept            <= 1'b1;
+                      end
+                      current <= GAIN_CAL;
+                      step    <= '0;
+                    end
+                  end
+                endcase
+              end
+
+              default: ;
             endcase
           end
 
@@ -644,6 +802,7 @@ module crevo_sequencer (
                 if (fcw != fcw_active) begin
                   fcw_active <= fcw;
                   cooldown   <= COOLDOWN;
+                  swept      <= 1'b0;
                   if (beyond || acq_after < 0 || acq_after > 5'sd15 ||
                       offset_after > 28'sd131071 || offset_after < -28'sd131072) begin
                     current    <= BAND;
@@ -655,10 +814,12 @@ module crevo_sequencer (
                   end
                 end else if (recentre && cooldown == '0 && acq_pending == '0) begin
                   if (track_word[13:8] >= RECENTRE_HIGH && acq_code != 4'd15) begin
+                    swept       <= 1'b0;
                     acq_pending <= 3'sd1;
                     word_offset <= word_offset - offset_step;
                     cooldown    <= COOLDOWN;
                   end else if (track_word[13:8] <= RECENTRE_LOW && acq_code != 4'd0) begin
+                    swept       <= 1'b0;
                     acq_pending <= -3'sd1;
                     word_offset <= word_offset + offset_step;
                     cooldown    <= COOLDOWN;

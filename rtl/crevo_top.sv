@@ -44,6 +44,7 @@ module crevo_top #(
   logic               refine;
   logic               tdc_dither_enable;
   logic               refine_dithering;
+  logic               sweeping;
   logic [29:0]        fcw;
   logic [3:0]         gear1_alpha;
   logic [3:0]         gear1_rho;
@@ -198,6 +199,7 @@ module crevo_top #(
     .counter_rst_n        (counter_rst_n),
     .tdc_cal              (tdc_cal),
     .refine_dithering     (refine_dithering),
+    .sweeping             (sweeping),
     .coarse_code          (coarse_code),
     .acq_code             (acq_code),
     .preset_word          (preset_word),
@@ -304,10 +306,11 @@ module crevo_top #(
   // fraction of 1/4 or 1/2 both patterns repeat together, and the quantisation of the
   // TDC word then no longer averages out of the fit.
   tdc_dither start_dither (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .enable (tdc_dither_enable && !refine_dithering),
-    .dither (tdc_dither)
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .enable   (tdc_dither_enable && !refine_dithering),
+    .scramble (sweeping),
+    .dither   (tdc_dither)
   );
 
   // Report the error of the sample just used

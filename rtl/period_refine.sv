@@ -5,6 +5,9 @@ module period_refine (
   input  logic               rst_n,
   input  logic               run,
   input  logic               early,
+  input  logic               sweep,
+  input  logic               sweep_long,
+  input  logic               swept,
   input  logic [6:0]         tdc_ones,
   input  logic [1:0]         tdc_dither,
   input  logic signed [19:0] phase_error,
@@ -22,19 +25,29 @@ module period_refine (
   // Windows of 4096 cycles, the first three after each start with the dither. A
   // run that starts before lock opens with one dithered window of 512 cycles, so
   // that a TDC_CAL figure too far off to let the lock detector count can be
-  // refined within the lock timeout.
+  // refined within the lock timeout. A sweep run in TDC_CAL takes one window of
+  // 256 cycles without the dither, because the open loop's own frequency offset
+  // already sweeps the DCO edge across the quantiser, or of 512 cycles near an
+  // integer FCW, where no later window refines it.
   localparam logic [1:0]         DITHERED    = 2'd3;
   localparam logic [39:0]        SPREAD_MIN  = 40'h0080000000;
   localparam logic [39:0]        SHORT_MIN   = 40'h0002000000;
+  localparam logic [39:0]        SWEEP_MIN   = 40'h0000800000;
   localparam logic signed [51:0] K_SUM       = 52'sd8386560;  // sum of k, 4096 x 4095 / 2
   localparam logic signed [51:0] SHORT_K_SUM = 52'sd130816;   // 512 x 511 / 2
+  localparam logic signed [51:0] SWEEP_K_SUM = 52'sd32640;    // 256 x 255 / 2
   localparam int                 WIDTH       = 52;
+  localparam int                 RADIX       = 13;
+  localparam logic signed [25:0] FIVE        = 26'sd5 <<< 16;
+  localparam logic signed [25:0] TEN         = 26'sd10 <<< 16;
 
   // Window state
   logic                   reciprocal_busy;
   logic [19:0]            gain_held;
   logic                   primed;
   logic                   short_window;
+  logic                   sweep_window;
+  logic                   open_window;
   logic [17:0]            reciprocal;
   logic                   reciprocal_valid;
   logic [11:0]            taken;
@@ -43,6 +56,8 @@ module period_refine (
   logic signed [25:0]     dither_sum;
   logic signed [44:0]     word_sum;
   logic                   out_of_range;
+  logic signed [23:0]     previous_difference;
+  logic signed [25:0]     unwrap;
   logic signed [26:0]     sum_u;
   logic [20:0]            sum_y;
   logic [38:0]            sum_uu;
@@ -60,6 +75,7 @@ module period_refine (
   logic [2*WIDTH-1:0]     product;
   logic                   final_usable;
   logic                   final_short;
+  logic                   final_sweep;
   logic signed [26:0]     final_u;
   logic [18:0]            final_y;
   logic [38:0]            final_uu;
@@ -81,6 +97,8 @@ module period_refine (
   logic signed [51:0]     k_sum;
   logic [5:0]             inverse_shift;
   logic signed [23:0]     reference_minus_count;
+  logic signed [25:0]     difference_step;
+  logic signed [25:0]     unwrap_now;
   logic signed [25:0]     corrected;
   logic signed [13:0]     u;
   logic [26:0]            uu;
@@ -91,9 +109,10 @@ module period_refine (
   logic signed [14:0]     word_step;
   logic signed [32:0]     word_term;
   logic [63:0]            occupied_next;
+  logic [6:0]             occupied_count;
   logic signed [51:0]     operand_a;
   logic signed [51:0]     operand_b;
-  logic [WIDTH:0]         partial;
+  logic [WIDTH+RADIX-1:0] partial;
   logic signed [2*WIDTH:0] signed_product;
   logic signed [2*WIDTH+3:0] scaled_product;
   logic signed [2*WIDTH+3:0] product_over_kk;
@@ -118,12 +137,23 @@ module period_refine (
   // Recover R_R - R_V from the error, in DCO cycles with 16 fractional bits
   assign reference_minus_count = 24'(phase_error) - $signed({1'b0, 23'(tdc_ones) * 23'(inv_period)});
 
+  // Unwrap the error's modulo of ten cycles, which an open-loop sweep crosses when
+  // its drift estimate is a little off. The closed loop never moves that far.
+  assign difference_step = 26'(reference_minus_count) - 26'(previous_difference);
+
+  always_comb begin
+    unwrap_now = unwrap;
+    if (taken == '0)                 unwrap_now = '0;
+    else if (difference_step >= FIVE) unwrap_now = unwrap - TEN;
+    else if (difference_step < -FIVE) unwrap_now = unwrap + TEN;
+  end
+
   // Add the DCO's own phase, summed from the word against its value at the window
   // start, and take out the dither. The fit then sees where the DCO edge really
   // sits while the loop follows the error pattern of a wrong period, as it does
   // within 1/256 of an integer FCW. The starting word's error only adds a trend
   // in k, which the solver removes.
-  assign corrected = 26'(reference_minus_count) - 26'(dither_sum >>> 8) + 26'(word_sum >>> 16);
+  assign corrected = 26'(reference_minus_count) + unwrap_now - 26'(dither_sum >>> 8) + 26'(word_sum >>> 16);
   assign u         = 14'(corrected >>> 8);
   assign uu        = 27'(28'(u) * 28'(u));
 
@@ -140,10 +170,19 @@ module period_refine (
 
   assign occupied_next = occupied | (64'd1 << reference_minus_count[15:10]);
 
+  // Take a sweep when it visited at least 24 of the 64 bins. The open-loop DCO
+  // frequency is often near a fraction whose denominator is below 64, whose
+  // places are then less than a TDC step apart, and the start dither splits
+  // each place into four.
+  always_comb begin
+    occupied_count = '0;
+    for (int bin = 0; bin < 64; bin++) occupied_count = occupied_count + 7'(occupied_next[bin]);
+  end
+
   // Ramp the reference phase up by one TDC step over half a window and back
   // down, so that the DCO edge sweeps the quantiser at fractions that repeat
   // within a few cycles
-  assign dithering = run && primed && (windows != DITHERED || short_window);
+  assign dithering = run && primed && !sweep && (windows != DITHERED || short_window);
   assign rising    = short_window ? !taken[8] : !taken[11];
 
   always_comb begin
@@ -152,12 +191,23 @@ module period_refine (
     else if (dithering)            fcw_dither = rising ? 17'($signed({1'b0, inv_period[15:3]})) : -17'($signed({1'b0, inv_period[15:3]}));
   end
 
-  assign closing = run && primed && (short_window ? taken == 12'd511 : taken == '1);
+  assign closing = run && primed && (sweep_window ? taken == 12'd255 : short_window ? taken == 12'd511 : taken == '1);
 
   // Scale by the window length
-  assign window_bits   = final_short ? 4'd9 : 4'd12;
-  assign k_sum         = final_short ? SHORT_K_SUM : K_SUM;
-  assign inverse_shift = final_short ? 6'd36 : 6'd48;
+  always_comb begin
+    window_bits   = 4'd12;
+    k_sum         = K_SUM;
+    inverse_shift = 6'd48;
+    if (final_sweep) begin
+      window_bits   = 4'd8;
+      k_sum         = SWEEP_K_SUM;
+      inverse_shift = 6'd32;
+    end else if (final_short) begin
+      window_bits   = 4'd9;
+      k_sum         = SHORT_K_SUM;
+      inverse_shift = 6'd36;
+    end
+  end
 
   // Pick the operands of each product
   always_comb begin
@@ -171,9 +221,8 @@ module period_refine (
     endcase
   end
 
-  // Multiply magnitudes by shift and add, one bit a cycle
-  assign partial = product[0] ? {1'b0, product[2*WIDTH-1:WIDTH]} + {1'b0, magnitude_a}
-                              : {1'b0, product[2*WIDTH-1:WIDTH]};
+  // Multiply magnitudes by shift and add, 13 bits a cycle
+  assign partial = (WIDTH+RADIX)'(product[2*WIDTH-1:WIDTH]) + (WIDTH+RADIX)'(magnitude_a) * (WIDTH+RADIX)'(product[RADIX-1:0]);
 
   assign signed_product  = product_negative ? -$signed({1'b0, product}) : $signed({1'b0, product});
   assign scaled_product  = (2*WIDTH+4)'(signed_product) * (2*WIDTH+4)'(12);
@@ -191,6 +240,8 @@ module period_refine (
       gain_held        <= '0;
       primed           <= 1'b0;
       short_window     <= 1'b0;
+      sweep_window     <= 1'b0;
+      open_window      <= 1'b0;
       reciprocal       <= '0;
       reciprocal_valid <= 1'b0;
       taken            <= '0;
@@ -199,6 +250,8 @@ module period_refine (
       dither_sum       <= '0;
       word_sum         <= '0;
       out_of_range     <= 1'b0;
+      previous_difference <= '0;
+      unwrap           <= '0;
       sum_u            <= '0;
       sum_y            <= '0;
       sum_uu           <= '0;
@@ -214,6 +267,7 @@ module period_refine (
       product          <= '0;
       final_usable     <= 1'b0;
       final_short      <= 1'b0;
+      final_sweep      <= 1'b0;
       final_u          <= '0;
       final_y          <= '0;
       final_uu         <= '0;
@@ -246,9 +300,14 @@ module period_refine (
       if (!run) begin
         primed       <= 1'b0;
         short_window <= 1'b0;
+        sweep_window <= 1'b0;
+        open_window  <= 1'b0;
       end else if (!primed && !reciprocal_busy && !reciprocal_start) begin
         primed       <= 1'b1;
-        short_window <= early;
+        short_window <= sweep ? sweep_long : early && !swept;
+        sweep_window <= sweep && !sweep_long;
+        open_window  <= sweep;
+        if (swept) windows <= DITHERED;
         word_base    <= track_word;
       end
 
@@ -258,6 +317,7 @@ module period_refine (
         dither_sum   <= '0;
         word_sum     <= '0;
         out_of_range <= 1'b0;
+        unwrap       <= '0;
         sum_u        <= '0;
         sum_y        <= '0;
         sum_uu       <= '0;
@@ -268,6 +328,8 @@ module period_refine (
         if (!run) windows <= '0;
       end else begin
         taken        <= taken + 1'b1;
+        previous_difference <= reference_minus_count;
+        unwrap       <= unwrap_now;
         dither_sum   <= dither_sum + 26'(fcw_dither);
         word_sum     <= word_sum + 45'(word_term);
         out_of_range <= out_of_range || ((corrected >>> 21) != 0 && (corrected >>> 21) != -1) ||
@@ -286,8 +348,11 @@ module period_refine (
       if (closing) begin
         word_base    <= track_word;
         short_window <= 1'b0;
+        sweep_window <= 1'b0;
         final_short  <= short_window;
-        final_usable <= (dithering || &occupied_next) && reciprocal_valid && !out_of_range;
+        final_sweep  <= sweep_window;
+        final_usable <= (dithering || &occupied_next || (open_window && occupied_count >= 7'd24)) &&
+                        (reciprocal_valid || open_window) && !out_of_range;
         final_u      <= sum_u + 27'(u);
         final_y      <= 19'((sum_y + 21'(ones_quarters)) >> 2);
         final_uu     <= sum_uu + 39'(uu);
@@ -297,7 +362,7 @@ module period_refine (
         solving      <= 1'b1;
         solve_step   <= '0;
         bits_left    <= '0;
-        if (windows != DITHERED && !short_window) windows <= windows + 2'd1;
+        if (windows != DITHERED && !short_window && !sweep_window) windows <= windows + 2'd1;
       end else if (solving) begin
         if (bits_left == 6'd63) begin
           // Take the finished product
@@ -318,7 +383,8 @@ module period_refine (
               spread  <= 40'(denominator >>> 4);
               slope   <= 28'(numerator >>> 12);
               usable  <= final_usable && shifted_fits && denominator >= 0 && (denominator >>> 44) == 0 &&
-                         40'(denominator >>> 4) >= (final_short ? SHORT_MIN : SPREAD_MIN) && numerator > 0 &&
+                         40'(denominator >>> 4) >= (final_sweep ? SWEEP_MIN : final_short ? SHORT_MIN : SPREAD_MIN) &&
+                         numerator > 0 &&
                          (numerator >>> 40) == 0;
             end
           endcase
@@ -327,9 +393,9 @@ module period_refine (
           magnitude_a      <= operand_a[51] ? 52'(-operand_a) : 52'(operand_a);
           product          <= {52'd0, operand_b[51] ? 52'(-operand_b) : 52'(operand_b)};
           product_negative <= operand_a[51] ^ operand_b[51];
-          bits_left        <= 6'(WIDTH);
+          bits_left        <= 6'(WIDTH / RADIX);
         end else begin
-          product   <= {partial, product[WIDTH-1:1]};
+          product   <= {partial, product[WIDTH-1:RADIX]};
           bits_left <= bits_left == 6'd1 ? 6'd63 : bits_left - 6'd1;
         end
       end

@@ -26,7 +26,9 @@ constexpr double kPi = 3.14159265358979323846;
 constexpr double kOutputHz = 1.8e9;
 constexpr std::uint8_t kControl = 0x00;
 constexpr std::uint8_t kFcw = 0x04;
+constexpr std::uint8_t kInvPeriod = 0x18;
 constexpr std::uint32_t kClosedLoop = 0x71;
+constexpr std::uint32_t kRefine = 0x20;
 constexpr long kLockLimitCycles = 4800;
 constexpr int kSamplesPerCycle = 4;
 
@@ -67,13 +69,20 @@ struct Started {
   double lock_us = -1.0;
 };
 
-// A model locked from a cold start and past the refinement's dither, or lock_us < 0
-Started start(const PlantConfig &config, double fcw, std::uint64_t seed, bool noisy) {
+// A model locked from a cold start and past the refinement's dither, or lock_us < 0. With
+// true_period the refinement is switched off at lock and INV_PERIOD is written with the
+// plant's own period at FCW, as a reference for the logic's figure.
+Started start(const PlantConfig &config, double fcw, std::uint64_t seed, bool noisy, bool true_period = false) {
   Started started{std::make_unique<Model>(config, seed)};
   started.model->plant().set_noise(noisy);
   const long cycles = cold_start(*started.model, fcw);
   if (cycles < 0) return started;
   started.lock_us = cycles / config.reference_hz * 1e6;
+  if (true_period) {
+    const double inverse_period = fcw * config.reference_hz * config.tdc_step_s;
+    started.model->write(kControl, kClosedLoop & ~kRefine);
+    started.model->write(kInvPeriod, static_cast<std::uint32_t>(std::lround(inverse_period * 65536.0)));
+  }
   started.model->run(kSettleCycles);
   if (!started.model->locked()) started.lock_us = -1.0;
   return started;
@@ -84,12 +93,14 @@ StepFunction stepper(Model &model) {
 }
 
 int figures(const PlantConfig &base, Options &options) {
-  options.check_all_used({"fcws", "transfer_fcw", "amplitude_cycles", "seed", "jitter_cycles"});
+  options.check_all_used({"fcws", "transfer_fcw", "amplitude_cycles", "seed", "jitter_cycles", "true_period"});
   const auto fcws = options.list("fcws", {29.35, 29.5, 29.75, 30.0, 30.084, 30.1, 30.25, 30.5, 30.65});
   const double transfer_fcw = options.number("transfer_fcw", 30.1);
   const double amplitude = options.number("amplitude_cycles", 0.1);
   const auto seed = static_cast<std::uint64_t>(options.number("seed", 1));
   const auto jitter_cycles = static_cast<long>(options.number("jitter_cycles", kJitterCycles));
+  const bool true_period = options.number("true_period", 0.0) != 0.0;
+  if (true_period) say("INV_PERIOD written with the plant's own period at lock, and the refinement off");
 
   // Cold start with noise, lock time and random jitter at each FCW
   say("cold start from enable to the lock flag, then random jitter 10 kHz to 40 MHz at the 1.8 GHz output");
@@ -100,7 +111,7 @@ int figures(const PlantConfig &base, Options &options) {
   double worst_lock = -1.0, worst_lock_fcw = 0.0, lock_30_1 = -1.0;
   double worst_rj = -1.0, worst_rj_fcw = 0.0;
   for (double fcw : fcws) {
-    Started noisy = start(base, fcw, seed, true);
+    Started noisy = start(base, fcw, seed, true, true_period);
     if (noisy.lock_us < 0.0) {
       say("  FCW %.4f: NO LOCK within %.0f us of enable, or lock lost after it", fcw,
           kLockLimitCycles / base.reference_hz * 1e6);
@@ -121,6 +132,14 @@ int figures(const PlantConfig &base, Options &options) {
         noisy.lock_us, rj, model.plant().controls().coarse, model.plant().controls().acquisition,
         kept ? "kept" : "LOST");
     if (!kept) ++unlocked;
+
+    // Report the spur at the fractional frequency, where a wrong TDC period puts its sawtooth
+    const double fractional_hz = std::fabs(fcw - std::round(fcw)) * base.reference_hz;
+    if (fractional_hz >= 10e3 && fractional_hz <= 40e6) {
+      const auto phase = noise::time_to_phase(error.seconds, kOutputHz);
+      say("    fractional spur %.1f dBc at %.1f kHz", noise::spur_dbc(phase, error.sample_rate_hz, fractional_hz),
+          fractional_hz * 1e-3);
+    }
     if (rj > worst_rj) {
       worst_rj = rj;
       worst_rj_fcw = fcw;
@@ -129,7 +148,7 @@ int figures(const PlantConfig &base, Options &options) {
 
   // Closed-loop transfer from a small reference phase modulation
   say("transfer at FCW %.4f from a %.2f-cycle reference phase modulation, noise off", transfer_fcw, amplitude);
-  Started modulated = start(base, transfer_fcw, seed, false);
+  Started modulated = start(base, transfer_fcw, seed, false, true_period);
   if (modulated.lock_us < 0.0) throw std::runtime_error("no lock for the transfer run");
   std::vector<double> frequencies;
   for (int point = 0; point <= 24; ++point) frequencies.push_back(50e3 * std::pow(10.0, point / 12.0));
@@ -150,8 +169,8 @@ int figures(const PlantConfig &base, Options &options) {
       "same run without it", ripple_v * 1e3, base.ripple_hz * 1e-6);
   double worst_dj = -1.0, worst_dj_fcw = 0.0, worst_spur = -400.0, worst_spur_fcw = 0.0;
   for (double fcw : fcws) {
-    Started with = start(base, fcw, seed, false);
-    Started without = start(base, fcw, seed, false);
+    Started with = start(base, fcw, seed, false, true_period);
+    Started without = start(base, fcw, seed, false, true_period);
     if (with.lock_us < 0.0 || without.lock_us < 0.0) {
       say("  FCW %.4f: NO LOCK without noise", fcw);
       ++unlocked;

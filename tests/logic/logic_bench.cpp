@@ -56,6 +56,7 @@ constexpr int kCauseTimeout = 7;
 constexpr double kReferenceHz = 120e6;
 constexpr double kLockLimitUs = 20.0;
 constexpr long kLockLimitCycles = 4800;
+constexpr double kPeriodLimit = 0.0064;
 
 int failures = 0;
 int case_failures = 0;
@@ -437,10 +438,10 @@ std::string period_case(double fcw, bool noisy) {
   return name;
 }
 
-// Refine a period just under 23 steps, where TDC_CAL is nearly a step off, with
-// or without the plant's noise. The TDC noise (0.5 ps, 0.04 step) and the DCO's
-// white FM noise are far too small to dither the quantiser, so at fractions
-// that repeat within a few cycles the refiner's own FCW dither does that.
+// Take a period just under 23 steps, which the CAL = 1 reading alone puts at
+// 24 steps, from the open-loop sweep in TDC_CAL and refine it in TRACK, with or
+// without the plant's noise. Within 1/2048 of an integer FCW the swept figure
+// must stay as it is.
 void case_tdc_period(double fcw, bool noisy) {
   const std::string name = period_case(fcw, noisy);
   const double distance = std::fabs(fcw - std::round(fcw));
@@ -464,8 +465,9 @@ void case_tdc_period(double fcw, bool noisy) {
     const double calibrated = raw / 65536.0 * period_steps - 1.0;
     std::printf("  true period %.3f steps, TDC_CAL gave %.3f steps (%+.2f %%)\n", period_steps, 65536.0 / raw,
                 100.0 * calibrated);
+    check(std::fabs(calibrated) < kPeriodLimit, "TDC_CAL period more than 0.64 % off");
 
-    // Run three dithered windows and one plain one, counting the updates
+    // Count the updates over the windows that follow
     int updates = 0;
     model.on_cycle = [&](const crevo::Model &m) { updates += m.top().rootp->crevo_top__DOT__inv_period_load; };
 
@@ -482,10 +484,9 @@ void case_tdc_period(double fcw, bool noisy) {
     const double error = refined * period_steps - 1.0;
     std::printf("  refined to %.3f steps (%+.2f %%) in %d updates, largest error %.3f cycle, %ld cycles unlocked\n",
                 1.0 / refined, 100.0 * error, updates, largest, unlocked);
-    if (refinable) {
-      check(std::fabs(error) < 0.01, "refined period more than 1 % off");
-    } else {
-      check(updates == 0 && model.read(kInvPeriod) == raw, "TDC_CAL figure replaced within 1/2048 of an integer FCW");
+    check(std::fabs(error) < kPeriodLimit, "period more than 0.64 % off after the refinement");
+    if (!refinable) {
+      check(updates == 0 && model.read(kInvPeriod) == raw, "swept figure replaced within 1/2048 of an integer FCW");
     }
     check(unlocked == 0, "lock flag dropped during refinement");
   }
@@ -558,6 +559,39 @@ void case_tt_plant() {
     check(unlocked == 0, "lock flag dropped after lock");
   }
   end_case("tt_plant_30.65");
+}
+
+// Cold start near and at an integer FCW on the plant that the model bench fitted
+// at tt, where the CAL = 1 reading is 8 % off and only the sweep sets the period
+void case_tt_plant_integer(double fcw, bool noisy) {
+  char name[64];
+  std::snprintf(name, sizeof name, "tt_plant_%.4f_%s", fcw, noisy ? "noise" : "quiet");
+  begin_case(name);
+  crevo::PlantConfig config;
+  try {
+    config = crevo::PlantConfig::from(crevo::Parameters::load("tests/cases/logic/plant_tt.params"));
+  } catch (const std::exception &caught) {
+    check(false, std::string("plant file not read: ") + caught.what());
+    end_case(name);
+    return;
+  }
+  crevo::Model model(config, 25);
+  model.plant().set_noise(noisy);
+  const Start start = cold_start(model, fcw);
+  check(start.lock_cycles >= 0, "no lock");
+  if (start.lock_cycles >= 0) {
+    report_start(start, model);
+    check(start.lock_cycles / kReferenceHz * 1e6 < kLockLimitUs, "lock later than 20 us");
+    long unlocked = 0;
+    const double largest = watch_lock(model, 17000, unlocked);
+    const double period_steps = 1.0 / (fcw * kReferenceHz * config.tdc_step_s);
+    const double error = model.read(kInvPeriod) / 65536.0 * period_steps - 1.0;
+    std::printf("  period %.3f steps against %.3f (%+.2f %%) after 17000 cycles, largest error %.3f cycle, %ld cycles unlocked\n",
+                65536.0 / model.read(kInvPeriod), period_steps, 100.0 * error, largest, unlocked);
+    check(std::fabs(error) < kPeriodLimit, "period more than 0.64 % off");
+    check(unlocked == 0, "lock flag dropped after lock");
+  }
+  end_case(name);
 }
 
 void case_thermal_drift() {
@@ -698,11 +732,18 @@ int main(int argc, char **argv) {
     run("hold", case_hold);
     run("fref_delay", case_fref_delay);
     run("integrator_hold", case_integrator_hold);
-    // Refine the period at short-repeat, slow and near-integer fractions, the last one unrefined
-    for (double fcw : {30.1, 30.25, 30.5, 30.0137, 30.1037, 29.4, 30.6, 29.6667, 30.004, 30.002, 29.999, 29.9995, 30.0002})
+    // Refine the period at short-repeat, slow and near-integer fractions, the last two unrefined
+    for (double fcw : {30.1, 30.25, 30.5, 30.0137, 30.1037, 29.4, 30.6, 29.6667, 30.004, 30.002, 29.999, 29.9995, 30.0002,
+                       30.0})
       for (bool noisy : {true, false}) run(period_case(fcw, noisy), [=] { case_tdc_period(fcw, noisy); });
     run("tdc_cal_offset", case_tdc_cal_offset);
     run("tt_plant", case_tt_plant);
+    for (double fcw : {30.0002, 30.0})
+      for (bool noisy : {true, false}) {
+        char name[64];
+        std::snprintf(name, sizeof name, "tt_plant_%.4f_%s", fcw, noisy ? "noise" : "quiet");
+        run(name, [=] { case_tt_plant_integer(fcw, noisy); });
+      }
     run("thermal_drift", case_thermal_drift);
     run("free_run", case_free_run);
     run("stored_relock", case_stored_relock);

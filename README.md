@@ -135,13 +135,17 @@ After `enable` is set in closed-loop mode, the sequencer steps through these sta
 | IDLE | 0 | Disabled, or free run |
 | BIAS | 1 | `bias_en` is asserted and the counter held in reset for BIAS_WAIT cycles |
 | BAND | 2 | Successive approximation on the coarse bank with the acquisition bank at code 8 and the tracking bank at 32. Each step settles 8 cycles and counts the phase drift over 32. The result is then measured at acquisition code 8 and at the acquisition rail on the side of the residual |
-| TDC_CAL | 3 | `tdc_cal` is asserted and the CKR to CKR2 reading is averaged over 64 cycles, which gives INV_PERIOD |
+| TDC_CAL | 3 | `tdc_cal` is asserted and the CKR to CKR2 reading is averaged over 16 cycles, which gives a first INV_PERIOD. With `refine` set, CAL then goes low and an open-loop sweep of 512 cycles sets INV_PERIOD (see below) |
 | GAIN_CAL | 4 | With the loop open, the drift over 64 cycles is measured at tracking codes 16 and 48 and at acquisition code 9. The differences give DCO_GAIN and ACQ_STEP, so the band residual cancels |
 | ACQUIRE | 5 | The acquisition bank steps one code at a time until the drift over 16 cycles is within half an acquisition step |
 | TRACK | 6 | The reference accumulator is aligned, and the PI filter drives the tracking bank, first with gear one for the LOCK gear cycles and then with gear two |
 | ERROR | 7 | The codes are frozen and STATUS gives the cause. Clear `enable` to leave it |
 
-Lock is flagged after the LOCK count of consecutive cycles with the phase error within 1/16 cycle and the tracking word off its rails. It is lost after 4 cycles beyond 1/4 cycle, or at a tracking rail, which also sets the sticky `lock_lost` bit. A FCW write in TRACK is fed forward into the tracking word as ΔFCW times DCO_GAIN in the same cycle in which the reference accumulator takes it. If the tracking word would then leave the bank, the sequencer goes back to BAND and repeats both calibrations. When the tracking code reaches 56 or falls to 7, the acquisition bank steps one code towards it and the tracking word is offset by the measured ACQ_STEP equivalent, which follows slow drift of the DCO with temperature. The TDC period is refined in TRACK, because a constant CKR to CKR2 code can leave it a step or more wrong. With the loop closed the TDC word follows R_R - R_V, which the refiner recovers each cycle as the phase error less the word times INV_PERIOD. The count unwraps the word at each CKV crossing, so the fit needs no wrap handling of its own. Over windows of 4096 cycles the refiner fits the TDC word against that difference by least squares, and the slope is the period in TDC steps. The loop follows a wrong period's error pattern wherever that pattern is slow, which it is within about 1/256 of an integer FCW, and the word then takes the shape that the present estimate predicts. The fit therefore adds the DCO's own phase, summed from the tracking word over DCO_GAIN against the word at the window start, and it removes a linear trend in time, which takes out the error of that starting word. At a fraction that repeats within a few cycles (30.1, 30.25, 30.5) the reference edge visits only that many places, and a fit on a noiseless quantiser can be 2 to 7 % off. The first three windows after each start therefore add a triangle of one TDC step to the reference accumulator, up over half a window and down over the other half. The loop follows it, so the LO phase moves by up to one step (about 12 ps at the DCO) during those 100 µs, and the DCO edge sweeps the quantiser. The refinement starts again after every lock, FCW write, re-centring step and hold, and the dither runs again each time. Later windows run without the dither and are taken only when R_R - R_V has visited all 64 bins of a cycle, which a short-repeat fraction never does. A window is dropped when its detrended spread is below 1/32 cycle², when a sum leaves its range, or when the result lies more than 1/4 away from INV_PERIOD. The refinement also runs before the first lock of each stay in TRACK, because a TDC_CAL figure 11 % off (as on the plant fitted at tt, whose CAL path is 34 ps longer than its FREF path) keeps the fractional error above the lock window at some FCWs. That run opens with one dithered window of 512 cycles, whose result is loaded about 8 µs after TRACK begins, within the 10 µs lock timeout. Its dither delayed the cold start's lock on the typical plant from 9.87 to 11.78 µs. The refinement runs only while FCW lies at least 1/2048 from an integer, so that the reference edge crosses the DCO period at least twice a window. Closer than that the TDC_CAL figure stays.
+Lock is flagged after the LOCK count of consecutive cycles with the phase error within 1/16 cycle and the tracking word off its rails. It is lost after 4 cycles beyond 1/4 cycle, or at a tracking rail, which also sets the sticky `lock_lost` bit. A FCW write in TRACK is fed forward into the tracking word as ΔFCW times DCO_GAIN in the same cycle in which the reference accumulator takes it. If the tracking word would then leave the bank, the sequencer goes back to BAND and repeats both calibrations. When the tracking code reaches 56 or falls to 7, the acquisition bank steps one code towards it and the tracking word is offset by the measured ACQ_STEP equivalent, which follows slow drift of the DCO with temperature.
+
+CAL = 1 reads nearly the same CKR to CKR2 interval every cycle, so its figure is one code of about 23 a period and can be a step or more wrong. With `refine` set, TDC_CAL therefore sweeps the DCO edge across the quantiser in open loop after that reading. The DCO stays at the band search's codes, and its frequency F (in DCO cycles a reference cycle) is taken from the phase drift over 32 cycles with CAL low. When F lies within 1/32 of an integer, or so near a fraction p/q with q up to 23 that a window would visit fewer than 24 of the 64 bins of a period, the acquisition bank moves two codes away from the nearest integer and the drift is measured again, at most twice. The reference accumulator then advances by F instead of FCW, so the phase error stays within its modulo while the DCO edge moves through the period, and the refiner fits one window of 512 cycles, as described below for TRACK, from the counter and the reference accumulator. During the window the start dither word comes from a 9-bit pseudo-random sequence instead of the count, because a count repeats with the DCO's places whenever four cycles move the DCO edge by a simple fraction of a period, and the error of the dither loads then biases the fit. The fit gives the period at F, which can lie 30 MHz or more from FCW times FREF, so it is scaled by 1 - (F - FCW)/30, which is within 0.02 % of FCW/F over the FCW range. The result is taken when the window visited at least 24 bins and lies within 1/4 of the CAL = 1 figure, and otherwise the CAL = 1 figure stays. The sweep adds about 4.5 µs to TDC_CAL. On the plant that the model bench fitted at tt, `crevo_chip figures` locks after 13.4 to 15.9 µs over the bench's FCWs, against 9.1 to 13.3 µs before the sweep.
+
+The TDC period is also refined in TRACK. With the loop closed the TDC word follows R_R - R_V, which the refiner recovers each cycle as the phase error less the word times INV_PERIOD. The count unwraps the word at each CKV crossing, so the fit needs no wrap handling of its own. Over windows of 4096 cycles the refiner fits the TDC word against that difference by least squares, and the slope is the period in TDC steps. The loop follows a wrong period's error pattern wherever that pattern is slow, which it is within about 1/256 of an integer FCW, and the word then takes the shape that the present estimate predicts. The fit therefore adds the DCO's own phase, summed from the tracking word over DCO_GAIN against the word at the window start, and it removes a linear trend in time, which takes out the error of that starting word. At a fraction that repeats within a few cycles (30.1, 30.25, 30.5) the reference edge visits only that many places, and a fit on a noiseless quantiser can be 2 to 7 % off. The first three windows after each start therefore add a triangle of one TDC step to the reference accumulator, up over half a window and down over the other half. The loop follows it, so the LO phase moves by up to one step (about 12 ps at the DCO) during those 100 µs, and the DCO edge sweeps the quantiser. The refinement starts again after every lock, FCW write, re-centring step and hold, and the dither runs again each time, except after a sweep that was taken. Then the dithered windows wait for the first FCW write or re-centring step, because the swept figure is closer than what they give at a short-repeat fraction (in a logic bench run on this branch they moved the case tdc_period_30.1000_quiet from +0.10 % after TDC_CAL to -0.71 %). Later windows run without the dither and are taken only when R_R - R_V has visited all 64 bins of a cycle, which a short-repeat fraction never does. A window is dropped when its detrended spread is below 1/32 cycle², when a sum leaves its range, or when the result lies more than 1/4 away from INV_PERIOD. When no sweep was taken, the refinement also runs before the first lock of each stay in TRACK, because a TDC_CAL figure 11 % off (as on the plant fitted at tt, whose CAL path is 34 ps longer than its FREF path) keeps the fractional error above the lock window at some FCWs. That run opens with one dithered window of 512 cycles, whose result is loaded about 8 µs after TRACK begins, within the 10 µs lock timeout. Its dither delayed the cold start's lock on the typical plant from 9.87 to 11.78 µs. The refinement in TRACK runs only while FCW lies at least 1/2048 from an integer, so that the reference edge crosses the DCO period at least twice a window. Closer than that the swept figure stays.
 
 At an integer FCW the reference edge sits at the same place in the DCO period every cycle, so the TDC word stands still while the DCO phase wanders within one step, and the loop cannot see that wander. The start dither breaks this dead zone. A two-bit word counts FREF cycles and drives the TDC's DITHER1 and DITHER0 pins, which switch loads onto the FREF start chain and delay the start by about 0, 1/4, 2/4 and 3/4 of a step. The pattern repeats at FREF/4 (30 MHz), far above the loop bandwidth, so the loop filter averages it and nothing is subtracted from the phase error. Its mean only moves the lock point. The refinement adds the word back to the TDC word in quarter steps before its fit, and the dither is held at 0 while the refinement dithers the reference phase, because at a fraction of 1/4 or 1/2 the two patterns repeat together and the quantiser no longer averages out of the fit. The word runs in every mode while `tdc_dither` is set, and is held at 0 when it is cleared. CAL = 1 readings do not see it, since the loads sit ahead of the CAL select.
 
@@ -165,7 +169,7 @@ Addresses are byte addresses of 32-bit registers. A transfer takes a setup cycle
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0x00 | CONTROL | RW | [0] enable, [2:1] mode (0 closed loop, 1 free run, 2 hold, 3 acts as closed loop), [3] stored, start from the calibration registers, [4] recentre, thermal re-centring on, [5] refine, period refinement on, [6] tdc_dither, start dither of the TDC on | 0x70 |
+| 0x00 | CONTROL | RW | [0] enable, [2:1] mode (0 closed loop, 1 free run, 2 hold, 3 acts as closed loop), [3] stored, start from the calibration registers, [4] recentre, thermal re-centring on, [5] refine, period sweep in TDC_CAL and refinement in TRACK on, [6] tdc_dither, start dither of the TDC on | 0x70 |
 | 0x04 | FCW | RW | [29:0] frequency command word, Q6.24 | 0x1E000000 (30.0) |
 | 0x08 | GAINS | RW | Shifts of the loop gains as 2^-n: [3:0] gear one α, [7:4] gear one ρ, [11:8] gear two α, [15:12] gear two ρ | 0xC583 |
 | 0x0C | LOCK | RW | [7:0] lock count in cycles, [31:16] gear cycles (0 stays in gear one) | 0x00400040 |
@@ -184,43 +188,47 @@ The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Veri
 
 | Case | What must hold | Result |
 |---|---|---|
-| cold_start | Enable at FCW 30.1 and lock within 20 µs through every state, DCO gain within 10 % of the plant's, lock kept for 20 µs | Lock after 11.78 µs, DCO gain 0.8 % off with a band residual of +14.2 MHz |
+| cold_start | Enable at FCW 30.1 and lock within 20 µs through every state, DCO gain within 10 % of the plant's, lock kept for 20 µs | Lock after 16.16 µs, DCO gain 1.4 % off with a band residual of +14.2 MHz |
 | calibration_fails_low, calibration_fails_high | With the band curve scaled by 1.15 or 0.88, ERROR with cause 2 or 3 and the search on code 0 or 31 | Both flagged |
 | acquisition_headroom | With the acquisition step cut to 1 MHz, ERROR with cause 4 for the band residual of about 14 MHz | Flagged on coarse 17 |
 | lock_timeout | With 14 ps of TDC noise, ERROR with cause 7 10 µs after ACQUIRE begins | Flagged after 10.01 µs |
 | fcw_out_of_range | FCW 30.8, 29.2, 30.68 and 29.32 flagged with cause 1 before the bias or the search starts, 30.66 and 29.34 not | As required |
 | fcw_steps | FCW steps of +4, -4, -4 and +4 MHz while locked keep the lock flag | Largest phase error 0.09 cycle |
-| fcw_beyond_tracking | FCW 29.5 to 30.5 and back runs BAND, TDC_CAL and GAIN_CAL again and relocks within 20 µs | Relock after 7.11 and 6.51 µs |
+| fcw_beyond_tracking | FCW 29.5 to 30.5 and back runs BAND, TDC_CAL and GAIN_CAL again and relocks within 20 µs | Relock after 11.49 and 10.89 µs |
 | hold | Tracking code frozen in hold, phase error within 1/16 cycle after it | 0.022 cycle, after 0.11 cycle of drift in hold |
 | fref_delay | A 0.1-cycle FREF delay lowers the phase error by 0.04 to 0.16 cycle, and by 0.07 to 0.13 on average of four | -0.117 cycle on average |
 | integrator_hold | With re-centring off and the DCO 8 MHz slow, the integrator does not move while the word is clamped and pushed, and the lock flag drops | 319 samples at the rail, integrator unmoved |
-| tdc_cal_offset | With a CAL path 34 ps longer than the FREF path, lock at FCW 30.65 within 20 µs and the period refined to within 1 % | Lock after 13.58 µs, -11.1 % after TDC_CAL, +0.04 % after 17000 cycles |
-| tt_plant_30.65 | The same on the plant that the model bench fitted at tt (`tests/cases/logic/plant_tt.params`), which never locked without the refinement before lock | Lock after 15.94 µs, -10.7 % after TDC_CAL, +0.18 % after 17000 cycles |
-| tdc_period_FCW_noise, tdc_period_FCW_quiet | A 22.97-step period, which TDC_CAL reads as 24.0 steps, refined in TRACK to within 1 % with the plant's noise on and off, or kept at TDC_CAL's figure within 1/2048 of an integer FCW, with the lock flag kept throughout | See the table below |
+| tdc_cal_offset | With a CAL path 34 ps longer than the FREF path, lock at FCW 30.65 within 20 µs and the period refined to within 1 % | Lock after 14.09 µs, +0.24 % after TDC_CAL and after 17000 cycles |
+| tt_plant_30.65 | The same on the plant that the model bench fitted at tt (`tests/cases/logic/plant_tt.params`), which never locked with the CAL = 1 figure alone | Lock after 14.18 µs, +0.18 % after TDC_CAL and after 17000 cycles |
+| tt_plant_FCW_noise, tt_plant_FCW_quiet | Cold start at FCW 30.0002 and 30.0 on the same plant, whose CAL = 1 reading is 8 % off, with its noise on and off, lock within 20 µs, kept for 17000 cycles, and the period then within 0.64 % | Lock after 13.87 to 15.36 µs, -0.24 to -0.28 % |
+| tdc_period_FCW_noise, tdc_period_FCW_quiet | A 22.97-step period, which the CAL = 1 reading puts at 24.0 steps, within 0.64 % after TDC_CAL and after the refinement in TRACK with the plant's noise on and off, kept at the swept figure within 1/2048 of an integer FCW, and the lock flag kept throughout | See the table below |
 | thermal_drift | A 10 MHz fall of the DCO over 50 µs steps the acquisition bank up at least twice with the lock kept and the tracking code off its rails | Acquisition 11 to 13, tracking 25 to 56 |
 | free_run | Codes and bias from the registers, dithered tracking code averaging 40.5 | As required |
 | stored_relock | Relock from the stored calibration with no search or calibration | Lock after 2.02 µs |
 | tdc_dither | The start dither is on after reset, its word counts FREF cycles, and it is held at 0 when `tdc_dither` is cleared | As required |
 
-The table below predates the start dither. With it (`make logic-bench` on this branch, the typical plant's dither delays of 3.0 and 6.0 ps) every period case that refines lands between -0.21 % and +0.34 %, tt_plant_30.65 (with the dither delays that the model bench measured at tt) locks after 16.95 µs and ends +0.05 % off, and the largest phase error over a case was 0.116 cycle. The period cases run 17000 cycles after lock, and 240000 cycles within 1/256 of an integer FCW, where every window after the dithered ones is taken. The errors are those of INV_PERIOD against the plant's step over its period, and the largest phase error over a case was 0.116 cycle.
+The table below comes from `make logic-bench` on this branch. The period cases run 17000 cycles after lock, and 240000 cycles within 1/256 of an integer FCW, where every window without the dither is taken. Each cell gives the error of INV_PERIOD against the plant's step over its period after TDC_CAL, after 17000 cycles where the case runs longer, and at the end. The updates are those in TRACK, and the largest phase error over a case was 0.112 cycle.
 
-| FCW | Noise on | Noise off | Updates | Limit |
-|---|---|---|---|---|
-| 30.1 | -0.11 % | -0.25 % | 4 | 1 % |
-| 30.25 | -0.11 % | -0.04 % | 4 | 1 % |
-| 30.5 | -0.01 % | +0.03 % | 4 | 1 % |
-| 30.0137 | -0.01 % | -0.11 % | 4 | 1 % |
-| 30.1037 | -0.04 % | -0.08 % | 4 and 5 | 1 % |
-| 29.4 | -0.23 % | -0.15 % | 4 | 1 % |
-| 30.6 | -0.21 % | -0.18 % | 4 | 1 % |
-| 29.6667 | -0.08 % | -0.64 % | 4 | 1 % |
-| 30.004 | -0.17 % | -0.11 % | 4 | 1 % |
-| 30.002 | -0.11 % (+0.28 % after 17000 cycles) | -0.15 % (-0.11 %) | 59 | 1 % |
-| 29.999 | +0.20 % (+0.27 %) | -0.08 % (-0.08 %) | 58 | 1 % |
-| 29.9995 | +0.62 % (-0.08 %) | -0.04 % (-0.01 %) | 58 | 1 % |
-| 30.0002 | -4.32 % | -4.32 % | 0 | TDC_CAL figure kept |
+| FCW | Noise on | Noise off | Updates |
+|---|---|---|---|
+| 30.1 | +0.07 %, +0.07 % | +0.06 %, +0.06 % | 0 |
+| 30.25 | -0.35 %, -0.35 % | +0.20 %, +0.20 % | 0 |
+| 30.5 | +0.03 %, +0.03 % | +0.20 %, +0.20 % | 0 |
+| 30.0137 | -0.20 %, +0.08 % | +0.08 %, +0.01 % | 4 |
+| 30.1037 | +0.07 %, +0.03 % | +0.10 %, -0.00 % | 4 |
+| 29.4 | +0.21 %, +0.21 % | -0.11 %, -0.11 % | 0 |
+| 30.6 | -0.10 %, -0.10 % | +0.04 %, +0.04 % | 0 |
+| 29.6667 | -0.14 %, -0.14 % | -0.10 %, -0.10 % | 0 |
+| 30.004 | -0.25 %, -0.04 % | +0.07 %, -0.00 % | 4 |
+| 30.002 | -0.18 %, +0.07 %, +0.10 % | +0.03 %, -0.01 %, -0.04 % | 58 |
+| 29.999 | -0.17 %, +0.07 %, +0.07 % | +0.03 %, -0.04 %, -0.04 % | 58 |
+| 29.9995 | -0.18 %, +0.35 %, +0.24 % | +0.03 %, -0.01 %, -0.04 % | 58 |
+| 30.0002 | -0.18 %, -0.18 %, -0.18 % | +0.03 %, +0.03 %, +0.03 % | 0 |
+| 30.0 | -0.18 %, -0.18 %, -0.18 % | +0.03 %, +0.03 %, +0.03 % | 0 |
 
-Apart from the refiner's own dither, the plant's TDC noise (0.5 ps, 0.04 step) is the only dither in the noise-on runs, and it is far too small to matter. The TDC_CAL figure stays within 1/2048 of an integer FCW. On the typical plant, where TDC_CAL is 5.4 % off, a run of crevo_core at FCW 30.0002 gave 4.67 ps rms of jitter (10 kHz to 40 MHz) and a spur of -31.0 dBc at 24 kHz with the TDC_CAL figure, against 1.93 ps and -71.5 dBc with the plant's true period.
+The sweep's figure rests on 512 quantised readings, so its error is mostly random. A study outside the bench ran cold starts on the plant that the model bench fitted at tt, with its band points scaled by 0.995 to 1.005 in 40 steps so that the sweep met 40 different DCO frequencies, at FCW 30.0002 and 30.2 with the noise on and off. The 160 runs gave 0.17 to 0.20 % rms and at most 0.42 % after TDC_CAL, and the lock came after 16.7 µs at most. With the counting start dither and no check of the places, the same study gave up to 1.0 % with a window of 512 cycles and up to 1.3 % with 256 cycles.
+
+With the plant's true period the loop shows what a wrong period costs near an integer FCW. The model bench's plant at tt (`model.params` of a model bench run at tt on this branch, whose CAL = 1 reading is 8 % off) gives at FCW 30.0002 0.544 ps rms (10 kHz to 40 MHz) and a fractional spur of -55.2 dBc at 24 kHz with the swept figure, which is 0.32 % off in that run (`crevo_chip figures model.params fcws=30.0002,30.0`), against 0.469 ps and -93.4 dBc with the true period (the same with `true_period=1`). Before the sweep, a run of crevo_core on an earlier fit of that plant, where TDC_CAL was 5.4 % off, gave 4.67 ps and -31.0 dBc at 24 kHz, against 1.93 ps and -71.5 dBc with the true period.
 
 The plant has no input for a temperature drift, so the thermal_drift and integrator_hold cases move the DCO against the reference by ramping the reference delay at the same relative rate, which the logic cannot tell apart from a moving DCO. The planted fault `tests/faults/band_search_inverted.patch` inverts the band search comparison, and with it the bench gave 45 failed checks in 38 of its 40 cases, on this tree before the refinement before lock and the last two cases were added.
 
@@ -230,7 +238,7 @@ The C++ model in `model/` runs the Verilated logic around an event-driven plant,
 
 | Tool | Logic | Use |
 |---|---|---|
-| `crevo_chip figures PARAMS` | `crevo_top` | The model bench's figures, from a cold start through every calibration |
+| `crevo_chip figures PARAMS` | `crevo_top` | The model bench's figures, from a cold start through every calibration. It also prints the spur at each FCW's fractional frequency, and `true_period=1` writes the plant's own period into INV_PERIOD at lock, with the refinement off, for comparison |
 | `crevo_loop settle PARAMS` | `crevo_core` | The transistor settling run's start, cycle by cycle, for the comparison in the loop bench |
 
 `make model-test` runs the noise library's known-answer tests (Welch spectrum, integrated jitter, tone phasor, spur level and the impulse-sensitivity expression).

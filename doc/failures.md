@@ -203,6 +203,16 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Start dither taken for slope by the period refinement.** With the TDC start dither counting FREF cycles, the logic bench's period cases at FCW 30.25 and 30.5 ended 3.5 to 4.5 % and 2.3 % off, against 0.04 % and 0.03 % without it. The dither repeats every four cycles, as R_R - R_V does at those fractions, so the least-squares fit read the dither's quarter steps as a change of slope. The refiner now sums the TDC word in quarter steps with the dither word added back, which left 30.25 at +1.53 % without noise, because the dither and the reference phase still move together and the quantiser's error at each of the four places no longer averages. The dither is now also held at 0 while the refinement dithers the reference phase, and every period case lands between -0.21 % and +0.34 %.
 
+**Sweep window of 512 cycles with a one-bit solver.** The first open-loop sweep in TDC_CAL fitted one window of 512 cycles and solved it with the refiner's one-bit-a-cycle multiplier, and TDC_CAL then took 955 cycles. The cold start at FCW 30.1 locked after 18.14 µs against 11.78 µs, and tdc_cal_offset after 23.65 µs, over its 20 µs limit (logic bench cases cold_start and tdc_cal_offset, built in `/work/runs9/logic/dev`). The solver now takes 13 bits a cycle, every division two bits a cycle, the CAL = 1 reading is averaged over 16 cycles, the frequency scaling is a product instead of a division, and a swept figure skips the dithered window before lock, which brings the cold start to 16.16 µs.
+
+**Sweep rejected for its bins.** The sweep first asked, as the plain TRACK windows do, that R_R - R_V visit all 64 bins of a cycle. On the plant fitted at tt the band search leaves the DCO at 30.525 times FREF at FCW 30.65, whose places repeat every 40 cycles, and on the model bench's plant at 29.92 and 29.96 (25 places), so two or three windows were dropped and the lock came after 20.25 µs (scratch tool in `/work/runs9/logic/scratch`). Asking for every second bin still dropped 25 places. A window is now taken when it visits at least 24 of the 64 bins, and a check of the drift-measured frequency against fractions with denominators up to 23 moves the acquisition bank before the window runs, so a window is seldom wasted.
+
+**Swept figure pulled off by the dithered windows in TRACK.** With the sweep in place and the TRACK refinement unchanged, the dithered windows after lock moved tdc_period_30.1000_quiet from +0.10 % after TDC_CAL to -0.71 %, and 29.6667 to -0.58 % (logic bench, `/work/runs9/logic/dev/bench1.log`). The windows settle on a closed-loop figure that depends on where they start, and at a short-repeat fraction no plain window replaces it. After a sweep the dithered windows now wait for the next FCW write or re-centring step. A first version of that rule still ran the dithered window of 512 cycles at lock, because the lock and the first-lock flag change in the same cycle, and it moved 30.0137 to +0.94 % (`/work/runs9/logic/dev/bench2.log`).
+
+**Sweep biased by the counting start dither.** Cold starts on the model bench's plant at tt with its band points scaled in 40 steps from 0.995 to 1.005, so that the sweep met 40 DCO frequencies, gave up to 1.3 % after TDC_CAL with a window of 256 cycles and 1.0 % with 512 (`/work/runs9/logic/scratch/scan.py`). At 30.13 times FREF, four cycles move the DCO edge by about half a period, so each start dither value met the same places in the period, and the plant's dither delays of 0.29 and 0.49 steps against the assumed 1/4 and 1/2 left a residual that followed the places. Holding the dither at 0 made it worse, up to 1.3 % with 256 cycles and 1.1 % with 512 with the noise on. The sweep now drives the dither word from a 9-bit pseudo-random sequence, which gave at most 0.59 % at 512 cycles, and with the check of the places at most 0.42 % (`/work/runs9/logic/scan_final.txt`).
+
+**Sweep window of 256 cycles.** One window of 256 cycles kept the lock time 2.1 µs shorter, but its quantisation error is 0.27 % rms, and the scaled-plant study above gave up to 0.98 % with the scrambled dither. The window is 512 cycles at every FCW.
+
 ## Loop
 
 **The whole transistor loop is too slow for one run.** With every block in transistors the LC tank and the CKV edges hold ngspice near 150 time points a DCO cycle, and about 1000 PSP devices cost 108 s of CPU a reference cycle. Forty-eight cycles would take about 90 minutes at a corner. The loop bench therefore uses the two-run form of the specification: a settling run with a behavioural DCO, counter and divider fitted at the corner around the transistor reference buffer, retime and TDC, and a short check run with every block in transistors started at the settled codes.
