@@ -127,7 +127,6 @@ module crevo_sequencer (
   logic [2:0]         sweep_phase;
   logic [4:0]         check_denominator;
   logic [23:0]        check_sum;
-  logic               sweep_long;
   logic               swept;
 
   logic               holding;
@@ -286,7 +285,6 @@ module crevo_sequencer (
     .run         (refine_run),
     .early       (!lock_seen),
     .sweep       (sweeping),
-    .sweep_long  (sweep_long),
     .swept       (swept),
     .tdc_ones    (tdc_ones),
     .tdc_dither  (tdc_dither),
@@ -318,7 +316,7 @@ module crevo_sequencer (
   assign check_distance = check_sum[23] ? 24'(25'h1000000 - 25'(check_sum)) : check_sum;
 
   always_comb begin
-    check_limit = 24'(SWEEP_PLACES - check_denominator) << (sweep_long ? 9 : 10);
+    check_limit = 24'(SWEEP_PLACES - check_denominator) << 9;
     if (check_denominator == 5'd1) check_limit = SWEEP_DISTANCE;
   end
 
@@ -412,7 +410,6 @@ module crevo_sequencer (
       sweep_phase           <= SWEEP_METER;
       check_denominator     <= '0;
       check_sum             <= '0;
-      sweep_long            <= 1'b0;
       swept                 <= 1'b0;
       bias_en               <= 1'b0;
       counter_rst_n         <= 1'b0;
@@ -603,7 +600,6 @@ module crevo_sequencer (
                   launched         <= 1'b0;
                   sweep_tries      <= '0;
                   sweep_phase      <= SWEEP_METER;
-                  sweep_long       <= 1'b1;
                   if (refine) begin
                     step <= 3'd4;
                   end else begin

@@ -6,7 +6,6 @@ module period_refine (
   input  logic               run,
   input  logic               early,
   input  logic               sweep,
-  input  logic               sweep_long,
   input  logic               swept,
   input  logic [6:0]         tdc_ones,
   input  logic [1:0]         tdc_dither,
@@ -26,16 +25,13 @@ module period_refine (
   // run that starts before lock opens with one dithered window of 512 cycles, so
   // that a TDC_CAL figure too far off to let the lock detector count can be
   // refined within the lock timeout. A sweep run in TDC_CAL takes one window of
-  // 256 cycles without the dither, because the open loop's own frequency offset
-  // already sweeps the DCO edge across the quantiser, or of 512 cycles near an
-  // integer FCW, where no later window refines it.
+  // 512 cycles without the dither, because the open loop's own frequency offset
+  // already sweeps the DCO edge across the quantiser.
   localparam logic [1:0]         DITHERED    = 2'd3;
   localparam logic [39:0]        SPREAD_MIN  = 40'h0080000000;
   localparam logic [39:0]        SHORT_MIN   = 40'h0002000000;
-  localparam logic [39:0]        SWEEP_MIN   = 40'h0000800000;
   localparam logic signed [51:0] K_SUM       = 52'sd8386560;  // sum of k, 4096 x 4095 / 2
   localparam logic signed [51:0] SHORT_K_SUM = 52'sd130816;   // 512 x 511 / 2
-  localparam logic signed [51:0] SWEEP_K_SUM = 52'sd32640;    // 256 x 255 / 2
   localparam int                 WIDTH       = 52;
   localparam int                 RADIX       = 13;
   localparam logic signed [25:0] FIVE        = 26'sd5 <<< 16;
@@ -46,7 +42,6 @@ module period_refine (
   logic [19:0]            gain_held;
   logic                   primed;
   logic                   short_window;
-  logic                   sweep_window;
   logic                   open_window;
   logic [17:0]            reciprocal;
   logic                   reciprocal_valid;
@@ -75,7 +70,6 @@ module period_refine (
   logic [2*WIDTH-1:0]     product;
   logic                   final_usable;
   logic                   final_short;
-  logic                   final_sweep;
   logic signed [26:0]     final_u;
   logic [18:0]            final_y;
   logic [38:0]            final_uu;
@@ -191,23 +185,12 @@ module period_refine (
     else if (dithering)            fcw_dither = rising ? 17'($signed({1'b0, inv_period[15:3]})) : -17'($signed({1'b0, inv_period[15:3]}));
   end
 
-  assign closing = run && primed && (sweep_window ? taken == 12'd255 : short_window ? taken == 12'd511 : taken == '1);
+  assign closing = run && primed && (short_window ? taken == 12'd511 : taken == '1);
 
   // Scale by the window length
-  always_comb begin
-    window_bits   = 4'd12;
-    k_sum         = K_SUM;
-    inverse_shift = 6'd48;
-    if (final_sweep) begin
-      window_bits   = 4'd8;
-      k_sum         = SWEEP_K_SUM;
-      inverse_shift = 6'd32;
-    end else if (final_short) begin
-      window_bits   = 4'd9;
-      k_sum         = SHORT_K_SUM;
-      inverse_shift = 6'd36;
-    end
-  end
+  assign window_bits   = final_short ? 4'd9 : 4'd12;
+  assign k_sum         = final_short ? SHORT_K_SUM : K_SUM;
+  assign inverse_shift = final_short ? 6'd36 : 6'd48;
 
   // Pick the operands of each product
   always_comb begin
@@ -240,7 +223,6 @@ module period_refine (
       gain_held        <= '0;
       primed           <= 1'b0;
       short_window     <= 1'b0;
-      sweep_window     <= 1'b0;
       open_window      <= 1'b0;
       reciprocal       <= '0;
       reciprocal_valid <= 1'b0;
@@ -267,7 +249,6 @@ module period_refine (
       product          <= '0;
       final_usable     <= 1'b0;
       final_short      <= 1'b0;
-      final_sweep      <= 1'b0;
       final_u          <= '0;
       final_y          <= '0;
       final_uu         <= '0;
@@ -300,12 +281,10 @@ module period_refine (
       if (!run) begin
         primed       <= 1'b0;
         short_window <= 1'b0;
-        sweep_window <= 1'b0;
         open_window  <= 1'b0;
       end else if (!primed && !reciprocal_busy && !reciprocal_start) begin
         primed       <= 1'b1;
-        short_window <= sweep ? sweep_long : early && !swept;
-        sweep_window <= sweep && !sweep_long;
+        short_window <= sweep || (early && !swept);
         open_window  <= sweep;
         if (swept) windows <= DITHERED;
         word_base    <= track_word;
@@ -348,9 +327,7 @@ module period_refine (
       if (closing) begin
         word_base    <= track_word;
         short_window <= 1'b0;
-        sweep_window <= 1'b0;
         final_short  <= short_window;
-        final_sweep  <= sweep_window;
         final_usable <= (dithering || &occupied_next || (open_window && occupied_count >= 7'd24)) &&
                         (reciprocal_valid || open_window) && !out_of_range;
         final_u      <= sum_u + 27'(u);
@@ -362,7 +339,7 @@ module period_refine (
         solving      <= 1'b1;
         solve_step   <= '0;
         bits_left    <= '0;
-        if (windows != DITHERED && !short_window && !sweep_window) windows <= windows + 2'd1;
+        if (windows != DITHERED && !short_window) windows <= windows + 2'd1;
       end else if (solving) begin
         if (bits_left == 6'd63) begin
           // Take the finished product
@@ -383,8 +360,7 @@ module period_refine (
               spread  <= 40'(denominator >>> 4);
               slope   <= 28'(numerator >>> 12);
               usable  <= final_usable && shifted_fits && denominator >= 0 && (denominator >>> 44) == 0 &&
-                         40'(denominator >>> 4) >= (final_sweep ? SWEEP_MIN : final_short ? SHORT_MIN : SPREAD_MIN) &&
-                         numerator > 0 &&
+                         40'(denominator >>> 4) >= (final_short ? SHORT_MIN : SPREAD_MIN) && numerator > 0 &&
                          (numerator >>> 40) == 0;
             end
           endcase
