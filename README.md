@@ -143,7 +143,7 @@ After `enable` is set in closed-loop mode, the sequencer steps through these sta
 
 Lock is flagged after the LOCK count of consecutive cycles with the phase error within 1/16 cycle and the tracking word off its rails. It is lost after 4 cycles beyond 1/4 cycle, or at a tracking rail, which also sets the sticky `lock_lost` bit. A FCW write in TRACK is fed forward into the tracking word as ΔFCW times DCO_GAIN in the same cycle in which the reference accumulator takes it. If the tracking word would then leave the bank, the sequencer goes back to BAND and repeats both calibrations. When the tracking code reaches 56 or falls to 7, the acquisition bank steps one code towards it and the tracking word is offset by the measured ACQ_STEP equivalent, which follows slow drift of the DCO with temperature.
 
-CAL = 1 reads nearly the same CKR to CKR2 interval every cycle, so its figure is one code of about 23 a period and can be a step or more wrong. With `refine` set, TDC_CAL therefore sweeps the DCO edge across the quantiser in open loop after that reading. The DCO stays at the band search's codes, and its frequency F (in DCO cycles a reference cycle) is taken from the phase drift over 32 cycles with CAL low. When F lies within 1/32 of an integer, or so near a fraction p/q with q up to 23 that a window would visit fewer than 24 of the 64 bins of a period, the acquisition bank moves two codes away from the nearest integer and the drift is measured again, at most twice. The reference accumulator then advances by F instead of FCW, so the phase error stays within its modulo while the DCO edge moves through the period, and the refiner fits one window of 512 cycles, as described below for TRACK, from the counter and the reference accumulator. During the window the start dither word comes from a 9-bit pseudo-random sequence instead of the count, because a count repeats with the DCO's places whenever four cycles move the DCO edge by a simple fraction of a period, and the error of the dither loads then biases the fit. The fit gives the period at F, which can lie 30 MHz or more from FCW times FREF, so it is scaled by 1 - (F - FCW)/30, which is within 0.02 % of FCW/F over the FCW range. The result is taken when the window visited at least 24 bins and lies within 1/4 of the CAL = 1 figure, and otherwise the CAL = 1 figure stays. The sweep adds about 4.5 µs to TDC_CAL. On the plant that the model bench fitted at tt, `crevo_chip figures` locks after 13.4 to 15.9 µs over the bench's FCWs, against 9.1 to 13.3 µs before the sweep.
+CAL = 1 reads nearly the same CKR to CKR2 interval every cycle, so its figure is one code of about 23 a period and can be a step or more wrong. With `refine` set, TDC_CAL therefore sweeps the DCO edge across the quantiser in open loop after that reading. The DCO stays at the band search's codes, and its frequency F (in DCO cycles a reference cycle) is taken from the phase drift over 32 cycles with CAL low. When F lies within 1/32 of an integer, or so near a fraction p/q with q up to 23 that a window would visit fewer than 24 of the 64 bins of a period, the acquisition bank moves two codes away from the nearest integer and the drift is measured again, at most twice. The reference accumulator then advances by F instead of FCW, so the phase error stays within its modulo while the DCO edge moves through the period, and the refiner fits one window of 512 cycles, as described below for TRACK, from the counter and the reference accumulator. During the window the start dither word comes from a 9-bit pseudo-random sequence instead of the count, because a count repeats with the DCO's places whenever four cycles move the DCO edge by a simple fraction of a period, and the error of the dither loads then biases the fit. The fit gives the period at F, which can lie 30 MHz or more from FCW times FREF, so it is scaled by 1 - (F - FCW)/30, which is within 0.02 % of FCW/F over the FCW range. The result is taken when the window visited at least 24 bins and lies within 1/4 of the CAL = 1 figure, and otherwise the CAL = 1 figure stays. The sweep adds about 4.7 µs to TDC_CAL. On the plant that the model bench fitted at tt, `crevo_chip figures` locks after 13.4 to 15.9 µs over the bench's FCWs, against 9.1 to 13.3 µs before the sweep.
 
 The TDC period is also refined in TRACK. With the loop closed the TDC word follows R_R - R_V, which the refiner recovers each cycle as the phase error less the word times INV_PERIOD. The count unwraps the word at each CKV crossing, so the fit needs no wrap handling of its own. Over windows of 4096 cycles the refiner fits the TDC word against that difference by least squares, and the slope is the period in TDC steps. The loop follows a wrong period's error pattern wherever that pattern is slow, which it is within about 1/256 of an integer FCW, and the word then takes the shape that the present estimate predicts. The fit therefore adds the DCO's own phase, summed from the tracking word over DCO_GAIN against the word at the window start, and it removes a linear trend in time, which takes out the error of that starting word. At a fraction that repeats within a few cycles (30.1, 30.25, 30.5) the reference edge visits only that many places, and a fit on a noiseless quantiser can be 2 to 7 % off. The first three windows after each start therefore add a triangle of one TDC step to the reference accumulator, up over half a window and down over the other half. The loop follows it, so the LO phase moves by up to one step (about 12 ps at the DCO) during those 100 µs, and the DCO edge sweeps the quantiser. The refinement starts again after every lock, FCW write, re-centring step and hold, and the dither runs again each time, except after a sweep that was taken. Then the dithered windows wait for the first FCW write or re-centring step, because the swept figure is closer than what they give at a short-repeat fraction (in a logic bench run on this branch they moved the case tdc_period_30.1000_quiet from +0.10 % after TDC_CAL to -0.71 %). Later windows run without the dither and are taken only when R_R - R_V has visited all 64 bins of a cycle, which a short-repeat fraction never does. A window is dropped when its detrended spread is below 1/32 cycle², when a sum leaves its range, or when the result lies more than 1/4 away from INV_PERIOD. When no sweep was taken, the refinement also runs before the first lock of each stay in TRACK, because a TDC_CAL figure 11 % off (as on the plant fitted at tt, whose CAL path is 34 ps longer than its FREF path) keeps the fractional error above the lock window at some FCWs. That run opens with one dithered window of 512 cycles, whose result is loaded about 8 µs after TRACK begins, within the 10 µs lock timeout. Its dither delayed the cold start's lock on the typical plant from 9.87 to 11.78 µs. The refinement in TRACK runs only while FCW lies at least 1/2048 from an integer, so that the reference edge crosses the DCO period at least twice a window. Closer than that the swept figure stays.
 
@@ -230,7 +230,7 @@ The sweep's figure rests on 512 quantised readings, so its error is mostly rando
 
 With the plant's true period the loop shows what a wrong period costs near an integer FCW. The model bench's plant at tt (`model.params` of a model bench run at tt on this branch, whose CAL = 1 reading is 8 % off) gives at FCW 30.0002 0.544 ps rms (10 kHz to 40 MHz) and a fractional spur of -55.2 dBc at 24 kHz with the swept figure, which is 0.32 % off in that run (`crevo_chip figures model.params fcws=30.0002,30.0`), against 0.469 ps and -93.4 dBc with the true period (the same with `true_period=1`). Before the sweep, a run of crevo_core on an earlier fit of that plant, where TDC_CAL was 5.4 % off, gave 4.67 ps and -31.0 dBc at 24 kHz, against 1.93 ps and -71.5 dBc with the true period.
 
-The plant has no input for a temperature drift, so the thermal_drift and integrator_hold cases move the DCO against the reference by ramping the reference delay at the same relative rate, which the logic cannot tell apart from a moving DCO. The planted fault `tests/faults/band_search_inverted.patch` inverts the band search comparison, and with it the bench gave 45 failed checks in 38 of its 40 cases, on this tree before the refinement before lock and the last two cases were added.
+The plant has no input for a temperature drift, so the thermal_drift and integrator_hold cases move the DCO against the reference by ramping the reference delay at the same relative rate, which the logic cannot tell apart from a moving DCO. The planted fault `tests/faults/band_search_inverted.patch` inverts the band search comparison, and with it the bench gave 53 failed checks in 46 of its 49 cases, on a patched copy of this tree with the sweep in TDC_CAL.
 
 ## Model
 
@@ -261,6 +261,8 @@ These come from the model bench in the clean-clone CI run of the commit that rel
 | CPU of the decks and of the model | 12.7 and 0.14 min | 11.1 and 0.15 min | 13.3 and 0.16 min | |
 
 Without the TDC's start dither (see Loop logic) the TDC word stands still at an integer FCW while the DCO wanders within one step, and FCW 30.0 gave 2.07 ps rms and 14.6 ps pp at tt. With it the bench measures each bit's start delay in its TDC deck and FCW 30.0 gives 0.426 ps rms at tt. The deterministic jitter stays over its limit at every corner, at FCW 30.0 and 30.084, because the TDC interval's supply pushing (below) passes into the output.
+
+With the sweep in TDC_CAL, the model bench at tt on this branch (`signoff sim signoff/crevo.toml model --corner tt -j 1`) gives 0.485 ps of random jitter at 29.35, 796.2 kHz and 73.3°, 4.21 ps pp at 30.084, a lock time of 15.92 µs at 29.35 (14.46 µs at 30.1) and a reference spur of -244.3 dBc, against 0.672 ps, 787.5 kHz, 73.2°, 4.61 ps pp, 13.26 µs and -244.2 dBc from the same bench on this branch before it. The sweep costs lock time and brings the random jitter down at the FCWs whose CAL = 1 figure had stayed. The bench was not run at ss or ff with the sweep.
 
 The reference spur is numerically nil, because the model holds no coupling of FREF or of the logic's switching into the DCO. It shows only that the code updates add no tone at the reference frequency.
 
