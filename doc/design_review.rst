@@ -227,8 +227,8 @@ below failed on the first cut or on the changed plan.
        too slow (finding Q1).
      - ``loop.count_errors`` and ``loop.locked`` at FCW 30.1, where FREF
        crosses a CKV edge every ten cycles, and the phase_detector bench
-       (rows pd_inl and pd_count) at every corner. pd_inl is met at tt and
-       ff and missed at ss, where it stays pending.
+       (rows pd_inl and pd_count) at every corner, both met at tt, ss and
+       ff.
    * - L2
      - The TDC's codes moved in pairs at tt, so it resolved about 24.6 ps
        while the bench's regression printed 12.3 ps.
@@ -310,9 +310,8 @@ below failed on the first cut or on the changed plan.
        a window much narrower than a TDC step.
      - The counter bench (row counter_count) and ``loop.count_errors`` at
        every corner, with CKV and CKVB rail to rail from the ckv_buffer and
-       pass-gate masters in the retime flops. The phase_detector bench at ss
-       still finds CKR up to 53 ps late over about 6 ps of FREF positions
-       at the switch (row pd_inl, pending).
+       pass-gate masters in the retime flops, and the phase_detector bench
+       (rows pd_inl and pd_count) at every corner.
    * - Q2
      - FREF to CKR now spans one to two DCO periods, which forty stages at
        the ff step cannot cover.
