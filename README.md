@@ -252,7 +252,7 @@ These come from the model bench in the clean-clone CI run of the commit that rel
 | Reference spur | -244.2 dBc | -233.7 dBc | -242.5 dBc | at most -45 dBc (stretch) |
 | CPU of the decks and of the model | 12.7 and 0.14 min | 11.1 and 0.15 min | 13.3 and 0.16 min | |
 
-Without the TDC's start dither (see Loop logic) the TDC word stands still at an integer FCW while the DCO wanders within one step, and FCW 30.0 gave 2.07 ps rms and 14.6 ps pp at tt. With it the bench measures each bit's start delay in its TDC deck and FCW 30.0 gives 0.426 ps rms at tt. The deterministic jitter stays over its limit at every corner, at FCW 30.0 and 30.084, because the TDC interval's supply pushing (below) passes into the output.
+Without the TDC's start dither (see Loop logic) the TDC word stands still at an integer FCW while the DCO wanders within one step, and FCW 30.0 gave 2.07 ps rms and 14.6 ps pp at tt. With it the bench measures each bit's start delay in its TDC deck and FCW 30.0 gives 0.426 ps rms at tt. The deterministic jitter stays over its limit at every corner, at FCW 30.0 and 30.084. The figure compares two noiseless runs that each hold the loop's own limit cycle within a TDC step, and once the ripple moves one TDC code the two runs follow different cycles. On the bench's parameters, every pushing figure scaled by 0.01 still gave 2.49, 3.04 and 2.60 ps pp at tt, ss and ff, and the part of the difference that is synchronous with the ripple is 0.44 to 1.17 ps pp at the three corners (see the design failures).
 
 The reference spur is numerically nil, because the model holds no coupling of FREF or of the logic's switching into the DCO. It shows only that the code updates add no tone at the reference frequency.
 
@@ -288,7 +288,30 @@ A jitter record four times longer (2^20 cycles, 8.7 ms) gave 2.408 ps at FCW 30.
 | Retime flop, CKV to CKR, ps | 81.1 | 114.5 | 60.2 |
 | CPU of the delay decks, min | 2.07 | 1.86 | 2.49 |
 
-These come from the same CI run. The TDC deck drives FREF with an inv_8, so that FREF reaches the retime as the reference buffer's edge does. The TDC figures rest on ten pairs and moved by about 15 % between runs with ten and with twelve pairs. The start replica does not cancel the stop path's pushing yet, because the start path carries six inverters that the stop path does not.
+These come from the same CI run. The TDC deck drives FREF with an inv_8, so that FREF reaches the retime as the reference buffer's edge does. The TDC figures rest on ten pairs and moved by about 15 % between runs with ten and with twelve pairs. The start replica does not cancel the stop path's pushing, because the start path carries six inverters that the stop path does not.
+
+#### TDC pushing by part
+
+`benches/model/pushing_parts.py` splits the TDC figures by part. Run it by hand on a corner folder of a model bench run, for example `build/venv/bin/python benches/model/pushing_parts.py RUN/spec/model/tt OUT`. It runs the bench's TDC deck with the inner nodes of both paths saved and fits each part's delay against the supply as the bench does. It then sweeps a start edge against a stop edge into stage 0 and the two stages after it, at the corner's supply and 50 mV either side, and finds the latest start edge that each stage flop still reads as early. A flop accepts a later start at a lower supply, so its acceptance adds to the interval pushing at the stage that decides the code. The bench's deck times the line heads and leaves this part out.
+
+| Part, delay pushing in ps/V | tt | ss | ff |
+|---|---|---|---|
+| Start replica (FREF to start) | -135.2 | -242.9 | -90.3 |
+| Start delay chain, fd1 to fd4 | -215.6 | -355.5 | -92.8 |
+| Start mux and buffer | -89.8 | -149.5 | -101.2 |
+| Start pair sx1 and sx2 | -107.6 | -176.1 | -137.7 |
+| Start line head | -116.3 | -109.1 | -5.8 |
+| CKR slave (launching CKV edge to CKR) | -128.2 | -310.0 | -70.8 |
+| Stop mux and buffer | -105.2 | -123.3 | -62.2 |
+| Stop line head | -104.1 | -191.2 | -69.4 |
+| Stop path less start path | 326.9 | 408.5 | 225.4 |
+| Rising-edge flop acceptance (36.0, 50.6 and 26.2 ps) | -69.3 | -111.7 | -39.7 |
+| Falling-edge flop acceptance (25.1, 34.9 and 17.9 ps) | -44.2 | -70.5 | -33.0 |
+| CKV buffer, from the table above | -233.9 | -314.0 | -172.2 |
+| CKV buffer, paths and mean flop acceptance together | 36.3 | 3.4 | 16.8 |
+| Step, %/V | -28.1 | -139.1 | -92.3 |
+
+These come from the model bench runs of this branch at each corner (`signoff sim signoff/crevo.toml model --corner tt`, ss and ff likewise), whose TDC figures equal the CI run's. Each single part rests on ten pairs at a 20 ps time step and scatters by some tens of ps/V (the start line head at ff), while the path totals match the bench. The delay chain and the sx pair give most of the interval pushing, but the interval pushing opposes the CKV buffer's, and with the flops' acceptance the chain from the tank to the deciding flop pushes by only 3 to 36 ps/V. A matched delay in the stop path would leave the CKV buffer's pushing uncancelled, so the start path is left as it is. The model takes only the stop path less the start path, so its TDC input carries +93, +94 and +53 ps/V. The step's pushing is the larger sensitivity at ss and ff, because a reading of 30 codes moves with it as much as with 642 ps/V of interval pushing at ss and 203 ps/V at ff (89 ps/V at tt).
 
 ### Agreement with the transistors
 
@@ -309,7 +332,7 @@ The first and last figures are from `signoff sim signoff/crevo.toml loop --corne
 | `spice/` | One subcircuit a block, and `crevo_analog.sp`, which only wires them with the coil |
 | `rtl/` | The loop logic (`crevo_core` and its modules) and the d_cosim wrapper |
 | `model/` | The C++ model: plant, noise library and its tests, and the `crevo_chip` and `crevo_loop` tools |
-| `benches/` | Block decks for signoff, the generators of the TDC ramp and of the loop's short TDC deck, the d_cosim build script with a smoke deck that is run by hand (not in CI), the loop bench in `benches/loop/`, the model bench with its pushing decks and the model comparison in `benches/model/`, and the DCO phase noise estimate with its three decks in `benches/dco_noise/` |
+| `benches/` | Block decks for signoff, the generators of the TDC ramp and of the loop's short TDC deck, the d_cosim build script with a smoke deck that is run by hand (not in CI), the loop bench in `benches/loop/`, the model bench with its pushing decks, a split of the TDC pushing by part that is run by hand, and the model comparison in `benches/model/`, and the DCO phase noise estimate with its three decks in `benches/dco_noise/` |
 
 | `benches/` | Block decks for signoff, the generators of the TDC ramp, of the phase detector sweep and of the loop's short TDC deck, the d_cosim build script with a smoke deck that is run by hand (not in CI), and the loop bench in `benches/loop/` |
 | `signoff/` | `crevo.toml`, the exact copy of the specification's limits, and `pending` |
