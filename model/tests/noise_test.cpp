@@ -88,6 +88,22 @@ void test_spurs() {
   near("peak to peak of index 0.01", peak_to_peak(tones(length, {{0.01, 1.234e6}})), 0.02, 2e-4);
 }
 
+// Periodic part of a sequence: two tones of known amplitude under white noise
+void test_periodic() {
+  std::printf("periodic part\n");
+  const std::size_t length = 1 << 16;
+  auto error = white(length, 0.5e-12, 17);
+  for (std::size_t n = 0; n < length; ++n)
+    error[n] += 1e-12 * std::sin(2.0 * kPi * 10e6 * n / kSampleRate + 0.3) +
+                0.5e-12 * std::sin(2.0 * kPi * 80e3 * n / kSampleRate + 1.1);
+  ratio("1 ps and 0.5 ps tones in 0.5 ps rms noise", periodic_peak_to_peak(error, kSampleRate, {10e6, 80e3}), 3e-12, 0.05);
+  ratio("a tone listed twice counts once", periodic_peak_to_peak(error, kSampleRate, {10e6, 80e3, 10e6}), 3e-12, 0.05);
+  const double empty = periodic_peak_to_peak(white(length, 0.5e-12, 19), kSampleRate, {10e6, 80e3});
+  report("noise alone at the two tones under 0.1 ps", empty < 0.1e-12, std::to_string(empty * 1e12) + " ps");
+  throws("no tones", [&] { periodic_peak_to_peak(error, kSampleRate, {}); });
+  throws("tone above half the sample rate", [&] { periodic_peak_to_peak(error, kSampleRate, {70e6}); });
+}
+
 // White phase noise of known density and its integrated jitter
 void test_white_noise() {
   std::printf("white noise\n");
@@ -178,6 +194,7 @@ int main(int argc, char **argv) {
   }
   cases = argv[1];
   test_spurs();
+  test_periodic();
   test_white_noise();
   test_isf();
   test_refusals();

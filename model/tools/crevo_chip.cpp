@@ -55,6 +55,26 @@ void say(const char *format, ...) {
   va_end(arguments);
 }
 
+// Frequencies where the ripple leaves tones in the output time error: the ripple and its
+// harmonic, each moved by up to twice the fractional frequency and by the reference, folded
+// into the record's band. Tones within four periods of a record's ends are left out.
+std::vector<double> ripple_tones(double ripple_hz, double fcw, double reference_hz, double sample_rate_hz,
+                                 std::size_t length) {
+  const double fractional_hz = std::fabs(fcw - std::round(fcw)) * reference_hz;
+  const double margin = 4.0 * sample_rate_hz / static_cast<double>(length);
+  std::vector<double> tones;
+  for (int reference = 0; reference <= 2; ++reference)
+    for (int harmonic = 1; harmonic <= 2; ++harmonic)
+      for (int fractional = -2; fractional <= 2; ++fractional)
+        for (int sign : {-1, 1}) {
+          double frequency = std::fabs(reference * reference_hz + sign * harmonic * ripple_hz + fractional * fractional_hz);
+          frequency = std::fmod(frequency, sample_rate_hz);
+          if (frequency > sample_rate_hz / 2.0) frequency = sample_rate_hz - frequency;
+          if (frequency > margin && frequency < sample_rate_hz / 2.0 - margin) tones.push_back(frequency);
+        }
+  return tones;
+}
+
 // Enable the closed loop from reset, and return the cycles from enable to the lock flag, or -1
 long cold_start(Model &model, double fcw) {
   model.reset();
@@ -166,8 +186,9 @@ int figures(const PlantConfig &base, Options &options) {
   // Supply ripple switched on in one of two identical locked runs
   const double ripple_v = 20e-3;
   say("supply ripple of %.0f mV peak at %.0f MHz switched on after lock, noise off, output time error less the "
-      "same run without it", ripple_v * 1e3, base.ripple_hz * 1e-6);
-  double worst_dj = -1.0, worst_dj_fcw = 0.0, worst_spur = -400.0, worst_spur_fcw = 0.0;
+      "same run without it; deterministic jitter from its tones at the ripple, its harmonic and their products "
+      "with the fractional frequency and the reference", ripple_v * 1e3, base.ripple_hz * 1e-6);
+  double worst_dj = -1.0, worst_dj_fcw = 0.0, worst_spur = -400.0, worst_spur_fcw = 0.0, worst_difference = -1.0;
   for (double fcw : fcws) {
     Started with = start(base, fcw, seed, false, true_period);
     Started without = start(base, fcw, seed, false, true_period);
@@ -188,13 +209,18 @@ int figures(const PlantConfig &base, Options &options) {
       const double ripple = ripple_v * std::sin(2.0 * kPi * base.ripple_hz * rippled.times[n] + base.ripple_phase_rad);
       difference.push_back(rippled.seconds[n] - plain.seconds[n] + base.output_delay_push_s_per_v * ripple);
     }
-    const double dj = noise::peak_to_peak(difference) * 1e12;
+    const double dj = noise::periodic_peak_to_peak(difference, rippled.sample_rate_hz,
+                                                   ripple_tones(base.ripple_hz, fcw, base.reference_hz,
+                                                                rippled.sample_rate_hz, difference.size())) * 1e12;
+    const double spread = noise::peak_to_peak(difference) * 1e12;
+    worst_difference = std::max(worst_difference, spread);
 
     // Reference spur of the loop's own code updates, from the run without ripple
     const auto phase = noise::time_to_phase(plain.seconds, kOutputHz);
     const double spur = noise::spur_dbc(phase, plain.sample_rate_hz, base.reference_hz);
     const bool kept = with.model->locked() && without.model->locked();
-    say("  FCW %.4f: %.3f ps pp from the ripple, reference spur %.1f dBc, lock %s", fcw, dj, spur, kept ? "kept" : "LOST");
+    say("  FCW %.4f: %.3f ps pp from the ripple's tones (%.3f ps pp of the whole difference), reference spur %.1f dBc, "
+        "lock %s", fcw, dj, spread, spur, kept ? "kept" : "LOST");
     if (!kept) ++unlocked;
     if (dj > worst_dj) {
       worst_dj = dj;
@@ -217,6 +243,7 @@ int figures(const PlantConfig &base, Options &options) {
     std::printf("rj_fcw = %.4f\n", worst_rj_fcw);
     std::printf("dj_pp_ps = %.4f\n", worst_dj);
     std::printf("dj_fcw = %.4f\n", worst_dj_fcw);
+    std::printf("ripple_difference_pp_ps = %.4f\n", worst_difference);
     std::printf("ref_spur_dbc = %.2f\n", worst_spur);
     std::printf("ref_spur_fcw = %.4f\n", worst_spur_fcw);
   }

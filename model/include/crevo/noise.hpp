@@ -59,6 +59,12 @@ Spur worst_spur(const std::vector<double> &phase_rad, double sample_rate_hz, con
 // Peak-to-peak of a sequence
 double peak_to_peak(const std::vector<double> &samples);
 
+// Bound on the peak-to-peak of the periodic part of a sequence: twice the summed peak amplitudes
+// of its tones at the given frequencies. A tone within four bins of one already taken is skipped,
+// so a frequency listed twice counts once.
+double periodic_peak_to_peak(const std::vector<double> &samples, double sample_rate_hz,
+                             const std::vector<double> &tones_hz);
+
 // A column of numbers, one a line; '#' starts a comment
 std::vector<double> read_sequence(const std::string &path);
 
