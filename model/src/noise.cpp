@@ -177,19 +177,23 @@ double peak_to_peak(const std::vector<double> &samples) {
   return *range.second - *range.first;
 }
 
-double periodic_peak_to_peak(const std::vector<double> &samples, double sample_rate_hz,
-                             const std::vector<double> &tones_hz) {
+std::vector<Tone> tones_at(const std::vector<double> &samples, double sample_rate_hz, const std::vector<double> &tones_hz) {
   if (tones_hz.empty()) throw NoiseError("no tone frequencies given");
   check_rate(sample_rate_hz);
   const double spacing = 4.0 * sample_rate_hz / static_cast<double>(std::max<std::size_t>(samples.size(), 1));
-  std::vector<double> taken;
-  double sum = 0.0;
+  std::vector<Tone> taken;
   for (double frequency : tones_hz) {
-    if (std::any_of(taken.begin(), taken.end(), [&](double other) { return std::fabs(other - frequency) < spacing; }))
+    if (std::any_of(taken.begin(), taken.end(), [&](const Tone &other) { return std::fabs(other.frequency_hz - frequency) < spacing; }))
       continue;
-    sum += tone_amplitude(samples, sample_rate_hz, frequency);
-    taken.push_back(frequency);
+    taken.push_back({frequency, tone_amplitude(samples, sample_rate_hz, frequency)});
   }
+  return taken;
+}
+
+double periodic_peak_to_peak(const std::vector<double> &samples, double sample_rate_hz,
+                             const std::vector<double> &tones_hz) {
+  double sum = 0.0;
+  for (const auto &tone : tones_at(samples, sample_rate_hz, tones_hz)) sum += tone.amplitude;
   return 2.0 * sum;
 }
 

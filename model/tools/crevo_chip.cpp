@@ -9,6 +9,7 @@
 
 #include "verilated.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdarg>
 #include <cstdint>
@@ -40,10 +41,10 @@ constexpr long kSettleCycles = 20480;
 constexpr long kJitterCycles = 1L << 18;
 constexpr std::size_t kJitterSegment = std::size_t{1} << 18;
 
-// Ripple runs: 2000 cycles for the switch-on transient, then 273 us, which holds 20 beats
+// Ripple runs: 2000 cycles for the switch-on transient, then 1.09 ms, which holds 87 beats
 // of a fractional spur 80 kHz from the 10 MHz ripple
 constexpr long kRippleSettleCycles = 2000;
-constexpr long kRippleCycles = 1L << 15;
+constexpr long kRippleCycles = 1L << 17;
 
 void say(const char *format, ...) {
   std::va_list arguments;
@@ -209,9 +210,10 @@ int figures(const PlantConfig &base, Options &options) {
       const double ripple = ripple_v * std::sin(2.0 * kPi * base.ripple_hz * rippled.times[n] + base.ripple_phase_rad);
       difference.push_back(rippled.seconds[n] - plain.seconds[n] + base.output_delay_push_s_per_v * ripple);
     }
-    const double dj = noise::periodic_peak_to_peak(difference, rippled.sample_rate_hz,
-                                                   ripple_tones(base.ripple_hz, fcw, base.reference_hz,
-                                                                rippled.sample_rate_hz, difference.size())) * 1e12;
+    auto tones = noise::tones_at(difference, rippled.sample_rate_hz,
+                                 ripple_tones(base.ripple_hz, fcw, base.reference_hz, rippled.sample_rate_hz, difference.size()));
+    double dj = 0.0;
+    for (const auto &tone : tones) dj += 2.0 * tone.amplitude * 1e12;
     const double spread = noise::peak_to_peak(difference) * 1e12;
     worst_difference = std::max(worst_difference, spread);
 
@@ -221,6 +223,9 @@ int figures(const PlantConfig &base, Options &options) {
     const bool kept = with.model->locked() && without.model->locked();
     say("  FCW %.4f: %.3f ps pp from the ripple's tones (%.3f ps pp of the whole difference), reference spur %.1f dBc, "
         "lock %s", fcw, dj, spread, spur, kept ? "kept" : "LOST");
+    std::sort(tones.begin(), tones.end(), [](const auto &a, const auto &b) { return a.amplitude > b.amplitude; });
+    for (std::size_t k = 0; k < tones.size() && k < 3; ++k)
+      say("    tone %.3f ps at %.2f MHz", tones[k].amplitude * 1e12, tones[k].frequency_hz * 1e-6);
     if (!kept) ++unlocked;
     if (dj > worst_dj) {
       worst_dj = dj;

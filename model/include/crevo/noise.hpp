@@ -59,9 +59,16 @@ Spur worst_spur(const std::vector<double> &phase_rad, double sample_rate_hz, con
 // Peak-to-peak of a sequence
 double peak_to_peak(const std::vector<double> &samples);
 
+// Peak amplitude of the tones at the given frequencies. A tone within four bins of one already
+// taken is skipped, so a frequency listed twice counts once.
+struct Tone {
+  double frequency_hz = 0.0;
+  double amplitude = 0.0;
+};
+std::vector<Tone> tones_at(const std::vector<double> &samples, double sample_rate_hz, const std::vector<double> &tones_hz);
+
 // Bound on the peak-to-peak of the periodic part of a sequence: twice the summed peak amplitudes
-// of its tones at the given frequencies. A tone within four bins of one already taken is skipped,
-// so a frequency listed twice counts once.
+// of its tones at the given frequencies
 double periodic_peak_to_peak(const std::vector<double> &samples, double sample_rate_hz,
                              const std::vector<double> &tones_hz);
 
