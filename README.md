@@ -275,7 +275,7 @@ Every run starts from reset with a fixed seed, writes FCW and sets `enable` in c
 | lock_time_us | Cycles from the `enable` write to the lock flag, with DCO, TDC and reference noise on |
 | rj_ps | The same run, 20480 cycles after lock, once the period refinement's three dithered windows have passed. The DCO phase is sampled four times a reference cycle for 2^18 cycles (2.18 ms, 21.8 periods of 10 kHz), and the time error against an ideal FCW × 120 MHz clock goes through a Welch spectrum with 2^18-sample Hann segments (546 µs, 5.5 periods of 10 kHz, 1.8 kHz bins), integrated from 10 kHz to 40 MHz |
 | bw_khz, pm_deg | At FCW 30.1 with noise off, the reference edges are delayed by a 0.1-cycle sine at 25 frequencies from 50 kHz to 5 MHz. H is the DCO's delay over the reference's at each frequency, bw_khz is where H falls through -3 dB, and pm_deg is the margin of G = H/(1-H) where its gain crosses 1 |
-| dj_pp_ps | Two identical noiseless runs, locked and past the dither. The ripple is switched on in one of them, and after 2000 cycles the difference of their output time errors over 2^15 cycles (273 µs, 20 beats of the 30.084 fraction against the ripple), plus the divider and LO buffer delay change, gives the peak-to-peak |
+| dj_pp_ps | Two identical noiseless runs, locked and past the dither. The ripple is switched on in one of them, and after 2000 cycles the difference of their output time errors over 2^17 cycles (1.09 ms, 87 beats of the 30.084 fraction against the ripple), plus the divider and LO buffer delay change, is taken apart into its tones at the ripple and its harmonic, each moved by up to twice the fractional frequency and by up to twice the reference. Twice the sum of their amplitudes bounds the peak-to-peak of the part that the ripple sets. The bench prints the peak-to-peak of the whole difference beside it (`ripple_difference_pp_ps`) |
 | ref_spur_dbc | The sideband at 120 MHz in the output phase of the run without ripple |
 
 A jitter record four times longer (2^20 cycles, 8.7 ms) gave 2.408 ps at FCW 30.0 and 0.573 ps at 30.1 on the tt plant, against 2.430 and 0.616 ps for the bench's record, both before the TDC's start dither.

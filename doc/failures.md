@@ -294,3 +294,5 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 **Ripple figure with the TDC interval pushing lowered.** Before a cancellation of the TDC's start path was drawn, crevo_chip was run on the model parameters of the model bench at tt, ss and ff (`signoff sim signoff/crevo.toml model --corner tt`, ss and ff likewise, this branch, which gave 4.61, 7.59 and 6.51 ps pp) with the pushing figures changed by hand in model.params. No interval pushing meets the 3 ps row at all three corners. With the interval pushing at zero, the row read 6.09, 10.97 and 5.68 ps pp, and with the interval pushing set against the CKV buffer's (net zero at the TDC input) it read 4.31, 7.69 and 6.51 ps pp. The figure does not follow the size of the pushing. With every pushing figure scaled by 0.1 it read 4.64, 10.52 and 2.39 ps pp, and with 0.01 it read 2.49, 3.04 and 2.60 ps pp. With every other figure at zero, 1 ps/V of interval pushing alone gave 2.48 ps pp at tt and 3.22 ps pp at ss, and 0.01 ps/V alone gave 1.60 ps pp at tt. The two noiseless runs that the figure compares each hold the loop's own limit cycle within a TDC step. Once the ripple moves one TDC code, the rippled run follows a different cycle, and the peak-to-peak difference is then set by those cycles. The start path was therefore left as it is, and the row needs a different measurement or a finer loop before a circuit can meet it.
 
 **Ripple-synchronous part of the difference.** To find what the pushing itself adds, a copy of crevo_chip that is not on this branch folded each FCW's difference over the 10 MHz ripple period (48 bins of 2^15 cycles) and gave the peak-to-peak of the mean. On the bench's parameters this part is 0.55 to 1.17 ps pp at tt, 0.44 to 1.12 ps at ss and 0.68 to 1.17 ps at ff. With the model's noise on in both runs from one seed, the DCO's pushing alone gives 0.94 ps at tt, the output path's -12.2 ps/V gives 0.49 ps at tt, and the TDC input's net +94 ps/V gives 0.09 to 0.31 ps at ss (0.71 ps at FCW 30.25, whose 4-cycle pattern aliases into the fold). Without noise the DCO's pushing alone gives 1.18 to 1.33 ps at ff. With the TDC interval pushing at zero and noise on, the part rose to 1.48 to 1.94 ps at tt and 1.20 to 1.30 ps at ff, because the CKV buffer's pushing is then left alone. At ff the step's pushing of -92 %/V alone gave 6.81 ps pp at FCW 30.084 in the bench's figure and 0.66 to 1.21 ps in the fold. The peak-to-peak of the same difference with noise on does not follow the pushing either. It read 5.65 and 9.62 ps pp at tt and ss on the bench's parameters, and 3.15 and 4.47 ps pp with every pushing figure scaled by 0.01. At ss the step's -139 %/V is the largest TDC term in the fold, 0.53 to 1.66 ps alone with noise on.
+
+**Ripple figure taken from its tones.** The peak-to-peak of the whole difference (above) is set by the two noiseless runs drifting onto different limit cycles, which the ripple starts but does not set, so the figure read 1.60 ps pp at tt for 0.01 ps/V of interval pushing alone. crevo_chip now takes the difference apart into its tones at the ripple (and its harmonic) moved by the fractional frequency and the reference, and twice the sum of their amplitudes is the figure. On the model bench's parameter files of this stop (model runs at tt, ss and ff, 2^17-cycle records) it gave 2.10, 3.36 and 2.83 ps pp at FCW 30.1, 30.084 and 30.084, against 6.4 to 8.6 ps pp for the whole difference. At ss the largest tone is the 80 kHz beat of the ripple against the 30.084 fraction, 1.36 ps, and it stays 1.27 ps with a record four times shorter, so it is not noise in the bin. With the TDC step's pushing set to zero in the parameter file it falls to 0.135 ps and the figure to 0.94 ps pp, while the interval pushing lowered by the flops' acceptance (408 to 317 ps/V) leaves it at 3.21 ps pp. The step pushes by -139 %/V at ss because both lines' stage delays push alike, so the step's share of the fraction moves with the ripple and multiplies the fractional sawtooth. Meeting the row at ss needs vernier lines whose delay difference does not push with VDD, which was not attempted.
