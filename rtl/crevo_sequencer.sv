@@ -32,6 +32,7 @@ module crevo_sequencer (
   output logic               tdc_cal,
   output logic               refine_dithering,
   output logic               sweeping,
+  output logic               dither_hold,
   output logic [4:0]         coarse_code,
   output logic [3:0]         acq_code,
   output logic [13:0]        preset_word,
@@ -106,6 +107,13 @@ module crevo_sequencer (
   localparam logic [2:0] SWEEP_WINDOW = 3'd2;
   localparam logic [2:0] SWEEP_SOLVE  = 3'd3;
 
+  // Last move of the acquisition bank
+  localparam logic [1:0] MOVED_UP   = 2'd1;
+  localparam logic [1:0] MOVED_DOWN = 2'd2;
+
+  // Largest tracking offset taken from ACQUIRE's drift, 20 codes
+  localparam logic signed [48:0] ESTIMATE_LIMIT = 49'sd5120;
+
   logic [29:0]        fcw_active;
   logic [2:0]         current;
   logic [2:0]         step;
@@ -128,6 +136,10 @@ module crevo_sequencer (
   logic [4:0]         check_denominator;
   logic [23:0]        check_sum;
   logic               swept;
+  logic signed [27:0] drift_before;
+  logic [1:0]         acq_moved;
+  logic               acq_return;
+  logic signed [17:0] acquire_offset;
 
   logic               holding;
   logic               align_pulse;
@@ -192,6 +204,19 @@ module crevo_sequencer (
   logic signed [27:0] offset_after;
   logic signed [17:0] offset_step;
   logic signed [4:0]  acq_after;
+  logic signed [27:0] drift_size;
+  logic signed [27:0] drift_before_size;
+  logic               acq_reversed;
+  logic               acq_back;
+  logic signed [27:0] settled_drift;
+  logic signed [48:0] settled_product;
+  logic signed [48:0] settled_word;
+  logic signed [17:0] offset_estimate;
+  logic signed [28:0] centre_sum;
+  logic signed [27:0] centre_drift;
+  logic [27:0]        centre_size;
+  logic [31:0]        acq_codes;
+  logic [3:0]         acq_move;
 
   assign state       = current;
   assign holding     = mode == MODE_HOLD;
@@ -210,6 +235,12 @@ module crevo_sequencer (
   assign detector_run = current == BAND || current == TDC_CAL || current == GAIN_CAL ||
                         current == ACQUIRE || current == TRACK;
   assign locked       = lock_raw && current == TRACK;
+
+  // Hold the TDC start dither at zero in TRACK until the first lock of the stay.
+  // At ss one TDC step is more than the lock window of 1/16 cycle, so a dither
+  // position that reads one code off breaks the lock count, and the loop hunts
+  // between such positions for microseconds before 64 good samples come.
+  assign dither_hold  = current == TRACK && !lock_seen;
   assign error        = current == ERROR;
 
   // Share one drift meter between the band search and the calibrations
@@ -352,6 +383,14 @@ module crevo_sequencer (
   assign acq_span      = drift_high - drift_acq;
   assign acq_threshold = 28'(acq_step) <<< 3;
 
+  // Predict the acquisition code from the drift at mid word, the mean of the
+  // drifts at codes 16 and 48, over the drift of one acquisition code
+  assign centre_sum   = 29'(drift_low) + 29'(drift_high);
+  assign centre_drift = 28'(centre_sum >>> 1);
+  assign centre_size  = centre_drift < 0 ? 28'(-centre_drift) : 28'(centre_drift);
+  assign acq_codes    = quotient[39:8] + 32'(quotient[7]);
+  assign acq_move     = acq_codes > 32'd7 ? 4'd7 : acq_codes[3:0];
+
   // Feed a FCW change forward in tracking codes with 8 fractional bits
   assign fcw_delta     = $signed({1'b0, fcw}) - $signed({1'b0, fcw_active});
   assign delta_product = 52'(fcw_delta) * 52'($signed({1'b0, dco_gain}));
@@ -384,6 +423,28 @@ module crevo_sequencer (
     else                                                         beyond = 1'b1;
   end
 
+  // Settle ACQUIRE on the nearer of two codes once the drift changes sign, since
+  // a target near half a step between them reads outside the threshold from both
+  assign drift_size        = drift < 0 ? -drift : drift;
+  assign drift_before_size = drift_before < 0 ? -drift_before : drift_before;
+  assign acq_reversed      = (acq_moved == MOVED_UP && drift < -acq_threshold) ||
+                             (acq_moved == MOVED_DOWN && drift > acq_threshold);
+  assign acq_back          = acq_reversed && drift_before_size < drift_size;
+
+  // Start TRACK with the tracking word offset by the last drift of ACQUIRE, in
+  // codes with 8 fractional bits, so that the first gear does not have to take
+  // out up to half an acquisition step. A drift over 16 cycles times DCO_GAIN
+  // gives the offset after a shift of 20.
+  assign settled_drift   = acq_back ? drift_before : drift;
+  assign settled_product = 49'(settled_drift) * $signed({29'd0, dco_gain});
+  assign settled_word    = settled_product >>> 20;
+
+  always_comb begin
+    if (settled_word > ESTIMATE_LIMIT)       offset_estimate = 18'(ESTIMATE_LIMIT);
+    else if (settled_word < -ESTIMATE_LIMIT) offset_estimate = 18'(-ESTIMATE_LIMIT);
+    else                                     offset_estimate = 18'(settled_word);
+  end
+
   assign acq_after    = $signed({1'b0, acq_code}) + 5'(acq_shift);
   assign offset_after = 28'(word_offset) + delta_word - 28'(acq_shift) * one_code;
   assign offset_step  = $signed({2'b0, acq_equivalent});
@@ -411,6 +472,10 @@ module crevo_sequencer (
       check_denominator     <= '0;
       check_sum             <= '0;
       swept                 <= 1'b0;
+      drift_before          <= '0;
+      acq_moved             <= '0;
+      acq_return            <= 1'b0;
+      acquire_offset        <= '0;
       bias_en               <= 1'b0;
       counter_rst_n         <= 1'b0;
       tdc_cal               <= 1'b0;
@@ -482,6 +547,7 @@ module crevo_sequencer (
         period_sum    <= '0;
         sweep_run     <= 1'b0;
         swept         <= 1'b0;
+        acquire_offset <= '0;
 
       // Flag a FCW out of range without a search
       end else if (fcw_illegal && mode != MODE_FREE && current != ERROR) begin
@@ -514,6 +580,7 @@ module crevo_sequencer (
             fcw_active    <= fcw;
             period_sum    <= '0;
             swept         <= 1'b0;
+            acquire_offset <= '0;
           end
 
           // Wait for the bias and the DCO, then release the counter
@@ -714,16 +781,26 @@ module crevo_sequencer (
                   step           <= 3'd5;
                 end
               end
-              default: begin
+              3'd5: begin
                 if (divider_done) begin
                   acq_equivalent_value <= quotient[39:16] != '0 ? 16'hffff : quotient[15:0];
                   acq_step_value       <= acq_span[27:22] != '0 ? 16'hffff : acq_span[21:6];
                   gain_load            <= 1'b1;
-                  current              <= ACQUIRE;
-                  step                 <= '0;
-                  launched             <= 1'b0;
-                  acq_code             <= 4'd8;
-                  preset_word          <= MID_WORD;
+                  divider_start        <= 1'b1;
+                  dividend             <= {4'd0, centre_size, 8'd0};
+                  divisor              <= acq_span;
+                  step                 <= 3'd6;
+                end
+              end
+              default: begin
+                if (divider_done) begin
+                  current     <= ACQUIRE;
+                  step        <= '0;
+                  launched    <= 1'b0;
+                  acq_code    <= centre_drift < 0 ? 4'd8 - acq_move : 4'd8 + acq_move;
+                  preset_word <= MID_WORD;
+                  acq_moved   <= '0;
+                  acq_return  <= 1'b0;
                 end
               end
             endcase
@@ -734,24 +811,46 @@ module crevo_sequencer (
             if (lock_timer == LOCK_TIMEOUT) begin
               current     <= ERROR;
               error_cause <= CAUSE_TIMEOUT;
+            end else if (acq_return) begin
+              acq_return <= 1'b0;
+              acq_load   <= 1'b1;
+              current    <= TRACK;
+              step       <= '0;
+              timer      <= 16'd4;
             end else if (!launched) begin
               sequencer_meter_start <= 1'b1;
               launched              <= 1'b1;
             end else if (meter_done) begin
-              launched <= 1'b0;
-              if (drift > acq_threshold) begin
+              launched       <= 1'b0;
+              drift_before   <= drift;
+              acquire_offset <= offset_estimate;
+
+              // Go back one code when the previous one was nearer
+              if (acq_reversed) begin
+                if (acq_back) begin
+                  acq_code   <= acq_moved == MOVED_UP ? acq_code - 4'd1 : acq_code + 4'd1;
+                  acq_return <= 1'b1;
+                end else begin
+                  acq_load <= 1'b1;
+                  current  <= TRACK;
+                  step     <= '0;
+                  timer    <= 16'd4;
+                end
+              end else if (drift > acq_threshold) begin
                 if (acq_code == 4'd15) begin
                   current     <= ERROR;
                   error_cause <= CAUSE_ACQ_RAIL;
                 end else begin
-                  acq_code <= acq_code + 4'd1;
+                  acq_code  <= acq_code + 4'd1;
+                  acq_moved <= MOVED_UP;
                 end
               end else if (drift < -acq_threshold) begin
                 if (acq_code == 4'd0) begin
                   current     <= ERROR;
                   error_cause <= CAUSE_ACQ_RAIL;
                 end else begin
-                  acq_code <= acq_code - 4'd1;
+                  acq_code  <= acq_code - 4'd1;
+                  acq_moved <= MOVED_DOWN;
                 end
               end else begin
                 acq_load <= 1'b1;
@@ -766,7 +865,7 @@ module crevo_sequencer (
             if (step == 3'd0) begin
               filter_clear   <= 1'b1;
               lock_clear     <= 1'b1;
-              word_offset    <= '0;
+              word_offset    <= acquire_offset;
               preset_word    <= track_stored;
               locked_before  <= 1'b0;
               holding_before <= 1'b0;

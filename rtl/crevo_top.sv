@@ -45,6 +45,7 @@ module crevo_top #(
   logic               tdc_dither_enable;
   logic               refine_dithering;
   logic               sweeping;
+  logic               dither_hold;
   logic [29:0]        fcw;
   logic [3:0]         gear1_alpha;
   logic [3:0]         gear1_rho;
@@ -200,6 +201,7 @@ module crevo_top #(
     .tdc_cal              (tdc_cal),
     .refine_dithering     (refine_dithering),
     .sweeping             (sweeping),
+    .dither_hold          (dither_hold),
     .coarse_code          (coarse_code),
     .acq_code             (acq_code),
     .preset_word          (preset_word),
@@ -308,7 +310,7 @@ module crevo_top #(
   tdc_dither start_dither (
     .clk      (clk),
     .rst_n    (rst_n),
-    .enable   (tdc_dither_enable && !refine_dithering),
+    .enable   (tdc_dither_enable && !refine_dithering && !dither_hold),
     .scramble (sweeping),
     .dither   (tdc_dither)
   );

@@ -15,6 +15,7 @@
 #include <functional>
 #include <set>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace {
@@ -561,15 +562,19 @@ void case_tt_plant() {
   end_case("tt_plant_30.65");
 }
 
-// Cold start near and at an integer FCW on the plant that the model bench fitted
-// at tt, where the CAL = 1 reading is 8 % off and only the sweep sets the period
-void case_tt_plant_integer(double fcw, bool noisy) {
+// Cold start on a plant that the model bench fitted at one corner, where the
+// CAL = 1 reading alone is several percent off and the sweep sets the period.
+// At tt the case covers FCWs near and at an integer. At ss one TDC step (18 ps)
+// is more than the lock window of 1/16 cycle, and FCW 29.5 and 30.5 lie close
+// to half an acquisition step between two codes.
+void case_fitted_plant(const char *corner, double fcw, bool noisy) {
   char name[64];
-  std::snprintf(name, sizeof name, "tt_plant_%.4f_%s", fcw, noisy ? "noise" : "quiet");
+  std::snprintf(name, sizeof name, "%s_plant_%.4f_%s", corner, fcw, noisy ? "noise" : "quiet");
   begin_case(name);
   crevo::PlantConfig config;
+  const std::string file = std::string("tests/cases/logic/plant_") + corner + ".params";
   try {
-    config = crevo::PlantConfig::from(crevo::Parameters::load("tests/cases/logic/plant_tt.params"));
+    config = crevo::PlantConfig::from(crevo::Parameters::load(file));
   } catch (const std::exception &caught) {
     check(false, std::string("plant file not read: ") + caught.what());
     end_case(name);
@@ -590,6 +595,8 @@ void case_tt_plant_integer(double fcw, bool noisy) {
                 65536.0 / model.read(kInvPeriod), period_steps, 100.0 * error, largest, unlocked);
     check(std::fabs(error) < kPeriodLimit, "period more than 0.64 % off");
     check(unlocked == 0, "lock flag dropped after lock");
+  } else {
+    std::printf("  state %d, error cause %d\n", model.state(), error_cause(model));
   }
   end_case(name);
 }
@@ -738,12 +745,15 @@ int main(int argc, char **argv) {
       for (bool noisy : {true, false}) run(period_case(fcw, noisy), [=] { case_tdc_period(fcw, noisy); });
     run("tdc_cal_offset", case_tdc_cal_offset);
     run("tt_plant", case_tt_plant);
-    for (double fcw : {30.0002, 30.0})
-      for (bool noisy : {true, false}) {
-        char name[64];
-        std::snprintf(name, sizeof name, "tt_plant_%.4f_%s", fcw, noisy ? "noise" : "quiet");
-        run(name, [=] { case_tt_plant_integer(fcw, noisy); });
-      }
+    const std::vector<std::pair<const char *, std::vector<double>>> fitted = {{"tt", {30.0002, 30.0}},
+                                                                             {"ss", {29.5, 30.0, 30.5}}};
+    for (const auto &plant : fitted)
+      for (double fcw : plant.second)
+        for (bool noisy : {true, false}) {
+          char name[64];
+          std::snprintf(name, sizeof name, "%s_plant_%.4f_%s", plant.first, fcw, noisy ? "noise" : "quiet");
+          run(name, [=] { case_fitted_plant(plant.first, fcw, noisy); });
+        }
     run("thermal_drift", case_thermal_drift);
     run("free_run", case_free_run);
     run("stored_relock", case_stored_relock);
