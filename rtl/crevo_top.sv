@@ -84,6 +84,7 @@ module crevo_top #(
   logic               coarse_load;
   logic               acq_load;
 
+  logic signed [19:0] raw_error;
   logic signed [19:0] detector_error;
   logic signed [19:0] phase_error;
   logic signed [21:0] tune;
@@ -239,8 +240,15 @@ module crevo_top #(
     .fcw          (fcw_detector),
     .inv_period   (inv_period),
     .phase_offset (20'sd0),
-    .phase_error  (detector_error)
+    .phase_error  (raw_error)
   );
+
+  // Read each TDC code at its middle, half a step above its lower edge. A code
+  // counts the whole steps of the interval, so without this the error of a DCO
+  // edge inside one step reads 0 or a whole step. At ss a whole step is more
+  // than the lock window of 1/16 cycle, and near an integer FCW the loop then
+  // rests at the edge of the step and the lock count restarts at every crossing.
+  assign detector_error = raw_error + 20'(inv_period >> 1);
 
   loop_filter filter (
     .clk          (clk),

@@ -567,7 +567,7 @@ void case_tt_plant() {
 // At tt the case covers FCWs near and at an integer. At ss one TDC step (18 ps)
 // is more than the lock window of 1/16 cycle, and FCW 29.5 and 30.5 lie close
 // to half an acquisition step between two codes.
-void case_fitted_plant(const char *corner, double fcw, bool noisy) {
+void case_fitted_plant(const char *corner, double fcw, bool noisy, std::uint64_t seed) {
   char name[64];
   std::snprintf(name, sizeof name, "%s_plant_%.4f_%s", corner, fcw, noisy ? "noise" : "quiet");
   begin_case(name);
@@ -580,7 +580,7 @@ void case_fitted_plant(const char *corner, double fcw, bool noisy) {
     end_case(name);
     return;
   }
-  crevo::Model model(config, 25);
+  crevo::Model model(config, seed);
   model.plant().set_noise(noisy);
   const Start start = cold_start(model, fcw);
   check(start.lock_cycles >= 0, "no lock");
@@ -745,6 +745,7 @@ int main(int argc, char **argv) {
       for (bool noisy : {true, false}) run(period_case(fcw, noisy), [=] { case_tdc_period(fcw, noisy); });
     run("tdc_cal_offset", case_tdc_cal_offset);
     run("tt_plant", case_tt_plant);
+    // Take the ss plant with the model bench's seed, with which FCW 29.5 first failed to lock
     const std::vector<std::pair<const char *, std::vector<double>>> fitted = {{"tt", {30.0002, 30.0}},
                                                                              {"ss", {29.5, 30.0, 30.5}}};
     for (const auto &plant : fitted)
@@ -752,7 +753,8 @@ int main(int argc, char **argv) {
         for (bool noisy : {true, false}) {
           char name[64];
           std::snprintf(name, sizeof name, "%s_plant_%.4f_%s", plant.first, fcw, noisy ? "noise" : "quiet");
-          run(name, [=] { case_fitted_plant(plant.first, fcw, noisy); });
+          const std::uint64_t seed = std::string(plant.first) == "ss" ? 1 : 25;
+          run(name, [=] { case_fitted_plant(plant.first, fcw, noisy, seed); });
         }
     run("thermal_drift", case_thermal_drift);
     run("free_run", case_free_run);
