@@ -183,10 +183,10 @@ drawn core). Each holds for the plan as written, so each stands as an item in
      - major
      - Refine the period in TRACK or dither the calibration interval, and
        check the normalisation at near-integer FCW in the model.
-     - Logic bench cases tdc_period_* at fourteen FCWs and tt_plant_* at
-       FCW 30.0002 and 30.0, with the plant's noise on and off (row
-       logic_bench). Within 1/2048 of an integer FCW the period comes from
-       the open-loop sweep in TDC_CAL.
+     - Logic bench cases tdc_period_* at fourteen FCWs, tt_plant_* at
+       FCW 30.0002 and 30.0 and ss_plant_* at FCW 29.5, 30.0 and 30.5, with
+       the plant's noise on and off (row logic_bench). Within 1/2048 of an
+       integer FCW the period comes from the open-loop sweep in TDC_CAL.
    * - S6
      - No bench puts the extracted DCO core back in the loop, so a bank that
        adds 0.2 pF in layout can drop the top band below 3.68 GHz while

@@ -137,17 +137,21 @@ After `enable` is set in closed-loop mode, the sequencer steps through these sta
 | BAND | 2 | Successive approximation on the coarse bank with the acquisition bank at code 8 and the tracking bank at 32. Each step settles 8 cycles and counts the phase drift over 32. The result is then measured at acquisition code 8 and at the acquisition rail on the side of the residual |
 | TDC_CAL | 3 | `tdc_cal` is asserted and the CKR to CKR2 reading is averaged over 16 cycles, which gives a first INV_PERIOD. With `refine` set, CAL then goes low and an open-loop sweep of 512 cycles sets INV_PERIOD (see below) |
 | GAIN_CAL | 4 | With the loop open, the drift over 64 cycles is measured at tracking codes 16 and 48 and at acquisition code 9. The differences give DCO_GAIN and ACQ_STEP, so the band residual cancels |
-| ACQUIRE | 5 | The acquisition bank steps one code at a time until the drift over 16 cycles is within half an acquisition step |
-| TRACK | 6 | The reference accumulator is aligned, and the PI filter drives the tracking bank, first with gear one for the LOCK gear cycles and then with gear two |
+| ACQUIRE | 5 | The acquisition bank starts at the code that GAIN_CAL's drifts predict and steps one code at a time until the drift over 16 cycles is within half an acquisition step. When the drift changes sign after a step, the nearer of the last two codes is kept |
+| TRACK | 6 | The reference accumulator is aligned, the tracking word starts offset by ACQUIRE's last drift times DCO_GAIN, and the PI filter drives the tracking bank, first with gear one for the LOCK gear cycles and then with gear two |
 | ERROR | 7 | The codes are frozen and STATUS gives the cause. Clear `enable` to leave it |
 
 Lock is flagged after the LOCK count of consecutive cycles with the phase error within 1/16 cycle and the tracking word off its rails. It is lost after 4 cycles beyond 1/4 cycle, or at a tracking rail, which also sets the sticky `lock_lost` bit. A FCW write in TRACK is fed forward into the tracking word as ΔFCW times DCO_GAIN in the same cycle in which the reference accumulator takes it. If the tracking word would then leave the bank, the sequencer goes back to BAND and repeats both calibrations. When the tracking code reaches 56 or falls to 7, the acquisition bank steps one code towards it and the tracking word is offset by the measured ACQ_STEP equivalent, which follows slow drift of the DCO with temperature.
 
-CAL = 1 reads nearly the same CKR to CKR2 interval every cycle, so its figure is one code of about 23 a period and can be a step or more wrong. With `refine` set, TDC_CAL therefore sweeps the DCO edge across the quantiser in open loop after that reading. The DCO stays at the band search's codes, and its frequency F (in DCO cycles a reference cycle) is taken from the phase drift over 32 cycles with CAL low. When F lies within 1/32 of an integer, or so near a fraction p/q with q up to 23 that a window would visit fewer than 24 of the 64 bins of a period, the acquisition bank moves two codes away from the nearest integer and the drift is measured again, at most twice. The reference accumulator then advances by F instead of FCW, so the phase error stays within its modulo while the DCO edge moves through the period, and the refiner fits one window of 512 cycles, as described below for TRACK, from the counter and the reference accumulator. During the window the start dither word comes from a 9-bit pseudo-random sequence instead of the count, because a count repeats with the DCO's places whenever four cycles move the DCO edge by a simple fraction of a period, and the error of the dither loads then biases the fit. The fit gives the period at F, which can lie 30 MHz or more from FCW times FREF, so it is scaled by 1 - (F - FCW)/30, which is within 0.02 % of FCW/F over the FCW range. The result is taken when the window visited at least 24 bins and lies within 1/4 of the CAL = 1 figure, and otherwise the CAL = 1 figure stays. The sweep adds about 4.7 µs to TDC_CAL. On the plant that the model bench fitted at tt, `crevo_chip figures` locks after 13.4 to 15.9 µs over the bench's FCWs, against 9.1 to 13.3 µs before the sweep.
+CAL = 1 reads nearly the same CKR to CKR2 interval every cycle, so its figure is one code of about 23 a period and can be a step or more wrong. With `refine` set, TDC_CAL therefore sweeps the DCO edge across the quantiser in open loop after that reading. The DCO stays at the band search's codes, and its frequency F (in DCO cycles a reference cycle) is taken from the phase drift over 32 cycles with CAL low. When F lies within 1/32 of an integer, or so near a fraction p/q with q up to 23 that a window would visit fewer than 24 of the 64 bins of a period, the acquisition bank moves two codes away from the nearest integer and the drift is measured again, at most twice. The reference accumulator then advances by F instead of FCW, so the phase error stays within its modulo while the DCO edge moves through the period, and the refiner fits one window of 512 cycles, as described below for TRACK, from the counter and the reference accumulator. During the window the start dither word comes from a 9-bit pseudo-random sequence instead of the count, because a count repeats with the DCO's places whenever four cycles move the DCO edge by a simple fraction of a period, and the error of the dither loads then biases the fit. The fit gives the period at F, which can lie 30 MHz or more from FCW times FREF, so it is scaled by 1 - (F - FCW)/30, which is within 0.02 % of FCW/F over the FCW range. The result is taken when the window visited at least 24 bins and lies within 1/4 of the CAL = 1 figure, and otherwise the CAL = 1 figure stays. The sweep adds about 4.7 µs to TDC_CAL. On the plant that the model bench fitted at tt, `crevo_chip figures` locked after 13.4 to 15.9 µs over the bench's FCWs, against 9.1 to 13.3 µs before the sweep.
+
+ACQUIRE does not start at acquisition code 8. GAIN_CAL has already measured the drift over 64 cycles at tracking codes 16 and 48, and their mean is the drift at mid word. Divided by the drift of one acquisition code and rounded, it gives the number of codes to move, at most 7 each way. ACQUIRE then usually needs one measurement. Its last drift, times DCO_GAIN, offsets the tracking word at TRACK entry, so the first gear starts within a few tracking codes of the right frequency instead of up to half an acquisition step off. A target close to half a step between two codes reads outside the threshold from both, and the bank would move between them until the lock timeout (FCW 29.5 on the ss plant did this). When the drift changes sign after a step, ACQUIRE therefore keeps whichever of the two codes gave the smaller drift.
 
 The TDC period is also refined in TRACK. With the loop closed the TDC word follows R_R - R_V, which the refiner recovers each cycle as the phase error less the word times INV_PERIOD. The count unwraps the word at each CKV crossing, so the fit needs no wrap handling of its own. Over windows of 4096 cycles the refiner fits the TDC word against that difference by least squares, and the slope is the period in TDC steps. The loop follows a wrong period's error pattern wherever that pattern is slow, which it is within about 1/256 of an integer FCW, and the word then takes the shape that the present estimate predicts. The fit therefore adds the DCO's own phase, summed from the tracking word over DCO_GAIN against the word at the window start, and it removes a linear trend in time, which takes out the error of that starting word. At a fraction that repeats within a few cycles (30.1, 30.25, 30.5) the reference edge visits only that many places, and a fit on a noiseless quantiser can be 2 to 7 % off. The first three windows after each start therefore add a triangle of one TDC step to the reference accumulator, up over half a window and down over the other half. The loop follows it, so the LO phase moves by up to one step (about 12 ps at the DCO) during those 100 µs, and the DCO edge sweeps the quantiser. The refinement starts again after every lock, FCW write, re-centring step and hold, and the dither runs again each time, except after a sweep that was taken. Then the dithered windows wait for the first FCW write or re-centring step, because the swept figure is closer than what they give at a short-repeat fraction (in a logic bench run on this branch they moved the case tdc_period_30.1000_quiet from +0.10 % after TDC_CAL to -0.71 %). Later windows run without the dither and are taken only when R_R - R_V has visited all 64 bins of a cycle, which a short-repeat fraction never does. A window is dropped when its detrended spread is below 1/32 cycle², when a sum leaves its range, or when the result lies more than 1/4 away from INV_PERIOD. When no sweep was taken, the refinement also runs before the first lock of each stay in TRACK, because a TDC_CAL figure 11 % off (as on the plant fitted at tt, whose CAL path is 34 ps longer than its FREF path) keeps the fractional error above the lock window at some FCWs. That run opens with one dithered window of 512 cycles, whose result is loaded about 8 µs after TRACK begins, within the 10 µs lock timeout. Its dither delayed the cold start's lock on the typical plant from 9.87 to 11.78 µs. The refinement in TRACK runs only while FCW lies at least 1/2048 from an integer, so that the reference edge crosses the DCO period at least twice a window. Closer than that the swept figure stays.
 
-At an integer FCW the reference edge sits at the same place in the DCO period every cycle, so the TDC word stands still while the DCO phase wanders within one step, and the loop cannot see that wander. The start dither breaks this dead zone. A two-bit word counts FREF cycles and drives the TDC's DITHER1 and DITHER0 pins, which switch loads onto the FREF start chain and delay the start by about 0, 1/4, 2/4 and 3/4 of a step. The pattern repeats at FREF/4 (30 MHz), far above the loop bandwidth, so the loop filter averages it and nothing is subtracted from the phase error. Its mean only moves the lock point. The refinement adds the word back to the TDC word in quarter steps before its fit, and the dither is held at 0 while the refinement dithers the reference phase, because at a fraction of 1/4 or 1/2 the two patterns repeat together and the quantiser no longer averages out of the fit. The word runs in every mode while `tdc_dither` is set, and is held at 0 when it is cleared. CAL = 1 readings do not see it, since the loads sit ahead of the CAL select.
+At an integer FCW the reference edge sits at the same place in the DCO period every cycle, so the TDC word stands still while the DCO phase wanders within one step, and the loop cannot see that wander. The start dither breaks this dead zone. A two-bit word counts FREF cycles and drives the TDC's DITHER1 and DITHER0 pins, which switch loads onto the FREF start chain and delay the start by about 0, 1/4, 2/4 and 3/4 of a step. The pattern repeats at FREF/4 (30 MHz), far above the loop bandwidth, so the loop filter averages it and nothing is subtracted from the phase error. Its mean only moves the lock point. The refinement adds the word back to the TDC word in quarter steps before its fit, and the dither is held at 0 while the refinement dithers the reference phase, because at a fraction of 1/4 or 1/2 the two patterns repeat together and the quantiser no longer averages out of the fit. The word runs in every mode while `tdc_dither` is set, and is held at 0 when it is cleared. CAL = 1 readings do not see it, since the loads sit ahead of the CAL select. In TRACK it is also held at 0 until the first lock of the stay. At ss one TDC step (18 ps, 0.065 cycle) is more than the lock window of 1/16 cycle, so any dither position that reads one code off restarts the lock count, and with the dither running the ss plant locked up to 5 µs later at FCW 30.0 and 30.5, or not within the timeout.
+
+A TDC code counts the whole steps in its interval, so the true interval lies between the code and the next one, half a step above the code on average. `crevo_top` adds half a step (INV_PERIOD / 2) to the phase detector's error before the loop filter, the lock detector and the calibrations see it. Without it, the DCO edge near an integer FCW rests inside one step, where the error reads 0, until the residual frequency carries it across an edge, where the error reads a whole step. At ss that step is outside the lock window, so the loop rested at the edge of the step and the lock count restarted at each crossing. With the half step the two sides read ±0.5 step, both inside the window. Only the lock point moves, by half a step. `crevo_core`, which the loop bench co-simulates, reads the codes without it.
 
 Hold mode freezes the codes and the filter in TRACK. On leaving hold the reference accumulator is aligned to the measured phase, so the loop resumes with the phase error near zero. Free run sets the codes from BANDS with the bias on and no loop. With `stored` set, the sequencer goes from BIAS straight to TRACK with the codes in BANDS and the period and gain in their registers, as a fast relock.
 
@@ -184,53 +188,54 @@ Addresses are byte addresses of 32-bit registers. A transfer takes a setup cycle
 
 ### Logic bench
 
-The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Verilator around `crevo::Model` on the model's typical plant and runs the cases below, each printed with pass or fail as it runs. It then builds the reset test with Icarus, which holds `rst_n` low for four FREF cycles, releases it and reads every register over the bus. The bench prints `failures = N`, the failed checks, and the reset test prints `reset_unknowns = N`, the unknown bits on the outputs and in the read data. Both must be 0, and a build or run that ends without its count exits non-zero. The figures below come from a run of the bench on this tree's RTL, before the cases tdc_cal_offset and tt_plant_30.65 were added, and from a run of those two cases alone.
+The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Verilator around `crevo::Model` on the model's typical plant and runs the cases below, each printed with pass or fail as it runs. It then builds the reset test with Icarus, which holds `rst_n` low for four FREF cycles, releases it and reads every register over the bus. The bench prints `failures = N`, the failed checks, and the reset test prints `reset_unknowns = N`, the unknown bits on the outputs and in the read data. Both must be 0, and a build or run that ends without its count exits non-zero. The figures below come from `make logic-bench` on this branch.
 
 | Case | What must hold | Result |
 |---|---|---|
-| cold_start | Enable at FCW 30.1 and lock within 20 µs through every state, DCO gain within 10 % of the plant's, lock kept for 20 µs | Lock after 16.16 µs, DCO gain 1.4 % off with a band residual of +14.2 MHz |
+| cold_start | Enable at FCW 30.1 and lock within 20 µs through every state, DCO gain within 10 % of the plant's, lock kept for 20 µs | Lock after 13.81 µs, DCO gain 1.3 % off with a band residual of +14.2 MHz |
 | calibration_fails_low, calibration_fails_high | With the band curve scaled by 1.15 or 0.88, ERROR with cause 2 or 3 and the search on code 0 or 31 | Both flagged |
 | acquisition_headroom | With the acquisition step cut to 1 MHz, ERROR with cause 4 for the band residual of about 14 MHz | Flagged on coarse 17 |
 | lock_timeout | With 14 ps of TDC noise, ERROR with cause 7 10 µs after ACQUIRE begins | Flagged after 10.01 µs |
 | fcw_out_of_range | FCW 30.8, 29.2, 30.68 and 29.32 flagged with cause 1 before the bias or the search starts, 30.66 and 29.34 not | As required |
 | fcw_steps | FCW steps of +4, -4, -4 and +4 MHz while locked keep the lock flag | Largest phase error 0.09 cycle |
-| fcw_beyond_tracking | FCW 29.5 to 30.5 and back runs BAND, TDC_CAL and GAIN_CAL again and relocks within 20 µs | Relock after 11.49 and 10.89 µs |
-| hold | Tracking code frozen in hold, phase error within 1/16 cycle after it | 0.022 cycle, after 0.11 cycle of drift in hold |
-| fref_delay | A 0.1-cycle FREF delay lowers the phase error by 0.04 to 0.16 cycle, and by 0.07 to 0.13 on average of four | -0.117 cycle on average |
-| integrator_hold | With re-centring off and the DCO 8 MHz slow, the integrator does not move while the word is clamped and pushed, and the lock flag drops | 319 samples at the rail, integrator unmoved |
-| tdc_cal_offset | With a CAL path 34 ps longer than the FREF path, lock at FCW 30.65 within 20 µs and the period refined to within 1 % | Lock after 14.09 µs, +0.24 % after TDC_CAL and after 17000 cycles |
-| tt_plant_30.65 | The same on the plant that the model bench fitted at tt (`tests/cases/logic/plant_tt.params`), which never locked with the CAL = 1 figure alone | Lock after 14.18 µs, +0.18 % after TDC_CAL and after 17000 cycles |
-| tt_plant_FCW_noise, tt_plant_FCW_quiet | Cold start at FCW 30.0002 and 30.0 on the same plant, whose CAL = 1 reading is 8 % off, with its noise on and off, lock within 20 µs, kept for 17000 cycles, and the period then within 0.64 % | Lock after 13.87 to 15.36 µs, -0.24 to -0.28 % |
+| fcw_beyond_tracking | FCW 29.5 to 30.5 and back runs BAND, TDC_CAL and GAIN_CAL again and relocks within 20 µs | Relock after 10.88 µs both ways |
+| hold | Tracking code frozen in hold, phase error within 1/16 cycle after it | 0.051 cycle, after 0.10 cycle of drift in hold |
+| fref_delay | A 0.1-cycle FREF delay lowers the phase error by 0.04 to 0.16 cycle, and by 0.07 to 0.13 on average of four | -0.110 cycle on average |
+| integrator_hold | With re-centring off and the DCO 8 MHz slow, the integrator does not move while the word is clamped and pushed, and the lock flag drops | 316 samples at the rail, integrator unmoved |
+| tdc_cal_offset | With a CAL path 34 ps longer than the FREF path, lock at FCW 30.65 within 20 µs and the period refined to within 1 % | Lock after 13.47 µs, +0.23 % after TDC_CAL and after 17000 cycles |
+| tt_plant_30.65 | The same on the plant that the model bench fitted at tt (`tests/cases/logic/plant_tt.params`), which never locked with the CAL = 1 figure alone | Lock after 13.47 µs, +0.18 % after TDC_CAL and after 17000 cycles |
+| tt_plant_FCW_noise, tt_plant_FCW_quiet | Cold start at FCW 30.0002 and 30.0 on the same plant, whose CAL = 1 reading is 8 % off, with its noise on and off, lock within 20 µs, kept for 17000 cycles, and the period then within 0.64 % | Lock after 13.81 µs, -0.21 to -0.28 % |
+| ss_plant_FCW_noise, ss_plant_FCW_quiet | Cold start at FCW 29.5, 30.0 and 30.5 on the plant that the model bench fitted at ss (`tests/cases/logic/plant_ss.params`), with the model bench's seed and its noise on and off, under the same checks. One TDC step there is more than the lock window. Before ACQUIRE kept the nearer code, 29.5 and quiet 30.5 never locked | Lock after 13.47 to 13.48 µs, -0.54 to +0.28 % |
 | tdc_period_FCW_noise, tdc_period_FCW_quiet | A 22.97-step period, which the CAL = 1 reading puts at 24.0 steps, within 0.64 % after TDC_CAL and after the refinement in TRACK with the plant's noise on and off, kept at the swept figure within 1/2048 of an integer FCW, and the lock flag kept throughout | See the table below |
 | thermal_drift | A 10 MHz fall of the DCO over 50 µs steps the acquisition bank up at least twice with the lock kept and the tracking code off its rails | Acquisition 11 to 13, tracking 25 to 56 |
 | free_run | Codes and bias from the registers, dithered tracking code averaging 40.5 | As required |
 | stored_relock | Relock from the stored calibration with no search or calibration | Lock after 2.02 µs |
 | tdc_dither | The start dither is on after reset, its word counts FREF cycles, and it is held at 0 when `tdc_dither` is cleared | As required |
 
-The table below comes from `make logic-bench` on this branch. The period cases run 17000 cycles after lock, and 240000 cycles within 1/256 of an integer FCW, where every window without the dither is taken. Each cell gives the error of INV_PERIOD against the plant's step over its period after TDC_CAL, after 17000 cycles where the case runs longer, and at the end. The updates are those in TRACK, and the largest phase error over a case was 0.112 cycle.
+The table below comes from `make logic-bench` on this branch. The period cases run 17000 cycles after lock, and 240000 cycles within 1/256 of an integer FCW, where every window without the dither is taken. Each cell gives the error of INV_PERIOD against the plant's step over its period after TDC_CAL, after 17000 cycles where the case runs longer, and at the end. The updates are those in TRACK, and the largest phase error over a case was 0.091 cycle.
 
 | FCW | Noise on | Noise off | Updates |
 |---|---|---|---|
-| 30.1 | +0.07 %, +0.07 % | +0.06 %, +0.06 % | 0 |
-| 30.25 | -0.35 %, -0.35 % | +0.20 %, +0.20 % | 0 |
-| 30.5 | +0.03 %, +0.03 % | +0.20 %, +0.20 % | 0 |
-| 30.0137 | -0.20 %, +0.08 % | +0.08 %, +0.01 % | 4 |
-| 30.1037 | +0.07 %, +0.03 % | +0.10 %, -0.00 % | 4 |
-| 29.4 | +0.21 %, +0.21 % | -0.11 %, -0.11 % | 0 |
-| 30.6 | -0.10 %, -0.10 % | +0.04 %, +0.04 % | 0 |
-| 29.6667 | -0.14 %, -0.14 % | -0.10 %, -0.10 % | 0 |
-| 30.004 | -0.25 %, -0.04 % | +0.07 %, -0.00 % | 4 |
-| 30.002 | -0.18 %, +0.07 %, +0.10 % | +0.03 %, -0.01 %, -0.04 % | 58 |
-| 29.999 | -0.17 %, +0.07 %, +0.07 % | +0.03 %, -0.04 %, -0.04 % | 58 |
-| 29.9995 | -0.18 %, +0.35 %, +0.24 % | +0.03 %, -0.01 %, -0.04 % | 58 |
-| 30.0002 | -0.18 %, -0.18 %, -0.18 % | +0.03 %, +0.03 %, +0.03 % | 0 |
-| 30.0 | -0.18 %, -0.18 %, -0.18 % | +0.03 %, +0.03 %, +0.03 % | 0 |
+| 30.1 | +0.07 %, +0.07 % | +0.07 %, +0.07 % | 0 |
+| 30.25 | -0.31 %, -0.31 % | +0.22 %, +0.22 % | 0 |
+| 30.5 | +0.02 %, +0.02 % | +0.21 %, +0.21 % | 0 |
+| 30.0137 | -0.21 %, +0.04 % | +0.11 %, -0.03 % | 4 |
+| 30.1037 | +0.06 %, +0.03 % | +0.10 %, -0.00 % | 4 |
+| 29.4 | +0.20 %, +0.20 % | -0.11 %, -0.11 % | 0 |
+| 30.6 | -0.10 %, -0.10 % | +0.07 %, +0.07 % | 0 |
+| 29.6667 | -0.14 %, -0.14 % | -0.11 %, -0.11 % | 0 |
+| 30.004 | -0.26 %, -0.05 % | +0.06 %, -0.05 % | 4 |
+| 30.002 | -0.19 %, +0.13 %, -0.12 % | +0.04 %, +0.04 %, -0.03 % | 58 |
+| 29.999 | -0.18 %, +0.06 %, +0.27 % | +0.03 %, -0.04 %, -0.08 % | 58 |
+| 29.9995 | -0.18 %, -0.60 %, +0.31 % | +0.03 %, -0.00 %, -0.00 % | 58 |
+| 30.0002 | -0.20 %, -0.20 %, -0.20 % | +0.03 %, +0.03 %, +0.03 % | 0 |
+| 30.0 | -0.19 %, -0.19 %, -0.19 % | +0.04 %, +0.04 %, +0.04 % | 0 |
 
 The sweep's figure rests on 512 quantised readings, so its error is mostly random. A study outside the bench ran cold starts on the plant that the model bench fitted at tt, with its band points scaled by 0.995 to 1.005 in 40 steps so that the sweep met 40 different DCO frequencies, at FCW 30.0002 and 30.2 with the noise on and off. The 160 runs gave 0.17 to 0.20 % rms and at most 0.42 % after TDC_CAL, and the lock came after 16.7 µs at most. With the counting start dither and no check of the places, the same study gave up to 1.0 % with a window of 512 cycles and up to 1.3 % with 256 cycles.
 
 With the plant's true period the loop shows what a wrong period costs near an integer FCW. The model bench's plant at tt (`model.params` of a model bench run at tt on this branch, whose CAL = 1 reading is 8 % off) gives at FCW 30.0002 0.544 ps rms (10 kHz to 40 MHz) and a fractional spur of -55.2 dBc at 24 kHz with the swept figure, which is 0.32 % off in that run (`crevo_chip figures model.params fcws=30.0002,30.0`), against 0.469 ps and -93.4 dBc with the true period (the same with `true_period=1`). Before the sweep, a run of crevo_core on an earlier fit of that plant, where TDC_CAL was 5.4 % off, gave 4.67 ps and -31.0 dBc at 24 kHz, against 1.93 ps and -71.5 dBc with the true period.
 
-The plant has no input for a temperature drift, so the thermal_drift and integrator_hold cases move the DCO against the reference by ramping the reference delay at the same relative rate, which the logic cannot tell apart from a moving DCO. The planted fault `tests/faults/band_search_inverted.patch` inverts the band search comparison, and with it the bench gave 53 failed checks in 46 of its 49 cases, on a patched copy of this tree with the sweep in TDC_CAL.
+The plant has no input for a temperature drift, so the thermal_drift and integrator_hold cases move the DCO against the reference by ramping the reference delay at the same relative rate, which the logic cannot tell apart from a moving DCO. The planted fault `tests/faults/band_search_inverted.patch` inverts the band search comparison, and with it the bench gave 59 failed checks in 52 of its 55 cases, on a patched copy of this branch's logic.
 
 ## Model
 
@@ -263,6 +268,18 @@ These come from the model bench in the clean-clone CI run of the commit that rel
 Without the TDC's start dither (see Loop logic) the TDC word stands still at an integer FCW while the DCO wanders within one step, and FCW 30.0 gave 2.07 ps rms and 14.6 ps pp at tt. With it the bench measures each bit's start delay in its TDC deck and FCW 30.0 gives 0.426 ps rms at tt. The deterministic jitter stays over its limit at every corner, at FCW 30.0 and 30.084. The figure compares two noiseless runs that each hold the loop's own limit cycle within a TDC step, and once the ripple moves one TDC code the two runs follow different cycles. On the bench's parameters, every pushing figure scaled by 0.01 still gave 2.49, 3.04 and 2.60 ps pp at tt, ss and ff, and the part of the difference that is synchronous with the ripple is 0.44 to 1.17 ps pp at the three corners (see the design failures).
 
 With the sweep in TDC_CAL, the model bench at tt on this branch (`signoff sim signoff/crevo.toml model --corner tt -j 1`) gives 0.485 ps of random jitter at 29.35, 796.2 kHz and 73.3°, 4.21 ps pp at 30.084, a lock time of 15.92 µs at 29.35 (14.46 µs at 30.1) and a reference spur of -244.3 dBc, against 0.672 ps, 787.5 kHz, 73.2°, 4.61 ps pp, 13.26 µs and -244.2 dBc from the same bench on this branch before it. The sweep costs lock time and brings the random jitter down at the FCWs whose CAL = 1 figure had stayed. The bench was not run at ss or ff with the sweep.
+
+On the `model.params` files that the model bench wrote at tt, ss and ff, `crevo_chip figures` with the sweep alone locked at tt and ff after at most 15.92 and 14.44 µs, but at ss FCW 29.5 never locked and 30.5 locked only with the noise on, after 18.72 µs. With ACQUIRE's predicted start and nearer code, the tracking offset from its drift, the dither held until lock and the half-step reading of the TDC codes (see Loop logic), the same tool on the same files locks every FCW with the noise on and off:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_time_us, worst FCW | 13.47 at 29.35 | 13.48 at 29.75 | 13.81 at 30.084 |
+| rj_ps, worst FCW | 0.464 at 30.084 | 0.612 at 30.084 | 0.437 at 30.084 |
+| rj_ps at FCW 30.0 | 0.441 | 0.501 | 0.408 |
+| dj_pp_ps, worst FCW | 1.84 at 30.1 | 3.52 at 30.084 | 2.84 at 30.084 |
+| bw_khz, pm_deg | 795.5, 73.3 | 806.4, 73.0 | 795.2, 72.8 |
+
+A scratch harness around the same `Model`, which is not on this branch, ran cold starts with seeds 1 to 10 at FCW 29.35, 29.5, 30.0, 30.1 and 30.5 with the noise on and off, and every one locked after 13.46 to 13.80 µs at each corner. None of these runs is the model bench's, so the table above keeps the CI run's figures.
 
 The reference spur is numerically nil, because the model holds no coupling of FREF or of the logic's switching into the DCO. It shows only that the code updates add no tone at the reference frequency.
 

@@ -221,6 +221,14 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Sweep window of 256 cycles.** One window of 256 cycles kept the lock time 2.1 µs shorter, but its quantisation error is 0.27 % rms, and the scaled-plant study above gave up to 0.98 % with the scrambled dither. The window is 512 cycles at every FCW.
 
+**No lock at FCW 29.5 on the ss plant.** With the sweep in TDC_CAL, `crevo_chip figures` on the model bench's `model.params` at ss gave no lock at FCW 29.5 with the noise on and off, and none at 30.5 without noise (`/work/runs9/logic2/chip_ss_before.log`). The sweep itself was within 0.5 % at both. At 29.5 the target lay close to half an acquisition step between codes 12 and 13 (29.481 and 29.519 times FREF), the drift over 16 cycles read beyond half a step from both, and ACQUIRE moved between them until the lock timeout. ACQUIRE now keeps the nearer of the last two codes when the drift changes sign after a step.
+
+**Lock count at ss restarted by one-code readings.** With that fix alone, every FCW locked at ss with seed 1, but after up to 18.08 µs (FCW 30.0 without noise), 17.56 µs at 29.5 and 16.48 µs at 30.5, against 13.3 to 14.5 µs at tt and ff (scratch harness in `/work/runs9/logic2/trace`). At ss one TDC step is 0.065 cycle, more than the lock window of 1/16 cycle, so every sample that reads one code off restarts the count of 64. At 30.5 the start dither's four positions met the two places of the fraction, and the loop hunted for microseconds between patterns that held one such sample. These figures already include holding the dither at 0 in TRACK until the first lock, without which 30.5 without noise reached the timeout.
+
+**Slow last step of the lock at an integer FCW.** ACQUIRE left the DCO up to half an acquisition step off (about 15 tracking codes at ss), and at FCW 30.0 the readings were 0 or one code. The tracking word now starts offset by ACQUIRE's last drift times DCO_GAIN, which took 30.0 to 15.64 and 17.43 µs with and without noise, and ACQUIRE starts at the code that GAIN_CAL's drifts predict, which brought every FCW at ss to at most 14.07 µs with seed 1. Over 16 seeds, though, FCW 30.0 still locked after 15.5 to 18.5 µs in most runs. The loop rested at the edge of the step in which a code reads 0, and each crossing to the code below gave one sample outside the window. Two changes helped without curing it. A drift over 64 cycles in ACQUIRE (0.4 µs more at every FCW) took the 16 seeds to at most 16.94 µs with noise and 19.68 µs without. That outlier had changed gear on a sample that read one code off, and the gear change took gear one's proportional kick of about 6 codes into the integral, so changing gear only on a sample inside the lock window took it to 14.40 µs. Both were dropped once the codes were read at their middle, half a step above the lower edge, which makes the two sides of an edge read ±0.5 step, both inside the window. With that, the 16-cycle drift and the unchanged gear change, every FCW from 29.35 to 30.5 locked after 13.46 to 13.80 µs over 10 seeds at tt, ss and ff. Without the dither held until lock, one of 8 seeds at FCW 30.5 without noise still ran into the timeout at ss, so the hold stays.
+
+**Logic bench case that missed the failure.** The first ss cold starts in the logic bench used the seed of the tt cases (25), with which the previous logic locked at 29.5 and 30.5 after 15.6 to 17.4 µs. With the model bench's seed (1) the previous logic fails the cases at 29.5 with and without noise and at 30.5 without, as the model bench did (`/work/runs9/logic2/old_rtl_ss_cases.log`), so the ss cases take seed 1.
+
 ## Loop
 
 **The whole transistor loop is too slow for one run.** With every block in transistors the LC tank and the CKV edges hold ngspice near 150 time points a DCO cycle, and about 1000 PSP devices cost 108 s of CPU a reference cycle. Forty-eight cycles would take about 90 minutes at a corner. The loop bench therefore uses the two-run form of the specification: a settling run with a behavioural DCO, counter and divider fitted at the corner around the transistor reference buffer, retime and TDC, and a short check run with every block in transistors started at the settled codes.
