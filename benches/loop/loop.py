@@ -23,6 +23,8 @@ FCW = 30.1
 TRACK_MID = 32
 LOCK_COUNT = 8
 STEPS_PER_DCO_CYCLE = 40
+# The preset decks time CKV rises 30 to 50, which come before 58 periods of FCW 30.1 down to about 3.3 GHz
+DCO_POINT_CYCLES = 58
 # The settling run's DCO is an integrated phase, so its time step sets no frequency error
 SETTLE_STEPS_PER_DCO_CYCLE = 20
 PHE_LSB = 1.0 / 1024
@@ -166,7 +168,7 @@ class Presets:
         deck = fill(HERE / "dco_point.sp", {
             "HEADER": self.env["SIGNOFF_HEADER"], "NETLIST": self.env["SIGNOFF_NETLIST"], "STDCELLS": stdcells(),
             "CODES": code_sources(coarse, acq, track),
-            "STEP": f"{period / STEPS_PER_DCO_CYCLE:.4g}", "STOP": f"{70 * period:.4g}", "FIRST": 30, "LAST": 50})
+            "STEP": f"{period / STEPS_PER_DCO_CYCLE:.4g}", "STOP": f"{DCO_POINT_CYCLES * period:.4g}", "FIRST": 30, "LAST": 50})
         text, cpu = ngspice(deck, self.folder, f"dco_cb{coarse}_ab{acq}_tb{track}")
         self.cpu += cpu
         self.found[coarse, acq, track] = figure(text, "f_ghz") * 1e9

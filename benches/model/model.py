@@ -22,7 +22,8 @@ FIGURES = ["rj_ps", "bw_khz", "pm_deg", "dj_pp_ps", "lock_time_us", "ref_spur_db
 
 # Band ends for the band table, and three points near mid band for the fine banks' gains
 DCO_POINTS = [(0, 0, 0), (31, 15, 63), (16, 8, 16), (16, 8, 48), (16, 12, 16)]
-DCO_RUN_CYCLES = 70
+# Rise 50 comes before 60 periods of FCW 30.1 down to about 3.2 GHz, below the lowest band point
+DCO_RUN_CYCLES = 60
 DCO_FIRST, DCO_LAST = 30, 50
 
 # Not measured by any deck yet. The TDC's own noise needs .noise on the vernier lines, so
