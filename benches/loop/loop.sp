@@ -3,8 +3,9 @@
 .include @NETLIST@
 .include @STDCELLS@
 .include @ANALOG@
-* KLU can't take the node sets below, so this deck keeps the default solver
-.options method=trap
+* KLU finds no diagonal element for the node sets below on some nodes, so rshunt gives every node one
+* (1e15 Ohm, far below any device's conductance). Nodes converge within 1 mV and 1 nA, as in the TDC benches.
+.options method=trap klu rshunt=1e15 vntol=1e-3 abstol=1e-9
 
 vsupply vdd 0 {vdd}
 

@@ -229,13 +229,17 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Power window longer than the check run.** The loop bench averaged the power over the last ten FREF edges, and the check run, cut to ten reference cycles, has only nine usable edges, so the analysis failed with an index error after all three corners had run. The power is now averaged over the last ten edges or all but the first of a shorter run.
 
-**KLU and node sets.** KLU cannot add the diagonal element that a node set needs on some nodes, and the check deck then stopped with "out of memory". The check deck keeps the default solver, and KLU is used in the decks without node sets.
+**KLU and node sets.** KLU cannot add the diagonal element that a node set needs on some nodes, and the check deck then stopped with "out of memory". The check deck kept the default solver for a while. With `rshunt=1e15` ngspice makes a diagonal element for every node before KLU binds the matrix, at 1e-15 S to ground, so the check deck now uses KLU with its node sets.
 
 **XSPICE devices tighten the time step.** Any XSPICE device drops trtol from 7 to 1 for the whole circuit, and the check deck then took about 165 time points a DCO cycle. `set xtrtol=7` keeps the analog default, as in the preset decks, and cut the CPU of a 30 ns window by 26 % while the tank frequency moved by 0.04 %. The settling run keeps trtol at 1, because its time step is bound by the 20-step limit on a DCO cycle and the larger tolerance cost more Newton iterations there.
 
 **Shorter settling run.** To cut CPU, the settling run was tried with 30 reference cycles instead of 40 and a limit of 12 time steps a DCO cycle instead of 20 (loop bench at tt). Its CPU fell only by the share of the cycles (23.4 CPU-minutes on a loaded machine against 24.2), because the transistor edges and not the step limit set the time step. The residual rose from 0.79 to 2.44 ps and model_error_pct from 18.73 to 19.85 %, since the last ten cycles then include the end of the settling, so both were put back.
 
 **First correction judged on the tank's start.** With the preamplified CKV buffer the check run's correction_sign read 0 at tt, ss and ff, against 1 at tt and ff before. The transistor DCO starts about 3.5 MHz below FCW times 120 MHz after the operating point and its frequency still rose by about 2 MHz over the first three reference cycles at a fixed code, so the phase error was still growing three cycles after the first correction and turned at cycle 5 instead of 4. The check run now releases the logic after four reference cycles instead of two. At tt (loop bench, this tree) it then read correction_sign 1, 0 of 10 captures wrong and model_error_pct 14.54 %, for about 2.4 CPU-minutes more a corner. In the CI run it read 1 at tt and ff but still 0 at ss, where the DCO runs 2.4 MHz below FCW times 120 MHz at the fitted code and the phase error turns only at cycle 8 (open).
+
+**Preset search by interpolation.** To cut the loop bench's short DCO decks from ten or twelve to about six a corner, the binary searches for the coarse and acquisition codes were to give way to an interpolation between two codes and a check of the two codes around the target, which finds the same presets. The model comparison, however, fits its band table from every point that the search ran. On the settling run of the loop bench at tt (`signoff sim signoff/crevo.toml loop --corner tt`, this branch), the comparison run again with 7 or 5 of the 10 points gave model_error_pct 11.50 % against 14.54 %, so the search stays as it is.
+
+**Settling run at trtol 7.** The settling deck that the loop bench wrote at tt, run again with `set xtrtol=7` as in the check deck, took 11.35 CPU-minutes against 22.39. At trtol 1 ngspice rejects about a third of the time points that it tries (2502 rejected and 4738 accepted in the first five reference cycles), and at trtol 7 it rejects 7 and accepts 3073, close to the 20-step limit on a DCO cycle. The CKV edges moved by up to 1.3 ps and FREF by 0.4 ps in those five cycles, the TDC read one code apart at cycle 5, and the loop then took another path and settled one TDC step away. The residual went from 0.677 to 1.190 ps, phe_residual_ps from 11.43 to 9.23 ps and model_error_pct from 14.54 to 7.99 %, so the settling run keeps trtol 1.
 
 ## C++ model and pushing deck
 
