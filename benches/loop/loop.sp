@@ -4,8 +4,8 @@
 .include @STDCELLS@
 .include @ANALOG@
 * KLU finds no diagonal element for the node sets below on some nodes, so rshunt gives every node one
-* (1e15 Ohm, far below any device's conductance). Nodes converge within 1 mV and 1 nA, as in the TDC benches.
-.options method=trap klu rshunt=1e15 vntol=1e-3 abstol=1e-9
+* (1e15 Ohm, far below any device's conductance)
+.options method=trap klu rshunt=1e15
 
 vsupply vdd 0 {vdd}
 

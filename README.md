@@ -52,7 +52,7 @@ The tuning curves come from `signoff sim signoff/crevo.toml dco --corner tt --sa
 
 The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (143.7 ps at ss with the preamplified CKV buffer). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
-In the CI run the loop locks at tt, ss and ff with 0.68, 2.22 and 1.05 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. At ss its DCO still runs 2.4 MHz below FCW × 120 MHz at the fitted code, the phase error turns only five cycles after the first correction, and the bench reads the correction's sign as 0 there. The model agrees with the settling run within 14.54, 21.32 and 5.79 % at tt, ss and ff. A corner costs 38 to 52 CPU-minutes (settling run 20 to 32, check run 12 to 15, short decks 5). Since that run the check deck solves with KLU and converges each node within 1 mV and 1 nA, and the short DCO decks stop a few periods after the last CKV rise that they time. The check run then took 10.2, 9.8 and 12.8 CPU-minutes at tt, ss and ff against 13.3, 11.3 and 16.2 with the old options, with the same count, sign and power (14.707 against 14.709 mW at ff), and the short decks 4.0 and 5.1 CPU-minutes at ss and ff, with every DCO frequency the same to ten digits. At tt these runs are the check deck that `signoff sim signoff/crevo.toml loop --corner tt` wrote, run again with each option line, and at ss and ff the bench's own preset search and check deck, run outside signoff with the corner's header. The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps.
+In the CI run the loop locks at tt, ss and ff with 0.68, 2.22 and 1.05 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. At ss its DCO still runs 2.4 MHz below FCW × 120 MHz at the fitted code, the phase error turns only five cycles after the first correction, and the bench reads the correction's sign as 0 there. The model agrees with the settling run within 14.54, 21.32 and 5.79 % at tt, ss and ff. A corner costs 38 to 52 CPU-minutes (settling run 20 to 32, check run 12 to 15, short decks 5). Since that run the check deck solves with KLU, which halves the solver's share of the run (factor and solve 4.4 s against 9.0 s of about 90 s in a 12.5 ns window at tt), and the short DCO decks stop a few periods after the last CKV rise that they time (12.8 CPU-seconds a deck against 16.0 at ss), with every DCO frequency the same to ten digits. The check run at ff then read the same count, sign and power (14.709 mW) as with the default solver. These runs are the decks that `signoff sim signoff/crevo.toml loop --corner tt` wrote, run again with each option line, and at ss and ff the bench's own preset search and check deck, run outside signoff with the corner's header. The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
