@@ -3,8 +3,9 @@
 .include @NETLIST@
 .include @STDCELLS@
 .include @ANALOG@
-* KLU can't take the node sets below, so this deck keeps the default solver
-.options method=trap
+* KLU finds no diagonal element for the node sets below on some nodes, so rshunt gives every node one
+* (1e15 Ohm, far below any device's conductance)
+.options method=trap klu rshunt=1e15
 
 vsupply vdd 0 {vdd}
 
