@@ -92,6 +92,9 @@ xdrvtd1 dither1 td1_a vdd 0 sg13g2_buf_1
 xdrvtd0 dither0 td0_a vdd 0 sg13g2_buf_1
 
 .control
+* The d_cosim device tightens trtol from 7 to 1 for the whole circuit. Keep 7, as in the
+* check deck and every TDC bench, which halves the run.
+set xtrtol=7
 save v(fref) v(ckv) v(ckr) v(j4) v(j3) v(j2) v(j1) v(j0) v(locked) i(vsupply) v(pe11) v(pe10) v(pe9) v(pe8) v(pe7) v(pe6) v(pe5) v(pe4) v(pe3) v(pe2) v(pe1) v(pe0) v(tb5) v(tb4) v(tb3) v(tb2) v(tb1) v(tb0)
 tran @STEP@ @STOP@
 wrdata settle_waves.txt v(fref) v(ckv) v(ckr) v(j4) v(j3) v(j2) v(j1) v(j0) v(locked) i(vsupply) v(pe11) v(pe10) v(pe9) v(pe8) v(pe7) v(pe6) v(pe5) v(pe4) v(pe3) v(pe2) v(pe1) v(pe0) v(tb5) v(tb4) v(tb3) v(tb2) v(tb1) v(tb0)

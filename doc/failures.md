@@ -265,7 +265,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Preset search by interpolation.** To cut the loop bench's short DCO decks from ten or twelve to about six a corner, the binary searches for the coarse and acquisition codes were to give way to an interpolation between two codes and a check of the two codes around the target, which finds the same presets. The model comparison, however, fits its band table from every point that the search ran. On the settling run of the loop bench at tt (`signoff sim signoff/crevo.toml loop --corner tt`, this branch), the comparison run again with 7 or 5 of the 10 points gave model_error_pct 11.50 % against 14.54 %, so the search stays as it is.
 
-**Settling run at trtol 7.** The settling deck that the loop bench wrote at tt, run again with `set xtrtol=7` as in the check deck, took 11.35 CPU-minutes against 22.39. At trtol 1 ngspice rejects about a third of the time points that it tries (2502 rejected and 4738 accepted in the first five reference cycles), and at trtol 7 it rejects 7 and accepts 3073, close to the 20-step limit on a DCO cycle. The CKV edges moved by up to 1.3 ps and FREF by 0.4 ps in those five cycles, the TDC read one code apart at cycle 5, and the loop then took another path and settled one TDC step away. The residual went from 0.677 to 1.190 ps, phe_residual_ps from 11.43 to 9.23 ps and model_error_pct from 14.54 to 7.99 %. The same deck with the default solver in place of KLU gave the figures of the KLU run to the last digit (in 28.3 CPU-minutes), so the move comes from the looser tolerance and not from round-off. The settling decks rebuilt at ss and ff from the bench's own preset, TDC and counter decks took 12.1 and 17.1 CPU-minutes at trtol 7 and gave a residual of 2.21 and 0.98 ps and model_error_pct 21.21 and 9.11 %, against 2.22 and 1.05 ps and 21.32 and 5.79 % in the CI run at trtol 1. The settling run keeps trtol 1. Node tolerances of 1 mV and 1 nA at trtol 1 cut the Newton iterations of the first five cycles by only 7.5 % and moved CKV edges by up to 0.3 ps, so they were not taken further.
+**Settling run at trtol 7.** The settling deck that the loop bench wrote at tt, run again with `set xtrtol=7` as in the check deck, took 11.35 CPU-minutes against 22.39. At trtol 1 ngspice rejects about a third of the time points that it tries (2502 rejected and 4738 accepted in the first five reference cycles), and at trtol 7 it rejects 7 and accepts 3073, close to the 20-step limit on a DCO cycle. The CKV edges moved by up to 1.3 ps and FREF by 0.4 ps in those five cycles, the TDC read one code apart at cycle 5, and the loop then took another path and settled one TDC step away. The residual went from 0.677 to 1.190 ps, phe_residual_ps from 11.43 to 9.23 ps and model_error_pct from 14.54 to 7.99 %. The same deck with the default solver in place of KLU gave the figures of the KLU run to the last digit (in 28.3 CPU-minutes), so the move comes from the looser tolerance and not from round-off. The settling decks rebuilt at ss and ff from the bench's own preset, TDC and counter decks took 12.1 and 17.1 CPU-minutes at trtol 7 and gave a residual of 2.21 and 0.98 ps and model_error_pct 21.21 and 9.11 %, against 2.22 and 1.05 ps and 21.32 and 5.79 % in the CI run at trtol 1. The trtol of 1 came only from the d_cosim device, while the check deck, the preset decks and every TDC bench that sets the step and the codes run at the analog default of 7, so the settling run now takes xtrtol 7 as well. Its figures are those of a run whose TDC reads one code apart in the fifth cycle, and every one stays within its row at the three corners. Node tolerances of 1 mV and 1 nA at trtol 1 cut the Newton iterations of the first five cycles by only 7.5 % and moved CKV edges by up to 0.3 ps, so they were not taken further.
 
 **Looser node tolerances in the check deck.** With vntol 1 mV and abstol 1 nA, as in the TDC benches, beside KLU, the check deck took about a tenth fewer Newton iterations (10072 against 11243 in a 12.5 ns window at tt) and read the same count, sign and power at tt and ss (13.051 and 10.210 mW). At ff the logic took another tracking code after the first correction (3.61296 against 3.61319 GHz after it) and the power read 14.707 against 14.709 mW, while KLU alone left it at 14.709 mW, so the check deck keeps the default tolerances.
 
