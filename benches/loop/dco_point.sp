@@ -19,9 +19,19 @@ xdiv vdd 0 vbn tp tn ip in qp qn divider
 xlo vdd 0 vbn ip in lop lon lo_buffer
 xcklo lop 0 cap_cmim w=11.5u l=11.5u
 xcklon lon 0 cap_cmim w=11.5u l=11.5u
-* retime and counter clock inputs, about 20 fF on each clock
+* Stand in for the retime and counter clock inputs, about 20 fF on each clock. The
+* real cells moved the frequency by under 0.1 MHz at ss and doubled the deck's CPU.
 xl1 l1 ckv vdd 0 sg13g2_inv_4
 xl2 l2 ckvb vdd 0 sg13g2_inv_4
+
+* Give these nets the wire loads of crevo_analog. The 4 fF a side on the tank
+* lower the frequency by about 2 MHz, so the check run's codes depend on them.
+xwtp tp 0 cparasitic c=4f
+xwtn tn 0 cparasitic c=4f
+xwip ip 0 cparasitic c=5f
+xwin in 0 cparasitic c=5f
+xwckv ckv 0 cparasitic c=15f
+xwckvb ckvb 0 cparasitic c=15f
 
 * bank codes through kit buffers
 @CODES@

@@ -412,7 +412,7 @@ def main():
                       "coarse": presets.coarse, "acq": presets.acq, "offset": SETTLE_OFFSET, "lock_count": LOCK_COUNT,
                       "gear_cycles": 0, "release_cycles": SETTLE_RESET - 0.25}
     model_error = agreement.model_error(settle_dir / "settle_waves.txt", WAVES, vdd, folder / "blocks", presets.found,
-                                        model_settings, folder / "model")
+                                        model_settings, folder / "model", RETIME_MIN_DELAY)
     _, cpu_check = check_run.finish()
     check = analyse(check_dir / "loop_waves.txt", vdd, CHECK_RESET, CHECK_OFFSET)
 
@@ -428,6 +428,8 @@ def main():
     print(f"count_errors = {check['count_errors']}")
     print(f"count_captures = {check['captures']}")
     print(f"correction_sign = {check['correction_sign']}")
+    fitted = presets.centre + (round(locked_track) - TRACK_MID) * presets.track_step
+    print(f"check_fit_error_mhz = {(check['f_before_ghz'] * 1e9 - fitted) / 1e6:.3f}")
     print(f"power_mw = {check['power_mw']:.3f}")
     print(f"check_locked = {check['locked']}")
     say("block figures and CPU")

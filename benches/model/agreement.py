@@ -25,17 +25,20 @@ def say(text):
     print(f"agreement: {text}", flush=True)
 
 
-def transistor_errors(waves, names, vdd, fcw):
+def transistor_errors(waves, names, vdd, fcw, min_delay):
     """Reference phase less DCO phase at each FREF edge of the settling run, by reference cycle,
-    the FREF to CKR interval of each cycle in DCO periods, and each FREF edge's delay."""
+    the interval from each FREF edge to the CKV edge that launched its CKR edge in DCO periods,
+    each FREF edge's delay, and the median delay from a launching CKV edge to its CKR edge."""
     time, wave = lw.read_wrdata(waves, names)
     fref = lw.crossings(time, wave["fref"], vdd / 2, rising=True)
     ckv = lw.crossings(time, wave["ckv"], vdd / 2, rising=True)
     ckr = lw.crossings(time, wave["ckr"], vdd / 2, rising=True)
     fref = fref[(fref > ckv[1]) & (fref < ckv[-2]) & (fref < ckr[-1])]
     cycles = np.floor(fref * F_REF).astype(int)
-    intervals = (ckr[np.searchsorted(ckr, fref)] - fref) * fcw * F_REF
-    return cycles, fcw * cycles - lw.dco_phase(ckv, fref), intervals, fref - cycles / F_REF
+    stops = ckr[np.searchsorted(ckr, fref)]
+    launches = lw.launching_edges(ckv, stops, min_delay)
+    intervals = (launches - fref) * fcw * F_REF
+    return cycles, fcw * cycles - lw.dco_phase(ckv, fref), intervals, fref - cycles / F_REF, float(np.median(stops - launches))
 
 
 def tdc_parameters(blocks, vdd):
@@ -52,9 +55,12 @@ def tdc_parameters(blocks, vdd):
             "tdc_dither_0_ps": dither[0], "tdc_dither_1_ps": dither[1]}
 
 
-def write_plant(path, points, tdc):
+def write_plant(path, points, tdc, retime_delay):
     lines = ["# Plant of the settling run, written by benches/model/agreement.py from the loop bench's decks"]
     lines += [f"dco_point_{cb}_{ab}_{tb}_ghz = {hz / 1e9:.7f}" for (cb, ab, tb), hz in sorted(points.items())]
+
+    # The deck's zero is an interval from FREF to CKR, the plant's from FREF to the CKV edge that launches CKR
+    tdc = tdc | {"tdc_zero_ps": tdc["tdc_zero_ps"] - retime_delay * 1e12}
     lines += [f"{name} = {value:.4f}" for name, value in tdc.items()]
     lines += ["tdc_noise_ps = 0"]
     path.write_text("\n".join(lines) + "\n")
@@ -74,30 +80,32 @@ def model_errors(plant, settings, cycles, log):
     return rows
 
 
-def model_error(waves, names, vdd, blocks, points, settings, folder):
+def model_error(waves, names, vdd, blocks, points, settings, folder, min_delay):
     """RMS of the model's phase step response less the transistors', over the RMS of the
     transistors', in percent. Each response is the edge phase error from the alignment sample
-    to the end of the run, taken about its own mean over the last ten cycles. None when the
-    comparison can't be made, so that the row fails."""
+    to the end of the run, taken about its own mean over the last ten cycles. min_delay is the
+    shortest retime clock-to-output, which finds the CKV edge that launched each CKR edge. None
+    when the comparison can't be made, so that the row fails."""
     try:
-        return compare(waves, names, vdd, blocks, points, settings, Path(folder))
+        return compare(waves, names, vdd, blocks, points, settings, Path(folder), min_delay)
     except (AgreementError, lw.WaveError, tdc_pairs.TdcError, OSError) as error:
         say(f"FAILED: no model_error_pct: {error}")
         return None
 
 
-def compare(waves, names, vdd, blocks, points, settings, folder):
+def compare(waves, names, vdd, blocks, points, settings, folder, min_delay):
     folder.mkdir(parents=True, exist_ok=True)
-    cycles, measured, intervals, delays = transistor_errors(waves, names, vdd, settings["fcw"])
+    cycles, measured, intervals, delays, retime_delay = transistor_errors(waves, names, vdd, settings["fcw"], min_delay)
+    say(f"CKR comes {retime_delay * 1e12:.1f} ps after its launching CKV edge in the transistor run")
     plant = folder / "settle_plant.params"
-    write_plant(plant, points, tdc_parameters(blocks, vdd))
+    write_plant(plant, points, tdc_parameters(blocks, vdd), retime_delay)
 
     # Move the model's FREF edges as the reference buffer's output settles in the transistor run
     moved = np.interp(np.arange(cycles[-1] + 1), cycles, delays - delays[0])
     settings = settings | {"reference_delay_ps": ",".join(f"{value * 1e12:.3f}" for value in moved)}
 
     # Start the model's DCO where FREF meets it in the transistor run, so that the TDC reads the
-    # same interval in the first cycle that both runs have
+    # same interval to the launching edge in the first cycle that both runs have
     trial = model_errors(plant, settings | {"start_phase": 0}, int(cycles[-1]) + 1, folder / "crevo_loop_trial.log")
     first = int(cycles[0])
     phase = settings["fcw"] * first - trial["edge_error_cycles"][first]
