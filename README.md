@@ -50,7 +50,7 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 
 The tuning curves come from `signoff sim signoff/crevo.toml dco --corner tt --samples 0 -j 1` (and ss and ff) on the same netlists, drawn by `doc/plots/tuning_curves.py`.
 
-The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (143.7 ps at ss with the preamplified CKV buffer). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
+The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (143.7 ps at ss with the preamplified CKV buffer). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The short DCO decks carry every wire load of `crevo_analog.sp` on the tank, the divider outputs, CKV and CKVB, because the 4 fF a side on the tank alone lowers the frequency by about 2 MHz, and two kit inverters stand in for the retime and counter clock inputs. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
 In the CI run the loop locks at tt, ss and ff with 0.68, 2.22 and 1.05 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. At ss its DCO still runs 2.4 MHz below FCW × 120 MHz at the fitted code, the phase error turns only five cycles after the first correction, and the bench reads the correction's sign as 0 there. The model agrees with the settling run within 14.54, 21.32 and 5.79 % at tt, ss and ff. A corner costs 38 to 52 CPU-minutes (settling run 20 to 32, check run 12 to 15, short decks 5). The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps.
 
@@ -292,7 +292,7 @@ These come from the same CI run. The TDC deck drives FREF with an inv_8, so that
 
 ### Agreement with the transistors
 
-The loop bench runs `crevo_loop settle` on the settling run's own start (FCW 30.1, preset codes, tracking preset, INV_PERIOD, DCO gain, 0.15-cycle phase offset, lock count 8 and the reset release at 1.75 cycles), on a plant made from its preset decks and its TDC deck. The model takes the transistor run's FREF edges, which come up to 22 ps earlier over the run while the reference buffer settles, and starts its DCO where the transistor run's FREF meets CKV, so that the TDC reads the same interval in the first cycle. Each run's response is its phase error from the FREF and CKV edges, from the sample that aligns the reference phase to the end, taken about its own mean over the last ten cycles. `model_error_pct` is the RMS of the model's response less the transistors', over the RMS of the transistors' response, in percent.
+The loop bench runs `crevo_loop settle` on the settling run's own start (FCW 30.1, preset codes, tracking preset, INV_PERIOD, DCO gain, 0.15-cycle phase offset, lock count 8 and the reset release at 1.75 cycles), on a plant made from its preset decks and its TDC deck. The model takes the transistor run's FREF edges, which come up to 22 ps earlier over the run while the reference buffer settles, and starts its DCO where the transistor run's FREF meets CKV, so that the TDC reads the same interval in the first cycle. The plant's TDC reads from FREF to the CKV edge that launches CKR, so its zero is the TDC deck's zero less the median delay from a launching CKV edge to its CKR edge in the settling run (105.9 ps at ss). Each run's response is its phase error from the FREF and CKV edges, from the sample that aligns the reference phase to the end, taken about its own mean over the last ten cycles. `model_error_pct` is the RMS of the model's response less the transistors', over the RMS of the transistors' response, in percent.
 
 | Comparison on the settling run at tt | model_error_pct |
 |---|---|

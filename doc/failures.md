@@ -237,6 +237,10 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **First correction judged on the tank's start.** With the preamplified CKV buffer the check run's correction_sign read 0 at tt, ss and ff, against 1 at tt and ff before. The transistor DCO starts about 3.5 MHz below FCW times 120 MHz after the operating point and its frequency still rose by about 2 MHz over the first three reference cycles at a fixed code, so the phase error was still growing three cycles after the first correction and turned at cycle 5 instead of 4. The check run now releases the logic after four reference cycles instead of two. At tt (loop bench, this tree) it then read correction_sign 1, 0 of 10 captures wrong and model_error_pct 14.54 %, for about 2.4 CPU-minutes more a corner. In the CI run it read 1 at tt and ff but still 0 at ss, where the DCO runs 2.4 MHz below FCW times 120 MHz at the fitted code and the phase error turns only at cycle 8 (open).
 
+**Short DCO decks without the wire loads.** The check run at ss ran about 2 MHz below the frequency that the short DCO decks fitted for its tracking code. Scratch decks of the DCO at the ss check run's codes (coarse 16, acquisition 12, tracking 40), run for 60 ns, split the cause. With the two inv_4 stand-ins the CKV edges over periods 30 to 50 read 3.6121 GHz, and with the retime, counter and every wire load of crevo_analog they read 3.6103 GHz, while the tank of that deck ran at 3.6098 GHz from 30 to 34 ns, where the check run takes its frequency before the first correction. The 4 fF a side on the tank and the 5 fF on the divider outputs alone lowered the tank by 2.0 MHz. The retime and counter cells with the CKV and CKVB wires moved it by under 0.1 MHz against the inverters, but doubled the deck's CPU (29 against 15 CPU-seconds), so the deck keeps the inverters and now carries every wire load of crevo_analog on its nets. At coarse 17, acquisition 11 and tracking 32 the full loads lowered the frequency by 1.9 MHz at tt and 1.7 MHz at ff, and the inverters with the wire loads matched them within 0.05 MHz. The tank still rises by about 0.7 MHz from the decks' window to the check run's, while the ckv_buffer's delay settles over the decks' window at ss and makes the CKV edges there read about 1 MHz above the tank, so the decks' window was kept. A check run by hand at ss from the new presets (coarse 16, acquisition 13, tracking 22) ran 0.14 MHz below the fit, read correction_sign 1 and counted 0 of 10 captures wrong (run folders /work/runs9/ss-loop/scratch, decks v_*, and /work/runs9/ss-loop/check_ss1).
+
+**Model's TDC zero taken at CKR.** The comparison wrote the TDC deck's zero, an interval from FREF to CKR, into the plant, whose TDC reads from FREF to the CKV edge that launches CKR, and it placed the model's DCO so that its launching edge fell where the transistor run's CKR did. The plant launches at most two periods and its 20 ps set-up after FREF, so the transistor run's FREF to CKR intervals above that (466 to 726 ps at ss) wrapped one period down in the model, and those from 574 to 607 ps read below the zero of 330 ps and were clipped at code zero, in about one cycle of ten. The comparison now takes CKR's delay from its launching CKV edge in the settling run itself (105.9 ps at ss, the median over the run), subtracts it from the plant's zero, and starts the model's DCO from the transistor run's interval to the launching edge. On the same settling run at ss the error fell from 21.32 to 8.23 %. The plant's set-up was also raised to 75 ps, where the transistor run's intervals to the launching edge begin (1.30 to 2.24 periods), which gave 10.60 %, so the set-up stays at 20 ps (run folder /work/runs9/ss-loop/settle_ss0, comparisons before and after in model_old and model, and with the 75 ps set-up in model_new_s75.0).
+
 ## C++ model and pushing deck
 
 **crevo_loop hung after its first FCW.** The model bench timed out in `crevo_loop figures` after its 4 minutes, which looked like 30 s or more a FCW. The tool had in fact stopped on a mutex after the first FCW. Verilator erases a model's scopes from the thread's current context, which is the context built last, and the two loops of one FCW were destroyed in the reverse order of their construction, so the first one locked the freed context of the second. Each `CoreLoop` and `Model` now makes its own context current before it destroys its model. The figures at seven FCWs then took 3 s of CPU.
