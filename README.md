@@ -38,12 +38,12 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | Divider toggling at half of 3.68 GHz | at every corner | required | CI, bench divider |
 | Reference buffer delay against VDD | 53.6 ps/V (worst) | within 100 ps/V | CI, bench ref_buffer |
 | LO buffer delay against VDD | -12.2 ps/V (worst) | within 15 ps/V | CI, bench lo_buffer |
-| Lock flag at the end of the run | 1 at tt, ss and ff | 1 | CI, bench loop, settling run |
-| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 2.22 ps (worst, ss) | at most 20 ps | same |
-| Captures that differ from the CKV edges counted in the waveform | 0 at tt, ss and ff | 0 | CI, bench loop, check run |
-| Sign of the first DCO correction | 0 at ss (not met), 1 at tt and ff | 1 | same |
-| Model against transistors on the phase step | 21.32 % at ss (not met), 14.54 % at tt, 5.79 % at ff | at most 20 % | CI, bench loop |
-| Supply power of every transistor block, loop running | 13.05 mW (tt) | at most 90 mW | CI, bench loop, check run |
+| Lock flag at the end of the run | 1 at tt, ss and ff | 1 | bench loop, settling run (runs named below the table) |
+| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 2.43 ps (worst, ss) | at most 20 ps | same |
+| Captures that differ from the CKV edges counted in the waveform | 0 at tt, ss and ff | 0 | bench loop, check run |
+| Sign of the first DCO correction | 1 at tt, ss and ff | 1 | same |
+| Model against transistors on the phase step | 8.15 % at tt, 6.04 % at ss, 10.25 % at ff | at most 20 % | bench loop |
+| Supply power of every transistor block, loop running | 13.05 mW (tt) | at most 90 mW | bench loop, check run |
 | Logic bench failures and reset unknowns | 0 and 0 | 0 | CI, bench logic |
 
 ![DCO bands at tt, ss and ff](doc/plots/tuning_curves.png)
@@ -52,7 +52,7 @@ The tuning curves come from `signoff sim signoff/crevo.toml dco --corner tt --sa
 
 The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (143.7 ps at ss with the preamplified CKV buffer). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The short DCO decks carry every wire load of `crevo_analog.sp` on the tank, the divider outputs, CKV and CKVB, because the 4 fF a side on the tank alone lowers the frequency by about 2 MHz, and two kit inverters stand in for the retime and counter clock inputs. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
-In the CI run the loop locks at tt, ss and ff with 0.68, 2.22 and 1.05 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. At ss its DCO still runs 2.4 MHz below FCW × 120 MHz at the fitted code, the phase error turns only five cycles after the first correction, and the bench reads the correction's sign as 0 there. The model agrees with the settling run within 14.54, 21.32 and 5.79 % at tt, ss and ff. A corner costs 38 to 52 CPU-minutes (settling run 20 to 32, check run 12 to 15, short decks 5). The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps.
+The loop figures come from `signoff sim signoff/crevo.toml loop --corner tt -j 1` (ss and ff likewise) on this tree. The loop locks at tt, ss and ff with 0.96, 2.43 and 1.18 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. Before the first correction its DCO runs 0.72, -0.14 and 0.48 MHz from the short decks' fit at tt, ss and ff (`check_fit_error_mhz`), and the first correction reduces the phase error at every corner. The model agrees with the settling run within 8.15, 6.04 and 10.25 % at tt, ss and ff. The comparison moves with the settling run's start as well, and the previous comparison on these three runs' waves gives 8.60, 15.88 and 11.42 %. A corner cost 39 to 60 CPU-minutes (settling run 23 to 39, check run 11 to 16, short decks 5). The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps.
 
 ![Lock transient](doc/plots/lock_transient.png)
 

@@ -241,6 +241,8 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Model's TDC zero taken at CKR.** The comparison wrote the TDC deck's zero, an interval from FREF to CKR, into the plant, whose TDC reads from FREF to the CKV edge that launches CKR, and it placed the model's DCO so that its launching edge fell where the transistor run's CKR did. The plant launches at most two periods and its 20 ps set-up after FREF, so the transistor run's FREF to CKR intervals above that (466 to 726 ps at ss) wrapped one period down in the model, and those from 574 to 607 ps read below the zero of 330 ps and were clipped at code zero, in about one cycle of ten. The comparison now takes CKR's delay from its launching CKV edge in the settling run itself (105.9 ps at ss, the median over the run), subtracts it from the plant's zero, and starts the model's DCO from the transistor run's interval to the launching edge. On the same settling run at ss the error fell from 21.32 to 8.23 %. The plant's set-up was also raised to 75 ps, where the transistor run's intervals to the launching edge begin (1.30 to 2.24 periods), which gave 10.60 %, so the set-up stays at 20 ps (run folder /work/runs9/ss-loop/settle_ss0, comparisons before and after in model_old and model, and with the 75 ps set-up in model_new_s75.0).
 
+**Comparison at ff after the new presets.** With the wire loads in the short decks the loop bench gave model_error_pct 8.15, 6.04 and 10.25 % at tt, ss and ff, against 14.54, 21.32 and 5.79 % in the CI run before (runs /work/runs9/ss-loop/run2, run1 and run3). The previous comparison on the same three settling runs gives 8.60, 15.88 and 11.42 %, so the rise at ff comes with the settling run's new start (coarse 12, acquisition 10, tracking 32.79) and not with the TDC zero, which lowers the error at every corner. The ff figure was not analysed further. The ff settling run also took 38.97 CPU-minutes, against at most 32 in the CI run, for a reason not analysed (probe folders /work/runs9/ss-loop/probe_old_ff and probe_new_ff, and likewise for tt and ss).
+
 ## C++ model and pushing deck
 
 **crevo_loop hung after its first FCW.** The model bench timed out in `crevo_loop figures` after its 4 minutes, which looked like 30 s or more a FCW. The tool had in fact stopped on a mutex after the first FCW. Verilator erases a model's scopes from the thread's current context, which is the context built last, and the two loops of one FCW were destroyed in the reverse order of their construction, so the first one locked the freed context of the second. Each `CoreLoop` and `Model` now makes its own context current before it destroys its model. The figures at seven FCWs then took 3 s of CPU.
