@@ -61,9 +61,9 @@ xnl1 l2 q vss vss sg13_lv_nmos w=0.6u l=0.13u
 .ends tdc_start_slave
 
 .subckt tdc_rise_stage si so pi po q vdd vss
-* Start (slow) line. Both lines and the flop are twice their first widths, which halves the
-* mismatch of each stage's vernier difference. The 0.145u length sets the step near 12.8 ps at
-* tt, and the 0.42u NMOS brings the falling stages' difference to the rising ones'.
+* Start (slow) line. Both lines and the flop are about twice their first widths, which halves
+* the threshold variance of every device. The 0.145u length sets the step near 13 ps at tt, and
+* the 0.42u NMOS brings the falling stages' difference to the rising ones'.
 xps so si vdd vdd sg13_lv_pmos w=0.92u l=0.145u
 xns so si vss vss sg13_lv_nmos w=0.42u l=0.145u
 * stop (fast) line, about 35 ps a stage at tt with the flop clock
@@ -75,9 +75,9 @@ xcf po vss cparasitic c=0.5f
 .ends tdc_rise_stage
 
 .subckt tdc_fall_stage si so pi po q vdd vss
-* Start (slow) line. Both lines and the flop are twice their first widths, which halves the
-* mismatch of each stage's vernier difference. The 0.145u length sets the step near 12.8 ps at
-* tt, and the 0.42u NMOS brings the falling stages' difference to the rising ones'.
+* Start (slow) line. Both lines and the flop are about twice their first widths, which halves
+* the threshold variance of every device. The 0.145u length sets the step near 13 ps at tt, and
+* the 0.42u NMOS brings the falling stages' difference to the rising ones'.
 xps so si vdd vdd sg13_lv_pmos w=0.92u l=0.145u
 xns so si vss vss sg13_lv_nmos w=0.42u l=0.145u
 * stop (fast) line, about 35 ps a stage at tt with the flop clock
