@@ -179,7 +179,7 @@ A scratch deck of 16 copies of a five-stage section of the lines, each pair swep
 
 The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pulls down, and n2 discharging, and that NMOS has about 24 mV of threshold sigma. Of the lines, the falling stages spread most, because the slow line's 0.2u NMOS drives their edge. Sample 7 shows the lines' part. Its slow-line NMOS in stage 19 drew -61 mV (-2.8 sigma), which shortened that stage's falling delay and narrowed codes 19 and 20 together, and the rising-edge flop of stage 20 added -22 mV on its input NMOS and -47 mV on its latch NMOS. In sample 2 the rising-edge flop of stage 22 drew beyond two sigma on three devices (evaluation NMOS xn4 -54 mV, latch NMOS xn6 +51 mV, output NMOS xn7 -68 mV), so no single device stands out there. The figures come from the kit's parameter listing of each sample's deck, and no run moved one device alone. Odd codes were wider than even ones in 6 of the 8 samples, by 2.6 ps on average against 1.5 ps without mismatch. That difference was not analysed further.
 
-**Doubled TDC stages.** Every width in the stages, the flops and the last-stage loads is now twice the first, except the slow-line NMOS described below, and the wire estimates of the line nodes are 0.5 fF. Doubling alone did not keep the delays. Scratch decks of the whole TDC gave a step of 13.35 ps at tt and 19.19 ps at ss with the slow line at 0.145u and a 0.4u NMOS, where the first sizes gave 12.04 and 18.08 ps in the same deck. A 0.42u slow-line NMOS brought the falling stages' vernier difference to the rising ones' (12.79 against 12.74 ps at tt) and the step to 12.76, 18.15 and 9.05 ps at tt, ss and ff. The same 8 samples (run samples2) then read every code. Their widths had a mean of 13.5 ps and 3.1 ps rms against 13.40 ps without mismatch, and 6 of 224 codes were narrower than 6 ps. Each code's deviation from the nominal width followed its deviation before the change with a slope of 0.69 and a correlation of 0.87, close to the 0.71 that halving the threshold and mobility variance predicts, so the width-independent length mismatch plays a small part. The narrowest codes were code 23 of sample 2 and code 40 of sample 5, at one ramp pair each, so the margin is thin. Doubling again, or longer deciding devices in the flops, would widen it, at the cost of more load on the line heads, whose stop side already arrives 24 ps later at tt than with the first sizes.
+**Doubled TDC stages.** Every width in the stages, the flops and the last-stage loads is now twice the first, except the slow-line NMOS described below, and the wire estimates of the line nodes are 0.5 fF. Doubling alone did not keep the delays. Scratch decks of the whole TDC gave a step of 13.35 ps at tt and 19.19 ps at ss with the slow line at 0.145u and a 0.4u NMOS, where the first sizes gave 12.04 and 18.08 ps in the same deck. A 0.42u slow-line NMOS brought the falling stages' vernier difference to the rising ones' (12.79 against 12.74 ps at tt) and the step to 12.76, 18.15 and 9.05 ps at tt, ss and ff. The same 8 samples (run samples2) then read every code. Their widths had a mean of 13.5 ps and 3.1 ps rms against 13.40 ps without mismatch, and 6 of 224 codes were narrower than 6 ps. Each code's deviation from the nominal width followed its deviation before the change with a slope of 0.69 and a correlation of 0.87, close to the 0.71 that halving the threshold and mobility variance predicts, so the width-independent length mismatch plays a small part. The narrowest codes were code 23 of sample 2 and code 40 of sample 5, at one ramp pair each, so the margin is thin. At the corners the ramp gives steps of 13.28, 18.32 and 9.115 ps at tt, ss and ff with no missing code (`signoff sim signoff/crevo.toml tdc_ramp --corner tt`, and ss and ff, this branch), the tdc bench gives 13.35, 18.37 and 9.066 ps with ranges of 550, 450 and 450 ps, and the phase detector sweep at ss gives 14.45 ps with no count error. Doubling again, or longer deciding devices in the flops, would widen the margin, at the cost of more load on the line heads, whose stop side already arrives 24 ps later at tt than with the first sizes.
 
 **Cost of the CI ramp.** The ramp was meant to cost at most 1.5 CPU-minutes a run. Each pair must keep FREF high through its interval and until the replica has ended the start pulse, and every pair must find the lines as long after the previous one, so a pair takes its interval plus 490 ps at tt (650 ps at ss, 390 ps at ff). Quarter-step increments over the loop's interval then give 127, 91 and 179 pairs and 136, 119 and 165 ns of transient at tt, ss and ff. ngspice takes a time point about every 8 ps, held there by the 10 ps maximum step that the codes need, with about four Newton iterations a point, and the load of the TDC's devices takes about 6 ms an iteration. A run therefore costs 6.9, 5.8 and 8.8 CPU-minutes at tt, ss and ff, against 15 to 19 for the retired sweep. Closer pairs shift the codes (see the crowded pairs above) and a coarser time step moves them, so no cheaper ramp was found. With its 8 mismatch samples and the equal-lines fault at three corners, the tdc bench takes about 98 CPU-minutes of CI against about 18 for the short deck, which takes CI past 180 CPU-minutes. This is listed in `signoff/pending`.
 
