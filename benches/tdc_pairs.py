@@ -47,11 +47,11 @@ def starts(dither=False):
     return FIRST + SPACING * np.arange(RAMP + 2 + (len(DITHER_WORDS) if dither else 0))
 
 
-def pulses(rises):
+def pulses(rises, width=WIDTH, high="{vdd}"):
     points = ["0 0"]
     for rise in rises:
-        points.append(f"{rise * 1e12:.1f}p 0 {(rise + EDGE) * 1e12:.1f}p {{vdd}} "
-                      f"{(rise + WIDTH) * 1e12:.1f}p {{vdd}} {(rise + WIDTH + EDGE) * 1e12:.1f}p 0")
+        points.append(f"{rise * 1e12:.1f}p 0 {(rise + EDGE) * 1e12:.1f}p {high} "
+                      f"{(rise + width) * 1e12:.1f}p {high} {(rise + width + EDGE) * 1e12:.1f}p 0")
     return "\n+ ".join(points)
 
 

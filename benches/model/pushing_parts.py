@@ -12,6 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
 import loopwave as lw  # noqa: E402
 import pushing  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import tdc_pairs  # noqa: E402
+
 START_CHAIN = ["fref", "xtdc.start", "xtdc.fd1", "xtdc.fd2", "xtdc.fd3", "xtdc.fd4", "xtdc.si", "xtdc.sx1", "xtdc.sx2",
                "xtdc.s0"]
 STOP_CHAIN = ["ckr", "xtdc.pi", "xtdc.p0"]
@@ -27,7 +30,6 @@ FLOP_PAIRS = 161
 FLOP_SPACING = 2e-9
 FLOP_SWEEP = (0.0, 80e-12)
 FLOP_SUPPLY_STEP = 0.05
-EDGE = 25e-12
 WIDTH = 1e-9
 
 
@@ -120,11 +122,7 @@ def flop_deck(folder, corner, vdd):
     starts = stops + np.linspace(*FLOP_SWEEP, FLOP_PAIRS)
 
     def pulses(times):
-        points = ["0 0"]
-        for moment in times:
-            points.append(f"{moment * 1e12:.2f}p 0 {(moment + EDGE) * 1e12:.2f}p {vdd:.4f} "
-                          f"{(moment + WIDTH) * 1e12:.2f}p {vdd:.4f} {(moment + WIDTH + EDGE) * 1e12:.2f}p 0")
-        return "\n+ ".join(points)
+        return tdc_pairs.pulses(times, width=WIDTH, high=f"{vdd:.4f}")
 
     header = re.sub(r"(?m)^\.param\s+vdd\s*=.*$", f".param vdd={vdd:.4f}", (corner / "header.spice").read_text())
     (folder / "header.spice").write_text(header)
