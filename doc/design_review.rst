@@ -239,8 +239,10 @@ below failed on the first cut or on the changed plan.
      - ``tdc_ramp.step_ps`` and ``tdc_ramp.missing_codes`` from the
        quarter-step ramp at every corner (rows tdc_code_width and
        tdc_missing). The ramp in the 8 mismatch samples runs outside CI
-       (``make tdc-samples``), where sample 7 misses one code, and is
-       listed in ``signoff/pending``.
+       (``make tdc-samples``) for its CPU. With the stages and flops at
+       twice their first widths every sample reads every code, and the
+       part stays listed in ``signoff/pending`` because CI does not run
+       it.
    * - L3
      - The DCO pushed by -173 MHz/V at tt against 7 MHz/V: a tail in triode
        and varactor drivers whose high level is VDD.
@@ -248,9 +250,9 @@ below failed on the first cut or on the changed plan.
      - Tail in saturation at ss, varactor drivers on a quiet rail filtered
        inside dco_core, less amplitude-to-frequency conversion.
      - ``dco_pushing.measure`` in the model bench at every corner (total,
-       core and drivers), which feeds ``model.dj_pp_ps`` (row
-       supply_jitter, still pending on the delay pushing of the TDC and
-       the ckv_buffer).
+       core and drivers, row dco_push), which feeds ``model.dj_pp_ps``
+       (row supply_jitter, met at tt and ff and pending at ss on the TDC
+       step's pushing).
    * - L4
      - The first gear's proportional step for the 0.15-cycle start error
        asked for the whole tracking headroom, and the integrator kept
@@ -293,7 +295,8 @@ below failed on the first cut or on the changed plan.
      - The patch ``tests/faults/vbp_decap_to_vss.patch`` moves the DCO's
        pushing from -5.1 to -366 MHz/V at tt, measured before the
        ckv_buffer gained its CKVB output. Its fault entry waits in
-       ``signoff/pending`` until row supply_jitter is met without it.
+       ``signoff/pending`` until row supply_jitter is met at every corner
+       without it.
    * - L8
      - CI took 168 CPU-minutes, about 85 minutes on a 2-core machine before
        the model, logic, flow and layout runs are added.
@@ -330,8 +333,12 @@ below failed on the first cut or on the changed plan.
      - The start path copies the CKR flop's slave and its load, so the
        clock-to-output and its pushing cancel.
      - The TDC interval's pushing from the model bench's pushing deck,
-       which feeds row supply_jitter. It reads 364 ps/V at tt and 276 ps/V
-       at ff, so the start path does not cancel yet and the row is pending.
+       which feeds row supply_jitter. It reads 327, 408 and 225 ps/V at
+       tt, ss and ff and opposes the CKV buffer's, so the path from the
+       tank to the deciding flops pushes by 36, 3 and 17 ps/V. The row
+       is set at ss by the TDC step's own pushing, -139 %/V, whose 80 kHz
+       beat against the 30.084 fraction passes the loop, and stays
+       pending there.
    * - Q4
      - A filtered rail and a decoupled gate pass DC, so a pushing deck that
        steps VDD reports the wrong pushing.
