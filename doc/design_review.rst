@@ -239,10 +239,8 @@ below failed on the first cut or on the changed plan.
      - ``tdc_ramp.step_ps`` and ``tdc_ramp.missing_codes`` from the
        quarter-step ramp at every corner (rows tdc_code_width and
        tdc_missing). The ramp in the 8 mismatch samples runs outside CI
-       (``make tdc-samples``) for its CPU. With the stages and flops at
-       twice their first widths every sample reads every code, and the
-       part stays listed in ``signoff/pending`` because CI does not run
-       it.
+       (``make tdc-samples``) for its CPU, where one sample misses one
+       code, and is listed in ``signoff/pending``.
    * - L3
      - The DCO pushed by -173 MHz/V at tt against 7 MHz/V: a tail in triode
        and varactor drivers whose high level is VDD.

@@ -1,42 +1,38 @@
 * Vernier TDC
 .subckt tdc_rise_flop d clk q vdd vss
-* Every device is twice its first width. The flop decides by a race between n1 falling and n2
-* discharging, and the threshold mismatch of the small first devices, the input NMOS most of
-* all, moved that decision by a few picoseconds from stage to stage.
-* input latch: the pull-ups recover between pairs, the pull-down ends the race
-xp1 x d vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xp2 n1 clk x vdd sg13_lv_pmos w=0.6u l=0.13u
-xn1 n1 d vss vss sg13_lv_nmos w=0.4u l=0.13u
-* precharge, it has the whole reference cycle
-xp3 n2 clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-* evaluation stack, as fast as the PMOS stack of the falling-edge flop
-xn3 n2 n1 y vss sg13_lv_nmos w=0.6u l=0.13u
-xn4 y clk vss vss sg13_lv_nmos w=0.6u l=0.13u
-* output latch only drives the output inverter
-xp5 qb n2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn5 qb clk z vss sg13_lv_nmos w=0.6u l=0.13u
-xn6 z n2 vss vss sg13_lv_nmos w=0.6u l=0.13u
-* output inverter restores the polarity into the logic register input
-xp7 q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn7 q qb vss vss sg13_lv_nmos w=0.3u l=0.13u
+* input latch: 0.3u pull-ups recover between pairs, 0.2u pull-down keeps the start line load small
+xp1 x d vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xp2 n1 clk x vdd sg13_lv_pmos w=0.3u l=0.13u
+xn1 n1 d vss vss sg13_lv_nmos w=0.2u l=0.13u
+* 0.2u precharge, it has the whole reference cycle
+xp3 n2 clk vdd vdd sg13_lv_pmos w=0.2u l=0.13u
+* 0.3u evaluation stack, as fast as the 0.8u PMOS stack of the falling-edge flop
+xn3 n2 n1 y vss sg13_lv_nmos w=0.3u l=0.13u
+xn4 y clk vss vss sg13_lv_nmos w=0.3u l=0.13u
+* 0.3u output latch only drives the output inverter
+xp5 qb n2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xn5 qb clk z vss sg13_lv_nmos w=0.3u l=0.13u
+xn6 z n2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* output inverter restores the polarity, 0.15u/0.3u into the logic register input
+xp7 q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xn7 q qb vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends tdc_rise_flop
 
 .subckt tdc_fall_flop d clk qb vdd vss
-* Every device is twice its first width, as in the rising-edge flop.
-* input latch: the pull-downs recover between pairs, the pull-up answers the falling start edge
-xn1 x d vss vss sg13_lv_nmos w=0.4u l=0.13u
-xn2 n1 clk x vss sg13_lv_nmos w=0.4u l=0.13u
-xp1 n1 d vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-* discharge, it has the whole reference cycle
-xn3 n2 clk vss vss sg13_lv_nmos w=0.3u l=0.13u
-* The evaluation stack sets where the flop decides. At half this width it took start edges about
-* 5 ps later than the rising-edge flop and the codes came in pairs.
-xp3 n2 n1 y vdd sg13_lv_pmos w=1.6u l=0.13u
-xp4 y clk vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-* output latch drives the logic register input directly
-xn5 qb n2 vss vss sg13_lv_nmos w=0.4u l=0.13u
-xp5 qb clk z vdd sg13_lv_pmos w=0.8u l=0.13u
-xp6 z n2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+* input latch: 0.2u pull-downs recover between pairs, 0.3u pull-up answers the falling start edge
+xn1 x d vss vss sg13_lv_nmos w=0.2u l=0.13u
+xn2 n1 clk x vss sg13_lv_nmos w=0.2u l=0.13u
+xp1 n1 d vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* minimum discharge, it has the whole reference cycle
+xn3 n2 clk vss vss sg13_lv_nmos w=0.15u l=0.13u
+* The evaluation stack sets where the flop decides. At 0.5u it took start edges about 5 ps later
+* than the rising-edge flop and the codes came in pairs, so it is 0.8u.
+xp3 n2 n1 y vdd sg13_lv_pmos w=0.8u l=0.13u
+xp4 y clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+* output latch drives the logic register input directly, 0.2u/0.4u
+xn5 qb n2 vss vss sg13_lv_nmos w=0.2u l=0.13u
+xp5 qb clk z vdd sg13_lv_pmos w=0.4u l=0.13u
+xp6 z n2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 .ends tdc_fall_flop
 
 * Device-for-device copy of retime_slave from the retime block. The tdc netlist is built from the
@@ -61,31 +57,29 @@ xnl1 l2 q vss vss sg13_lv_nmos w=0.6u l=0.13u
 .ends tdc_start_slave
 
 .subckt tdc_rise_stage si so pi po q vdd vss
-* Start (slow) line. Both lines and the flop are about twice their first widths, which halves
-* the threshold variance of every device. The 0.145u length sets the step near 13 ps at tt, and
-* the 0.42u NMOS brings the falling stages' difference to the rising ones'.
-xps so si vdd vdd sg13_lv_pmos w=0.92u l=0.145u
-xns so si vss vss sg13_lv_nmos w=0.42u l=0.145u
-* stop (fast) line, about 35 ps a stage at tt with the flop clock
-xpf po pi vdd vdd sg13_lv_pmos w=2.88u l=0.13u
-xnf po pi vss vss sg13_lv_nmos w=1.44u l=0.13u
+* Start (slow) line. The 0.155u length sets the step near 11 ps at tt, and the 0.46u PMOS brings
+* its rise-fall skew close to the stop line's.
+xps so si vdd vdd sg13_lv_pmos w=0.46u l=0.155u
+xns so si vss vss sg13_lv_nmos w=0.2u l=0.155u
+* stop (fast) line: 0.72u/1.44u, about 36 ps a stage at tt with the flop clock
+xpf po pi vdd vdd sg13_lv_pmos w=1.44u l=0.13u
+xnf po pi vss vss sg13_lv_nmos w=0.72u l=0.13u
 xflop so po q vdd vss tdc_rise_flop
-xcs so vss cparasitic c=0.5f
-xcf po vss cparasitic c=0.5f
+xcs so vss cparasitic c=0.25f
+xcf po vss cparasitic c=0.25f
 .ends tdc_rise_stage
 
 .subckt tdc_fall_stage si so pi po q vdd vss
-* Start (slow) line. Both lines and the flop are about twice their first widths, which halves
-* the threshold variance of every device. The 0.145u length sets the step near 13 ps at tt, and
-* the 0.42u NMOS brings the falling stages' difference to the rising ones'.
-xps so si vdd vdd sg13_lv_pmos w=0.92u l=0.145u
-xns so si vss vss sg13_lv_nmos w=0.42u l=0.145u
-* stop (fast) line, about 35 ps a stage at tt with the flop clock
-xpf po pi vdd vdd sg13_lv_pmos w=2.88u l=0.13u
-xnf po pi vss vss sg13_lv_nmos w=1.44u l=0.13u
+* Start (slow) line. The 0.155u length sets the step near 11 ps at tt, and the 0.46u PMOS brings
+* its rise-fall skew close to the stop line's.
+xps so si vdd vdd sg13_lv_pmos w=0.46u l=0.155u
+xns so si vss vss sg13_lv_nmos w=0.2u l=0.155u
+* stop (fast) line: 0.72u/1.44u, about 36 ps a stage at tt with the flop clock
+xpf po pi vdd vdd sg13_lv_pmos w=1.44u l=0.13u
+xnf po pi vss vss sg13_lv_nmos w=0.72u l=0.13u
 xflop so po q vdd vss tdc_fall_flop
-xcs so vss cparasitic c=0.5f
-xcf po vss cparasitic c=0.5f
+xcs so vss cparasitic c=0.25f
+xcf po vss cparasitic c=0.25f
 .ends tdc_fall_stage
 
 .subckt tdc VDD VSS FREF CKR CKR2 CAL D65 D64 D63 D62 D61 D60 D59 D58 D57 D56 D55 D54 D53 D52 D51 D50 D49 D48 D47 D46 D45 D44 D43 D42 D41 D40 D39 D38 D37 D36 D35 D34 D33 D32 D31 D30 D29 D28 D27 D26 D25 D24 D23 D22 D21 D20 D19 D18 D17 D16 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DITHER1 DITHER0
@@ -243,8 +237,8 @@ xst64 s63 s64 p63 p64 D64 VDD VSS tdc_rise_stage
 xst65 s64 s65 p64 p65 D65 VDD VSS tdc_fall_stage
 
 * load the last stage like the others
-xpse se s65 VDD VDD sg13_lv_pmos w=0.92u l=0.145u
-xnse se s65 VSS VSS sg13_lv_nmos w=0.42u l=0.145u
-xpfe pe p65 VDD VDD sg13_lv_pmos w=2.88u l=0.13u
-xnfe pe p65 VSS VSS sg13_lv_nmos w=1.44u l=0.13u
+xpse se s65 VDD VDD sg13_lv_pmos w=0.4u l=0.15u
+xnse se s65 VSS VSS sg13_lv_nmos w=0.2u l=0.15u
+xpfe pe p65 VDD VDD sg13_lv_pmos w=1.44u l=0.13u
+xnfe pe p65 VSS VSS sg13_lv_nmos w=0.72u l=0.13u
 .ends tdc

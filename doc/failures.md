@@ -181,6 +181,8 @@ The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pul
 
 **Doubled TDC stages.** Every width in the stages, the flops and the last-stage loads is now twice the first, except the slow-line NMOS described below, and the wire estimates of the line nodes are 0.5 fF. Doubling alone did not keep the delays. Scratch decks of the whole TDC gave a step of 13.35 ps at tt and 19.19 ps at ss with the slow line at 0.145u and a 0.4u NMOS, where the first sizes gave 12.04 and 18.08 ps in the same deck. A 0.42u slow-line NMOS brought the falling stages' vernier difference to the rising ones' (12.79 against 12.74 ps at tt) and the step to 12.76, 18.15 and 9.05 ps at tt, ss and ff. The same 8 samples (run samples2) then read every code. Their widths had a mean of 13.5 ps and 3.1 ps rms against 13.40 ps without mismatch, and 6 of 224 codes were narrower than 6 ps. Each code's deviation from the nominal width followed its deviation before the change with a slope of 0.69 and a correlation of 0.87, close to the 0.71 that halving the threshold and mobility variance predicts, so the width-independent length mismatch plays a small part. The narrowest codes were code 23 of sample 2 and code 40 of sample 5, at one ramp pair each, so the margin is thin. At the corners the ramp gives steps of 13.28, 18.32 and 9.115 ps at tt, ss and ff with no missing code (`signoff sim signoff/crevo.toml tdc_ramp --corner tt`, and ss and ff, this branch), the tdc bench gives 13.35, 18.37 and 9.066 ps with ranges of 550, 450 and 450 ps, and the phase detector sweep at ss gives 14.45 ps with no count error. Doubling again, or longer deciding devices in the flops, would widen the margin, at the cost of more load on the line heads, whose stop side already arrives 24 ps later at tt than with the first sizes.
 
+**Doubled TDC stages taken back.** The clean-clone CI run with the doubled stages (2020 s, 219.0 CPU-minutes) gave the TDC step -180 and -191 %/V of supply pushing at tt and ss in the model bench's pushing deck, against -28 and -139 %/V with the first sizes, and the ripple figure rose to 4.60 ps pp at tt and 4.26 ps pp at ss, each at FCW 30.084, where the 80 kHz beat of the ripple against the fraction is 1.7 to 1.8 ps. The same tt parameter file with only the step's pushing set back to -28.1 %/V gave 1.81 ps pp, so the step's pushing alone moved the row. At ff the pushing deck's TDC stopped at its operating point ("Transient op failed, timestep too small"), so the model bench gave no figure, and the phase_detector bench at ff did not finish within its time-out. The model comparison at tt read 21.12 %. The stages and flops went back to their first sizes, so the missing code of the mismatch samples is back. The step pushes because both lines' stage delays push alike and the step is their difference. A slow line whose extra delay comes from an element that does not push with VDD, with deciding devices sized for mismatch, would serve both, and was not attempted.
+
 **Cost of the CI ramp.** The ramp was meant to cost at most 1.5 CPU-minutes a run. Each pair must keep FREF high through its interval and until the replica has ended the start pulse, and every pair must find the lines as long after the previous one, so a pair takes its interval plus 490 ps at tt (650 ps at ss, 390 ps at ff). Quarter-step increments over the loop's interval then give 127, 91 and 179 pairs and 136, 119 and 165 ns of transient at tt, ss and ff. ngspice takes a time point about every 8 ps, held there by the 10 ps maximum step that the codes need, with about four Newton iterations a point, and the load of the TDC's devices takes about 6 ms an iteration. A run therefore costs 6.9, 5.8 and 8.8 CPU-minutes at tt, ss and ff, against 15 to 19 for the retired sweep. Closer pairs shift the codes (see the crowded pairs above) and a coarser time step moves them, so no cheaper ramp was found. With its 8 mismatch samples and the equal-lines fault at three corners, the tdc bench takes about 98 CPU-minutes of CI against about 18 for the short deck, which takes CI past 180 CPU-minutes. This is listed in `signoff/pending`.
 
 **ngspice note inside a printed figure.** The dco_noise bench at tt failed with no noise density for bias point 5, because ngspice's note on dynamic gmin stepping, written to its error stream, landed in the middle of an echoed density line in the shared log. Every bench script that runs ngspice through the loop bench's runner now keeps the error stream in its own file, which is still searched for errors.
