@@ -17,7 +17,7 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` on 23 December 2026 at the commit that releases the check run's logic after four reference cycles (2961 s and 254.6 CPU-minutes on 8 cores), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Nothing here is from an extracted layout, and the C++ model's figures are in their own section below. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` on 23 December 2026 at the commit that takes the TDC stages back to their first sizes (2466 s and 261.8 CPU-minutes on 8 cores), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Nothing here is from an extracted layout, and the C++ model's figures are in their own section below. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -32,18 +32,19 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | TDC step and range, 8 mismatch samples at tt | 13.7 ps, 550 ps (worst) | as above | same, samples |
 | TDC step, mean width of the codes over the loop's interval | 17.38 ps (worst) | at most 20 ps | CI, bench tdc_ramp |
 | TDC missing codes over the loop's interval | 0 | 0 | same |
-| Counter errors at 3.68 GHz, each capture against the first | 13 at ss (not met), 0 at tt and ff | 0 | CI, bench counter |
-| Phase detector, largest distance of the decoded phase from a unit-slope line | 10.7 ps at tt (CI), 12.42 ps at ss and 9.48 ps at ff | at most 20 ps | CI at tt; at ss and ff the switch had moved out of the sweep's fine part with the preamplified CKV buffer, and after the switch positions were moved `signoff sim signoff/crevo.toml phase_detector --corner ss --samples 0 -j 1` (and ff) gave these |
+| Counter errors at 3.68 GHz, each capture against the first | 0 at tt, ss and ff | 0 | CI, bench counter |
+| Phase detector, largest distance of the decoded phase from a unit-slope line | 10.58 ps at tt (CI); at ss and ff see below the table | at most 20 ps | CI at tt |
 | Phase detector count errors | 0 at tt, ss and ff | 0 | same |
 | Divider toggling at half of 3.68 GHz | at every corner | required | CI, bench divider |
 | Reference buffer delay against VDD | 53.6 ps/V (worst) | within 100 ps/V | CI, bench ref_buffer |
 | LO buffer delay against VDD | -12.2 ps/V (worst) | within 15 ps/V | CI, bench lo_buffer |
-| Lock flag at the end of the run | 1 at tt, ss and ff | 1 | bench loop, settling run (runs named below the table) |
-| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 2.43 ps (worst, ss) | at most 20 ps | same |
-| Captures that differ from the CKV edges counted in the waveform | 0 at tt, ss and ff | 0 | bench loop, check run |
+| Lock flag at the end of the run | 1 at tt, ss and ff | 1 | CI, bench loop, settling run |
+| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 2.09 ps (worst, ss) | at most 20 ps | CI, bench loop, settling run |
+| Captures that differ from the CKV edges counted in the waveform | 0 at tt, ss and ff | 0 | CI, bench loop, check run |
 | Sign of the first DCO correction | 1 at tt, ss and ff | 1 | same |
-| Model against transistors on the phase step | 8.15 % at tt, 6.04 % at ss, 10.25 % at ff | at most 20 % | bench loop |
-| Supply power of every transistor block, loop running | 13.05 mW (tt) | at most 90 mW | bench loop, check run |
+| Model against transistors on the phase step | 10.18 % at tt, 10.68 % at ss, 6.38 % at ff | at most 20 % | CI, bench loop |
+| Supply power of every transistor block, loop running | 13.09 mW (tt) | at most 90 mW | CI, bench loop, check run |
+| DCO frequency modulation under 20 mV, 10 MHz on VDD at mid band | -6.67 MHz/V (worst, ff), -5.03 at tt and -2.17 at ss | within 7 MHz/V | CI, bench model |
 | Logic bench failures and reset unknowns | 0 and 0 | 0 | CI, bench logic |
 
 ![DCO bands at tt, ss and ff](doc/plots/tuning_curves.png)
@@ -52,7 +53,7 @@ The tuning curves come from `signoff sim signoff/crevo.toml dco --corner tt --sa
 
 The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (143.7 ps at ss with the preamplified CKV buffer). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The short DCO decks carry every wire load of `crevo_analog.sp` on the tank, the divider outputs, CKV and CKVB, because the 4 fF a side on the tank alone lowers the frequency by about 2 MHz, and two kit inverters stand in for the retime and counter clock inputs. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
-The loop figures come from `signoff sim signoff/crevo.toml loop --corner tt -j 1` (ss and ff likewise) on this tree. The loop locks at tt, ss and ff with 0.96, 2.43 and 1.18 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. Before the first correction its DCO runs 0.72, -0.14 and 0.48 MHz from the short decks' fit at tt, ss and ff (`check_fit_error_mhz`), and the first correction reduces the phase error at every corner. The model agrees with the settling run within 8.15, 6.04 and 10.25 % at tt, ss and ff. The comparison moves with the settling run's start as well, and the previous comparison on these three runs' waves gives 8.60, 15.88 and 11.42 %. A corner cost 39 to 60 CPU-minutes (settling run 23 to 39, check run 11 to 16, short decks 5). The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps. Since those runs the check deck solves with KLU, which halves the solver's share of the run, the short DCO decks stop a few periods after the last CKV rise that they time, with every DCO frequency the same to ten digits, and the settling run takes trtol 7 like the check deck and the TDC benches, which halves its CPU (see the design failures).
+The loop figures come from the clean-clone CI run named above. The loop locks at tt, ss and ff with 0.96, 2.09 and 0.96 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. Before the first correction its DCO runs 0.73, -0.15 and 0.46 MHz from the short decks' fit at tt, ss and ff (`check_fit_error_mhz`), and the first correction reduces the phase error at every corner. The model agrees with the settling run within 10.18, 10.68 and 6.38 % at tt, ss and ff. A corner costs 34 to 42 CPU-minutes (settling run 15 to 20 at trtol 7, check run 14 to 15, short decks 5 to 6). The check deck solves with KLU, and the settling run takes trtol 7 like the check deck and the TDC benches, which halved its CPU (see the design failures). The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
@@ -250,36 +251,26 @@ The C++ model in `model/` runs the Verilated logic around an event-driven plant,
 
 ### Figures
 
-These come from the model bench in the clean-clone CI run of the commit that releases the check run's logic after four reference cycles (`signoff run`, 23 December 2026), on the schematic, with the DCO's pushing from `benches/model/dco_pushing.py` and its phase noise from the dco_noise estimate, both run by the bench at the same corner.
+These come from the model bench in the clean-clone CI run of the commit that takes the TDC stages back to their first sizes (`signoff run`, 23 December 2026), on the schematic, with the DCO's pushing from `benches/model/dco_pushing.py` and its phase noise from the dco_noise estimate, both run by the bench at the same corner.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 0.672 ps at 29.5 | 0.843 ps at 30.0 | 0.433 ps at 30.25 | at most 1.5 ps |
-| Random jitter at FCW 30.0 | 0.426 ps | 0.843 ps | 0.398 ps | |
-| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 787.5 kHz | 800.9 kHz | 785.0 kHz | 560 to 1040 kHz |
-| Phase margin of G = H/(1-H) | 73.2° | 73.0° | 72.6° | at least 45° |
-| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 4.61 ps pp at 30.0 (not met) | 7.59 ps pp at 30.0 (not met) | 6.51 ps pp at 30.084 (not met) | at most 3 ps pp |
-| Deterministic jitter at FCW 30.084 | 4.42 ps pp | 7.52 ps pp | 6.51 ps pp | |
-| Lock time from enable, worst FCW | 13.26 µs | 13.72 µs | 11.59 µs | at most 20 µs |
-| Lock time from enable at FCW 30.1 | 11.63 µs | 9.93 µs | 11.23 µs | |
-| Reference spur | -244.2 dBc | -233.7 dBc | -242.5 dBc | at most -45 dBc (stretch) |
-| CPU of the decks and of the model | 12.7 and 0.14 min | 11.1 and 0.15 min | 13.3 and 0.16 min | |
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 0.469 ps at 30.1 | 0.636 ps at 30.084 | 0.438 ps at 30.084 | at most 1.5 ps |
+| Random jitter at FCW 30.0 | 0.438 ps | 0.541 ps | 0.404 ps | |
+| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 781.4 kHz | 826.5 kHz | 799.2 kHz | 560 to 1040 kHz |
+| Phase margin of G = H/(1-H) | 73.3° | 73.1° | 72.8° | at least 45° |
+| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 1.85 ps pp at 30.1 | 3.22 ps pp at 30.084 (not met) | 2.79 ps pp at 30.084 | at most 3 ps pp |
+| Deterministic jitter at FCW 30.084 | 1.55 ps pp | 3.22 ps pp | 2.79 ps pp | |
+| Lock time from enable, worst FCW | 13.88 µs | 13.67 µs | 13.81 µs | at most 20 µs |
+| Lock time from enable at FCW 30.1 | 13.47 µs | 13.47 µs | 13.81 µs | |
+| Reference spur | -254.9 dBc | -256.9 dBc | -251.0 dBc | at most -45 dBc (stretch) |
+| CPU of the decks and of the model | 15.0 and 0.33 min | 13.4 and 0.35 min | 16.1 and 0.36 min | |
 
-Without the TDC's start dither (see Loop logic) the TDC word stands still at an integer FCW while the DCO wanders within one step, and FCW 30.0 gave 2.07 ps rms and 14.6 ps pp at tt. With it the bench measures each bit's start delay in its TDC deck and FCW 30.0 gives 0.426 ps rms at tt. The deterministic jitter stays over its limit at every corner, at FCW 30.0 and 30.084. The figure compares two noiseless runs that each hold the loop's own limit cycle within a TDC step, and once the ripple moves one TDC code the two runs follow different cycles. On the bench's parameters, every pushing figure scaled by 0.01 still gave 2.49, 3.04 and 2.60 ps pp at tt, ss and ff, and the part of the difference that is synchronous with the ripple is 0.44 to 1.17 ps pp at the three corners (see the design failures).
+Without the TDC's start dither (see Loop logic) the TDC word stands still at an integer FCW while the DCO wanders within one step, and FCW 30.0 gave 2.07 ps rms and 14.6 ps pp at tt. With it the bench measures each bit's start delay in its TDC deck and FCW 30.0 gives 0.438 ps rms at tt.
 
-With the sweep in TDC_CAL, the model bench at tt on this branch (`signoff sim signoff/crevo.toml model --corner tt -j 1`) gives 0.485 ps of random jitter at 29.35, 796.2 kHz and 73.3°, 4.21 ps pp at 30.084, a lock time of 15.92 µs at 29.35 (14.46 µs at 30.1) and a reference spur of -244.3 dBc, against 0.672 ps, 787.5 kHz, 73.2°, 4.61 ps pp, 13.26 µs and -244.2 dBc from the same bench on this branch before it. The sweep costs lock time and brings the random jitter down at the FCWs whose CAL = 1 figure had stayed. The bench was not run at ss or ff with the sweep.
+The deterministic jitter is met at tt and ff and missed at ss. Its largest part at FCW 30.084 is the 80 kHz beat of the 10 MHz ripple against the 10.08 MHz fraction, which falls inside the loop bandwidth. The beat comes from the TDC step's supply pushing, -143 %/V at ss against -32 %/V at tt, which scales the TDC's reading of the fractional sawtooth with the ripple. With that pushing at zero in the ss parameter file the figure falls to 0.94 ps pp (see the design failures).
 
-On the `model.params` files that the model bench wrote at tt, ss and ff, `crevo_chip figures` with the sweep alone locked at tt and ff after at most 15.92 and 14.44 µs, but at ss FCW 29.5 never locked and 30.5 locked only with the noise on, after 18.72 µs. With ACQUIRE's predicted start and nearer code, the tracking offset from its drift, the dither held until lock and the half-step reading of the TDC codes (see Loop logic), the same tool on the same files locks every FCW with the noise on and off:
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| lock_time_us, worst FCW | 13.47 at 29.35 | 13.48 at 29.75 | 13.81 at 30.084 |
-| rj_ps, worst FCW | 0.464 at 30.084 | 0.612 at 30.084 | 0.437 at 30.084 |
-| rj_ps at FCW 30.0 | 0.441 | 0.501 | 0.408 |
-| dj_pp_ps, worst FCW | 1.84 at 30.1 | 3.52 at 30.084 | 2.84 at 30.084 |
-| bw_khz, pm_deg | 795.5, 73.3 | 806.4, 73.0 | 795.2, 72.8 |
-
-A scratch harness around the same `Model`, which is not on this branch, ran cold starts with seeds 1 to 10 at FCW 29.35, 29.5, 30.0, 30.1 and 30.5 with the noise on and off, and every one locked after 13.46 to 13.80 µs at each corner. None of these runs is the model bench's, so the table above keeps the CI run's figures.
+TDC_CAL sweeps the DCO edge across the TDC in open loop (see Loop logic), so INV_PERIOD is right near an integer FCW as well, and the lock time includes that sweep. A scratch harness around the same `Model`, which is not in the repository, ran cold starts with seeds 1 to 10 at FCW 29.35, 29.5, 30.0, 30.1 and 30.5 with the noise on and off on the parameter files that the model bench wrote at each corner earlier in this stop, and every one locked.
 
 The reference spur is numerically nil, because the model holds no coupling of FREF or of the logic's switching into the DCO. It shows only that the code updates add no tone at the reference frequency.
 

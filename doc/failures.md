@@ -183,6 +183,8 @@ The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pul
 
 **Doubled TDC stages taken back.** The clean-clone CI run with the doubled stages (2020 s, 219.0 CPU-minutes) gave the TDC step -180 and -191 %/V of supply pushing at tt and ss in the model bench's pushing deck, against -28 and -139 %/V with the first sizes, and the ripple figure rose to 4.60 ps pp at tt and 4.26 ps pp at ss, each at FCW 30.084, where the 80 kHz beat of the ripple against the fraction is 1.7 to 1.8 ps. The same tt parameter file with only the step's pushing set back to -28.1 %/V gave 1.81 ps pp, so the step's pushing alone moved the row. At ff the pushing deck's TDC stopped at its operating point ("Transient op failed, timestep too small"), so the model bench gave no figure, and the phase_detector bench at ff did not finish within its time-out. The model comparison at tt read 21.12 %. The stages and flops went back to their first sizes, so the missing code of the mismatch samples is back. The step pushes because both lines' stage delays push alike and the step is their difference. A slow line whose extra delay comes from an element that does not push with VDD, with deciding devices sized for mismatch, would serve both, and was not attempted.
 
+**Phase detector over its time-out in CI.** In both clean-clone CI runs of this stop the phase_detector bench at ss and ff ran past its 14-minute time-out, while the loop, model, ramp and sample benches ran beside it on 8 cores, so pd_inl and pd_count had no figure there, and signoff ran it again with a longer time-out. Its own CPU is 6 to 9 minutes, and on a 2-core machine it shares a core with the loop bench's second run, so its time is now 22 minutes and the ramp's 20.
+
 **Cost of the CI ramp.** The ramp was meant to cost at most 1.5 CPU-minutes a run. Each pair must keep FREF high through its interval and until the replica has ended the start pulse, and every pair must find the lines as long after the previous one, so a pair takes its interval plus 490 ps at tt (650 ps at ss, 390 ps at ff). Quarter-step increments over the loop's interval then give 127, 91 and 179 pairs and 136, 119 and 165 ns of transient at tt, ss and ff. ngspice takes a time point about every 8 ps, held there by the 10 ps maximum step that the codes need, with about four Newton iterations a point, and the load of the TDC's devices takes about 6 ms an iteration. A run therefore costs 6.9, 5.8 and 8.8 CPU-minutes at tt, ss and ff, against 15 to 19 for the retired sweep. Closer pairs shift the codes (see the crowded pairs above) and a coarser time step moves them, so no cheaper ramp was found. With its 8 mismatch samples and the equal-lines fault at three corners, the tdc bench takes about 98 CPU-minutes of CI against about 18 for the short deck, which takes CI past 180 CPU-minutes. This is listed in `signoff/pending`.
 
 **ngspice note inside a printed figure.** The dco_noise bench at tt failed with no noise density for bias point 5, because ngspice's note on dynamic gmin stepping, written to its error stream, landed in the middle of an echoed density line in the shared log. Every bench script that runs ngspice through the loop bench's runner now keeps the error stream in its own file, which is still searched for errors.
