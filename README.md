@@ -33,7 +33,7 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | TDC step, mean width of the codes over the loop's interval | 17.38 ps (worst) | at most 20 ps | CI, bench tdc_ramp |
 | TDC missing codes over the loop's interval | 0 | 0 | same |
 | Counter errors at 3.68 GHz, each capture against the first | 0 at tt, ss and ff | 0 | CI, bench counter |
-| Phase detector, largest distance of the decoded phase from a unit-slope line | 10.58 ps at tt (CI); at ss and ff see below the table | at most 20 ps | CI at tt |
+| Phase detector, largest distance of the decoded phase from a unit-slope line | 10.58 ps at tt, 12.54 ps at ss, 9.02 ps at ff | at most 20 ps | CI at tt; at ss and ff the CI run's bench ran past its 14-minute time-out, and `signoff sim signoff/crevo.toml phase_detector --corner ss -j 1` (and ff) on the final tree gave these |
 | Phase detector count errors | 0 at tt, ss and ff | 0 | same |
 | Divider toggling at half of 3.68 GHz | at every corner | required | CI, bench divider |
 | Reference buffer delay against VDD | 53.6 ps/V (worst) | within 100 ps/V | CI, bench ref_buffer |
