@@ -245,6 +245,8 @@ The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pul
 
 **Slow last step of the lock at an integer FCW.** ACQUIRE left the DCO up to half an acquisition step off (about 15 tracking codes at ss), and at FCW 30.0 the readings were 0 or one code. The tracking word now starts offset by ACQUIRE's last drift times DCO_GAIN, which took 30.0 to 15.64 and 17.43 µs with and without noise, and ACQUIRE starts at the code that GAIN_CAL's drifts predict, which brought every FCW at ss to at most 14.07 µs with seed 1. Over 16 seeds, though, FCW 30.0 still locked after 15.5 to 18.5 µs in most runs. The loop rested at the edge of the step in which a code reads 0, and each crossing to the code below gave one sample outside the window. Two changes helped without curing it. A drift over 64 cycles in ACQUIRE (0.4 µs more at every FCW) took the 16 seeds to at most 16.94 µs with noise and 19.68 µs without. That outlier had changed gear on a sample that read one code off, and the gear change took gear one's proportional kick of about 6 codes into the integral, so changing gear only on a sample inside the lock window took it to 14.40 µs. Both were dropped once the codes were read at their middle, half a step above the lower edge, which makes the two sides of an edge read ±0.5 step, both inside the window. With that, the 16-cycle drift and the unchanged gear change, every FCW from 29.35 to 30.5 locked after 13.46 to 13.80 µs over 10 seeds at tt, ss and ff. Without the dither held until lock, one of 8 seeds at FCW 30.5 without noise still ran into the timeout at ss, so the hold stays.
 
+**Half-step reading outside the phase detector (open).** The half-step reading is added in crevo_top after phase_detector, and crevo_core, which the loop bench co-simulates, does not have it, so the loop bench's logic locks half a TDC step from the chip logic's lock point. Moving the half step into phase_detector would serve both, but it changes the loop bench's runs, so it waits for a run of the loop bench at every corner.
+
 **Logic bench case that missed the failure.** The first ss cold starts in the logic bench used the seed of the tt cases (25), with which the previous logic locked at 29.5 and 30.5 after 15.6 to 17.4 µs. With the model bench's seed (1) the previous logic fails the cases at 29.5 with and without noise and at 30.5 without, as the model bench did (`/work/runs9/logic2/old_rtl_ss_cases.log`), so the ss cases take seed 1.
 
 ## Loop
