@@ -11,6 +11,7 @@
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
+#include <cstdlib>
 #include <exception>
 #include <functional>
 #include <set>
@@ -52,12 +53,15 @@ constexpr int kCauseFcw = 1;
 constexpr int kCauseBandLow = 2;
 constexpr int kCauseBandHigh = 3;
 constexpr int kCauseHeadroom = 4;
+constexpr int kCauseGain = 5;
 constexpr int kCauseTimeout = 7;
 
 constexpr double kReferenceHz = 120e6;
 constexpr double kLockLimitUs = 20.0;
 constexpr long kLockLimitCycles = 4800;
 constexpr double kPeriodLimit = 0.0064;
+constexpr long kLockCount = 64;
+constexpr int kMidCode = 32;
 
 int failures = 0;
 int case_failures = 0;
@@ -116,6 +120,22 @@ Start cold_start(crevo::Model &model, double fcw, std::uint32_t control = kClose
   if (start.lock_cycles >= 0 && !model.locked()) start.lock_cycles = -1;
   return start;
 }
+
+// Count the samples in TRACK within the lock window of 1/16 cycle. A lock
+// counts only once the lock count of them has passed, and a lock flag before
+// that is an early flag. The flag after a cycle reflects the samples before it,
+// so it is checked before this cycle's sample is added.
+struct LockWatch {
+  long good = 0;
+  long early = 0;
+  bool counted = false;
+
+  void update(const crevo::Model &model) {
+    counted = model.locked() && good >= kLockCount;
+    if (model.locked() && good < kLockCount) ++early;
+    good = model.state() == kTrack && std::fabs(phase_error(model)) < 1.0 / 16.0 ? good + 1 : 0;
+  }
+};
 
 // Compare the calibration registers with the plant at the codes in use
 void check_calibration(crevo::Model &model, double gain_tolerance, double period_tolerance) {
@@ -295,14 +315,24 @@ void case_fcw_beyond_tracking() {
       std::set<int> states;
       model.write(kFcw, fcw_code(fcw));
       bool left_track = false;
+      long first_flag = -1;
+      long count = 0;
+      LockWatch watch;
       const long cycles = model.run_until(
           [&](const crevo::Model &m) {
+            ++count;
             states.insert(m.state());
             left_track = left_track || m.state() != kTrack;
-            return left_track && (m.locked() || m.error());
+            if (!left_track) return false;
+            watch.update(m);
+            if (first_flag < 0 && m.locked()) first_flag = count;
+            return watch.counted || m.error();
           },
           kLockLimitCycles);
-      const bool relocked = cycles >= 0 && model.locked();
+      const bool relocked = cycles >= 0 && watch.counted;
+      std::printf("  FCW to %.1f: first lock flag after %.2f us, %ld cycles of it before %ld good samples in TRACK\n", fcw,
+                  first_flag >= 0 ? first_flag / kReferenceHz * 1e6 : -1.0, watch.early, kLockCount);
+      check(watch.early == 0, "lock flag before the lock count of good samples in TRACK");
       const double target = fcw * kReferenceHz;
 
       // Average the DCO over the dither and the loop's kicks
@@ -332,14 +362,42 @@ void case_hold() {
   const Start start = cold_start(model, 30.1);
   check(start.lock_cycles >= 0, "no lock before hold");
   if (start.lock_cycles >= 0) {
-    model.run(1000);
-    model.write(kControl, kClosedLoop | kHold);
-    const int held_code = model.plant().controls().tracking;
-    bool frozen = true;
-    for (int cycle = 0; cycle < 400; ++cycle) {
+    model.run(500);
+
+    // Average the tracking word and the DCO while locked
+    const int samples = 512;
+    double locked_word = 0.0;
+    double locked_hz = 0.0;
+    for (int cycle = 0; cycle < samples; ++cycle) {
       model.step();
-      frozen = frozen && model.plant().controls().tracking == held_code;
+      locked_word += model.top().rootp->crevo_top__DOT__loop_word / 256.0 / samples;
+      locked_hz += model.plant().dco().frequency() / samples;
     }
+
+    // Average the tracking code and the DCO in hold
+    model.write(kControl, kClosedLoop | kHold);
+    const crevo::Controls entry = model.plant().controls();
+    bool banks_held = true;
+    int lowest = 63;
+    int highest = 0;
+    double held_code = 0.0;
+    double held_hz = 0.0;
+    for (int cycle = 0; cycle < samples; ++cycle) {
+      model.step();
+      const crevo::Controls &controls = model.plant().controls();
+      banks_held = banks_held && controls.coarse == entry.coarse && controls.acquisition == entry.acquisition;
+      lowest = std::min(lowest, controls.tracking);
+      highest = std::max(highest, controls.tracking);
+      held_code += static_cast<double>(controls.tracking) / samples;
+      held_hz += model.plant().dco().frequency() / samples;
+    }
+    std::printf("  locked mean word %.3f, mean code in hold %.3f within %d to %d, DCO %+.1f ppm against the locked mean\n",
+                locked_word, held_code, lowest, highest, 1e6 * (held_hz / locked_hz - 1.0));
+    check(banks_held, "coarse or acquisition code moved in hold");
+    check(highest - lowest <= 1, "tracking code in hold wider than one step");
+    check(std::fabs(held_code - locked_word) < 0.1, "mean tracking code in hold more than 0.1 code off the locked mean word");
+
+    // Leave hold
     const double drifted = phase_error(model);
     model.write(kControl, kClosedLoop);
     std::vector<double> after;
@@ -349,9 +407,7 @@ void case_hold() {
     }
     double largest = 0.0;
     for (double value : after) largest = std::max(largest, std::fabs(value));
-    std::printf("  tracking code %s in hold, phase error %.3f cycle before leaving, largest %.3f over 8 cycles after\n",
-                frozen ? "frozen" : "moving", drifted, largest);
-    check(frozen, "tracking code moved in hold");
+    std::printf("  phase error %.3f cycle before leaving, largest %.3f over 8 cycles after\n", drifted, largest);
     check(largest < 1.0 / 16.0, "phase error after hold above 1/16 cycle");
     long unlocked = 0;
     watch_lock(model, 200, unlocked);
@@ -697,18 +753,189 @@ void case_stored_relock() {
     model.run(20);
     std::set<int> states;
     model.write(kControl, kClosedLoop | kStored);
+    long first_flag = -1;
+    long count = 0;
+    LockWatch watch;
     const long cycles = model.run_until(
         [&](const crevo::Model &m) {
+          ++count;
           states.insert(m.state());
-          return m.locked() || m.error();
+          watch.update(m);
+          if (first_flag < 0 && m.locked()) first_flag = count;
+          return watch.counted || m.error();
         },
         kLockLimitCycles);
+    std::printf("  first lock flag after %.2f us, %ld cycles of it before %ld good samples in TRACK\n",
+                first_flag >= 0 ? first_flag / kReferenceHz * 1e6 : -1.0, watch.early, kLockCount);
     std::printf("  relock from the stored calibration after %.2f us, band search %s\n",
-                cycles >= 0 ? cycles / kReferenceHz * 1e6 : -1.0, states.count(kBand) ? "run" : "not run");
-    check(cycles >= 0 && model.locked(), "no relock from the stored calibration");
+                cycles >= 0 && watch.counted ? cycles / kReferenceHz * 1e6 : -1.0, states.count(kBand) ? "run" : "not run");
+    check(watch.early == 0, "lock flag before the lock count of good samples in TRACK");
+    check(cycles >= 0 && watch.counted, "no relock from the stored calibration");
     check(states.count(kBand) == 0 && states.count(kTdcCal) == 0, "stored start ran a calibration");
   }
   end_case("stored_relock");
+}
+
+// Weaken the tracking bank to a sixth of its step, as a stuck or weak top bit
+// would, so that GAIN_CAL's span at codes 16 and 48 is far below nominal
+void case_weak_tracking_bank() {
+  begin_case("weak_tracking_bank");
+  crevo::PlantConfig config = crevo::PlantConfig::typical();
+  const double low = config.dco_points.at({17, 11, 16});
+  const double high = config.dco_points.at({17, 11, 48});
+  config.dco_points[{17, 11, 48}] = low + (high - low) / 6.0;
+  crevo::Model model(config, 27);
+  const Start start = cold_start(model, 30.1);
+  const int cause = error_cause(model);
+  std::printf("  tracking step %.1f kHz, state %d, error cause %d, ACQUIRE %s\n",
+              model.plant().dco().bands().tracking_step(17, 11, 32) * 1e-3, model.state(), cause,
+              start.states.count(kAcquire) ? "run" : "not run");
+  check(start.lock_cycles < 0, "lock flag with a weak tracking bank");
+  check(model.error() && cause == kCauseGain, "weak tracking bank not flagged with the gain cause");
+  check(start.states.count(kGainCal) == 1 && start.states.count(kAcquire) == 0, "ERROR not raised by GAIN_CAL");
+  end_case("weak_tracking_bank");
+}
+
+// Lock from the stored codes at an acquisition code next to a rail with the
+// tracking word past a re-centring threshold, and write FCW so that the
+// register takes it at the edge of the re-centring step. The FCW step needs one
+// more acquisition code the same way, which the bank no longer has.
+void case_recentre_fcw_write(int acquisition) {
+  char name[64];
+  std::snprintf(name, sizeof name, "recentre_fcw_write_%d", acquisition);
+  begin_case(name);
+  const bool upward = acquisition > 7;
+  crevo::Model model(crevo::PlantConfig::typical(), 28);
+  const Start start = cold_start(model, 30.1);
+  check(start.lock_cycles >= 0, "no lock on the cold start");
+  if (start.lock_cycles < 0) {
+    end_case(name);
+    return;
+  }
+
+  // Restart from the stored codes
+  const int coarse = model.plant().controls().coarse;
+  const int tracking = upward ? 58 : 5;
+  const double fcw = model.plant().dco().bands().frequency(coarse, acquisition, tracking) / kReferenceHz;
+  const double new_fcw = fcw + (upward ? 6e6 : -6e6) / kReferenceHz;
+  model.write(kControl, 0);
+  model.run(20);
+  model.write(kBands, (static_cast<std::uint32_t>(tracking * 256) << 16) | (static_cast<std::uint32_t>(acquisition) << 8) |
+                          static_cast<std::uint32_t>(coarse));
+  model.write(kFcw, fcw_code(fcw));
+  model.write(kControl, kClosedLoop | kStored);
+
+  // Hold the bus in its setup phase and enable the access in the cycle before
+  // the sequencer's re-centring step at this acquisition code
+  auto &top = model.top();
+  auto &root = *top.rootp;
+  top.psel = 1;
+  top.penable = 0;
+  top.pwrite = 1;
+  top.paddr = kFcw;
+  top.pwdata = fcw_code(new_fcw);
+  LockWatch watch;
+  bool written = false;
+  for (long cycle = 0; cycle < kLockLimitCycles && !written && !model.error(); ++cycle) {
+    model.step();
+    watch.update(model);
+    const int word_code = root.crevo_top__DOT__loop_word >> 8;
+    const bool due = root.crevo_top__DOT__sequencer__DOT__current == kTrack && root.crevo_top__DOT__sequencer__DOT__step == 1 &&
+                     root.crevo_top__DOT__sequencer__DOT__cooldown == 0 && root.crevo_top__DOT__sequencer__DOT__acq_pending == 0 &&
+                     root.crevo_top__DOT__sequencer__DOT__fcw_active == root.crevo_top__DOT__fcw &&
+                     (upward ? word_code >= 56 : word_code <= 7);
+    if (due && model.plant().controls().acquisition == acquisition) {
+      top.penable = 1;
+      model.step();
+      watch.update(model);
+      written = true;
+    }
+  }
+  top.psel = 0;
+  top.penable = 0;
+  top.pwrite = 0;
+  top.eval();
+  check(written, "no re-centring step at this acquisition code");
+  if (!written) {
+    end_case(name);
+    return;
+  }
+
+  // Follow the acquisition code and wait for the flag to drop and a counted lock
+  int previous = model.plant().controls().acquisition;
+  int largest_jump = 0;
+  bool dropped = !model.locked();
+  std::set<int> states;
+  const long cycles = model.run_until(
+      [&](const crevo::Model &m) {
+        const int code = m.plant().controls().acquisition;
+        if (m.state() == kTrack) largest_jump = std::max(largest_jump, std::abs(code - previous));
+        previous = code;
+        states.insert(m.state());
+        watch.update(m);
+        dropped = dropped || !m.locked();
+        return (dropped && watch.counted) || m.error();
+      },
+      kLockLimitCycles);
+  const bool relocked = cycles >= 0 && watch.counted;
+  double mean = 0.0;
+  for (int cycle = 0; cycle < 240; ++cycle) {
+    model.step();
+    mean += model.plant().dco().frequency() / 240;
+  }
+  const double offset = mean - new_fcw * kReferenceHz;
+  std::printf("  FCW %.4f to %.4f at acquisition code %d: largest code change in TRACK %d, band search %s, lock after %.2f us, DCO %+.2f MHz off\n",
+              fcw, new_fcw, acquisition, largest_jump, states.count(kBand) ? "run" : "not run",
+              relocked ? cycles / kReferenceHz * 1e6 : -1.0, offset * 1e-6);
+  check(largest_jump <= 1, "acquisition code jumped by more than one in a cycle");
+  check(relocked && cycles <= kLockLimitCycles / 2, "no lock within 20 us of the FCW write");
+  check(watch.early == 0, "lock flag before the lock count of good samples in TRACK");
+  check(std::fabs(offset) < 1e6, "DCO more than 1 MHz off the new FCW");
+  end_case(name);
+}
+
+// Go from free run with a stored tracking word away from mid to closed loop.
+// The band search ends at mid word, so TRACK must start from there with
+// ACQUIRE's offset, and not from the stored word.
+void case_free_run_to_closed_loop(double stored_word) {
+  char name[64];
+  std::snprintf(name, sizeof name, "free_run_to_closed_loop_%.1f", stored_word);
+  begin_case(name);
+  crevo::Model model(crevo::PlantConfig::typical(), 29);
+  model.reset();
+  model.write(kFcw, fcw_code(30.1));
+  model.write(kBands, (static_cast<std::uint32_t>(stored_word * 256) << 16) | (8u << 8) | 16u);
+  model.write(kControl, kEnable | kFreeRun);
+  model.run(200);
+  model.write(kControl, kClosedLoop);
+
+  // Read the preset and the DCO a few cycles into TRACK, once the codes of its first step apply
+  auto &root = *model.top().rootp;
+  long in_track = 0;
+  int preset = -1;
+  double entry_offset = 0.0;
+  LockWatch watch;
+  std::set<int> states;
+  const long cycles = model.run_until(
+      [&](const crevo::Model &m) {
+        states.insert(m.state());
+        in_track = m.state() == kTrack ? in_track + 1 : 0;
+        if (in_track == 3 && preset < 0) {
+          preset = root.crevo_top__DOT__preset_word;
+          entry_offset = m.plant().dco().frequency() - 30.1 * kReferenceHz;
+        }
+        watch.update(m);
+        return watch.counted || m.error();
+      },
+      kLockLimitCycles);
+  const bool locked = cycles >= 0 && watch.counted;
+  std::printf("  stored word %.1f: TRACK preset %.2f, DCO %+.2f MHz off at TRACK entry, lock after %.2f us\n", stored_word,
+              preset / 256.0, entry_offset * 1e-6, locked ? cycles / kReferenceHz * 1e6 : -1.0);
+  check(states.count(kBand) == 1, "no band search after free run");
+  check(preset == kMidCode * 256, "TRACK after a band search did not start from mid word");
+  check(std::fabs(entry_offset) < 1e6, "DCO more than 1 MHz off at TRACK entry");
+  check(locked && cycles <= kLockLimitCycles / 2, "no lock within 20 us");
+  end_case(name);
 }
 
 }  // namespace
@@ -720,10 +947,14 @@ int main(int argc, char **argv) {
   std::vector<std::string> wanted;
   for (int index = 1; index < argc; ++index)
     if (argv[index][0] != '+') wanted.emplace_back(argv[index]);
+  std::set<std::string> matched;
   const auto run = [&](const std::string &name, const std::function<void()> &body) {
-    const bool chosen = wanted.empty() || std::any_of(wanted.begin(), wanted.end(), [&](const std::string &prefix) {
-                          return name.compare(0, prefix.size(), prefix) == 0;
-                        });
+    bool chosen = wanted.empty();
+    for (const std::string &prefix : wanted)
+      if (name.compare(0, prefix.size(), prefix) == 0) {
+        matched.insert(prefix);
+        chosen = true;
+      }
     if (chosen) body();
   };
 
@@ -760,10 +991,25 @@ int main(int argc, char **argv) {
     run("free_run", case_free_run);
     run("stored_relock", case_stored_relock);
     run("tdc_dither", case_tdc_dither);
+    run("weak_tracking_bank", case_weak_tracking_bank);
+    for (int acquisition : {14, 1})
+      run("recentre_fcw_write_" + std::to_string(acquisition), [=] { case_recentre_fcw_write(acquisition); });
+    for (double word : {0.0, 40.5, 63.0}) {
+      char name[64];
+      std::snprintf(name, sizeof name, "free_run_to_closed_loop_%.1f", word);
+      run(name, [=] { case_free_run_to_closed_loop(word); });
+    }
   } catch (const std::exception &caught) {
     std::printf("logic bench stopped: %s\n", caught.what());
     return 2;
   }
+
+  // Fail on a name that chose no case
+  for (const std::string &prefix : wanted)
+    if (matched.count(prefix) == 0) {
+      std::printf("  FAIL: no case named %s\n", prefix.c_str());
+      ++failures;
+    }
   std::printf("failures = %d\n", failures);
   return failures == 0 ? 0 : 1;
 }
