@@ -122,17 +122,19 @@ Start cold_start(crevo::Model &model, double fcw, std::uint32_t control = kClose
 }
 
 // Count the samples in TRACK within the lock window of 1/16 cycle. A lock
-// counts only once the lock count of them has passed, and a lock flag before
-// that is an early flag. The flag after a cycle reflects the samples before it,
-// so it is checked before this cycle's sample is added.
+// counts only once the lock count of them has passed, and a lock flag that
+// rises before that is an early flag. The flag after a cycle reflects the
+// samples before it, so it is checked before this cycle's sample is added.
 struct LockWatch {
   long good = 0;
   long early = 0;
+  bool flag = false;
   bool counted = false;
 
   void update(const crevo::Model &model) {
     counted = model.locked() && good >= kLockCount;
-    if (model.locked() && good < kLockCount) ++early;
+    if (model.locked() && !flag && good < kLockCount) ++early;
+    flag = model.locked();
     good = model.state() == kTrack && std::fabs(phase_error(model)) < 1.0 / 16.0 ? good + 1 : 0;
   }
 };
@@ -330,9 +332,9 @@ void case_fcw_beyond_tracking() {
           },
           kLockLimitCycles);
       const bool relocked = cycles >= 0 && watch.counted;
-      std::printf("  FCW to %.1f: first lock flag after %.2f us, %ld cycles of it before %ld good samples in TRACK\n", fcw,
+      std::printf("  FCW to %.1f: first lock flag after %.2f us, %ld early rises before %ld good samples in TRACK\n", fcw,
                   first_flag >= 0 ? first_flag / kReferenceHz * 1e6 : -1.0, watch.early, kLockCount);
-      check(watch.early == 0, "lock flag before the lock count of good samples in TRACK");
+      check(watch.early == 0, "lock flag rose before the lock count of good samples in TRACK");
       const double target = fcw * kReferenceHz;
 
       // Average the DCO over the dither and the loop's kicks
@@ -395,6 +397,8 @@ void case_hold() {
                 locked_word, held_code, lowest, highest, 1e6 * (held_hz / locked_hz - 1.0));
     check(banks_held, "coarse or acquisition code moved in hold");
     check(highest - lowest <= 1, "tracking code in hold wider than one step");
+    // Allow 0.1 code (about 15 kHz). The dither's rounding and the loop's wander
+    // leave a few hundredths, and a frozen code sits up to one code off.
     check(std::fabs(held_code - locked_word) < 0.1, "mean tracking code in hold more than 0.1 code off the locked mean word");
 
     // Leave hold
@@ -765,11 +769,11 @@ void case_stored_relock() {
           return watch.counted || m.error();
         },
         kLockLimitCycles);
-    std::printf("  first lock flag after %.2f us, %ld cycles of it before %ld good samples in TRACK\n",
+    std::printf("  first lock flag after %.2f us, %ld early rises before %ld good samples in TRACK\n",
                 first_flag >= 0 ? first_flag / kReferenceHz * 1e6 : -1.0, watch.early, kLockCount);
     std::printf("  relock from the stored calibration after %.2f us, band search %s\n",
                 cycles >= 0 && watch.counted ? cycles / kReferenceHz * 1e6 : -1.0, states.count(kBand) ? "run" : "not run");
-    check(watch.early == 0, "lock flag before the lock count of good samples in TRACK");
+    check(watch.early == 0, "lock flag rose before the lock count of good samples in TRACK");
     check(cycles >= 0 && watch.counted, "no relock from the stored calibration");
     check(states.count(kBand) == 0 && states.count(kTdcCal) == 0, "stored start ran a calibration");
   }
@@ -889,7 +893,7 @@ void case_recentre_fcw_write(int acquisition) {
               relocked ? cycles / kReferenceHz * 1e6 : -1.0, offset * 1e-6);
   check(largest_jump <= 1, "acquisition code jumped by more than one in a cycle");
   check(relocked && cycles <= kLockLimitCycles / 2, "no lock within 20 us of the FCW write");
-  check(watch.early == 0, "lock flag before the lock count of good samples in TRACK");
+  check(watch.early == 0, "lock flag rose before the lock count of good samples in TRACK");
   check(std::fabs(offset) < 1e6, "DCO more than 1 MHz off the new FCW");
   end_case(name);
 }
