@@ -234,7 +234,11 @@ module crevo_sequencer (
   assign lock_run     = running && !holding;
   assign detector_run = current == BAND || current == TDC_CAL || current == GAIN_CAL ||
                         current == ACQUIRE || current == TRACK;
-  assign locked       = lock_raw && current == TRACK;
+
+  // Keep the lock detector clear unless the loop runs in TRACK, so that a lock
+  // from an earlier stay never shows at a new entry
+  assign lock_clear   = !running || !enable;
+  assign locked       = lock_raw && running && enable;
 
   // Hold the TDC start dither at zero in TRACK until the first lock of the stay.
   // At ss one TDC step is more than the lock window of 1/16 cycle, so a dither
@@ -484,7 +488,6 @@ module crevo_sequencer (
       preset_word           <= MID_WORD;
       align_pulse           <= 1'b0;
       filter_clear          <= 1'b0;
-      lock_clear            <= 1'b0;
       fcw_active            <= 30'h1e000000;
       word_offset           <= '0;
       lock_lost             <= 1'b0;
@@ -508,7 +511,6 @@ module crevo_sequencer (
       divider_start         <= 1'b0;
       align_pulse           <= 1'b0;
       filter_clear          <= 1'b0;
-      lock_clear            <= 1'b0;
       inv_period_load       <= 1'b0;
       gain_load             <= 1'b0;
       coarse_load           <= 1'b0;
@@ -864,7 +866,6 @@ module crevo_sequencer (
           TRACK: begin
             if (step == 3'd0) begin
               filter_clear   <= 1'b1;
-              lock_clear     <= 1'b1;
               word_offset    <= acquire_offset;
               preset_word    <= track_stored;
               locked_before  <= 1'b0;
