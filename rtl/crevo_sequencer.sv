@@ -38,6 +38,7 @@ module crevo_sequencer (
   output logic [13:0]        preset_word,
   output logic               loop_closed,
   output logic               hold_codes,
+  output logic               hold_run,
   output logic               detector_run,
   output logic               align,
   output logic               filter_clear,
@@ -229,7 +230,8 @@ module crevo_sequencer (
 
   // Outputs of the loop
   assign loop_closed  = current == TRACK;
-  assign hold_codes   = current == ERROR || (running && holding);
+  assign hold_codes   = current == ERROR;
+  assign hold_run     = running && holding;
   assign filter_run   = running && !holding;
   assign lock_run     = running && !holding;
   assign detector_run = current == BAND || current == TDC_CAL || current == GAIN_CAL ||

@@ -67,10 +67,13 @@ module crevo_top #(
   logic [13:0]        preset_word;
   logic               loop_closed;
   logic               hold_codes;
+  logic               hold_run;
   logic               detector_run;
   logic               align;
   logic               filter_clear;
   logic               filter_run;
+  logic               filter_valid;
+  logic signed [19:0] filter_error;
   logic               lock_clear;
   logic               lock_run;
   logic [29:0]        fcw_detector;
@@ -208,6 +211,7 @@ module crevo_top #(
     .preset_word          (preset_word),
     .loop_closed          (loop_closed),
     .hold_codes           (hold_codes),
+    .hold_run             (hold_run),
     .detector_run         (detector_run),
     .align                (align),
     .filter_clear         (filter_clear),
@@ -250,16 +254,22 @@ module crevo_top #(
   // rests at the edge of the step and the lock count restarts at every crossing.
   assign detector_error = raw_error + 20'(inv_period >> 1);
 
+  // Run the filter on a zero error in hold. Its integral then stays as the
+  // loop left it and is its whole output, so the sigma-delta keeps dithering
+  // the tracking bank at the locked mean word instead of freezing one code.
+  assign filter_valid = filter_run || hold_run;
+  assign filter_error = hold_run ? 20'sd0 : detector_error;
+
   loop_filter filter (
     .clk          (clk),
     .rst_n        (rst_n),
     .clear        (filter_clear),
-    .sample_valid (filter_run),
+    .sample_valid (filter_valid),
     .gear1_alpha  (gear1_alpha),
     .gear1_rho    (gear1_rho),
     .gear2_alpha  (gear2_alpha),
     .gear2_rho    (gear2_rho),
-    .phase_error  (detector_error),
+    .phase_error  (filter_error),
     .gear_cycles  (gear_cycles),
     .hold_high    (held_high),
     .hold_low     (held_low),
