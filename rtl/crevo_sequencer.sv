@@ -112,6 +112,11 @@ module crevo_sequencer (
   localparam logic [1:0] MOVED_UP   = 2'd1;
   localparam logic [1:0] MOVED_DOWN = 2'd2;
 
+  // Smallest drift spans that GAIN_CAL takes, a quarter of those of the reset
+  // DCO_GAIN (32 tracking codes) and ACQ_STEP (one acquisition code) over 64 cycles
+  localparam logic signed [27:0] GAIN_SPAN_MIN = 28'sd40920;
+  localparam logic signed [27:0] ACQ_SPAN_MIN  = 28'sd36704;
+
   // Largest tracking offset taken from ACQUIRE's drift, 20 codes
   localparam logic signed [48:0] ESTIMATE_LIMIT = 49'sd5120;
 
@@ -765,8 +770,9 @@ module crevo_sequencer (
                   launched <= 1'b0;
                 end
               end
+              // Flag a weak or stuck bank rather than clamp its gain
               3'd3: begin
-                if (gain_span <= 0 || acq_span <= 0) begin
+                if (gain_span < GAIN_SPAN_MIN || acq_span < ACQ_SPAN_MIN) begin
                   current     <= ERROR;
                   error_cause <= CAUSE_GAIN;
                 end else begin
@@ -778,22 +784,32 @@ module crevo_sequencer (
               end
               3'd4: begin
                 if (divider_done) begin
-                  dco_gain_value <= quotient[39:20] != '0 ? 20'hfffff : quotient[19:0];
-                  divider_start  <= 1'b1;
-                  dividend       <= {acq_span[26:0], 13'd0};
-                  divisor        <= gain_span;
-                  step           <= 3'd5;
+                  if (quotient[39:20] != '0) begin
+                    current     <= ERROR;
+                    error_cause <= CAUSE_GAIN;
+                  end else begin
+                    dco_gain_value <= quotient[19:0];
+                    divider_start  <= 1'b1;
+                    dividend       <= {acq_span[26:0], 13'd0};
+                    divisor        <= gain_span;
+                    step           <= 3'd5;
+                  end
                 end
               end
               3'd5: begin
                 if (divider_done) begin
-                  acq_equivalent_value <= quotient[39:16] != '0 ? 16'hffff : quotient[15:0];
-                  acq_step_value       <= acq_span[27:22] != '0 ? 16'hffff : acq_span[21:6];
-                  gain_load            <= 1'b1;
-                  divider_start        <= 1'b1;
-                  dividend             <= {4'd0, centre_size, 8'd0};
-                  divisor              <= acq_span;
-                  step                 <= 3'd6;
+                  if (quotient[39:16] != '0 || acq_span[27:22] != '0) begin
+                    current     <= ERROR;
+                    error_cause <= CAUSE_GAIN;
+                  end else begin
+                    acq_equivalent_value <= quotient[15:0];
+                    acq_step_value       <= acq_span[21:6];
+                    gain_load            <= 1'b1;
+                    divider_start        <= 1'b1;
+                    dividend             <= {4'd0, centre_size, 8'd0};
+                    divisor              <= acq_span;
+                    step                 <= 3'd6;
+                  end
                 end
               end
               default: begin
