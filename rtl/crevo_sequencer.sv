@@ -913,18 +913,22 @@ module crevo_sequencer (
                 current     <= ERROR;
                 error_cause <= CAUSE_TIMEOUT;
               end else if (!holding) begin
+                // Take a FCW write only once a pending acquisition step has been
+                // applied, because its shift is checked against the present code
                 if (fcw != fcw_active) begin
-                  fcw_active <= fcw;
-                  cooldown   <= COOLDOWN;
-                  swept      <= 1'b0;
-                  if (beyond || acq_after < 0 || acq_after > 5'sd15 ||
-                      offset_after > 28'sd131071 || offset_after < -28'sd131072) begin
-                    current    <= BAND;
-                    band_start <= 1'b1;
-                    period_sum <= '0;
-                  end else begin
-                    word_offset <= 18'(offset_after);
-                    acq_pending <= acq_shift;
+                  if (acq_pending == '0) begin
+                    fcw_active <= fcw;
+                    cooldown   <= COOLDOWN;
+                    swept      <= 1'b0;
+                    if (beyond || acq_after < 0 || acq_after > 5'sd15 ||
+                        offset_after > 28'sd131071 || offset_after < -28'sd131072) begin
+                      current    <= BAND;
+                      band_start <= 1'b1;
+                      period_sum <= '0;
+                    end else begin
+                      word_offset <= 18'(offset_after);
+                      acq_pending <= acq_shift;
+                    end
                   end
                 end else if (recentre && cooldown == '0 && acq_pending == '0) begin
                   if (track_word[13:8] >= RECENTRE_HIGH && acq_code != 4'd15) begin
