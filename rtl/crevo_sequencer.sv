@@ -882,10 +882,10 @@ module crevo_sequencer (
           end
 
           TRACK: begin
+            // Keep the preset of the path taken, the stored word from BIAS or mid word from GAIN_CAL
             if (step == 3'd0) begin
               filter_clear   <= 1'b1;
               word_offset    <= acquire_offset;
-              preset_word    <= track_stored;
               locked_before  <= 1'b0;
               holding_before <= 1'b0;
               cooldown       <= COOLDOWN;
