@@ -249,6 +249,18 @@ The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pul
 
 **Logic bench case that missed the failure.** The first ss cold starts in the logic bench used the seed of the tt cases (25), with which the previous logic locked at 29.5 and 30.5 after 15.6 to 17.4 µs. With the model bench's seed (1) the previous logic fails the cases at 29.5 with and without noise and at 30.5 without, as the model bench did (`/work/runs9/logic2/old_rtl_ss_cases.log`), so the ss cases take seed 1.
 
+**False lock flag at a new entry to TRACK.** The lock flag was the lock detector's output gated by the TRACK state, and the detector was cleared only by a registered pulse in TRACK's first step. After any earlier lock the flag read 1 for the first two cycles of a new stay, with the loop still open. In the logic bench the case stored_relock saw the flag 2.02 µs after enable, the stored relock time that the logic bench's table gave, and the true relock, the first flag after 64 samples within 1/16 cycle in TRACK, came at 2.83 µs. fcw_beyond_tracking saw the same pulse at 10.88 µs against a true relock at 11.46 µs. The detector is now held clear whenever the loop does not run in TRACK or enable is low, and the flag is reported only while the loop runs. The same pulse no longer drops the first running sample, so a cold start locks one cycle earlier (13.81 to 13.80 µs in cold_start). The bench counts a lock only after 64 good samples in TRACK. Its first version also counted a flag held through the detector's four-sample loss count as early, which the case recentre_fcw_write_14 showed, so it counts the flag's rise.
+
+**Frozen tracking code in hold.** Hold froze the sigma-delta, so the tracking code stayed on the last dithered code with that sample's proportional kick. In the logic bench's hold case the locked mean word was 41.729 and the code in hold stayed at 42, which put the DCO 11.1 ppm above the locked mean. In hold the filter now runs on a zero error, so its integral stays as the loop left it and is its whole output, and the sigma-delta keeps dithering that word. It is frozen only in ERROR. The case now gives a mean code of 41.715 against 41.728 (-0.5 ppm).
+
+**Gain clamped on a weak tracking bank.** GAIN_CAL flagged only a span of zero or less and clamped the quotients. The case weak_tracking_bank, whose tracking step is a sixth of the typical one (24.6 kHz), passed GAIN_CAL with the gain clamped and ended in ERROR with the lock timeout (cause 7) instead of the gain cause. GAIN_CAL now ends in ERROR with cause 5 when a span is below a quarter of the one that the reset DCO_GAIN or ACQ_STEP implies, or when a quotient saturates.
+
+**FCW write after a re-centring step.** A re-centring step left an acquisition step pending, and a FCW write in the next cycle checked its own shift against the code before that step. In the cases recentre_fcw_write_14 and recentre_fcw_write_1 (a 6 MHz step written in the cycle after the re-centring step) the acquisition code went from 15 to 0 and from 0 to 15, and the DCO ended 67 MHz off with no relock. A FCW write now waits while an acquisition step is pending. Both cases then go back to BAND, since the bank has no code left on that side, and relock after 11.46 µs.
+
+**TRACK started from the stored word after a band search.** TRACK's first step preset the tracking word from BANDS on every path. After free run with a stored word of 0, 40.5 or 63 the case free_run_to_closed_loop started TRACK at that word, with the DCO 4.97 MHz below, 1.37 MHz above or 3.14 MHz above FCW 30.1. TRACK now keeps the preset of the path taken, mid word after a band search and the stored word on the stored path, and the DCO starts within 0.26 MHz.
+
+**Unknown case name passed.** The logic bench given a case name that chose no case ran nothing and printed `failures = 0`. It now names each such name as a failure.
+
 ## Loop
 
 **The whole transistor loop is too slow for one run.** With every block in transistors the LC tank and the CKV edges hold ngspice near 150 time points a DCO cycle, and about 1000 PSP devices cost 108 s of CPU a reference cycle. Forty-eight cycles would take about 90 minutes at a corner. The loop bench therefore uses the two-run form of the specification: a settling run with a behavioural DCO, counter and divider fitted at the corner around the transistor reference buffer, retime and TDC, and a short check run with every block in transistors started at the settled codes.
