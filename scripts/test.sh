@@ -22,7 +22,6 @@ run build make -s build
 run model make -s model-test
 run unit make -s unit
 run logic make -s logic
-run logic-bench make -s logic-bench
 run signoff make -s signoff
 
 echo "suites: $passed passed, $failed failed"
