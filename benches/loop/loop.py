@@ -359,8 +359,7 @@ def analyse(path, vdd, reset, offset, count=True):
     result["residual_ps"] = lw.rms(tail - np.mean(tail)) * t_v * 1e12
     result["phe_residual_ps"] = lw.rms(phe[-10:]) * t_v * 1e12
     # Average the power over the last ten reference cycles, or all but the first of a shorter run
-    window = (t >= usable[max(1, len(usable) - 10)]) & (t <= usable[-1])
-    result["power_mw"] = -np.trapezoid(w["idd"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd * 1e3
+    result["power_mw"] = lw.supply_power(t, w["idd"], vdd, usable[max(1, len(usable) - 10)], usable[-1]) * 1e3
     result["phe"], result["track"], result["wave_error"] = phe, track, wave_error
     return result
 

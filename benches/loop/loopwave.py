@@ -147,3 +147,33 @@ def rms(values):
     if values.size == 0:
         raise WaveError("no values for an rms")
     return float(np.sqrt(np.mean(values ** 2)))
+
+
+def supply_power(time, current, voltage, start, stop):
+    """Mean power in W that a supply delivers between two times.
+
+    current is the source's branch current as ngspice writes it, positive into
+    its positive terminal, so a source that delivers power carries a negative
+    current. voltage is one value or one a time point.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if voltage.ndim == 0:
+        voltage = np.full(time.shape, float(voltage))
+    if current.shape != time.shape or voltage.shape != time.shape:
+        raise WaveError("the supply current or voltage does not match the time axis")
+    if not stop > start or start < time[0] or stop > time[-1]:
+        raise WaveError("the power window is empty or lies outside the run")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise WaveError("fewer than two points in the power window")
+    if not (np.all(np.isfinite(current[window])) and np.all(np.isfinite(voltage[window]))):
+        raise WaveError("a supply current or voltage is not a number")
+    span = time[window]
+    power = -np.trapezoid(current[window] * voltage[window], span) / (span[-1] - span[0])
+
+    # A supply that takes power back points at a swapped current or a short to another source
+    if not power > 0:
+        raise WaveError(f"the supply delivers {power * 1e3:.3f} mW, not a positive power")
+    return float(power)

@@ -159,3 +159,87 @@ def test_read_wrdata_refuses_garbled_and_missing_input(tmp_path):
     path.write_text("0 1 0 2\n1e-9 1 1e-9 3\n")
     with pytest.raises(lw.WaveError):
         lw.read_wrdata(path, ["a", "b", "c"])
+
+
+def supply(cycles=10, points=20001, mean_ma=10.9, ripple_ma=4.0):
+    """A 1.2 V supply with a current of known mean and a whole number of ripple cycles."""
+    time = np.linspace(0, 1e-6, points)
+    current = -(mean_ma + ripple_ma * np.sin(2 * np.pi * cycles * time / 1e-6)) * 1e-3
+    return time, current
+
+
+def test_supply_power_of_a_known_current():
+    time, current = supply()
+    power = lw.supply_power(time, current, 1.2, 0.0, 1e-6)
+    assert power == pytest.approx(13.08e-3, rel=1e-4)
+
+
+def test_supply_power_of_current_pulses_in_a_window():
+    # 2 mA for 1 ns in every 8.33 ns cycle over 0.5 mA, averaged over the last ten cycles only
+    period = 1 / 120e6
+    time = np.linspace(0, 40 * period, 400001)
+    current = -np.where((time % period) < 1e-9, 2.5e-3, 0.5e-3)
+    power = lw.supply_power(time, current, 1.2, 30 * period, 40 * period)
+    expected = 1.2 * (0.5e-3 + 2e-3 * 1e-9 / period)
+    assert power == pytest.approx(expected, rel=2e-3)
+    # the burst-free start of the run is left out
+    current[time < 30 * period] = -50e-3
+    assert lw.supply_power(time, current, 1.2, 30 * period, 40 * period) == pytest.approx(expected, rel=2e-3)
+
+
+def test_supply_power_takes_a_rippled_voltage_with_its_current():
+    time = np.linspace(0, 1e-6, 20001)
+    phase = 2 * np.pi * 10 * time / 1e-6
+    voltage = 1.2 + 0.02 * np.sin(phase)
+    current = -(10e-3 + 3e-3 * np.sin(phase))
+    # the ripple's product adds half of 0.02 V times 3 mA
+    assert lw.supply_power(time, current, voltage, 0.0, 1e-6) == pytest.approx(12e-3 + 0.03e-3, rel=1e-4)
+
+
+def test_supply_power_catches_a_factor_of_two():
+    time, current = supply()
+    assert lw.supply_power(time, 2 * current, 1.2, 0.0, 1e-6) == pytest.approx(26.16e-3, rel=1e-4)
+    assert lw.supply_power(time, current, 0.6, 0.0, 1e-6) == pytest.approx(6.54e-3, rel=1e-4)
+
+
+def test_supply_power_refuses_a_current_of_the_wrong_sign():
+    # a swapped current would read -13 mW and pass a 90 mW maximum, so it must stop the bench
+    time, current = supply()
+    with pytest.raises(lw.WaveError, match="not a positive power"):
+        lw.supply_power(time, -current, 1.2, 0.0, 1e-6)
+    with pytest.raises(lw.WaveError, match="not a positive power"):
+        lw.supply_power(time, np.zeros_like(time), 1.2, 0.0, 1e-6)
+
+
+def test_supply_power_refuses_missing_and_garbled_values():
+    time, current = supply()
+    garbled = current.copy()
+    garbled[5000] = np.nan
+    with pytest.raises(lw.WaveError, match="not a number"):
+        lw.supply_power(time, garbled, 1.2, 0.0, 1e-6)
+    with pytest.raises(lw.WaveError, match="not a number"):
+        lw.supply_power(time, current, float("nan"), 0.0, 1e-6)
+    with pytest.raises(lw.WaveError, match="does not match"):
+        lw.supply_power(time, current[:-1], 1.2, 0.0, 1e-6)
+    with pytest.raises(lw.WaveError, match="does not match"):
+        lw.supply_power(time, np.array([]), 1.2, 0.0, 1e-6)
+    with pytest.raises(lw.WaveError, match="outside the run"):
+        lw.supply_power(time, current, 1.2, 0.5e-6, 2e-6)
+    with pytest.raises(lw.WaveError, match="empty"):
+        lw.supply_power(time, current, 1.2, 0.5e-6, 0.5e-6)
+    with pytest.raises(lw.WaveError, match="fewer than two"):
+        lw.supply_power(time, current, 1.2, 0.50001e-6, 0.50002e-6)
+
+
+def test_supply_power_from_a_written_waveform(tmp_path):
+    time, current = supply()
+    path = tmp_path / "waves.txt"
+    np.savetxt(path, np.column_stack([time, np.full_like(time, 1.2), time, current]))
+    read_time, waves = lw.read_wrdata(path, ["vdd", "idd"])
+    assert lw.supply_power(read_time, waves["idd"], waves["vdd"], 0.0, 1e-6) == pytest.approx(13.08e-3, rel=1e-4)
+    text = path.read_text().splitlines()
+    fields = text[100].split()
+    text[100] = " ".join(fields[:3] + ["-1.09e-0x"])
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(lw.WaveError):
+        lw.read_wrdata(path, ["vdd", "idd"])
