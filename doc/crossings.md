@@ -11,7 +11,7 @@ The three sign-off corners move process, supply, temperature and passives togeth
 
 ## Results
 
-Each figure comes from `signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_fast_passives,ff_slow_passives --samples 0 -j 2` on the schematic of this tree, which is what `make crossings` runs. The divider, lo_buffer and ref_buffer runs were made after the DCO's pushing changes, the tdc runs after the retime, counter and ckv_buffer changes, the dco runs after the ckv_buffer gained its preamplifier, and the counter runs after the counter's output stacks were widened to 1u with the preamplified buffer.
+Each figure comes from `signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_fast_passives,ff_slow_passives --samples 0 -j 2` on the schematic, which is what `make crossings` runs. The divider, lo_buffer, ref_buffer and tdc rows come from commit 2938b79, after the DCO's pushing changes and the retime, counter and ckv_buffer changes of that time. The dco rows come from commit 9ee0d41, after the ckv_buffer gained its preamplifier, and the counter row from commit fd73a61, after the counter's output stacks were widened to 1u.
 
 | Bench | Row | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives | Limit |
 |---|---|---|---|---|---|---|
@@ -32,4 +32,4 @@ The divider's swing is its differential output in mV. The dco bench also prints 
 
 One bench misses at a crossing, so `make crossings` exits non-zero. None of these corners is a sign-off corner, and the three sign-off corners meet the same row.
 
-- **ref_buffer at ss_fast_passives.** The fast rppd tail resistors raise the latch stage's current, and its 1 um cross-coupled PMOS loads then lift x only to 0.70 V, so the output inverters switch late and steeply with VDD. Three changes were tried and none held the pushing within 100 ps/V at all four crossings (the design failures list them).
+- **ref_buffer at ss_fast_passives.** The fast rppd tail resistors raise the latch stage's current, and its 1 um cross-coupled PMOS loads then lift x only to 0.70 V, so the output inverters switch late and steeply with VDD. Three changes were tried and none held the pushing within 100 ps/V at all four crossings (the design failures list them). The miss stands as row crossing_fref_push in `signoff/pending`.

@@ -1,0 +1,303 @@
+# Crevo user guide
+
+
+Crevo locks an LC DCO at FCW × 120 MHz (3.52 to 3.68 GHz) to a 120 MHz crystal reference. The reference buffer squares the crystal sine into FREF. The retime block takes FREF on a DCO edge and gives CKR, a clean CKV edge one DCO period after the edge that took FREF, and CKR2 one period later. The vernier TDC measures the fraction of a DCO period from FREF to CKR (or, with CAL set, from CKR to CKR2), and the TSPC Johnson counter, captured by CKR, counts whole periods. The logic in `crevo_top` runs on FREF, forms the phase error from the counter, the TDC word and the reference accumulator, and drives the DCO's coarse, acquisition and tracking banks. The CML divider and the LO buffer give the 1.8 GHz LO. The results table in the README gives the sign-off figures, and this guide describes how each block and bench works and which run each further figure comes from.
+
+Unless a paragraph names another run, a figure here comes from the clean-clone CI run of `.ci/run` at commit 994ef11 that the README's results table names, on the schematic. A figure from an older tree names its commit. The design failures record how each block got where it is.
+
+
+## Loop
+
+The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (149.3 ps at ss in the CI run). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The short DCO decks carry every wire load of `crevo_analog.sp` on the tank, the divider outputs, CKV and CKVB, because the 4 fF a side on the tank alone lowers the frequency by about 2 MHz, and two kit inverters stand in for the retime and counter clock inputs. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
+
+The loop locks at tt, ss and ff with 0.96, 2.09 and 0.96 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. Before the first correction its DCO runs 0.73, -0.15 and 0.46 MHz from the short decks' fit at tt, ss and ff (`check_fit_error_mhz`), and the first correction reduces the phase error at every corner. The model agrees with the settling run within 10.18, 10.68 and 6.38 % at tt, ss and ff. A corner costs 34 to 42 CPU-minutes (settling run 15 to 20 at trtol 7, check run 14 to 15, short decks 5 to 6). The check deck solves with KLU, and the settling run takes trtol 7 like the check deck and the TDC benches, which halved its CPU (see the design failures). The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps.
+
+![Lock transient](plots/lock_transient.png)
+
+The plot shows, by reference cycle of the settling run at tt, the phase error that the logic computes, the phase error taken from the FREF and CKV edges, and the tracking code. `make plots` draws it from the loop bench's output of a `signoff run` (`build/signoff/crevo`). The plot here was drawn from the settling run of `signoff sim signoff/crevo.toml loop --corner tt` on commit df7e548.
+
+## DCO
+
+![DCO bands at tt, ss and ff](plots/tuning_curves.png)
+
+The tuning curves come from `signoff sim signoff/crevo.toml dco --corner tt --samples 0 -j 1` (and ss and ff) on commit df7e548, drawn by `doc/plots/tuning_curves.py`, which `make plots` runs on the output of a `signoff run`.
+
+### Phase noise estimate
+
+ngspice has no periodic noise analysis, so the dco_noise bench (`benches/dco_noise/dco_noise.py`) estimates the DCO's phase noise from the impulse sensitivity function (ISF) of the tank nodes and the device noise at bias points of the cycle, after the linear time-variant model of Hajimiri and Lee ("A general theory of phase noise in electrical oscillators", IEEE Journal of Solid-State Circuits, 1998). Every figure it prints is an estimate, and it says so. It simulates the core, the coil and the bias block at band code 16, 8, 32 (coarse, acquisition, tracking), which runs near 3.6 GHz at tt, without the ckv_buffer and divider on the tank. The result is scaled to 3.6 GHz by 20 log(3.6 GHz / f).
+
+The bench makes three ngspice runs a corner:
+
+1. A start-up run of one DCO from the usual small preset, 12 ns at 50 steps a cycle. It gives the period, and it fails when the differential amplitude still moves by more than 0.5 % over the last 10 cycles (raise `STARTUP_NS` then).
+2. A kick run of two copies of the DCO in one transient. The second copy gets 24 triangular charge kicks of 4 fC into TP, each 2 % of a cycle wide, 5 cycles and 1/24 of a cycle apart, so the kicks step through the cycle. Both copies share one time grid, so the integration error of the grid cancels in their phase difference. Breakpoints every 1/50 cycle, from a quarter cycle before each kick to a cycle after it, make ngspice take at least 200 steps a cycle there (the bench checks this and prints `steps_per_cycle`). The phase that each kick leaves is read from the zero crossings of TP - TN of both copies over the two cycles before the next kick, and the run fails when the phase still moves there by more than a quarter of the rms step.
+3. A .noise run at 16 bias points over one cycle of the unkicked copy. TP and TN are held at that phase's voltages through noiseless 0.1 Ω sense resistors, and the noise across them gives the short-circuit noise current of TP, of TN and of their difference, at 1 MHz and at the oscillation frequency. Every other node finds its own operating point.
+
+The phase sensitivity h (radians per coulomb, the ISF over q_max) of TN is that of TP half a cycle later. With one-sided densities S at the oscillation frequency, the white part is
+
+    L_white(Δf) = mean over the cycle of [h_P² S_P + h_N² S_N + 2 h_P h_N Re S_PN] / (2 (2π Δf)²)
+
+which is Γ_rms² (i_n²/Δf) / (2 q_max² Δω²) for a single source. The common-mode noise at 1 MHz above its white level is added through the mean of (h_P + h_N)/2, taken as one source that is coherent over the cycle, as the tail current's own noise is. Leeson's expression is printed beside it with the coil's own Q (ωL/R of the coil model), the signal power A²/(2R_p) of the differential amplitude A over the coil's parallel resistance R_p = QωL, and a noise factor equal to the cycle's mean differential noise density over 4kT/R_p. Leeson's figure leaves out flicker and the common-mode path, so it should sit near the white part.
+
+| Corner | Frequency | pn_1m_dbc | White part | Low-frequency part | Leeson | Q, power, noise factor | ISF rms | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.660 GHz | -113.1 dBc/Hz | -115.6 | -116.8 | -117.0 | 10.17, 0.70 mW, 5.3 | 0.80 | 1.97 min |
+| ss | 3.617 GHz | -114.7 dBc/Hz | -115.8 | -121.2 | -116.4 | 10.05, 0.62 mW, 4.2 | 0.75 | 1.33 min |
+| ff | 3.708 GHz | -112.1 dBc/Hz | -115.3 | -114.9 | -117.4 | 10.30, 0.62 mW, 5.8 | 0.83 | 1.48 min |
+
+These come from `signoff sim signoff/crevo.toml dco_noise --corner tt --samples 0 -j 1` (and ss and ff) on the schematic of commit 75411a3, with the 1.7 mA tail and the 80 pF VBP decoupling. The CI run gives the same worst figure, -112.1 dBc/Hz. The limit is -108 dBc/Hz, met at every corner. The white part agrees with Leeson's expression within 0.6 to 2.1 dB. The low-frequency part is noise of the bias block near 1 MHz, mirrored 34 to 1 into the tail, which moves the frequency through the tank's amplitude-to-frequency conversion. With the first cut's 1 pF VBP decoupling the estimate missed the limit (see the design failures), and the 80 pF that the pushing needs now filters it with the mirror's own resistance. A resistor ahead of the 80 pF would add bias settling to the start-up, so none is used.
+
+The DCO's supply pushing is measured as frequency modulation under a 20 mV, 10 MHz sine on VDD (`benches/model/dco_pushing.py`, deck `benches/model/dco_pushing.sp`). The deck holds the bias, the DCO at mid band (coarse 16, acquisition 8, tracking 32), the coil and the loop's tank loads, and runs a reference without ripple and three rippled cases for one ripple period each: everything rippled, the core and bias alone, and the quiet rail of the bank drivers alone. Each rippled run is fitted against the reference edge by edge, so the slow settling of VBP and the quiet rail after the start drops out. `dco_pushing.measure` returns `dco_push_mhz_per_v`, `dco_core_push_mhz_per_v` and `dco_drivers_push_mhz_per_v` and prints its CPU time. The model bench calls it at each corner, and its figures from the CI run are in the pushing table of the Model section (-5.0, -2.2 and -6.7 MHz/V at tt, ss and ff, against 7 MHz/V).
+
+The core draws 1.7 mA from a 4 um PMOS tail whose gate is VBP, and VBP is decoupled to VDD by 80 pF, so the tail's gate follows the ripple within 1 %. The varactor and coarse-switch drivers run from a quiet rail inside dco_core (40 kOhm and 40 pF, a pole near 100 kHz), and the divider's clock bias carries 10 pF. The tank swings about 0.26 V a side at ss, so the CKV buffer amplifies it in a current-biased NMOS stage before its self-biased slicer, and weak cross-coupled inverters on its third stages hold CKV and CKVB complementary. The dco bench gives a CKV duty of 49.5 % at tt and 53.2 % at ss with it (`signoff sim signoff/crevo.toml dco --corner tt`, ss likewise, on commit 7f4a2fc). The planted fault `tests/faults/vbp_decap_to_vss.patch` returns the VBP decoupling to VSS. Its fault entry, which must fail row supply_jitter, waits in `signoff/pending` until that row is met without it.
+
+## TDC
+
+Two benches measure the TDC. The tdc bench (`benches/tdc_pairs.sp`) fits the step over twelve pairs across one to two DCO periods and takes the monotonic range, at the corners and in the 8 mismatch samples. Its start dither pins are tied low. The loop and model benches take their TDC step from a copy of the deck (`tdc_pairs.deck_text(dither=True)`) with three more pairs at CAL = 0 after the CAL pair, with the dither word at 0, DITHER0 alone and DITHER1 alone, whose FREF to start-chain delays give each bit's start delay. The tdc_ramp bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps and 40 ps to spare at each end, because the replica's delay moves with the time since its data input last changed. The replica takes 131, 94 and 68 ps at ss, tt and ff in the ramp (`signoff sim signoff/crevo.toml tdc_ramp --corner ss`, tt and ff likewise, on commit e9d0c8a). It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (26, 18 and 38 codes at tt, ss and ff in the same bench on commit 097fc8e). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured. Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A ramp costs about 5.9, 4.7 and 7.6 CPU-minutes at tt, ss and ff (the same bench on commit 349f9d9), so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples outside CI.
+
+## Phase detector
+
+The phase_detector bench (`benches/phase_detector.sp`, written by `benches/phase_detector.py --write`) sweeps FREF against CKV through the whole phase detector: the reference buffer, the ckv_buffer driven by a 3.6 GHz sine of 0.4 V a side, the retime block, the counter and the TDC, wired and loaded as in `crevo_analog`. One transient holds the whole sweep, one reference cycle a position, with 11, 8 and 7 DCO periods a cycle at ss, tt and ff so that FREF stays high until the start pulse has ended and low until CKR has fallen. The crystal crossing moves over 1.3 DCO periods centred on the corner's switch, the position at which CKR moves to the next CKV edge, in steps of 5 ps and of 2 ps within 55 ps of it. The post script decodes each capture as the logic does: the Johnson count less the TDC's ones times the step, with the step fitted over the sweep as the period refinement would fit it. It prints `inl_ps`, the largest distance of the decoded phase from the measured FREF edge after removing the mean, and `count_errors`, the captures that differ from the CKV edges counted between launching edges, including FREF edges without one CKR edge. It fails the run when a switch lies closer than 40 ps to a coarse step. A run costs 6.3, 7.2 and 9.3 CPU-minutes at tt, ss and ff (`signoff sim signoff/crevo.toml phase_detector --corner tt`, ss and ff likewise, on commit 1693f6d), over the 4 CPU-minutes that the bench was meant to cost. The plot shows the tt run of commit 1693f6d: the TDC code and the FREF to CKR interval against the crystal crossing, and the decoded phase less FREF below. The decoded phase keeps within the TDC's own sawtooth on both sides of the switch, because CKR comes the same time after its launching CKV edge at every position. `make plots` makes it from a `signoff run` output, and `build/venv/bin/python doc/plots/phase_detector.py OUT doc/plots/phase_detector.png` from the `--out` folder OUT of a `signoff sim` run.
+
+![Phase detector transfer at tt](plots/phase_detector.png)
+
+In the CI run the bench gave 10.58 ps and no count error at tt, and ran past its 14-minute time-out at ss and ff. `signoff sim signoff/crevo.toml phase_detector --corner ss -j 1` (and ff) on commit 6a78aab, whose circuits and benches equal the CI run's, gives 12.54 ps at ss and 9.02 ps at ff, with no count error. The sweep's reference cycles are much shorter than the loop's, so at ss CKR falls shortly before the next FREF edge, and the start replica's data input must settle in that time (see the design failures, section TDC, retime and counter).
+
+## Loop logic
+
+`crevo_top` is the top of the logic. It runs on the falling FREF edge, takes the TDC word and the Johnson capture, and drives the bank codes, the TDC's CAL pin, the bias enable and the counter reset. Its settings and results sit in an APB-style register block in the FREF domain. `crevo_core` is the loop alone, with its settings as module inputs, and is what the transistor loop bench co-simulates.
+
+After `enable` is set in closed-loop mode, the sequencer steps through these states, whose numbers are read in STATUS:
+
+| State | Number | What happens |
+|---|---|---|
+| IDLE | 0 | Disabled, or free run |
+| BIAS | 1 | `bias_en` is asserted and the counter held in reset for BIAS_WAIT cycles |
+| BAND | 2 | Successive approximation on the coarse bank with the acquisition bank at code 8 and the tracking bank at 32. Each step settles 8 cycles and counts the phase drift over 32. The result is then measured at acquisition code 8 and at the acquisition rail on the side of the residual |
+| TDC_CAL | 3 | `tdc_cal` is asserted and the CKR to CKR2 reading is averaged over 16 cycles, which gives a first INV_PERIOD. With `refine` set, CAL then goes low and an open-loop sweep of 512 cycles sets INV_PERIOD (see below) |
+| GAIN_CAL | 4 | With the loop open, the drift over 64 cycles is measured at tracking codes 16 and 48 and at acquisition code 9. The differences give DCO_GAIN and ACQ_STEP, so the band residual cancels |
+| ACQUIRE | 5 | The acquisition bank starts at the code that GAIN_CAL's drifts predict and steps one code at a time until the drift over 16 cycles is within half an acquisition step. When the drift changes sign after a step, the nearer of the last two codes is kept |
+| TRACK | 6 | The reference accumulator is aligned, the tracking word starts offset by ACQUIRE's last drift times DCO_GAIN, and the PI filter drives the tracking bank, first with gear one for the LOCK gear cycles and then with gear two |
+| ERROR | 7 | The codes are frozen and STATUS gives the cause. Clear `enable` to leave it |
+
+Lock is flagged after the LOCK count of consecutive cycles with the phase error within 1/16 cycle and the tracking word off its rails. It is lost after 4 cycles beyond 1/4 cycle, or at a tracking rail, which also sets the sticky `lock_lost` bit. A FCW write in TRACK is fed forward into the tracking word as ΔFCW times DCO_GAIN in the same cycle in which the reference accumulator takes it. If the tracking word would then leave the bank, the sequencer goes back to BAND and repeats both calibrations. When the tracking code reaches 56 or falls to 7, the acquisition bank steps one code towards it and the tracking word is offset by the measured ACQ_STEP equivalent, which follows slow drift of the DCO with temperature.
+
+CAL = 1 reads nearly the same CKR to CKR2 interval every cycle, so its figure is one code of about 23 a period and can be a step or more wrong. With `refine` set, TDC_CAL therefore sweeps the DCO edge across the quantiser in open loop after that reading. The DCO stays at the band search's codes, and its frequency F (in DCO cycles a reference cycle) is taken from the phase drift over 32 cycles with CAL low. When F lies within 1/32 of an integer, or so near a fraction p/q with q up to 23 that a window would visit fewer than 24 of the 64 bins of a period, the acquisition bank moves two codes away from the nearest integer and the drift is measured again, at most twice. The reference accumulator then advances by F instead of FCW, so the phase error stays within its modulo while the DCO edge moves through the period, and the refiner fits one window of 512 cycles, as described below for TRACK, from the counter and the reference accumulator. During the window the start dither word comes from a 9-bit pseudo-random sequence instead of the count, because a count repeats with the DCO's places whenever four cycles move the DCO edge by a simple fraction of a period, and the error of the dither loads then biases the fit. The fit gives the period at F, which can lie 30 MHz or more from FCW times FREF, so it is scaled by 1 - (F - FCW)/30, which is within 0.02 % of FCW/F over the FCW range. The result is taken when the window visited at least 24 bins and lies within 1/4 of the CAL = 1 figure, and otherwise the CAL = 1 figure stays. The sweep adds about 4.7 µs to TDC_CAL. On the plant that the model bench fitted at tt, `crevo_chip figures` locked after 13.4 to 15.9 µs over the bench's FCWs, against 9.1 to 13.3 µs before the sweep (model bench at tt on commit db3381c).
+
+ACQUIRE does not start at acquisition code 8. GAIN_CAL has already measured the drift over 64 cycles at tracking codes 16 and 48, and their mean is the drift at mid word. Divided by the drift of one acquisition code and rounded, it gives the number of codes to move, at most 7 each way. ACQUIRE then usually needs one measurement. Its last drift, times DCO_GAIN, offsets the tracking word at TRACK entry, so the first gear starts within a few tracking codes of the right frequency instead of up to half an acquisition step off. A target close to half a step between two codes reads outside the threshold from both, and the bank would move between them until the lock timeout (FCW 29.5 on the ss plant did this). When the drift changes sign after a step, ACQUIRE therefore keeps whichever of the two codes gave the smaller drift.
+
+The TDC period is also refined in TRACK. With the loop closed the TDC word follows R_R - R_V, which the refiner recovers each cycle as the phase error less the word times INV_PERIOD. The count unwraps the word at each CKV crossing, so the fit needs no wrap handling of its own. Over windows of 4096 cycles the refiner fits the TDC word against that difference by least squares, and the slope is the period in TDC steps. The loop follows a wrong period's error pattern wherever that pattern is slow, which it is within about 1/256 of an integer FCW, and the word then takes the shape that the present estimate predicts. The fit therefore adds the DCO's own phase, summed from the tracking word over DCO_GAIN against the word at the window start, and it removes a linear trend in time, which takes out the error of that starting word. At a fraction that repeats within a few cycles (30.1, 30.25, 30.5) the reference edge visits only that many places, and a fit on a noiseless quantiser can be several percent off. The first three windows after each start therefore add a triangle of one TDC step to the reference accumulator, up over half a window and down over the other half. The loop follows it, so the LO phase moves by up to one step (about 12 ps at the DCO) during those 100 µs, and the DCO edge sweeps the quantiser. The refinement starts again after every lock, FCW write, re-centring step and hold, and the dither runs again each time, except after a sweep that was taken. Then the dithered windows wait for the first FCW write or re-centring step, because the swept figure is closer than what they give at a short-repeat fraction (see the design failures, section Logic and co-simulation). Later windows run without the dither and are taken only when R_R - R_V has visited all 64 bins of a cycle, which a short-repeat fraction never does. A window is dropped when its detrended spread is below 1/32 cycle², when a sum leaves its range, or when the result lies more than 1/4 away from INV_PERIOD. When no sweep was taken, the refinement also runs before the first lock of each stay in TRACK, because a TDC_CAL figure 11 % off (as on the plant fitted at tt, whose CAL path is 34 ps longer than its FREF path) keeps the fractional error above the lock window at some FCWs. That run opens with one dithered window of 512 cycles, whose result is loaded about 8 µs after TRACK begins, within the 10 µs lock timeout. Its dither delayed the cold start's lock on the typical plant from 9.87 to 11.78 µs (logic bench case cold_start on commit 0a02a66). The refinement in TRACK runs only while FCW lies at least 1/2048 from an integer, so that the reference edge crosses the DCO period at least twice a window. Closer than that the swept figure stays.
+
+At an integer FCW the reference edge sits at the same place in the DCO period every cycle, so the TDC word stands still while the DCO phase wanders within one step, and the loop cannot see that wander. The start dither breaks this dead zone. A two-bit word counts FREF cycles and drives the TDC's DITHER1 and DITHER0 pins, which switch loads onto the FREF start chain and delay the start by about 0, 1/4, 2/4 and 3/4 of a step. The pattern repeats at FREF/4 (30 MHz), far above the loop bandwidth, so the loop filter averages it and nothing is subtracted from the phase error. Its mean only moves the lock point. The refinement adds the word back to the TDC word in quarter steps before its fit, and the dither is held at 0 while the refinement dithers the reference phase, because at a fraction of 1/4 or 1/2 the two patterns repeat together and the quantiser no longer averages out of the fit. The word runs in every mode while `tdc_dither` is set, and is held at 0 when it is cleared. CAL = 1 readings do not see it, since the loads sit ahead of the CAL select. In TRACK it is also held at 0 until the first lock of the stay. At ss one TDC step (18 ps, 0.065 cycle) is more than the lock window of 1/16 cycle, so any dither position that reads one code off would restart the lock count (see the design failures, section Logic and co-simulation).
+
+A TDC code counts the whole steps in its interval, so the true interval lies between the code and the next one, half a step above the code on average. `crevo_top` adds half a step (INV_PERIOD / 2) to the phase detector's error before the loop filter, the lock detector and the calibrations see it. Without it, the DCO edge near an integer FCW rests inside one step, where the error reads 0, until the residual frequency carries it across an edge, where the error reads a whole step. At ss that step is outside the lock window, so the loop rested at the edge of the step and the lock count restarted at each crossing. With the half step the two sides read ±0.5 step, both inside the window. Only the lock point moves, by half a step. `crevo_core`, which the loop bench co-simulates, reads the codes without it.
+
+Hold mode freezes the codes and the filter in TRACK. On leaving hold the reference accumulator is aligned to the measured phase, so the loop resumes with the phase error near zero. Free run sets the codes from BANDS with the bias on and no loop. With `stored` set, the sequencer goes from BIAS straight to TRACK with the codes in BANDS and the period and gain in their registers, as a fast relock.
+
+ERROR is entered with these causes:
+
+| Cause | Meaning |
+|---|---|
+| 1 | FCW outside 88/3 to 92/3 (29.33 to 30.67), flagged at once without a search |
+| 2 | Band search ended on code 0 with the DCO still too fast |
+| 3 | Band search ended on code 31 with the DCO still too slow |
+| 4 | The band's residual is beyond the acquisition bank's reach on its side of code 8 |
+| 5 | Gain calibration found no positive drift difference |
+| 6 | Acquisition needed a code beyond 0 or 15 |
+| 7 | No lock within 1200 cycles (10 µs) of the start of ACQUIRE |
+
+### Register map
+
+Addresses are byte addresses of 32-bit registers. A transfer takes a setup cycle and an access cycle, `pready` is always high, and `pslverr` is asserted for an unmapped address or a write to a read-only register. Every register and state flop is reset by `rst_n`.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x00 | CONTROL | RW | [0] enable, [2:1] mode (0 closed loop, 1 free run, 2 hold, 3 acts as closed loop), [3] stored, start from the calibration registers, [4] recentre, thermal re-centring on, [5] refine, period sweep in TDC_CAL and refinement in TRACK on, [6] tdc_dither, start dither of the TDC on | 0x70 |
+| 0x04 | FCW | RW | [29:0] frequency command word, Q6.24 | 0x1E000000 (30.0) |
+| 0x08 | GAINS | RW | Shifts of the loop gains as 2^-n: [3:0] gear one α, [7:4] gear one ρ, [11:8] gear two α, [15:12] gear two ρ | 0xC583 |
+| 0x0C | LOCK | RW | [7:0] lock count in cycles, [31:16] gear cycles (0 stays in gear one) | 0x00400040 |
+| 0x10 | BIAS_WAIT | RW | [15:0] cycles of BIAS | 240 (2 µs) |
+| 0x14 | STATUS | RO, bit 4 W1C | [2:0] state, [3] locked, [4] lock lost, [5] error, [10:8] error cause | 0 |
+| 0x18 | INV_PERIOD | RW | [15:0] TDC step over the DCO period, Q0.16, written by TDC_CAL and the refinement | 2949 (0.045) |
+| 0x1C | DCO_GAIN | RW | [19:0] f_R over the tracking bank's gain, in tracking codes per DCO cycle a reference cycle, Q12.8, written by GAIN_CAL | 0x33400 (820) |
+| 0x20 | BANDS | RW | [4:0] coarse code, written by BAND, [11:8] acquisition code, written by ACQUIRE, [29:16] tracking word at TRACK entry and in free run, Q6.8 | 0x20000810 |
+| 0x24 | ACQ_STEP | RW | [15:0] one acquisition code in tracking codes, Q8.8, [31:16] one acquisition code in DCO cycles a reference cycle, Q0.16, both written by GAIN_CAL | 0x08F61D00 |
+| 0x28 | CODES | RO | [4:0] coarse, [11:8] acquisition and [21:16] tracking code now driven | 0x00200810 |
+| 0x2C | PHASE_ERROR | RO | Last phase error in DCO cycles, Q4.16, sign-extended | 0 |
+
+### Logic bench
+
+The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Verilator around `crevo::Model` on the model's typical plant and runs the cases below, each printed with pass or fail as it runs. It then builds the reset test with Icarus, which holds `rst_n` low for four FREF cycles, releases it and reads every register over the bus. The bench prints `failures = N`, the failed checks, and the reset test prints `reset_unknowns = N`, the unknown bits on the outputs and in the read data. Both must be 0, and a build or run that ends without its count exits non-zero. The results below come from `make logic-bench` on commit 420f1ed, whose logic and bench equal the CI run's.
+
+| Case | What must hold | Result |
+|---|---|---|
+| cold_start | Enable at FCW 30.1 and lock within 20 µs through every state, DCO gain within 10 % of the plant's, lock kept for 20 µs | Lock after 13.81 µs, DCO gain 1.3 % off with a band residual of +14.2 MHz |
+| calibration_fails_low, calibration_fails_high | With the band curve scaled by 1.15 or 0.88, ERROR with cause 2 or 3 and the search on code 0 or 31 | Both flagged |
+| acquisition_headroom | With the acquisition step cut to 1 MHz, ERROR with cause 4 for the band residual of about 14 MHz | Flagged on coarse 17 |
+| lock_timeout | With 14 ps of TDC noise, ERROR with cause 7 10 µs after ACQUIRE begins | Flagged after 10.01 µs |
+| fcw_out_of_range | FCW 30.8, 29.2, 30.68 and 29.32 flagged with cause 1 before the bias or the search starts, 30.66 and 29.34 not | As required |
+| fcw_steps | FCW steps of +4, -4, -4 and +4 MHz while locked keep the lock flag | Largest phase error 0.09 cycle |
+| fcw_beyond_tracking | FCW 29.5 to 30.5 and back runs BAND, TDC_CAL and GAIN_CAL again and relocks within 20 µs | Relock after 10.88 µs both ways |
+| hold | Tracking code frozen in hold, phase error within 1/16 cycle after it | 0.051 cycle, after 0.10 cycle of drift in hold |
+| fref_delay | A 0.1-cycle FREF delay lowers the phase error by 0.04 to 0.16 cycle, and by 0.07 to 0.13 on average of four | -0.110 cycle on average |
+| integrator_hold | With re-centring off and the DCO 8 MHz slow, the integrator does not move while the word is clamped and pushed, and the lock flag drops | 316 samples at the rail, integrator unmoved |
+| tdc_cal_offset | With a CAL path 34 ps longer than the FREF path, lock at FCW 30.65 within 20 µs and the period refined to within 1 % | Lock after 13.47 µs, +0.23 % after TDC_CAL and after 17000 cycles |
+| tt_plant_30.65 | The same on the plant that the model bench fitted at tt (`tests/cases/logic/plant_tt.params`), which never locked with the CAL = 1 figure alone | Lock after 13.47 µs, +0.18 % after TDC_CAL and after 17000 cycles |
+| tt_plant_FCW_noise, tt_plant_FCW_quiet | Cold start at FCW 30.0002 and 30.0 on the same plant, whose CAL = 1 reading is 8 % off, with its noise on and off, lock within 20 µs, kept for 17000 cycles, and the period then within 0.64 % | Lock after 13.81 µs, -0.21 to -0.28 % |
+| ss_plant_FCW_noise, ss_plant_FCW_quiet | Cold start at FCW 29.5, 30.0 and 30.5 on the plant that the model bench fitted at ss (`tests/cases/logic/plant_ss.params`), with the model bench's seed and its noise on and off, under the same checks. One TDC step there is more than the lock window. Before ACQUIRE kept the nearer code, 29.5 and quiet 30.5 never locked | Lock after 13.47 to 13.48 µs, -0.54 to +0.28 % |
+| tdc_period_FCW_noise, tdc_period_FCW_quiet | A 22.97-step period, which the CAL = 1 reading puts at 24.0 steps, within 0.64 % after TDC_CAL and after the refinement in TRACK with the plant's noise on and off, kept at the swept figure within 1/2048 of an integer FCW, and the lock flag kept throughout | See the table below |
+| thermal_drift | A 10 MHz fall of the DCO over 50 µs steps the acquisition bank up at least twice with the lock kept and the tracking code off its rails | Acquisition 11 to 13, tracking 25 to 56 |
+| free_run | Codes and bias from the registers, dithered tracking code averaging 40.5 | As required |
+| stored_relock | Relock from the stored calibration with no search or calibration | Lock after 2.02 µs |
+| tdc_dither | The start dither is on after reset, its word counts FREF cycles, and it is held at 0 when `tdc_dither` is cleared | As required |
+
+The table below comes from the same run. The period cases run 17000 cycles after lock, and 240000 cycles within 1/256 of an integer FCW, where every window without the dither is taken. Each cell gives the error of INV_PERIOD against the plant's step over its period after TDC_CAL, after 17000 cycles where the case runs longer, and at the end. The updates are those in TRACK, and the largest phase error over a case was 0.091 cycle.
+
+| FCW | Noise on | Noise off | Updates |
+|---|---|---|---|
+| 30.1 | +0.07 %, +0.07 % | +0.07 %, +0.07 % | 0 |
+| 30.25 | -0.31 %, -0.31 % | +0.22 %, +0.22 % | 0 |
+| 30.5 | +0.02 %, +0.02 % | +0.21 %, +0.21 % | 0 |
+| 30.0137 | -0.21 %, +0.04 % | +0.11 %, -0.03 % | 4 |
+| 30.1037 | +0.06 %, +0.03 % | +0.10 %, -0.00 % | 4 |
+| 29.4 | +0.20 %, +0.20 % | -0.11 %, -0.11 % | 0 |
+| 30.6 | -0.10 %, -0.10 % | +0.07 %, +0.07 % | 0 |
+| 29.6667 | -0.14 %, -0.14 % | -0.11 %, -0.11 % | 0 |
+| 30.004 | -0.26 %, -0.05 % | +0.06 %, -0.05 % | 4 |
+| 30.002 | -0.19 %, +0.13 %, -0.12 % | +0.04 %, +0.04 %, -0.03 % | 58 |
+| 29.999 | -0.18 %, +0.06 %, +0.27 % | +0.03 %, -0.04 %, -0.08 % | 58 |
+| 29.9995 | -0.18 %, -0.60 %, +0.31 % | +0.03 %, -0.00 %, -0.00 % | 58 |
+| 30.0002 | -0.20 %, -0.20 %, -0.20 % | +0.03 %, +0.03 %, +0.03 % | 0 |
+| 30.0 | -0.19 %, -0.19 %, -0.19 % | +0.04 %, +0.04 %, +0.04 % | 0 |
+
+The sweep's figure rests on 512 quantised readings, so its error is mostly random.
+
+With the plant's true period the loop shows what a wrong period costs near an integer FCW. The model bench's plant at tt (`model.params` of `signoff sim signoff/crevo.toml model --corner tt` on commit db3381c, whose CAL = 1 reading is 8 % off) gives at FCW 30.0002 0.544 ps rms (10 kHz to 40 MHz) and a fractional spur of -55.2 dBc at 24 kHz with the swept figure, which is 0.32 % off in that run (`crevo_chip figures model.params fcws=30.0002,30.0`), against 0.469 ps and -93.4 dBc with the true period (the same with `true_period=1`).
+
+The plant has no input for a temperature drift, so the thermal_drift and integrator_hold cases move the DCO against the reference by ramping the reference delay at the same relative rate, which the logic cannot tell apart from a moving DCO. The planted fault `tests/faults/band_search_inverted.patch` inverts the band search comparison, and on a copy of commit 420f1ed with the patch applied, `make logic-bench` gave 59 failed checks in 52 of its 55 cases. Its fault entry in `signoff/crevo.toml` requires row logic_bench to fail.
+
+## Model
+
+The C++ model in `model/` runs the Verilated logic around an event-driven plant, one reference cycle a step. The plant holds the DCO as band curves (1/f² linear in each bank code) with FM pushing and white FM noise, the TDC as a step, a zero offset, noise and the start delay of each dither bit, the Johnson counter and the retime flops, and the supply sensitivities of the reference, CKV and output paths. Its parameters come from the block decks that the model bench runs at the same corner, and are written to `model.params` in the bench's output folder. Two tools are built by `make model`:
+
+| Tool | Logic | Use |
+|---|---|---|
+| `crevo_chip figures PARAMS` | `crevo_top` | The model bench's figures, from a cold start through every calibration. It also prints the spur at each FCW's fractional frequency, and `true_period=1` writes the plant's own period into INV_PERIOD at lock, with the refinement off, for comparison |
+| `crevo_loop settle PARAMS` | `crevo_core` | The transistor settling run's start, cycle by cycle, for the comparison in the loop bench |
+
+`make model-test` runs the noise library's known-answer tests (Welch spectrum, integrated jitter, tone phasor, spur level and the impulse-sensitivity expression).
+
+### Figures
+
+These come from the model bench in the CI run of commit 994ef11, on the schematic, with the DCO's pushing from `benches/model/dco_pushing.py` and its phase noise from the dco_noise estimate, both run by the bench at the same corner.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 0.469 ps at 30.1 | 0.636 ps at 30.084 | 0.438 ps at 30.084 | at most 1.5 ps |
+| Random jitter at FCW 30.0 | 0.438 ps | 0.541 ps | 0.404 ps | |
+| Bandwidth, -3 dB of the closed loop at FCW 30.1 | 781.4 kHz | 826.5 kHz | 799.2 kHz | 560 to 1040 kHz |
+| Phase margin of G = H/(1-H) | 73.3° | 73.1° | 72.8° | at least 45° |
+| Deterministic jitter, 20 mV peak at 10 MHz, worst FCW | 1.85 ps pp at 30.1 | 3.22 ps pp at 30.084 (not met) | 2.79 ps pp at 30.084 | at most 3 ps pp |
+| Deterministic jitter at FCW 30.084 | 1.55 ps pp | 3.22 ps pp | 2.79 ps pp | |
+| Lock time from enable, worst FCW | 13.88 µs | 13.67 µs | 13.81 µs | at most 20 µs |
+| Lock time from enable at FCW 30.1 | 13.47 µs | 13.47 µs | 13.81 µs | |
+| Reference spur | -254.9 dBc | -256.9 dBc | -251.0 dBc | at most -45 dBc (stretch) |
+| CPU of the decks and of the model | 15.0 and 0.33 min | 13.4 and 0.35 min | 16.1 and 0.36 min | |
+
+Without the TDC's start dither (see Loop logic) the TDC word stands still at an integer FCW while the DCO wanders within one step, and the jitter at FCW 30.0 was several times that of the other FCWs (see the design failures, section C++ model and pushing deck). With it the bench measures each bit's start delay in its TDC deck and FCW 30.0 gives 0.438 ps rms at tt.
+
+The deterministic jitter is met at tt and ff and missed at ss. Its largest part at FCW 30.084 is the 80 kHz beat of the 10 MHz ripple against the 10.08 MHz fraction, which falls inside the loop bandwidth. The beat comes from the TDC step's supply pushing, -143 %/V at ss against -32 %/V at tt, which scales the TDC's reading of the fractional sawtooth with the ripple. With that pushing set to zero in the ss `model.params` of the model bench on commit ff5b9e3, `crevo_chip figures` gives 0.94 ps pp (see the design failures, section C++ model and pushing deck).
+
+TDC_CAL sweeps the DCO edge across the TDC in open loop (see Loop logic), so INV_PERIOD is right near an integer FCW as well, and the lock time includes that sweep.
+
+The reference spur is numerically nil, because the model holds no coupling of FREF or of the logic's switching into the DCO. It shows only that the code updates add no tone at the reference frequency.
+
+### How the figures are made
+
+Every run starts from reset with a fixed seed, writes FCW and sets `enable` in closed loop with `tdc_dither` on, so the sequencer goes through BIAS, BAND, TDC_CAL, GAIN_CAL, ACQUIRE and TRACK as on the chip. The FCWs are 29.35, 29.5, 29.75, 30.0, 30.084, 30.1, 30.25, 30.5 and 30.65, and each figure is the worst of them. A run that does not lock within 40 µs of enable, or drops the lock flag during a record, withholds the lock time, jitter and ripple figures, so that their rows fail.
+
+| Figure | Run |
+|---|---|
+| lock_time_us | Cycles from the `enable` write to the lock flag, with DCO, TDC and reference noise on |
+| rj_ps | The same run, 20480 cycles after lock, once the period refinement's three dithered windows have passed. The DCO phase is sampled four times a reference cycle for 2^18 cycles (2.18 ms, 21.8 periods of 10 kHz), and the time error against an ideal FCW × 120 MHz clock goes through a Welch spectrum with 2^18-sample Hann segments (546 µs, 5.5 periods of 10 kHz, 1.8 kHz bins), integrated from 10 kHz to 40 MHz |
+| bw_khz, pm_deg | At FCW 30.1 with noise off, the reference edges are delayed by a 0.1-cycle sine at 25 frequencies from 50 kHz to 5 MHz. H is the DCO's delay over the reference's at each frequency, bw_khz is where H falls through -3 dB, and pm_deg is the margin of G = H/(1-H) where its gain crosses 1 |
+| dj_pp_ps | Two identical noiseless runs, locked and past the dither. The ripple is switched on in one of them, and after 2000 cycles the difference of their output time errors over 2^17 cycles (1.09 ms, 87 beats of the 30.084 fraction against the ripple), plus the divider and LO buffer delay change, is taken apart into its tones at the ripple and its harmonic, each moved by up to twice the fractional frequency and by up to twice the reference. Twice the sum of their amplitudes bounds the peak-to-peak of the part that the ripple sets. The bench prints the peak-to-peak of the whole difference beside it (`ripple_difference_pp_ps`) |
+| ref_spur_dbc | The sideband at 120 MHz in the output phase of the run without ripple |
+
+### Pushing decks
+
+`benches/model/pushing.py` runs two short decks with 20 mV peak at 10 MHz on VDD, two at a time, and fits each edge delay against the supply at that edge. The output deck drives a tank-like sine of 0.4 V a side at 3.6 GHz, through the coil's series resistance, into the CKV buffer and into the divider with the LO buffer and its 200 fF, with the reference buffer on a 120 MHz crystal sine through 1 kOhm. It waits 30 ns and fits over two ripple periods, with a linear drift beside the supply. The TDC deck runs retime, counter and TDC on FREF pulses 3 ns apart and CKV bursts after each FREF edge, so that the TDC idles between pairs, over ten pairs across 108° of the ripple. It gives the start path (FREF to the start line's head), the stop path (the CKV edge that launches CKR, to the stop line's head), the retime flop's delay and the step from stages 0 to 20. The DCO's own pushing comes from `benches/model/dco_pushing.py` when that file is present.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| DCO, all together, MHz/V | -5.0 | -2.2 | -6.7 |
+| DCO core and bias, MHz/V | -4.6 | -1.3 | -6.7 |
+| DCO bank drivers and quiet rail, MHz/V | 0.7 | -1.2 | -0.2 |
+| Reference buffer, ps/V | 72.3 | 38.7 | 109.5 |
+| CKV buffer, ps/V | -233.9 | -314.0 | -172.2 |
+| Divider, ps/V | -8.3 | -2.1 | -4.7 |
+| LO buffer, ps/V | -3.9 | -10.6 | -3.9 |
+| TDC stop path less start path, ps/V | 326.9 | 408.5 | 225.4 |
+| TDC step, %/V | -28.1 | -139.1 | -92.3 |
+| Retime flop, CKV to CKR, ps | 81.1 | 114.5 | 60.2 |
+| CPU of the delay decks, min | 2.07 | 1.86 | 2.49 |
+
+These come from the model bench in the clean-clone CI run of commit 154a68f, the CI run before the one that the README names. In the later run the DCO rows agree within 0.1 MHz/V and the TDC step pushes by -32 and -143 %/V at tt and ss. The TDC deck drives FREF with an inv_8, so that FREF reaches the retime as the reference buffer's edge does. The TDC figures rest on ten pairs. The start replica does not cancel the stop path's pushing, because the start path carries six inverters that the stop path does not.
+
+#### TDC pushing by part
+
+`benches/model/pushing_parts.py` splits the TDC figures by part. Run it by hand on a corner folder of a model bench run, for example `build/venv/bin/python benches/model/pushing_parts.py RUN/spec/model/tt OUT`. It runs the bench's TDC deck with the inner nodes of both paths saved and fits each part's delay against the supply as the bench does. It then sweeps a start edge against a stop edge into stage 0 and the two stages after it, at the corner's supply and 50 mV either side, and finds the latest start edge that each stage flop still reads as early. A flop accepts a later start at a lower supply, so its acceptance adds to the interval pushing at the stage that decides the code. The bench's deck times the line heads and leaves this part out.
+
+| Part, delay pushing in ps/V | tt | ss | ff |
+|---|---|---|---|
+| Start replica (FREF to start) | -135.2 | -242.9 | -90.3 |
+| Start delay chain, fd1 to fd4 | -215.6 | -355.5 | -92.8 |
+| Start mux and buffer | -89.8 | -149.5 | -101.2 |
+| Start pair sx1 and sx2 | -107.6 | -176.1 | -137.7 |
+| Start line head | -116.3 | -109.1 | -5.8 |
+| CKR slave (launching CKV edge to CKR) | -128.2 | -310.0 | -70.8 |
+| Stop mux and buffer | -105.2 | -123.3 | -62.2 |
+| Stop line head | -104.1 | -191.2 | -69.4 |
+| Stop path less start path | 326.9 | 408.5 | 225.4 |
+| Rising-edge flop acceptance (36.0, 50.6 and 26.2 ps) | -69.3 | -111.7 | -39.7 |
+| Falling-edge flop acceptance (25.1, 34.9 and 17.9 ps) | -44.2 | -70.5 | -33.0 |
+| CKV buffer, from the table above | -233.9 | -314.0 | -172.2 |
+| CKV buffer, paths and mean flop acceptance together | 36.3 | 3.4 | 16.8 |
+| Step, %/V | -28.1 | -139.1 | -92.3 |
+
+These come from `pushing_parts.py` on the model bench runs of commit be7835e (`signoff sim signoff/crevo.toml model --corner tt`, ss and ff likewise), whose TDC figures equal those of the CI run of commit 154a68f. Each single part rests on ten pairs at a 20 ps time step and scatters by some tens of ps/V (the start line head at ff), while the path totals match the bench. The delay chain and the sx pair give most of the interval pushing, but the interval pushing opposes the CKV buffer's, and with the flops' acceptance the chain from the tank to the deciding flop pushes by only 3 to 36 ps/V. A matched delay in the stop path would leave the CKV buffer's pushing uncancelled, so the start path is left as it is. The model takes only the stop path less the start path, so its TDC input carries +93, +94 and +53 ps/V. The step's pushing is the larger sensitivity at ss and ff, because a reading of 30 codes moves with it as much as with 642 ps/V of interval pushing at ss and 203 ps/V at ff (89 ps/V at tt).
+
+### Agreement with the transistors
+
+The loop bench runs `crevo_loop settle` on the settling run's own start (FCW 30.1, preset codes, tracking preset, INV_PERIOD, DCO gain, 0.15-cycle phase offset, lock count 8 and the reset release at 1.75 cycles), on a plant made from its preset decks and its TDC deck. The model takes the transistor run's FREF edges, which come earlier over the run while the reference buffer settles, and starts its DCO where the transistor run's FREF meets CKV, so that the TDC reads the same interval in the first cycle. The plant's TDC reads from FREF to the CKV edge that launches CKR, so its zero is the TDC deck's zero less the median delay from a launching CKV edge to its CKR edge in the settling run. Each run's response is its phase error from the FREF and CKV edges, from the sample that aligns the reference phase to the end, taken about its own mean over the last ten cycles. `model_error_pct` is the RMS of the model's response less the transistors', over the RMS of the transistors' response, in percent.
+
+The CI run gives 10.18, 10.68 and 6.38 % at tt, ss and ff, against the specification's 20 %. The design failures (section C++ model and pushing deck) record how the start and the FREF edges brought the comparison there.
+
+## Commands
+
+You set up a fresh machine with `make setup` and run the whole check with `make test`, as the README describes. These targets serve while you work:
+
+| Command | What it does |
+|---|---|
+| `make build` | Builds the model, the behavioural loop test and the d_cosim library of the logic |
+| `make unit` | Runs the unit tests of the benches' measurements |
+| `make logic` | Runs the behavioural loop test of the logic |
+| `make logic-bench` | Runs the logic bench and prints its cases. Its figures are judged by `signoff run` alone |
+| `make signoff` | Runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
+| `make loop` | Runs the loop bench at tt (`signoff sim signoff/crevo.toml loop --corner tt`) and prints its figures, in about 30 minutes on two cores |
+| `make tdc-samples` | Runs the quarter-step TDC ramp in the 8 mismatch samples at tt, outside CI |
+| `make crossings` | Runs each block's shortest bench at the crossings of `benches/crossings.toml`, outside CI |
+| `make plots` | Draws the plots in `doc/plots/` from the output of a `signoff run` |
+
+`.ci/run` runs `make test` and prints its own wall and CPU time, which must stay within 180 CPU-minutes.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `spice/` | One subcircuit a block, and `crevo_analog.sp`, which only wires them with the coil |
+| `rtl/` | The loop logic (`crevo_top`, `crevo_core` and their modules) and the d_cosim wrapper |
+| `model/` | The C++ model: plant, noise library and its tests, and the `crevo_chip` and `crevo_loop` tools |
+| `benches/` | Block decks for signoff, the generators of the TDC ramp, of the phase detector sweep and of the loop's short TDC deck, the d_cosim build script with a smoke deck that is run by hand (not in CI), the loop bench in `benches/loop/`, the logic bench in `benches/logic/`, the model bench with its pushing decks, a split of the TDC pushing by part that is run by hand, and the model comparison in `benches/model/`, and the DCO phase noise estimate with its three decks in `benches/dco_noise/` |
+| `signoff/` | `crevo.toml`, the exact copies of the specification's limits, and `pending` |
+| `tests/` | Unit tests of the benches' measurements, the behavioural loop test and the logic bench's cases, planted faults, and test inputs |
+| `doc/` | This guide, the design review table, the design failures, the crossings, and plots with their generators |
