@@ -114,9 +114,9 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **First count after reset lost at ss.** The counter needs more than one DCO period to recover from its asynchronous reset at ss, so the first falling CKV edge after the release was not counted and every capture read one less than the edges counted from the release. The loop aligns its reference accumulator to the measured phase, so a constant offset has no effect there. The counter bench now judges each capture against the first one, as the loop bench does. The waveforms later showed that the third and sixth falling edges after the release were lost, by the stalled falling outputs of the next entry.
 
-**Falling count bits stalled at ss.** The counter bench counted 13 errors at ss (`signoff sim signoff/crevo.toml counter --corner ss`, run folder /work/runs9/counter/run1), and the same deck with the flops' inner nodes saved showed why. A TSPC output falls through its output stack only while CKVB is high, and it floats once CKVB falls. With the 0.6u stack a falling output reached only 0.35 to 0.47 V within the 125 ps CKVB-high phase at ss and stayed there, so the next flop's input stack, gated by that level, charged n1 to only about 0.7 V by the next edge. The two counter_zero flops fed by counter_one outputs (bits 2 and 4) then each missed their first toggle after the release, because the reset had left their inner stack node near 0.24 V instead of the 0.5 V it keeps while counting. Capture 0 came between the two lost edges, so every later capture read one count less than it. With the tank source at 0.26 V a side, the check run's swing, the same deck lost 6 edges in 30 at ss while counting. Both flop types now have 1u output stacks. A falling output then holds 0.13 to 0.18 V at ss (0.16 to 0.21 V at 0.26 V a side), n1 reaches at least 1.23 V while counting, and no edge after the first is lost at 0.4 or 0.26 V a side at ss and ss_cold. The cost is a dip of a held-high output to 0.80 V at ss, 0.77 V at tt and 0.72 V at ff_hot_low at each evaluation, against 0.85 to 1.00 V before, and 174 uA in the counter at tt against 150 uA (scratch decks in /work/runs9/counter/sw and /work/runs9/counter/pw). The counter bench counts 0 errors at tt, ss and ff and at the four crossings, the phase_detector bench gives 12.54 ps and 0 count errors at ss and 9.02 ps and 0 at ff, and the loop's short counter deck times the latest bit at 149.3 ps at ss (143.7 ps before), 100.3 ps at tt and 74.1 ps at ff (run folders /work/runs9/counter/final_tt, final_ss, final_ff, cross, pd_ss, pd_ff and delay).
+**Falling count bits stalled at ss.** The counter bench counted 13 errors at ss (`signoff sim signoff/crevo.toml counter --corner ss` on the tree before commit fd73a61), and the same deck with the flops' inner nodes saved showed why. A TSPC output falls through its output stack only while CKVB is high, and it floats once CKVB falls. With the 0.6u stack a falling output reached only 0.35 to 0.47 V within the 125 ps CKVB-high phase at ss and stayed there, so the next flop's input stack, gated by that level, charged n1 to only about 0.7 V by the next edge. The two counter_zero flops fed by counter_one outputs (bits 2 and 4) then each missed their first toggle after the release, because the reset had left their inner stack node near 0.24 V instead of the 0.5 V it keeps while counting. Capture 0 came between the two lost edges, so every later capture read one count less than it. With the tank source at 0.26 V a side, the check run's swing, the same deck lost 6 edges in 30 at ss while counting. Both flop types now have 1u output stacks. A falling output then holds 0.13 to 0.18 V at ss (0.16 to 0.21 V at 0.26 V a side), n1 reaches at least 1.23 V while counting, and no edge after the first is lost at 0.4 or 0.26 V a side at ss and ss_cold. The cost is a dip of a held-high output to 0.80 V at ss, 0.77 V at tt and 0.72 V at ff_hot_low at each evaluation, against 0.85 to 1.00 V before, and 174 uA in the counter at tt against 150 uA (scratch decks, not kept). The counter bench counts 0 errors at tt, ss and ff and at the four crossings, the phase_detector bench gives 12.54 ps and 0 count errors at ss and 9.02 ps and 0 at ff, and the loop's short counter deck times the latest bit at 149.3 ps at ss (143.7 ps before), 100.3 ps at tt and 74.1 ps at ff (the counter, crossings, phase_detector and loop benches on commit fd73a61).
 
-**Output stacks of 0.8u and 1.2u.** A 0.8u stack met the counter bench at ss, but a falling output still held up to 0.34 V with the tank at 0.26 V a side, and at 0.2 V a side the deck lost 2 edges at ss where the 1u stack lost none. A 1.2u stack let held-high outputs dip to 0.73 V at ss. Neither was kept (/work/runs9/counter/sw, amp26 and amp20 folders).
+**Output stacks of 0.8u and 1.2u.** A 0.8u stack met the counter bench at ss, but a falling output still held up to 0.34 V with the tank at 0.26 V a side, and at 0.2 V a side the deck lost 2 edges at ss where the 1u stack lost none. A 1.2u stack let held-high outputs dip to 0.73 V at ss. Neither was kept.
 
 **CKVB short of the rail at 0.2 V a side.** At ss_cold with the tank source at 0.2 V a side, CKVB peaks at 0.95 V with a CKVB-high phase of 105 to 113 ps, and the counter loses edges with every output stack tried (0.8u, 1u and 1.2u). CKV still swings rail to rail there, so the CKVB side of the ckv_buffer is the limit. The counter bench and the crossings drive 0.4 V a side and are not affected.
 
@@ -128,7 +128,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **FREF too short for the start replica.** With a crystal of equal halves and nine DCO periods a cycle at ss, CKR fell up to 1.0 ns after FREF fell, so the start-off inverter was still low when FREF rose and the replica launched the start edge from CKR's fall instead. The code stood at 17 over 130 ps of the sweep. Each corner now has its own cycle (10, 8 and 7 DCO periods at ss, tt and ff) and crystal high time, so FREF stays high until the start pulse has ended and low until CKR has fallen, with 100 ps to spare.
 
-**Phase detector at ss.** Five attempts at pd_inl at ss, each a sweep of the phase_detector deck at ss on this branch. With the first synchronising master (feedback 0.4u/0.8u), a 3 ps sweep across the switch gave CKR 172 ps after its launching edge 1 ps before the switch, against 127 ps elsewhere, and a decoded phase 191 ps off with 2 wrong counts. With the feedback as strong as the forward path, a 6 ps sweep still gave CKR 228 ps after its edge 3 ps before the switch. The full sweep (108 positions) then counted every capture right but gave 145.1 ps, from two FREF positions within 4 ps of the switch where CKR came 17 and 53 ps late, and from the TDC, whose codes 15 and 16 were about 29 and 33 ps wide while code 19 never occurred. With the faster synchronising and CKR flops described below, CKR came 112.4 to 113.6 ps after its launching edge at every position, the switch included, but the sweep gave 48.61 ps, because code 13 now spanned 58 ps of interval. That stretch followed the FREF position, not the code, and came from the start replica's slow data input (see below). With a 1.2u/0.6u start-off inverter the sweep gives 14.39 ps at ss and 8.59 ps at tt (`signoff sim signoff/crevo.toml phase_detector --corner ss` and `--corner tt`, this branch).
+**Phase detector at ss.** Five attempts at pd_inl at ss, each a sweep of the phase_detector deck at ss. With the first synchronising master (feedback 0.4u/0.8u), a 3 ps sweep across the switch gave CKR 172 ps after its launching edge 1 ps before the switch, against 127 ps elsewhere, and a decoded phase 191 ps off with 2 wrong counts. With the feedback as strong as the forward path, a 6 ps sweep still gave CKR 228 ps after its edge 3 ps before the switch. The full sweep (108 positions) then counted every capture right but gave 145.1 ps, from two FREF positions within 4 ps of the switch where CKR came 17 and 53 ps late, and from the TDC, whose codes 15 and 16 were about 29 and 33 ps wide while code 19 never occurred. With the faster synchronising and CKR flops described below, CKR came 112.4 to 113.6 ps after its launching edge at every position, the switch included, but the sweep gave 48.61 ps, because code 13 now spanned 58 ps of interval. That stretch followed the FREF position, not the code, and came from the start replica's slow data input (see below). With a 1.2u/0.6u start-off inverter the sweep gives 14.39 ps at ss and 8.59 ps at tt (`signoff sim signoff/crevo.toml phase_detector --corner ss` and `--corner tt` on commit 7f1a6d5).
 
 **Synchronising and CKR masters too slow at ss.** In a scratch sweep of the retime cell alone at ss and 3.68 GHz (ckv_buffer driven by 0.4 V tank sines, FREF from an 8u/4u driver, 7 ps steps), every pass-gate write took most of a CKV phase. The synchronising master's m rose in about 70 ps once the pass gate opened, its slave's PMOS stack took another 80 ps, and its output fell about 123 ps after the capturing edge. The CKR master then took about 137 ps to write, more than the CKV-low phase, so a sync edge later than about 125 ps after its edge missed the CKR flop or left it half written. That left only about 10 ps for the synchronising latch to resolve. The slave of the synchronising flop is now a 2u/4u pass gate from the latch loop's f node into a 2.5u/3u output inverter, the loop inverters are skewed towards the edges that follow a rising FREF, and the CKR flop has its own master with a 2u/4u pass gate and a 0.8u/3.2u inverter. The same sweep gives a 95 ps clock-to-output and a CKR flop that tolerates sync up to about 128 ps after its edge, and the set-up of the synchronising flop fell from about 105 to about 67 ps at ss with the reference buffer's FREF. A 0.5 ps sweep at 3.68 GHz found CKR late by more than 5 ps over about 1.5 ps of FREF positions. A stronger CKR feedback (0.6u/1.2u) widened that window. A sense-amplifier synchronising flop with a NAND latch never resolved within a CKV-high phase at ss, a synchronising flop with an input inverter had a longer set-up (132 ps), and a clocked-inverter slave with a strong keeper gave a 63 ps clock-to-output but added about 9 um of clock gates, after which CKR came 130 ps after its edge and the CKR2 flop stopped toggling. None of these was kept.
 
@@ -167,7 +167,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Missing code in a mismatch sample.** The quarter-step ramp read no missing code at tt, ss and ff, but mismatch sample 7 never read code 20: stages 19 and 20 switched between the same two ramp pairs, 2.9 ps apart. A scratch ramp of 0.5 ps increments over 514 to 532 ps on the same sample (same CAL code and replica delay) read 19 up to 520.4 ps and 21 from 520.9 ps, so code 20 is missing or narrower than 0.5 ps. In that sample the odd codes 11, 13 and 15 were 23 to 26 ps wide and the even codes 12 and 14 about 6 ps, which looks like the pairing of codes that the 40-stage line showed, brought back by mismatch. The analysis and the fix follow in the next two entries.
 
-**Code widths under mismatch.** Before the fix, the quarter-step ramp in the 8 mismatch samples at tt (`signoff sim signoff/crevo.toml tdc_ramp --corner tt --samples 8`, run samples1 of this branch) never read code 23 in sample 2, and read code 19 of sample 7 over one ramp pair only. Over codes 10 to 39 of the 8 samples the widths had a mean of 12.5 ps and 4.1 ps rms, once the 2.9 ps increment is taken out, against a mean of 12.35 ps without mismatch, and 27 of 245 codes were narrower than 6 ps. A flop's decision offset enters the widths of its two codes with opposite signs, while a stage's own vernier difference enters one width only. Neighbouring widths were correlated by -0.29, so the two causes weighed about the same.
+**Code widths under mismatch.** Before the fix, the quarter-step ramp in the 8 mismatch samples at tt (`signoff sim signoff/crevo.toml tdc_ramp --corner tt --samples 8` on the tree before commit d699913) never read code 23 in sample 2, and read code 19 of sample 7 over one ramp pair only. Over codes 10 to 39 of the 8 samples the widths had a mean of 12.5 ps and 4.1 ps rms, once the 2.9 ps increment is taken out, against a mean of 12.35 ps without mismatch, and 27 of 245 codes were narrower than 6 ps. A flop's decision offset enters the widths of its two codes with opposite signs, while a stage's own vernier difference enters one width only. Neighbouring widths were correlated by -0.29, so the two causes weighed about the same.
 
 A scratch deck of 16 copies of a five-stage section of the lines, each pair swept in 2 ps steps at tt, gave 1.6 to 2.3 ps rms of decision offset a flop and 1.5 to 2.5 ps rms of vernier difference a stage. The devices were then left nominal except for one group at a time (8 copies each):
 
@@ -179,11 +179,11 @@ A scratch deck of 16 copies of a five-stage section of the lines, each pair swep
 
 The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pulls down, and n2 discharging, and that NMOS has about 24 mV of threshold sigma. Of the lines, the falling stages spread most, because the slow line's 0.2u NMOS drives their edge. Sample 7 shows the lines' part. Its slow-line NMOS in stage 19 drew -61 mV (-2.8 sigma), which shortened that stage's falling delay and narrowed codes 19 and 20 together, and the rising-edge flop of stage 20 added -22 mV on its input NMOS and -47 mV on its latch NMOS. In sample 2 the rising-edge flop of stage 22 drew beyond two sigma on three devices (evaluation NMOS xn4 -54 mV, latch NMOS xn6 +51 mV, output NMOS xn7 -68 mV), so no single device stands out there. The figures come from the kit's parameter listing of each sample's deck, and no run moved one device alone. Odd codes were wider than even ones in 6 of the 8 samples, by 2.6 ps on average against 1.5 ps without mismatch. That difference was not analysed further.
 
-**Doubled TDC stages.** Every width in the stages, the flops and the last-stage loads is now twice the first, except the slow-line NMOS described below, and the wire estimates of the line nodes are 0.5 fF. Doubling alone did not keep the delays. Scratch decks of the whole TDC gave a step of 13.35 ps at tt and 19.19 ps at ss with the slow line at 0.145u and a 0.4u NMOS, where the first sizes gave 12.04 and 18.08 ps in the same deck. A 0.42u slow-line NMOS brought the falling stages' vernier difference to the rising ones' (12.79 against 12.74 ps at tt) and the step to 12.76, 18.15 and 9.05 ps at tt, ss and ff. The same 8 samples (run samples2) then read every code. Their widths had a mean of 13.5 ps and 3.1 ps rms against 13.40 ps without mismatch, and 6 of 224 codes were narrower than 6 ps. Each code's deviation from the nominal width followed its deviation before the change with a slope of 0.69 and a correlation of 0.87, close to the 0.71 that halving the threshold and mobility variance predicts, so the width-independent length mismatch plays a small part. The narrowest codes were code 23 of sample 2 and code 40 of sample 5, at one ramp pair each, so the margin is thin. At the corners the ramp gives steps of 13.28, 18.32 and 9.115 ps at tt, ss and ff with no missing code (`signoff sim signoff/crevo.toml tdc_ramp --corner tt`, and ss and ff, this branch), the tdc bench gives 13.35, 18.37 and 9.066 ps with ranges of 550, 450 and 450 ps, and the phase detector sweep at ss gives 14.45 ps with no count error. Doubling again, or longer deciding devices in the flops, would widen the margin, at the cost of more load on the line heads, whose stop side already arrives 24 ps later at tt than with the first sizes.
+**Doubled TDC stages.** Every width in the stages, the flops and the last-stage loads is now twice the first, except the slow-line NMOS described below, and the wire estimates of the line nodes are 0.5 fF. Doubling alone did not keep the delays. Scratch decks of the whole TDC gave a step of 13.35 ps at tt and 19.19 ps at ss with the slow line at 0.145u and a 0.4u NMOS, where the first sizes gave 12.04 and 18.08 ps in the same deck. A 0.42u slow-line NMOS brought the falling stages' vernier difference to the rising ones' (12.79 against 12.74 ps at tt) and the step to 12.76, 18.15 and 9.05 ps at tt, ss and ff. The same 8 samples (run samples2) then read every code. Their widths had a mean of 13.5 ps and 3.1 ps rms against 13.40 ps without mismatch, and 6 of 224 codes were narrower than 6 ps. Each code's deviation from the nominal width followed its deviation before the change with a slope of 0.69 and a correlation of 0.87, close to the 0.71 that halving the threshold and mobility variance predicts, so the width-independent length mismatch plays a small part. The narrowest codes were code 23 of sample 2 and code 40 of sample 5, at one ramp pair each, so the margin is thin. At the corners the ramp gives steps of 13.28, 18.32 and 9.115 ps at tt, ss and ff with no missing code (`signoff sim signoff/crevo.toml tdc_ramp --corner tt`, and ss and ff, on commit acb81f9), the tdc bench gives 13.35, 18.37 and 9.066 ps with ranges of 550, 450 and 450 ps, and the phase detector sweep at ss gives 14.45 ps with no count error. Doubling again, or longer deciding devices in the flops, would widen the margin, at the cost of more load on the line heads, whose stop side already arrives 24 ps later at tt than with the first sizes.
 
 **Doubled TDC stages taken back.** The clean-clone CI run with the doubled stages (2020 s, 219.0 CPU-minutes) gave the TDC step -180 and -191 %/V of supply pushing at tt and ss in the model bench's pushing deck, against -28 and -139 %/V with the first sizes, and the ripple figure rose to 4.60 ps pp at tt and 4.26 ps pp at ss, each at FCW 30.084, where the 80 kHz beat of the ripple against the fraction is 1.7 to 1.8 ps. The same tt parameter file with only the step's pushing set back to -28.1 %/V gave 1.81 ps pp, so the step's pushing alone moved the row. At ff the pushing deck's TDC stopped at its operating point ("Transient op failed, timestep too small"), so the model bench gave no figure, and the phase_detector bench at ff did not finish within its time-out. The model comparison at tt read 21.12 %. The stages and flops went back to their first sizes, so the missing code of the mismatch samples is back. The step pushes because both lines' stage delays push alike and the step is their difference. A slow line whose extra delay comes from an element that does not push with VDD, with deciding devices sized for mismatch, would serve both, and was not attempted.
 
-**Phase detector over its time-out in CI.** In both clean-clone CI runs of this stop the phase_detector bench at ss and ff ran past its 14-minute time-out, while the loop, model, ramp and sample benches ran beside it on 8 cores, so pd_inl and pd_count had no figure there, and signoff ran it again with a longer time-out. Its own CPU is 6 to 9 minutes, and on a 2-core machine it shares a core with the loop bench's second run, so its time is now 22 minutes and the ramp's 20.
+**Phase detector over its time-out in CI.** In the clean-clone CI runs of commit 994ef11 and of the doubled stages before it, the phase_detector bench at ss and ff ran past its 14-minute time-out, while the loop, model, ramp and sample benches ran beside it on 8 cores, so pd_inl and pd_count had no figure there, and signoff ran it again with a longer time-out. Its own CPU is 6 to 9 minutes, and on a 2-core machine it shares a core with the loop bench's second run, so its time is now 22 minutes and the ramp's 20.
 
 **Cost of the CI ramp.** The ramp was meant to cost at most 1.5 CPU-minutes a run. Each pair must keep FREF high through its interval and until the replica has ended the start pulse, and every pair must find the lines as long after the previous one, so a pair takes its interval plus 490 ps at tt (650 ps at ss, 390 ps at ff). Quarter-step increments over the loop's interval then give 127, 91 and 179 pairs and 136, 119 and 165 ns of transient at tt, ss and ff. ngspice takes a time point about every 8 ps, held there by the 10 ps maximum step that the codes need, with about four Newton iterations a point, and the load of the TDC's devices takes about 6 ms an iteration. A run therefore costs 6.9, 5.8 and 8.8 CPU-minutes at tt, ss and ff, against 15 to 19 for the retired sweep. Closer pairs shift the codes (see the crowded pairs above) and a coarser time step moves them, so no cheaper ramp was found. With its 8 mismatch samples and the equal-lines fault at three corners, the tdc bench takes about 98 CPU-minutes of CI against about 18 for the short deck, which takes CI past 180 CPU-minutes. This is listed in `signoff/pending`.
 
@@ -229,25 +229,25 @@ The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pul
 
 **Start dither taken for slope by the period refinement.** With the TDC start dither counting FREF cycles, the logic bench's period cases at FCW 30.25 and 30.5 ended 3.5 to 4.5 % and 2.3 % off, against 0.04 % and 0.03 % without it. The dither repeats every four cycles, as R_R - R_V does at those fractions, so the least-squares fit read the dither's quarter steps as a change of slope. The refiner now sums the TDC word in quarter steps with the dither word added back, which left 30.25 at +1.53 % without noise, because the dither and the reference phase still move together and the quantiser's error at each of the four places no longer averages. The dither is now also held at 0 while the refinement dithers the reference phase, and every period case lands between -0.21 % and +0.34 %.
 
-**Sweep window of 512 cycles with a one-bit solver.** The first open-loop sweep in TDC_CAL fitted one window of 512 cycles and solved it with the refiner's one-bit-a-cycle multiplier, and TDC_CAL then took 955 cycles. The cold start at FCW 30.1 locked after 18.14 µs against 11.78 µs, and tdc_cal_offset after 23.65 µs, over its 20 µs limit (logic bench cases cold_start and tdc_cal_offset, built in `/work/runs9/logic/dev`). The solver now takes 13 bits a cycle, every division two bits a cycle, the CAL = 1 reading is averaged over 16 cycles, the frequency scaling is a product instead of a division, and a swept figure skips the dithered window before lock, which brings the cold start to 16.16 µs.
+**Sweep window of 512 cycles with a one-bit solver.** The first open-loop sweep in TDC_CAL fitted one window of 512 cycles and solved it with the refiner's one-bit-a-cycle multiplier, and TDC_CAL then took 955 cycles. The cold start at FCW 30.1 locked after 18.14 µs against 11.78 µs, and tdc_cal_offset after 23.65 µs, over its 20 µs limit (logic bench cases cold_start and tdc_cal_offset). The solver now takes 13 bits a cycle, every division two bits a cycle, the CAL = 1 reading is averaged over 16 cycles, the frequency scaling is a product instead of a division, and a swept figure skips the dithered window before lock, which brings the cold start to 16.16 µs.
 
-**Sweep rejected for its bins.** The sweep first asked, as the plain TRACK windows do, that R_R - R_V visit all 64 bins of a cycle. On the plant fitted at tt the band search leaves the DCO at 30.525 times FREF at FCW 30.65, whose places repeat every 40 cycles, and on the model bench's plant at 29.92 and 29.96 (25 places), so two or three windows were dropped and the lock came after 20.25 µs (scratch tool in `/work/runs9/logic/scratch`). Asking for every second bin still dropped 25 places. A window is now taken when it visits at least 24 of the 64 bins, and a check of the drift-measured frequency against fractions with denominators up to 23 moves the acquisition bank before the window runs, so a window is seldom wasted.
+**Sweep rejected for its bins.** The sweep first asked, as the plain TRACK windows do, that R_R - R_V visit all 64 bins of a cycle. On the plant fitted at tt the band search leaves the DCO at 30.525 times FREF at FCW 30.65, whose places repeat every 40 cycles, and on the model bench's plant at 29.92 and 29.96 (25 places), so two or three windows were dropped and the lock came after 20.25 µs (a scratch tool, not kept). Asking for every second bin still dropped 25 places. A window is now taken when it visits at least 24 of the 64 bins, and a check of the drift-measured frequency against fractions with denominators up to 23 moves the acquisition bank before the window runs, so a window is seldom wasted.
 
-**Swept figure pulled off by the dithered windows in TRACK.** With the sweep in place and the TRACK refinement unchanged, the dithered windows after lock moved tdc_period_30.1000_quiet from +0.10 % after TDC_CAL to -0.71 %, and 29.6667 to -0.58 % (logic bench, `/work/runs9/logic/dev/bench1.log`). The windows settle on a closed-loop figure that depends on where they start, and at a short-repeat fraction no plain window replaces it. After a sweep the dithered windows now wait for the next FCW write or re-centring step. A first version of that rule still ran the dithered window of 512 cycles at lock, because the lock and the first-lock flag change in the same cycle, and it moved 30.0137 to +0.94 % (`/work/runs9/logic/dev/bench2.log`).
+**Swept figure pulled off by the dithered windows in TRACK.** With the sweep in place and the TRACK refinement unchanged, the dithered windows after lock moved tdc_period_30.1000_quiet from +0.10 % after TDC_CAL to -0.71 %, and 29.6667 to -0.58 % (logic bench). The windows settle on a closed-loop figure that depends on where they start, and at a short-repeat fraction no plain window replaces it. After a sweep the dithered windows now wait for the next FCW write or re-centring step. A first version of that rule still ran the dithered window of 512 cycles at lock, because the lock and the first-lock flag change in the same cycle, and it moved 30.0137 to +0.94 %.
 
-**Sweep biased by the counting start dither.** Cold starts on the model bench's plant at tt with its band points scaled in 40 steps from 0.995 to 1.005, so that the sweep met 40 DCO frequencies, gave up to 1.3 % after TDC_CAL with a window of 256 cycles and 1.0 % with 512 (`/work/runs9/logic/scratch/scan.py`). At 30.13 times FREF, four cycles move the DCO edge by about half a period, so each start dither value met the same places in the period, and the plant's dither delays of 0.29 and 0.49 steps against the assumed 1/4 and 1/2 left a residual that followed the places. Holding the dither at 0 made it worse, up to 1.3 % with 256 cycles and 1.1 % with 512 with the noise on. The sweep now drives the dither word from a 9-bit pseudo-random sequence, which gave at most 0.59 % at 512 cycles, and with the check of the places at most 0.42 % (`/work/runs9/logic/scan_final.txt`).
+**Sweep biased by the counting start dither.** Cold starts on the model bench's plant at tt with its band points scaled in 40 steps from 0.995 to 1.005, so that the sweep met 40 DCO frequencies, gave up to 1.3 % after TDC_CAL with a window of 256 cycles and 1.0 % with 512 (a scratch study, not kept). At 30.13 times FREF, four cycles move the DCO edge by about half a period, so each start dither value met the same places in the period, and the plant's dither delays of 0.29 and 0.49 steps against the assumed 1/4 and 1/2 left a residual that followed the places. Holding the dither at 0 made it worse, up to 1.3 % with 256 cycles and 1.1 % with 512 with the noise on. The sweep now drives the dither word from a 9-bit pseudo-random sequence, which gave at most 0.59 % at 512 cycles, and with the check of the places at most 0.42 %.
 
 **Sweep window of 256 cycles.** One window of 256 cycles kept the lock time 2.1 µs shorter, but its quantisation error is 0.27 % rms, and the scaled-plant study above gave up to 0.98 % with the scrambled dither. The window is 512 cycles at every FCW.
 
-**No lock at FCW 29.5 on the ss plant.** With the sweep in TDC_CAL, `crevo_chip figures` on the model bench's `model.params` at ss gave no lock at FCW 29.5 with the noise on and off, and none at 30.5 without noise (`/work/runs9/logic2/chip_ss_before.log`). The sweep itself was within 0.5 % at both. At 29.5 the target lay close to half an acquisition step between codes 12 and 13 (29.481 and 29.519 times FREF), the drift over 16 cycles read beyond half a step from both, and ACQUIRE moved between them until the lock timeout. ACQUIRE now keeps the nearer of the last two codes when the drift changes sign after a step.
+**No lock at FCW 29.5 on the ss plant.** With the sweep in TDC_CAL, `crevo_chip figures` on the model bench's `model.params` at ss gave no lock at FCW 29.5 with the noise on and off, and none at 30.5 without noise. The sweep itself was within 0.5 % at both. At 29.5 the target lay close to half an acquisition step between codes 12 and 13 (29.481 and 29.519 times FREF), the drift over 16 cycles read beyond half a step from both, and ACQUIRE moved between them until the lock timeout. ACQUIRE now keeps the nearer of the last two codes when the drift changes sign after a step.
 
-**Lock count at ss restarted by one-code readings.** With that fix alone, every FCW locked at ss with seed 1, but after up to 18.08 µs (FCW 30.0 without noise), 17.56 µs at 29.5 and 16.48 µs at 30.5, against 13.3 to 14.5 µs at tt and ff (scratch harness in `/work/runs9/logic2/trace`). At ss one TDC step is 0.065 cycle, more than the lock window of 1/16 cycle, so every sample that reads one code off restarts the count of 64. At 30.5 the start dither's four positions met the two places of the fraction, and the loop hunted for microseconds between patterns that held one such sample. These figures already include holding the dither at 0 in TRACK until the first lock, without which 30.5 without noise reached the timeout.
+**Lock count at ss restarted by one-code readings.** With that fix alone, every FCW locked at ss with seed 1, but after up to 18.08 µs (FCW 30.0 without noise), 17.56 µs at 29.5 and 16.48 µs at 30.5, against 13.3 to 14.5 µs at tt and ff (a scratch harness, not kept). At ss one TDC step is 0.065 cycle, more than the lock window of 1/16 cycle, so every sample that reads one code off restarts the count of 64. At 30.5 the start dither's four positions met the two places of the fraction, and the loop hunted for microseconds between patterns that held one such sample. These figures already include holding the dither at 0 in TRACK until the first lock, without which 30.5 without noise reached the timeout.
 
 **Slow last step of the lock at an integer FCW.** ACQUIRE left the DCO up to half an acquisition step off (about 15 tracking codes at ss), and at FCW 30.0 the readings were 0 or one code. The tracking word now starts offset by ACQUIRE's last drift times DCO_GAIN, which took 30.0 to 15.64 and 17.43 µs with and without noise, and ACQUIRE starts at the code that GAIN_CAL's drifts predict, which brought every FCW at ss to at most 14.07 µs with seed 1. Over 16 seeds, though, FCW 30.0 still locked after 15.5 to 18.5 µs in most runs. The loop rested at the edge of the step in which a code reads 0, and each crossing to the code below gave one sample outside the window. Two changes helped without curing it. A drift over 64 cycles in ACQUIRE (0.4 µs more at every FCW) took the 16 seeds to at most 16.94 µs with noise and 19.68 µs without. That outlier had changed gear on a sample that read one code off, and the gear change took gear one's proportional kick of about 6 codes into the integral, so changing gear only on a sample inside the lock window took it to 14.40 µs. Both were dropped once the codes were read at their middle, half a step above the lower edge, which makes the two sides of an edge read ±0.5 step, both inside the window. With that, the 16-cycle drift and the unchanged gear change, every FCW from 29.35 to 30.5 locked after 13.46 to 13.80 µs over 10 seeds at tt, ss and ff. Without the dither held until lock, one of 8 seeds at FCW 30.5 without noise still ran into the timeout at ss, so the hold stays.
 
 **Half-step reading outside the phase detector (open).** The half-step reading is added in crevo_top after phase_detector, and crevo_core, which the loop bench co-simulates, does not have it, so the loop bench's logic locks half a TDC step from the chip logic's lock point. Moving the half step into phase_detector would serve both, but it changes the loop bench's runs, so it waits for a run of the loop bench at every corner.
 
-**Logic bench case that missed the failure.** The first ss cold starts in the logic bench used the seed of the tt cases (25), with which the previous logic locked at 29.5 and 30.5 after 15.6 to 17.4 µs. With the model bench's seed (1) the previous logic fails the cases at 29.5 with and without noise and at 30.5 without, as the model bench did (`/work/runs9/logic2/old_rtl_ss_cases.log`), so the ss cases take seed 1.
+**Logic bench case that missed the failure.** The first ss cold starts in the logic bench used the seed of the tt cases (25), with which the previous logic locked at 29.5 and 30.5 after 15.6 to 17.4 µs. With the model bench's seed (1) the previous logic fails the cases at 29.5 with and without noise and at 30.5 without, as the model bench did, so the ss cases take seed 1.
 
 ## Loop
 
@@ -281,19 +281,19 @@ The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pul
 
 **Shorter settling run.** To cut CPU, the settling run was tried with 30 reference cycles instead of 40 and a limit of 12 time steps a DCO cycle instead of 20 (loop bench at tt). Its CPU fell only by the share of the cycles (23.4 CPU-minutes on a loaded machine against 24.2), because the transistor edges and not the step limit set the time step. The residual rose from 0.79 to 2.44 ps and model_error_pct from 18.73 to 19.85 %, since the last ten cycles then include the end of the settling, so both were put back.
 
-**First correction judged on the tank's start.** With the preamplified CKV buffer the check run's correction_sign read 0 at tt, ss and ff, against 1 at tt and ff before. The transistor DCO starts about 3.5 MHz below FCW times 120 MHz after the operating point and its frequency still rose by about 2 MHz over the first three reference cycles at a fixed code, so the phase error was still growing three cycles after the first correction and turned at cycle 5 instead of 4. The check run now releases the logic after four reference cycles instead of two. At tt (loop bench, this tree) it then read correction_sign 1, 0 of 10 captures wrong and model_error_pct 14.54 %, for about 2.4 CPU-minutes more a corner. In the CI run it read 1 at tt and ff but still 0 at ss, where the DCO runs 2.4 MHz below FCW times 120 MHz at the fitted code and the phase error turns only at cycle 8 (open).
+**First correction judged on the tank's start.** With the preamplified CKV buffer the check run's correction_sign read 0 at tt, ss and ff, against 1 at tt and ff before. The transistor DCO starts about 3.5 MHz below FCW times 120 MHz after the operating point and its frequency still rose by about 2 MHz over the first three reference cycles at a fixed code, so the phase error was still growing three cycles after the first correction and turned at cycle 5 instead of 4. The check run now releases the logic after four reference cycles instead of two. At tt (loop bench on commit 154a68f) it then read correction_sign 1, 0 of 10 captures wrong and model_error_pct 14.54 %, for about 2.4 CPU-minutes more a corner. In the CI run it read 1 at tt and ff but still 0 at ss, where the DCO runs 2.4 MHz below FCW times 120 MHz at the fitted code and the phase error turns only at cycle 8 (open).
 
-**Preset search by interpolation.** To cut the loop bench's short DCO decks from ten or twelve to about six a corner, the binary searches for the coarse and acquisition codes were to give way to an interpolation between two codes and a check of the two codes around the target, which finds the same presets. The model comparison, however, fits its band table from every point that the search ran. On the settling run of the loop bench at tt (`signoff sim signoff/crevo.toml loop --corner tt`, this branch), the comparison run again with 7 or 5 of the 10 points gave model_error_pct 11.50 % against 14.54 %, so the search stays as it is.
+**Preset search by interpolation.** To cut the loop bench's short DCO decks from ten or twelve to about six a corner, the binary searches for the coarse and acquisition codes were to give way to an interpolation between two codes and a check of the two codes around the target, which finds the same presets. The model comparison, however, fits its band table from every point that the search ran. On the settling run of the loop bench at tt (`signoff sim signoff/crevo.toml loop --corner tt` on commit e5ec8c1), the comparison run again with 7 or 5 of the 10 points gave model_error_pct 11.50 % against 14.54 %, so the search stays as it is.
 
 **Settling run at trtol 7.** The settling deck that the loop bench wrote at tt, run again with `set xtrtol=7` as in the check deck, took 11.35 CPU-minutes against 22.39. At trtol 1 ngspice rejects about a third of the time points that it tries (2502 rejected and 4738 accepted in the first five reference cycles), and at trtol 7 it rejects 7 and accepts 3073, close to the 20-step limit on a DCO cycle. The CKV edges moved by up to 1.3 ps and FREF by 0.4 ps in those five cycles, the TDC read one code apart at cycle 5, and the loop then took another path and settled one TDC step away. The residual went from 0.677 to 1.190 ps, phe_residual_ps from 11.43 to 9.23 ps and model_error_pct from 14.54 to 7.99 %. The same deck with the default solver in place of KLU gave the figures of the KLU run to the last digit (in 28.3 CPU-minutes), so the move comes from the looser tolerance and not from round-off. The settling decks rebuilt at ss and ff from the bench's own preset, TDC and counter decks took 12.1 and 17.1 CPU-minutes at trtol 7 and gave a residual of 2.21 and 0.98 ps and model_error_pct 21.21 and 9.11 %, against 2.22 and 1.05 ps and 21.32 and 5.79 % in the CI run at trtol 1. The trtol of 1 came only from the d_cosim device, while the check deck, the preset decks and every TDC bench that sets the step and the codes run at the analog default of 7, so the settling run now takes xtrtol 7 as well. Its figures are those of a run whose TDC reads one code apart in the fifth cycle, and every one stays within its row at the three corners. Node tolerances of 1 mV and 1 nA at trtol 1 cut the Newton iterations of the first five cycles by only 7.5 % and moved CKV edges by up to 0.3 ps, so they were not taken further.
 
 **Looser node tolerances in the check deck.** With vntol 1 mV and abstol 1 nA, as in the TDC benches, beside KLU, the check deck took about a tenth fewer Newton iterations (10072 against 11243 in a 12.5 ns window at tt) and read the same count, sign and power at tt and ss (13.051 and 10.210 mW). At ff the logic took another tracking code after the first correction (3.61296 against 3.61319 GHz after it) and the power read 14.707 against 14.709 mW, while KLU alone left it at 14.709 mW, so the check deck keeps the default tolerances.
 
-**Short DCO decks without the wire loads.** The check run at ss ran about 2 MHz below the frequency that the short DCO decks fitted for its tracking code. Scratch decks of the DCO at the ss check run's codes (coarse 16, acquisition 12, tracking 40), run for 60 ns, split the cause. With the two inv_4 stand-ins the CKV edges over periods 30 to 50 read 3.6121 GHz, and with the retime, counter and every wire load of crevo_analog they read 3.6103 GHz, while the tank of that deck ran at 3.6098 GHz from 30 to 34 ns, where the check run takes its frequency before the first correction. The 4 fF a side on the tank and the 5 fF on the divider outputs alone lowered the tank by 2.0 MHz. The retime and counter cells with the CKV and CKVB wires moved it by under 0.1 MHz against the inverters, but doubled the deck's CPU (29 against 15 CPU-seconds), so the deck keeps the inverters and now carries every wire load of crevo_analog on its nets. At coarse 17, acquisition 11 and tracking 32 the full loads lowered the frequency by 1.9 MHz at tt and 1.7 MHz at ff, and the inverters with the wire loads matched them within 0.05 MHz. The tank still rises by about 0.7 MHz from the decks' window to the check run's, while the ckv_buffer's delay settles over the decks' window at ss and makes the CKV edges there read about 1 MHz above the tank, so the decks' window was kept. A check run by hand at ss from the new presets (coarse 16, acquisition 13, tracking 22) ran 0.14 MHz below the fit, read correction_sign 1 and counted 0 of 10 captures wrong (run folders /work/runs9/ss-loop/scratch, decks v_*, and /work/runs9/ss-loop/check_ss1).
+**Short DCO decks without the wire loads.** The check run at ss ran about 2 MHz below the frequency that the short DCO decks fitted for its tracking code. Scratch decks of the DCO at the ss check run's codes (coarse 16, acquisition 12, tracking 40), run for 60 ns, split the cause. With the two inv_4 stand-ins the CKV edges over periods 30 to 50 read 3.6121 GHz, and with the retime, counter and every wire load of crevo_analog they read 3.6103 GHz, while the tank of that deck ran at 3.6098 GHz from 30 to 34 ns, where the check run takes its frequency before the first correction. The 4 fF a side on the tank and the 5 fF on the divider outputs alone lowered the tank by 2.0 MHz. The retime and counter cells with the CKV and CKVB wires moved it by under 0.1 MHz against the inverters, but doubled the deck's CPU (29 against 15 CPU-seconds), so the deck keeps the inverters and now carries every wire load of crevo_analog on its nets. At coarse 17, acquisition 11 and tracking 32 the full loads lowered the frequency by 1.9 MHz at tt and 1.7 MHz at ff, and the inverters with the wire loads matched them within 0.05 MHz. The tank still rises by about 0.7 MHz from the decks' window to the check run's, while the ckv_buffer's delay settles over the decks' window at ss and makes the CKV edges there read about 1 MHz above the tank, so the decks' window was kept. A check run by hand at ss from the new presets (coarse 16, acquisition 13, tracking 22) ran 0.14 MHz below the fit, read correction_sign 1 and counted 0 of 10 captures wrong.
 
-**Model's TDC zero taken at CKR.** The comparison wrote the TDC deck's zero, an interval from FREF to CKR, into the plant, whose TDC reads from FREF to the CKV edge that launches CKR, and it placed the model's DCO so that its launching edge fell where the transistor run's CKR did. The plant launches at most two periods and its 20 ps set-up after FREF, so the transistor run's FREF to CKR intervals above that (466 to 726 ps at ss) wrapped one period down in the model, and those from 574 to 607 ps read below the zero of 330 ps and were clipped at code zero, in about one cycle of ten. The comparison now takes CKR's delay from its launching CKV edge in the settling run itself (105.9 ps at ss, the median over the run), subtracts it from the plant's zero, and starts the model's DCO from the transistor run's interval to the launching edge. On the same settling run at ss the error fell from 21.32 to 8.23 %. The plant's set-up was also raised to 75 ps, where the transistor run's intervals to the launching edge begin (1.30 to 2.24 periods), which gave 10.60 %, so the set-up stays at 20 ps (run folder /work/runs9/ss-loop/settle_ss0, comparisons before and after in model_old and model, and with the 75 ps set-up in model_new_s75.0).
+**Model's TDC zero taken at CKR.** The comparison wrote the TDC deck's zero, an interval from FREF to CKR, into the plant, whose TDC reads from FREF to the CKV edge that launches CKR, and it placed the model's DCO so that its launching edge fell where the transistor run's CKR did. The plant launches at most two periods and its 20 ps set-up after FREF, so the transistor run's FREF to CKR intervals above that (466 to 726 ps at ss) wrapped one period down in the model, and those from 574 to 607 ps read below the zero of 330 ps and were clipped at code zero, in about one cycle of ten. The comparison now takes CKR's delay from its launching CKV edge in the settling run itself (105.9 ps at ss, the median over the run), subtracts it from the plant's zero, and starts the model's DCO from the transistor run's interval to the launching edge. On the same settling run at ss the error fell from 21.32 to 8.23 %. The plant's set-up was also raised to 75 ps, where the transistor run's intervals to the launching edge begin (1.30 to 2.24 periods), which gave 10.60 %, so the set-up stays at 20 ps.
 
-**Comparison at ff after the new presets.** With the wire loads in the short decks the loop bench gave model_error_pct 8.15, 6.04 and 10.25 % at tt, ss and ff, against 14.54, 21.32 and 5.79 % in the CI run before (runs /work/runs9/ss-loop/run2, run1 and run3). The previous comparison on the same three settling runs gives 8.60, 15.88 and 11.42 %, so the rise at ff comes with the settling run's new start (coarse 12, acquisition 10, tracking 32.79) and not with the TDC zero, which lowers the error at every corner. The ff figure was not analysed further. The ff settling run also took 38.97 CPU-minutes, against at most 32 in the CI run, for a reason not analysed (probe folders /work/runs9/ss-loop/probe_old_ff and probe_new_ff, and likewise for tt and ss).
+**Comparison at ff after the new presets.** With the wire loads in the short decks the loop bench gave model_error_pct 8.15, 6.04 and 10.25 % at tt, ss and ff, against 14.54, 21.32 and 5.79 % in the CI run before. The previous comparison on the same three settling runs gives 8.60, 15.88 and 11.42 %, so the rise at ff comes with the settling run's new start (coarse 12, acquisition 10, tracking 32.79) and not with the TDC zero, which lowers the error at every corner. The ff figure was not analysed further. The ff settling run also took 38.97 CPU-minutes, against at most 32 in the CI run, for a reason not analysed.
 
 ## C++ model and pushing deck
 
@@ -319,20 +319,20 @@ The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pul
 
 **Kit-buffer CKV in the settling run at ss.** With pass-gate retime masters, the settling run at ss still ended unlocked with the tracking code on its rail (edge residual 23.1 ps), and CKR rose once in 40 cycles. Its behavioural CKV and CKVB came through two kit buf_4 cells, which reached only 1.04 V at ss into the retime clock load, and the pass gates need both clocks rail to rail and aligned. The behavioural DCO now drives the transistor ckv_buffer with tank voltages, and the run locks at ss with a 1.00 ps residual. The ckv_buffer added 4.7 CPU-minutes to the settling run at ss.
 
-**Check run at ss with the smaller DCO tail.** After the DCO's tail went from 4 to 1.7 mA for the supply pushing, the loop bench at ss (`signoff sim signoff/crevo.toml loop --corner ss`) settled and locked in its settling run (1.36 ps edge residual), but in the check run, with the transistor DCO driving the ckv_buffer, CKR rose once, 3.4 DCO periods after the first FREF edge, and never fell again, so the bench stopped with no captures to count. CKV itself swung from 0 to 1.12 V. The same check run with the 4 mA tail had counted 8 of 8 captures right. The tank swing at ss is now smaller than the 0.4 V a side on which the ckv_buffer and the retime flops were sized, and CKVB or the synchronising flop is the likely cause, though neither was probed (the check run saves CKV and CKR only). A scratch deck of the same DCO and loads showed CKV peaking at 0.91 V and CKVB at 0.68 V at ss, so the ckv_buffer was given a preamplifier (see the CKV buffer entries under the DCO core). With it the check run at ss counted 8 of 8 captures right, with CKV from −0.05 to 1.20 V at 48 % duty (`signoff sim signoff/crevo.toml loop --corner ss`, this branch).
+**Check run at ss with the smaller DCO tail.** After the DCO's tail went from 4 to 1.7 mA for the supply pushing, the loop bench at ss (`signoff sim signoff/crevo.toml loop --corner ss`) settled and locked in its settling run (1.36 ps edge residual), but in the check run, with the transistor DCO driving the ckv_buffer, CKR rose once, 3.4 DCO periods after the first FREF edge, and never fell again, so the bench stopped with no captures to count. CKV itself swung from 0 to 1.12 V. The same check run with the 4 mA tail had counted 8 of 8 captures right. The tank swing at ss is now smaller than the 0.4 V a side on which the ckv_buffer and the retime flops were sized, and CKVB or the synchronising flop is the likely cause, though neither was probed (the check run saves CKV and CKR only). A scratch deck of the same DCO and loads showed CKV peaking at 0.91 V and CKVB at 0.68 V at ss, so the ckv_buffer was given a preamplifier (see the CKV buffer entries under the DCO core). With it the check run at ss counted 8 of 8 captures right, with CKV from −0.05 to 1.20 V at 48 % duty (`signoff sim signoff/crevo.toml loop --corner ss` on commit 9ee0d41).
 
 **Loop deck's operating point with the new CKV buffer.** The first loop run at ss with the preamplified buffer stopped at the check run's operating point ("Transient op failed, timestep too small"), after gmin and source stepping failed. Every buffer tried whose stage widths differed from the first cut failed there, even a plain inverter chain, while the first cut converged in 10 CPU-seconds. Each DC-coupled inverter sits at its trip point with a DC gain of about ten, and small differences of threshold with width make the chain's DC solution very steep. A 20 kOhm resistor across each of the second and third stages limits their DC gain, and the operating point now converges in 10 CPU-seconds.
 
-**First correction judged while the DCO still settles (open).** With the preamplified CKV buffer the check run gives correction_sign 0 at tt and ss (`signoff sim signoff/crevo.toml loop --corner tt`, ss likewise, this branch), where the first buffer gave 1 at tt. At both corners the transistor DCO starts about 3.5 MHz below FCW times 120 MHz and rises by about 2 MHz over the first three reference cycles at a fixed tracking code, as it did with the first buffer. The loop raises the tracking code by 9 to 10 codes at the first correction and the phase error turns, but one cycle later than before (cycle 5 against cycle 4 at tt), so it is still growing three cycles after the correction, where the bench judges the sign. The settling run's comparison also moved from 18.73 to 20.12 % at tt. Neither was analysed further.
+**First correction judged while the DCO still settles (open).** With the preamplified CKV buffer the check run gives correction_sign 0 at tt and ss (`signoff sim signoff/crevo.toml loop --corner tt`, ss likewise, on commit d0ad25b), where the first buffer gave 1 at tt. At both corners the transistor DCO starts about 3.5 MHz below FCW times 120 MHz and rises by about 2 MHz over the first three reference cycles at a fixed tracking code, as it did with the first buffer. The loop raises the tracking code by 9 to 10 codes at the first correction and the phase error turns, but one cycle later than before (cycle 5 against cycle 4 at tt), so it is still growing three cycles after the correction, where the bench judges the sign. The settling run's comparison also moved from 18.73 to 20.12 % at tt. Neither was analysed further.
 
-**Model bench at ss.** The pushing bench's TDC deck at ss read FREF to CKR over 2.83 to 3.80 DCO periods. The synchronising master was still being written at the CKV edge, and its slave left sync near half supply into the CKV-low phase, so CKR launched one or two edges late depending on the ripple. With the faster retime flops a scratch run of the same deck gave a steady 2.76 periods, one edge later than the deck aims for, because FREF behind the deck's kit inv_2 rose in about 150 ps into the retime and TDC inputs and came only 110 ps ahead of the first CKV edge. With an inv_8 standing in for the reference buffer's 12u/18u output stage, FREF lands 154 ps ahead, and the deck reads FREF to CKR as 535.9 ps at ss (1.93 periods), with CKR 114.5 ps after its launching edge (`signoff sim signoff/crevo.toml model --corner ss`, this branch). That run still gave no jitter or lock figures, because the deck's step read 30.73 ps and -6208 %/V and every ripple run of the model lost lock. At ss the previous pair's falling stop edge passes stage 20 just after the next stop edge leaves stage 0, and the deck took it for the stop. Each edge at stage 20 is now matched in direction to its own edge at stage 0. On the same waves this gives 15.40 ps and -170.7 %/V at ss, and it leaves the tt and ff figures of the earlier runs as they were.
+**Model bench at ss.** The pushing bench's TDC deck at ss read FREF to CKR over 2.83 to 3.80 DCO periods. The synchronising master was still being written at the CKV edge, and its slave left sync near half supply into the CKV-low phase, so CKR launched one or two edges late depending on the ripple. With the faster retime flops a scratch run of the same deck gave a steady 2.76 periods, one edge later than the deck aims for, because FREF behind the deck's kit inv_2 rose in about 150 ps into the retime and TDC inputs and came only 110 ps ahead of the first CKV edge. With an inv_8 standing in for the reference buffer's 12u/18u output stage, FREF lands 154 ps ahead, and the deck reads FREF to CKR as 535.9 ps at ss (1.93 periods), with CKR 114.5 ps after its launching edge (`signoff sim signoff/crevo.toml model --corner ss` on commit 3007ce9). That run still gave no jitter or lock figures, because the deck's step read 30.73 ps and -6208 %/V and every ripple run of the model lost lock. At ss the previous pair's falling stop edge passes stage 20 just after the next stop edge leaves stage 0, and the deck took it for the stop. Each edge at stage 20 is now matched in direction to its own edge at stage 0. On the same waves this gives 15.40 ps and -170.7 %/V at ss, and it leaves the tt and ff figures of the earlier runs as they were.
 
 **Crossings run of the TDC in its samples.** The first crossings target ran the tdc bench with its 8 mismatch samples at each crossing, 36 runs where four were meant. It now passes `--samples 0`.
 
 **Coarser time step in the DCO pushing deck.** To cut CPU, the pushing deck was run with 30 time steps a DCO cycle instead of 40, and with KLU (model bench at tt). Its four runs took 4.91 CPU-minutes against 5.53, but the phase residual of the fit rose from 0.079 to 0.145 mcycle rms and the figures moved by up to 0.8 MHz/V (total -2.82 against -2.98, core -4.52 against -5.17, drivers -0.41 against +0.36), so the deck keeps 40 steps.
 
-**Ripple figure with the TDC interval pushing lowered.** Before a cancellation of the TDC's start path was drawn, crevo_chip was run on the model parameters of the model bench at tt, ss and ff (`signoff sim signoff/crevo.toml model --corner tt`, ss and ff likewise, this branch, which gave 4.61, 7.59 and 6.51 ps pp) with the pushing figures changed by hand in model.params. No interval pushing meets the 3 ps row at all three corners. With the interval pushing at zero, the row read 6.09, 10.97 and 5.68 ps pp, and with the interval pushing set against the CKV buffer's (net zero at the TDC input) it read 4.31, 7.69 and 6.51 ps pp. The figure does not follow the size of the pushing. With every pushing figure scaled by 0.1 it read 4.64, 10.52 and 2.39 ps pp, and with 0.01 it read 2.49, 3.04 and 2.60 ps pp. With every other figure at zero, 1 ps/V of interval pushing alone gave 2.48 ps pp at tt and 3.22 ps pp at ss, and 0.01 ps/V alone gave 1.60 ps pp at tt. The two noiseless runs that the figure compares each hold the loop's own limit cycle within a TDC step. Once the ripple moves one TDC code, the rippled run follows a different cycle, and the peak-to-peak difference is then set by those cycles. The start path was therefore left as it is, and the row needs a different measurement or a finer loop before a circuit can meet it.
+**Ripple figure with the TDC interval pushing lowered.** Before a cancellation of the TDC's start path was drawn, crevo_chip was run on the model parameters of the model bench at tt, ss and ff (`signoff sim signoff/crevo.toml model --corner tt`, ss and ff likewise, on commit be7835e, which gave 4.61, 7.59 and 6.51 ps pp) with the pushing figures changed by hand in model.params. No interval pushing meets the 3 ps row at all three corners. With the interval pushing at zero, the row read 6.09, 10.97 and 5.68 ps pp, and with the interval pushing set against the CKV buffer's (net zero at the TDC input) it read 4.31, 7.69 and 6.51 ps pp. The figure does not follow the size of the pushing. With every pushing figure scaled by 0.1 it read 4.64, 10.52 and 2.39 ps pp, and with 0.01 it read 2.49, 3.04 and 2.60 ps pp. With every other figure at zero, 1 ps/V of interval pushing alone gave 2.48 ps pp at tt and 3.22 ps pp at ss, and 0.01 ps/V alone gave 1.60 ps pp at tt. The two noiseless runs that the figure compares each hold the loop's own limit cycle within a TDC step. Once the ripple moves one TDC code, the rippled run follows a different cycle, and the peak-to-peak difference is then set by those cycles. The start path was therefore left as it is, and the row needs a different measurement or a finer loop before a circuit can meet it.
 
-**Ripple-synchronous part of the difference.** To find what the pushing itself adds, a copy of crevo_chip that is not on this branch folded each FCW's difference over the 10 MHz ripple period (48 bins of 2^15 cycles) and gave the peak-to-peak of the mean. On the bench's parameters this part is 0.55 to 1.17 ps pp at tt, 0.44 to 1.12 ps at ss and 0.68 to 1.17 ps at ff. With the model's noise on in both runs from one seed, the DCO's pushing alone gives 0.94 ps at tt, the output path's -12.2 ps/V gives 0.49 ps at tt, and the TDC input's net +94 ps/V gives 0.09 to 0.31 ps at ss (0.71 ps at FCW 30.25, whose 4-cycle pattern aliases into the fold). Without noise the DCO's pushing alone gives 1.18 to 1.33 ps at ff. With the TDC interval pushing at zero and noise on, the part rose to 1.48 to 1.94 ps at tt and 1.20 to 1.30 ps at ff, because the CKV buffer's pushing is then left alone. At ff the step's pushing of -92 %/V alone gave 6.81 ps pp at FCW 30.084 in the bench's figure and 0.66 to 1.21 ps in the fold. The peak-to-peak of the same difference with noise on does not follow the pushing either. It read 5.65 and 9.62 ps pp at tt and ss on the bench's parameters, and 3.15 and 4.47 ps pp with every pushing figure scaled by 0.01. At ss the step's -139 %/V is the largest TDC term in the fold, 0.53 to 1.66 ps alone with noise on.
+**Ripple-synchronous part of the difference.** To find what the pushing itself adds, a copy of crevo_chip that is not in the repository folded each FCW's difference over the 10 MHz ripple period (48 bins of 2^15 cycles) and gave the peak-to-peak of the mean. On the bench's parameters this part is 0.55 to 1.17 ps pp at tt, 0.44 to 1.12 ps at ss and 0.68 to 1.17 ps at ff. With the model's noise on in both runs from one seed, the DCO's pushing alone gives 0.94 ps at tt, the output path's -12.2 ps/V gives 0.49 ps at tt, and the TDC input's net +94 ps/V gives 0.09 to 0.31 ps at ss (0.71 ps at FCW 30.25, whose 4-cycle pattern aliases into the fold). Without noise the DCO's pushing alone gives 1.18 to 1.33 ps at ff. With the TDC interval pushing at zero and noise on, the part rose to 1.48 to 1.94 ps at tt and 1.20 to 1.30 ps at ff, because the CKV buffer's pushing is then left alone. At ff the step's pushing of -92 %/V alone gave 6.81 ps pp at FCW 30.084 in the bench's figure and 0.66 to 1.21 ps in the fold. The peak-to-peak of the same difference with noise on does not follow the pushing either. It read 5.65 and 9.62 ps pp at tt and ss on the bench's parameters, and 3.15 and 4.47 ps pp with every pushing figure scaled by 0.01. At ss the step's -139 %/V is the largest TDC term in the fold, 0.53 to 1.66 ps alone with noise on.
 
-**Ripple figure taken from its tones.** The peak-to-peak of the whole difference (above) is set by the two noiseless runs drifting onto different limit cycles, which the ripple starts but does not set, so the figure read 1.60 ps pp at tt for 0.01 ps/V of interval pushing alone. crevo_chip now takes the difference apart into its tones at the ripple (and its harmonic) moved by the fractional frequency and the reference, and twice the sum of their amplitudes is the figure. On the model bench's parameter files of this stop (model runs at tt, ss and ff, 2^17-cycle records) it gave 2.10, 3.36 and 2.83 ps pp at FCW 30.1, 30.084 and 30.084, against 6.4 to 8.6 ps pp for the whole difference. At ss the largest tone is the 80 kHz beat of the ripple against the 30.084 fraction, 1.36 ps, and it stays 1.27 ps with a record four times shorter, so it is not noise in the bin. With the TDC step's pushing set to zero in the parameter file it falls to 0.135 ps and the figure to 0.94 ps pp, while the interval pushing lowered by the flops' acceptance (408 to 317 ps/V) leaves it at 3.21 ps pp. The step pushes by -139 %/V at ss because both lines' stage delays push alike, so the step's share of the fraction moves with the ripple and multiplies the fractional sawtooth. Meeting the row at ss needs vernier lines whose delay difference does not push with VDD, which was not attempted.
+**Ripple figure taken from its tones.** The peak-to-peak of the whole difference (above) is set by the two noiseless runs drifting onto different limit cycles, which the ripple starts but does not set, so the figure read 1.60 ps pp at tt for 0.01 ps/V of interval pushing alone. crevo_chip now takes the difference apart into its tones at the ripple (and its harmonic) moved by the fractional frequency and the reference, and twice the sum of their amplitudes is the figure. On the model bench's parameter files of commit ff5b9e3 (model runs at tt, ss and ff, 2^17-cycle records) it gave 2.10, 3.36 and 2.83 ps pp at FCW 30.1, 30.084 and 30.084, against 6.4 to 8.6 ps pp for the whole difference. At ss the largest tone is the 80 kHz beat of the ripple against the 30.084 fraction, 1.36 ps, and it stays 1.27 ps with a record four times shorter, so it is not noise in the bin. With the TDC step's pushing set to zero in the parameter file it falls to 0.135 ps and the figure to 0.94 ps pp, while the interval pushing lowered by the flops' acceptance (408 to 317 ps/V) leaves it at 3.21 ps pp. The step pushes by -139 %/V at ss because both lines' stage delays push alike, so the step's share of the fraction moves with the ripple and multiplies the fractional sawtooth. Meeting the row at ss needs vernier lines whose delay difference does not push with VDD, which was not attempted.
