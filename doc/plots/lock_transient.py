@@ -46,7 +46,7 @@ def main():
     bottom.set_xlabel("reference cycle")
     top.set_title("Crevo lock transient at tt, FCW 30.1, settling run of the loop bench", fontsize=10)
     figure.tight_layout()
-    figure.savefig(sys.argv[2], metadata={"Software": "doc/plots/lock_transient.py", "Source": str(folder)})
+    figure.savefig(sys.argv[2], metadata={"Software": "doc/plots/lock_transient.py"})
     print(f"lock_transient: wrote {sys.argv[2]} from {folder}")
 
 

@@ -43,7 +43,7 @@ def main():
     bottom.set_xlabel("crystal crossing in the DCO period (ps)")
     top.set_title("Crevo phase detector at tt, FREF swept against a 3.6 GHz CKV", fontsize=10)
     figure.tight_layout()
-    figure.savefig(sys.argv[2], metadata={"Software": "doc/plots/phase_detector.py", "Source": str(folder)})
+    figure.savefig(sys.argv[2], metadata={"Software": "doc/plots/phase_detector.py"})
     print(f"phase_detector: wrote {sys.argv[2]} from {folder}")
 
 

@@ -62,7 +62,7 @@ def main():
     axes.set_title("DCO bands, fine banks all on to all off, dco bench", fontsize=10)
     axes.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(sys.argv[2], metadata={"Software": "doc/plots/tuning_curves.py", "Source": sys.argv[1]})
+    figure.savefig(sys.argv[2], metadata={"Software": "doc/plots/tuning_curves.py"})
     print(f"tuning_curves: wrote {sys.argv[2]} from the dco runs at {', '.join(drawn)}")
 
 
