@@ -7,7 +7,7 @@ phase-domain model of the loop, and ran no circuit simulation. Each finding
 below is a case that failed on the plan as first written. The plan was changed
 for every one of them, and no limit was eased. The last column names the
 sign-off row or bench that now covers the case. A row still listed in
-``signoff/pending`` covers a part that is not built yet.
+``signoff/pending`` is not met yet or covers a part that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -76,8 +76,9 @@ sign-off row or bench that now covers the case. A row still listed in
      - The drift is measured at tracking codes 16 and 48, and K_DCO comes
        from the difference, so the residual cancels.
      - Logic bench case cold_start (row logic_bench), with a band residual
-       of +14.2 MHz and the DCO gain checked against the plant. Row
-       bandwidth is pending on the model bench.
+       of +14.2 MHz and the DCO gain checked against the plant, and
+       ``model.bw_khz`` (row bandwidth) at every corner, met with 781.4 to
+       826.5 kHz in the CI run of commit 994ef11.
    * - R7
      - The band search raised ERROR only above a 60 MHz residual. With the
        top band at 3.64 GHz and FCW 30.67 a 40.4 MHz residual passed, the
@@ -114,8 +115,11 @@ sign-off row or bench that now covers the case. A row still listed in
      - The reference buffer slices the crystal sine against its own mean,
        and the pushing deck measures ref_buffer, ckv_buffer and TDC against
        VDD.
-     - The ref_buffer bench (row fref_push). Row supply_jitter is pending
-       until the model exists.
+     - The ref_buffer bench (row fref_push), met with 53.6 ps/V at worst in
+       the CI run of commit 994ef11, and ``model.dj_pp_ps`` (row
+       supply_jitter), which the model bench feeds with the reference
+       buffer's, CKV buffer's and TDC's measured pushing at each corner. That
+       row is met at tt and ff and pending at ss (finding C2).
    * - R11
      - Thirty-two samples span 31 intervals, so the step rule allowed a range
        of 282 ps at ff against 290 ps.
@@ -128,10 +132,10 @@ Second review
 -------------
 
 A second reading of the plan against the specification gave the cases below.
-Nothing was simulated for them, and none could be yet, because each rests on a
-part that is not built (sequencer, band search, calibrations, C++ model or the
-drawn core). Each holds for the plan as written, so each stands as an item in
-``signoff/pending`` that carries the rule into the part when it is built.
+Nothing was simulated for them, because each rested on a part that was not
+built then (sequencer, band search, calibrations, C++ model or the drawn
+core). Each now names the case or row that covers it, and the drawn core
+stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -168,14 +172,19 @@ drawn core). Each holds for the plan as written, so each stands as an item in
      - major
      - Report rj_ps from time-domain model runs at the worst FCW, 30.0
        included, and add a known start-delay dither if the run misses.
-     - Pending item integer_fcw_dead_zone.
+     - The TDC's start dither, and ``model.rj_ps`` (row jitter) at the worst
+       of nine FCWs, 30.0 included, met at every corner in the CI run of
+       commit 994ef11 (0.44, 0.54 and 0.40 ps at FCW 30.0 at tt, ss and
+       ff).
    * - S4
      - At FCW 30.084 the TDC sawtooth beats with the 10 MHz supply ripple at
        80 kHz, inside the loop bandwidth, and adds about 2.1 ps pp.
      - major
      - Report dj_pp_ps at the worst FCW, fractions within the bandwidth
        of 10 MHz included.
-     - Pending item ripple_beat_fcw.
+     - ``model.dj_pp_ps`` (row supply_jitter) at the worst of nine FCWs,
+       30.084 included. The beat sets the row at ss, where it is pending
+       (findings C2 and D1).
    * - S5
      - CKR to CKR2 is a constant interval, so 64 samples of TDC_CAL give one
        code and the period can be wrong by a whole step (5 % at ss), which
@@ -290,11 +299,10 @@ below failed on the first cut or on the changed plan.
      - minor
      - The circuit fault that must move a model row is the bias block's
        VBP decoupling returned to VSS.
-     - The patch ``tests/faults/vbp_decap_to_vss.patch`` moves the DCO's
-       pushing from -5.1 to -366 MHz/V at tt, measured before the
-       ckv_buffer gained its CKVB output. Its fault entry waits in
-       ``signoff/pending`` until row supply_jitter is met at every corner
-       without it.
+     - The patch ``tests/faults/vbp_decap_to_vss.patch``. Its fault entry,
+       which must fail row supply_jitter, waits in ``signoff/pending``
+       (fault_vbp_decap) until that row is met at every corner without
+       it.
    * - L8
      - CI took 168 CPU-minutes, about 85 minutes on a 2-core machine before
        the model, logic, flow and layout runs are added.
@@ -351,3 +359,248 @@ below failed on the first cut or on the changed plan.
      - The loop bench keeps the two-run form only, and CI stays within
        180 CPU-minutes.
      - The CPU figures of the loop bench and ``.ci/run``.
+
+Review of the logic, model and corners
+--------------------------------------
+
+The design was read again once the logic, the model and the corners had
+landed: the changed netlists, the benches, the model bench's parameter writer,
+the sign-off configuration, CI and the pending list, with the lock transient,
+phase detector and tuning-curve plots. Three cases were measured for it once
+each, outside CI: the phase_detector bench at ss with the DCO at 3.52 and
+3.68 GHz, the loop bench at one more channel at ss and at ff, and the DCO's
+frequency modulation under the 10 MHz ripple at the band ends. Both loop
+channels locked and met every loop row. The plan was then read by one more
+reviewer, who worked cases by arithmetic (D1 to D4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The model's TDC noise was a constant 1 ps rms that no deck measured,
+       printed as a plain figure, and rj_ps rested on it. Stand-in pushing
+       and DCO noise figures for missing benches would have given passing
+       figures with a deck missing.
+     - major
+     - Each stage's delay jitter comes from .noise of both lines at their
+       switching points, summed over the stages that an interval crosses and
+       fed to the model at each corner. No stand-in remains, so a missing
+       deck or figure stops the bench.
+     - ``model.rj_ps`` (row jitter) with the measured TDC noise, and a unit
+       test in which a missing pushing or noise module fails.
+   * - C2
+     - Row supply_jitter read 3.22 ps pp at ss at FCW 30.084. The 80 kHz
+       beat of the ripple against the fraction passes through the TDC step's
+       pushing (-139 %/V at ss), because both lines' stages push alike. With
+       that pushing at zero the figure is 0.94 ps pp.
+     - major
+     - The lines and their flops run from a rail filtered or regulated
+       inside tdc, which cuts the step's modulation at 10 MHz by 2 or more at
+       ss while the ss step stays within 20 ps.
+     - ``model.dj_pp_ps`` (row supply_jitter) at every corner, and the VBP
+       decoupling fault entered on that row once it is met.
+   * - C3
+     - The TDC stage flops did not regenerate. At ss about a fifth of the
+       phase detector captures left the boundary stage between 20 and 80 %
+       of VDD, and reading 1.2 ns later changed the code at 12 to 18 of 108
+       positions, while the logic's input register samples at the falling
+       FREF edge.
+     - major
+     - Stage flops that regenerate to a rail within 1 ns at ss, and every
+       bench reads the codes at the logic's sampling instant.
+     - ``tdc_ramp.missing_codes`` (row tdc_missing), ``phase_detector.inl_ps``
+       (row pd_inl), and the count of stage outputs between 20 and 80 % of
+       VDD at the logic's instant, printed by the phase_detector bench.
+   * - C4
+     - At ss the phase detector's INL rose towards the low end of the range
+       (18.94 ps at 3.52 GHz against 12.54 ps at 3.6 GHz), set by one
+       position just after the switch, where a boundary bit read one code
+       low.
+     - major
+     - With C3 and the codes decoded at the logic's instant, and the bench
+       run at the end of the range that is worst at each corner.
+     - ``phase_detector.inl_ps`` (row pd_inl).
+   * - C5
+     - The phase_detector, counter and counter-delay decks drove the
+       ckv_buffer from an ideal 0.4 V-a-side sine, while the tank swings
+       about 0.26 V a side at ss, so three rows were judged on a stronger
+       input than the chip gives.
+     - major
+     - The ckv_buffer is driven through the coil's series resistance at the
+       tank's own amplitude, measured in the same bench at that corner.
+     - Rows pd_inl, pd_count and counter_count.
+   * - C6
+     - The records named machine folders and a work session, cited a
+       harness that is not in the repository, and disagreed with each other
+       (model_error_pct at tt, the phase detector at ss). S3, S4, R6 and R10
+       in this table pointed at pending items that no longer existed.
+     - major
+     - Every figure in the README and the user guide names the project
+       command and the commit it ran on. Figures from harnesses outside the
+       repository are gone from both, the disagreeing figures are those of
+       the CI run of commit 994ef11, and this table names what covers each
+       finding.
+     - Reading ``doc/`` and the README at the next review.
+   * - C7
+     - The phase detector's decode and measurement (rows pd_inl and
+       pd_count), the loop's power (a current of the wrong sign would have
+       passed the 90 mW row) and the model comparison (row
+       model_agreement) had no known-answer tests.
+     - major
+     - Short tests with known answers, tight enough to catch a factor of 2
+       and a swapped sign, with a missing or garbled input that must fail.
+       The loop's power is measured by ``loopwave.supply_power``, which
+       refuses a negative, missing or garbled figure.
+     - ``tests/unit``, including the supply power tests in
+       ``test_loopwave.py``.
+   * - C8
+     - ``make logic-bench`` in the test script grepped for failures = 0 and
+       reset_unknowns = 0, a second judge of two sign-off rows, and ran the
+       logic bench twice.
+     - minor
+     - The test script no longer runs it, and ``make logic-bench`` only
+       runs the bench and prints its output. The logic bench runs under
+       signoff alone.
+     - ``.ci/run`` (rows logic_bench and logic_reset).
+   * - C9
+     - Row fref_push missed at the crossing ss_fast_passives (297.8 ps/V
+       against 100 ps/V), recorded in the crossings but not in the pending
+       list.
+     - minor
+     - Listed. Three recorded changes did not hold the row at all four
+       crossings, and the three sign-off corners meet it.
+     - ``signoff/pending`` (crossing_fref_push).
+   * - C10
+     - CI took 219 CPU-minutes and 36 minutes on 8 cores, against 180
+       CPU-minutes and the specification's 30-minute aim. Eight jobs, two of
+       which run two decks each, put 11 ngspice processes on 8 cores, and
+       the phase_detector bench ran past its time-out.
+     - major
+     - No more ngspice processes than cores, longest benches first,
+       diagnostics as make targets, and cheaper short decks in the loop and
+       model benches.
+     - The CPU and wall time that ``.ci/run`` prints, and
+       ``signoff/pending`` (ci_cpu) until it holds.
+   * - D1
+     - The ss step of 18.1 ps leaves 1.9 ps of margin, which allows the TDC
+       rail at most about 75 mV below VDD at -139 %/V. A regulator needs at
+       least 0.1 V of dropout (about 20.6 ps), and an RC filter with its pole
+       at or below 5.8 MHz reads about 20.0 ps at ss.
+     - major
+     - An RC of rppd into MOS capacitance, sized on the TDC current and the
+       step pushing measured at the rail's own level, with the lines resized
+       so that the ss step stays near 19 ps with the drop.
+     - ``tdc.step_ps`` (row tdc_step) at ss, and ``model.dj_pp_ps`` (row
+       supply_jitter).
+   * - D2
+     - A regenerating stage flop loads the lines. 0.15 to 0.25 fF more on a
+       slow-line node uses the whole ss margin, and 0.8 fF more on a
+       fast-line node gives 6.6 to 7.3 ps at ff, so 66 stages span only 435
+       to 482 ps and codes saturate over part of each period.
+     - major
+     - Regeneration behind the flop's first stage, with the D-side input
+       devices kept and the clock-side load matched, then the step re-fitted
+       at every corner, the stages recounted and the dither loads
+       re-trimmed.
+     - ``tdc.step_ps``, ``tdc.range_ps``, ``tdc_ramp.missing_codes`` and
+       ``phase_detector.inl_ps`` (rows tdc_step, tdc_range, tdc_missing and
+       pd_inl).
+   * - D3
+     - An operating point draws no switching current, so every bench starts
+       with the filtered rail at VDD, and it settles over about 15 reference
+       cycles. A bench that restarts per position reads the step about 9.5 %
+       low at ss, and the check run lies wholly inside the transient.
+     - major
+     - ``.ic`` on the rail at its settled level, measured by a short TDC
+       deck of the same bench at that corner.
+     - The tdc, tdc_ramp, phase_detector, model and loop benches.
+   * - D4
+     - CI could not reach 180 CPU-minutes. It took 219, the VBP fault reruns
+       the model bench at every corner, and the drawn core adds 15 to 45,
+       which makes 234 to 264 CPU-minutes, 117 to 132 minutes on 2 cores.
+     - major
+     - Diagnostics as make targets, cheaper short decks, a CPU table per
+       bench, and the budget kept as an open item with its figure.
+     - The CPU time that ``.ci/run`` prints, the loop bench's minutes
+       setting, and ``signoff/pending`` (ci_cpu).
+
+Review of the logic at mode changes
+-----------------------------------
+
+The landed logic was read for faults at register writes, limits and errors,
+with each finding checked against the lines it names. M1 and M2 were also run
+once on the model around the landed logic, and M6 was met while doing so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The lock flag was the lock detector gated by the TRACK state, and the
+       detector was cleared one registered cycle into TRACK. After any
+       earlier lock it read 1 for two FREF cycles on entry to TRACK with the
+       loop still open, and the stored relock of 2.02 us was that false
+       pulse. A copy of the logic bench showed the real relock at about
+       2.83 us.
+     - major
+     - Lock is reported only while the loop runs after TRACK's clearing
+       step, and the detector is cleared whenever enable is low or the
+       sequencer leaves TRACK.
+     - Logic bench cases stored_relock and fcw_beyond_tracking, which count
+       a lock only after the lock count of good samples in TRACK (row
+       logic_bench).
+   * - M2
+     - Hold froze the sigma-delta, so the tracking code stayed on one of
+       floor(word) and floor(word)+1 with that sample's proportional kick.
+       At tt on six channels the mean DCO frequency over 512 cycles of hold
+       sat 9 to 63 ppm below the locked mean.
+     - major
+     - The integral word is registered while the filter runs and feeds a
+       running sigma-delta in hold. The sigma-delta freezes only in ERROR.
+     - Logic bench case hold, which checks the mean code in hold against the
+       locked mean word (row logic_bench).
+   * - M3
+     - GAIN_CAL flagged only a span of zero or less and clamped the
+       quotients. A weak or stuck tracking bit, or TDC noise on a small span,
+       gave a positive span of a few thousand, and the gain clamped at five
+       times its default with no ERROR.
+     - major
+     - ERROR with the gain cause when a span is below a quarter of nominal
+       or a quotient saturates.
+     - A logic bench case with a weak tracking bank that must end in ERROR
+       with the gain cause (row logic_bench).
+   * - M4
+     - A FCW write in the cycle after a re-centring step checked its shift
+       against the old code, so 14 + 1 + 1 wrapped the 4-bit acquisition
+       code to 0 (and 1 - 1 - 1 to 15), a jump of about 70 MHz, loss of lock
+       and about 8 us of re-centring.
+     - minor
+     - A FCW write is held while an acquisition step is pending.
+     - A logic bench case that writes FCW in the cycle after a re-centring
+       step at codes 14 and 1 (row logic_bench).
+   * - M5
+     - TRACK's first step preset the tracking word from the stored value on
+       every path, so after a full search a stored word of 40.5 started
+       TRACK about 1.3 MHz off, and 0 or 63 about 5 MHz off against a rail.
+     - minor
+     - The stored word presets TRACK only on the stored path.
+     - A closed-loop logic bench case after free run with a stored word away
+       from mid (row logic_bench).
+   * - M6
+     - The logic bench, given a case name that it did not know, ran no case
+       and printed failures = 0.
+     - minor
+     - An unknown case name is an error that prints failures = 1 and names
+       the case.
+     - Running the logic bench with a made-up case name.
