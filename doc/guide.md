@@ -1,26 +1,20 @@
 # Crevo user guide
 
-
 Crevo locks an LC DCO at FCW × 120 MHz (3.52 to 3.68 GHz) to a 120 MHz crystal reference. The reference buffer squares the crystal sine into FREF. The retime block takes FREF on a DCO edge and gives CKR, a clean CKV edge one DCO period after the edge that took FREF, and CKR2 one period later. The vernier TDC measures the fraction of a DCO period from FREF to CKR (or, with CAL set, from CKR to CKR2), and the TSPC Johnson counter, captured by CKR, counts whole periods. The logic in `crevo_top` runs on FREF, forms the phase error from the counter, the TDC word and the reference accumulator, and drives the DCO's coarse, acquisition and tracking banks. The CML divider and the LO buffer give the 1.8 GHz LO. The results table in the README gives the sign-off figures, and this guide describes how each block and bench works and which run each further figure comes from.
 
-Unless a paragraph names another run, a figure here comes from the clean-clone CI run of `.ci/run` at commit 994ef11 that the README's results table names, on the schematic. A figure from an older tree names its commit. The design failures record how each block got where it is.
-
-
-## Loop
-
-The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (149.3 ps at ss in the CI run). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The short DCO decks carry every wire load of `crevo_analog.sp` on the tank, the divider outputs, CKV and CKVB, because the 4 fF a side on the tank alone lowers the frequency by about 2 MHz, and two kit inverters stand in for the retime and counter clock inputs. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
-
-The loop locks at tt, ss and ff with 0.96, 2.09 and 0.96 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. Before the first correction its DCO runs 0.73, -0.15 and 0.46 MHz from the short decks' fit at tt, ss and ff (`check_fit_error_mhz`), and the first correction reduces the phase error at every corner. The model agrees with the settling run within 10.18, 10.68 and 6.38 % at tt, ss and ff. A corner costs 34 to 42 CPU-minutes (settling run 15 to 20 at trtol 7, check run 14 to 15, short decks 5 to 6). The check deck solves with KLU, and the settling run takes trtol 7 like the check deck and the TDC benches, which halved its CPU (see the design failures). The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps.
-
-![Lock transient](plots/lock_transient.png)
-
-The plot shows, by reference cycle of the settling run at tt, the phase error that the logic computes, the phase error taken from the FREF and CKV edges, and the tracking code. `make plots` draws it from the loop bench's output of a `signoff run` (`build/signoff/crevo`). The plot here was drawn from the settling run of `signoff sim signoff/crevo.toml loop --corner tt` on commit df7e548.
+Every figure here is from the schematic, and each names its run. "The CI run" is the clean-clone run of `.ci/run` at commit 994ef11 that the README's results table names, and a figure from an older tree names its command and commit. The design failures record how each block got where it is.
 
 ## DCO
 
 ![DCO bands at tt, ss and ff](plots/tuning_curves.png)
 
 The tuning curves come from `signoff sim signoff/crevo.toml dco --corner tt --samples 0 -j 1` (and ss and ff) on commit df7e548, drawn by `doc/plots/tuning_curves.py`, which `make plots` runs on the output of a `signoff run`.
+
+The core draws 1.7 mA from a 4 um PMOS tail whose gate is VBP, and VBP is decoupled to VDD by 80 pF, so the tail's gate follows the ripple within 1 %. The varactor and coarse-switch drivers run from a quiet rail inside dco_core (40 kOhm and 40 pF, a pole near 100 kHz), and the divider's clock bias carries 10 pF. The tank swings about 0.26 V a side at ss, so the CKV buffer amplifies it in a current-biased NMOS stage before its self-biased slicer, and weak cross-coupled inverters on its third stages hold CKV and CKVB complementary. The dco bench gives a CKV duty of 49.5 % at tt and 53.2 % at ss with it (`signoff sim signoff/crevo.toml dco --corner tt`, ss likewise, on commit 7f4a2fc). The planted fault `tests/faults/vbp_decap_to_vss.patch` returns the VBP decoupling to VSS. Its fault entry, which must fail row supply_jitter, waits in `signoff/pending` until that row is met without it.
+
+### Supply pushing
+
+The DCO's supply pushing is measured as frequency modulation under a 20 mV, 10 MHz sine on VDD (`benches/model/dco_pushing.py`, deck `benches/model/dco_pushing.sp`). The deck holds the bias, the DCO at mid band (coarse 16, acquisition 8, tracking 32), the coil and the loop's tank loads, and runs a reference without ripple and three rippled cases for one ripple period each: everything rippled, the core and bias alone, and the quiet rail of the bank drivers alone. Each rippled run is fitted against the reference edge by edge, so the slow settling of VBP and the quiet rail after the start drops out. `dco_pushing.measure` returns `dco_push_mhz_per_v`, `dco_core_push_mhz_per_v` and `dco_drivers_push_mhz_per_v` and prints its CPU time. The model bench calls it at each corner. In the CI run it gives -5.03, -2.17 and -6.67 MHz/V at tt, ss and ff against 7 MHz/V, and the pushing table of the Model section splits it into the core and the bank drivers.
 
 ### Phase noise estimate
 
@@ -45,10 +39,6 @@ which is Γ_rms² (i_n²/Δf) / (2 q_max² Δω²) for a single source. The comm
 | ff | 3.708 GHz | -112.1 dBc/Hz | -115.3 | -114.9 | -117.4 | 10.30, 0.62 mW, 5.8 | 0.83 | 1.48 min |
 
 These come from `signoff sim signoff/crevo.toml dco_noise --corner tt --samples 0 -j 1` (and ss and ff) on the schematic of commit 75411a3, with the 1.7 mA tail and the 80 pF VBP decoupling. The CI run gives the same worst figure, -112.1 dBc/Hz. The limit is -108 dBc/Hz, met at every corner. The white part agrees with Leeson's expression within 0.6 to 2.1 dB. The low-frequency part is noise of the bias block near 1 MHz, mirrored 34 to 1 into the tail, which moves the frequency through the tank's amplitude-to-frequency conversion. With the first cut's 1 pF VBP decoupling the estimate missed the limit (see the design failures), and the 80 pF that the pushing needs now filters it with the mirror's own resistance. A resistor ahead of the 80 pF would add bias settling to the start-up, so none is used.
-
-The DCO's supply pushing is measured as frequency modulation under a 20 mV, 10 MHz sine on VDD (`benches/model/dco_pushing.py`, deck `benches/model/dco_pushing.sp`). The deck holds the bias, the DCO at mid band (coarse 16, acquisition 8, tracking 32), the coil and the loop's tank loads, and runs a reference without ripple and three rippled cases for one ripple period each: everything rippled, the core and bias alone, and the quiet rail of the bank drivers alone. Each rippled run is fitted against the reference edge by edge, so the slow settling of VBP and the quiet rail after the start drops out. `dco_pushing.measure` returns `dco_push_mhz_per_v`, `dco_core_push_mhz_per_v` and `dco_drivers_push_mhz_per_v` and prints its CPU time. The model bench calls it at each corner, and its figures from the CI run are in the pushing table of the Model section (-5.0, -2.2 and -6.7 MHz/V at tt, ss and ff, against 7 MHz/V).
-
-The core draws 1.7 mA from a 4 um PMOS tail whose gate is VBP, and VBP is decoupled to VDD by 80 pF, so the tail's gate follows the ripple within 1 %. The varactor and coarse-switch drivers run from a quiet rail inside dco_core (40 kOhm and 40 pF, a pole near 100 kHz), and the divider's clock bias carries 10 pF. The tank swings about 0.26 V a side at ss, so the CKV buffer amplifies it in a current-biased NMOS stage before its self-biased slicer, and weak cross-coupled inverters on its third stages hold CKV and CKVB complementary. The dco bench gives a CKV duty of 49.5 % at tt and 53.2 % at ss with it (`signoff sim signoff/crevo.toml dco --corner tt`, ss likewise, on commit 7f4a2fc). The planted fault `tests/faults/vbp_decap_to_vss.patch` returns the VBP decoupling to VSS. Its fault entry, which must fail row supply_jitter, waits in `signoff/pending` until that row is met without it.
 
 ## TDC
 
@@ -136,7 +126,7 @@ The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Veri
 | lock_timeout | With 14 ps of TDC noise, ERROR with cause 7 10 µs after ACQUIRE begins | Flagged after 10.01 µs |
 | fcw_out_of_range | FCW 30.8, 29.2, 30.68 and 29.32 flagged with cause 1 before the bias or the search starts, 30.66 and 29.34 not | As required |
 | fcw_steps | FCW steps of +4, -4, -4 and +4 MHz while locked keep the lock flag | Largest phase error 0.09 cycle |
-| fcw_beyond_tracking | FCW 29.5 to 30.5 and back runs BAND, TDC_CAL and GAIN_CAL again and relocks within 20 µs | Relock after 10.88 µs both ways |
+| fcw_beyond_tracking | FCW 29.5 to 30.5 and back runs BAND, TDC_CAL and GAIN_CAL again and relocks within 20 µs | Relock after 10.88 µs both ways, at the first lock flag, which finding M1 of the design review shows can be a false pulse |
 | hold | Tracking code frozen in hold, phase error within 1/16 cycle after it | 0.051 cycle, after 0.10 cycle of drift in hold |
 | fref_delay | A 0.1-cycle FREF delay lowers the phase error by 0.04 to 0.16 cycle, and by 0.07 to 0.13 on average of four | -0.110 cycle on average |
 | integrator_hold | With re-centring off and the DCO 8 MHz slow, the integrator does not move while the word is clamped and pushed, and the lock flag drops | 316 samples at the rail, integrator unmoved |
@@ -147,7 +137,7 @@ The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Veri
 | tdc_period_FCW_noise, tdc_period_FCW_quiet | A 22.97-step period, which the CAL = 1 reading puts at 24.0 steps, within 0.64 % after TDC_CAL and after the refinement in TRACK with the plant's noise on and off, kept at the swept figure within 1/2048 of an integer FCW, and the lock flag kept throughout | See the table below |
 | thermal_drift | A 10 MHz fall of the DCO over 50 µs steps the acquisition bank up at least twice with the lock kept and the tracking code off its rails | Acquisition 11 to 13, tracking 25 to 56 |
 | free_run | Codes and bias from the registers, dithered tracking code averaging 40.5 | As required |
-| stored_relock | Relock from the stored calibration with no search or calibration | Lock after 2.02 µs |
+| stored_relock | Relock from the stored calibration with no search or calibration | Lock flag after 2.02 µs, the false pulse of finding M1 of the design review. The real relock came at about 2.83 µs |
 | tdc_dither | The start dither is on after reset, its word counts FREF cycles, and it is held at 0 when `tdc_dither` is cleared | As required |
 
 The table below comes from the same run. The period cases run 17000 cycles after lock, and 240000 cycles within 1/256 of an integer FCW, where every window without the dither is taken. Each cell gives the error of INV_PERIOD against the plant's step over its period after TDC_CAL, after 17000 cycles where the case runs longer, and at the end. The updates are those in TRACK, and the largest phase error over a case was 0.091 cycle.
@@ -174,6 +164,16 @@ The sweep's figure rests on 512 quantised readings, so its error is mostly rando
 With the plant's true period the loop shows what a wrong period costs near an integer FCW. The model bench's plant at tt (`model.params` of `signoff sim signoff/crevo.toml model --corner tt` on commit db3381c, whose CAL = 1 reading is 8 % off) gives at FCW 30.0002 0.544 ps rms (10 kHz to 40 MHz) and a fractional spur of -55.2 dBc at 24 kHz with the swept figure, which is 0.32 % off in that run (`crevo_chip figures model.params fcws=30.0002,30.0`), against 0.469 ps and -93.4 dBc with the true period (the same with `true_period=1`).
 
 The plant has no input for a temperature drift, so the thermal_drift and integrator_hold cases move the DCO against the reference by ramping the reference delay at the same relative rate, which the logic cannot tell apart from a moving DCO. The planted fault `tests/faults/band_search_inverted.patch` inverts the band search comparison, and on a copy of commit 420f1ed with the patch applied, `make logic-bench` gave 59 failed checks in 52 of its 55 cases. Its fault entry in `signoff/crevo.toml` requires row logic_bench to fail.
+
+## Transistor loop
+
+The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (149.3 ps at ss in the CI run). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The short DCO decks carry every wire load of `crevo_analog.sp` on the tank, the divider outputs, CKV and CKVB, because the 4 fF a side on the tank alone lowers the frequency by about 2 MHz, and two kit inverters stand in for the retime and counter clock inputs. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
+
+In the CI run the loop locks at tt, ss and ff with 0.96, 2.09 and 0.96 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. Before the first correction its DCO runs 0.73, -0.15 and 0.46 MHz from the short decks' fit at tt, ss and ff (`check_fit_error_mhz`), and the first correction reduces the phase error at every corner. The model agrees with the settling run within 10.18, 10.68 and 6.38 % at tt, ss and ff. A corner costs 34 to 42 CPU-minutes (settling run 15 to 20 at trtol 7, check run 14 to 15, short decks 5 to 6). The check deck solves with KLU, and the settling run takes trtol 7 like the check deck and the TDC benches, which halved its CPU (see the design failures). The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps there.
+
+![Lock transient](plots/lock_transient.png)
+
+The plot shows, by reference cycle of the settling run at tt, the phase error that the logic computes, the phase error taken from the FREF and CKV edges, and the tracking code. `make plots` draws it from the loop bench's output of a `signoff run` (`build/signoff/crevo`). The plot here was drawn from the settling run of `signoff sim signoff/crevo.toml loop --corner tt` on commit df7e548.
 
 ## Model
 
