@@ -15,13 +15,11 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
                        └────────── CB[4:0] AB[3:0] TB[5:0] ◄─────────────────┘
 ```
 
-
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` at commit 994ef11 (2466 s and 261.8 CPU-minutes on 8 cores), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Nothing here is from an extracted layout. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
-|---|---|---|---|
 |---|---|---|---|
 | DCO lowest frequency, lowest band with all fine capacitance on | 3.335 GHz (worst) | at most 3.52 GHz | CI, bench dco |
 | DCO highest frequency, highest band with all fine capacitance off | 3.997 GHz (worst) | at least 3.68 GHz | same |
@@ -47,6 +45,7 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | Model against transistors on the phase step | 10.18 % at tt, 10.68 % at ss, 6.38 % at ff | at most 20 % | CI, bench loop |
 | Supply power of every transistor block, loop running | 13.09 mW (tt) | at most 90 mW | CI, bench loop, check run |
 | DCO frequency modulation under 20 mV, 10 MHz on VDD at mid band | -6.67 MHz/V (worst, ff), -5.03 at tt and -2.17 at ss | within 7 MHz/V | CI, bench model |
+| Logic bench failures and reset unknowns | 0 and 0 | 0 | CI, bench logic |
 
 The C++ model's figures come from the model bench in the same CI run, on parameters that the bench measures on the schematic at each corner. Each is the worst of nine FCWs.
 

@@ -42,11 +42,19 @@ These come from `signoff sim signoff/crevo.toml dco_noise --corner tt --samples 
 
 ## TDC
 
-Two benches measure the TDC. The tdc bench (`benches/tdc_pairs.sp`) fits the step over twelve pairs across one to two DCO periods and takes the monotonic range, at the corners and in the 8 mismatch samples. Its start dither pins are tied low. The loop and model benches take their TDC step from a copy of the deck (`tdc_pairs.deck_text(dither=True)`) with three more pairs at CAL = 0 after the CAL pair, with the dither word at 0, DITHER0 alone and DITHER1 alone, whose FREF to start-chain delays give each bit's start delay. The tdc_ramp bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps and 40 ps to spare at each end, because the replica's delay moves with the time since its data input last changed. The replica takes 131, 94 and 68 ps at ss, tt and ff in the ramp (`signoff sim signoff/crevo.toml tdc_ramp --corner ss`, tt and ff likewise, on commit e9d0c8a). It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (26, 18 and 38 codes at tt, ss and ff in the same bench on commit 097fc8e). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured. Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A ramp costs about 5.9, 4.7 and 7.6 CPU-minutes at tt, ss and ff (the same bench on commit 349f9d9), so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples outside CI.
+Two benches measure the TDC. The tdc bench (`benches/tdc_pairs.sp`) fits the step over twelve pairs across one to two DCO periods and takes the monotonic range, at the corners and in the 8 mismatch samples. Its start dither pins are tied low. The loop and model benches take their TDC step from a copy of the deck (`tdc_pairs.deck_text(dither=True)`) with three more pairs at CAL = 0 after the CAL pair, with the dither word at 0, DITHER0 alone and DITHER1 alone, whose FREF to start-chain delays give each bit's start delay.
+
+The tdc_ramp bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps and 40 ps to spare at each end, because the replica's delay moves with the time since its data input last changed. The replica takes 131, 94 and 68 ps at ss, tt and ff in the ramp (`signoff sim signoff/crevo.toml tdc_ramp --corner ss`, tt and ff likewise, on commit e9d0c8a). It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (26, 18 and 38 codes at tt, ss and ff in the same bench on commit 097fc8e). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured.
+
+Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A ramp costs about 5.9, 4.7 and 7.6 CPU-minutes at tt, ss and ff (the same bench on commit 349f9d9), so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples outside CI.
 
 ## Phase detector
 
-The phase_detector bench (`benches/phase_detector.sp`, written by `benches/phase_detector.py --write`) sweeps FREF against CKV through the whole phase detector: the reference buffer, the ckv_buffer driven by a 3.6 GHz sine of 0.4 V a side, the retime block, the counter and the TDC, wired and loaded as in `crevo_analog`. One transient holds the whole sweep, one reference cycle a position, with 11, 8 and 7 DCO periods a cycle at ss, tt and ff so that FREF stays high until the start pulse has ended and low until CKR has fallen. The crystal crossing moves over 1.3 DCO periods centred on the corner's switch, the position at which CKR moves to the next CKV edge, in steps of 5 ps and of 2 ps within 55 ps of it. The post script decodes each capture as the logic does: the Johnson count less the TDC's ones times the step, with the step fitted over the sweep as the period refinement would fit it. It prints `inl_ps`, the largest distance of the decoded phase from the measured FREF edge after removing the mean, and `count_errors`, the captures that differ from the CKV edges counted between launching edges, including FREF edges without one CKR edge. It fails the run when a switch lies closer than 40 ps to a coarse step. A run costs 6.3, 7.2 and 9.3 CPU-minutes at tt, ss and ff (`signoff sim signoff/crevo.toml phase_detector --corner tt`, ss and ff likewise, on commit 1693f6d), over the 4 CPU-minutes that the bench was meant to cost. The plot shows the tt run of commit 1693f6d: the TDC code and the FREF to CKR interval against the crystal crossing, and the decoded phase less FREF below. The decoded phase keeps within the TDC's own sawtooth on both sides of the switch, because CKR comes the same time after its launching CKV edge at every position. `make plots` makes it from a `signoff run` output, and `build/venv/bin/python doc/plots/phase_detector.py OUT doc/plots/phase_detector.png` from the `--out` folder OUT of a `signoff sim` run.
+The phase_detector bench (`benches/phase_detector.sp`, written by `benches/phase_detector.py --write`) sweeps FREF against CKV through the whole phase detector: the reference buffer, the ckv_buffer driven by a 3.6 GHz sine of 0.4 V a side, the retime block, the counter and the TDC, wired and loaded as in `crevo_analog`. One transient holds the whole sweep, one reference cycle a position, with 11, 8 and 7 DCO periods a cycle at ss, tt and ff so that FREF stays high until the start pulse has ended and low until CKR has fallen. The crystal crossing moves over 1.3 DCO periods centred on the corner's switch, the position at which CKR moves to the next CKV edge, in steps of 5 ps and of 2 ps within 55 ps of it.
+
+The post script decodes each capture as the logic does: the Johnson count less the TDC's ones times the step, with the step fitted over the sweep as the period refinement would fit it. It prints `inl_ps`, the largest distance of the decoded phase from the measured FREF edge after removing the mean, and `count_errors`, the captures that differ from the CKV edges counted between launching edges, including FREF edges without one CKR edge. It fails the run when a switch lies closer than 40 ps to a coarse step. A run costs 6.3, 7.2 and 9.3 CPU-minutes at tt, ss and ff (`signoff sim signoff/crevo.toml phase_detector --corner tt`, ss and ff likewise, on commit 1693f6d), over the 4 CPU-minutes that the bench was meant to cost.
+
+The plot shows the tt run of commit 1693f6d: the TDC code and the FREF to CKR interval against the crystal crossing, and the decoded phase less FREF below. The decoded phase keeps within the TDC's own sawtooth on both sides of the switch, because CKR comes the same time after its launching CKV edge at every position. `make plots` makes it from a `signoff run` output, and `build/venv/bin/python doc/plots/phase_detector.py OUT doc/plots/phase_detector.png` from the `--out` folder OUT of a `signoff sim` run.
 
 ![Phase detector transfer at tt](plots/phase_detector.png)
 
