@@ -200,7 +200,7 @@ These come from the model bench in the CI run of commit 994ef11, on the schemati
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW | 0.469 ps at 30.1 | 0.636 ps at 30.084 | 0.438 ps at 30.084 | at most 1.5 ps |
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, worst FCW (estimate from simulated sensitivities and device noise) | 0.469 ps at 30.1 | 0.636 ps at 30.084 | 0.438 ps at 30.084 | at most 1.5 ps |
 | Random jitter at FCW 30.0 | 0.438 ps | 0.541 ps | 0.404 ps | |
 | Bandwidth, -3 dB of the closed loop at FCW 30.1 | 781.4 kHz | 826.5 kHz | 799.2 kHz | 560 to 1040 kHz |
 | Phase margin of G = H/(1-H) | 73.3° | 73.1° | 72.8° | at least 45° |
