@@ -249,7 +249,7 @@ Every run starts from reset with a fixed seed, writes FCW and sets `enable` in c
 | Retime flop, CKV to CKR, ps | 81.1 | 114.5 | 60.2 |
 | CPU of the delay decks, min | 2.07 | 1.86 | 2.49 |
 
-These come from the model bench in the clean-clone CI run of commit 154a68f, the CI run before the one that the README names. In the later run the DCO rows agree within 0.1 MHz/V and the TDC step pushes by -32 and -143 %/V at tt and ss. The TDC deck drives FREF with an inv_8, so that FREF reaches the retime as the reference buffer's edge does. The TDC figures rest on ten pairs. The start replica does not cancel the stop path's pushing, because the start path carries six inverters that the stop path does not.
+These come from the model bench in the clean-clone CI run of commit 154a68f, the CI run before the one that the README names. In the later run the DCO's total agrees within 0.1 MHz/V and the TDC step pushes by -32 and -143 %/V at tt and ss. The TDC deck drives FREF with an inv_8, so that FREF reaches the retime as the reference buffer's edge does. The TDC figures rest on ten pairs. The start replica does not cancel the stop path's pushing, because the start path carries six inverters that the stop path does not.
 
 #### TDC pushing by part
 
