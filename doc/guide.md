@@ -74,10 +74,10 @@ After `enable` is set in closed-loop mode, the sequencer steps through these sta
 | TDC_CAL | 3 | `tdc_cal` is asserted and the CKR to CKR2 reading is averaged over 16 cycles, which gives a first INV_PERIOD. With `refine` set, CAL then goes low and an open-loop sweep of 512 cycles sets INV_PERIOD (see below) |
 | GAIN_CAL | 4 | With the loop open, the drift over 64 cycles is measured at tracking codes 16 and 48 and at acquisition code 9. The differences give DCO_GAIN and ACQ_STEP, so the band residual cancels |
 | ACQUIRE | 5 | The acquisition bank starts at the code that GAIN_CAL's drifts predict and steps one code at a time until the drift over 16 cycles is within half an acquisition step. When the drift changes sign after a step, the nearer of the last two codes is kept |
-| TRACK | 6 | The reference accumulator is aligned, the tracking word starts offset by ACQUIRE's last drift times DCO_GAIN, and the PI filter drives the tracking bank, first with gear one for the LOCK gear cycles and then with gear two |
+| TRACK | 6 | The reference accumulator is aligned, the tracking word starts at mid word offset by ACQUIRE's last drift times DCO_GAIN (or at the stored word on the stored path), and the PI filter drives the tracking bank, first with gear one for the LOCK gear cycles and then with gear two |
 | ERROR | 7 | The codes are frozen and STATUS gives the cause. Clear `enable` to leave it |
 
-Lock is flagged after the LOCK count of consecutive cycles with the phase error within 1/16 cycle and the tracking word off its rails. It is lost after 4 cycles beyond 1/4 cycle, or at a tracking rail, which also sets the sticky `lock_lost` bit. A FCW write in TRACK is fed forward into the tracking word as ΔFCW times DCO_GAIN in the same cycle in which the reference accumulator takes it. If the tracking word would then leave the bank, the sequencer goes back to BAND and repeats both calibrations. When the tracking code reaches 56 or falls to 7, the acquisition bank steps one code towards it and the tracking word is offset by the measured ACQ_STEP equivalent, which follows slow drift of the DCO with temperature.
+Lock is flagged after the LOCK count of consecutive cycles with the phase error within 1/16 cycle and the tracking word off its rails. The detector is held clear while the loop does not run in TRACK or `enable` is low, so the flag is set only while the loop runs and no earlier lock shows at a new entry to TRACK. It is lost after 4 cycles beyond 1/4 cycle, or at a tracking rail, which also sets the sticky `lock_lost` bit. A FCW write in TRACK waits while an acquisition step is pending, so a re-centring step and a FCW step never add past the bank's rail. It is then fed forward into the tracking word as ΔFCW times DCO_GAIN in the same cycle in which the reference accumulator takes it. If the tracking word would then leave the bank, the sequencer goes back to BAND and repeats both calibrations. When the tracking code reaches 56 or falls to 7, the acquisition bank steps one code towards it and the tracking word is offset by the measured ACQ_STEP equivalent, which follows slow drift of the DCO with temperature.
 
 CAL = 1 reads nearly the same CKR to CKR2 interval every cycle, so its figure is one code of about 23 a period and can be a step or more wrong. With `refine` set, TDC_CAL therefore sweeps the DCO edge across the quantiser in open loop after that reading. The DCO stays at the band search's codes, and its frequency F (in DCO cycles a reference cycle) is taken from the phase drift over 32 cycles with CAL low. When F lies within 1/32 of an integer, or so near a fraction p/q with q up to 23 that a window would visit fewer than 24 of the 64 bins of a period, the acquisition bank moves two codes away from the nearest integer and the drift is measured again, at most twice. The reference accumulator then advances by F instead of FCW, so the phase error stays within its modulo while the DCO edge moves through the period, and the refiner fits one window of 512 cycles, as described below for TRACK, from the counter and the reference accumulator. During the window the start dither word comes from a 9-bit pseudo-random sequence instead of the count, because a count repeats with the DCO's places whenever four cycles move the DCO edge by a simple fraction of a period, and the error of the dither loads then biases the fit. The fit gives the period at F, which can lie 30 MHz or more from FCW times FREF, so it is scaled by 1 - (F - FCW)/30, which is within 0.02 % of FCW/F over the FCW range. The result is taken when the window visited at least 24 bins and lies within 1/4 of the CAL = 1 figure, and otherwise the CAL = 1 figure stays. The sweep adds about 4.7 µs to TDC_CAL. On the plant that the model bench fitted at tt, `crevo_chip figures` locked after 13.4 to 15.9 µs over the bench's FCWs, against 9.1 to 13.3 µs before the sweep (model bench at tt on commit db3381c).
 
@@ -89,7 +89,7 @@ At an integer FCW the reference edge sits at the same place in the DCO period ev
 
 A TDC code counts the whole steps in its interval, so the true interval lies between the code and the next one, half a step above the code on average. `crevo_top` adds half a step (INV_PERIOD / 2) to the phase detector's error before the loop filter, the lock detector and the calibrations see it. Without it, the DCO edge near an integer FCW rests inside one step, where the error reads 0, until the residual frequency carries it across an edge, where the error reads a whole step. At ss that step is outside the lock window, so the loop rested at the edge of the step and the lock count restarted at each crossing. With the half step the two sides read ±0.5 step, both inside the window. Only the lock point moves, by half a step. `crevo_core`, which the loop bench co-simulates, reads the codes without it.
 
-Hold mode freezes the codes and the filter in TRACK. On leaving hold the reference accumulator is aligned to the measured phase, so the loop resumes with the phase error near zero. Free run sets the codes from BANDS with the bias on and no loop. With `stored` set, the sequencer goes from BIAS straight to TRACK with the codes in BANDS and the period and gain in their registers, as a fast relock.
+Hold mode keeps the coarse and acquisition codes and the filter's integral word. The filter runs on a zero error and the sigma-delta keeps dithering the tracking bank at that word, so the DCO stays at the locked mean frequency. Codes freeze only in ERROR. On leaving hold the reference accumulator is aligned to the measured phase, so the loop resumes with the phase error near zero. Free run sets the codes from BANDS with the bias on and no loop. With `stored` set, the sequencer goes from BIAS straight to TRACK with the codes in BANDS and the period and gain in their registers, as a fast relock.
 
 ERROR is entered with these causes:
 
@@ -99,7 +99,7 @@ ERROR is entered with these causes:
 | 2 | Band search ended on code 0 with the DCO still too fast |
 | 3 | Band search ended on code 31 with the DCO still too slow |
 | 4 | The band's residual is beyond the acquisition bank's reach on its side of code 8 |
-| 5 | Gain calibration found no positive drift difference |
+| 5 | A GAIN_CAL drift span below a quarter of nominal (40920 for tracking codes 16 to 48, 36704 for one acquisition code, over 64 cycles), or a gain quotient out of range |
 | 6 | Acquisition needed a code beyond 0 or 15 |
 | 7 | No lock within 1200 cycles (10 µs) of the start of ACQUIRE |
 
@@ -124,54 +124,58 @@ Addresses are byte addresses of 32-bit registers. A transfer takes a setup cycle
 
 ### Logic bench
 
-The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Verilator around `crevo::Model` on the model's typical plant and runs the cases below, each printed with pass or fail as it runs. It then builds the reset test with Icarus, which holds `rst_n` low for four FREF cycles, releases it and reads every register over the bus. The bench prints `failures = N`, the failed checks, and the reset test prints `reset_unknowns = N`, the unknown bits on the outputs and in the read data. Both must be 0, and a build or run that ends without its count exits non-zero. The results below come from `make logic-bench` on commit 420f1ed, whose logic and bench equal the CI run's.
+The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Verilator around `crevo::Model` on the model's typical plant and runs the cases below, each printed with pass or fail as it runs. It then builds the reset test with Icarus, which holds `rst_n` low for four FREF cycles, releases it and reads every register over the bus. The bench prints `failures = N`, the failed checks, and the reset test prints `reset_unknowns = N`, the unknown bits on the outputs and in the read data. Both must be 0, and a build or run that ends without its count exits non-zero. The results below come from `bash benches/logic/logic.sh` on commit 3d4a02c, the logic with the mode-change fixes of the design review (M1 to M6).
 
 | Case | What must hold | Result |
 |---|---|---|
-| cold_start | Enable at FCW 30.1 and lock within 20 µs through every state, DCO gain within 10 % of the plant's, lock kept for 20 µs | Lock after 13.81 µs, DCO gain 1.3 % off with a band residual of +14.2 MHz |
+| cold_start | Enable at FCW 30.1 and lock within 20 µs through every state, DCO gain within 10 % of the plant's, lock kept for 20 µs | Lock after 13.80 µs, DCO gain 1.4 % off with a band residual of +14.2 MHz |
 | calibration_fails_low, calibration_fails_high | With the band curve scaled by 1.15 or 0.88, ERROR with cause 2 or 3 and the search on code 0 or 31 | Both flagged |
 | acquisition_headroom | With the acquisition step cut to 1 MHz, ERROR with cause 4 for the band residual of about 14 MHz | Flagged on coarse 17 |
 | lock_timeout | With 14 ps of TDC noise, ERROR with cause 7 10 µs after ACQUIRE begins | Flagged after 10.01 µs |
 | fcw_out_of_range | FCW 30.8, 29.2, 30.68 and 29.32 flagged with cause 1 before the bias or the search starts, 30.66 and 29.34 not | As required |
-| fcw_steps | FCW steps of +4, -4, -4 and +4 MHz while locked keep the lock flag | Largest phase error 0.09 cycle |
-| fcw_beyond_tracking | FCW 29.5 to 30.5 and back runs BAND, TDC_CAL and GAIN_CAL again and relocks within 20 µs | Relock after 10.88 µs both ways, at the first lock flag, which finding M1 of the design review shows can be a false pulse |
-| hold | Tracking code frozen in hold, phase error within 1/16 cycle after it | 0.051 cycle, after 0.10 cycle of drift in hold |
-| fref_delay | A 0.1-cycle FREF delay lowers the phase error by 0.04 to 0.16 cycle, and by 0.07 to 0.13 on average of four | -0.110 cycle on average |
+| fcw_steps | FCW steps of +4, -4, -4 and +4 MHz while locked keep the lock flag | Largest phase error 0.080 cycle |
+| fcw_beyond_tracking | FCW 29.5 to 30.5 and back runs BAND, TDC_CAL and GAIN_CAL again and relocks within 20 µs, counted only after the lock count of good samples in TRACK, and no lock flag shows before it | Relock after 11.45 µs both ways |
+| hold | Mean tracking code over 512 cycles of hold within 0.1 code of the locked mean word, phase error within 1/16 cycle after it | 41.715 against 41.728 (-0.5 ppm), 0.061 cycle after |
+| fref_delay | A 0.1-cycle FREF delay lowers the phase error by 0.04 to 0.16 cycle, and by 0.07 to 0.13 on average of four | -0.088 cycle on average |
 | integrator_hold | With re-centring off and the DCO 8 MHz slow, the integrator does not move while the word is clamped and pushed, and the lock flag drops | 316 samples at the rail, integrator unmoved |
-| tdc_cal_offset | With a CAL path 34 ps longer than the FREF path, lock at FCW 30.65 within 20 µs and the period refined to within 1 % | Lock after 13.47 µs, +0.23 % after TDC_CAL and after 17000 cycles |
-| tt_plant_30.65 | The same on the plant that the model bench fitted at tt (`tests/cases/logic/plant_tt.params`), which never locked with the CAL = 1 figure alone | Lock after 13.47 µs, +0.18 % after TDC_CAL and after 17000 cycles |
-| tt_plant_FCW_noise, tt_plant_FCW_quiet | Cold start at FCW 30.0002 and 30.0 on the same plant, whose CAL = 1 reading is 8 % off, with its noise on and off, lock within 20 µs, kept for 17000 cycles, and the period then within 0.64 % | Lock after 13.81 µs, -0.21 to -0.28 % |
-| ss_plant_FCW_noise, ss_plant_FCW_quiet | Cold start at FCW 29.5, 30.0 and 30.5 on the plant that the model bench fitted at ss (`tests/cases/logic/plant_ss.params`), with the model bench's seed and its noise on and off, under the same checks. One TDC step there is more than the lock window. Before ACQUIRE kept the nearer code, 29.5 and quiet 30.5 never locked | Lock after 13.47 to 13.48 µs, -0.54 to +0.28 % |
+| tdc_cal_offset | With a CAL path 34 ps longer than the FREF path, lock at FCW 30.65 within 20 µs and the period refined to within 1 % | Lock after 13.46 µs, +0.23 % after TDC_CAL and after 17000 cycles |
+| tt_plant_30.65 | The same on the plant that the model bench fitted at tt (`tests/cases/logic/plant_tt.params`), which never locked with the CAL = 1 figure alone | Lock after 13.46 µs, +0.18 % after TDC_CAL and after 17000 cycles |
+| tt_plant_FCW_noise, tt_plant_FCW_quiet | Cold start at FCW 30.0002 and 30.0 on the same plant, whose CAL = 1 reading is 8 % off, with its noise on and off, lock within 20 µs, kept for 17000 cycles, and the period then within 0.64 % | Lock after 13.80 µs, -0.21 to -0.28 % |
+| ss_plant_FCW_noise, ss_plant_FCW_quiet | Cold start at FCW 29.5, 30.0 and 30.5 on the plant that the model bench fitted at ss (`tests/cases/logic/plant_ss.params`), with the model bench's seed and its noise on and off, under the same checks. One TDC step there is more than the lock window. Before ACQUIRE kept the nearer code, 29.5 and quiet 30.5 never locked | Lock after 13.46 to 13.48 µs, -0.54 to +0.28 % |
 | tdc_period_FCW_noise, tdc_period_FCW_quiet | A 22.97-step period, which the CAL = 1 reading puts at 24.0 steps, within 0.64 % after TDC_CAL and after the refinement in TRACK with the plant's noise on and off, kept at the swept figure within 1/2048 of an integer FCW, and the lock flag kept throughout | See the table below |
 | thermal_drift | A 10 MHz fall of the DCO over 50 µs steps the acquisition bank up at least twice with the lock kept and the tracking code off its rails | Acquisition 11 to 13, tracking 25 to 56 |
 | free_run | Codes and bias from the registers, dithered tracking code averaging 40.5 | As required |
-| stored_relock | Relock from the stored calibration with no search or calibration | Lock flag after 2.02 µs, the false pulse of finding M1 of the design review. The real relock came at about 2.83 µs |
+| stored_relock | Relock from the stored calibration with no search or calibration, counted after the lock count of good samples in TRACK | Relock after 2.88 µs |
 | tdc_dither | The start dither is on after reset, its word counts FREF cycles, and it is held at 0 when `tdc_dither` is cleared | As required |
+| weak_tracking_bank | With the tracking bank at a sixth of its gain (24.6 kHz a code), GAIN_CAL ends in ERROR with cause 5 and ACQUIRE is not run | Flagged |
+| recentre_fcw_write_14, recentre_fcw_write_1 | A FCW write in the cycle after a re-centring step at acquisition code 14 or 1 waits for the step, and the acquisition code never wraps | Code moved by at most 1 in TRACK, band search run, lock after 11.46 µs |
+| free_run_to_closed_loop_0.0, _40.5, _63.0 | After free run with a stored tracking word of 0, 40.5 or 63, closed loop starts TRACK from mid word after the band search | Preset 32.00, DCO within 0.26 MHz at TRACK entry, lock after 13.80 µs |
+| (unknown name) | The bench given a case name that it does not know fails and names it | `FAIL: no case named ...` and failures = 1 |
 
 The table below comes from the same run. The period cases run 17000 cycles after lock, and 240000 cycles within 1/256 of an integer FCW, where every window without the dither is taken. Each cell gives the error of INV_PERIOD against the plant's step over its period after TDC_CAL, after 17000 cycles where the case runs longer, and at the end. The updates are those in TRACK, and the largest phase error over a case was 0.091 cycle.
 
 | FCW | Noise on | Noise off | Updates |
 |---|---|---|---|
-| 30.1 | +0.07 %, +0.07 % | +0.07 %, +0.07 % | 0 |
-| 30.25 | -0.31 %, -0.31 % | +0.22 %, +0.22 % | 0 |
-| 30.5 | +0.02 %, +0.02 % | +0.21 %, +0.21 % | 0 |
-| 30.0137 | -0.21 %, +0.04 % | +0.11 %, -0.03 % | 4 |
-| 30.1037 | +0.06 %, +0.03 % | +0.10 %, -0.00 % | 4 |
+| 30.1 | +0.06 %, +0.06 % | +0.06 %, +0.06 % | 0 |
+| 30.25 | -0.31 %, -0.31 % | +0.21 %, +0.21 % | 0 |
+| 30.5 | +0.03 %, +0.03 % | +0.21 %, +0.21 % | 0 |
+| 30.0137 | -0.22 %, -0.01 % | +0.09 %, -0.05 % | 4 |
+| 30.1037 | +0.07 %, +0.03 % | +0.10 %, -0.04 % | 4 |
 | 29.4 | +0.20 %, +0.20 % | -0.11 %, -0.11 % | 0 |
-| 30.6 | -0.10 %, -0.10 % | +0.07 %, +0.07 % | 0 |
-| 29.6667 | -0.14 %, -0.14 % | -0.11 %, -0.11 % | 0 |
-| 30.004 | -0.26 %, -0.05 % | +0.06 %, -0.05 % | 4 |
-| 30.002 | -0.19 %, +0.13 %, -0.12 % | +0.04 %, +0.04 %, -0.03 % | 58 |
-| 29.999 | -0.18 %, +0.06 %, +0.27 % | +0.03 %, -0.04 %, -0.08 % | 58 |
-| 29.9995 | -0.18 %, -0.60 %, +0.31 % | +0.03 %, -0.00 %, -0.00 % | 58 |
-| 30.0002 | -0.20 %, -0.20 %, -0.20 % | +0.03 %, +0.03 %, +0.03 % | 0 |
-| 30.0 | -0.19 %, -0.19 %, -0.19 % | +0.04 %, +0.04 %, +0.04 % | 0 |
+| 30.6 | -0.11 %, -0.11 % | +0.07 %, +0.07 % | 0 |
+| 29.6667 | -0.15 %, -0.15 % | -0.10 %, -0.10 % | 0 |
+| 30.004 | -0.26 %, -0.01 % | +0.06 %, -0.05 % | 4 |
+| 30.002 | -0.19 %, +0.13 %, +0.02 % | +0.02 %, +0.02 %, -0.01 % | 58 |
+| 29.999 | -0.18 %, +0.17 %, +0.31 % | +0.03 %, +0.03 %, -0.04 % | 58 |
+| 29.9995 | -0.17 %, -0.52 %, +0.35 % | +0.03 %, -0.04 %, -0.00 % | 58 |
+| 30.0002 | -0.20 %, -0.20 %, -0.20 % | +0.04 %, +0.04 %, +0.04 % | 0 |
+| 30.0 | -0.17 %, -0.17 %, -0.17 % | +0.02 %, +0.02 %, +0.02 % | 0 |
 
 The sweep's figure rests on 512 quantised readings, so its error is mostly random.
 
 With the plant's true period the loop shows what a wrong period costs near an integer FCW. The model bench's plant at tt (`model.params` of `signoff sim signoff/crevo.toml model --corner tt` on commit db3381c, whose CAL = 1 reading is 8 % off) gives at FCW 30.0002 0.544 ps rms (10 kHz to 40 MHz) and a fractional spur of -55.2 dBc at 24 kHz with the swept figure, which is 0.32 % off in that run (`crevo_chip figures model.params fcws=30.0002,30.0`), against 0.469 ps and -93.4 dBc with the true period (the same with `true_period=1`).
 
-The plant has no input for a temperature drift, so the thermal_drift and integrator_hold cases move the DCO against the reference by ramping the reference delay at the same relative rate, which the logic cannot tell apart from a moving DCO. The planted fault `tests/faults/band_search_inverted.patch` inverts the band search comparison, and on a copy of commit 420f1ed with the patch applied, `make logic-bench` gave 59 failed checks in 52 of its 55 cases. Its fault entry in `signoff/crevo.toml` requires row logic_bench to fail.
+The plant has no input for a temperature drift, so the thermal_drift and integrator_hold cases move the DCO against the reference by ramping the reference delay at the same relative rate, which the logic cannot tell apart from a moving DCO. The planted fault `tests/faults/band_search_inverted.patch` inverts the band search comparison, and on a copy of commit 3d4a02c with the patch applied, `bash benches/logic/logic.sh` gave 69 failed checks in 58 of its 61 cases. Its fault entry in `signoff/crevo.toml` requires row logic_bench to fail.
 
 ## Transistor loop
 
