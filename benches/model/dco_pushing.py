@@ -1,6 +1,7 @@
 """DCO supply pushing"""
 
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -154,35 +155,34 @@ def edges_of(folder, name):
     return edges
 
 
-def measure(env, folder):
-    """Pushing of the DCO at mid band: in all, through the core and bias, and through the drivers and quiet rail."""
+def measure(env, folder, split=False):
+    """Pushing of the DCO at mid band with everything rippled, and with split also through the core
+    and bias alone and through the drivers and quiet rail alone."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    split = folder / "dco_core_split.sp"
+    netlist = folder / "dco_core_split.sp"
     try:
-        split.write_text(split_core(env["SIGNOFF_NETLIST"]))
+        netlist.write_text(split_core(env["SIGNOFF_NETLIST"]))
     except OSError as error:
         raise PushingError(f"can't read the netlist: {error}") from None
 
-    # Run the steady reference and the three rippled cases, two at a time
-    cases = [("reference", STEADY)] + [(NAMES[figure], RUNS[figure]) for figure in RUNS]
+    # Run the steady reference and the rippled cases, one at a time
+    chosen = [figure for figure in RUNS if split or figure == "dco_push_mhz_per_v"]
     cpu = 0.0
-    while cases:
-        batch, cases = cases[:2], cases[2:]
-        runs = [(name, loop.Run(deck(env, split, supplies, name), folder, name)) for name, supplies in batch]
-        for name, run in runs:
-            try:
-                _, used = run.finish()
-            except loop.BenchError as error:
-                raise PushingError(f"{name} run: {error}") from None
-            cpu += used
-            say(f"{name} run done, {used / 60:.2f} CPU-minutes")
+    for name, supplies in [("reference", STEADY)] + [(NAMES[figure], RUNS[figure]) for figure in chosen]:
+        try:
+            _, used = loop.ngspice(deck(env, netlist, supplies, name), folder, name)
+        except loop.BenchError as error:
+            raise PushingError(f"{name} run: {error}") from None
+        cpu += used
+        say(f"{name} run done, {used / 60:.2f} CPU-minutes")
 
     # Fit each rippled run against the reference, edge by edge after the start
     reference = edges_of(folder, "reference")
     keep = reference > START_SECONDS
     figures = {}
-    for figure, name in NAMES.items():
+    for figure in chosen:
+        name = NAMES[figure]
         edges = edges_of(folder, name)
         if len(edges) < len(reference):
             raise PushingError(f"{name} run has {len(edges)} edges against {len(reference)} in the reference")
@@ -193,3 +193,36 @@ def measure(env, folder):
             f"{fit['residual_cycles'] * 1e3:.3f} mcycle rms over {np.count_nonzero(keep)} edges)")
     say(f"reference at {(np.count_nonzero(keep) - 1) / np.ptp(reference[keep]) / 1e9:.4f} GHz, cpu {cpu / 60:.2f} min")
     return figures
+
+
+def spiceinit(corner):
+    """The start-up file that signoff wrote for the run that holds this corner's folder."""
+    for parent in corner.resolve().parents:
+        if (parent / "spice" / ".spiceinit").is_file():
+            return parent / "spice" / ".spiceinit"
+    raise PushingError(f"no spice/.spiceinit above {corner}")
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: dco_pushing.py MODEL_CORNER_FOLDER OUTPUT_FOLDER")
+    corner, out = Path(sys.argv[1]), Path(sys.argv[2])
+    header = corner / "header.spice"
+    found = re.search(r"(?m)^\.param\s+vdd\s*=\s*(\S+)", header.read_text()) if header.is_file() else None
+    if not found or not (corner / "cells.spice").is_file():
+        raise PushingError(f"{corner} holds no header.spice with .param vdd and cells.spice from a model bench run")
+    out.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit(corner), out / ".spiceinit")
+    env = {"SIGNOFF_HEADER": str(header.resolve()), "SIGNOFF_NETLIST": str((corner / "cells.spice").resolve()),
+           "SIGNOFF_VDD": found.group(1)}
+    say(f"split of the DCO's pushing at {corner}, runs in {out}")
+    for name, value in measure(env, out, split=True).items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (PushingError, loop.BenchError) as error:
+        print(f"dco_pushing: error: {error}", file=sys.stderr)
+        sys.exit(1)

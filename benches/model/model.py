@@ -26,18 +26,17 @@ DCO_POINTS = [(0, 0, 0), (31, 15, 63), (16, 8, 16), (16, 8, 48), (16, 12, 16)]
 DCO_RUN_CYCLES = 60
 DCO_FIRST, DCO_LAST = 30, 50
 
-# Not measured by any deck yet. The TDC's own noise needs .noise on the vernier lines, so
-# 1 ps rms is assumed and printed as a stand-in.
-TDC_NOISE_STANDIN_PS = 1.0
+# Blocks measured by other benches' functions, each with the figures that the model needs from it
+PUSHING = HERE / "pushing.py"
+DCO_NOISE = ROOT / "benches" / "dco_noise" / "dco_noise.py"
+TDC_NOISE = HERE / "tdc_noise.py"
+PUSHING_FIGURES = ["dco_push_mhz_per_v", "ref_buffer_push_ps_per_v", "ckv_buffer_push_ps_per_v", "divider_push_ps_per_v",
+                   "lo_buffer_push_ps_per_v", "tdc_interval_push_ps_per_v", "tdc_step_push_pct_per_v", "retime_delay_ps"]
+NOISE_FIGURES = ["pn_1m_dbc"]
 
-# Stand-ins for a bench that is not on this branch. The pushing is the first cut's at tt (the
-# review's ripple measurement of the DCO, and the ref_buffer and lo_buffer benches), with zero
-# for what no deck measured and the retime flop's delay from the counter bench at tt. The DCO
-# noise is the specification's limit.
-STANDIN_PUSHING = {"dco_push_mhz_per_v": -173.0, "ref_buffer_push_ps_per_v": 26.5, "ckv_buffer_push_ps_per_v": 0.0,
-                   "divider_push_ps_per_v": 0.0, "lo_buffer_push_ps_per_v": -8.2, "tdc_interval_push_ps_per_v": 0.0,
-                   "tdc_step_push_pct_per_v": 0.0, "retime_delay_ps": 90.0}
-STANDIN_DCO_NOISE = {"pn_1m_dbc": -108.0}
+# The TDC noise is taken at the longest interval of a locked loop, two DCO periods at the lowest
+# FCW that crevo_chip runs
+LOWEST_FCW = 29.35
 
 
 class ModelError(RuntimeError):
@@ -48,35 +47,34 @@ def say(text):
     print(f"model: {text}", flush=True)
 
 
-def optional_module(path, name):
-    """A block measurement that another bench provides, or None while it is not on this branch."""
+def load_module(path):
+    """A block measurement of another bench, which must be there."""
+    shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
     if not path.is_file():
-        return None
-    spec = importlib.util.spec_from_file_location(name, path)
+        raise ModelError(f"{shown} is missing, so the figures that it measures are not known")
+    spec = importlib.util.spec_from_file_location(path.stem, path)
     module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    try:
+        spec.loader.exec_module(module)
+    except Exception as error:
+        raise ModelError(f"{shown} does not load: {error}") from None
     return module
 
 
 def dco_points(env, folder):
-    """Frequency of the DCO with its loop loads at each listed code, two decks at a time."""
+    """Frequency of the DCO with its loop loads at each listed code, one deck at a time."""
     period = 1 / (loop.FCW * loop.F_REF)
-    found, cpu, pending = {}, 0.0, list(DCO_POINTS)
-    while pending:
-        batch, pending = pending[:2], pending[2:]
-        runs = []
-        for codes in batch:
-            deck = loop.fill(loop.HERE / "dco_point.sp", {
-                "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "STDCELLS": loop.stdcells(),
-                "CODES": loop.code_sources(*codes),
-                "STEP": f"{period / loop.STEPS_PER_DCO_CYCLE:.4g}", "STOP": f"{DCO_RUN_CYCLES * period:.4g}",
-                "FIRST": DCO_FIRST, "LAST": DCO_LAST})
-            runs.append((codes, loop.Run(deck, folder, "dco_cb{}_ab{}_tb{}".format(*codes))))
-        for codes, run in runs:
-            text, used = run.finish()
-            cpu += used
-            found[codes] = loop.figure(text, "f_ghz")
-            say("DCO at coarse {} acquisition {} tracking {}: {:.4f} GHz".format(*codes, found[codes]))
+    found, cpu = {}, 0.0
+    for codes in DCO_POINTS:
+        deck = loop.fill(loop.HERE / "dco_point.sp", {
+            "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "STDCELLS": loop.stdcells(),
+            "CODES": loop.code_sources(*codes),
+            "STEP": f"{period / loop.STEPS_PER_DCO_CYCLE:.4g}", "STOP": f"{DCO_RUN_CYCLES * period:.4g}",
+            "FIRST": DCO_FIRST, "LAST": DCO_LAST})
+        text, used = loop.ngspice(deck, folder, "dco_cb{}_ab{}_tb{}".format(*codes))
+        cpu += used
+        found[codes] = loop.figure(text, "f_ghz")
+        say("DCO at coarse {} acquisition {} tracking {}: {:.4f} GHz".format(*codes, found[codes]))
     return found, cpu
 
 
@@ -104,17 +102,36 @@ def tdc_figures(env, vdd, folder):
             "tdc_dither_0_ps": dither[0], "tdc_dither_1_ps": dither[1]}, cpu
 
 
-def block_figures(path, function, env, folder, standin):
-    """Figures from another bench's measurement, or its stand-in while that bench is missing."""
-    module = optional_module(path, path.stem)
-    if module is None:
-        say(f"STAND-IN: {path.relative_to(ROOT)} is not on this branch, so these figures are assumed: "
-            + ", ".join(f"{name} {value}" for name, value in standin.items()))
-        return dict(standin)
+def block_figures(path, function, names, *arguments):
+    """Figures from another bench's measurement, every one of the names given and finite."""
+    module = load_module(path)
     try:
-        return getattr(module, function)(env, folder)
+        figures = getattr(module, function)(*arguments)
     except Exception as error:
         raise ModelError(f"{path.name} failed: {error}") from None
+    missing = [name for name in names if not isinstance(figures.get(name), (int, float)) or not np.isfinite(figures[name])]
+    if missing:
+        raise ModelError(f"{path.name} gives no {', '.join(missing)}, so the model can't run")
+    return figures
+
+
+def tdc_noise(env, folder, tdc, retime_delay_ps):
+    """Per-stage jitter of both lines, and the TDC noise summed over the stages and paths that the
+    longest locked interval crosses."""
+    module = load_module(TDC_NOISE)
+    try:
+        stages, cpu = module.measure(env, folder)
+    except Exception as error:
+        raise ModelError(f"{TDC_NOISE.name} failed: {error}") from None
+    if set(stages) != {("rise", "start"), ("rise", "stop"), ("fall", "start"), ("fall", "stop")}:
+        raise ModelError(f"{TDC_NOISE.name} gives no jitter for some stages: {sorted(stages)}")
+    longest = 2e12 / (LOWEST_FCW * loop.F_REF)
+    code = int(np.clip(np.ceil((longest - (tdc["tdc_zero_ps"] - retime_delay_ps)) / tdc["tdc_step_ps"]), 0, module.LAST_CODE))
+    noise = module.interval_jitter(stages, code) * 1e12
+    say(f"TDC noise {noise:.3f} ps rms at code {code}, the longest locked interval ({longest:.0f} ps); an estimate from "
+        ".noise at points of each stage's edge, with the start and stop paths at the worst stage's jitter")
+    figures = {f"tdc_jitter_{stage}_{line}_ps": value * 1e12 for (stage, line), value in stages.items()}
+    return figures | {"tdc_noise_ps": noise, "tdc_noise_code": code}, cpu
 
 
 def write_parameters(path, points, tdc, pushing, noise):
@@ -124,7 +141,8 @@ def write_parameters(path, points, tdc, pushing, noise):
     lines += [f"tdc_step_ps = {tdc['tdc_step_ps']:.4f}", f"tdc_zero_ps = {tdc['tdc_zero_ps'] - pushing['retime_delay_ps']:.4f}",
               f"tdc_cal_zero_ps = {tdc['tdc_cal_zero_ps']:.4f}",
               f"tdc_dither_0_ps = {tdc['tdc_dither_0_ps']:.4f}", f"tdc_dither_1_ps = {tdc['tdc_dither_1_ps']:.4f}"]
-    lines += [f"tdc_noise_ps = {TDC_NOISE_STANDIN_PS}",
+    # The TDC noise is an estimate from .noise of the lines' stages, not a measured transient
+    lines += [f"# tdc_noise_ps from .noise at code {tdc['tdc_noise_code']}", f"tdc_noise_ps = {tdc['tdc_noise_ps']:.4f}",
               f"dco_push_mhz_per_v = {pushing['dco_push_mhz_per_v']:.4f}",
               f"ref_delay_push_ps_per_v = {pushing['ref_buffer_push_ps_per_v']:.4f}",
               f"ckv_delay_push_ps_per_v = {pushing['ckv_buffer_push_ps_per_v']:.4f}",
@@ -181,23 +199,19 @@ def main():
     tdc, cpu_tdc = tdc_figures(env, vdd, blocks)
     say("supply pushing under a 20 mV, 10 MHz ripple")
     cpu_before = os.times().children_user
-    pushing = block_figures(ROOT / "benches" / "model" / "pushing.py", "measure", env, folder / "pushing", STANDIN_PUSHING)
+    pushing = block_figures(PUSHING, "measure", PUSHING_FIGURES, env, folder / "pushing")
     say("DCO phase noise estimate")
-    noise = block_figures(ROOT / "benches" / "dco_noise" / "dco_noise.py", "estimate", env, folder / "dco_noise",
-                          STANDIN_DCO_NOISE)
+    noise = block_figures(DCO_NOISE, "estimate", NOISE_FIGURES, env, folder / "dco_noise")
     cpu_blocks = os.times().children_user - cpu_before
+    say("TDC stage noise from .noise at points of each stage's edge")
+    jitter, cpu_noise = tdc_noise(env, folder / "tdc_noise", tdc, pushing["retime_delay_ps"])
+    tdc |= jitter
 
-    # Print every pushing figure, and hold back the ripple figure when a path gave none
+    # Print every pushing and TDC noise figure
     for name, value in pushing.items():
         print(f"{name} = {value:.4f}")
-    withheld = set()
-    for name in STANDIN_PUSHING:
-        if name not in pushing:
-            if name == "retime_delay_ps":
-                raise ModelError("the pushing deck gives no retime delay, so the model's TDC offset is not known")
-            say(f"FAILED: no {name} from the pushing decks, so dj_pp_ps is not given")
-            pushing[name] = 0.0
-            withheld.add("dj_pp_ps")
+    for name, value in jitter.items():
+        print(f"{name} = {value:.4f}")
 
     parameters = folder / "model.params"
     write_parameters(parameters, points, tdc, pushing, noise)
@@ -207,22 +221,25 @@ def main():
     figures, cpu_loop = run_model([str(MODEL_BUILD / "crevo_chip"), "figures", str(parameters)], folder / "crevo_chip.log")
 
     say("every figure below is from the C++ model, fed by this corner's block decks")
-    for name in FIGURES:
-        if name in figures and name not in withheld:
-            print(f"{name} = {figures[name]:.4f}")
-        else:
-            say(f"{name} is not measured")
-    for name in ("lock_fcw", "lock_time_30_1_us", "rj_fcw", "dj_fcw", "ref_spur_fcw"):
+    for name in FIGURES + ["lock_fcw", "lock_time_30_1_us", "rj_fcw", "dj_fcw", "ref_spur_fcw"]:
         if name in figures:
             print(f"{name} = {figures[name]:.4f}")
-    print(f"cpu_min_decks = {(cpu_dco + cpu_tdc + cpu_blocks) / 60:.2f}")
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise ModelError(f"crevo_chip gives no {', '.join(missing)}")
+    print(f"cpu_min_decks = {(cpu_dco + cpu_tdc + cpu_blocks + cpu_noise) / 60:.2f}")
     print(f"cpu_min_model = {cpu_loop / 60:.2f}")
     say(f"done in {(time.time() - started) / 60:.1f} min")
 
 
-if __name__ == "__main__":
+def entry():
+    """Run the bench, and stop with a message and exit code 1 on any missing deck, module or figure."""
     try:
         main()
-    except (ModelError, loop.BenchError, tdc_pairs.TdcError) as error:
+    except (ModelError, loop.BenchError, tdc_pairs.TdcError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    entry()

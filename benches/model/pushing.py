@@ -1,17 +1,17 @@
 """Supply pushing under a 20 mV, 10 MHz ripple"""
 
-import importlib.util
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dco_pushing  # noqa: E402
 import loop  # noqa: E402
 import loopwave as lw  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-DCO_PUSHING = HERE / "dco_pushing.py"
 OUTPUT_WAVES = ["vdd", "fref", "ckv", "ip", "in", "lop", "lon"]
 TDC_WAVES = ["vdd", "fref", "ckv", "ckr", "s0", "p0", "s20", "p20"]
 
@@ -37,11 +37,6 @@ TDC_MAX_STEP = 20e-12
 BURST_RISE, BURST_FALL = 5, 4
 EDGE = 25e-12
 STAGES_FOR_STEP = 20
-
-# Assumed while benches/model/dco_pushing.py is not on this branch: the first cut's DCO at tt,
-# from the review's ripple measurement
-STANDIN_DCO = {"dco_push_mhz_per_v": -173.0}
-
 
 class PushingError(RuntimeError):
     pass
@@ -201,37 +196,21 @@ def analyse_tdc(time, waves, vdd):
             "tdc_step_push_pct_per_v": slope(step, supply) / np.mean(step) * 100}
 
 
-def dco_figures(env, folder):
-    """The DCO's own pushing from its bench, or the first cut's figure as a stand-in."""
-    if not DCO_PUSHING.is_file():
-        say("STAND-IN: benches/model/dco_pushing.py is not on this branch, so the DCO's pushing is assumed to be "
-            f"{STANDIN_DCO['dco_push_mhz_per_v']} MHz/V, the first cut's at tt")
-        return dict(STANDIN_DCO), True
-    spec = importlib.util.spec_from_file_location("dco_pushing", DCO_PUSHING)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.measure(env, folder / "dco"), False
-
-
 def measure(env, folder):
-    """Pushing of every path that the model carries, the DCO's from its own bench."""
+    """Pushing of every path that the model carries, the DCO's from its own deck, one deck at a time."""
     folder = Path(folder)
     vdd = float(env["SIGNOFF_VDD"])
     say(f"{RIPPLE_V * 1e3:.0f} mV peak, {RIPPLE_HZ / 1e6:.0f} MHz on VDD, FREF at {F_REF / 1e6:.0f} MHz, "
         f"tank drive and CKV at FCW {FCW}")
-    # A path that does not work leaves its figures out, so that the rows fed by them fail
-    output_run = loop.Run(output_deck(env), folder, "output")
-    tdc_run = loop.Run(tdc_deck(env), folder, "tdc")
+    # A path that does not work leaves its figures out, so that the model bench stops
     figures, cpu = {}, {}
-    for run, waves, names, analyse in ((output_run, "output_waves.txt", OUTPUT_WAVES, analyse_output),
-                                       (tdc_run, "tdc_waves.txt", TDC_WAVES, analyse_tdc)):
-        _, cpu[run.path.stem] = run.finish()
+    for deck, name, waves, names, analyse in ((output_deck(env), "output", "output_waves.txt", OUTPUT_WAVES, analyse_output),
+                                              (tdc_deck(env), "tdc", "tdc_waves.txt", TDC_WAVES, analyse_tdc)):
+        _, cpu[name] = loop.ngspice(deck, folder, name)
         try:
             figures |= analyse(*lw.read_wrdata(folder / waves, names), vdd)
         except (PushingError, lw.WaveError) as error:
-            say(f"FAILED: the {run.path.stem} deck gives no pushing figure: {error}")
+            say(f"FAILED: the {name} deck gives no pushing figure: {error}")
     say(f"deck CPU {cpu['output'] / 60:.2f} min for the output paths, {cpu['tdc'] / 60:.2f} min for the TDC")
-    dco, standin = dco_figures(env, folder)
     figures["pushing_cpu_min"] = sum(cpu.values()) / 60
-    figures["dco_push_standin"] = 1.0 if standin else 0.0
-    return figures | dco
+    return figures | dco_pushing.measure(env, folder / "dco")
