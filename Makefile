@@ -4,6 +4,7 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup build model model-test unit logic logic-bench signoff test loop tdc-samples crossings plots clean
+.PHONY: pushing-split pushing-parts
 
 all: build
 
@@ -54,6 +55,17 @@ crossings: build
 	done; \
 	if [ -n "$$missed" ]; then echo "crossings: missed a row or failed:$$missed"; exit 1; fi; \
 	echo "crossings: every row met"
+
+# Pushing diagnostics on one corner folder of a model bench run, for example
+# make pushing-split CORNER=ss MODEL_RUN=build/signoff/crevo
+MODEL_RUN ?= build/signoff/crevo
+CORNER ?= tt
+
+pushing-split: setup
+	$(PYTHON) benches/model/dco_pushing.py $(MODEL_RUN)/spec/model/$(CORNER) build/pushing_split/$(CORNER)
+
+pushing-parts: setup
+	$(PYTHON) benches/model/pushing_parts.py $(MODEL_RUN)/spec/model/$(CORNER) build/pushing_parts/$(CORNER)
 
 plots: setup
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/crevo doc/plots/lock_transient.png

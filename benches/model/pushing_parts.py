@@ -57,19 +57,13 @@ def spiceinit(corner):
 
 
 def run_decks(decks):
-    """Run each (folder, deck) with ngspice, two at a time, and fail on any error."""
-    for batch in (decks[index:index + 2] for index in range(0, len(decks), 2)):
-        processes = []
-        for folder, name in batch:
-            log = open(folder / f"{name}.log", "w")
-            processes.append((folder, name, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                                                  stdout=log, stderr=subprocess.STDOUT)))
-        for folder, name, log, process in processes:
-            code = process.wait()
-            log.close()
-            text = (folder / f"{name}.log").read_text(errors="replace")
-            if code != 0 or re.search(r"Timestep too small|simulation\(s\) aborted|^\s*Error\b", text, re.M):
-                raise PartsError(f"ngspice failed on {folder / name}.sp")
+    """Run each (folder, deck) with ngspice, one at a time, and fail on any error."""
+    for folder, name in decks:
+        with open(folder / f"{name}.log", "w") as log:
+            code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+        text = (folder / f"{name}.log").read_text(errors="replace")
+        if code != 0 or re.search(r"Timestep too small|simulation\(s\) aborted|^\s*Error\b", text, re.M):
+            raise PartsError(f"ngspice failed on {folder / name}.sp")
 
 
 def path_deck(corner, folder):
@@ -194,7 +188,7 @@ def main():
     vdd = supply(corner / "header.spice")
     start_up = spiceinit(corner)
 
-    # Run the path deck alone, then the flop decks two at a time
+    # Run the path deck, then the flop decks
     folders = {"path": out / "path"}
     supplies = {name: vdd + offset for name, offset in
                 (("low", -FLOP_SUPPLY_STEP), ("nominal", 0.0), ("high", FLOP_SUPPLY_STEP))}
