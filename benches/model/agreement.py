@@ -117,16 +117,34 @@ def compare(waves, names, vdd, blocks, points, settings, folder, min_delay):
     if aligned.size == 0:
         raise AgreementError("the model's logic never aligned its reference phase")
     start = int(rows["cycle"][aligned[0]])
-    keep = cycles >= start
-    if np.count_nonzero(keep) < 2 * TAIL:
-        raise AgreementError(f"only {np.count_nonzero(keep)} transistor cycles after the alignment at cycle {start}")
-    transistors = measured[keep]
-    model = rows["edge_error_cycles"][cycles[keep]]
-    transistors = transistors - transistors[-TAIL:].mean()
-    model = model - model[-TAIL:].mean()
-    error = 100 * lw.rms(model - transistors) / lw.rms(transistors)
-    np.savetxt(folder / "agreement.csv", np.column_stack([cycles[keep], transistors, model]), delimiter=",",
+    error, kept, transistors, model = relative_error(cycles, measured, rows["edge_error_cycles"], start)
+    np.savetxt(folder / "agreement.csv", np.column_stack([kept, transistors, model]), delimiter=",",
                header="cycle,transistor_error_cycles,model_error_cycles", comments="", fmt=["%d", "%.6f", "%.6f"])
     say(f"cycles {start} to {cycles[-1]}: transistors {lw.rms(transistors):.4f} cycle rms about the end, "
         f"model less transistors {lw.rms(model - transistors):.4f} cycle rms, {error:.1f} %")
     return error
+
+
+def relative_error(cycles, measured, model_errors, start):
+    """RMS of the model's response less the transistors' over the RMS of the transistors', in
+    percent, from cycle start on. measured holds the transistor phase error at each listed cycle,
+    and model_errors the model's at every cycle from zero. Each response is taken about its own
+    mean over the last TAIL cycles. Returns the error, the cycles compared and both responses."""
+    cycles = np.asarray(cycles)
+    measured, model_errors = np.asarray(measured, dtype=float), np.asarray(model_errors, dtype=float)
+    if cycles.ndim != 1 or cycles.shape != measured.shape or np.any(np.diff(cycles) <= 0):
+        raise AgreementError("the transistor cycles and phase errors do not pair up in rising order")
+    keep = cycles >= start
+    if np.count_nonzero(keep) < 2 * TAIL:
+        raise AgreementError(f"only {np.count_nonzero(keep)} transistor cycles after the alignment at cycle {start}")
+    if cycles[0] < 0 or cycles[-1] >= len(model_errors):
+        raise AgreementError(f"the model ran {len(model_errors)} cycles, short of transistor cycle {cycles[-1]}")
+    transistors = measured[keep]
+    model = model_errors[cycles[keep]]
+    if not (np.all(np.isfinite(transistors)) and np.all(np.isfinite(model))):
+        raise AgreementError("a phase error is not a number")
+    transistors = transistors - transistors[-TAIL:].mean()
+    model = model - model[-TAIL:].mean()
+    if not lw.rms(transistors) > 0:
+        raise AgreementError("the transistor response does not move, so there is nothing to compare")
+    return 100 * lw.rms(model - transistors) / lw.rms(transistors), cycles[keep], transistors, model
