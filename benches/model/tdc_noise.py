@@ -31,8 +31,8 @@ WHITE_HZ = 1e9
 FLICKER_HZ = 1e6
 FLICKER_LOWEST_HZ = 1e3
 
-# For each stage type and line: the held input and output sources, the other line's input
-# source and output hold with the other line's input level as a share of the supply (the stop
+# For each stage type and line: the held input source, output hold and output node, the other
+# line's input source and output hold with its input level as a share of the supply (the stop
 # not yet launched, or the start already through), and the edge run's input and output nodes
 CASES = {
     ("rise", "start"): ("vrs", "vrsh", "rs1", "vrp", "vrph", 1.0, "ts1", "ts2"),
@@ -44,7 +44,7 @@ CASES = {
 # The start path (the replica's two inverting stages, the four-inverter delay chain, the mux
 # buffer, the two delay inverters and the line head) and the stop path (the CKR slave's two
 # stages, the mux buffer and the line head) are counted as gates at the worst stage's jitter.
-# None of their gates is weaker than a start-line stage, so this errs high.
+# None of their gates is smaller than a start-line inverter, so this should err high.
 START_PATH_GATES = 10
 STOP_PATH_GATES = 4
 LAST_CODE = 65
