@@ -1,5 +1,6 @@
 """Crevo loop bench"""
 
+import argparse
 import os
 import re
 import subprocess
@@ -23,8 +24,11 @@ FCW = 30.1
 TRACK_MID = 32
 LOCK_COUNT = 8
 STEPS_PER_DCO_CYCLE = 40
-# The preset decks time CKV rises 30 to 50, which come before 58 periods of FCW 30.1 down to about 3.3 GHz
-DCO_POINT_CYCLES = 58
+# The preset decks time CKV rises 30 to 46, which come before 51 periods of FCW 30.1 down to about 3.3 GHz.
+# The tank still drifts down by about 0.03 MHz a cycle there, so the window is not moved earlier.
+DCO_FIRST_RISE = 30
+DCO_LAST_RISE = 46
+DCO_POINT_CYCLES = 51
 # The settling run's DCO is an integrated phase, so its time step sets no frequency error
 SETTLE_STEPS_PER_DCO_CYCLE = 20
 PHE_LSB = 1.0 / 1024
@@ -168,7 +172,8 @@ class Presets:
         deck = fill(HERE / "dco_point.sp", {
             "HEADER": self.env["SIGNOFF_HEADER"], "NETLIST": self.env["SIGNOFF_NETLIST"], "STDCELLS": stdcells(),
             "CODES": code_sources(coarse, acq, track),
-            "STEP": f"{period / STEPS_PER_DCO_CYCLE:.4g}", "STOP": f"{DCO_POINT_CYCLES * period:.4g}", "FIRST": 30, "LAST": 50})
+            "STEP": f"{period / STEPS_PER_DCO_CYCLE:.4g}", "STOP": f"{DCO_POINT_CYCLES * period:.4g}",
+            "FIRST": DCO_FIRST_RISE, "LAST": DCO_LAST_RISE})
         text, cpu = ngspice(deck, self.folder, f"dco_cb{coarse}_ab{acq}_tb{track}")
         self.cpu += cpu
         self.found[coarse, acq, track] = figure(text, "f_ghz") * 1e9
@@ -364,23 +369,48 @@ def analyse(path, vdd, reset, offset, count=True):
     return result
 
 
-def main():
+def measure_blocks(env, vdd, folder):
+    """Presets, TDC step and counter delay at this corner from the short decks, one deck at a time."""
+    say("finding preset codes from the DCO with its loop loads")
+    presets = Presets(env, folder).search()
+    say("measuring the TDC step")
+    step, cpu_tdc = tdc_step(env, vdd, folder)
+    say("timing the counter")
+    count_delay, cpu_count = counter_delay(env, vdd, folder)
+    say(f"counter changes {count_delay * 1e12:.1f} ps after the falling CKV edge")
+    return presets, step, count_delay, presets.cpu + cpu_tdc + cpu_count
+
+
+def print_blocks(presets, step, count_delay, cpu_blocks):
+    print(f"preset_coarse = {presets.coarse}")
+    print(f"preset_acq = {presets.acq}")
+    print(f"preset_offset_mhz = {(presets.centre - FCW * F_REF) / 1e6:.3f}")
+    print(f"track_step_khz = {presets.track_step / 1e3:.2f}")
+    print(f"tdc_step_ps = {step * 1e12:.3f}")
+    print(f"counter_delay_ps = {count_delay * 1e12:.2f}")
+    print(f"cpu_min_blocks = {cpu_blocks / 60:.2f}")
+
+
+def main(blocks_only=False):
     started = time.time()
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     say(f"corner {env['SIGNOFF_CORNER']}, vdd {vdd} V, run folder {folder}")
+    presets, step, count_delay, cpu_blocks = measure_blocks(env, vdd, folder / "blocks")
 
-    say("finding preset codes from the DCO with its loop loads")
-    presets = Presets(env, folder / "blocks").search()
-    say("measuring the TDC step")
-    step, cpu_tdc = tdc_step(env, vdd, folder / "blocks")
+    # Print the short decks' figures alone when asked, for work on those decks
+    if blocks_only:
+        say("block figures and CPU of the short decks")
+        print(f"acq_step_mhz = {presets.acq_step / 1e6:.3f}")
+        print(f"dco_points = {len(presets.found)}")
+        print_blocks(presets, step, count_delay, cpu_blocks)
+        say(f"done in {(time.time() - started) / 60:.1f} min")
+        return
     inv_period = step * FCW * F_REF
-    say("timing the counter")
-    count_delay, cpu_count = counter_delay(env, vdd, folder / "blocks")
-    say(f"counter changes {count_delay * 1e12:.1f} ps after the falling CKV edge")
 
-    # Start both runs: the settling run from the presets, the check run in lock by the DCO fit
+    # Run the settling deck and then the check deck, one ngspice process at a time, because
+    # signoff's -j alone sets how many run at once
     settle_dir, check_dir = folder / "settle", folder / "check"
     locked_track = TRACK_MID + (FCW * F_REF - presets.centre) / presets.track_step
     if not 0 <= locked_track <= 63:
@@ -392,15 +422,7 @@ def main():
         "F0": f"{presets.centre:.6g}", "KTRK": f"{presets.track_step:.6g}", "KACQ": f"{presets.acq_step:.6g}",
         "TRACK_MID": TRACK_MID, "ACQ0": presets.acq,
         "COUNT_DELAY": f"{count_delay * 1e12:.1f}p"}
-    settle_run = Run(fill(HERE / "settle.sp", values), settle_dir, "settle")
-    say(f"check run: every block in transistors, {CHECK_CYCLES} reference cycles from tracking code {locked_track:.2f}")
-    values = deck_values(env, CHECK_RESET, CHECK_CYCLES) | {
-        "ANALOG": ROOT / "spice" / "crevo_analog.sp", "IC_CODES": code_levels(vdd, presets.coarse, presets.acq, round(locked_track))}
-    _, cpu_op = ngspice(operating_point_deck(fill(HERE / "loop.sp", values | {"NODESETS": ""})), check_dir, "operating_point")
-    values["NODESETS"] = nodesets(check_dir / "operating_point.txt")
-    check_run = Run(fill(HERE / "loop.sp", values), check_dir, "loop")
-
-    _, cpu_settle = settle_run.finish()
+    _, cpu_settle = ngspice(fill(HERE / "settle.sp", values), settle_dir, "settle")
     settle = analyse(settle_dir / "settle_waves.txt", vdd, SETTLE_RESET, SETTLE_OFFSET, count=False)
     rows = np.column_stack([np.arange(len(settle["phe"])), settle["phe"], settle["track"]])
     np.savetxt(folder / "loop_cycles.csv", rows, delimiter=",", header="cycle,phase_error_cycles,tracking_code", comments="", fmt=["%d", "%.6f", "%d"])
@@ -414,7 +436,13 @@ def main():
                       "gear_cycles": 0, "release_cycles": SETTLE_RESET - 0.25}
     model_error = agreement.model_error(settle_dir / "settle_waves.txt", WAVES, vdd, folder / "blocks", presets.found,
                                         model_settings, folder / "model", RETIME_MIN_DELAY)
-    _, cpu_check = check_run.finish()
+
+    say(f"check run: every block in transistors, {CHECK_CYCLES} reference cycles from tracking code {locked_track:.2f}")
+    values = deck_values(env, CHECK_RESET, CHECK_CYCLES) | {
+        "ANALOG": ROOT / "spice" / "crevo_analog.sp", "IC_CODES": code_levels(vdd, presets.coarse, presets.acq, round(locked_track))}
+    _, cpu_op = ngspice(operating_point_deck(fill(HERE / "loop.sp", values | {"NODESETS": ""})), check_dir, "operating_point")
+    values["NODESETS"] = nodesets(check_dir / "operating_point.txt")
+    _, cpu_check = ngspice(fill(HERE / "loop.sp", values), check_dir, "loop")
     check = analyse(check_dir / "loop_waves.txt", vdd, CHECK_RESET, CHECK_OFFSET)
 
     say(f"figures from the settling run (behavioural DCO fitted at this corner, behavioural counter with the transistor counter's "
@@ -434,22 +462,19 @@ def main():
     print(f"power_mw = {check['power_mw']:.3f}")
     print(f"check_locked = {check['locked']}")
     say("block figures and CPU")
-    print(f"preset_coarse = {presets.coarse}")
-    print(f"preset_acq = {presets.acq}")
-    print(f"preset_offset_mhz = {(presets.centre - FCW * F_REF) / 1e6:.3f}")
-    print(f"track_step_khz = {presets.track_step / 1e3:.2f}")
-    print(f"tdc_step_ps = {step * 1e12:.3f}")
-    print(f"counter_delay_ps = {count_delay * 1e12:.2f}")
+    print_blocks(presets, step, count_delay, cpu_blocks)
     print(f"cpu_min_settle = {cpu_settle / 60:.2f}")
     print(f"cpu_min_check = {(cpu_check + cpu_op) / 60:.2f}")
     print(f"cpu_s_per_cycle = {cpu_check / (CHECK_RESET + CHECK_CYCLES + 1):.1f}")
-    print(f"cpu_min_blocks = {(presets.cpu + cpu_tdc + cpu_count) / 60:.2f}")
     say(f"done in {(time.time() - started) / 60:.1f} min")
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Crevo loop bench, run through signoff")
+    parser.add_argument("--blocks", action="store_true", help="run only the short decks and print their figures")
+    arguments = parser.parse_args()
     try:
-        main()
+        main(blocks_only=arguments.blocks)
     except (BenchError, lw.WaveError, tdc_pairs.TdcError) as error:
         print(f"loop: error: {error}", file=sys.stderr)
         sys.exit(1)
