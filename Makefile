@@ -3,7 +3,7 @@
 PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build model model-test unit logic logic-bench signoff test loop tdc-samples crossings plots clean
+.PHONY: all setup build model model-test unit logic logic-bench signoff test loop loop-blocks bench-cpu tdc-samples crossings plots clean
 .PHONY: pushing-split pushing-parts
 
 all: build
@@ -39,6 +39,14 @@ test: setup
 
 loop: build
 	signoff sim signoff/crevo.toml loop --corner tt
+
+# The loop bench's short decks alone: DCO presets, TDC step and counter delay (CORNER=ss for another corner)
+loop-blocks: build
+	signoff sim benches/loop/blocks.toml loop_blocks --corner $(CORNER) --out build/loop_blocks/$(CORNER)
+
+# Minutes of each bench in the last sign-off run
+bench-cpu: setup
+	$(PYTHON) scripts/bench_cpu.py build/signoff/crevo
 
 # The TDC's quarter-step ramp in the eight mismatch samples of the typical corner
 tdc-samples: setup

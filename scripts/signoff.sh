@@ -12,6 +12,9 @@ for config in "$@"; do
     "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
     *) status=1 ;;
   esac
+
+  # Print each bench's minutes, for the CPU budget
+  build/venv/bin/python scripts/bench_cpu.py "build/signoff/$(basename "$config" .toml)" || status=1
 done
 
 echo

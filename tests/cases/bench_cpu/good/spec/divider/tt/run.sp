@@ -1,0 +1,1 @@
+* Crevo divider

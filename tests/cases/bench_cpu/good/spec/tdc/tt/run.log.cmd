@@ -1,0 +1,1 @@
+cd build/signoff/crevo/spec/tdc/tt && stdbuf -oL ngspice -b run.sp
