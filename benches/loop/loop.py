@@ -215,17 +215,17 @@ class Presets:
         return self
 
 
-def tdc_deck(env):
-    """The short deck of tdc_pairs with the start dither pairs, on the corner's header and netlist."""
-    deck = tdc_pairs.deck_text(dither=True).split("\n")
+def tdc_deck(env, dither=True):
+    """The short deck of tdc_pairs, with the start dither pairs unless told, on the corner's header and netlist."""
+    deck = tdc_pairs.deck_text(dither=dither).split("\n")
     deck = [deck[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", f".include {stdcells()}"] + deck[1:]
     return "\n".join(deck)
 
 
 def tdc_step(env, vdd, folder):
-    """TDC step fitted over one to two DCO periods on the short deck of tdc_pairs, in the model
-    bench's copy, whose start dither delays the model's plant takes."""
-    _, cpu = ngspice(tdc_deck(env), folder, "tdc")
+    """TDC step fitted over one to two DCO periods on the short deck of tdc_pairs. The model bench's
+    copy adds the start dither pairs after the ramp, which leave the step as it is, so they are left out."""
+    _, cpu = ngspice(tdc_deck(env, dither=False), folder, "tdc")
     figures = tdc_pairs.analyse(folder, vdd)
     if "step_ps" not in figures:
         raise BenchError("the short TDC deck gives no step")
