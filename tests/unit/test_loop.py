@@ -36,3 +36,20 @@ def test_operating_point_deck_swaps_only_the_control_block():
     solved = loop.operating_point_deck(deck)
     assert solved == "* title\nr1 a 0 1k\n.control\nop\nprint all > operating_point.txt\n.endc\n.end\n"
 
+
+
+def test_tdc_deck_without_dither_keeps_the_ramp_pairs(monkeypatch):
+    monkeypatch.setattr(loop, "stdcells", lambda: "stdcells.spice")
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    plain, dithered = loop.tdc_deck(env, dither=False), loop.tdc_deck(env)
+    assert plain.splitlines()[1:4] == [".include header.spice", ".include cells.spice", ".include stdcells.spice"]
+    assert "vdither" not in plain and "vdither" in dithered
+
+    # Every FREF and CKR edge of the plain deck comes at the same time in the model bench's copy
+    def edges(deck, source):
+        block = deck.split(f"{source} ")[1].split("\n+ ", 1)[1].split(")")[0]
+        return block.split()
+    for source in ("vfref", "vckr", "vckr2"):
+        plain_edges, dithered_edges = edges(plain, source), edges(dithered, source)
+        assert len(plain_edges) < len(dithered_edges)
+        assert dithered_edges[:len(plain_edges)] == plain_edges
