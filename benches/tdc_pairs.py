@@ -16,13 +16,13 @@ WAVES = "tdc_codes.txt"
 
 # One warm-up pair, a ramp of FREF to CKR intervals at the sources over one to two DCO
 # periods and the replica's clock-to-output at every corner, then one pair with CAL = 1.
-# Pairs are 3 ns apart and read 2.9 ns after FREF, when the stop has passed the highest
-# code at ss and before the next pair starts.
+# Pairs come at the reference rate, so that the lines draw the current that sets their
+# filtered rail in the loop, and each is read at its falling FREF edge, as the logic reads it.
 RAMP = 12
 FIRST = 2e-9
-SPACING = 3e-9
-READ = 2.9e-9
-WIDTH = 1.5e-9
+SPACING = 1 / 120e6
+WIDTH = SPACING / 2
+READ = WIDTH
 EDGE = 25e-12
 LOW = 250e-12
 HIGH = 800e-12
@@ -35,8 +35,53 @@ CAL_LAUNCH = 400e-12
 DITHER_WORDS = (0, 1, 2)
 
 
+# The lines' rail settles over about 15 reference cycles from its operating point at VDD. A
+# short run of the same pairs samples it before three pair starts, one pair apart, and the
+# geometric decay through those samples gives the settled level for the .ic of the main run.
+RAIL = "vline"
+RAIL_SAMPLES = 3
+
+
 class TdcError(RuntimeError):
     pass
+
+
+def rail_ic(node):
+    """The .ic of the TDC's line rail at a node path, at a level that rail_settling sets."""
+    return f".param {RAIL}0={{vdd}}\n.ic v({node})={{{RAIL}0}}"
+
+
+def rail_settling(node, moments, step, max_step, before="", after=""):
+    """Control lines that run the deck to the last of the sample moments, take the settled rail
+    level from the samples, and reset the deck with its .ic at that level. The lines before and
+    after change the deck for the short run and back."""
+    lines = ["* Settle the line rail: a short run from the operating point, then the .ic at the settled level"]
+    lines += [before + "reset"] if before else []
+    lines += [f"tran {step * 1e12:.4g}p {(moments[-1] + 0.1e-9) * 1e9:.4f}n 0 {max_step * 1e12:.4g}p"]
+    for index, moment in enumerate(moments):
+        lines.append(f"meas tran rail_{index} find v({node}) at={moment * 1e9:.4f}n")
+    lines += ["let rail_bend = rail_0 + rail_2 - 2 * rail_1",
+              f"let {RAIL}_settled = (rail_0 * rail_2 - rail_1 * rail_1) / rail_bend",
+              f"print {RAIL}_settled rail_0 rail_1 rail_2",
+              f"alterparam {RAIL}0 = $&{RAIL}_settled", after + "reset"]
+    return "\n".join(lines) + "\n"
+
+
+def rail_level(text, vdd):
+    """The settled rail level that a deck printed, which must lie below VDD and above half of it."""
+    found = re.findall(rf"(?m)^\s*{RAIL}_settled\s*=\s*(\S+)", text)
+    try:
+        level = float(found[-1])
+    except (IndexError, ValueError):
+        raise TdcError("the TDC deck gives no settled rail level") from None
+    if not vdd / 2 < level < vdd:
+        raise TdcError(f"the TDC rail settles at {level:.4f} V with VDD at {vdd} V")
+    return level
+
+
+def rail_moments():
+    """Sample moments of the rail, just before the second, third and fourth pairs."""
+    return FIRST - 0.2e-9 + SPACING * np.arange(1, RAIL_SAMPLES + 1)
 
 
 def intervals():
@@ -127,8 +172,10 @@ xtdc vdd 0 fref ckr ckr2 cal
 * logic register inputs and their wires
 {chr(10).join(f"xw{node} {node} 0 cparasitic c=3f" for node in nodes)}
 
+{rail_ic("xtdc." + RAIL)}
+
 .control
-tran 100p {(fref[-1] + SPACING) * 1e9:.1f}n 0 13.8p
+{rail_settling("xtdc." + RAIL, rail_moments(), 100e-12, 13.8e-12)}tran 100p {(fref[-1] + SPACING) * 1e9:.1f}n 0 13.8p
 {measures}linearize
 wrdata {WAVES} {" ".join(f"v({node})" for node in nodes)}
 .endc

@@ -8,52 +8,52 @@ vdd vdd 0 {vdd}
 * FREF, CKR and CKR2 pairs through kit inverters
 vfref fref_src 0 pwl(
 + 0 0
-+ 2000.0p 0 2025.0p {vdd} 3500.0p {vdd} 3525.0p 0
-+ 5000.0p 0 5025.0p {vdd} 6500.0p {vdd} 6525.0p 0
-+ 8000.0p 0 8025.0p {vdd} 9500.0p {vdd} 9525.0p 0
-+ 11000.0p 0 11025.0p {vdd} 12500.0p {vdd} 12525.0p 0
-+ 14000.0p 0 14025.0p {vdd} 15500.0p {vdd} 15525.0p 0
-+ 17000.0p 0 17025.0p {vdd} 18500.0p {vdd} 18525.0p 0
-+ 20000.0p 0 20025.0p {vdd} 21500.0p {vdd} 21525.0p 0
-+ 23000.0p 0 23025.0p {vdd} 24500.0p {vdd} 24525.0p 0
-+ 26000.0p 0 26025.0p {vdd} 27500.0p {vdd} 27525.0p 0
-+ 29000.0p 0 29025.0p {vdd} 30500.0p {vdd} 30525.0p 0
-+ 32000.0p 0 32025.0p {vdd} 33500.0p {vdd} 33525.0p 0
-+ 35000.0p 0 35025.0p {vdd} 36500.0p {vdd} 36525.0p 0
-+ 38000.0p 0 38025.0p {vdd} 39500.0p {vdd} 39525.0p 0
-+ 41000.0p 0 41025.0p {vdd} 42500.0p {vdd} 42525.0p 0)
++ 2000.0p 0 2025.0p {vdd} 6166.7p {vdd} 6191.7p 0
++ 10333.3p 0 10358.3p {vdd} 14500.0p {vdd} 14525.0p 0
++ 18666.7p 0 18691.7p {vdd} 22833.3p {vdd} 22858.3p 0
++ 27000.0p 0 27025.0p {vdd} 31166.7p {vdd} 31191.7p 0
++ 35333.3p 0 35358.3p {vdd} 39500.0p {vdd} 39525.0p 0
++ 43666.7p 0 43691.7p {vdd} 47833.3p {vdd} 47858.3p 0
++ 52000.0p 0 52025.0p {vdd} 56166.7p {vdd} 56191.7p 0
++ 60333.3p 0 60358.3p {vdd} 64500.0p {vdd} 64525.0p 0
++ 68666.7p 0 68691.7p {vdd} 72833.3p {vdd} 72858.3p 0
++ 77000.0p 0 77025.0p {vdd} 81166.7p {vdd} 81191.7p 0
++ 85333.3p 0 85358.3p {vdd} 89500.0p {vdd} 89525.0p 0
++ 93666.7p 0 93691.7p {vdd} 97833.3p {vdd} 97858.3p 0
++ 102000.0p 0 102025.0p {vdd} 106166.7p {vdd} 106191.7p 0
++ 110333.3p 0 110358.3p {vdd} 114500.0p {vdd} 114525.0p 0)
 vckr ckr_src 0 pwl(
 + 0 0
-+ 2250.0p 0 2275.0p {vdd} 3750.0p {vdd} 3775.0p 0
-+ 5250.0p 0 5275.0p {vdd} 6750.0p {vdd} 6775.0p 0
-+ 8300.0p 0 8325.0p {vdd} 9800.0p {vdd} 9825.0p 0
-+ 11350.0p 0 11375.0p {vdd} 12850.0p {vdd} 12875.0p 0
-+ 14400.0p 0 14425.0p {vdd} 15900.0p {vdd} 15925.0p 0
-+ 17450.0p 0 17475.0p {vdd} 18950.0p {vdd} 18975.0p 0
-+ 20500.0p 0 20525.0p {vdd} 22000.0p {vdd} 22025.0p 0
-+ 23550.0p 0 23575.0p {vdd} 25050.0p {vdd} 25075.0p 0
-+ 26600.0p 0 26625.0p {vdd} 28100.0p {vdd} 28125.0p 0
-+ 29650.0p 0 29675.0p {vdd} 31150.0p {vdd} 31175.0p 0
-+ 32700.0p 0 32725.0p {vdd} 34200.0p {vdd} 34225.0p 0
-+ 35750.0p 0 35775.0p {vdd} 37250.0p {vdd} 37275.0p 0
-+ 38800.0p 0 38825.0p {vdd} 40300.0p {vdd} 40325.0p 0
-+ 41400.0p 0 41425.0p {vdd} 42900.0p {vdd} 42925.0p 0)
++ 2250.0p 0 2275.0p {vdd} 6416.7p {vdd} 6441.7p 0
++ 10583.3p 0 10608.3p {vdd} 14750.0p {vdd} 14775.0p 0
++ 18966.7p 0 18991.7p {vdd} 23133.3p {vdd} 23158.3p 0
++ 27350.0p 0 27375.0p {vdd} 31516.7p {vdd} 31541.7p 0
++ 35733.3p 0 35758.3p {vdd} 39900.0p {vdd} 39925.0p 0
++ 44116.7p 0 44141.7p {vdd} 48283.3p {vdd} 48308.3p 0
++ 52500.0p 0 52525.0p {vdd} 56666.7p {vdd} 56691.7p 0
++ 60883.3p 0 60908.3p {vdd} 65050.0p {vdd} 65075.0p 0
++ 69266.7p 0 69291.7p {vdd} 73433.3p {vdd} 73458.3p 0
++ 77650.0p 0 77675.0p {vdd} 81816.7p {vdd} 81841.7p 0
++ 86033.3p 0 86058.3p {vdd} 90200.0p {vdd} 90225.0p 0
++ 94416.7p 0 94441.7p {vdd} 98583.3p {vdd} 98608.3p 0
++ 102800.0p 0 102825.0p {vdd} 106966.7p {vdd} 106991.7p 0
++ 110733.3p 0 110758.3p {vdd} 114900.0p {vdd} 114925.0p 0)
 vckr2 ckr2_src 0 pwl(
 + 0 0
-+ 2528.0p 0 2553.0p {vdd} 4028.0p {vdd} 4053.0p 0
-+ 5528.0p 0 5553.0p {vdd} 7028.0p {vdd} 7053.0p 0
-+ 8578.0p 0 8603.0p {vdd} 10078.0p {vdd} 10103.0p 0
-+ 11628.0p 0 11653.0p {vdd} 13128.0p {vdd} 13153.0p 0
-+ 14678.0p 0 14703.0p {vdd} 16178.0p {vdd} 16203.0p 0
-+ 17728.0p 0 17753.0p {vdd} 19228.0p {vdd} 19253.0p 0
-+ 20778.0p 0 20803.0p {vdd} 22278.0p {vdd} 22303.0p 0
-+ 23828.0p 0 23853.0p {vdd} 25328.0p {vdd} 25353.0p 0
-+ 26878.0p 0 26903.0p {vdd} 28378.0p {vdd} 28403.0p 0
-+ 29928.0p 0 29953.0p {vdd} 31428.0p {vdd} 31453.0p 0
-+ 32978.0p 0 33003.0p {vdd} 34478.0p {vdd} 34503.0p 0
-+ 36028.0p 0 36053.0p {vdd} 37528.0p {vdd} 37553.0p 0
-+ 39078.0p 0 39103.0p {vdd} 40578.0p {vdd} 40603.0p 0
-+ 41678.0p 0 41703.0p {vdd} 43178.0p {vdd} 43203.0p 0)
++ 2528.0p 0 2553.0p {vdd} 6694.7p {vdd} 6719.7p 0
++ 10861.3p 0 10886.3p {vdd} 15028.0p {vdd} 15053.0p 0
++ 19244.7p 0 19269.7p {vdd} 23411.3p {vdd} 23436.3p 0
++ 27628.0p 0 27653.0p {vdd} 31794.7p {vdd} 31819.7p 0
++ 36011.3p 0 36036.3p {vdd} 40178.0p {vdd} 40203.0p 0
++ 44394.7p 0 44419.7p {vdd} 48561.3p {vdd} 48586.3p 0
++ 52778.0p 0 52803.0p {vdd} 56944.7p {vdd} 56969.7p 0
++ 61161.3p 0 61186.3p {vdd} 65328.0p {vdd} 65353.0p 0
++ 69544.7p 0 69569.7p {vdd} 73711.3p {vdd} 73736.3p 0
++ 77928.0p 0 77953.0p {vdd} 82094.7p {vdd} 82119.7p 0
++ 86311.3p 0 86336.3p {vdd} 90478.0p {vdd} 90503.0p 0
++ 94694.7p 0 94719.7p {vdd} 98861.3p {vdd} 98886.3p 0
++ 103078.0p 0 103103.0p {vdd} 107244.7p {vdd} 107269.7p 0
++ 111011.3p 0 111036.3p {vdd} 115178.0p {vdd} 115203.0p 0)
 xfrefa fref_b fref_src vdd 0 sg13g2_inv_1
 xfrefb fref fref_b vdd 0 sg13g2_inv_2
 xckra ckr_b ckr_src vdd 0 sg13g2_inv_1
@@ -62,7 +62,7 @@ xckr2a ckr2_b ckr2_src vdd 0 sg13g2_inv_1
 xckr2b ckr2 ckr2_b vdd 0 sg13g2_inv_2
 
 * CAL = 1 for the last pair of the ramp only
-vcal cal_src 0 pwl(0 0 40500.0p 0 40525.0p {vdd})
+vcal cal_src 0 pwl(0 0 109833.3p 0 109858.3p {vdd})
 xcal cal cal_src vdd 0 sg13g2_buf_1
 
 * start dither off, so that the bench measures the undithered TDC
@@ -137,8 +137,21 @@ xwd2 d2 0 cparasitic c=3f
 xwd1 d1 0 cparasitic c=3f
 xwd0 d0 0 cparasitic c=3f
 
+.param vline0={vdd}
+.ic v(xtdc.vline)={vline0}
+
 .control
-tran 100p 44.0n 0 13.8p
+* Settle the line rail: a short run from the operating point, then the .ic at the settled level
+tran 100p 26.9000n 0 13.8p
+meas tran rail_0 find v(xtdc.vline) at=10.1333n
+meas tran rail_1 find v(xtdc.vline) at=18.4667n
+meas tran rail_2 find v(xtdc.vline) at=26.8000n
+let rail_bend = rail_0 + rail_2 - 2 * rail_1
+let vline_settled = (rail_0 * rail_2 - rail_1 * rail_1) / rail_bend
+print vline_settled rail_0 rail_1 rail_2
+alterparam vline0 = $&vline_settled
+reset
+tran 100p 118.7n 0 13.8p
 linearize
 wrdata tdc_codes.txt v(d65) v(d64) v(d63) v(d62) v(d61) v(d60) v(d59) v(d58) v(d57) v(d56) v(d55) v(d54) v(d53) v(d52) v(d51) v(d50) v(d49) v(d48) v(d47) v(d46) v(d45) v(d44) v(d43) v(d42) v(d41) v(d40) v(d39) v(d38) v(d37) v(d36) v(d35) v(d34) v(d33) v(d32) v(d31) v(d30) v(d29) v(d28) v(d27) v(d26) v(d25) v(d24) v(d23) v(d22) v(d21) v(d20) v(d19) v(d18) v(d17) v(d16) v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc

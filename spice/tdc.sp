@@ -137,6 +137,23 @@ xcw0 VSS dl0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xnw1 dl1 DITHER1 fd3 VSS sg13_lv_nmos w=0.3u l=0.13u
 xcw1 VSS dl1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
+* Filtered rail for the lines, the flops and their heads. The step pushes by about -180 %/V at ss
+* when both lines see VDD, and that modulation beats with the fraction inside the loop bandwidth.
+* The lines draw about 0.15 mA at 120 MHz, so 166 Ohm drops the rail by about 25 mV and the ss
+* step moves from 18.1 to about 19 ps. A regulator would need at least 0.1 V of dropout.
+xrl VDD vline VSS rppd w=20u l=12.5u
+* 8 x 24 pF of gate, 190 pF in all at tt: with the resistor a pole near 5 MHz at every corner, so a
+* 10 MHz ripple reaches the lines about 2.2 times smaller. The 2u length keeps the channel fast
+* enough to supply each stage's switching charge.
+xcl0 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
+xcl1 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
+xcl2 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
+xcl3 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
+xcl4 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
+xcl5 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
+xcl6 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
+xcl7 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
+
 * Select the edges with pass-gate muxes that are equal in both lines, 0.4u gates
 * (CAL = 0: the FREF replica starts and CKR stops, CAL = 1: CKR starts and CKR2 stops).
 xnas ms calb fd4 VSS sg13_lv_nmos w=0.4u l=0.13u
@@ -148,97 +165,97 @@ xpap mp CAL CKR VDD sg13_lv_pmos w=0.4u l=0.13u
 xnbp mp CAL CKR2 VSS sg13_lv_nmos w=0.4u l=0.13u
 xpbp mp calb CKR2 VDD sg13_lv_pmos w=0.4u l=0.13u
 * mux buffers 0.4u/0.8u, equal in both lines
-xpms si ms VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+xpms si ms vline vline sg13_lv_pmos w=0.8u l=0.13u
 xnms si ms VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-xpmp pi mp VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+xpmp pi mp vline vline sg13_lv_pmos w=0.8u l=0.13u
 xnmp pi mp VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * The flops accept a start edge that arrives up to about 45 ps after the stop edge, so two
 * minimum inverters delay the start line by that much and D0 switches near a zero interval.
-xpx1 sx1 si VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xpx1 sx1 si vline vline sg13_lv_pmos w=0.6u l=0.13u
 xnx1 sx1 si VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xpx2 sx2 sx1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xpx2 sx2 sx1 vline vline sg13_lv_pmos w=0.6u l=0.13u
 xnx2 sx2 sx1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * line heads 0.3u/0.6u, equal in both lines
-xphs s0 sx2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xphs s0 sx2 vline vline sg13_lv_pmos w=0.6u l=0.13u
 xnhs s0 sx2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xphp p0 pi VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xphp p0 pi vline vline sg13_lv_pmos w=0.6u l=0.13u
 xnhp p0 pi VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xcs0 s0 VSS cparasitic c=0.25f
 xcp0 p0 VSS cparasitic c=0.25f
 
 * stage lines
-xf0 s0 p0 D0 VDD VSS tdc_rise_flop
-xst1 s0 s1 p0 p1 D1 VDD VSS tdc_fall_stage
-xst2 s1 s2 p1 p2 D2 VDD VSS tdc_rise_stage
-xst3 s2 s3 p2 p3 D3 VDD VSS tdc_fall_stage
-xst4 s3 s4 p3 p4 D4 VDD VSS tdc_rise_stage
-xst5 s4 s5 p4 p5 D5 VDD VSS tdc_fall_stage
-xst6 s5 s6 p5 p6 D6 VDD VSS tdc_rise_stage
-xst7 s6 s7 p6 p7 D7 VDD VSS tdc_fall_stage
-xst8 s7 s8 p7 p8 D8 VDD VSS tdc_rise_stage
-xst9 s8 s9 p8 p9 D9 VDD VSS tdc_fall_stage
-xst10 s9 s10 p9 p10 D10 VDD VSS tdc_rise_stage
-xst11 s10 s11 p10 p11 D11 VDD VSS tdc_fall_stage
-xst12 s11 s12 p11 p12 D12 VDD VSS tdc_rise_stage
-xst13 s12 s13 p12 p13 D13 VDD VSS tdc_fall_stage
-xst14 s13 s14 p13 p14 D14 VDD VSS tdc_rise_stage
-xst15 s14 s15 p14 p15 D15 VDD VSS tdc_fall_stage
-xst16 s15 s16 p15 p16 D16 VDD VSS tdc_rise_stage
-xst17 s16 s17 p16 p17 D17 VDD VSS tdc_fall_stage
-xst18 s17 s18 p17 p18 D18 VDD VSS tdc_rise_stage
-xst19 s18 s19 p18 p19 D19 VDD VSS tdc_fall_stage
-xst20 s19 s20 p19 p20 D20 VDD VSS tdc_rise_stage
-xst21 s20 s21 p20 p21 D21 VDD VSS tdc_fall_stage
-xst22 s21 s22 p21 p22 D22 VDD VSS tdc_rise_stage
-xst23 s22 s23 p22 p23 D23 VDD VSS tdc_fall_stage
-xst24 s23 s24 p23 p24 D24 VDD VSS tdc_rise_stage
-xst25 s24 s25 p24 p25 D25 VDD VSS tdc_fall_stage
-xst26 s25 s26 p25 p26 D26 VDD VSS tdc_rise_stage
-xst27 s26 s27 p26 p27 D27 VDD VSS tdc_fall_stage
-xst28 s27 s28 p27 p28 D28 VDD VSS tdc_rise_stage
-xst29 s28 s29 p28 p29 D29 VDD VSS tdc_fall_stage
-xst30 s29 s30 p29 p30 D30 VDD VSS tdc_rise_stage
-xst31 s30 s31 p30 p31 D31 VDD VSS tdc_fall_stage
-xst32 s31 s32 p31 p32 D32 VDD VSS tdc_rise_stage
-xst33 s32 s33 p32 p33 D33 VDD VSS tdc_fall_stage
-xst34 s33 s34 p33 p34 D34 VDD VSS tdc_rise_stage
-xst35 s34 s35 p34 p35 D35 VDD VSS tdc_fall_stage
-xst36 s35 s36 p35 p36 D36 VDD VSS tdc_rise_stage
-xst37 s36 s37 p36 p37 D37 VDD VSS tdc_fall_stage
-xst38 s37 s38 p37 p38 D38 VDD VSS tdc_rise_stage
-xst39 s38 s39 p38 p39 D39 VDD VSS tdc_fall_stage
-xst40 s39 s40 p39 p40 D40 VDD VSS tdc_rise_stage
-xst41 s40 s41 p40 p41 D41 VDD VSS tdc_fall_stage
-xst42 s41 s42 p41 p42 D42 VDD VSS tdc_rise_stage
-xst43 s42 s43 p42 p43 D43 VDD VSS tdc_fall_stage
-xst44 s43 s44 p43 p44 D44 VDD VSS tdc_rise_stage
-xst45 s44 s45 p44 p45 D45 VDD VSS tdc_fall_stage
-xst46 s45 s46 p45 p46 D46 VDD VSS tdc_rise_stage
-xst47 s46 s47 p46 p47 D47 VDD VSS tdc_fall_stage
-xst48 s47 s48 p47 p48 D48 VDD VSS tdc_rise_stage
-xst49 s48 s49 p48 p49 D49 VDD VSS tdc_fall_stage
-xst50 s49 s50 p49 p50 D50 VDD VSS tdc_rise_stage
-xst51 s50 s51 p50 p51 D51 VDD VSS tdc_fall_stage
-xst52 s51 s52 p51 p52 D52 VDD VSS tdc_rise_stage
-xst53 s52 s53 p52 p53 D53 VDD VSS tdc_fall_stage
-xst54 s53 s54 p53 p54 D54 VDD VSS tdc_rise_stage
-xst55 s54 s55 p54 p55 D55 VDD VSS tdc_fall_stage
-xst56 s55 s56 p55 p56 D56 VDD VSS tdc_rise_stage
-xst57 s56 s57 p56 p57 D57 VDD VSS tdc_fall_stage
-xst58 s57 s58 p57 p58 D58 VDD VSS tdc_rise_stage
-xst59 s58 s59 p58 p59 D59 VDD VSS tdc_fall_stage
-xst60 s59 s60 p59 p60 D60 VDD VSS tdc_rise_stage
-xst61 s60 s61 p60 p61 D61 VDD VSS tdc_fall_stage
-xst62 s61 s62 p61 p62 D62 VDD VSS tdc_rise_stage
-xst63 s62 s63 p62 p63 D63 VDD VSS tdc_fall_stage
-xst64 s63 s64 p63 p64 D64 VDD VSS tdc_rise_stage
-xst65 s64 s65 p64 p65 D65 VDD VSS tdc_fall_stage
+xf0 s0 p0 D0 vline VSS tdc_rise_flop
+xst1 s0 s1 p0 p1 D1 vline VSS tdc_fall_stage
+xst2 s1 s2 p1 p2 D2 vline VSS tdc_rise_stage
+xst3 s2 s3 p2 p3 D3 vline VSS tdc_fall_stage
+xst4 s3 s4 p3 p4 D4 vline VSS tdc_rise_stage
+xst5 s4 s5 p4 p5 D5 vline VSS tdc_fall_stage
+xst6 s5 s6 p5 p6 D6 vline VSS tdc_rise_stage
+xst7 s6 s7 p6 p7 D7 vline VSS tdc_fall_stage
+xst8 s7 s8 p7 p8 D8 vline VSS tdc_rise_stage
+xst9 s8 s9 p8 p9 D9 vline VSS tdc_fall_stage
+xst10 s9 s10 p9 p10 D10 vline VSS tdc_rise_stage
+xst11 s10 s11 p10 p11 D11 vline VSS tdc_fall_stage
+xst12 s11 s12 p11 p12 D12 vline VSS tdc_rise_stage
+xst13 s12 s13 p12 p13 D13 vline VSS tdc_fall_stage
+xst14 s13 s14 p13 p14 D14 vline VSS tdc_rise_stage
+xst15 s14 s15 p14 p15 D15 vline VSS tdc_fall_stage
+xst16 s15 s16 p15 p16 D16 vline VSS tdc_rise_stage
+xst17 s16 s17 p16 p17 D17 vline VSS tdc_fall_stage
+xst18 s17 s18 p17 p18 D18 vline VSS tdc_rise_stage
+xst19 s18 s19 p18 p19 D19 vline VSS tdc_fall_stage
+xst20 s19 s20 p19 p20 D20 vline VSS tdc_rise_stage
+xst21 s20 s21 p20 p21 D21 vline VSS tdc_fall_stage
+xst22 s21 s22 p21 p22 D22 vline VSS tdc_rise_stage
+xst23 s22 s23 p22 p23 D23 vline VSS tdc_fall_stage
+xst24 s23 s24 p23 p24 D24 vline VSS tdc_rise_stage
+xst25 s24 s25 p24 p25 D25 vline VSS tdc_fall_stage
+xst26 s25 s26 p25 p26 D26 vline VSS tdc_rise_stage
+xst27 s26 s27 p26 p27 D27 vline VSS tdc_fall_stage
+xst28 s27 s28 p27 p28 D28 vline VSS tdc_rise_stage
+xst29 s28 s29 p28 p29 D29 vline VSS tdc_fall_stage
+xst30 s29 s30 p29 p30 D30 vline VSS tdc_rise_stage
+xst31 s30 s31 p30 p31 D31 vline VSS tdc_fall_stage
+xst32 s31 s32 p31 p32 D32 vline VSS tdc_rise_stage
+xst33 s32 s33 p32 p33 D33 vline VSS tdc_fall_stage
+xst34 s33 s34 p33 p34 D34 vline VSS tdc_rise_stage
+xst35 s34 s35 p34 p35 D35 vline VSS tdc_fall_stage
+xst36 s35 s36 p35 p36 D36 vline VSS tdc_rise_stage
+xst37 s36 s37 p36 p37 D37 vline VSS tdc_fall_stage
+xst38 s37 s38 p37 p38 D38 vline VSS tdc_rise_stage
+xst39 s38 s39 p38 p39 D39 vline VSS tdc_fall_stage
+xst40 s39 s40 p39 p40 D40 vline VSS tdc_rise_stage
+xst41 s40 s41 p40 p41 D41 vline VSS tdc_fall_stage
+xst42 s41 s42 p41 p42 D42 vline VSS tdc_rise_stage
+xst43 s42 s43 p42 p43 D43 vline VSS tdc_fall_stage
+xst44 s43 s44 p43 p44 D44 vline VSS tdc_rise_stage
+xst45 s44 s45 p44 p45 D45 vline VSS tdc_fall_stage
+xst46 s45 s46 p45 p46 D46 vline VSS tdc_rise_stage
+xst47 s46 s47 p46 p47 D47 vline VSS tdc_fall_stage
+xst48 s47 s48 p47 p48 D48 vline VSS tdc_rise_stage
+xst49 s48 s49 p48 p49 D49 vline VSS tdc_fall_stage
+xst50 s49 s50 p49 p50 D50 vline VSS tdc_rise_stage
+xst51 s50 s51 p50 p51 D51 vline VSS tdc_fall_stage
+xst52 s51 s52 p51 p52 D52 vline VSS tdc_rise_stage
+xst53 s52 s53 p52 p53 D53 vline VSS tdc_fall_stage
+xst54 s53 s54 p53 p54 D54 vline VSS tdc_rise_stage
+xst55 s54 s55 p54 p55 D55 vline VSS tdc_fall_stage
+xst56 s55 s56 p55 p56 D56 vline VSS tdc_rise_stage
+xst57 s56 s57 p56 p57 D57 vline VSS tdc_fall_stage
+xst58 s57 s58 p57 p58 D58 vline VSS tdc_rise_stage
+xst59 s58 s59 p58 p59 D59 vline VSS tdc_fall_stage
+xst60 s59 s60 p59 p60 D60 vline VSS tdc_rise_stage
+xst61 s60 s61 p60 p61 D61 vline VSS tdc_fall_stage
+xst62 s61 s62 p61 p62 D62 vline VSS tdc_rise_stage
+xst63 s62 s63 p62 p63 D63 vline VSS tdc_fall_stage
+xst64 s63 s64 p63 p64 D64 vline VSS tdc_rise_stage
+xst65 s64 s65 p64 p65 D65 vline VSS tdc_fall_stage
 
 * load the last stage like the others
-xpse se s65 VDD VDD sg13_lv_pmos w=0.4u l=0.15u
+xpse se s65 vline vline sg13_lv_pmos w=0.4u l=0.15u
 xnse se s65 VSS VSS sg13_lv_nmos w=0.2u l=0.15u
-xpfe pe p65 VDD VDD sg13_lv_pmos w=1.44u l=0.13u
+xpfe pe p65 vline vline sg13_lv_pmos w=1.44u l=0.13u
 xnfe pe p65 VSS VSS sg13_lv_nmos w=0.72u l=0.13u
 .ends tdc

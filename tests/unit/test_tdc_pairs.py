@@ -52,7 +52,7 @@ def test_monotonic_range_restarts_where_the_code_falls():
 
 def test_read_codes_counts_ones_and_refuses_a_garbled_file(tmp_path):
     nodes = [f"d{index}" for index in range(tdc_pairs.STAGES - 1, -1, -1)]
-    time = np.arange(0, 44.1e-9, 100e-12)
+    time = np.arange(0, tdc_pairs.starts()[-1] + tdc_pairs.SPACING, 100e-12)
     reads = tdc_pairs.starts() + tdc_pairs.READ
     columns = []
     for node in nodes:
@@ -69,6 +69,40 @@ def test_read_codes_counts_ones_and_refuses_a_garbled_file(tmp_path):
     (tmp_path / tdc_pairs.WAVES).write_text("0 1.2 0\n")
     with pytest.raises(tdc_pairs.lw.WaveError):
         tdc_pairs.read_codes(tmp_path, 1.2)
+
+
+def test_read_codes_takes_the_falling_fref_edge(tmp_path):
+    nodes = [f"d{index}" for index in range(tdc_pairs.STAGES - 1, -1, -1)]
+    time = np.arange(0, tdc_pairs.starts()[-1] + tdc_pairs.SPACING, 100e-12)
+    columns = []
+    for node in nodes:
+        level = np.zeros_like(time)
+        for start in tdc_pairs.starts():
+            # every stage up to 20 decided 3.5 ns after FREF, which only a read at the falling edge sees
+            if int(node[1:]) < 20:
+                level[(time > start + 3.5e-9) & (time < start + tdc_pairs.SPACING - 1e-9)] = 1.2
+        columns += [time, level]
+    np.savetxt(tmp_path / tdc_pairs.WAVES, np.column_stack(columns))
+    codes, cal_code = tdc_pairs.read_codes(tmp_path, 1.2)
+    assert codes == [20] * tdc_pairs.RAMP and cal_code == 20
+    assert tdc_pairs.READ == pytest.approx(0.5 / 120e6)
+
+
+def test_rail_level_reads_the_settled_level_and_refuses_a_bad_one():
+    assert tdc_pairs.rail_level("rail_0 = 1.15\nvline_settled = 1.1107767308e+00\n", 1.14) == pytest.approx(1.1107767)
+    for text in ("", "vline_settled = nan\n", "vline_settled = 1.2\n", "vline_settled = 0.5\n", "vline_settled = x\n"):
+        with pytest.raises(tdc_pairs.TdcError):
+            tdc_pairs.rail_level(text, 1.14)
+
+
+def test_rail_settling_extrapolates_a_geometric_decay():
+    text = tdc_pairs.rail_settling("xtdc.vline", [10e-9, 18e-9, 26e-9], 100e-12, 13.8e-12)
+    assert "alterparam vline0 = $&vline_settled" in text and text.rstrip().endswith("reset")
+    lets = dict(line[4:].split(" = ", 1) for line in text.splitlines() if line.startswith("let "))
+    for settled, start, ratio in ((1.11, 1.14, 0.76), (1.23, 1.2, 0.5)):
+        values = {f"rail_{index}": settled + (start - settled) * ratio ** (index + 1) for index in range(3)}
+        values["rail_bend"] = eval(lets["rail_bend"], {}, values)
+        assert eval(lets["vline_settled"], {}, values) == pytest.approx(settled, abs=1e-9)
 
 
 def test_committed_deck_is_the_generators_output(tmp_path):
