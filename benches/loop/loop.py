@@ -219,13 +219,16 @@ def tdc_deck(env):
 
 def tdc_step(env, vdd, folder):
     """TDC step fitted over one to two DCO periods on the short deck of tdc_pairs, in the model
-    bench's copy, whose start dither delays the model's plant takes."""
-    _, cpu = ngspice(tdc_deck(env), folder, "tdc")
+    bench's copy, whose start dither delays the model's plant takes, and the settled level of the
+    TDC's line rail, which the loop decks take as their .ic."""
+    text, cpu = ngspice(tdc_deck(env), folder, "tdc")
+    rail = tdc_pairs.rail_level(text, vdd)
     figures = tdc_pairs.analyse(folder, vdd)
     if "step_ps" not in figures:
         raise BenchError("the short TDC deck gives no step")
-    say(f"TDC step {figures['step_ps']:.2f} ps from codes {figures['code_low']} to {figures['code_high']}")
-    return figures["step_ps"] * 1e-12, cpu
+    say(f"TDC step {figures['step_ps']:.2f} ps from codes {figures['code_low']} to {figures['code_high']}, "
+        f"line rail settled at {rail:.4f} V")
+    return figures["step_ps"] * 1e-12, cpu, rail
 
 
 def counter_delay(env, vdd, folder):
@@ -375,7 +378,7 @@ def main():
     say("finding preset codes from the DCO with its loop loads")
     presets = Presets(env, folder / "blocks").search()
     say("measuring the TDC step")
-    step, cpu_tdc = tdc_step(env, vdd, folder / "blocks")
+    step, cpu_tdc, rail = tdc_step(env, vdd, folder / "blocks")
     inv_period = step * FCW * F_REF
     say("timing the counter")
     count_delay, cpu_count = counter_delay(env, vdd, folder / "blocks")
@@ -392,13 +395,16 @@ def main():
     values = deck_values(env, SETTLE_RESET, SETTLE_CYCLES, SETTLE_STEPS_PER_DCO_CYCLE) | {
         "F0": f"{presets.centre:.6g}", "KTRK": f"{presets.track_step:.6g}", "KACQ": f"{presets.acq_step:.6g}",
         "TRACK_MID": TRACK_MID, "ACQ0": presets.acq,
-        "COUNT_DELAY": f"{count_delay * 1e12:.1f}p"}
+        "COUNT_DELAY": f"{count_delay * 1e12:.1f}p", "TDC_RAIL_IC": f".ic v(xtdc.{tdc_pairs.RAIL})={rail:.5f}"}
     settle_run = Run(fill(HERE / "settle.sp", values), settle_dir, "settle")
     say(f"check run: every block in transistors, {CHECK_CYCLES} reference cycles from tracking code {locked_track:.2f}")
     values = deck_values(env, CHECK_RESET, CHECK_CYCLES) | {
-        "ANALOG": ROOT / "spice" / "crevo_analog.sp", "IC_CODES": code_levels(vdd, presets.coarse, presets.acq, round(locked_track))}
+        "ANALOG": ROOT / "spice" / "crevo_analog.sp", "IC_CODES": code_levels(vdd, presets.coarse, presets.acq, round(locked_track)),
+        "TDC_RAIL_IC": f".ic v(xana.xtdc.{tdc_pairs.RAIL})={rail:.5f}"}
     _, cpu_op = ngspice(operating_point_deck(fill(HERE / "loop.sp", values | {"NODESETS": ""})), check_dir, "operating_point")
-    values["NODESETS"] = nodesets(check_dir / "operating_point.txt")
+    # Leave the TDC's line rail to its .ic, since the operating point holds it at VDD
+    values["NODESETS"] = "\n".join(line for line in nodesets(check_dir / "operating_point.txt").splitlines()
+                                   if f"xtdc.{tdc_pairs.RAIL})" not in line)
     check_run = Run(fill(HERE / "loop.sp", values), check_dir, "loop")
 
     _, cpu_settle = settle_run.finish()

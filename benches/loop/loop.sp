@@ -85,6 +85,9 @@ xdrvtd0 dither0 td0_a vdd 0 sg13g2_buf_1
 * bias resistor, which would still be pulling the DCO during the run.
 @IC_CODES@
 
+* TDC line rail at the level that the short TDC deck settles to, not at VDD from the operating point
+@TDC_RAIL_IC@
+
 * Start the operating point from the deck's own DC solution. At ff the
 * transient's operating point fails from scratch, while a plain op converges.
 @NODESETS@

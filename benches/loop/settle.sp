@@ -31,6 +31,9 @@ xwckr ckr 0 cparasitic c=10f
 xwckr2 ckr2 0 cparasitic c=5f
 @D_LOADS@
 
+* TDC line rail at the level that the short TDC deck settles to, not at VDD from the operating point
+@TDC_RAIL_IC@
+
 * behavioural DCO fitted at this corner: the tuning codes set the frequency
 * offset, its integral is the phase, and the tank voltages drive the transistor
 * ckv_buffer, whose CKV and CKVB the retime flops need rail to rail and aligned
