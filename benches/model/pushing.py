@@ -88,7 +88,18 @@ def tdc_deck(env):
         "CKV_PWL": ckv_bursts(), "D_NODES": " ".join(d_nodes),
         "D_LOADS": "\n".join(f"xw{node} {node} 0 cparasitic c=3f" for node in d_nodes),
         "STEP": f"{TDC_MAX_STEP / 10:.4g}", "STOP": f"{pair_starts()[-1] + PAIR_SPACING:.4g}",
-        "MAX_STEP": f"{TDC_MAX_STEP:.4g}"})
+        "MAX_STEP": f"{TDC_MAX_STEP:.4g}"} | tdc_rail())
+
+
+def tdc_rail():
+    """The .ic of the TDC's line rail, and a short run without the ripple that settles it under
+    the deck's own pairs. Samples three pairs apart decay far enough for the extrapolation."""
+    tdc = loop.tdc_pairs
+    node = f"xtdc.{tdc.RAIL}"
+    moments = pair_starts()[[2, 5, 8]] - 0.2e-9
+    return {"TDC_RAIL_IC": tdc.rail_ic(node),
+            "TDC_RAIL_SETTLING": tdc.rail_settling(node, moments, TDC_MAX_STEP / 10, TDC_MAX_STEP,
+                                                   before="alterparam ripple=0\n", after=f"alterparam ripple={RIPPLE_V}\n")}
 
 
 def periodic_delays(times, period):

@@ -6,7 +6,8 @@
 .options method=trap klu
 
 * supply with the ripple on every block
-vsupply vdd 0 sin({vdd} @RIPPLE_V@ @RIPPLE_HZ@ 0 0 @RIPPLE_PHASE@)
+.param ripple=@RIPPLE_V@
+vsupply vdd 0 sin({vdd} {ripple} @RIPPLE_HZ@ 0 0 @RIPPLE_PHASE@)
 
 * FREF pulses through kit inverters, closer together than at 120 MHz, so that the pairs
 * sweep the ripple within a short run. The inv_8 stands in for the reference buffer's 12u/18u
@@ -61,8 +62,11 @@ xtdc vdd 0 fref ckr ckr2 cal
 + @D_NODES@ 0 0 tdc
 @D_LOADS@
 
+* TDC line rail from its settled level under these pairs
+@TDC_RAIL_IC@
+
 .control
-save v(vdd) v(fref) v(ckv) v(ckr) v(xtdc.s0) v(xtdc.p0) v(xtdc.s20) v(xtdc.p20)
+@TDC_RAIL_SETTLING@save v(vdd) v(fref) v(ckv) v(ckr) v(xtdc.s0) v(xtdc.p0) v(xtdc.s20) v(xtdc.p20)
 tran @STEP@ @STOP@ 0 @MAX_STEP@
 wrdata tdc_waves.txt v(vdd) v(fref) v(ckv) v(ckr) v(xtdc.s0) v(xtdc.p0) v(xtdc.s20) v(xtdc.p20)
 .endc
