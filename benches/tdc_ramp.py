@@ -10,6 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent / "loop"))
 import loopwave as lw  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tdc_pairs  # noqa: E402
+
 STAGES = 66
 DECK = Path(__file__).with_name("tdc_ramp.sp")
 WAVES = "tdc_ramp.txt"
@@ -21,6 +24,12 @@ PERIOD_SHORT = 1 / 3.68e9
 PERIOD_LONG = 1 / 3.52e9
 SPARE_STEPS = 2
 
+# One pair a reference cycle, so that the lines draw the current that sets their filtered rail
+# in the loop. FREF stays high for half the cycle and every code is read at its falling edge,
+# where the logic registers the word.
+REF_PERIOD = 1 / 120e6
+FREF_HIGH = REF_PERIOD / 2
+
 EDGE = 25e-12
 CAL_FREF = 0.4e-9
 CAL_LAUNCH = 400e-12
@@ -29,10 +38,13 @@ CKR_LAG = 40e-12
 # The replica's delay moves with the time since its data input last changed, so the ramp
 # spares 40 ps at each end beyond the interval that the loop presents
 MARGIN = 40e-12
-# A flop output is read this long after its stop edge, or midway to the next stop if that comes sooner
-READ_DELAY = 0.4e-9
+# The waves are written every 50 ps, which keeps a run's file under 100 MB at ff, while the
+# 10 ps maximum time step sets the codes
+WAVE_STEP = 50e-12
 # A code ends where this many zeros follow its ones
 ZEROS = 3
+# A stage output between these fractions of the supply at the read is counted as undecided
+UNDECIDED = (0.2, 0.8)
 
 
 @dataclass(frozen=True)
@@ -40,10 +52,8 @@ class Corner:
     """Ramp of one corner. Intervals are CKR less FREF at the sources, and times are in seconds.
 
     The expected step, replica delay and skew (CKR less FREF at the pins beyond the sources) place
-    the ramp. FREF stays high for hold after CKR, until the replica has ended the start pulse, and
-    CKR falls CKR_LAG after FREF. Each FREF edge comes gap after the previous CKR edge, so that
-    every pair finds the lines and flops exactly as long after the previous pair. line is the time
-    that a stop edge takes to pass the last stage.
+    the ramp. CKR falls CKR_LAG after FREF, as the retimed CKR does, so the replica holds the start
+    line low until the next FREF edge.
     """
 
     name: str
@@ -51,9 +61,6 @@ class Corner:
     replica: float
     skew: float
     increment: float
-    hold: float
-    gap: float
-    line: float
 
     def low(self):
         return PERIOD_SHORT + self.replica - self.skew - SPARE_STEPS * self.step - MARGIN
@@ -63,12 +70,9 @@ class Corner:
 
 
 CORNERS = {
-    "ss": Corner("ss", step=17.8e-12, replica=131e-12, skew=-17e-12, increment=4.3e-12, hold=460e-12, gap=650e-12,
-                 line=3.8e-9),
-    "tt": Corner("tt", step=12.4e-12, replica=94e-12, skew=-13e-12, increment=2.9e-12, hold=340e-12, gap=490e-12,
-                 line=2.8e-9),
-    "ff": Corner("ff", step=8.1e-12, replica=68e-12, skew=-10e-12, increment=1.95e-12, hold=250e-12, gap=390e-12,
-                 line=2.0e-9),
+    "ss": Corner("ss", step=18.9e-12, replica=131e-12, skew=-17e-12, increment=4.5e-12),
+    "tt": Corner("tt", step=12.6e-12, replica=94e-12, skew=-13e-12, increment=3.0e-12),
+    "ff": Corner("ff", step=8.3e-12, replica=68e-12, skew=-10e-12, increment=2.0e-12),
 }
 
 
@@ -87,17 +91,24 @@ def corner_of(vdd):
 
 def schedule(corner):
     """Source times of the CAL = 1 pair and of the ramp pairs, which a lead pair at the first
-    interval precedes. The lead pair follows the CAL = 1 pair, not a ramp pair, so it is not read."""
+    interval precedes, one pair a reference cycle. The lead pair follows the CAL = 1 pair, not a
+    ramp pair, so it is not read. Every pair is read at its falling FREF edge."""
     count = int(np.floor((corner.high() - corner.low()) / corner.increment + 1e-6)) + 1
     intervals = corner.low() + corner.increment * np.arange(count)
     cal_stop = CAL_FREF + CAL_LAUNCH + CAL_INTERVAL
-    cal_end = cal_stop + corner.hold + CKR_LAG
+    cal_end = CAL_FREF + FREF_HIGH + CKR_LAG
     paired = np.concatenate([intervals[:1], intervals])
-    fref = cal_end + corner.gap + np.concatenate([[0], np.cumsum(paired[:-1] + corner.gap)])
-    fref = np.round(fref * 1e13) / 1e13
+    fref = np.round((CAL_FREF + REF_PERIOD * np.arange(1, len(paired) + 1)) * 1e13) / 1e13
     ckr = fref + paired
-    end = np.ceil((ckr[-1] + corner.line + READ_DELAY + 0.2e-9) * 1e12) / 1e12
-    return {"intervals": intervals, "fref": fref, "ckr": ckr, "cal_stop": cal_stop, "cal_end": cal_end, "end": end}
+    reads = np.concatenate([[CAL_FREF], fref]) + FREF_HIGH
+    end = np.ceil((reads[-1] + 0.2e-9) * 1e12) / 1e12
+    return {"intervals": intervals, "fref": fref, "ckr": ckr, "reads": reads, "cal_stop": cal_stop,
+            "cal_end": cal_end, "end": end}
+
+
+def rail_moments():
+    """Rail samples of the short settling run, just before the second, third and fourth pairs."""
+    return CAL_FREF - 0.2e-9 + REF_PERIOD * np.arange(2, 5)
 
 
 def pulses(rises, falls):
@@ -111,7 +122,7 @@ def pulses(rises, falls):
 def sources(corner):
     times = schedule(corner)
     fref_rise = np.concatenate([[CAL_FREF], times["fref"]])
-    fref_fall = np.concatenate([[times["cal_end"] - CKR_LAG], times["ckr"] + corner.hold])
+    fref_fall = fref_rise + FREF_HIGH
     ckr_rise = np.concatenate([[CAL_FREF + CAL_LAUNCH], times["ckr"]])
     cal_off = times["cal_end"] + 0.1e-9
     return f"""vfref fref_src 0 pwl(
@@ -143,7 +154,7 @@ vdd vdd 0 {{vdd}}
 .else
 {sources(tt)}
 .endif
-.tran 20p {{vdd < 1.17 ? {schedule(ss)["end"] * 1e9:.3f}e-9 : (vdd > 1.23 ? {schedule(ff)["end"] * 1e9:.3f}e-9 : {schedule(tt)["end"] * 1e9:.3f}e-9)}} 0 10p
+.tran {WAVE_STEP * 1e12:.0f}p {{vdd < 1.17 ? {schedule(ss)["end"] * 1e9:.3f}e-9 : (vdd > 1.23 ? {schedule(ff)["end"] * 1e9:.3f}e-9 : {schedule(tt)["end"] * 1e9:.3f}e-9)}} 0 10p
 
 * sources through kit inverters
 xfrefa fref_b fref_src vdd 0 sg13g2_inv_1
@@ -161,10 +172,12 @@ xtdc vdd 0 fref ckr ckr2 cal
 * logic register inputs and their wires
 {loads}
 
-.save v(fref) v(ckr) v(ckr2) v(xtdc.start) v(xtdc.p0) v(xtdc.p{STAGES - 1}) {" ".join(f"v({node})" for node in NODES)}
+.save v(xtdc.{tdc_pairs.RAIL}) v(fref) v(ckr) v(ckr2) v(xtdc.start) v(xtdc.p0) v(xtdc.p{STAGES - 1}) {" ".join(f"v({node})" for node in NODES)}
+
+{tdc_pairs.rail_ic("xtdc." + tdc_pairs.RAIL)}
 
 .control
-run
+{tdc_pairs.rail_settling("xtdc." + tdc_pairs.RAIL, rail_moments(), 20e-12, 10e-12)}run
 linearize
 wrdata {WAVES} v(fref) v(ckr) v(ckr2) v(xtdc.start) v(xtdc.p0) v(xtdc.p{STAGES - 1}) {" ".join(f"v({node})" for node in NODES)}
 .endc
@@ -193,18 +206,9 @@ def first_crossing(time, value, level, after):
     return found[0]
 
 
-def stop_timing(time, waves, vdd, times):
-    """Delay from the CKR2 source to the stop line's head and the stop line's delay a stage,
-    from the CAL = 1 pair, whose stop is the first edge in a quiet line."""
-    head = first_crossing(time, waves["p0"], vdd / 2, 0)
-    tail = first_crossing(time, waves[f"p{STAGES - 1}"], vdd / 2, head)
-    return head - times["cal_stop"], (tail - head) / (STAGES - 1)
-
-
 def thermometer(bits):
-    """Ones up to the first run of ZEROS zeros, as the logic counts them when the stages above are
-    empty. In the ramp the stages above can hold the previous pair's start pulse, which the next
-    stop overtakes near the end of the line, so they are not read."""
+    """Ones up to the first run of ZEROS zeros, as the logic counts them, so a late stage
+    above the code does not count."""
     bits = [int(bool(bit)) for bit in bits]
     for stage in range(len(bits) - ZEROS + 1):
         if not any(bits[stage:stage + ZEROS]):
@@ -212,14 +216,15 @@ def thermometer(bits):
     return sum(bits)
 
 
-def codes_at(time, waves, vdd, stops, windows, head, stage_delay):
-    """Thermometer codes, one a stop edge, each flop read after its stop edge and before the next."""
-    codes = []
-    for stop, window in zip(stops, windows):
-        moments = stop + head + stage_delay * np.arange(STAGES) + min(READ_DELAY, window / 2)
-        bits = [lw.sample(time, waves[f"d{stage}"], [moment])[0] > vdd / 2 for stage, moment in enumerate(moments)]
-        codes.append(thermometer(bits))
-    return codes
+def codes_at(time, waves, vdd, reads):
+    """Thermometer codes of every stage output at each read, and how many outputs sat between
+    UNDECIDED of the supply there."""
+    codes, undecided = [], 0
+    for moment in reads:
+        levels = np.array([lw.sample(time, waves[f"d{stage}"], [moment])[0] for stage in range(STAGES)])
+        undecided += int(np.count_nonzero((levels > UNDECIDED[0] * vdd) & (levels < UNDECIDED[1] * vdd)))
+        codes.append(thermometer(levels > vdd / 2))
+    return codes, undecided
 
 
 def pin_delays(time, waves, vdd, times):
@@ -269,17 +274,15 @@ def monotonic_range(interval, codes, stages=STAGES):
 
 
 def read_codes(folder, vdd):
-    """Codes of the ramp pairs and of the CAL = 1 pair, counted as the logic counts them."""
+    """Codes of the ramp pairs and of the CAL = 1 pair, read at their falling FREF edges and
+    counted as the logic counts them, and the stage outputs left undecided there."""
     times = schedule(corner_of(vdd))
     time, waves = lw.read_wrdata(Path(folder) / WAVES, PROBES + NODES)
     if time[-1] < times["end"] - 0.1e-9:
         raise TdcError(f"the run ends at {time[-1] * 1e9:.2f} ns, before the ramp's {times['end'] * 1e9:.2f} ns")
-    head, stage_delay = stop_timing(time, waves, vdd, times)
-    stops = np.concatenate([[times["cal_stop"]], times["ckr"]])
-    windows = np.diff(np.concatenate([stops, [stops[-1] + 2 * READ_DELAY]]))
-    codes = codes_at(time, waves, vdd, stops, windows, head, stage_delay)
+    codes, undecided = codes_at(time, waves, vdd, times["reads"])
     skew, replica = pin_delays(time, waves, vdd, times)
-    return codes[2:], codes[0], skew, replica
+    return codes[2:], codes[0], skew, replica, undecided
 
 
 def measure(folder, vdd):
@@ -290,7 +293,7 @@ def measure(folder, vdd):
     """
     corner = corner_of(vdd)
     intervals = schedule(corner)["intervals"]
-    codes, cal_code, skew, replica = read_codes(folder, vdd)
+    codes, cal_code, skew, replica, undecided = read_codes(folder, vdd)
     try:
         run = monotonic_run(intervals, codes)
     except TdcError:
@@ -316,7 +319,7 @@ def measure(folder, vdd):
     if pins[0] > need[0] or pins[1] < need[1]:
         raise TdcError(f"the ramp spans {pins[0] * 1e12:.1f} to {pins[1] * 1e12:.1f} ps at the pins, "
                        f"short of the {need[0] * 1e12:.1f} to {need[1] * 1e12:.1f} ps that the loop presents")
-    figures |= {"cal_code": cal_code, "code_low": codes[0], "code_high": codes[-1],
+    figures |= {"undecided_outputs": undecided, "cal_code": cal_code, "code_low": codes[0], "code_high": codes[-1],
                 "increment_ps": corner.increment * 1e12, "replica_ps": replica * 1e12,
                 "span_low_ps": pins[0] * 1e12, "span_high_ps": pins[1] * 1e12}
     return figures, notes

@@ -33,10 +33,11 @@ def level_wave(time, moments, levels):
     return np.interp(time, corners_t, corners_v)
 
 
-def write_ramp(folder, codes_of, corner="tt", late=0.0, start_edges=None, cut=None, band=12):
+def write_ramp(folder, codes_of, corner="tt", late=0.0, start_edges=None, cut=None, band=12, settle=30e-12, undecided=None):
     """A ramp file from a TDC whose code for each source interval is codes_of(interval), with the
     previous pair's start pulse caught from band stages above the code. The replica and the pins
-    have the corner's expected delays, with the replica late by late."""
+    have the corner's expected delays, with the replica late by late. Each stage output takes its
+    level settle after its stop edge, and undecided = (pair, stage) leaves one output at 60 % of the supply."""
     corner = tdc_ramp.CORNERS[corner]
     times = tdc_ramp.schedule(corner)
     end = times["end"] if cut is None else cut
@@ -49,13 +50,16 @@ def write_ramp(folder, codes_of, corner="tt", late=0.0, start_edges=None, cut=No
     starts = frefs + corner.replica + late
     starts = starts if start_edges is None else start_edges(starts)
     waves = {
-        "fref": pulse_wave(time, frefs, 300e-12), "ckr": pulse_wave(time, ckrs, 300e-12),
+        "fref": pulse_wave(time, frefs, tdc_ramp.FREF_HIGH), "ckr": pulse_wave(time, ckrs, tdc_ramp.FREF_HIGH),
         "ckr2": pulse_wave(time, [times["cal_stop"]], 300e-12), "start": pulse_wave(time, starts, 200e-12),
         "p0": pulse_wave(time, stops + HEAD, 300e-12),
         f"p{tdc_ramp.STAGES - 1}": pulse_wave(time, stops + HEAD + (tdc_ramp.STAGES - 1) * STAGE_DELAY, 300e-12)}
     for stage in range(tdc_ramp.STAGES):
-        moments = stops + HEAD + stage * STAGE_DELAY + 30e-12
-        waves[f"d{stage}"] = level_wave(time, moments, [int(stage < code or stage >= code + band) for code in codes])
+        moments = stops + HEAD + stage * STAGE_DELAY + settle
+        levels = [float(stage < code or stage >= code + band) for code in codes]
+        if undecided is not None and stage == undecided[1]:
+            levels[undecided[0]] = 0.6
+        waves[f"d{stage}"] = level_wave(time, moments, levels)
     columns = []
     for name in tdc_ramp.PROBES + tdc_ramp.NODES:
         columns += [time, waves[name]]
@@ -129,14 +133,16 @@ def test_schedule_keeps_quarter_steps_and_covers_the_interval():
         pins = times["intervals"] + corner.skew
         assert pins[0] < tdc_ramp.PERIOD_SHORT + corner.replica - 2 * corner.step
         assert pins[-1] > 2 * tdc_ramp.PERIOD_LONG + corner.replica + 2 * corner.step
-        gaps = times["fref"][1:] - times["ckr"][:-1]
-        assert np.allclose(gaps, corner.gap, atol=0.1e-12)
+        assert np.allclose(np.diff(times["fref"]), 1 / 120e6, atol=0.1e-12)
+        assert np.allclose(times["reads"][1:] - times["fref"], 0.5 / 120e6, atol=0.1e-12)
+        assert np.all(times["ckr"] < times["reads"][1:])
 
 
 def test_reading_a_known_ramp(tmp_path):
     codes = write_ramp(tmp_path, uniform(12.5e-12))
-    ramp, cal_code, skew, replica = tdc_ramp.read_codes(tmp_path, VDD)
+    ramp, cal_code, skew, replica, undecided = tdc_ramp.read_codes(tmp_path, VDD)
     assert ramp == codes[2:]
+    assert undecided == 0
     assert cal_code == codes[0] == 6
     assert skew == pytest.approx(tdc_ramp.CORNERS["tt"].skew, abs=3e-12)
     assert replica == pytest.approx(tdc_ramp.CORNERS["tt"].replica, abs=3e-12)
@@ -146,6 +152,24 @@ def test_reading_a_known_ramp(tmp_path):
     assert figures["missing_codes"] == 0
     span = tdc_ramp.schedule(tdc_ramp.CORNERS["tt"])["intervals"]
     assert figures["range_ps"] == pytest.approx((span[-1] - span[0]) * 1e12)
+
+
+def test_reading_takes_the_codes_at_the_falling_fref_edge(tmp_path):
+    codes = write_ramp(tmp_path, uniform(12.5e-12), settle=1.5e-9)
+    ramp, cal_code, *_ = tdc_ramp.read_codes(tmp_path, VDD)
+    assert ramp == codes[2:] and cal_code == codes[0]
+    codes = write_ramp(tmp_path, uniform(12.5e-12), settle=4.2e-9)
+    ramp, *_ = tdc_ramp.read_codes(tmp_path, VDD)
+    assert ramp != codes[2:]
+
+
+def test_reading_counts_an_undecided_output_without_moving_the_code(tmp_path):
+    codes = write_ramp(tmp_path, uniform(12.5e-12), undecided=(40, 3))
+    ramp, cal_code, skew, replica, undecided = tdc_ramp.read_codes(tmp_path, VDD)
+    assert undecided == 1
+    assert ramp == codes[2:]
+    figures, _ = tdc_ramp.measure(tmp_path, VDD)
+    assert figures["undecided_outputs"] == 1
 
 
 def test_reading_finds_a_missing_code(tmp_path):
