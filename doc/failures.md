@@ -195,6 +195,8 @@ The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pul
 
 **Counter at ss with the preamplified CKV buffer.** In the CI run after the CKV buffer gained its preamplifier, the counter bench read 13 count errors at ss (0 at tt and ff), with its tank-like drive of 0.4 V a side. The loop's check run at ss, with the transistor tank at about 0.26 V a side, counted every capture right. The cause is not analysed yet and the row is listed in `signoff/pending`.
 
+**Regenerating stage flops (open).** Three ways of making the stage flops regenerate were tried in scratch decks of one flop of each kind and of a 12-stage section of the lines, with the flops' input stages and clock-side devices unchanged. In the 12-stage section at tt the present flops left 24 outputs between 20 and 80 % of VDD 1 ns after their clock edge in 230 pairs. A latch on the evaluation node, an inverter of that node driving a keeper towards its precharge level and a helper that finishes the evaluation, delayed the decision. With a keeper of even eight minimum devices in series, the rising-edge flop still took start edges up to 50 ps after its clock and the falling-edge flop up to 96 ps at tt, against 12 and 16 ps for the present flops, because the inverter's load and the keeper slow the evaluation node in its first tens of picoseconds. The helper alone kept the two flops matched (20 and 20 ps at tt, 28 and 26 ps at ss, 14 and 14 ps at ff), but it regenerates in one direction only, and in the section at ss the falling-edge flops still held their outputs between 20 and 80 % of VDD for more than 1 ns over about 4.5 ps of interval at each of their codes (25 outputs in 101 pairs). Inverters that moved the helper's threshold towards the precharge level gave odd and even code widths of 3.4 and 27.9 ps at ss. A weak latch on the output node, preset at every clock edge by the output's own glitch, gave bubbles in the section at ss. The present flops were kept, so the flops still do not regenerate. Every TDC bench now reads the codes at the falling FREF edge, and the ramp prints how many stage outputs are undecided there (undecided_outputs).
+
 ## Logic and co-simulation
 
 **Keyword names.** `small` and `large` are SystemVerilog strength keywords and broke the parse. They were renamed.
