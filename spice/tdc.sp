@@ -137,14 +137,16 @@ xcw0 VSS dl0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xnw1 dl1 DITHER1 fd3 VSS sg13_lv_nmos w=0.3u l=0.13u
 xcw1 VSS dl1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
-* Filtered rail for the lines, the flops and their heads. The step pushes by about -180 %/V at ss
-* when both lines see VDD, and that modulation beats with the fraction inside the loop bandwidth.
-* The lines draw about 0.15 mA at 120 MHz, so 166 Ohm drops the rail by about 25 mV and the ss
-* step moves from 18.1 to about 19 ps. A regulator would need at least 0.1 V of dropout.
+* Filtered rail for the lines, the flops and their heads. With both lines on VDD the step pushes
+* by about -180 %/V at ss, and that modulation beats with the fraction inside the loop bandwidth.
+* At one pair a reference cycle the lines draw 0.16 to 0.20 mA, so the rail settles about 30 mV
+* below VDD at every corner and the ss step grows from 18.1 to 19.1 ps, inside its 20 ps without
+* resizing the lines. A regulator would need at least 0.1 V of dropout.
+* 166 Ohm at tt (185 at ss, 148 at ff)
 xrl VDD vline VSS rppd w=20u l=12.5u
-* 8 x 24 pF of gate, 190 pF in all at tt: with the resistor a pole near 5 MHz at every corner, so a
-* 10 MHz ripple reaches the lines about 2.2 times smaller. The 2u length keeps the channel fast
-* enough to supply each stage's switching charge.
+* 8 x 24 pF of gate, 190 pF in all at tt: with the resistor a pole of 4.8 to 5.4 MHz over the
+* corners, so a 10 MHz ripple reaches the lines 2.1 to 2.3 times smaller. The 2u length keeps the
+* channel fast enough to supply each stage's switching charge.
 xcl0 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
 xcl1 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
 xcl2 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
