@@ -197,6 +197,8 @@ The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pul
 
 **Regenerating stage flops (open).** Three ways of making the stage flops regenerate were tried in scratch decks of one flop of each kind and of a 12-stage section of the lines, with the flops' input stages and clock-side devices unchanged. In the 12-stage section at tt the present flops left 24 outputs between 20 and 80 % of VDD 1 ns after their clock edge in 230 pairs. A latch on the evaluation node, an inverter of that node driving a keeper towards its precharge level and a helper that finishes the evaluation, delayed the decision. With a keeper of even eight minimum devices in series, the rising-edge flop still took start edges up to 50 ps after its clock and the falling-edge flop up to 96 ps at tt, against 12 and 16 ps for the present flops, because the inverter's load and the keeper slow the evaluation node in its first tens of picoseconds. The helper alone kept the two flops matched (20 and 20 ps at tt, 28 and 26 ps at ss, 14 and 14 ps at ff), but it regenerates in one direction only, and in the section at ss the falling-edge flops still held their outputs between 20 and 80 % of VDD for more than 1 ns over about 4.5 ps of interval at each of their codes (25 outputs in 101 pairs). Inverters that moved the helper's threshold towards the precharge level gave odd and even code widths of 3.4 and 27.9 ps at ss. A weak latch on the output node, preset at every clock edge by the output's own glitch, gave bubbles in the section at ss. The present flops were kept, so the flops still do not regenerate. Every TDC bench now reads the codes at the falling FREF edge, and the ramp prints how many stage outputs are undecided there (undecided_outputs).
 
+**Filtered rail for the TDC lines.** Under the ripple the step pushed by -139 %/V at ss, because both lines' delays follow VDD, and row supply_jitter read 3.22 ps pp there. The lines, their heads and the stage flops now run from a rail inside tdc, 166 Ohm of rppd into 190 pF of MOS gate at tt, while the start replica, the start chain, the dither loads and the CAL select stay on VDD. The pole lies at 4.8 to 5.4 MHz over the corners. At one pair a reference cycle the rail settles 30, 29 and 30 mV below VDD at tt, ss and ff (0.18, 0.16 and 0.20 mA), and the step is 12.36, 19.11 and 8.333 ps with ranges of 500, 400 and 400 ps (`signoff sim signoff/crevo.toml tdc --corner tt`, and ss and ff), so the lines kept their sizes. The 8 mismatch samples at tt give steps of 11.96 to 13.75 ps and ranges of 500 to 550 ps (`signoff sim signoff/crevo.toml tdc --corner tt --samples 8`). The model bench at ss gives 2.858 ps pp for supply_jitter and -2.17 MHz/V for dco_push (`signoff sim signoff/crevo.toml model --corner ss`), short of the 2.7 ps pp aimed for (see the pushing deck's step below). The rail's drop follows the pair rate: at the pushing deck's 3 ns spacing it settles 71 mV below VDD at ss. Every TDC bench therefore sends one pair a reference cycle, or sets the rail to the level of its own pairs, and the tdc bench now takes 3.5 CPU-minutes a run against 1.2. The equal-lines fault applies unchanged and gives range_ps = 100 at ss on a patched copy (`signoff sim signoff/crevo.toml tdc --corner ss`). The dither loads were not re-trimmed. The start chain stays on VDD while the step follows the rail, so the dither delays are 0.196 and 0.411 of a step at ss, and one change of the loads moves every corner alike.
+
 ## Logic and co-simulation
 
 **Keyword names.** `small` and `large` are SystemVerilog strength keywords and broke the parse. They were renamed.
@@ -338,3 +340,5 @@ The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pul
 **Ripple-synchronous part of the difference.** To find what the pushing itself adds, a copy of crevo_chip that is not on this branch folded each FCW's difference over the 10 MHz ripple period (48 bins of 2^15 cycles) and gave the peak-to-peak of the mean. On the bench's parameters this part is 0.55 to 1.17 ps pp at tt, 0.44 to 1.12 ps at ss and 0.68 to 1.17 ps at ff. With the model's noise on in both runs from one seed, the DCO's pushing alone gives 0.94 ps at tt, the output path's -12.2 ps/V gives 0.49 ps at tt, and the TDC input's net +94 ps/V gives 0.09 to 0.31 ps at ss (0.71 ps at FCW 30.25, whose 4-cycle pattern aliases into the fold). Without noise the DCO's pushing alone gives 1.18 to 1.33 ps at ff. With the TDC interval pushing at zero and noise on, the part rose to 1.48 to 1.94 ps at tt and 1.20 to 1.30 ps at ff, because the CKV buffer's pushing is then left alone. At ff the step's pushing of -92 %/V alone gave 6.81 ps pp at FCW 30.084 in the bench's figure and 0.66 to 1.21 ps in the fold. The peak-to-peak of the same difference with noise on does not follow the pushing either. It read 5.65 and 9.62 ps pp at tt and ss on the bench's parameters, and 3.15 and 4.47 ps pp with every pushing figure scaled by 0.01. At ss the step's -139 %/V is the largest TDC term in the fold, 0.53 to 1.66 ps alone with noise on.
 
 **Ripple figure taken from its tones.** The peak-to-peak of the whole difference (above) is set by the two noiseless runs drifting onto different limit cycles, which the ripple starts but does not set, so the figure read 1.60 ps pp at tt for 0.01 ps/V of interval pushing alone. crevo_chip now takes the difference apart into its tones at the ripple (and its harmonic) moved by the fractional frequency and the reference, and twice the sum of their amplitudes is the figure. On the model bench's parameter files of this stop (model runs at tt, ss and ff, 2^17-cycle records) it gave 2.10, 3.36 and 2.83 ps pp at FCW 30.1, 30.084 and 30.084, against 6.4 to 8.6 ps pp for the whole difference. At ss the largest tone is the 80 kHz beat of the ripple against the 30.084 fraction, 1.36 ps, and it stays 1.27 ps with a record four times shorter, so it is not noise in the bin. With the TDC step's pushing set to zero in the parameter file it falls to 0.135 ps and the figure to 0.94 ps pp, while the interval pushing lowered by the flops' acceptance (408 to 317 ps/V) leaves it at 3.21 ps pp. The step pushes by -139 %/V at ss because both lines' stage delays push alike, so the step's share of the fraction moves with the ripple and multiplies the fractional sawtooth. Meeting the row at ss needs vernier lines whose delay difference does not push with VDD, which was not attempted.
+
+**TDC step pushing behind the filtered rail.** The pushing deck fits one slope of the step against VDD over ten pairs 3 ns apart, a third of the ripple period around its rising zero crossing. The TDC's filtered rail lags the ripple by about 65° at 10 MHz, and its start from the .ic carries a small transient of the ripple through the same window, so that slope no longer measures the step's modulation. At ss the deck gave +28.4 %/V, where the DC pushing of about -180 %/V and the pole predict about 77 %/V lagging by 65°, whose in-phase part is about -33 %/V. crevo_chip on the ss parameter file of `signoff sim signoff/crevo.toml model --corner ss`, with only that figure changed, gave 2.72 ps pp at 0 %/V, 1.98 at -33, 2.69 at -77, 3.31 at +77 and 3.32 at -139 %/V, against 2.858 ps pp at +28.4. The row holds at ss for each of these values except the two largest, but the deck needs an in-phase and quadrature fit over a whole ripple period, and the model the phase of the step's pushing, before the figure can be trusted to 0.1 ps.
