@@ -187,7 +187,8 @@ xnhp p0 pi VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xcs0 s0 VSS cparasitic c=0.25f
 xcp0 p0 VSS cparasitic c=0.25f
 
-* stage lines
+* Stage lines. At ff on the rail the codes stay below 66 up to 683 ps at the pins, against 646 ps
+* at the top of the loop's interval with two steps to spare, so the line keeps 66 stages.
 xf0 s0 p0 D0 vline VSS tdc_rise_flop
 xst1 s0 s1 p0 p1 D1 vline VSS tdc_fall_stage
 xst2 s1 s2 p1 p2 D2 vline VSS tdc_rise_stage
