@@ -223,14 +223,17 @@ def tdc_deck(env, dither=True):
 
 
 def tdc_step(env, vdd, folder):
-    """TDC step fitted over one to two DCO periods on the short deck of tdc_pairs. The model bench's
-    copy adds the start dither pairs after the ramp, which leave the step as it is, so they are left out."""
-    _, cpu = ngspice(tdc_deck(env, dither=False), folder, "tdc")
+    """TDC step fitted over one to two DCO periods on the short deck of tdc_pairs, and the settled level
+    of the TDC's line rail, which the loop decks take as their .ic. The model bench's copy adds the
+    start dither pairs after the ramp, which leave the step as it is, so they are left out."""
+    text, cpu = ngspice(tdc_deck(env, dither=False), folder, "tdc")
+    rail = tdc_pairs.rail_level(text, vdd)
     figures = tdc_pairs.analyse(folder, vdd)
     if "step_ps" not in figures:
         raise BenchError("the short TDC deck gives no step")
-    say(f"TDC step {figures['step_ps']:.2f} ps from codes {figures['code_low']} to {figures['code_high']}")
-    return figures["step_ps"] * 1e-12, cpu
+    say(f"TDC step {figures['step_ps']:.2f} ps from codes {figures['code_low']} to {figures['code_high']}, "
+        f"line rail settled at {rail:.4f} V")
+    return figures["step_ps"] * 1e-12, cpu, rail
 
 
 def counter_delay(env, vdd, folder):
@@ -374,19 +377,20 @@ def measure_blocks(env, vdd, folder):
     say("finding preset codes from the DCO with its loop loads")
     presets = Presets(env, folder).search()
     say("measuring the TDC step")
-    step, cpu_tdc = tdc_step(env, vdd, folder)
+    step, cpu_tdc, rail = tdc_step(env, vdd, folder)
     say("timing the counter")
     count_delay, cpu_count = counter_delay(env, vdd, folder)
     say(f"counter changes {count_delay * 1e12:.1f} ps after the falling CKV edge")
-    return presets, step, count_delay, presets.cpu + cpu_tdc + cpu_count
+    return presets, step, rail, count_delay, presets.cpu + cpu_tdc + cpu_count
 
 
-def print_blocks(presets, step, count_delay, cpu_blocks):
+def print_blocks(presets, step, rail, count_delay, cpu_blocks):
     print(f"preset_coarse = {presets.coarse}")
     print(f"preset_acq = {presets.acq}")
     print(f"preset_offset_mhz = {(presets.centre - FCW * F_REF) / 1e6:.3f}")
     print(f"track_step_khz = {presets.track_step / 1e3:.2f}")
     print(f"tdc_step_ps = {step * 1e12:.3f}")
+    print(f"tdc_rail_v = {rail:.4f}")
     print(f"counter_delay_ps = {count_delay * 1e12:.2f}")
     print(f"cpu_min_blocks = {cpu_blocks / 60:.2f}")
 
@@ -397,14 +401,14 @@ def main(blocks_only=False):
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     say(f"corner {env['SIGNOFF_CORNER']}, vdd {vdd} V, run folder {folder}")
-    presets, step, count_delay, cpu_blocks = measure_blocks(env, vdd, folder / "blocks")
+    presets, step, rail, count_delay, cpu_blocks = measure_blocks(env, vdd, folder / "blocks")
 
     # Print the short decks' figures alone when asked, for work on those decks
     if blocks_only:
         say("block figures and CPU of the short decks")
         print(f"acq_step_mhz = {presets.acq_step / 1e6:.3f}")
         print(f"dco_points = {len(presets.found)}")
-        print_blocks(presets, step, count_delay, cpu_blocks)
+        print_blocks(presets, step, rail, count_delay, cpu_blocks)
         say(f"done in {(time.time() - started) / 60:.1f} min")
         return
     inv_period = step * FCW * F_REF
@@ -421,7 +425,7 @@ def main(blocks_only=False):
     values = deck_values(env, SETTLE_RESET, SETTLE_CYCLES, SETTLE_STEPS_PER_DCO_CYCLE) | {
         "F0": f"{presets.centre:.6g}", "KTRK": f"{presets.track_step:.6g}", "KACQ": f"{presets.acq_step:.6g}",
         "TRACK_MID": TRACK_MID, "ACQ0": presets.acq,
-        "COUNT_DELAY": f"{count_delay * 1e12:.1f}p"}
+        "COUNT_DELAY": f"{count_delay * 1e12:.1f}p", "TDC_RAIL_IC": f".ic v(xtdc.{tdc_pairs.RAIL})={rail:.5f}"}
     _, cpu_settle = ngspice(fill(HERE / "settle.sp", values), settle_dir, "settle")
     settle = analyse(settle_dir / "settle_waves.txt", vdd, SETTLE_RESET, SETTLE_OFFSET, count=False)
     rows = np.column_stack([np.arange(len(settle["phe"])), settle["phe"], settle["track"]])
@@ -439,9 +443,13 @@ def main(blocks_only=False):
 
     say(f"check run: every block in transistors, {CHECK_CYCLES} reference cycles from tracking code {locked_track:.2f}")
     values = deck_values(env, CHECK_RESET, CHECK_CYCLES) | {
-        "ANALOG": ROOT / "spice" / "crevo_analog.sp", "IC_CODES": code_levels(vdd, presets.coarse, presets.acq, round(locked_track))}
+        "ANALOG": ROOT / "spice" / "crevo_analog.sp", "IC_CODES": code_levels(vdd, presets.coarse, presets.acq, round(locked_track)),
+        "TDC_RAIL_IC": f".ic v(xana.xtdc.{tdc_pairs.RAIL})={rail:.5f}"}
     _, cpu_op = ngspice(operating_point_deck(fill(HERE / "loop.sp", values | {"NODESETS": ""})), check_dir, "operating_point")
-    values["NODESETS"] = nodesets(check_dir / "operating_point.txt")
+
+    # Leave the TDC's line rail to its .ic, since the operating point holds it at VDD
+    values["NODESETS"] = "\n".join(line for line in nodesets(check_dir / "operating_point.txt").splitlines()
+                                   if f"xtdc.{tdc_pairs.RAIL})" not in line)
     _, cpu_check = ngspice(fill(HERE / "loop.sp", values), check_dir, "loop")
     check = analyse(check_dir / "loop_waves.txt", vdd, CHECK_RESET, CHECK_OFFSET)
 
@@ -462,7 +470,7 @@ def main(blocks_only=False):
     print(f"power_mw = {check['power_mw']:.3f}")
     print(f"check_locked = {check['locked']}")
     say("block figures and CPU")
-    print_blocks(presets, step, count_delay, cpu_blocks)
+    print_blocks(presets, step, rail, count_delay, cpu_blocks)
     print(f"cpu_min_settle = {cpu_settle / 60:.2f}")
     print(f"cpu_min_check = {(cpu_check + cpu_op) / 60:.2f}")
     print(f"cpu_s_per_cycle = {cpu_check / (CHECK_RESET + CHECK_CYCLES + 1):.1f}")
