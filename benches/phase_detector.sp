@@ -1,135 +1,254 @@
 * Phase detector sweep
 * Written by benches/phase_detector.py; edit the script and run it with --write.
 .options method=trap klu vntol=1e-3 abstol=1e-9
+.param tank_run=1 tank_amplitude=0.4 tank_mean=0.55 coil_r=2.262
 
 vdd vdd 0 {vdd}
 
-* tank at 3.6 GHz, 0.4 V a side
-vtp tp 0 sin(0.55 0.4 3.6e+09 0 0 0)
-vtn tn 0 sin(0.55 0.4 3.6e+09 0 0 180)
+.if (tank_run == 1)
+* DCO, bias and coil with the loop's tank loads, at a code near the sweep's frequency
+xbias vdd 0 vdd vbp vbn bias
+xdco vdd 0 vbp tp tn cb4 cb3 cb2 cb1 cb0 ab3 ab2 ab1 ab0 tb5 tb4 tb3 tb2 tb1 tb0 dco_core
+xcoil tp tn coil
+xckv vdd 0 tp tn ckv ckvb ckv_buffer
+xdiv vdd 0 vbn tp tn ip in qp qn divider
+xlo vdd 0 vbn ip in lop lon lo_buffer
+xcklo lop 0 cap_cmim w=11.5u l=11.5u
+xcklon lon 0 cap_cmim w=11.5u l=11.5u
+xl1 l1 ckv vdd 0 sg13g2_inv_4
+xl2 l2 ckvb vdd 0 sg13g2_inv_4
+xwtp tp 0 cparasitic c=4f
+xwtn tn 0 cparasitic c=4f
+xwip ip 0 cparasitic c=5f
+xwin in 0 cparasitic c=5f
+xwckv ckv 0 cparasitic c=15f
+xwckvb ckvb 0 cparasitic c=15f
+.if (vdd < 1.17)
+vcb4s cb4s 0 0
+xdrvcb4 cb4 cb4s vdd 0 sg13g2_buf_1
+vcb3s cb3s 0 {vdd}
+xdrvcb3 cb3 cb3s vdd 0 sg13g2_buf_1
+vcb2s cb2s 0 {vdd}
+xdrvcb2 cb2 cb2s vdd 0 sg13g2_buf_1
+vcb1s cb1s 0 0
+xdrvcb1 cb1 cb1s vdd 0 sg13g2_buf_1
+vcb0s cb0s 0 0
+xdrvcb0 cb0 cb0s vdd 0 sg13g2_buf_1
+vab3s ab3s 0 {vdd}
+xdrvab3 ab3 ab3s vdd 0 sg13g2_buf_1
+vab2s ab2s 0 0
+xdrvab2 ab2 ab2s vdd 0 sg13g2_buf_1
+vab1s ab1s 0 0
+xdrvab1 ab1 ab1s vdd 0 sg13g2_buf_1
+vab0s ab0s 0 0
+xdrvab0 ab0 ab0s vdd 0 sg13g2_buf_1
+vtb5s tb5s 0 {vdd}
+xdrvtb5 tb5 tb5s vdd 0 sg13g2_buf_1
+vtb4s tb4s 0 0
+xdrvtb4 tb4 tb4s vdd 0 sg13g2_buf_1
+vtb3s tb3s 0 0
+xdrvtb3 tb3 tb3s vdd 0 sg13g2_buf_1
+vtb2s tb2s 0 0
+xdrvtb2 tb2 tb2s vdd 0 sg13g2_buf_1
+vtb1s tb1s 0 0
+xdrvtb1 tb1 tb1s vdd 0 sg13g2_buf_1
+vtb0s tb0s 0 0
+xdrvtb0 tb0 tb0s vdd 0 sg13g2_buf_1
+.elseif (vdd > 1.23)
+vcb4s cb4s 0 0
+xdrvcb4 cb4 cb4s vdd 0 sg13g2_buf_1
+vcb3s cb3s 0 {vdd}
+xdrvcb3 cb3 cb3s vdd 0 sg13g2_buf_1
+vcb2s cb2s 0 0
+xdrvcb2 cb2 cb2s vdd 0 sg13g2_buf_1
+vcb1s cb1s 0 0
+xdrvcb1 cb1 cb1s vdd 0 sg13g2_buf_1
+vcb0s cb0s 0 0
+xdrvcb0 cb0 cb0s vdd 0 sg13g2_buf_1
+vab3s ab3s 0 {vdd}
+xdrvab3 ab3 ab3s vdd 0 sg13g2_buf_1
+vab2s ab2s 0 0
+xdrvab2 ab2 ab2s vdd 0 sg13g2_buf_1
+vab1s ab1s 0 0
+xdrvab1 ab1 ab1s vdd 0 sg13g2_buf_1
+vab0s ab0s 0 0
+xdrvab0 ab0 ab0s vdd 0 sg13g2_buf_1
+vtb5s tb5s 0 {vdd}
+xdrvtb5 tb5 tb5s vdd 0 sg13g2_buf_1
+vtb4s tb4s 0 0
+xdrvtb4 tb4 tb4s vdd 0 sg13g2_buf_1
+vtb3s tb3s 0 0
+xdrvtb3 tb3 tb3s vdd 0 sg13g2_buf_1
+vtb2s tb2s 0 0
+xdrvtb2 tb2 tb2s vdd 0 sg13g2_buf_1
+vtb1s tb1s 0 0
+xdrvtb1 tb1 tb1s vdd 0 sg13g2_buf_1
+vtb0s tb0s 0 0
+xdrvtb0 tb0 tb0s vdd 0 sg13g2_buf_1
+.else
+vcb4s cb4s 0 0
+xdrvcb4 cb4 cb4s vdd 0 sg13g2_buf_1
+vcb3s cb3s 0 {vdd}
+xdrvcb3 cb3 cb3s vdd 0 sg13g2_buf_1
+vcb2s cb2s 0 0
+xdrvcb2 cb2 cb2s vdd 0 sg13g2_buf_1
+vcb1s cb1s 0 {vdd}
+xdrvcb1 cb1 cb1s vdd 0 sg13g2_buf_1
+vcb0s cb0s 0 0
+xdrvcb0 cb0 cb0s vdd 0 sg13g2_buf_1
+vab3s ab3s 0 {vdd}
+xdrvab3 ab3 ab3s vdd 0 sg13g2_buf_1
+vab2s ab2s 0 0
+xdrvab2 ab2 ab2s vdd 0 sg13g2_buf_1
+vab1s ab1s 0 0
+xdrvab1 ab1 ab1s vdd 0 sg13g2_buf_1
+vab0s ab0s 0 0
+xdrvab0 ab0 ab0s vdd 0 sg13g2_buf_1
+vtb5s tb5s 0 {vdd}
+xdrvtb5 tb5 tb5s vdd 0 sg13g2_buf_1
+vtb4s tb4s 0 0
+xdrvtb4 tb4 tb4s vdd 0 sg13g2_buf_1
+vtb3s tb3s 0 0
+xdrvtb3 tb3 tb3s vdd 0 sg13g2_buf_1
+vtb2s tb2s 0 0
+xdrvtb2 tb2 tb2s vdd 0 sg13g2_buf_1
+vtb1s tb1s 0 0
+xdrvtb1 tb1 tb1s vdd 0 sg13g2_buf_1
+vtb0s tb0s 0 0
+xdrvtb0 tb0 tb0s vdd 0 sg13g2_buf_1
+.endif
+.ic v(tp)=0.5 v(tn)=0.4
+.tran {vdd < 1.17 ? 5.682e-12 : (vdd > 1.23 ? 5.682e-12 : 5.682e-12)} 16n
+.save v(vdd) v(tp) v(tn) v(ckv)
+.else
+* tank sines at the short run's amplitude, through the coil's winding resistance
+vtp tps 0 sin({tank_mean} {tank_amplitude} {vdd < 1.17 ? 3.52e+09 : (vdd > 1.23 ? 3.52e+09 : 3.52e+09)} 0 0 0)
+vtn tns 0 sin({tank_mean} {tank_amplitude} {vdd < 1.17 ? 3.52e+09 : (vdd > 1.23 ? 3.52e+09 : 3.52e+09)} 0 0 180)
+rtp tps tp {coil_r}
+rtn tns tn {coil_r}
 
-* Crystal every 11, 8 and 7 DCO periods at ss, tt and ff, each crossing moved
+* Crystal every 21, 19 and 19 DCO periods at ss, tt and ff, each crossing moved
 * against the tank by the sweep, which is centred on the corner's switch.
 .if (vdd < 1.17)
 vphase phase 0 pwl(
-+ 0.000p -0.999853 100.000p -1 1630.000p -0.5 3165.000p 0 4695.000p 0.5 6220.555p 1
-+ 7750.555p 1.5 9276.111p 2 10806.111p 2.5 12336.666p 3 13866.666p 3.5 15397.222p 4
-+ 16927.222p 4.5 18457.777p 5 19987.777p 5.5 21518.333p 6 23048.333p 6.5 24578.888p 7
-+ 26108.888p 7.5 27639.444p 8 29169.444p 8.5 30700.000p 9 32230.000p 9.5 33760.555p 10
-+ 35290.555p 10.5 36821.111p 11 38351.111p 11.5 39881.666p 12 41411.666p 12.5 42942.222p 13
-+ 44472.222p 13.5 46002.777p 14 47532.777p 14.5 49063.333p 15 50593.333p 15.5 52123.888p 16
-+ 53653.888p 16.5 55184.444p 17 56714.444p 17.5 58245.000p 18 59775.000p 18.5 61305.555p 19
-+ 62835.555p 19.5 64366.111p 20 65896.111p 20.5 67426.666p 21 68956.666p 21.5 70487.222p 22
-+ 72017.222p 22.5 73547.777p 23 75077.777p 23.5 76608.333p 24 78138.333p 24.5 79668.888p 25
-+ 81198.888p 25.5 82729.444p 26 84259.444p 26.5 85790.000p 27 87320.000p 27.5 88846.111p 28
-+ 90376.111p 28.5 91903.667p 29 93433.667p 29.5 94961.222p 30 96491.222p 30.5 98018.778p 31
-+ 99548.778p 31.5 101076.333p 32 102606.333p 32.5 104133.889p 33 105663.889p 33.5 107191.444p 34
-+ 108721.444p 34.5 110249.000p 35 111779.000p 35.5 113306.556p 36 114836.556p 36.5 116364.111p 37
-+ 117894.111p 37.5 119421.667p 38 120951.667p 38.5 122479.222p 39 124009.222p 39.5 125536.778p 40
-+ 127066.778p 40.5 128594.333p 41 130124.333p 41.5 131651.889p 42 133181.889p 42.5 134709.444p 43
-+ 136239.444p 43.5 137767.000p 44 139297.000p 44.5 140824.556p 45 142354.556p 45.5 143882.111p 46
-+ 145412.111p 46.5 146939.667p 47 148469.667p 47.5 149997.222p 48 151527.222p 48.5 153054.778p 49
-+ 154584.778p 49.5 156112.333p 50 157642.333p 50.5 159169.889p 51 160699.889p 51.5 162227.444p 52
-+ 163757.444p 52.5 165285.000p 53 166815.000p 53.5 168342.556p 54 169872.556p 54.5 171400.111p 55
-+ 172930.111p 55.5 174457.667p 56 175987.667p 56.5 177515.222p 57 179045.222p 57.5 180572.778p 58
-+ 182102.778p 58.5 183630.333p 59 185160.333p 59.5 186687.889p 60 188217.889p 60.5 189745.444p 61
-+ 191275.444p 61.5 192803.000p 62 194333.000p 62.5 195860.556p 63 197390.556p 63.5 198918.111p 64
-+ 200448.111p 64.5 201975.667p 65 203505.667p 65.5 205033.222p 66 206563.222p 66.5 208090.778p 67
-+ 209620.778p 67.5 211148.333p 68 212678.333p 68.5 214205.889p 69 215735.889p 69.5 217263.444p 70
-+ 218793.444p 70.5 220321.000p 71 221851.000p 71.5 223378.556p 72 224908.556p 72.5 226436.111p 73
-+ 227966.111p 73.5 229493.667p 74 231023.667p 74.5 232551.222p 75 234081.222p 75.5 235608.778p 76
-+ 237138.778p 76.5 238666.333p 77 240196.333p 77.5 241723.889p 78 243253.889p 78.5 244781.444p 79
-+ 246311.444p 79.5 247839.000p 80 249369.000p 80.5 250896.556p 81 252426.556p 81.5 253954.111p 82
-+ 255484.111p 82.5 257011.667p 83 258541.667p 83.5 260072.222p 84 261602.222p 84.5 263132.778p 85
-+ 264662.778p 85.5 266193.333p 86 267723.333p 86.5 269253.889p 87 270783.889p 87.5 272314.444p 88
-+ 273844.444p 88.5 275375.000p 89 276905.000p 89.5 278435.556p 90 279965.556p 90.5 281496.111p 91
-+ 283026.111p 91.5 284556.667p 92 286086.667p 92.5 287617.222p 93 289147.222p 93.5 290677.778p 94
-+ 292207.778p 94.5 293738.333p 95 295268.333p 95.5 296798.889p 96 298328.889p 96.5 299859.444p 97
-+ 301389.444p 97.5 302920.000p 98 304450.000p 98.5 305980.556p 99 307510.556p 99.5 309041.111p 100
-+ 310571.111p 100.5 312101.667p 101 313631.667p 101.5 315162.222p 102 316692.222p 102.5 318222.778p 103
-+ 319752.778p 103.5 321283.333p 104 322813.333p 104.5 324343.889p 105 325873.889p 105.5 327404.444p 106
-+ 328934.444p 106.5 330465.000p 107 331995.000p 107.5 333525.556p 108 335055.556p 108.5 336581.667p 109
-+ 338111.667p 109.5 341781.667p 109.9)
++ 0.000p -0.959353 100.000p -1 4266.667p -0.5 6095.250p 0 10261.917p 0.5 12061.159p 1
++ 16227.826p 1.5 18027.068p 2 22193.735p 2.5 23997.977p 3 28164.644p 3.5 29968.886p 4
++ 34135.553p 4.5 35939.796p 5 40106.462p 5.5 41910.705p 6 46077.371p 6.5 47881.614p 7
++ 52048.280p 7.5 53852.523p 8 58019.189p 8.5 59823.432p 9 63990.099p 9.5 65794.341p 10
++ 69961.008p 10.5 71765.250p 11 75931.917p 11.5 77736.159p 12 81902.826p 12.5 83707.068p 13
++ 87873.735p 13.5 89677.977p 14 93844.644p 14.5 95648.886p 15 99815.553p 15.5 101619.796p 16
++ 105786.462p 16.5 107590.705p 17 111757.371p 17.5 113561.614p 18 117728.280p 18.5 119532.523p 19
++ 123699.189p 19.5 125503.432p 20 129670.099p 20.5 131474.341p 21 135641.008p 21.5 137445.250p 22
++ 141611.917p 22.5 143416.159p 23 147582.826p 23.5 149387.068p 24 153553.735p 24.5 155357.977p 25
++ 159524.644p 25.5 161328.886p 26 165495.553p 26.5 167299.796p 27 171466.462p 27.5 173270.364p 28
++ 177437.030p 28.5 179238.273p 29 183404.939p 29.5 185206.182p 30 189372.848p 30.5 191174.091p 31
++ 195340.758p 31.5 197142.000p 32 201308.667p 32.5 203109.909p 33 207276.576p 33.5 209077.818p 34
++ 213244.485p 34.5 215045.727p 35 219212.394p 35.5 221013.636p 36 225180.303p 36.5 226981.545p 37
++ 231148.212p 37.5 232949.455p 38 237116.121p 38.5 238917.364p 39 243084.030p 39.5 244885.273p 40
++ 249051.939p 40.5 250853.182p 41 255019.848p 41.5 256821.091p 42 260987.758p 42.5 262789.000p 43
++ 266955.667p 43.5 268756.909p 44 272923.576p 44.5 274724.818p 45 278891.485p 45.5 280692.727p 46
++ 284859.394p 46.5 286660.636p 47 290827.303p 47.5 292628.545p 48 296795.212p 48.5 298596.455p 49
++ 302763.121p 49.5 304564.364p 50 308731.030p 50.5 310532.273p 51 314698.939p 51.5 316500.182p 52
++ 320666.848p 52.5 322468.091p 53 326634.758p 53.5 328436.000p 54 332602.667p 54.5 334403.909p 55
++ 338570.576p 55.5 340371.818p 56 344538.485p 56.5 346339.727p 57 350506.394p 57.5 352307.636p 58
++ 356474.303p 58.5 358275.545p 59 362442.212p 59.5 364243.455p 60 368410.121p 60.5 370211.364p 61
++ 374378.030p 61.5 376179.273p 62 380345.939p 62.5 382147.182p 63 386313.848p 63.5 388115.091p 64
++ 392281.758p 64.5 394083.000p 65 398249.667p 65.5 400050.909p 66 404217.576p 66.5 406018.818p 67
++ 410185.485p 67.5 411986.727p 68 416153.394p 68.5 417954.636p 69 422121.303p 69.5 423922.545p 70
++ 428089.212p 70.5 429890.455p 71 434057.121p 71.5 435858.364p 72 440025.030p 72.5 441826.273p 73
++ 445992.939p 73.5 447794.182p 74 451960.848p 74.5 453762.091p 75 457928.758p 75.5 459730.000p 76
++ 463896.667p 76.5 465697.909p 77 469864.576p 77.5 471665.818p 78 475832.485p 78.5 477633.727p 79
++ 481800.394p 79.5 483601.636p 80 487768.303p 80.5 489569.545p 81 493736.212p 81.5 495537.455p 82
++ 499704.121p 82.5 501505.364p 83 505672.030p 83.5 507476.273p 84 511642.939p 84.5 513447.182p 85
++ 517613.848p 85.5 519418.091p 86 523584.758p 86.5 525389.000p 87 529555.667p 87.5 531359.909p 88
++ 535526.576p 88.5 537330.818p 89 541497.485p 89.5 543301.727p 90 547468.394p 90.5 549272.636p 91
++ 553439.303p 91.5 555243.545p 92 559410.212p 92.5 561214.455p 93 565381.121p 93.5 567185.364p 94
++ 571352.030p 94.5 573156.273p 95 577322.939p 95.5 579127.182p 96 583293.848p 96.5 585098.091p 97
++ 589264.758p 97.5 591069.000p 98 595235.667p 98.5 597039.909p 99 601206.576p 99.5 603010.818p 100
++ 607177.485p 100.5 608981.727p 101 613148.394p 101.5 614952.636p 102 619119.303p 102.5 620923.545p 103
++ 625090.212p 103.5 626894.455p 104 631061.121p 104.5 632865.364p 105 637032.030p 105.5 638836.273p 106
++ 643002.939p 106.5 644807.182p 107 648973.848p 107.5 650778.091p 108 654944.758p 108.5 656748.659p 109
++ 660915.326p 109.5 661515.326p 109.9)
 .elseif (vdd > 1.23)
 vphase phase 0 pwl(
-+ 0.000p -1.00232 100.000p -1 1050.000p -0.5 1805.888p 0 2755.888p 0.5 3750.333p 1
-+ 4700.333p 1.5 5694.777p 2 6644.777p 2.5 7644.222p 3 8594.222p 3.5 9593.666p 4
-+ 10543.666p 4.5 11543.111p 5 12493.111p 5.5 13492.555p 6 14442.555p 6.5 15442.000p 7
-+ 16392.000p 7.5 17391.444p 8 18341.444p 8.5 19340.888p 9 20290.888p 9.5 21290.333p 10
-+ 22240.333p 10.5 23239.777p 11 24189.777p 11.5 25189.222p 12 26139.222p 12.5 27138.666p 13
-+ 28088.666p 13.5 29088.111p 14 30038.111p 14.5 31037.555p 15 31987.555p 15.5 32987.000p 16
-+ 33937.000p 16.5 34936.444p 17 35886.444p 17.5 36885.888p 18 37835.888p 18.5 38835.333p 19
-+ 39785.333p 19.5 40784.777p 20 41734.777p 20.5 42734.222p 21 43684.222p 21.5 44683.666p 22
-+ 45633.666p 22.5 46633.111p 23 47583.111p 23.5 48582.555p 24 49532.555p 24.5 50532.000p 25
-+ 51482.000p 25.5 52481.444p 26 53431.444p 26.5 54430.888p 27 55380.888p 27.5 56375.889p 28
-+ 57325.889p 28.5 58322.333p 29 59272.333p 29.5 60268.778p 30 61218.778p 30.5 62215.222p 31
-+ 63165.222p 31.5 64161.667p 32 65111.667p 32.5 66108.111p 33 67058.111p 33.5 68054.556p 34
-+ 69004.556p 34.5 70001.000p 35 70951.000p 35.5 71947.444p 36 72897.444p 36.5 73893.889p 37
-+ 74843.889p 37.5 75840.333p 38 76790.333p 38.5 77786.778p 39 78736.778p 39.5 79733.222p 40
-+ 80683.222p 40.5 81679.667p 41 82629.667p 41.5 83626.111p 42 84576.111p 42.5 85572.556p 43
-+ 86522.556p 43.5 87519.000p 44 88469.000p 44.5 89465.444p 45 90415.444p 45.5 91411.889p 46
-+ 92361.889p 46.5 93358.333p 47 94308.333p 47.5 95304.778p 48 96254.778p 48.5 97251.222p 49
-+ 98201.222p 49.5 99197.667p 50 100147.667p 50.5 101144.111p 51 102094.111p 51.5 103090.556p 52
-+ 104040.556p 52.5 105037.000p 53 105987.000p 53.5 106983.444p 54 107933.444p 54.5 108929.889p 55
-+ 109879.889p 55.5 110876.333p 56 111826.333p 56.5 112822.778p 57 113772.778p 57.5 114769.222p 58
-+ 115719.222p 58.5 116715.667p 59 117665.667p 59.5 118662.111p 60 119612.111p 60.5 120608.556p 61
-+ 121558.556p 61.5 122555.000p 62 123505.000p 62.5 124501.444p 63 125451.444p 63.5 126447.889p 64
-+ 127397.889p 64.5 128394.333p 65 129344.333p 65.5 130340.778p 66 131290.778p 66.5 132287.222p 67
-+ 133237.222p 67.5 134233.667p 68 135183.667p 68.5 136180.111p 69 137130.111p 69.5 138126.556p 70
-+ 139076.556p 70.5 140073.000p 71 141023.000p 71.5 142019.444p 72 142969.444p 72.5 143965.889p 73
-+ 144915.889p 73.5 145912.333p 74 146862.333p 74.5 147858.778p 75 148808.778p 75.5 149805.222p 76
-+ 150755.222p 76.5 151751.667p 77 152701.667p 77.5 153698.111p 78 154648.111p 78.5 155644.556p 79
-+ 156594.556p 79.5 157591.000p 80 158541.000p 80.5 159537.444p 81 160487.444p 81.5 161483.889p 82
-+ 162433.889p 82.5 163430.333p 83 164380.333p 83.5 165379.778p 84 166329.778p 84.5 167329.222p 85
-+ 168279.222p 85.5 169278.667p 86 170228.667p 86.5 171228.111p 87 172178.111p 87.5 173177.556p 88
-+ 174127.556p 88.5 175127.000p 89 176077.000p 89.5 177076.444p 90 178026.444p 90.5 179025.889p 91
-+ 179975.889p 91.5 180975.333p 92 181925.333p 92.5 182924.778p 93 183874.778p 93.5 184874.222p 94
-+ 185824.222p 94.5 186823.667p 95 187773.667p 95.5 188773.111p 96 189723.111p 96.5 190722.556p 97
-+ 191672.556p 97.5 192672.000p 98 193622.000p 98.5 194621.444p 99 195571.444p 99.5 196570.889p 100
-+ 197520.889p 100.5 198520.333p 101 199470.333p 101.5 200469.778p 102 201419.778p 102.5 202419.222p 103
-+ 203369.222p 103.5 204368.667p 104 205318.667p 104.5 206318.111p 105 207268.111p 105.5 208267.556p 106
-+ 209217.556p 106.5 210217.000p 107 211167.000p 107.5 212166.444p 108 213116.444p 108.5 214111.445p 109
-+ 215061.445p 109.5 217911.445p 109.9)
++ 0.000p -0.943731 100.000p -1 4266.667p -0.5 5133.068p 0 9299.735p 0.5 10530.796p 1
++ 14697.462p 1.5 15928.523p 2 20095.189p 2.5 21331.250p 3 25497.917p 3.5 26733.977p 4
++ 30900.644p 4.5 32136.705p 5 36303.371p 5.5 37539.432p 6 41706.099p 6.5 42942.159p 7
++ 47108.826p 7.5 48344.886p 8 52511.553p 8.5 53747.614p 9 57914.280p 9.5 59150.341p 10
++ 63317.008p 10.5 64553.068p 11 68719.735p 11.5 69955.796p 12 74122.462p 12.5 75358.523p 13
++ 79525.189p 13.5 80761.250p 14 84927.917p 14.5 86163.977p 15 90330.644p 15.5 91566.705p 16
++ 95733.371p 16.5 96969.432p 17 101136.099p 17.5 102372.159p 18 106538.826p 18.5 107774.886p 19
++ 111941.553p 19.5 113177.614p 20 117344.280p 20.5 118580.341p 21 122747.008p 21.5 123983.068p 22
++ 128149.735p 22.5 129385.796p 23 133552.462p 23.5 134788.523p 24 138955.189p 24.5 140191.250p 25
++ 144357.917p 25.5 145593.977p 26 149760.644p 26.5 150996.705p 27 155163.371p 27.5 156399.091p 28
++ 160565.758p 28.5 161798.818p 29 165965.485p 29.5 167198.545p 30 171365.212p 30.5 172598.273p 31
++ 176764.939p 31.5 177998.000p 32 182164.667p 32.5 183397.727p 33 187564.394p 33.5 188797.455p 34
++ 192964.121p 34.5 194197.182p 35 198363.848p 35.5 199596.909p 36 203763.576p 36.5 204996.636p 37
++ 209163.303p 37.5 210396.364p 38 214563.030p 38.5 215796.091p 39 219962.758p 39.5 221195.818p 40
++ 225362.485p 40.5 226595.545p 41 230762.212p 41.5 231995.273p 42 236161.939p 42.5 237395.000p 43
++ 241561.667p 43.5 242794.727p 44 246961.394p 44.5 248194.455p 45 252361.121p 45.5 253594.182p 46
++ 257760.848p 46.5 258993.909p 47 263160.576p 47.5 264393.636p 48 268560.303p 48.5 269793.364p 49
++ 273960.030p 49.5 275193.091p 50 279359.758p 50.5 280592.818p 51 284759.485p 51.5 285992.545p 52
++ 290159.212p 52.5 291392.273p 53 295558.939p 53.5 296792.000p 54 300958.667p 54.5 302191.727p 55
++ 306358.394p 55.5 307591.455p 56 311758.121p 56.5 312991.182p 57 317157.848p 57.5 318390.909p 58
++ 322557.576p 58.5 323790.636p 59 327957.303p 59.5 329190.364p 60 333357.030p 60.5 334590.091p 61
++ 338756.758p 61.5 339989.818p 62 344156.485p 62.5 345389.545p 63 349556.212p 63.5 350789.273p 64
++ 354955.939p 64.5 356189.000p 65 360355.667p 65.5 361588.727p 66 365755.394p 66.5 366988.455p 67
++ 371155.121p 67.5 372388.182p 68 376554.848p 68.5 377787.909p 69 381954.576p 69.5 383187.636p 70
++ 387354.303p 70.5 388587.364p 71 392754.030p 71.5 393987.091p 72 398153.758p 72.5 399386.818p 73
++ 403553.485p 73.5 404786.545p 74 408953.212p 74.5 410186.273p 75 414352.939p 75.5 415586.000p 76
++ 419752.667p 76.5 420985.727p 77 425152.394p 77.5 426385.455p 78 430552.121p 78.5 431785.182p 79
++ 435951.848p 79.5 437184.909p 80 441351.576p 80.5 442584.636p 81 446751.303p 81.5 447984.364p 82
++ 452151.030p 82.5 453384.091p 83 457550.758p 83.5 458786.818p 84 462953.485p 84.5 464189.545p 85
++ 468356.212p 85.5 469592.273p 86 473758.939p 86.5 474995.000p 87 479161.667p 87.5 480397.727p 88
++ 484564.394p 88.5 485800.455p 89 489967.121p 89.5 491203.182p 90 495369.848p 90.5 496605.909p 91
++ 500772.576p 91.5 502008.636p 92 506175.303p 92.5 507411.364p 93 511578.030p 93.5 512814.091p 94
++ 516980.758p 94.5 518216.818p 95 522383.485p 95.5 523619.545p 96 527786.212p 96.5 529022.273p 97
++ 533188.939p 97.5 534425.000p 98 538591.667p 98.5 539827.727p 99 543994.394p 99.5 545230.455p 100
++ 549397.121p 100.5 550633.182p 101 554799.848p 101.5 556035.909p 102 560202.576p 102.5 561438.636p 103
++ 565605.303p 103.5 566841.364p 104 571008.030p 104.5 572244.091p 105 576410.758p 105.5 577646.818p 106
++ 581813.485p 106.5 583049.545p 107 587216.212p 107.5 588452.273p 108 592618.939p 108.5 593854.659p 109
++ 598021.326p 109.5 598621.326p 109.9)
 .else
 vphase phase 0 pwl(
-+ 0.000p -1.01014 100.000p -1 1100.000p -0.5 2055.666p 0 3055.666p 0.5 4277.888p 1
-+ 5277.888p 1.5 6500.111p 2 7500.111p 2.5 8727.333p 3 9727.333p 3.5 10954.555p 4
-+ 11954.555p 4.5 13181.777p 5 14181.777p 5.5 15409.000p 6 16409.000p 6.5 17636.222p 7
-+ 18636.222p 7.5 19863.444p 8 20863.444p 8.5 22090.666p 9 23090.666p 9.5 24317.888p 10
-+ 25317.888p 10.5 26545.111p 11 27545.111p 11.5 28772.333p 12 29772.333p 12.5 30999.555p 13
-+ 31999.555p 13.5 33226.777p 14 34226.777p 14.5 35454.000p 15 36454.000p 15.5 37681.222p 16
-+ 38681.222p 16.5 39908.444p 17 40908.444p 17.5 42135.666p 18 43135.666p 18.5 44362.888p 19
-+ 45362.888p 19.5 46590.111p 20 47590.111p 20.5 48817.333p 21 49817.333p 21.5 51044.555p 22
-+ 52044.555p 22.5 53271.777p 23 54271.777p 23.5 55499.000p 24 56499.000p 24.5 57726.222p 25
-+ 58726.222p 25.5 59953.444p 26 60953.444p 26.5 62180.666p 27 63180.666p 27.5 64403.444p 28
-+ 65403.444p 28.5 66627.667p 29 67627.667p 29.5 68851.889p 30 69851.889p 30.5 71076.111p 31
-+ 72076.111p 31.5 73300.333p 32 74300.333p 32.5 75524.556p 33 76524.556p 33.5 77748.778p 34
-+ 78748.778p 34.5 79973.000p 35 80973.000p 35.5 82197.222p 36 83197.222p 36.5 84421.444p 37
-+ 85421.444p 37.5 86645.667p 38 87645.667p 38.5 88869.889p 39 89869.889p 39.5 91094.111p 40
-+ 92094.111p 40.5 93318.333p 41 94318.333p 41.5 95542.556p 42 96542.556p 42.5 97766.778p 43
-+ 98766.778p 43.5 99991.000p 44 100991.000p 44.5 102215.222p 45 103215.222p 45.5 104439.444p 46
-+ 105439.444p 46.5 106663.667p 47 107663.667p 47.5 108887.889p 48 109887.889p 48.5 111112.111p 49
-+ 112112.111p 49.5 113336.333p 50 114336.333p 50.5 115560.556p 51 116560.556p 51.5 117784.778p 52
-+ 118784.778p 52.5 120009.000p 53 121009.000p 53.5 122233.222p 54 123233.222p 54.5 124457.444p 55
-+ 125457.444p 55.5 126681.667p 56 127681.667p 56.5 128905.889p 57 129905.889p 57.5 131130.111p 58
-+ 132130.111p 58.5 133354.333p 59 134354.333p 59.5 135578.556p 60 136578.556p 60.5 137802.778p 61
-+ 138802.778p 61.5 140027.000p 62 141027.000p 62.5 142251.222p 63 143251.222p 63.5 144475.444p 64
-+ 145475.444p 64.5 146699.667p 65 147699.667p 65.5 148923.889p 66 149923.889p 66.5 151148.111p 67
-+ 152148.111p 67.5 153372.333p 68 154372.333p 68.5 155596.556p 69 156596.556p 69.5 157820.778p 70
-+ 158820.778p 70.5 160045.000p 71 161045.000p 71.5 162269.222p 72 163269.222p 72.5 164493.444p 73
-+ 165493.444p 73.5 166717.667p 74 167717.667p 74.5 168941.889p 75 169941.889p 75.5 171166.111p 76
-+ 172166.111p 76.5 173390.333p 77 174390.333p 77.5 175614.556p 78 176614.556p 78.5 177838.778p 79
-+ 178838.778p 79.5 180063.000p 80 181063.000p 80.5 182287.222p 81 183287.222p 81.5 184511.444p 82
-+ 185511.444p 82.5 186735.667p 83 187735.667p 83.5 188962.889p 84 189962.889p 84.5 191190.111p 85
-+ 192190.111p 85.5 193417.333p 86 194417.333p 86.5 195644.556p 87 196644.556p 87.5 197871.778p 88
-+ 198871.778p 88.5 200099.000p 89 201099.000p 89.5 202326.222p 90 203326.222p 90.5 204553.444p 91
-+ 205553.444p 91.5 206780.667p 92 207780.667p 92.5 209007.889p 93 210007.889p 93.5 211235.111p 94
-+ 212235.111p 94.5 213462.333p 95 214462.333p 95.5 215689.556p 96 216689.556p 96.5 217916.778p 97
-+ 218916.778p 97.5 220144.000p 98 221144.000p 98.5 222371.222p 99 223371.222p 99.5 224598.444p 100
-+ 225598.444p 100.5 226825.667p 101 227825.667p 101.5 229052.889p 102 230052.889p 102.5 231280.111p 103
-+ 232280.111p 103.5 233507.333p 104 234507.333p 104.5 235734.556p 105 236734.556p 105.5 237961.778p 106
-+ 238961.778p 106.5 240189.000p 107 241189.000p 107.5 242416.222p 108 243416.222p 108.5 244639.000p 109
-+ 245639.000p 109.5 249239.000p 109.9)
++ 0.000p -0.943731 100.000p -1 4266.667p -0.5 5130.068p 0 9296.735p 0.5 10527.796p 1
++ 14694.462p 1.5 15925.523p 2 20092.189p 2.5 21328.250p 3 25494.917p 3.5 26730.977p 4
++ 30897.644p 4.5 32133.705p 5 36300.371p 5.5 37536.432p 6 41703.099p 6.5 42939.159p 7
++ 47105.826p 7.5 48341.886p 8 52508.553p 8.5 53744.614p 9 57911.280p 9.5 59147.341p 10
++ 63314.008p 10.5 64550.068p 11 68716.735p 11.5 69952.796p 12 74119.462p 12.5 75355.523p 13
++ 79522.189p 13.5 80758.250p 14 84924.917p 14.5 86160.977p 15 90327.644p 15.5 91563.705p 16
++ 95730.371p 16.5 96966.432p 17 101133.099p 17.5 102369.159p 18 106535.826p 18.5 107771.886p 19
++ 111938.553p 19.5 113174.614p 20 117341.280p 20.5 118577.341p 21 122744.008p 21.5 123980.068p 22
++ 128146.735p 22.5 129382.796p 23 133549.462p 23.5 134785.523p 24 138952.189p 24.5 140188.250p 25
++ 144354.917p 25.5 145590.977p 26 149757.644p 26.5 150993.705p 27 155160.371p 27.5 156396.091p 28
++ 160562.758p 28.5 161795.818p 29 165962.485p 29.5 167195.545p 30 171362.212p 30.5 172595.273p 31
++ 176761.939p 31.5 177995.000p 32 182161.667p 32.5 183394.727p 33 187561.394p 33.5 188794.455p 34
++ 192961.121p 34.5 194194.182p 35 198360.848p 35.5 199593.909p 36 203760.576p 36.5 204993.636p 37
++ 209160.303p 37.5 210393.364p 38 214560.030p 38.5 215793.091p 39 219959.758p 39.5 221192.818p 40
++ 225359.485p 40.5 226592.545p 41 230759.212p 41.5 231992.273p 42 236158.939p 42.5 237392.000p 43
++ 241558.667p 43.5 242791.727p 44 246958.394p 44.5 248191.455p 45 252358.121p 45.5 253591.182p 46
++ 257757.848p 46.5 258990.909p 47 263157.576p 47.5 264390.636p 48 268557.303p 48.5 269790.364p 49
++ 273957.030p 49.5 275190.091p 50 279356.758p 50.5 280589.818p 51 284756.485p 51.5 285989.545p 52
++ 290156.212p 52.5 291389.273p 53 295555.939p 53.5 296789.000p 54 300955.667p 54.5 302188.727p 55
++ 306355.394p 55.5 307588.455p 56 311755.121p 56.5 312988.182p 57 317154.848p 57.5 318387.909p 58
++ 322554.576p 58.5 323787.636p 59 327954.303p 59.5 329187.364p 60 333354.030p 60.5 334587.091p 61
++ 338753.758p 61.5 339986.818p 62 344153.485p 62.5 345386.545p 63 349553.212p 63.5 350786.273p 64
++ 354952.939p 64.5 356186.000p 65 360352.667p 65.5 361585.727p 66 365752.394p 66.5 366985.455p 67
++ 371152.121p 67.5 372385.182p 68 376551.848p 68.5 377784.909p 69 381951.576p 69.5 383184.636p 70
++ 387351.303p 70.5 388584.364p 71 392751.030p 71.5 393984.091p 72 398150.758p 72.5 399383.818p 73
++ 403550.485p 73.5 404783.545p 74 408950.212p 74.5 410183.273p 75 414349.939p 75.5 415583.000p 76
++ 419749.667p 76.5 420982.727p 77 425149.394p 77.5 426382.455p 78 430549.121p 78.5 431782.182p 79
++ 435948.848p 79.5 437181.909p 80 441348.576p 80.5 442581.636p 81 446748.303p 81.5 447981.364p 82
++ 452148.030p 82.5 453381.091p 83 457547.758p 83.5 458783.818p 84 462950.485p 84.5 464186.545p 85
++ 468353.212p 85.5 469589.273p 86 473755.939p 86.5 474992.000p 87 479158.667p 87.5 480394.727p 88
++ 484561.394p 88.5 485797.455p 89 489964.121p 89.5 491200.182p 90 495366.848p 90.5 496602.909p 91
++ 500769.576p 91.5 502005.636p 92 506172.303p 92.5 507408.364p 93 511575.030p 93.5 512811.091p 94
++ 516977.758p 94.5 518213.818p 95 522380.485p 95.5 523616.545p 96 527783.212p 96.5 529019.273p 97
++ 533185.939p 97.5 534422.000p 98 538588.667p 98.5 539824.727p 99 543991.394p 99.5 545227.455p 100
++ 549394.121p 100.5 550630.182p 101 554796.848p 101.5 556032.909p 102 560199.576p 102.5 561435.636p 103
++ 565602.303p 103.5 566838.364p 104 571005.030p 104.5 572241.091p 105 576407.758p 105.5 577643.818p 106
++ 581810.485p 106.5 583046.545p 107 587213.212p 107.5 588449.273p 108 592615.939p 108.5 593851.659p 109
++ 598018.326p 109.5 598618.326p 109.9)
 .endif
 bxtal xs 0 v=0.6+0.4*sin(2*pi*v(phase))
 xrx xs xtal 0 rppd w=1u l=3.7u
@@ -227,10 +346,33 @@ xwj2 j2 0 cparasitic c=3f
 xwj1 j1 0 cparasitic c=3f
 xwj0 j0 0 cparasitic c=3f
 
-.tran 20p {vdd < 1.17 ? 341.7817e-9 : (vdd > 1.23 ? 217.9114e-9 : 249.2390e-9)} 0 20p
+.tran 20p {vdd < 1.17 ? 661.5153e-9 : (vdd > 1.23 ? 598.6213e-9 : 598.6183e-9)} 0 20p
 .save v(xtal) v(fref) v(ckv) v(ckvb) v(ckr) v(xtdc.p0) v(xtdc.p65) v(j4) v(j3) v(j2) v(j1) v(j0) v(d65) v(d64) v(d63) v(d62) v(d61) v(d60) v(d59) v(d58) v(d57) v(d56) v(d55) v(d54) v(d53) v(d52) v(d51) v(d50) v(d49) v(d48) v(d47) v(d46) v(d45) v(d44) v(d43) v(d42) v(d41) v(d40) v(d39) v(d38) v(d37) v(d36) v(d35) v(d34) v(d33) v(d32) v(d31) v(d30) v(d29) v(d28) v(d27) v(d26) v(d25) v(d24) v(d23) v(d22) v(d21) v(d20) v(d19) v(d18) v(d17) v(d16) v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.endif
 
 .control
+* measure the tank and set the sweep's drive from it
+run
+let half = v(vdd)[0] / 2
+meas tran dco_first when v(ckv)=$&half rise=25
+meas tran dco_last when v(ckv)=$&half rise=45
+meas tran tp_top max v(tp) from=12n to=16n
+meas tran tp_bottom min v(tp) from=12n to=16n
+meas tran tn_top max v(tn) from=12n to=16n
+meas tran tn_bottom min v(tn) from=12n to=16n
+meas tran tp_early_top max v(tp) from=8n to=12n
+meas tran tp_early_bottom min v(tp) from=8n to=12n
+let dco_f_ghz = 20 / (dco_last - dco_first) / 1e9
+let tank_amplitude_v = (tp_top - tp_bottom + tn_top - tn_bottom) / 4
+let tank_mean_v = (tp_top + tp_bottom + tn_top + tn_bottom) / 4
+let tank_early_v = (tp_early_top - tp_early_bottom) / 2
+print dco_f_ghz tank_amplitude_v tank_mean_v tank_early_v
+alterparam tank_run=0
+alterparam tank_amplitude=$&tank_amplitude_v
+alterparam tank_mean=$&tank_mean_v
+reset
+
+* sweep
 run
 wrdata phase_detector.txt v(xtal) v(fref) v(ckv) v(ckvb) v(ckr) v(xtdc.p0) v(xtdc.p65) v(j4) v(j3) v(j2) v(j1) v(j0) v(d65) v(d64) v(d63) v(d62) v(d61) v(d60) v(d59) v(d58) v(d57) v(d56) v(d55) v(d54) v(d53) v(d52) v(d51) v(d50) v(d49) v(d48) v(d47) v(d46) v(d45) v(d44) v(d43) v(d42) v(d41) v(d40) v(d39) v(d38) v(d37) v(d36) v(d35) v(d34) v(d33) v(d32) v(d31) v(d30) v(d29) v(d28) v(d27) v(d26) v(d25) v(d24) v(d23) v(d22) v(d21) v(d20) v(d19) v(d18) v(d17) v(d16) v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 rusage totcputime

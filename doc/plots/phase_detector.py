@@ -41,7 +41,7 @@ def main():
     bottom.axhline(0, color="grey", linewidth=0.5)
     bottom.set_ylabel("decoded phase less FREF (ps)")
     bottom.set_xlabel("crystal crossing in the DCO period (ps)")
-    top.set_title("Crevo phase detector at tt, FREF swept against a 3.6 GHz CKV", fontsize=10)
+    top.set_title("Crevo phase detector at tt, FREF swept against CKV at the worst end of the range", fontsize=10)
     figure.tight_layout()
     figure.savefig(sys.argv[2], metadata={"Software": "doc/plots/phase_detector.py", "Source": str(folder)})
     print(f"phase_detector: wrote {sys.argv[2]} from {folder}")
