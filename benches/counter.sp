@@ -1,6 +1,7 @@
 * Counter captures at 3.68 GHz
 
 .param period=271.74p fref_period=3.3316n fref_start=3n release=2.19n captures=14
+.param tank_run=1 tank_amplitude=0.4 tank_mean=0.55 coil_r=2.262
 .csparam period={period} fref_period={fref_period} fref_start={fref_start} captures={captures}
 .options method=trap
 
@@ -18,9 +19,127 @@ xn y a vss vss sg13_lv_nmos w=4u l=0.13u
 
 vdd vdd 0 {vdd}
 
-* tank at 3.68 GHz, 0.4 V a side, through the ckv_buffer
-vtp tp 0 sin(0.55 0.4 {1/period} 0 0 0)
-vtn tn 0 sin(0.55 0.4 {1/period} 0 0 180)
+.if (tank_run == 1)
+* DCO, bias and coil with the loop's tank loads, at a code near 3.68 GHz
+xbias vdd 0 vdd vbp vbn bias
+xdco vdd 0 vbp tp tn cb4 cb3 cb2 cb1 cb0 ab3 ab2 ab1 ab0 tb5 tb4 tb3 tb2 tb1 tb0 dco_core
+xcoil tp tn coil
+xckv vdd 0 tp tn ckv ckvb ckv_buffer
+xdiv vdd 0 vbn tp tn ip in qp qn divider
+xlo vdd 0 vbn ip in lop lon lo_buffer
+xcklo lop 0 cap_cmim w=11.5u l=11.5u
+xcklon lon 0 cap_cmim w=11.5u l=11.5u
+xl1 l1 ckv vdd 0 sg13g2_inv_4
+xl2 l2 ckvb vdd 0 sg13g2_inv_4
+xwtp tp 0 cparasitic c=4f
+xwtn tn 0 cparasitic c=4f
+xwip ip 0 cparasitic c=5f
+xwin in 0 cparasitic c=5f
+xwckv ckv 0 cparasitic c=15f
+xwckvb ckvb 0 cparasitic c=15f
+.if (vdd < 1.17)
+vcb4s cb4s 0 {vdd}
+xdrvcb4 cb4 cb4s vdd 0 sg13g2_buf_1
+vcb3s cb3s 0 0
+xdrvcb3 cb3 cb3s vdd 0 sg13g2_buf_1
+vcb2s cb2s 0 {vdd}
+xdrvcb2 cb2 cb2s vdd 0 sg13g2_buf_1
+vcb1s cb1s 0 0
+xdrvcb1 cb1 cb1s vdd 0 sg13g2_buf_1
+vcb0s cb0s 0 0
+xdrvcb0 cb0 cb0s vdd 0 sg13g2_buf_1
+vab3s ab3s 0 {vdd}
+xdrvab3 ab3 ab3s vdd 0 sg13g2_buf_1
+vab2s ab2s 0 0
+xdrvab2 ab2 ab2s vdd 0 sg13g2_buf_1
+vab1s ab1s 0 0
+xdrvab1 ab1 ab1s vdd 0 sg13g2_buf_1
+vab0s ab0s 0 0
+xdrvab0 ab0 ab0s vdd 0 sg13g2_buf_1
+vtb5s tb5s 0 {vdd}
+xdrvtb5 tb5 tb5s vdd 0 sg13g2_buf_1
+vtb4s tb4s 0 0
+xdrvtb4 tb4 tb4s vdd 0 sg13g2_buf_1
+vtb3s tb3s 0 0
+xdrvtb3 tb3 tb3s vdd 0 sg13g2_buf_1
+vtb2s tb2s 0 0
+xdrvtb2 tb2 tb2s vdd 0 sg13g2_buf_1
+vtb1s tb1s 0 0
+xdrvtb1 tb1 tb1s vdd 0 sg13g2_buf_1
+vtb0s tb0s 0 0
+xdrvtb0 tb0 tb0s vdd 0 sg13g2_buf_1
+.elseif (vdd > 1.23)
+vcb4s cb4s 0 {vdd}
+xdrvcb4 cb4 cb4s vdd 0 sg13g2_buf_1
+vcb3s cb3s 0 0
+xdrvcb3 cb3 cb3s vdd 0 sg13g2_buf_1
+vcb2s cb2s 0 0
+xdrvcb2 cb2 cb2s vdd 0 sg13g2_buf_1
+vcb1s cb1s 0 0
+xdrvcb1 cb1 cb1s vdd 0 sg13g2_buf_1
+vcb0s cb0s 0 0
+xdrvcb0 cb0 cb0s vdd 0 sg13g2_buf_1
+vab3s ab3s 0 {vdd}
+xdrvab3 ab3 ab3s vdd 0 sg13g2_buf_1
+vab2s ab2s 0 0
+xdrvab2 ab2 ab2s vdd 0 sg13g2_buf_1
+vab1s ab1s 0 0
+xdrvab1 ab1 ab1s vdd 0 sg13g2_buf_1
+vab0s ab0s 0 0
+xdrvab0 ab0 ab0s vdd 0 sg13g2_buf_1
+vtb5s tb5s 0 {vdd}
+xdrvtb5 tb5 tb5s vdd 0 sg13g2_buf_1
+vtb4s tb4s 0 0
+xdrvtb4 tb4 tb4s vdd 0 sg13g2_buf_1
+vtb3s tb3s 0 0
+xdrvtb3 tb3 tb3s vdd 0 sg13g2_buf_1
+vtb2s tb2s 0 0
+xdrvtb2 tb2 tb2s vdd 0 sg13g2_buf_1
+vtb1s tb1s 0 0
+xdrvtb1 tb1 tb1s vdd 0 sg13g2_buf_1
+vtb0s tb0s 0 0
+xdrvtb0 tb0 tb0s vdd 0 sg13g2_buf_1
+.else
+vcb4s cb4s 0 {vdd}
+xdrvcb4 cb4 cb4s vdd 0 sg13g2_buf_1
+vcb3s cb3s 0 0
+xdrvcb3 cb3 cb3s vdd 0 sg13g2_buf_1
+vcb2s cb2s 0 0
+xdrvcb2 cb2 cb2s vdd 0 sg13g2_buf_1
+vcb1s cb1s 0 {vdd}
+xdrvcb1 cb1 cb1s vdd 0 sg13g2_buf_1
+vcb0s cb0s 0 0
+xdrvcb0 cb0 cb0s vdd 0 sg13g2_buf_1
+vab3s ab3s 0 {vdd}
+xdrvab3 ab3 ab3s vdd 0 sg13g2_buf_1
+vab2s ab2s 0 0
+xdrvab2 ab2 ab2s vdd 0 sg13g2_buf_1
+vab1s ab1s 0 0
+xdrvab1 ab1 ab1s vdd 0 sg13g2_buf_1
+vab0s ab0s 0 0
+xdrvab0 ab0 ab0s vdd 0 sg13g2_buf_1
+vtb5s tb5s 0 {vdd}
+xdrvtb5 tb5 tb5s vdd 0 sg13g2_buf_1
+vtb4s tb4s 0 0
+xdrvtb4 tb4 tb4s vdd 0 sg13g2_buf_1
+vtb3s tb3s 0 0
+xdrvtb3 tb3 tb3s vdd 0 sg13g2_buf_1
+vtb2s tb2s 0 0
+xdrvtb2 tb2 tb2s vdd 0 sg13g2_buf_1
+vtb1s tb1s 0 0
+xdrvtb1 tb1 tb1s vdd 0 sg13g2_buf_1
+vtb0s tb0s 0 0
+xdrvtb0 tb0 tb0s vdd 0 sg13g2_buf_1
+.endif
+.ic v(tp)=0.5 v(tn)=0.4
+.tran 5.4p 16n
+.save v(vdd) v(tp) v(tn) v(ckv)
+.else
+* tank sines at the short run's amplitude, through the coil's winding resistance
+vtp tps 0 sin({tank_mean} {tank_amplitude} {1/period} 0 0 0)
+vtn tns 0 sin({tank_mean} {tank_amplitude} {1/period} 0 0 180)
+rtp tps tp {coil_r}
+rtn tns tn {coil_r}
 xckv vdd 0 tp tn ckv ckvb ckv_buffer
 xwckv ckv 0 cparasitic c=15f
 xwckvb ckvb 0 cparasitic c=15f
@@ -50,8 +169,28 @@ xc0 j0 0 cparasitic c=3f
 
 .save v(vdd) v(ckv) v(fref) v(ckr) v(rstb) v(j4) v(j3) v(j2) v(j1) v(j0)
 .tran 1p 51n 0 5p
+.endif
 
 .control
+* measure the tank and set the drive from it
+run
+let half = v(vdd)[0] / 2
+meas tran dco_first when v(ckv)=$&half rise=25
+meas tran dco_last when v(ckv)=$&half rise=45
+meas tran tp_top max v(tp) from=12n to=16n
+meas tran tp_bottom min v(tp) from=12n to=16n
+meas tran tn_top max v(tn) from=12n to=16n
+meas tran tn_bottom min v(tn) from=12n to=16n
+let dco_f_ghz = 20 / (dco_last - dco_first) / 1e9
+let tank_amplitude_v = (tp_top - tp_bottom + tn_top - tn_bottom) / 4
+let tank_mean_v = (tp_top + tp_bottom + tn_top + tn_bottom) / 4
+print dco_f_ghz tank_amplitude_v tank_mean_v
+alterparam tank_run=0
+alterparam tank_amplitude=$&tank_amplitude_v
+alterparam tank_mean=$&tank_mean_v
+reset
+
+* captures
 run
 linearize
 let h = 0.5*v(vdd)[0]
