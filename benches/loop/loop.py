@@ -230,10 +230,29 @@ def tdc_step(env, vdd, folder):
 
 def counter_delay(env, vdd, folder):
     """Latest delay from a falling CKV edge to the count bit that it changes, on a short counter deck
-    at the loop's frequency, for the settling run's behavioural counter."""
-    deck = fill(HERE / "counter_delay.sp", {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
-                                            "FREQ": f"{FCW * F_REF:.6g}", "STOP": "4n"})
-    _, cpu = ngspice(deck, folder, "counter_delay")
+    at the loop's frequency, for the settling run's behavioural counter. The deck first runs the DCO at
+    the preset deck's code nearest the loop's frequency, and drives the ckv_buffer at that tank's
+    amplitude through the coil's winding resistance."""
+    target = FCW * F_REF
+    found = {}
+    for log in folder.glob("dco_cb*_ab*_tb*.log"):
+        code = re.fullmatch(r"dco_cb(\d+)_ab(\d+)_tb(\d+)\.log", log.name)
+        if code:
+            found[tuple(int(part) for part in code.groups())] = figure(log.read_text(errors="replace"), "f_ghz") * 1e9
+    if not found:
+        raise BenchError(f"no preset DCO deck in {folder} to take the tank's code from")
+    code = min(found, key=lambda key: abs(found[key] - target))
+    coil = re.search(r"(?im)^\s*R1\s+\S+\s+\S+\s+([0-9.eE+-]+)", (ROOT / "spice" / "coil.sp").read_text())
+    if not coil:
+        raise BenchError("spice/coil.sp has no winding resistance R1")
+    deck = fill(HERE / "counter_delay.sp", {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "STDCELLS": stdcells(),
+                                            "CODES": code_sources(*code), "COIL_R": coil[1],
+                                            "DCO_STEP": f"{1 / target / 50:.4g}", "FREQ": f"{target:.6g}", "STOP": "4n"})
+    text, cpu = ngspice(deck, folder, "counter_delay")
+    amplitude, mean = figure(text, "tank_amplitude_v"), figure(text, "tank_mean_v")
+    if not 0.05 < amplitude < 0.8:
+        raise BenchError(f"the tank swings {amplitude:.3f} V a side in the counter deck's DCO run")
+    say(f"counter driven at {amplitude:.3f} V a side about {mean:.3f} V, the tank of code {code} at {found[code] / 1e9:.4f} GHz")
     t, w = lw.read_wrdata(folder / "counter_delay_waves.txt", ["ckv", *COUNT_NODES])
     falls = lw.crossings(t, w["ckv"], vdd / 2, rising=False)
     changes = np.sort(np.concatenate([lw.crossings(t, w[node], vdd / 2, rising=rising)
@@ -242,7 +261,7 @@ def counter_delay(env, vdd, folder):
     if len(changes) < 5:
         raise BenchError(f"the counter changed only {len(changes)} times in its deck")
     delays = [change - falls[falls < change][-1] for change in changes]
-    if max(delays) > 1 / (FCW * F_REF):
+    if max(delays) > 1 / target:
         raise BenchError(f"the counter changes {max(delays) * 1e12:.1f} ps after a falling CKV edge, more than a period")
     return max(delays), cpu
 
