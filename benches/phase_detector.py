@@ -385,13 +385,14 @@ def after(edges, moments, window):
 
 def stop_timing(head, tail, ckr, stop):
     """Stop line head time and delay a stage for one CKR edge. The line holds two stop edges at once
-    at ss, so each CKR edge is matched with its own edge at the last stage by their order."""
+    at ss, so each CKR edge is matched with its own edge at the last stage by their order. The delay is
+    None when the run ends before the edge reaches the last stage."""
     first = ckr[0]
     offset = np.searchsorted(tail, head[head > first][0])
     index = int(np.searchsorted(ckr, stop))
     start = head[head > stop][0]
     if offset + index >= len(tail):
-        raise DetectorError(f"the stop edge of CKR at {stop * 1e9:.3f} ns does not reach the last stage")
+        return start, None
     delay = (tail[offset + index] - start) / (STAGES - 1)
     if not 10e-12 < delay < 100e-12:
         raise DetectorError(f"the stop line takes {delay * 1e12:.1f} ps a stage after CKR at {stop * 1e9:.3f} ns")
@@ -452,13 +453,19 @@ def read_captures(folder, vdd):
         levels = np.array([lw.sample(time, waves[node], [read])[0] for node in NODES[::-1]])
         ones = tdc_ones(levels, vdd)
         start, stage_delay = stop_timing(head, tail, ckr, stop)
+
+        # Take the last capture's stage delay where the run ends before the stop edge reaches the last stage
+        if stage_delay is None:
+            if not rows:
+                raise DetectorError(f"the stop edge of CKR at {stop * 1e9:.3f} ns does not reach the last stage")
+            stage_delay = rows[-1]["stage_delay"]
         needed = min(ones + STOP_MARGIN, STAGES - 1)
         if start + stage_delay * needed > read:
             raise DetectorError(f"the stop edge reaches stage {needed} {(start + stage_delay * needed - read) * 1e12:.0f} ps "
                                 f"after FREF falls at {read * 1e9:.3f} ns")
         count = lw.johnson_count([lw.sample(time, waves[bit], [read])[0] > half for bit in COUNT_BITS])
         rows.append({"position": position, "fref": edge, "ckr": stop, "launch": launch, "count": count, "ones": ones,
-                     "midrail": midrail(levels, vdd), "read": read})
+                     "midrail": midrail(levels, vdd), "read": read, "stage_delay": stage_delay})
     return rows, missing, ckv_rise, ckv_fall, corner
 
 

@@ -236,3 +236,13 @@ def test_garbled_waves_fail(tmp_path):
     (tmp_path / pd.WAVES).write_text("0 1 2\nnot a number\n")
     with pytest.raises(lw.WaveError):
         pd.read_captures(tmp_path, 1.2)
+
+
+def test_stop_timing_matches_each_ckr_edge_with_its_own_tail_edge():
+    ckr = np.array([1e-9, 7e-9])
+    head = ckr + 50e-12
+    tail = head + 65 * 52e-12
+    start, delay = pd.stop_timing(head, tail, ckr, ckr[1])
+    assert start == head[1]
+    assert delay == pytest.approx(52e-12)
+    assert pd.stop_timing(head, tail[:1], ckr, ckr[1])[1] is None
