@@ -97,7 +97,7 @@ SWEEPS = {
            HIGH_END: Corner("ff", HIGH_END, switch=-102e-12, cycles=20, coarse=16, acq=8)},
 }
 # The end of the DCO range with the larger INL at each corner
-WORST_END = {"ss": LOW_END, "tt": LOW_END, "ff": LOW_END}
+WORST_END = {"ss": LOW_END, "tt": LOW_END, "ff": HIGH_END}
 CORNERS = {name: SWEEPS[name][WORST_END[name]] for name in SWEEPS}
 
 

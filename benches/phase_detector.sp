@@ -55,9 +55,9 @@ xdrvtb1 tb1 tb1s vdd 0 sg13g2_buf_1
 vtb0s tb0s 0 0
 xdrvtb0 tb0 tb0s vdd 0 sg13g2_buf_1
 .elseif (vdd > 1.23)
-vcb4s cb4s 0 0
+vcb4s cb4s 0 {vdd}
 xdrvcb4 cb4 cb4s vdd 0 sg13g2_buf_1
-vcb3s cb3s 0 {vdd}
+vcb3s cb3s 0 0
 xdrvcb3 cb3 cb3s vdd 0 sg13g2_buf_1
 vcb2s cb2s 0 0
 xdrvcb2 cb2 cb2s vdd 0 sg13g2_buf_1
@@ -118,16 +118,16 @@ vtb0s tb0s 0 0
 xdrvtb0 tb0 tb0s vdd 0 sg13g2_buf_1
 .endif
 .ic v(tp)=0.5 v(tn)=0.4
-.tran {vdd < 1.17 ? 5.682e-12 : (vdd > 1.23 ? 5.682e-12 : 5.682e-12)} 16n
+.tran {vdd < 1.17 ? 5.682e-12 : (vdd > 1.23 ? 5.435e-12 : 5.682e-12)} 16n
 .save v(vdd) v(tp) v(tn) v(ckv)
 .else
 * tank sines at the short run's amplitude, through the coil's winding resistance
-vtp tps 0 sin({tank_mean} {tank_amplitude} {vdd < 1.17 ? 3.52e+09 : (vdd > 1.23 ? 3.52e+09 : 3.52e+09)} 0 0 0)
-vtn tns 0 sin({tank_mean} {tank_amplitude} {vdd < 1.17 ? 3.52e+09 : (vdd > 1.23 ? 3.52e+09 : 3.52e+09)} 0 0 180)
+vtp tps 0 sin({tank_mean} {tank_amplitude} {vdd < 1.17 ? 3.52e+09 : (vdd > 1.23 ? 3.68e+09 : 3.52e+09)} 0 0 0)
+vtn tns 0 sin({tank_mean} {tank_amplitude} {vdd < 1.17 ? 3.52e+09 : (vdd > 1.23 ? 3.68e+09 : 3.52e+09)} 0 0 180)
 rtp tps tp {coil_r}
 rtn tns tn {coil_r}
 
-* Crystal every 21, 19 and 19 DCO periods at ss, tt and ff, each crossing moved
+* Crystal every 21, 19 and 20 DCO periods at ss, tt and ff, each crossing moved
 * against the tank by the sweep, which is centred on the corner's switch.
 .if (vdd < 1.17)
 vphase phase 0 pwl(
@@ -171,44 +171,43 @@ vphase phase 0 pwl(
 + 660915.326p 109.5 661515.326p 109.9)
 .elseif (vdd > 1.23)
 vphase phase 0 pwl(
-+ 0.000p -0.943731 100.000p -1 4266.667p -0.5 5133.068p 0 9299.735p 0.5 10530.796p 1
-+ 14697.462p 1.5 15928.523p 2 20095.189p 2.5 21331.250p 3 25497.917p 3.5 26733.977p 4
-+ 30900.644p 4.5 32136.705p 5 36303.371p 5.5 37539.432p 6 41706.099p 6.5 42942.159p 7
-+ 47108.826p 7.5 48344.886p 8 52511.553p 8.5 53747.614p 9 57914.280p 9.5 59150.341p 10
-+ 63317.008p 10.5 64553.068p 11 68719.735p 11.5 69955.796p 12 74122.462p 12.5 75358.523p 13
-+ 79525.189p 13.5 80761.250p 14 84927.917p 14.5 86163.977p 15 90330.644p 15.5 91566.705p 16
-+ 95733.371p 16.5 96969.432p 17 101136.099p 17.5 102372.159p 18 106538.826p 18.5 107774.886p 19
-+ 111941.553p 19.5 113177.614p 20 117344.280p 20.5 118580.341p 21 122747.008p 21.5 123983.068p 22
-+ 128149.735p 22.5 129385.796p 23 133552.462p 23.5 134788.523p 24 138955.189p 24.5 140191.250p 25
-+ 144357.917p 25.5 145593.977p 26 149760.644p 26.5 150996.705p 27 155163.371p 27.5 156399.091p 28
-+ 160565.758p 28.5 161798.818p 29 165965.485p 29.5 167198.545p 30 171365.212p 30.5 172598.273p 31
-+ 176764.939p 31.5 177998.000p 32 182164.667p 32.5 183397.727p 33 187564.394p 33.5 188797.455p 34
-+ 192964.121p 34.5 194197.182p 35 198363.848p 35.5 199596.909p 36 203763.576p 36.5 204996.636p 37
-+ 209163.303p 37.5 210396.364p 38 214563.030p 38.5 215796.091p 39 219962.758p 39.5 221195.818p 40
-+ 225362.485p 40.5 226595.545p 41 230762.212p 41.5 231995.273p 42 236161.939p 42.5 237395.000p 43
-+ 241561.667p 43.5 242794.727p 44 246961.394p 44.5 248194.455p 45 252361.121p 45.5 253594.182p 46
-+ 257760.848p 46.5 258993.909p 47 263160.576p 47.5 264393.636p 48 268560.303p 48.5 269793.364p 49
-+ 273960.030p 49.5 275193.091p 50 279359.758p 50.5 280592.818p 51 284759.485p 51.5 285992.545p 52
-+ 290159.212p 52.5 291392.273p 53 295558.939p 53.5 296792.000p 54 300958.667p 54.5 302191.727p 55
-+ 306358.394p 55.5 307591.455p 56 311758.121p 56.5 312991.182p 57 317157.848p 57.5 318390.909p 58
-+ 322557.576p 58.5 323790.636p 59 327957.303p 59.5 329190.364p 60 333357.030p 60.5 334590.091p 61
-+ 338756.758p 61.5 339989.818p 62 344156.485p 62.5 345389.545p 63 349556.212p 63.5 350789.273p 64
-+ 354955.939p 64.5 356189.000p 65 360355.667p 65.5 361588.727p 66 365755.394p 66.5 366988.455p 67
-+ 371155.121p 67.5 372388.182p 68 376554.848p 68.5 377787.909p 69 381954.576p 69.5 383187.636p 70
-+ 387354.303p 70.5 388587.364p 71 392754.030p 71.5 393987.091p 72 398153.758p 72.5 399386.818p 73
-+ 403553.485p 73.5 404786.545p 74 408953.212p 74.5 410186.273p 75 414352.939p 75.5 415586.000p 76
-+ 419752.667p 76.5 420985.727p 77 425152.394p 77.5 426385.455p 78 430552.121p 78.5 431785.182p 79
-+ 435951.848p 79.5 437184.909p 80 441351.576p 80.5 442584.636p 81 446751.303p 81.5 447984.364p 82
-+ 452151.030p 82.5 453384.091p 83 457550.758p 83.5 458786.818p 84 462953.485p 84.5 464189.545p 85
-+ 468356.212p 85.5 469592.273p 86 473758.939p 86.5 474995.000p 87 479161.667p 87.5 480397.727p 88
-+ 484564.394p 88.5 485800.455p 89 489967.121p 89.5 491203.182p 90 495369.848p 90.5 496605.909p 91
-+ 500772.576p 91.5 502008.636p 92 506175.303p 92.5 507411.364p 93 511578.030p 93.5 512814.091p 94
-+ 516980.758p 94.5 518216.818p 95 522383.485p 95.5 523619.545p 96 527786.212p 96.5 529022.273p 97
-+ 533188.939p 97.5 534425.000p 98 538591.667p 98.5 539827.727p 99 543994.394p 99.5 545230.455p 100
-+ 549397.121p 100.5 550633.182p 101 554799.848p 101.5 556035.909p 102 560202.576p 102.5 561438.636p 103
-+ 565605.303p 103.5 566841.364p 104 571008.030p 104.5 572244.091p 105 576410.758p 105.5 577646.818p 106
-+ 581813.485p 106.5 583049.545p 107 587216.212p 107.5 588452.273p 108 592618.939p 108.5 593854.659p 109
-+ 598021.326p 109.5 598621.326p 109.9)
++ 0.000p -0.944866 100.000p -1 4266.667p -0.5 5156.153p 0 9322.819p 0.5 10590.935p 1
++ 14757.602p 1.5 16025.718p 2 20192.384p 2.5 21465.500p 3 25632.167p 3.5 26905.283p 4
++ 31071.950p 4.5 32345.066p 5 36511.732p 5.5 37784.848p 6 41951.515p 6.5 43224.631p 7
++ 47391.298p 7.5 48664.413p 8 52831.080p 8.5 54104.196p 9 58270.863p 9.5 59543.979p 10
++ 63710.645p 10.5 64983.761p 11 69150.428p 11.5 70423.544p 12 74590.211p 12.5 75863.327p 13
++ 80029.993p 13.5 81303.109p 14 85469.776p 14.5 86742.892p 15 90909.558p 15.5 92182.674p 16
++ 96349.341p 16.5 97622.457p 17 101789.124p 17.5 103062.240p 18 107228.906p 18.5 108502.022p 19
++ 112668.689p 19.5 113941.805p 20 118108.471p 20.5 119381.587p 21 123548.254p 21.5 124821.370p 22
++ 128988.037p 22.5 130261.153p 23 134427.819p 23.5 135700.935p 24 139867.602p 24.5 141140.718p 25
++ 145307.384p 25.5 146580.500p 26 150747.167p 26.5 152016.913p 27 156183.580p 27.5 157453.696p 28
++ 161620.362p 28.5 162890.478p 29 167057.145p 29.5 168327.261p 30 172493.928p 30.5 173764.043p 31
++ 177930.710p 31.5 179200.826p 32 183367.493p 32.5 184637.609p 33 188804.275p 33.5 190074.391p 34
++ 194241.058p 34.5 195511.174p 35 199677.841p 35.5 200947.957p 36 205114.623p 36.5 206384.739p 37
++ 210551.406p 37.5 211821.522p 38 215988.188p 38.5 217258.304p 39 221424.971p 39.5 222695.087p 40
++ 226861.754p 40.5 228131.870p 41 232298.536p 41.5 233568.652p 42 237735.319p 42.5 239005.435p 43
++ 243172.101p 43.5 244442.217p 44 248608.884p 44.5 249879.000p 45 254045.667p 45.5 255315.783p 46
++ 259482.449p 46.5 260752.565p 47 264919.232p 47.5 266189.348p 48 270356.014p 48.5 271626.130p 49
++ 275792.797p 49.5 277062.913p 50 281229.580p 50.5 282499.696p 51 286666.362p 51.5 287936.478p 52
++ 292103.145p 52.5 293373.261p 53 297539.928p 53.5 298810.043p 54 302976.710p 54.5 304246.826p 55
++ 308413.493p 55.5 309683.609p 56 313850.275p 56.5 315120.391p 57 319287.058p 57.5 320557.174p 58
++ 324723.841p 58.5 325993.957p 59 330160.623p 59.5 331430.739p 60 335597.406p 60.5 336867.522p 61
++ 341034.188p 61.5 342304.304p 62 346470.971p 62.5 347741.087p 63 351907.754p 63.5 353177.870p 64
++ 357344.536p 64.5 358614.652p 65 362781.319p 65.5 364051.435p 66 368218.101p 66.5 369488.217p 67
++ 373654.884p 67.5 374925.000p 68 379091.667p 68.5 380361.783p 69 384528.449p 69.5 385798.565p 70
++ 389965.232p 70.5 391235.348p 71 395402.014p 71.5 396672.130p 72 400838.797p 72.5 402108.913p 73
++ 406275.580p 73.5 407545.696p 74 411712.362p 74.5 412982.478p 75 417149.145p 75.5 418419.261p 76
++ 422585.928p 76.5 423856.043p 77 428022.710p 77.5 429292.826p 78 433459.493p 78.5 434729.609p 79
++ 438896.275p 79.5 440166.391p 80 444333.058p 80.5 445603.174p 81 449769.841p 81.5 451039.957p 82
++ 455206.623p 82.5 456479.739p 83 460646.406p 83.5 461919.522p 84 466086.188p 84.5 467359.304p 85
++ 471525.971p 85.5 472799.087p 86 476965.754p 86.5 478238.870p 87 482405.536p 87.5 483678.652p 88
++ 487845.319p 88.5 489118.435p 89 493285.101p 89.5 494558.217p 90 498724.884p 90.5 499998.000p 91
++ 504164.667p 91.5 505437.783p 92 509604.449p 92.5 510877.565p 93 515044.232p 93.5 516317.348p 94
++ 520484.014p 94.5 521757.130p 95 525923.797p 95.5 527196.913p 96 531363.580p 96.5 532636.696p 97
++ 536803.362p 97.5 538076.478p 98 542243.145p 98.5 543516.261p 99 547682.928p 99.5 548956.043p 100
++ 553122.710p 100.5 554395.826p 101 558562.493p 101.5 559835.609p 102 564002.275p 102.5 565275.391p 103
++ 569442.058p 103.5 570715.174p 104 574881.841p 104.5 576154.957p 105 580321.623p 105.5 581594.739p 106
++ 585761.406p 106.5 587031.152p 107 591197.818p 107.5 591797.818p 107.9)
 .else
 vphase phase 0 pwl(
 + 0.000p -0.943731 100.000p -1 4266.667p -0.5 5130.068p 0 9296.735p 0.5 10527.796p 1
@@ -346,7 +345,7 @@ xwj2 j2 0 cparasitic c=3f
 xwj1 j1 0 cparasitic c=3f
 xwj0 j0 0 cparasitic c=3f
 
-.tran 20p {vdd < 1.17 ? 661.5153e-9 : (vdd > 1.23 ? 598.6213e-9 : 598.6183e-9)} 0 20p
+.tran 20p {vdd < 1.17 ? 661.5153e-9 : (vdd > 1.23 ? 591.7978e-9 : 598.6183e-9)} 0 20p
 .save v(xtal) v(fref) v(ckv) v(ckvb) v(ckr) v(xtdc.p0) v(xtdc.p65) v(j4) v(j3) v(j2) v(j1) v(j0) v(d65) v(d64) v(d63) v(d62) v(d61) v(d60) v(d59) v(d58) v(d57) v(d56) v(d55) v(d54) v(d53) v(d52) v(d51) v(d50) v(d49) v(d48) v(d47) v(d46) v(d45) v(d44) v(d43) v(d42) v(d41) v(d40) v(d39) v(d38) v(d37) v(d36) v(d35) v(d34) v(d33) v(d32) v(d31) v(d30) v(d29) v(d28) v(d27) v(d26) v(d25) v(d24) v(d23) v(d22) v(d21) v(d20) v(d19) v(d18) v(d17) v(d16) v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endif
 
