@@ -45,6 +45,7 @@ vrstb rstb 0 pwl(0 0 1n 0 1.03n {vdd})
 vckr ckr 0 0
 xcnt vdd 0 ckvb ckr rstb j4 j3 j2 j1 j0 counter
 .tran 1p @STOP@ 0 2p
+.save v(ckv) v(xcnt.i0) v(xcnt.o1) v(xcnt.i2) v(xcnt.o3) v(xcnt.i4)
 .endif
 
 .control

@@ -195,6 +195,34 @@ The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pul
 
 **Counter at ss with the preamplified CKV buffer.** In the CI run after the CKV buffer gained its preamplifier, the counter bench read 13 count errors at ss (0 at tt and ff), with its tank-like drive of 0.4 V a side. The loop's check run at ss, with the transistor tank at about 0.26 V a side, counted every capture right. The cause is not analysed yet and the row is listed in `signoff/pending`.
 
+**Tank drive stronger than the tank.** The phase_detector, counter and counter-delay decks drove the ckv_buffer from ideal sines of 0.4 V a side about 0.55 V, while the tank swings about 0.26 V a side at ss. Each of these decks now starts with a 16 ns run of the DCO core, bias and coil with the loop's tank loads at a code near its own frequency, takes the swing a side and the common mode over its last 4 ns, and then drives the ckv_buffer at that amplitude and common mode through the coil's 2.262 Ohm winding resistance, set by `alterparam` and `reset` inside the same ngspice run. The short runs of the phase_detector bench gave these tanks:
+
+| Corner | 3.52 GHz end | 3.68 GHz end |
+|---|---|---|
+| tt | 0.265 V about 0.303 V (code 10, 8 at 3.508 GHz) | 0.284 V about 0.307 V (code 18, 8 at 3.676 GHz) |
+| ss | 0.246 V about 0.314 V (code 12, 8 at 3.498 GHz) | 0.273 V about 0.314 V (code 20, 8 at 3.688 GHz) |
+| ff | 0.252 V about 0.284 V (code 8, 8 at 3.528 GHz) | 0.268 V about 0.288 V (code 16, 8 at 3.679 GHz) |
+
+With this drive at 3.68 GHz the counter bench counts 0 errors at tt, ss and ff (`signoff sim signoff/crevo.toml counter --corner tt`, ss and ff), each run under 1 CPU-minute.
+
+**Codes read before the logic reads them.** The phase_detector bench read each TDC flop 0.4 ns after its own stop edge, while the logic registers the word and the count at the falling FREF edge. The sweep's crystal was high for only 1.0, 1.53 and 0.95 ns at tt, ss and ff, so at the longer intervals FREF fell before the stop edge reached the code boundary, and a read at that edge would have taken stages left over from the previous capture. The crystal now stays high for half a 120 MHz period, each reference cycle lasts 19 to 21 DCO periods, and the bench reads the word and the count at the falling FREF edge, after checking that the stop edge has passed two stages beyond the code. The reference buffer compares the crystal with its own mean, which the unequal halves raise, so FREF falls 3.3 to 3.7 ns after it rises, against about 4.2 ns in the loop. A crystal held high about 1.5 ns longer would close that gap, for about a quarter more CPU, and was not run. A sweep now costs 13.3, 12.3 and 19.4 CPU-minutes at tt, ss and ff, against 6.3, 7.2 and 9.3 before.
+
+**Stage outputs between the rails at the logic's instant.** Read at the falling FREF edge, the present stage flops leave one stage output between 20 and 80 % of VDD in about a third of the captures (two outputs in a few at ss), so row pd_midrail misses until the stage flops regenerate. The sums over the sweep are 28 at tt, 40 at ss and 39 at ff at 3.52 GHz, and 28, 37 and 30 at 3.68 GHz.
+
+**Worst end of the DCO range.** With the tank drive and the read above, the phase detector sweep gave these figures at the two ends of the range (the 3.52 GHz runs are `signoff sim signoff/crevo.toml phase_detector --corner tt`, ss and ff with that end at every corner, and the 3.68 GHz runs are the deck that `benches/phase_detector.py --write-end high` writes, run through `signoff sim` as the same bench):
+
+| Corner | INL at 3.52 GHz | INL at 3.68 GHz | Count errors |
+|---|---|---|---|
+| tt | 7.97 ps | 7.76 ps | 0 at both ends |
+| ss | 12.86 ps | 11.14 ps | 0 at both ends |
+| ff | 8.01 ps | 8.83 ps | 0 at both ends |
+
+The bench therefore sweeps at 3.52 GHz at tt and ss and at 3.68 GHz at ff.
+
+**Switch moved with the tank drive.** With the tank's own amplitude and common mode and the longer crystal high time, CKR moves to the next CKV edge at -85, 306 and -82 ps at tt, ss and ff at 3.52 GHz and at -104, 208 and -100 ps at 3.68 GHz, against 14, 290 and 42 ps at 3.6 GHz before. The switch positions in the script come from sweeps of the reference buffer, ckv_buffer and retime alone (`benches/phase_detector.py --write-switch`, read with `--switch`), which cost about 3 CPU-minutes each and put the switch within 8 ps of the whole detector.
+
+**Sweep ending before the last stop edge.** At ss the run ends 4.8 ns after the last crystal crossing, before the stop edge of the last capture reaches stage 65, so the first ss sweep stopped without figures. A capture whose stop edge does not reach the last stage now takes the previous capture's stage delay.
+
 ## Logic and co-simulation
 
 **Keyword names.** `small` and `large` are SystemVerilog strength keywords and broke the parse. They were renamed.
