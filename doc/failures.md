@@ -203,7 +203,7 @@ The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pul
 | ss | 0.246 V about 0.314 V (code 12, 8 at 3.498 GHz) | 0.273 V about 0.314 V (code 20, 8 at 3.688 GHz) |
 | ff | 0.252 V about 0.284 V (code 8, 8 at 3.528 GHz) | 0.268 V about 0.288 V (code 16, 8 at 3.679 GHz) |
 
-With this drive at 3.68 GHz the counter bench counts 0 errors at tt, ss and ff (`signoff sim signoff/crevo.toml counter --corner tt`, ss and ff), each run under 1 CPU-minute.
+With this drive at 3.68 GHz the counter bench counts 0 errors at tt, ss and ff (`signoff sim signoff/crevo.toml counter --corner tt`, ss and ff), each run under 1 CPU-minute. The loop's counter delay deck takes the preset code nearest 3.612 GHz from the loop bench's own preset decks, runs that tank (0.275, 0.260 and 0.259 V a side at tt, ss and ff) and times the latest count bit at 98.8, 151.6 and 72.5 ps, against 100.3, 149.3 and 74.1 ps with the 0.4 V drive. These come from that function run on one preset deck of the same code at each corner, not from a whole loop bench run.
 
 **Codes read before the logic reads them.** The phase_detector bench read each TDC flop 0.4 ns after its own stop edge, while the logic registers the word and the count at the falling FREF edge. The sweep's crystal was high for only 1.0, 1.53 and 0.95 ns at tt, ss and ff, so at the longer intervals FREF fell before the stop edge reached the code boundary, and a read at that edge would have taken stages left over from the previous capture. The crystal now stays high for half a 120 MHz period, each reference cycle lasts 19 to 21 DCO periods, and the bench reads the word and the count at the falling FREF edge, after checking that the stop edge has passed two stages beyond the code. The reference buffer compares the crystal with its own mean, which the unequal halves raise, so FREF falls 3.3 to 3.7 ns after it rises, against about 4.2 ns in the loop. A crystal held high about 1.5 ns longer would close that gap, for about a quarter more CPU, and was not run. A sweep now costs 13.3, 12.3 and 19.4 CPU-minutes at tt, ss and ff, against 6.3, 7.2 and 9.3 before.
 
