@@ -200,6 +200,33 @@ The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pul
 **Filtered rail for the TDC lines.** Under the ripple the step pushed by -139 %/V at ss, because both lines' delays follow VDD, and row supply_jitter read 3.22 ps pp there. The lines, their heads and the stage flops now run from a rail inside tdc, 166 Ohm of rppd into 190 pF of MOS gate at tt, while the start replica, the start chain, the dither loads and the CAL select stay on VDD. The pole lies at 4.8 to 5.4 MHz over the corners. At one pair a reference cycle the rail settles 30, 29 and 30 mV below VDD at tt, ss and ff (0.18, 0.16 and 0.20 mA), and the step is 12.36, 19.11 and 8.333 ps with ranges of 500, 400 and 400 ps (`signoff sim signoff/crevo.toml tdc --corner tt`, and ss and ff), so the lines kept their sizes. The 8 mismatch samples at tt give steps of 11.96 to 13.75 ps and ranges of 500 to 550 ps (`signoff sim signoff/crevo.toml tdc --corner tt --samples 8`). The model bench gives 2.228, 2.858 and 2.556 ps pp for supply_jitter and -5.03, -2.17 and -6.67 MHz/V for dco_push at tt, ss and ff (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff), so the row is met at ss but short of the 2.7 ps pp aimed for there (see the pushing deck's step below). The rail's drop follows the pair rate: at the pushing deck's 3 ns spacing it settles 71 mV below VDD at ss. Every TDC bench therefore sends one pair a reference cycle, or sets the rail to the level of its own pairs, and the tdc bench now takes 3.5 CPU-minutes a run against 1.2. The equal-lines fault applies unchanged and gives range_ps = 100 at ss on a patched copy (`signoff sim signoff/crevo.toml tdc --corner ss`). The dither loads were not re-trimmed. The start chain stays on VDD while the step follows the rail, so the dither delays are 0.280 and 0.483 of a step at tt, 0.196 and 0.411 at ss and 0.316 and 0.498 at ff in the same model bench runs, and one change of the loads moves every corner alike.
 
 **Ramp at the reference rate.** With the rail, the ramp's earlier pairs, one every 0.9 to 1.3 ns, would draw several times the loop's current and sink the rail far below its level in the loop, and the logic reads the word half a reference cycle after FREF rises, which those pairs did not wait for. The ramp now sends one pair a reference cycle with FREF high for half of it, settles the rail first, and reads every code at the falling FREF edge. It gives steps of 12.55, 18.0 and 8.208 ps with no missing code, and 33, 30 and 58 stage outputs between 20 and 80 % of VDD at the read over 143, 101 and 205 pairs, at tt, ss and ff (`signoff sim signoff/crevo.toml tdc_ramp --corner tt`, and ss and ff). At ff the codes stay below 66 up to 683 ps at the pins, 37 ps above the loop's interval with its two spare steps. A run now takes 28.8, 21.5 and 40.4 CPU-minutes at tt, ss and ff, against 6.9, 5.8 and 8.8 before, which takes CI further past its CPU budget.
+**Tank drive stronger than the tank.** The phase_detector, counter and counter-delay decks drove the ckv_buffer from ideal sines of 0.4 V a side about 0.55 V, while the tank swings about 0.26 V a side at ss. Each of these decks now starts with a 16 ns run of the DCO core, bias and coil with the loop's tank loads at a code near its own frequency, takes the swing a side and the common mode over its last 4 ns, and then drives the ckv_buffer at that amplitude and common mode through the coil's 2.262 Ohm winding resistance, set by `alterparam` and `reset` inside the same ngspice run. The short runs of the phase_detector bench gave these tanks:
+
+| Corner | 3.52 GHz end | 3.68 GHz end |
+|---|---|---|
+| tt | 0.265 V about 0.303 V (code 10, 8 at 3.508 GHz) | 0.284 V about 0.307 V (code 18, 8 at 3.676 GHz) |
+| ss | 0.246 V about 0.314 V (code 12, 8 at 3.498 GHz) | 0.273 V about 0.314 V (code 20, 8 at 3.688 GHz) |
+| ff | 0.252 V about 0.284 V (code 8, 8 at 3.528 GHz) | 0.268 V about 0.288 V (code 16, 8 at 3.679 GHz) |
+
+With this drive at 3.68 GHz the counter bench counts 0 errors at tt, ss and ff (`signoff sim signoff/crevo.toml counter --corner tt`, ss and ff), each run under 1 CPU-minute. The loop's counter delay deck takes the preset code nearest 3.612 GHz from the loop bench's own preset decks, runs that tank (0.275, 0.260 and 0.259 V a side at tt, ss and ff) and times the latest count bit at 98.8, 151.6 and 72.5 ps, against 100.3, 149.3 and 74.1 ps with the 0.4 V drive. These come from that function run on one preset deck of the same code at each corner, not from a whole loop bench run.
+
+**Codes read before the logic reads them.** The phase_detector bench read each TDC flop 0.4 ns after its own stop edge, while the logic registers the word and the count at the falling FREF edge. The sweep's crystal was high for only 1.0, 1.53 and 0.95 ns at tt, ss and ff, so at the longer intervals FREF fell before the stop edge reached the code boundary, and a read at that edge would have taken stages left over from the previous capture. The crystal now stays high for half a 120 MHz period, each reference cycle lasts 19 to 21 DCO periods, and the bench reads the word and the count at the falling FREF edge, after checking that the stop edge has passed two stages beyond the code. The reference buffer compares the crystal with its own mean, which the unequal halves raise, so FREF falls 3.3 to 3.7 ns after it rises, against about 4.2 ns in the loop. A crystal held high about 1.5 ns longer would close that gap, for about a quarter more CPU, and was not run. A sweep now costs 13.3, 12.3 and 19.4 CPU-minutes at tt, ss and ff, against 6.3, 7.2 and 9.3 before.
+
+**Stage outputs between the rails at the logic's instant.** Read at the falling FREF edge, the present stage flops leave one stage output between 20 and 80 % of VDD in about a third of the captures (two outputs in a few at ss), so row pd_midrail misses until the stage flops regenerate. The sums over the sweep are 28 at tt, 40 at ss and 39 at ff at 3.52 GHz, and 28, 37 and 30 at 3.68 GHz.
+
+**Worst end of the DCO range.** With the tank drive and the read above, the phase detector sweep gave these figures at the two ends of the range (the 3.52 GHz runs are `signoff sim signoff/crevo.toml phase_detector --corner tt`, ss and ff with that end at every corner, and the 3.68 GHz runs are the deck that `benches/phase_detector.py --write-end high` writes, run through `signoff sim` as the same bench):
+
+| Corner | INL at 3.52 GHz | INL at 3.68 GHz | Count errors |
+|---|---|---|---|
+| tt | 7.97 ps | 7.76 ps | 0 at both ends |
+| ss | 12.86 ps | 11.14 ps | 0 at both ends |
+| ff | 8.01 ps | 8.83 ps | 0 at both ends |
+
+The bench therefore sweeps at 3.52 GHz at tt and ss and at 3.68 GHz at ff.
+
+**Switch moved with the tank drive.** With the tank's own amplitude and common mode and the longer crystal high time, CKR moves to the next CKV edge at -85, 306 and -82 ps at tt, ss and ff at 3.52 GHz and at -104, 208 and -100 ps at 3.68 GHz, against 14, 290 and 42 ps at 3.6 GHz before. The switch positions in the script come from sweeps of the reference buffer, ckv_buffer and retime alone (`benches/phase_detector.py --write-switch`, read with `--switch`), which cost about 3 CPU-minutes each and put the switch within 8 ps of the whole detector.
+
+**Sweep ending before the last stop edge.** At ss the run ends 4.8 ns after the last crystal crossing, before the stop edge of the last capture reaches stage 65, so the first ss sweep stopped without figures. A capture whose stop edge does not reach the last stage now takes the previous capture's stage delay.
 
 ## Logic and co-simulation
 
