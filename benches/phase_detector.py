@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "loop"))
 import loopwave as lw  # noqa: E402
+import tdc_pairs  # noqa: E402
 
 STAGES = 66
 DECK = Path(__file__).with_name("phase_detector.sp")
@@ -229,7 +230,7 @@ xwckvb ckvb 0 cparasitic c=15f
 def sweep_part(corners, full=True):
     ss, tt, ff = corners["ss"], corners["tt"], corners["ff"]
     loads = "\n".join(f"xw{node} {node} 0 cparasitic c=3f" for node in NODES)
-    saves = " ".join(f"v({name})" for name in save_names(full))
+    saves = " ".join(f"v({name})" for name in save_names(full) + ([f"xtdc.{tdc_pairs.RAIL}"] if full else []))
     end = by_supply({name: f"{schedule(corner)['end'] * 1e9:.4f}e-9" for name, corner in corners.items()})
     detector = f"""xcnt vdd 0 ckvb ckr rstb j4 j3 j2 j1 j0 counter
 xtdc vdd 0 fref ckr ckr2 cal
@@ -244,6 +245,7 @@ xwj1 j1 0 cparasitic c=3f
 xwj0 j0 0 cparasitic c=3f
 """ if full else ""
     frequency = by_supply({name: f"{corner.frequency:g}" for name, corner in corners.items()})
+    rail_ic = f"* TDC line rail at the level of the short run\n.ic v(xtdc.{tdc_pairs.RAIL})={{{tdc_pairs.RAIL}0}}" if full else ""
     return f"""* tank sines at the short run's amplitude, through the coil's winding resistance
 vtp tps 0 sin({{tank_mean}} {{tank_amplitude}} {frequency} 0 0 0)
 vtn tns 0 sin({{tank_mean}} {{tank_amplitude}} {frequency} 0 0 180)
@@ -280,6 +282,7 @@ xwckr2 ckr2 0 cparasitic c=5f
 xwtp tp 0 cparasitic c=4f
 xwtn tn 0 cparasitic c=4f
 {registers}
+{rail_ic}
 .tran 20p {end} 0 20p
 .save {saves}"""
 
@@ -290,6 +293,22 @@ def save_names(full=True):
     return ["xtal", "fref", "ckv", "ckvb", "ckr", "xtdc.p0", f"xtdc.p{STAGES - 1}", *COUNT_BITS, *NODES]
 
 
+def rail_control(corners):
+    """Control lines that settle the TDC's line rail on the sweep's first cycles at the deck's supply,
+    sampled just before the second, third and fourth crystal crossings."""
+    def lines(corner):
+        moments = schedule(corner)["crossings"][1:1 + tdc_pairs.RAIL_SAMPLES] - 0.2e-9
+        return tdc_pairs.rail_settling(f"xtdc.{tdc_pairs.RAIL}", moments, 20e-12, 20e-12)
+    return f"""let supply = v(vdd)[0]
+if supply < 1.17
+{lines(corners["ss"])}else
+if supply > 1.23
+{lines(corners["ff"])}else
+{lines(corners["tt"])}end
+end
+"""
+
+
 def deck_text(corners=CORNERS, full=True):
     """The deck: a short DCO run measures the tank, and the sweep then drives the ckv_buffer like it."""
     saves = " ".join(f"v({name})" for name in save_names(full))
@@ -297,7 +316,7 @@ def deck_text(corners=CORNERS, full=True):
     return f"""* Phase detector sweep
 * Written by benches/phase_detector.py; edit the script and run it with --write.
 .options method=trap klu vntol=1e-3 abstol=1e-9
-.param tank_run=1 tank_amplitude=0.4 tank_mean=0.55 coil_r={coil_resistance():g}
+.param tank_run=1 tank_amplitude=0.4 tank_mean=0.55 coil_r={coil_resistance():g} {tdc_pairs.RAIL}0={{vdd}}
 
 vdd vdd 0 {{vdd}}
 
@@ -328,7 +347,7 @@ alterparam tank_run=0
 alterparam tank_amplitude=$&tank_amplitude_v
 alterparam tank_mean=$&tank_mean_v
 reset
-
+{rail_control(corners) if full else ""}
 * sweep
 run
 wrdata {WAVES} {saves}

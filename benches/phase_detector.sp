@@ -1,7 +1,7 @@
 * Phase detector sweep
 * Written by benches/phase_detector.py; edit the script and run it with --write.
 .options method=trap klu vntol=1e-3 abstol=1e-9
-.param tank_run=1 tank_amplitude=0.4 tank_mean=0.55 coil_r=2.262
+.param tank_run=1 tank_amplitude=0.4 tank_mean=0.55 coil_r=2.262 vline0={vdd}
 
 vdd vdd 0 {vdd}
 
@@ -345,8 +345,10 @@ xwj2 j2 0 cparasitic c=3f
 xwj1 j1 0 cparasitic c=3f
 xwj0 j0 0 cparasitic c=3f
 
+* TDC line rail at the level of the short run
+.ic v(xtdc.vline)={vline0}
 .tran 20p {vdd < 1.17 ? 661.5153e-9 : (vdd > 1.23 ? 591.7978e-9 : 598.6183e-9)} 0 20p
-.save v(xtal) v(fref) v(ckv) v(ckvb) v(ckr) v(xtdc.p0) v(xtdc.p65) v(j4) v(j3) v(j2) v(j1) v(j0) v(d65) v(d64) v(d63) v(d62) v(d61) v(d60) v(d59) v(d58) v(d57) v(d56) v(d55) v(d54) v(d53) v(d52) v(d51) v(d50) v(d49) v(d48) v(d47) v(d46) v(d45) v(d44) v(d43) v(d42) v(d41) v(d40) v(d39) v(d38) v(d37) v(d36) v(d35) v(d34) v(d33) v(d32) v(d31) v(d30) v(d29) v(d28) v(d27) v(d26) v(d25) v(d24) v(d23) v(d22) v(d21) v(d20) v(d19) v(d18) v(d17) v(d16) v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.save v(xtal) v(fref) v(ckv) v(ckvb) v(ckr) v(xtdc.p0) v(xtdc.p65) v(j4) v(j3) v(j2) v(j1) v(j0) v(d65) v(d64) v(d63) v(d62) v(d61) v(d60) v(d59) v(d58) v(d57) v(d56) v(d55) v(d54) v(d53) v(d52) v(d51) v(d50) v(d49) v(d48) v(d47) v(d46) v(d45) v(d44) v(d43) v(d42) v(d41) v(d40) v(d39) v(d38) v(d37) v(d36) v(d35) v(d34) v(d33) v(d32) v(d31) v(d30) v(d29) v(d28) v(d27) v(d26) v(d25) v(d24) v(d23) v(d22) v(d21) v(d20) v(d19) v(d18) v(d17) v(d16) v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xtdc.vline)
 .endif
 
 .control
@@ -370,6 +372,43 @@ alterparam tank_run=0
 alterparam tank_amplitude=$&tank_amplitude_v
 alterparam tank_mean=$&tank_mean_v
 reset
+let supply = v(vdd)[0]
+if supply < 1.17
+* Settle the line rail: a short run from the operating point, then the .ic at the settled level
+tran 20p 23.8980n 0 20p
+meas tran rail_0 find v(xtdc.vline) at=11.8612n
+meas tran rail_1 find v(xtdc.vline) at=17.8271n
+meas tran rail_2 find v(xtdc.vline) at=23.7980n
+let rail_bend = rail_0 + rail_2 - 2 * rail_1
+let vline_settled = (rail_0 * rail_2 - rail_1 * rail_1) / rail_bend
+print vline_settled rail_0 rail_1 rail_2
+alterparam vline0 = $&vline_settled
+reset
+else
+if supply > 1.23
+* Settle the line rail: a short run from the operating point, then the .ic at the settled level
+tran 20p 21.3655n 0 20p
+meas tran rail_0 find v(xtdc.vline) at=10.3909n
+meas tran rail_1 find v(xtdc.vline) at=15.8257n
+meas tran rail_2 find v(xtdc.vline) at=21.2655n
+let rail_bend = rail_0 + rail_2 - 2 * rail_1
+let vline_settled = (rail_0 * rail_2 - rail_1 * rail_1) / rail_bend
+print vline_settled rail_0 rail_1 rail_2
+alterparam vline0 = $&vline_settled
+reset
+else
+* Settle the line rail: a short run from the operating point, then the .ic at the settled level
+tran 20p 21.2283n 0 20p
+meas tran rail_0 find v(xtdc.vline) at=10.3278n
+meas tran rail_1 find v(xtdc.vline) at=15.7255n
+meas tran rail_2 find v(xtdc.vline) at=21.1283n
+let rail_bend = rail_0 + rail_2 - 2 * rail_1
+let vline_settled = (rail_0 * rail_2 - rail_1 * rail_1) / rail_bend
+print vline_settled rail_0 rail_1 rail_2
+alterparam vline0 = $&vline_settled
+reset
+end
+end
 
 * sweep
 run

@@ -200,6 +200,7 @@ The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pul
 **Filtered rail for the TDC lines.** Under the ripple the step pushed by -139 %/V at ss, because both lines' delays follow VDD, and row supply_jitter read 3.22 ps pp there. The lines, their heads and the stage flops now run from a rail inside tdc, 166 Ohm of rppd into 190 pF of MOS gate at tt, while the start replica, the start chain, the dither loads and the CAL select stay on VDD. The pole lies at 4.8 to 5.4 MHz over the corners. At one pair a reference cycle the rail settles 30, 29 and 30 mV below VDD at tt, ss and ff (0.18, 0.16 and 0.20 mA), and the step is 12.36, 19.11 and 8.333 ps with ranges of 500, 400 and 400 ps (`signoff sim signoff/crevo.toml tdc --corner tt`, and ss and ff), so the lines kept their sizes. The 8 mismatch samples at tt give steps of 11.96 to 13.75 ps and ranges of 500 to 550 ps (`signoff sim signoff/crevo.toml tdc --corner tt --samples 8`). The model bench gives 2.228, 2.858 and 2.556 ps pp for supply_jitter and -5.03, -2.17 and -6.67 MHz/V for dco_push at tt, ss and ff (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff), so the row is met at ss but short of the 2.7 ps pp aimed for there (see the pushing deck's step below). The rail's drop follows the pair rate: at the pushing deck's 3 ns spacing it settles 71 mV below VDD at ss. Every TDC bench therefore sends one pair a reference cycle, or sets the rail to the level of its own pairs, and the tdc bench now takes 3.5 CPU-minutes a run against 1.2. The equal-lines fault applies unchanged and gives range_ps = 100 at ss on a patched copy (`signoff sim signoff/crevo.toml tdc --corner ss`). The dither loads were not re-trimmed. The start chain stays on VDD while the step follows the rail, so the dither delays are 0.280 and 0.483 of a step at tt, 0.196 and 0.411 at ss and 0.316 and 0.498 at ff in the same model bench runs, and one change of the loads moves every corner alike.
 
 **Ramp at the reference rate.** With the rail, the ramp's earlier pairs, one every 0.9 to 1.3 ns, would draw several times the loop's current and sink the rail far below its level in the loop, and the logic reads the word half a reference cycle after FREF rises, which those pairs did not wait for. The ramp now sends one pair a reference cycle with FREF high for half of it, settles the rail first, and reads every code at the falling FREF edge. It gives steps of 12.55, 18.0 and 8.208 ps with no missing code, and 33, 30 and 58 stage outputs between 20 and 80 % of VDD at the read over 143, 101 and 205 pairs, at tt, ss and ff (`signoff sim signoff/crevo.toml tdc_ramp --corner tt`, and ss and ff). At ff the codes stay below 66 up to 683 ps at the pins, 37 ps above the loop's interval with its two spare steps. A run now takes 28.8, 21.5 and 40.4 CPU-minutes at tt, ss and ff, against 6.9, 5.8 and 8.8 before, which takes CI further past its CPU budget.
+
 **Tank drive stronger than the tank.** The phase_detector, counter and counter-delay decks drove the ckv_buffer from ideal sines of 0.4 V a side about 0.55 V, while the tank swings about 0.26 V a side at ss. Each of these decks now starts with a 16 ns run of the DCO core, bias and coil with the loop's tank loads at a code near its own frequency, takes the swing a side and the common mode over its last 4 ns, and then drives the ckv_buffer at that amplitude and common mode through the coil's 2.262 Ohm winding resistance, set by `alterparam` and `reset` inside the same ngspice run. The short runs of the phase_detector bench gave these tanks:
 
 | Corner | 3.52 GHz end | 3.68 GHz end |
