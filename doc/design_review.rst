@@ -119,7 +119,8 @@ sign-off row or bench that now covers the case. A row still listed in
        the CI run of commit 994ef11, and ``model.dj_pp_ps`` (row
        supply_jitter), which the model bench feeds with the reference
        buffer's, CKV buffer's and TDC's measured pushing at each corner. That
-       row is met at tt and ff and pending at ss (finding C2).
+       row is met at tt, ss and ff in the model bench runs with the filtered
+       TDC rail (finding C2).
    * - R11
      - Thirty-two samples span 31 intervals, so the step rule allowed a range
        of 282 ps at ff against 290 ps.
@@ -183,8 +184,9 @@ stays in ``signoff/pending``.
      - Report dj_pp_ps at the worst FCW, fractions within the bandwidth
        of 10 MHz included.
      - ``model.dj_pp_ps`` (row supply_jitter) at the worst of nine FCWs,
-       30.084 included. The beat sets the row at ss, where it is pending
-       (findings C2 and D1).
+       30.084 included. With the filtered TDC rail the row is met at every
+       corner in the model bench runs, 2.858 ps pp at ss (findings C2 and
+       D1).
    * - S5
      - CKR to CKR2 is a constant interval, so 64 samples of TDC_CAL give one
        code and the period can be wrong by a whole step (5 % at ss), which
@@ -256,10 +258,11 @@ below failed on the first cut or on the changed plan.
      - major
      - Tail in saturation at ss, varactor drivers on a quiet rail filtered
        inside dco_core, less amplitude-to-frequency conversion.
-     - ``dco_pushing.measure`` in the model bench at every corner (total,
-       core and drivers, row dco_push), which feeds ``model.dj_pp_ps``
-       (row supply_jitter, met at tt and ff and pending at ss on the TDC
-       step's pushing).
+     - ``dco_pushing.measure`` in the model bench at every corner (the
+       total, row dco_push), which feeds ``model.dj_pp_ps`` (row
+       supply_jitter, met at every corner with the filtered TDC rail). The
+       split into core and drivers runs outside the bench as
+       ``make pushing-split``.
    * - L4
      - The first gear's proportional step for the 0.15-cycle start error
        asked for the whole tracking headroom, and the integrator kept
@@ -299,10 +302,10 @@ below failed on the first cut or on the changed plan.
      - minor
      - The circuit fault that must move a model row is the bias block's
        VBP decoupling returned to VSS.
-     - The patch ``tests/faults/vbp_decap_to_vss.patch``. Its fault entry,
-       which must fail row supply_jitter, waits in ``signoff/pending``
-       (fault_vbp_decap) until that row is met at every corner without
-       it.
+     - The patch ``tests/faults/vbp_decap_to_vss.patch``, whose fault
+       entry must fail row supply_jitter. On a patched copy the model bench
+       at ss gave a DCO pushing of -222.9 MHz/V and 44.9 ps pp against
+       3 ps pp.
    * - L8
      - CI took 168 CPU-minutes, about 85 minutes on a 2-core machine before
        the model, logic, flow and layout runs are added.
@@ -342,9 +345,9 @@ below failed on the first cut or on the changed plan.
        which feeds row supply_jitter. It reads 327, 408 and 225 ps/V at
        tt, ss and ff and opposes the CKV buffer's, so the path from the
        tank to the deciding flops pushes by 36, 3 and 17 ps/V. The row
-       is set at ss by the TDC step's own pushing, -139 %/V, whose 80 kHz
-       beat against the 30.084 fraction passes the loop, and stays
-       pending there.
+       was set at ss by the TDC step's own pushing, -139 %/V, whose 80 kHz
+       beat against the 30.084 fraction passes the loop. With the filtered
+       TDC rail the row is met at every corner (finding C2).
    * - Q4
      - A filtered rail and a decoupled gate pass DC, so a pushing deck that
        steps VDD reports the wrong pushing.
@@ -371,7 +374,8 @@ each, outside CI: the phase_detector bench at ss with the DCO at 3.52 and
 3.68 GHz, the loop bench at one more channel at ss and at ff, and the DCO's
 frequency modulation under the 10 MHz ripple at the band ends. Both loop
 channels locked and met every loop row. The plan was then read by one more
-reviewer, who worked cases by arithmetic (D1 to D4).
+reviewer, who worked cases by arithmetic (D1 to D4). The last column says
+whether each case is now met, done, not met or open, and what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -392,8 +396,12 @@ reviewer, who worked cases by arithmetic (D1 to D4).
        switching points, summed over the stages that an interval crosses and
        fed to the model at each corner. No stand-in remains, so a missing
        deck or figure stops the bench.
-     - ``model.rj_ps`` (row jitter) with the measured TDC noise, and a unit
-       test in which a missing pushing or noise module fails.
+     - Met. ``model.rj_ps`` (row jitter) takes the TDC noise that the model
+       bench estimates from .noise at points of each stage's edge
+       (``model.tdc_noise_ps``, 1.194, 1.615 and 0.882 ps at tt, ss and
+       ff), and the bench labels it an estimate. The stand-ins are removed,
+       and the unit tests in ``tests/unit/test_model_bench.py`` stop the
+       bench on a missing deck, module or figure.
    * - C2
      - Row supply_jitter read 3.22 ps pp at ss at FCW 30.084. The 80 kHz
        beat of the ripple against the fraction passes through the TDC step's
@@ -403,8 +411,11 @@ reviewer, who worked cases by arithmetic (D1 to D4).
      - The lines and their flops run from a rail filtered or regulated
        inside tdc, which cuts the step's modulation at 10 MHz by 2 or more at
        ss while the ss step stays within 20 ps.
-     - ``model.dj_pp_ps`` (row supply_jitter) at every corner, and the VBP
-       decoupling fault entered on that row once it is met.
+     - Met at every corner. ``model.dj_pp_ps`` (row supply_jitter) reads
+       2.228, 2.858 and 2.556 ps pp at tt, ss and ff in the model bench runs
+       with the filtered TDC rail, and the VBP decoupling fault is entered
+       on that row. The ss margin rests on the pushing deck's in-phase fit
+       of the step, which does not see the rail's lag.
    * - C3
      - The TDC stage flops did not regenerate. At ss about a fifth of the
        phase detector captures left the boundary stage between 20 and 80 %
@@ -414,9 +425,11 @@ reviewer, who worked cases by arithmetic (D1 to D4).
      - major
      - Stage flops that regenerate to a rail within 1 ns at ss, and every
        bench reads the codes at the logic's sampling instant.
-     - ``tdc_ramp.missing_codes`` (row tdc_missing), ``phase_detector.inl_ps``
-       (row pd_inl), and the count of stage outputs between 20 and 80 % of
-       VDD at the logic's instant, printed by the phase_detector bench.
+     - Not met. The flops do not regenerate, and the three designs tried
+       were not kept. Every TDC bench now reads the codes at the falling
+       FREF edge. ``phase_detector.midrail_bits`` (row pd_midrail, 28, 40
+       and 30 at tt, ss and ff) is listed in ``signoff/pending``, and the
+       ramp prints ``undecided_outputs``.
    * - C4
      - At ss the phase detector's INL rose towards the low end of the range
        (18.94 ps at 3.52 GHz against 12.54 ps at 3.6 GHz), set by one
@@ -425,7 +438,9 @@ reviewer, who worked cases by arithmetic (D1 to D4).
      - major
      - With C3 and the codes decoded at the logic's instant, and the bench
        run at the end of the range that is worst at each corner.
-     - ``phase_detector.inl_ps`` (row pd_inl).
+     - Done. The bench sweeps at 3.52 GHz at tt and ss and at 3.68 GHz at
+       ff, and ``phase_detector.inl_ps`` (row pd_inl) read 7.97, 12.86 and
+       8.83 ps there in the runs before the filtered TDC rail.
    * - C5
      - The phase_detector, counter and counter-delay decks drove the
        ckv_buffer from an ideal 0.4 V-a-side sine, while the tank swings
@@ -434,7 +449,9 @@ reviewer, who worked cases by arithmetic (D1 to D4).
      - major
      - The ckv_buffer is driven through the coil's series resistance at the
        tank's own amplitude, measured in the same bench at that corner.
-     - Rows pd_inl, pd_count and counter_count.
+     - Done. The phase_detector and counter benches and the loop's
+       counter-delay deck drive the ckv_buffer from a short DCO run at the
+       corner (rows pd_inl, pd_count, pd_midrail and counter_count).
    * - C6
      - The records named machine folders and a work session, cited a
        harness that is not in the repository, and disagreed with each other
@@ -446,7 +463,8 @@ reviewer, who worked cases by arithmetic (D1 to D4).
        repository are gone from both, the disagreeing figures are those of
        the CI run of commit 994ef11, and this table names what covers each
        finding.
-     - Reading ``doc/`` and the README at the next review.
+     - Done. The records name the command and the commit or corner of
+       each figure.
    * - C7
      - The phase detector's decode and measurement (rows pd_inl and
        pd_count), the loop's power (a current of the wrong sign would have
@@ -457,8 +475,8 @@ reviewer, who worked cases by arithmetic (D1 to D4).
        and a swapped sign, with a missing or garbled input that must fail.
        The loop's power is measured by ``loopwave.supply_power``, which
        refuses a negative, missing or garbled figure.
-     - ``tests/unit``, including the supply power tests in
-       ``test_loopwave.py``.
+     - Done. ``tests/unit/test_phase_detector.py``, ``test_loopwave.py``
+       and ``test_agreement.py``.
    * - C8
      - ``make logic-bench`` in the test script grepped for failures = 0 and
        reset_unknowns = 0, a second judge of two sign-off rows, and ran the
@@ -467,7 +485,8 @@ reviewer, who worked cases by arithmetic (D1 to D4).
      - The test script no longer runs it, and ``make logic-bench`` only
        runs the bench and prints its output. The logic bench runs under
        signoff alone.
-     - ``.ci/run`` (rows logic_bench and logic_reset).
+     - Done. ``.ci/run`` (rows logic_bench and logic_reset), and
+       ``make logic-bench`` prints the bench with no verdict.
    * - C9
      - Row fref_push missed at the crossing ss_fast_passives (297.8 ps/V
        against 100 ps/V), recorded in the crossings but not in the pending
@@ -475,7 +494,7 @@ reviewer, who worked cases by arithmetic (D1 to D4).
      - minor
      - Listed. Three recorded changes did not hold the row at all four
        crossings, and the three sign-off corners meet it.
-     - ``signoff/pending`` (crossing_fref_push).
+     - Listed. ``signoff/pending`` (crossing_fref_push).
    * - C10
      - CI took 219 CPU-minutes and 36 minutes on 8 cores, against 180
        CPU-minutes and the specification's 30-minute aim. Eight jobs, two of
@@ -485,8 +504,11 @@ reviewer, who worked cases by arithmetic (D1 to D4).
      - No more ngspice processes than cores, longest benches first,
        diagnostics as make targets, and cheaper short decks in the loop and
        model benches.
-     - The CPU and wall time that ``.ci/run`` prints, and
-       ``signoff/pending`` (ci_cpu) until it holds.
+     - Partly. Every bench runs its decks in series,
+       ``signoff run -j $(nproc)`` sets how many ngspice processes run, and
+       the benches start in the order of the rows that name them, so the
+       phase detector and ramp start early. ``signoff/pending`` keeps ci_cpu
+       until the budget holds.
    * - D1
      - The ss step of 18.1 ps leaves 1.9 ps of margin, which allows the TDC
        rail at most about 75 mV below VDD at -139 %/V. A regulator needs at
@@ -496,8 +518,11 @@ reviewer, who worked cases by arithmetic (D1 to D4).
      - An RC of rppd into MOS capacitance, sized on the TDC current and the
        step pushing measured at the rail's own level, with the lines resized
        so that the ss step stays near 19 ps with the drop.
-     - ``tdc.step_ps`` (row tdc_step) at ss, and ``model.dj_pp_ps`` (row
-       supply_jitter).
+     - Done. The rail (166 Ohm into 190 pF at tt) is sized on the measured
+       TDC current, and the lines kept their sizes, since the rail settles
+       only about 30 mV below VDD. ``tdc.step_ps`` (row tdc_step) reads
+       19.11 ps at ss, and ``model.dj_pp_ps`` (row supply_jitter) is
+       met.
    * - D2
      - A regenerating stage flop loads the lines. 0.15 to 0.25 fF more on a
        slow-line node uses the whole ss margin, and 0.8 fF more on a
@@ -508,9 +533,9 @@ reviewer, who worked cases by arithmetic (D1 to D4).
        devices kept and the clock-side load matched, then the step re-fitted
        at every corner, the stages recounted and the dither loads
        re-trimmed.
-     - ``tdc.step_ps``, ``tdc.range_ps``, ``tdc_ramp.missing_codes`` and
-       ``phase_detector.inl_ps`` (rows tdc_step, tdc_range, tdc_missing and
-       pd_inl).
+     - Not reached, since no regenerating flop was kept (C3). The rows
+       that would cover it are tdc_step, tdc_range, tdc_missing and
+       pd_inl.
    * - D3
      - An operating point draws no switching current, so every bench starts
        with the filtered rail at VDD, and it settles over about 15 reference
@@ -519,7 +544,9 @@ reviewer, who worked cases by arithmetic (D1 to D4).
      - major
      - ``.ic`` on the rail at its settled level, measured by a short TDC
        deck of the same bench at that corner.
-     - The tdc, tdc_ramp, phase_detector, model and loop benches.
+     - Done. Every TDC deck settles the rail in a short run and sets it
+       with ``.ic``: the tdc, tdc_ramp, phase_detector, model and loop
+       benches.
    * - D4
      - CI could not reach 180 CPU-minutes. It took 219, the VBP fault reruns
        the model bench at every corner, and the drawn core adds 15 to 45,
@@ -527,8 +554,8 @@ reviewer, who worked cases by arithmetic (D1 to D4).
      - major
      - Diagnostics as make targets, cheaper short decks, a CPU table per
        bench, and the budget kept as an open item with its figure.
-     - The CPU time that ``.ci/run`` prints, the loop bench's minutes
-       setting, and ``signoff/pending`` (ci_cpu).
+     - Open. ``signoff/pending`` (ci_cpu), the CPU time that ``.ci/run``
+       prints, and ``make bench-cpu``.
 
 Review of the logic at mode changes
 -----------------------------------
@@ -536,6 +563,7 @@ Review of the logic at mode changes
 The landed logic was read for faults at register writes, limits and errors,
 with each finding checked against the lines it names. M1 and M2 were also run
 once on the model around the landed logic, and M6 was met while doing so.
+Every case is now met in the logic bench.
 
 .. list-table::
    :header-rows: 1
@@ -557,8 +585,8 @@ once on the model around the landed logic, and M6 was met while doing so.
      - Lock is reported only while the loop runs after TRACK's clearing
        step, and the detector is cleared whenever enable is low or the
        sequencer leaves TRACK.
-     - Logic bench cases stored_relock and fcw_beyond_tracking, which count
-       a lock only after the lock count of good samples in TRACK (row
+     - Met. Logic bench cases stored_relock and fcw_beyond_tracking, which
+       count a lock only after the lock count of good samples in TRACK (row
        logic_bench).
    * - M2
      - Hold froze the sigma-delta, so the tracking code stayed on one of
@@ -568,8 +596,8 @@ once on the model around the landed logic, and M6 was met while doing so.
      - major
      - The integral word is registered while the filter runs and feeds a
        running sigma-delta in hold. The sigma-delta freezes only in ERROR.
-     - Logic bench case hold, which checks the mean code in hold against the
-       locked mean word (row logic_bench).
+     - Met. Logic bench case hold, which checks the mean code in hold
+       against the locked mean word (row logic_bench).
    * - M3
      - GAIN_CAL flagged only a span of zero or less and clamped the
        quotients. A weak or stuck tracking bit, or TDC noise on a small span,
@@ -578,7 +606,7 @@ once on the model around the landed logic, and M6 was met while doing so.
      - major
      - ERROR with the gain cause when a span is below a quarter of nominal
        or a quotient saturates.
-     - A logic bench case with a weak tracking bank that must end in ERROR
+     - Met. Logic bench case weak_tracking_bank, which must end in ERROR
        with the gain cause (row logic_bench).
    * - M4
      - A FCW write in the cycle after a re-centring step checked its shift
@@ -587,20 +615,21 @@ once on the model around the landed logic, and M6 was met while doing so.
        and about 8 us of re-centring.
      - minor
      - A FCW write is held while an acquisition step is pending.
-     - A logic bench case that writes FCW in the cycle after a re-centring
-       step at codes 14 and 1 (row logic_bench).
+     - Met. Logic bench cases recentre_fcw_write_14 and
+       recentre_fcw_write_1 (row logic_bench).
    * - M5
      - TRACK's first step preset the tracking word from the stored value on
        every path, so after a full search a stored word of 40.5 started
        TRACK about 1.3 MHz off, and 0 or 63 about 5 MHz off against a rail.
      - minor
      - The stored word presets TRACK only on the stored path.
-     - A closed-loop logic bench case after free run with a stored word away
-       from mid (row logic_bench).
+     - Met. Logic bench cases free_run_to_closed_loop_0.0, _40.5 and _63.0
+       (row logic_bench).
    * - M6
      - The logic bench, given a case name that it did not know, ran no case
        and printed failures = 0.
      - minor
      - An unknown case name is an error that prints failures = 1 and names
        the case.
-     - Running the logic bench with a made-up case name.
+     - Met. The logic bench run with an unknown case name fails and names
+       it (row logic_bench).

@@ -2,7 +2,7 @@
 
 Crevo locks an LC DCO at FCW × 120 MHz (3.52 to 3.68 GHz) to a 120 MHz crystal reference. The reference buffer squares the crystal sine into FREF. The retime block takes FREF on a DCO edge and gives CKR, a clean CKV edge one DCO period after the edge that took FREF, and CKR2 one period later. The vernier TDC measures the fraction of a DCO period from FREF to CKR (or, with CAL set, from CKR to CKR2), and the TSPC Johnson counter, captured by CKR, counts whole periods. The logic in `crevo_top` runs on FREF, forms the phase error from the counter, the TDC word and the reference accumulator, and drives the DCO's coarse, acquisition and tracking banks. The CML divider and the LO buffer give the 1.8 GHz LO. The results table in the README gives the sign-off figures, and this guide describes how each block and bench works and which run each further figure comes from.
 
-Every figure here is from the schematic, and each names its run. "The CI run" is the clean-clone run of `.ci/run` at commit 994ef11 that the README's results table names, and a figure from an older tree names its command and commit. The design failures record how each block got where it is.
+Every figure here is from the schematic, and each names its run. "The CI run" is the clean-clone run of `.ci/run` at commit 994ef11 that the README's results table names, and a figure from an older tree names its command and commit. The filtered TDC rail, the tank drive of the phase detector and counter decks, the measured TDC noise and the loop bench's decks in series came after that run. Their figures come from `signoff sim` runs of the bench named beside each, at the corner given, and where such a change moves a figure of the CI run, the CI figure is given with its commit. The design failures record how each block got where it is.
 
 ## DCO
 
@@ -10,11 +10,11 @@ Every figure here is from the schematic, and each names its run. "The CI run" is
 
 The tuning curves come from `signoff sim signoff/crevo.toml dco --corner tt --samples 0 -j 1` (and ss and ff) on commit df7e548, drawn by `doc/plots/tuning_curves.py`, which `make plots` runs on the output of a `signoff run`.
 
-The core draws 1.7 mA from a 4 um PMOS tail whose gate is VBP, and VBP is decoupled to VDD by 80 pF, so the tail's gate follows the ripple within 1 %. The varactor and coarse-switch drivers run from a quiet rail inside dco_core (40 kOhm and 40 pF, a pole near 100 kHz), and the divider's clock bias carries 10 pF. The tank swings about 0.26 V a side at ss, so the CKV buffer amplifies it in a current-biased NMOS stage before its self-biased slicer, and weak cross-coupled inverters on its third stages hold CKV and CKVB complementary. The dco bench gives a CKV duty of 49.5 % at tt and 53.2 % at ss with it (`signoff sim signoff/crevo.toml dco --corner tt`, ss likewise, on commit 7f4a2fc). The planted fault `tests/faults/vbp_decap_to_vss.patch` returns the VBP decoupling to VSS. Its fault entry, which must fail row supply_jitter, waits in `signoff/pending` until that row is met without it.
+The core draws 1.7 mA from a 4 um PMOS tail whose gate is VBP, and VBP is decoupled to VDD by 80 pF, so the tail's gate follows the ripple within 1 %. The varactor and coarse-switch drivers run from a quiet rail inside dco_core (40 kOhm and 40 pF, a pole near 100 kHz), and the divider's clock bias carries 10 pF. The tank swings about 0.26 V a side at ss, so the CKV buffer amplifies it in a current-biased NMOS stage before its self-biased slicer, and weak cross-coupled inverters on its third stages hold CKV and CKVB complementary. The dco bench gives a CKV duty of 49.5 % at tt and 53.2 % at ss with it (`signoff sim signoff/crevo.toml dco --corner tt`, ss likewise, on commit 7f4a2fc). The planted fault `tests/faults/vbp_decap_to_vss.patch` returns the VBP decoupling to VSS, and its fault entry in `signoff/crevo.toml` requires row supply_jitter to fail. On a patched copy, `signoff sim signoff/crevo.toml model --corner ss` gave a DCO pushing of -222.9 MHz/V and a supply jitter of 44.9 ps pp against 3 ps pp.
 
 ### Supply pushing
 
-The DCO's supply pushing is measured as frequency modulation under a 20 mV, 10 MHz sine on VDD (`benches/model/dco_pushing.py`, deck `benches/model/dco_pushing.sp`). The deck holds the bias, the DCO at mid band (coarse 16, acquisition 8, tracking 32), the coil and the loop's tank loads, and runs a reference without ripple and three rippled cases for one ripple period each: everything rippled, the core and bias alone, and the quiet rail of the bank drivers alone. Each rippled run is fitted against the reference edge by edge, so the slow settling of VBP and the quiet rail after the start drops out. `dco_pushing.measure` returns `dco_push_mhz_per_v`, `dco_core_push_mhz_per_v` and `dco_drivers_push_mhz_per_v` and prints its CPU time. The model bench calls it at each corner. In the CI run it gives -5.03, -2.17 and -6.67 MHz/V at tt, ss and ff against 7 MHz/V, and the pushing table of the Model section splits it into the core and the bank drivers.
+The DCO's supply pushing is measured as frequency modulation under a 20 mV, 10 MHz sine on VDD (`benches/model/dco_pushing.py`, deck `benches/model/dco_pushing.sp`). The deck holds the bias, the DCO at mid band (coarse 16, acquisition 8, tracking 32), the coil and the loop's tank loads, and runs a reference without ripple and up to three rippled cases for one ripple period each: everything rippled, the core and bias alone, and the quiet rail of the bank drivers alone. Each rippled run is fitted against the reference edge by edge, so the slow settling of VBP and the quiet rail after the start drops out. The model bench runs the reference and the case with everything rippled, one deck at a time, and prints `dco_push_mhz_per_v` (row dco_push). The split into the core and bias (`dco_core_push_mhz_per_v`) and the bank drivers (`dco_drivers_push_mhz_per_v`) runs outside the bench. You run it with `make pushing-split CORNER=ss` on the corner folder of a model bench run (`MODEL_RUN`, `build/signoff/crevo` unless you set it). In the CI run the total gave -5.03, -2.17 and -6.67 MHz/V at tt, ss and ff against 7 MHz/V, and the model bench runs with the filtered TDC rail give the same figures (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff). The pushing table of the Model section gives the split from an earlier CI run, when the model bench still ran it.
 
 ### Phase noise estimate
 
@@ -42,23 +42,69 @@ These come from `signoff sim signoff/crevo.toml dco_noise --corner tt --samples 
 
 ## TDC
 
-Two benches measure the TDC. The tdc bench (`benches/tdc_pairs.sp`) fits the step over twelve pairs across one to two DCO periods and takes the monotonic range, at the corners and in the 8 mismatch samples. Its start dither pins are tied low. The loop and model benches take their TDC step from a copy of the deck (`tdc_pairs.deck_text(dither=True)`) with three more pairs at CAL = 0 after the CAL pair, with the dither word at 0, DITHER0 alone and DITHER1 alone, whose FREF to start-chain delays give each bit's start delay.
+The TDC is a vernier of two inverter lines with 66 stages, started by FREF through a replica of CKR's launch path and stopped by CKR. The lines, their heads, the mux buffers, the start delay and the stage flops run from a rail that is filtered inside tdc (node `vline`), 166 Ohm of rppd into 190 pF of MOS gate at tt, with its pole at 4.8 to 5.4 MHz over the corners. The start replica, the start chain, the dither loads and the CAL select stay on VDD. The filter keeps the 10 MHz ripple off the line delays, whose difference is the step. Without it the step pushed by -139 %/V at ss and row supply_jitter was not met there (see Model).
 
-The tdc_ramp bench ramps FREF to CKR in increments of at most a quarter of the TDC step over the interval that the loop presents, which is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, with two steps and 40 ps to spare at each end, because the replica's delay moves with the time since its data input last changed. The replica takes 131, 94 and 68 ps at ss, tt and ff in the ramp (`signoff sim signoff/crevo.toml tdc_ramp --corner ss`, tt and ff likewise, on commit e9d0c8a). It takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1 (26, 18 and 38 codes at tt, ss and ff in the same bench on commit 097fc8e). The deck picks its sources by the supply, with increments of 2.9, 4.3 and 1.95 ps at tt, ss and ff, so a run at another supply takes the nearest corner's ramp. The post script fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step it measured.
+At one pair a reference cycle the rail settles about 30 mV below VDD (0.18, 0.16 and 0.20 mA at tt, ss and ff). The drop follows the pair rate, so every TDC bench sends one pair a reference cycle, or sets the rail to the level of its own pairs. An operating point draws no switching current, so the rail starts at VDD and takes about 15 reference cycles to settle. Every deck that holds the TDC therefore runs a short transient from the operating point, samples the rail just before three pairs, extrapolates its settled level from the geometric decay through the samples and sets that level with `.ic` (through `alterparam` and `reset`) before the main run. The loop bench takes the level from its short TDC deck and gives it to its settling and check decks.
 
-Pairs follow each other closely, so a code is read only up to its first run of three zeros, below the stages where the stop overtakes the previous pair's start pulse. A ramp costs about 5.9, 4.7 and 7.6 CPU-minutes at tt, ss and ff (the same bench on commit 349f9d9), so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples outside CI.
+The stage flops do not regenerate. Read at the falling FREF edge, where the logic registers the word, some stage outputs still sit between 20 and 80 % of VDD, which row pd_midrail counts (see Phase detector). Three regenerating flops were tried and none was kept (see the design failures, section TDC, retime and counter).
+
+### Step and range
+
+The tdc bench (`benches/tdc_pairs.sp`) settles the rail, sends a warm-up pair and twelve pairs across one to two DCO periods plus the replica's clock-to-output, one a reference cycle with FREF high for half of it, and then one pair with CAL = 1. It reads every code at the falling FREF edge, as the logic does, fits the step and takes the monotonic range. Its start dither pins are tied low.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Step | 12.36 ps | 19.11 ps | 8.333 ps |
+| Monotonic range | 500 ps | 400 ps | 400 ps |
+
+These come from `signoff sim signoff/crevo.toml tdc --corner tt` (and ss and ff). In the 8 mismatch samples at tt the step is 11.96 to 13.75 ps and the range 500 to 550 ps (`signoff sim signoff/crevo.toml tdc --corner tt --samples 8`). A run takes about 3.5 CPU-minutes.
+
+The model bench takes its TDC figures from a copy of the deck (`tdc_pairs.deck_text(dither=True)`) with three more pairs at CAL = 0 after the CAL pair, with the dither word at 0, DITHER0 alone and DITHER1 alone, whose FREF to start-chain delays give each bit's start delay. The loop bench takes its step from the deck without those pairs, which leave the step as it is. The start chain stays on VDD while the step follows the rail, and the dither loads were not re-trimmed for the rail, so the two bits delay the start by 0.280 and 0.483 of a step at tt, 0.196 and 0.411 at ss and 0.316 and 0.498 at ff (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff). One change of the loads would move every corner alike.
+
+### Quarter-step ramp
+
+The tdc_ramp bench ramps FREF to CKR in increments of 3.0, 4.5 and 2.0 ps at tt, ss and ff, at most a quarter of the step, over the interval that the loop presents. That interval is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, and the ramp adds two steps and 40 ps at each end, because the replica's delay moves with the time since its data input last changed. The deck picks its sources by the supply, so a run at another supply takes the nearest corner's ramp. The ramp settles the rail, sends one pair a reference cycle with FREF high for half of it, and reads every code at the falling FREF edge. A code is read up to its first run of three zeros, as the logic counts it.
+
+The post script takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1. It prints `undecided_outputs`, the stage outputs between 20 and 80 % of VDD at the read, summed over the ramp. It fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step that it measured.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Code width (`step_ps`) | 12.55 ps | 18.0 ps | 8.208 ps |
+| Missing codes | 0 | 0 | 0 |
+| Undecided outputs, over the pairs of the ramp | 33 in 143 | 30 in 101 | 58 in 205 |
+| CPU of a run | 28.8 min | 21.5 min | 40.4 min |
+
+These come from `signoff sim signoff/crevo.toml tdc_ramp --corner tt` (and ss and ff). At ff the codes stay below 66 up to 683 ps at the pins, 37 ps above the loop's interval with its two spare steps. One pair a reference cycle makes the ramp about four times as costly as with the closely spaced pairs that it used before the rail, so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples at tt outside CI.
 
 ## Phase detector
 
-The phase_detector bench (`benches/phase_detector.sp`, written by `benches/phase_detector.py --write`) sweeps FREF against CKV through the whole phase detector: the reference buffer, the ckv_buffer driven by a 3.6 GHz sine of 0.4 V a side, the retime block, the counter and the TDC, wired and loaded as in `crevo_analog`. One transient holds the whole sweep, one reference cycle a position, with 11, 8 and 7 DCO periods a cycle at ss, tt and ff so that FREF stays high until the start pulse has ended and low until CKR has fallen. The crystal crossing moves over 1.3 DCO periods centred on the corner's switch, the position at which CKR moves to the next CKV edge, in steps of 5 ps and of 2 ps within 55 ps of it.
+The phase_detector bench (`benches/phase_detector.sp`, written by `benches/phase_detector.py --write`) sweeps FREF against CKV through the whole phase detector: the reference buffer, the ckv_buffer, the retime block, the counter and the TDC, wired and loaded as in `crevo_analog`. The ckv_buffer is driven as the tank drives it. The deck first runs the DCO core, bias and coil with the loop's tank loads for 16 ns at a code near the sweep's frequency and takes the swing a side and the common mode over the last 4 ns. It then drives the ckv_buffer at that amplitude and common mode through the coil's 2.262 Ohm winding resistance, set by `alterparam` and `reset` within the same ngspice run. It settles the TDC rail over its first crystal crossings, as the other TDC decks do.
 
-The post script decodes each capture as the logic does: the Johnson count less the TDC's ones times the step, with the step fitted over the sweep as the period refinement would fit it. It prints `inl_ps`, the largest distance of the decoded phase from the measured FREF edge after removing the mean, and `count_errors`, the captures that differ from the CKV edges counted between launching edges, including FREF edges without one CKR edge. It fails the run when a switch lies closer than 40 ps to a coarse step. A run costs 6.3, 7.2 and 9.3 CPU-minutes at tt, ss and ff (`signoff sim signoff/crevo.toml phase_detector --corner tt`, ss and ff likewise, on commit 1693f6d), over the 4 CPU-minutes that the bench was meant to cost.
+One transient holds the whole sweep, one reference cycle a position. The crystal stays high for half a 120 MHz period, as in the loop, so a cycle lasts 19 to 21 DCO periods. The reference buffer compares the crystal with its own mean, which the unequal halves raise, so FREF falls 3.3 to 3.7 ns after it rises, against about 4.2 ns in the loop. The crystal crossing moves over 1.3 DCO periods centred on the corner's switch, the position at which CKR moves to the next CKV edge, in steps of 5 ps and of 2 ps within 55 ps of it. The switch positions come from sweeps of the reference buffer, ckv_buffer and retime alone (`benches/phase_detector.py --write-switch`), which put the switch within 8 ps of the whole detector. The bench sweeps at the end of the DCO range that gives the larger INL at each corner, 3.52 GHz at tt and ss and 3.68 GHz at ff.
 
-The plot shows the tt run of commit 1693f6d: the TDC code and the FREF to CKR interval against the crystal crossing, and the decoded phase less FREF below. The decoded phase keeps within the TDC's own sawtooth on both sides of the switch, because CKR comes the same time after its launching CKV edge at every position. `make plots` makes it from a `signoff run` output, and `build/venv/bin/python doc/plots/phase_detector.py OUT doc/plots/phase_detector.png` from the `--out` folder OUT of a `signoff sim` run.
+The post script reads the TDC word and the Johnson count at the falling FREF edge, where the logic registers them, after checking that the stop edge has passed two stages beyond the code. It decodes each capture as the logic does, as the Johnson count less the TDC's ones times the step, with the step fitted over the sweep as the period refinement would fit it. It fails the run when a switch lies closer than 40 ps to a coarse step, and it prints these figures:
+
+| Figure | Meaning | Row |
+|---|---|---|
+| `inl_ps` | Largest distance of the decoded phase from the measured FREF edge, after removing the mean | pd_inl, at most 20 ps |
+| `count_errors` | Captures that differ from the CKV edges counted between launching edges, including FREF edges without one CKR edge | pd_count, 0 |
+| `midrail_bits` | TDC stage outputs between 20 and 80 % of VDD at the falling FREF edge, summed over the sweep | pd_midrail, 0 |
+
+| Corner | DCO end | `inl_ps` | `count_errors` | `midrail_bits` | CPU |
+|---|---|---|---|---|---|
+| tt | 3.52 GHz | 7.97 ps | 0 | 28 (not met) | 13.3 min |
+| ss | 3.52 GHz | 12.86 ps | 0 | 40 (not met) | 12.3 min |
+| ff | 3.68 GHz | 8.83 ps | 0 | 30 (not met) | 19.4 min |
+
+These come from `signoff sim signoff/crevo.toml phase_detector --corner tt` (and ss) and, at ff, from the deck that `benches/phase_detector.py --write-end high` writes, run through `signoff sim` as the same bench. The runs came before the TDC's filtered rail was merged, so their deck carried neither the rail nor its settling. At the other end of the range the sweep gave 7.76, 11.14 and 8.01 ps at tt, ss and ff, with no count error (see the design failures, section TDC, retime and counter).
+
+Row pd_midrail is not met and is listed in `signoff/pending`. About a third of the captures leave one stage output between the rails at the read, and a few at ss leave two, because the stage flops do not regenerate (see TDC).
+
+The plot shows the tt sweep at 3.52 GHz from the table: the TDC code and the FREF to CKR interval against the crystal crossing, and the decoded phase less FREF below. `make plots` makes it from a `signoff run` output, and `build/venv/bin/python doc/plots/phase_detector.py OUT doc/plots/phase_detector.png` from the `--out` folder OUT of a `signoff sim` run.
 
 ![Phase detector transfer at tt](plots/phase_detector.png)
 
-In the CI run the bench gave 10.58 ps and no count error at tt, and ran past its 14-minute time-out at ss and ff. `signoff sim signoff/crevo.toml phase_detector --corner ss -j 1` (and ff) on commit 6a78aab, whose circuits and benches equal the CI run's, gives 12.54 ps at ss and 9.02 ps at ff, with no count error. The sweep's reference cycles are much shorter than the loop's, so at ss CKR falls shortly before the next FREF edge, and the start replica's data input must settle in that time (see the design failures, section TDC, retime and counter).
+The counter bench and the loop bench's counter-delay deck take the same tank drive from a short DCO run. At 3.68 GHz the counter bench counts no error at tt, ss and ff (`signoff sim signoff/crevo.toml counter --corner tt`, and ss and ff), in under 1 CPU-minute a run. The counter-delay deck runs the tank at the preset code nearest 3.612 GHz and times the latest count bit at 98.8, 151.6 and 72.5 ps at tt, ss and ff. These delays come from that deck run on one preset deck of the same code at each corner, not from a whole loop bench run.
 
 ## Loop logic
 
@@ -85,7 +131,7 @@ ACQUIRE does not start at acquisition code 8. GAIN_CAL has already measured the 
 
 The TDC period is also refined in TRACK. With the loop closed the TDC word follows R_R - R_V, which the refiner recovers each cycle as the phase error less the word times INV_PERIOD. The count unwraps the word at each CKV crossing, so the fit needs no wrap handling of its own. Over windows of 4096 cycles the refiner fits the TDC word against that difference by least squares, and the slope is the period in TDC steps. The loop follows a wrong period's error pattern wherever that pattern is slow, which it is within about 1/256 of an integer FCW, and the word then takes the shape that the present estimate predicts. The fit therefore adds the DCO's own phase, summed from the tracking word over DCO_GAIN against the word at the window start, and it removes a linear trend in time, which takes out the error of that starting word. At a fraction that repeats within a few cycles (30.1, 30.25, 30.5) the reference edge visits only that many places, and a fit on a noiseless quantiser can be several percent off. The first three windows after each start therefore add a triangle of one TDC step to the reference accumulator, up over half a window and down over the other half. The loop follows it, so the LO phase moves by up to one step (about 12 ps at the DCO) during those 100 µs, and the DCO edge sweeps the quantiser. The refinement starts again after every lock, FCW write, re-centring step and hold, and the dither runs again each time, except after a sweep that was taken. Then the dithered windows wait for the first FCW write or re-centring step, because the swept figure is closer than what they give at a short-repeat fraction (see the design failures, section Logic and co-simulation). Later windows run without the dither and are taken only when R_R - R_V has visited all 64 bins of a cycle, which a short-repeat fraction never does. A window is dropped when its detrended spread is below 1/32 cycle², when a sum leaves its range, or when the result lies more than 1/4 away from INV_PERIOD. When no sweep was taken, the refinement also runs before the first lock of each stay in TRACK, because a TDC_CAL figure 11 % off (as on the plant fitted at tt, whose CAL path is 34 ps longer than its FREF path) keeps the fractional error above the lock window at some FCWs. That run opens with one dithered window of 512 cycles, whose result is loaded about 8 µs after TRACK begins, within the 10 µs lock timeout. Its dither delayed the cold start's lock on the typical plant from 9.87 to 11.78 µs (logic bench case cold_start on commit 0a02a66). The refinement in TRACK runs only while FCW lies at least 1/2048 from an integer, so that the reference edge crosses the DCO period at least twice a window. Closer than that the swept figure stays.
 
-At an integer FCW the reference edge sits at the same place in the DCO period every cycle, so the TDC word stands still while the DCO phase wanders within one step, and the loop cannot see that wander. The start dither breaks this dead zone. A two-bit word counts FREF cycles and drives the TDC's DITHER1 and DITHER0 pins, which switch loads onto the FREF start chain and delay the start by about 0, 1/4, 2/4 and 3/4 of a step. The pattern repeats at FREF/4 (30 MHz), far above the loop bandwidth, so the loop filter averages it and nothing is subtracted from the phase error. Its mean only moves the lock point. The refinement adds the word back to the TDC word in quarter steps before its fit, and the dither is held at 0 while the refinement dithers the reference phase, because at a fraction of 1/4 or 1/2 the two patterns repeat together and the quantiser no longer averages out of the fit. The word runs in every mode while `tdc_dither` is set, and is held at 0 when it is cleared. CAL = 1 readings do not see it, since the loads sit ahead of the CAL select. In TRACK it is also held at 0 until the first lock of the stay. At ss one TDC step (18 ps, 0.065 cycle) is more than the lock window of 1/16 cycle, so any dither position that reads one code off would restart the lock count (see the design failures, section Logic and co-simulation).
+At an integer FCW the reference edge sits at the same place in the DCO period every cycle, so the TDC word stands still while the DCO phase wanders within one step, and the loop cannot see that wander. The start dither breaks this dead zone. A two-bit word counts FREF cycles and drives the TDC's DITHER1 and DITHER0 pins, which switch loads onto the FREF start chain and delay the start by about 0, 1/4, 2/4 and 3/4 of a step (the measured delays are given under TDC). The pattern repeats at FREF/4 (30 MHz), far above the loop bandwidth, so the loop filter averages it and nothing is subtracted from the phase error. Its mean only moves the lock point. The refinement adds the word back to the TDC word in quarter steps before its fit, and the dither is held at 0 while the refinement dithers the reference phase, because at a fraction of 1/4 or 1/2 the two patterns repeat together and the quantiser no longer averages out of the fit. The word runs in every mode while `tdc_dither` is set, and is held at 0 when it is cleared. CAL = 1 readings do not see it, since the loads sit ahead of the CAL select. In TRACK it is also held at 0 until the first lock of the stay. At ss one TDC step (18 ps, 0.065 cycle) is more than the lock window of 1/16 cycle, so any dither position that reads one code off would restart the lock count (see the design failures, section Logic and co-simulation).
 
 A TDC code counts the whole steps in its interval, so the true interval lies between the code and the next one, half a step above the code on average. `crevo_top` adds half a step (INV_PERIOD / 2) to the phase detector's error before the loop filter, the lock detector and the calibrations see it. Without it, the DCO edge near an integer FCW rests inside one step, where the error reads 0, until the residual frequency carries it across an edge, where the error reads a whole step. At ss that step is outside the lock window, so the loop rested at the edge of the step and the lock count restarted at each crossing. With the half step the two sides read ±0.5 step, both inside the window. Only the lock point moves, by half a step. `crevo_core`, which the loop bench co-simulates, reads the codes without it.
 
@@ -179,9 +225,11 @@ The plant has no input for a temperature drift, so the thermal_drift and integra
 
 ## Transistor loop
 
-The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner (149.3 ps at ss in the CI run). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The short DCO decks carry every wire load of `crevo_analog.sp` on the tank, the divider outputs, CKV and CKVB, because the 4 fF a side on the tank alone lowers the frequency by about 2 MHz, and two kit inverters stand in for the retime and counter clock inputs. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
+The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner with the tank drive of the phase detector bench (see Phase detector). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The short DCO decks time CKV rises 30 to 46 and carry every wire load of `crevo_analog.sp` on the tank, the divider outputs, CKV and CKVB, because the 4 fF a side on the tank alone lowers the frequency by about 2 MHz, and two kit inverters stand in for the retime and counter clock inputs. The short TDC deck is the tdc bench's own deck, without the model bench's dither pairs, and gives the step and the settled level of the TDC rail, which the settling and check decks set with `.ic`. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
-In the CI run the loop locks at tt, ss and ff with 0.96, 2.09 and 0.96 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. Before the first correction its DCO runs 0.73, -0.15 and 0.46 MHz from the short decks' fit at tt, ss and ff (`check_fit_error_mhz`), and the first correction reduces the phase error at every corner. The model agrees with the settling run within 10.18, 10.68 and 6.38 % at tt, ss and ff. A corner costs 34 to 42 CPU-minutes (settling run 15 to 20 at trtol 7, check run 14 to 15, short decks 5 to 6). The check deck solves with KLU, and the settling run takes trtol 7 like the check deck and the TDC benches, which halved its CPU (see the design failures). The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps there.
+In the CI run the loop locks at tt, ss and ff with 0.96, 2.09 and 0.96 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. Before the first correction its DCO runs 0.73, -0.15 and 0.46 MHz from the short decks' fit at tt, ss and ff (`check_fit_error_mhz`), and the first correction reduces the phase error at every corner. The model agrees with the settling run within 10.18, 10.68 and 6.38 % at tt, ss and ff. In the CI run a corner cost 34 to 42 CPU-minutes (settling run 15 to 20 at trtol 7, check run 14 to 15, short decks 5 to 6). The check deck solves with KLU, and the settling run takes trtol 7 like the check deck and the TDC benches, which halved its CPU (see the design failures). The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps there.
+
+The bench runs its decks one after another, because the `-j` of `signoff run` alone sets how many ngspice processes run, so its wall time at a corner is about its CPU. One run at tt (`signoff sim signoff/crevo.toml loop --corner tt`, before the filtered TDC rail was merged) took 27.0 CPU-minutes in 27.2 minutes (short decks 3.61, settling run 13.69, check run 9.67), with the loop locked, no count error, a 1.271 ps residual and `model_error_pct` 8.29 %. To rerun the short decks alone, for example after a change to a preset or a block deck, you use `make loop-blocks CORNER=ss`, which runs `benches/loop/blocks.toml` outside CI.
 
 ![Lock transient](plots/lock_transient.png)
 
@@ -189,7 +237,7 @@ The plot shows, by reference cycle of the settling run at tt, the phase error th
 
 ## Model
 
-The C++ model in `model/` runs the Verilated logic around an event-driven plant, one reference cycle a step. The plant holds the DCO as band curves (1/f² linear in each bank code) with FM pushing and white FM noise, the TDC as a step, a zero offset, noise and the start delay of each dither bit, the Johnson counter and the retime flops, and the supply sensitivities of the reference, CKV and output paths. Its parameters come from the block decks that the model bench runs at the same corner, and are written to `model.params` in the bench's output folder. Two tools are built by `make model`:
+The C++ model in `model/` runs the Verilated logic around an event-driven plant, one reference cycle a step. The plant holds the DCO as band curves (1/f² linear in each bank code) with FM pushing and white FM noise, the TDC as a step, a zero offset, noise and the start delay of each dither bit, the Johnson counter and the retime flops, and the supply sensitivities of the reference, CKV and output paths. Its parameters come from the block decks that the model bench runs at the same corner, and are written to `model.params` in the bench's output folder. The bench runs its decks one at a time and has no stand-in figures, so a missing deck, module or figure stops it with a message that names what is missing. Two tools are built by `make model`:
 
 | Tool | Logic | Use |
 |---|---|---|
@@ -200,7 +248,7 @@ The C++ model in `model/` runs the Verilated logic around an event-driven plant,
 
 ### Figures
 
-These come from the model bench in the CI run of commit 994ef11, on the schematic, with the DCO's pushing from `benches/model/dco_pushing.py` and its phase noise from the dco_noise estimate, both run by the bench at the same corner.
+These come from the model bench in the CI run of commit 994ef11, on the schematic, with the DCO's pushing from `benches/model/dco_pushing.py` and its phase noise from the dco_noise estimate, both run by the bench at the same corner. That run came before the filtered TDC rail and the TDC noise estimate, and its model carried a constant TDC noise of 1 ps rms. The deterministic jitter with the rail is given below the table.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -217,11 +265,27 @@ These come from the model bench in the CI run of commit 994ef11, on the schemati
 
 Without the TDC's start dither (see Loop logic) the TDC word stands still at an integer FCW while the DCO wanders within one step, and the jitter at FCW 30.0 was several times that of the other FCWs (see the design failures, section C++ model and pushing deck). With it the bench measures each bit's start delay in its TDC deck and FCW 30.0 gives 0.438 ps rms at tt.
 
-The deterministic jitter is met at tt and ff and missed at ss. Its largest part at FCW 30.084 is the 80 kHz beat of the 10 MHz ripple against the 10.08 MHz fraction, which falls inside the loop bandwidth. The beat comes from the TDC step's supply pushing, -143 %/V at ss against -32 %/V at tt, which scales the TDC's reading of the fractional sawtooth with the ripple. With that pushing set to zero in the ss `model.params` of the model bench on commit ff5b9e3, `crevo_chip figures` gives 0.94 ps pp (see the design failures, section C++ model and pushing deck).
+In the CI run the deterministic jitter was met at tt and ff and missed at ss. Its largest part at FCW 30.084 is the 80 kHz beat of the 10 MHz ripple against the 10.08 MHz fraction, which falls inside the loop bandwidth. The beat came from the TDC step's supply pushing, -143 %/V at ss against -32 %/V at tt, which scales the TDC's reading of the fractional sawtooth with the ripple. With that pushing set to zero in the ss `model.params` of the model bench on commit ff5b9e3, `crevo_chip figures` gave 0.94 ps pp (see the design failures, section C++ model and pushing deck).
+
+The TDC lines now run from the filtered rail (see TDC), and the model bench gives 2.228, 2.858 and 2.556 ps pp of deterministic jitter at tt, ss and ff (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff), so row supply_jitter is met at every corner in those runs. The ss figure rests on the pushing deck's figure for the step, which does not yet measure the step's modulation behind the rail (see Pushing decks).
 
 TDC_CAL sweeps the DCO edge across the TDC in open loop (see Loop logic), so INV_PERIOD is right near an integer FCW as well, and the lock time includes that sweep.
 
 The reference spur is numerically nil, because the model holds no coupling of FREF or of the logic's switching into the DCO. It shows only that the code updates add no tone at the reference frequency.
+
+### TDC noise
+
+The plant's TDC noise is an estimate, and the bench prints it as one. ngspice has no periodic noise analysis, so `benches/model/tdc_noise.py` treats each stage as the dco_noise bench treats the tank. A transient of the netlist's own stage subcircuits, a rising-edge and a falling-edge stage on each line, gives each stage's edge. Each stage is then held, input and output, at 8 points of that edge, from where its output leaves the rail by 2 % of the supply to its mid-supply crossing, where the stage flop decides. At each point `.noise` gives the output's short-circuit noise current, at 1 GHz for the white part and at 1 MHz for the flicker excess. The node starts the edge with kT/C, and the noise current charges it further up to the crossing. The collected charge over the node's capacitance (the output current over the slew rate) is a voltage, and the slew rate turns it into time. The variances of the stages that an interval crosses on both lines are summed, and the start and stop paths are added once, as 10 and 4 gates at the worst stage's jitter, which should err high. The bench takes the longest interval of a locked loop, two DCO periods at FCW 29.35, and prints the sum as `tdc_noise_ps`.
+
+| Jitter, ps rms | tt | ss | ff |
+|---|---|---|---|
+| Rising-edge stage, start line | 0.1728 | 0.2777 | 0.1075 |
+| Rising-edge stage, stop line | 0.0765 | 0.1228 | 0.0480 |
+| Falling-edge stage, start line | 0.1291 | 0.2246 | 0.0763 |
+| Falling-edge stage, stop line | 0.0603 | 0.1016 | 0.0366 |
+| `tdc_noise_ps`, longest locked interval | 1.194 | 1.615 | 0.882 |
+
+These come from `signoff sim signoff/crevo.toml model --corner tt` (and ss and ff). The deck holds the stages at VDD, about 30 mV above the filtered rail.
 
 ### How the figures are made
 
@@ -237,7 +301,7 @@ Every run starts from reset with a fixed seed, writes FCW and sets `enable` in c
 
 ### Pushing decks
 
-`benches/model/pushing.py` runs two short decks with 20 mV peak at 10 MHz on VDD, two at a time, and fits each edge delay against the supply at that edge. The output deck drives a tank-like sine of 0.4 V a side at 3.6 GHz, through the coil's series resistance, into the CKV buffer and into the divider with the LO buffer and its 200 fF, with the reference buffer on a 120 MHz crystal sine through 1 kOhm. It waits 30 ns and fits over two ripple periods, with a linear drift beside the supply. The TDC deck runs retime, counter and TDC on FREF pulses 3 ns apart and CKV bursts after each FREF edge, so that the TDC idles between pairs, over ten pairs across 108° of the ripple. It gives the start path (FREF to the start line's head), the stop path (the CKV edge that launches CKR, to the stop line's head), the retime flop's delay and the step from stages 0 to 20. The DCO's own pushing comes from `benches/model/dco_pushing.py` when that file is present.
+`benches/model/pushing.py` runs two short decks with 20 mV peak at 10 MHz on VDD, one at a time, and fits each edge delay against the supply at that edge. The output deck drives a tank-like sine of 0.4 V a side at 3.6 GHz, through the coil's series resistance, into the CKV buffer and into the divider with the LO buffer and its 200 fF, with the reference buffer on a 120 MHz crystal sine through 1 kOhm. It waits 30 ns and fits over two ripple periods, with a linear drift beside the supply. The TDC deck runs retime, counter and TDC on FREF pulses 3 ns apart and CKV bursts after each FREF edge, so that the TDC idles between pairs, over ten pairs across 108° of the ripple. Before its run the deck settles the TDC rail under its own pairs without the ripple and sets it with `.ic`, as the other TDC decks do. At this pair spacing the rail settles 71 mV below VDD at ss. The deck gives the start path (FREF to the start line's head), the stop path (the CKV edge that launches CKR, to the stop line's head), the retime flop's delay and the step from stages 0 to 20. The DCO's own pushing comes from `benches/model/dco_pushing.py` (see DCO).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -253,11 +317,24 @@ Every run starts from reset with a fixed seed, writes FCW and sets `enable` in c
 | Retime flop, CKV to CKR, ps | 81.1 | 114.5 | 60.2 |
 | CPU of the delay decks, min | 2.07 | 1.86 | 2.49 |
 
-These come from the model bench in the clean-clone CI run of commit 154a68f, the CI run before the one that the README names. In the later run the DCO's total agrees within 0.1 MHz/V and the TDC step pushes by -32 and -143 %/V at tt and ss. The TDC deck drives FREF with an inv_8, so that FREF reaches the retime as the reference buffer's edge does. The TDC figures rest on ten pairs. The start replica does not cancel the stop path's pushing, because the start path carries six inverters that the stop path does not.
+These come from the model bench in the clean-clone CI run of commit 154a68f, the CI run before the one that the README names, when the bench still ran the DCO's split and the TDC ran from VDD. In the later run the DCO's total agrees within 0.1 MHz/V and the TDC step pushes by -32 and -143 %/V at tt and ss. The TDC deck drives FREF with an inv_8, so that FREF reaches the retime as the reference buffer's edge does. The TDC figures rest on ten pairs. The start replica does not cancel the stop path's pushing, because the start path carries six inverters that the stop path does not.
+
+The deck fits the TDC step's pushing as one in-phase slope over its ten pairs, a third of the ripple period. Behind the filtered rail the step's modulation lags the ripple, by about 65° at ss, and the model carries no phase for it, so you should read the step's figure as a known limit of the deck. At ss the deck gave +28.4 %/V, where the rail's pole and the DC pushing of about -180 %/V predict about 77 %/V lagging by 65°, whose in-phase part is about -33 %/V. `crevo_chip figures` on the ss parameter file of `signoff sim signoff/crevo.toml model --corner ss`, with only that figure changed, gave these supply jitter figures (see the design failures, section C++ model and pushing deck):
+
+| Step pushing in the parameter file | Deterministic jitter |
+|---|---|
+| +28.4 %/V, as measured | 2.858 ps pp |
+| 0 %/V | 2.72 ps pp |
+| -33 %/V | 1.98 ps pp |
+| -77 %/V | 2.69 ps pp |
+| +77 %/V | 3.31 ps pp (not met) |
+| -139 %/V, the deck's figure before the rail | 3.32 ps pp (not met) |
+
+An in-phase and quadrature fit over a whole ripple period in the deck, and a phase for the step's pushing in the model, are needed before the ss figure can be trusted to 0.1 ps.
 
 #### TDC pushing by part
 
-`benches/model/pushing_parts.py` splits the TDC figures by part. Run it by hand on a corner folder of a model bench run, for example `build/venv/bin/python benches/model/pushing_parts.py RUN/spec/model/tt OUT`. It runs the bench's TDC deck with the inner nodes of both paths saved and fits each part's delay against the supply as the bench does. It then sweeps a start edge against a stop edge into stage 0 and the two stages after it, at the corner's supply and 50 mV either side, and finds the latest start edge that each stage flop still reads as early. A flop accepts a later start at a lower supply, so its acceptance adds to the interval pushing at the stage that decides the code. The bench's deck times the line heads and leaves this part out.
+`benches/model/pushing_parts.py` splits the TDC figures by part. You run it outside the bench with `make pushing-parts CORNER=tt` on the corner folder of a model bench run (`MODEL_RUN`, as for `make pushing-split`), one deck at a time. It runs the bench's TDC deck with the inner nodes of both paths saved and fits each part's delay against the supply as the bench does. It then sweeps a start edge against a stop edge into stage 0 and the two stages after it, at the corner's supply and 50 mV either side, and finds the latest start edge that each stage flop still reads as early. A flop accepts a later start at a lower supply, so its acceptance adds to the interval pushing at the stage that decides the code. The bench's deck times the line heads and leaves this part out.
 
 | Part, delay pushing in ps/V | tt | ss | ff |
 |---|---|---|---|
@@ -276,7 +353,7 @@ These come from the model bench in the clean-clone CI run of commit 154a68f, the
 | CKV buffer, paths and mean flop acceptance together | 36.3 | 3.4 | 16.8 |
 | Step, %/V | -28.1 | -139.1 | -92.3 |
 
-These come from `pushing_parts.py` on the model bench runs of commit be7835e (`signoff sim signoff/crevo.toml model --corner tt`, ss and ff likewise), whose TDC figures equal those of the CI run of commit 154a68f. Each single part rests on ten pairs at a 20 ps time step and scatters by some tens of ps/V (the start line head at ff), while the path totals match the bench. The delay chain and the sx pair give most of the interval pushing, but the interval pushing opposes the CKV buffer's, and with the flops' acceptance the chain from the tank to the deciding flop pushes by only 3 to 36 ps/V. A matched delay in the stop path would leave the CKV buffer's pushing uncancelled, so the start path is left as it is. The model takes only the stop path less the start path, so its TDC input carries +93, +94 and +53 ps/V. The step's pushing is the larger sensitivity at ss and ff, because a reading of 30 codes moves with it as much as with 642 ps/V of interval pushing at ss and 203 ps/V at ff (89 ps/V at tt).
+These come from `pushing_parts.py` on the model bench runs of commit be7835e, before the filtered TDC rail (`signoff sim signoff/crevo.toml model --corner tt`, ss and ff likewise), whose TDC figures equal those of the CI run of commit 154a68f. Each single part rests on ten pairs at a 20 ps time step and scatters by some tens of ps/V (the start line head at ff), while the path totals match the bench. The delay chain and the sx pair give most of the interval pushing, but the interval pushing opposes the CKV buffer's, and with the flops' acceptance the chain from the tank to the deciding flop pushes by only 3 to 36 ps/V. A matched delay in the stop path would leave the CKV buffer's pushing uncancelled, so the start path is left as it is. The model takes only the stop path less the start path, so its TDC input carries +93, +94 and +53 ps/V. The step's pushing is the larger sensitivity at ss and ff, because a reading of 30 codes moves with it as much as with 642 ps/V of interval pushing at ss and 203 ps/V at ff (89 ps/V at tt).
 
 ### Agreement with the transistors
 
@@ -293,14 +370,18 @@ You set up a fresh machine with `make setup` and run the whole check with `make 
 | `make build` | Builds the model, the behavioural loop test and the d_cosim library of the logic |
 | `make unit` | Runs the unit tests of the benches' measurements |
 | `make logic` | Runs the behavioural loop test of the logic |
-| `make logic-bench` | Runs the logic bench and prints its cases. Its figures are judged by `signoff run` alone |
-| `make signoff` | Runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
-| `make loop` | Runs the loop bench at tt (`signoff sim signoff/crevo.toml loop --corner tt`) and prints its figures, in about 30 minutes on two cores |
+| `make logic-bench` | Runs the logic bench and prints its output with no verdict. Its figures are judged by `signoff run` alone |
+| `make signoff` | Runs `signoff run` on each configuration in `signoff/`, prints each bench's minutes and then `signoff/pending` |
+| `make loop` | Runs the loop bench at tt (`signoff sim signoff/crevo.toml loop --corner tt`) and prints its figures, in about 27 minutes, since its decks run one after another |
+| `make loop-blocks CORNER=ss` | Runs the loop bench's short decks alone at a corner (preset, TDC and counter-delay decks), outside CI |
+| `make bench-cpu` | Prints each bench's minutes a corner from the last `signoff run` (`build/signoff/crevo`), as CPU where the bench prints its CPU and as wall time where it does not |
 | `make tdc-samples` | Runs the quarter-step TDC ramp in the 8 mismatch samples at tt, outside CI |
+| `make pushing-split CORNER=ss` | Splits the DCO's pushing into the core and bias and the bank drivers, on a model bench run's corner folder (`MODEL_RUN`, `build/signoff/crevo` by default) |
+| `make pushing-parts CORNER=ss` | Splits the TDC's pushing by part on the same folder |
 | `make crossings` | Runs each block's shortest bench at the crossings of `benches/crossings.toml`, outside CI |
 | `make plots` | Draws the plots in `doc/plots/` from the output of a `signoff run` |
 
-`.ci/run` runs `make test` and prints its own wall and CPU time, which must stay within 180 CPU-minutes.
+`.ci/run` runs `make test` and prints its own wall and CPU time, which must stay within 180 CPU-minutes. The CI run of commit 994ef11 took 261.8 CPU-minutes, and item ci_cpu stays in `signoff/pending` until the budget holds.
 
 ## Layout of the project
 
@@ -309,7 +390,8 @@ You set up a fresh machine with `make setup` and run the whole check with `make 
 | `spice/` | One subcircuit a block, and `crevo_analog.sp`, which only wires them with the coil |
 | `rtl/` | The loop logic (`crevo_top`, `crevo_core` and their modules) and the d_cosim wrapper |
 | `model/` | The C++ model: plant, noise library and its tests, and the `crevo_chip` and `crevo_loop` tools |
-| `benches/` | Block decks for signoff, the generators of the TDC ramp, of the phase detector sweep and of the loop's short TDC deck, the d_cosim build script with a smoke deck that is run by hand (not in CI), the loop bench in `benches/loop/`, the logic bench in `benches/logic/`, the model bench with its pushing decks, a split of the TDC pushing by part that is run by hand, and the model comparison in `benches/model/`, and the DCO phase noise estimate with its three decks in `benches/dco_noise/` |
+| `benches/` | Block decks for signoff, the generators of the TDC ramp, of the phase detector sweep and of the loop's short TDC deck, the d_cosim build script with a smoke deck that is run by hand (not in CI), the loop bench in `benches/loop/`, the logic bench in `benches/logic/`, the model bench with its pushing decks and TDC noise deck, the splits of the DCO and TDC pushing that run as make targets, and the model comparison in `benches/model/`, and the DCO phase noise estimate with its three decks in `benches/dco_noise/` |
+| `scripts/` | The setup, test and sign-off scripts, and the table of each bench's minutes |
 | `signoff/` | `crevo.toml`, the exact copies of the specification's limits, and `pending` |
 | `tests/` | Unit tests of the benches' measurements, the behavioural loop test and the logic bench's cases, planted faults, and test inputs |
 | `doc/` | This guide, the design review table, the design failures, the crossings, and plots with their generators |
