@@ -385,8 +385,7 @@ The bench therefore sweeps at 3.52 GHz at tt and ss and at 3.68 GHz at ff.
 
 **Ripple-synchronous part of the difference.** To find what the pushing itself adds, a copy of crevo_chip that is not in the repository folded each FCW's difference over the 10 MHz ripple period (48 bins of 2^15 cycles) and gave the peak-to-peak of the mean. On the bench's parameters this part is 0.55 to 1.17 ps pp at tt, 0.44 to 1.12 ps at ss and 0.68 to 1.17 ps at ff. With the model's noise on in both runs from one seed, the DCO's pushing alone gives 0.94 ps at tt, the output path's -12.2 ps/V gives 0.49 ps at tt, and the TDC input's net +94 ps/V gives 0.09 to 0.31 ps at ss (0.71 ps at FCW 30.25, whose 4-cycle pattern aliases into the fold). Without noise the DCO's pushing alone gives 1.18 to 1.33 ps at ff. With the TDC interval pushing at zero and noise on, the part rose to 1.48 to 1.94 ps at tt and 1.20 to 1.30 ps at ff, because the CKV buffer's pushing is then left alone. At ff the step's pushing of -92 %/V alone gave 6.81 ps pp at FCW 30.084 in the bench's figure and 0.66 to 1.21 ps in the fold. The peak-to-peak of the same difference with noise on does not follow the pushing either. It read 5.65 and 9.62 ps pp at tt and ss on the bench's parameters, and 3.15 and 4.47 ps pp with every pushing figure scaled by 0.01. At ss the step's -139 %/V is the largest TDC term in the fold, 0.53 to 1.66 ps alone with noise on.
 
-**Ripple figure taken from its tones.** The peak-to-peak of the whole difference (above) is set by the two noiseless runs drifting onto different limit cycles, which the ripple starts but does not set, so the figure read 1.60 ps pp at tt for 0.01 ps/V of interval pushing alone. crevo_chip now takes the difference apart into its tones at the ripple (and its harmonic) moved by the fractional frequency and the reference, and twice the sum of their amplitudes is the figure. On the model bench's parameter files of commit ff5b9e3 (model runs at tt, ss and ff, 2^17-cycle records) it gave 2.10, 3.36 and 2.83 ps pp at FCW 30.1, 30.084 and 30.084, against 6.4 to 8.6 ps pp for the whole difference. At ss the largest tone is the 80 kHz beat of the ripple against the 30.084 fraction, 1.36 ps, and it stays 1.27 ps with a record four times shorter, so it is not noise in the bin. With the TDC step's pushing set to zero in the parameter file it falls to 0.135 ps and the figure to 0.94 ps pp, while the interval pushing lowered by the flops' acceptance (408 to 317 ps/V) leaves it at 3.21 ps pp. The step pushes by -139 %/V at ss because both lines' stage delays push alike, so the step's share of the fraction moves with the ripple and multiplies the fractional sawtooth. Meeting the row at ss needs vernier lines whose delay difference does not push with VDD, which was not attempted.
-**Ripple figure taken from its tones.** The peak-to-peak of the whole difference (above) is set by the two noiseless runs drifting onto different limit cycles, which the ripple starts but does not set, so the figure read 1.60 ps pp at tt for 0.01 ps/V of interval pushing alone. crevo_chip now takes the difference apart into its tones at the ripple (and its harmonic) moved by the fractional frequency and the reference, and twice the sum of their amplitudes is the figure. On the model bench's parameter files of this stop (model runs at tt, ss and ff, 2^17-cycle records) it gave 2.10, 3.36 and 2.83 ps pp at FCW 30.1, 30.084 and 30.084, against 6.4 to 8.6 ps pp for the whole difference. At ss the largest tone is the 80 kHz beat of the ripple against the 30.084 fraction, 1.36 ps, and it stays 1.27 ps with a record four times shorter, so it is not noise in the bin. With the TDC step's pushing set to zero in the parameter file it falls to 0.135 ps and the figure to 0.94 ps pp, while the interval pushing lowered by the flops' acceptance (408 to 317 ps/V) leaves it at 3.21 ps pp. The step pushes by -139 %/V at ss because both lines' stage delays push alike, so the step's share of the fraction moves with the ripple and multiplies the fractional sawtooth. Meeting the row at ss needs vernier lines whose delay difference does not push with VDD, which was not attempted.
+**Ripple figure taken from its tones.** The peak-to-peak of the whole difference (above) is set by the two noiseless runs drifting onto different limit cycles, which the ripple starts but does not set, so the figure read 1.60 ps pp at tt for 0.01 ps/V of interval pushing alone. crevo_chip now takes the difference apart into its tones at the ripple (and its harmonic) moved by the fractional frequency and the reference, and twice the sum of their amplitudes is the figure. On the model bench's parameter files of commit ff5b9e3 (model runs at tt, ss and ff, 2^17-cycle records) it gave 2.10, 3.36 and 2.83 ps pp at FCW 30.1, 30.084 and 30.084, against 6.4 to 8.6 ps pp for the whole difference. At ss the largest tone is the 80 kHz beat of the ripple against the 30.084 fraction, 1.36 ps, and it stays 1.27 ps with a record four times shorter, so it is not noise in the bin. With the TDC step's pushing set to zero in the parameter file it falls to 0.135 ps and the figure to 0.94 ps pp, while the interval pushing lowered by the flops' acceptance (408 to 317 ps/V) leaves it at 3.21 ps pp. The step pushes by -139 %/V at ss because both lines' stage delays push alike, so the step's share of the fraction moves with the ripple and multiplies the fractional sawtooth. Meeting the row at ss needed vernier lines whose delay difference does not push with VDD at 10 MHz, and the filtered line rail (section TDC, retime and counter) is the fix kept.
 
 **TDC noise from stages held at their trip point.** A first version of the TDC noise deck held each stage's input at DC where its output sat at 30 to 70 % of VDD, integrated the output noise of .noise from 100 kHz to 100 GHz and divided it by the edge's slew rate. At tt it gave 0.33 and 0.31 ps a stage on the start line (rising and falling edges) and 0.13 and 0.14 ps on the stop line, and 2.25 ps for an interval that reads code 30. A stage held at its trip point amplifies its own noise with its whole DC gain (about 20), which a passing edge does only for its transition, and the integral followed both ends of the band, with flicker up to about 100 MHz and a flat tail above 100 GHz from the kit's series resistances. The deck now holds each stage's input and output at points of an edge run, as the dco_noise bench holds the tank, and takes kT/C at the start of the edge plus the short-circuit noise current charged onto the node up to its mid-supply crossing. At tt this gives 0.17 and 0.13 ps a stage on the start line and 0.08 and 0.06 ps on the stop line, of which the flicker excess at 1 MHz makes 3 to 13 % of the variance.
 
