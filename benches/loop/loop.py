@@ -224,9 +224,9 @@ def tdc_deck(env, dither=True):
 
 def tdc_step(env, vdd, folder):
     """TDC step fitted over one to two DCO periods on the short deck of tdc_pairs, and the settled level
-    of the TDC's line rail, which the loop decks take as their .ic. The model bench's copy adds the
-    start dither pairs after the ramp, which leave the step as it is, so they are left out."""
-    text, cpu = ngspice(tdc_deck(env, dither=False), folder, "tdc")
+    of the TDC's line rail, which the loop decks take as their .ic. The deck keeps the start dither
+    pairs after the ramp, because the model comparison takes each dither bit's start delay from it."""
+    text, cpu = ngspice(tdc_deck(env), folder, "tdc")
     rail = tdc_pairs.rail_level(text, vdd)
     figures = tdc_pairs.analyse(folder, vdd)
     if "step_ps" not in figures:
