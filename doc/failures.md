@@ -343,6 +343,8 @@ The bench therefore sweeps at 3.52 GHz at tt and ss and at 3.68 GHz at ff.
 
 **Cheaper preset decks.** The loop bench's short decks took 4.07 CPU-minutes at tt and 3.72 at ss (`make loop-blocks`, and with `CORNER=ss`), of which the ten DCO preset decks took about 2.4 and the TDC deck 1.7 at tt. A preset deck (coarse 15, acquisition 9, tracking 32 at tt) run again with a limit of 30 time steps a DCO cycle instead of 40 took the same CPU (13.8 against 14.1 s), because ngspice takes about 64 points a cycle for the CKV edges whatever the limit, and the same deck without the LO buffer and its load also took the same. A tracking fit from the mid code and code 48 alone would save a deck, but the bank is curved (174 and 188 kHz a code below and above the mid code at tt), so the fitted step would move by 4 %. An earlier window reads the tank high, because it still drifts down by about 0.03 MHz a cycle after rise 30, so rises 26 to 46 read 0.15 to 0.24 MHz above rises 30 to 50. The decks now time rises 30 to 46 and stop after 51 periods instead of 58, which still reaches rise 46 down to 3.3 GHz. The short decks then took 3.67 and 3.30 CPU-minutes at tt and ss, with the same preset codes, the preset offset 0.03 and 0.10 MHz higher, the tracking step 0.09 and 0.26 % larger, the acquisition step 0.6 and 0.8 % smaller, and the TDC step and counter delay unchanged. The TDC deck then dropped the model bench's three start dither pairs, which come after the ramp, and gave the same step to the last digit (12.0675 ps at tt and 18.0723 ps at ss), so the short decks took 3.19 and 3.05 CPU-minutes.
 
+**Model comparison without the dither pairs.** Taking the loop bench's TDC step from the deck without the three dither pairs saved about 0.5 CPU-minutes a corner, but the model comparison reads each dither bit's start delay from the same deck, and in the clean-clone CI run of commit 2e64d42 it printed no model_error_pct at any corner ("the TDC deck gives no start delay for dither bit 0"), so row model_agreement had no figure. The deck keeps the dither pairs again.
+
 **Loop decks side by side.** The loop bench ran its settling and check decks at once, so `signoff run -j 8` could start eleven ngspice processes on eight cores, and the phase_detector bench ran past its time-out beside it (see the TDC section). The bench now runs every deck one after another, and `signoff run -j $(nproc)` alone sets how many processes run. Its wall time at a corner is then its CPU: `signoff sim signoff/crevo.toml loop --corner tt` took 27.0 CPU-minutes (short decks 3.61, settling run 13.69, check run 9.67) in 27.2 minutes, with the loop locked, no count error, a 1.271 ps residual and model_error_pct 8.29 %. The loop bench therefore sets CI's wall time on eight cores, at about one corner's CPU after its start.
 
 ## C++ model and pushing deck

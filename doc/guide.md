@@ -225,7 +225,7 @@ The plant has no input for a temperature drift, so the thermal_drift and integra
 
 ## Transistor loop
 
-The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner with the tank drive of the phase detector bench (see Phase detector). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The short DCO decks time CKV rises 30 to 46 and carry every wire load of `crevo_analog.sp` on the tank, the divider outputs, CKV and CKVB, because the 4 fF a side on the tank alone lowers the frequency by about 2 MHz, and two kit inverters stand in for the retime and counter clock inputs. The short TDC deck is the tdc bench's own deck, without the model bench's dither pairs, and gives the step and the settled level of the TDC rail, which the settling and check decks set with `.ic`. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
+The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner with the tank drive of the phase detector bench (see Phase detector). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The short DCO decks time CKV rises 30 to 46 and carry every wire load of `crevo_analog.sp` on the tank, the divider outputs, CKV and CKVB, because the 4 fF a side on the tank alone lowers the frequency by about 2 MHz, and two kit inverters stand in for the retime and counter clock inputs. The short TDC deck is the model bench's copy of the tdc bench's deck, with its three dither pairs, and gives the step and the settled level of the TDC rail, which the settling and check decks set with `.ic`. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
 In the CI run the loop locks at tt, ss and ff with 0.96, 2.09 and 0.96 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. Before the first correction its DCO runs 0.73, -0.15 and 0.46 MHz from the short decks' fit at tt, ss and ff (`check_fit_error_mhz`), and the first correction reduces the phase error at every corner. The model agrees with the settling run within 10.18, 10.68 and 6.38 % at tt, ss and ff. In the CI run a corner cost 34 to 42 CPU-minutes (settling run 15 to 20 at trtol 7, check run 14 to 15, short decks 5 to 6). The check deck solves with KLU, and the settling run takes trtol 7 like the check deck and the TDC benches, which halved its CPU (see the design failures). The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps there.
 
