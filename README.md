@@ -17,45 +17,48 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` at commit 994ef11 (2466 s and 261.8 CPU-minutes on 8 cores), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Nothing here is from an extracted layout. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` at commit 2e64d42 (CI run below), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Nothing here is from an extracted layout. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| DCO lowest frequency, lowest band with all fine capacitance on | 3.335 GHz (worst) | at most 3.52 GHz | CI, bench dco |
-| DCO highest frequency, highest band with all fine capacitance off | 3.997 GHz (worst) | at least 3.68 GHz | same |
-| Smallest overlap of adjacent coarse bands | 40.1 MHz (worst) | at least 1 MHz | same |
-| Start-up margin, core Gm over tank loss | 1.59 (worst) | at least 1.5 | same |
+| DCO lowest frequency, lowest band with all fine capacitance on | 3.335 GHz (worst, ff) | at most 3.52 GHz | CI, bench dco |
+| DCO highest frequency, highest band with all fine capacitance off | 3.997 GHz (worst, ss) | at least 3.68 GHz | same |
+| Smallest overlap of adjacent coarse bands | 40.1 MHz (worst, ss) | at least 1 MHz | same |
+| Start-up margin, core Gm over tank loss | 1.59 (worst, ss) | at least 1.5 | same |
 | DCO core power at 3.6 GHz | 2.06 mW (tt) | at most 6 mW | same |
-| DCO phase noise at 1 MHz from 3.6 GHz, ISF and .noise estimate | -112.1 dBc/Hz (worst) | at most -108 dBc/Hz | CI, bench dco_noise |
-| TDC step, fitted over twelve pairs | 18.07 ps (worst) | at most 20 ps | CI, bench tdc |
+| DCO phase noise at 1 MHz from 3.6 GHz, ISF and .noise estimate | -112.1 dBc/Hz (worst, ff) | at most -108 dBc/Hz | CI, bench dco_noise |
+| TDC step, fitted over twelve pairs | 12.36, 19.11 and 8.33 ps at tt, ss and ff | at most 20 ps | CI, bench tdc |
 | TDC monotonic range | 400 ps (worst) | at least 290 ps | same |
-| TDC step and range, 8 mismatch samples at tt | 13.7 ps, 550 ps (worst) | as above | same, samples |
-| TDC step, mean width of the codes over the loop's interval | 17.38 ps (worst) | at most 20 ps | CI, bench tdc_ramp |
-| TDC missing codes over the loop's interval | 0 | 0 | same |
-| Counter errors at 3.68 GHz, each capture against the first | 0 at tt, ss and ff | 0 | CI, bench counter |
-| Phase detector, largest distance of the decoded phase from a unit-slope line | 10.58 ps at tt, 12.54 ps at ss, 9.02 ps at ff | at most 20 ps | CI at tt. At ss and ff the CI run's bench ran past its 14-minute time-out, and these come from `signoff sim signoff/crevo.toml phase_detector --corner ss -j 1` (and ff) on commit 6a78aab, which differs from 994ef11 only in bench time-outs and records |
-| Phase detector count errors | 0 at tt, ss and ff | 0 | as above |
+| TDC step and range, 8 mismatch samples at tt | 13.75 ps, 500 ps (worst) | as above | same, samples |
+| TDC step, mean width of the codes over the loop's interval | 12.55, 18.0 and 8.21 ps at tt, ss and ff | at most 20 ps | CI, bench tdc_ramp |
+| TDC missing codes over the loop's interval | 0 at tt, ss and ff | 0 | same |
+| Counter errors at 3.68 GHz, driven at the tank's own amplitude | 0 at tt, ss and ff | 0 | CI, bench counter |
+| Phase detector, largest distance of the decoded phase from a unit-slope line | 9.13 ps at tt, 13.14 ps at ss (3.52 GHz), 7.62 ps at ff (3.68 GHz) | at most 20 ps | CI, bench phase_detector |
+| Phase detector count errors | 0 at tt, ss and ff | 0 | same |
+| TDC stage outputs between 20 and 80 % of VDD at the falling FREF edge, summed over the sweep | 56 at tt, 31 at ss, 31 at ff (not met) | 0 | same |
 | Divider toggling at half of 3.68 GHz | at every corner | required | CI, bench divider |
-| Reference buffer delay against VDD | 53.6 ps/V (worst) | within 100 ps/V | CI, bench ref_buffer |
-| LO buffer delay against VDD | -12.2 ps/V (worst) | within 15 ps/V | CI, bench lo_buffer |
+| Reference buffer delay against VDD | 53.6 ps/V (worst, ff) | within 100 ps/V | CI, bench ref_buffer |
+| LO buffer delay against VDD | -12.2 ps/V (worst, ss) | within 15 ps/V | CI, bench lo_buffer |
 | Lock flag at the end of the run | 1 at tt, ss and ff | 1 | CI, bench loop, settling run |
-| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 2.09 ps (worst, ss) | at most 20 ps | CI, bench loop, settling run |
+| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 1.32, 1.89 and 0.62 ps at tt, ss and ff | at most 20 ps | CI, bench loop, settling run |
 | Captures that differ from the CKV edges counted in the waveform | 0 at tt, ss and ff | 0 | CI, bench loop, check run |
 | Sign of the first DCO correction | 1 at tt, ss and ff | 1 | same |
-| Model against transistors on the phase step | 10.18 % at tt, 10.68 % at ss, 6.38 % at ff | at most 20 % | CI, bench loop |
-| Supply power of every transistor block, loop running | 13.09 mW (tt) | at most 90 mW | CI, bench loop, check run |
-| DCO frequency modulation under 20 mV, 10 MHz on VDD at mid band | -6.67 MHz/V (worst, ff), -5.03 at tt and -2.17 at ss | within 7 MHz/V | CI, bench model |
+| Model against transistors on the phase step | 11.23 % at ss; no figure at tt and ff in the CI run, whose loop bench lost the dither delays that the comparison reads (mended since) | at most 20 % | `signoff sim signoff/crevo.toml loop --corner ss` on commit 3578340 |
+| Supply power of every transistor block, loop running | 13.10 mW (tt) | at most 90 mW | CI, bench loop, check run |
+| DCO frequency modulation under 20 mV, 10 MHz on VDD at mid band | -5.03, -2.17 and -6.67 MHz/V at tt, ss and ff | within 7 MHz/V | CI, bench model |
 | Logic bench failures and reset unknowns | 0 and 0 | 0 | CI, bench logic |
 
-The C++ model's figures come from the model bench in the same CI run, on parameters that the bench measures on the schematic at each corner. Each is the worst of nine FCWs.
+The C++ model's figures come from the model bench in the same CI run, on parameters that the bench measures on the schematic at each corner, the TDC noise included (an estimate from .noise of the stages, 1.18, 1.59 and 0.88 ps rms at tt, ss and ff). Each is the worst of nine FCWs.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, estimate from simulated sensitivities and device noise | 0.636 ps rms (ss, FCW 30.084) | at most 1.5 ps | CI, bench model |
-| Bandwidth after gain calibration, FCW 30.1 | 781.4 to 826.5 kHz | 560 to 1040 kHz | same |
-| Phase margin | 72.8° (worst, ff) | at least 45° | same |
-| Deterministic jitter, 20 mV peak at 10 MHz on VDD | 3.22 ps pp (ss, FCW 30.084, not met), 1.85 at tt and 2.79 at ff | at most 3 ps pp | same |
-| Lock time from enable | 13.88 µs (worst, tt) | at most 20 µs | same |
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, estimate from simulated sensitivities and device noise | 0.55, 0.70 and 0.53 ps rms at tt, ss and ff | at most 1.5 ps | CI, bench model |
+| Bandwidth after gain calibration, FCW 30.1 | 791.2 to 798.8 kHz | 560 to 1040 kHz | same |
+| Phase margin | 72.7° (worst, ss) | at least 45° | same |
+| Deterministic jitter, 20 mV peak at 10 MHz on VDD | 1.74, 2.88 and 2.50 ps pp at tt, ss and ff | at most 3 ps pp | same |
+| Lock time from enable | 13.80 µs (worst, ff) | at most 20 µs | same |
+
+The CI run's total time and each bench's CPU are given by `make bench-cpu` on its output; `signoff/pending` (ci_cpu) gives the totals.
 
 The [Crevo user guide](doc/guide.md) describes the blocks, the benches, the logic and the model, with the runs behind each figure. The design review, the design failures and the crossings have their own pages in `doc/`.
 
