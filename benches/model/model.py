@@ -31,7 +31,8 @@ PUSHING = HERE / "pushing.py"
 DCO_NOISE = ROOT / "benches" / "dco_noise" / "dco_noise.py"
 TDC_NOISE = HERE / "tdc_noise.py"
 PUSHING_FIGURES = ["dco_push_mhz_per_v", "ref_buffer_push_ps_per_v", "ckv_buffer_push_ps_per_v", "divider_push_ps_per_v",
-                   "lo_buffer_push_ps_per_v", "tdc_interval_push_ps_per_v", "tdc_step_push_pct_per_v", "retime_delay_ps"]
+                   "lo_buffer_push_ps_per_v", "tdc_interval_push_ps_per_v", "tdc_interval_push_lag_deg",
+                   "tdc_step_push_pct_per_v", "tdc_step_push_lag_deg", "retime_delay_ps"]
 NOISE_FIGURES = ["pn_1m_dbc"]
 
 # The TDC noise is taken at the longest interval of a locked loop, two DCO periods at the lowest
@@ -147,7 +148,9 @@ def write_parameters(path, points, tdc, pushing, noise):
               f"ref_delay_push_ps_per_v = {pushing['ref_buffer_push_ps_per_v']:.4f}",
               f"ckv_delay_push_ps_per_v = {pushing['ckv_buffer_push_ps_per_v']:.4f}",
               f"tdc_interval_push_ps_per_v = {pushing['tdc_interval_push_ps_per_v']:.4f}",
+              f"tdc_interval_push_lag_deg = {pushing['tdc_interval_push_lag_deg']:.2f}",
               f"tdc_step_push_pct_per_v = {pushing['tdc_step_push_pct_per_v']:.4f}",
+              f"tdc_step_push_lag_deg = {pushing['tdc_step_push_lag_deg']:.2f}",
               f"output_delay_push_ps_per_v = {pushing['divider_push_ps_per_v'] + pushing['lo_buffer_push_ps_per_v']:.4f}",
               f"dco_noise_dbc_hz = {noise['pn_1m_dbc']:.3f}",
               "dco_noise_offset_mhz = 1"]

@@ -22,13 +22,16 @@ FCW = 30
 T_DCO = 1 / (FCW * F_REF)
 
 # The output deck lets the bias, divider and couplings settle for 30 ns, then takes two ripple
-# periods, and its fits take out a linear drift of what is still settling. The TDC deck runs one warm-up pair and twelve more, 3 ns apart, from the ripple's
-# trough to 40 degrees past its crest; the TDC paths hold no state from one pair to the next.
+# periods, and its fits take out a linear drift of what is still settling.
 OUTPUT_SETTLE = 30e-9
 OUTPUT_STOP = OUTPUT_SETTLE + 2 / RIPPLE_HZ
 OUTPUT_STEPS_PER_DCO_CYCLE = 25
-TDC_PAIRS = 10
-PAIR_SPACING = 3e-9
+
+# The TDC deck runs one warm-up pair and twelve more at the reference rate, which spread over
+# one whole ripple period and draw the loop's current from the line rail. Behind the rail's
+# filter the lines' delays lag the ripple, so their pushing is fitted in phase and quadrature.
+TDC_PAIRS = 12
+PAIR_SPACING = 1 / F_REF
 FIRST_PAIR = 2e-9
 FREF_WIDTH = 1.5e-9
 TDC_MAX_STEP = 20e-12
@@ -123,6 +126,32 @@ def slope(values, supply, times=None):
     return np.linalg.lstsq(np.column_stack(columns), values, rcond=None)[0][0]
 
 
+def phasor(values, times):
+    """Complex amplitude of the ripple's frequency in values sampled at the given times, from a
+    least-squares fit of a cosine, a sine and a constant. The samples must span a whole period."""
+    values, times = np.asarray(values, dtype=float), np.asarray(times, dtype=float)
+    if values.size < 8 or np.ptp(times) < (1 - 1.5 / values.size) / RIPPLE_HZ:
+        raise PushingError("too few samples, or they do not span the ripple's period")
+    angle = 2 * np.pi * RIPPLE_HZ * times
+    columns = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(angle)])
+    cosine, sine, _ = np.linalg.lstsq(columns, values, rcond=None)[0]
+    return complex(cosine, -sine)
+
+
+def lagged_slope(values, supply, times):
+    """Pushing of values by the supply ripple, in units of values per volt, and the lag of values
+    behind the supply in degrees. The sign goes with the pushing, so that the lag stays within
+    90 degrees either way."""
+    ripple = phasor(supply, times)
+    if abs(ripple) < RIPPLE_V / 2:
+        raise PushingError("the supply does not carry the ripple at the sample times")
+    ratio = phasor(values, times) / ripple
+    lag = -np.degrees(np.angle(ratio))
+    if abs(lag) <= 90:
+        return abs(ratio), lag
+    return -abs(ratio), lag - 180 * np.sign(lag)
+
+
 def both_ways(time, value, level):
     return np.sort(np.concatenate([lw.crossings(time, value, level, rising=True),
                                    lw.crossings(time, value, level, rising=False)]))
@@ -202,9 +231,13 @@ def analyse_tdc(time, waves, vdd):
     say(f"{len(fref)} TDC pairs, FREF to CKR {np.mean(ckr - fref) * 1e12:.1f} ps, start path {np.mean(start_path) * 1e12:.1f} ps, "
         f"CKR {np.mean(ckr - launch) * 1e12:.1f} ps and the stop path {np.mean(stop_path) * 1e12:.1f} ps after the launching CKV edge, step {np.mean(step) * 1e12:.2f} ps "
         f"over stages 0 to {STAGES_FOR_STEP}")
+    interval_push, interval_lag = lagged_slope(stop_path - start_path, supply, fref)
+    step_push, step_lag = lagged_slope(step, supply, fref)
+    say(f"in-phase fits alone: interval {slope(stop_path - start_path, supply) * 1e12:.1f} ps/V, "
+        f"step {slope(step, supply) / np.mean(step) * 100:.1f} %/V")
     return {"retime_delay_ps": float(np.mean(ckr - launch)) * 1e12,
-            "tdc_interval_push_ps_per_v": slope(stop_path - start_path, supply) * 1e12,
-            "tdc_step_push_pct_per_v": slope(step, supply) / np.mean(step) * 100}
+            "tdc_interval_push_ps_per_v": interval_push * 1e12, "tdc_interval_push_lag_deg": interval_lag,
+            "tdc_step_push_pct_per_v": step_push / np.mean(step) * 100, "tdc_step_push_lag_deg": step_lag}
 
 
 def measure(env, folder):

@@ -75,6 +75,8 @@ PlantConfig PlantConfig::from(const Parameters &parameters) {
   config.tdc_noise_s = parameters.get("tdc_noise_ps", config.tdc_noise_s * 1e12) * 1e-12;
   config.tdc_step_push_per_v = parameters.get("tdc_step_push_pct_per_v", config.tdc_step_push_per_v * 100.0) / 100.0;
   config.tdc_interval_push_s_per_v = parameters.get("tdc_interval_push_ps_per_v", config.tdc_interval_push_s_per_v * 1e12) * 1e-12;
+  config.tdc_step_push_lag_rad = parameters.get("tdc_step_push_lag_deg", 0.0) * kPi / 180.0;
+  config.tdc_interval_push_lag_rad = parameters.get("tdc_interval_push_lag_deg", 0.0) * kPi / 180.0;
   static const std::regex width_name("tdc_code_(\\d+)_width_ps");
   for (const auto &name : parameters.names_with("tdc_code_")) {
     std::smatch match;
@@ -104,6 +106,10 @@ Supply::Supply(const PlantConfig &config)
     : amplitude_(config.ripple_v), omega_(2.0 * kPi * config.ripple_hz), phase_(config.ripple_phase_rad) {}
 
 double Supply::ripple(double time) const { return amplitude_ * std::sin(omega_ * time + phase_); }
+
+double Supply::ripple_lagged(double time, double lag_rad) const {
+  return amplitude_ * std::sin(omega_ * time + phase_ - lag_rad);
+}
 
 double Supply::ripple_integral(double start, double stop) const {
   if (amplitude_ == 0.0) return 0.0;
@@ -313,7 +319,8 @@ const Measurement &Plant::rising_edge() {
     interval = dco_.time_of(static_cast<double>(launching_edge + 1)) - launch_time;
     zero = config_.tdc_cal_zero_s;
   } else {
-    interval = launch_time - result.fref_time + (config_.ckv_delay_push_s_per_v + config_.tdc_interval_push_s_per_v) * ripple;
+    interval = launch_time - result.fref_time + config_.ckv_delay_push_s_per_v * ripple +
+               config_.tdc_interval_push_s_per_v * supply_.ripple_lagged(result.fref_time, config_.tdc_interval_push_lag_rad);
     zero = config_.tdc_zero_s;
 
     // Delay the start by the dither loads that the logic switched on
@@ -321,7 +328,7 @@ const Measurement &Plant::rising_edge() {
       if (controls_.tdc_dither >> bit & 1) interval -= config_.tdc_dither_s[bit];
   }
   const double noise = noisy_ ? config_.tdc_noise_s * normal_(random_) : 0.0;
-  result.tdc_ones = tdc_.ones(interval, zero, ripple, noise);
+  result.tdc_ones = tdc_.ones(interval, zero, supply_.ripple_lagged(result.fref_time, config_.tdc_step_push_lag_rad), noise);
   result.tdc_words.fill(0);
   for (int stage = 0; stage < result.tdc_ones; ++stage) result.tdc_words[stage / 32] |= 1u << (stage % 32);
 

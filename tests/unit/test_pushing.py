@@ -51,3 +51,29 @@ def test_same_way_after_skips_an_edge_of_the_other_direction():
     value = np.where(time < 1.2e-9, 1.0, 0.0) + np.where(time > 2e-9, 1.0, 0.0)
     found = pushing.same_way_after(time, value, 0.5, np.array([1e-9]), np.array([True]))
     assert found[0] == pytest.approx(2e-9, abs=2e-12)
+
+
+def test_lagged_slope_recovers_a_filtered_pushing():
+    times = pushing.pair_starts()[1:]
+    supply = 1.2 + 0.02 * np.sin(2 * np.pi * pushing.RIPPLE_HZ * times)
+    lag = np.radians(63.0)
+    steps = 12e-12 * (1 + 0.3 * 0.02 * np.sin(2 * np.pi * pushing.RIPPLE_HZ * times - lag))
+    push, found = pushing.lagged_slope(steps, supply, times)
+    assert push / 12e-12 == pytest.approx(0.3, rel=1e-6)
+    assert found == pytest.approx(63.0, abs=1e-6)
+
+
+def test_lagged_slope_keeps_the_sign_of_a_falling_delay():
+    times = pushing.pair_starts()[1:]
+    supply = 1.2 + 0.02 * np.sin(2 * np.pi * pushing.RIPPLE_HZ * times)
+    delays = 200e-12 - 100e-12 * 0.02 * np.sin(2 * np.pi * pushing.RIPPLE_HZ * times - np.radians(20.0))
+    push, found = pushing.lagged_slope(delays, supply, times)
+    assert push * 1e12 == pytest.approx(-100.0, rel=1e-6)
+    assert found == pytest.approx(20.0, abs=1e-6)
+
+
+def test_lagged_slope_refuses_samples_short_of_a_period():
+    times = pushing.pair_starts()[1:] / 3
+    supply = 1.2 + 0.02 * np.sin(2 * np.pi * pushing.RIPPLE_HZ * times)
+    with pytest.raises(pushing.PushingError):
+        pushing.lagged_slope(np.ones_like(times), supply, times)

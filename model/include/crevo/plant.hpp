@@ -74,6 +74,9 @@ struct PlantConfig {
   double tdc_noise_s = 0.5e-12;
   double tdc_step_push_per_v = 0.0;  // relative change of the step per volt
   double tdc_interval_push_s_per_v = 0.0;
+  // Lag of the TDC's pushing behind the ripple, from the line rail's filter
+  double tdc_step_push_lag_rad = 0.0;
+  double tdc_interval_push_lag_rad = 0.0;
   std::map<int, double> tdc_code_widths_s;  // codes whose width is not the step, 0 for a missing code
   std::array<double, 2> tdc_dither_s = {3.0e-12, 6.0e-12};  // start delay of each dither bit
 
@@ -89,6 +92,8 @@ class Supply {
  public:
   explicit Supply(const PlantConfig &config);
   double ripple(double time) const;
+  // Ripple as seen behind a filter that delays its phase by lag
+  double ripple_lagged(double time, double lag_rad) const;
   // Integral of the ripple from start to stop, in V s
   double ripple_integral(double start, double stop) const;
   void set_amplitude(double volts) { amplitude_ = volts; }
