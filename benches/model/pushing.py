@@ -36,8 +36,10 @@ FIRST_PAIR = 2e-9
 FREF_WIDTH = 1.5e-9
 TDC_MAX_STEP = 20e-12
 # CKV bursts: five rising edges after each rising FREF edge and four after each falling one, so
-# that the retime flops see FREF low between pairs
+# that the retime flops see FREF low between pairs. The first edge comes 0.7 of a period after
+# FREF, because at 0.5 the synchronising flop at ss missed FREF at the ripple's trough.
 BURST_RISE, BURST_FALL = 5, 4
+BURST_DELAY = 0.7
 EDGE = 25e-12
 STAGES_FOR_STEP = 20
 
@@ -69,11 +71,11 @@ def pulse(rise, width):
 
 
 def ckv_bursts():
-    """PWL points of CKV bursts whose rising edges fall half a DCO period after each FREF edge."""
+    """PWL points of CKV bursts whose first rising edge falls BURST_DELAY periods after each FREF edge."""
     points = ["0 0"]
     for start in pair_starts():
         for edge, count in ((start, BURST_RISE), (start + FREF_WIDTH, BURST_FALL)):
-            points += [pulse(edge + (0.5 + index) * T_DCO, T_DCO / 2) for index in range(count)]
+            points += [pulse(edge + (BURST_DELAY + index) * T_DCO, T_DCO / 2) for index in range(count)]
     return "\n+ ".join(points)
 
 
@@ -128,12 +130,13 @@ def slope(values, supply, times=None):
 
 def phasor(values, times):
     """Complex amplitude of the ripple's frequency in values sampled at the given times, from a
-    least-squares fit of a cosine, a sine and a constant. The samples must span a whole period."""
+    least-squares fit of a cosine, a sine and a constant. The samples must spread over the period,
+    so that the cosine and the sine stay apart."""
     values, times = np.asarray(values, dtype=float), np.asarray(times, dtype=float)
-    if values.size < 8 or np.ptp(times) < (1 - 1.5 / values.size) / RIPPLE_HZ:
-        raise PushingError("too few samples, or they do not span the ripple's period")
     angle = 2 * np.pi * RIPPLE_HZ * times
     columns = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(angle)])
+    if values.size < 8 or np.linalg.cond(columns) > 4:
+        raise PushingError("too few samples, or they do not spread over the ripple's period")
     cosine, sine, _ = np.linalg.lstsq(columns, values, rcond=None)[0]
     return complex(cosine, -sine)
 
@@ -213,9 +216,18 @@ def analyse_tdc(time, waves, vdd):
     if np.any(margin < 0.2) or np.any(margin > 0.8):
         raise PushingError(f"FREF lands {margin.min():.2f} to {margin.max():.2f} of a DCO period before the "
                            "synchronising CKV edge, too near an edge")
+    # At the ripple's trough at ss the synchronising flop can take FREF one CKV edge later, as it
+    # can in the loop. The lines then race over a longer start to stop gap, which moves the step by
+    # about 8 %, so such pairs are left out of the fits.
     interval = (ckr - fref) / T_DCO
-    if np.any(np.abs(interval - np.median(interval)) > 0.5) or np.any(interval < 1) or np.any(interval > 3):
+    offset = interval - np.median(interval)
+    later = np.round(offset)
+    if np.any(np.abs(offset - later) > 0.25) or np.any(interval < 1) or np.any(interval > 4):
         raise PushingError(f"FREF to CKR spans {interval.min():.2f} to {interval.max():.2f} DCO periods")
+    if np.any(later):
+        say(f"{np.count_nonzero(later)} of {len(fref)} pairs launch CKR one CKV edge away from the others "
+            "and are left out of the fits")
+        fref, ckr = fref[later == 0], ckr[later == 0]
 
     # Start path from FREF, stop path from the CKV edge that launches CKR
     s0 = first_after(both_ways(time, waves["s0"], half), fref)

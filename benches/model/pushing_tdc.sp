@@ -9,8 +9,7 @@
 .param ripple=@RIPPLE_V@
 vsupply vdd 0 sin({vdd} {ripple} @RIPPLE_HZ@ 0 0 @RIPPLE_PHASE@)
 
-* FREF pulses through kit inverters, closer together than at 120 MHz, so that the pairs
-* sweep the ripple within a short run. The inv_8 stands in for the reference buffer's 12u/18u
+* FREF pulses at 120 MHz through kit inverters, over one whole ripple period. The inv_8 stands in for the reference buffer's 12u/18u
 * output stage. Behind an inv_2, FREF rose in about 150 ps at ss into the retime and TDC inputs
 * and reached the synchronising flop too late for the CKV edge that the deck aims it at.
 vfref fref_src 0 pwl(

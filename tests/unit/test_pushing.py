@@ -73,7 +73,7 @@ def test_lagged_slope_keeps_the_sign_of_a_falling_delay():
 
 
 def test_lagged_slope_refuses_samples_short_of_a_period():
-    times = pushing.pair_starts()[1:] / 3
+    times = pushing.pair_starts()[1:5]
     supply = 1.2 + 0.02 * np.sin(2 * np.pi * pushing.RIPPLE_HZ * times)
     with pytest.raises(pushing.PushingError):
         pushing.lagged_slope(np.ones_like(times), supply, times)

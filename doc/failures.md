@@ -392,4 +392,7 @@ The bench therefore sweeps at 3.52 GHz at tt and ss and at 3.68 GHz at ff.
 **TDC noise from stages held at their trip point.** A first version of the TDC noise deck held each stage's input at DC where its output sat at 30 to 70 % of VDD, integrated the output noise of .noise from 100 kHz to 100 GHz and divided it by the edge's slew rate. At tt it gave 0.33 and 0.31 ps a stage on the start line (rising and falling edges) and 0.13 and 0.14 ps on the stop line, and 2.25 ps for an interval that reads code 30. A stage held at its trip point amplifies its own noise with its whole DC gain (about 20), which a passing edge does only for its transition, and the integral followed both ends of the band, with flicker up to about 100 MHz and a flat tail above 100 GHz from the kit's series resistances. The deck now holds each stage's input and output at points of an edge run, as the dco_noise bench holds the tank, and takes kT/C at the start of the edge plus the short-circuit noise current charged onto the node up to its mid-supply crossing. At tt this gives 0.17 and 0.13 ps a stage on the start line and 0.08 and 0.06 ps on the stop line, of which the flicker excess at 1 MHz makes 3 to 13 % of the variance.
 
 **Shorter DCO band-point runs.** To cut the model bench's CPU, the five DCO band-point decks were run for 40 periods with the frequency taken over rises 20 to 35, against 60 periods and rises 30 to 50, on the tt netlist of the model bench. The five decks took about 25 CPU-seconds less. Every point read 0.4 to 0.9 MHz higher, because the tank still settles over the earlier window, while the tracking and acquisition gains stayed within 0.1 MHz. crevo_chip on the bench's tt parameters with only those points changed gave dj_pp_ps 1.60 against 1.85 ps, lock_time_us 13.67 against 13.88 and bw_khz 786.4 against 781.4. The supply jitter moved by 8 % of its limit for a saving of about 4 % of the bench's CPU, so the decks keep 60 periods.
+
 **TDC step pushing behind the filtered rail.** The pushing deck fits one slope of the step against VDD over ten pairs 3 ns apart, a third of the ripple period around its rising zero crossing. The TDC's filtered rail lags the ripple by about 65° at 10 MHz, and its start from the .ic carries a small transient of the ripple through the same window, so that slope no longer measures the step's modulation. At ss the deck gave +28.4 %/V, where the DC pushing of about -180 %/V and the pole predict about 77 %/V lagging by 65°, whose in-phase part is about -33 %/V. crevo_chip on the ss parameter file of `signoff sim signoff/crevo.toml model --corner ss`, with only that figure changed, gave 2.72 ps pp at 0 %/V, 1.98 at -33, 2.69 at -77, 3.31 at +77 and 3.32 at -139 %/V, against 2.858 ps pp at +28.4. The row holds at ss for each of these values except the two largest, but the deck needs an in-phase and quadrature fit over a whole ripple period, and the model the phase of the step's pushing, before the figure can be trusted to 0.1 ps.
+
+**Pushing deck over a whole ripple period.** The TDC pushing deck now sends twelve pairs at 120 MHz, which cover one ripple period and draw the loop's current from the line rail, and it fits the step and the interval to a cosine and a sine at 10 MHz. The model delays each by its fitted lag. At ss the first such run missed FREF at the synchronising flop for the two pairs at the ripple's trough, where FREF came 0.55 of a DCO period ahead of the first CKV edge of its burst, so CKR came one edge later and the step of those pairs read 8 % long. The bursts now start 0.7 of a period after FREF, and every pair launched on the same edge. `signoff sim signoff/crevo.toml model --corner ss` then gave a step pushing of -49.9 %/V lagging the ripple by 64.0°, close to the rail filter's 63° at 10 MHz, and an interval pushing of 278.0 ps/V lagging by 15.7°. The in-phase fits alone read -21.9 %/V and 267.6 ps/V. Row supply_jitter read 2.42 ps pp at ss against 2.88 with the in-phase slope. The deck's TDC run takes 5.5 CPU-minutes at ss against 2.3 for the shorter one.
