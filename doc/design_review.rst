@@ -414,8 +414,9 @@ whether each case is now met, done, not met or open, and what covers it.
      - Met at every corner. ``model.dj_pp_ps`` (row supply_jitter) reads
        2.228, 2.858 and 2.556 ps pp at tt, ss and ff in the model bench runs
        with the filtered TDC rail, and the VBP decoupling fault is entered
-       on that row. The ss margin rests on the pushing deck's in-phase fit
-       of the step, which does not see the rail's lag.
+       on that row. The pushing deck fits the step and the interval in
+       phase and quadrature over one ripple period, and the model carries
+       their lag (2.42 ps pp at ss after that change).
    * - C3
      - The TDC stage flops did not regenerate. At ss about a fifth of the
        phase detector captures left the boundary stage between 20 and 80 %

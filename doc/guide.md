@@ -267,7 +267,7 @@ Without the TDC's start dither (see Loop logic) the TDC word stands still at an 
 
 In the CI run the deterministic jitter was met at tt and ff and missed at ss. Its largest part at FCW 30.084 is the 80 kHz beat of the 10 MHz ripple against the 10.08 MHz fraction, which falls inside the loop bandwidth. The beat came from the TDC step's supply pushing, -143 %/V at ss against -32 %/V at tt, which scales the TDC's reading of the fractional sawtooth with the ripple. With that pushing set to zero in the ss `model.params` of the model bench on commit ff5b9e3, `crevo_chip figures` gave 0.94 ps pp (see the design failures, section C++ model and pushing deck).
 
-The TDC lines now run from the filtered rail (see TDC), and the model bench gives 2.228, 2.858 and 2.556 ps pp of deterministic jitter at tt, ss and ff (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff), so row supply_jitter is met at every corner in those runs. The ss figure rests on the pushing deck's figure for the step, which does not yet measure the step's modulation behind the rail (see Pushing decks).
+The TDC lines now run from the filtered rail (see TDC), and the model bench gives 2.228, 2.858 and 2.556 ps pp of deterministic jitter at tt, ss and ff (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff), so row supply_jitter is met at every corner in those runs. The pushing deck now fits the step's modulation behind the rail with its lag, and the ss figure is 2.42 ps pp in `signoff sim signoff/crevo.toml model --corner ss` (see Pushing decks).
 
 TDC_CAL sweeps the DCO edge across the TDC in open loop (see Loop logic), so INV_PERIOD is right near an integer FCW as well, and the lock time includes that sweep.
 
@@ -301,7 +301,7 @@ Every run starts from reset with a fixed seed, writes FCW and sets `enable` in c
 
 ### Pushing decks
 
-`benches/model/pushing.py` runs two short decks with 20 mV peak at 10 MHz on VDD, one at a time, and fits each edge delay against the supply at that edge. The output deck drives a tank-like sine of 0.4 V a side at 3.6 GHz, through the coil's series resistance, into the CKV buffer and into the divider with the LO buffer and its 200 fF, with the reference buffer on a 120 MHz crystal sine through 1 kOhm. It waits 30 ns and fits over two ripple periods, with a linear drift beside the supply. The TDC deck runs retime, counter and TDC on FREF pulses 3 ns apart and CKV bursts after each FREF edge, so that the TDC idles between pairs, over ten pairs across 108° of the ripple. Before its run the deck settles the TDC rail under its own pairs without the ripple and sets it with `.ic`, as the other TDC decks do. At this pair spacing the rail settles 71 mV below VDD at ss. The deck gives the start path (FREF to the start line's head), the stop path (the CKV edge that launches CKR, to the stop line's head), the retime flop's delay and the step from stages 0 to 20. The DCO's own pushing comes from `benches/model/dco_pushing.py` (see DCO).
+`benches/model/pushing.py` runs two short decks with 20 mV peak at 10 MHz on VDD, one at a time, and fits each edge delay against the supply at that edge. The output deck drives a tank-like sine of 0.4 V a side at 3.6 GHz, through the coil's series resistance, into the CKV buffer and into the divider with the LO buffer and its 200 fF, with the reference buffer on a 120 MHz crystal sine through 1 kOhm. It waits 30 ns and fits over two ripple periods, with a linear drift beside the supply. The TDC deck runs retime, counter and TDC on FREF pulses at 120 MHz and CKV bursts that start 0.7 of a DCO period after each FREF edge, so that the TDC idles between pairs, over twelve pairs that cover one ripple period. Before its run the deck settles the TDC rail under its own pairs without the ripple and sets it with `.ic`, as the other TDC decks do, so the rail sits at its level in the loop. The deck gives the start path (FREF to the start line's head), the stop path (the CKV edge that launches CKR, to the stop line's head), the retime flop's delay and the step from stages 0 to 20. The DCO's own pushing comes from `benches/model/dco_pushing.py` (see DCO).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -319,18 +319,7 @@ Every run starts from reset with a fixed seed, writes FCW and sets `enable` in c
 
 These come from the model bench in the clean-clone CI run of commit 154a68f, the CI run before the one that the README names, when the bench still ran the DCO's split and the TDC ran from VDD. In the later run the DCO's total agrees within 0.1 MHz/V and the TDC step pushes by -32 and -143 %/V at tt and ss. The TDC deck drives FREF with an inv_8, so that FREF reaches the retime as the reference buffer's edge does. The TDC figures rest on ten pairs. The start replica does not cancel the stop path's pushing, because the start path carries six inverters that the stop path does not.
 
-The deck fits the TDC step's pushing as one in-phase slope over its ten pairs, a third of the ripple period. Behind the filtered rail the step's modulation lags the ripple, by about 65° at ss, and the model carries no phase for it, so you should read the step's figure as a known limit of the deck. At ss the deck gave +28.4 %/V, where the rail's pole and the DC pushing of about -180 %/V predict about 77 %/V lagging by 65°, whose in-phase part is about -33 %/V. `crevo_chip figures` on the ss parameter file of `signoff sim signoff/crevo.toml model --corner ss`, with only that figure changed, gave these supply jitter figures (see the design failures, section C++ model and pushing deck):
-
-| Step pushing in the parameter file | Deterministic jitter |
-|---|---|
-| +28.4 %/V, as measured | 2.858 ps pp |
-| 0 %/V | 2.72 ps pp |
-| -33 %/V | 1.98 ps pp |
-| -77 %/V | 2.69 ps pp |
-| +77 %/V | 3.31 ps pp (not met) |
-| -139 %/V, the deck's figure before the rail | 3.32 ps pp (not met) |
-
-An in-phase and quadrature fit over a whole ripple period in the deck, and a phase for the step's pushing in the model, are needed before the ss figure can be trusted to 0.1 ps.
+Behind the filtered rail the lines' delays lag the ripple, so the deck fits the step and the interval to a cosine and a sine at 10 MHz over its twelve pairs, and the model bench writes each pushing with its lag (`tdc_step_push_lag_deg`, `tdc_interval_push_lag_deg`) into the parameter file. The plant delays the ripple that each sees by that lag. At ss (`signoff sim signoff/crevo.toml model --corner ss`) the step pushes by -49.9 %/V lagging by 64.0°, close to the rail filter's 63° at 10 MHz, and the interval by 278.0 ps/V lagging by 15.7°. The deck's first fit, one in-phase slope over ten pairs 3 ns apart, gave +28.4 %/V for the step at ss, and the supply jitter there read 2.86 ps pp on it against 2.42 ps pp now (see the design failures, section C++ model and pushing deck).
 
 #### TDC pushing by part
 
