@@ -48,7 +48,7 @@ loop-blocks: build
 bench-cpu: setup
 	$(PYTHON) scripts/bench_cpu.py build/signoff/crevo
 
-# The TDC's quarter-step ramp in the eight mismatch samples of the typical corner
+# The TDC's half-step ramp in the eight mismatch samples of the typical corner
 tdc-samples: setup
 	signoff sim signoff/crevo.toml tdc_ramp --corner tt --samples 8 --out build/tdc_samples -j 2
 

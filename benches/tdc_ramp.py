@@ -1,4 +1,4 @@
-"""TDC quarter-step ramp"""
+"""TDC half-step ramp"""
 
 import os
 import sys
@@ -70,9 +70,9 @@ class Corner:
 
 
 CORNERS = {
-    "ss": Corner("ss", step=18.9e-12, replica=131e-12, skew=-17e-12, increment=4.5e-12),
-    "tt": Corner("tt", step=12.6e-12, replica=94e-12, skew=-13e-12, increment=3.0e-12),
-    "ff": Corner("ff", step=8.3e-12, replica=68e-12, skew=-10e-12, increment=2.0e-12),
+    "ss": Corner("ss", step=18.9e-12, replica=131e-12, skew=-17e-12, increment=9.0e-12),
+    "tt": Corner("tt", step=12.6e-12, replica=94e-12, skew=-13e-12, increment=6.0e-12),
+    "ff": Corner("ff", step=8.3e-12, replica=68e-12, skew=-10e-12, increment=4.0e-12),
 }
 
 
@@ -138,7 +138,7 @@ vcal cal_src 0 pwl(0 {{vdd}} {cal_off * 1e12:.1f}p {{vdd}} {(cal_off + EDGE) * 1
 def deck_text(corners=CORNERS):
     ss, tt, ff = corners["ss"], corners["tt"], corners["ff"]
     loads = "\n".join(f"xw{node} {node} 0 cparasitic c=3f" for node in NODES)
-    return f"""* TDC quarter-step ramp
+    return f"""* TDC half-step ramp
 * Written by benches/tdc_ramp.py; edit the script and run it with --write.
 * The looser vntol and abstol cut the Newton iterations by a tenth and left every code of a 40-pair
 * ramp at tt unchanged. A 20 ps maximum time step moved 7 of those 40 codes, so it stays at 10 ps.
@@ -239,14 +239,20 @@ def pin_delays(time, waves, vdd, times):
     return np.median(ckr[1:] - fref[1:] - times["intervals"]), np.median(start[1:] - fref[1:])
 
 
-def widths(intervals, codes):
-    """Mean width of the codes that occur between the ramp's end codes, and the codes missing there."""
+def hits(codes):
+    """Codes between the ramp's end codes, and how many ramp pairs read each."""
     codes = np.asarray(codes)
     low, high = codes.min(), codes.max()
     inner = np.arange(low + 1, high)
     counts = np.array([np.count_nonzero(codes == code) for code in inner], dtype=int)
     if not np.count_nonzero(counts):
         raise TdcError(f"the ramp reads no code between {low} and {high}")
+    return inner, counts
+
+
+def widths(intervals, codes):
+    """Mean width of the codes that occur between the ramp's end codes, and the codes missing there."""
+    _, counts = hits(codes)
     increment = (intervals[-1] - intervals[0]) / (len(intervals) - 1)
     return counts.sum() * increment / np.count_nonzero(counts), int(np.count_nonzero(counts == 0))
 
@@ -289,7 +295,8 @@ def measure(folder, vdd):
     """Figures of the ramp over the interval that the loop presents, and notes on any left out.
 
     The range is always given. A ramp with no code between its end codes has no step, and one
-    whose increment exceeds a quarter of the step can't count missing codes.
+    whose increment exceeds half the step can't count missing codes. A half-step ramp reads every
+    code at least half a step wide, so a narrower code counts as missing.
     """
     corner = corner_of(vdd)
     intervals = schedule(corner)["intervals"]
@@ -307,11 +314,19 @@ def measure(folder, vdd):
         notes.append(f"no step or missing codes: {error}")
     else:
         figures["step_ps"] = step * 1e12
-        if corner.increment > step / 4:
-            notes.append(f"no missing codes: the {corner.increment * 1e12:.2f} ps increment exceeds a quarter "
-                         f"of the {step * 1e12:.2f} ps step")
+        if corner.increment > step / 2:
+            notes.append(f"no missing codes: the {corner.increment * 1e12:.2f} ps increment exceeds half "
+                         f"the {step * 1e12:.2f} ps step")
         else:
             figures["missing_codes"] = missing
+
+        # Show the code that the fewest pairs read, and its neighbours
+        inner, counts = hits(codes)
+        fewest = int(np.argmin(counts))
+        figures |= {"fewest_hits": int(counts[fewest]), "fewest_code": int(inner[fewest])}
+        around = range(max(fewest - 1, 0), min(fewest + 2, len(inner)))
+        print(f"tdc_ramp: code {inner[fewest]} has the fewest pairs, and codes {inner[around[0]]} to "
+              f"{inner[around[-1]]} have {', '.join(str(counts[index]) for index in around)}")
 
     # Check that the ramp covers the loop's interval
     need = (PERIOD_SHORT + replica - SPARE_STEPS * step, 2 * PERIOD_LONG + replica + SPARE_STEPS * step)

@@ -248,7 +248,7 @@ below failed on the first cut or on the changed plan.
        The bench takes the step as the mean width of the codes that occur
        and counts missing codes.
      - ``tdc_ramp.step_ps`` and ``tdc_ramp.missing_codes`` from the
-       quarter-step ramp at every corner (rows tdc_code_width and
+       half-step ramp at every corner (rows tdc_code_width and
        tdc_missing). The ramp in the 8 mismatch samples runs outside CI
        (``make tdc-samples``) for its CPU, where one sample misses one
        code, and is listed in ``signoff/pending``.

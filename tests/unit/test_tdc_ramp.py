@@ -126,10 +126,10 @@ def test_corner_follows_the_supply():
     assert [tdc_ramp.corner_of(vdd).name for vdd in (1.14, 1.2, 1.26)] == ["ss", "tt", "ff"]
 
 
-def test_schedule_keeps_quarter_steps_and_covers_the_interval():
+def test_schedule_keeps_half_steps_and_covers_the_interval():
     for corner in tdc_ramp.CORNERS.values():
         times = tdc_ramp.schedule(corner)
-        assert np.all(np.diff(times["intervals"]) <= corner.step / 4 + 1e-16)
+        assert np.all(np.diff(times["intervals"]) <= corner.step / 2 + 1e-16)
         pins = times["intervals"] + corner.skew
         assert pins[0] < tdc_ramp.PERIOD_SHORT + corner.replica - 2 * corner.step
         assert pins[-1] > 2 * tdc_ramp.PERIOD_LONG + corner.replica + 2 * corner.step
@@ -150,6 +150,7 @@ def test_reading_a_known_ramp(tmp_path):
     assert not notes
     assert figures["step_ps"] == pytest.approx(12.5, rel=0.02)
     assert figures["missing_codes"] == 0
+    assert figures["fewest_hits"] == 2
     span = tdc_ramp.schedule(tdc_ramp.CORNERS["tt"])["intervals"]
     assert figures["range_ps"] == pytest.approx((span[-1] - span[0]) * 1e12)
 
@@ -176,6 +177,7 @@ def test_reading_finds_a_missing_code(tmp_path):
     write_ramp(tmp_path, lambda interval: 21 if uniform(12.5e-12)(interval) == 20 else uniform(12.5e-12)(interval))
     figures, notes = tdc_ramp.measure(tmp_path, VDD)
     assert figures["missing_codes"] == 1
+    assert figures["fewest_hits"] == 0 and figures["fewest_code"] == 20
     assert figures["step_ps"] > 12.7
 
 
@@ -189,7 +191,7 @@ def test_measure_leaves_out_what_a_coarse_or_saturated_ramp_cannot_give(tmp_path
     write_ramp(tmp_path, uniform(10e-12, zero=300e-12))
     figures, notes = tdc_ramp.measure(tmp_path, VDD)
     assert "missing_codes" not in figures and figures["step_ps"] == pytest.approx(10, rel=0.05)
-    assert "quarter" in notes[0]
+    assert "half" in notes[0]
     write_ramp(tmp_path, lambda interval: tdc_ramp.STAGES)
     figures, notes = tdc_ramp.measure(tmp_path, VDD)
     assert figures["range_ps"] == 0
