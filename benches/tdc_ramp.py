@@ -69,8 +69,10 @@ class Corner:
         return 2 * PERIOD_LONG + self.replica - self.skew + SPARE_STEPS * self.step + MARGIN
 
 
+# The ss ramp takes 8.5 ps rather than half its step, because a 9.0 ps ramp read a step of
+# exactly 18.0 ps, where the missing-code count stops
 CORNERS = {
-    "ss": Corner("ss", step=18.9e-12, replica=131e-12, skew=-17e-12, increment=9.0e-12),
+    "ss": Corner("ss", step=18.9e-12, replica=131e-12, skew=-17e-12, increment=8.5e-12),
     "tt": Corner("tt", step=12.6e-12, replica=94e-12, skew=-13e-12, increment=6.0e-12),
     "ff": Corner("ff", step=8.3e-12, replica=68e-12, skew=-10e-12, increment=4.0e-12),
 }

@@ -62,62 +62,68 @@ vfref fref_src 0 pwl(
 + 408733.3p 0 408758.3p {vdd} 412900.0p {vdd} 412925.0p 0
 + 417066.7p 0 417091.7p {vdd} 421233.4p {vdd} 421258.4p 0
 + 425400.0p 0 425425.0p {vdd} 429566.7p {vdd} 429591.7p 0
-+ 433733.3p 0 433758.3p {vdd} 437900.0p {vdd} 437925.0p 0)
++ 433733.3p 0 433758.3p {vdd} 437900.0p {vdd} 437925.0p 0
++ 442066.7p 0 442091.7p {vdd} 446233.4p {vdd} 446258.4p 0
++ 450400.0p 0 450425.0p {vdd} 454566.7p {vdd} 454591.7p 0
++ 458733.3p 0 458758.3p {vdd} 462900.0p {vdd} 462925.0p 0)
 vckr ckr_src 0 pwl(
 + 0 0
 + 800.0p 0 825.0p {vdd} 4606.7p {vdd} 4631.7p 0
 + 9075.2p 0 9100.2p {vdd} 12940.0p {vdd} 12965.0p 0
 + 17408.6p 0 17433.6p {vdd} 21273.4p {vdd} 21298.4p 0
-+ 25750.9p 0 25775.9p {vdd} 29606.7p {vdd} 29631.7p 0
-+ 34093.2p 0 34118.2p {vdd} 37940.0p {vdd} 37965.0p 0
-+ 42435.6p 0 42460.6p {vdd} 46273.4p {vdd} 46298.4p 0
-+ 50777.9p 0 50802.9p {vdd} 54606.7p {vdd} 54631.7p 0
-+ 59120.2p 0 59145.2p {vdd} 62940.0p {vdd} 62965.0p 0
-+ 67462.6p 0 67487.6p {vdd} 71273.4p {vdd} 71298.4p 0
-+ 75804.9p 0 75829.9p {vdd} 79606.7p {vdd} 79631.7p 0
-+ 84147.2p 0 84172.2p {vdd} 87940.0p {vdd} 87965.0p 0
-+ 92489.6p 0 92514.6p {vdd} 96273.4p {vdd} 96298.4p 0
-+ 100831.9p 0 100856.9p {vdd} 104606.7p {vdd} 104631.7p 0
-+ 109174.2p 0 109199.2p {vdd} 112940.0p {vdd} 112965.0p 0
-+ 117516.6p 0 117541.6p {vdd} 121273.4p {vdd} 121298.4p 0
-+ 125858.9p 0 125883.9p {vdd} 129606.7p {vdd} 129631.7p 0
-+ 134201.2p 0 134226.2p {vdd} 137940.0p {vdd} 137965.0p 0
-+ 142543.6p 0 142568.6p {vdd} 146273.4p {vdd} 146298.4p 0
-+ 150885.9p 0 150910.9p {vdd} 154606.7p {vdd} 154631.7p 0
-+ 159228.2p 0 159253.2p {vdd} 162940.0p {vdd} 162965.0p 0
-+ 167570.6p 0 167595.6p {vdd} 171273.4p {vdd} 171298.4p 0
-+ 175912.9p 0 175937.9p {vdd} 179606.7p {vdd} 179631.7p 0
-+ 184255.2p 0 184280.2p {vdd} 187940.0p {vdd} 187965.0p 0
-+ 192597.6p 0 192622.6p {vdd} 196273.4p {vdd} 196298.4p 0
-+ 200939.9p 0 200964.9p {vdd} 204606.7p {vdd} 204631.7p 0
-+ 209282.2p 0 209307.2p {vdd} 212940.0p {vdd} 212965.0p 0
-+ 217624.6p 0 217649.6p {vdd} 221273.4p {vdd} 221298.4p 0
-+ 225966.9p 0 225991.9p {vdd} 229606.7p {vdd} 229631.7p 0
-+ 234309.2p 0 234334.2p {vdd} 237940.0p {vdd} 237965.0p 0
-+ 242651.6p 0 242676.6p {vdd} 246273.4p {vdd} 246298.4p 0
-+ 250993.9p 0 251018.9p {vdd} 254606.7p {vdd} 254631.7p 0
-+ 259336.2p 0 259361.2p {vdd} 262940.0p {vdd} 262965.0p 0
-+ 267678.6p 0 267703.6p {vdd} 271273.4p {vdd} 271298.4p 0
-+ 276020.9p 0 276045.9p {vdd} 279606.7p {vdd} 279631.7p 0
-+ 284363.2p 0 284388.2p {vdd} 287940.0p {vdd} 287965.0p 0
-+ 292705.6p 0 292730.6p {vdd} 296273.4p {vdd} 296298.4p 0
-+ 301047.9p 0 301072.9p {vdd} 304606.7p {vdd} 304631.7p 0
-+ 309390.2p 0 309415.2p {vdd} 312940.0p {vdd} 312965.0p 0
-+ 317732.6p 0 317757.6p {vdd} 321273.4p {vdd} 321298.4p 0
-+ 326074.9p 0 326099.9p {vdd} 329606.7p {vdd} 329631.7p 0
-+ 334417.2p 0 334442.2p {vdd} 337940.0p {vdd} 337965.0p 0
-+ 342759.6p 0 342784.6p {vdd} 346273.4p {vdd} 346298.4p 0
-+ 351101.9p 0 351126.9p {vdd} 354606.7p {vdd} 354631.7p 0
-+ 359444.2p 0 359469.2p {vdd} 362940.0p {vdd} 362965.0p 0
-+ 367786.6p 0 367811.6p {vdd} 371273.4p {vdd} 371298.4p 0
-+ 376128.9p 0 376153.9p {vdd} 379606.7p {vdd} 379631.7p 0
-+ 384471.2p 0 384496.2p {vdd} 387940.0p {vdd} 387965.0p 0
-+ 392813.6p 0 392838.6p {vdd} 396273.4p {vdd} 396298.4p 0
-+ 401155.9p 0 401180.9p {vdd} 404606.7p {vdd} 404631.7p 0
-+ 409498.2p 0 409523.2p {vdd} 412940.0p {vdd} 412965.0p 0
-+ 417840.6p 0 417865.6p {vdd} 421273.4p {vdd} 421298.4p 0
-+ 426182.9p 0 426207.9p {vdd} 429606.7p {vdd} 429631.7p 0
-+ 434525.2p 0 434550.2p {vdd} 437940.0p {vdd} 437965.0p 0)
++ 25750.4p 0 25775.4p {vdd} 29606.7p {vdd} 29631.7p 0
++ 34092.2p 0 34117.2p {vdd} 37940.0p {vdd} 37965.0p 0
++ 42434.1p 0 42459.1p {vdd} 46273.4p {vdd} 46298.4p 0
++ 50775.9p 0 50800.9p {vdd} 54606.7p {vdd} 54631.7p 0
++ 59117.7p 0 59142.7p {vdd} 62940.0p {vdd} 62965.0p 0
++ 67459.6p 0 67484.6p {vdd} 71273.4p {vdd} 71298.4p 0
++ 75801.4p 0 75826.4p {vdd} 79606.7p {vdd} 79631.7p 0
++ 84143.2p 0 84168.2p {vdd} 87940.0p {vdd} 87965.0p 0
++ 92485.1p 0 92510.1p {vdd} 96273.4p {vdd} 96298.4p 0
++ 100826.9p 0 100851.9p {vdd} 104606.7p {vdd} 104631.7p 0
++ 109168.7p 0 109193.7p {vdd} 112940.0p {vdd} 112965.0p 0
++ 117510.6p 0 117535.6p {vdd} 121273.4p {vdd} 121298.4p 0
++ 125852.4p 0 125877.4p {vdd} 129606.7p {vdd} 129631.7p 0
++ 134194.2p 0 134219.2p {vdd} 137940.0p {vdd} 137965.0p 0
++ 142536.1p 0 142561.1p {vdd} 146273.4p {vdd} 146298.4p 0
++ 150877.9p 0 150902.9p {vdd} 154606.7p {vdd} 154631.7p 0
++ 159219.7p 0 159244.7p {vdd} 162940.0p {vdd} 162965.0p 0
++ 167561.6p 0 167586.6p {vdd} 171273.4p {vdd} 171298.4p 0
++ 175903.4p 0 175928.4p {vdd} 179606.7p {vdd} 179631.7p 0
++ 184245.2p 0 184270.2p {vdd} 187940.0p {vdd} 187965.0p 0
++ 192587.1p 0 192612.1p {vdd} 196273.4p {vdd} 196298.4p 0
++ 200928.9p 0 200953.9p {vdd} 204606.7p {vdd} 204631.7p 0
++ 209270.7p 0 209295.7p {vdd} 212940.0p {vdd} 212965.0p 0
++ 217612.6p 0 217637.6p {vdd} 221273.4p {vdd} 221298.4p 0
++ 225954.4p 0 225979.4p {vdd} 229606.7p {vdd} 229631.7p 0
++ 234296.2p 0 234321.2p {vdd} 237940.0p {vdd} 237965.0p 0
++ 242638.1p 0 242663.1p {vdd} 246273.4p {vdd} 246298.4p 0
++ 250979.9p 0 251004.9p {vdd} 254606.7p {vdd} 254631.7p 0
++ 259321.7p 0 259346.7p {vdd} 262940.0p {vdd} 262965.0p 0
++ 267663.6p 0 267688.6p {vdd} 271273.4p {vdd} 271298.4p 0
++ 276005.4p 0 276030.4p {vdd} 279606.7p {vdd} 279631.7p 0
++ 284347.2p 0 284372.2p {vdd} 287940.0p {vdd} 287965.0p 0
++ 292689.1p 0 292714.1p {vdd} 296273.4p {vdd} 296298.4p 0
++ 301030.9p 0 301055.9p {vdd} 304606.7p {vdd} 304631.7p 0
++ 309372.7p 0 309397.7p {vdd} 312940.0p {vdd} 312965.0p 0
++ 317714.6p 0 317739.6p {vdd} 321273.4p {vdd} 321298.4p 0
++ 326056.4p 0 326081.4p {vdd} 329606.7p {vdd} 329631.7p 0
++ 334398.2p 0 334423.2p {vdd} 337940.0p {vdd} 337965.0p 0
++ 342740.1p 0 342765.1p {vdd} 346273.4p {vdd} 346298.4p 0
++ 351081.9p 0 351106.9p {vdd} 354606.7p {vdd} 354631.7p 0
++ 359423.7p 0 359448.7p {vdd} 362940.0p {vdd} 362965.0p 0
++ 367765.6p 0 367790.6p {vdd} 371273.4p {vdd} 371298.4p 0
++ 376107.4p 0 376132.4p {vdd} 379606.7p {vdd} 379631.7p 0
++ 384449.2p 0 384474.2p {vdd} 387940.0p {vdd} 387965.0p 0
++ 392791.1p 0 392816.1p {vdd} 396273.4p {vdd} 396298.4p 0
++ 401132.9p 0 401157.9p {vdd} 404606.7p {vdd} 404631.7p 0
++ 409474.7p 0 409499.7p {vdd} 412940.0p {vdd} 412965.0p 0
++ 417816.6p 0 417841.6p {vdd} 421273.4p {vdd} 421298.4p 0
++ 426158.4p 0 426183.4p {vdd} 429606.7p {vdd} 429631.7p 0
++ 434500.2p 0 434525.2p {vdd} 437940.0p {vdd} 437965.0p 0
++ 442842.1p 0 442867.1p {vdd} 446273.4p {vdd} 446298.4p 0
++ 451183.9p 0 451208.9p {vdd} 454606.7p {vdd} 454631.7p 0
++ 459525.7p 0 459550.7p {vdd} 462940.0p {vdd} 462965.0p 0)
 vckr2 ckr2_src 0 pwl(
 + 0 0
 + 1078.0p 0 1103.0p {vdd} 4606.7p {vdd} 4631.7p 0)
@@ -502,7 +508,7 @@ vckr2 ckr2_src 0 pwl(
 vcal cal_src 0 pwl(0 {vdd} 4706.7p {vdd} 4731.7p 0)
 
 .endif
-.tran 50p {vdd < 1.17 ? 438.100e-9 : (vdd > 1.23 ? 871.434e-9 : 613.100e-9)} 0 10p
+.tran 50p {vdd < 1.17 ? 463.100e-9 : (vdd > 1.23 ? 871.434e-9 : 613.100e-9)} 0 10p
 
 * sources through kit inverters
 xfrefa fref_b fref_src vdd 0 sg13g2_inv_1

@@ -61,20 +61,22 @@ These come from `signoff sim signoff/crevo.toml tdc --corner tt` (and ss and ff)
 
 The model bench takes its TDC figures from a copy of the deck (`tdc_pairs.deck_text(dither=True)`) with three more pairs at CAL = 0 after the CAL pair, with the dither word at 0, DITHER0 alone and DITHER1 alone, whose FREF to start-chain delays give each bit's start delay. The loop bench takes its step from the deck without those pairs, which leave the step as it is. The start chain stays on VDD while the step follows the rail, and the dither loads were not re-trimmed for the rail, so the two bits delay the start by 0.280 and 0.483 of a step at tt, 0.196 and 0.411 at ss and 0.316 and 0.498 at ff (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff). One change of the loads would move every corner alike.
 
-### Quarter-step ramp
+### Half-step ramp
 
-The tdc_ramp bench ramps FREF to CKR in increments of 3.0, 4.5 and 2.0 ps at tt, ss and ff, at most a quarter of the step, over the interval that the loop presents. That interval is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, and the ramp adds two steps and 40 ps at each end, because the replica's delay moves with the time since its data input last changed. The deck picks its sources by the supply, so a run at another supply takes the nearest corner's ramp. The ramp settles the rail, sends one pair a reference cycle with FREF high for half of it, and reads every code at the falling FREF edge. A code is read up to its first run of three zeros, as the logic counts it.
+The tdc_ramp bench ramps FREF to CKR in increments of 6.0, 8.5 and 4.0 ps at tt, ss and ff, at most half the step, over the interval that the loop presents. That interval is one to two DCO periods at 3.52 to 3.68 GHz plus the replica's clock-to-output, and the ramp adds two steps and 40 ps at each end, because the replica's delay moves with the time since its data input last changed. The deck picks its sources by the supply, so a run at another supply takes the nearest corner's ramp. The ramp settles the rail, sends one pair a reference cycle with FREF high for half of it, and reads every code at the falling FREF edge. A code is read up to its first run of three zeros, as the logic counts it.
 
-The post script takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1. It prints `undecided_outputs`, the stage outputs between 20 and 80 % of VDD at the read, summed over the ramp. It fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds a quarter of the step that it measured.
+The post script takes the step as the mean width of the codes that occur between the ramp's end codes, counts the codes missing there, and reads one DCO period with CAL = 1. It prints `undecided_outputs`, the stage outputs between 20 and 80 % of VDD at the read, summed over the ramp. It fails the run when the ramp does not cover the interval at the pins, and it gives no missing-code count when the increment exceeds half the step that it measured. A half-step ramp reads every code that is at least half a step wide, so a narrower code counts as missing. The script also prints `fewest_hits`, the fewest ramp pairs that read any code between the end codes, and names that code and its neighbours' hits, so that a code close to missing shows.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Code width (`step_ps`) | 12.55 ps | 18.0 ps | 8.208 ps |
+| Code width (`step_ps`) | 12.55 ps | 17.74 ps | 8.167 ps |
 | Missing codes | 0 | 0 | 0 |
-| Undecided outputs, over the pairs of the ramp | 33 in 143 | 30 in 101 | 58 in 205 |
-| CPU of a run | 28.8 min | 21.5 min | 40.4 min |
+| Fewest pairs that read a code (`fewest_hits`) | 2, code 8 | 1, code 1 | 1, code 28 |
+| Monotonic range (`range_ps`) | 426 ps | 416.5 ps | 400 ps |
+| Undecided outputs, over the pairs of the ramp | 22 in 72 | 20 in 54 | 34 in 103 |
+| Minutes of a run | 19.5 | 16.3 | 26.8 |
 
-These come from `signoff sim signoff/crevo.toml tdc_ramp --corner tt` (and ss and ff). At ff the codes stay below 66 up to 683 ps at the pins, 37 ps above the loop's interval with its two spare steps. One pair a reference cycle makes the ramp about four times as costly as with the closely spaced pairs that it used before the rail, so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples at tt outside CI.
+The tt and ff figures come from `signoff sim signoff/crevo.toml tdc_ramp --corner tt,ss,ff -j 3`, and the ss figures from `signoff sim signoff/crevo.toml tdc_ramp --corner ss` with the 8.5 ps increment. The minutes are each run's wall time as `make bench-cpu` measures it, about its CPU since one ngspice process runs a corner. The quarter-step ramp took 28.8, 21.5 and 40.4 minutes and read 12.55, 18.0 and 8.208 ps. The ss ramp first used 9.0 ps, half its expected step, and read a step of exactly 18.0 ps, so one pair fewer in the inner codes would have stopped the missing-code count. At ss code 1 and at ff code 28 are read by one pair, against 2 and 3 for their neighbours, so each is narrower than two increments. At ff the codes stay below 66 up to 680.6 ps at the pins, 34 ps above the loop's interval with its two spare steps. One pair a reference cycle makes the ramp about three times as costly as with the closely spaced pairs that it used before the rail, so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples at tt outside CI.
 
 ## Phase detector
 
@@ -375,7 +377,7 @@ You set up a fresh machine with `make setup` and run the whole check with `make 
 | `make loop` | Runs the loop bench at tt (`signoff sim signoff/crevo.toml loop --corner tt`) and prints its figures, in about 27 minutes, since its decks run one after another |
 | `make loop-blocks CORNER=ss` | Runs the loop bench's short decks alone at a corner (preset, TDC and counter-delay decks), outside CI |
 | `make bench-cpu` | Prints each bench's minutes a corner from the last `signoff run` (`build/signoff/crevo`), as CPU where the bench prints its CPU and as wall time where it does not |
-| `make tdc-samples` | Runs the quarter-step TDC ramp in the 8 mismatch samples at tt, outside CI |
+| `make tdc-samples` | Runs the half-step TDC ramp in the 8 mismatch samples at tt, outside CI |
 | `make pushing-split CORNER=ss` | Splits the DCO's pushing into the core and bias and the bank drivers, on a model bench run's corner folder (`MODEL_RUN`, `build/signoff/crevo` by default) |
 | `make pushing-parts CORNER=ss` | Splits the TDC's pushing by part on the same folder |
 | `make crossings` | Runs each block's shortest bench at the crossings of `benches/crossings.toml`, outside CI |
