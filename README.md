@@ -30,7 +30,7 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | TDC step, fitted over twelve pairs | 12.36, 19.11 and 8.33 ps at tt, ss and ff | at most 20 ps | CI, bench tdc |
 | TDC monotonic range | 400 ps (worst) | at least 290 ps | same |
 | TDC step and range, 8 mismatch samples at tt | 13.75 ps, 500 ps (worst) | as above | same, samples |
-| TDC step, mean width of the codes over the loop's interval | 12.55, 18.0 and 8.21 ps at tt, ss and ff | at most 20 ps | CI, bench tdc_ramp |
+| TDC step, mean width of the codes over the loop's interval, half-step ramp | 12.55, 17.74 and 8.17 ps at tt, ss and ff | at most 20 ps | bench tdc_ramp, `signoff sim signoff/crevo.toml tdc_ramp --corner tt,ss,ff` for tt and ff on commit ac1aa94, `--corner ss` on commit bfe9f93 |
 | TDC missing codes over the loop's interval | 0 at tt, ss and ff | 0 | same |
 | Counter errors at 3.68 GHz, driven at the tank's own amplitude | 0 at tt, ss and ff | 0 | CI, bench counter |
 | Phase detector, largest distance of the decoded phase from a unit-slope line | 9.13 ps at tt, 13.14 ps at ss (3.52 GHz), 7.62 ps at ff (3.68 GHz) | at most 20 ps | CI, bench phase_detector |

@@ -201,6 +201,8 @@ The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pul
 
 **Ramp at the reference rate.** With the rail, the ramp's earlier pairs, one every 0.9 to 1.3 ns, would draw several times the loop's current and sink the rail far below its level in the loop, and the logic reads the word half a reference cycle after FREF rises, which those pairs did not wait for. The ramp now sends one pair a reference cycle with FREF high for half of it, settles the rail first, and reads every code at the falling FREF edge. It gives steps of 12.55, 18.0 and 8.208 ps with no missing code, and 33, 30 and 58 stage outputs between 20 and 80 % of VDD at the read over 143, 101 and 205 pairs, at tt, ss and ff (`signoff sim signoff/crevo.toml tdc_ramp --corner tt`, and ss and ff). At ff the codes stay below 66 up to 683 ps at the pins, 37 ps above the loop's interval with its two spare steps. A run now takes 28.8, 21.5 and 40.4 CPU-minutes at tt, ss and ff, against 6.9, 5.8 and 8.8 before, which takes CI further past its CPU budget.
 
+**Half-step ramp at 9.0 ps at ss.** To halve the ramp's pairs, its increments were raised to half the expected step, 6.0, 9.0 and 4.0 ps at tt, ss and ff. At ss the ramp read a step of exactly 18.0 ps, where an increment of more than half the step stops the missing-code count, and the same ramp at 8.5 ps read 17.74 ps, which 9.0 ps would have exceeded. The ss ramp now takes 8.5 ps (`signoff sim signoff/crevo.toml tdc_ramp --corner tt,ss,ff -j 3`, then `--corner ss`).
+
 **Tank drive stronger than the tank.** The phase_detector, counter and counter-delay decks drove the ckv_buffer from ideal sines of 0.4 V a side about 0.55 V, while the tank swings about 0.26 V a side at ss. Each of these decks now starts with a 16 ns run of the DCO core, bias and coil with the loop's tank loads at a code near its own frequency, takes the swing a side and the common mode over its last 4 ns, and then drives the ckv_buffer at that amplitude and common mode through the coil's 2.262 Ohm winding resistance, set by `alterparam` and `reset` inside the same ngspice run. The short runs of the phase_detector bench gave these tanks:
 
 | Corner | 3.52 GHz end | 3.68 GHz end |
