@@ -29,8 +29,9 @@ RESET_RELEASE = 1e-9
 # The crystal's first rising crossing, which the bench does not read
 LEAD_IN = 0.1e-9
 SPAN_PERIODS = 1.3
-COARSE = 5e-12
-FINE = 2e-12
+COARSE = 6e-12
+# Fine steps stay below the TDC step at every corner, 8.3 ps at ff
+FINE = 4e-12
 # Fine steps cover this far each side of the expected switch, which must lie within FINE_WINDOW - NEAR of it
 FINE_WINDOW = 55e-12
 NEAR = 40e-12
