@@ -33,9 +33,9 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | TDC step, mean width of the codes over the loop's interval | 12.55, 18.0 and 8.21 ps at tt, ss and ff | at most 20 ps | CI, bench tdc_ramp |
 | TDC missing codes over the loop's interval | 0 at tt, ss and ff | 0 | same |
 | Counter errors at 3.68 GHz, driven at the tank's own amplitude | 0 at tt, ss and ff | 0 | CI, bench counter |
-| Phase detector, largest distance of the decoded phase from a unit-slope line | 9.13 ps at tt, 13.14 ps at ss (3.52 GHz), 7.62 ps at ff (3.68 GHz) | at most 20 ps | CI, bench phase_detector |
+| Phase detector, largest distance of the decoded phase from a unit-slope line | 8.67 ps at tt, 12.28 ps at ss (3.52 GHz), 8.90 ps at ff (3.68 GHz) | at most 20 ps | `signoff sim signoff/crevo.toml phase_detector --corner tt,ss,ff` on commit 4dcaecf |
 | Phase detector count errors | 0 at tt, ss and ff | 0 | same |
-| TDC stage outputs between 20 and 80 % of VDD at the falling FREF edge, summed over the sweep | 56 at tt, 31 at ss, 31 at ff (not met) | 0 | same |
+| TDC stage outputs between 20 and 80 % of VDD at the falling FREF edge, summed over the sweep | 38 at tt, 23 at ss, 20 at ff over 73, 73 and 70 positions (not met, 56, 31 and 31 over 106 to 108 positions in the CI run) | 0 | same |
 | Divider toggling at half of 3.68 GHz | at every corner | required | CI, bench divider |
 | Reference buffer delay against VDD | 53.6 ps/V (worst, ff) | within 100 ps/V | CI, bench ref_buffer |
 | LO buffer delay against VDD | -12.2 ps/V (worst, ss) | within 15 ps/V | CI, bench lo_buffer |

@@ -80,7 +80,7 @@ These come from `signoff sim signoff/crevo.toml tdc_ramp --corner tt` (and ss an
 
 The phase_detector bench (`benches/phase_detector.sp`, written by `benches/phase_detector.py --write`) sweeps FREF against CKV through the whole phase detector: the reference buffer, the ckv_buffer, the retime block, the counter and the TDC, wired and loaded as in `crevo_analog`. The ckv_buffer is driven as the tank drives it. The deck first runs the DCO core, bias and coil with the loop's tank loads for 16 ns at a code near the sweep's frequency and takes the swing a side and the common mode over the last 4 ns. It then drives the ckv_buffer at that amplitude and common mode through the coil's 2.262 Ohm winding resistance, set by `alterparam` and `reset` within the same ngspice run. It settles the TDC rail over its first crystal crossings, as the other TDC decks do.
 
-One transient holds the whole sweep, one reference cycle a position. The crystal stays high for half a 120 MHz period, as in the loop, so a cycle lasts 19 to 21 DCO periods. The reference buffer compares the crystal with its own mean, which the unequal halves raise, so FREF falls 3.3 to 3.7 ns after it rises, against about 4.2 ns in the loop. The crystal crossing moves over 1.3 DCO periods centred on the corner's switch, the position at which CKR moves to the next CKV edge, in steps of 5 ps and of 2 ps within 55 ps of it. The switch positions come from sweeps of the reference buffer, ckv_buffer and retime alone (`benches/phase_detector.py --write-switch`), which put the switch within 8 ps of the whole detector. The bench sweeps at the end of the DCO range that gives the larger INL at each corner, 3.52 GHz at tt and ss and 3.68 GHz at ff.
+One transient holds the whole sweep, one reference cycle a position. The crystal stays high for half a 120 MHz period, as in the loop, so a cycle lasts 19 to 21 DCO periods. The reference buffer compares the crystal with its own mean, which the unequal halves raise, so FREF falls 3.3 to 3.7 ns after it rises, against about 4.2 ns in the loop. The crystal crossing moves over 1.3 DCO periods centred on the corner's switch, the position at which CKR moves to the next CKV edge, in steps of 6 ps and of 4 ps within 55 ps of it, 73 positions at 3.52 GHz and 70 at 3.68 GHz. The fine step stays below the TDC step at every corner, whose smallest is 8.3 ps at ff. The switch positions come from sweeps of the reference buffer, ckv_buffer and retime alone (`benches/phase_detector.py --write-switch`), which put the switch within 8 ps of the whole detector. The bench sweeps at the end of the DCO range that gives the larger INL at each corner, 3.52 GHz at tt and ss and 3.68 GHz at ff.
 
 The post script reads the TDC word and the Johnson count at the falling FREF edge, where the logic registers them, after checking that the stop edge has passed two stages beyond the code. It decodes each capture as the logic does, as the Johnson count less the TDC's ones times the step, with the step fitted over the sweep as the period refinement would fit it. It fails the run when a switch lies closer than 40 ps to a coarse step, and it prints these figures:
 
@@ -92,11 +92,11 @@ The post script reads the TDC word and the Johnson count at the falling FREF edg
 
 | Corner | DCO end | `inl_ps` | `count_errors` | `midrail_bits` | CPU |
 |---|---|---|---|---|---|
-| tt | 3.52 GHz | 7.97 ps | 0 | 28 (not met) | 13.3 min |
-| ss | 3.52 GHz | 12.86 ps | 0 | 40 (not met) | 12.3 min |
-| ff | 3.68 GHz | 8.83 ps | 0 | 30 (not met) | 19.4 min |
+| tt | 3.52 GHz | 8.67 ps | 0 | 38 (not met) | 12.2 min |
+| ss | 3.52 GHz | 12.28 ps | 0 | 23 (not met) | 11.1 min |
+| ff | 3.68 GHz | 8.90 ps | 0 | 20 (not met) | 17.2 min |
 
-These come from `signoff sim signoff/crevo.toml phase_detector --corner tt` (and ss) and, at ff, from the deck that `benches/phase_detector.py --write-end high` writes, run through `signoff sim` as the same bench. The runs came before the TDC's filtered rail was merged, so their deck carried neither the rail nor its settling. At the other end of the range the sweep gave 7.76, 11.14 and 8.01 ps at tt, ss and ff, with no count error (see the design failures, section TDC, retime and counter).
+These come from `signoff sim signoff/crevo.toml phase_detector --corner tt,ss,ff -j 3` on commit 4dcaecf, with the three corners side by side on three free cores. The minutes are each run's wall time by `scripts/bench_cpu.py`, since ngspice 45 prints no CPU time for `rusage totcputime`. Each ngspice process had a core to itself, so its wall time is its CPU. The same deck with the earlier 5 and 2 ps steps (106 to 108 positions) took 18.5 CPU-minutes at tt by `/usr/bin/time` (the deck of the commit before, run by hand with `ngspice -b`) and gave the clean-clone CI run's 9.13 ps and 56 midrail bits. `midrail_bits` is a sum over the positions, so with a third fewer positions it falls by about a third, while the rate a position is 0.52, 0.32 and 0.29 at tt, ss and ff against 0.52, 0.29 and 0.29 before. At ff the INL rose from the clean-clone CI run's 7.62 ps to 8.90 ps, and no run of the earlier sweep at ff on this tree was made to compare the positions. Earlier runs before the TDC's filtered rail was merged gave, at the other end of the range, 7.76, 11.14 and 8.01 ps at tt, ss and ff, with no count error (see the design failures, section TDC, retime and counter).
 
 Row pd_midrail is not met and is listed in `signoff/pending`. About a third of the captures leave one stage output between the rails at the read, and a few at ss leave two, because the stage flops do not regenerate (see TDC).
 
