@@ -108,3 +108,10 @@ def test_rail_settling_extrapolates_a_geometric_decay():
 def test_committed_deck_is_the_generators_output(tmp_path):
     tdc_pairs.write_deck(tmp_path / "tdc_pairs.sp")
     assert (tmp_path / "tdc_pairs.sp").read_text() == tdc_pairs.DECK.read_text()
+
+
+def test_dither_deck_ends_after_the_last_start_measurement():
+    control = tdc_pairs.deck_text(dither=True).split(".control")[1].splitlines()
+    stop = float(control[[line.startswith("tran ") for line in control].index(True, 3)].split()[2].rstrip("n")) * 1e-9
+    last = tdc_pairs.starts(dither=True)[-1]
+    assert last + 1e-9 < stop < last + tdc_pairs.SPACING / 2
