@@ -36,7 +36,7 @@ DITHER_WORDS = (0, 1, 2)
 
 # The deck with dither ends once the last pair's start edge has left fd4, since no figure reads
 # the rest of that reference cycle. Its settling run takes a 40 ps maximum step, which sets no
-# code or edge time and halves that run's CPU. At tt the settled rail moved by 0.4 mV.
+# code or edge time and halves that run's CPU. At tt and ss the settled rail moved by 0.4 and 0.9 mV.
 DITHER_TAIL = 2e-9
 DITHER_SETTLING_STEP = 40e-12
 

@@ -393,3 +393,5 @@ The bench therefore sweeps at 3.52 GHz at tt and ss and at 3.68 GHz at ff.
 
 **Shorter DCO band-point runs.** To cut the model bench's CPU, the five DCO band-point decks were run for 40 periods with the frequency taken over rises 20 to 35, against 60 periods and rises 30 to 50, on the tt netlist of the model bench. The five decks took about 25 CPU-seconds less. Every point read 0.4 to 0.9 MHz higher, because the tank still settles over the earlier window, while the tracking and acquisition gains stayed within 0.1 MHz. crevo_chip on the bench's tt parameters with only those points changed gave dj_pp_ps 1.60 against 1.85 ps, lock_time_us 13.67 against 13.88 and bw_khz 786.4 against 781.4. The supply jitter moved by 8 % of its limit for a saving of about 4 % of the bench's CPU, so the decks keep 60 periods.
 **TDC step pushing behind the filtered rail.** The pushing deck fits one slope of the step against VDD over ten pairs 3 ns apart, a third of the ripple period around its rising zero crossing. The TDC's filtered rail lags the ripple by about 65° at 10 MHz, and its start from the .ic carries a small transient of the ripple through the same window, so that slope no longer measures the step's modulation. At ss the deck gave +28.4 %/V, where the DC pushing of about -180 %/V and the pole predict about 77 %/V lagging by 65°, whose in-phase part is about -33 %/V. crevo_chip on the ss parameter file of `signoff sim signoff/crevo.toml model --corner ss`, with only that figure changed, gave 2.72 ps pp at 0 %/V, 1.98 at -33, 2.69 at -77, 3.31 at +77 and 3.32 at -139 %/V, against 2.858 ps pp at +28.4. The row holds at ss for each of these values except the two largest, but the deck needs an in-phase and quadrature fit over a whole ripple period, and the model the phase of the step's pushing, before the figure can be trusted to 0.1 ps.
+
+**Cheaper model bench decks that were not kept.** To cut the model bench's CPU, several changes were tried on hand-run copies of its decks. A save list of only the vectors that the TDC deck reads left its CPU where it was (290 against 305 CPU-seconds on a loaded machine, most of it from the shorter tail that was kept), because ngspice steps that deck at its 13.8 ps maximum step almost throughout (11072 time points over 143.7 ns). A 60 ps maximum step in the pushing TDC deck's settling run did not lower its CPU either, since the CKV bursts set its time step there. KLU in the DCO pushing decks at ss gave no gain. The DCO pushing fit, taken on the waves of the base runs over a shorter window, gave -5.02 MHz/V at tt for 85 ns against -5.03 for the whole 105 ns, but -1.00 to -1.57 MHz/V at ss against -2.17, because the offset term then no longer separates from the ripple's sine, so the runs keep one whole ripple period.
