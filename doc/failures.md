@@ -398,3 +398,5 @@ The bench therefore sweeps at 3.52 GHz at tt and ss and at 3.68 GHz at ff.
 **TDC step pushing behind the filtered rail.** The pushing deck fits one slope of the step against VDD over ten pairs 3 ns apart, a third of the ripple period around its rising zero crossing. The TDC's filtered rail lags the ripple by about 65° at 10 MHz, and its start from the .ic carries a small transient of the ripple through the same window, so that slope no longer measures the step's modulation. At ss the deck gave +28.4 %/V, where the DC pushing of about -180 %/V and the pole predict about 77 %/V lagging by 65°, whose in-phase part is about -33 %/V. crevo_chip on the ss parameter file of `signoff sim signoff/crevo.toml model --corner ss`, with only that figure changed, gave 2.72 ps pp at 0 %/V, 1.98 at -33, 2.69 at -77, 3.31 at +77 and 3.32 at -139 %/V, against 2.858 ps pp at +28.4. The row holds at ss for each of these values except the two largest, but the deck needs an in-phase and quadrature fit over a whole ripple period, and the model the phase of the step's pushing, before the figure can be trusted to 0.1 ps.
 
 **Pushing deck over a whole ripple period.** The TDC pushing deck now sends twelve pairs at 120 MHz, which cover one ripple period and draw the loop's current from the line rail, and it fits the step and the interval to a cosine and a sine at 10 MHz. The model delays each by its fitted lag. At ss the first such run missed FREF at the synchronising flop for the two pairs at the ripple's trough, where FREF came 0.55 of a DCO period ahead of the first CKV edge of its burst, so CKR came one edge later and the step of those pairs read 8 % long. The bursts now start 0.7 of a period after FREF, and every pair launched on the same edge. `signoff sim signoff/crevo.toml model --corner ss` then gave a step pushing of -49.9 %/V lagging the ripple by 64.0°, close to the rail filter's 63° at 10 MHz, and an interval pushing of 278.0 ps/V lagging by 15.7°. The in-phase fits alone read -21.9 %/V and 267.6 ps/V. Row supply_jitter read 2.42 ps pp at ss against 2.88 with the in-phase slope. The deck's TDC run takes 5.5 CPU-minutes at ss against 2.3 for the shorter one.
+
+**Cheaper model bench decks that were not kept.** To cut the model bench's CPU, several changes were tried on hand-run copies of its decks. A save list of only the vectors that the TDC deck reads left its CPU where it was (290 against 305 CPU-seconds on a loaded machine, most of it from the shorter tail that was kept), because ngspice steps that deck at its 13.8 ps maximum step almost throughout (11072 time points over 143.7 ns). A 60 ps maximum step in the pushing TDC deck's settling run did not lower its CPU either, since the CKV bursts set its time step there. KLU in the DCO pushing decks at ss gave no gain. The DCO pushing fit, taken on the waves of the base runs over a shorter window, gave -5.02 MHz/V at tt for 85 ns against -5.03 for the whole 105 ns, but -1.00 to -1.57 MHz/V at ss against -2.17, because the offset term then no longer separates from the ripple's sine, so the runs keep one whole ripple period.
