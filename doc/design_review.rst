@@ -507,9 +507,10 @@ whether each case is now met, done, not met or open, and what covers it.
        model benches.
      - Partly. Every bench runs its decks in series,
        ``signoff run -j $(nproc)`` sets how many ngspice processes run, and
-       the benches start in the order of the rows that name them, so the
-       phase detector and ramp start early. ``signoff/pending`` keeps ci_cpu
-       until the budget holds.
+       the benches start in the order of the rows that name them, and each
+       bench's time-out is about twice its CPU. The clean-clone CI run of
+       commit 75f496d took 4937 s and 397.4 CPU-minutes, and
+       ``signoff/pending`` keeps ci_cpu until the budget holds.
    * - D1
      - The ss step of 18.1 ps leaves 1.9 ps of margin, which allows the TDC
        rail at most about 75 mV below VDD at -139 %/V. A regulator needs at
@@ -556,7 +557,8 @@ whether each case is now met, done, not met or open, and what covers it.
      - Diagnostics as make targets, cheaper short decks, a CPU table per
        bench, and the budget kept as an open item with its figure.
      - Open. ``signoff/pending`` (ci_cpu), the CPU time that ``.ci/run``
-       prints, and ``make bench-cpu``.
+       prints, and ``make bench-cpu``, whose table from the CI run of
+       commit 75f496d is in the README.
 
 Review of the logic at mode changes
 -----------------------------------

@@ -399,4 +399,10 @@ The bench therefore sweeps at 3.52 GHz at tt and ss and at 3.68 GHz at ff.
 
 **Pushing deck over a whole ripple period.** The TDC pushing deck now sends twelve pairs at 120 MHz, which cover one ripple period and draw the loop's current from the line rail, and it fits the step and the interval to a cosine and a sine at 10 MHz. The model delays each by its fitted lag. At ss the first such run missed FREF at the synchronising flop for the two pairs at the ripple's trough, where FREF came 0.55 of a DCO period ahead of the first CKV edge of its burst, so CKR came one edge later and the step of those pairs read 8 % long. The bursts now start 0.7 of a period after FREF, and every pair launched on the same edge. `signoff sim signoff/crevo.toml model --corner ss` then gave a step pushing of -49.9 %/V lagging the ripple by 64.0°, close to the rail filter's 63° at 10 MHz, and an interval pushing of 278.0 ps/V lagging by 15.7°. The in-phase fits alone read -21.9 %/V and 267.6 ps/V. Row supply_jitter read 2.42 ps pp at ss against 2.88 with the in-phase slope. The deck's TDC run takes 5.5 CPU-minutes at ss against 2.3 for the shorter one.
 
+**Supply jitter at tt on the fit with its lag.** In the clean-clone CI run of commit 75f496d the whole-period fit gave the step -47.8 %/V lagging by 64.1° at tt, -49.9 %/V lagging by 64.0° at ss and +27.7 %/V leading by 44.8° at ff, where the in-phase slope of the shorter deck had read +18.7 %/V at tt. Row supply_jitter read 2.9956, 2.42 and 2.25 ps pp at tt, ss and ff, so tt now sits 0.004 ps inside its 3 ps limit at FCW 30.084, against 1.74 ps pp before. The row is met at every corner, but at tt with no margin, and the step's pushing behind the rail is what a TDC change would have to lower first.
+
 **Cheaper model bench decks that were not kept.** To cut the model bench's CPU, several changes were tried on hand-run copies of its decks. A save list of only the vectors that the TDC deck reads left its CPU where it was (290 against 305 CPU-seconds on a loaded machine, most of it from the shorter tail that was kept), because ngspice steps that deck at its 13.8 ps maximum step almost throughout (11072 time points over 143.7 ns). A 60 ps maximum step in the pushing TDC deck's settling run did not lower its CPU either, since the CKV bursts set its time step there. KLU in the DCO pushing decks at ss gave no gain. The DCO pushing fit, taken on the waves of the base runs over a shorter window, gave -5.02 MHz/V at tt for 85 ns against -5.03 for the whole 105 ns, but -1.00 to -1.57 MHz/V at ss against -2.17, because the offset term then no longer separates from the ripple's sine, so the runs keep one whole ripple period.
+
+## CI
+
+**CI past its 120 minutes.** The landing run of the commits after 2e64d42 did not finish within CI's 7200 s. Its output shows that the model bench at tt ran past its 20-minute time-out beside the other benches, which the same bench had met here in 13 to 15 CPU-minutes. The same tree had taken 6142 s and 438.8 CPU-minutes in a clean-clone run here. Each bench's time-out is now about twice its CPU, the ramp takes half a step (19.5, 16.3 and 26.8 CPU-minutes at tt, ss and ff against 28.8, 21.5 and 40.4), and the phase detector sweep takes 6 ps steps with 4 ps near the counter's switch (12.2, 11.1 and 17.2 against 18.5 at tt, 12.3 and 19.4), while the pushing deck over a whole ripple period added about 3 CPU-minutes to every model bench run. The clean-clone run of commit 75f496d then took 4937 s and 397.4 CPU-minutes. Its faults group took 1737 s, because signoff gives each of the three faults two of the 8 cores, so the VBP fault runs the model bench at tt and ss and then at ff.

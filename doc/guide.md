@@ -269,7 +269,18 @@ Without the TDC's start dither (see Loop logic) the TDC word stands still at an 
 
 In the CI run the deterministic jitter was met at tt and ff and missed at ss. Its largest part at FCW 30.084 is the 80 kHz beat of the 10 MHz ripple against the 10.08 MHz fraction, which falls inside the loop bandwidth. The beat came from the TDC step's supply pushing, -143 %/V at ss against -32 %/V at tt, which scales the TDC's reading of the fractional sawtooth with the ripple. With that pushing set to zero in the ss `model.params` of the model bench on commit ff5b9e3, `crevo_chip figures` gave 0.94 ps pp (see the design failures, section C++ model and pushing deck).
 
-The TDC lines now run from the filtered rail (see TDC), and the model bench gives 2.228, 2.858 and 2.556 ps pp of deterministic jitter at tt, ss and ff (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff), so row supply_jitter is met at every corner in those runs. The pushing deck now fits the step's modulation behind the rail with its lag, and the ss figure is 2.42 ps pp in `signoff sim signoff/crevo.toml model --corner ss` (see Pushing decks).
+The TDC lines now run from the filtered rail (see TDC), and the pushing deck fits the TDC's pushing with its lag behind the ripple (see Pushing decks). The model bench in the clean-clone CI run of commit 75f496d gives these figures, each the worst of the nine FCWs:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz | 0.552 ps at 30.084 | 0.713 ps at 30.084 | 0.532 ps at 30.084 | at most 1.5 ps |
+| Bandwidth at FCW 30.1 | 790.1 kHz | 797.1 kHz | 798.6 kHz | 560 to 1040 kHz |
+| Phase margin | 73.1° | 72.8° | 72.8° | at least 45° |
+| Deterministic jitter, 20 mV peak at 10 MHz | 2.996 ps pp at 30.084 | 2.419 ps pp at 30.1 | 2.252 ps pp at 30.084 | at most 3 ps pp |
+| Lock time from enable | 13.67 µs | 13.52 µs | 13.80 µs | at most 20 µs |
+| TDC noise, estimate | 1.18 ps rms | 1.59 ps rms | 0.88 ps rms | |
+
+Row supply_jitter is met at every corner, but at tt only 0.004 ps inside its limit, where the step pushes by -47.8 %/V lagging the ripple by 64° (see the design failures, section C++ model and pushing deck).
 
 TDC_CAL sweeps the DCO edge across the TDC in open loop (see Loop logic), so INV_PERIOD is right near an integer FCW as well, and the lock time includes that sweep.
 
@@ -372,7 +383,7 @@ You set up a fresh machine with `make setup` and run the whole check with `make 
 | `make crossings` | Runs each block's shortest bench at the crossings of `benches/crossings.toml`, outside CI |
 | `make plots` | Draws the plots in `doc/plots/` from the output of a `signoff run` |
 
-`.ci/run` runs `make test` and prints its own wall and CPU time, which must stay within 180 CPU-minutes. The CI run of commit 994ef11 took 261.8 CPU-minutes, and item ci_cpu stays in `signoff/pending` until the budget holds.
+`.ci/run` runs `make test` and prints its own wall and CPU time, which must stay within 180 CPU-minutes. The clean-clone CI run of commit 75f496d took 4937 s and 397.4 CPU-minutes, and item ci_cpu stays in `signoff/pending` until the budget holds. The README gives each bench's share.
 
 ## Layout of the project
 
