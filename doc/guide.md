@@ -78,6 +78,8 @@ The post script takes the step as the mean width of the codes that occur between
 
 The tt and ff figures come from `signoff sim signoff/crevo.toml tdc_ramp --corner tt,ss,ff -j 3`, and the ss figures from `signoff sim signoff/crevo.toml tdc_ramp --corner ss` with the 8.5 ps increment. The minutes are each run's wall time as `make bench-cpu` measures it, about its CPU since one ngspice process runs a corner. The quarter-step ramp took 28.8, 21.5 and 40.4 minutes and read 12.55, 18.0 and 8.208 ps. The ss ramp first used 9.0 ps, half its expected step, and read a step of exactly 18.0 ps, so one pair fewer in the inner codes would have stopped the missing-code count. At ss code 1 and at ff code 28 are read by one pair, against 2 and 3 for their neighbours, so each is narrower than two increments. At ff the codes stay below 66 up to 680.6 ps at the pins, 34 ps above the loop's interval with its two spare steps. One pair a reference cycle makes the ramp about three times as costly as with the closely spaced pairs that it used before the rail, so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples at tt outside CI.
 
+In the 8 mismatch samples at tt (`make tdc-samples`, on commit fb63a4e) the ramp reads steps of 12.0 to 14.28 ps, and in 6 of the 8 samples one code gets no pair, between neighbours read 2 to 4 times, so that code is narrower than half a step. The nominal run and samples 1 and 5 read every code. CI runs the ramp at the three corners only, and the samples' missing codes are listed in `signoff/pending`.
+
 ## Phase detector
 
 The phase_detector bench (`benches/phase_detector.sp`, written by `benches/phase_detector.py --write`) sweeps FREF against CKV through the whole phase detector: the reference buffer, the ckv_buffer, the retime block, the counter and the TDC, wired and loaded as in `crevo_analog`. The ckv_buffer is driven as the tank drives it. The deck first runs the DCO core, bias and coil with the loop's tank loads for 16 ns at a code near the sweep's frequency and takes the swing a side and the common mode over the last 4 ns. It then drives the ckv_buffer at that amplitude and common mode through the coil's 2.262 Ohm winding resistance, set by `alterparam` and `reset` within the same ngspice run. It settles the TDC rail over its first crystal crossings, as the other TDC decks do.
