@@ -227,7 +227,7 @@ With this drive at 3.68 GHz the counter bench counts 0 errors at tt, ss and ff (
 
 The bench therefore sweeps at 3.52 GHz at tt and ss and at 3.68 GHz at ff.
 
-**Codes narrower than half a step in the mismatch samples.** The half-step ramp in the 8 mismatch samples at tt (`signoff sim signoff/crevo.toml tdc_ramp --corner tt --samples 8`, as `make tdc-samples`, on commit fb63a4e) read no pair for one code in 6 of the 8 samples: code 11 of sample 2, 31 of sample 3, 8 of sample 4, 31 of sample 6, 15 of sample 7 and 30 of sample 8. Their neighbours were read 2 to 4 times at the 6 ps increment, so each of those codes is narrower than half a step, and the three codes together span about three steps. The nominal run and samples 1 and 5 read every code, and the steps were 12.0 to 14.28 ps. The earlier quarter-step samples, with closely spaced pairs and no filtered rail, missed one code in one sample. The spread comes from the stage flops' decision offsets and the lines' stage differences, which the flops' devices, sized for speed and not for matching, leave at about a third of a step rms. This is not cured, and it is listed in `signoff/pending`.
+**Codes narrower than half a step in the mismatch samples.** The half-step ramp in the 8 mismatch samples at tt (`signoff sim signoff/crevo.toml tdc_ramp --corner tt --samples 8`, as `make tdc-samples`, on commit fb63a4e) read no pair for one code in 6 of the 8 samples: code 11 of sample 2, 31 of sample 3, 8 of sample 4, 31 of sample 6, 15 of sample 7 and 30 of sample 8. Their neighbours were read 2 to 4 times at the 6 ps increment, so each of those codes is narrower than half a step, and the three codes together span about three steps. The nominal run and samples 1 and 5 read every code, and the steps were 12.0 to 14.28 ps. The earlier quarter-step samples, with closely spaced pairs and no filtered rail, missed one code in one sample. The spread comes from the stage flops' decision offsets and the lines' stage differences, about a third of a step rms in the earlier samples. This is not cured, and it is listed in `signoff/pending`.
 
 **Switch moved with the tank drive.** With the tank's own amplitude and common mode and the longer crystal high time, CKR moves to the next CKV edge at -85, 306 and -82 ps at tt, ss and ff at 3.52 GHz and at -104, 208 and -100 ps at 3.68 GHz, against 14, 290 and 42 ps at 3.6 GHz before. The switch positions in the script come from sweeps of the reference buffer, ckv_buffer and retime alone (`benches/phase_detector.py --write-switch`, read with `--switch`), which cost about 3 CPU-minutes each and put the switch within 8 ps of the whole detector.
 
