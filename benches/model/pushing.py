@@ -216,18 +216,9 @@ def analyse_tdc(time, waves, vdd):
     if np.any(margin < 0.2) or np.any(margin > 0.8):
         raise PushingError(f"FREF lands {margin.min():.2f} to {margin.max():.2f} of a DCO period before the "
                            "synchronising CKV edge, too near an edge")
-    # At the ripple's trough at ss the synchronising flop can take FREF one CKV edge later, as it
-    # can in the loop. The lines then race over a longer start to stop gap, which moves the step by
-    # about 8 %, so such pairs are left out of the fits.
     interval = (ckr - fref) / T_DCO
-    offset = interval - np.median(interval)
-    later = np.round(offset)
-    if np.any(np.abs(offset - later) > 0.25) or np.any(interval < 1) or np.any(interval > 4):
+    if np.any(np.abs(interval - np.median(interval)) > 0.5) or np.any(interval < 1) or np.any(interval > 3):
         raise PushingError(f"FREF to CKR spans {interval.min():.2f} to {interval.max():.2f} DCO periods")
-    if np.any(later):
-        say(f"{np.count_nonzero(later)} of {len(fref)} pairs launch CKR one CKV edge away from the others "
-            "and are left out of the fits")
-        fref, ckr = fref[later == 0], ckr[later == 0]
 
     # Start path from FREF, stop path from the CKV edge that launches CKR
     s0 = first_after(both_ways(time, waves["s0"], half), fref)

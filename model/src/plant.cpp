@@ -105,7 +105,7 @@ PlantConfig PlantConfig::from(const Parameters &parameters) {
 Supply::Supply(const PlantConfig &config)
     : amplitude_(config.ripple_v), omega_(2.0 * kPi * config.ripple_hz), phase_(config.ripple_phase_rad) {}
 
-double Supply::ripple(double time) const { return amplitude_ * std::sin(omega_ * time + phase_); }
+double Supply::ripple(double time) const { return ripple_lagged(time, 0.0); }
 
 double Supply::ripple_lagged(double time, double lag_rad) const {
   return amplitude_ * std::sin(omega_ * time + phase_ - lag_rad);
