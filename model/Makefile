@@ -28,11 +28,13 @@ tools: $(BUILD)/crevo_loop $(BUILD)/crevo_chip
 
 library: $(LIBRARY)
 
-test: $(BUILD)/noise_test
+test: $(BUILD)/noise_test $(BUILD)/plant_test
 	@echo "model: running the noise library's tests"
 	$(BUILD)/noise_test $(ROOT)/tests/cases/noise
+	@echo "model: running the plant's tests"
+	$(BUILD)/plant_test
 
-$(BUILD)/noise_test: $(ROOT)/model/tests/noise_test.cpp $(LIBRARY)
+$(BUILD)/%_test: $(ROOT)/model/tests/%_test.cpp $(LIBRARY) $(wildcard $(ROOT)/model/include/crevo/*.hpp)
 	$(CXX) $(CXXFLAGS) $< $(LIBRARY) -o $@
 
 $(BUILD)/obj/%.o: $(ROOT)/model/src/%.cpp $(wildcard $(ROOT)/model/include/crevo/*.hpp)

@@ -15,7 +15,7 @@ namespace {
 std::uint32_t fixed(double value, double scale) { return static_cast<std::uint32_t>(std::lround(value * scale)); }
 
 PlantConfig started_at_once(PlantConfig config) {
-  config.bias_start_s = 0.0;
+  config.dco_start = {{0.0, 0.0}};
   return config;
 }
 

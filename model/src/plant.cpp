@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <regex>
 
 namespace crevo {
@@ -13,6 +14,50 @@ namespace {
 constexpr double kPi = 3.14159265358979323846;
 
 double inverse_square_ghz(double hz) { return 1.0 / (hz * 1e-9 * hz * 1e-9); }
+
+// Read dco_start_<k>_us and dco_start_<k>_ppm, every k from 0 with both names
+std::vector<DcoStartPoint> start_curve(const Parameters &parameters, const std::vector<std::string> &names) {
+  static const std::regex start_name("dco_start_(0|[1-9][0-9]{0,3})_(us|ppm)");
+  int last = 0;
+  for (const auto &name : names) {
+    std::smatch match;
+    if (!std::regex_match(name, match, start_name))
+      throw ParameterError("start curve name " + name + " is not dco_start_<k>_us or dco_start_<k>_ppm");
+    last = std::max(last, std::stoi(match[1]));
+  }
+
+  std::vector<DcoStartPoint> curve;
+  for (int k = 0; k <= last; ++k) {
+    const std::string time_name = "dco_start_" + std::to_string(k) + "_us";
+    const std::string offset_name = "dco_start_" + std::to_string(k) + "_ppm";
+    if (!parameters.has(time_name) && !parameters.has(offset_name))
+      throw ParameterError("the DCO start curve skips " + time_name + " and " + offset_name + " but gives point " +
+                           std::to_string(last));
+    if (!parameters.has(time_name)) throw ParameterError(offset_name + " is given without " + time_name);
+    if (!parameters.has(offset_name)) throw ParameterError(time_name + " is given without " + offset_name);
+
+    const double time_us = parameters.get(time_name);
+    const double offset_ppm = parameters.get(offset_name);
+    if (k == 0 && time_us < 0.0) throw ParameterError(time_name + " is negative, before bias_en rises");
+    if (k > 0 && time_us * 1e-6 <= curve.back().time_s)
+      throw ParameterError(time_name + " is not later than dco_start_" + std::to_string(k - 1) + "_us");
+    if (offset_ppm <= -1e6) throw ParameterError(offset_name + " is at or below -1e6 ppm, where the DCO has no frequency");
+    curve.push_back({time_us * 1e-6, offset_ppm * 1e-6});
+  }
+  return curve;
+}
+
+// Check a start curve built in code as the parameter file's is checked
+void check_start_curve(const std::vector<DcoStartPoint> &curve) {
+  if (curve.empty()) throw ParameterError("the DCO start curve has no points");
+  if (curve.front().time_s < 0.0) throw ParameterError("the DCO start curve begins before bias_en rises");
+  for (std::size_t k = 0; k < curve.size(); ++k) {
+    if (k > 0 && curve[k].time_s <= curve[k - 1].time_s)
+      throw ParameterError("point " + std::to_string(k) + " of the DCO start curve is not later than the one before");
+    if (curve[k].offset <= -1.0)
+      throw ParameterError("point " + std::to_string(k) + " of the DCO start curve has no frequency");
+  }
+}
 
 }  // namespace
 
@@ -31,6 +76,11 @@ PlantConfig PlantConfig::typical() {
   config.dco_push_hz_per_v = -173e6;
   config.ref_delay_push_s_per_v = 26.5e-12;
   config.output_delay_push_s_per_v = -8.2e-12;
+
+  // Start of the DCO after bias_en rises (s, relative offset), one point at full frequency that no deck has measured
+  config.dco_start = {
+      {1e-6, 0.0},
+  };
   return config;
 }
 
@@ -59,7 +109,10 @@ PlantConfig PlantConfig::from(const Parameters &parameters) {
   config.dco_push_hz_per_v = parameters.get("dco_push_mhz_per_v", config.dco_push_hz_per_v * 1e-6) * 1e6;
   config.dco_noise_dbc_hz = parameters.get("dco_noise_dbc_hz", config.dco_noise_dbc_hz);
   config.dco_noise_offset_hz = parameters.get("dco_noise_offset_mhz", config.dco_noise_offset_hz * 1e-6) * 1e6;
-  config.bias_start_s = parameters.get("bias_start_us", config.bias_start_s * 1e6) * 1e-6;
+
+  // Replace the typical start curve when any point is given
+  const auto start_names = parameters.names_with("dco_start_");
+  if (!start_names.empty()) config.dco_start = start_curve(parameters, start_names);
 
   // Reference, retime and CKV buffer
   config.ref_delay_push_s_per_v = parameters.get("ref_delay_push_ps_per_v", config.ref_delay_push_s_per_v * 1e12) * 1e-12;
@@ -177,8 +230,10 @@ double BandTable::tracking_step(int coarse, int acquisition, int tracking) const
 Dco::Dco(const PlantConfig &config, const Supply &supply)
     : bands_(config.dco_points),
       supply_(supply),
+      start_curve_(config.dco_start),
       push_hz_per_v_(config.dco_push_hz_per_v),
       diffusion_(config.dco_noise_offset_hz * config.dco_noise_offset_hz * std::pow(10.0, config.dco_noise_dbc_hz / 10.0)) {
+  check_start_curve(start_curve_);
   set_codes(16, 8, 32);
 }
 
@@ -188,20 +243,53 @@ void Dco::start(double time, double phase) {
   running_ = true;
   time_ = time;
   phase_ = phase;
+  bias_time_ = time - start_curve_.front().time_s;
 }
 
 void Dco::stop() { running_ = false; }
 
+double Dco::offset(double time) const {
+  const double since_bias = time - bias_time_;
+  if (since_bias <= start_curve_.front().time_s) return start_curve_.front().offset;
+  if (since_bias >= start_curve_.back().time_s) return start_curve_.back().offset;
+  const auto upper = std::upper_bound(start_curve_.begin(), start_curve_.end(), since_bias,
+                                      [](double value, const DcoStartPoint &point) { return value < point.time_s; });
+  const auto lower = std::prev(upper);
+  return lower->offset + (upper->offset - lower->offset) * (since_bias - lower->time_s) / (upper->time_s - lower->time_s);
+}
+
+double Dco::offset_integral(double start, double stop) const {
+  const double low = std::min(start, stop) - bias_time_;
+  const double high = std::max(start, stop) - bias_time_;
+  if (low >= start_curve_.back().time_s) return start_curve_.back().offset * (stop - start);
+
+  // Sum the trapezoids of the held first point, each segment and the held last point
+  double total = 0.0;
+  auto add = [&](double begin, double end) {
+    begin = std::max(begin, low);
+    end = std::min(end, high);
+    if (end > begin) total += (end - begin) * (offset(begin + bias_time_) + offset(end + bias_time_)) / 2.0;
+  };
+  constexpr double kForever = std::numeric_limits<double>::infinity();
+  add(-kForever, start_curve_.front().time_s);
+  for (std::size_t k = 1; k < start_curve_.size(); ++k) add(start_curve_[k - 1].time_s, start_curve_[k].time_s);
+  add(start_curve_.back().time_s, kForever);
+  return stop >= start ? total : -total;
+}
+
+double Dco::frequency_at(double time) const { return frequency_ * (1.0 + offset(time)); }
+
 double Dco::phase_at(double time) const {
   if (!running_) return phase_;
-  return phase_ + frequency_ * (time - time_) + push_hz_per_v_ * supply_.ripple_integral(time_, time);
+  return phase_ + frequency_ * (time - time_) + push_hz_per_v_ * supply_.ripple_integral(time_, time) +
+         frequency_ * offset_integral(time_, time);
 }
 
 double Dco::time_of(double phase) const {
-  // Newton steps from the unpushed estimate; the ripple moves the frequency by well under 1 %
-  double time = time_ + (phase - phase_) / frequency_;
+  // Newton steps from the estimate at the present frequency; the ripple moves the frequency by well under 1 %
+  double time = time_ + (phase - phase_) / frequency_at(time_);
   for (int iteration = 0; iteration < 3; ++iteration) {
-    const double slope = frequency_ + push_hz_per_v_ * supply_.ripple(time);
+    const double slope = frequency_at(time) + push_hz_per_v_ * supply_.ripple(time);
     time -= (phase_at(time) - phase) / slope;
   }
   return time;
@@ -256,8 +344,8 @@ double Plant::fref_edge(long cycle, double half) {
 }
 
 void Plant::move_to(double time) {
-  // Start the DCO once the bias has come up
-  const double start = bias_time_ + config_.bias_start_s;
+  // Start the DCO at the first point of its start curve
+  const double start = bias_time_ + config_.dco_start.front().time_s;
   if (bias_on_ && !dco_.running() && time >= start) {
     dco_.advance(start, random_, false);
     const double phase = config_.dco_start_phase >= 0.0 ? config_.dco_start_phase
@@ -301,7 +389,7 @@ const Measurement &Plant::rising_edge() {
   result.oscillating = dco_.running();
   result.dco_phase = dco_.phase_at(result.crystal_time);
   result.fref_phase = dco_.phase();
-  result.dco_frequency = dco_.running() ? dco_.frequency() : 0.0;
+  result.dco_frequency = dco_.running() ? dco_.frequency_at(result.fref_time) : 0.0;
   result.output_delay = config_.output_delay_push_s_per_v * supply_.ripple(result.crystal_time);
 
   // With no CKV the stop never comes, and the stage flops and the capture register hold

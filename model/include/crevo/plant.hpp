@@ -38,8 +38,14 @@ struct Measurement {
   double crystal_time = 0.0;                          // s, the ideal reference edge
   double dco_phase = 0.0;                             // DCO cycles at the crystal edge
   double fref_phase = 0.0;                            // DCO cycles at the FREF edge
-  double dco_frequency = 0.0;                         // Hz, from the codes, without ripple
+  double dco_frequency = 0.0;                         // Hz, from the codes and the start curve, without ripple
   double output_delay = 0.0;                          // s, divider and lo_buffer delay change
+};
+
+// Point of the DCO start curve, timed from the rise of bias_en
+struct DcoStartPoint {
+  double time_s = 0.0;
+  double offset = 0.0;   // relative to the band table's frequency
 };
 
 struct PlantConfig {
@@ -55,7 +61,8 @@ struct PlantConfig {
   double dco_push_hz_per_v = 0.0;
   double dco_noise_dbc_hz = -110.0;   // at dco_noise_offset_hz from the carrier
   double dco_noise_offset_hz = 1e6;
-  double bias_start_s = 1e-6;
+  // Start curve. The DCO oscillates from the first point on, and the offset holds the last point's value after it.
+  std::vector<DcoStartPoint> dco_start;
   double dco_start_phase = -1.0;     // cycles when the DCO starts, or random when negative
 
   // Reference side
@@ -119,10 +126,14 @@ class Dco {
  public:
   Dco(const PlantConfig &config, const Supply &supply);
   void set_codes(int coarse, int acquisition, int tracking);
+  // Start oscillating at time, the start curve's first point
   void start(double time, double phase);
   void stop();
   bool running() const { return running_; }
+  // Band table's frequency at the present codes
   double frequency() const { return frequency_; }
+  // Frequency with the start curve's offset, without ripple
+  double frequency_at(double time) const;
   const BandTable &bands() const { return bands_; }
 
   // Phase at a later time without noise, and the time of a later phase
@@ -134,8 +145,13 @@ class Dco {
   double phase() const { return phase_; }
 
  private:
+  double offset(double time) const;
+  double offset_integral(double start, double stop) const;
+
   BandTable bands_;
   const Supply &supply_;
+  std::vector<DcoStartPoint> start_curve_;
+  double bias_time_ = 0.0;   // origin of the start curve's times
   double push_hz_per_v_;
   double diffusion_;   // cycles^2 per second of the white FM noise
   bool running_ = false;
