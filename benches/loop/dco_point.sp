@@ -8,8 +8,9 @@
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 
-* bias and oscillator
-xbias vdd 0 en vbp vbn bias
+* bias and oscillator, with VBP raised by VBP_SHIFT to cut the tail current
+xbias vdd 0 en vbp_bias vbn bias
+vshift vbp vbp_bias @VBP_SHIFT@
 xdco vdd 0 vbp tp tn cb4 cb3 cb2 cb1 cb0 ab3 ab2 ab1 ab0 tb5 tb4 tb3 tb2 tb1 tb0 dco_core
 xcoil tp tn coil
 

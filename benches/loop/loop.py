@@ -173,7 +173,7 @@ class Presets:
             "HEADER": self.env["SIGNOFF_HEADER"], "NETLIST": self.env["SIGNOFF_NETLIST"], "STDCELLS": stdcells(),
             "CODES": code_sources(coarse, acq, track),
             "STEP": f"{period / STEPS_PER_DCO_CYCLE:.4g}", "STOP": f"{DCO_POINT_CYCLES * period:.4g}",
-            "FIRST": DCO_FIRST_RISE, "LAST": DCO_LAST_RISE})
+            "FIRST": DCO_FIRST_RISE, "LAST": DCO_LAST_RISE, "VBP_SHIFT": 0})
         text, cpu = ngspice(deck, self.folder, f"dco_cb{coarse}_ab{acq}_tb{track}")
         self.cpu += cpu
         self.found[coarse, acq, track] = figure(text, "f_ghz") * 1e9

@@ -12,7 +12,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
+import startup  # noqa: E402
 import tdc_pairs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -25,6 +27,8 @@ DCO_POINTS = [(0, 0, 0), (31, 15, 63), (16, 8, 16), (16, 8, 48), (16, 12, 16)]
 # Rise 50 comes before 60 periods of FCW 30.1 down to about 3.2 GHz, below the lowest band point
 DCO_RUN_CYCLES = 60
 DCO_FIRST, DCO_LAST = 30, 50
+# The start is measured at one of the band points
+START_CODES = (16, 8, 16)
 
 # Blocks measured by other benches' functions, each with the figures that the model needs from it
 PUSHING = HERE / "pushing.py"
@@ -62,21 +66,39 @@ def load_module(path):
     return module
 
 
+def dco_point(env, folder, codes, shift=0.0):
+    """Frequency in GHz of the DCO with its loop loads at one code, VBP raised by shift volts."""
+    period = 1 / (loop.FCW * loop.F_REF)
+    deck = loop.fill(loop.HERE / "dco_point.sp", {
+        "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "STDCELLS": loop.stdcells(),
+        "CODES": loop.code_sources(*codes),
+        "STEP": f"{period / loop.STEPS_PER_DCO_CYCLE:.4g}", "STOP": f"{DCO_RUN_CYCLES * period:.4g}",
+        "FIRST": DCO_FIRST, "LAST": DCO_LAST, "VBP_SHIFT": f"{shift:.4g}"})
+    name = "dco_cb{}_ab{}_tb{}".format(*codes) + (f"_vbp{shift * 1e3:.0f}mv" if shift else "")
+    text, used = loop.ngspice(deck, folder, name)
+    return loop.figure(text, "f_ghz"), used
+
+
 def dco_points(env, folder):
     """Frequency of the DCO with its loop loads at each listed code, one deck at a time."""
-    period = 1 / (loop.FCW * loop.F_REF)
     found, cpu = {}, 0.0
     for codes in DCO_POINTS:
-        deck = loop.fill(loop.HERE / "dco_point.sp", {
-            "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "STDCELLS": loop.stdcells(),
-            "CODES": loop.code_sources(*codes),
-            "STEP": f"{period / loop.STEPS_PER_DCO_CYCLE:.4g}", "STOP": f"{DCO_RUN_CYCLES * period:.4g}",
-            "FIRST": DCO_FIRST, "LAST": DCO_LAST})
-        text, used = loop.ngspice(deck, folder, "dco_cb{}_ab{}_tb{}".format(*codes))
+        found[codes], used = dco_point(env, folder, codes)
         cpu += used
-        found[codes] = loop.figure(text, "f_ghz")
         say("DCO at coarse {} acquisition {} tracking {}: {:.4f} GHz".format(*codes, found[codes]))
     return found, cpu
+
+
+def dco_start(env, folder, points):
+    """The DCO's start after EN, from the start deck and point decks at raised VBP."""
+    try:
+        start, cpu = startup.measure(env, folder, lambda codes, shift: dco_point(env, folder, codes, shift),
+                                     START_CODES, points[START_CODES])
+    except startup.StartError as error:
+        raise ModelError(f"DCO start: {error}") from None
+    say(f"DCO runs {start['start_s'] * 1e6:.3f} us after EN and is within {startup.TOLERANCE_HZ / 1e6:g} MHz "
+        f"of its settled frequency after {start['settle_s'] * 1e6:.3f} us, {len(start['curve'])} curve points")
+    return start, cpu
 
 
 def tdc_figures(env, vdd, folder):
@@ -135,9 +157,12 @@ def tdc_noise(env, folder, tdc, retime_delay_ps):
     return figures | {"tdc_noise_ps": noise, "tdc_noise_code": code}, cpu
 
 
-def write_parameters(path, points, tdc, pushing, noise):
+def write_parameters(path, points, start, tdc, pushing, noise):
     lines = ["# Model parameters written by benches/model/model.py from this corner's block decks"]
     lines += [f"dco_point_{cb}_{ab}_{tb}_ghz = {value:.6f}" for (cb, ab, tb), value in sorted(points.items())]
+    lines.append("# DCO start after bias_en, from the start deck and the point decks at raised VBP")
+    for index, (time, ppm) in enumerate(start["curve"]):
+        lines += [f"dco_start_{index}_us = {time * 1e6:.4f}", f"dco_start_{index}_ppm = {ppm:.2f}"]
     # The TDC deck's zero is an interval from FREF to CKR, the model's from FREF to the CKV edge that launches CKR
     lines += [f"tdc_step_ps = {tdc['tdc_step_ps']:.4f}", f"tdc_zero_ps = {tdc['tdc_zero_ps'] - pushing['retime_delay_ps']:.4f}",
               f"tdc_cal_zero_ps = {tdc['tdc_cal_zero_ps']:.4f}",
@@ -198,6 +223,10 @@ def main():
     blocks = folder / "blocks"
     say("DCO band points with the loop's loads")
     points, cpu_dco = dco_points(env, blocks)
+    say("DCO start after EN")
+    start, cpu_start = dco_start(env, blocks, points)
+    print(f"dco_start_us = {start['start_s'] * 1e6:.4f}")
+    print(f"dco_settle_us = {start['settle_s'] * 1e6:.4f}")
     say("TDC step and offsets")
     tdc, cpu_tdc = tdc_figures(env, vdd, blocks)
     say("supply pushing under a 20 mV, 10 MHz ripple")
@@ -217,7 +246,7 @@ def main():
         print(f"{name} = {value:.4f}")
 
     parameters = folder / "model.params"
-    write_parameters(parameters, points, tdc, pushing, noise)
+    write_parameters(parameters, points, start, tdc, pushing, noise)
     say(f"parameters in {parameters}")
 
     say("model runs of crevo_top from cold start: lock time, jitter, transfer and supply ripple")
@@ -230,7 +259,7 @@ def main():
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise ModelError(f"crevo_chip gives no {', '.join(missing)}")
-    print(f"cpu_min_decks = {(cpu_dco + cpu_tdc + cpu_blocks + cpu_noise) / 60:.2f}")
+    print(f"cpu_min_decks = {(cpu_dco + cpu_start + cpu_tdc + cpu_blocks + cpu_noise) / 60:.2f}")
     print(f"cpu_min_model = {cpu_loop / 60:.2f}")
     say(f"done in {(time.time() - started) / 60:.1f} min")
 

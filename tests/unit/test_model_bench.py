@@ -20,6 +20,8 @@ def bench(tmp_path, monkeypatch):
         "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2"})
     monkeypatch.setattr(model, "build_model", lambda: None)
     monkeypatch.setattr(model, "dco_points", lambda env, folder: ({(16, 8, 32): 3.6}, 0.0))
+    start = {"start_s": 0.5e-6, "settle_s": 0.75e-6, "curve": [(0.5e-6, 4000.0), (1e-6, 0.0)]}
+    monkeypatch.setattr(model, "dco_start", lambda env, folder, points: (start, 0.0))
     tdc = {"tdc_step_ps": 12.0, "tdc_zero_ps": 226.0, "tdc_cal_zero_ps": -30.0, "tdc_dither_0_ps": 3.5, "tdc_dither_1_ps": 6.0}
     monkeypatch.setattr(model, "tdc_figures", lambda env, vdd, folder: (dict(tdc), 0.0))
     return tmp_path
