@@ -77,9 +77,14 @@ PlantConfig PlantConfig::typical() {
   config.ref_delay_push_s_per_v = 26.5e-12;
   config.output_delay_push_s_per_v = -8.2e-12;
 
-  // Start of the DCO after bias_en rises (s, relative offset), one point at full frequency that no deck has measured
+  // Start of the DCO after bias_en rises (s, relative offset), from the model bench's start deck at tt,
+  // kept within 20 ppm of its curve
   config.dco_start = {
-      {1e-6, 0.0},
+      {0.5057e-6, 4338.0e-6}, {0.5217e-6, 3683.4e-6}, {0.5397e-6, 3063.4e-6}, {0.5557e-6, 2601.7e-6},
+      {0.5777e-6, 2063.0e-6}, {0.5957e-6, 1692.4e-6}, {0.6157e-6, 1358.3e-6}, {0.6397e-6, 1035.4e-6},
+      {0.6617e-6, 800.4e-6},  {0.6857e-6, 603.0e-6},  {0.7117e-6, 444.6e-6},  {0.7757e-6, 201.6e-6},
+      {0.8537e-6, 65.8e-6},   {0.9677e-6, -1.4e-6},   {1.1652e-6, -27.1e-6},  {3.6053e-6, -1.6e-6},
+      {15.99e-6, 0.0},
   };
   return config;
 }

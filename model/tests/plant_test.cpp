@@ -250,9 +250,11 @@ void test_single_point() {
 void test_parameters() {
   std::printf("parameter file\n");
   const PlantConfig typical = PlantConfig::from(parameters(""));
-  report("no entry keeps the typical curve",
-         typical.dco_start.size() == 1 && typical.dco_start[0].time_s == 1e-6 && typical.dco_start[0].offset == 0.0,
-         std::to_string(typical.dco_start.size()) + " point(s)");
+  const auto &expected = PlantConfig::typical().dco_start;
+  bool same = typical.dco_start.size() == expected.size();
+  for (std::size_t k = 0; same && k < expected.size(); ++k)
+    same = typical.dco_start[k].time_s == expected[k].time_s && typical.dco_start[k].offset == expected[k].offset;
+  report("no entry keeps the typical curve", same, std::to_string(typical.dco_start.size()) + " point(s)");
 
   const PlantConfig read = PlantConfig::from(parameters(
       "dco_start_0_us = 0.412\ndco_start_0_ppm = -2100.0\ndco_start_1_us = 0.450\ndco_start_1_ppm = -800.0\n"));
