@@ -636,3 +636,22 @@ Every case is now met in the logic bench.
        the case.
      - Met. The logic bench run with an unknown case name fails and names
        it (row logic_bench).
+
+Defects found in use
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The DCO came within 1 MHz of its settled frequency 6.7 to 8.2 us
+       after enable, after BAND began.
+     - major
+     - Boost copies of the VBP branch for the first microsecond.
+     - Rows dco_settle and lock_time, fed the measured start.

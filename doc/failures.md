@@ -50,6 +50,12 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Pushing fit biased by the start.** Fitted alone, the frequency of a run without ripple showed 5 to 13 MHz/V of apparent pushing, because VBP, the tail and the quiet rail are still settling. The pushing deck now fits each rippled run against a run without ripple from the same start, in which that settling is the same. Half a ripple period was not enough (up to 3 MHz/V apart between halves), and a looser time-step tolerance (trtol of 20 to 100) stopped the start with "timestep too small", so every run covers one ripple period with the default tolerances.
 
+**DCO still starting when the band search began.** The sequencer holds `bias_en` low while `enable` is low, and BAND begins 2 µs after enable (BIAS_WAIT's reset value). The beta multiplier charged the 80 pF on VBP with its own 50 µA, and with the model bench's start deck the DCO came within 1 MHz of its settled frequency only 8.19, 7.63 and 6.68 µs after EN at tt, ss and ff (`signoff sim signoff/crevo.toml model --corner tt,ss,ff -j 3` on commit 327f135). The plant had started the DCO at full frequency a fixed 1 µs after `bias_en`, a figure that no deck measured, so the model bench's lock time had assumed a settled bias. Fed the measured start, `crevo_chip figures` locked at none of the nine FCWs at tt, ss or ff, and the bench stopped without its loop figures. With the settled bias the logic needs 11.5 to 11.8 µs after BIAS, so a longer BIAS_WAIT alone would have left no margin on the 20 µs row. Fifteen copies of the VBP branch now join the loop for its first microsecond, and the DCO is within 1 MHz after 0.75, 0.80 and 0.59 µs (the same command on commit 5ea9961). Three boost circuits failed on the way, in a deck of the bias with the DCO's tail and the VBN tails. A switch on each copy's drain turned off unevenly and drove the tail current to 133 % as the boost ended. A switch in the copies' resistor path added enough resistance to hold the boosted loop at 60 % of its current. Copies whose gates stayed on VBP and VBN moved the tail by 0.6 % through their gate-drain capacitance when their drain swung at the boost's end.
+
+**Start deck with a running tank.** A transient of the bias and the oscillating DCO at tt took 5.5 CPU-minutes for 0.3 µs, and a start deck would need over a microsecond at each corner. The start deck therefore holds the tank still and takes the DCO's frequency at each VBP from point decks (see the guide, section Bias and start-up). A full transient at tt from EN to 1.1 µs (16 CPU-minutes, run once outside the bench, at 20 steps a DCO cycle) agrees with the bench's start curve within 160 ppm from 0.5 µs on, each against its own settled frequency, and comes within 1 MHz at 0.76 µs against the curve's 0.75 µs. It oscillates from about 0.3 µs, 0.2 µs before the curve counts the DCO as running, which is long before BAND. With a still tank the CKV buffer's slicers oscillated by themselves, so the start deck leaves them out.
+
+**Supply jitter at ss with the measured start.** With the DCO started on the measured curve, the model bench gave 3.41 ps pp at ss at FCW 30.1 (the same command on commit 5ea9961), against 2.42 ps pp in the clean-clone CI run of commit 75f496d with the assumed start. The start's physics does not reach the calibrations, since the curve is within 2 ppm of the settled frequency before BAND, but the start time sets the DCO's phase against FREF, and with it the noiseless calibration runs' DCO_GAIN and INV_PERIOD. The same ss parameters with the whole curve moved later by 1, 3, 7, 13, 21 and 34 ns gave 1.99 to 2.80 ps pp, and with a plain start at 0.6, 0.8, 1.0, 1.2 and 1.5 µs 2.32 to 2.70 ps pp, so the bench's curve lands on a poor calibration (bandwidth 839.8 kHz against 783 to 815 kHz in the other starts). At tt the figure stayed at 2.91 to 2.96 ps pp over every moved start. Row supply_jitter rests on the TDC step's supply pushing (see the section C++ model and pushing deck), which remains the part to lower.
+
 ## CML divider, LO buffer and reference buffer
 
 **Divider held in balance.** A divider driven symmetrically from a symmetric start never toggles, because the balanced state is an exact solution. Every deck with a divider now sets a small initial difference on its I outputs.

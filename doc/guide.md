@@ -12,6 +12,21 @@ The tuning curves come from `signoff sim signoff/crevo.toml dco --corner tt --sa
 
 The core draws 1.7 mA from a 4 um PMOS tail whose gate is VBP, and VBP is decoupled to VDD by 80 pF, so the tail's gate follows the ripple within 1 %. The varactor and coarse-switch drivers run from a quiet rail inside dco_core (40 kOhm and 40 pF, a pole near 100 kHz), and the divider's clock bias carries 10 pF. The tank swings about 0.26 V a side at ss, so the CKV buffer amplifies it in a current-biased NMOS stage before its self-biased slicer, and weak cross-coupled inverters on its third stages hold CKV and CKVB complementary. The dco bench gives a CKV duty of 49.5 % at tt and 53.2 % at ss with it (`signoff sim signoff/crevo.toml dco --corner tt`, ss likewise, on commit 7f4a2fc). The planted fault `tests/faults/vbp_decap_to_vss.patch` returns the VBP decoupling to VSS, and its fault entry in `signoff/crevo.toml` requires row supply_jitter to fail. On a patched copy, `signoff sim signoff/crevo.toml model --corner ss` gave a DCO pushing of -222.9 MHz/V and a supply jitter of 44.9 ps pp against 3 ps pp.
 
+### Bias and start-up
+
+The bias is a beta multiplier with 50 µA in each branch at tt, and its VBP carries the 80 pF to VDD. On its own current the loop charges that capacitor slowly, and with the first cut the DCO came within 1 MHz of its settled frequency only 6.7 to 8.2 µs after EN, well after BAND begins. For its first microsecond, fifteen copies of the VBP branch (XM2, XR and XM3) therefore join the loop through one switch at the same current density, so VBP settles sixteen times faster at an unchanged operating point. A timer charged by a tenth of the reference current ends the boost 1.1 to 1.3 µs after EN. The switch opens first, while it carries only the copies' difference current, and the copies' gates are cut off about 0.1 µs later, before the copies' drain swings. The boost draws about 0.8 mA while it runs and nothing afterwards, and the settled bias is the first cut's.
+
+The model bench measures the start at each corner (`benches/model/startup.py`). Its start deck runs the bias, the DCO core and the coil from EN for 16 µs, with the tank held still by 50 Ω across it and VBN loaded by the tail devices of the divider and the LO buffer. A running tank needs picosecond steps (0.3 µs of one took 5.5 CPU-minutes at tt), so five point decks of the DCO with its loop loads and VBP raised by 2 to 32 mV give its frequency at each VBP, and the bench joins the two. This holds because VBP moves over hundreds of nanoseconds while the tank's amplitude settles within tens. The DCO counts as running once VBP is within 32 mV of its settled level, about 80 % of the tail current. The curve of its frequency offset against time after EN, kept within 2 ppm, goes into `model.params` as `dco_start_<k>_us` and `dco_start_<k>_ppm`, and the plant starts the DCO on it. The bench prints `dco_settle_us`, the time from EN until the DCO stays within 1 MHz (a quarter of an acquisition code) of its settled frequency. Row dco_settle holds it to BIAS_WAIT's reset value of 2 µs, after which BAND begins.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| DCO running, VBP within 32 mV | 0.506 µs | 0.603 µs | 0.376 µs |
+| Within 1 MHz (`dco_settle_us`) | 0.752 µs | 0.799 µs | 0.588 µs |
+| The same with the first cut's bias | 8.190 µs | 7.633 µs | 6.676 µs |
+| Offset with VBP 32 mV high | +4378 ppm | +2665 ppm | +5615 ppm |
+
+These come from `signoff sim signoff/crevo.toml model --corner tt,ss,ff -j 3` on commit 5ea9961, and the first cut's from the same command on commit 327f135. A lower tail current raises the frequency, so the DCO approaches from above.
+
 ### Supply pushing
 
 The DCO's supply pushing is measured as frequency modulation under a 20 mV, 10 MHz sine on VDD (`benches/model/dco_pushing.py`, deck `benches/model/dco_pushing.sp`). The deck holds the bias, the DCO at mid band (coarse 16, acquisition 8, tracking 32), the coil and the loop's tank loads, and runs a reference without ripple and up to three rippled cases for one ripple period each: everything rippled, the core and bias alone, and the quiet rail of the bank drivers alone. Each rippled run is fitted against the reference edge by edge, so the slow settling of VBP and the quiet rail after the start drops out. The model bench runs the reference and the case with everything rippled, one deck at a time, and prints `dco_push_mhz_per_v` (row dco_push). The split into the core and bias (`dco_core_push_mhz_per_v`) and the bank drivers (`dco_drivers_push_mhz_per_v`) runs outside the bench. You run it with `make pushing-split CORNER=ss` on the corner folder of a model bench run (`MODEL_RUN`, `build/signoff/crevo` unless you set it). In the CI run the total gave -5.03, -2.17 and -6.67 MHz/V at tt, ss and ff against 7 MHz/V, and the model bench runs with the filtered TDC rail give the same figures (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff). The pushing table of the Model section gives the split from an earlier CI run, when the model bench still ran it.
@@ -119,7 +134,7 @@ After `enable` is set in closed-loop mode, the sequencer steps through these sta
 | State | Number | What happens |
 |---|---|---|
 | IDLE | 0 | Disabled, or free run |
-| BIAS | 1 | `bias_en` is asserted and the counter held in reset for BIAS_WAIT cycles |
+| BIAS | 1 | `bias_en` is asserted and the counter held in reset for BIAS_WAIT cycles. At its reset value of 2 µs the DCO is within 1 MHz of its settled frequency with 1.2 µs to spare at every corner (see Bias and start-up) |
 | BAND | 2 | Successive approximation on the coarse bank with the acquisition bank at code 8 and the tracking bank at 32. Each step settles 8 cycles and counts the phase drift over 32. The result is then measured at acquisition code 8 and at the acquisition rail on the side of the residual |
 | TDC_CAL | 3 | `tdc_cal` is asserted and the CKR to CKR2 reading is averaged over 16 cycles, which gives a first INV_PERIOD. With `refine` set, CAL then goes low and an open-loop sweep of 512 cycles sets INV_PERIOD (see below) |
 | GAIN_CAL | 4 | With the loop open, the drift over 64 cycles is measured at tracking codes 16 and 48 and at acquisition code 9. The differences give DCO_GAIN and ACQ_STEP, so the band residual cancels |
@@ -163,7 +178,7 @@ Addresses are byte addresses of 32-bit registers. A transfer takes a setup cycle
 | 0x04 | FCW | RW | [29:0] frequency command word, Q6.24 | 0x1E000000 (30.0) |
 | 0x08 | GAINS | RW | Shifts of the loop gains as 2^-n: [3:0] gear one α, [7:4] gear one ρ, [11:8] gear two α, [15:12] gear two ρ | 0xC583 |
 | 0x0C | LOCK | RW | [7:0] lock count in cycles, [31:16] gear cycles (0 stays in gear one) | 0x00400040 |
-| 0x10 | BIAS_WAIT | RW | [15:0] cycles of BIAS | 240 (2 µs) |
+| 0x10 | BIAS_WAIT | RW | [15:0] cycles of BIAS, at least the DCO's settling of 0.8 µs | 240 (2 µs) |
 | 0x14 | STATUS | RO, bit 4 W1C | [2:0] state, [3] locked, [4] lock lost, [5] error, [10:8] error cause | 0 |
 | 0x18 | INV_PERIOD | RW | [15:0] TDC step over the DCO period, Q0.16, written by TDC_CAL and the refinement | 2949 (0.045) |
 | 0x1C | DCO_GAIN | RW | [19:0] f_R over the tracking bank's gain, in tracking codes per DCO cycle a reference cycle, Q12.8, written by GAIN_CAL | 0x33400 (820) |
@@ -174,7 +189,7 @@ Addresses are byte addresses of 32-bit registers. A transfer takes a setup cycle
 
 ### Logic bench
 
-The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Verilator around `crevo::Model` on the model's typical plant and runs the cases below, each printed with pass or fail as it runs. It then builds the reset test with Icarus, which holds `rst_n` low for four FREF cycles, releases it and reads every register over the bus. The bench prints `failures = N`, the failed checks, and the reset test prints `reset_unknowns = N`, the unknown bits on the outputs and in the read data. Both must be 0, and a build or run that ends without its count exits non-zero. The results below come from `bash benches/logic/logic.sh` on commit 3d4a02c, the logic with the mode-change fixes of the design review (M1 to M6).
+The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Verilator around `crevo::Model` on the model's typical plant and runs the cases below, each printed with pass or fail as it runs. It then builds the reset test with Icarus, which holds `rst_n` low for four FREF cycles, releases it and reads every register over the bus. The bench prints `failures = N`, the failed checks, and the reset test prints `reset_unknowns = N`, the unknown bits on the outputs and in the read data. Both must be 0, and a build or run that ends without its count exits non-zero. The results below come from `bash benches/logic/logic.sh` on commit 1ef8306, whose typical plant starts the DCO on the start curve that the model bench measured at tt (see Bias and start-up).
 
 | Case | What must hold | Result |
 |---|---|---|
@@ -183,43 +198,43 @@ The command bench `logic` (also `make logic-bench`) builds `crevo_top` with Veri
 | acquisition_headroom | With the acquisition step cut to 1 MHz, ERROR with cause 4 for the band residual of about 14 MHz | Flagged on coarse 17 |
 | lock_timeout | With 14 ps of TDC noise, ERROR with cause 7 10 µs after ACQUIRE begins | Flagged after 10.01 µs |
 | fcw_out_of_range | FCW 30.8, 29.2, 30.68 and 29.32 flagged with cause 1 before the bias or the search starts, 30.66 and 29.34 not | As required |
-| fcw_steps | FCW steps of +4, -4, -4 and +4 MHz while locked keep the lock flag | Largest phase error 0.080 cycle |
+| fcw_steps | FCW steps of +4, -4, -4 and +4 MHz while locked keep the lock flag | Largest phase error 0.091 cycle |
 | fcw_beyond_tracking | FCW 29.5 to 30.5 and back runs BAND, TDC_CAL and GAIN_CAL again and relocks within 20 µs, counted only after the lock count of good samples in TRACK, and no lock flag shows before it | Relock after 11.45 µs both ways |
-| hold | Mean tracking code over 512 cycles of hold within 0.1 code of the locked mean word, phase error within 1/16 cycle after it | 41.715 against 41.728 (-0.5 ppm), 0.061 cycle after |
-| fref_delay | A 0.1-cycle FREF delay lowers the phase error by 0.04 to 0.16 cycle, and by 0.07 to 0.13 on average of four | -0.088 cycle on average |
-| integrator_hold | With re-centring off and the DCO 8 MHz slow, the integrator does not move while the word is clamped and pushed, and the lock flag drops | 316 samples at the rail, integrator unmoved |
-| tdc_cal_offset | With a CAL path 34 ps longer than the FREF path, lock at FCW 30.65 within 20 µs and the period refined to within 1 % | Lock after 13.46 µs, +0.23 % after TDC_CAL and after 17000 cycles |
-| tt_plant_30.65 | The same on the plant that the model bench fitted at tt (`tests/cases/logic/plant_tt.params`), which never locked with the CAL = 1 figure alone | Lock after 13.46 µs, +0.18 % after TDC_CAL and after 17000 cycles |
-| tt_plant_FCW_noise, tt_plant_FCW_quiet | Cold start at FCW 30.0002 and 30.0 on the same plant, whose CAL = 1 reading is 8 % off, with its noise on and off, lock within 20 µs, kept for 17000 cycles, and the period then within 0.64 % | Lock after 13.80 µs, -0.21 to -0.28 % |
-| ss_plant_FCW_noise, ss_plant_FCW_quiet | Cold start at FCW 29.5, 30.0 and 30.5 on the plant that the model bench fitted at ss (`tests/cases/logic/plant_ss.params`), with the model bench's seed and its noise on and off, under the same checks. One TDC step there is more than the lock window. Before ACQUIRE kept the nearer code, 29.5 and quiet 30.5 never locked | Lock after 13.46 to 13.48 µs, -0.54 to +0.28 % |
+| hold | Mean tracking code over 512 cycles of hold within 0.1 code of the locked mean word, phase error within 1/16 cycle after it | 41.734 against 41.739 (-0.2 ppm), 0.060 cycle after |
+| fref_delay | A 0.1-cycle FREF delay lowers the phase error by 0.04 to 0.16 cycle, and by 0.07 to 0.13 on average of four | -0.095 cycle on average |
+| integrator_hold | With re-centring off and the DCO 8 MHz slow, the integrator does not move while the word is clamped and pushed, and the lock flag drops | 315 samples at the rail, integrator unmoved |
+| tdc_cal_offset | With a CAL path 34 ps longer than the FREF path, lock at FCW 30.65 within 20 µs and the period refined to within 1 % | Lock after 13.49 µs, +0.31 % after TDC_CAL and after 17000 cycles |
+| tt_plant_30.65 | The same on the plant that the model bench fitted at tt (`tests/cases/logic/plant_tt.params`), which never locked with the CAL = 1 figure alone | Lock after 13.46 µs, -0.03 % after TDC_CAL and after 17000 cycles |
+| tt_plant_FCW_noise, tt_plant_FCW_quiet | Cold start at FCW 30.0002 and 30.0 on the same plant, whose CAL = 1 reading is 8 % off, with its noise on and off, lock within 20 µs, kept for 17000 cycles, and the period then within 0.64 % | Lock after 13.80 µs, -0.11 to +0.14 % |
+| ss_plant_FCW_noise, ss_plant_FCW_quiet | Cold start at FCW 29.5, 30.0 and 30.5 on the plant that the model bench fitted at ss (`tests/cases/logic/plant_ss.params`), with the model bench's seed and its noise on and off, under the same checks. One TDC step there is more than the lock window. Before ACQUIRE kept the nearer code, 29.5 and quiet 30.5 never locked | Lock after 13.46 to 13.66 µs, -0.28 to +0.56 % |
 | tdc_period_FCW_noise, tdc_period_FCW_quiet | A 22.97-step period, which the CAL = 1 reading puts at 24.0 steps, within 0.64 % after TDC_CAL and after the refinement in TRACK with the plant's noise on and off, kept at the swept figure within 1/2048 of an integer FCW, and the lock flag kept throughout | See the table below |
 | thermal_drift | A 10 MHz fall of the DCO over 50 µs steps the acquisition bank up at least twice with the lock kept and the tracking code off its rails | Acquisition 11 to 13, tracking 25 to 56 |
 | free_run | Codes and bias from the registers, dithered tracking code averaging 40.5 | As required |
-| stored_relock | Relock from the stored calibration with no search or calibration, counted after the lock count of good samples in TRACK | Relock after 2.88 µs |
+| stored_relock | Relock from the stored calibration with no search or calibration, counted after the lock count of good samples in TRACK | Relock after 2.85 µs |
 | tdc_dither | The start dither is on after reset, its word counts FREF cycles, and it is held at 0 when `tdc_dither` is cleared | As required |
 | weak_tracking_bank | With the tracking bank at a sixth of its gain (24.6 kHz a code), GAIN_CAL ends in ERROR with cause 5 and ACQUIRE is not run | Flagged |
 | recentre_fcw_write_14, recentre_fcw_write_1 | A FCW write in the cycle after a re-centring step at acquisition code 14 or 1 waits for the step, and the acquisition code never wraps | Code moved by at most 1 in TRACK, band search run, lock after 11.46 µs |
 | free_run_to_closed_loop_0.0, _40.5, _63.0 | After free run with a stored tracking word of 0, 40.5 or 63, closed loop starts TRACK from mid word after the band search | Preset 32.00, DCO within 0.26 MHz at TRACK entry, lock after 13.80 µs |
 | (unknown name) | The bench given a case name that it does not know fails and names it | `FAIL: no case named ...` and failures = 1 |
 
-The table below comes from the same run. The period cases run 17000 cycles after lock, and 240000 cycles within 1/256 of an integer FCW, where every window without the dither is taken. Each cell gives the error of INV_PERIOD against the plant's step over its period after TDC_CAL, after 17000 cycles where the case runs longer, and at the end. The updates are those in TRACK, and the largest phase error over a case was 0.091 cycle.
+The table below comes from the same run. The period cases run 17000 cycles after lock, and 240000 cycles within 1/256 of an integer FCW, where every window without the dither is taken. Each cell gives the error of INV_PERIOD against the plant's step over its period after TDC_CAL, after 17000 cycles where the case runs longer, and at the end. The updates are those in TRACK, and the largest phase error over a case was 0.092 cycle.
 
 | FCW | Noise on | Noise off | Updates |
 |---|---|---|---|
-| 30.1 | +0.06 %, +0.06 % | +0.06 %, +0.06 % | 0 |
-| 30.25 | -0.31 %, -0.31 % | +0.21 %, +0.21 % | 0 |
-| 30.5 | +0.03 %, +0.03 % | +0.21 %, +0.21 % | 0 |
-| 30.0137 | -0.22 %, -0.01 % | +0.09 %, -0.05 % | 4 |
-| 30.1037 | +0.07 %, +0.03 % | +0.10 %, -0.04 % | 4 |
-| 29.4 | +0.20 %, +0.20 % | -0.11 %, -0.11 % | 0 |
-| 30.6 | -0.11 %, -0.11 % | +0.07 %, +0.07 % | 0 |
-| 29.6667 | -0.15 %, -0.15 % | -0.10 %, -0.10 % | 0 |
-| 30.004 | -0.26 %, -0.01 % | +0.06 %, -0.05 % | 4 |
-| 30.002 | -0.19 %, +0.13 %, +0.02 % | +0.02 %, +0.02 %, -0.01 % | 58 |
-| 29.999 | -0.18 %, +0.17 %, +0.31 % | +0.03 %, +0.03 %, -0.04 % | 58 |
-| 29.9995 | -0.17 %, -0.52 %, +0.35 % | +0.03 %, -0.04 %, -0.00 % | 58 |
-| 30.0002 | -0.20 %, -0.20 %, -0.20 % | +0.04 %, +0.04 %, +0.04 % | 0 |
-| 30.0 | -0.17 %, -0.17 %, -0.17 % | +0.02 %, +0.02 %, +0.02 % | 0 |
+| 30.1 | -0.22 %, -0.22 % | -0.22 %, -0.22 % | 0 |
+| 30.25 | +0.14 %, +0.14 % | -0.03 %, -0.03 % | 0 |
+| 30.5 | -0.08 %, -0.08 % | +0.03 %, +0.03 % | 0 |
+| 30.0137 | -0.36 %, -0.04 % | -0.29 %, -0.05 % | 4 |
+| 30.1037 | -0.21 %, +0.03 % | -0.21 %, -0.04 % | 4 |
+| 29.4 | -0.14 %, -0.14 % | -0.04 %, -0.04 % | 0 |
+| 30.6 | +0.07 %, +0.07 % | +0.07 %, +0.07 % | 0 |
+| 29.6667 | +0.09 %, +0.09 % | +0.29 %, +0.29 % | 0 |
+| 30.004 | -0.36 %, -0.08 % | -0.33 %, -0.01 % | 4 |
+| 30.002 | -0.36 %, -0.19 %, -0.08 % | -0.33 %, -0.01 %, -0.04 % | 58 |
+| 29.999 | -0.28 %, -0.11 %, -0.25 % | -0.25 %, -0.00 %, -0.04 % | 58 |
+| 29.9995 | -0.28 %, -0.24 %, -0.35 % | -0.24 %, -0.03 %, +0.00 % | 58 |
+| 30.0002 | -0.28 %, -0.28 %, -0.28 % | -0.32 %, -0.32 %, -0.32 % | 0 |
+| 30.0 | -0.29 %, -0.29 %, -0.29 % | -0.31 %, -0.31 %, -0.31 % | 0 |
 
 The sweep's figure rests on 512 quantised readings, so its error is mostly random.
 
@@ -241,14 +256,14 @@ The plot shows, by reference cycle of the settling run at tt, the phase error th
 
 ## Model
 
-The C++ model in `model/` runs the Verilated logic around an event-driven plant, one reference cycle a step. The plant holds the DCO as band curves (1/f² linear in each bank code) with FM pushing and white FM noise, the TDC as a step, a zero offset, noise and the start delay of each dither bit, the Johnson counter and the retime flops, and the supply sensitivities of the reference, CKV and output paths. Its parameters come from the block decks that the model bench runs at the same corner, and are written to `model.params` in the bench's output folder. The bench runs its decks one at a time and has no stand-in figures, so a missing deck, module or figure stops it with a message that names what is missing. Two tools are built by `make model`:
+The C++ model in `model/` runs the Verilated logic around an event-driven plant, one reference cycle a step. The plant holds the DCO as band curves (1/f² linear in each bank code) with FM pushing, white FM noise and its start after `bias_en` (see Bias and start-up), the TDC as a step, a zero offset, noise and the start delay of each dither bit, the Johnson counter and the retime flops, and the supply sensitivities of the reference, CKV and output paths. Its parameters come from the block decks that the model bench runs at the same corner, and are written to `model.params` in the bench's output folder. The bench runs its decks one at a time and has no stand-in figures, so a missing deck, module or figure stops it with a message that names what is missing. Two tools are built by `make model`:
 
 | Tool | Logic | Use |
 |---|---|---|
 | `crevo_chip figures PARAMS` | `crevo_top` | The model bench's figures, from a cold start through every calibration. It also prints the spur at each FCW's fractional frequency, and `true_period=1` writes the plant's own period into INV_PERIOD at lock, with the refinement off, for comparison |
 | `crevo_loop settle PARAMS` | `crevo_core` | The transistor settling run's start, cycle by cycle, for the comparison in the loop bench |
 
-`make model-test` runs the noise library's known-answer tests (Welch spectrum, integrated jitter, tone phasor, spur level and the impulse-sensitivity expression).
+`make model-test` runs the noise library's known-answer tests (Welch spectrum, integrated jitter, tone phasor, spur level and the impulse-sensitivity expression) and the plant's tests of the DCO start curve (phase against a fine numerical integral, start time, hold after the last point, and the refusal of a malformed curve).
 
 ### Figures
 
@@ -308,7 +323,7 @@ Every run starts from reset with a fixed seed, writes FCW and sets `enable` in c
 
 | Figure | Run |
 |---|---|
-| lock_time_us | Cycles from the `enable` write to the lock flag, with DCO, TDC and reference noise on |
+| lock_time_us | Cycles from the `enable` write to the lock flag, with DCO, TDC and reference noise on, and the DCO started on the corner's start curve, every register but FCW and CONTROL at its reset value (BIAS_WAIT 2 µs) |
 | rj_ps | The same run, 20480 cycles after lock, once the period refinement's three dithered windows have passed. The DCO phase is sampled four times a reference cycle for 2^18 cycles (2.18 ms, 21.8 periods of 10 kHz), and the time error against an ideal FCW × 120 MHz clock goes through a Welch spectrum with 2^18-sample Hann segments (546 µs, 5.5 periods of 10 kHz, 1.8 kHz bins), integrated from 10 kHz to 40 MHz |
 | bw_khz, pm_deg | At FCW 30.1 with noise off, the reference edges are delayed by a 0.1-cycle sine at 25 frequencies from 50 kHz to 5 MHz. H is the DCO's delay over the reference's at each frequency, bw_khz is where H falls through -3 dB, and pm_deg is the margin of G = H/(1-H) where its gain crosses 1 |
 | dj_pp_ps | Two identical noiseless runs, locked and past the dither. The ripple is switched on in one of them, and after 2000 cycles the difference of their output time errors over 2^17 cycles (1.09 ms, 87 beats of the 30.084 fraction against the ripple), plus the divider and LO buffer delay change, is taken apart into its tones at the ripple and its harmonic, each moved by up to twice the fractional frequency and by up to twice the reference. Twice the sum of their amplitudes bounds the peak-to-peak of the part that the ripple sets. The bench prints the peak-to-peak of the whole difference beside it (`ripple_difference_pp_ps`) |
