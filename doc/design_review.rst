@@ -303,7 +303,8 @@ below failed on the first cut or on the changed plan.
      - The circuit fault that must move a model row is the bias block's
        VBP decoupling returned to VSS.
      - The patch ``tests/faults/vbp_decap_to_vss.patch``, whose fault
-       entry must fail row supply_jitter. On a patched copy the model bench
+       entry must fail row dco_push (row supply_jitter until that row was
+       missed at ss without the fault). On a patched copy the model bench
        at ss gave a DCO pushing of -222.9 MHz/V and 44.9 ps pp against
        3 ps pp.
    * - L8
@@ -411,10 +412,10 @@ whether each case is now met, done, not met or open, and what covers it.
      - The lines and their flops run from a rail filtered or regulated
        inside tdc, which cuts the step's modulation at 10 MHz by 2 or more at
        ss while the ss step stays within 20 ps.
-     - Met at every corner. ``model.dj_pp_ps`` (row supply_jitter) reads
-       2.228, 2.858 and 2.556 ps pp at tt, ss and ff in the model bench runs
-       with the filtered TDC rail, and the VBP decoupling fault is entered
-       on that row. The pushing deck fits the step and the interval in
+     - Not met at ss since the plant starts the DCO on its measured start
+       (3.41 ps pp, in ``signoff/pending``). ``model.dj_pp_ps`` (row
+       supply_jitter) read 2.228, 2.858 and 2.556 ps pp at tt, ss and ff in
+       the model bench runs with the filtered TDC rail. The pushing deck fits the step and the interval in
        phase and quadrature over one ripple period, and the model carries
        their lag (2.42 ps pp at ss after that change).
    * - C3

@@ -54,7 +54,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Start deck with a running tank.** A transient of the bias and the oscillating DCO at tt took 5.5 CPU-minutes for 0.3 µs, and a start deck would need over a microsecond at each corner. The start deck therefore holds the tank still and takes the DCO's frequency at each VBP from point decks (see the guide, section Bias and start-up). A full transient at tt from EN to 1.1 µs (16 CPU-minutes, run once outside the bench, at 20 steps a DCO cycle) agrees with the bench's start curve within 160 ppm from 0.5 µs on, each against its own settled frequency, and comes within 1 MHz at 0.76 µs against the curve's 0.75 µs. It oscillates from about 0.3 µs, 0.2 µs before the curve counts the DCO as running, which is long before BAND. With a still tank the CKV buffer's slicers oscillated by themselves, so the start deck leaves them out.
 
-**Supply jitter at ss with the measured start.** With the DCO started on the measured curve, the model bench gave 3.41 ps pp at ss at FCW 30.1 (the same command on commit 5ea9961), against 2.42 ps pp in the clean-clone CI run of commit 75f496d with the assumed start. The start's physics does not reach the calibrations, since the curve is within 2 ppm of the settled frequency before BAND, but the start time sets the DCO's phase against FREF, and with it the noiseless calibration runs' DCO_GAIN and INV_PERIOD. The same ss parameters with the whole curve moved later by 1, 3, 7, 13, 21 and 34 ns gave 1.99 to 2.80 ps pp, and with a plain start at 0.6, 0.8, 1.0, 1.2 and 1.5 µs 2.32 to 2.70 ps pp, so the bench's curve lands on a poor calibration (bandwidth 839.8 kHz against 783 to 815 kHz in the other starts). At tt the figure stayed at 2.91 to 2.96 ps pp over every moved start. Row supply_jitter rests on the TDC step's supply pushing (see the section C++ model and pushing deck), which remains the part to lower.
+**Supply jitter at ss with the measured start.** With the DCO started on the measured curve, the model bench gave 3.41 ps pp at ss at FCW 30.1 (the same command on commit 5ea9961), against 2.42 ps pp in the clean-clone CI run of commit 75f496d with the assumed start. The start's physics does not reach the calibrations, since the curve is within 2 ppm of the settled frequency before BAND, but the start time sets the DCO's phase against FREF, and with it the noiseless calibration runs' DCO_GAIN and INV_PERIOD. The same ss parameters with the whole curve moved later by 1, 3, 7, 13, 21 and 34 ns gave 1.99 to 2.80 ps pp, and with a plain start at 0.6, 0.8, 1.0, 1.2 and 1.5 µs 2.32 to 2.70 ps pp, so the bench's curve lands on a poor calibration (bandwidth 839.8 kHz against 783 to 815 kHz in the other starts). At tt the figure stayed at 2.91 to 2.96 ps pp over every moved start. Row supply_jitter rests on the TDC step's supply pushing (see the section C++ model and pushing deck), which remains the part to lower. Because the row now fails without the fault, the clean-clone CI run of commit f98eae4 ended in SIGNOFF FAIL on the faults check, which refuses a fault aimed at a failing row. The VBP decoupling fault now names row dco_push, which measures the pushing that the fault causes.
 
 ## CML divider, LO buffer and reference buffer
 
