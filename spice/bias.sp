@@ -26,11 +26,11 @@ XSW VBP BOOST BOOSTED VSS sg13_lv_nmos w=4u l=0.13u $ small, so its channel char
 * Once XSW is open the copies' drain swings to VDD, and through their gate-drain capacitance that step
 * moved the tail current by 0.6 % when the gates stayed on VBP and VBN. The gates are therefore cut off
 * after XSW opens, and weak devices then turn the copies off.
-XGNN GATEN COPIES VBN VSS sg13_lv_nmos w=1u l=0.13u
-XGNP GATEN COPIESB VBN VDD sg13_lv_pmos w=2u l=0.13u
+XGNN GATEN COPIES VBN VSS sg13_lv_nmos w=1u l=0.13u $ small, since it only settles the copies' gate charge
+XGNP GATEN COPIESB VBN VDD sg13_lv_pmos w=2u l=0.13u $ twice XGNN, so the pair passes VBN near mid-rail
 XGND GATEN COPIESB VSS VSS sg13_lv_nmos w=0.3u l=4u $ weak, so an overlap with the gate switches draws no charge from VBN
-XGPN GATEP COPIES VBP VSS sg13_lv_nmos w=1u l=0.13u
-XGPP GATEP COPIESB VBP VDD sg13_lv_pmos w=2u l=0.13u
+XGPN GATEP COPIES VBP VSS sg13_lv_nmos w=1u l=0.13u $ as XGNN
+XGPP GATEP COPIESB VBP VDD sg13_lv_pmos w=2u l=0.13u $ as XGNP
 XGPU GATEP COPIES VDD VDD sg13_lv_pmos w=0.3u l=4u $ weak, as XGND
 
 * Time the boost from the reference current
@@ -39,7 +39,7 @@ XCT TIMER VSS cap_cmim w=70u l=70u $ ends the boost 1.1 to 1.3 us after EN, 0.3 
 XTR TIMER ENB VSS VSS sg13_lv_nmos w=1u l=0.13u $ clears the timer while disabled
 
 * Open XSW as TIMER passes mid-rail
-XB1N BOOST1 TIMER VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XB1N BOOST1 TIMER VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverters, three for a sharp edge from the slow ramp
 XB1P BOOST1 TIMER VDD VDD sg13_lv_pmos w=1u l=0.13u
 XB2N BOOST2 BOOST1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XB2P BOOST2 BOOST1 VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -49,7 +49,7 @@ XB3P BOOST BOOST2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 * Cut off the copies' gates about 0.1 us later
 XC1N COPIES1 TIMER VSS VSS sg13_lv_nmos w=0.3u l=1u $ weak against XC1P, so it switches at a higher TIMER than XB1N
 XC1P COPIES1 TIMER VDD VDD sg13_lv_pmos w=2u l=0.13u
-XC2N COPIES2 COPIES1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XC2N COPIES2 COPIES1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverters, as the BOOST chain
 XC2P COPIES2 COPIES1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XC3N COPIES COPIES2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XC3P COPIES COPIES2 VDD VDD sg13_lv_pmos w=1u l=0.13u
