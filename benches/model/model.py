@@ -256,16 +256,19 @@ def main():
     for name in FIGURES + ["lock_fcw", "lock_time_30_1_us", "rj_fcw", "dj_fcw", "ref_spur_fcw"]:
         if name in figures:
             print(f"{name} = {figures[name]:.4f}")
+    # A figure that crevo_chip withholds, because a run behind it did not lock or lost lock, stays
+    # unprinted: its row then fails in the sign-off for want of a value, while the block decks'
+    # figures above still stand
     missing = [name for name in FIGURES if name not in figures]
     if missing:
-        raise ModelError(f"crevo_chip gives no {', '.join(missing)}")
+        say(f"not given, for runs that did not lock or lost lock (see crevo_chip.log): {', '.join(missing)}")
     print(f"cpu_min_decks = {(cpu_dco + cpu_start + cpu_tdc + cpu_blocks + cpu_noise) / 60:.2f}")
     print(f"cpu_min_model = {cpu_loop / 60:.2f}")
     say(f"done in {(time.time() - started) / 60:.1f} min")
 
 
 def entry():
-    """Run the bench, and stop with a message and exit code 1 on any missing deck, module or figure."""
+    """Run the bench, and stop with a message and exit code 1 on any missing deck, module or block figure."""
     try:
         main()
     except (ModelError, loop.BenchError, tdc_pairs.TdcError, OSError) as error:

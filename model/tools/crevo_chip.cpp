@@ -128,7 +128,7 @@ int figures(const PlantConfig &base, Options &options) {
   say("DCO %.1f dBc/Hz at %.1f MHz, TDC %.2f ps rms, records of %.2f ms from %ld cycles after lock",
       base.dco_noise_dbc_hz, base.dco_noise_offset_hz * 1e-6, base.tdc_noise_s * 1e12,
       jitter_cycles / base.reference_hz * 1e3, kSettleCycles);
-  int unlocked = 0;
+  int unlocked = 0;  // noisy runs that did not lock or lost lock
   double worst_lock = -1.0, worst_lock_fcw = 0.0, lock_30_1 = -1.0;
   double worst_rj = -1.0, worst_rj_fcw = 0.0;
   for (double fcw : fcws) {
@@ -189,13 +189,16 @@ int figures(const PlantConfig &base, Options &options) {
   say("supply ripple of %.0f mV peak at %.0f MHz switched on after lock, noise off, output time error less the "
       "same run without it; deterministic jitter from its tones at the ripple, its harmonic and their products "
       "with the fractional frequency and the reference", ripple_v * 1e3, base.ripple_hz * 1e-6);
+  int rippled_unlocked = 0;  // ripple runs that did not lock, or lost lock under the ripple
+  int plain_unlocked = 0;     // their twins without the ripple that did not lock or lost lock
   double worst_dj = -1.0, worst_dj_fcw = 0.0, worst_spur = -400.0, worst_spur_fcw = 0.0, worst_difference = -1.0;
   for (double fcw : fcws) {
     Started with = start(base, fcw, seed, false, true_period);
     Started without = start(base, fcw, seed, false, true_period);
     if (with.lock_us < 0.0 || without.lock_us < 0.0) {
       say("  FCW %.4f: NO LOCK without noise", fcw);
-      ++unlocked;
+      ++rippled_unlocked;
+      ++plain_unlocked;
       continue;
     }
     with.model->plant().set_ripple(ripple_v);
@@ -226,7 +229,8 @@ int figures(const PlantConfig &base, Options &options) {
     std::sort(tones.begin(), tones.end(), [](const auto &a, const auto &b) { return a.amplitude > b.amplitude; });
     for (std::size_t k = 0; k < tones.size() && k < 3; ++k)
       say("    tone %.3f ps at %.2f MHz", tones[k].amplitude * 1e12, tones[k].frequency_hz * 1e-6);
-    if (!kept) ++unlocked;
+    if (!kept) ++rippled_unlocked;
+    if (!without.model->locked()) ++plain_unlocked;
     if (dj > worst_dj) {
       worst_dj = dj;
       worst_dj_fcw = fcw;
@@ -237,18 +241,28 @@ int figures(const PlantConfig &base, Options &options) {
     }
   }
 
+  // A figure is given only where every run behind it locked and kept lock; the rows whose
+  // figures are not given fail in the sign-off for want of a value
   say("figures from the C++ model (crevo_top around the plant), worst over the FCWs listed");
   if (unlocked > 0) {
-    say("%d runs did not lock or lost lock, so lock time, jitter and ripple figures are not given", unlocked);
+    say("%d cold starts with noise did not lock or lost lock, so lock time and random jitter are not given", unlocked);
   } else {
     std::printf("lock_time_us = %.3f\n", worst_lock);
     std::printf("lock_fcw = %.4f\n", worst_lock_fcw);
     std::printf("lock_time_30_1_us = %.3f\n", lock_30_1);
     std::printf("rj_ps = %.4f\n", worst_rj);
     std::printf("rj_fcw = %.4f\n", worst_rj_fcw);
+  }
+  if (rippled_unlocked > 0) {
+    say("%d ripple runs did not lock or lost lock, so the ripple's jitter is not given", rippled_unlocked);
+  } else {
     std::printf("dj_pp_ps = %.4f\n", worst_dj);
     std::printf("dj_fcw = %.4f\n", worst_dj_fcw);
     std::printf("ripple_difference_pp_ps = %.4f\n", worst_difference);
+  }
+  if (plain_unlocked > 0) {
+    say("%d runs without the ripple did not lock or lost lock, so the reference spur is not given", plain_unlocked);
+  } else {
     std::printf("ref_spur_dbc = %.2f\n", worst_spur);
     std::printf("ref_spur_fcw = %.4f\n", worst_spur_fcw);
   }

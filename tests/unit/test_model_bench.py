@@ -67,11 +67,15 @@ def test_a_figure_that_is_not_a_number_is_refused(tmp_path):
         model.block_figures(module, "estimate", ["pn_1m_dbc"], {}, tmp_path)
 
 
-def test_the_model_figures_that_crevo_chip_leaves_out_stop_the_bench(tmp_path, monkeypatch, bench, capsys):
+def test_a_model_figure_that_crevo_chip_withholds_is_named_and_left_unprinted(tmp_path, monkeypatch, bench, capsys):
     monkeypatch.setattr(model, "PUSHING", CASES / "pushing_complete.py")
     monkeypatch.setattr(model, "DCO_NOISE", CASES / "noise_complete.py")
     monkeypatch.setattr(model, "tdc_noise", lambda env, folder, tdc, retime: ({"tdc_noise_ps": 1.1, "tdc_noise_code": 36}, 0.0))
     figures = {"rj_ps": 0.5, "bw_khz": 780.0, "pm_deg": 73.0, "lock_time_us": 13.9, "ref_spur_dbc": -250.0}
     monkeypatch.setattr(model, "run_model", lambda arguments, log: (figures, 0.0))
-    error = stops(capsys)
-    assert "crevo_chip gives no dj_pp_ps" in error
+    model.entry()
+    printed = capsys.readouterr().out
+    assert "model: not given, for runs that did not lock or lost lock (see crevo_chip.log): dj_pp_ps" in printed
+    assert "dj_pp_ps =" not in printed
+    assert "dco_push_mhz_per_v =" in printed
+    assert "rj_ps = 0.5000" in printed
