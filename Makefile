@@ -55,11 +55,15 @@ tdc-samples: setup
 # Each block's shortest bench at the crossings of benches/crossings.toml, recorded in doc/crossings.md
 CROSSING_BENCHES := divider lo_buffer ref_buffer counter tdc dco
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_fast_passives,ff_slow_passives
+# The counter bench carries the retime's CKR2 rows, which are run at every crossing of supply and
+# temperature with typical, slow and fast transistors
+COUNTER_CORNERS := $(CROSSING_CORNERS),tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,ss_cold_high,ss_hot_high,ff_cold_low,ff_hot_high
 
 crossings: build
 	@missed=""; for bench in $(CROSSING_BENCHES); do \
-		echo "crossings: $$bench at $(CROSSING_CORNERS)"; \
-		signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/$$bench -j 2 || missed="$$missed $$bench"; \
+		corners="$(CROSSING_CORNERS)"; if [ "$$bench" = counter ]; then corners="$(COUNTER_CORNERS)"; fi; \
+		echo "crossings: $$bench at $$corners"; \
+		signoff sim benches/crossings.toml $$bench --corner $$corners --samples 0 --out build/crossings/$$bench -j 2 || missed="$$missed $$bench"; \
 	done; \
 	if [ -n "$$missed" ]; then echo "crossings: missed a row or failed:$$missed"; exit 1; fi; \
 	echo "crossings: every row met"

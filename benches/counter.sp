@@ -10,12 +10,34 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends counter_bench_inv
 
-* Stands in for the reference buffer's output stage. The retime flop takes FREF through a pass
-* gate, so a weak driver would slow its master.
-.subckt counter_bench_driver a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=8u l=0.13u
-xn y a vss vss sg13_lv_nmos w=4u l=0.13u
-.ends counter_bench_driver
+* A copy of the reference buffer's three output inverters, 1.5u/2.2u, 4u/6u and 12u/18u, so
+* that FREF reaches the retime's pass gate with the edge that the top level gives it
+.subckt counter_bench_fref a y vdd vss
+xi1n o1 a vss vss sg13_lv_nmos w=1.5u l=0.13u
+xi1p o1 a vdd vdd sg13_lv_pmos w=2.2u l=0.13u
+xi2n o2 o1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xi2p o2 o1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xi3n y o2 vss vss sg13_lv_nmos w=12u l=0.13u ng=8
+xi3p y o2 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=8
+.ends counter_bench_fref
+
+* The TDC's inputs on CKR and CKR2 with CAL high, as in the tdc cell: the start-off inverter on
+* CKR, the pass-gate muxes (CKR's on in the start mux and off in the stop mux, CKR2's on in the
+* stop mux) and the 0.4u/0.8u mux buffers behind them
+.subckt counter_bench_tdc_inputs ckr ckr2 vdd vss
+xpo off ckr vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xno off ckr vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnbs ms vdd ckr vss sg13_lv_nmos w=0.4u l=0.13u
+xpbs ms vss ckr vdd sg13_lv_pmos w=0.4u l=0.13u
+xnap mp vss ckr vss sg13_lv_nmos w=0.4u l=0.13u
+xpap mp vdd ckr vdd sg13_lv_pmos w=0.4u l=0.13u
+xnbp mp vdd ckr2 vss sg13_lv_nmos w=0.4u l=0.13u
+xpbp mp vss ckr2 vdd sg13_lv_pmos w=0.4u l=0.13u
+xpms si ms vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xnms si ms vss vss sg13_lv_nmos w=0.4u l=0.13u
+xpmp pi mp vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xnmp pi mp vss vss sg13_lv_nmos w=0.4u l=0.13u
+.ends counter_bench_tdc_inputs
 
 vdd vdd 0 {vdd}
 
@@ -144,13 +166,13 @@ xckv vdd 0 tp tn ckv ckvb ckv_buffer
 xwckv ckv 0 cparasitic c=15f
 xwckvb ckvb 0 cparasitic c=15f
 
-* FREF with 25 ps edges walks over CKV by 0.26 of a period each cycle
-vfref fref_src 0 pulse(0 {vdd} {fref_start} 25p 25p {fref_period/2-25e-12} {fref_period})
+* FREF with 25 ps edges walks over CKV by 0.26 of a period each cycle. The source falls at
+* fref_start, and the three inverters below make FREF rise there.
+vfref fref_src 0 pulse({vdd} 0 {fref_start} 25p 25p {fref_period/2-25e-12} {fref_period})
 vrstb rstb_src 0 pwl(0 0 {release} 0 {release+25e-12} {vdd})
 
-* drive FREF and RSTB through kit inverters
-xfref1 fref_src fref_b vdd 0 counter_bench_inv
-xfref2 fref_b fref vdd 0 counter_bench_driver
+* drive FREF through the reference buffer's output inverters and RSTB through small inverters
+xfref fref_src fref vdd 0 counter_bench_fref
 xwfref fref 0 cparasitic c=10f
 xrstb1 rstb_src rstb_b vdd 0 counter_bench_inv
 xrstb2 rstb_b rstb vdd 0 counter_bench_inv
@@ -158,16 +180,18 @@ xrstb2 rstb_b rstb vdd 0 counter_bench_inv
 xretime vdd 0 fref ckv ckvb ckr ckr2 retime
 xcounter vdd 0 ckvb ckr rstb j4 j3 j2 j1 j0 counter
 
-* TDC select inputs and logic register inputs
-xtdc_ckr ckr tdc_ckr vdd 0 counter_bench_inv
-xtdc_ckr2 ckr2 tdc_ckr2 vdd 0 counter_bench_inv
+* CKR and CKR2 wires to the TDC and counter, as in crevo_analog, the TDC's inputs and the logic
+* register inputs
+xwckr ckr 0 cparasitic c=10f
+xwckr2 ckr2 0 cparasitic c=5f
+xtdc ckr ckr2 vdd 0 counter_bench_tdc_inputs
 xc4 j4 0 cparasitic c=3f
 xc3 j3 0 cparasitic c=3f
 xc2 j2 0 cparasitic c=3f
 xc1 j1 0 cparasitic c=3f
 xc0 j0 0 cparasitic c=3f
 
-.save v(vdd) v(ckv) v(fref) v(ckr) v(rstb) v(j4) v(j3) v(j2) v(j1) v(j0)
+.save v(vdd) v(ckv) v(fref) v(ckr) v(ckr2) v(rstb) v(j4) v(j3) v(j2) v(j1) v(j0)
 .tran 1p 51n 0 5p
 .endif
 
@@ -205,11 +229,15 @@ let position = vector(last)
 let ckr_above = v(ckr) gt h
 let ckr_rises = (ckr_above[1,last] - ckr_above[0,last-1]) gt 0.5
 let released = floor(mean(v(rstb) lt h)*length(time) + 0.5)
+let ckr2_above = v(ckr2) gt h
+let ckr2_rises = (ckr2_above[1,last] - ckr2_above[0,last-1]) gt 0.5
 
 * The counter misses the first falling CKV edge after the asynchronous reset release when the
 * release comes less than about 250 ps ahead of it (ss), so every capture is judged against the
 * first one.
 let count_errors = 0
+let ckr2_min = 100
+let ckr2_max = 0
 let anchored = 0
 let offset = 0
 let n = 0
@@ -225,6 +253,9 @@ while n < captures
   if ckr_edges ne 1
     let count_errors = count_errors + 1
     echo capture $&n has $&ckr_edges CKR edges
+    * nor a CKR2 delay, which is then read as none and as three periods
+    let ckr2_min = 0
+    let ckr2_max = 3
   else
     * The count refers to the rising CKV edge that launched CKR, the last one at least 40 ps earlier.
     let late = rise - floor(40e-12/dt)
@@ -249,9 +280,32 @@ while n < captures
       let count_errors = count_errors + 1
     end
     echo capture $&n count $&count expected $&expected
+
+    * CKR2 - CKR in DCO periods, from the one rising CKR2 edge within three periods after CKR.
+    * The CKR2 flop should take the CKV edge after CKR's. No edge there, or more than one, is
+    * read as three periods, which no limit passes.
+    let late2 = rise + floor(3*period/dt)
+    let ckr2_edges = floor(mean(ckr2_rises[rise,late2])*(late2 - rise + 1) + 0.5)
+    let ckr2_periods = 3
+    if ckr2_edges eq 1
+      let rise2 = 1 + floor(mean(ckr2_rises[rise,late2]*position[rise,late2])*(late2 - rise + 1) + 0.5)
+      let ckr2_periods = (rise2 - rise)*dt/period
+    else
+      echo capture $&n has $&ckr2_edges CKR2 edges within three DCO periods of CKR
+    end
+    echo capture $&n CKR2 - CKR $&ckr2_periods DCO periods
+    if ckr2_periods lt ckr2_min
+      let ckr2_min = ckr2_periods
+    end
+    if ckr2_periods gt ckr2_max
+      let ckr2_max = ckr2_periods
+    end
   end
   let n = n + 1
 end
 print count_errors
+let ckr2_periods_min = ckr2_min
+let ckr2_periods_max = ckr2_max
+print ckr2_periods_min ckr2_periods_max
 .endc
 .end
