@@ -2,22 +2,6 @@
 * Static master-slave flops are used because FREF is asynchronous to CKV. Their latches
 * regenerate, so an input that lands on the CKV edge only delays CKR. A TSPC flop holds a
 * half-discharged node for a whole phase instead and sends runt pulses to the counter and the TDC.
-.subckt retime_master d ckv ckvb mb vdd vss
-* Pass gate open while CKV is low, 1u/2u. Clocked inverter stacks here took most of a
-* CKV-low phase to write at ss, so the CKR flop missed its set-up. The pass gate needs a
-* strong driver, which the reference buffer's output stage and the slaves' inverters are.
-xnt m ckvb d vss sg13_lv_nmos w=1u l=0.13u
-xpt m ckv d vdd sg13_lv_pmos w=2u l=0.13u
-* master inverter 1.2u/2.4u drives the slave input and the feedback
-xpa mb m vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-xna mb m vss vss sg13_lv_nmos w=1.2u l=0.13u
-* feedback closed while CKV is high, a third of the forward path so that it regenerates fast
-xpf f mb vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xnf f mb vss vss sg13_lv_nmos w=0.4u l=0.13u
-xnk m ckv f vss sg13_lv_nmos w=0.4u l=0.13u
-xpk m ckvb f vdd sg13_lv_pmos w=0.8u l=0.13u
-.ends retime_master
-
 * The slave is its own cell so that the TDC can copy CKR's launch path for its start edge.
 .subckt retime_slave mb ckv ckvb q vdd vss
 * Slave input, clocked inverter open while CKV is high. The 3u NMOS stack switches on with
@@ -85,12 +69,6 @@ xnk m ckv f vss sg13_lv_nmos w=0.3u l=0.13u
 xpk m ckvb f vdd sg13_lv_pmos w=0.6u l=0.13u
 .ends retime_ckr_master
 
-.subckt retime_flop d ckv ckvb q vdd vss
-xmaster d ckv ckvb mb vdd vss retime_master
-xslave mb ckv ckvb q vdd vss retime_slave
-.ends retime_flop
-
-
 .subckt retime VDD VSS FREF CKV CKVB CKR CKR2
 * Take FREF in a synchronising flop first. An edge caught in its aperture then has a
 * whole DCO period to resolve before the CKR flop takes it, so CKR is always a clean
@@ -100,11 +78,17 @@ xsync FREF CKV CKVB sync VDD VSS retime_sync_flop
 xckrm sync CKV CKVB ckrmb VDD VSS retime_ckr_master
 xckrs ckrmb CKV CKVB CKR VDD VSS retime_slave
 
-* Invert CKR for the CKR2 flop, 1.5u/3u so that the CKR2 master is written within one CKV-low
-* phase at ss
-xpi ckrb CKR VDD VDD sg13_lv_pmos w=3u l=0.13u
-xni ckrb CKR VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-xckr2 ckrb CKV CKVB CKR2 VDD VSS retime_flop
+* CKR2 is CKR one DCO period later. CKR comes about 110 ps after its CKV edge at ss, 1.14 V and
+* -40 C, so the inverter and the CKR2 master must write ckr2mb in the rest of that period.
+* Inverter 1.5u/3u, skewed for the falling ckrb that follows a rising CKR: 3u NMOS for the
+* edge that counts, while CKR sees the same 4.5 um of gate as before. ckrb rises after FREF
+* has fallen, with nanoseconds to spare.
+xpi ckrb CKR VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xni ckrb CKR VSS VSS sg13_lv_nmos w=3u l=0.13u
+* The CKR flop's own master, with its 2u/4u pass gate and skewed inverter, then writes
+* ckr2mb about 35 ps before the next CKV edge there.
+xckr2m ckrb CKV CKVB ckr2mb VDD VSS retime_ckr_master
+xckr2s ckr2mb CKV CKVB CKR2 VDD VSS retime_slave
 
 * Load CKR2 like CKR, which also drives the CKR2 inverter and the five counter capture clocks,
 * so that CKR2 - CKR is one DCO period. Dummy gates of 10.5 um in all.

@@ -104,12 +104,12 @@ xno off CKR VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xrep off FREF frefb start VDD VSS tdc_start_slave
 
 * Load the start edge like CKR: the off pass gates of a second mux input, the CKR2 inverter
-* (3u/1.5u), five counter capture clocks (0.6u/0.6u each), the start-off inverter (1.2u/0.6u)
+* (1.5u/3u), five counter capture clocks (0.6u/0.6u each), the start-off inverter (1.2u/0.6u)
 * and 10 fF of wire. The delay chain's first inverter stands in for CKR's first mux input.
 xnsd start VSS VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 xpsd start VDD VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-xpld loadd start VDD VDD sg13_lv_pmos w=7.2u l=0.13u
-xnld loadd start VSS VSS sg13_lv_nmos w=5.1u l=0.13u
+xpld loadd start VDD VDD sg13_lv_pmos w=5.7u l=0.13u
+xnld loadd start VSS VSS sg13_lv_nmos w=6.6u l=0.13u
 xcld start VSS cparasitic c=10f
 
 * Four minimum inverters delay the FREF start by about 95 ps at tt, ahead of the select, so
