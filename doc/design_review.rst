@@ -656,3 +656,9 @@ Defects found in use
      - major
      - Boost copies of the VBP branch for the first microsecond.
      - Rows dco_settle and lock_time, fed the measured start.
+   * - E2
+     - CKR2 came two DCO periods after CKR at ss, 1.14 V and -40 °C,
+       so TDC_CAL read half the period.
+     - major
+     - CKR2 flop with the CKR master and a skewed inverter.
+     - Rows ckr2_lag_min and ckr2_lag_max, counter bench and crossings.

@@ -124,7 +124,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Output stacks of 0.8u and 1.2u.** A 0.8u stack met the counter bench at ss, but a falling output still held up to 0.34 V with the tank at 0.26 V a side, and at 0.2 V a side the deck lost 2 edges at ss where the 1u stack lost none. A 1.2u stack let held-high outputs dip to 0.73 V at ss. Neither was kept.
 
-**CKVB short of the rail at 0.2 V a side.** At ss_cold with the tank source at 0.2 V a side, CKVB peaks at 0.95 V with a CKVB-high phase of 105 to 113 ps, and the counter loses edges with every output stack tried (0.8u, 1u and 1.2u). CKV still swings rail to rail there, so the CKVB side of the ckv_buffer is the limit. The counter bench and the crossings drive 0.4 V a side and are not affected.
+**CKVB short of the rail at 0.2 V a side.** At ss_cold with the tank source at 0.2 V a side, CKVB peaks at 0.95 V with a CKVB-high phase of 105 to 113 ps, and the counter loses edges with every output stack tried (0.8u, 1u and 1.2u). CKV still swings rail to rail there, so the CKVB side of the ckv_buffer is the limit. The counter bench now drives the tank's own swing, 0.21 V a side at ss_cold, and counts 13 errors there at 3.68 GHz and none at 3.52 GHz (see the crossings page); the miss is listed.
 
 **Release close to a CKV edge.** Over 12 release times across one period at ss, the first falling CKV edge is counted when the reset release comes at least 251 ps ahead of it and missed from 243 ps. Near that boundary the first toggle came up to 245 ps late, and the next flop took it one edge later, so the count ends one edge behind, as if the first edge had been missed, and no illegal word was read.
 
@@ -238,6 +238,8 @@ The bench therefore sweeps at 3.52 GHz at tt and ss and at 3.68 GHz at ff.
 **Switch moved with the tank drive.** With the tank's own amplitude and common mode and the longer crystal high time, CKR moves to the next CKV edge at -85, 306 and -82 ps at tt, ss and ff at 3.52 GHz and at -104, 208 and -100 ps at 3.68 GHz, against 14, 290 and 42 ps at 3.6 GHz before. The switch positions in the script come from sweeps of the reference buffer, ckv_buffer and retime alone (`benches/phase_detector.py --write-switch`, read with `--switch`), which cost about 3 CPU-minutes each and put the switch within 8 ps of the whole detector.
 
 **Sweep ending before the last stop edge.** At ss the run ends 4.8 ns after the last crystal crossing, before the stop edge of the last capture reaches stage 65, so the first ss sweep stopped without figures. A capture whose stop edge does not reach the last stage now takes the previous capture's stage delay.
+
+**CKR2 two periods after CKR at ss_cold.** With slow transistors at 1.14 V and -40 °C, CKR comes about 110 ps after its CKV edge. The 3u/1.5u inverter then took 54 ps to bring ckrb down, and the CKR2 master, a 1u/2u pass gate and a 1.2u/2.4u inverter, another 96 ps to raise its output, 10 ps before the next CKV edge, so the slave took the edge after it. CKR2 came 1.97 to 2.96 periods after CKR in the counter bench at 3.68 GHz, and 1.06 to 1.12 at ss. With CAL high the TDC then reads two periods, and TDC_CAL's first INV_PERIOD comes out near half the true one. The sign-off corners did not show it, since ss is hot, and no bench timed CKR2 from the retime: the tdc bench's CAL pair takes CKR2 from a source of its own. The counter bench now times CKR2 after CKR (rows ckr2_lag_min and ckr2_lag_max) with the retime loaded as in `crevo_analog`. The CKR2 flop now has the CKR flop's master, whose 2u/4u pass gate and 0.8u/3.2u inverter are skewed for this edge, and the inverter before it is 1.5u/3u, skewed for the falling ckrb, with the same 4.5 um of gate on CKR. The master alone, in a scratch copy of the ss_cold deck, gave 1.06 to 1.96 periods. With both, ckr2mb rises about 35 ps before the edge, and CKR2 follows CKR by 0.975 to 0.990 periods at tt, ss and ff and 0.979 to 1.016 at the twelve crossings that `make crossings` runs it at (the counter bench at the sign-off corners and at those crossings, on commit 3ed07fa).
 
 ## Logic and co-simulation
 
@@ -410,6 +412,8 @@ The bench therefore sweeps at 3.52 GHz at tt and ss and at 3.68 GHz at ff.
 **Supply jitter at tt on the fit with its lag.** In the clean-clone CI run of commit 75f496d the whole-period fit gave the step -47.8 %/V lagging by 64.1° at tt, -49.9 %/V lagging by 64.0° at ss and +27.7 %/V leading by 44.8° at ff, where the in-phase slope of the shorter deck had read +18.7 %/V at tt. Row supply_jitter read 2.9956, 2.42 and 2.25 ps pp at tt, ss and ff, so tt now sits 0.004 ps inside its 3 ps limit at FCW 30.084, against 1.74 ps pp before. The row is met at every corner, but at tt with no margin, and the step's pushing behind the rail is what a TDC change would have to lower first.
 
 **Cheaper model bench decks that were not kept.** To cut the model bench's CPU, several changes were tried on hand-run copies of its decks. A save list of only the vectors that the TDC deck reads left its CPU where it was (290 against 305 CPU-seconds on a loaded machine, most of it from the shorter tail that was kept), because ngspice steps that deck at its 13.8 ps maximum step almost throughout (11072 time points over 143.7 ns). A 60 ps maximum step in the pushing TDC deck's settling run did not lower its CPU either, since the CKV bursts set its time step there. KLU in the DCO pushing decks at ss gave no gain. The DCO pushing fit, taken on the waves of the base runs over a shorter window, gave -5.02 MHz/V at tt for 85 ns against -5.03 for the whole 105 ns, but -1.00 to -1.57 MHz/V at ss against -2.17, because the offset term then no longer separates from the ripple's sine, so the runs keep one whole ripple period.
+
+**One lost lock withheld every loop figure.** On the copy with the VBP decoupling fault at ff, one supply ripple run of crevo_chip lost lock at FCW 30.084, and crevo_chip then gave no lock time, jitter or ripple figure at all. The model bench stopped with exit 1 on the missing figures, so the fault's row dco_push, which had read -465.7 MHz/V, had no value at ff, and the faults check of the clean-clone CI run of commit 5abd3bb found no row that went from pass to fail. crevo_chip now withholds only the figures whose own runs failed (lock time and random jitter, the ripple's jitter, the reference spur), and the bench names them and prints the rest. On the same faulted ff parameters it gives every figure but dj_pp_ps, and a faulted copy run at tt, ss and ff gave dco_push -360.8, -221.8 and -465.7 MHz/V with no stop (commit 7c659f2, `signoff run` of that one fault, stopped after its three model runs).
 
 ## CI
 

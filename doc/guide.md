@@ -123,7 +123,7 @@ The plot shows the tt sweep at 3.52 GHz from the table: the TDC code and the FRE
 
 ![Phase detector transfer at tt](plots/phase_detector.png)
 
-The counter bench and the loop bench's counter-delay deck take the same tank drive from a short DCO run. At 3.68 GHz the counter bench counts no error at tt, ss and ff (`signoff sim signoff/crevo.toml counter --corner tt`, and ss and ff), in under 1 CPU-minute a run. The counter-delay deck runs the tank at the preset code nearest 3.612 GHz and times the latest count bit at 98.8, 151.6 and 72.5 ps at tt, ss and ff. These delays come from that deck run on one preset deck of the same code at each corner, not from a whole loop bench run.
+The counter bench and the loop bench's counter-delay deck take the same tank drive from a short DCO run. The counter bench wires the retime and the counter as `crevo_analog` does: FREF through a copy of the reference buffer's three output inverters, the wire loads on CKV, CKVB, FREF, CKR and CKR2, and the TDC's inputs on CKR and CKR2 with CAL high. Over 14 captures at 3.68 GHz it counts the captures that differ from the CKV edges counted in the waveform (row counter_count), and it times CKR2 after CKR in DCO periods (rows ckr2_lag_min and ckr2_lag_max, 0.9 to 1.1), because CKR to CKR2 is the one-period interval that TDC_CAL reads. It counts no error and gives 0.983 to 0.986, 0.975 to 0.979 and 0.986 to 0.990 periods at tt, ss and ff (`signoff sim signoff/crevo.toml counter --corner tt,ss,ff` on commit 3ed07fa), in about a CPU-minute a run. `make crossings` runs it at twelve more corners (see the crossings page). The counter-delay deck runs the tank at the preset code nearest 3.612 GHz and times the latest count bit at 98.8, 151.6 and 72.5 ps at tt, ss and ff. These delays come from that deck run on one preset deck of the same code at each corner, not from a whole loop bench run.
 
 ## Loop logic
 
@@ -256,7 +256,7 @@ The plot shows, by reference cycle of the settling run at tt, the phase error th
 
 ## Model
 
-The C++ model in `model/` runs the Verilated logic around an event-driven plant, one reference cycle a step. The plant holds the DCO as band curves (1/f² linear in each bank code) with FM pushing, white FM noise and its start after `bias_en` (see Bias and start-up), the TDC as a step, a zero offset, noise and the start delay of each dither bit, the Johnson counter and the retime flops, and the supply sensitivities of the reference, CKV and output paths. Its parameters come from the block decks that the model bench runs at the same corner, and are written to `model.params` in the bench's output folder. The bench runs its decks one at a time and has no stand-in figures, so a missing deck, module or figure stops it with a message that names what is missing. Two tools are built by `make model`:
+The C++ model in `model/` runs the Verilated logic around an event-driven plant, one reference cycle a step. The plant holds the DCO as band curves (1/f² linear in each bank code) with FM pushing, white FM noise and its start after `bias_en` (see Bias and start-up), the TDC as a step, a zero offset, noise and the start delay of each dither bit, the Johnson counter and the retime flops, and the supply sensitivities of the reference, CKV and output paths. Its parameters come from the block decks that the model bench runs at the same corner, and are written to `model.params` in the bench's output folder. The bench runs its decks one at a time and has no stand-in figures, so a missing deck, module or block figure stops it with a message that names what is missing. A model figure whose runs did not lock or lost lock is named and left unprinted, so its row fails for want of a value while the block figures stand. Two tools are built by `make model`:
 
 | Tool | Logic | Use |
 |---|---|---|
