@@ -54,9 +54,9 @@ xnl1 l2 q vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends retime_sync_flop
 
 .subckt retime_ckr_master d ckv ckvb mb vdd vss
-* Master of the CKR flop. The whole write must fit the CKV-low phase at ss, so the pass gate
-* is 2u/4u and the inverter is skewed to 0.8u/3.2u, which lets mb rise before m has fallen
-* to half supply. A falling sync edge up to about 125 ps after its CKV edge at ss and
+* Master of the CKR and CKR2 flops. The whole write must fit the CKV-low phase at ss, so the
+* pass gate is 2u/4u and the inverter is skewed to 0.8u/3.2u, which lets mb rise before m has
+* fallen to half supply. A falling sync edge up to about 125 ps after its CKV edge at ss and
 * 3.68 GHz still launches CKR on time.
 xnt m ckvb d vss sg13_lv_nmos w=2u l=0.13u
 xpt m ckv d vdd sg13_lv_pmos w=4u l=0.13u
@@ -81,8 +81,8 @@ xckrs ckrmb CKV CKVB CKR VDD VSS retime_slave
 * CKR2 is CKR one DCO period later. CKR comes about 110 ps after its CKV edge at ss, 1.14 V and
 * -40 C, so the inverter and the CKR2 master must write ckr2mb in the rest of that period.
 * Inverter 1.5u/3u, skewed for the falling ckrb that follows a rising CKR: 3u NMOS for the
-* edge that counts, while CKR sees the same 4.5 um of gate as before. ckrb rises after FREF
-* has fallen, with nanoseconds to spare.
+* edge that counts, and 4.5 um of gate on CKR, as the TDC's start replica carries. ckrb rises
+* after FREF has fallen, with nanoseconds to spare.
 xpi ckrb CKR VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 xni ckrb CKR VSS VSS sg13_lv_nmos w=3u l=0.13u
 * The CKR flop's own master, with its 2u/4u pass gate and skewed inverter, then writes
