@@ -17,7 +17,7 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` at commit f98eae4 (CI run below), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Nothing here is from an extracted layout. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` at commit 431e2c2 (CI run below), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Nothing here is from an extracted layout. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -29,22 +29,23 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | DCO phase noise at 1 MHz from 3.6 GHz, ISF and .noise estimate | -112.06 dBc/Hz (worst, ff) | at most -108 dBc/Hz | CI, bench dco_noise |
 | TDC step, fitted over twelve pairs | 12.36, 19.11 and 8.33 ps at tt, ss and ff | at most 20 ps | CI, bench tdc |
 | TDC monotonic range | 400 ps (worst) | at least 290 ps | same |
-| TDC step and range, 8 mismatch samples at tt | 13.75 ps, 500 ps (worst) | as above | same, samples |
-| TDC step, mean width of the codes over the loop's interval, half-step ramp | 12.55, 17.74 and 8.17 ps at tt, ss and ff | at most 20 ps | CI, bench tdc_ramp |
+| TDC step and range, 8 mismatch samples at tt | 13.89 ps, 500 ps (worst) | as above | same, samples |
+| TDC step, mean width of the codes over the loop's interval, half-step ramp | 12.55, 18.11 and 8.17 ps at tt, ss and ff | at most 20 ps | CI, bench tdc_ramp |
 | TDC missing codes over the loop's interval | 0 at tt, ss and ff | 0 | same |
 | Counter errors at 3.68 GHz, driven at the tank's own amplitude | 0 at tt, ss and ff | 0 | CI, bench counter |
-| Phase detector, largest distance of the decoded phase from a unit-slope line | 8.65 ps at tt, 12.28 ps at ss (3.52 GHz), 9.31 ps at ff (3.68 GHz) | at most 20 ps | CI, bench phase_detector |
+| CKR2 after CKR at 3.68 GHz, retime loaded as in the top level | 0.983 to 0.986, 0.975 to 0.979 and 0.986 to 0.990 DCO periods at tt, ss and ff | 0.9 to 1.1 periods | same |
+| Phase detector, largest distance of the decoded phase from a unit-slope line | 9.02 ps at tt, 13.15 ps at ss (3.52 GHz), 8.14 ps at ff (3.68 GHz) | at most 20 ps | CI, bench phase_detector |
 | Phase detector count errors | 0 at tt, ss and ff | 0 | same |
-| TDC stage outputs between 20 and 80 % of VDD at the falling FREF edge, summed over the sweep | 39 at tt, 23 at ss, 21 at ff over 73, 73 and 70 positions (not met) | 0 | same |
+| TDC stage outputs between 20 and 80 % of VDD at the falling FREF edge, summed over the sweep | 37 at tt, 23 at ss, 24 at ff over 73, 73 and 70 positions (not met) | 0 | same |
 | Divider toggling at half of 3.68 GHz | at every corner | required | CI, bench divider |
 | Reference buffer delay against VDD | 53.6 ps/V (worst, ff) | within 100 ps/V | CI, bench ref_buffer |
 | LO buffer delay against VDD | -12.2 ps/V (worst, ss) | within 15 ps/V | CI, bench lo_buffer |
 | Lock flag at the end of the run | 1 at tt, ss and ff | 1 | CI, bench loop, settling run |
-| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 1.34, 1.66 and 0.86 ps at tt, ss and ff | at most 20 ps | CI, bench loop, settling run |
+| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 1.53, 1.64 and 0.73 ps at tt, ss and ff | at most 20 ps | CI, bench loop, settling run |
 | Captures that differ from the CKV edges counted in the waveform | 0 at tt, ss and ff | 0 | CI, bench loop, check run |
 | Sign of the first DCO correction | 1 at tt, ss and ff | 1 | same |
-| Model against transistors on the phase step | 11.16, 10.86 and 7.19 % at tt, ss and ff | at most 20 % | CI, bench loop, settling run |
-| Supply power of every transistor block, loop running | 13.10 mW (tt) | at most 90 mW | CI, bench loop, check run |
+| Model against transistors on the phase step | 5.47, 11.48 and 9.80 % at tt, ss and ff | at most 20 % | CI, bench loop, settling run |
+| Supply power of every transistor block, loop running | 13.13 mW (tt) | at most 90 mW | CI, bench loop, check run |
 | DCO frequency modulation under 20 mV, 10 MHz on VDD at mid band | -4.82, -2.55 and -6.79 MHz/V at tt, ss and ff | within 7 MHz/V | CI, bench model |
 | Logic bench failures and reset unknowns | 0 and 0 | 0 | CI, bench logic |
 
@@ -52,25 +53,25 @@ The C++ model's figures come from the model bench in the same CI run, on paramet
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, estimate from simulated sensitivities and device noise | 0.56, 0.73 and 0.54 ps rms at tt, ss and ff | at most 1.5 ps | CI, bench model |
-| Bandwidth after gain calibration, FCW 30.1 | 788.0 to 839.8 kHz | 560 to 1040 kHz | same |
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, estimate from simulated sensitivities and device noise | 0.53, 0.71 and 0.54 ps rms at tt, ss and ff | at most 1.5 ps | CI, bench model |
+| Bandwidth after gain calibration, FCW 30.1 | 796.3 to 814.1 kHz | 560 to 1040 kHz | same |
 | Phase margin | 72.8° (worst, ff) | at least 45° | same |
-| Deterministic jitter, 20 mV peak at 10 MHz on VDD | 2.96, 3.41 (not met) and 2.49 ps pp at tt, ss and ff | at most 3 ps pp | same |
+| Deterministic jitter, 20 mV peak at 10 MHz on VDD | 2.78, 3.10 (not met) and 2.30 ps pp at tt, ss and ff | at most 3 ps pp | same |
 | Lock time from enable, DCO started on its measured start | 13.80 µs (worst, ff) | at most 20 µs | same |
 | DCO within 1 MHz of its settled frequency after enable | 0.75, 0.80 and 0.59 µs at tt, ss and ff | at most 2 µs (BIAS_WAIT) | same |
 
-The CI run took 6060 s and 448.2 CPU-minutes on 8 cores, against the 180 CPU-minutes budgeted (item ci_cpu in `signoff/pending`), and its faults group took 2612 s of that. It ended in SIGNOFF FAIL, because the VBP decoupling fault still named row supply_jitter, which the run missed at ss without the fault. That fault now names row dco_push. Each bench's minutes in it, from `make bench-cpu`, are CPU where the bench prints its own CPU and wall time of a run on a loaded core where it does not:
+The CI run took 6035 s and 440.0 CPU-minutes on 8 cores, against the 180 CPU-minutes budgeted (item ci_cpu in `signoff/pending`), and its faults group took 2518 s of that. It ended in SIGNOFF OPEN: every row that it missed is in `signoff/pending`, and each of the three planted faults failed its row. Each bench's minutes in it, from `make bench-cpu`, are CPU where the bench prints its own CPU and wall time of a run on a loaded core where it does not:
 
 | Bench | tt | ss | ff | Samples | Total | Measure |
 |---|---|---|---|---|---|---|
-| loop | 39.2 | 34.1 | 43.8 | | 117.0 | CPU |
-| tdc_ramp | 20.6 | 15.2 | 26.8 | | 62.5 | wall |
-| model | 20.2 | 19.4 | 21.4 | | 61.1 | CPU |
-| tdc | 5.8 | 5.5 | 5.3 | 40.9 (8 at tt) | 57.5 | wall |
-| phase_detector | 13.6 | 13.0 | 17.8 | | 44.4 | wall |
-| dco | 4.2 | 4.3 | 4.6 | | 13.1 | wall |
-| dco_noise | 2.4 | 2.2 | 2.4 | | 7.0 | CPU |
-| counter, logic, ref_buffer, lo_buffer, divider | | | | | 4.1 | wall |
+| loop | 36.3 | 33.8 | 45.1 | | 115.2 | CPU |
+| tdc_ramp | 22.6 | 17.5 | 30.5 | | 70.6 | wall |
+| model | 19.8 | 19.0 | 21.1 | | 59.9 | CPU |
+| tdc | 4.3 | 4.4 | 3.9 | 33.9 (8 at tt) | 46.4 | wall |
+| phase_detector | 13.2 | 12.6 | 19.0 | | 44.8 | wall |
+| dco | 3.4 | 3.3 | 3.6 | | 10.2 | wall |
+| dco_noise | 1.9 | 1.8 | 2.1 | | 5.9 | CPU |
+| counter, logic, ref_buffer, lo_buffer, divider | | | | | 4.5 | wall |
 
 The faults rerun the model bench and the tdc bench at every corner on their patched copies, which this table leaves out.
 

@@ -10,7 +10,7 @@ Every figure here is from the schematic, and each names its run. "The CI run" is
 
 The tuning curves come from `signoff sim signoff/crevo.toml dco --corner tt --samples 0 -j 1` (and ss and ff) on commit df7e548, drawn by `doc/plots/tuning_curves.py`, which `make plots` runs on the output of a `signoff run`.
 
-The core draws 1.7 mA from a 4 um PMOS tail whose gate is VBP, and VBP is decoupled to VDD by 80 pF, so the tail's gate follows the ripple within 1 %. The varactor and coarse-switch drivers run from a quiet rail inside dco_core (40 kOhm and 40 pF, a pole near 100 kHz), and the divider's clock bias carries 10 pF. The tank swings about 0.26 V a side at ss, so the CKV buffer amplifies it in a current-biased NMOS stage before its self-biased slicer, and weak cross-coupled inverters on its third stages hold CKV and CKVB complementary. The dco bench gives a CKV duty of 49.5 % at tt and 53.2 % at ss with it (`signoff sim signoff/crevo.toml dco --corner tt`, ss likewise, on commit 7f4a2fc). The planted fault `tests/faults/vbp_decap_to_vss.patch` returns the VBP decoupling to VSS, and its fault entry in `signoff/crevo.toml` requires row dco_push to fail. On a patched copy, `signoff sim signoff/crevo.toml model --corner ss` gave a DCO pushing of -222.9 MHz/V against 7 MHz/V and a supply jitter of 44.9 ps pp against 3 ps pp. The entry named row supply_jitter until that row was missed at ss without the fault, when the faults check refused it in the clean-clone CI run of commit f98eae4.
+The core draws 1.7 mA from a 4 um PMOS tail whose gate is VBP, and VBP is decoupled to VDD by 80 pF, so the tail's gate follows the ripple within 1 %. The varactor and coarse-switch drivers run from a quiet rail inside dco_core (40 kOhm and 40 pF, a pole near 100 kHz), and the divider's clock bias carries 10 pF. The tank swings about 0.26 V a side at ss, so the CKV buffer amplifies it in a current-biased NMOS stage before its self-biased slicer, and weak cross-coupled inverters on its third stages hold CKV and CKVB complementary. The dco bench gives a CKV duty of 49.5 % at tt and 53.2 % at ss with it (`signoff sim signoff/crevo.toml dco --corner tt`, ss likewise, on commit 7f4a2fc). The planted fault `tests/faults/vbp_decap_to_vss.patch` returns the VBP decoupling to VSS, and its fault entry in `signoff/crevo.toml` requires row dco_push to fail. On a patched copy, `signoff sim signoff/crevo.toml model --corner ss` gave a DCO pushing of -222.9 MHz/V against 7 MHz/V and a supply jitter of 44.9 ps pp against 3 ps pp. In the clean-clone CI run of commit 431e2c2 the patched copy's model bench gave -360.8, -221.8 and -465.7 MHz/V at tt, ss and ff, and at ff one ripple run lost lock, so that run gave no supply jitter figure.
 
 ### Bias and start-up
 
@@ -286,19 +286,19 @@ Without the TDC's start dither (see Loop logic) the TDC word stands still at an 
 
 In the CI run the deterministic jitter was met at tt and ff and missed at ss. Its largest part at FCW 30.084 is the 80 kHz beat of the 10 MHz ripple against the 10.08 MHz fraction, which falls inside the loop bandwidth. The beat came from the TDC step's supply pushing, -143 %/V at ss against -32 %/V at tt, which scales the TDC's reading of the fractional sawtooth with the ripple. With that pushing set to zero in the ss `model.params` of the model bench on commit ff5b9e3, `crevo_chip figures` gave 0.94 ps pp (see the design failures, section C++ model and pushing deck).
 
-The TDC lines now run from the filtered rail (see TDC), the pushing deck fits the TDC's pushing with its lag behind the ripple (see Pushing decks), and the plant starts the DCO on the measured start (see Bias and start-up). The model bench in the clean-clone CI run of commit f98eae4 gives these figures, each the worst of the nine FCWs:
+The TDC lines now run from the filtered rail (see TDC), the pushing deck fits the TDC's pushing with its lag behind the ripple (see Pushing decks), and the plant starts the DCO on the measured start (see Bias and start-up). The model bench in the clean-clone CI run of commit 431e2c2 gives these figures, each the worst of the nine FCWs:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 40 MHz at 1.8 GHz | 0.559 ps | 0.726 ps | 0.539 ps | at most 1.5 ps |
-| Bandwidth at FCW 30.1 | 788.0 kHz | 839.8 kHz | 796.3 kHz | 560 to 1040 kHz |
-| Phase margin | 73.05° | 73.06° | 72.79° | at least 45° |
-| Deterministic jitter, 20 mV peak at 10 MHz | 2.962 ps pp at 30.084 | 3.405 ps pp at 30.1 (not met) | 2.494 ps pp at 30.1 | at most 3 ps pp |
-| Lock time from enable | 13.67 µs | 13.52 µs | 13.80 µs | at most 20 µs |
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz | 0.533 ps | 0.712 ps | 0.538 ps | at most 1.5 ps |
+| Bandwidth at FCW 30.1 | 796.4 kHz | 814.1 kHz | 796.3 kHz | 560 to 1040 kHz |
+| Phase margin | 73.03° | 72.90° | 72.80° | at least 45° |
+| Deterministic jitter, 20 mV peak at 10 MHz | 2.777 ps pp at 30.084 | 3.102 ps pp at 30.1 (not met) | 2.298 ps pp at 30.084 | at most 3 ps pp |
+| Lock time from enable | 13.67 µs | 13.67 µs | 13.80 µs | at most 20 µs |
 | DCO within 1 MHz after enable | 0.752 µs | 0.799 µs | 0.588 µs | at most 2 µs |
 | TDC noise, estimate | 1.18 ps rms | 1.59 ps rms | 0.88 ps rms | |
 
-Row supply_jitter is missed at ss and listed in `signoff/pending`. The measured start sets the DCO's phase against FREF, and with it the noiseless calibrations that the ripple runs start from. The ss parameters gave 1.99 to 2.80 ps pp with the start moved by 1 to 34 ns, so the bench's own start lands on a poor calibration (see the design failures, section DCO core and bias). The figure rests on the TDC step's supply pushing, -49.9 %/V at ss lagging the ripple by 64°.
+Row supply_jitter is missed at ss and listed in `signoff/pending`. The measured start sets the DCO's phase against FREF, and with it the noiseless calibrations that the ripple runs start from: on the ss parameters of commit 5ea9961, the start moved by 1 to 34 ns gave 1.99 to 2.80 ps pp (see the design failures, section DCO core and bias). The figure rests on the TDC step's supply pushing, -47.1 %/V at ss lagging the ripple by 65° in this run.
 
 TDC_CAL sweeps the DCO edge across the TDC in open loop (see Loop logic), so INV_PERIOD is right near an integer FCW as well, and the lock time includes that sweep.
 
@@ -401,7 +401,7 @@ You set up a fresh machine with `make setup` and run the whole check with `make 
 | `make crossings` | Runs each block's shortest bench at the crossings of `benches/crossings.toml`, outside CI |
 | `make plots` | Draws the plots in `doc/plots/` from the output of a `signoff run` |
 
-`.ci/run` runs `make test` and prints its own wall and CPU time, which must stay within 180 CPU-minutes. The clean-clone CI run of commit f98eae4 took 6060 s and 448.2 CPU-minutes, and item ci_cpu stays in `signoff/pending` until the budget holds. The README gives each bench's share.
+`.ci/run` runs `make test` and prints its own wall and CPU time, which must stay within 180 CPU-minutes. The clean-clone CI run of commit 431e2c2 took 6035 s and 440.0 CPU-minutes, and item ci_cpu stays in `signoff/pending` until the budget holds. The README gives each bench's share.
 
 ## Layout of the project
 
