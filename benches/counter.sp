@@ -11,7 +11,8 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends counter_bench_inv
 
 * A copy of the reference buffer's three output inverters, 1.5u/2.2u, 4u/6u and 12u/18u, so
-* that FREF reaches the retime's pass gate with the edge that the top level gives it
+* that FREF reaches the retime's pass gate with the edge that the top level gives it. The whole
+* ref_buffer would need microseconds for its crystal mean to settle. Change both together.
 .subckt counter_bench_fref a y vdd vss
 xi1n o1 a vss vss sg13_lv_nmos w=1.5u l=0.13u
 xi1p o1 a vdd vdd sg13_lv_pmos w=2.2u l=0.13u
@@ -23,7 +24,8 @@ xi3p y o2 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=8
 
 * The TDC's inputs on CKR and CKR2 with CAL high, as in the tdc cell: the start-off inverter on
 * CKR, the pass-gate muxes (CKR's on in the start mux and off in the stop mux, CKR2's on in the
-* stop mux) and the 0.4u/0.8u mux buffers behind them
+* stop mux) and the 0.4u/0.8u mux buffers behind them. The whole tdc cell would add its 66 stages
+* and its rail to a one-minute deck. Change both together.
 .subckt counter_bench_tdc_inputs ckr ckr2 vdd vss
 xpo off ckr vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xno off ckr vss vss sg13_lv_nmos w=0.6u l=0.13u
@@ -253,7 +255,7 @@ while n < captures
   if ckr_edges ne 1
     let count_errors = count_errors + 1
     echo capture $&n has $&ckr_edges CKR edges
-    * nor a CKR2 delay, which is then read as none and as three periods
+    * nor a CKR2 delay, so both CKR2 figures are set where no limit passes (0 and 3 periods)
     let ckr2_min = 0
     let ckr2_max = 3
   else

@@ -158,6 +158,7 @@ xcl7 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
 
 * Select the edges with pass-gate muxes that are equal in both lines, 0.4u gates
 * (CAL = 0: the FREF replica starts and CKR stops, CAL = 1: CKR starts and CKR2 stops).
+* The counter bench copies the CKR and CKR2 side and the mux buffers (change both together).
 xnas ms calb fd4 VSS sg13_lv_nmos w=0.4u l=0.13u
 xpas ms CAL fd4 VDD sg13_lv_pmos w=0.4u l=0.13u
 xnbs ms CAL CKR VSS sg13_lv_nmos w=0.4u l=0.13u
