@@ -45,4 +45,4 @@ The divider's swing is its differential output in mV. The dco bench also prints 
 Two benches miss at a crossing, so `make crossings` exits non-zero. None of these corners is a sign-off corner, and the three sign-off corners meet the same rows.
 
 - **ref_buffer at ss_fast_passives.** The fast rppd tail resistors raise the latch stage's current, and its 1 um cross-coupled PMOS loads then lift x only to 0.70 V, so the output inverters switch late and steeply with VDD. Three changes were tried and none held the pushing within 100 ps/V at all four crossings (the design failures list them). The miss stands as row crossing_fref_push in `signoff/pending`.
-- **counter at ss_cold.** On the tank's 0.21 V a side at 3.68 GHz, the ckv_buffer's CKVB peaks short of the rail, and the counter loses edges after the reset release and once more while counting, so 13 of 14 captures differ from the edges counted in the waveform. At 3.52 GHz the same corner counts no error. The miss stands as row crossing_counter_count in `signoff/pending`.
+- **counter at ss_cold.** On the tank's 0.21 V a side at 3.68 GHz, the ckv_buffer's CKVB peaks short of the rail, and the counter loses edges after the reset release and once more while counting, so 13 of 14 captures differ from the edges counted in the waveform. At 3.52 GHz the same corner counts no error. The counter also miscounts below 3.68 GHz in coarse band 19, the band that the search can end on near the top of the range at this crossing, so the loop cannot be relied on to lock there. The miss stands as row crossing_counter_count in `signoff/pending`.

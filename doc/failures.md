@@ -124,7 +124,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Output stacks of 0.8u and 1.2u.** A 0.8u stack met the counter bench at ss, but a falling output still held up to 0.34 V with the tank at 0.26 V a side, and at 0.2 V a side the deck lost 2 edges at ss where the 1u stack lost none. A 1.2u stack let held-high outputs dip to 0.73 V at ss. Neither was kept.
 
-**CKVB short of the rail at 0.2 V a side.** At ss_cold with the tank source at 0.2 V a side, CKVB peaks at 0.95 V with a CKVB-high phase of 105 to 113 ps, and the counter loses edges with every output stack tried (0.8u, 1u and 1.2u). CKV still swings rail to rail there, so the CKVB side of the ckv_buffer is the limit. The counter bench now drives the tank's own swing, 0.21 V a side at ss_cold, and counts 13 errors there at 3.68 GHz and none at 3.52 GHz (see the crossings page); the miss is listed.
+**CKVB short of the rail at 0.2 V a side.** At ss_cold with the tank source at 0.2 V a side, CKVB peaks at 0.95 V with a CKVB-high phase of 105 to 113 ps, and the counter loses edges with every output stack tried (0.8u, 1u and 1.2u). CKV still swings rail to rail there, so the CKVB side of the ckv_buffer is the limit. The counter bench now drives the tank's own swing, 0.21 V a side at ss_cold, and counts 13 errors there at 3.68 GHz and none at 3.52 GHz (see the crossings page); the miss is listed. At the same crossing, with the retime, counter, divider and LO buffer loaded as in crevo_analog, the counter also miscounts in every reference cycle in coarse band 19 below 3.68 GHz (codes 19/6/32 and 19/7/32), on this tree and on the tree before the retime and bias changes, while band 18 near 3.68 GHz counts right. CKVB peaks about 0.12 V below VDD in the failing states and about 0.09 V below in the passing ones, so the miss follows the tank's swing more than the frequency. The counter bench's own code (band 20) does not show it, and the README and the crossings page now say that lock near the top of the range is not assured there.
 
 **Release close to a CKV edge.** Over 12 release times across one period at ss, the first falling CKV edge is counted when the reset release comes at least 251 ps ahead of it and missed from 243 ps. Near that boundary the first toggle came up to 245 ps late, and the next flop took it one edge later, so the count ends one edge behind, as if the first edge had been missed, and no illegal word was read.
 
