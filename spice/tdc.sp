@@ -139,14 +139,15 @@ xcw1 VSS dl1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * Filtered rail for the lines, the flops and their heads. With both lines on VDD the step pushes
 * by about -180 %/V at ss, and that modulation beats with the fraction inside the loop bandwidth.
-* At one pair a reference cycle the lines draw 0.16 to 0.20 mA, so the rail settles about 30 mV
-* below VDD at every corner and the ss step grows from 18.1 to 19.1 ps, inside its 20 ps without
-* resizing the lines. A regulator would need at least 0.1 V of dropout.
+* At one pair a reference cycle the lines draw 0.16 to 0.20 mA, so the rail settles 30 to 35 mV
+* below VDD at every corner and the ss step grows from 18.1 to about 19 ps, inside its 20 ps
+* without resizing the lines. A regulator would need at least 0.1 V of dropout.
 * 166 Ohm at tt (185 at ss, 148 at ff)
 xrl VDD vline VSS rppd w=20u l=12.5u
-* 8 x 24 pF of gate, 190 pF in all at tt: with the resistor a pole of 4.8 to 5.4 MHz over the
-* corners, so a 10 MHz ripple reaches the lines 2.1 to 2.3 times smaller. The 2u length keeps the
-* channel fast enough to supply each stage's switching charge.
+* 16 x 24 pF of gate, 380 pF in all at tt: with the resistor a pole of 2.4 to 2.7 MHz over the
+* corners, so a 10 MHz ripple reaches the lines 3.9 to 4.3 times smaller. With 190 pF the step
+* still pushed by -47 %/V at ss. The 2u length keeps the channel fast enough to supply each
+* stage's switching charge.
 xcl0 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
 xcl1 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
 xcl2 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
@@ -155,6 +156,14 @@ xcl4 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
 xcl5 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
 xcl6 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
 xcl7 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
+xcl8 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
+xcl9 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
+xcl10 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
+xcl11 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
+xcl12 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
+xcl13 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
+xcl14 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
+xcl15 VSS vline VSS VSS sg13_lv_nmos w=950u l=2u ng=95
 
 * Select the edges with pass-gate muxes that are equal in both lines, 0.4u gates
 * (CAL = 0: the FREF replica starts and CKR stops, CAL = 1: CKR starts and CKR2 stops).
@@ -175,9 +184,12 @@ xnmp pi mp VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * The flops accept a start edge that arrives up to about 45 ps after the stop edge, so two
 * minimum inverters delay the start line by that much and D0 switches near a zero interval.
-xpx1 sx1 si vline vline sg13_lv_pmos w=0.6u l=0.13u
+* They run from VDD, as the start chain does, so that their pushing joins the chain's against
+* the CKV buffer's at the TDC input. On the 380 pF rail the stop path less the start path then
+* pushed by only 132 ps/V at ss, against -314 ps/V of the CKV buffer.
+xpx1 sx1 si VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xnx1 sx1 si VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xpx2 sx2 sx1 vline vline sg13_lv_pmos w=0.6u l=0.13u
+xpx2 sx2 sx1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xnx2 sx2 sx1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * line heads 0.3u/0.6u, equal in both lines
