@@ -412,12 +412,13 @@ whether each case is now met, done, not met or open, and what covers it.
      - The lines and their flops run from a rail filtered or regulated
        inside tdc, which cuts the step's modulation at 10 MHz by 2 or more at
        ss while the ss step stays within 20 ps.
-     - Not met at ss since the plant starts the DCO on its measured start
-       (3.41 ps pp, in ``signoff/pending``). ``model.dj_pp_ps`` (row
-       supply_jitter) read 2.228, 2.858 and 2.556 ps pp at tt, ss and ff in
-       the model bench runs with the filtered TDC rail. The pushing deck fits the step and the interval in
-       phase and quadrature over one ripple period, and the model carries
-       their lag (2.42 ps pp at ss after that change).
+     - Met. The rail is 166 Ohm into 380 pF at tt, and the start pair runs
+       from VDD, so the start path still opposes the CKV buffer's pushing
+       (E3). ``model.dj_pp_ps`` (row supply_jitter) reads 2.139, 2.049 and
+       2.653 ps pp at tt, ss and ff in the model bench runs of commit
+       3d1b200, and 2.63 ps pp at most with the start moved by 1 to 34 ns.
+       The pushing deck fits the step and the interval in phase and
+       quadrature over one ripple period, and the model carries their lag.
    * - C3
      - The TDC stage flops did not regenerate. At ss about a fifth of the
        phase detector captures left the boundary stage between 20 and 80 %
@@ -521,11 +522,11 @@ whether each case is now met, done, not met or open, and what covers it.
      - An RC of rppd into MOS capacitance, sized on the TDC current and the
        step pushing measured at the rail's own level, with the lines resized
        so that the ss step stays near 19 ps with the drop.
-     - Done. The rail (166 Ohm into 190 pF at tt) is sized on the measured
+     - Done. The rail (166 Ohm into 380 pF at tt) is sized on the measured
        TDC current, and the lines kept their sizes, since the rail settles
-       only about 30 mV below VDD. ``tdc.step_ps`` (row tdc_step) reads
-       19.11 ps at ss, and ``model.dj_pp_ps`` (row supply_jitter) is
-       met.
+       only 30 to 35 mV below VDD. ``tdc.step_ps`` (row tdc_step) reads
+       18.63 ps at ss (tdc bench on commit 3d1b200), and
+       ``model.dj_pp_ps`` (row supply_jitter) is met.
    * - D2
      - A regenerating stage flop loads the lines. 0.15 to 0.25 fF more on a
        slow-line node uses the whole ss margin, and 0.8 fF more on a
@@ -662,3 +663,10 @@ Defects found in use
      - major
      - CKR2 flop with the CKR master and a skewed inverter.
      - Rows ckr2_lag_min and ckr2_lag_max, counter bench and crossings.
+   * - E3
+     - Supply jitter 3.10 ps pp at ss, through the TDC step's supply
+       pushing.
+     - major
+     - 380 pF on the line rail; start pair on VDD, opposing the CKV
+       buffer's pushing.
+     - Row supply_jitter.

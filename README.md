@@ -56,7 +56,7 @@ The C++ model's figures come from the model bench in the same CI run, on paramet
 | Random jitter, 10 kHz to 40 MHz at 1.8 GHz, estimate from simulated sensitivities and device noise | 0.53, 0.71 and 0.54 ps rms at tt, ss and ff | at most 1.5 ps | CI, bench model |
 | Bandwidth after gain calibration, FCW 30.1 | 796.3 to 814.1 kHz | 560 to 1040 kHz | same |
 | Phase margin | 72.8° (worst, ff) | at least 45° | same |
-| Deterministic jitter, 20 mV peak at 10 MHz on VDD | 2.78, 3.10 (not met) and 2.30 ps pp at tt, ss and ff | at most 3 ps pp | same |
+| Deterministic jitter, 20 mV peak at 10 MHz on VDD | 2.14, 2.05 and 2.65 ps pp at tt, ss and ff | at most 3 ps pp | bench model on commit 3d1b200, `signoff sim` at each corner |
 | Lock time from enable, DCO started on its measured start | 13.80 µs (worst, ff) | at most 20 µs | same |
 | DCO within 1 MHz of its settled frequency after enable | 0.75, 0.80 and 0.59 µs at tt, ss and ff | at most 2 µs (BIAS_WAIT) | same |
 

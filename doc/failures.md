@@ -54,7 +54,7 @@ Each entry is a failure met while building Crevo, with its cause and the fix tha
 
 **Start deck with a running tank.** A transient of the bias and the oscillating DCO at tt took 5.5 CPU-minutes for 0.3 µs, and a start deck would need over a microsecond at each corner. The start deck therefore holds the tank still and takes the DCO's frequency at each VBP from point decks (see the guide, section Bias and start-up). A full transient at tt from EN to 1.1 µs (16 CPU-minutes, run once outside the bench, at 20 steps a DCO cycle) agrees with the bench's start curve within 160 ppm from 0.5 µs on, each against its own settled frequency, and comes within 1 MHz at 0.76 µs against the curve's 0.75 µs. It oscillates from about 0.3 µs, 0.2 µs before the curve counts the DCO as running, which is long before BAND. With a still tank the CKV buffer's slicers oscillated by themselves, so the start deck leaves them out.
 
-**Supply jitter at ss with the measured start.** With the DCO started on the measured curve, the model bench gave 3.41 ps pp at ss at FCW 30.1 (the same command on commit 5ea9961), against 2.42 ps pp in the clean-clone CI run of commit 75f496d with the assumed start. The start's physics does not reach the calibrations, since the curve is within 2 ppm of the settled frequency before BAND, but the start time sets the DCO's phase against FREF, and with it the noiseless calibration runs' DCO_GAIN and INV_PERIOD. The same ss parameters with the whole curve moved later by 1, 3, 7, 13, 21 and 34 ns gave 1.99 to 2.80 ps pp, and with a plain start at 0.6, 0.8, 1.0, 1.2 and 1.5 µs 2.32 to 2.70 ps pp, so the bench's curve lands on a poor calibration (bandwidth 839.8 kHz against 783 to 815 kHz in the other starts). At tt the figure stayed at 2.91 to 2.96 ps pp over every moved start. Row supply_jitter rests on the TDC step's supply pushing (see the section C++ model and pushing deck), which remains the part to lower. Because the row now fails without the fault, the clean-clone CI run of commit f98eae4 ended in SIGNOFF FAIL on the faults check, which refuses a fault aimed at a failing row. The VBP decoupling fault now names row dco_push, which measures the pushing that the fault causes.
+**Supply jitter at ss with the measured start.** With the DCO started on the measured curve, the model bench gave 3.41 ps pp at ss at FCW 30.1 (the same command on commit 5ea9961), against 2.42 ps pp in the clean-clone CI run of commit 75f496d with the assumed start. The start's physics does not reach the calibrations, since the curve is within 2 ppm of the settled frequency before BAND, but the start time sets the DCO's phase against FREF, and with it the noiseless calibration runs' DCO_GAIN and INV_PERIOD. The same ss parameters with the whole curve moved later by 1, 3, 7, 13, 21 and 34 ns gave 1.99 to 2.80 ps pp, and with a plain start at 0.6, 0.8, 1.0, 1.2 and 1.5 µs 2.32 to 2.70 ps pp, so the bench's curve lands on a poor calibration (bandwidth 839.8 kHz against 783 to 815 kHz in the other starts). At tt the figure stayed at 2.91 to 2.96 ps pp over every moved start. Row supply_jitter rested on the TDC step's supply pushing (see the section C++ model and pushing deck), which was lowered next (see the step pushing behind the 190 pF rail, section TDC, retime and counter). Because the row now fails without the fault, the clean-clone CI run of commit f98eae4 ended in SIGNOFF FAIL on the faults check, which refuses a fault aimed at a failing row. The VBP decoupling fault now names row dco_push, which measures the pushing that the fault causes.
 
 ## CML divider, LO buffer and reference buffer
 
@@ -204,6 +204,8 @@ The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pul
 **Regenerating stage flops (open).** Three ways of making the stage flops regenerate were tried in scratch decks of one flop of each kind and of a 12-stage section of the lines, with the flops' input stages and clock-side devices unchanged. In the 12-stage section at tt the present flops left 24 outputs between 20 and 80 % of VDD 1 ns after their clock edge in 230 pairs. A latch on the evaluation node, an inverter of that node driving a keeper towards its precharge level and a helper that finishes the evaluation, delayed the decision. With a keeper of even eight minimum devices in series, the rising-edge flop still took start edges up to 50 ps after its clock and the falling-edge flop up to 96 ps at tt, against 12 and 16 ps for the present flops, because the inverter's load and the keeper slow the evaluation node in its first tens of picoseconds. The helper alone kept the two flops matched (20 and 20 ps at tt, 28 and 26 ps at ss, 14 and 14 ps at ff), but it regenerates in one direction only, and in the section at ss the falling-edge flops still held their outputs between 20 and 80 % of VDD for more than 1 ns over about 4.5 ps of interval at each of their codes (25 outputs in 101 pairs). Inverters that moved the helper's threshold towards the precharge level gave odd and even code widths of 3.4 and 27.9 ps at ss. A weak latch on the output node, preset at every clock edge by the output's own glitch, gave bubbles in the section at ss. The present flops were kept, so the flops still do not regenerate. Every TDC bench now reads the codes at the falling FREF edge, and the ramp prints how many stage outputs are undecided there (undecided_outputs).
 
 **Filtered rail for the TDC lines.** Under the ripple the step pushed by -139 %/V at ss, because both lines' delays follow VDD, and row supply_jitter read 3.22 ps pp there. The lines, their heads and the stage flops now run from a rail inside tdc, 166 Ohm of rppd into 190 pF of MOS gate at tt, while the start replica, the start chain, the dither loads and the CAL select stay on VDD. The pole lies at 4.8 to 5.4 MHz over the corners. At one pair a reference cycle the rail settles 30, 29 and 30 mV below VDD at tt, ss and ff (0.18, 0.16 and 0.20 mA), and the step is 12.36, 19.11 and 8.333 ps with ranges of 500, 400 and 400 ps (`signoff sim signoff/crevo.toml tdc --corner tt`, and ss and ff), so the lines kept their sizes. The 8 mismatch samples at tt give steps of 11.96 to 13.75 ps and ranges of 500 to 550 ps (`signoff sim signoff/crevo.toml tdc --corner tt --samples 8`). The model bench gives 2.228, 2.858 and 2.556 ps pp for supply_jitter and -5.03, -2.17 and -6.67 MHz/V for dco_push at tt, ss and ff (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff), so the row is met at ss but short of the 2.7 ps pp aimed for there (see the pushing deck's step below). The rail's drop follows the pair rate: at the pushing deck's 3 ns spacing it settles 71 mV below VDD at ss. Every TDC bench therefore sends one pair a reference cycle, or sets the rail to the level of its own pairs, and the tdc bench now takes 3.5 CPU-minutes a run against 1.2. The equal-lines fault applies unchanged and gives range_ps = 100 at ss on a patched copy (`signoff sim signoff/crevo.toml tdc --corner ss`). The dither loads were not re-trimmed. The start chain stays on VDD while the step follows the rail, so the dither delays are 0.280 and 0.483 of a step at tt, 0.196 and 0.411 at ss and 0.316 and 0.498 at ff in the same model bench runs, and one change of the loads moves every corner alike.
+
+**Step pushing behind the 190 pF rail at ss.** With the DCO started on its measured start, row supply_jitter read 3.102 ps pp at ss in the clean-clone CI run of commit 431e2c2 (2.777 at tt, 2.298 at ff), with the step pushing by -47.1 %/V lagging the ripple by 65°. Doubling the rail's gate to 380 pF (16 × 24 pF, a pole of 2.4 to 2.7 MHz) alone gave 2.854, 2.746 and 2.746 ps pp at tt, ss and ff (`signoff sim signoff/crevo.toml model --corner ss`, and tt and ff, on a tree with only that change), with the step at +20.5 %/V and a lag of -80.0° at ss. But the stop path less the start path fell to 262.0, 132.2 and 170.3 ps/V at tt, ss and ff, against 278.0 ps/V at ss on the 190 pF rail, because the start pair, the two inverters that only the start path has, followed the ripple less. The start path then cancelled less of the CKV buffer's -233.9, -314.0 and -172.5 ps/V, and on the ss parameter file with the start curve moved later by 1, 3, 7, 13, 21 and 34 ns `crevo_chip figures` gave 2.33 to 3.33 ps pp. In the 13 ns file, setting the CKV buffer's pushing to zero gave 1.98 ps pp, the interval pushing 3.96 and the step's pushing 3.40, so at this level the net pushing at the TDC's input weighs more than the step's. The doubled capacitance alone was not kept. The start pair now runs from VDD, as the start chain does, and the stop path less the start path reads 322.1, 275.4 and 203.2 ps/V with the step at +29.6, +23.7 and +39.3 %/V. The model bench then gives 2.139, 2.049 and 2.653 ps pp at tt, ss and ff (the same commands on commit 3d1b200), and the start moved by the same six amounts gives 1.87 to 2.30, 2.02 to 2.40 and 2.60 to 2.63 ps pp. The ff figure rose from 2.298 to 2.653 ps pp. The tdc bench gives steps of 12.50 and 18.63 ps at tt and ss with ranges of 500 and 400 ps (`signoff sim signoff/crevo.toml tdc --corner tt --samples 0`, and ss, on commit 3d1b200), and its run at tt took 426.6 CPU-seconds against 426.7 on the tree before.
 
 **Ramp at the reference rate.** With the rail, the ramp's earlier pairs, one every 0.9 to 1.3 ns, would draw several times the loop's current and sink the rail far below its level in the loop, and the logic reads the word half a reference cycle after FREF rises, which those pairs did not wait for. The ramp now sends one pair a reference cycle with FREF high for half of it, settles the rail first, and reads every code at the falling FREF edge. It gives steps of 12.55, 18.0 and 8.208 ps with no missing code, and 33, 30 and 58 stage outputs between 20 and 80 % of VDD at the read over 143, 101 and 205 pairs, at tt, ss and ff (`signoff sim signoff/crevo.toml tdc_ramp --corner tt`, and ss and ff). At ff the codes stay below 66 up to 683 ps at the pins, 37 ps above the loop's interval with its two spare steps. A run now takes 28.8, 21.5 and 40.4 CPU-minutes at tt, ss and ff, against 6.9, 5.8 and 8.8 before, which takes CI further past its CPU budget.
 

@@ -57,7 +57,7 @@ These come from `signoff sim signoff/crevo.toml dco_noise --corner tt --samples 
 
 ## TDC
 
-The TDC is a vernier of two inverter lines with 66 stages, started by FREF through a replica of CKR's launch path and stopped by CKR. The lines, their heads, the mux buffers, the start delay and the stage flops run from a rail that is filtered inside tdc (node `vline`), 166 Ohm of rppd into 190 pF of MOS gate at tt, with its pole at 4.8 to 5.4 MHz over the corners. The start replica, the start chain, the dither loads and the CAL select stay on VDD. The filter keeps the 10 MHz ripple off the line delays, whose difference is the step. Without it the step pushed by -139 %/V at ss and row supply_jitter was not met there (see Model).
+The TDC is a vernier of two inverter lines with 66 stages, started by FREF through a replica of CKR's launch path and stopped by CKR. The lines, their heads, the mux buffers and the stage flops run from a rail that is filtered inside tdc (node `vline`), 166 Ohm of rppd into 380 pF of MOS gate at tt, with its pole at 2.4 to 2.7 MHz over the corners. The start replica, the start chain, the start pair (the two inverters that delay the start line by about 45 ps), the dither loads and the CAL select stay on VDD. The filter keeps the 10 MHz ripple off the line delays, whose difference is the step. The start path's parts on VDD push against the CKV buffer's delay, so that the pushing that reaches the TDC's input stays small (see Pushing decks).
 
 At one pair a reference cycle the rail settles about 30 mV below VDD (0.18, 0.16 and 0.20 mA at tt, ss and ff). The drop follows the pair rate, so every TDC bench sends one pair a reference cycle, or sets the rail to the level of its own pairs. An operating point draws no switching current, so the rail starts at VDD and takes about 15 reference cycles to settle. Every deck that holds the TDC therefore runs a short transient from the operating point, samples the rail just before three pairs, extrapolates its settled level from the geometric decay through the samples and sets that level with `.ic` (through `alterparam` and `reset`) before the main run. The loop bench takes the level from its short TDC deck and gives it to its settling and check decks.
 
@@ -286,19 +286,19 @@ Without the TDC's start dither (see Loop logic) the TDC word stands still at an 
 
 In the CI run the deterministic jitter was met at tt and ff and missed at ss. Its largest part at FCW 30.084 is the 80 kHz beat of the 10 MHz ripple against the 10.08 MHz fraction, which falls inside the loop bandwidth. The beat came from the TDC step's supply pushing, -143 %/V at ss against -32 %/V at tt, which scales the TDC's reading of the fractional sawtooth with the ripple. With that pushing set to zero in the ss `model.params` of the model bench on commit ff5b9e3, `crevo_chip figures` gave 0.94 ps pp (see the design failures, section C++ model and pushing deck).
 
-The TDC lines now run from the filtered rail (see TDC), the pushing deck fits the TDC's pushing with its lag behind the ripple (see Pushing decks), and the plant starts the DCO on the measured start (see Bias and start-up). The model bench in the clean-clone CI run of commit 431e2c2 gives these figures, each the worst of the nine FCWs:
+The TDC lines run from the filtered rail (see TDC), the pushing deck fits the TDC's pushing with its lag behind the ripple (see Pushing decks), and the plant starts the DCO on the measured start (see Bias and start-up). The model bench gives these figures, each the worst of the nine FCWs (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff likewise, on commit 3d1b200):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 40 MHz at 1.8 GHz | 0.533 ps | 0.712 ps | 0.538 ps | at most 1.5 ps |
-| Bandwidth at FCW 30.1 | 796.4 kHz | 814.1 kHz | 796.3 kHz | 560 to 1040 kHz |
-| Phase margin | 73.03° | 72.90° | 72.80° | at least 45° |
-| Deterministic jitter, 20 mV peak at 10 MHz | 2.777 ps pp at 30.084 | 3.102 ps pp at 30.1 (not met) | 2.298 ps pp at 30.084 | at most 3 ps pp |
-| Lock time from enable | 13.67 µs | 13.67 µs | 13.80 µs | at most 20 µs |
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz | 0.533 ps | 0.740 ps | 0.562 ps | at most 1.5 ps |
+| Bandwidth at FCW 30.1 | 789.7 kHz | 799.3 kHz | 797.1 kHz | 560 to 1040 kHz |
+| Phase margin | 73.10° | 73.04° | 72.94° | at least 45° |
+| Deterministic jitter, 20 mV peak at 10 MHz | 2.139 ps pp at 30.1 | 2.049 ps pp at 30.1 | 2.653 ps pp at 30.084 | at most 3 ps pp |
+| Lock time from enable | 13.67 µs | 13.73 µs | 13.80 µs | at most 20 µs |
 | DCO within 1 MHz after enable | 0.752 µs | 0.799 µs | 0.588 µs | at most 2 µs |
-| TDC noise, estimate | 1.18 ps rms | 1.59 ps rms | 0.88 ps rms | |
+| TDC noise, estimate | 1.18 ps rms | 1.62 ps rms | 0.87 ps rms | |
 
-Row supply_jitter is missed at ss and listed in `signoff/pending`. The measured start sets the DCO's phase against FREF, and with it the noiseless calibrations that the ripple runs start from: on the ss parameters of commit 5ea9961, the start moved by 1 to 34 ns gave 1.99 to 2.80 ps pp (see the design failures, section DCO core and bias). The figure rests on the TDC step's supply pushing, -47.1 %/V at ss lagging the ripple by 65° in this run.
+The measured start sets the DCO's phase against FREF, and with it the noiseless calibrations that the ripple runs start from. On each corner's parameter file of those runs, with the whole start curve moved later by 1, 3, 7, 13, 21 and 34 ns, `crevo_chip figures` gave 1.87 to 2.30 ps pp at tt, 2.02 to 2.40 at ss and 2.60 to 2.63 at ff. Two TDC figures weigh most on the deterministic jitter: the step's supply pushing, which scales the TDC's reading of the fractional sawtooth with the ripple, and the stop path less the start path, which opposes the CKV buffer's delay pushing at the TDC's input (see Pushing decks and the design failures, section TDC, retime and counter).
 
 TDC_CAL sweeps the DCO edge across the TDC in open loop (see Loop logic), so INV_PERIOD is right near an integer FCW as well, and the lock time includes that sweep.
 
@@ -350,7 +350,7 @@ Every run starts from reset with a fixed seed, writes FCW and sets `enable` in c
 
 These come from the model bench in the clean-clone CI run of commit 154a68f, the CI run before the one that the README names, when the bench still ran the DCO's split and the TDC ran from VDD. In the later run the DCO's total agrees within 0.1 MHz/V and the TDC step pushes by -32 and -143 %/V at tt and ss. The TDC deck drives FREF with an inv_8, so that FREF reaches the retime as the reference buffer's edge does. The TDC figures rest on ten pairs. The start replica does not cancel the stop path's pushing, because the start path carries six inverters that the stop path does not.
 
-Behind the filtered rail the lines' delays lag the ripple, so the deck fits the step and the interval to a cosine and a sine at 10 MHz over its twelve pairs, and the model bench writes each pushing with its lag (`tdc_step_push_lag_deg`, `tdc_interval_push_lag_deg`) into the parameter file. The plant delays the ripple that each sees by that lag. At ss (`signoff sim signoff/crevo.toml model --corner ss`) the step pushes by -49.9 %/V lagging by 64.0°, close to the rail filter's 63° at 10 MHz, and the interval by 278.0 ps/V lagging by 15.7°. The deck's first fit, one in-phase slope over ten pairs 3 ns apart, gave +28.4 %/V for the step at ss, and the supply jitter there read 2.86 ps pp on it against 2.42 ps pp now (see the design failures, section C++ model and pushing deck).
+Behind the filtered rail the lines' delays lag the ripple, so the deck fits the step and the interval to a cosine and a sine at 10 MHz over its twelve pairs, and the model bench writes each pushing with its lag (`tdc_step_push_lag_deg`, `tdc_interval_push_lag_deg`) into the parameter file. The plant delays the ripple that each sees by that lag. In the model bench runs of commit 3d1b200 (see Model) the step's fit reads +29.6, +23.7 and +39.3 %/V at tt, ss and ff, with lags of -89.1°, -61.9° and -26.9°, and the interval's 322.1, 275.4 and 203.2 ps/V, with lags of -1.1°, 2.3° and -1.2°. With 190 pF on the rail and the start pair on it, the step read -47.1 %/V lagging by 65° at ss and the interval only 132.2 ps/V with 380 pF (see the design failures, section TDC, retime and counter). The deck's first fit, one in-phase slope over ten pairs 3 ns apart, had given +28.4 %/V for the step at ss on the 190 pF rail (see the design failures, section C++ model and pushing deck).
 
 #### TDC pushing by part
 
@@ -373,7 +373,7 @@ Behind the filtered rail the lines' delays lag the ripple, so the deck fits the 
 | CKV buffer, paths and mean flop acceptance together | 36.3 | 3.4 | 16.8 |
 | Step, %/V | -28.1 | -139.1 | -92.3 |
 
-These come from `pushing_parts.py` on the model bench runs of commit be7835e, before the filtered TDC rail (`signoff sim signoff/crevo.toml model --corner tt`, ss and ff likewise), whose TDC figures equal those of the CI run of commit 154a68f. Each single part rests on ten pairs at a 20 ps time step and scatters by some tens of ps/V (the start line head at ff), while the path totals match the bench. The delay chain and the sx pair give most of the interval pushing, but the interval pushing opposes the CKV buffer's, and with the flops' acceptance the chain from the tank to the deciding flop pushes by only 3 to 36 ps/V. A matched delay in the stop path would leave the CKV buffer's pushing uncancelled, so the start path is left as it is. The model takes only the stop path less the start path, so its TDC input carries +93, +94 and +53 ps/V. The step's pushing is the larger sensitivity at ss and ff, because a reading of 30 codes moves with it as much as with 642 ps/V of interval pushing at ss and 203 ps/V at ff (89 ps/V at tt).
+These come from `pushing_parts.py` on the model bench runs of commit be7835e, before the filtered TDC rail (`signoff sim signoff/crevo.toml model --corner tt`, ss and ff likewise), whose TDC figures equal those of the CI run of commit 154a68f. Each single part rests on ten pairs at a 20 ps time step and scatters by some tens of ps/V (the start line head at ff), while the path totals match the bench. The delay chain and the sx pair give most of the interval pushing, but the interval pushing opposes the CKV buffer's, and with the flops' acceptance the chain from the tank to the deciding flop pushes by only 3 to 36 ps/V. A matched delay in the stop path would leave the CKV buffer's pushing uncancelled, so the start path is left as it is. The model takes only the stop path less the start path, so its TDC input carries +93, +94 and +53 ps/V. With the 380 pF rail and the start pair on VDD, the model bench runs of commit 3d1b200 give the stop path less the start path 322.1, 275.4 and 203.2 ps/V at tt, ss and ff, against the CKV buffer's -233.9, -314.0 and -172.5 ps/V. The step's pushing is the larger sensitivity at ss and ff, because a reading of 30 codes moves with it as much as with 642 ps/V of interval pushing at ss and 203 ps/V at ff (89 ps/V at tt).
 
 ### Agreement with the transistors
 
