@@ -17,7 +17,7 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` at commit 431e2c2 (CI run below), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Nothing here is from an extracted layout. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` at commit 431e2c2 (CI run below), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Rows marked CI af22b36 come from the benches of a later clean-clone run of `.ci/run` at commit af22b36, which changed the TDC's line rail, read before that run had ended: its tdc, phase_detector, model and loop settling runs and the tdc_ramp at tt had finished, and its other ramps, its loop check runs at ff and its faults group had not. Nothing here is from an extracted layout. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -27,36 +27,36 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | Start-up margin, core Gm over tank loss | 1.59 (worst, ss) | at least 1.5 | same |
 | DCO core power at 3.6 GHz | 2.06 mW (tt) | at most 6 mW | same |
 | DCO phase noise at 1 MHz from 3.6 GHz, ISF and .noise estimate | -112.06 dBc/Hz (worst, ff) | at most -108 dBc/Hz | CI, bench dco_noise |
-| TDC step, fitted over twelve pairs | 12.36, 19.11 and 8.33 ps at tt, ss and ff | at most 20 ps | CI, bench tdc |
+| TDC step, fitted over twelve pairs | 12.50, 18.63 and 8.40 ps at tt, ss and ff | at most 20 ps | CI af22b36, bench tdc |
 | TDC monotonic range | 400 ps (worst) | at least 290 ps | same |
-| TDC step and range, 8 mismatch samples at tt | 13.89 ps, 500 ps (worst) | as above | same, samples |
+| TDC step and range, 8 mismatch samples at tt | 13.29 ps, 500 ps (worst) | as above | same, samples |
 | TDC step, mean width of the codes over the loop's interval, half-step ramp | 12.55, 18.11 and 8.17 ps at tt, ss and ff | at most 20 ps | CI, bench tdc_ramp |
 | TDC missing codes over the loop's interval | 0 at tt, ss and ff | 0 | same |
 | Counter errors at 3.68 GHz, driven at the tank's own amplitude | 0 at tt, ss and ff | 0 | CI, bench counter |
 | CKR2 after CKR at 3.68 GHz, retime loaded as in the top level | 0.983 to 0.986, 0.975 to 0.979 and 0.986 to 0.990 DCO periods at tt, ss and ff | 0.9 to 1.1 periods | same |
-| Phase detector, largest distance of the decoded phase from a unit-slope line | 9.02 ps at tt, 13.15 ps at ss (3.52 GHz), 8.14 ps at ff (3.68 GHz) | at most 20 ps | CI, bench phase_detector |
+| Phase detector, largest distance of the decoded phase from a unit-slope line | 7.87 ps at tt, 12.67 ps at ss (3.52 GHz), 8.28 ps at ff (3.68 GHz) | at most 20 ps | CI af22b36, bench phase_detector |
 | Phase detector count errors | 0 at tt, ss and ff | 0 | same |
-| TDC stage outputs between 20 and 80 % of VDD at the falling FREF edge, summed over the sweep | 37 at tt, 23 at ss, 24 at ff over 73, 73 and 70 positions (not met) | 0 | same |
+| TDC stage outputs between 20 and 80 % of VDD at the falling FREF edge, summed over the sweep | 36 at tt, 22 at ss, 21 at ff over 73, 73 and 70 positions (not met) | 0 | same |
 | Divider toggling at half of 3.68 GHz | at every corner | required | CI, bench divider |
 | Reference buffer delay against VDD | 53.6 ps/V (worst, ff) | within 100 ps/V | CI, bench ref_buffer |
 | LO buffer delay against VDD | -12.2 ps/V (worst, ss) | within 15 ps/V | CI, bench lo_buffer |
 | Lock flag at the end of the run | 1 at tt, ss and ff | 1 | CI, bench loop, settling run |
-| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 1.53, 1.64 and 0.73 ps at tt, ss and ff | at most 20 ps | CI, bench loop, settling run |
+| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 0.95, 1.79 and 1.12 ps at tt, ss and ff | at most 20 ps | CI af22b36, bench loop, settling run |
 | Captures that differ from the CKV edges counted in the waveform | 0 at tt, ss and ff | 0 | CI, bench loop, check run |
 | Sign of the first DCO correction | 1 at tt, ss and ff | 1 | same |
-| Model against transistors on the phase step | 5.47, 11.48 and 9.80 % at tt, ss and ff | at most 20 % | CI, bench loop, settling run |
-| Supply power of every transistor block, loop running | 13.13 mW (tt) | at most 90 mW | CI, bench loop, check run |
+| Model against transistors on the phase step | 4.9, 9.8 and 13.0 % at tt, ss and ff | at most 20 % | CI af22b36, bench loop, settling run |
+| Supply power of every transistor block, loop running | 13.13 mW (tt) | at most 90 mW | CI, bench loop, check run (13.15 mW in CI af22b36) |
 | DCO frequency modulation under 20 mV, 10 MHz on VDD at mid band | -4.82, -2.55 and -6.79 MHz/V at tt, ss and ff | within 7 MHz/V | CI, bench model |
 | Logic bench failures and reset unknowns | 0 and 0 | 0 | CI, bench logic |
 
-The C++ model's figures come from the model bench in the same CI run, on parameters that the bench measures on the schematic at each corner, the TDC noise included (an estimate from .noise of the stages, 1.18, 1.59 and 0.88 ps rms at tt, ss and ff), and the DCO's start after enable, which the bench measures from a start deck of the bias and point decks of the DCO. Each is the worst of nine FCWs.
+The C++ model's figures come from the model bench in the run of commit af22b36, on parameters that the bench measures on the schematic at each corner, the TDC noise included (an estimate from .noise of the stages, 1.18, 1.62 and 0.87 ps rms at tt, ss and ff), and the DCO's start after enable, which the bench measures from a start deck of the bias and point decks of the DCO. Each is the worst of nine FCWs.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, estimate from simulated sensitivities and device noise | 0.53, 0.71 and 0.54 ps rms at tt, ss and ff | at most 1.5 ps | CI, bench model |
-| Bandwidth after gain calibration, FCW 30.1 | 796.3 to 814.1 kHz | 560 to 1040 kHz | same |
-| Phase margin | 72.8° (worst, ff) | at least 45° | same |
-| Deterministic jitter, 20 mV peak at 10 MHz on VDD | 2.14, 2.05 and 2.65 ps pp at tt, ss and ff | at most 3 ps pp | bench model on commit 3d1b200, `signoff sim` at each corner |
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, estimate from simulated sensitivities and device noise | 0.53, 0.74 and 0.56 ps rms at tt, ss and ff | at most 1.5 ps | CI af22b36, bench model |
+| Bandwidth after gain calibration, FCW 30.1 | 789.7 to 799.3 kHz | 560 to 1040 kHz | same |
+| Phase margin | 72.9° (worst, ff) | at least 45° | same |
+| Deterministic jitter, 20 mV peak at 10 MHz on VDD | 2.14, 2.05 and 2.65 ps pp at tt, ss and ff | at most 3 ps pp | CI af22b36, bench model |
 | Lock time from enable, DCO started on its measured start | 13.80 µs (worst, ff) | at most 20 µs | same |
 | DCO within 1 MHz of its settled frequency after enable | 0.75, 0.80 and 0.59 µs at tt, ss and ff | at most 2 µs (BIAS_WAIT) | same |
 

@@ -59,7 +59,7 @@ These come from `signoff sim signoff/crevo.toml dco_noise --corner tt --samples 
 
 The TDC is a vernier of two inverter lines with 66 stages, started by FREF through a replica of CKR's launch path and stopped by CKR. The lines, their heads, the mux buffers and the stage flops run from a rail that is filtered inside tdc (node `vline`), 166 Ohm of rppd into 380 pF of MOS gate at tt, with its pole at 2.4 to 2.7 MHz over the corners. The start replica, the start chain, the start pair (the two inverters that delay the start line by about 45 ps), the dither loads and the CAL select stay on VDD. The filter keeps the 10 MHz ripple off the line delays, whose difference is the step. The start path's parts on VDD push against the CKV buffer's delay, so that the pushing that reaches the TDC's input stays small (see Pushing decks).
 
-At one pair a reference cycle the rail settles about 30 mV below VDD (0.18, 0.16 and 0.20 mA at tt, ss and ff). The drop follows the pair rate, so every TDC bench sends one pair a reference cycle, or sets the rail to the level of its own pairs. An operating point draws no switching current, so the rail starts at VDD and takes about 15 reference cycles to settle. Every deck that holds the TDC therefore runs a short transient from the operating point, samples the rail just before three pairs, extrapolates its settled level from the geometric decay through the samples and sets that level with `.ic` (through `alterparam` and `reset`) before the main run. The loop bench takes the level from its short TDC deck and gives it to its settling and check decks.
+At one pair a reference cycle the rail settles 30 to 35 mV below VDD (0.18, 0.16 and 0.20 mA at tt, ss and ff). The drop follows the pair rate, so every TDC bench sends one pair a reference cycle, or sets the rail to the level of its own pairs. An operating point draws no switching current, so the rail starts at VDD and takes about 30 reference cycles to settle (a time constant of about 63 ns at tt). Every deck that holds the TDC therefore runs a short transient from the operating point, samples the rail just before three pairs, extrapolates its settled level from the geometric decay through the samples and sets that level with `.ic` (through `alterparam` and `reset`) before the main run. The loop bench takes the level from its short TDC deck and gives it to its settling and check decks.
 
 The stage flops do not regenerate. Read at the falling FREF edge, where the logic registers the word, some stage outputs still sit between 20 and 80 % of VDD, which row pd_midrail counts (see Phase detector). Three regenerating flops were tried and none was kept (see the design failures, section TDC, retime and counter).
 
@@ -69,12 +69,12 @@ The tdc bench (`benches/tdc_pairs.sp`) settles the rail, sends a warm-up pair an
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Step | 12.36 ps | 19.11 ps | 8.333 ps |
+| Step | 12.50 ps | 18.63 ps | 8.403 ps |
 | Monotonic range | 500 ps | 400 ps | 400 ps |
 
-These come from `signoff sim signoff/crevo.toml tdc --corner tt` (and ss and ff). In the 8 mismatch samples at tt the step is 11.96 to 13.75 ps and the range 500 to 550 ps (`signoff sim signoff/crevo.toml tdc --corner tt --samples 8`). A run takes about 3.5 CPU-minutes.
+These come from the tdc bench in the clean-clone run of `.ci/run` at commit af22b36, with the rail's 380 pF and the start pair on VDD. In its 8 mismatch samples at tt the step is 11.63 to 13.29 ps and the range 500 to 550 ps (`signoff sim signoff/crevo.toml tdc --corner tt --samples 8` runs the same). A run takes about 3.5 CPU-minutes.
 
-The model bench takes its TDC figures from a copy of the deck (`tdc_pairs.deck_text(dither=True)`) with three more pairs at CAL = 0 after the CAL pair, with the dither word at 0, DITHER0 alone and DITHER1 alone, whose FREF to start-chain delays give each bit's start delay. The loop bench takes its step from the deck without those pairs, which leave the step as it is. The start chain stays on VDD while the step follows the rail, and the dither loads were not re-trimmed for the rail, so the two bits delay the start by 0.280 and 0.483 of a step at tt, 0.196 and 0.411 at ss and 0.316 and 0.498 at ff (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff). One change of the loads would move every corner alike.
+The model bench takes its TDC figures from a copy of the deck (`tdc_pairs.deck_text(dither=True)`) with three more pairs at CAL = 0 after the CAL pair, with the dither word at 0, DITHER0 alone and DITHER1 alone, whose FREF to start-chain delays give each bit's start delay. The loop bench takes its step from the deck without those pairs, which leave the step as it is. The start chain stays on VDD while the step follows the rail, and the dither loads were not re-trimmed for the rail, so the two bits delay the start by 0.277 and 0.465 of a step at tt, 0.203 and 0.425 at ss and 0.300 and 0.475 at ff (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff, on commit 3d1b200). One change of the loads would move every corner alike.
 
 ### Half-step ramp
 
