@@ -17,7 +17,7 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` at commit 431e2c2 (CI run below), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Rows marked CI af22b36 come from the benches of a later clean-clone run of `.ci/run` at commit af22b36, which changed the TDC's line rail, read before that run had ended: its tdc, phase_detector, model and loop settling runs and the tdc_ramp at tt had finished, and its other ramps, its loop check runs at ff and its faults group had not. Nothing here is from an extracted layout. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` at commit 431e2c2 (CI run below), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Rows marked CI af22b36 come from the benches of a later clean-clone run of `.ci/run` at commit af22b36, which changed the TDC's line rail, read before that run had ended: its spec group had finished, with 36 of 41 items passed in 6044 s (the four flow rows and pd_midrail failed, each listed), and its faults group had not. Nothing here is from an extracted layout. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -30,7 +30,7 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | TDC step, fitted over twelve pairs | 12.50, 18.63 and 8.40 ps at tt, ss and ff | at most 20 ps | CI af22b36, bench tdc |
 | TDC monotonic range | 400 ps (worst) | at least 290 ps | same |
 | TDC step and range, 8 mismatch samples at tt | 13.29 ps, 500 ps (worst) | as above | same, samples |
-| TDC step, mean width of the codes over the loop's interval, half-step ramp | 12.55, 18.11 and 8.17 ps at tt, ss and ff | at most 20 ps | CI, bench tdc_ramp |
+| TDC step, mean width of the codes over the loop's interval, half-step ramp | 12.55, 18.11 and 8.25 ps at tt, ss and ff | at most 20 ps | CI af22b36, bench tdc_ramp |
 | TDC missing codes over the loop's interval | 0 at tt, ss and ff | 0 | same |
 | Counter errors at 3.68 GHz, driven at the tank's own amplitude | 0 at tt, ss and ff | 0 | CI, bench counter |
 | CKR2 after CKR at 3.68 GHz, retime loaded as in the top level | 0.983 to 0.986, 0.975 to 0.979 and 0.986 to 0.990 DCO periods at tt, ss and ff | 0.9 to 1.1 periods | same |
@@ -40,12 +40,12 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | Divider toggling at half of 3.68 GHz | at every corner | required | CI, bench divider |
 | Reference buffer delay against VDD | 53.6 ps/V (worst, ff) | within 100 ps/V | CI, bench ref_buffer |
 | LO buffer delay against VDD | -12.2 ps/V (worst, ss) | within 15 ps/V | CI, bench lo_buffer |
-| Lock flag at the end of the run | 1 at tt, ss and ff | 1 | CI, bench loop, settling run |
+| Lock flag at the end of the run | 1 at tt, ss and ff | 1 | CI af22b36, bench loop, settling run |
 | RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 0.95, 1.79 and 1.12 ps at tt, ss and ff | at most 20 ps | CI af22b36, bench loop, settling run |
-| Captures that differ from the CKV edges counted in the waveform | 0 at tt, ss and ff | 0 | CI, bench loop, check run |
+| Captures that differ from the CKV edges counted in the waveform | 0 at tt, ss and ff | 0 | CI af22b36, bench loop, check run |
 | Sign of the first DCO correction | 1 at tt, ss and ff | 1 | same |
 | Model against transistors on the phase step | 4.9, 9.8 and 13.0 % at tt, ss and ff | at most 20 % | CI af22b36, bench loop, settling run |
-| Supply power of every transistor block, loop running | 13.13 mW (tt) | at most 90 mW | CI, bench loop, check run (13.15 mW in CI af22b36) |
+| Supply power of every transistor block, loop running | 13.15 mW (tt) | at most 90 mW | same |
 | DCO frequency modulation under 20 mV, 10 MHz on VDD at mid band | -4.82, -2.55 and -6.79 MHz/V at tt, ss and ff | within 7 MHz/V | CI, bench model |
 | Logic bench failures and reset unknowns | 0 and 0 | 0 | CI, bench logic |
 
