@@ -185,8 +185,8 @@ xnmp pi mp VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 * The flops accept a start edge that arrives up to about 45 ps after the stop edge, so two
 * minimum inverters delay the start line by that much and D0 switches near a zero interval.
 * They run from VDD, as the start chain does, so that their pushing joins the chain's against
-* the CKV buffer's at the TDC input. On the 380 pF rail the stop path less the start path then
-* pushed by only 132 ps/V at ss, against -314 ps/V of the CKV buffer.
+* the CKV buffer's (-314 ps/V at ss) at the TDC input: the stop path less the start path pushes
+* by 275 ps/V at ss from VDD, and pushed by only 132 ps/V with the pair on the 380 pF rail.
 xpx1 sx1 si VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xnx1 sx1 si VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xpx2 sx2 sx1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
