@@ -670,3 +670,10 @@ Defects found in use
      - 380 pF on the line rail; start pair on VDD, opposing the CKV
        buffer's pushing.
      - Row supply_jitter.
+   * - E4
+     - CI ran past 7200 s: the VBP fault reran the model bench at every
+       corner, and the loop's check run followed its settling run.
+     - major
+     - Row dco_push on its own bench; check run in its own slot; decks
+       shared within a run.
+     - CI's printed time; ci_cpu and fault_model_row pending.

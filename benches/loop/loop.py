@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import agreement  # noqa: E402
 import loopwave as lw  # noqa: E402
+import shared_decks  # noqa: E402
 import tdc_pairs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -119,8 +120,10 @@ class Run:
         return text, usage.ru_utime
 
 
-def ngspice(deck, folder, name):
-    return Run(deck, folder, name).finish()
+def ngspice(deck, folder, name, key_files=()):
+    """Run a deck, or take the run of the same deck that another bench of this sign-off run made
+    (shared_decks). key_files are files beside the deck that it reads by a relative name."""
+    return shared_decks.run(deck, Path(folder), name, lambda text, where, called: Run(text, where, called).finish(), key_files)
 
 
 def figure(text, name):
@@ -414,7 +417,39 @@ def print_blocks(presets, step, rail, count_delay, cpu_blocks):
     print(f"cpu_min_blocks = {cpu_blocks / 60:.2f}")
 
 
-def main(blocks_only=False):
+def check_run(env, vdd, folder, presets, inv_period, rail, locked_track):
+    """The check run: every block in transistors from the presets, after a DC operating point that
+    gives its node sets. Its two decks are shared with the other bench of the sign-off run that runs
+    them (loop and loop_check), so that one runs them and the other takes their files."""
+    check_dir = folder / "check"
+    build_logic(check_dir, presets, inv_period, locked_track, CHECK_OFFSET)
+    logic = [check_dir / "crevo_cosim_params.svh"]
+    values = deck_values(env, CHECK_RESET, CHECK_CYCLES) | {
+        "ANALOG": ROOT / "spice" / "crevo_analog.sp", "IC_CODES": code_levels(vdd, presets.coarse, presets.acq, round(locked_track)),
+        "TDC_RAIL_IC": f".ic v(xana.xtdc.{tdc_pairs.RAIL})={rail:.5f}"}
+    _, cpu_op = ngspice(operating_point_deck(fill(HERE / "loop.sp", values | {"NODESETS": ""})), check_dir, "operating_point", logic)
+
+    # Leave the TDC's line rail to its .ic, since the operating point holds it at VDD
+    values["NODESETS"] = "\n".join(line for line in nodesets(check_dir / "operating_point.txt").splitlines()
+                                   if f"xtdc.{tdc_pairs.RAIL})" not in line)
+    _, cpu_check = ngspice(fill(HERE / "loop.sp", values), check_dir, "loop", logic)
+    return analyse(check_dir / "loop_waves.txt", vdd, CHECK_RESET, CHECK_OFFSET), cpu_op, cpu_check
+
+
+def print_check(check, presets, locked_track):
+    say("figures from the check run (every analog block in transistors)")
+    print(f"count_errors = {check['count_errors']}")
+    print(f"count_captures = {check['captures']}")
+    print(f"correction_sign = {check['correction_sign']}")
+    fitted = presets.centre + (round(locked_track) - TRACK_MID) * presets.track_step
+    print(f"check_fit_error_mhz = {(check['f_before_ghz'] * 1e9 - fitted) / 1e6:.3f}")
+    print(f"power_mw = {check['power_mw']:.3f}")
+    print(f"check_locked = {check['locked']}")
+
+
+def main(mode="loop"):
+    """mode loop: short decks, settling run and check run; check: short decks and check run alone, for
+    the loop_check bench; blocks: the short decks alone."""
     started = time.time()
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -423,7 +458,7 @@ def main(blocks_only=False):
     presets, step, rail, count_delay, cpu_blocks = measure_blocks(env, vdd, folder / "blocks")
 
     # Print the short decks' figures alone when asked, for work on those decks
-    if blocks_only:
+    if mode == "blocks":
         say("block figures and CPU of the short decks")
         print(f"acq_step_mhz = {presets.acq_step / 1e6:.3f}")
         print(f"dco_points = {len(presets.found)}")
@@ -431,21 +466,30 @@ def main(blocks_only=False):
         say(f"done in {(time.time() - started) / 60:.1f} min")
         return
     inv_period = step * FCW * F_REF
-
-    # Run the settling deck and then the check deck, one ngspice process at a time, because
-    # signoff's -j alone sets how many run at once
-    settle_dir, check_dir = folder / "settle", folder / "check"
     locked_track = TRACK_MID + (FCW * F_REF - presets.centre) / presets.track_step
     if not 0 <= locked_track <= 63:
         raise BenchError(f"the tracking bank can't reach lock from the presets: code {locked_track:.1f}")
+
+    if mode == "check":
+        say(f"check run: every block in transistors, {CHECK_CYCLES} reference cycles from tracking code {locked_track:.2f}, "
+            "in a sign-off slot of its own; the loop bench takes its decks' runs")
+        check, cpu_op, cpu_check = check_run(env, vdd, folder, presets, inv_period, rail, locked_track)
+        print_check(check, presets, locked_track)
+        print(f"cpu_min_blocks = {cpu_blocks / 60:.2f}")
+        print(f"cpu_min_check = {(cpu_check + cpu_op) / 60:.2f}")
+        say(f"done in {(time.time() - started) / 60:.1f} min")
+        return
+
+    # Run the settling deck and then the check deck, one ngspice process at a time, because
+    # signoff's -j alone sets how many run at once
+    settle_dir = folder / "settle"
     build_logic(settle_dir, presets, inv_period, locked_track, SETTLE_OFFSET)
-    build_logic(check_dir, presets, inv_period, locked_track, CHECK_OFFSET)
     say(f"settling run: behavioural DCO and counter, transistor phase detector, {SETTLE_CYCLES} reference cycles")
     values = deck_values(env, SETTLE_RESET, SETTLE_CYCLES, SETTLE_STEPS_PER_DCO_CYCLE) | {
         "F0": f"{presets.centre:.6g}", "KTRK": f"{presets.track_step:.6g}", "KACQ": f"{presets.acq_step:.6g}",
         "TRACK_MID": TRACK_MID, "ACQ0": presets.acq,
         "COUNT_DELAY": f"{count_delay * 1e12:.1f}p", "TDC_RAIL_IC": f".ic v(xtdc.{tdc_pairs.RAIL})={rail:.5f}"}
-    _, cpu_settle = ngspice(fill(HERE / "settle.sp", values), settle_dir, "settle")
+    _, cpu_settle = ngspice(fill(HERE / "settle.sp", values), settle_dir, "settle", [settle_dir / "crevo_cosim_params.svh"])
     settle = analyse(settle_dir / "settle_waves.txt", vdd, SETTLE_RESET, SETTLE_OFFSET, count=False)
     rows = np.column_stack([np.arange(len(settle["phe"])), settle["phe"], settle["track"]])
     np.savetxt(folder / "loop_cycles.csv", rows, delimiter=",", header="cycle,phase_error_cycles,tracking_code", comments="", fmt=["%d", "%.6f", "%d"])
@@ -461,16 +505,7 @@ def main(blocks_only=False):
                                         model_settings, folder / "model", RETIME_MIN_DELAY)
 
     say(f"check run: every block in transistors, {CHECK_CYCLES} reference cycles from tracking code {locked_track:.2f}")
-    values = deck_values(env, CHECK_RESET, CHECK_CYCLES) | {
-        "ANALOG": ROOT / "spice" / "crevo_analog.sp", "IC_CODES": code_levels(vdd, presets.coarse, presets.acq, round(locked_track)),
-        "TDC_RAIL_IC": f".ic v(xana.xtdc.{tdc_pairs.RAIL})={rail:.5f}"}
-    _, cpu_op = ngspice(operating_point_deck(fill(HERE / "loop.sp", values | {"NODESETS": ""})), check_dir, "operating_point")
-
-    # Leave the TDC's line rail to its .ic, since the operating point holds it at VDD
-    values["NODESETS"] = "\n".join(line for line in nodesets(check_dir / "operating_point.txt").splitlines()
-                                   if f"xtdc.{tdc_pairs.RAIL})" not in line)
-    _, cpu_check = ngspice(fill(HERE / "loop.sp", values), check_dir, "loop")
-    check = analyse(check_dir / "loop_waves.txt", vdd, CHECK_RESET, CHECK_OFFSET)
+    check, cpu_op, cpu_check = check_run(env, vdd, folder, presets, inv_period, rail, locked_track)
 
     say(f"figures from the settling run (behavioural DCO fitted at this corner, behavioural counter with the transistor counter's "
         f"{count_delay * 1e12:.1f} ps clock-to-output, no CML divider, transistor reference buffer, retime and TDC)")
@@ -480,28 +515,23 @@ def main(blocks_only=False):
     print(f"settle_correction_sign = {settle['correction_sign']}")
     if model_error is not None:
         print(f"model_error_pct = {model_error:.2f}")
-    say("figures from the check run (every analog block in transistors)")
-    print(f"count_errors = {check['count_errors']}")
-    print(f"count_captures = {check['captures']}")
-    print(f"correction_sign = {check['correction_sign']}")
-    fitted = presets.centre + (round(locked_track) - TRACK_MID) * presets.track_step
-    print(f"check_fit_error_mhz = {(check['f_before_ghz'] * 1e9 - fitted) / 1e6:.3f}")
-    print(f"power_mw = {check['power_mw']:.3f}")
-    print(f"check_locked = {check['locked']}")
-    say("block figures and CPU")
+    print_check(check, presets, locked_track)
+    say("block figures and CPU, a deck taken from another bench of the sign-off run counted as zero")
     print_blocks(presets, step, rail, count_delay, cpu_blocks)
     print(f"cpu_min_settle = {cpu_settle / 60:.2f}")
     print(f"cpu_min_check = {(cpu_check + cpu_op) / 60:.2f}")
-    print(f"cpu_s_per_cycle = {cpu_check / (CHECK_RESET + CHECK_CYCLES + 1):.1f}")
+    if cpu_check > 0:
+        print(f"cpu_s_per_cycle = {cpu_check / (CHECK_RESET + CHECK_CYCLES + 1):.1f}")
     say(f"done in {(time.time() - started) / 60:.1f} min")
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="Crevo loop bench, run through signoff")
     parser.add_argument("--blocks", action="store_true", help="run only the short decks and print their figures")
+    parser.add_argument("--check", action="store_true", help="run the short decks and the check run alone (the loop_check bench)")
     arguments = parser.parse_args()
     try:
-        main(blocks_only=arguments.blocks)
+        main("blocks" if arguments.blocks else "check" if arguments.check else "loop")
     except (BenchError, lw.WaveError, tdc_pairs.TdcError) as error:
         print(f"loop: error: {error}", file=sys.stderr)
         sys.exit(1)

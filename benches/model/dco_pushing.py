@@ -1,5 +1,6 @@
 """DCO supply pushing"""
 
+import os
 import re
 import shutil
 import sys
@@ -203,9 +204,25 @@ def spiceinit(corner):
     raise PushingError(f"no spice/.spiceinit above {corner}")
 
 
+def bench():
+    """The dco_push bench: the DCO's pushing alone at the corner, on the same decks as the model
+    bench's, which takes this bench's runs of them when it comes to them later in the same sign-off
+    run (shared_decks). Row dco_push, which the VBP decoupling fault must fail, reads it here, so
+    that the fault reruns these two decks at each corner and not the whole model bench."""
+    env = loop.environment()
+    started = os.times().children_user
+    figures = measure(env, Path(env["SIGNOFF_DIR"]) / "dco")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"cpu_min_decks = {(os.times().children_user - started) / 60:.2f}")
+
+
 def main():
+    if sys.argv[1:] == ["--bench"]:
+        bench()
+        return
     if len(sys.argv) != 3:
-        sys.exit("usage: dco_pushing.py MODEL_CORNER_FOLDER OUTPUT_FOLDER")
+        sys.exit("usage: dco_pushing.py MODEL_CORNER_FOLDER OUTPUT_FOLDER, or dco_pushing.py --bench through signoff")
     corner, out = Path(sys.argv[1]), Path(sys.argv[2])
     header = corner / "header.spice"
     found = re.search(r"(?m)^\.param\s+vdd\s*=\s*(\S+)", header.read_text()) if header.is_file() else None

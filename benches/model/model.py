@@ -219,16 +219,17 @@ def main():
     say(f"corner {env['SIGNOFF_CORNER']}, vdd {vdd} V, run folder {folder}")
     build_model()
 
-    # Block decks at this corner
+    # Block decks at this corner. The TDC deck comes first, because the loop bench at this corner
+    # runs the same deck after its DCO presets and then takes this bench's run of it (shared_decks)
     blocks = folder / "blocks"
+    say("TDC step and offsets")
+    tdc, cpu_tdc = tdc_figures(env, vdd, blocks)
     say("DCO band points with the loop's loads")
     points, cpu_dco = dco_points(env, blocks)
     say("DCO start after EN")
     start, cpu_start = dco_start(env, blocks, points)
     print(f"dco_start_us = {start['start_s'] * 1e6:.4f}")
     print(f"dco_settle_us = {start['settle_s'] * 1e6:.4f}")
-    say("TDC step and offsets")
-    tdc, cpu_tdc = tdc_figures(env, vdd, blocks)
     say("supply pushing under a 20 mV, 10 MHz ripple")
     cpu_before = os.times().children_user
     pushing = block_figures(PUSHING, "measure", PUSHING_FIGURES, env, folder / "pushing")

@@ -10,7 +10,7 @@ Every figure here is from the schematic, and each names its run. "The CI run" is
 
 The tuning curves come from `signoff sim signoff/crevo.toml dco --corner tt --samples 0 -j 1` (and ss and ff) on commit df7e548, drawn by `doc/plots/tuning_curves.py`, which `make plots` runs on the output of a `signoff run`.
 
-The core draws 1.7 mA from a 4 um PMOS tail whose gate is VBP, and VBP is decoupled to VDD by 80 pF, so the tail's gate follows the ripple within 1 %. The varactor and coarse-switch drivers run from a quiet rail inside dco_core (40 kOhm and 40 pF, a pole near 100 kHz), and the divider's clock bias carries 10 pF. The tank swings about 0.26 V a side at ss, so the CKV buffer amplifies it in a current-biased NMOS stage before its self-biased slicer, and weak cross-coupled inverters on its third stages hold CKV and CKVB complementary. The dco bench gives a CKV duty of 49.5 % at tt and 53.2 % at ss with it (`signoff sim signoff/crevo.toml dco --corner tt`, ss likewise, on commit 7f4a2fc). The planted fault `tests/faults/vbp_decap_to_vss.patch` returns the VBP decoupling to VSS, and its fault entry in `signoff/crevo.toml` requires row dco_push to fail. On a patched copy, `signoff sim signoff/crevo.toml model --corner ss` gave a DCO pushing of -222.9 MHz/V against 7 MHz/V and a supply jitter of 44.9 ps pp against 3 ps pp. In the clean-clone CI run of commit 431e2c2 the patched copy's model bench gave -360.8, -221.8 and -465.7 MHz/V at tt, ss and ff, and at ff one ripple run lost lock, so that run gave no supply jitter figure.
+The core draws 1.7 mA from a 4 um PMOS tail whose gate is VBP, and VBP is decoupled to VDD by 80 pF, so the tail's gate follows the ripple within 1 %. The varactor and coarse-switch drivers run from a quiet rail inside dco_core (40 kOhm and 40 pF, a pole near 100 kHz), and the divider's clock bias carries 10 pF. The tank swings about 0.26 V a side at ss, so the CKV buffer amplifies it in a current-biased NMOS stage before its self-biased slicer, and weak cross-coupled inverters on its third stages hold CKV and CKVB complementary. The dco bench gives a CKV duty of 49.5 % at tt and 53.2 % at ss with it (`signoff sim signoff/crevo.toml dco --corner tt`, ss likewise, on commit 7f4a2fc). The planted fault `tests/faults/vbp_decap_to_vss.patch` returns the VBP decoupling to VSS, and its fault entry in `signoff/crevo.toml` requires row dco_push, on the dco_push bench, to fail. On a patched copy `signoff sim signoff/crevo.toml dco_push` gave -360.80, -221.75 and -465.67 MHz/V at tt, ss and ff. The specification asks that one circuit fault move a row that the model computes, such as supply_jitter, and that is listed in `signoff/pending` (fault_model_row), because the fault would then rerun the whole model bench at every corner within CI's time. On a patched copy, `signoff sim signoff/crevo.toml model --corner ss` gave a DCO pushing of -222.9 MHz/V against 7 MHz/V and a supply jitter of 44.9 ps pp against 3 ps pp. In the clean-clone CI run of commit 431e2c2 the patched copy's model bench gave -360.8, -221.8 and -465.7 MHz/V at tt, ss and ff, and at ff one ripple run lost lock, so that run gave no supply jitter figure.
 
 ### Bias and start-up
 
@@ -29,7 +29,7 @@ These come from `signoff sim signoff/crevo.toml model --corner tt,ss,ff -j 3` on
 
 ### Supply pushing
 
-The DCO's supply pushing is measured as frequency modulation under a 20 mV, 10 MHz sine on VDD (`benches/model/dco_pushing.py`, deck `benches/model/dco_pushing.sp`). The deck holds the bias, the DCO at mid band (coarse 16, acquisition 8, tracking 32), the coil and the loop's tank loads, and runs a reference without ripple and up to three rippled cases for one ripple period each: everything rippled, the core and bias alone, and the quiet rail of the bank drivers alone. Each rippled run is fitted against the reference edge by edge, so the slow settling of VBP and the quiet rail after the start drops out. The model bench runs the reference and the case with everything rippled, one deck at a time, and prints `dco_push_mhz_per_v` (row dco_push). The split into the core and bias (`dco_core_push_mhz_per_v`) and the bank drivers (`dco_drivers_push_mhz_per_v`) runs outside the bench. You run it with `make pushing-split CORNER=ss` on the corner folder of a model bench run (`MODEL_RUN`, `build/signoff/crevo` unless you set it). In the clean-clone CI run of commit f98eae4 the total gave -4.82, -2.55 and -6.79 MHz/V at tt, ss and ff against 7 MHz/V, where the run of commit 75f496d, before the bias's boost, gave -5.03, -2.17 and -6.67 MHz/V. The pushing table of the Model section gives the split from an earlier CI run, when the model bench still ran it.
+The DCO's supply pushing is measured as frequency modulation under a 20 mV, 10 MHz sine on VDD (`benches/model/dco_pushing.py`, deck `benches/model/dco_pushing.sp`). The deck holds the bias, the DCO at mid band (coarse 16, acquisition 8, tracking 32), the coil and the loop's tank loads, and runs a reference without ripple and up to three rippled cases for one ripple period each: everything rippled, the core and bias alone, and the quiet rail of the bank drivers alone. Each rippled run is fitted against the reference edge by edge, so the slow settling of VBP and the quiet rail after the start drops out. The model bench runs the reference and the case with everything rippled, one deck at a time, for the model's parameters. The dco_push bench (`benches/model/dco_pushing.py --bench`, with the model bench's cells) runs the same two decks and prints `dco_push_mhz_per_v` for row dco_push, and in a sign-off run whichever of the two benches comes second takes the other's runs of them (see Decks shared within a sign-off run). The split into the core and bias (`dco_core_push_mhz_per_v`) and the bank drivers (`dco_drivers_push_mhz_per_v`) runs outside the bench. You run it with `make pushing-split CORNER=ss` on the corner folder of a model bench run (`MODEL_RUN`, `build/signoff/crevo` unless you set it). In the clean-clone CI run of commit f98eae4 the total gave -4.82, -2.55 and -6.79 MHz/V at tt, ss and ff against 7 MHz/V, where the run of commit 75f496d, before the bias's boost, gave -5.03, -2.17 and -6.67 MHz/V. The pushing table of the Model section gives the split from an earlier CI run, when the model bench still ran it.
 
 ### Phase noise estimate
 
@@ -248,7 +248,7 @@ The transistor loop is run in the specification's two-run form, because the whol
 
 In the CI run the loop locks at tt, ss and ff with 0.96, 2.09 and 0.96 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. Before the first correction its DCO runs 0.73, -0.15 and 0.46 MHz from the short decks' fit at tt, ss and ff (`check_fit_error_mhz`), and the first correction reduces the phase error at every corner. The model agrees with the settling run within 10.18, 10.68 and 6.38 % at tt, ss and ff. In the CI run a corner cost 34 to 42 CPU-minutes (settling run 15 to 20 at trtol 7, check run 14 to 15, short decks 5 to 6). The check deck solves with KLU, and the settling run takes trtol 7 like the check deck and the TDC benches, which halved its CPU (see the design failures). The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps there.
 
-The bench runs its decks one after another, because the `-j` of `signoff run` alone sets how many ngspice processes run, so its wall time at a corner is about its CPU. One run at tt (`signoff sim signoff/crevo.toml loop --corner tt`, before the filtered TDC rail was merged) took 27.0 CPU-minutes in 27.2 minutes (short decks 3.61, settling run 13.69, check run 9.67), with the loop locked, no count error, a 1.271 ps residual and `model_error_pct` 8.29 %. To rerun the short decks alone, for example after a change to a preset or a block deck, you use `make loop-blocks CORNER=ss`, which runs `benches/loop/blocks.toml` outside CI.
+The bench runs its decks one after another, because the `-j` of `signoff run` alone sets how many ngspice processes run, so its wall time at a corner is about its CPU. In a `signoff run` the loop_check bench (`benches/loop/loop.py --check`) runs the check run at each corner in a slot of its own, beside the loop bench's settling run. Both benches run the same short decks and the same two check decks, and within one sign-off run a deck that another bench has run, or is running, is taken from that bench's run and not run again (`benches/loop/shared_decks.py`, see Decks shared within a sign-off run). So the loop bench at a corner takes about its short decks and its settling run in wall time, and takes the check run's files when its settling run ends. Rows lock_count, lock_sign and power_blocks judge the loop bench's copy, and stretch row check_run prints the loop_check bench's count. `signoff sim signoff/crevo.toml loop` on its own still runs every deck itself. One run at tt (`signoff sim signoff/crevo.toml loop --corner tt`, before the filtered TDC rail was merged) took 27.0 CPU-minutes in 27.2 minutes (short decks 3.61, settling run 13.69, check run 9.67), with the loop locked, no count error, a 1.271 ps residual and `model_error_pct` 8.29 %. To rerun the short decks alone, for example after a change to a preset or a block deck, you use `make loop-blocks CORNER=ss`, which runs `benches/loop/blocks.toml` outside CI.
 
 ![Lock transient](plots/lock_transient.png)
 
@@ -400,6 +400,10 @@ You set up a fresh machine with `make setup` and run the whole check with `make 
 | `make pushing-parts CORNER=ss` | Splits the TDC's pushing by part on the same folder |
 | `make crossings` | Runs each block's shortest bench at the crossings of `benches/crossings.toml`, outside CI |
 | `make plots` | Draws the plots in `doc/plots/` from the output of a `signoff run` |
+
+### Decks shared within a sign-off run
+
+Several command benches run the same deck at the same corner: the model and loop benches the short TDC deck, the model and dco_noise benches the three DCO noise decks, the model and dco_push benches the two DCO pushing decks (the dco_noise, dco_push and loop_check benches carry the model bench's cells for this), and the loop and loop_check benches every deck up to and including the check run. ngspice gives the same output for the same deck and the same included files, so `benches/loop/shared_decks.py` runs each such deck once in a `signoff run`. The first bench to ask for a deck runs it in its own folder and publishes the files that the run wrote, under `shared_decks/` in the sign-off run's folder. A bench that asks later takes a copy and counts no CPU for it, and a bench that asks while the run goes on waits for it. Its folder then holds its own deck text beside the copied files, and a `NAME.shared` file names the folder of the run. The key of a deck is its name and text, with every included file (the corner's header, the netlist, the standard cells) and the d_cosim parameters that the logic beside a loop deck was built from, taken by content, so another corner, seed, netlist or logic is another deck. Every bench still runs one ngspice process at a time, so `signoff run -j $(nproc)` still bounds the processes. A run that fails is not published, and a bench outside a sign-off run's folder, such as `make pushing-split`, runs every deck itself.
 
 `.ci/run` runs `make test` and prints its own wall and CPU time, which must stay within 180 CPU-minutes. The clean-clone CI run of commit 431e2c2 took 6035 s and 440.0 CPU-minutes, and item ci_cpu stays in `signoff/pending` until the budget holds. The README gives each bench's share.
 
