@@ -7,8 +7,8 @@ run. ngspice gives the same output for the same deck and the same included files
 sign-off run the first bench to ask for a deck runs it and publishes the files that the run
 wrote, and a bench that asks for the same deck later takes a copy of them. A bench that asks
 while the run is going waits for it. The key is the deck's name and text, with each included
-file and each file named in key_files taken by its content rather than its path, so a changed
-netlist, header or seed is a different deck. Outside a sign-off run's folder (a make target's
+file (less its whole-line comments) and each file named in key_files taken by its content rather
+than its path, so a changed netlist, header or seed is a different deck. Outside a sign-off run's folder (a make target's
 own folder) every deck runs on its own.
 """
 
@@ -34,11 +34,18 @@ def store():
     return parents[2] / "shared_decks"
 
 
-def content_hash(path):
+def content_hash(path, spice=False):
+    """sha256 of a file. With spice, whole-line comments are left out, since ngspice ignores them and
+    signoff heads each bench's netlist with a comment that names the bench."""
     digest = hashlib.sha256()
     with open(path, "rb") as handle:
-        for block in iter(lambda: handle.read(1 << 20), b""):
-            digest.update(block)
+        if spice:
+            for line in handle:
+                if not line.lstrip().startswith(b"*"):
+                    digest.update(line)
+        else:
+            for block in iter(lambda: handle.read(1 << 20), b""):
+                digest.update(block)
     return digest.hexdigest()
 
 
@@ -51,7 +58,7 @@ def key(deck, folder, name, key_files=()):
         if not path.is_absolute():
             path = folder / path
         if path.is_file():
-            return f"{match.group(1)}<{content_hash(path)}>"
+            return f"{match.group(1)}<{content_hash(path, spice=True)}>"
         return match.group(0)
 
     text = INCLUDE.sub(by_content, deck).replace(str(folder), "<folder>")

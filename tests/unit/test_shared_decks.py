@@ -36,8 +36,9 @@ def deck_for(folder, header_text="* tt\n.param vdd=1.2\n"):
 
 def test_second_bench_takes_the_first_run_and_no_cpu(tmp_path, monkeypatch):
     first, second = bench_folder(tmp_path, "model"), bench_folder(tmp_path, "loop")
+    # signoff heads each bench's netlist with a comment that names the bench, which ngspice ignores
     for folder in (first, second):
-        (folder / "cells.spice").write_text(".subckt tdc a b\n.ends\n")
+        (folder / "cells.spice").write_text(f"* The cells of bench {folder.parent.name}\n.subckt tdc a b\n  * a note\n.ends\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(first))
     text, cpu = shared_decks.run(deck_for(first), first, "tdc", fake_runner)
     assert cpu == 12.0 and "f_ghz" in text
