@@ -91,7 +91,7 @@ The post script takes the step as the mean width of the codes that occur between
 | Undecided outputs, over the pairs of the ramp | 22 in 72 | 20 in 54 | 34 in 103 |
 | Minutes of a run | 19.5 | 16.3 | 26.8 |
 
-The tt and ff figures come from `signoff sim signoff/crevo.toml tdc_ramp --corner tt,ss,ff -j 3`, and the ss figures from `signoff sim signoff/crevo.toml tdc_ramp --corner ss` with the 8.5 ps increment. The minutes are each run's wall time as `make bench-cpu` measures it, about its CPU since one ngspice process runs a corner. The quarter-step ramp took 28.8, 21.5 and 40.4 minutes and read 12.55, 18.0 and 8.208 ps. The ss ramp first used 9.0 ps, half its expected step, and read a step of exactly 18.0 ps, so one pair fewer in the inner codes would have stopped the missing-code count. At ss code 1 and at ff code 28 are read by one pair, against 2 and 3 for their neighbours, so each is narrower than two increments. At ff the codes stay below 66 up to 680.6 ps at the pins, 34 ps above the loop's interval with its two spare steps. One pair a reference cycle makes the ramp about three times as costly as with the closely spaced pairs that it used before the rail, so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples at tt outside CI.
+The tt and ff figures come from `signoff sim signoff/crevo.toml tdc_ramp --corner tt,ss,ff -j 3`, and the ss figures from `signoff sim signoff/crevo.toml tdc_ramp --corner ss` with the 8.5 ps increment. The minutes are each run's wall time as `make bench-cpu` measures it, about its CPU since one ngspice process runs a corner. The quarter-step ramp took 28.8, 21.5 and 40.4 minutes and read 12.55, 18.0 and 8.208 ps. The ss ramp first used 9.0 ps, half its expected step, and read a step of exactly 18.0 ps, so one pair fewer in the inner codes would have stopped the missing-code count. At ss code 1 and at ff code 28 are read by one pair, against 2 and 3 for their neighbours, so each is narrower than two increments. At ff the codes stay below 66 up to 680.6 ps at the pins, 34 ps above the loop's interval with its two spare steps. One pair a reference cycle makes the ramp about three times as costly as with the closely spaced pairs that it used before the rail, so CI runs it at the three corners only, and `make tdc-samples` runs it in the 8 mismatch samples at tt outside CI. In `signoff/crevo.toml` the ff run, the longest, is bench tdc_ramp_ff (rows tdc_missing_ff and tdc_code_width_ff), the same deck, script and limits as bench tdc_ramp at tt and ss, so that signoff starts it before the project's other benches.
 
 In the 8 mismatch samples at tt (`make tdc-samples`, on commit fb63a4e) the ramp reads steps of 12.0 to 14.28 ps, and in 6 of the 8 samples one code gets no pair, between neighbours read 2 to 4 times, so that code is narrower than half a step. The nominal run and samples 1 and 5 read every code. CI runs the ramp at the three corners only, and the samples' missing codes are listed in `signoff/pending`.
 
