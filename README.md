@@ -17,7 +17,7 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` at commit 431e2c2 (CI run below), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Rows marked CI af22b36 come from the benches of a later clean-clone run of `.ci/run` at commit af22b36, which changed the TDC's line rail, read before that run had ended: its spec group had finished, with 36 of 41 items passed in 6044 s (the four flow rows and pd_midrail failed, each listed), and its faults group had not. Nothing here is from an extracted layout. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` at commit 1e7f72c (CI below), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Each figure of that run equals the one that the spec group of the clean-clone run of commit af22b36 gave. Nothing here is from an extracted layout. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -27,53 +27,54 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | Start-up margin, core Gm over tank loss | 1.59 (worst, ss) | at least 1.5 | same |
 | DCO core power at 3.6 GHz | 2.06 mW (tt) | at most 6 mW | same |
 | DCO phase noise at 1 MHz from 3.6 GHz, ISF and .noise estimate | -112.06 dBc/Hz (worst, ff) | at most -108 dBc/Hz | CI, bench dco_noise |
-| TDC step, fitted over twelve pairs | 12.50, 18.63 and 8.40 ps at tt, ss and ff | at most 20 ps | CI af22b36, bench tdc |
+| TDC step, fitted over twelve pairs | 12.50, 18.63 and 8.40 ps at tt, ss and ff | at most 20 ps | CI, bench tdc |
 | TDC monotonic range | 400 ps (worst) | at least 290 ps | same |
 | TDC step and range, 8 mismatch samples at tt | 13.29 ps, 500 ps (worst) | as above | same, samples |
-| TDC step, mean width of the codes over the loop's interval, half-step ramp | 12.55, 18.11 and 8.25 ps at tt, ss and ff | at most 20 ps | CI af22b36, bench tdc_ramp |
+| TDC step, mean width of the codes over the loop's interval, half-step ramp | 12.55, 18.11 and 8.25 ps at tt, ss and ff | at most 20 ps | CI, bench tdc_ramp |
 | TDC missing codes over the loop's interval | 0 at tt, ss and ff | 0 | same |
 | Counter errors at 3.68 GHz, driven at the tank's own amplitude | 0 at tt, ss and ff | 0 | CI, bench counter |
 | CKR2 after CKR at 3.68 GHz, retime loaded as in the top level | 0.983 to 0.986, 0.975 to 0.979 and 0.986 to 0.990 DCO periods at tt, ss and ff | 0.9 to 1.1 periods | same |
-| Phase detector, largest distance of the decoded phase from a unit-slope line | 7.87 ps at tt, 12.67 ps at ss (3.52 GHz), 8.28 ps at ff (3.68 GHz) | at most 20 ps | CI af22b36, bench phase_detector |
+| Phase detector, largest distance of the decoded phase from a unit-slope line | 7.87 ps at tt, 12.67 ps at ss (3.52 GHz), 8.28 ps at ff (3.68 GHz) | at most 20 ps | CI, bench phase_detector |
 | Phase detector count errors | 0 at tt, ss and ff | 0 | same |
 | TDC stage outputs between 20 and 80 % of VDD at the falling FREF edge, summed over the sweep | 36 at tt, 22 at ss, 21 at ff over 73, 73 and 70 positions (not met) | 0 | same |
 | Divider toggling at half of 3.68 GHz | at every corner | required | CI, bench divider |
 | Reference buffer delay against VDD | 53.6 ps/V (worst, ff) | within 100 ps/V | CI, bench ref_buffer |
 | LO buffer delay against VDD | -12.2 ps/V (worst, ss) | within 15 ps/V | CI, bench lo_buffer |
-| Lock flag at the end of the run | 1 at tt, ss and ff | 1 | CI af22b36, bench loop, settling run |
-| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 0.95, 1.79 and 1.12 ps at tt, ss and ff | at most 20 ps | CI af22b36, bench loop, settling run |
-| Captures that differ from the CKV edges counted in the waveform | 0 at tt, ss and ff | 0 | CI af22b36, bench loop, check run |
+| Lock flag at the end of the run | 1 at tt, ss and ff | 1 | CI, bench loop, settling run |
+| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 0.95, 1.79 and 1.12 ps at tt, ss and ff | at most 20 ps | CI, bench loop, settling run |
+| Captures that differ from the CKV edges counted in the waveform | 0 at tt, ss and ff | 0 | CI, bench loop, check run |
 | Sign of the first DCO correction | 1 at tt, ss and ff | 1 | same |
-| Model against transistors on the phase step | 4.9, 9.8 and 13.0 % at tt, ss and ff | at most 20 % | CI af22b36, bench loop, settling run |
+| Model against transistors on the phase step | 4.9, 9.8 and 13.0 % at tt, ss and ff | at most 20 % | CI, bench loop, settling run |
 | Supply power of every transistor block, loop running | 13.15 mW (tt) | at most 90 mW | same |
-| DCO frequency modulation under 20 mV, 10 MHz on VDD at mid band | -4.82, -2.55 and -6.79 MHz/V at tt, ss and ff | within 7 MHz/V | CI, bench model |
+| DCO frequency modulation under 20 mV, 10 MHz on VDD at mid band | -4.82, -2.55 and -6.79 MHz/V at tt, ss and ff | within 7 MHz/V | CI, bench dco_push |
 | Logic bench failures and reset unknowns | 0 and 0 | 0 | CI, bench logic |
 
-The C++ model's figures come from the model bench in the run of commit af22b36, on parameters that the bench measures on the schematic at each corner, the TDC noise included (an estimate from .noise of the stages, 1.18, 1.62 and 0.87 ps rms at tt, ss and ff), and the DCO's start after enable, which the bench measures from a start deck of the bias and point decks of the DCO. Each is the worst of nine FCWs.
+The C++ model's figures come from the model bench in the CI run, on parameters that the bench measures on the schematic at each corner, the TDC noise included (an estimate from .noise of the stages, 1.18, 1.62 and 0.87 ps rms at tt, ss and ff), and the DCO's start after enable, which the bench measures from a start deck of the bias and point decks of the DCO. Each is the worst of nine FCWs.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, estimate from simulated sensitivities and device noise | 0.53, 0.74 and 0.56 ps rms at tt, ss and ff | at most 1.5 ps | CI af22b36, bench model |
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, estimate from simulated sensitivities and device noise | 0.53, 0.74 and 0.56 ps rms at tt, ss and ff | at most 1.5 ps | CI, bench model |
 | Bandwidth after gain calibration, FCW 30.1 | 789.7 to 799.3 kHz | 560 to 1040 kHz | same |
 | Phase margin | 72.9° (worst, ff) | at least 45° | same |
-| Deterministic jitter, 20 mV peak at 10 MHz on VDD | 2.14, 2.05 and 2.65 ps pp at tt, ss and ff | at most 3 ps pp | CI af22b36, bench model |
+| Deterministic jitter, 20 mV peak at 10 MHz on VDD | 2.14, 2.05 and 2.65 ps pp at tt, ss and ff | at most 3 ps pp | CI, bench model |
 | Lock time from enable, DCO started on its measured start | 13.80 µs (worst, ff) | at most 20 µs | same |
 | DCO within 1 MHz of its settled frequency after enable | 0.75, 0.80 and 0.59 µs at tt, ss and ff | at most 2 µs (BIAS_WAIT) | same |
 
-The CI run took 6035 s and 440.0 CPU-minutes on 8 cores, against the 180 CPU-minutes budgeted (item ci_cpu in `signoff/pending`), and its faults group took 2518 s of that. It ended in SIGNOFF OPEN: every row that it missed is in `signoff/pending`, and each of the three planted faults failed its row. Each bench's minutes in it, from `make bench-cpu`, are CPU where the bench prints its own CPU and wall time of a run on a loaded core where it does not:
+The CI run took 8343 s and 788.6 CPU-minutes on 8 cores, against the 180 CPU-minutes budgeted and CI's 7200 s (item ci_cpu in `signoff/pending`): its spec group took 7015 s and its faults group 1076 s. It ended in SIGNOFF OPEN: every row that it missed is in `signoff/pending`, and each of the three planted faults failed its row. Each bench's minutes in it, from `make bench-cpu`, are CPU where the bench prints its own CPU, with a deck taken from another bench's run (see the guide, Decks shared within a sign-off run) counted where it ran, and wall time of a run on a loaded core where the bench prints none:
 
 | Bench | tt | ss | ff | Samples | Total | Measure |
 |---|---|---|---|---|---|---|
-| loop | 36.3 | 33.8 | 45.1 | | 115.2 | CPU |
-| tdc_ramp | 22.6 | 17.5 | 30.5 | | 70.6 | wall |
-| model | 19.8 | 19.0 | 21.1 | | 59.9 | CPU |
-| tdc | 4.3 | 4.4 | 3.9 | 33.9 (8 at tt) | 46.4 | wall |
-| phase_detector | 13.2 | 12.6 | 19.0 | | 44.8 | wall |
-| dco | 3.4 | 3.3 | 3.6 | | 10.2 | wall |
-| dco_noise | 1.9 | 1.8 | 2.1 | | 5.9 | CPU |
-| counter, logic, ref_buffer, lo_buffer, divider | | | | | 4.5 | wall |
+| loop | 64.6 | 60.5 | 61.2 | | 186.4 | CPU |
+| tdc_ramp | 44.8 | 34.3 | 62.3 | | 141.5 | wall |
+| model | 40.0 | 38.9 | 41.9 | | 120.8 | CPU |
+| tdc | 10.1 | 9.9 | 9.6 | 78.0 (8 at tt) | 107.5 | wall |
+| phase_detector | 28.5 | 28.2 | 41.1 | | 97.7 | wall |
+| loop_check | | | 29.8 | | 29.8 | CPU |
+| dco | 8.0 | 8.3 | 8.5 | | 24.7 | wall |
+| dco_noise | 4.0 | 3.6 | 4.5 | | 12.1 | CPU |
+| counter, logic, ref_buffer, lo_buffer, divider, dco_push | | | | | 11.1 | wall and CPU |
 
-The faults rerun the model bench and the tdc bench at every corner on their patched copies, which this table leaves out.
+The faults rerun the tdc bench and the dco_push bench at every corner and the logic bench on their patched copies, which this table leaves out. The commit after the CI run starts the ramp at ff and the dco_push and loop_check benches earlier, with no deck changed, and was not run through CI.
 
 The [Crevo user guide](doc/guide.md) describes the blocks, the benches, the logic and the model, with the runs behind each figure. The design review, the design failures and the crossings have their own pages in `doc/`.
 

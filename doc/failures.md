@@ -421,4 +421,4 @@ The bench therefore sweeps at 3.52 GHz at tt and ss and at 3.68 GHz at ff.
 
 **CI past its 120 minutes.** The landing run of the commits after 2e64d42 did not finish within CI's 7200 s. Its output shows that the model bench at tt ran past its 20-minute time-out beside the other benches, which the same bench had met here in 13 to 15 CPU-minutes. The same tree had taken 6142 s and 438.8 CPU-minutes in a clean-clone run here. Each bench's time-out is now about twice its CPU, the ramp takes half a step (19.5, 16.3 and 26.8 CPU-minutes at tt, ss and ff against 28.8, 21.5 and 40.4), and the phase detector sweep takes 6 ps steps with 4 ps near the counter's switch (12.2, 11.1 and 17.2 against 18.5 at tt, 12.3 and 19.4), while the pushing deck over a whole ripple period added about 3 CPU-minutes to every model bench run. The clean-clone run of commit 75f496d then took 4937 s and 397.4 CPU-minutes. Its faults group took 1737 s, because signoff gives each of the three faults two of the 8 cores, so the VBP fault runs the model bench at tt and ss and then at ff.
 
-**CI past its 7200 s on slower machines.** The landing run of commit 5d5ed39 did not finish within CI's 7200 s, and was still in the spec group when it stopped. In the clean-clone run of commit af22b36, on a machine whose decks ran about 1.8 times slower than in the run of commit 431e2c2 (the tdc bench took 8.0 to 8.9 minutes a run against about 4.2), the spec group alone took 6044 s. There the loop bench at ff ran its decks in series for 84.1 minutes and started 16 minutes in, and the VBP fault then reran the whole model bench, 35 to 39 CPU-minutes a corner, at tt and ss and then at ff. Two cheaper time steps were tried first on the tdc bench's deck at tt, run by hand with `ngspice -b` on that run's deck. A 27.6 ps maximum step instead of 13.8 ps read a step of 12.2 ps against 12.5 ps, in 380 s against 542 s. No maximum step, with trtol 1, read 12.71 ps and a 550 ps range in 566 s. So the TDC decks keep 13.8 ps. Saving only the 67 vectors that the deck reads took 585 s against 597 s. The fix keeps every deck as it was. Row dco_push moved to a dco_push bench that runs the model bench's two DCO pushing decks, so the VBP fault reruns those alone. On a patched copy the bench gave -360.80, -221.75 and -465.67 MHz/V at tt, ss and ff, as the model bench did in the CI run of commit 431e2c2, and -4.82 MHz/V at tt unpatched (`signoff sim signoff/crevo.toml dco_push`). The loop's check run got a sign-off slot of its own (bench loop_check), beside the settling run, and a deck that two benches of one sign-off run both run is run once and copied (`benches/loop/shared_decks.py`): the short TDC deck of the model and loop benches, the DCO noise and pushing decks, and the loop's short and check decks.
+**CI past its 7200 s on slower machines.** The landing run of commit 5d5ed39 did not finish within CI's 7200 s, and was still in the spec group when it stopped. In the clean-clone run of commit af22b36, on a machine whose decks ran about 1.8 times slower than in the run of commit 431e2c2 (the tdc bench took 8.0 to 8.9 minutes a run against about 4.2), the spec group alone took 6044 s. There the loop bench at ff ran its decks in series for 84.1 minutes and started 16 minutes in, and the VBP fault then reran the whole model bench, 35 to 39 CPU-minutes a corner, at tt and ss and then at ff. Two cheaper time steps were tried first on the tdc bench's deck at tt, run by hand with `ngspice -b` on that run's deck. A 27.6 ps maximum step instead of 13.8 ps read a step of 12.2 ps against 12.5 ps, in 380 s against 542 s. No maximum step, with trtol 1, read 12.71 ps and a 550 ps range in 566 s. So the TDC decks keep 13.8 ps. Saving only the 67 vectors that the deck reads took 585 s against 597 s. The fix keeps every deck as it was. Row dco_push moved to a dco_push bench that runs the model bench's two DCO pushing decks, so the VBP fault reruns those alone. On a patched copy the bench gave -360.80, -221.75 and -465.67 MHz/V at tt, ss and ff, as the model bench did in the CI run of commit 431e2c2, and -4.82 MHz/V at tt unpatched (`signoff sim signoff/crevo.toml dco_push`). The loop's check run got a sign-off slot of its own (bench loop_check), beside the settling run, and a deck that two benches of one sign-off run both run is run once and copied (`benches/loop/shared_decks.py`): the short TDC deck of the model and loop benches, the DCO noise and pushing decks, and the loop's short and check decks. In the first clean-clone run with them no deck was shared, because signoff heads each bench's netlist with a comment that names the bench, so the netlists' contents differed; the key now leaves whole-line comments out. The clean-clone run of commit 1e7f72c then gave every figure of the run of commit af22b36 and caught the three faults, in 8343 s and 788.6 CPU-minutes, still past CI's 7200 s on that machine, whose tdc bench took 9.6 to 10.1 minutes a run: the spec group took 7015 s, ended by the ramp at ff, which started after the model benches had ended, and the faults group 1076 s. The commit after it starts the ramp at ff first among the project's benches and the dco_push bench before the model bench comes to its pushing decks.
