@@ -35,10 +35,12 @@ CAL_LAUNCH = 400e-12
 DITHER_WORDS = (0, 1, 2)
 
 # The deck with dither ends once the last pair's start edge has left fd4, since no figure reads
-# the rest of that reference cycle. Its settling run takes a 40 ps maximum step, which sets no
-# code or edge time and halves that run's CPU. At tt and ss the settled rail moved by 0.4 and 0.9 mV.
+# the rest of that reference cycle.
 DITHER_TAIL = 2e-9
-DITHER_SETTLING_STEP = 40e-12
+
+# The settling run takes a 40 ps maximum step, which sets no code or edge time and halves that
+# run's CPU. In the deck with dither at tt and ss the settled rail moved by 0.4 and 0.9 mV.
+SETTLING_STEP = 40e-12
 
 
 # The lines' rail settles over about 15 reference cycles from its operating point at VDD. A
@@ -123,11 +125,11 @@ def deck_text(dither=False):
     ckr2 = ckr + CAL_INTERVAL
     cal = fref[RAMP + 1] - 0.5e-9
     nodes = [f"d{index}" for index in range(STAGES - 1, -1, -1)]
-    stop, settling_step = fref[-1] + SPACING, 13.8e-12
+    stop = fref[-1] + SPACING
     if dither:
         extra = fref[RAMP + 2:]
         title = "* TDC step and range over one to two DCO periods, and the start delay of each dither bit"
-        stop, settling_step = fref[-1] + DITHER_TAIL, DITHER_SETTLING_STEP
+        stop = fref[-1] + DITHER_TAIL
         cal_source = level([cal, extra[0] - 0.5e-9])
         bit_sources = "\n".join(
             f"vdither{bit} dither{bit} 0 pwl({level([moment - 0.5e-9, moment + 1.5e-9])})"
@@ -183,7 +185,7 @@ xtdc vdd 0 fref ckr ckr2 cal
 {rail_ic("xtdc." + RAIL)}
 
 .control
-{rail_settling("xtdc." + RAIL, rail_moments(), 100e-12, settling_step)}tran 100p {stop * 1e9:.1f}n 0 13.8p
+{rail_settling("xtdc." + RAIL, rail_moments(), 100e-12, SETTLING_STEP)}tran 100p {stop * 1e9:.1f}n 0 13.8p
 {measures}linearize
 wrdata {WAVES} {" ".join(f"v({node})" for node in nodes)}
 .endc

@@ -142,7 +142,7 @@ xwd0 d0 0 cparasitic c=3f
 
 .control
 * Settle the line rail: a short run from the operating point, then the .ic at the settled level
-tran 100p 26.9000n 0 13.8p
+tran 100p 26.9000n 0 40p
 meas tran rail_0 find v(xtdc.vline) at=10.1333n
 meas tran rail_1 find v(xtdc.vline) at=18.4667n
 meas tran rail_2 find v(xtdc.vline) at=26.8000n

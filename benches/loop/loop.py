@@ -40,9 +40,11 @@ COUNT_NODES = ["xcnt.i0", "xcnt.o1", "xcnt.i2", "xcnt.o3", "xcnt.i4"]
 # shortest retime clock-to-output, so the CKV edge that launched a CKR edge is found
 RETIME_MIN_DELAY = 40e-12
 
-# Settling run: behavioural DCO and counter, started near lock with a phase error
+# Settling run: behavioural DCO and counter, started near lock with a phase error. The lock flag
+# rose 18.6 to 21.6 cycles after release at tt, ss and ff in 40-cycle runs, so 32 cycles leave the
+# last ten, over which the residual is taken, after it.
 SETTLE_RESET = 2
-SETTLE_CYCLES = 40
+SETTLE_CYCLES = 32
 SETTLE_OFFSET = 0.15
 
 # Check run: every block in transistors, started in lock with a smaller phase error. The logic is
