@@ -39,7 +39,9 @@ DITHER_WORDS = (0, 1, 2)
 DITHER_TAIL = 2e-9
 
 # The settling run takes a 40 ps maximum step, which sets no code or edge time and halves that
-# run's CPU. In the deck with dither at tt and ss the settled rail moved by 0.4 and 0.9 mV.
+# run's CPU. Against a 13.8 ps step the settled rail moved by 0.4 and 0.9 mV at tt and ss in the
+# deck with dither, and by 2.4, 2.2 and 0.1 mV at tt, ss and ff in the bench's deck, whose step and
+# range stayed the same.
 SETTLING_STEP = 40e-12
 
 

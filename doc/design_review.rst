@@ -674,6 +674,6 @@ Defects found in use
      - CI ran past 7200 s: the VBP fault reran the model bench at every
        corner, and the loop's check run followed its settling run.
      - major
-     - Row dco_push on its own bench; check run in its own slot; decks
-       shared within a run.
+     - Row dco_push on its own bench; decks shared within a run; the
+       longest benches started first; a 32-cycle settling run.
      - CI's printed time; ci_cpu and fault_model_row pending.

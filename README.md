@@ -17,7 +17,7 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` at commit 1e7f72c (CI below), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Each figure of that run equals the one that the spec group of the clean-clone run of commit af22b36 gave. Nothing here is from an extracted layout. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` at commit ec4a2bf (CI below), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Each figure of that run equals the one that the clean-clone run of commit 1e7f72c gave, except the two from the loop's settling run, which now ends after 32 reference cycles instead of 40. Nothing here is from an extracted layout. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -41,10 +41,10 @@ Every figure below comes from the schematic (transistor netlists with the kit's 
 | Reference buffer delay against VDD | 53.6 ps/V (worst, ff) | within 100 ps/V | CI, bench ref_buffer |
 | LO buffer delay against VDD | -12.2 ps/V (worst, ss) | within 15 ps/V | CI, bench lo_buffer |
 | Lock flag at the end of the run | 1 at tt, ss and ff | 1 | CI, bench loop, settling run |
-| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 0.95, 1.79 and 1.12 ps at tt, ss and ff | at most 20 ps | CI, bench loop, settling run |
+| RMS phase error over the last 10 reference cycles, from the FREF and CKV edges | 1.49, 2.49 and 1.53 ps at tt, ss and ff | at most 20 ps | CI, bench loop, settling run |
 | Captures that differ from the CKV edges counted in the waveform | 0 at tt, ss and ff | 0 | CI, bench loop, check run |
 | Sign of the first DCO correction | 1 at tt, ss and ff | 1 | same |
-| Model against transistors on the phase step | 4.9, 9.8 and 13.0 % at tt, ss and ff | at most 20 % | CI, bench loop, settling run |
+| Model against transistors on the phase step | 4.7, 9.3 and 13.2 % at tt, ss and ff | at most 20 % | CI, bench loop, settling run |
 | Supply power of every transistor block, loop running | 13.15 mW (tt) | at most 90 mW | same |
 | DCO frequency modulation under 20 mV, 10 MHz on VDD at mid band | -4.82, -2.55 and -6.79 MHz/V at tt, ss and ff | within 7 MHz/V | CI, bench dco_push |
 | Logic bench failures and reset unknowns | 0 and 0 | 0 | CI, bench logic |
@@ -60,21 +60,20 @@ The C++ model's figures come from the model bench in the CI run, on parameters t
 | Lock time from enable, DCO started on its measured start | 13.80 µs (worst, ff) | at most 20 µs | same |
 | DCO within 1 MHz of its settled frequency after enable | 0.75, 0.80 and 0.59 µs at tt, ss and ff | at most 2 µs (BIAS_WAIT) | same |
 
-The CI run took 8343 s and 788.6 CPU-minutes on 8 cores, against the 180 CPU-minutes budgeted and CI's 7200 s (item ci_cpu in `signoff/pending`): its spec group took 7015 s and its faults group 1076 s. It ended in SIGNOFF OPEN: every row that it missed is in `signoff/pending`, and each of the three planted faults failed its row. Each bench's minutes in it, from `make bench-cpu`, are CPU where the bench prints its own CPU, with a deck taken from another bench's run (see the guide, Decks shared within a sign-off run) counted where it ran, and wall time of a run on a loaded core where the bench prints none:
+The CI run took 6647 s and 700.9 CPU-minutes on 8 cores, against the 180 CPU-minutes budgeted, with 553 s to spare of CI's 7200 s (item ci_cpu in `signoff/pending`): its spec group took 5538 s and its faults group 834 s. It ended in SIGNOFF OPEN: every row that it missed is in `signoff/pending`, and each of the three planted faults failed its row. Each bench's minutes in it, from `make bench-cpu`, are CPU where the bench prints its own CPU, with a deck taken from another bench's run (see the guide, Decks shared within a sign-off run) counted where it ran, and wall time of a run on a loaded core where the bench prints none:
 
 | Bench | tt | ss | ff | Samples | Total | Measure |
 |---|---|---|---|---|---|---|
-| loop | 64.6 | 60.5 | 61.2 | | 186.4 | CPU |
-| tdc_ramp | 44.8 | 34.3 | 62.3 | | 141.5 | wall |
-| model | 40.0 | 38.9 | 41.9 | | 120.8 | CPU |
-| tdc | 10.1 | 9.9 | 9.6 | 78.0 (8 at tt) | 107.5 | wall |
-| phase_detector | 28.5 | 28.2 | 41.1 | | 97.7 | wall |
-| loop_check | | | 29.8 | | 29.8 | CPU |
-| dco | 8.0 | 8.3 | 8.5 | | 24.7 | wall |
-| dco_noise | 4.0 | 3.6 | 4.5 | | 12.1 | CPU |
-| counter, logic, ref_buffer, lo_buffer, divider, dco_push | | | | | 11.1 | wall and CPU |
+| loop | 56.5 | 53.2 | 74.5 | | 184.2 | CPU |
+| model | 39.0 | 36.7 | 41.8 | | 117.5 | CPU |
+| phase_detector | 28.4 | 25.2 | 36.3 | | 89.9 | wall |
+| tdc | 7.6 | 7.6 | 8.5 | 59.9 (8 at tt) | 83.6 | wall |
+| tdc_ramp, tdc_ramp_ff | 41.3 | 31.9 | 59.3 | | 132.4 | wall |
+| dco | 6.1 | 7.0 | 7.2 | | 20.3 | wall |
+| dco_noise | 3.5 | 4.0 | 4.4 | | 11.9 | CPU |
+| counter, logic, ref_buffer, lo_buffer, divider, dco_push, loop_check | | | | | 8.8 | wall and CPU |
 
-The faults rerun the tdc bench and the dco_push bench at every corner and the logic bench on their patched copies, which this table leaves out. The commit after the CI run starts the ramp at ff and the dco_push and loop_check benches earlier, with no deck changed, and was not run through CI.
+The faults rerun the tdc bench and the dco_push bench at every corner and the logic bench on their patched copies, which this table leaves out.
 
 The [Crevo user guide](doc/guide.md) describes the blocks, the benches, the logic and the model, with the runs behind each figure. The design review, the design failures and the crossings have their own pages in `doc/`.
 

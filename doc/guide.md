@@ -65,14 +65,14 @@ The stage flops do not regenerate. Read at the falling FREF edge, where the logi
 
 ### Step and range
 
-The tdc bench (`benches/tdc_pairs.sp`) settles the rail, sends a warm-up pair and twelve pairs across one to two DCO periods plus the replica's clock-to-output, one a reference cycle with FREF high for half of it, and then one pair with CAL = 1. It reads every code at the falling FREF edge, as the logic does, fits the step and takes the monotonic range. Its start dither pins are tied low.
+The tdc bench (`benches/tdc_pairs.sp`) settles the rail, sends a warm-up pair and twelve pairs across one to two DCO periods plus the replica's clock-to-output, one a reference cycle with FREF high for half of it, and then one pair with CAL = 1. It reads every code at the falling FREF edge, as the logic does, fits the step and takes the monotonic range. Its start dither pins are tied low. The short run that settles the rail takes a 40 ps maximum step, as the model bench's copy does, so both decks start their pairs from the same rail level.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Step | 12.50 ps | 18.63 ps | 8.403 ps |
 | Monotonic range | 500 ps | 400 ps | 400 ps |
 
-These come from the tdc bench in the clean-clone run of `.ci/run` at commit af22b36, with the rail's 380 pF and the start pair on VDD. In its 8 mismatch samples at tt the step is 11.63 to 13.29 ps and the range 500 to 550 ps (`signoff sim signoff/crevo.toml tdc --corner tt --samples 8` runs the same). A run takes about 3.5 CPU-minutes.
+These come from the tdc bench in the clean-clone run of `.ci/run` at commit ec4a2bf, with the rail's 380 pF and the start pair on VDD. In its 8 mismatch samples at tt the step is 11.62 to 13.29 ps and the range 500 to 550 ps (`signoff sim signoff/crevo.toml tdc --corner tt --samples 8` runs the same). A run took 7.1 to 8.5 minutes there on a loaded core.
 
 The model bench takes its TDC figures from a copy of the deck (`tdc_pairs.deck_text(dither=True)`) with three more pairs at CAL = 0 after the CAL pair, with the dither word at 0, DITHER0 alone and DITHER1 alone, whose FREF to start-chain delays give each bit's start delay. The loop bench takes its step from the deck without those pairs, which leave the step as it is. The start chain stays on VDD while the step follows the rail, and the dither loads were not re-trimmed for the rail, so the two bits delay the start by 0.277 and 0.465 of a step at tt, 0.203 and 0.425 at ss and 0.300 and 0.475 at ff (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff, on commit 3d1b200). One change of the loads would move every corner alike.
 
@@ -244,11 +244,11 @@ The plant has no input for a temperature drift, so the thermal_drift and integra
 
 ## Transistor loop
 
-The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 85 to 95 s of CPU a reference cycle, so 40 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 40 reference cycles. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner with the tank drive of the phase detector bench (see Phase detector). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The short DCO decks time CKV rises 30 to 46 and carry every wire load of `crevo_analog.sp` on the tank, the divider outputs, CKV and CKVB, because the 4 fF a side on the tank alone lowers the frequency by about 2 MHz, and two kit inverters stand in for the retime and counter clock inputs. The short TDC deck is the model bench's copy of the tdc bench's deck, with its three dither pairs, and gives the step and the settled level of the TDC rail, which the settling and check decks set with `.ic`. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
+The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 2 CPU-minutes a reference cycle, so the settling run's 35 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 32 reference cycles after two of reset. The lock flag rises 18.6 to 21.6 cycles after the release at tt, ss and ff, so the last ten cycles, over which the residual is taken, come after it. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner with the tank drive of the phase detector bench (see Phase detector). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The short DCO decks time CKV rises 30 to 46 and carry every wire load of `crevo_analog.sp` on the tank, the divider outputs, CKV and CKVB, because the 4 fF a side on the tank alone lowers the frequency by about 2 MHz, and two kit inverters stand in for the retime and counter clock inputs. The short TDC deck is the model bench's copy of the tdc bench's deck, with its three dither pairs, and gives the step and the settled level of the TDC rail, which the settling and check decks set with `.ic`. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
-In the CI run the loop locks at tt, ss and ff with 0.96, 2.09 and 0.96 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. Before the first correction its DCO runs 0.73, -0.15 and 0.46 MHz from the short decks' fit at tt, ss and ff (`check_fit_error_mhz`), and the first correction reduces the phase error at every corner. The model agrees with the settling run within 10.18, 10.68 and 6.38 % at tt, ss and ff. In the CI run a corner cost 34 to 42 CPU-minutes (settling run 15 to 20 at trtol 7, check run 14 to 15, short decks 5 to 6). The check deck solves with KLU, and the settling run takes trtol 7 like the check deck and the TDC benches, which halved its CPU (see the design failures). The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps there.
+In the clean-clone CI run of commit ec4a2bf the loop locks at tt, ss and ff with 1.49, 2.49 and 1.53 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. Before the first correction its DCO runs 0.58, -0.34 and 0.51 MHz from the short decks' fit at tt, ss and ff (`check_fit_error_mhz`), and the first correction reduces the phase error at every corner. The model agrees with the settling run within 4.72, 9.25 and 13.22 % at tt, ss and ff. In that run a corner cost 53.2 to 74.5 CPU-minutes (settling run 23.2 to 39.4 at trtol 7, check run 23.2 to 27.6, short decks 6.3 to 7.6), on a machine whose tdc bench took about 1.8 times as long a run as in the run of commit 431e2c2. The settling run at ff costs most, because its devices take more Newton iterations a time point there (1.4 times the load time of tt over the same 40 ns, at about the same number of time points). The check deck solves with KLU, and the settling run takes trtol 7 like the check deck and the TDC benches, which halved its CPU (see the design failures). The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps there.
 
-The bench runs its decks one after another, because the `-j` of `signoff run` alone sets how many ngspice processes run, so its wall time at a corner is about its CPU. In a `signoff run` the loop_check bench (`benches/loop/loop.py --check`) runs the check run at each corner in a slot of its own, beside the loop bench's settling run. Both benches run the same short decks and the same two check decks, and within one sign-off run a deck that another bench has run, or is running, is taken from that bench's run and not run again (`benches/loop/shared_decks.py`, see Decks shared within a sign-off run). So the loop bench at a corner takes about its short decks and its settling run in wall time, and takes the check run's files when its settling run ends. Rows lock_count, lock_sign and power_blocks judge the loop bench's copy, and stretch row check_run prints the loop_check bench's count. `signoff sim signoff/crevo.toml loop` on its own still runs every deck itself. One run at tt (`signoff sim signoff/crevo.toml loop --corner tt`, before the filtered TDC rail was merged) took 27.0 CPU-minutes in 27.2 minutes (short decks 3.61, settling run 13.69, check run 9.67), with the loop locked, no count error, a 1.271 ps residual and `model_error_pct` 8.29 %. To rerun the short decks alone, for example after a change to a preset or a block deck, you use `make loop-blocks CORNER=ss`, which runs `benches/loop/blocks.toml` outside CI.
+The bench runs its decks one after another, because the `-j` of `signoff run` alone sets how many ngspice processes run, so its wall time at a corner is about its CPU. In a `signoff run` the loop_check bench (`benches/loop/loop.py --check`) runs the same short decks and the same two check decks in a slot of its own, and within one sign-off run a deck that another bench has run, or is running, is taken from that bench's run and not run again (`benches/loop/shared_decks.py`, see Decks shared within a sign-off run). So whichever of the two benches comes to a corner's check run first runs it, and the other takes its files. The loop_check bench starts after the longest sweeps (see Commands), and in the CI run of commit ec4a2bf the loop bench had run every check run by then. Rows lock_count, lock_sign and power_blocks judge the loop bench's copy, and stretch row check_run prints the loop_check bench's count. `signoff sim signoff/crevo.toml loop` on its own still runs every deck itself. One run at tt (`signoff sim signoff/crevo.toml loop --corner tt`, before the filtered TDC rail was merged) took 27.0 CPU-minutes in 27.2 minutes (short decks 3.61, settling run 13.69, check run 9.67), with the loop locked, no count error, a 1.271 ps residual and `model_error_pct` 8.29 %. To rerun the short decks alone, for example after a change to a preset or a block deck, you use `make loop-blocks CORNER=ss`, which runs `benches/loop/blocks.toml` outside CI.
 
 ![Lock transient](plots/lock_transient.png)
 
@@ -405,7 +405,7 @@ You set up a fresh machine with `make setup` and run the whole check with `make 
 
 Several command benches run the same deck at the same corner: the model and loop benches the short TDC deck, the model and dco_noise benches the three DCO noise decks, the model and dco_push benches the two DCO pushing decks (the dco_noise, dco_push and loop_check benches carry the model bench's cells for this), and the loop and loop_check benches every deck up to and including the check run. ngspice gives the same output for the same deck and the same included files, so `benches/loop/shared_decks.py` runs each such deck once in a `signoff run`. The first bench to ask for a deck runs it in its own folder and publishes the files that the run wrote, under `shared_decks/` in the sign-off run's folder. A bench that asks later takes a copy and counts no CPU for it, and a bench that asks while the run goes on waits for it. Its folder then holds its own deck text beside the copied files, and a `NAME.shared` file names the folder of the run. The key of a deck is its name and text, with every included file (the corner's header, the netlist, the standard cells) and the d_cosim parameters that the logic beside a loop deck was built from, taken by content, so another corner, seed, netlist or logic is another deck. Every bench still runs one ngspice process at a time, so `signoff run -j $(nproc)` still bounds the processes. A run that fails is not published, and a bench outside a sign-off run's folder, such as `make pushing-split`, runs every deck itself.
 
-`.ci/run` runs `make test` and prints its own wall and CPU time, which must stay within 180 CPU-minutes. The clean-clone CI run of commit 1e7f72c took 8343 s and 788.6 CPU-minutes, past both the budget and CI's 7200 s on a machine about 2.4 times slower than that of the run of commit 431e2c2 (6035 s and 440.0 CPU-minutes), and item ci_cpu stays in `signoff/pending` until the budget holds. The README gives each bench's share.
+`.ci/run` runs `make test` and prints its own wall and CPU time, which must stay within 180 CPU-minutes. signoff starts the benches in the order of the first row that names each one, the specification's rows first, so `signoff/crevo.toml` lists the project's own rows with the longest runs ahead: the ramp at ff, the phase detector sweep and the ramp at tt and ss, then the loop_check and dco_push benches. The clean-clone CI run of commit ec4a2bf took 6647 s and 700.9 CPU-minutes (spec group 5538 s, faults group 834 s), within CI's 7200 s but far past the budget, and item ci_cpu stays in `signoff/pending` until the budget holds. The README gives each bench's share.
 
 ## Layout of the project
 
