@@ -65,10 +65,10 @@ The CI run took 6647 s and 700.9 CPU-minutes on 8 cores, against the 180 CPU-min
 | Bench | tt | ss | ff | Samples | Total | Measure |
 |---|---|---|---|---|---|---|
 | loop | 56.5 | 53.2 | 74.5 | | 184.2 | CPU |
+| tdc_ramp, tdc_ramp_ff | 41.3 | 31.9 | 59.3 | | 132.4 | wall |
 | model | 39.0 | 36.7 | 41.8 | | 117.5 | CPU |
 | phase_detector | 28.4 | 25.2 | 36.3 | | 89.9 | wall |
 | tdc | 7.6 | 7.6 | 8.5 | 59.9 (8 at tt) | 83.6 | wall |
-| tdc_ramp, tdc_ramp_ff | 41.3 | 31.9 | 59.3 | | 132.4 | wall |
 | dco | 6.1 | 7.0 | 7.2 | | 20.3 | wall |
 | dco_noise | 3.5 | 4.0 | 4.4 | | 11.9 | CPU |
 | counter, logic, ref_buffer, lo_buffer, divider, dco_push, loop_check | | | | | 8.8 | wall and CPU |

@@ -423,4 +423,4 @@ The bench therefore sweeps at 3.52 GHz at tt and ss and at 3.68 GHz at ff.
 
 **CI past its 7200 s on slower machines.** The landing run of commit 5d5ed39 did not finish within CI's 7200 s, and was still in the spec group when it stopped. In the clean-clone run of commit af22b36, on a machine whose decks ran about 1.8 times slower than in the run of commit 431e2c2 (the tdc bench took 8.0 to 8.9 minutes a run against about 4.2), the spec group alone took 6044 s. There the loop bench at ff ran its decks in series for 84.1 minutes and started 16 minutes in, and the VBP fault then reran the whole model bench, 35 to 39 CPU-minutes a corner, at tt and ss and then at ff. Two cheaper time steps were tried first on the tdc bench's deck at tt, run by hand with `ngspice -b` on that run's deck. A 27.6 ps maximum step instead of 13.8 ps read a step of 12.2 ps against 12.5 ps, in 380 s against 542 s. No maximum step, with trtol 1, read 12.71 ps and a 550 ps range in 566 s. So the TDC decks keep 13.8 ps. Saving only the 67 vectors that the deck reads took 585 s against 597 s. The fix keeps every deck as it was. Row dco_push moved to a dco_push bench that runs the model bench's two DCO pushing decks, so the VBP fault reruns those alone. On a patched copy the bench gave -360.80, -221.75 and -465.67 MHz/V at tt, ss and ff, as the model bench did in the CI run of commit 431e2c2, and -4.82 MHz/V at tt unpatched (`signoff sim signoff/crevo.toml dco_push`). The loop's check run got a sign-off slot of its own (bench loop_check), beside the settling run, and a deck that two benches of one sign-off run both run is run once and copied (`benches/loop/shared_decks.py`): the short TDC deck of the model and loop benches, the DCO noise and pushing decks, and the loop's short and check decks. In the first clean-clone run with them no deck was shared, because signoff heads each bench's netlist with a comment that names the bench, so the netlists' contents differed; the key now leaves whole-line comments out. The clean-clone run of commit 1e7f72c then gave every figure of the run of commit af22b36 and caught the three faults, in 8343 s and 788.6 CPU-minutes, still past CI's 7200 s on that machine, whose tdc bench took 9.6 to 10.1 minutes a run: the spec group took 7015 s, ended by the ramp at ff, which started after the model benches had ended, and the faults group 1076 s. The commit after it starts the ramp at ff first among the project's benches and the dco_push bench before the model bench comes to its pushing decks.
 
-**CI past its 7200 s in the faults group.** The landing run of commit 454d44b, whose ramp at ff started first among the project's benches, printed its spec and goals groups and was stopped in the faults group. Three cuts were tried. Nine pairs instead of twelve in the short TDC deck, 69 ps apart, read steps of 12.45, 18.69 and 8.333 ps at tt, ss and ff against 12.50, 18.63 and 8.403 ps, but its settled rail moved by 22 mV at ff, because the third rail sample, taken after a second pair at 319 ps instead of 300 ps, moved by 0.2 mV and the extrapolation over three samples one cycle apart magnifies that. With the first two pairs kept at 250 and 300 ps the rail matched again, and the steps read 12.58, 18.35 and 8.375 ps. The loop bench at ss then gave model_error_pct 28.3 % against a limit of 20. Recomputed by hand on that settling run, with the DCO points read back from its plant file, the comparison gave 32.7 % with the nine-pair step and 13.6 % with the twelve-pair step, and the zero offset alone changed nothing, so the comparison follows the fitted step closely and the deck keeps its twelve pairs. The tdc bench's deck now settles its rail with the 40 ps maximum step of the model bench's copy. Its samples before the fourth pair then equal that copy's, and the bench read the same step and range as before at tt, ss and ff (`signoff sim signoff/crevo.toml tdc --corner tt`, and ss and ff, on commit 8637652) in 446 to 473 s a run with three runs at once, where the earlier deck took 519 s at tt with eight. The settling run of the loop bench now stops after 32 reference cycles, since the lock flag rose 18.6 to 21.6 cycles after release at every corner. The settling runs of the clean-clone CI run of commit 1e7f72c, cut at that length, gave residuals of 1.49, 2.49 and 1.53 ps and model_error_pct 4.72, 9.25 and 13.22 % at tt, ss and ff, against 0.955, 1.794 and 1.121 ps and 4.89, 9.83 and 13.05 % over 40 cycles. An earlier try at 30 cycles had put the end of the settling into the last ten cycles (see the entry Shorter settling run, section Loop). An estimate that starts the benches in signoff's order on eight slots, with that run's minutes less the two cuts above, put the spec group at about 97 minutes with the ramp at ff, the phase detector sweep and the ramp at tt and ss first among the project's benches, against about 113 with the earlier order, so they now lead. In that run the model bench at ff and the phase detector bench at ff had also come within 4 minutes of their 45-minute time-outs, which are now 90. The clean-clone CI run of commit ec4a2bf then took 6647 s and 700.9 CPU-minutes, with the spec group in 5538 s against 7015 s in the run of commit 1e7f72c and the faults group in 834 s. The settling run gave the figures of the cut runs above, and every other figure was as before. Its decks ran at about the speed of that run's (the ramp at ff took 59.3 minutes against 62.3), so the order gave most of the gain, while the tdc bench's runs took 7.1 to 8.5 minutes against 9.6 to 10.1. In its last 20 minutes only four or five of the eight cores were busy, on the ramp at tt and ss, the phase detector at ff and the loop bench's check run at ff, and loop_check took the loop bench's check runs at every corner.
+**CI past its 7200 s in the faults group.** The landing run of commit 454d44b, whose ramp at ff started first among the project's benches, printed its spec and goals groups and was stopped in the faults group. Three cuts were tried. Nine pairs instead of twelve in the short TDC deck, 69 ps apart, read steps of 12.45, 18.69 and 8.333 ps at tt, ss and ff against 12.50, 18.63 and 8.403 ps, but its settled rail moved by 22 mV at ff, because the third rail sample, taken after a second pair at 319 ps instead of 300 ps, moved by 0.2 mV and the extrapolation over three samples one cycle apart magnifies that. With the first two pairs kept at 250 and 300 ps the rail matched again, and the steps read 12.58, 18.35 and 8.375 ps. The loop bench at ss then gave model_error_pct 28.3 % against a limit of 20. Recomputed by hand on that settling run, with the DCO points read back from its plant file, the comparison gave 32.7 % with the nine-pair step and 13.6 % with the twelve-pair step, and the zero offset alone changed nothing, so the comparison follows the fitted step closely and the deck keeps its twelve pairs. The tdc bench's deck now settles its rail with the 40 ps maximum step of the model bench's copy. Its samples before the fourth pair then equal that copy's, and the bench read the same step and range as before at tt, ss and ff (`signoff sim signoff/crevo.toml tdc --corner tt`, and ss and ff, on commit 8637652) in 446 to 473 s a run with three runs at once, where the earlier deck took 519 s at tt with eight. The settling run of the loop bench now stops after 32 reference cycles, since the lock flag rose 18.6 to 21.6 cycles after release at every corner. The settling runs of the clean-clone CI run of commit 1e7f72c, cut at that length, gave residuals of 1.49, 2.49 and 1.53 ps and model_error_pct 4.72, 9.25 and 13.22 % at tt, ss and ff, against 0.955, 1.794 and 1.121 ps and 4.89, 9.83 and 13.05 % over 40 cycles. An earlier try at 30 cycles had put the end of the settling into the last ten cycles (see the entry Shorter settling run, section Loop). An estimate that starts the benches in signoff's order on eight slots, with that run's minutes less the two cuts above, put the spec group at about 97 minutes with the ramp at ff, the phase detector sweep and the ramp at tt and ss first among the project's benches, against about 113 with the earlier order, so they now lead. In that run the model bench at ff and the phase detector bench at ff had also come within 4 minutes of their 45-minute time-outs, which are now 90. The clean-clone CI run of commit ec4a2bf then took 6647 s and 700.9 CPU-minutes, with the spec group in 5538 s against 7015 s in the run of commit 1e7f72c and the faults group in 834 s. The settling run gave the figures of the cut runs above, and every other figure was as before. Its unchanged decks ran at about the speed of that run's (the ramp at ff took 59.3 minutes against 62.3, the model bench 36.7 to 41.8 CPU-minutes a corner against 38.9 to 41.9), so the order gave most of the gain, while the tdc bench's runs took 7.1 to 8.5 minutes against 9.6 to 10.1. From about minute 77 of its spec group only four of the eight cores were busy, on the ramp at tt and ss, the phase detector at ff and the loop bench's check run at ff, and fewer from minute 86. The loop_check bench waited for the loop bench's check runs and took their files at every corner.

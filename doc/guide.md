@@ -244,11 +244,11 @@ The plant has no input for a temperature drift, so the thermal_drift and integra
 
 ## Transistor loop
 
-The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 2 CPU-minutes a reference cycle, so the settling run's 35 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 32 reference cycles after two of reset. The lock flag rises 18.6 to 21.6 cycles after the release at tt, ss and ff, so the last ten cycles, over which the residual is taken, come after it. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner with the tank drive of the phase detector bench (see Phase detector). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The short DCO decks time CKV rises 30 to 46 and carry every wire load of `crevo_analog.sp` on the tank, the divider outputs, CKV and CKVB, because the 4 fF a side on the tank alone lowers the frequency by about 2 MHz, and two kit inverters stand in for the retime and counter clock inputs. The short TDC deck is the model bench's copy of the tdc bench's deck, with its three dither pairs, and gives the step and the settled level of the TDC rail, which the settling and check decks set with `.ic`. The check run puts every analog block in transistors for ten reference cycles. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
+The transistor loop is run in the specification's two-run form, because the whole loop in transistors costs about 2 CPU-minutes a reference cycle, so the settling run's 35 cycles would take over an hour at a corner. Both runs start at FCW 30.1, so FREF crosses a CKV edge every ten cycles, at the tracking code that the short DCO decks fit for lock, with a phase error of 0.15 DCO cycle in the settling run and 0.1 cycle in the check run. The settling run keeps the reference buffer, ckv_buffer, retime block and TDC in transistors for 32 reference cycles after two of reset. The lock flag rises 18.6 to 21.6 cycles after the release at tt, ss and ff, so the last ten cycles, over which the residual is taken, come after it. Its DCO is behavioural and fitted at the corner from the short DCO decks, and it drives the ckv_buffer with tank voltages, because the retime flops need CKV and CKVB rail to rail and aligned, which a kit buffer does not give at ss. Its counter is behavioural, with the clock-to-output of the transistor counter's latest bit, which a short counter deck measures at each corner with the tank drive of the phase detector bench (see Phase detector). The CML divider is left out, since it lies outside the loop and its tank load is in the fit. The short DCO decks time CKV rises 30 to 46 and carry every wire load of `crevo_analog.sp` on the tank, the divider outputs, CKV and CKVB, because the 4 fF a side on the tank alone lowers the frequency by about 2 MHz, and two kit inverters stand in for the retime and counter clock inputs. The short TDC deck is the model bench's copy of the tdc bench's deck, with its three dither pairs, and gives the step and the settled level of the TDC rail, which the settling and check decks set with `.ic`. The check run puts every analog block in transistors for twelve reference cycles, with the logic released after four. The lock flag and the residual come from the settling run, the count, the sign of the correction and the power from the check run. The residual is taken from the FREF and CKV edges about its own mean, because the flop and buffer delays shift the lock point, and the logic's own phase error is printed beside it as `phe_residual_ps`.
 
-In the clean-clone CI run of commit ec4a2bf the loop locks at tt, ss and ff with 1.49, 2.49 and 1.53 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. Before the first correction its DCO runs 0.58, -0.34 and 0.51 MHz from the short decks' fit at tt, ss and ff (`check_fit_error_mhz`), and the first correction reduces the phase error at every corner. The model agrees with the settling run within 4.72, 9.25 and 13.22 % at tt, ss and ff. In that run a corner cost 53.2 to 74.5 CPU-minutes (settling run 23.2 to 39.4 at trtol 7, check run 23.2 to 27.6, short decks 6.3 to 7.6), on a machine whose tdc bench took about 1.8 times as long a run as in the run of commit 431e2c2. The settling run at ff costs most, because its devices take more Newton iterations a time point there (1.4 times the load time of tt over the same 40 ns, at about the same number of time points). The check deck solves with KLU, and the settling run takes trtol 7 like the check deck and the TDC benches, which halved its CPU (see the design failures). The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps there.
+In the clean-clone CI run of commit ec4a2bf the loop locks at tt, ss and ff with 1.49, 2.49 and 1.53 ps of edge residual and counts every capture right. The check run releases the logic after four reference cycles, because the transistor tank's frequency still rises for the first few cycles after the operating point. Before the first correction its DCO runs 0.58, -0.34 and 0.51 MHz from the short decks' fit at tt, ss and ff (`check_fit_error_mhz`), and the first correction reduces the phase error at every corner. The model agrees with the settling run within 4.72, 9.25 and 13.22 % at tt, ss and ff. In that run a corner cost 53.2 to 74.5 CPU-minutes (settling run 23.2 to 39.4 at trtol 7, check run 23.2 to 27.6, short decks 6.3 to 7.6), on a machine whose decks took about twice as long as in the run of commit 431e2c2 (the model bench 36.7 to 41.8 CPU-minutes a corner against 19.0 to 21.1). The settling run at ff costs most, because its devices take more Newton iterations a time point there. The settling decks of the CI run of commit 1e7f72c, run by hand with `ngspice -b` for their first 40 ns, took 1.4 times the load time at ff that they took at tt, at about the same number of time points. The check deck solves with KLU, and the settling run takes trtol 7 like the check deck and the TDC benches, which halved its CPU (see the design failures). The logic's own phase error carries the TDC start dither's quarter steps, so `phe_residual_ps` reads about 10 ps there.
 
-The bench runs its decks one after another, because the `-j` of `signoff run` alone sets how many ngspice processes run, so its wall time at a corner is about its CPU. In a `signoff run` the loop_check bench (`benches/loop/loop.py --check`) runs the same short decks and the same two check decks in a slot of its own, and within one sign-off run a deck that another bench has run, or is running, is taken from that bench's run and not run again (`benches/loop/shared_decks.py`, see Decks shared within a sign-off run). So whichever of the two benches comes to a corner's check run first runs it, and the other takes its files. The loop_check bench starts after the longest sweeps (see Commands), and in the CI run of commit ec4a2bf the loop bench had run every check run by then. Rows lock_count, lock_sign and power_blocks judge the loop bench's copy, and stretch row check_run prints the loop_check bench's count. `signoff sim signoff/crevo.toml loop` on its own still runs every deck itself. One run at tt (`signoff sim signoff/crevo.toml loop --corner tt`, before the filtered TDC rail was merged) took 27.0 CPU-minutes in 27.2 minutes (short decks 3.61, settling run 13.69, check run 9.67), with the loop locked, no count error, a 1.271 ps residual and `model_error_pct` 8.29 %. To rerun the short decks alone, for example after a change to a preset or a block deck, you use `make loop-blocks CORNER=ss`, which runs `benches/loop/blocks.toml` outside CI.
+The bench runs its decks one after another, because the `-j` of `signoff run` alone sets how many ngspice processes run, so its wall time at a corner is about its CPU. In a `signoff run` the loop_check bench (`benches/loop/loop.py --check`) runs the same short decks and the same two check decks in a slot of its own, and within one sign-off run a deck that another bench has run, or is running, is taken from that bench's run and not run again (`benches/loop/shared_decks.py`, see Decks shared within a sign-off run). So whichever of the two benches comes to a corner's check run first runs it, and the other takes its files. The loop_check bench starts after the longest sweeps (see Commands), and in the CI run of commit ec4a2bf the loop bench had started every check run by then, so loop_check waited for it and took its files. Rows lock_count, lock_sign and power_blocks judge the loop bench's copy, and stretch row check_run prints the loop_check bench's count. `signoff sim signoff/crevo.toml loop` on its own still runs every deck itself. One run at tt (`signoff sim signoff/crevo.toml loop --corner tt`, before the filtered TDC rail was merged) took 27.0 CPU-minutes in 27.2 minutes (short decks 3.61, settling run 13.69, check run 9.67), with the loop locked, no count error, a 1.271 ps residual and `model_error_pct` 8.29 %. To rerun the short decks alone, for example after a change to a preset or a block deck, you use `make loop-blocks CORNER=ss`, which runs `benches/loop/blocks.toml` outside CI.
 
 ![Lock transient](plots/lock_transient.png)
 
@@ -379,7 +379,7 @@ These come from `pushing_parts.py` on the model bench runs of commit be7835e, be
 
 The loop bench runs `crevo_loop settle` on the settling run's own start (FCW 30.1, preset codes, tracking preset, INV_PERIOD, DCO gain, 0.15-cycle phase offset, lock count 8 and the reset release at 1.75 cycles), on a plant made from its preset decks and its TDC deck. The model takes the transistor run's FREF edges, which come earlier over the run while the reference buffer settles, and starts its DCO where the transistor run's FREF meets CKV, so that the TDC reads the same interval in the first cycle. The plant's TDC reads from FREF to the CKV edge that launches CKR, so its zero is the TDC deck's zero less the median delay from a launching CKV edge to its CKR edge in the settling run. Each run's response is its phase error from the FREF and CKV edges, from the sample that aligns the reference phase to the end, taken about its own mean over the last ten cycles. `model_error_pct` is the RMS of the model's response less the transistors', over the RMS of the transistors' response, in percent.
 
-The CI run gives 10.18, 10.68 and 6.38 % at tt, ss and ff, against the specification's 20 %. The design failures (section C++ model and pushing deck) record how the start and the FREF edges brought the comparison there.
+The clean-clone CI run of commit ec4a2bf gives 4.72, 9.25 and 13.22 % at tt, ss and ff, against the specification's 20 %. The design failures (section C++ model and pushing deck) record how the start and the FREF edges brought the comparison there.
 
 ## Commands
 
@@ -392,7 +392,7 @@ You set up a fresh machine with `make setup` and run the whole check with `make 
 | `make logic` | Runs the behavioural loop test of the logic |
 | `make logic-bench` | Runs the logic bench and prints its output with no verdict. Its figures are judged by `signoff run` alone |
 | `make signoff` | Runs `signoff run` on each configuration in `signoff/`, prints each bench's minutes and then `signoff/pending` |
-| `make loop` | Runs the loop bench at tt (`signoff sim signoff/crevo.toml loop --corner tt`) and prints its figures, in about 27 minutes, since its decks run one after another |
+| `make loop` | Runs the loop bench at tt (`signoff sim signoff/crevo.toml loop --corner tt`) and prints its figures, in about an hour, since its decks run one after another (57.7 minutes in the CI run of commit ec4a2bf) |
 | `make loop-blocks CORNER=ss` | Runs the loop bench's short decks alone at a corner (preset, TDC and counter-delay decks), outside CI |
 | `make bench-cpu` | Prints each bench's minutes a corner from the last `signoff run` (`build/signoff/crevo`), as CPU where the bench prints its CPU and as wall time where it does not |
 | `make tdc-samples` | Runs the half-step TDC ramp in the 8 mismatch samples at tt, outside CI |
