@@ -41,8 +41,8 @@ COUNT_NODES = ["xcnt.i0", "xcnt.o1", "xcnt.i2", "xcnt.o3", "xcnt.i4"]
 RETIME_MIN_DELAY = 40e-12
 
 # Settling run: behavioural DCO and counter, started near lock with a phase error. The lock flag
-# rose 18.6 to 21.6 cycles after release at tt, ss and ff in 40-cycle runs, so 32 cycles leave the
-# last ten, over which the residual is taken, after it.
+# rose 18.6 to 21.6 cycles after release at tt, ss and ff in the 40-cycle runs of the clean-clone
+# CI run of commit 1e7f72c, so 32 cycles leave the last ten, over which the residual is taken, after it.
 SETTLE_RESET = 2
 SETTLE_CYCLES = 32
 SETTLE_OFFSET = 0.15
