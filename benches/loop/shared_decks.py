@@ -2,8 +2,8 @@
 
 Several command benches run the same deck at the same corner: the model and loop benches the
 short TDC deck, the model and dco_noise benches the DCO noise decks, the model and dco_push
-benches the DCO pushing decks, and the loop and loop_check benches every deck up to the check
-run. ngspice gives the same output for the same deck and the same included files, so within one
+benches the DCO pushing decks, the model and tdc_push benches the TDC pushing deck, and the loop
+and loop_check benches every deck up to the check run. ngspice gives the same output for the same deck and the same included files, so within one
 sign-off run the first bench to ask for a deck runs it and publishes the files that the run
 wrote, and a bench that asks for the same deck later takes a copy of them. A bench that asks
 while the run is going waits for it. The key is the deck's name and text, with each included

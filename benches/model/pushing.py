@@ -1,5 +1,6 @@
 """Supply pushing under a 20 mV, 10 MHz ripple"""
 
+import os
 import sys
 from pathlib import Path
 
@@ -36,10 +37,14 @@ FIRST_PAIR = 2e-9
 FREF_WIDTH = 1.5e-9
 TDC_MAX_STEP = 20e-12
 # CKV bursts: five rising edges after each rising FREF edge and four after each falling one, so
-# that the retime flops see FREF low between pairs. The first edge comes 0.7 of a period after
-# FREF, because at 0.5 the synchronising flop at ss missed FREF at the ripple's trough.
-BURST_RISE, BURST_FALL = 5, 4
-BURST_DELAY = 0.7
+# that the retime flops see FREF low between pairs. The first edge after FREF comes 0.6 of a period
+# after it at the source, which puts FREF at the synchronising flop about 0.7 of a period ahead
+# of that edge; FREF nearer its edge was missed at ss at the ripple's trough. Four edges run
+# ahead of each rising FREF edge, so that the edges that take FREF and launch CKR come from
+# drivers and flops that are already switching, as from the running DCO, and not from the first
+# edge of a burst, which comes late and short.
+BURST_LEAD, BURST_RISE, BURST_FALL = 4, 5, 4
+BURST_DELAY = 0.6
 EDGE = 25e-12
 STAGES_FOR_STEP = 20
 
@@ -71,11 +76,12 @@ def pulse(rise, width):
 
 
 def ckv_bursts():
-    """PWL points of CKV bursts whose first rising edge falls BURST_DELAY periods after each FREF edge."""
+    """PWL points of CKV bursts whose first rising edge after each FREF edge falls BURST_DELAY
+    periods after it, with BURST_LEAD edges ahead of each rising FREF edge."""
     points = ["0 0"]
     for start in pair_starts():
-        for edge, count in ((start, BURST_RISE), (start + FREF_WIDTH, BURST_FALL)):
-            points += [pulse(edge + (BURST_DELAY + index) * T_DCO, T_DCO / 2) for index in range(count)]
+        for edge, first, count in ((start, -BURST_LEAD, BURST_RISE), (start + FREF_WIDTH, 0, BURST_FALL)):
+            points += [pulse(edge + (BURST_DELAY + index) * T_DCO, T_DCO / 2) for index in range(first, count)]
     return "\n+ ".join(points)
 
 
@@ -91,7 +97,7 @@ def tdc_deck(env):
         "MAX_STEP": f"{TDC_MAX_STEP:.4g}"} | tdc_rail())
 
 
-def tdc_rail():
+def tdc_rail(after=f"alterparam ripple={RIPPLE_V}\n"):
     """The .ic of the TDC's line rail, and a short run without the ripple that settles it under
     the deck's own pairs. Samples three pairs apart decay far enough for the extrapolation."""
     tdc = loop.tdc_pairs
@@ -99,7 +105,33 @@ def tdc_rail():
     moments = pair_starts()[[2, 5, 8]] - 0.2e-9
     return {"TDC_RAIL_IC": tdc.rail_ic(node),
             "TDC_RAIL_SETTLING": tdc.rail_settling(node, moments, TDC_MAX_STEP / 10, TDC_MAX_STEP,
-                                                   before="alterparam ripple=0\n", after=f"alterparam ripple={RIPPLE_V}\n")}
+                                                   before="alterparam ripple=0\n", after=after)}
+
+
+# The check deck measures the TDC's stop path less its start path a second way. CKV and CKVB
+# run without a break, FREF is half high as in the loop and comes through the reference buffer's
+# last two inverters, and the same pairs run once without the ripple and once with it from the same
+# rail level. The pushing is fitted to the difference of the two runs, pair by pair, so that the
+# rail's settling and the counter's state drop out. FREF comes through the same inverters as in
+# the pushing deck, with the same CKV edge after it.
+CHECK_FREF_WIDTH = PAIR_SPACING / 2
+CHECK_WAVES = {"still": "tdc_check_still.txt", "ripple": "tdc_check_ripple.txt"}
+
+
+def check_deck(env):
+    d_nodes = [f"d{index}" for index in range(loop.TDC_STAGES - 1, -1, -1)]
+    phase = -360 * RIPPLE_HZ * (pair_starts()[1] + pair_starts()[-1]) / 2
+    # A CKV rising edge BURST_DELAY periods after each FREF edge at the source, the first one
+    # within the first DCO period
+    delay = np.mod(FIRST_PAIR + BURST_DELAY * T_DCO, T_DCO)
+    return loop.fill(HERE / "pushing_tdc_check.sp", common_values(env) | {
+        "RIPPLE_PHASE": f"{phase:.2f}",
+        "FREF_PWL": "\n+ ".join(["0 0"] + [pulse(start, CHECK_FREF_WIDTH) for start in pair_starts()]),
+        "CKV_DELAY": f"{delay * 1e12:.2f}p", "EDGE": f"{EDGE * 1e12:.0f}p",
+        "CKV_HIGH": f"{(T_DCO / 2 - EDGE) * 1e12:.3f}p", "T_DCO": f"{T_DCO * 1e12:.3f}p",
+        "D_NODES": " ".join(d_nodes), "D_LOADS": "\n".join(f"xw{node} {node} 0 cparasitic c=3f" for node in d_nodes),
+        "STEP": f"{TDC_MAX_STEP / 10:.4g}", "STOP": f"{pair_starts()[-1] + PAIR_SPACING:.4g}",
+        "MAX_STEP": f"{TDC_MAX_STEP:.4g}"} | tdc_rail(after=""))
 
 
 def periodic_delays(times, period):
@@ -202,8 +234,9 @@ def analyse_output(time, waves, vdd):
             "lo_buffer_push_ps_per_v": (output - divider) * 1e12}
 
 
-def analyse_tdc(time, waves, vdd):
-    """Change per volt of the TDC's stop path less its start path, and of its step."""
+def tdc_paths(time, waves, vdd):
+    """Each pair's FREF edge, start path, stop path, step from stages 0 to 20, the supply at the
+    FREF edge and CKR after its launching CKV edge."""
     half = vdd / 2
     fref = lw.crossings(time, waves["fref"], half, rising=True)
     fref = fref[fref > pair_starts()[1] - PAIR_SPACING / 2]
@@ -226,21 +259,49 @@ def analyse_tdc(time, waves, vdd):
     s0_rising = np.isin(s0, lw.crossings(time, waves["s0"], half, rising=True))
     p0_rising = np.isin(p0, lw.crossings(time, waves["p0"], half, rising=True))
     launch = last_before(ckv, ckr)
-    start_path = s0 - fref
-    stop_path = p0 - launch
-    supply = lw.sample(time, waves["vdd"], fref)
     step = ((same_way_after(time, waves["s20"], half, s0, s0_rising) - s0)
             - (same_way_after(time, waves["p20"], half, p0, p0_rising) - p0)) / STAGES_FOR_STEP
-    say(f"{len(fref)} TDC pairs, FREF to CKR {np.mean(ckr - fref) * 1e12:.1f} ps, start path {np.mean(start_path) * 1e12:.1f} ps, "
-        f"CKR {np.mean(ckr - launch) * 1e12:.1f} ps and the stop path {np.mean(stop_path) * 1e12:.1f} ps after the launching CKV edge, step {np.mean(step) * 1e12:.2f} ps "
-        f"over stages 0 to {STAGES_FOR_STEP}")
-    interval_push, interval_lag = lagged_slope(stop_path - start_path, supply, fref)
+    return {"fref": fref, "start": s0 - fref, "stop": p0 - launch, "step": step,
+            "supply": lw.sample(time, waves["vdd"], fref), "ckr": ckr - launch, "fref_to_ckr": ckr - fref}
+
+
+def describe(paths):
+    return (f"FREF to CKR {np.mean(paths['fref_to_ckr']) * 1e12:.1f} ps, start path {np.mean(paths['start']) * 1e12:.1f} ps, "
+            f"CKR {np.mean(paths['ckr']) * 1e12:.1f} ps and the stop path {np.mean(paths['stop']) * 1e12:.1f} ps after the "
+            f"launching CKV edge, step {np.mean(paths['step']) * 1e12:.2f} ps over stages 0 to {STAGES_FOR_STEP}")
+
+
+def analyse_tdc(time, waves, vdd):
+    """Change per volt of the TDC's stop path less its start path, and of its step."""
+    paths = tdc_paths(time, waves, vdd)
+    fref, supply, step = paths["fref"], paths["supply"], paths["step"]
+    say(f"{len(fref)} TDC pairs, {describe(paths)}")
+    interval_push, interval_lag = lagged_slope(paths["stop"] - paths["start"], supply, fref)
     step_push, step_lag = lagged_slope(step, supply, fref)
-    say(f"in-phase fits alone: interval {slope(stop_path - start_path, supply) * 1e12:.1f} ps/V, "
+    say(f"in-phase fits alone: interval {slope(paths['stop'] - paths['start'], supply) * 1e12:.1f} ps/V, "
         f"step {slope(step, supply) / np.mean(step) * 100:.1f} %/V")
-    return {"retime_delay_ps": float(np.mean(ckr - launch)) * 1e12,
+    return {"retime_delay_ps": float(np.mean(paths["ckr"])) * 1e12,
             "tdc_interval_push_ps_per_v": interval_push * 1e12, "tdc_interval_push_lag_deg": interval_lag,
             "tdc_step_push_pct_per_v": step_push / np.mean(step) * 100, "tdc_step_push_lag_deg": step_lag}
+
+
+def analyse_check(folder, vdd):
+    """The check deck's pushing of the stop path less the start path, and of the step: the rippled
+    run less the run without ripple, pair by pair, against the supply at each FREF edge."""
+    runs = {name: tdc_paths(*lw.read_wrdata(Path(folder) / file, TDC_WAVES), vdd) for name, file in CHECK_WAVES.items()}
+    still, ripple = runs["still"], runs["ripple"]
+    if np.any(np.abs(ripple["fref"] - still["fref"]) > 5e-12):
+        raise PushingError("the two runs' FREF edges are more than 5 ps apart")
+    for name, paths in runs.items():
+        say(f"check deck, run {name}: {describe(paths)}")
+    interval = (ripple["stop"] - ripple["start"]) - (still["stop"] - still["start"])
+    push, lag = lagged_slope(interval, ripple["supply"], ripple["fref"])
+    step_push, step_lag = lagged_slope(ripple["step"] - still["step"], ripple["supply"], ripple["fref"])
+    parts = {name: lagged_slope(ripple[name] - still[name], ripple["supply"], ripple["fref"]) for name in ("start", "stop", "ckr")}
+    say("check deck, pushing of the start path {:.1f} ps/V, the stop path {:.1f} ps/V and CKR after its CKV edge {:.1f} ps/V".format(
+        *(parts[name][0] * 1e12 for name in ("start", "stop", "ckr"))))
+    return {"tdc_interval_push_check_ps_per_v": push * 1e12, "tdc_interval_push_check_lag_deg": lag,
+            "tdc_step_push_check_pct_per_v": step_push / np.mean(still["step"]) * 100, "tdc_step_push_check_lag_deg": step_lag}
 
 
 def measure(env, folder):
@@ -261,3 +322,37 @@ def measure(env, folder):
     say(f"deck CPU {cpu['output'] / 60:.2f} min for the output paths, {cpu['tdc'] / 60:.2f} min for the TDC")
     figures["pushing_cpu_min"] = sum(cpu.values()) / 60
     return figures | dco_pushing.measure(env, folder / "dco")
+
+
+def check_bench():
+    """The tdc_push bench: the TDC's stop path less its start path from the pushing deck, which
+    the model takes, and from the check deck, and how far the two lie apart. The pushing deck is
+    the model bench's, so within one sign-off run one of the two benches takes the other's run of
+    it (shared_decks)."""
+    env = loop.environment()
+    folder = Path(env["SIGNOFF_DIR"]) / "pushing"
+    vdd = float(env["SIGNOFF_VDD"])
+    say(f"TDC pushing at {env['SIGNOFF_CORNER']} from the pushing deck and from the check deck, runs in {folder}")
+    started = os.times().children_user
+    # The check deck first, so that the model bench has mostly run the pushing deck by its end
+    loop.ngspice(check_deck(env), folder, "tdc_check")
+    figures = analyse_check(folder, vdd)
+    loop.ngspice(tdc_deck(env), folder, "tdc")
+    figures |= analyse_tdc(*lw.read_wrdata(folder / "tdc_waves.txt", TDC_WAVES), vdd)
+    deck, check = figures["tdc_interval_push_ps_per_v"], figures["tdc_interval_push_check_ps_per_v"]
+    figures["tdc_interval_push_agreement_pct"] = abs(deck - check) / abs(check) * 100
+    for name in ("tdc_interval_push_ps_per_v", "tdc_interval_push_lag_deg", "tdc_interval_push_check_ps_per_v",
+                 "tdc_interval_push_check_lag_deg", "tdc_interval_push_agreement_pct", "tdc_step_push_pct_per_v",
+                 "tdc_step_push_lag_deg", "tdc_step_push_check_pct_per_v", "tdc_step_push_check_lag_deg"):
+        print(f"{name} = {figures[name]:.4f}")
+    print(f"cpu_min_decks = {(os.times().children_user - started) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] != ["--check"]:
+        sys.exit("usage: pushing.py --check, through signoff as the tdc_push bench")
+    try:
+        check_bench()
+    except (PushingError, lw.WaveError, loop.BenchError) as error:
+        print(f"pushing: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -68,7 +68,7 @@ def run_decks(decks):
 
 def path_deck(corner, folder):
     """The model bench's TDC pushing deck with the start and stop paths' inner nodes saved."""
-    env = {"SIGNOFF_HEADER": str(corner / "header.spice"), "SIGNOFF_NETLIST": str(corner / "cells.spice")}
+    env = {"SIGNOFF_HEADER": str((corner / "header.spice").resolve()), "SIGNOFF_NETLIST": str((corner / "cells.spice").resolve())}
     names = " ".join(f"v({node})" for node in NODES)
     deck = pushing.tdc_deck(env)
     deck = re.sub(r"(?m)^save .*$", f"save {names}", deck)

@@ -9,13 +9,15 @@
 .param ripple=@RIPPLE_V@
 vsupply vdd 0 sin({vdd} {ripple} @RIPPLE_HZ@ 0 0 @RIPPLE_PHASE@)
 
-* FREF pulses at 120 MHz through kit inverters, over one whole ripple period. The inv_8 stands in for the reference buffer's 12u/18u
-* output stage. Behind an inv_2, FREF rose in about 150 ps at ss into the retime and TDC inputs
-* and reached the synchronising flop too late for the CKV edge that the deck aims it at.
+* FREF pulses at 120 MHz, over one whole ripple period, through copies of the reference buffer's
+* last two inverters (4u/6u, then 12u/18u), whose edge sets the start replica's delay and its
+* pushing, as in the check deck.
 vfref fref_src 0 pwl(
 + @FREF_PWL@)
-xfrefa fref_b fref_src vdd 0 sg13g2_inv_2
-xfrefb fref fref_b vdd 0 sg13g2_inv_8
+xi2n o2 fref_src 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xi2p o2 fref_src vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xi3n fref o2 0 0 sg13_lv_nmos w=12u l=0.13u ng=8
+xi3p fref o2 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=8
 xwfref fref 0 cparasitic c=10f
 
 * Stands in for the ckv_buffer's output stage. CKV carries about 30 fF of retime and counter

@@ -77,3 +77,46 @@ def test_lagged_slope_refuses_samples_short_of_a_period():
     supply = 1.2 + 0.02 * np.sin(2 * np.pi * pushing.RIPPLE_HZ * times)
     with pytest.raises(pushing.PushingError):
         pushing.lagged_slope(np.ones_like(times), supply, times)
+
+
+def test_ckv_bursts_run_ahead_of_each_fref_edge():
+    points = pushing.ckv_bursts().replace("\n+ ", " ").split()
+    rises = np.array([float(value[:-1]) for value in points[2::8]]) * 1e-12
+    for start in pushing.pair_starts():
+        ahead = rises[(rises > start - pushing.T_DCO * (pushing.BURST_LEAD + 1)) & (rises < start)]
+        assert len(ahead) == pushing.BURST_LEAD
+        after = rises[rises > start][0]
+        assert (after - start) / pushing.T_DCO == pytest.approx(pushing.BURST_DELAY, abs=1e-3)
+
+
+def test_check_agreement_fits_the_difference_of_the_two_runs(tmp_path):
+    """Two synthetic runs of the check deck: the rippled one's interval moves by 300 ps/V in phase
+    with the supply, on top of a drift that the run without ripple shares."""
+    vdd, step = 1.2, 0.2e-12
+    time = np.arange(0, pushing.pair_starts()[-1] + pushing.PAIR_SPACING, step)
+    drift = 2e-12 * time / time[-1]
+
+    def edges_wave(rises, width):
+        wave = np.zeros_like(time)
+        for rise in rises:
+            wave[(time >= rise) & (time < rise + width)] = vdd
+        return wave
+
+    for name, ripple in (("still", 0.0), ("ripple", pushing.RIPPLE_V)):
+        starts = pushing.pair_starts()
+        phase = 2 * np.pi * pushing.RIPPLE_HZ * (time - (starts[1] + starts[-1]) / 2)
+        supply = vdd + ripple * np.sin(phase)
+        at = vdd + ripple * np.sin(2 * np.pi * pushing.RIPPLE_HZ * (starts - (starts[1] + starts[-1]) / 2))
+        ckv_rises = np.concatenate([start + (np.arange(-2, 4) + 0.7) * pushing.T_DCO for start in starts])
+        launch = starts + 1.7 * pushing.T_DCO
+        ckr = launch + 100e-12
+        shift = 300e-12 * (at - vdd) + np.interp(starts, time, drift)
+        waves = {"vdd": supply, "fref": edges_wave(starts, 1e-9), "ckv": edges_wave(ckv_rises, pushing.T_DCO / 2),
+                 "ckr": edges_wave(ckr, 1e-9), "s0": edges_wave(starts + 500e-12, 1e-9),
+                 "p0": edges_wave(launch + 300e-12 + shift, 1e-9), "s20": edges_wave(starts + 1000e-12, 1e-9),
+                 "p20": edges_wave(launch + 500e-12 + shift, 1e-9)}
+        np.savetxt(tmp_path / pushing.CHECK_WAVES[name],
+                   np.column_stack([column for node in pushing.TDC_WAVES for column in (time, waves[node])]))
+    figures = pushing.analyse_check(tmp_path, vdd)
+    assert figures["tdc_interval_push_check_ps_per_v"] == pytest.approx(300.0, rel=0.02)
+    assert abs(figures["tdc_interval_push_check_lag_deg"]) < 2.0
