@@ -414,9 +414,9 @@ whether each case is now met, done, not met or open, and what covers it.
        ss while the ss step stays within 20 ps.
      - Met. The rail is 166 Ohm into 380 pF at tt, and the start pair runs
        from VDD, so the start path still opposes the CKV buffer's pushing
-       (E3). ``model.dj_pp_ps`` (row supply_jitter) reads 2.139, 2.049 and
-       2.653 ps pp at tt, ss and ff in the model bench runs of commit
-       3d1b200, and 2.63 ps pp at most with the start moved by 1 to 34 ns.
+       (E3). ``model.dj_pp_ps`` (row supply_jitter) reads 2.087, 1.344 and 2.763 ps pp
+       at tt, ss and ff in the model bench runs of commit bbbc541, and
+       2.75 ps pp at most with the start moved by 1 to 34 ns (E5).
        The pushing deck fits the step and the interval in phase and
        quadrature over one ripple period, and the model carries their lag.
    * - C3
@@ -677,3 +677,10 @@ Defects found in use
      - Row dco_push on its own bench; decks shared within a run; the
        longest benches started first; a 32-cycle settling run.
      - CI's printed time; ci_cpu and fault_model_row pending.
+   * - E5
+     - The TDC pushing deck read 275 ps/V at ss: bursts began at the
+       FREF-taking CKV edge, so CKR launched late.
+     - major
+     - Four CKV edges ahead of each FREF edge; FREF through
+       reference-buffer inverters.
+     - Rows tdc_push_agreement and supply_jitter.

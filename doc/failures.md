@@ -417,6 +417,8 @@ The bench therefore sweeps at 3.52 GHz at tt and ss and at 3.68 GHz at ff.
 
 **One lost lock withheld every loop figure.** On the copy with the VBP decoupling fault at ff, one supply ripple run of crevo_chip lost lock at FCW 30.084, and crevo_chip then gave no lock time, jitter or ripple figure at all. The model bench stopped with exit 1 on the missing figures, so the fault's row dco_push, which had read -465.7 MHz/V, had no value at ff, and the faults check of the clean-clone CI run of commit 5abd3bb found no row that went from pass to fail. crevo_chip now withholds only the figures whose own runs failed (lock time and random jitter, the ripple's jitter, the reference spur), and the bench names them and prints the rest. On the same faulted ff parameters it gives every figure but dj_pp_ps, and a faulted copy run at tt, ss and ff gave dco_push -360.8, -221.8 and -465.7 MHz/V with no stop (commit 7c659f2, `signoff run` of that one fault, stopped after its three model runs).
 
+**Pushing deck's CKV bursts at ss.** The TDC pushing deck gave the stop path less the start path 322.1, 275.4 and 203.2 ps/V at tt, ss and ff (model bench runs of commit 3d1b200), and the model took these. A second deck, of the tdc with the CKR slave alone and its data set ahead of CKV, had given 355, 524 and 229 ps/V (not rerun here), so the two methods parted by a factor of 1.9 at ss. Split by part at ss, the pushing deck's start path (-1032 ps/V) and stop mux (-237 ps/V) matched that deck's (-1033 and -235 ps/V); its CKR slave did not, -481 ps/V against -204. The pushing deck started each CKV burst at the edge that takes FREF. In that deck at ss with a DC supply of 1.12 V, the first edge of a burst came 14 ps later through the CKV drivers than the burst's later edges and stayed high 125.6 ps, where a running CKV stays high 152 ps, so the synchronising flop's slave closed 6.6 ps after sync crossed half supply, the CKR master wrote its output after the next edge, and CKR launched one edge late. At 1.16 V the master wrote 58 ps ahead of the launching edge. Under the ripple the CKR flop's delay therefore followed the supply through the master's write (its output 6 to 58 ps ahead of the launching edge, CKR 110.6 to 133.8 ps after it), which the running DCO does not do. With four CKV edges ahead of each rising FREF edge the same DC run at 1.12 V gives the master's output 40.3 ps ahead of the launching edge, as a deck with CKV running does (40.5 ps), and the interval read 336.6, 610.5 and 154.1 ps/V at tt, ss and ff. A check deck with CKV running, FREF half high through copies of the reference buffer's last two inverters, and the rippled run taken less one without ripple gave 302.7, 564.2 and 228.5 ps/V on the same netlists. The stop path and the CKR flop then agreed within 7 % at every corner, but the start path did not: its FREF came through kit inverters (an inv_2, then an inv_8), whose edge sets the start replica's delay. With FREF through the same copies of the reference buffer's inverters, and CKV 0.6 of a period after FREF at the source so that FREF still reaches the synchronising flop about 0.7 of a period ahead of its edge, the pushing deck reads 300.9, 570.5 and 195.8 ps/V at tt, ss and ff, within 1.1 % of the check deck at tt and ss and 14 % below it at ff, where the start path's whole swing over the ripple is about 15 ps. At ff both decks move with their 20 ps maximum time step: at 10 ps they read 184.4 and 194.0 ps/V, and the step 18.2 and 20.2 %/V against 40.7 and 36.1 at 20 ps. A run of the pushing deck with FREF half high, as in the check deck, stopped at ff in its operating point ("Transient op failed"), which fails at some rail levels of the .ic and not at others, so FREF stays 1.5 ns high. The step's fits agree within 13 % and 6° at tt and ff and lie 43° apart in phase at ss. Rows tdc_push_agreement (ss) and supply_jitter hold; tdc_push_ff and tdc_step_push_ss stay in the pending list. Row supply_jitter reads 2.087, 1.344 and 2.763 ps pp at tt, ss and ff, against 2.139, 2.049 and 2.653 before (`signoff sim signoff/crevo.toml model --corner tt`, ss and ff likewise, on commit bbbc541).
+
 ## CI
 
 **CI past its 120 minutes.** The landing run of the commits after 2e64d42 did not finish within CI's 7200 s. Its output shows that the model bench at tt ran past its 20-minute time-out beside the other benches, which the same bench had met here in 13 to 15 CPU-minutes. The same tree had taken 6142 s and 438.8 CPU-minutes in a clean-clone run here. Each bench's time-out is now about twice its CPU, the ramp takes half a step (19.5, 16.3 and 26.8 CPU-minutes at tt, ss and ff against 28.8, 21.5 and 40.4), and the phase detector sweep takes 6 ps steps with 4 ps near the counter's switch (12.2, 11.1 and 17.2 against 18.5 at tt, 12.3 and 19.4), while the pushing deck over a whole ripple period added about 3 CPU-minutes to every model bench run. The clean-clone run of commit 75f496d then took 4937 s and 397.4 CPU-minutes. Its faults group took 1737 s, because signoff gives each of the three faults two of the 8 cores, so the VBP fault runs the model bench at tt and ss and then at ff.

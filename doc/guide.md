@@ -57,7 +57,7 @@ These come from `signoff sim signoff/crevo.toml dco_noise --corner tt --samples 
 
 ## TDC
 
-The TDC is a vernier of two inverter lines with 66 stages, started by FREF through a replica of CKR's launch path and stopped by CKR. The lines, their heads, the mux buffers and the stage flops run from a rail that is filtered inside tdc (node `vline`), 166 Ohm of rppd into 380 pF of MOS gate at tt, with its pole at 2.4 to 2.7 MHz over the corners. The start replica, the start chain, the start pair (the two inverters that delay the start line by about 45 ps), the dither loads and the CAL select stay on VDD. The filter keeps the 10 MHz ripple off the line delays, whose difference is the step. The start path's parts on VDD push against the CKV buffer's delay, so that the pushing that reaches the TDC's input stays small (see Pushing decks).
+The TDC is a vernier of two inverter lines with 66 stages, started by FREF through a replica of CKR's launch path and stopped by CKR. The lines, their heads, the mux buffers and the stage flops run from a rail that is filtered inside tdc (node `vline`), 166 Ohm of rppd into 380 pF of MOS gate at tt, with its pole at 2.4 to 2.7 MHz over the corners. The start replica, the start chain, the start pair (the two inverters that delay the start line by about 45 ps), the dither loads and the CAL select stay on VDD. The filter keeps the 10 MHz ripple off the line delays, whose difference is the step. The start path's parts on VDD push against the CKV buffer's delay, and at ss and tt they more than cancel it (see Pushing decks).
 
 At one pair a reference cycle the rail settles 30 to 35 mV below VDD (0.18, 0.16 and 0.20 mA at tt, ss and ff). The drop follows the pair rate, so every TDC bench sends one pair a reference cycle, or sets the rail to the level of its own pairs. An operating point draws no switching current, so the rail starts at VDD and takes about 30 reference cycles to settle (a time constant of about 63 ns at tt). Every deck that holds the TDC therefore runs a short transient from the operating point, samples the rail just before three pairs, extrapolates its settled level from the geometric decay through the samples and sets that level with `.ic` (through `alterparam` and `reset`) before the main run. The loop bench takes the level from its short TDC deck and gives it to its settling and check decks.
 
@@ -286,19 +286,19 @@ Without the TDC's start dither (see Loop logic) the TDC word stands still at an 
 
 In the CI run the deterministic jitter was met at tt and ff and missed at ss. Its largest part at FCW 30.084 is the 80 kHz beat of the 10 MHz ripple against the 10.08 MHz fraction, which falls inside the loop bandwidth. The beat came from the TDC step's supply pushing, -143 %/V at ss against -32 %/V at tt, which scales the TDC's reading of the fractional sawtooth with the ripple. With that pushing set to zero in the ss `model.params` of the model bench on commit ff5b9e3, `crevo_chip figures` gave 0.94 ps pp (see the design failures, section C++ model and pushing deck).
 
-The TDC lines run from the filtered rail (see TDC), the pushing deck fits the TDC's pushing with its lag behind the ripple (see Pushing decks), and the plant starts the DCO on the measured start (see Bias and start-up). The model bench gives these figures, each the worst of the nine FCWs (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff likewise, on commit 3d1b200):
+The TDC lines run from the filtered rail (see TDC), the pushing deck fits the TDC's pushing with its lag behind the ripple (see Pushing decks), and the plant starts the DCO on the measured start (see Bias and start-up). The model bench gives these figures, each the worst of the nine FCWs (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff likewise, on commit bbbc541):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 40 MHz at 1.8 GHz | 0.533 ps | 0.740 ps | 0.562 ps | at most 1.5 ps |
-| Bandwidth at FCW 30.1 | 789.7 kHz | 799.3 kHz | 797.1 kHz | 560 to 1040 kHz |
-| Phase margin | 73.10° | 73.04° | 72.94° | at least 45° |
-| Deterministic jitter, 20 mV peak at 10 MHz | 2.139 ps pp at 30.1 | 2.049 ps pp at 30.1 | 2.653 ps pp at 30.084 | at most 3 ps pp |
-| Lock time from enable | 13.67 µs | 13.73 µs | 13.80 µs | at most 20 µs |
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz | 0.537 ps | 0.736 ps | 0.570 ps | at most 1.5 ps |
+| Bandwidth at FCW 30.1 | 788.3 kHz | 800.6 kHz | 797.3 kHz | 560 to 1040 kHz |
+| Phase margin | 73.06° | 73.12° | 72.87° | at least 45° |
+| Deterministic jitter, 20 mV peak at 10 MHz | 2.087 ps pp at 30.1 | 1.344 ps pp at 30.65 | 2.763 ps pp at 30.084 | at most 3 ps pp |
+| Lock time from enable | 13.67 µs | 13.67 µs | 13.80 µs | at most 20 µs |
 | DCO within 1 MHz after enable | 0.752 µs | 0.799 µs | 0.588 µs | at most 2 µs |
 | TDC noise, estimate | 1.18 ps rms | 1.62 ps rms | 0.87 ps rms | |
 
-The measured start sets the DCO's phase against FREF, and with it the noiseless calibrations that the ripple runs start from. On each corner's parameter file of those runs, with the whole start curve moved later by 1, 3, 7, 13, 21 and 34 ns, `crevo_chip figures` gave 1.87 to 2.30 ps pp at tt, 2.02 to 2.40 at ss and 2.60 to 2.63 at ff. Two TDC figures weigh most on the deterministic jitter: the step's supply pushing, which scales the TDC's reading of the fractional sawtooth with the ripple, and the stop path less the start path, which opposes the CKV buffer's delay pushing at the TDC's input (see Pushing decks and the design failures, section TDC, retime and counter).
+The measured start sets the DCO's phase against FREF, and with it the noiseless calibrations that the ripple runs start from. On each corner's parameter file of those runs, with the whole start curve moved later by 1, 3, 7, 13, 21 and 34 ns, `crevo_chip figures` gave 1.77 to 2.18 ps pp at tt, 1.34 to 1.69 at ss and 2.69 to 2.75 at ff. With the check deck's four TDC figures (see Pushing decks) written into the same files in place of the pushing deck's, it gave 1.73 to 2.18 ps pp at tt, 1.29 to 1.65 at ss and 2.42 to 2.49 at ff over the same seven starts. Two TDC figures weigh most on the deterministic jitter: the step's supply pushing, which scales the TDC's reading of the fractional sawtooth with the ripple, and the stop path less the start path, which opposes the CKV buffer's delay pushing at the TDC's input (see Pushing decks and the design failures, section TDC, retime and counter).
 
 TDC_CAL sweeps the DCO edge across the TDC in open loop (see Loop logic), so INV_PERIOD is right near an integer FCW as well, and the lock time includes that sweep.
 
@@ -332,7 +332,7 @@ Every run starts from reset with a fixed seed, writes FCW and sets `enable` in c
 
 ### Pushing decks
 
-`benches/model/pushing.py` runs two short decks with 20 mV peak at 10 MHz on VDD, one at a time, and fits each edge delay against the supply at that edge. The output deck drives a tank-like sine of 0.4 V a side at 3.6 GHz, through the coil's series resistance, into the CKV buffer and into the divider with the LO buffer and its 200 fF, with the reference buffer on a 120 MHz crystal sine through 1 kOhm. It waits 30 ns and fits over two ripple periods, with a linear drift beside the supply. The TDC deck runs retime, counter and TDC on FREF pulses at 120 MHz and CKV bursts that start 0.7 of a DCO period after each FREF edge, so that the TDC idles between pairs, over twelve pairs that cover one ripple period. Before its run the deck settles the TDC rail under its own pairs without the ripple and sets it with `.ic`, as the other TDC decks do, so the rail sits at its level in the loop. The deck gives the start path (FREF to the start line's head), the stop path (the CKV edge that launches CKR, to the stop line's head), the retime flop's delay and the step from stages 0 to 20. The DCO's own pushing comes from `benches/model/dco_pushing.py` (see DCO).
+`benches/model/pushing.py` runs two short decks with 20 mV peak at 10 MHz on VDD, one at a time, and fits each edge delay against the supply at that edge. The output deck drives a tank-like sine of 0.4 V a side at 3.6 GHz, through the coil's series resistance, into the CKV buffer and into the divider with the LO buffer and its 200 fF, with the reference buffer on a 120 MHz crystal sine through 1 kOhm. It waits 30 ns and fits over two ripple periods, with a linear drift beside the supply. The TDC deck runs retime, counter and TDC on FREF pulses at 120 MHz, through copies of the reference buffer's last two inverters, and CKV bursts, so that the TDC idles between pairs, over twelve pairs that cover one ripple period. Each burst starts four DCO periods ahead of its FREF edge, and its first edge after FREF comes 0.6 of a period after it at the source, which puts FREF at the synchronising flop about 0.7 of a period ahead of that edge, so that the edges that take FREF and launch CKR come from drivers and flops that are already switching, as they are behind the running DCO (see the design failures, section C++ model and pushing deck). Before its run the deck settles the TDC rail under its own pairs without the ripple and sets it with `.ic`, as the other TDC decks do, so the rail sits at its level in the loop. The deck gives the start path (FREF to the start line's head), the stop path (the CKV edge that launches CKR, to the stop line's head), the retime flop's delay and the step from stages 0 to 20. The DCO's own pushing comes from `benches/model/dco_pushing.py` (see DCO).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -343,14 +343,27 @@ Every run starts from reset with a fixed seed, writes FCW and sets `enable` in c
 | CKV buffer, ps/V | -233.9 | -314.0 | -172.2 |
 | Divider, ps/V | -8.3 | -2.1 | -4.7 |
 | LO buffer, ps/V | -3.9 | -10.6 | -3.9 |
-| TDC stop path less start path, ps/V | 326.9 | 408.5 | 225.4 |
-| TDC step, %/V | -28.1 | -139.1 | -92.3 |
-| Retime flop, CKV to CKR, ps | 81.1 | 114.5 | 60.2 |
 | CPU of the delay decks, min | 2.07 | 1.86 | 2.49 |
 
-These come from the model bench in the clean-clone CI run of commit 154a68f, the CI run before the one that the README names, when the bench still ran the DCO's split and the TDC ran from VDD. In the later run the DCO's total agrees within 0.1 MHz/V and the TDC step pushes by -32 and -143 %/V at tt and ss. The TDC deck drives FREF with an inv_8, so that FREF reaches the retime as the reference buffer's edge does. The TDC figures rest on ten pairs. The start replica does not cancel the stop path's pushing, because the start path carries six inverters that the stop path does not.
+These come from the model bench in the clean-clone CI run of commit 154a68f, when the bench still ran the DCO's split. In the later runs the DCO's total agrees within 0.1 MHz/V. The TDC's figures, which have changed since with the filtered rail and the pushing deck, are given below.
 
-Behind the filtered rail the lines' delays lag the ripple, so the deck fits the step and the interval to a cosine and a sine at 10 MHz over its twelve pairs, and the model bench writes each pushing with its lag (`tdc_step_push_lag_deg`, `tdc_interval_push_lag_deg`) into the parameter file. The plant delays the ripple that each sees by that lag. In the model bench runs of commit 3d1b200 (see Model) the step's fit reads +29.6, +23.7 and +39.3 %/V at tt, ss and ff, with lags of -89.1°, -61.9° and -26.9°, and the interval's 322.1, 275.4 and 203.2 ps/V, with lags of -1.1°, 2.3° and -1.2°. With 190 pF on the rail and the start pair on it, the step read -47.1 %/V lagging by 65° at ss and the interval only 132.2 ps/V with 380 pF (see the design failures, section TDC, retime and counter). The deck's first fit, one in-phase slope over ten pairs 3 ns apart, had given +28.4 %/V for the step at ss on the 190 pF rail (see the design failures, section C++ model and pushing deck).
+Behind the filtered rail the lines' delays lag the ripple, so the deck fits the step and the interval to a cosine and a sine at 10 MHz over its twelve pairs, and the model bench writes each pushing with its lag (`tdc_step_push_lag_deg`, `tdc_interval_push_lag_deg`) into the parameter file. The plant delays the ripple that each sees by that lag.
+
+The tdc_push bench (`benches/model/pushing.py --check`) measures the stop path less the start path a second way, in a check deck (`benches/model/pushing_tdc_check.sp`). There CKV and CKVB run without a break at FCW 30, FREF is half high and comes through the same copies of the reference buffer's last two inverters, the retime, counter and TDC carry the loads of `crevo_analog.sp`, and the same twelve pairs run once without the ripple and once with it from the same rail level. The bench fits the difference of the two runs pair by pair, so the rail's settling drops out, and prints the pushing deck's figure beside it with their difference over the check deck's figure (`tdc_interval_push_agreement_pct`). Row tdc_push_agreement requires at most 10 % at ss, where the two methods once parted by a factor of two (see the design failures, section C++ model and pushing deck). The check deck takes about 17 CPU-minutes a corner, so the row holds ss alone. Within a sign-off run the bench takes the model bench's run of the pushing deck, or runs it first for both (see Decks shared within a sign-off run). These are the two decks' figures at each corner, the pushing deck's from the model bench and its waves, and the check deck's from the same deck as the bench's, run by hand on the same netlists (`signoff sim signoff/crevo.toml model --corner tt`, ss and ff likewise, on commit bbbc541):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Stop path less start path, pushing deck, ps/V (lag) | 300.9 (-1.8°) | 570.5 (-1.8°) | 195.8 (-1.2°) |
+| Stop path less start path, check deck, ps/V (lag) | 302.7 (-1.7°) | 564.2 (-1.3°) | 228.5 (-3.8°) |
+| Their difference over the check deck's figure | 0.6 % | 1.1 % | 14.3 % |
+| Start path, FREF to the start line's head, pushing and check decks, ps/V | -573.0, -572.7 | -1018.9, -1021.0 | -364.0, -395.6 |
+| Stop path, launching CKV edge to the stop line's head, ps/V | -272.4, -270.2 | -448.8, -456.9 | -168.3, -167.5 |
+| CKR flop, launching CKV edge to CKR, ps/V | -123.2, -121.0 | -202.2, -198.3 | -76.8, -76.0 |
+| Step, pushing deck, %/V (lag) | -30.5 (61.8°) | +37.2 (-60.2°) | +40.7 (-31.4°) |
+| Step, check deck, %/V (lag) | -28.3 (58.1°) | -37.1 (77.1°) | +36.1 (-26.2°) |
+| CKV buffer, output deck, ps/V | -233.9 | -314.0 | -172.5 |
+
+The two decks agree within 1.1 % at tt and ss. At ff they stand 14 % apart, mostly in the start path, whose whole swing over the ripple is about 15 ps there. Both decks take a 20 ps maximum time step. At 10 ps, run by hand at ff, the pushing deck reads 184.4 ps/V and the check deck 194.0 ps/V (4.9 % apart), and the step 18.2 %/V lagging by 57.0° and 20.2 %/V lagging by 52.4°, so at ff the figures that the model takes still move with the time step. At ss the step's fits have the same size and lie 43° apart in phase. Both stay open in `signoff/pending` (tdc_push_ff and tdc_step_push_ss). The start path's parts on VDD more than cancel the CKV buffer's pushing at tt and ss, so the TDC's input pushes by about +67 and +256 ps/V there and by +23 ps/V at ff.
 
 #### TDC pushing by part
 
@@ -358,22 +371,21 @@ Behind the filtered rail the lines' delays lag the ripple, so the deck fits the 
 
 | Part, delay pushing in ps/V | tt | ss | ff |
 |---|---|---|---|
-| Start replica (FREF to start) | -135.2 | -242.9 | -90.3 |
-| Start delay chain, fd1 to fd4 | -215.6 | -355.5 | -92.8 |
-| Start mux and buffer | -89.8 | -149.5 | -101.2 |
-| Start pair sx1 and sx2 | -107.6 | -176.1 | -137.7 |
-| Start line head | -116.3 | -109.1 | -5.8 |
-| CKR slave (launching CKV edge to CKR) | -128.2 | -310.0 | -70.8 |
-| Stop mux and buffer | -105.2 | -123.3 | -62.2 |
-| Stop line head | -104.1 | -191.2 | -69.4 |
-| Stop path less start path | 326.9 | 408.5 | 225.4 |
-| Rising-edge flop acceptance (36.0, 50.6 and 26.2 ps) | -69.3 | -111.7 | -39.7 |
-| Falling-edge flop acceptance (25.1, 34.9 and 17.9 ps) | -44.2 | -70.5 | -33.0 |
-| CKV buffer, from the table above | -233.9 | -314.0 | -172.2 |
-| CKV buffer, paths and mean flop acceptance together | 36.3 | 3.4 | 16.8 |
-| Step, %/V | -28.1 | -139.1 | -92.3 |
+| Start replica (FREF to start) | -121.9 | -208.5 | -65.0 |
+| Start delay chain, fd1 to fd4 | -252.8 | -368.5 | -162.3 |
+| Start mux and buffer | -111.0 | -230.3 | -56.9 |
+| Start pair sx1 and sx2 | -106.6 | -145.6 | -53.2 |
+| Start line head | 19.3 | -66.0 | -26.5 |
+| CKR slave (launching CKV edge to CKR) | -123.2 | -202.1 | -76.8 |
+| Stop mux and buffer | -144.8 | -207.0 | -92.2 |
+| Stop line head | -4.2 | -39.6 | 0.7 |
+| Stop path less start path | 300.7 | 570.2 | 195.7 |
+| Rising-edge flop acceptance (35.97, 50.55 and 26.16 ps) | -69.3 | -111.7 | -39.7 |
+| Falling-edge flop acceptance (25.06, 34.87 and 17.91 ps) | -44.2 | -70.5 | -33.0 |
+| CKV buffer, output deck | -233.9 | -314.0 | -172.5 |
+| CKV buffer, paths and mean flop acceptance together | 10.1 | 165.1 | -13.2 |
 
-These come from `pushing_parts.py` on the model bench runs of commit be7835e, before the filtered TDC rail (`signoff sim signoff/crevo.toml model --corner tt`, ss and ff likewise), whose TDC figures equal those of the CI run of commit 154a68f. Each single part rests on ten pairs at a 20 ps time step and scatters by some tens of ps/V (the start line head at ff), while the path totals match the bench. The delay chain and the sx pair give most of the interval pushing, but the interval pushing opposes the CKV buffer's, and with the flops' acceptance the chain from the tank to the deciding flop pushes by only 3 to 36 ps/V. A matched delay in the stop path would leave the CKV buffer's pushing uncancelled, so the start path is left as it is. The model takes only the stop path less the start path, so its TDC input carries +93, +94 and +53 ps/V. With the 380 pF rail and the start pair on VDD, the model bench runs of commit 3d1b200 give the stop path less the start path 322.1, 275.4 and 203.2 ps/V at tt, ss and ff, against the CKV buffer's -233.9, -314.0 and -172.5 ps/V. The step's pushing is the larger sensitivity at ss and ff, because a reading of 30 codes moves with it as much as with 642 ps/V of interval pushing at ss and 203 ps/V at ff (89 ps/V at tt).
+These come from `make pushing-parts` (`benches/model/pushing_parts.py`) on the corner folders of model bench runs, by hand, with the TDC pushing deck of commit bbbc541. Each part is an in-phase slope over the twelve pairs at a 20 ps time step, and the path totals match the bench's fits with their lag within 0.3 ps/V. The delay chain and the mux buffers give most of the pushing. The start path's parts on VDD more than cancel the CKV buffer's at tt and ss, so the model's TDC input carries +67, +257 and +23 ps/V at tt, ss and ff, and with the flops' acceptance the chain from the tank to the deciding flop pushes by +10, +165 and -13 ps/V. A reading of 30 codes moves with the step's pushing as much as with 104, 183 and 91 ps/V of interval pushing at tt, ss and ff, so at ss the interval is now the larger of the two sensitivities. The deterministic jitter meets its row at every corner with these figures (see Model).
 
 ### Agreement with the transistors
 
@@ -403,9 +415,9 @@ You set up a fresh machine with `make setup` and run the whole check with `make 
 
 ### Decks shared within a sign-off run
 
-Several command benches run the same deck at the same corner: the model and loop benches the short TDC deck, the model and dco_noise benches the three DCO noise decks, the model and dco_push benches the two DCO pushing decks (the dco_noise, dco_push and loop_check benches carry the model bench's cells for this), and the loop and loop_check benches every deck up to and including the check run. ngspice gives the same output for the same deck and the same included files, so `benches/loop/shared_decks.py` runs each such deck once in a `signoff run`. The first bench to ask for a deck runs it in its own folder and publishes the files that the run wrote, under `shared_decks/` in the sign-off run's folder. A bench that asks later takes a copy and counts no CPU for it, and a bench that asks while the run goes on waits for it. Its folder then holds its own deck text beside the copied files, and a `NAME.shared` file names the folder of the run. The key of a deck is its name and text, with every included file (the corner's header, the netlist, the standard cells) and the d_cosim parameters that the logic beside a loop deck was built from, taken by content, so another corner, seed, netlist or logic is another deck. Every bench still runs one ngspice process at a time, so `signoff run -j $(nproc)` still bounds the processes. A run that fails is not published, and a bench outside a sign-off run's folder, such as `make pushing-split`, runs every deck itself.
+Several command benches run the same deck at the same corner: the model and loop benches the short TDC deck, the model and dco_noise benches the three DCO noise decks, the model and dco_push benches the two DCO pushing decks, the model and tdc_push benches the TDC pushing deck (the dco_noise, dco_push, tdc_push and loop_check benches carry the model bench's cells for this), and the loop and loop_check benches every deck up to and including the check run. ngspice gives the same output for the same deck and the same included files, so `benches/loop/shared_decks.py` runs each such deck once in a `signoff run`. The first bench to ask for a deck runs it in its own folder and publishes the files that the run wrote, under `shared_decks/` in the sign-off run's folder. A bench that asks later takes a copy and counts no CPU for it, and a bench that asks while the run goes on waits for it. Its folder then holds its own deck text beside the copied files, and a `NAME.shared` file names the folder of the run. The key of a deck is its name and text, with every included file (the corner's header, the netlist, the standard cells) and the d_cosim parameters that the logic beside a loop deck was built from, taken by content, so another corner, seed, netlist or logic is another deck. Every bench still runs one ngspice process at a time, so `signoff run -j $(nproc)` still bounds the processes. A run that fails is not published, and a bench outside a sign-off run's folder, such as `make pushing-split`, runs every deck itself.
 
-`.ci/run` runs `make test` and prints its own wall and CPU time, which must stay within 180 CPU-minutes. signoff starts the benches in the order of the first row that names each one, the specification's rows first, so `signoff/crevo.toml` lists the project's own rows with the longest runs ahead: the ramp at ff, the phase detector sweep and the ramp at tt and ss, then the loop_check and dco_push benches. The clean-clone CI run of commit ec4a2bf took 6647 s and 700.9 CPU-minutes (spec group 5538 s, faults group 834 s), within CI's 7200 s but far past the budget, and item ci_cpu stays in `signoff/pending` until the budget holds. The README gives each bench's share.
+`.ci/run` runs `make test` and prints its own wall and CPU time, which must stay within 180 CPU-minutes. signoff starts the benches in the order of the first row that names each one, the specification's rows first, so `signoff/crevo.toml` lists the project's own rows with the longest runs ahead: the ramp at ff, the phase detector sweep, the tdc_push bench at ss and the ramp at tt and ss, then the loop_check and dco_push benches. The clean-clone CI run of commit ec4a2bf took 6647 s and 700.9 CPU-minutes (spec group 5538 s, faults group 834 s), within CI's 7200 s but far past the budget, and item ci_cpu stays in `signoff/pending` until the budget holds. The README gives each bench's share.
 
 ## Layout of the project
 
