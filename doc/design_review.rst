@@ -678,9 +678,10 @@ Defects found in use
        longest benches started first; a 32-cycle settling run.
      - CI's printed time; ci_cpu and fault_model_row pending.
    * - E5
-     - The TDC pushing deck read 275 ps/V at ss: bursts began at the
-       FREF-taking CKV edge, so CKR launched late.
+     - The TDC pushing deck read 275 ps/V at ss, its CKV bursts beginning
+       at the FREF-taking edge.
      - major
-     - Four CKV edges ahead of each FREF edge; FREF through
-       reference-buffer inverters.
-     - Rows tdc_push_agreement and supply_jitter.
+     - Lead CKV edges before each FREF edge, and reference-buffer FREF
+       inverters.
+     - Row tdc_push_agreement (ss), with tdc_push_ff and tdc_step_push_ss
+       pending.

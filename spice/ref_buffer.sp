@@ -39,7 +39,7 @@ xrt3 t3 VSS VSS rppd w=1u l=2.9u
 xm7 x d5 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xm8 d5 x VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* output inverters, copied in the counter bench (change both together)
+* output inverters, copied in the counter bench and the two TDC pushing decks (change all together)
 * taper of three from x into about 45 fF of FREF load
 xi1n o1 x VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 xi1p o1 x VDD VDD sg13_lv_pmos w=2.2u l=0.13u

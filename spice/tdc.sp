@@ -186,7 +186,7 @@ xnmp pi mp VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 * minimum inverters delay the start line by that much and D0 switches near a zero interval.
 * They run from VDD, as the start chain does, so that their pushing joins the chain's against
 * the CKV buffer's (-314 ps/V at ss) at the TDC input: the stop path less the start path pushes
-* by 610 ps/V at ss in the model bench's pushing deck and by 564 ps/V in the tdc_push bench's check deck.
+* by 571 ps/V at ss in the model bench's pushing deck and by 564 ps/V in the tdc_push bench's check deck.
 xpx1 sx1 si VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xnx1 sx1 si VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xpx2 sx2 sx1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u

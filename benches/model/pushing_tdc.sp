@@ -31,7 +31,8 @@ xp y a vdd vdd sg13_lv_pmos w=16u l=0.13u
 xn y a vss vss sg13_lv_nmos w=8u l=0.13u
 .ends pushing_driver
 
-* CKV at FCW 30 in bursts after each FREF edge, so that the TDC idles between pairs
+* CKV at FCW 30 in bursts around each FREF edge, four edges ahead of each rising one, so that the
+* TDC idles between pairs
 vckv ckv_src 0 pwl(
 + @CKV_PWL@)
 xckv1 ckv_src ckv_b vdd 0 pushing_predriver

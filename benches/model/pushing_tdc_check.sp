@@ -34,7 +34,7 @@ bckvb ckvb_src 0 v={vdd} - v(ckv_src)
 xckvb ckvb_src ckvb vdd 0 check_driver
 xwckvb ckvb 0 cparasitic c=15f
 
-* retime, counter and TDC wired and loaded as in crevo_analog, CAL low, start dither off
+* retime, counter and TDC with crevo_analog's wire loads and the logic's register inputs, CAL low, start dither off
 vrstb rstb_src 0 {vdd}
 xrstb rstb rstb_src vdd 0 sg13g2_buf_1
 vcal cal_src 0 0

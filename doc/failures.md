@@ -205,7 +205,7 @@ The rising-edge flop decides by a race between n1, which its 0.2u input NMOS pul
 
 **Filtered rail for the TDC lines.** Under the ripple the step pushed by -139 %/V at ss, because both lines' delays follow VDD, and row supply_jitter read 3.22 ps pp there. The lines, their heads and the stage flops now run from a rail inside tdc, 166 Ohm of rppd into 190 pF of MOS gate at tt, while the start replica, the start chain, the dither loads and the CAL select stay on VDD. The pole lies at 4.8 to 5.4 MHz over the corners. At one pair a reference cycle the rail settles 30, 29 and 30 mV below VDD at tt, ss and ff (0.18, 0.16 and 0.20 mA), and the step is 12.36, 19.11 and 8.333 ps with ranges of 500, 400 and 400 ps (`signoff sim signoff/crevo.toml tdc --corner tt`, and ss and ff), so the lines kept their sizes. The 8 mismatch samples at tt give steps of 11.96 to 13.75 ps and ranges of 500 to 550 ps (`signoff sim signoff/crevo.toml tdc --corner tt --samples 8`). The model bench gives 2.228, 2.858 and 2.556 ps pp for supply_jitter and -5.03, -2.17 and -6.67 MHz/V for dco_push at tt, ss and ff (`signoff sim signoff/crevo.toml model --corner tt`, and ss and ff), so the row is met at ss but short of the 2.7 ps pp aimed for there (see the pushing deck's step below). The rail's drop follows the pair rate: at the pushing deck's 3 ns spacing it settles 71 mV below VDD at ss. Every TDC bench therefore sends one pair a reference cycle, or sets the rail to the level of its own pairs, and the tdc bench now takes 3.5 CPU-minutes a run against 1.2. The equal-lines fault applies unchanged and gives range_ps = 100 at ss on a patched copy (`signoff sim signoff/crevo.toml tdc --corner ss`). The dither loads were not re-trimmed. The start chain stays on VDD while the step follows the rail, so the dither delays are 0.280 and 0.483 of a step at tt, 0.196 and 0.411 at ss and 0.316 and 0.498 at ff in the same model bench runs, and one change of the loads moves every corner alike.
 
-**Step pushing behind the 190 pF rail at ss.** With the DCO started on its measured start, row supply_jitter read 3.102 ps pp at ss in the clean-clone CI run of commit 431e2c2 (2.777 at tt, 2.298 at ff), with the step pushing by -47.1 %/V lagging the ripple by 65°. Doubling the rail's gate to 380 pF (16 × 24 pF, a pole of 2.4 to 2.7 MHz) alone gave 2.854, 2.746 and 2.746 ps pp at tt, ss and ff (`signoff sim signoff/crevo.toml model --corner ss`, and tt and ff, on a tree with only that change), with the step at +20.5 %/V and a lag of -80.0° at ss. But the stop path less the start path fell to 262.0, 132.2 and 170.3 ps/V at tt, ss and ff, against 278.0 ps/V at ss on the 190 pF rail, because the start pair, the two inverters that only the start path has, followed the ripple less. The start path then cancelled less of the CKV buffer's -233.9, -314.0 and -172.5 ps/V, and on the ss parameter file with the start curve moved later by 1, 3, 7, 13, 21 and 34 ns `crevo_chip figures` gave 2.33 to 3.33 ps pp. In the 13 ns file, setting the CKV buffer's pushing to zero gave 1.98 ps pp, the interval pushing 3.96 and the step's pushing 3.40, so at this level the net pushing at the TDC's input weighs more than the step's. The doubled capacitance alone was not kept. The start pair now runs from VDD, as the start chain does, and the stop path less the start path reads 322.1, 275.4 and 203.2 ps/V with the step at +29.6, +23.7 and +39.3 %/V. The model bench then gives 2.139, 2.049 and 2.653 ps pp at tt, ss and ff (the same commands on commit 3d1b200), and the start moved by the same six amounts gives 1.87 to 2.30, 2.02 to 2.40 and 2.60 to 2.63 ps pp. The ff figure rose from 2.298 to 2.653 ps pp. The tdc bench gives steps of 12.50 and 18.63 ps at tt and ss with ranges of 500 and 400 ps (`signoff sim signoff/crevo.toml tdc --corner tt --samples 0`, and ss, on commit 3d1b200), and its run at tt took 426.6 CPU-seconds against 426.7 on the tree before.
+**Step pushing behind the 190 pF rail at ss.** With the DCO started on its measured start, row supply_jitter read 3.102 ps pp at ss in the clean-clone CI run of commit 431e2c2 (2.777 at tt, 2.298 at ff), with the step pushing by -47.1 %/V lagging the ripple by 65°. Doubling the rail's gate to 380 pF (16 × 24 pF, a pole of 2.4 to 2.7 MHz) alone gave 2.854, 2.746 and 2.746 ps pp at tt, ss and ff (`signoff sim signoff/crevo.toml model --corner ss`, and tt and ff, on a tree with only that change), with the step at +20.5 %/V and a lag of -80.0° at ss. But the stop path less the start path fell to 262.0, 132.2 and 170.3 ps/V at tt, ss and ff, against 278.0 ps/V at ss on the 190 pF rail, because the start pair, the two inverters that only the start path has, followed the ripple less. The start path then cancelled less of the CKV buffer's -233.9, -314.0 and -172.5 ps/V, and on the ss parameter file with the start curve moved later by 1, 3, 7, 13, 21 and 34 ns `crevo_chip figures` gave 2.33 to 3.33 ps pp. In the 13 ns file, setting the CKV buffer's pushing to zero gave 1.98 ps pp, the interval pushing 3.96 and the step's pushing 3.40, so at this level the net pushing at the TDC's input weighs more than the step's. The doubled capacitance alone was not kept. The start pair now runs from VDD, as the start chain does, and on commit 3d1b200, before the pushing deck's fix (see section C++ model and pushing deck), the stop path less the start path read 322.1, 275.4 and 203.2 ps/V with the step at +29.6, +23.7 and +39.3 %/V. The model bench then gives 2.139, 2.049 and 2.653 ps pp at tt, ss and ff (the same commands on commit 3d1b200), and the start moved by the same six amounts gives 1.87 to 2.30, 2.02 to 2.40 and 2.60 to 2.63 ps pp. The ff figure rose from 2.298 to 2.653 ps pp. The tdc bench gives steps of 12.50 and 18.63 ps at tt and ss with ranges of 500 and 400 ps (`signoff sim signoff/crevo.toml tdc --corner tt --samples 0`, and ss, on commit 3d1b200), and its run at tt took 426.6 CPU-seconds against 426.7 on the tree before.
 
 **Ramp at the reference rate.** With the rail, the ramp's earlier pairs, one every 0.9 to 1.3 ns, would draw several times the loop's current and sink the rail far below its level in the loop, and the logic reads the word half a reference cycle after FREF rises, which those pairs did not wait for. The ramp now sends one pair a reference cycle with FREF high for half of it, settles the rail first, and reads every code at the falling FREF edge. It gives steps of 12.55, 18.0 and 8.208 ps with no missing code, and 33, 30 and 58 stage outputs between 20 and 80 % of VDD at the read over 143, 101 and 205 pairs, at tt, ss and ff (`signoff sim signoff/crevo.toml tdc_ramp --corner tt`, and ss and ff). At ff the codes stay below 66 up to 683 ps at the pins, 37 ps above the loop's interval with its two spare steps. A run now takes 28.8, 21.5 and 40.4 CPU-minutes at tt, ss and ff, against 6.9, 5.8 and 8.8 before, which takes CI further past its CPU budget.
 
@@ -409,7 +409,7 @@ The bench therefore sweeps at 3.52 GHz at tt and ss and at 3.68 GHz at ff.
 
 **TDC step pushing behind the filtered rail.** The pushing deck fits one slope of the step against VDD over ten pairs 3 ns apart, a third of the ripple period around its rising zero crossing. The TDC's filtered rail lags the ripple by about 65° at 10 MHz, and its start from the .ic carries a small transient of the ripple through the same window, so that slope no longer measures the step's modulation. At ss the deck gave +28.4 %/V, where the DC pushing of about -180 %/V and the pole predict about 77 %/V lagging by 65°, whose in-phase part is about -33 %/V. crevo_chip on the ss parameter file of `signoff sim signoff/crevo.toml model --corner ss`, with only that figure changed, gave 2.72 ps pp at 0 %/V, 1.98 at -33, 2.69 at -77, 3.31 at +77 and 3.32 at -139 %/V, against 2.858 ps pp at +28.4. The row holds at ss for each of these values except the two largest, but the deck needs an in-phase and quadrature fit over a whole ripple period, and the model the phase of the step's pushing, before the figure can be trusted to 0.1 ps.
 
-**Pushing deck over a whole ripple period.** The TDC pushing deck now sends twelve pairs at 120 MHz, which cover one ripple period and draw the loop's current from the line rail, and it fits the step and the interval to a cosine and a sine at 10 MHz. The model delays each by its fitted lag. At ss the first such run missed FREF at the synchronising flop for the two pairs at the ripple's trough, where FREF came 0.55 of a DCO period ahead of the first CKV edge of its burst, so CKR came one edge later and the step of those pairs read 8 % long. The bursts now start 0.7 of a period after FREF, and every pair launched on the same edge. `signoff sim signoff/crevo.toml model --corner ss` then gave a step pushing of -49.9 %/V lagging the ripple by 64.0°, close to the rail filter's 63° at 10 MHz, and an interval pushing of 278.0 ps/V lagging by 15.7°. The in-phase fits alone read -21.9 %/V and 267.6 ps/V. Row supply_jitter read 2.42 ps pp at ss against 2.88 with the in-phase slope. The deck's TDC run takes 5.5 CPU-minutes at ss against 2.3 for the shorter one.
+**Pushing deck over a whole ripple period.** The TDC pushing deck now sends twelve pairs at 120 MHz, which cover one ripple period and draw the loop's current from the line rail, and it fits the step and the interval to a cosine and a sine at 10 MHz. The model delays each by its fitted lag. At ss the first such run missed FREF at the synchronising flop for the two pairs at the ripple's trough, where FREF came 0.55 of a DCO period ahead of the first CKV edge of its burst, so CKR came one edge later and the step of those pairs read 8 % long. The bursts then started 0.7 of a period after FREF, and every pair launched on the same edge (they have since gained four lead edges, see Pushing deck's CKV bursts at ss). `signoff sim signoff/crevo.toml model --corner ss` then gave a step pushing of -49.9 %/V lagging the ripple by 64.0°, close to the rail filter's 63° at 10 MHz, and an interval pushing of 278.0 ps/V lagging by 15.7°. The in-phase fits alone read -21.9 %/V and 267.6 ps/V. Row supply_jitter read 2.42 ps pp at ss against 2.88 with the in-phase slope. The deck's TDC run takes 5.5 CPU-minutes at ss against 2.3 for the shorter one.
 
 **Supply jitter at tt on the fit with its lag.** In the clean-clone CI run of commit 75f496d the whole-period fit gave the step -47.8 %/V lagging by 64.1° at tt, -49.9 %/V lagging by 64.0° at ss and +27.7 %/V leading by 44.8° at ff, where the in-phase slope of the shorter deck had read +18.7 %/V at tt. Row supply_jitter read 2.9956, 2.42 and 2.25 ps pp at tt, ss and ff, so tt now sits 0.004 ps inside its 3 ps limit at FCW 30.084, against 1.74 ps pp before. The row is met at every corner, but at tt with no margin, and the step's pushing behind the rail is what a TDC change would have to lower first.
 
@@ -417,7 +417,15 @@ The bench therefore sweeps at 3.52 GHz at tt and ss and at 3.68 GHz at ff.
 
 **One lost lock withheld every loop figure.** On the copy with the VBP decoupling fault at ff, one supply ripple run of crevo_chip lost lock at FCW 30.084, and crevo_chip then gave no lock time, jitter or ripple figure at all. The model bench stopped with exit 1 on the missing figures, so the fault's row dco_push, which had read -465.7 MHz/V, had no value at ff, and the faults check of the clean-clone CI run of commit 5abd3bb found no row that went from pass to fail. crevo_chip now withholds only the figures whose own runs failed (lock time and random jitter, the ripple's jitter, the reference spur), and the bench names them and prints the rest. On the same faulted ff parameters it gives every figure but dj_pp_ps, and a faulted copy run at tt, ss and ff gave dco_push -360.8, -221.8 and -465.7 MHz/V with no stop (commit 7c659f2, `signoff run` of that one fault, stopped after its three model runs).
 
-**Pushing deck's CKV bursts at ss.** The TDC pushing deck gave the stop path less the start path 322.1, 275.4 and 203.2 ps/V at tt, ss and ff (model bench runs of commit 3d1b200), and the model took these. A second deck, of the tdc with the CKR slave alone and its data set ahead of CKV, had given 355, 524 and 229 ps/V (not rerun here), so the two methods parted by a factor of 1.9 at ss. Split by part at ss, the pushing deck's start path (-1032 ps/V) and stop mux (-237 ps/V) matched that deck's (-1033 and -235 ps/V); its CKR slave did not, -481 ps/V against -204. The pushing deck started each CKV burst at the edge that takes FREF. In that deck at ss with a DC supply of 1.12 V, the first edge of a burst came 14 ps later through the CKV drivers than the burst's later edges and stayed high 125.6 ps, where a running CKV stays high 152 ps, so the synchronising flop's slave closed 6.6 ps after sync crossed half supply, the CKR master wrote its output after the next edge, and CKR launched one edge late. At 1.16 V the master wrote 58 ps ahead of the launching edge. Under the ripple the CKR flop's delay therefore followed the supply through the master's write (its output 6 to 58 ps ahead of the launching edge, CKR 110.6 to 133.8 ps after it), which the running DCO does not do. With four CKV edges ahead of each rising FREF edge the same DC run at 1.12 V gives the master's output 40.3 ps ahead of the launching edge, as a deck with CKV running does (40.5 ps), and the interval read 336.6, 610.5 and 154.1 ps/V at tt, ss and ff. A check deck with CKV running, FREF half high through copies of the reference buffer's last two inverters, and the rippled run taken less one without ripple gave 302.7, 564.2 and 228.5 ps/V on the same netlists. The stop path and the CKR flop then agreed within 7 % at every corner, but the start path did not: its FREF came through kit inverters (an inv_2, then an inv_8), whose edge sets the start replica's delay. With FREF through the same copies of the reference buffer's inverters, and CKV 0.6 of a period after FREF at the source so that FREF still reaches the synchronising flop about 0.7 of a period ahead of its edge, the pushing deck reads 300.9, 570.5 and 195.8 ps/V at tt, ss and ff, within 1.1 % of the check deck at tt and ss and 14 % below it at ff, where the start path's whole swing over the ripple is about 15 ps. At ff both decks move with their 20 ps maximum time step: at 10 ps they read 184.4 and 194.0 ps/V, and the step 18.2 and 20.2 %/V against 40.7 and 36.1 at 20 ps. A run of the pushing deck with FREF half high, as in the check deck, stopped at ff in its operating point ("Transient op failed"), which fails at some rail levels of the .ic and not at others, so FREF stays 1.5 ns high. The step's fits agree within 13 % and 6° at tt and ff and lie 43° apart in phase at ss. Rows tdc_push_agreement (ss) and supply_jitter hold; tdc_push_ff and tdc_step_push_ss stay in the pending list. Row supply_jitter reads 2.087, 1.344 and 2.763 ps pp at tt, ss and ff, against 2.139, 2.049 and 2.653 before (`signoff sim signoff/crevo.toml model --corner tt`, ss and ff likewise, on commit bbbc541).
+**Pushing deck's CKV bursts at ss.** The TDC pushing deck gave the stop path less the start path 322.1, 275.4 and 203.2 ps/V at tt, ss and ff (model bench runs of commit 3d1b200), and the model took these. A second deck, of the tdc with the CKR slave alone and its data set ahead of CKV, which is not in the project, had given 355, 524 and 229 ps/V, so the two methods parted by a factor of 1.9 at ss. Split by part at ss (`pushing_parts.py`'s path deck on commit e273a4d), the pushing deck's start path pushed by -1032 ps/V and its stop mux by -237 ps/V, as in that deck (-1033 and -235 ps/V), but its CKR slave by -481 ps/V against -204.
+
+The pushing deck started each CKV burst at the edge that takes FREF. In that deck at ss with a DC supply of 1.12 V, the first edge of a burst came through the CKV drivers 14 ps later than the burst's later edges and stayed high 125.6 ps, where a running CKV stays high 152 ps. The synchronising flop's slave therefore closed 6.6 ps after sync crossed half supply, the CKR master wrote its output after the next edge, and CKR launched one edge late. At 1.16 V the master wrote 58 ps ahead of the launching edge. Under the ripple the CKR flop's delay thus followed the supply through the master's write (its output 6 to 58 ps ahead of the launching edge, CKR 110.6 to 133.8 ps after it), which the running DCO does not do.
+
+With four CKV edges ahead of each rising FREF edge, the same DC run at 1.12 V gives the master's output 40.3 ps ahead of the launching edge, as a deck with CKV running does (40.5 ps), and the interval read 336.6, 610.5 and 154.1 ps/V at tt, ss and ff. A check deck with CKV running, FREF half high through copies of the reference buffer's last two inverters, and the rippled run taken less one without ripple gave 302.7, 564.2 and 228.5 ps/V on the same netlists. The stop path and the CKR flop agreed within 7 % at every corner, and the start path within 6.3 % at tt and 3.7 % at ss, but at ff it read -317 ps/V against -396. Its FREF came through kit inverters (an inv_2, then an inv_8), whose edge sets the start replica's delay. With FREF through the same copies of the reference buffer's inverters, and CKV 0.6 of a period after FREF at the source so that FREF still reaches the synchronising flop about 0.7 of a period ahead of its edge, the pushing deck reads 300.9, 570.5 and 195.8 ps/V at tt, ss and ff. That is 0.6 and 1.1 % from the check deck at tt and ss and 14 % below it at ff, where the start path's whole swing over the ripple is about 15 ps. At ff both decks move with their 20 ps maximum time step. At 10 ps they read 184.4 and 194.0 ps/V, and the step 18.2 and 20.2 %/V against 40.7 and 36.1 at 20 ps. They were not run at 10 ps at tt or ss. The step's fits agree within 13 % and 6° at tt and ff and lie 43° apart in phase at ss.
+
+With the reference buffer's inverters the deck's operating point at ff fails ("Transient op failed") at some levels of the rail's .ic and converges at others. It converges at the level that the deck's own settling run gives, 1.2326 V, and failed at 1.2329 V, the level that a run with FREF half high gave. With the kit inverters it converged at every level tried. itl1, gminsteps, srcsteps, a .nodeset and rshunt did not clear the failing level. FREF therefore stays 1.5 ns high, and a change to the deck or the netlist can stop the model bench at ff until this is mended.
+
+Rows tdc_push_agreement (ss) and supply_jitter hold, and tdc_push_ff and tdc_step_push_ss stay in the pending list. Row supply_jitter reads 2.087, 1.344 and 2.763 ps pp at tt, ss and ff, against 2.139, 2.049 and 2.653 before (`signoff sim signoff/crevo.toml model --corner tt`, ss and ff likewise, on commit bbbc541).
 
 ## CI
 

@@ -57,7 +57,7 @@ These come from `signoff sim signoff/crevo.toml dco_noise --corner tt --samples 
 
 ## TDC
 
-The TDC is a vernier of two inverter lines with 66 stages, started by FREF through a replica of CKR's launch path and stopped by CKR. The lines, their heads, the mux buffers and the stage flops run from a rail that is filtered inside tdc (node `vline`), 166 Ohm of rppd into 380 pF of MOS gate at tt, with its pole at 2.4 to 2.7 MHz over the corners. The start replica, the start chain, the start pair (the two inverters that delay the start line by about 45 ps), the dither loads and the CAL select stay on VDD. The filter keeps the 10 MHz ripple off the line delays, whose difference is the step. The start path's parts on VDD push against the CKV buffer's delay, and at ss and tt they more than cancel it (see Pushing decks).
+The TDC is a vernier of two inverter lines with 66 stages, started by FREF through a replica of CKR's launch path and stopped by CKR. The lines, their heads, the mux buffers and the stage flops run from a rail that is filtered inside tdc (node `vline`), 166 Ohm of rppd into 380 pF of MOS gate at tt, with its pole at 2.4 to 2.7 MHz over the corners. The start replica, the start chain, the start pair (the two inverters that delay the start line by about 45 ps), the dither loads and the CAL select stay on VDD. The filter keeps the 10 MHz ripple off the line delays, whose difference is the step. The start path's parts on VDD push against the CKV buffer's delay and more than cancel it at every corner (see Pushing decks).
 
 At one pair a reference cycle the rail settles 30 to 35 mV below VDD (0.18, 0.16 and 0.20 mA at tt, ss and ff). The drop follows the pair rate, so every TDC bench sends one pair a reference cycle, or sets the rail to the level of its own pairs. An operating point draws no switching current, so the rail starts at VDD and takes about 30 reference cycles to settle (a time constant of about 63 ns at tt). Every deck that holds the TDC therefore runs a short transient from the operating point, samples the rail just before three pairs, extrapolates its settled level from the geometric decay through the samples and sets that level with `.ic` (through `alterparam` and `reset`) before the main run. The loop bench takes the level from its short TDC deck and gives it to its settling and check decks.
 
@@ -298,7 +298,7 @@ The TDC lines run from the filtered rail (see TDC), the pushing deck fits the TD
 | DCO within 1 MHz after enable | 0.752 µs | 0.799 µs | 0.588 µs | at most 2 µs |
 | TDC noise, estimate | 1.18 ps rms | 1.62 ps rms | 0.87 ps rms | |
 
-The measured start sets the DCO's phase against FREF, and with it the noiseless calibrations that the ripple runs start from. On each corner's parameter file of those runs, with the whole start curve moved later by 1, 3, 7, 13, 21 and 34 ns, `crevo_chip figures` gave 1.77 to 2.18 ps pp at tt, 1.34 to 1.69 at ss and 2.69 to 2.75 at ff. With the check deck's four TDC figures (see Pushing decks) written into the same files in place of the pushing deck's, it gave 1.73 to 2.18 ps pp at tt, 1.29 to 1.65 at ss and 2.42 to 2.49 at ff over the same seven starts. Two TDC figures weigh most on the deterministic jitter: the step's supply pushing, which scales the TDC's reading of the fractional sawtooth with the ripple, and the stop path less the start path, which opposes the CKV buffer's delay pushing at the TDC's input (see Pushing decks and the design failures, section TDC, retime and counter).
+The measured start sets the DCO's phase against FREF, and with it the noiseless calibrations that the ripple runs start from. On each corner's parameter file of those runs, with the whole start curve moved later by 1, 3, 7, 13, 21 and 34 ns, `crevo_chip figures` gave 1.77 to 2.18 ps pp at tt, 1.34 to 1.69 at ss and 2.69 to 2.75 at ff. With the check deck's four TDC figures (see Pushing decks) written into the same files in place of the pushing deck's, it gave 1.73 to 2.18 ps pp at tt, 1.29 to 1.65 at ss and 2.42 to 2.49 at ff with the bench's start and the same six moved starts. Two TDC figures weigh most on the deterministic jitter: the step's supply pushing, which scales the TDC's reading of the fractional sawtooth with the ripple, and the stop path less the start path, which opposes the CKV buffer's delay pushing at the TDC's input (see Pushing decks and the design failures, section TDC, retime and counter).
 
 TDC_CAL sweeps the DCO edge across the TDC in open loop (see Loop logic), so INV_PERIOD is right near an integer FCW as well, and the lock time includes that sweep.
 
@@ -332,7 +332,7 @@ Every run starts from reset with a fixed seed, writes FCW and sets `enable` in c
 
 ### Pushing decks
 
-`benches/model/pushing.py` runs two short decks with 20 mV peak at 10 MHz on VDD, one at a time, and fits each edge delay against the supply at that edge. The output deck drives a tank-like sine of 0.4 V a side at 3.6 GHz, through the coil's series resistance, into the CKV buffer and into the divider with the LO buffer and its 200 fF, with the reference buffer on a 120 MHz crystal sine through 1 kOhm. It waits 30 ns and fits over two ripple periods, with a linear drift beside the supply. The TDC deck runs retime, counter and TDC on FREF pulses at 120 MHz, through copies of the reference buffer's last two inverters, and CKV bursts, so that the TDC idles between pairs, over twelve pairs that cover one ripple period. Each burst starts four DCO periods ahead of its FREF edge, and its first edge after FREF comes 0.6 of a period after it at the source, which puts FREF at the synchronising flop about 0.7 of a period ahead of that edge, so that the edges that take FREF and launch CKR come from drivers and flops that are already switching, as they are behind the running DCO (see the design failures, section C++ model and pushing deck). Before its run the deck settles the TDC rail under its own pairs without the ripple and sets it with `.ic`, as the other TDC decks do, so the rail sits at its level in the loop. The deck gives the start path (FREF to the start line's head), the stop path (the CKV edge that launches CKR, to the stop line's head), the retime flop's delay and the step from stages 0 to 20. The DCO's own pushing comes from `benches/model/dco_pushing.py` (see DCO).
+`benches/model/pushing.py` runs two short decks with 20 mV peak at 10 MHz on VDD, one at a time, and fits each edge delay against the supply at that edge. The output deck drives a tank-like sine of 0.4 V a side at 3.6 GHz, through the coil's series resistance, into the CKV buffer and into the divider with the LO buffer and its 200 fF, with the reference buffer on a 120 MHz crystal sine through 1 kOhm. It waits 30 ns and fits over two ripple periods, with a linear drift beside the supply. The TDC deck runs retime, counter and TDC on FREF pulses at 120 MHz, through copies of the reference buffer's last two inverters, and CKV bursts, so that the TDC idles between pairs, over twelve pairs that cover one ripple period. Four CKV edges run ahead of each rising FREF edge, and the first edge after FREF comes 0.6 of a period after it at the source, which puts FREF at the synchronising flop about 0.7 of a period ahead of that edge, so that the edges that take FREF and launch CKR come from drivers and flops that are already switching, as they are behind the running DCO (see the design failures, section C++ model and pushing deck). Before its run the deck settles the TDC rail under its own pairs without the ripple and sets it with `.ic`, as the other TDC decks do, so the rail sits at its level in the loop. The deck gives the start path (FREF to the start line's head), the stop path (the CKV edge that launches CKR, to the stop line's head), the retime flop's delay and the step from stages 0 to 20. The DCO's own pushing comes from `benches/model/dco_pushing.py` (see DCO).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -345,11 +345,11 @@ Every run starts from reset with a fixed seed, writes FCW and sets `enable` in c
 | LO buffer, ps/V | -3.9 | -10.6 | -3.9 |
 | CPU of the delay decks, min | 2.07 | 1.86 | 2.49 |
 
-These come from the model bench in the clean-clone CI run of commit 154a68f, when the bench still ran the DCO's split. In the later runs the DCO's total agrees within 0.1 MHz/V. The TDC's figures, which have changed since with the filtered rail and the pushing deck, are given below.
+These come from the model bench in the clean-clone CI run of commit 154a68f, when the bench still ran the DCO's split. In the model bench runs of commit bbbc541 the DCO's total reads -4.82, -2.55 and -6.79 MHz/V. The TDC's figures, which have changed since with the filtered rail and the pushing deck, are given below.
 
 Behind the filtered rail the lines' delays lag the ripple, so the deck fits the step and the interval to a cosine and a sine at 10 MHz over its twelve pairs, and the model bench writes each pushing with its lag (`tdc_step_push_lag_deg`, `tdc_interval_push_lag_deg`) into the parameter file. The plant delays the ripple that each sees by that lag.
 
-The tdc_push bench (`benches/model/pushing.py --check`) measures the stop path less the start path a second way, in a check deck (`benches/model/pushing_tdc_check.sp`). There CKV and CKVB run without a break at FCW 30, FREF is half high and comes through the same copies of the reference buffer's last two inverters, the retime, counter and TDC carry the loads of `crevo_analog.sp`, and the same twelve pairs run once without the ripple and once with it from the same rail level. The bench fits the difference of the two runs pair by pair, so the rail's settling drops out, and prints the pushing deck's figure beside it with their difference over the check deck's figure (`tdc_interval_push_agreement_pct`). Row tdc_push_agreement requires at most 10 % at ss, where the two methods once parted by a factor of two (see the design failures, section C++ model and pushing deck). The check deck takes about 17 CPU-minutes a corner, so the row holds ss alone. Within a sign-off run the bench takes the model bench's run of the pushing deck, or runs it first for both (see Decks shared within a sign-off run). These are the two decks' figures at each corner, the pushing deck's from the model bench and its waves, and the check deck's from the same deck as the bench's, run by hand on the same netlists (`signoff sim signoff/crevo.toml model --corner tt`, ss and ff likewise, on commit bbbc541):
+The tdc_push bench (`benches/model/pushing.py --check`) measures the stop path less the start path a second way, in a check deck (`benches/model/pushing_tdc_check.sp`). There CKV and CKVB run without a break at FCW 30, FREF is half high and comes through the same copies of the reference buffer's last two inverters, the retime, counter and TDC carry the loads of `crevo_analog.sp`, and the same twelve pairs run once without the ripple and once with it from the same rail level. The bench fits the difference of the two runs pair by pair, so the rail's settling drops out, and prints the pushing deck's figure beside it with their difference over the check deck's figure (`tdc_interval_push_agreement_pct`). Row tdc_push_agreement requires at most 10 % at ss, where the two methods once parted by a factor of two (see the design failures, section C++ model and pushing deck). Both decks share the FREF inverters, the CKV drivers and the CKV edge's place after FREF, so the row tests the bursts against a running CKV and the single fit against the subtracted runs. The check deck takes 16 to 20 CPU-minutes a corner, so the row holds ss alone. Within a sign-off run the bench takes the model bench's run of the pushing deck, or runs it first for both (see Decks shared within a sign-off run). These are the two decks' figures at each corner, the pushing deck's from the model bench and its waves, and the check deck's from the same deck as the bench's, run by hand on the same netlists (`signoff sim signoff/crevo.toml model --corner tt`, ss and ff likewise, on commit bbbc541):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -363,7 +363,7 @@ The tdc_push bench (`benches/model/pushing.py --check`) measures the stop path l
 | Step, check deck, %/V (lag) | -28.3 (58.1°) | -37.1 (77.1°) | +36.1 (-26.2°) |
 | CKV buffer, output deck, ps/V | -233.9 | -314.0 | -172.5 |
 
-The two decks agree within 1.1 % at tt and ss. At ff they stand 14 % apart, mostly in the start path, whose whole swing over the ripple is about 15 ps there. Both decks take a 20 ps maximum time step. At 10 ps, run by hand at ff, the pushing deck reads 184.4 ps/V and the check deck 194.0 ps/V (4.9 % apart), and the step 18.2 %/V lagging by 57.0° and 20.2 %/V lagging by 52.4°, so at ff the figures that the model takes still move with the time step. At ss the step's fits have the same size and lie 43° apart in phase. Both stay open in `signoff/pending` (tdc_push_ff and tdc_step_push_ss). The start path's parts on VDD more than cancel the CKV buffer's pushing at tt and ss, so the TDC's input pushes by about +67 and +256 ps/V there and by +23 ps/V at ff.
+The two decks lie 0.6 and 1.1 % apart at tt and ss. At ff they stand 14 % apart, mostly in the start path, whose whole swing over the ripple is about 15 ps there. Both decks take a 20 ps maximum time step. At 10 ps, run by hand at ff, the pushing deck reads 184.4 ps/V and the check deck 194.0 ps/V (4.9 % apart), and the step 18.2 %/V leading the ripple by 57.0° and 20.2 %/V leading by 52.4°, so at ff the figures that the model takes still move with the time step. The decks were not run at 10 ps at tt or ss. At ss the step's fits have the same size and lie 43° apart in phase. Both stay open in `signoff/pending` (tdc_push_ff and tdc_step_push_ss). The start path's parts on VDD more than cancel the CKV buffer's pushing at every corner, so the TDC's input pushes by about +67, +257 and +23 ps/V at tt, ss and ff.
 
 #### TDC pushing by part
 
@@ -385,7 +385,7 @@ The two decks agree within 1.1 % at tt and ss. At ff they stand 14 % apart, most
 | CKV buffer, output deck | -233.9 | -314.0 | -172.5 |
 | CKV buffer, paths and mean flop acceptance together | 10.1 | 165.1 | -13.2 |
 
-These come from `make pushing-parts` (`benches/model/pushing_parts.py`) on the corner folders of model bench runs, by hand, with the TDC pushing deck of commit bbbc541. Each part is an in-phase slope over the twelve pairs at a 20 ps time step, and the path totals match the bench's fits with their lag within 0.3 ps/V. The delay chain and the mux buffers give most of the pushing. The start path's parts on VDD more than cancel the CKV buffer's at tt and ss, so the model's TDC input carries +67, +257 and +23 ps/V at tt, ss and ff, and with the flops' acceptance the chain from the tank to the deciding flop pushes by +10, +165 and -13 ps/V. A reading of 30 codes moves with the step's pushing as much as with 104, 183 and 91 ps/V of interval pushing at tt, ss and ff, so at ss the interval is now the larger of the two sensitivities. The deterministic jitter meets its row at every corner with these figures (see Model).
+These come from `benches/model/pushing_parts.py`, run by hand on the corner folders of model bench runs with the TDC pushing deck of commit bbbc541. Each part is an in-phase slope over the twelve pairs at a 20 ps time step, and the path totals match the bench's fits with their lag within 0.4 ps/V. The delay chain and the mux buffers give most of the pushing. The start path's parts on VDD more than cancel the CKV buffer's at every corner, so the model's TDC input carries +67, +257 and +23 ps/V at tt, ss and ff, and with the flops' acceptance the chain from the tank to the deciding flop pushes by +10, +165 and -13 ps/V. A reading of 30 codes moves with the step's pushing as much as with 104, 183 and 91 ps/V of interval pushing at tt, ss and ff, so the net pushing at the TDC's input outweighs the step's only at ss. The deterministic jitter meets its row at every corner with these figures (see Model).
 
 ### Agreement with the transistors
 
