@@ -17,7 +17,7 @@ Crevo is a fractional-N all-digital PLL that makes the 1.8 GHz local oscillator 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` at commit ec4a2bf (CI below), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Each figure of that run equals the one that the clean-clone run of commit 1e7f72c gave, except the two from the loop's settling run, which now ends after 32 reference cycles instead of 40. Nothing here is from an extracted layout. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), from `signoff run` in the clean-clone run of `.ci/run` at commit bbbc541 (CI below), over tt, ss and ff (tt is 1.2 V and 27 °C, ss 1.14 V and 105 °C, ff 1.26 V and -40 °C). Where a row covers several corners, the worst is given, as `signoff run` reports it. Each block bench's and loop bench's figure of that run equals the one that the clean-clone run of commit ec4a2bf gave. The model bench's figures moved, because its TDC pushing deck now runs CKV ahead of each FREF edge and FREF through the reference buffer's inverters. Nothing here is from an extracted layout. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -53,25 +53,27 @@ The C++ model's figures come from the model bench in the CI run, on parameters t
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, estimate from simulated sensitivities and device noise | 0.53, 0.74 and 0.56 ps rms at tt, ss and ff | at most 1.5 ps | CI, bench model |
-| Bandwidth after gain calibration, FCW 30.1 | 789.7 to 799.3 kHz | 560 to 1040 kHz | same |
+| Random jitter, 10 kHz to 40 MHz at 1.8 GHz, estimate from simulated sensitivities and device noise | 0.54, 0.74 and 0.57 ps rms at tt, ss and ff | at most 1.5 ps | CI, bench model |
+| Bandwidth after gain calibration, FCW 30.1 | 788.3 to 800.6 kHz | 560 to 1040 kHz | same |
 | Phase margin | 72.9° (worst, ff) | at least 45° | same |
-| Deterministic jitter, 20 mV peak at 10 MHz on VDD | 2.14, 2.05 and 2.65 ps pp at tt, ss and ff | at most 3 ps pp | CI, bench model |
+| Deterministic jitter, 20 mV peak at 10 MHz on VDD | 2.09, 1.34 and 2.76 ps pp at tt, ss and ff | at most 3 ps pp | CI, bench model |
+| TDC stop path less start path under that ripple, pushing deck against a check deck with CKV running | 1.1 % apart at ss (570.5 and 564.2 ps/V) | at most 10 % | CI, bench tdc_push |
 | Lock time from enable, DCO started on its measured start | 13.80 µs (worst, ff) | at most 20 µs | same |
 | DCO within 1 MHz of its settled frequency after enable | 0.75, 0.80 and 0.59 µs at tt, ss and ff | at most 2 µs (BIAS_WAIT) | same |
 
-The CI run took 6647 s and 700.9 CPU-minutes on 8 cores, against the 180 CPU-minutes budgeted, with 553 s to spare of CI's 7200 s (item ci_cpu in `signoff/pending`): its spec group took 5538 s and its faults group 834 s. It ended in SIGNOFF OPEN: every row that it missed is in `signoff/pending`, and each of the three planted faults failed its row. Each bench's minutes in it, from `make bench-cpu`, are CPU where the bench prints its own CPU, with a deck taken from another bench's run (see the guide, Decks shared within a sign-off run) counted where it ran, and wall time of a run on a loaded core where the bench prints none:
+The CI run took 5378 s and 509.4 CPU-minutes on 8 cores, against the 180 CPU-minutes budgeted, with 1822 s to spare of CI's 7200 s (item ci_cpu in `signoff/pending`). Its spec group took 4629 s and its faults group 576 s, on a machine that ran the loop bench's unchanged decks in 38.2 to 52.8 CPU-minutes a corner, against 53.2 to 74.5 in the run of commit ec4a2bf (6647 s and 700.9 CPU-minutes). It ended in SIGNOFF OPEN: every row that it missed is in `signoff/pending`, and each of the three planted faults failed its row. Each bench's minutes in it, from `make bench-cpu`, are CPU where the bench prints its own CPU, with a deck taken from another bench's run (see the guide, Decks shared within a sign-off run) counted where it ran, and wall time of a run on a loaded core where the bench prints none:
 
 | Bench | tt | ss | ff | Samples | Total | Measure |
 |---|---|---|---|---|---|---|
-| loop | 56.5 | 53.2 | 74.5 | | 184.2 | CPU |
-| tdc_ramp, tdc_ramp_ff | 41.3 | 31.9 | 59.3 | | 132.4 | wall |
-| model | 39.0 | 36.7 | 41.8 | | 117.5 | CPU |
-| phase_detector | 28.4 | 25.2 | 36.3 | | 89.9 | wall |
-| tdc | 7.6 | 7.6 | 8.5 | 59.9 (8 at tt) | 83.6 | wall |
-| dco | 6.1 | 7.0 | 7.2 | | 20.3 | wall |
-| dco_noise | 3.5 | 4.0 | 4.4 | | 11.9 | CPU |
-| counter, logic, ref_buffer, lo_buffer, divider, dco_push, loop_check | | | | | 8.8 | wall and CPU |
+| loop | 40.7 | 38.2 | 52.8 | | 131.7 | CPU |
+| tdc_ramp, tdc_ramp_ff | 29.8 | 23.7 | 41.1 | | 94.6 | wall |
+| model | 25.6 | 24.3 | 27.3 | | 77.3 | CPU |
+| tdc | 7.7 | 8.1 | 5.7 | 45.2 (8 at tt) | 66.8 | wall |
+| phase_detector | 20.0 | 18.7 | 27.0 | | 65.7 | wall |
+| dco | 6.9 | 7.2 | 7.3 | | 21.4 | wall |
+| tdc_push | | 19.0 | | | 19.0 | CPU |
+| dco_noise | 2.8 | 2.7 | 3.1 | | 8.6 | CPU |
+| counter, logic, ref_buffer, lo_buffer, divider, dco_push, loop_check | | | | | 4.9 | wall and CPU |
 
 The faults rerun the tdc bench and the dco_push bench at every corner and the logic bench on their patched copies, which this table leaves out.
 

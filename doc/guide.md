@@ -417,7 +417,7 @@ You set up a fresh machine with `make setup` and run the whole check with `make 
 
 Several command benches run the same deck at the same corner: the model and loop benches the short TDC deck, the model and dco_noise benches the three DCO noise decks, the model and dco_push benches the two DCO pushing decks, the model and tdc_push benches the TDC pushing deck (the dco_noise, dco_push, tdc_push and loop_check benches carry the model bench's cells for this), and the loop and loop_check benches every deck up to and including the check run. ngspice gives the same output for the same deck and the same included files, so `benches/loop/shared_decks.py` runs each such deck once in a `signoff run`. The first bench to ask for a deck runs it in its own folder and publishes the files that the run wrote, under `shared_decks/` in the sign-off run's folder. A bench that asks later takes a copy and counts no CPU for it, and a bench that asks while the run goes on waits for it. Its folder then holds its own deck text beside the copied files, and a `NAME.shared` file names the folder of the run. The key of a deck is its name and text, with every included file (the corner's header, the netlist, the standard cells) and the d_cosim parameters that the logic beside a loop deck was built from, taken by content, so another corner, seed, netlist or logic is another deck. Every bench still runs one ngspice process at a time, so `signoff run -j $(nproc)` still bounds the processes. A run that fails is not published, and a bench outside a sign-off run's folder, such as `make pushing-split`, runs every deck itself.
 
-`.ci/run` runs `make test` and prints its own wall and CPU time, which must stay within 180 CPU-minutes. signoff starts the benches in the order of the first row that names each one, the specification's rows first, so `signoff/crevo.toml` lists the project's own rows with the longest runs ahead: the ramp at ff, the phase detector sweep, the tdc_push bench at ss and the ramp at tt and ss, then the loop_check and dco_push benches. The clean-clone CI run of commit ec4a2bf took 6647 s and 700.9 CPU-minutes (spec group 5538 s, faults group 834 s), within CI's 7200 s but far past the budget, and item ci_cpu stays in `signoff/pending` until the budget holds. The README gives each bench's share.
+`.ci/run` runs `make test` and prints its own wall and CPU time, which must stay within 180 CPU-minutes. signoff starts the benches in the order of the first row that names each one, the specification's rows first, so `signoff/crevo.toml` lists the project's own rows with the longest runs ahead: the ramp at ff, the phase detector sweep, the tdc_push bench at ss and the ramp at tt and ss, then the loop_check and dco_push benches. The clean-clone CI run of commit bbbc541 took 5378 s and 509.4 CPU-minutes (spec group 4629 s, faults group 576 s), within CI's 7200 s but far past the budget, and item ci_cpu stays in `signoff/pending` until the budget holds. The README gives each bench's share.
 
 ## Layout of the project
 
