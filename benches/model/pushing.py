@@ -85,16 +85,21 @@ def ckv_bursts():
     return "\n+ ".join(points)
 
 
-def tdc_deck(env):
+def tdc_values(env, fref_width):
+    """Values that both TDC decks fill: the ripple, the FREF pairs, the TDC outputs and their
+    loads, the time steps and the rail's settling."""
     d_nodes = [f"d{index}" for index in range(loop.TDC_STAGES - 1, -1, -1)]
     # Centre the measured pairs on the ripple's rising zero crossing
     phase = -360 * RIPPLE_HZ * (pair_starts()[1] + pair_starts()[-1]) / 2
-    return loop.fill(HERE / "pushing_tdc.sp", common_values(env) | {
-        "RIPPLE_PHASE": f"{phase:.2f}", "FREF_PWL": "\n+ ".join(["0 0"] + [pulse(start, FREF_WIDTH) for start in pair_starts()]),
-        "CKV_PWL": ckv_bursts(), "D_NODES": " ".join(d_nodes),
-        "D_LOADS": "\n".join(f"xw{node} {node} 0 cparasitic c=3f" for node in d_nodes),
+    return common_values(env) | {
+        "RIPPLE_PHASE": f"{phase:.2f}", "FREF_PWL": "\n+ ".join(["0 0"] + [pulse(start, fref_width) for start in pair_starts()]),
+        "D_NODES": " ".join(d_nodes), "D_LOADS": "\n".join(f"xw{node} {node} 0 cparasitic c=3f" for node in d_nodes),
         "STEP": f"{TDC_MAX_STEP / 10:.4g}", "STOP": f"{pair_starts()[-1] + PAIR_SPACING:.4g}",
-        "MAX_STEP": f"{TDC_MAX_STEP:.4g}"} | tdc_rail())
+        "MAX_STEP": f"{TDC_MAX_STEP:.4g}"}
+
+
+def tdc_deck(env):
+    return loop.fill(HERE / "pushing_tdc.sp", tdc_values(env, FREF_WIDTH) | {"CKV_PWL": ckv_bursts()} | tdc_rail())
 
 
 def tdc_rail(after=f"alterparam ripple={RIPPLE_V}\n"):
@@ -119,19 +124,12 @@ CHECK_WAVES = {"still": "tdc_check_still.txt", "ripple": "tdc_check_ripple.txt"}
 
 
 def check_deck(env):
-    d_nodes = [f"d{index}" for index in range(loop.TDC_STAGES - 1, -1, -1)]
-    phase = -360 * RIPPLE_HZ * (pair_starts()[1] + pair_starts()[-1]) / 2
     # A CKV rising edge BURST_DELAY periods after each FREF edge at the source, the first one
     # within the first DCO period
     delay = np.mod(FIRST_PAIR + BURST_DELAY * T_DCO, T_DCO)
-    return loop.fill(HERE / "pushing_tdc_check.sp", common_values(env) | {
-        "RIPPLE_PHASE": f"{phase:.2f}",
-        "FREF_PWL": "\n+ ".join(["0 0"] + [pulse(start, CHECK_FREF_WIDTH) for start in pair_starts()]),
+    return loop.fill(HERE / "pushing_tdc_check.sp", tdc_values(env, CHECK_FREF_WIDTH) | {
         "CKV_DELAY": f"{delay * 1e12:.2f}p", "EDGE": f"{EDGE * 1e12:.0f}p",
-        "CKV_HIGH": f"{(T_DCO / 2 - EDGE) * 1e12:.3f}p", "T_DCO": f"{T_DCO * 1e12:.3f}p",
-        "D_NODES": " ".join(d_nodes), "D_LOADS": "\n".join(f"xw{node} {node} 0 cparasitic c=3f" for node in d_nodes),
-        "STEP": f"{TDC_MAX_STEP / 10:.4g}", "STOP": f"{pair_starts()[-1] + PAIR_SPACING:.4g}",
-        "MAX_STEP": f"{TDC_MAX_STEP:.4g}"} | tdc_rail(after=""))
+        "CKV_HIGH": f"{(T_DCO / 2 - EDGE) * 1e12:.3f}p", "T_DCO": f"{T_DCO * 1e12:.3f}p"} | tdc_rail(after=""))
 
 
 def periodic_delays(times, period):
